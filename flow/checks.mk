@@ -1,0 +1,138 @@
+# flow/checks.mk -- per-cell sign-off rules (GNU make), included by the top Makefile or run alone:
+#
+#   make -f flow/checks.mk -j8 signoff                      all checks for every cell in $(CELLS)
+#   make -f flow/checks.mk -j8 signoff-rebank_inv_1         all checks for one cell
+#   make -f flow/checks.mk build/check/rebank_inv_1/lvs.ok  one check
+#   make -f flow/checks.mk -j8 signoff-damage               planted-fault tests for $(CELLS)
+#   make -f flow/checks.mk -j8 signoff-kit                  extract + simulate the kit comparison cells
+#   make -f flow/checks.mk -j8 signoff-selftest             everything on the kit-inv_1 stand-in (build/standin)
+#
+# Inputs of a cell C: $(GDS_DIR)/C.gds, $(LEF_DIR)/C.lef, $(CDL_DIR)/C/C.cdl, $(BENCH_DIR)/C.sp.
+# Results: build/check/C/<check>.ok holds the check's verdict lines and exists only if the check
+# passed (written to .tmp and renamed); build/check/C/<check>.log holds the last run's output.
+#   ctx (build/ctx/C_tap.gds, C_array.gds)  drc_magic.ok (both contexts)  drc_klayout.ok (array)
+#   ext.ok (build/ext/C/C.{lvs,pex}.spice)   lvs.ok  xor_kit.ok  lef.ok  sim_<corner>.ok  signoff.ok
+#   damage.ok: planted faults of build/damage/C are each caught by their check.
+
+CELLS       ?= $(notdir $(wildcard cells/*))
+KIT_CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+SIM_CORNERS ?= tt ss
+GDS_DIR     ?= build/gds
+LEF_DIR     ?= lef
+CDL_DIR     ?= cells
+BENCH_DIR   ?= tests/cases
+CHK         := build/check
+FLOW        := flow
+KIT_GDS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KLAYOUT     := klayout -b -r
+STANDIN     := standin_inv_1
+
+_checks_prev_goal := $(.DEFAULT_GOAL)
+
+# stamps and context layouts are intermediate for make; keep them (they are written atomically)
+# (.PRECIOUS needs the exact target patterns of the rules)
+.PRECIOUS: build/ctx/%_tap.gds build/ctx/%_array.gds $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__%/ext.ok \
+           $(foreach k,tt ss ff ssn40 fs sf,$(CHK)/%/sim_$(k).ok) \
+           $(foreach t,drc_magic drc_klayout lvs xor_kit lef damage signoff,$(CHK)/%/$(t).ok)
+
+# $(call run,command): run quietly into $@.log, show the verdict lines, keep $@ only on success.
+define run
+@mkdir -p $(@D)
+@rm -f $@; ( $(1) ) > $@.log 2>&1; rc=$$?; cat $@.log; \
+  if [ $$rc -eq 0 ]; then cp $@.log $@.tmp && mv $@.tmp $@; else exit 1; fi
+endef
+
+.PHONY: signoff signoff-damage signoff-kit signoff-selftest
+signoff: $(foreach c,$(CELLS),$(CHK)/$(c)/signoff.ok)
+signoff-damage: $(foreach c,$(CELLS),$(CHK)/$(c)/damage.ok)
+signoff-kit: $(foreach c,$(KIT_CELLS),$(foreach k,$(SIM_CORNERS),$(CHK)/$(c)/sim_$(k).ok))
+signoff-%: $(CHK)/%/signoff.ok ;
+
+.SECONDEXPANSION:
+
+$(CHK)/%/signoff.ok: $(CHK)/%/drc_magic.ok $(CHK)/%/drc_klayout.ok $(CHK)/%/lvs.ok $(CHK)/%/xor_kit.ok \
+                     $(CHK)/%/lef.ok $$(foreach k,$$(SIM_CORNERS),$(CHK)/$$*/sim_$$(k).ok)
+	$(call run,cat $^ | grep -v '_RULE ' ; echo "SIGNOFF $* PASS")
+
+# ---- context layouts -----------------------------------------------------------------------
+build/ctx/%_tap.gds build/ctx/%_array.gds: $(GDS_DIR)/%.gds $(FLOW)/context.py
+	@mkdir -p build/ctx
+	@$(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$< -rd out=build/ctx
+
+# ---- DRC -------------------------------------------------------------------------------------
+$(CHK)/%/drc_magic.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(FLOW)/magic_drc.tcl $(FLOW)/magic.sh
+	$(call run,GDS=build/ctx/$*_tap.gds TOP=$*_tap $(FLOW)/magic.sh $(FLOW)/magic_drc.tcl $(CHK)/$*/magic_drc_tap.log MAGIC_DRC; a=$$?; \
+	  GDS=build/ctx/$*_array.gds TOP=$*_array $(FLOW)/magic.sh $(FLOW)/magic_drc.tcl $(CHK)/$*/magic_drc_array.log MAGIC_DRC && [ $$a -eq 0 ])
+
+$(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(FLOW)/klayout_drc.sh
+	$(call run,$(FLOW)/klayout_drc.sh $< $*_array $(CHK)/$*/klayout_drc)
+
+# ---- extraction, LVS ---------------------------------------------------------------------------
+$(CHK)/%/ext.ok: $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
+	$(call run,CELL=$* GDS=$< REF=$(CDL_DIR)/$*/$*.cdl OUT=build/ext/$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/$*/magic_ext.log MAGIC_EXT)
+
+# kit comparison cells: from the kit GDS, port order from the kit spice netlist
+$(CHK)/sky130_fd_sc_hd__%/ext.ok: $(KIT_GDS) $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
+	$(call run,CELL=sky130_fd_sc_hd__$* KIT=1 OUT=build/ext/sky130_fd_sc_hd__$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/sky130_fd_sc_hd__$*/magic_ext.log MAGIC_EXT)
+
+$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/lvs.sh
+	$(call run,$(FLOW)/lvs.sh $* build/ext/$*/$*.lvs.spice $(CDL_DIR)/$*/$*.cdl build/ext/$*)
+
+# ---- not a kit copy, LEF ---------------------------------------------------------------------
+$(CHK)/%/xor_kit.ok: $(GDS_DIR)/%.gds $(FLOW)/xor_kit.py
+	$(call run,$(KLAYOUT) $(FLOW)/xor_kit.py -rd cell=$* -rd gds=$<)
+
+$(CHK)/%/lef.ok: $(LEF_DIR)/%.lef $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
+	$(call run,$(FLOW)/lef_check.sh $* $< $(GDS_DIR)/$*.gds $(CDL_DIR)/$*/$*.cdl $(CHK)/$*)
+
+# ---- simulation ------------------------------------------------------------------------------
+SIM_ALL_CORNERS := tt ss ff ssn40 fs sf
+define sim_rule
+$(CHK)/%/sim_$(1).ok: $(CHK)/%/ext.ok $(BENCH_DIR)/%.sp $(FLOW)/sim.py
+	$$(call run,python3 $(FLOW)/sim.py $$* $(1) --bench $(BENCH_DIR)/$$*.sp --netlist build/ext/$$*/$$*.pex.spice --out build/sim/$$*)
+endef
+$(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
+
+# ---- planted faults: every damaged copy must be caught ----------------------------------------
+# drc: the spacing fault must be reported as li.3 or m1.2 by both DRC engines (exit 1, not an error);
+# lvs: netgen must run and report a mismatch; lef: the LEF check must fail on the moved RECT.
+$(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/damage.py \
+                    $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
+                    $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
+	$(call run,D=build/damage/$*; rm -rf $$D; set -e; \
+	  $(KLAYOUT) $(FLOW)/damage.py -rd cell=$* -rd gds=$< -rd lef=$(LEF_DIR)/$*.lef -rd out=$$D; \
+	  $(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$$D/spacing.gds -rd out=$$D/ctx >/dev/null; \
+	  r=0; GDS=$$D/ctx/$*_tap.gds TOP=$*_tap $(FLOW)/magic.sh $(FLOW)/magic_drc.tcl $$D/magic_drc.log MAGIC_DRC > $$D/drc_magic.txt || r=$$?; \
+	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(li\.3\|met1\.2\))' $$D/drc_magic.txt; then echo "CAUGHT $* spacing by magic_drc"; else echo "MISSED $* spacing by magic_drc (rc=$$r)"; false; fi; \
+	  r=0; $(FLOW)/klayout_drc.sh $$D/spacing.gds $* $$D/klayout_drc > $$D/drc_klayout.txt || r=$$?; \
+	  if [ $$r -eq 1 ] && grep -q '^KLAYOUT_DRC_RULE .* \(li\.3\|m1\.2\)$$' $$D/drc_klayout.txt; then echo "CAUGHT $* spacing by klayout_drc"; else echo "MISSED $* spacing by klayout_drc (rc=$$r)"; false; fi; \
+	  for f in nocontact swap; do \
+	    CELL=$* GDS=$$D/$$f.gds REF=$(CDL_DIR)/$*/$*.cdl OUT=$$D/ext_$$f $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl $$D/ext_$$f/magic_ext.log MAGIC_EXT > $$D/ext_$$f.txt || true; \
+	    r=0; $(FLOW)/lvs.sh $* $$D/ext_$$f/$*.lvs.spice $(CDL_DIR)/$*/$*.cdl $$D/ext_$$f > $$D/lvs_$$f.txt || r=$$?; \
+	    if [ $$r -eq 1 ] && grep -q '^LVS $* FAIL Final result:' $$D/lvs_$$f.txt; then echo "CAUGHT $* $$f by lvs"; else echo "MISSED $* $$f by lvs: $$(cat $$D/ext_$$f.txt $$D/lvs_$$f.txt)"; false; fi; \
+	  done; \
+	  r=0; $(FLOW)/lef_check.sh $* $$D/lefmove.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef > $$D/lef.txt || r=$$?; \
+	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*not inside' $$D/lef.txt; then echo "CAUGHT $* lefmove by lef_check"; else echo "MISSED $* lefmove by lef_check"; false; fi)
+
+# ---- self-test on the stand-in (kit inv_1 written out as our generator would) ---------------
+# Everything lands in build/ only. The XOR check is expected to FAIL on the stand-in (it IS a kit
+# cell): xor_kit_caught.ok records that xor_kit.py caught it.
+SELFTEST_IN := build/standin/gds/$(STANDIN).gds build/standin/lef/$(STANDIN).lef build/standin/cells/$(STANDIN)/$(STANDIN).cdl
+$(SELFTEST_IN) &: $(FLOW)/standin.py $(KIT_GDS)
+	@$(KLAYOUT) $(FLOW)/standin.py -rd kitcell=sky130_fd_sc_hd__inv_1 -rd name=$(STANDIN) -rd out=build/standin
+build/standin/cases/$(STANDIN).sp: tests/cases/rebank_inv_1.sp
+	@mkdir -p $(@D) && sed 's/rebank_inv_1/$(STANDIN)/g' $< > $@.tmp && mv $@.tmp $@
+
+$(CHK)/$(STANDIN)/xor_kit_caught.ok: build/standin/gds/$(STANDIN).gds $(FLOW)/xor_kit.py
+	$(call run,if $(KLAYOUT) $(FLOW)/xor_kit.py -rd cell=$(STANDIN) -rd gds=$<; then \
+	  echo "MISSED $(STANDIN) kit copy by xor_kit"; false; else echo "CAUGHT $(STANDIN) kit copy by xor_kit"; fi)
+
+signoff-selftest: $(SELFTEST_IN) build/standin/cases/$(STANDIN).sp $(CHK)/$(STANDIN)/xor_kit_caught.ok
+	@$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef \
+	  CDL_DIR=build/standin/cells BENCH_DIR=build/standin/cases signoff-selftest-inner
+.PHONY: signoff-selftest-inner
+signoff-selftest-inner: $(foreach t,drc_magic drc_klayout lvs lef damage $(addprefix sim_,$(SIM_CORNERS)),$(CHK)/$(STANDIN)/$(t).ok)
+	@:
+
+.DEFAULT_GOAL := $(_checks_prev_goal)

@@ -1,0 +1,69 @@
+# flow/standin.py -- TEST ONLY: write a kit cell out as a stand-in for a Rebank cell,
+# in the form our generator writes (build/ only, never committed).
+#
+#   klayout -b -r flow/standin.py -rd kitcell=sky130_fd_sc_hd__inv_1 -rd name=standin_inv_1 \
+#           -rd out=build/standin [-rd ports="A VGND VNB VPB VPWR Y"]
+#
+# The files are laid out like the project's inputs (build/gds, lef, cells/NAME) under OUT:
+# Writes  OUT/gds/NAME.gds : top cell NAME, kit shapes flattened; kit-only layers dropped
+#                        (pin shapes xx/16, 122/16, 83/44 text, 236/0 boundary), prBoundary 235/4
+#                        added from the kit's 236/0 outline (our generator's convention).
+#         OUT/cells/NAME/NAME.cdl : .subckt NAME <ports> with X-instances derived from the kit spice netlist.
+#         OUT/lef/NAME.lef : the kit's LEF macro, renamed.
+# Prints  STANDIN <name> OK
+import os, re, sys
+import klayout.db as db
+
+pdk = os.environ["PDK_ROOT"]
+kit = pdk + "/sky130A/libs.ref/sky130_fd_sc_hd"
+src = db.Layout()
+src.read(kit + "/gds/sky130_fd_sc_hd.gds")
+kc = src.cell(kitcell)
+if kc is None:
+    print("STANDIN %s FAIL no kit cell %s" % (name, kitcell)); sys.exit(1)
+for d in ("gds", "lef", "cells/" + name):
+    os.makedirs(os.path.join(out, d), exist_ok=True)
+
+ly = db.Layout(); ly.dbu = src.dbu
+top = ly.create_cell(name)
+drop = {(122, 16), (83, 44), (236, 0)} | {(l, 16) for l in range(60, 80)}
+outline = None
+for li in src.layer_indexes():
+    inf = src.get_info(li)
+    reg_shapes = db.Shapes()
+    it = kc.begin_shapes_rec(li)
+    if (inf.layer, inf.datatype) == (236, 0):
+        outline = db.Region(it).bbox()
+        continue
+    if (inf.layer, inf.datatype) in drop:
+        continue
+    tl = ly.layer(inf.layer, inf.datatype)
+    while not it.at_end():
+        top.shapes(tl).insert(it.shape(), it.trans())
+        it.next()
+top.shapes(ly.layer(235, 4)).insert(outline)
+ly.write(os.path.join(out, "gds", name + ".gds"))
+
+# CDL: kit spice netlist (X-instances already, sky130_fd_pr__ names), renamed
+text = open(kit + "/spice/sky130_fd_sc_hd.spice").read()
+m = re.search(r"^\.subckt %s (.*?)\n(.*?)^\.ends" % re.escape(kitcell), text, re.M | re.S | re.I)
+kports, body = m.group(1).split(), m.group(2)
+po = (ports.split() if "ports" in globals() else kports)
+assert sorted(po) == sorted(kports)
+def um(mo):  # kit spice writes w=650000u (scaled by .option scale=1e-6): write plain um like our CDLs
+    v = mo.group(2).lower()
+    mult = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "": 1.0}
+    num = re.match(r"([0-9.e+-]+)([a-z]*)", v)
+    val = float(num.group(1)) * mult[num.group(2)[:1]]  # metres x scale 1e-6 -> um
+    return "%s=%g" % (mo.group(1), val)
+body = re.sub(r"\b([wl])=(\S+)", um, body)
+with open(os.path.join(out, "cells", name, name + ".cdl"), "w") as f:
+    f.write("* stand-in derived from kit %s (test only)\n.subckt %s %s\n%s.ends\n" % (kitcell, name, " ".join(po), body))
+# LEF: the kit macro, renamed (header without the kit's NOWIREEXTENSIONATPIN, which OpenROAD warns about)
+lef = open(kit + "/lef/sky130_fd_sc_hd.lef").read()
+m = re.search(r"^MACRO %s\n.*?^END %s\n" % (re.escape(kitcell), re.escape(kitcell)), lef, re.M | re.S)
+macro = m.group(0).replace(kitcell, name)
+with open(os.path.join(out, "lef", name + ".lef"), "w") as f:
+    f.write('VERSION 5.7 ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\n'
+            + macro + "END LIBRARY\n")
+print("STANDIN %s OK" % name)

@@ -1,0 +1,153 @@
+# flow/: per-cell sign-off scripts
+
+Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
+It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
+the repository root. Everything a script writes goes under `build/`, which is git-ignored.
+Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2. PDK at `$PDK_ROOT`.
+
+Inputs for a cell `C`: `build/gds/C.gds` (top cell `C`), `lef/C.lef`, `cells/C/C.cdl`, `tests/cases/C.sp`.
+Kit cells are read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/` at run time and never copied into the repository.
+
+## Make (flow/checks.mk)
+
+```sh
+make -f flow/checks.mk -j8 signoff                     # every cell in cells/*: all checks
+make -f flow/checks.mk -j8 signoff-rebank_inv_1        # one cell
+make -f flow/checks.mk build/check/rebank_inv_1/lvs.ok # one check
+make -f flow/checks.mk -j8 signoff-damage              # planted faults for every cell
+make -f flow/checks.mk -j8 signoff-kit                 # extract + simulate sky130_fd_sc_hd__inv_1/2 (comparison)
+make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the kit-inv_1 stand-in
+```
+- Variables: `CELLS`, `KIT_CELLS`, `SIM_CORNERS` (default `tt ss`), `GDS_DIR`, `LEF_DIR`, `CDL_DIR`, `BENCH_DIR`.
+- Stamps are written under `build/check/C/`:
+  - `drc_magic.ok`, `drc_klayout.ok`, `ext.ok`, `lvs.ok`, `xor_kit.ok`, `lef.ok`, `sim_<corner>.ok`;
+  - `signoff.ok`, which needs all of the above;
+  - `damage.ok`.
+- A stamp holds the check's verdict lines. It is written only when the check passes: the output goes to `.tmp` and is then renamed.
+- `build/check/C/<check>.ok.log` keeps the output of the last run.
+- The rules depend on the real files: the inputs and the script files themselves.
+- The file keeps the includer's default goal. It also lists its intermediate files in `.PRECIOUS`, so make does not delete them.
+- GDS rule: `build/gds/C.gds` is a plain prerequisite. If the top Makefile has a rule that generates it, make runs that rule first.
+
+## The scripts
+
+| script | usage | verdict | wall time* |
+|---|---|---|---|
+| `context.py` | `klayout -b -r flow/context.py -rd cell=C [-rd gds=build/gds/C.gds] [-rd out=build/ctx]` → `C_tap.gds` (tap\|C\|tap) and `C_array.gds` (2 rows, each `tap inv_1 C C C inv_1 tap`; row 2 is FS: mirrored about X at y=5.44) | `CONTEXT C OK <width>` | 1.7–1.8 s |
+| `magic_drc.tcl` (via `magic.sh`) | `GDS=build/ctx/C_tap.gds TOP=C_tap flow/magic.sh flow/magic_drc.tcl LOG MAGIC_DRC` | `MAGIC_DRC <top> <n>` + `MAGIC_DRC_RULE <top> <tiles> <reason>` | 1.0 s each (tap, array) |
+| `klayout_drc.sh` | `flow/klayout_drc.sh GDS TOP OUTDIR` (the make rule runs it on `C_array`) | `KLAYOUT_DRC <top> <n>` + `KLAYOUT_DRC_RULE <top> <n> <rule>` | 2.9–3.3 s |
+| `magic_ext.tcl` (via `magic.sh`) | `CELL=C flow/magic.sh flow/magic_ext.tcl build/ext/C/magic_ext.log MAGIC_EXT`; kit cell: add `KIT=1`; overrides `GDS= REF= OUT=` | `MAGIC_EXT C OK devices= caps= ports=` | 0.4 s (ours); 2.0 s (kit: reads the 4 MB kit GDS) |
+| `lvs.sh` | `flow/lvs.sh C [layout.spice] [schematic.cdl] [outdir]` | `LVS C PASS\|FAIL <why>` | 0.03 s |
+| `xor_kit.py` | `klayout -b -r flow/xor_kit.py -rd cell=C [-rd gds=...]` | `XOR_KIT C compared=N equal=K skipped=S nearest=<kit cell> xor_area=<um2>` | 1.8 s |
+| `lef_check.sh` (+`lef_check.py`) | `flow/lef_check.sh C [lef] [gds] [cdl] [outdir]` | `LEFGDS C PASS\|FAIL ...`, then `LEF C PASS\|FAIL` | 1.9 s (OpenROAD 0.15 s) |
+| `sim.py` | `python3 flow/sim.py C [tt ss ff ssn40 fs sf] [--bench] [--netlist] [--out]` | `SIM C <corner> PASS\|FAIL tp_..=ps slew_..=ps cin_..=fF` + `build/sim/C/<corner>/result.txt` | 4.8–5.6 s per run; corners run in parallel (tt+ss 5.1 s) |
+| `damage.py` | `klayout -b -r flow/damage.py -rd cell=C [-rd gds= -rd lef= -rd out=build/damage/C -rd pins="A Y"]` | `DAMAGE C OK <what>` | 2.2 s; the whole `damage.ok` takes 16 s (serial) |
+| `standin.py` | test only: `klayout -b -r flow/standin.py -rd kitcell=sky130_fd_sc_hd__inv_1 -rd name=standin_inv_1 -rd out=build/standin` | `STANDIN ... OK` | 2.0 s |
+| `magic.sh` | `flow/magic.sh SCRIPT LOG TAG`: runs Magic in batch mode with the sky130A magicrc, prints only `^TAG` lines; **no verdict line = failure** (exit 2) | – | – |
+
+\*Times were measured with load average about 2 on 8 cores, 3 runs each. KLayout needs about 2.4 s just to start (`klayout -b -r /dev/null`), and ngspice spends about 3.5 s parsing the models. From clean, `make -j8 signoff-selftest` takes about 13 s wall. `signoff-kit` (2 cells × tt, ss) takes 7 s. A rerun with nothing changed takes 0.01 s.
+
+### What each check does and what makes it fail
+- **context.py**: the width comes from the boundary layer: 235/4, else 81/4 (kit: 236/0, else 81/4), never from the bbox.
+  - It fails if the boundary is not (0,0)–(W,2.72), if W is not a multiple of 0.46, if dbu ≠ 0.001, or if the cell's name clashes with a kit cell.
+- **magic_drc.tcl**: `gds read`, flatten, `box grow c 2um`, `drc style drc(full)`, `drc euclidean on`, `drc check`, `drc catchup`, `drc list count total`.
+  - It fails on a missing file or cell, or on an empty layout (exit 2).
+  - A lone cell always shows nwell.4/LU.2/LU.3, so the flow checks C_tap and C_array only.
+- **klayout_drc.sh**: runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd top_cell=...` and counts the `<item>`s in the lyrdb, per rule.
+  - It fails (exit 2) if no report was written or the report is for another cell.
+  - Pass absolute paths: the deck resolves a relative `report=` against the GDS folder. The wrapper does this for you.
+  - KLayout exits 0 even when it cannot write the report.
+- **magic_ext.tcl**: see the conventions below.
+  - After extraction it checks that the `.subckt` line of both netlists is exactly the CDL's port list, and that at least one device was extracted.
+- **lvs.sh**: PASS requires that the last `Final result:` line is `Circuits match uniquely.` and that the report has no `Property errors`.
+- **xor_kit.py**: layers 65/20, 65/44, 66/20, 67/20, 68/20, flattened and merged.
+  - C is compared with every kit cell whose boundary has the same W×H, in all 4 box-preserving orientations (R0, MX, MY, R180), so a mirrored copy is caught too.
+  - `compared=0` passes: no kit cell has that size.
+  - It only rules out exact copies. A copy with one changed shape would not count as "equal", so read `nearest=`/`xor_area=` for near-copies.
+- **lef_check**:
+  - (a) OpenROAD `read_lef` of the kit `nom.tlef` and then `lef/C.lef`. Any `[WARNING`/`[ERROR` line fails the check, and the master must then exist with SITE unithd.
+  - (b) `lef_check.py` parses the LEF by hand. It checks:
+    - SITE unithd, and that SIZE equals the GDS boundary;
+    - every pin RECT on li1/met1/nwell lies inside the merged 67/20, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
+    - every li1/met1 pin RECT lies on the net (li1–mcon–met1 connectivity) that carries the GDS label of the same name;
+    - the LEF pins equal the CDL ports.
+- **sim.py**: see the bench convention below.
+- **damage.py / `damage.ok`**:
+  - spacing fault: li1 grown to 0.10 µm from another shape. It must be reported as `li.3`/`met1.2` by Magic (in C_tap) and as `li.3`/`m1.2` by the KLayout deck. Exit 1, not an error.
+  - the only licon of a poly net removed, and labels A↔Y swapped: netgen must run and report a mismatch.
+  - a LEF pin RECT moved 0.2 µm: LEFGDS must report "not inside".
+  - On the stand-in all four faults are caught by all checks; `xor_kit` also catches the stand-in itself as a copy of inv_1 (`xor_kit_caught.ok`).
+  - Checked by hand as well: a wrong W in the CDL → `Property errors`; a rewired gate → mismatch; a LEF with a pin rect on the other net → `is on net Y`; a renamed LEF pin → fails; the kit's LEF header → OpenROAD warning, FAIL; a wrong FUNCTION in a bench → logic errors, FAIL; a bench `.meas` that cannot be met → FAIL.
+
+## GDS conventions Magic needs to extract the ports (checked on the stand-in)
+
+With the sky130A magicrc, Magic reads **text on the `/5` purposes (67/5, 68/5, 64/5, 64/59) as plain text labels, not ports**. Only pin shapes on xx/16 (67/16, 68/16, 64/16, 122/16) make ports. Our GDS has no pin shapes, so a plain `extract` gives `.subckt C` with **no ports at all**.
+`magic_ext.tcl` runs `readspice <file holding the CDL's .subckt line>` after `load`. That turns every label whose text matches a CDL port name into a port, in the CDL's order (`A VGND VNB VPB VPWR Y`). The same step also fixes the GDS port order (`VNB VPB VGND VPWR A Y` for the kit GDS).
+For this to give the right nets, the GDS must have:
+- **Signal pins**: a text on **67/5** whose position lies on the pin's **li1 (67/20)** shape. One text is enough; more texts with the same name are fine (the kit has two Y texts).
+  - A text off its shape (tested: A moved to empty space) names nothing. The gate net then comes out as `a_64_199#`, and LVS fails.
+  - A signal text on 68/5 over li1 also names nothing.
+- **VPWR / VGND**: a text on **68/5** on the met1 rail, e.g. at (0.23, 2.72) and (0.23, 0) like the kit. A text on 67/5 on the li1 rail underneath also worked.
+- **VPB**: a text on **64/5** inside the **nwell (64/20)**, e.g. (0.23, 2.72).
+  - If it is missing, or moved out of the nwell, the PMOS body becomes `w_n38_261#`. The port check or LVS then fails.
+- **VNB**: a text on **64/59** (SUBTXT). Magic attaches it to the substrate/pwell.
+  - If it is missing, the NMOS body becomes `VSUBS` and the VNB port is absent. The port check and LVS fail.
+  - Caveat: even a 64/59 text placed inside the nwell still named the substrate VNB and passed. Magic's pwell generation grows around the text, so the position of the VNB text is not really checked; put it at (0.23, 0) like the kit.
+- Boundary 235/4 (and 81/4) at (0,0)–(W,2.72). The port and label positions are otherwise free.
+- Every label named like a CDL port must exist. The port check in `magic_ext.tcl` fails when a port is missing.
+
+## Bench convention (tests/cases/C.sp, run by flow/sim.py)
+
+A bench is a SPICE fragment: the DUT instance with positional ports in CDL order, the load, and `*@` directives:
+```
+*@ INPUTS A
+*@ OUTPUTS Y
+*@ FUNCTION Y = !A                        # ! ~ & | ^ ( ), names are nets; one line per output
+*@ STIMULUS walk period=2n slew=50p       # runner-made PWL sources V_<in>, 20-80 % slew
+*@ EXPECT <time> <net> <0|1>              # extra checks for hand-made stimuli (sequential cells)
+X1 A VGND VGND VPWR VPWR Y rebank_inv_1
+CL Y 0 5f
+```
+- `walk` drives the inputs along an Euler circuit of the input hypercube. Every single-input change, from every input state and in both directions, happens once: n·2ⁿ edges (inverter: A 0→1→0; nand2: 8).
+- Just before each next edge, every input must be within 10 % of a rail, and every output within 10 % of the rail its FUNCTION predicts.
+- For every edge that changes an output, the runner adds `.meas` lines:
+  - the 50 % delay `tp_<in>_<out>_<rise|fall>`;
+  - the 20–80 % output slew `slew_<out>_<rise|fall>` (the kit Liberty also uses 20/80).
+- `cin_<in>` = |∫I(V_in)| / vdd over each edge of that input, averaged over the edges. It includes the Miller charge of the switching output.
+- `result.txt` keeps the worst case over all edges of an arc, together with corner, lib, temp, vdd, model file, netlist, bench, logic_checks, wall_s and status.
+- FAIL if:
+  - any `.meas` has no value (ngspice exits 0 and only prints `failed`);
+  - any logic sample is wrong;
+  - ngspice prints an `Error`;
+  - the bench has no FUNCTION/EXPECT (a bench that checks nothing is refused).
+- Corners use the **combined** model set (`libs.tech/combined/sky130.lib.spice`):
+  - `tt` 27 °C 1.80 V; `ss` 125 °C 1.60 V; `ff` −40 °C 1.95 V; `ssn40` (ss) −40 °C 1.60 V; `fs`/`sf` 27 °C 1.80 V.
+  - `.spiceinit` is copied from `libs.tech/combined/spinit`.
+  - The model file already sets MC_MM_SWITCH=0.
+
+All four inverter benches are identical except for the cell name: A driven 0→1→0, 50 ps slew, 2 ns steps, 5 fF on Y, VNB=VGND, VPB=VPWR.
+Kit comparison, extracted from the kit GDS with our script (pex netlist, combined models):
+
+| cell | corner | tp fall / rise (ps) | slew fall / rise (ps) | Cin A (fF) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt | 43.6 / 76.6 | 29.7 / 67.3 | 2.43 |
+| sky130_fd_sc_hd__inv_1 | ss | 60.0 / 96.9 | 43.9 / 90.3 | 2.40 |
+| sky130_fd_sc_hd__inv_2 | tt | 32.6 / 54.5 | 20.4 / 37.4 | 4.70 |
+| sky130_fd_sc_hd__inv_2 | ss | 44.5 / 67.0 | 25.7 / 49.5 | 4.65 |
+
+Compared with the kit's tt_025C_1v80 Liberty for inv_1 at 53 ps input slew and 5 fF (read by linear interpolation):
+- Liberty: fall 46.0 ps, rise 64.7 ps; fall slew 30.9 ps, rise slew 51.8 ps; A capacitance 2.30 fF.
+- Our falling edges and Cin agree.
+- Our rising edges are slower: delay +18 %, slew +30 %. The `libs.tech/ngspice` model set gave 71.6 / 59.4 ps for the rise.
+- Compare our cells only with kit cells simulated the same way, never with the Liberty (see also /work/shared/notes/models.md).
+
+## Pitfalls found (beyond the shared notes)
+1. **Labels on xx/5 give no ports in Magic.** See above; `readspice` fixes it, and `magic_ext.tcl` checks the resulting port list.
+2. **The KLayout deck and relative paths.** `report=` is resolved against the input GDS's folder. KLayout then exits 0 after "Unable to open file", so the wrapper checks that the report exists.
+3. **Make deletes the intermediate stamps/GDS** unless they are listed in `.PRECIOUS`, and `.PRECIOUS` only matches the **exact** target patterns of the rules; a generic `%.ok` does not match.
+4. **Make pattern rules:** only the first `%` of a prerequisite is replaced, so `cells/%/%.cdl` needs `.SECONDEXPANSION` and `$$*`. A pattern rule with several targets is a grouped rule, so each sim corner needs its own rule (made with `eval`).
+5. **The kit LEF header's `NOWIREEXTENSIONATPIN ON`** makes OpenROAD print `[WARNING ODB-0220] ... LEFPARS-2008`. Our LEF check counts any warning as a failure, so the generator must not write that line.
+6. **Magic batch mode:** a Tcl error, or a `gds read` of a missing file, does not stop Magic, and it exits 0. Loading a missing cell creates an empty one, which is DRC-clean. The scripts therefore check for the file and the cell, the scripts are wrapped in `catch`, and `magic.sh` treats "no verdict line" as a failure.
+7. **Magic's DRC totals differ.** `drc list count total` (for example 6) is not the sum of the boxes in `drc listall why` (13). The verdict uses the count; the rule lines list the boxes.
+8. **Context coverage:** C_array covers R0 and FS abutment (C next to C, and next to kit inv_1/tap). It does not cover a cell abutting its own mirror image (FN/S orientations, which placers may also use for SYMMETRY X Y). Add that case if the placer is allowed to use it.
+9. A LEF `POLYGON`/`PATH` in a PIN is reported as unsupported by the hand parser (FAIL), not silently skipped.
