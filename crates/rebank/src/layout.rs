@@ -1,0 +1,410 @@
+//! Front-end geometry of a placed cell (diffusion, gates, contacts, poly-contact candidates)
+//! and the assembly of the finished cell from it and the routing.
+
+use std::collections::BTreeMap;
+
+use crate::geom::{Layer, Rect, Shape};
+use crate::netlist::{Kind, Netlist};
+use crate::place::{span, terminals, Placement};
+use crate::rules::{self, template as t};
+
+/// A row of licons on one diffusion column and the li1 strip over them.
+#[derive(Debug, Clone)]
+pub struct DiffContact {
+    pub net: String,
+    pub licons: Vec<Rect>,
+    /// The strip; for a rail net on its own row it runs into the li1 rail.
+    pub li: Rect,
+}
+
+/// A candidate poly contact of a gate segment: licon, its li1 (li.5 in one direction) and the
+/// poly it adds (pad plus the jog and extension joining it to the segment).
+#[derive(Debug, Clone)]
+pub struct PadCandidate {
+    pub segment: usize,
+    pub licon: Rect,
+    pub li: Rect,
+    pub poly: Vec<Rect>,
+}
+
+/// One connected piece of gate poly (one or two transistors' gates).
+#[derive(Debug, Clone)]
+pub struct Segment {
+    pub net: String,
+    pub poly: Rect,
+}
+
+#[derive(Debug, Clone)]
+pub struct Frontend {
+    pub sites: usize,
+    pub width: i64,
+    pub diffs: Vec<(Kind, Rect)>,
+    pub gates: Vec<(Kind, Rect)>,
+    pub segments: Vec<Segment>,
+    pub contacts: Vec<DiffContact>,
+    pub candidates: Vec<PadCandidate>,
+}
+
+/// The li1 rails as drawn (full width, under the met1 rails).
+pub fn li_rails(width: i64) -> [(Rect, &'static str); 2] {
+    [
+        (Rect::new(0, -t::RAIL_LI_HALF, width, t::RAIL_LI_HALF), "VGND"),
+        (Rect::new(0, t::HEIGHT - t::RAIL_LI_HALF, width, t::HEIGHT + t::RAIL_LI_HALF), "VPWR"),
+    ]
+}
+
+pub const TOP_ROW: usize = (t::HEIGHT / t::ROW) as usize;
+
+/// A device's diffusion must fit its row of the template.
+pub fn fits_row(d: &crate::netlist::Device) -> Result<(), String> {
+    let max = match d.kind {
+        Kind::Nfet => t::NDIFF_Y1_MAX - t::NDIFF_Y0,
+        Kind::Pfet => t::PDIFF_Y1 - t::PDIFF_Y0_MIN,
+    };
+    if d.w > max {
+        return Err(format!(
+            "{}: W={} um does not fit the row (at most {} um): split it into parallel fingers",
+            d.name,
+            crate::geom::um(d.w),
+            crate::geom::um(max)
+        ));
+    }
+    Ok(())
+}
+
+/// Build the front end; Err if a device cannot be drawn in the row (too wide, no licon room).
+pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
+    let width = p.sites as i64 * t::SITE;
+    let mut diffs = Vec::new();
+    let mut gates = Vec::new();
+    let mut segs: Vec<(String, Rect, Kind, i64)> = Vec::new(); // net, poly, kind, gate centre
+    // (kind, boundary) -> (net, y-range intersection)
+    let mut bounds: BTreeMap<(Kind, usize), (String, i64, i64, usize)> = BTreeMap::new();
+    for q in &p.placed {
+        let d = &nl.devices[q.device];
+        let k = span(d.l);
+        fits_row(d)?;
+        let (y0, y1) = match d.kind {
+            Kind::Nfet => (t::NDIFF_Y0, t::NDIFF_Y0 + d.w),
+            Kind::Pfet => (t::PDIFF_Y1 - d.w, t::PDIFF_Y1),
+        };
+        let xl = t::SITE * q.slot as i64;
+        let xr = t::SITE * (q.slot + k) as i64;
+        let enc = rules::LICON_SIZE.nm / 2 + rules::LICON_DIFF_ENC.nm;
+        diffs.push((d.kind, Rect::new(xl - enc, y0, xr + enc, y1)));
+        let gc = (xl + xr) / 2;
+        let gate = Rect::new(gc - d.l / 2, y0, gc + d.l / 2, y1);
+        gates.push((d.kind, gate));
+        let poly = Rect::new(gate.x0, y0 - rules::POLY_ENDCAP.nm, gate.x1, y1 + rules::POLY_ENDCAP.nm);
+        segs.push((d.gate.clone(), poly, d.kind, gc));
+        let (ln, rn) = terminals(nl, q);
+        for (b, net) in [(q.slot, ln), (q.slot + k, rn)] {
+            let e = bounds.entry((d.kind, b)).or_insert((net.clone(), y0, y1, 0));
+            if e.0 != net {
+                return Err(format!("placement shares a contact between nets {} and {}", e.0, net));
+            }
+            e.1 = e.1.max(y0);
+            e.2 = e.2.min(y1);
+            e.3 += 1;
+        }
+    }
+    // Merge an nfet gate and a pfet gate of one net in one column into a single straight poly.
+    let mut segments: Vec<Segment> = Vec::new();
+    let mut used = vec![false; segs.len()];
+    for a in 0..segs.len() {
+        if used[a] {
+            continue;
+        }
+        let mut poly = segs[a].1;
+        for b in a + 1..segs.len() {
+            if !used[b] && segs[b].0 == segs[a].0 && segs[b].3 == segs[a].3 && segs[b].2 != segs[a].2 && segs[b].1.x0 == poly.x0 && segs[b].1.x1 == poly.x1 {
+                poly = poly.hull(&segs[b].1);
+                used[b] = true;
+            }
+        }
+        used[a] = true;
+        segments.push(Segment { net: segs[a].0.clone(), poly });
+    }
+    // Diffusion contacts: every terminal except an internal node shared by exactly two devices
+    // that nothing else touches (a series stack's middle needs no contact).
+    let mut contacts = Vec::new();
+    for ((kind, b), (net, ylo, yhi, count)) in &bounds {
+        let gate_use = nl.devices.iter().any(|d| &d.gate == net);
+        let sd_use = nl.devices.iter().map(|d| (d.drain == *net) as usize + (d.source == *net) as usize).sum::<usize>();
+        let is_port = nl.ports.iter().any(|p| p == net);
+        if !gate_use && !is_port && *count == 2 && sd_use == 2 {
+            continue;
+        }
+        let rail = net == kind.rail();
+        let half = rules::LICON_SIZE.nm / 2;
+        let edge = half + rules::LICON_DIFF_ENC_ONE_DIR.nm;
+        let li_reach = half + rules::LI_ENC_LICON.nm; // li1 must reach this far past a licon
+        let (mut cmin, mut cmax) = (ylo + edge, yhi - edge);
+        if !rail {
+            // Keep the strip's li1 li.3 away from the li1 rails.
+            cmin = cmin.max(t::RAIL_LI_HALF + rules::LI_SPACE.nm + li_reach);
+            cmax = cmax.min(t::HEIGHT - t::RAIL_LI_HALF - rules::LI_SPACE.nm - li_reach);
+        }
+        if cmax < cmin {
+            return Err(format!("no room for a licon on net {net} at x={} um", crate::geom::um(t::SITE * *b as i64)));
+        }
+        let pitch = rules::LICON_SIZE.nm + rules::LICON_SPACE.nm;
+        let n = (cmax - cmin) / pitch + 1;
+        let first = snap(cmin + ((cmax - cmin) - (n - 1) * pitch) / 2);
+        let x = t::SITE * *b as i64;
+        let licons: Vec<Rect> = (0..n).map(|i| Rect::centred(x, first + i * pitch, half, half)).collect();
+        // The strip ends on routing-grid square edges, so grid nodes above or below join it.
+        let edge = |y: i64| (y - t::ROW / 2).div_euclid(t::ROW) * t::ROW + t::ROW / 2;
+        let (mut y0, mut y1) = (edge(first - li_reach), edge(first + (n - 1) * pitch + li_reach + t::ROW - 1));
+        if rail {
+            match kind {
+                Kind::Nfet => y0 = 0,
+                Kind::Pfet => y1 = t::HEIGHT,
+            }
+        }
+        contacts.push(DiffContact { net: net.clone(), licons, li: Rect::new(x - half, y0, x + half, y1) });
+    }
+    let front = Frontend { sites: p.sites, width, diffs, gates, segments, contacts, candidates: Vec::new() };
+    let candidates = pad_candidates(&front);
+    Ok(Frontend { candidates, ..front })
+}
+
+fn snap(v: i64) -> i64 {
+    (v / 5) * 5
+}
+
+/// Every legal poly-contact of every segment: the pad on the gate or jogged up to half a site
+/// aside, at any row of the routing grid (the licon may sit up to 80 nm off the row so the
+/// channel between the diffusion rows can hold it), with its li1 stretched either across or
+/// along (li.5).  Each is clear of all diffusion (poly.4, licon.14, licon.9), of every other
+/// segment's poly (poly.2) and of the cell edge.
+fn pad_candidates(f: &Frontend) -> Vec<PadCandidate> {
+    let half = rules::LICON_SIZE.nm / 2;
+    let reach = half + rules::LI_ENC_LICON.nm;
+    let mut out = Vec::new();
+    for (si, s) in f.segments.iter().enumerate() {
+        let gx = (s.poly.x0 + s.poly.x1) / 2;
+        for jog in [0, -1, 1, -2, 2] {
+            let x = gx + jog * t::COL;
+            for row in 1..TOP_ROW {
+                let found = (0..=16).flat_map(|k| if k == 0 { vec![0] } else { vec![-5 * k, 5 * k] }).find_map(|off| {
+                    let y = row as i64 * t::ROW + off;
+                    let licon = Rect::centred(x, y, half, half);
+                    let hx = half + rules::LICON_POLY_ENC.nm;
+                    let hy = half + rules::LICON_POLY_ENC_ONE_DIR.nm;
+                    let pad = Rect::centred(x, y, hx, hy);
+                    let mut poly = vec![Rect::new(pad.x0.min(s.poly.x0), pad.y0, pad.x1.max(s.poly.x1), pad.y1)];
+                    poly.push(Rect::new(s.poly.x0, pad.y0.min(s.poly.y0), s.poly.x1, pad.y1.max(s.poly.y1)));
+                    let clear_of_diff = f.diffs.iter().all(|(k, d)| {
+                        let lsp = if *k == Kind::Pfet { rules::POLY_LICON_TO_PDIFF.nm } else { rules::POLY_LICON_TO_DIFF.nm };
+                        !licon.overlaps(d) && licon.dist2(d) >= lsp * lsp && !poly[0].overlaps(d) && poly[0].dist2(d) >= rules::POLY_TO_DIFF.nm.pow(2)
+                    });
+                    // The extension may only cross diffusion where the segment already gates it.
+                    let ext = poly[1];
+                    let ext_ok = f.diffs.iter().all(|(_, d)| match ext.intersection(d) {
+                        None => ext.dist2(d) >= rules::POLY_TO_DIFF.nm.pow(2) || s.poly.dist2(d) < rules::POLY_TO_DIFF.nm.pow(2),
+                        Some(i) => s.poly.contains(&i),
+                    });
+                    let clear_of_poly = f.segments.iter().enumerate().all(|(oi, o)| {
+                        oi == si || poly.iter().all(|r| !r.overlaps(&o.poly) && r.dist2(&o.poly) >= rules::POLY_SPACE.nm.pow(2))
+                    });
+                    let inside = poly[0].x0 >= rules::POLY_SPACE.nm / 2 && poly[0].x1 <= f.width - rules::POLY_SPACE.nm / 2;
+                    (clear_of_diff && ext_ok && clear_of_poly && inside).then_some((licon, poly))
+                });
+                let Some((licon, poly)) = found else { continue };
+                let across = Rect::new(licon.x0 - rules::LI_ENC_LICON.nm, licon.y0, licon.x1 + rules::LI_ENC_LICON.nm, licon.y1);
+                let along = Rect::centred(licon.centre().0, licon.centre().1, half, reach);
+                for li in [across, along] {
+                    let edge = rules::LI_SPACE.nm / 2;
+                    if li.x0 >= edge && li.x1 <= f.width - edge {
+                        out.push(PadCandidate { segment: si, licon, li, poly: poly.clone() });
+                    }
+                }
+            }
+        }
+    }
+    out
+}
+
+/// Routing result, as the router hands it over.
+#[derive(Debug, Clone, Default)]
+pub struct Routing {
+    /// li1 grid nodes: (col, row) -> net.
+    pub li: BTreeMap<(usize, usize), String>,
+    /// met1 grid nodes.
+    pub m1: BTreeMap<(usize, usize), String>,
+    /// mcons at grid nodes.
+    pub vias: BTreeMap<(usize, usize), String>,
+    /// Chosen pad candidate per segment.
+    pub pads: Vec<usize>,
+    /// Pin access node per signal pin.
+    pub access: BTreeMap<String, (usize, usize)>,
+}
+
+pub fn li_square(col: usize, row: usize) -> Rect {
+    Rect::centred(col as i64 * t::COL, row as i64 * t::ROW, t::LI_NODE_HALF_X, t::LI_NODE_HALF_Y)
+}
+
+pub fn m1_node(col: usize, row: usize) -> Rect {
+    Rect::centred(col as i64 * t::COL, row as i64 * t::ROW, t::M1_NODE_HALF_X, t::M1_NODE_HALF_Y)
+}
+
+/// A text label: layer purpose (GDS layer, datatype), position, text.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Label {
+    pub gds: (i16, i16),
+    pub x: i64,
+    pub y: i64,
+    pub text: String,
+}
+
+/// The finished cell.
+#[derive(Debug, Clone)]
+pub struct Cell {
+    pub name: String,
+    pub width: i64,
+    pub sites: usize,
+    pub shapes: Vec<Shape>,
+    pub labels: Vec<Label>,
+    /// Gate regions (poly over diff), kept for the rule re-check and the .mag writer.
+    pub gates: Vec<(Kind, Rect)>,
+    /// Licons on poly, kept apart from licons on diffusion.
+    pub poly_licons: Vec<Rect>,
+}
+
+/// Assemble the cell's shapes from its front end and routing.
+pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
+    let w = f.width;
+    let mut shapes: Vec<Shape> = Vec::new();
+    let mut add = |layer: Layer, rect: Rect, net: Option<&str>| shapes.push(Shape { layer, rect, net: net.map(|s| s.to_string()) });
+    let h = t::HEIGHT;
+    // Template: boundary, areaid, wells, implants, rails.
+    add(Layer::PrBoundary, Rect::new(0, 0, w, h), None);
+    add(Layer::AreaIdSc, Rect::new(0, 0, w, h), None);
+    add(Layer::Nwell, Rect::new(-t::NWELL_OVERHANG, t::NWELL_Y0, w + t::NWELL_OVERHANG, t::NWELL_Y1), None);
+    add(Layer::Nsdm, Rect::new(0, t::NSDM_Y0, w, t::NSDM_Y1), None);
+    add(Layer::Psdm, Rect::new(0, t::PSDM_Y0, w, t::PSDM_Y1), None);
+    add(Layer::Hvtp, Rect::new(0, t::HVTP_Y0, w, t::HVTP_Y1), None);
+    add(Layer::Met1, Rect::new(0, -t::RAIL_M1_HALF, w, t::RAIL_M1_HALF), Some("VGND"));
+    add(Layer::Met1, Rect::new(0, h - t::RAIL_M1_HALF, w, h + t::RAIL_M1_HALF), Some("VPWR"));
+    add(Layer::Li, Rect::new(0, -t::RAIL_LI_HALF, w, t::RAIL_LI_HALF), Some("VGND"));
+    add(Layer::Li, Rect::new(0, h - t::RAIL_LI_HALF, w, h + t::RAIL_LI_HALF), Some("VPWR"));
+    let half = rules::MCON_SIZE.nm / 2;
+    for s in 0..f.sites as i64 {
+        let x = t::RAIL_MCON_OFFSET + s * t::SITE;
+        add(Layer::Mcon, Rect::centred(x, 0, half, half), Some("VGND"));
+        add(Layer::Mcon, Rect::centred(x, h, half, half), Some("VPWR"));
+    }
+    // Front end.
+    for (_, d) in &f.diffs {
+        add(Layer::Diff, *d, None);
+    }
+    for s in &f.segments {
+        add(Layer::Poly, s.poly, Some(&s.net));
+    }
+    for c in &f.contacts {
+        for l in &c.licons {
+            add(Layer::Licon, *l, Some(&c.net));
+        }
+    }
+    // npc: the template band plus each poly contact's enclosure, stretched to the band and
+    // merged with its neighbours where they would sit closer than npc.2.
+    let mut npc = vec![Rect::new(0, t::NPC_Y0, w, t::NPC_Y1)];
+    let mut poly_licons = Vec::new();
+    for (si, &ci) in r.pads.iter().enumerate() {
+        let c = &f.candidates[ci];
+        let net = &f.segments[si].net;
+        for p in &c.poly {
+            add(Layer::Poly, *p, Some(net));
+        }
+        add(Layer::Licon, c.licon, Some(net));
+        poly_licons.push(c.licon);
+        let e = c.licon.grow(rules::NPC_ENC_POLY_LICON.nm);
+        npc.push(Rect::new(e.x0, e.y0.min(t::NPC_Y1), e.x1, e.y1.max(t::NPC_Y0)));
+    }
+    let mut fills = Vec::new();
+    for a in 1..npc.len() {
+        for b in 1..npc.len() {
+            let (ra, rb) = (npc[a], npc[b]);
+            if ra.x1 <= rb.x0 && rb.x0 - ra.x1 < rules::NPC_SPACE.nm {
+                let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
+                if y0 < y1 {
+                    fills.push(Rect::new(ra.x1, y0, rb.x0, y1));
+                }
+            }
+        }
+        // Reach the cell edge rather than leave a sliver of npc spacing to the neighbour.
+        let ra = npc[a];
+        if ra.x0 < rules::NPC_SPACE.nm {
+            fills.push(Rect::new(0, ra.y0, ra.x0.max(1), ra.y1));
+        }
+        if w - ra.x1 < rules::NPC_SPACE.nm {
+            fills.push(Rect::new(ra.x1.min(w - 1), ra.y0, w, ra.y1));
+        }
+    }
+    for n in npc.into_iter().chain(fills) {
+        add(Layer::Npc, n, None);
+    }
+    // li1: diffusion-contact strips, pad li1, routed nodes (neighbouring squares overlap or touch).
+    for c in &f.contacts {
+        add(Layer::Li, c.li, Some(&c.net));
+    }
+    for (si, &ci) in r.pads.iter().enumerate() {
+        add(Layer::Li, f.candidates[ci].li, Some(&f.segments[si].net));
+    }
+    for ((col, row), net) in &r.li {
+        add(Layer::Li, li_square(*col, *row), Some(net));
+    }
+    for ((col, row), net) in &r.m1 {
+        add(Layer::Met1, m1_node(*col, *row), Some(net));
+    }
+    for ((col, row), net) in &r.vias {
+        add(Layer::Mcon, li_square(*col, *row), Some(net));
+    }
+    let mut shapes = shapes;
+    merge_runs(&mut shapes);
+    // Labels: signal pins at their access node on li1 (67/5); supplies as the kit labels them.
+    let mut labels = Vec::new();
+    for (pin, (col, row)) in &r.access {
+        labels.push(Label { gds: (67, 5), x: *col as i64 * t::COL, y: *row as i64 * t::ROW, text: pin.clone() });
+    }
+    let x = t::RAIL_MCON_OFFSET;
+    labels.push(Label { gds: (68, 5), x, y: 0, text: "VGND".into() });
+    labels.push(Label { gds: (68, 5), x, y: h, text: "VPWR".into() });
+    labels.push(Label { gds: (64, 5), x, y: h, text: "VPB".into() });
+    labels.push(Label { gds: (64, 59), x, y: 0, text: "VNB".into() });
+    let _ = nl;
+    Cell { name: nl.cell.clone(), width: w, sites: f.sites, shapes, labels, gates: f.gates.clone(), poly_licons }
+}
+
+/// Merge rectangles of one layer and net that continue one another exactly (same x span
+/// stacked vertically, or same y span side by side), so the views list few, whole shapes.
+fn merge_runs(shapes: &mut Vec<Shape>) {
+    shapes.sort();
+    shapes.dedup();
+    loop {
+        let mut merged = false;
+        'outer: for i in 0..shapes.len() {
+            for j in i + 1..shapes.len() {
+                let (a, b) = (&shapes[i], &shapes[j]);
+                if a.layer != b.layer || a.net != b.net {
+                    continue;
+                }
+                let (ra, rb) = (a.rect, b.rect);
+                let vert = ra.x0 == rb.x0 && ra.x1 == rb.x1 && ra.y1 >= rb.y0 && rb.y1 >= ra.y0;
+                let horz = ra.y0 == rb.y0 && ra.y1 == rb.y1 && ra.x1 >= rb.x0 && rb.x1 >= ra.x0;
+                if vert || horz || ra.contains(&rb) || rb.contains(&ra) {
+                    let h = ra.hull(&rb);
+                    shapes[i].rect = h;
+                    shapes.remove(j);
+                    merged = true;
+                    break 'outer;
+                }
+            }
+        }
+        if !merged {
+            break;
+        }
+    }
+    shapes.sort();
+}

@@ -1,0 +1,89 @@
+//! LEF writer (lef21): SITE unithd, CLASS CORE, SYMMETRY X Y, pins on li1 (signals) and met1
+//! (rails), the wells as VPB/VNB, and every other conductor as OBS.
+
+use lef21::*;
+
+use crate::geom::{Layer, Rect};
+use crate::layout::Cell;
+use crate::netlist::{Direction, Netlist};
+use crate::rules::template as t;
+
+fn d(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0), d(r.y0)), LefPoint::new(d(r.x1), d(r.y1))))
+}
+
+fn layer(name: &str, rs: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(rect).collect(), ..Default::default() }
+}
+
+fn pin(name: &str, dir: LefPinDirection, use_: LefPinUse, layers: Vec<LefLayerGeometries>, abut: bool) -> LefPin {
+    LefPin {
+        name: name.into(),
+        ports: vec![LefPort { class: None, layers }],
+        direction: Some(dir),
+        use_: Some(use_),
+        shape: abut.then_some(LefPinShape::Abutment),
+        ..Default::default()
+    }
+}
+
+pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
+    let of = |l: Layer, net: Option<&str>| -> Vec<Rect> {
+        cell.shapes.iter().filter(|s| s.layer == l && s.net.as_deref() == net).map(|s| s.rect).collect()
+    };
+    let w = cell.width;
+    let mut m = LefMacro::new(cell.name.clone());
+    m.class = Some(LefMacroClass::Core { tp: None });
+    m.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: None, orient: None });
+    m.origin = Some(LefPoint::new(d(0), d(0)));
+    m.size = Some((d(w), d(t::HEIGHT)));
+    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    m.site = Some("unithd".into());
+    let mut pins = Vec::new();
+    for p in nl.signal_pins() {
+        let dir = match nl.spec.pins[&p] {
+            Direction::Input => LefPinDirection::Input,
+            Direction::Output => LefPinDirection::Output { tristate: false },
+        };
+        pins.push(pin(&p, dir, LefPinUse::Signal, vec![layer("li1", &of(Layer::Li, Some(&p)))], false));
+    }
+    let rail = |net: &str| -> Vec<Rect> { of(Layer::Met1, Some(net)).into_iter().filter(|r| r.width() == w).collect() };
+    pins.push(pin("VGND", LefPinDirection::Inout, LefPinUse::Ground, vec![layer("met1", &rail("VGND"))], true));
+    pins.push(pin("VNB", LefPinDirection::Inout, LefPinUse::Ground, vec![layer("pwell", &[Rect::new(0, 0, w, t::NWELL_Y0 - 290)])], false));
+    pins.push(pin("VPB", LefPinDirection::Inout, LefPinUse::Power, vec![layer("nwell", &of(Layer::Nwell, None))], false));
+    pins.push(pin("VPWR", LefPinDirection::Inout, LefPinUse::Power, vec![layer("met1", &rail("VPWR"))], true));
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
+    m.pins = pins;
+    // Obstructions: li1 and met1 that are not pin shapes.
+    let sig: Vec<String> = nl.signal_pins();
+    let obs = |l: Layer| -> Vec<Rect> {
+        cell.shapes
+            .iter()
+            .filter(|s| s.layer == l)
+            .filter(|s| match s.net.as_deref() {
+                Some(n) if sig.iter().any(|p| p == n) => false,
+                Some("VGND") | Some("VPWR") if l == Layer::Met1 && s.rect.width() == w => false,
+                _ => true,
+            })
+            .map(|s| s.rect)
+            .collect()
+    };
+    let mut o = vec![layer("li1", &obs(Layer::Li))];
+    let m1 = obs(Layer::Met1);
+    if !m1.is_empty() {
+        o.push(layer("met1", &m1));
+    }
+    m.obs = o;
+    LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() }
+}
+
+pub fn write(nl: &Netlist, cell: &Cell, path: &std::path::Path) -> Result<(), String> {
+    let text = library(nl, cell).to_string().map_err(|e| format!("{}: LEF write failed: {e:?}", path.display()))?;
+    // lef21 3.0.0-pre.2 writes "MACRO name ;", which LEF readers reject; LEF has no ';' there.
+    let text = text.replace(&format!("MACRO {} ;", cell.name), &format!("MACRO {}", cell.name));
+    crate::io::write_atomic(path, text.as_bytes())
+}
