@@ -6,7 +6,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::geom::{components, covered, near, union_area, Layer, Near, Rect, Shape};
+use crate::geom::{components, covered, gap_filled, near, union_area, Layer, Near, Rect, Shape};
 use crate::layout::Cell;
 use crate::netlist::{Kind, Netlist};
 use crate::rules::{self, area_nm2, template as t, Rule};
@@ -181,8 +181,7 @@ fn spacing(v: &mut Vec<String>, rs: &[Rect], rule: Rule, what: &str) {
     for i in 0..rs.len() {
         for j in i + 1..rs.len() {
             if rs[i].too_close(&rs[j], rule.nm) {
-                let gap = rs[i].gap(&rs[j]);
-                let filled = of[i] == of[j] && (gap.width() == 0 || gap.height() == 0 || covered(&gap, rs));
+                let filled = of[i] == of[j] && gap_filled(&rs[i], &rs[j], rs);
                 if !filled {
                     v.push(format!("{}: {} {:?} and {:?} closer than {}", rule.name, what, rs[i], rs[j], rule.nm));
                 }

@@ -180,6 +180,18 @@ pub fn near(a: &Rect, b: &Rect, space: i64, width: i64) -> Near {
     }
 }
 
+/// Two same-layer shapes of one polygon that sit closer than a spacing rule: is the gap
+/// between them filled, so that no two edges of the polygon face each other across it?
+/// A gap of no area (corner to corner) is filled by one shape that holds it and touches both.
+pub fn gap_filled(a: &Rect, b: &Rect, rects: &[Rect]) -> bool {
+    let g = a.gap(b);
+    if g.width() == 0 || g.height() == 0 {
+        rects.iter().any(|c| c.contains(&g) && c.touches(a) && c.touches(b))
+    } else {
+        covered(&g, rects)
+    }
+}
+
 /// `rects` minus every rectangle of `cut`, as disjoint rectangles.
 pub fn subtract_all(rects: &[Rect], cut: &[Rect]) -> Vec<Rect> {
     let mut cur: Vec<Rect> = rects.to_vec();

@@ -153,9 +153,7 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
         let first = snap(cmin + ((cmax - cmin) - (n - 1) * pitch) / 2);
         let x = t::SITE * *b as i64;
         let licons: Vec<Rect> = (0..n).map(|i| Rect::centred(x, first + i * pitch, half, half)).collect();
-        // The strip ends on routing-grid square edges, so grid nodes above or below join it.
-        let edge = |y: i64| (y - t::ROW / 2).div_euclid(t::ROW) * t::ROW + t::ROW / 2;
-        let (mut y0, mut y1) = (edge(first - li_reach), edge(first + (n - 1) * pitch + li_reach + t::ROW - 1));
+        let (mut y0, mut y1) = (first - li_reach, first + (n - 1) * pitch + li_reach);
         if rail {
             match kind {
                 Kind::Nfet => y0 = 0,
@@ -236,7 +234,7 @@ pub struct Routing {
     /// mcons at grid nodes.
     pub vias: BTreeMap<(usize, usize), String>,
     /// Chosen pad candidate per segment.
-    pub pads: Vec<usize>,
+    pub pads: BTreeMap<usize, usize>,
     /// Pin access node per signal pin.
     pub access: BTreeMap<String, (usize, usize)>,
 }
@@ -311,7 +309,7 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
     // merged with its neighbours where they would sit closer than npc.2.
     let mut npc = vec![Rect::new(0, t::NPC_Y0, w, t::NPC_Y1)];
     let mut poly_licons = Vec::new();
-    for (si, &ci) in r.pads.iter().enumerate() {
+    for (&si, &ci) in &r.pads {
         let c = &f.candidates[ci];
         let net = &f.segments[si].net;
         for p in &c.poly {
@@ -349,7 +347,7 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
     for c in &f.contacts {
         add(Layer::Li, c.li, Some(&c.net));
     }
-    for (si, &ci) in r.pads.iter().enumerate() {
+    for (&si, &ci) in &r.pads {
         add(Layer::Li, f.candidates[ci].li, Some(&f.segments[si].net));
     }
     for ((col, row), net) in &r.li {

@@ -82,11 +82,11 @@ fn build(a: &Args) -> Result<(), String> {
                 eprintln!("{:?}\ncontacts {:?}\ncandidates {}", p, f.contacts, f.candidates.len());
             }
             let tm = Instant::now();
-            let mut rm = route::RouteModel::new(Z3::new(), &nl, &f);
+            let router = route::Router::new(&nl, &f);
             if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("route model built in {:.2}s", tm.elapsed().as_secs_f64());
+                eprintln!("router built in {:.2}s", tm.elapsed().as_secs_f64());
             }
-            let Some(r) = rm.solve(&f, Duration::from_secs(30)) else {
+            let Some(r) = router.solve(Z3::new, Duration::from_secs(30)) else {
                 eprintln!("rebank: {}: placement {} at {} sites does not route", a.cell, attempt + 1, sites);
                 continue;
             };

@@ -1,208 +1,219 @@
-//! Routing: li1/met1 track assignment of every net on the cell's grid, as a SAT model.
+//! Routing: li1/met1 track assignment of every net on the cell's grid.
 //!
 //! The grid has a column every 0.115 um and a row every 0.17 um.  An li1 node is a 0.17 um
 //! square (li.1; exactly one mcon, ct.4); a met1 node, on every other column, is an mcon's met1
-//! landing, 0.29 x 0.23 um (m1.4, m1.5).  Fixed li1 (rails, diffusion-contact strips) and the
-//! optional li1 of each poly-contact candidate take part as shapes.  Which elements may hold
-//! different nets, and which same-net pairs need a filler between them, follows from the
-//! element shapes and the rule table (li.3, m1.2, ct.2), so every answer is spacing-clean by
-//! construction.  Connectivity and minimum area (li.6) are added lazily, as cuts, and the
-//! wire cost is tightened while time remains.
+//! landing, 0.29 x 0.23 um (m1.4, m1.5).  Which elements join cleanly, which sit too close
+//! (li.3, m1.2, necks under li.1/m1.1) and which vias clash (ct.2) follows from their shapes
+//! and the rule table.
+//!
+//! Each net gets candidate Steiner trees from a maze router run with negotiated congestion
+//! (each tree is connected and notch-free by construction); a SAT model then picks one tree per
+//! net so that no two nets clash, minimising the wire cost.  That choice is the track
+//! assignment; the trees are its columns.
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 use std::time::{Duration, Instant};
 
-use crate::geom::{near, union_area, Near, Rect};
+use crate::geom::{gap_filled, near, Near, Rect};
 use crate::layout::{li_rails, li_square, m1_node, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
-use crate::rules::{self, area_nm2, template as t};
+use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
 
 type Node = (usize, usize);
 
-/// A fixed li1 shape: rails and diffusion-contact strips.
-struct Fixed {
-    rect: Rect,
-    net: usize,
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Layer {
+    Li,
+    M1,
 }
 
-pub struct RouteModel<S: Sat> {
-    sat: S,
+struct Elem {
+    layer: Layer,
+    pos: Node,
+    rect: Rect,
+    /// Elements joined cleanly (same layer), or the via partner on the other layer.
+    joined: Vec<usize>,
+    /// Same-layer elements too close to carry another net, or to sit in one net unfilled.
+    close: Vec<usize>,
+    /// The element at the same node on the other layer (an mcon joins them).
+    partner: Option<usize>,
+    /// li1 nodes whose mcon would break ct.2 with this one's.
+    via_close: Vec<usize>,
+    cost: u32,
+}
+
+/// A terminal of a net: a fixed li1 shape (rail, diffusion-contact strip) or a gate segment
+/// (reached through one of its pad candidates).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Terminal {
+    Fixed(usize),
+    Segment(usize),
+}
+
+/// One net's routed tree.
+#[derive(Debug, Clone, PartialEq, Eq)]
+struct Tree {
+    net: usize,
+    elems: BTreeSet<usize>,
+    vias: BTreeSet<usize>,
+    pads: BTreeMap<usize, usize>, // segment -> candidate
+    cost: u32,
+}
+
+pub struct Router<'a> {
+    f: &'a Frontend,
     nets: Vec<String>,
     pins: Vec<String>,
-    li_nodes: Vec<Node>,
-    m1_nodes: Vec<Node>,
-    li: BTreeMap<Node, Vec<Lit>>,
-    m1: BTreeMap<Node, Vec<Lit>>,
-    via: BTreeMap<Node, Vec<Lit>>,
-    pad: Vec<Lit>,
-    fixed: Vec<Fixed>,
-    /// li1 elements that join: node-node, node-fixed, node-pad, pad-fixed.
-    li_adj: BTreeMap<Node, Vec<Node>>,
-    node_fixed: BTreeMap<Node, Vec<usize>>,
-    node_pad: BTreeMap<Node, Vec<usize>>,
+    elems: Vec<Elem>,
+    fixed: Vec<(Rect, usize)>,
+    /// allowed[net][elem]
+    allowed: Vec<Vec<bool>>,
+    /// elements joined to each fixed shape / pad candidate; elements too close to each pad.
+    fixed_join: Vec<Vec<usize>>,
+    /// Fixed shapes each element sits too close to without joining.
+    fixed_close: Vec<Vec<usize>>,
+    pad_join: Vec<Vec<usize>>,
+    pad_halo: Vec<BTreeSet<usize>>,
+    pad_ok: Vec<bool>,
+    pad_clash: Vec<BTreeSet<usize>>,
     pad_fixed: Vec<Vec<usize>>,
-    fixed_fixed: Vec<Vec<usize>>,
-    pad_pad: Vec<Vec<usize>>,
-    m1_adj: BTreeMap<Node, Vec<Node>>,
-    cost: Vec<(Lit, i32)>,
+    terminals: Vec<Vec<Terminal>>,
 }
 
-impl<S: Sat> RouteModel<S> {
-    pub fn new(mut sat: S, nl: &Netlist, f: &Frontend) -> RouteModel<S> {
+fn dbg() -> bool {
+    std::env::var_os("REBANK_DEBUG").is_some()
+}
+
+impl<'a> Router<'a> {
+    pub fn new(nl: &Netlist, f: &'a Frontend) -> Router<'a> {
         let mut names: BTreeSet<String> = ["VGND", "VPWR"].iter().map(|s| s.to_string()).collect();
         names.extend(f.contacts.iter().map(|c| c.net.clone()));
         names.extend(f.segments.iter().map(|s| s.net.clone()));
         names.extend(nl.signal_pins());
         let nets: Vec<String> = names.into_iter().collect();
         let ni = |n: &str| nets.iter().position(|x| x == n).unwrap();
-        let nn = nets.len();
-        let edge = rules::LI_SPACE.nm / 2;
+        let (lsp, lw, msp, mw) = (rules::LI_SPACE.nm, rules::LI_WIDTH.nm, rules::M1_SPACE.nm, rules::M1_WIDTH.nm);
         let max_col = (f.width / t::COL) as usize;
-        // li1 nodes inside the cell with half a spacing to its edge; met1 on every other column.
-        let li_nodes: Vec<Node> = (1..max_col)
-            .flat_map(|c| (1..TOP_ROW).map(move |r| (c, r)))
-            .filter(|&(c, r)| {
+        let mut elems: Vec<Elem> = Vec::new();
+        for c in 1..max_col {
+            for r in 1..TOP_ROW {
                 let q = li_square(c, r);
-                q.x0 >= edge && q.x1 <= f.width - edge
-            })
-            .collect();
-        let m1_nodes: Vec<Node> = (1..max_col)
-            .filter(|c| c % 2 == 0)
-            .flat_map(|c| (1..TOP_ROW).map(move |r| (c, r)))
-            .filter(|&(c, r)| {
-                let q = m1_node(c, r);
-                let rail_gap = rules::M1_SPACE.nm;
-                q.x0 >= rules::M1_SPACE.nm / 2
-                    && q.x1 <= f.width - rules::M1_SPACE.nm / 2
-                    && q.y0 >= t::RAIL_M1_HALF + rail_gap
-                    && q.y1 <= t::HEIGHT - t::RAIL_M1_HALF - rail_gap
-            })
-            .collect();
-        let mut li = BTreeMap::new();
-        for &n in &li_nodes {
-            li.insert(n, (0..nn).map(|_| sat.new_var()).collect::<Vec<Lit>>());
-        }
-        let mut m1 = BTreeMap::new();
-        let mut via = BTreeMap::new();
-        for &n in &m1_nodes {
-            m1.insert(n, (0..nn).map(|_| sat.new_var()).collect::<Vec<Lit>>());
-            via.insert(n, (0..nn).map(|_| sat.new_var()).collect::<Vec<Lit>>());
-        }
-        let mut used = |sat: &mut S, m: &BTreeMap<Node, Vec<Lit>>| -> BTreeMap<Node, Lit> {
-            m.iter()
-                .map(|(k, v)| {
-                    sat.at_most_one(v);
-                    (*k, sat.or(v))
-                })
-                .collect()
-        };
-        let li_used = used(&mut sat, &li);
-        let m1_used = used(&mut sat, &m1);
-        let via_used = used(&mut sat, &via);
-        for (node, v) in &via {
-            for n in 0..nn {
-                sat.implies(v[n], li[node][n]);
-                sat.implies(v[n], m1[node][n]);
+                if q.x0 >= lsp / 2 && q.x1 <= f.width - lsp / 2 {
+                    elems.push(Elem { layer: Layer::Li, pos: (c, r), rect: q, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 2 });
+                }
+                let m = m1_node(c, r);
+                if c % 2 == 0
+                    && m.x0 >= msp / 2
+                    && m.x1 <= f.width - msp / 2
+                    && m.y0 >= t::RAIL_M1_HALF + msp
+                    && m.y1 <= t::HEIGHT - t::RAIL_M1_HALF - msp
+                {
+                    elems.push(Elem { layer: Layer::M1, pos: (c, r), rect: m, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 8 });
+                }
             }
         }
-        let mut fixed: Vec<Fixed> = li_rails(f.width).iter().map(|(r, n)| Fixed { rect: *r, net: ni(n) }).collect();
-        fixed.extend(f.contacts.iter().map(|c| Fixed { rect: c.li, net: ni(&c.net) }));
-        let pad: Vec<Lit> = f.candidates.iter().map(|_| sat.new_var()).collect();
+        let n_el = elems.len();
+        for i in 0..n_el {
+            for j in i + 1..n_el {
+                let (a_layer, a_pos, a_rect) = (elems[i].layer, elems[i].pos, elems[i].rect);
+                let (b_layer, b_pos, b_rect) = (elems[j].layer, elems[j].pos, elems[j].rect);
+                if a_pos.0.abs_diff(b_pos.0) > 6 || a_pos.1.abs_diff(b_pos.1) > 3 {
+                    continue;
+                }
+                if a_layer != b_layer {
+                    if a_pos == b_pos {
+                        elems[i].partner = Some(j);
+                        elems[j].partner = Some(i);
+                    }
+                    continue;
+                }
+                let (sp, w) = if a_layer == Layer::Li { (lsp, lw) } else { (msp, mw) };
+                match near(&a_rect, &b_rect, sp, w) {
+                    Near::Joined => {
+                        elems[i].joined.push(j);
+                        elems[j].joined.push(i);
+                    }
+                    Near::Close => {
+                        elems[i].close.push(j);
+                        elems[j].close.push(i);
+                    }
+                    Near::Apart => {}
+                }
+                if a_layer == Layer::Li && li_square(a_pos.0, a_pos.1).dist2(&li_square(b_pos.0, b_pos.1)) < rules::MCON_SPACE.nm.pow(2) {
+                    elems[i].via_close.push(j);
+                    elems[j].via_close.push(i);
+                }
+            }
+        }
+        let mut fixed: Vec<(Rect, usize)> = li_rails(f.width).iter().map(|(r, n)| (*r, ni(n))).collect();
+        fixed.extend(f.contacts.iter().map(|c| (c.li, ni(&c.net))));
+        let nn = nets.len();
+        let mut allowed = vec![vec![true; n_el]; nn];
+        let mut fixed_join = vec![Vec::new(); fixed.len()];
+        let mut fixed_close = vec![Vec::new(); n_el];
+        for (e, el) in elems.iter().enumerate() {
+            if el.layer != Layer::Li {
+                continue;
+            }
+            for (fi, (r, net)) in fixed.iter().enumerate() {
+                match near(&el.rect, r, lsp, lw) {
+                    Near::Joined => {
+                        fixed_join[fi].push(e);
+                        for n in (0..nn).filter(|n| n != net) {
+                            allowed[n][e] = false;
+                        }
+                    }
+                    Near::Close => {
+                        // Another net would clash; this net may sit there if the gap is filled.
+                        fixed_close[e].push(fi);
+                        for n in (0..nn).filter(|n| n != net) {
+                            allowed[n][e] = false;
+                        }
+                    }
+                    Near::Apart => {}
+                }
+            }
+        }
+        let nc = f.candidates.len();
         let pad_net: Vec<usize> = f.candidates.iter().map(|c| ni(&f.segments[c.segment].net)).collect();
-        let space = rules::LI_SPACE.nm;
-        let width = rules::LI_WIDTH.nm;
-        let joins = |a: &Rect, b: &Rect| near(a, b, space, width) == Near::Joined;
-        // Node against node.
-        let mut li_adj: BTreeMap<Node, Vec<Node>> = BTreeMap::new();
-        let mut close_pairs = Vec::new();
-        for (i, &a) in li_nodes.iter().enumerate() {
-            for &b in &li_nodes[i + 1..] {
-                if b.0 > a.0 + 3 || a.1.abs_diff(b.1) > 2 {
-                    continue;
-                }
-                match near(&li_square(a.0, a.1), &li_square(b.0, b.1), space, width) {
-                    Near::Apart => {}
-                    rel => {
-                        for n in 0..nn {
-                            sat.clause(&[!li[&a][n], !li_used[&b], li[&b][n]]);
-                        }
-                        if rel == Near::Joined {
-                            li_adj.entry(a).or_default().push(b);
-                            li_adj.entry(b).or_default().push(a);
-                        } else {
-                            close_pairs.push((a, b));
-                        }
-                    }
-                }
-            }
-        }
-        // Node against fixed shapes and pads.
-        let mut node_fixed: BTreeMap<Node, Vec<usize>> = BTreeMap::new();
-        let mut node_pad: BTreeMap<Node, Vec<usize>> = BTreeMap::new();
-        for &a in &li_nodes {
-            let q = li_square(a.0, a.1);
-            for (fi, fx) in fixed.iter().enumerate() {
-                match near(&q, &fx.rect, space, width) {
-                    Near::Apart => {}
-                    Near::Joined => {
-                        node_fixed.entry(a).or_default().push(fi);
-                        for n in (0..nn).filter(|&n| n != fx.net) {
-                            sat.clause(&[!li[&a][n]]);
-                        }
-                    }
-                    Near::Close => sat.clause(&[!li_used[&a]]),
-                }
-            }
-            for (ci, c) in f.candidates.iter().enumerate() {
-                match near(&q, &c.li, space, width) {
-                    Near::Apart => {}
-                    Near::Joined => {
-                        node_pad.entry(a).or_default().push(ci);
-                        for n in (0..nn).filter(|&n| n != pad_net[ci]) {
-                            sat.clause(&[!pad[ci], !li[&a][n]]);
-                        }
-                    }
-                    Near::Close => sat.clause(&[!pad[ci], !li_used[&a]]),
-                }
-            }
-        }
-        // Same-net nodes closer than li.3: a node, strip or pad joining both must fill the notch.
-        for &(a, b) in &close_pairs {
-            let (qa, qb) = (li_square(a.0, a.1), li_square(b.0, b.1));
-            let fill_nodes: Vec<Node> = li_nodes
-                .iter()
-                .filter(|c| {
-                    let q = li_square(c.0, c.1);
-                    joins(&q, &qa) && joins(&q, &qb)
-                })
-                .cloned()
-                .collect();
-            for n in 0..nn {
-                if fixed.iter().any(|fx| fx.net == n && joins(&fx.rect, &qa) && joins(&fx.rect, &qb)) {
-                    continue;
-                }
-                let mut cl = vec![!li[&a][n], !li[&b][n]];
-                cl.extend(fill_nodes.iter().map(|c| li[c][n]));
-                cl.extend(f.candidates.iter().enumerate().filter(|(ci, c)| pad_net[*ci] == n && joins(&c.li, &qa) && joins(&c.li, &qb)).map(|(ci, _)| pad[ci]));
-                sat.clause(&cl);
-            }
-        }
-        // Pads against fixed shapes and other pads.
-        let mut pad_fixed = vec![Vec::new(); f.candidates.len()];
+        let mut pad_join = vec![Vec::new(); nc];
+        let mut pad_halo = vec![BTreeSet::new(); nc];
+        let mut pad_ok = vec![true; nc];
+        let mut pad_fixed = vec![Vec::new(); nc];
         for (ci, c) in f.candidates.iter().enumerate() {
-            for (fi, fx) in fixed.iter().enumerate() {
-                match near(&c.li, &fx.rect, space, width) {
-                    Near::Apart => {}
-                    Near::Joined if fx.net == pad_net[ci] => pad_fixed[ci].push(fi),
-                    _ => sat.clause(&[!pad[ci]]),
-                }
-            }
-            for (di, d) in f.candidates.iter().enumerate().skip(ci + 1) {
-                if d.segment == c.segment {
+            for (e, el) in elems.iter().enumerate() {
+                if el.layer != Layer::Li {
                     continue;
                 }
-                let li_bad = match near(&c.li, &d.li, space, width) {
+                match near(&c.li, &el.rect, lsp, lw) {
+                    Near::Joined => {
+                        pad_join[ci].push(e);
+                        pad_halo[ci].insert(e);
+                    }
+                    Near::Close => {
+                        pad_halo[ci].insert(e);
+                    }
+                    Near::Apart => {}
+                }
+            }
+            for (fi, (r, net)) in fixed.iter().enumerate() {
+                match near(&c.li, r, lsp, lw) {
+                    Near::Joined if *net == pad_net[ci] => pad_fixed[ci].push(fi),
+                    Near::Apart => {}
+                    _ => pad_ok[ci] = false,
+                }
+            }
+        }
+        let mut pad_clash = vec![BTreeSet::new(); nc];
+        for ci in 0..nc {
+            for di in ci + 1..nc {
+                let (c, d) = (&f.candidates[ci], &f.candidates[di]);
+                if c.segment == d.segment {
+                    continue;
+                }
+                let li_bad = match near(&c.li, &d.li, lsp, lw) {
                     Near::Apart => false,
                     Near::Joined => pad_net[ci] != pad_net[di],
                     Near::Close => true,
@@ -210,383 +221,432 @@ impl<S: Sat> RouteModel<S> {
                 let poly_bad = c.poly.iter().any(|a| d.poly.iter().any(|b| a.overlaps(b) || a.dist2(b) < rules::POLY_SPACE.nm.pow(2)));
                 let licon_bad = c.licon.dist2(&d.licon) < rules::LICON_SPACE.nm.pow(2);
                 if li_bad || poly_bad || licon_bad {
-                    sat.clause(&[!pad[ci], !pad[di]]);
+                    pad_clash[ci].insert(di);
+                    pad_clash[di].insert(ci);
                 }
             }
         }
-        // Fixed shapes and pads of one net that touch are one piece.
-        let fixed_fixed: Vec<Vec<usize>> = (0..fixed.len())
-            .map(|i| (0..fixed.len()).filter(|&j| j != i && fixed[i].net == fixed[j].net && joins(&fixed[i].rect, &fixed[j].rect)).collect())
-            .collect();
-        let pad_pad: Vec<Vec<usize>> = (0..f.candidates.len())
-            .map(|i| {
-                (0..f.candidates.len())
-                    .filter(|&j| j != i && pad_net[i] == pad_net[j] && f.candidates[i].segment != f.candidates[j].segment && joins(&f.candidates[i].li, &f.candidates[j].li))
-                    .collect()
-            })
-            .collect();
-        // One poly contact per gate segment.
-        for si in 0..f.segments.len() {
-            let mine: Vec<Lit> = (0..f.candidates.len()).filter(|&ci| f.candidates[ci].segment == si).map(|ci| pad[ci]).collect();
-            if mine.is_empty() {
-                sat.clause(&[]); // no legal contact: this placement cannot be routed
-            } else {
-                sat.exactly_one(&mine);
-            }
+        let mut terminals = vec![Vec::new(); nn];
+        for (fi, (_, n)) in fixed.iter().enumerate() {
+            terminals[*n].push(Terminal::Fixed(fi));
         }
-        // met1 nodes and mcons.
-        let mut m1_adj: BTreeMap<Node, Vec<Node>> = BTreeMap::new();
-        for (i, &a) in m1_nodes.iter().enumerate() {
-            for &b in &m1_nodes[i + 1..] {
-                if b.0 > a.0 + 6 || a.1.abs_diff(b.1) > 3 {
-                    continue;
-                }
-                let (ra, rb) = (m1_node(a.0, a.1), m1_node(b.0, b.1));
-                let rel = near(&ra, &rb, rules::M1_SPACE.nm, rules::M1_WIDTH.nm);
-                if rel != Near::Apart {
-                    for n in 0..nn {
-                        sat.clause(&[!m1[&a][n], !m1_used[&b], m1[&b][n]]);
-                    }
-                }
-                if rel == Near::Joined {
-                    m1_adj.entry(a).or_default().push(b);
-                    m1_adj.entry(b).or_default().push(a);
-                }
-                if rel == Near::Close {
-                    let fill: Vec<Node> = m1_nodes
-                        .iter()
-                        .filter(|&&c| {
-                            let q = m1_node(c.0, c.1);
-                            near(&q, &ra, rules::M1_SPACE.nm, rules::M1_WIDTH.nm) == Near::Joined && near(&q, &rb, rules::M1_SPACE.nm, rules::M1_WIDTH.nm) == Near::Joined
-                        })
-                        .cloned()
-                        .collect();
-                    for n in 0..nn {
-                        let mut cl = vec![!m1[&a][n], !m1[&b][n]];
-                        cl.extend(fill.iter().map(|c| m1[c][n]));
-                        sat.clause(&cl);
-                    }
-                }
-                if li_square(a.0, a.1).dist2(&li_square(b.0, b.1)) < rules::MCON_SPACE.nm.pow(2) {
-                    sat.clause(&[!via_used[&a], !via_used[&b]]);
-                }
-            }
+        for (si, s) in f.segments.iter().enumerate() {
+            terminals[ni(&s.net)].push(Terminal::Segment(si));
         }
-        // m1.6: a met1 node never stands alone (two joined nodes exceed the minimum area).
-        for &a in &m1_nodes {
-            let around = m1_adj.get(&a).cloned().unwrap_or_default();
-            for n in 0..nn {
-                let mut cl = vec![!m1[&a][n]];
-                cl.extend(around.iter().map(|b| m1[b][n]));
-                sat.clause(&cl);
-            }
-        }
-        // No dangling wire: a routed node has two joined elements of its net, except a pin's
-        // access node, which may end there.
-        let pins = nl.signal_pins();
-        for &a in &li_nodes {
-            for n in 0..nn {
-                let mut others: Vec<Lit> = li_adj.get(&a).into_iter().flatten().map(|b| li[b][n]).collect();
-                others.extend(node_pad.get(&a).into_iter().flatten().filter(|&&ci| pad_net[ci] == n).map(|&ci| pad[ci]));
-                if let Some(v) = via.get(&a) {
-                    others.push(v[n]);
-                }
-                let fixed_here = node_fixed.get(&a).into_iter().flatten().filter(|&&fi| fixed[fi].net == n).count() as i32;
-                let leaf_ok = is_access(a) && pins.contains(&nets[n]);
-                let need = if leaf_ok { 1 } else { 2 } - fixed_here;
-                at_least(&mut sat, li[&a][n], &others, need);
-            }
-        }
-        for &a in &m1_nodes {
-            for n in 0..nn {
-                let mut others: Vec<Lit> = m1_adj.get(&a).into_iter().flatten().map(|b| m1[b][n]).collect();
-                others.push(via[&a][n]);
-                at_least(&mut sat, m1[&a][n], &others, 2);
-            }
-        }
-        // Pin access: each signal pin owns an li1 node on a vertical li1 router track.
-        for p in &pins {
-            let n = ni(p);
-            let opts: Vec<Lit> = li_nodes.iter().filter(|a| is_access(**a)).map(|a| li[a][n]).collect();
-            sat.clause(&opts);
-        }
-        // Cost: li1 node 1, met1 node 4, mcon 3.
-        let mut cost = Vec::new();
-        for v in li.values() {
-            cost.extend(v.iter().map(|&l| (l, 1)));
-        }
-        for v in m1.values() {
-            cost.extend(v.iter().map(|&l| (l, 4)));
-        }
-        for v in via.values() {
-            cost.extend(v.iter().map(|&l| (l, 3)));
-        }
-        RouteModel { sat, nets, pins, li_nodes, m1_nodes, li, m1, via, pad, fixed, li_adj, node_fixed, node_pad, pad_fixed, fixed_fixed, pad_pad, m1_adj, cost }
+        Router { f, nets, pins: nl.signal_pins(), elems, fixed, allowed, fixed_join, fixed_close, pad_join, pad_halo, pad_ok, pad_clash, pad_fixed, terminals }
     }
 
-    /// Solve with lazy connectivity and area cuts under a wire budget that starts small and
-    /// grows until an answer exists (so no stray wire is ever drawn), then tighten it while
-    /// time remains.
-    pub fn solve(&mut self, f: &Frontend, limit: Duration) -> Option<Routing> {
-        let start = Instant::now();
-        let mut best: Option<(Routing, i32)> = None;
-        let total: i32 = self.cost.iter().map(|c| c.1).sum();
-        let mut budget = (8 * self.nets.len() as i32).min(total);
-        let mut guard = self.budget(budget, total);
+    fn pad_net(&self, ci: usize) -> usize {
+        let net = &self.f.segments[self.f.candidates[ci].segment].net;
+        self.nets.iter().position(|x| x == net).unwrap()
+    }
+
+    /// Route net n as a Steiner tree by repeated shortest paths, under extra element costs.
+    /// Err carries the elements of a tree that could not be made clean, to be avoided next time.
+    fn route_net(&self, n: usize, extra: &[u32]) -> Result<Tree, Vec<usize>> {
+        let f = self.f;
+        let need_access = self.pins.contains(&self.nets[n]);
+        let mut tree = Tree { net: n, elems: BTreeSet::new(), vias: BTreeSet::new(), pads: BTreeMap::new(), cost: 0 };
+        let mut done: BTreeSet<Terminal> = BTreeSet::new();
+        let terms = &self.terminals[n];
+        if terms.is_empty() {
+            return Err(vec![]);
+        }
+        // Start from the first fixed terminal if any, else the first segment.
+        done.insert(terms[0]);
         loop {
-            let left = limit.saturating_sub(start.elapsed());
-            if left.is_zero() {
-                break;
-            }
-            match self.sat.solve(&[guard], left) {
-                Outcome::Sat => {}
-                Outcome::Unsat if best.is_none() && budget < total => {
-                    budget = (budget * 3 / 2 + 1).min(total);
-                    guard = self.budget(budget, total);
-                    continue;
-                }
-                _ => break,
-            }
-            let cuts = self.cuts(f);
-            if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("route: {:.2}s budget={} cuts={}", start.elapsed().as_secs_f64(), budget, cuts.len());
-            }
-            if !cuts.is_empty() {
-                for c in cuts {
-                    self.sat.clause(&c);
-                }
-                continue;
-            }
-            let cost: i32 = self.cost.iter().filter(|c| self.sat.value(c.0)).map(|c| c.1).sum();
-            best = Some((self.read(f), cost));
-            budget = cost - 1;
-            guard = self.budget(budget, total);
-        }
-        best.map(|b| b.0)
-    }
-
-    /// A literal that, when assumed, bounds the wire cost by `budget`.
-    fn budget(&mut self, budget: i32, total: i32) -> Lit {
-        let g = self.sat.new_var();
-        let mut terms = self.cost.clone();
-        terms.push((g, total));
-        self.sat.pb_le(&terms, budget + total);
-        g
-    }
-
-    fn net_of(&self, m: &BTreeMap<Node, Vec<Lit>>, node: &Node) -> Option<usize> {
-        m.get(node).and_then(|v| v.iter().position(|&l| self.sat.value(l)))
-    }
-
-    /// The joined pieces of net n: each a set of elements, found by flooding from every terminal.
-    fn pieces(&self, f: &Frontend, n: usize) -> Vec<BTreeSet<Elem>> {
-        let mut seen: BTreeSet<Elem> = BTreeSet::new();
-        let mut out = Vec::new();
-        let mut starts: Vec<Elem> = self.fixed.iter().enumerate().filter(|(_, x)| x.net == n).map(|(i, _)| Elem::Fixed(i)).collect();
-        starts.extend((0..f.candidates.len()).filter(|&ci| self.sat.value(self.pad[ci]) && self.pad_is(f, ci, n)).map(Elem::Pad));
-        starts.extend(self.li_nodes.iter().filter(|a| self.net_of(&self.li, a) == Some(n)).map(|a| Elem::Li(*a)));
-        for s in starts {
-            if seen.contains(&s) {
-                continue;
-            }
-            let mut piece = BTreeSet::new();
-            let mut stack = vec![s];
-            while let Some(e) = stack.pop() {
-                if !piece.insert(e) {
-                    continue;
-                }
-                stack.extend(self.joined(f, e, n));
-            }
-            seen.extend(piece.iter().cloned());
-            out.push(piece);
-        }
-        out
-    }
-
-    fn pad_is(&self, f: &Frontend, ci: usize, n: usize) -> bool {
-        f.segments[f.candidates[ci].segment].net == self.nets[n]
-    }
-
-    /// Elements of net n joined to e in the current answer.
-    fn joined(&self, f: &Frontend, e: Elem, n: usize) -> Vec<Elem> {
-        let li_is = |a: &Node| self.net_of(&self.li, a) == Some(n);
-        let m1_is = |a: &Node| self.net_of(&self.m1, a) == Some(n);
-        let via_is = |a: &Node| self.net_of(&self.via, a) == Some(n);
-        let pad_on = |ci: usize| self.sat.value(self.pad[ci]);
-        let mut v = Vec::new();
-        match e {
-            Elem::Li(a) => {
-                v.extend(self.li_adj.get(&a).into_iter().flatten().filter(|b| li_is(b)).map(|b| Elem::Li(*b)));
-                v.extend(self.node_fixed.get(&a).into_iter().flatten().map(|&i| Elem::Fixed(i)));
-                v.extend(self.node_pad.get(&a).into_iter().flatten().filter(|&&ci| pad_on(ci)).map(|&ci| Elem::Pad(ci)));
-                if via_is(&a) {
-                    v.push(Elem::M1(a));
-                }
-            }
-            Elem::M1(a) => {
-                v.extend(self.m1_adj.get(&a).into_iter().flatten().filter(|b| m1_is(b)).map(|b| Elem::M1(*b)));
-                if via_is(&a) {
-                    v.push(Elem::Li(a));
-                }
-            }
-            Elem::Fixed(i) => {
-                v.extend(self.node_fixed.iter().filter(|(a, fs)| fs.contains(&i) && li_is(a)).map(|(a, _)| Elem::Li(*a)));
-                v.extend((0..f.candidates.len()).filter(|&ci| pad_on(ci) && self.pad_fixed[ci].contains(&i)).map(Elem::Pad));
-                v.extend(self.fixed_fixed[i].iter().map(|&j| Elem::Fixed(j)));
-            }
-            Elem::Pad(ci) => {
-                v.extend(self.node_pad.iter().filter(|(a, ps)| ps.contains(&ci) && li_is(a)).map(|(a, _)| Elem::Li(*a)));
-                v.extend(self.pad_fixed[ci].iter().map(|&i| Elem::Fixed(i)));
-                v.extend(self.pad_pad[ci].iter().filter(|&&d| pad_on(d)).map(|&d| Elem::Pad(d)));
-            }
-        }
-        v
-    }
-
-    /// Clauses for each net found split (a cut out of the piece holding its first terminal) and
-    /// for each li1 piece under li.6 (it must grow or vanish).
-    fn cuts(&self, f: &Frontend) -> Vec<Vec<Lit>> {
-        let mut out = Vec::new();
-        for n in 0..self.nets.len() {
-            let pieces = self.pieces(f, n);
-            let is_pin = self.pins.contains(&self.nets[n]);
-            let has_terminal = |p: &BTreeSet<Elem>| {
-                p.iter().any(|e| match e {
-                    Elem::Fixed(_) | Elem::Pad(_) => true,
-                    Elem::Li(a) => is_pin && is_access(*a),
-                    Elem::M1(_) => false,
-                })
-            };
-            let with_terms: Vec<&BTreeSet<Elem>> = pieces.iter().filter(|p| has_terminal(p)).collect();
-            if with_terms.len() > 1 {
-                if std::env::var_os("REBANK_DEBUG").is_some() {
-                    eprintln!("  split {}: {:?}", self.nets[n], pieces);
-                }
-                // Every piece must reach out (a cut around each).
-                for p in &with_terms {
-                    out.push(self.boundary(f, p, n, false));
-                }
-            }
-            for p in &pieces {
-                let rects: Vec<Rect> = p.iter().filter_map(|e| self.li_rect(f, *e)).collect();
-                if !rects.is_empty() && union_area(&rects) < area_nm2(rules::LI_AREA) {
-                    if std::env::var_os("REBANK_DEBUG").is_some() {
-                        eprintln!("  small {}: {:?}", self.nets[n], p);
+            // Zero-wire joins: fixed shapes touching each other, pads touching joined shapes.
+            let mut grew = true;
+            while grew {
+                grew = false;
+                for &tm in terms {
+                    if done.contains(&tm) {
+                        continue;
                     }
-                    out.push(self.boundary(f, p, n, true));
-                }
-            }
-        }
-        out
-    }
-
-    fn li_rect(&self, f: &Frontend, e: Elem) -> Option<Rect> {
-        match e {
-            Elem::Li(a) => Some(li_square(a.0, a.1)),
-            Elem::Fixed(i) => Some(self.fixed[i].rect),
-            Elem::Pad(ci) => Some(f.candidates[ci].li),
-            Elem::M1(_) => None,
-        }
-    }
-
-    /// A clause: some element that would join the piece is added, or a pad choice changes;
-    /// with `may_shrink`, dropping one of the piece's own nodes also answers it.
-    fn boundary(&self, f: &Frontend, piece: &BTreeSet<Elem>, n: usize, may_shrink: bool) -> Vec<Lit> {
-        let mut cl = Vec::new();
-        for e in piece {
-            match *e {
-                Elem::Li(a) => {
-                    cl.extend(self.li_adj.get(&a).into_iter().flatten().filter(|b| !piece.contains(&Elem::Li(**b))).map(|b| self.li[b][n]));
-                    if let Some(v) = self.via.get(&a) {
-                        if !piece.contains(&Elem::M1(a)) {
-                            cl.push(v[n]);
+                    if let Terminal::Fixed(fi) = tm {
+                        let touching = done.iter().any(|d| match d {
+                            Terminal::Fixed(fj) => near(&self.fixed[fi].0, &self.fixed[*fj].0, rules::LI_SPACE.nm, rules::LI_WIDTH.nm) == Near::Joined,
+                            Terminal::Segment(sj) => tree.pads.get(sj).is_some_and(|&c| self.pad_fixed[c].contains(&fi)),
+                        });
+                        if touching {
+                            done.insert(tm);
+                            grew = true;
                         }
                     }
-                    cl.extend(self.node_pad.get(&a).into_iter().flatten().filter(|ci| !piece.contains(&Elem::Pad(**ci))).map(|&ci| self.pad[ci]));
-                    if may_shrink {
-                        cl.push(!self.li[&a][n]);
+                }
+            }
+            if terms.iter().all(|t| done.contains(t)) && (!need_access || tree.elems.iter().any(|&e| self.is_access_elem(e))) {
+                break;
+            }
+            // Sources: tree elements, and elements joined to connected terminals.
+            let mut dist: Vec<u32> = vec![u32::MAX; self.elems.len()];
+            let mut prev: Vec<usize> = vec![usize::MAX; self.elems.len()];
+            let mut heap = BinaryHeap::new();
+            let step = |e: usize| self.elems[e].cost + extra[e];
+            for &e in &tree.elems {
+                dist[e] = 0;
+                heap.push(Reverse((0u32, e)));
+            }
+            for d in &done {
+                let starts: Vec<usize> = match d {
+                    Terminal::Fixed(fi) => self.fixed_join[*fi].clone(),
+                    Terminal::Segment(si) => tree.pads.get(si).map(|&c| self.pad_join[c].clone()).unwrap_or_default(),
+                };
+                for e in starts {
+                    if self.allowed[n][e] && dist[e] == u32::MAX {
+                        dist[e] = step(e);
+                        heap.push(Reverse((dist[e], e)));
                     }
                 }
-                Elem::M1(a) => {
-                    cl.extend(self.m1_adj.get(&a).into_iter().flatten().filter(|b| !piece.contains(&Elem::M1(**b))).map(|b| self.m1[b][n]));
-                    if !piece.contains(&Elem::Li(a)) {
-                        cl.push(self.via[&a][n]);
-                    }
-                    if may_shrink {
-                        cl.push(!self.m1[&a][n]);
+            }
+            // A first segment terminal with no pad yet: start from any of its pads.
+            if tree.elems.is_empty() && done.iter().all(|d| matches!(d, Terminal::Segment(_))) {
+                if let Some(Terminal::Segment(si)) = done.iter().next().copied() {
+                    for (ci, c) in f.candidates.iter().enumerate() {
+                        if c.segment == si && self.pad_ok[ci] {
+                            for &e in &self.pad_join[ci] {
+                                if self.allowed[n][e] && dist[e] == u32::MAX {
+                                    dist[e] = step(e);
+                                    prev[e] = usize::MAX - 1 - ci; // remembers the pad
+                                    heap.push(Reverse((dist[e], e)));
+                                }
+                            }
+                        }
                     }
                 }
-                Elem::Fixed(i) => {
-                    cl.extend(self.node_fixed.iter().filter(|(a, fs)| fs.contains(&i) && !piece.contains(&Elem::Li(**a))).map(|(a, _)| self.li[a][n]));
+            }
+            // Targets.
+            let mut target_of: BTreeMap<usize, (Terminal, Option<usize>)> = BTreeMap::new();
+            for &tm in terms {
+                if done.contains(&tm) {
+                    continue;
                 }
-                Elem::Pad(ci) => {
-                    cl.extend(self.node_pad.iter().filter(|(a, ps)| ps.contains(&ci) && !piece.contains(&Elem::Li(**a))).map(|(a, _)| self.li[a][n]));
-                    cl.extend(self.pad_pad[ci].iter().filter(|d| !piece.contains(&Elem::Pad(**d))).map(|&d| self.pad[d]));
-                    cl.push(!self.pad[ci]);
+                match tm {
+                    Terminal::Fixed(fi) => {
+                        for &e in &self.fixed_join[fi] {
+                            target_of.entry(e).or_insert((tm, None));
+                        }
+                    }
+                    Terminal::Segment(si) => {
+                        for (ci, c) in f.candidates.iter().enumerate() {
+                            if c.segment == si && self.pad_ok[ci] && !self.pad_conflicts_tree(ci, &tree) {
+                                for &e in &self.pad_join[ci] {
+                                    target_of.entry(e).or_insert((tm, Some(ci)));
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+            let all_terms = terms.iter().all(|t| done.contains(t));
+            let mut hit = None;
+            while let Some(Reverse((d, e))) = heap.pop() {
+                if d > dist[e] {
+                    continue;
+                }
+                let is_target = target_of.contains_key(&e) || (all_terms && need_access && self.is_access_elem(e));
+                if is_target {
+                    hit = Some(e);
+                    break;
+                }
+                let el = &self.elems[e];
+                let mut next: Vec<usize> = el.joined.clone();
+                next.extend(el.partner);
+                for nx in next {
+                    if !self.allowed[n][nx] {
+                        continue;
+                    }
+                    let nd = d + step(nx) + if self.elems[nx].layer != el.layer { 6 } else { 0 };
+                    if nd < dist[nx] {
+                        dist[nx] = nd;
+                        prev[nx] = e;
+                        heap.push(Reverse((nd, nx)));
+                    }
+                }
+            }
+            let Some(e) = hit else {
+                if dbg() {
+                    eprintln!("  net {}: no path (done {:?}, targets {})", self.nets[n], done, target_of.len());
+                }
+                return Err(tree.elems.iter().cloned().collect());
+            };
+            // Walk back, adding elements and vias.
+            let mut cur = e;
+            loop {
+                tree.elems.insert(cur);
+                let p = prev[cur];
+                if p == usize::MAX {
+                    break;
+                }
+                if p >= usize::MAX - 1 - f.candidates.len() && p > self.elems.len() {
+                    let ci = usize::MAX - 1 - p;
+                    tree.pads.insert(f.candidates[ci].segment, ci);
+                    break;
+                }
+                if self.elems[p].layer != self.elems[cur].layer {
+                    let li = if self.elems[cur].layer == Layer::Li { cur } else { p };
+                    tree.vias.insert(li);
+                }
+                cur = p;
+            }
+            if let Some(&(tm, ci)) = target_of.get(&e) {
+                done.insert(tm);
+                if let Some(ci) = ci {
+                    tree.pads.insert(f.candidates[ci].segment, ci);
                 }
             }
         }
-        // Another pad choice for this net's segments may change the piece too.
-        for (ci, _) in f.candidates.iter().enumerate() {
-            if self.pad_is(f, ci, n) && !self.sat.value(self.pad[ci]) {
-                cl.push(self.pad[ci]);
+        // A lone segment net that needed no wire still needs a pad.
+        for &tm in terms {
+            if let Terminal::Segment(si) = tm {
+                if !tree.pads.contains_key(&si) {
+                    return Err(vec![]);
+                }
             }
         }
-        cl.sort();
-        cl.dedup();
-        cl
+        let pads: Vec<usize> = tree.pads.values().cloned().collect();
+        if pads.iter().any(|&c| pads.iter().any(|&d| self.pad_clash[c].contains(&d))) {
+            return Err(tree.elems.iter().cloned().collect());
+        }
+        if self.fill_notches(&mut tree).is_none() {
+            if dbg() {
+                eprintln!("  net {}: notch or via clash in {:?}", self.nets[n], tree);
+            }
+            return Err(tree.elems.iter().cloned().collect());
+        }
+        tree.cost = tree.elems.iter().map(|&e| self.elems[e].cost).sum::<u32>() + 6 * tree.vias.len() as u32;
+        Ok(tree)
     }
 
-    fn read(&self, f: &Frontend) -> Routing {
+    fn is_access_elem(&self, e: usize) -> bool {
+        self.elems[e].layer == Layer::Li && is_access(self.elems[e].pos)
+    }
+
+    fn pad_conflicts_tree(&self, ci: usize, tree: &Tree) -> bool {
+        tree.pads.values().any(|&c| self.pad_clash[ci].contains(&c))
+    }
+
+    /// Same-net shapes too close to each other (nodes, its fixed shapes, its pads) must have
+    /// the gap between them filled; where it is not, one node joined to both is added.  A gap
+    /// that cannot be filled, or two vias too close, rejects the tree.
+    fn fill_notches(&self, tree: &mut Tree) -> Option<()> {
+        let n = tree.net;
+        let own_fixed: Vec<usize> = (0..self.fixed.len()).filter(|&i| self.fixed[i].1 == n).collect();
+        for _ in 0..6 {
+            let li_rects: Vec<Rect> = tree
+                .elems
+                .iter()
+                .filter(|&&c| self.elems[c].layer == Layer::Li)
+                .map(|&c| self.elems[c].rect)
+                .chain(own_fixed.iter().map(|&i| self.fixed[i].0))
+                .chain(tree.pads.values().map(|&c| self.f.candidates[c].li))
+                .collect();
+            let m1_rects: Vec<Rect> = tree.elems.iter().filter(|&&c| self.elems[c].layer == Layer::M1).map(|&c| self.elems[c].rect).collect();
+            // Pairs: (element, element), (element, own fixed shape), (element, own pad).
+            let mut open: Option<(Rect, Rect, Vec<usize>)> = None;
+            'scan: for &a in &tree.elems {
+                let el = &self.elems[a];
+                let rects = if el.layer == Layer::Li { &li_rects } else { &m1_rects };
+                for &b in &el.close {
+                    if tree.elems.contains(&b) && !gap_filled(&el.rect, &self.elems[b].rect, rects) {
+                        let fill = el.joined.iter().filter(|c| self.elems[b].joined.contains(c)).cloned().collect();
+                        open = Some((el.rect, self.elems[b].rect, fill));
+                        break 'scan;
+                    }
+                }
+                for &fi in &self.fixed_close[a] {
+                    if !gap_filled(&el.rect, &self.fixed[fi].0, rects) {
+                        let fill = el.joined.iter().filter(|c| self.fixed_join[fi].contains(c)).cloned().collect();
+                        open = Some((el.rect, self.fixed[fi].0, fill));
+                        break 'scan;
+                    }
+                }
+                for &ci in tree.pads.values() {
+                    if self.pad_halo[ci].contains(&a) && !self.pad_join[ci].contains(&a) && !gap_filled(&el.rect, &self.f.candidates[ci].li, rects) {
+                        let fill = el.joined.iter().filter(|c| self.pad_join[ci].contains(c)).cloned().collect();
+                        open = Some((el.rect, self.f.candidates[ci].li, fill));
+                        break 'scan;
+                    }
+                }
+            }
+            let Some((ra, rb, fill)) = open else { break };
+            let Some(&c) = fill.iter().find(|&&c| self.allowed[n][c] && !tree.elems.contains(&c)) else {
+                if dbg() {
+                    eprintln!("  net {}: unfillable gap {:?} {:?}", self.nets[n], ra, rb);
+                }
+                return None;
+            };
+            tree.elems.insert(c);
+        }
+        for &v in &tree.vias {
+            if self.elems[v].via_close.iter().any(|w| tree.vias.contains(w)) {
+                return None;
+            }
+        }
+        Some(())
+    }
+
+    /// Track assignment: exactly one tree per net, no two clashing, least wire.
+    fn pick<S: Sat>(&self, mut sat: S, routed: &[usize], pool: &[Vec<Tree>], limit: Duration) -> Option<Vec<usize>> {
+        let start = Instant::now();
+        let mut x: Vec<Vec<Lit>> = Vec::new();
+        for &n in routed {
+            if pool[n].is_empty() {
+                return None;
+            }
+            let v: Vec<Lit> = pool[n].iter().map(|_| sat.new_var()).collect();
+            sat.exactly_one(&v);
+            x.push(v);
+        }
+        for (i, &a) in routed.iter().enumerate() {
+            for (j, &b) in routed.iter().enumerate().skip(i + 1) {
+                for (ka, ta) in pool[a].iter().enumerate() {
+                    for (kb, tb) in pool[b].iter().enumerate() {
+                        if self.clash(ta, tb) {
+                            sat.clause(&[!x[i][ka], !x[j][kb]]);
+                        }
+                    }
+                }
+            }
+        }
+        let terms: Vec<(Lit, i32)> = routed
+            .iter()
+            .enumerate()
+            .flat_map(|(i, &n)| pool[n].iter().enumerate().map(move |(k, t)| (i, k, t.cost)))
+            .map(|(i, k, c)| (x[i][k], c as i32))
+            .collect();
+        let mut best: Option<Vec<usize>> = None;
+        loop {
+            if sat.solve(&[], limit.saturating_sub(start.elapsed())) != Outcome::Sat {
+                break;
+            }
+            let pick: Vec<usize> = x.iter().map(|v| v.iter().position(|&l| sat.value(l)).expect("exactly one tree per net")).collect();
+            let cost: i32 = routed.iter().zip(&pick).map(|(&n, &k)| pool[n][k].cost as i32).sum();
+            best = Some(pick);
+            sat.pb_le(&terms, cost - 1);
+        }
+        best
+    }
+
+    /// Do two trees of different nets clash?
+    fn clash(&self, a: &Tree, b: &Tree) -> bool {
+        let halo = |t: &Tree| -> BTreeSet<usize> {
+            let mut h: BTreeSet<usize> = t.elems.clone();
+            for &e in &t.elems {
+                h.extend(self.elems[e].joined.iter());
+                h.extend(self.elems[e].close.iter());
+            }
+            for &c in t.pads.values() {
+                h.extend(self.pad_halo[c].iter());
+            }
+            h
+        };
+        let ha = halo(a);
+        if b.elems.iter().any(|e| ha.contains(e)) {
+            return true;
+        }
+        if b.pads.values().any(|&c| self.pad_halo[c].iter().any(|e| a.elems.contains(e))) {
+            return true;
+        }
+        if a.pads.values().any(|&c| b.pads.values().any(|&d| self.pad_clash[c].contains(&d))) {
+            return true;
+        }
+        a.vias.iter().any(|&v| self.elems[v].via_close.iter().any(|w| b.vias.contains(w)) || b.vias.contains(&v))
+    }
+
+    /// Negotiated-congestion rounds produce candidate trees; SAT picks one per net.
+    pub fn solve<S: Sat>(&self, new_sat: impl Fn() -> S, limit: Duration) -> Option<Routing> {
+        let start = Instant::now();
+        let nn = self.nets.len();
+        let mut pool: Vec<Vec<Tree>> = vec![Vec::new(); nn];
+        let mut history = vec![0u32; self.elems.len()];
+        let mut current: Vec<Option<Tree>> = vec![None; nn];
+        let routed: Vec<usize> = (0..nn).filter(|&n| !self.terminals[n].is_empty()).collect();
+        for round in 0..40 {
+            if start.elapsed() > limit {
+                break;
+            }
+            // Present congestion: elements near other nets' current trees cost more.
+            for &n in &routed {
+                let mut extra = history.clone();
+                for (m, tr) in current.iter().enumerate() {
+                    if m == n {
+                        continue;
+                    }
+                    if let Some(tr) = tr {
+                        for &e in &tr.elems {
+                            for &h in std::iter::once(&e).chain(&self.elems[e].joined).chain(&self.elems[e].close) {
+                                extra[h] += 4 * (round as u32 + 1);
+                            }
+                        }
+                    }
+                }
+                match self.route_net(n, &extra) {
+                    Ok(tr) => {
+                        if !pool[n].contains(&tr) {
+                            pool[n].push(tr.clone());
+                        }
+                        current[n] = Some(tr);
+                    }
+                    Err(bad) => {
+                        for e in bad {
+                            history[e] += 5;
+                        }
+                    }
+                }
+            }
+            // Conflicts raise the history cost of the contested elements.
+            let mut conflicts = 0;
+            for (i, &a) in routed.iter().enumerate() {
+                for &b in &routed[i + 1..] {
+                    if let (Some(ta), Some(tb)) = (&current[a], &current[b]) {
+                        if self.clash(ta, tb) {
+                            conflicts += 1;
+                            for &e in ta.elems.iter().chain(&tb.elems) {
+                                history[e] += 3;
+                            }
+                        }
+                    }
+                }
+            }
+            if dbg() {
+                eprintln!("route round {round}: {conflicts} clashes, pool {:?}", pool.iter().map(|p| p.len()).collect::<Vec<_>>());
+            }
+            if routed.iter().any(|&n| current[n].is_none()) && round > 3 {
+                return None; // a net cannot be routed at all
+            }
+            if conflicts > 0 && round >= 2 && self.pick(new_sat(), &routed, &pool, Duration::from_secs(2)).is_some() {
+                break; // the trees found so far already combine without a clash
+            }
+            if conflicts == 0 && routed.iter().all(|&n| current[n].is_some()) {
+                break;
+            }
+        }
+        let pick = self.pick(new_sat(), &routed, &pool, limit.saturating_sub(start.elapsed()).max(Duration::from_secs(2)))?;
         let mut r = Routing::default();
-        for node in &self.li_nodes {
-            if let Some(n) = self.net_of(&self.li, node) {
-                r.li.insert(*node, self.nets[n].clone());
+        for (&n, &k) in routed.iter().zip(&pick) {
+            let tr = &pool[n][k];
+            let name = &self.nets[n];
+            for &e in &tr.elems {
+                let el = &self.elems[e];
+                match el.layer {
+                    Layer::Li => r.li.insert(el.pos, name.clone()),
+                    Layer::M1 => r.m1.insert(el.pos, name.clone()),
+                };
+            }
+            for &v in &tr.vias {
+                r.vias.insert(self.elems[v].pos, name.clone());
+            }
+            for (&si, &ci) in &tr.pads {
+                r.pads.insert(si, ci);
+            }
+            if self.pins.contains(name) {
+                let acc = tr.elems.iter().find(|&&e| self.is_access_elem(e)).map(|&e| self.elems[e].pos)?;
+                r.access.insert(name.clone(), acc);
             }
         }
-        for node in &self.m1_nodes {
-            if let Some(n) = self.net_of(&self.m1, node) {
-                r.m1.insert(*node, self.nets[n].clone());
-            }
-            if let Some(n) = self.net_of(&self.via, node) {
-                r.vias.insert(*node, self.nets[n].clone());
-            }
-        }
-        for si in 0..f.segments.len() {
-            let ci = (0..f.candidates.len()).find(|&ci| f.candidates[ci].segment == si && self.sat.value(self.pad[ci])).expect("segment without pad");
-            r.pads.push(ci);
-        }
-        for (node, net) in &r.li {
-            if is_access(*node) && self.pins.contains(net) && !r.access.contains_key(net) {
-                r.access.insert(net.clone(), *node);
-            }
-        }
-        r
+        Some(r)
     }
-}
-
-/// `when` implies at least `need` of `lits`.
-fn at_least<S: Sat>(sat: &mut S, when: Lit, lits: &[Lit], need: i32) {
-    if need <= 0 {
-        return;
-    }
-    let m = lits.len() as i32;
-    if m < need {
-        sat.clause(&[!when]);
-        return;
-    }
-    // sum(!l) <= m - need whenever `when` holds.
-    let mut terms: Vec<(Lit, i32)> = lits.iter().map(|&l| (!l, 1)).collect();
-    terms.push((when, need));
-    sat.pb_le(&terms, m);
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-enum Elem {
-    Li(Node),
-    M1(Node),
-    Fixed(usize),
-    Pad(usize),
 }
 
 /// A node on a vertical li1 router track (x = 0.23 + 0.46k) at a met1 track row

@@ -77,7 +77,6 @@ pub trait Sat {
 pub struct Z3 {
     solver: z3::Solver,
     vars: Vec<z3::ast::Bool>,
-    model: Option<z3::Model>,
     values: Vec<bool>,
 }
 
@@ -85,10 +84,14 @@ impl Z3 {
     pub fn new() -> Z3 {
         let solver = z3::Solver::new();
         let mut p = z3::Params::new();
+        // Only the solver-level seed: libz3 4.13 silently dropped an assertion made after
+        // "sat.random_seed" was set on a solver (see the unit test).
         p.set_u32("random_seed", 1);
-        p.set_u32("sat.random_seed", 1);
         solver.set_params(&p);
-        Z3 { solver, vars: Vec::new(), model: None, values: Vec::new() }
+        Z3 { solver, vars: Vec::new(), values: Vec::new() }
+    }
+    fn assert(&mut self, c: z3::ast::Bool) {
+        self.solver.assert(&c);
     }
     fn ast(&self, l: Lit) -> z3::ast::Bool {
         let v = &self.vars[l.var as usize];
@@ -109,17 +112,18 @@ impl Default for Z3 {
 impl Sat for Z3 {
     fn new_var(&mut self) -> Lit {
         let i = self.vars.len() as u32;
-        self.vars.push(z3::ast::Bool::new_const(format!("v{i}")));
+        self.vars.push(z3::ast::Bool::fresh_const("v"));
         Lit { var: i, neg: false }
     }
     fn clause(&mut self, lits: &[Lit]) {
         let a: Vec<z3::ast::Bool> = lits.iter().map(|&l| self.ast(l)).collect();
-        self.solver.assert(z3::ast::Bool::or(&a));
+        self.assert(z3::ast::Bool::or(&a));
     }
     fn pb_le(&mut self, terms: &[(Lit, i32)], bound: i32) {
         let a: Vec<z3::ast::Bool> = terms.iter().map(|&(l, _)| self.ast(l)).collect();
         let t: Vec<(&z3::ast::Bool, i32)> = a.iter().zip(terms).map(|(b, &(_, w))| (b, w)).collect();
-        self.solver.assert(z3::ast::Bool::pb_le(&t, bound));
+        let c = z3::ast::Bool::pb_le(&t, bound);
+        self.assert(c);
     }
     fn solve(&mut self, assumptions: &[Lit], limit: Duration) -> Outcome {
         let mut p = z3::Params::new();
@@ -134,7 +138,6 @@ impl Sat for Z3 {
                     .iter()
                     .map(|v| m.eval(v, true).and_then(|b| b.as_bool()).unwrap_or(false))
                     .collect();
-                self.model = Some(m);
                 Outcome::Sat
             }
             z3::SatResult::Unsat => Outcome::Unsat,
@@ -143,5 +146,27 @@ impl Sat for Z3 {
     }
     fn value(&self, l: Lit) -> bool {
         self.values[l.var as usize] ^ l.neg
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Catches the libz3 4.13 fault where a solver parameter lost an assertion.
+    #[test]
+    fn exactly_one_holds() {
+        let mut other = Z3::new();
+        for _ in 0..5 {
+            other.new_var();
+        }
+        let mut s = Z3::new();
+        let a = s.new_var();
+        let b = s.new_var();
+        s.exactly_one(&[a, b]);
+        s.pb_le(&[(a, 3), (b, 5)], 4);
+        assert_eq!(s.solve(&[], Duration::from_secs(5)), Outcome::Sat);
+        assert!(s.value(a) ^ s.value(b));
+        assert!(s.value(a));
     }
 }
