@@ -1,0 +1,78 @@
+# Rebank: build the cell library and run the tests.
+#
+#   make                  check tools, build the generator, generate every cell in cells/*/
+#   make -j$(nproc) test  run every test (tests/run.sh); ends with "N passed, N failed"
+#   make reports/inv.md   inverter report (ours vs the kit, tt and ss) from one sign-off run
+#   make check-tools      only the tool check
+#
+# A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
+# Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
+
+SHELL  := bash
+CELLS  := $(patsubst cells/%/,%,$(wildcard cells/*/))
+REBANK := target/release/rebank
+TOOLS  := cargo magic netgen ngspice klayout openroad iverilog
+
+.DEFAULT_GOAL := all
+.PHONY: all check-tools z3 test clean
+
+all: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+# ---- tools -------------------------------------------------------------------------------------
+# Checked when the Makefile is read, so any goal (except clean) stops at once with one line, e.g.
+#   Makefile:NN: *** required tool 'magic' is not on PATH.  Stop.
+MISSING_TOOL := $(firstword $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
+ifneq ($(MISSING_TOOL),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error required tool '$(MISSING_TOOL)' is not on PATH)
+endif
+endif
+
+check-tools:
+	@echo "tools found: $(TOOLS)"
+
+# the z3 crate links the system libz3 (Debian package libz3-dev)
+z3:
+	@if [ ! -f /usr/include/z3.h ]; then \
+	  echo "make: /usr/include/z3.h missing: installing libz3-dev"; \
+	  sudo=; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	  $$sudo apt-get update -qq && $$sudo apt-get install -y -qq libz3-dev; \
+	fi
+
+# ---- the generator -----------------------------------------------------------------------------
+RUST_SRC := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+
+$(REBANK): $(RUST_SRC) | z3
+	cargo build --release
+	@touch $@
+
+# ---- cells: one generator run writes all four views ---------------------------------------------
+.SECONDEXPANSION:
+build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt: cells/$$*/$$*.cdl cells/$$*/$$*.spec $(REBANK)
+	$(REBANK) build $*
+
+.PRECIOUS: build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt
+
+# a cell folder without its CDL or spec: say so (instead of make's "No rule to make target")
+cells/%.cdl cells/%.spec:
+	@echo "make: error: $@ is missing (a cell folder cells/C/ needs C.cdl and C.spec)" >&2; exit 1
+
+# ---- sign-off rules (build/check/C/*.ok); their GDS prerequisite is made by the rule above -------
+include flow/checks.mk
+
+# ---- tests and reports ---------------------------------------------------------------------------
+# tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver
+test:
+	+@tests/run.sh
+
+# inverter report: the four cells' tt/ss sims are re-run together, so every figure comes from one run
+INV_CELLS := rebank_inv_1 rebank_inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+INV_SIMS  := $(foreach c,$(INV_CELLS),$(foreach k,tt ss,build/check/$(c)/sim_$(k).ok))
+reports/inv.md: flow/report_inv.py flow/sim.py $(foreach c,$(INV_CELLS),tests/cases/$(c).sp) \
+                $(foreach c,rebank_inv_1 rebank_inv_2,build/gds/$(c).gds build/stats/$(c).txt)
+	rm -f $(INV_SIMS)
+	+$(MAKE) --no-print-directory $(INV_SIMS)
+	python3 flow/report_inv.py --out $@
+
+clean:
+	rm -rf build
