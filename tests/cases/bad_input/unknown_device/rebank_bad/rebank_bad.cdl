@@ -1,0 +1,5 @@
+* bad input: a device the template does not know (5 V nfet)
+.subckt rebank_bad A VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

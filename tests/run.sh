@@ -1,0 +1,137 @@
+#!/usr/bin/env bash
+# tests/run.sh: run every Rebank test (this is what `make test` calls).
+#
+# Prints one line per test, `PASS name` or `FAIL name (why)`, a time line per stage, and ends with
+# exactly `N passed, N failed`.  Exit status 1 if any test failed.
+#
+# Stages (logs in build/test/):
+#   build      make -k all: the generator and every cell in cells/*/       build/<cell>
+#   cargo      cargo test --release                                        cargo_test
+#   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
+#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef sim_<corner>
+#                damage/<cell>/<fault>    each planted fault caught by its check
+#                kit/<kit cell>/sim_<corner>, selftest/standin_inv_1
+#   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
+#   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
+#   tools      the Makefile's tool check with magic removed from PATH
+#
+# A check counts as passed only if its stamp build/check/<cell>/<check>.ok exists and `make -q` says
+# it is up to date with its inputs (a stamp left over from an older run of other inputs does not count).
+set -u -o pipefail
+cd "$(dirname "$0")/.."
+
+T=build/test
+mkdir -p "$T"
+CORNERS=${SIM_CORNERS:-tt ss}
+KIT_CELLS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2"
+CELLS=()
+for d in cells/*/; do [ -d "$d" ] && CELLS+=("$(basename "$d")"); done
+NPROC=$(nproc)
+
+# Under `make -jN test` the sub-makes share make's jobserver; run alone, use every CPU.
+if [[ "${MAKEFLAGS:-}" == *jobserver* ]]; then J=(); else J=(-j"$NPROC"); fi
+MK=(make --no-print-directory "SIM_CORNERS=$CORNERS")
+STANDIN_VARS=(GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef CDL_DIR=build/standin/cells
+              BENCH_DIR=build/standin/cases)
+
+npass=0 nfail=0 stage_times=()
+emit() {                      # emit "PASS name" | "FAIL name (why)"
+  echo "$1"
+  case $1 in PASS\ *) npass=$((npass + 1)) ;; *) nfail=$((nfail + 1)) ;; esac
+}
+stage_begin() { stage=$1; t0=$(date +%s.%N); touch "$T/$stage.start"; }
+stage_end() {
+  local s; s=$(awk -v a="$t0" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
+  echo "TIME $stage ${s}s"
+  stage_times+=("$stage ${s}s")
+}
+uptodate() { "${MK[@]}" -q -o z3 "$@" >/dev/null 2>&1; }
+fresh() { [ -f "$1" ] && [ "$1" -nt "$T/$stage.start" ]; }   # written during this stage
+why_failed() {                # why_failed STAMP: one-line reason from the check's log
+  local log=$1.log
+  if ! fresh "$log"; then echo "not run: an input or prerequisite failed, see $T/$stage.log"; return; fi
+  local w
+  w=$(grep -E 'FAIL|MISSED|[Ee]rror|^(MAGIC|KLAYOUT)_DRC \S+ [1-9]' "$log" | head -2 | tr '\n' ' ')
+  [ -n "$w" ] || w=$(grep . "$log" | tail -1)
+  echo "${w:0:240}"
+}
+check_stamp() {               # check_stamp NAME STAMP [make variables...]
+  local name=$1 stamp=$2; shift 2
+  if [ -f "$stamp" ] && uptodate "$@" "$stamp"; then emit "PASS $name"
+  else emit "FAIL $name ($(why_failed "$stamp"))"; fi
+}
+
+# ---- build ---------------------------------------------------------------------------------------
+stage_begin build
+"${MK[@]}" -k "${J[@]}" all >"$T/build.log" 2>&1
+if uptodate target/release/rebank; then emit "PASS build/rebank"
+else emit "FAIL build/rebank (cargo build failed, see $T/build.log: $(grep -m1 -E '^error|\*\*\*' "$T/build.log"))"; fi
+for c in "${CELLS[@]}"; do
+  if uptodate "build/gds/$c.gds" "build/mag/$c.mag" "lef/$c.lef" "build/stats/$c.txt"; then emit "PASS build/$c"
+  else
+    e=$(grep -m1 -E "^rebank: error:.*\b$c\b|^make: error: cells/$c/" "$T/build.log")
+    emit "FAIL build/$c (${e:-not built, see $T/build.log})"
+  fi
+done
+stage_end
+
+# ---- Rust unit tests -----------------------------------------------------------------------------
+stage_begin cargo
+if cargo test --release >"$T/cargo.log" 2>&1; then
+  emit "PASS cargo_test ($(grep -E '^test result:' "$T/cargo.log" | awk '{n += $4} END {print n+0}') unit tests)"
+else
+  emit "FAIL cargo_test ($(grep -E '^test .* FAILED$|^error' "$T/cargo.log" | head -3 | tr '\n' ' '))"
+fi
+stage_end
+
+# ---- sign-off, planted faults, kit comparison, flow self-test ------------------------------------
+stage_begin signoff
+"${MK[@]}" -k "${J[@]}" signoff signoff-damage signoff-kit signoff-selftest >"$T/signoff.log" 2>&1
+for c in "${CELLS[@]}"; do
+  for chk in drc_magic drc_klayout ext lvs xor_kit lef $(printf 'sim_%s ' $CORNERS); do
+    check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
+  done
+  # damage.ok runs the five catches in turn; report each one
+  stamp=build/check/$c/damage.ok src=
+  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check"; do
+    set -- $item
+    name="damage/$c/$1_$2"
+    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/signoff.log)"
+    elif grep -qx "CAUGHT $c $1 by $2" "$src"; then emit "PASS $name"
+    elif m=$(grep -m1 "^MISSED $c $1 by $2" "$src"); then emit "FAIL $name (${m:0:240})"
+    else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|[Ee]rror' "$src" | cut -c1-200))"; fi
+  done
+done
+for k in $KIT_CELLS; do
+  for corner in $CORNERS; do check_stamp "kit/$k/sim_$corner" "build/check/$k/sim_$corner.ok"; done
+done
+bad=()
+for chk in drc_magic drc_klayout lvs lef damage $(printf 'sim_%s ' $CORNERS); do
+  s=build/check/standin_inv_1/$chk.ok
+  [ -f "$s" ] && uptodate "${STANDIN_VARS[@]}" "$s" || bad+=("$chk")
+done
+s=build/check/standin_inv_1/xor_kit_caught.ok
+[ -f "$s" ] && uptodate "$s" || bad+=(xor_kit_caught)
+if [ ${#bad[@]} -eq 0 ]; then emit "PASS selftest/standin_inv_1"
+else emit "FAIL selftest/standin_inv_1 (${bad[*]} did not pass, see $T/signoff.log)"; fi
+stage_end
+
+# ---- determinism ---------------------------------------------------------------------------------
+stage_begin determinism
+while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
+stage_end
+
+# ---- bad input -----------------------------------------------------------------------------------
+stage_begin bad_input
+for d in tests/cases/bad_input/*/; do emit "$(tests/bad_input.sh "${d%/}")"; done
+stage_end
+
+# ---- tool check ----------------------------------------------------------------------------------
+stage_begin tools
+emit "$(tests/missing_tool.sh magic)"
+stage_end
+
+echo "stage times: $(IFS=,; echo "${stage_times[*]}" | sed 's/,/, /g')"
+echo "$npass passed, $nfail failed"
+[ "$nfail" -eq 0 ]
