@@ -1,0 +1,28 @@
+# Rebank
+
+Rebank is an add-on standard-cell library for SkyWater SKY130 that fits in `sky130_fd_sc_hd` rows (unithd site, 2.72 µm).
+Each cell is a hand-written CDL netlist plus a small spec; the Rust generator `rebank` (crates/rebank) places and routes it with a z3 model and writes GDS, Magic and LEF views.
+Every cell is signed off with Magic and KLayout DRC, netgen LVS, ngspice and OpenROAD, and compared with the kit's own cells.
+
+## On a fresh machine
+
+Needs cargo, magic, netgen, ngspice, klayout, openroad, iverilog on PATH and `$PDK_ROOT` set (libz3-dev is installed if missing).
+
+```sh
+make                  # build the library: the generator, then every cell in cells/*/
+make -j$(nproc) test  # run all the tests; ends with "N passed, N failed"
+```
+
+`make reports/inv.md` rewrites the inverter report; `.ci/run` is the CI entry point (it runs `make test`).
+
+## What lands where
+
+- `build/` (git-ignored): GDS, Magic views, generator stats, extraction, sign-off stamps and logs, simulations, test logs.
+- `lef/`, `lib/`, `reports/` (committed): the LEF views, Liberty files (none yet) and reports.
+- `cells/<cell>/`: the inputs of one cell (`<cell>.cdl`, `<cell>.spec`); a new folder is picked up with no code change.
+- `flow/`: the per-cell sign-off scripts and `flow/checks.mk` (see `flow/README.md`); `tests/`: the test runner and cases.
+
+## Note on gds21 / lef21
+
+crates.io only serves 3.0.0 pre-releases of `gds21` and `lef21`, so they are pinned to `=3.0.0-pre.2`.
+lef21 writes the macro header as `MACRO name ;`, which other LEF readers reject; the LEF writer strips the `;`.
