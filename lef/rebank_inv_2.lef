@@ -11,10 +11,9 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.525 1.080 0.855 1.250 ; 
-                RECT 0.605 1.105 0.775 1.275 ; 
-                RECT 1.180 1.000 1.350 1.330 ; 
-                RECT 1.295 1.105 1.465 1.275 ; 
+                RECT 0.410 1.080 0.740 1.250 ; 
+                RECT 0.490 1.105 1.235 1.275 ; 
+                RECT 0.985 1.080 1.315 1.250 ; 
         END 
     END A 
     PIN VGND 
@@ -56,10 +55,9 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 0.425 0.430 0.595 ; 
-                RECT 0.375 0.415 0.545 0.745 ; 
+                RECT 0.145 2.125 0.430 2.295 ; 
                 RECT 0.375 1.615 0.545 2.300 ; 
-                RECT 1.295 0.415 1.465 0.745 ; 
+                RECT 0.835 0.415 1.005 0.765 ; 
                 RECT 1.295 1.615 1.465 2.300 ; 
         END 
     END Y 
@@ -67,8 +65,9 @@ MACRO rebank_inv_2
         LAYER li1 ;
             RECT 0.000 -0.085 1.840 0.085 ; 
             RECT 0.000 2.635 1.840 2.805 ; 
-            RECT 0.835 0.000 1.005 0.895 ; 
+            RECT 0.375 0.000 0.545 0.895 ; 
             RECT 0.835 1.480 1.005 2.720 ; 
+            RECT 1.295 0.000 1.465 0.895 ; 
     END 
 END rebank_inv_2 
 END LIBRARY 

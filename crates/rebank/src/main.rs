@@ -74,7 +74,7 @@ fn build(a: &Args) -> Result<(), String> {
     for sites in lower..=upper {
         eprintln!("rebank: {}: trying {} sites", a.cell, sites);
         let Some(mut pm) = place::PlaceModel::new(Z3::new(), &nl, sites) else { continue };
-        for attempt in 0..12 {
+        for attempt in 0..4 {
             let Some(p) = pm.next(&nl, Duration::from_secs(20)) else { break };
             place::verify(&nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
             let f = layout::frontend(&nl, &p)?;
@@ -86,7 +86,7 @@ fn build(a: &Args) -> Result<(), String> {
             if std::env::var_os("REBANK_DEBUG").is_some() {
                 eprintln!("router built in {:.2}s", tm.elapsed().as_secs_f64());
             }
-            let Some(r) = router.solve(Z3::new, Duration::from_secs(30)) else {
+            let Some(r) = router.solve(Z3::new, Duration::from_secs(8)) else {
                 eprintln!("rebank: {}: placement {} at {} sites does not route", a.cell, attempt + 1, sites);
                 continue;
             };

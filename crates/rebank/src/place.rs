@@ -5,6 +5,7 @@
 //! 0.46 (s + 1).  Devices in neighbouring slots share the contact between them, so their
 //! facing terminals must carry the same net.  Two separate diffusions need one free slot and
 //! more between them (difftap.3 forbids contacts one site apart on separate diffusions).
+//! Devices share a contact only when their W are equal.
 //! Slot 0 and the last slot stay empty so diffusion keeps its distance to the cell edge.
 //! A long-channel device spans as many slots as its gate and licon.11 need (`span`).
 //! The cost is the width first, then the gate breaks (an nfet and a pfet in one column
@@ -109,8 +110,11 @@ impl<S: Sat> PlaceModel<S> {
         }
         for kind in [Kind::Nfet, Kind::Pfet] {
             let row: Vec<usize> = (0..n).filter(|&d| nl.devices[d].kind == kind).collect();
+            let mut occupied = Vec::new();
             for t in 0..sites {
-                sat.at_most_one(&row.iter().map(|&d| cover[d][t]).collect::<Vec<_>>());
+                let here: Vec<Lit> = row.iter().map(|&d| cover[d][t]).collect();
+                sat.at_most_one(&here);
+                occupied.push(sat.or(&here));
             }
             for &d in &row {
                 for &e in &row {
@@ -119,8 +123,12 @@ impl<S: Sat> PlaceModel<S> {
                     }
                     for s in starts(d) {
                         let next = s + spans[d];
-                        // e directly right of d: the facing terminals share a contact.
-                        if next < sites {
+                        // e directly right of d: the facing terminals share a contact.  Devices of
+                        // different W may not share one: the wider diffusion's step would sit either
+                        // under poly.4 of the narrow gate or short of poly.7 of the wide one.
+                        if next < sites && nl.devices[d].w != nl.devices[e].w {
+                            sat.clause(&[!x[d][s], !x[e][next]]);
+                        } else if next < sites {
                             for fd in [false, true] {
                                 for fe in [false, true] {
                                     let (_, rd) = terminals(nl, &Placed { device: d, slot: 0, flip: fd });
@@ -133,9 +141,9 @@ impl<S: Sat> PlaceModel<S> {
                                 }
                             }
                         }
-                        // One empty slot between two diffusions is too narrow (difftap.3).
+                        // Exactly one empty slot between two diffusions is too narrow (difftap.3).
                         if next + 1 < sites {
-                            sat.clause(&[!x[d][s], !x[e][next + 1]]);
+                            sat.clause(&[!x[d][s], !x[e][next + 1], occupied[next]]);
                         }
                     }
                 }
@@ -263,6 +271,9 @@ pub fn verify(nl: &Netlist, p: &Placement) -> Result<(), String> {
                 return Err(format!("two devices over slot {}", w[1].slot));
             }
             let gap = w[1].slot - end + 1;
+            if gap == 1 && nl.devices[w[0].device].w != nl.devices[w[1].device].w {
+                return Err(format!("{} and {} share a contact with different W", nl.devices[w[0].device].name, nl.devices[w[1].device].name));
+            }
             if gap == 1 && terminals(nl, w[0]).1 != terminals(nl, w[1]).0 {
                 return Err(format!("{} and {} share a contact with different nets", nl.devices[w[0].device].name, nl.devices[w[1].device].name));
             }
@@ -275,4 +286,34 @@ pub fn verify(nl: &Netlist, p: &Placement) -> Result<(), String> {
         return Err("not every device is placed".into());
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::solver::Z3;
+
+    #[test]
+    /// A row with a diffusion break: four devices in a chain, two free slots, one more.
+    fn plat_fits_nine_sites() {
+        let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/rebank_plat_1");
+        let spec = crate::netlist::read_spec(&dir.join("rebank_plat_1.spec")).unwrap();
+        let nl = crate::netlist::read_cdl(&dir.join("rebank_plat_1.cdl"), "rebank_plat_1", spec).unwrap();
+        let mut pm = PlaceModel::new(Z3::new(), &nl, 9).unwrap();
+        // N: Mn1 Mn2 Mn3 Mn4 in slots 1-4, Mn5 at 7; P likewise.
+        let order = [("XMn1", 1, false), ("XMn2", 2, true), ("XMn3", 3, true), ("XMn4", 4, false), ("XMn5", 7, false),
+                     ("XMp2", 1, false), ("XMp1", 2, true), ("XMp3", 3, true), ("XMp4", 4, false), ("XMp5", 7, false)];
+        let mut assume = Vec::new();
+        for (name, slot, flip) in order {
+            let d = nl.devices.iter().position(|x| x.name == name).unwrap();
+            assume.push(pm.x[d][slot]);
+            assume.push(if flip { pm.flip[d] } else { !pm.flip[d] });
+        }
+        for k in 0..assume.len() {
+            let r = pm.sat.solve(&assume[..=k], Duration::from_secs(5));
+            if r != Outcome::Sat {
+                panic!("unsat after {} assumptions", k + 1);
+            }
+        }
+    }
 }

@@ -15,7 +15,7 @@ use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 use std::time::{Duration, Instant};
 
-use crate::geom::{gap_filled, near, Near, Rect};
+use crate::geom::{components, gap_filled, near, union_area, Near, Rect};
 use crate::layout::{li_rails, li_square, m1_node, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
 use crate::rules::{self, template as t};
@@ -176,6 +176,16 @@ impl<'a> Router<'a> {
                 }
             }
         }
+        // An element too close to its own net's fixed shape is usable only where one element
+        // joined to both can fill the gap.
+        for e in 0..n_el {
+            for &fi in &fixed_close[e] {
+                let fillable = elems[e].joined.iter().any(|c| fixed_join[fi].contains(c));
+                if !fillable {
+                    allowed[fixed[fi].1][e] = false;
+                }
+            }
+        }
         let nc = f.candidates.len();
         let pad_net: Vec<usize> = f.candidates.iter().map(|c| ni(&f.segments[c.segment].net)).collect();
         let mut pad_join = vec![Vec::new(); nc];
@@ -243,7 +253,8 @@ impl<'a> Router<'a> {
 
     /// Route net n as a Steiner tree by repeated shortest paths, under extra element costs.
     /// Err carries the elements of a tree that could not be made clean, to be avoided next time.
-    fn route_net(&self, n: usize, extra: &[u32]) -> Result<Tree, Vec<usize>> {
+    /// A net whose terminals are all gate segments starts from `start_pad` of its first segment.
+    fn route_net(&self, n: usize, extra: &[u32], start_pad: Option<usize>) -> Result<Tree, Vec<usize>> {
         let f = self.f;
         let need_access = self.pins.contains(&self.nets[n]);
         let mut tree = Tree { net: n, elems: BTreeSet::new(), vias: BTreeSet::new(), pads: BTreeMap::new(), cost: 0 };
@@ -252,8 +263,12 @@ impl<'a> Router<'a> {
         if terms.is_empty() {
             return Err(vec![]);
         }
-        // Start from the first fixed terminal if any, else the first segment.
+        // Start from the first fixed terminal if any, else the first segment at its given pad.
         done.insert(terms[0]);
+        if let Terminal::Segment(si) = terms[0] {
+            let ci = start_pad.filter(|&c| f.candidates[c].segment == si && self.pad_ok[c]).ok_or_else(Vec::new)?;
+            tree.pads.insert(si, ci);
+        }
         loop {
             // Zero-wire joins: fixed shapes touching each other, pads touching joined shapes.
             let mut grew = true;
@@ -296,22 +311,6 @@ impl<'a> Router<'a> {
                     if self.allowed[n][e] && dist[e] == u32::MAX {
                         dist[e] = step(e);
                         heap.push(Reverse((dist[e], e)));
-                    }
-                }
-            }
-            // A first segment terminal with no pad yet: start from any of its pads.
-            if tree.elems.is_empty() && done.iter().all(|d| matches!(d, Terminal::Segment(_))) {
-                if let Some(Terminal::Segment(si)) = done.iter().next().copied() {
-                    for (ci, c) in f.candidates.iter().enumerate() {
-                        if c.segment == si && self.pad_ok[ci] {
-                            for &e in &self.pad_join[ci] {
-                                if self.allowed[n][e] && dist[e] == u32::MAX {
-                                    dist[e] = step(e);
-                                    prev[e] = usize::MAX - 1 - ci; // remembers the pad
-                                    heap.push(Reverse((dist[e], e)));
-                                }
-                            }
-                        }
                     }
                 }
             }
@@ -378,11 +377,6 @@ impl<'a> Router<'a> {
                 if p == usize::MAX {
                     break;
                 }
-                if p >= usize::MAX - 1 - f.candidates.len() && p > self.elems.len() {
-                    let ci = usize::MAX - 1 - p;
-                    tree.pads.insert(f.candidates[ci].segment, ci);
-                    break;
-                }
                 if self.elems[p].layer != self.elems[cur].layer {
                     let li = if self.elems[cur].layer == Layer::Li { cur } else { p };
                     tree.vias.insert(li);
@@ -416,6 +410,16 @@ impl<'a> Router<'a> {
         }
         tree.cost = tree.elems.iter().map(|&e| self.elems[e].cost).sum::<u32>() + 6 * tree.vias.len() as u32;
         Ok(tree)
+    }
+
+    /// For a net of gate segments only: the usable pads of its first segment, nearest the
+    /// middle of the cell first (a deterministic order the rounds walk through).
+    fn start_pads(&self, n: usize) -> Vec<usize> {
+        let Some(Terminal::Segment(si)) = self.terminals[n].first().copied() else { return Vec::new() };
+        let mid = t::HEIGHT / 2;
+        let mut v: Vec<usize> = (0..self.f.candidates.len()).filter(|&c| self.f.candidates[c].segment == si && self.pad_ok[c]).collect();
+        v.sort_by_key(|&c| ((self.f.candidates[c].licon.centre().1 - mid).abs(), c));
+        v
     }
 
     fn is_access_elem(&self, e: usize) -> bool {
@@ -482,6 +486,21 @@ impl<'a> Router<'a> {
             if self.elems[v].via_close.iter().any(|w| tree.vias.contains(w)) {
                 return None;
             }
+        }
+        // li.6: an li1 piece below the minimum area grows by a joined node.
+        for _ in 0..4 {
+            let li: Vec<usize> = tree.elems.iter().cloned().filter(|&e| self.elems[e].layer == Layer::Li).collect();
+            let mut rects: Vec<Rect> = li.iter().map(|&e| self.elems[e].rect).collect();
+            rects.extend(own_fixed.iter().map(|&i| self.fixed[i].0));
+            rects.extend(tree.pads.values().map(|&c| self.f.candidates[c].li));
+            let small = components(&rects).into_iter().find(|c| union_area(&c.iter().map(|&i| rects[i]).collect::<Vec<_>>()) < rules::LI_AREA.nm);
+            let Some(piece) = small else { break };
+            let grow = piece
+                .iter()
+                .filter(|&&i| i < li.len())
+                .flat_map(|&i| self.elems[li[i]].joined.iter().cloned())
+                .find(|&c| self.elems[c].layer == Layer::Li && self.allowed[n][c] && !tree.elems.contains(&c))?;
+            tree.elems.insert(grow);
         }
         Some(())
     }
@@ -562,7 +581,7 @@ impl<'a> Router<'a> {
         let mut history = vec![0u32; self.elems.len()];
         let mut current: Vec<Option<Tree>> = vec![None; nn];
         let routed: Vec<usize> = (0..nn).filter(|&n| !self.terminals[n].is_empty()).collect();
-        for round in 0..40 {
+        for round in 0..80 {
             if start.elapsed() > limit {
                 break;
             }
@@ -576,12 +595,13 @@ impl<'a> Router<'a> {
                     if let Some(tr) = tr {
                         for &e in &tr.elems {
                             for &h in std::iter::once(&e).chain(&self.elems[e].joined).chain(&self.elems[e].close) {
-                                extra[h] += 4 * (round as u32 + 1);
+                                extra[h] += 6 * (round as u32 + 1);
                             }
                         }
                     }
                 }
-                match self.route_net(n, &extra) {
+                let start_pad = self.start_pads(n).get(round % self.start_pads(n).len().max(1)).copied();
+                match self.route_net(n, &extra, start_pad) {
                     Ok(tr) => {
                         if !pool[n].contains(&tr) {
                             pool[n].push(tr.clone());
@@ -602,8 +622,11 @@ impl<'a> Router<'a> {
                     if let (Some(ta), Some(tb)) = (&current[a], &current[b]) {
                         if self.clash(ta, tb) {
                             conflicts += 1;
+                            if dbg() {
+                                eprintln!("    clash {} {}", self.nets[a], self.nets[b]);
+                            }
                             for &e in ta.elems.iter().chain(&tb.elems) {
-                                history[e] += 3;
+                                history[e] += 8;
                             }
                         }
                     }
@@ -612,8 +635,8 @@ impl<'a> Router<'a> {
             if dbg() {
                 eprintln!("route round {round}: {conflicts} clashes, pool {:?}", pool.iter().map(|p| p.len()).collect::<Vec<_>>());
             }
-            if routed.iter().any(|&n| current[n].is_none()) && round > 3 {
-                return None; // a net cannot be routed at all
+            if routed.iter().any(|&n| pool[n].is_empty()) && round >= 12 {
+                return None; // a net has found no clean tree at all
             }
             if conflicts > 0 && round >= 2 && self.pick(new_sat(), &routed, &pool, Duration::from_secs(2)).is_some() {
                 break; // the trees found so far already combine without a clash

@@ -130,6 +130,9 @@ impl Sat for Z3 {
         p.set_u32("timeout", limit.as_millis().min(u32::MAX as u128) as u32);
         self.solver.set_params(&p);
         let a: Vec<z3::ast::Bool> = assumptions.iter().map(|&l| self.ast(l)).collect();
+        if let Some(path) = std::env::var_os("REBANK_SMT") {
+            let _ = std::fs::write(path, self.solver.to_smt2());
+        }
         match self.solver.check_assumptions(&a) {
             z3::SatResult::Sat => {
                 let m = self.solver.get_model().expect("z3 gave sat without a model");
