@@ -56,7 +56,7 @@ MACRO rebank_inv_1
             LAYER li1 ;
                 RECT 0.835 0.415 1.005 0.745 ; 
                 RECT 0.835 1.630 1.005 2.300 ; 
-                RECT 0.950 1.785 1.235 1.955 ; 
+                RECT 0.950 0.425 1.235 0.595 ; 
         END 
     END Y 
     OBS 

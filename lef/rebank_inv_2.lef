@@ -12,8 +12,9 @@ MACRO rebank_inv_2
         PORT 
             LAYER li1 ;
                 RECT 0.410 1.080 0.740 1.250 ; 
-                RECT 0.490 1.105 1.235 1.275 ; 
+                RECT 0.490 1.105 0.775 1.275 ; 
                 RECT 0.985 1.080 1.315 1.250 ; 
+                RECT 1.065 1.105 1.235 1.275 ; 
         END 
     END A 
     PIN VGND 
@@ -55,7 +56,7 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 2.125 0.430 2.295 ; 
+                RECT 0.145 1.785 0.430 1.955 ; 
                 RECT 0.375 1.615 0.545 2.300 ; 
                 RECT 0.835 0.415 1.005 0.765 ; 
                 RECT 1.295 1.615 1.465 2.300 ; 

@@ -237,6 +237,8 @@ pub struct Routing {
     pub pads: BTreeMap<usize, usize>,
     /// Pin access node per signal pin.
     pub access: BTreeMap<String, (usize, usize)>,
+    /// Poly bridges between pads of one net.
+    pub poly_bridges: Vec<(Rect, String)>,
 }
 
 pub fn li_square(col: usize, row: usize) -> Rect {
@@ -319,6 +321,9 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
         poly_licons.push(c.licon);
         let e = c.licon.grow(rules::NPC_ENC_POLY_LICON.nm);
         npc.push(Rect::new(e.x0, e.y0.min(t::NPC_Y1), e.x1, e.y1.max(t::NPC_Y0)));
+    }
+    for (b, net) in &r.poly_bridges {
+        add(Layer::Poly, *b, Some(net));
     }
     let mut fills = Vec::new();
     for a in 1..npc.len() {

@@ -78,6 +78,8 @@ pub struct Router<'a> {
     pad_halo: Vec<BTreeSet<usize>>,
     pad_ok: Vec<bool>,
     pad_clash: Vec<BTreeSet<usize>>,
+    /// Poly joining two pads of one net that would otherwise sit too close.
+    pad_bridge: BTreeMap<(usize, usize), Rect>,
     pad_fixed: Vec<Vec<usize>>,
     terminals: Vec<Vec<Terminal>>,
 }
@@ -110,7 +112,7 @@ impl<'a> Router<'a> {
                     && m.y0 >= t::RAIL_M1_HALF + msp
                     && m.y1 <= t::HEIGHT - t::RAIL_M1_HALF - msp
                 {
-                    elems.push(Elem { layer: Layer::M1, pos: (c, r), rect: m, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 8 });
+                    elems.push(Elem { layer: Layer::M1, pos: (c, r), rect: m, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 4 });
                 }
             }
         }
@@ -217,6 +219,7 @@ impl<'a> Router<'a> {
             }
         }
         let mut pad_clash = vec![BTreeSet::new(); nc];
+        let mut pad_bridge: BTreeMap<(usize, usize), Rect> = BTreeMap::new();
         for ci in 0..nc {
             for di in ci + 1..nc {
                 let (c, d) = (&f.candidates[ci], &f.candidates[di]);
@@ -228,7 +231,19 @@ impl<'a> Router<'a> {
                     Near::Joined => pad_net[ci] != pad_net[di],
                     Near::Close => true,
                 };
-                let poly_bad = c.poly.iter().any(|a| d.poly.iter().any(|b| a.overlaps(b) || a.dist2(b) < rules::POLY_SPACE.nm.pow(2)));
+                let mut poly_bad = c.poly.iter().any(|a| d.poly.iter().any(|b| a.overlaps(b) || a.dist2(b) < rules::POLY_SPACE.nm.pow(2)));
+                // Two pads of one net on one row may instead be joined by a poly bridge.
+                if poly_bad && pad_net[ci] == pad_net[di] && c.poly[0].y0 == d.poly[0].y0 {
+                    let bridge = c.poly[0].hull(&d.poly[0]);
+                    let clear_of_diff = f.diffs.iter().all(|(_, r)| !bridge.overlaps(r) && bridge.dist2(r) >= rules::POLY_TO_DIFF.nm.pow(2));
+                    let clear_of_poly = f.segments.iter().enumerate().all(|(si, sg)| {
+                        si == c.segment || si == d.segment || (!bridge.overlaps(&sg.poly) && bridge.dist2(&sg.poly) >= rules::POLY_SPACE.nm.pow(2))
+                    });
+                    if clear_of_diff && clear_of_poly {
+                        poly_bad = false;
+                        pad_bridge.insert((ci.min(di), ci.max(di)), bridge);
+                    }
+                }
                 let licon_bad = c.licon.dist2(&d.licon) < rules::LICON_SPACE.nm.pow(2);
                 if li_bad || poly_bad || licon_bad {
                     pad_clash[ci].insert(di);
@@ -243,7 +258,7 @@ impl<'a> Router<'a> {
         for (si, s) in f.segments.iter().enumerate() {
             terminals[ni(&s.net)].push(Terminal::Segment(si));
         }
-        Router { f, nets, pins: nl.signal_pins(), elems, fixed, allowed, fixed_join, fixed_close, pad_join, pad_halo, pad_ok, pad_clash, pad_fixed, terminals }
+        Router { f, nets, pins: nl.signal_pins(), elems, fixed, allowed, fixed_join, fixed_close, pad_join, pad_halo, pad_ok, pad_clash, pad_bridge, pad_fixed, terminals }
     }
 
     fn pad_net(&self, ci: usize) -> usize {
@@ -351,9 +366,32 @@ impl<'a> Router<'a> {
                 let el = &self.elems[e];
                 let mut next: Vec<usize> = el.joined.clone();
                 next.extend(el.partner);
+                // The path so far, to keep a new step from sitting too close to it unjoined.
+                let mut path: Vec<usize> = vec![e];
+                let mut p = prev[e];
+                while p < self.elems.len() && path.len() < 64 {
+                    path.push(p);
+                    p = prev[p];
+                }
+                let halo: BTreeSet<usize> = tree.pads.values().flat_map(|&c| self.pad_halo[c].iter().filter(move |x| !self.pad_join[c].contains(x))).cloned().collect();
                 for nx in next {
-                    if !self.allowed[n][nx] {
+                    if !self.allowed[n][nx] || halo.contains(&nx) {
                         continue;
+                    }
+                    let close = &self.elems[nx].close;
+                    let near_ones: Vec<usize> = path.iter().chain(tree.elems.iter()).filter(|q| close.contains(q)).cloned().collect();
+                    if !near_ones.is_empty() {
+                        let layer = self.elems[nx].layer;
+                        let rects: Vec<Rect> = path
+                            .iter()
+                            .chain(tree.elems.iter())
+                            .chain(std::iter::once(&nx))
+                            .filter(|&&q| self.elems[q].layer == layer)
+                            .map(|&q| self.elems[q].rect)
+                            .collect();
+                        if near_ones.iter().any(|&q| !gap_filled(&self.elems[nx].rect, &self.elems[q].rect, &rects)) {
+                            continue;
+                        }
                     }
                     let nd = d + step(nx) + if self.elems[nx].layer != el.layer { 6 } else { 0 };
                     if nd < dist[nx] {
@@ -570,6 +608,14 @@ impl<'a> Router<'a> {
         if a.pads.values().any(|&c| b.pads.values().any(|&d| self.pad_clash[c].contains(&d))) {
             return true;
         }
+        let bridges = |t: &Tree| -> Vec<Rect> {
+            let p: Vec<usize> = t.pads.values().cloned().collect();
+            p.iter().flat_map(|&c| p.iter().filter_map(move |&d| self.pad_bridge.get(&(c, d)).copied())).collect()
+        };
+        let close_poly = |r: &Rect, t: &Tree| t.pads.values().any(|&c| self.f.candidates[c].poly.iter().any(|q| q.overlaps(r) || q.dist2(r) < rules::POLY_SPACE.nm.pow(2)));
+        if bridges(a).iter().any(|r| close_poly(r, b)) || bridges(b).iter().any(|r| close_poly(r, a)) {
+            return true;
+        }
         a.vias.iter().any(|&v| self.elems[v].via_close.iter().any(|w| b.vias.contains(w)) || b.vias.contains(&v))
     }
 
@@ -662,6 +708,11 @@ impl<'a> Router<'a> {
             }
             for (&si, &ci) in &tr.pads {
                 r.pads.insert(si, ci);
+                for &cj in tr.pads.values() {
+                    if let Some(b) = self.pad_bridge.get(&(ci, cj)) {
+                        r.poly_bridges.push((*b, name.clone()));
+                    }
+                }
             }
             if self.pins.contains(name) {
                 let acc = tr.elems.iter().find(|&&e| self.is_access_elem(e)).map(|&e| self.elems[e].pos)?;
