@@ -13,6 +13,11 @@ CELLS  := $(patsubst cells/%/,%,$(wildcard cells/*/))
 REBANK := target/release/rebank
 TOOLS  := cargo magic netgen ngspice klayout openroad iverilog
 
+# ngspice is built with OpenMP: with more ngspice processes than CPUs (make -j plus sim.py's parallel
+# corners) the idle OpenMP threads spin and a 3 s simulation took 100-150 s on 2 CPUs.  Passive waiting
+# gives the same results (compared .meas values) in normal time.
+export OMP_WAIT_POLICY ?= passive
+
 .DEFAULT_GOAL := all
 .PHONY: all check-tools z3 test clean
 
