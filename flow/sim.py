@@ -189,7 +189,9 @@ def run_corner(cell, corner, bench, netlist, outdir):
     shutil.copy(SPINIT, os.path.join(d, ".spiceinit"))
     open(os.path.join(d, "deck.sp"), "w").write(deck)
     t = time.time()
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdin=subprocess.DEVNULL,
+    # Idle OpenMP threads of parallel ngspice runs otherwise spin and starve each other.
+    env = dict(os.environ, OMP_WAIT_POLICY=os.environ.get("OMP_WAIT_POLICY", "passive"))
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdin=subprocess.DEVNULL, env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     wall = time.time() - t
     log = p.stdout

@@ -12,6 +12,7 @@
 #                damage/<cell>/<fault>    each planted fault caught by its check
 #                kit/<kit cell>/sim_<corner>, selftest/standin_inv_1
 #   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
+#   models     each cell's Verilog model through Icarus against its bench's FUNCTION (flow/model_check.py)
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #   tools      the Makefile's tool check with magic removed from PATH
 #
@@ -120,6 +121,14 @@ stage_end
 # ---- determinism ---------------------------------------------------------------------------------
 stage_begin determinism
 while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
+stage_end
+
+# ---- Verilog models ------------------------------------------------------------------------------
+stage_begin models
+for c in "${CELLS[@]}"; do
+  if out=$(python3 flow/model_check.py "$c" 2>&1); then emit "PASS model/$c"
+  else emit "FAIL model/$c ($(echo "$out" | tail -1 | cut -c1-200))"; fi
+done
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------

@@ -65,7 +65,7 @@ fn build(a: &Args) -> Result<(), String> {
     let cdl = dir.join(format!("{}.cdl", a.cell));
     let nl = netlist::read_cdl(&cdl, &a.cell, spec)?;
     for d in &nl.devices {
-        layout::fits_row(d).map_err(|e| format!("{}: {e}", cdl.display()))?;
+        layout::fits_row(d).map_err(|e| format!("{}:{}: {e}", cdl.display(), d.line))?;
     }
     let t0 = Instant::now();
     let per_row = |k| nl.devices.iter().filter(|d| d.kind == k).map(|d| place::span(d.l)).sum::<usize>();

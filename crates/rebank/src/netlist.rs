@@ -43,6 +43,8 @@ pub struct Device {
     pub source: String,
     pub w: i64,
     pub l: i64,
+    /// Line of the CDL the device is on, for messages.
+    pub line: usize,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -56,6 +58,9 @@ pub enum Direction {
 pub struct Spec {
     pub pins: BTreeMap<String, Direction>,
     pub params: BTreeMap<String, String>,
+    /// Where each pin was given (spec file, line), for messages.
+    pub pin_lines: BTreeMap<String, usize>,
+    pub path: std::path::PathBuf,
 }
 
 #[derive(Debug, Clone)]
@@ -116,7 +121,7 @@ fn parse_um(v: &str) -> Result<i64, String> {
 /// Keys: `inputs`, `outputs` (space-separated pins); anything else is a parameter.
 pub fn read_spec(path: &Path) -> Result<Spec, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
-    let mut spec = Spec::default();
+    let mut spec = Spec { path: path.to_path_buf(), ..Spec::default() };
     for (i, raw) in text.lines().enumerate() {
         let line = raw.split('#').next().unwrap().trim();
         if line.is_empty() {
@@ -133,6 +138,7 @@ pub fn read_spec(path: &Path) -> Result<Spec, String> {
                     if spec.pins.insert(p.to_string(), dir).is_some() {
                         return Err(err(path, i + 1, format!("pin '{p}' is listed twice")));
                     }
+                    spec.pin_lines.insert(p.to_string(), i + 1);
                 }
             }
             _ if k.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !k.is_empty() => {
@@ -167,6 +173,7 @@ pub fn read_cdl(path: &Path, cell: &str, spec: Spec) -> Result<Netlist, String> 
         }
     }
     let mut ports: Option<Vec<String>> = None;
+    let mut subckt_line = 1;
     let mut devices: Vec<Device> = Vec::new();
     let mut inside = false;
     let mut ended = false;
@@ -184,6 +191,7 @@ pub fn read_cdl(path: &Path, cell: &str, spec: Spec) -> Result<Netlist, String> 
                         return Err(err(path, ln, format!("second .subckt {cell}")));
                     }
                     ports = Some(toks[2..].iter().map(|s| s.to_string()).collect());
+                    subckt_line = ln;
                     inside = true;
                 } else {
                     return Err(err(path, ln, format!(".subckt '{}' where '{cell}' was expected", toks[1])));
@@ -216,21 +224,21 @@ pub fn read_cdl(path: &Path, cell: &str, spec: Spec) -> Result<Netlist, String> 
     }
     for s in SUPPLIES {
         if !ports.iter().any(|p| p == s) {
-            return Err(err(path, 1, format!(".subckt {cell} lacks the supply port {s}")));
+            return Err(err(path, subckt_line, format!(".subckt {cell} lacks the supply port {s}")));
         }
     }
     let mut seen = std::collections::BTreeSet::new();
     for p in &ports {
         if !seen.insert(p) {
-            return Err(err(path, 1, format!("port '{p}' listed twice")));
+            return Err(err(path, subckt_line, format!("port '{p}' listed twice")));
         }
         if !SUPPLIES.contains(&p.as_str()) && !spec.pins.contains_key(p) {
-            return Err(err(path, 1, format!("port '{p}' has no direction in the spec (inputs/outputs)")));
+            return Err(err(path, subckt_line, format!("port '{p}' has no direction in {} (inputs/outputs)", spec.path.display())));
         }
     }
     for p in spec.pins.keys() {
         if !ports.contains(p) {
-            return Err(err(path, 1, format!("spec pin '{p}' is not a port of .subckt {cell}")));
+            return Err(err(&spec.path, spec.pin_lines[p], format!("pin '{p}' is not a port of .subckt {cell} in {}", path.display())));
         }
     }
     let nl = Netlist { cell: cell.to_string(), ports, devices, spec };
@@ -289,6 +297,7 @@ fn parse_device(path: &Path, ln: usize, toks: &[&str], spec: &Spec) -> Result<De
         source: toks[3].to_string(),
         w,
         l,
+        line: ln,
     })
 }
 

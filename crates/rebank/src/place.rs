@@ -293,19 +293,33 @@ mod tests {
     use super::*;
     use crate::solver::Z3;
 
-    #[test]
     /// A row with a diffusion break: four devices in a chain, two free slots, one more.
-    fn plat_fits_nine_sites() {
-        let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/rebank_plat_1");
-        let spec = crate::netlist::read_spec(&dir.join("rebank_plat_1.spec")).unwrap();
-        let nl = crate::netlist::read_cdl(&dir.join("rebank_plat_1.cdl"), "rebank_plat_1", spec).unwrap();
+    /// The pulse latch's netlist: its rows have no Euler path, so each needs one break.
+    #[test]
+    fn latch_fits_nine_sites() {
+        let dir = std::env::temp_dir().join(format!("rebank-place-test-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("t.spec"), "inputs = D P PB\noutputs = Q\n").unwrap();
+        let n = |d: &str, g: &str, s: &str| format!("X{d}{g}{s} {d} {g} {s} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n");
+        let p = |d: &str, g: &str, s: &str| format!("X{d}{g}{s} {d} {g} {s} VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n");
+        let cdl = [
+            ".subckt t D P PB Q VGND VNB VPB VPWR\n".to_string(),
+            n("X", "P", "D"), n("X", "PB", "L2"), n("L2", "XB", "VGND"), n("XB", "X", "VGND"), n("Q", "XB", "VGND"),
+            p("X", "PB", "D"), p("X", "P", "L1"), p("L1", "XB", "VPWR"), p("XB", "X", "VPWR"), p("Q", "XB", "VPWR"),
+            ".ends\n".to_string(),
+        ]
+        .concat();
+        std::fs::write(dir.join("t.cdl"), cdl).unwrap();
+        let spec = crate::netlist::read_spec(&dir.join("t.spec")).unwrap();
+        let nl = crate::netlist::read_cdl(&dir.join("t.cdl"), "t", spec).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
         let mut pm = PlaceModel::new(Z3::new(), &nl, 9).unwrap();
         // N: Mn1 Mn2 Mn3 Mn4 in slots 1-4, Mn5 at 7; P likewise.
-        let order = [("XMn1", 1, false), ("XMn2", 2, true), ("XMn3", 3, true), ("XMn4", 4, false), ("XMn5", 7, false),
-                     ("XMp2", 1, false), ("XMp1", 2, true), ("XMp3", 3, true), ("XMp4", 4, false), ("XMp5", 7, false)];
+        // Device names are drain, gate and source run together; nfets and pfets share names.
+        let order = [(0, 1, false), (1, 2, true), (2, 3, true), (3, 4, false), (4, 7, false),
+                     (5, 1, false), (6, 2, true), (7, 3, true), (8, 4, false), (9, 7, false)];
         let mut assume = Vec::new();
-        for (name, slot, flip) in order {
-            let d = nl.devices.iter().position(|x| x.name == name).unwrap();
+        for (d, slot, flip) in order {
             assume.push(pm.x[d][slot]);
             assume.push(if flip { pm.flip[d] } else { !pm.flip[d] });
         }
