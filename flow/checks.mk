@@ -76,7 +76,7 @@ $(CHK)/%/ext.ok: $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/magic_ext.tcl $
 $(CHK)/sky130_fd_sc_hd__%/ext.ok: $(KIT_GDS) $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
 	$(call run,CELL=sky130_fd_sc_hd__$* KIT=1 OUT=build/ext/sky130_fd_sc_hd__$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/sky130_fd_sc_hd__$*/magic_ext.log MAGIC_EXT)
 
-$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/lvs.sh
+$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDL_DIR)/$$*/$$*.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/lvs.sh $(FLOW)/cdl_resolve.py
 	$(call run,$(FLOW)/lvs.sh $* build/ext/$*/$*.lvs.spice $(CDL_DIR)/$*/$*.cdl build/ext/$*)
 
 # ---- not a kit copy, LEF ---------------------------------------------------------------------

@@ -20,6 +20,13 @@ rm -f "$rep"
 for f in "$lay" "$sch"; do
     [ -r "$f" ] || { echo "LVS $cell FAIL cannot read $f"; exit 1; }
 done
+# Sizes the CDL leaves to the cell's spec ({name}) are filled in from the spec beside it.
+if grep -q '{' "$sch"; then
+    spec=${sch%.cdl}.spec
+    python3 "$(dirname "$0")/cdl_resolve.py" "$sch" "$spec" "$out/$cell.resolved.cdl" 2>"$out/$cell.resolve.log" ||
+        { echo "LVS $cell FAIL $(cat "$out/$cell.resolve.log")"; exit 1; }
+    sch=$out/$cell.resolved.cdl
+fi
 netgen -batch lvs "$lay $cell" "$sch $cell" \
     "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$rep" </dev/null >"$out/$cell.netgen.log" 2>&1
 [ -s "$rep" ] || { echo "LVS $cell FAIL netgen wrote no report, see $out/$cell.netgen.log"; exit 1; }
