@@ -12,6 +12,7 @@
 #                damage/<cell>/<fault>    each planted fault caught by its check
 #                kit/<kit cell>/sim_<corner>, selftest/standin_inv_1
 #   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
+#   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION (flow/model_check.py)
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #   tools      the Makefile's tool check with magic removed from PATH
@@ -121,6 +122,11 @@ stage_end
 # ---- determinism ---------------------------------------------------------------------------------
 stage_begin determinism
 while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
+stage_end
+
+# ---- .mag views ----------------------------------------------------------------------------------
+stage_begin mag_views
+while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/mag_view.sh)
 stage_end
 
 # ---- Verilog models ------------------------------------------------------------------------------
