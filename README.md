@@ -15,6 +15,16 @@ make -j$(nproc) test  # run all the tests; ends with "N passed, N failed"
 
 `make reports/inv.md` rewrites the inverter report; `.ci/run` is the CI entry point (it runs `make test`).
 
+## How a cell is made
+
+`rebank build <cell>` reads `cells/<cell>/<cell>.cdl` and `.spec` (`crates/rebank/src/netlist.rs`), places the
+transistors in two rows with a SAT model of column order, orientation and diffusion sharing (`place.rs`,
+narrowest width first, then fewest gate breaks, then least net span), draws diffusion, gates, contacts and the
+legal poly-contact candidates (`layout.rs`), routes li1/met1 on a 0.115 x 0.17 um grid (`route.rs`: maze-routed
+candidate trees per net, and a SAT model that picks one clash-free tree per net), re-checks the geometry and the
+connectivity in Rust against the rule table (`rules.rs`, `check.rs`), and only then writes GDS, .mag and LEF
+(`gds.rs`, `mag.rs`, `lef.rs`).  z3 is reached only through the solver shim (`solver.rs`).
+
 ## What lands where
 
 - `build/` (git-ignored): GDS, Magic views, generator stats, extraction, sign-off stamps and logs, simulations, test logs.
