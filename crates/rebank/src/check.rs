@@ -27,6 +27,10 @@ pub fn geometry(cell: &Cell) -> Vec<String> {
     width(&mut v, cell, Layer::Li, rules::LI_WIDTH);
     width(&mut v, cell, Layer::Met1, rules::M1_WIDTH);
     width(&mut v, cell, Layer::Npc, rules::NPC_WIDTH);
+    width(&mut v, cell, Layer::Nwell, rules::NWELL_WIDTH);
+    width(&mut v, cell, Layer::Nsdm, rules::SDM_WIDTH);
+    width(&mut v, cell, Layer::Psdm, rules::SDM_WIDTH);
+    width(&mut v, cell, Layer::Hvtp, rules::HVTP_WIDTH);
     for l in [Layer::Licon, Layer::Mcon] {
         for r in rects(cell, l) {
             if r.width() != rules::LICON_SIZE.nm || r.height() != rules::LICON_SIZE.nm {

@@ -1,6 +1,7 @@
 //! `rebank`: the Rebank cell generator.
 //!
 //!   rebank build <cell> [--cells DIR] [--build DIR] [--lef DIR]
+//!   rebank rules      print the rule table (kit rule name, value in nm, what it limits)
 //!
 //! Data flows one way: spec + CDL -> netlist -> placement -> routing -> geometry -> re-check
 //! -> views (.mag, GDS, LEF).  Nothing is written unless the re-check passes.
@@ -32,9 +33,16 @@ struct Args {
 
 fn parse_args() -> Result<Args, String> {
     let mut it = std::env::args().skip(1);
-    let usage = "usage: rebank build <cell> [--cells DIR] [--build DIR] [--lef DIR]";
+    let usage = "usage: rebank build <cell> [--cells DIR] [--build DIR] [--lef DIR]\n       rebank rules";
     match it.next().as_deref() {
         Some("build") => {}
+        Some("rules") => {
+            // The rule table, for review against the kit's decks.
+            for r in rules::ALL {
+                println!("{:<16} {:>8}  {}", r.name, r.nm, r.what);
+            }
+            std::process::exit(0);
+        }
         _ => return Err(usage.into()),
     }
     let mut a = Args { cell: String::new(), cells: "cells".into(), build: "build".into(), lef: "lef".into() };
@@ -101,13 +109,14 @@ fn build(a: &Args) -> Result<(), String> {
             mag::write(&nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
             lef::write(&nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
             let stats = format!(
-                "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_breaks={}\nsolver_s={:.2}\n",
+                "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_breaks={}\nspan_cost={}\nsolver_s={:.2}\n",
                 a.cell,
                 cell.sites,
                 geom::um(cell.width),
                 (cell.width * rules::template::HEIGHT) as f64 / 1e6,
                 nl.devices.len(),
                 p.gate_breaks,
+                p.span_cost,
                 secs
             );
             io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;

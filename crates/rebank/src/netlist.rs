@@ -252,8 +252,8 @@ fn parse_device(path: &Path, ln: usize, toks: &[&str], spec: &Spec) -> Result<De
     }
     let model = toks[5];
     let kind = match model {
-        "sky130_fd_pr__nfet_01v8" => Kind::Nfet,
-        "sky130_fd_pr__pfet_01v8_hvt" => Kind::Pfet,
+        m if m == Kind::Nfet.model() => Kind::Nfet,
+        m if m == Kind::Pfet.model() => Kind::Pfet,
         _ => {
             return Err(err(
                 path,

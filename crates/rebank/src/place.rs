@@ -33,12 +33,6 @@ pub struct Placement {
     pub span_cost: usize,
 }
 
-impl Placement {
-    pub fn at(&self, nl: &Netlist, kind: Kind, slot: usize) -> Option<&Placed> {
-        self.placed.iter().find(|p| p.slot == slot && nl.devices[p.device].kind == kind)
-    }
-}
-
 /// Slots a device of gate length `l` needs: its contacts keep licon.11 from the gate.
 pub fn span(l: i64) -> usize {
     use crate::rules::{LICON_SIZE, LICON_TO_GATE};

@@ -261,13 +261,6 @@ impl<'a> Router<'a> {
         Router { f, nets, pins: nl.signal_pins(), elems, fixed, allowed, fixed_join, fixed_close, pad_join, pad_halo, pad_ok, pad_clash, pad_bridge, pad_fixed, terminals }
     }
 
-    fn pad_net(&self, ci: usize) -> usize {
-        let net = &self.f.segments[self.f.candidates[ci].segment].net;
-        self.nets.iter().position(|x| x == net).unwrap()
-    }
-
-    /// Route net n as a Steiner tree by repeated shortest paths, under extra element costs.
-    /// Err carries the elements of a tree that could not be made clean, to be avoided next time.
     /// A net whose terminals are all gate segments starts from `start_pad` of its first segment.
     fn route_net(&self, n: usize, extra: &[u32], start_pad: Option<usize>) -> Result<Tree, Vec<usize>> {
         let f = self.f;
