@@ -625,7 +625,10 @@ impl<'a> Router<'a> {
                 break;
             }
             // Present congestion: elements near other nets' current trees cost more.
-            for &n in &routed {
+            // Nets take turns going first, so no net always has the grid to itself.
+            let k = routed.len();
+            let order: Vec<usize> = (0..k).map(|i| routed[(i + round) % k]).collect();
+            for &n in &order {
                 let mut extra = history.clone();
                 for (m, tr) in current.iter().enumerate() {
                     if m == n {
@@ -672,7 +675,11 @@ impl<'a> Router<'a> {
                 }
             }
             if dbg() {
-                eprintln!("route round {round}: {conflicts} clashes, pool {:?}", pool.iter().map(|p| p.len()).collect::<Vec<_>>());
+                eprintln!(
+                    "route round {round}: {conflicts} clashes, pool {:?}, vias {:?}",
+                    pool.iter().map(|p| p.len()).collect::<Vec<_>>(),
+                    current.iter().map(|t| t.as_ref().map(|t| t.vias.len())).collect::<Vec<_>>()
+                );
             }
             if routed.iter().any(|&n| pool[n].is_empty()) && round >= 12 {
                 return None; // a net has found no clean tree at all
