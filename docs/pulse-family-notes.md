@@ -39,3 +39,17 @@ the paper's count.
   latch's hold time.  The delayed-clock inverter needs its pfet and nfet sized separately (W and L), and the
   margin (pulse width minus the latch's minimum capture pulse) has to be swept over all corners before sizes are
   fixed.
+
+## A change the reconstruction needs on SKY130 (measured, not yet in a cell)
+
+Edited copies of the extracted dpgen netlist (sizes changed in the netlist, not yet in the layout), same bench:
+- The paper's Mp4 (gate X) cannot lift XN on the falling edge at ss 125 C 1.60 V: X only falls to |Vtp| through
+  the pMOS pass pair, which leaves the hvt Mp4 nearly off.  Widening Mp4 to 0.84 or 1.26 um did not help.
+- Replacing Mp4 by a series pair of pfets gated by CLK and CKB (a full-swing pull-up for CLK = CKB = 0), with the
+  delay inverter's pfet at 0.84 um and the output inverter skewed (Mp3 0.42, Mn3 0.84 um), gives a pulse on both
+  edges at both default corners with delay_l = 1.5 um: rising/falling pulse 584/692 ps at tt and 1011/1207 ps at ss
+  (CLK->P 163/288 ps tt, 298/393 ps ss).  That is two transistors more than the paper's 21; the count and the
+  reason belong in the detff datasheet if this change is kept.
+- With the same change, delay_l = 0.8 um gives 339/362 ps at tt but loses the falling-edge pulse at ss; 0.5 um
+  gives none.  The width has to be set from a sweep of delay_l over all corners against the latch's minimum
+  capture pulse, which is the next step.
