@@ -206,7 +206,10 @@ fn pad_candidates(f: &Frontend) -> Vec<PadCandidate> {
                     let clear_of_poly = f.segments.iter().enumerate().all(|(oi, o)| {
                         oi == si || poly.iter().all(|r| !r.overlaps(&o.poly) && r.dist2(&o.poly) >= rules::POLY_SPACE.nm.pow(2))
                     });
-                    let inside = poly[0].x0 >= rules::POLY_SPACE.nm / 2 && poly[0].x1 <= f.width - rules::POLY_SPACE.nm / 2;
+                    let half_space = rules::POLY_SPACE.nm / 2;
+                    let inside = poly[0].x0 >= half_space
+                        && poly[0].x1 <= f.width - half_space
+                        && poly.iter().all(|r| r.y0 >= half_space && r.y1 <= t::HEIGHT - half_space);
                     (clear_of_diff && ext_ok && clear_of_poly && inside).then_some((licon, poly))
                 });
                 let Some((licon, poly)) = found else { continue };

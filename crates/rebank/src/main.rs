@@ -94,7 +94,7 @@ fn build(a: &Args) -> Result<(), String> {
             if std::env::var_os("REBANK_DEBUG").is_some() {
                 eprintln!("router built in {:.2}s", tm.elapsed().as_secs_f64());
             }
-            let Some(r) = router.solve(Z3::new, Duration::from_secs(8)) else {
+            let Some(r) = router.solve(Z3::new, Duration::from_secs(20)) else {
                 eprintln!("rebank: {}: placement {} at {} sites does not route", a.cell, attempt + 1, sites);
                 continue;
             };

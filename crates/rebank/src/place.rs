@@ -11,7 +11,7 @@
 //! The cost is the width first, then the gate breaks (an nfet and a pfet in one column
 //! with different gates), then the sum of net spans (a routing congestion estimate).
 
-use std::time::{Duration, Instant};
+use std::time::Duration;
 
 use crate::netlist::{Kind, Netlist};
 use crate::solver::{Lit, Outcome, Sat};
@@ -194,9 +194,9 @@ impl<S: Sat> PlaceModel<S> {
         self.breaks.iter().map(|&l| (l, wb)).chain(self.crossings.iter().map(|&l| (l, 1))).collect()
     }
 
-    /// The cheapest placement not yet returned, improving within `limit`; None when none is left.
+    /// The cheapest placement not yet returned; None when none is left.  `limit` bounds each
+    /// solver call only as a guard, so the answer does not depend on the machine's speed.
     pub fn next(&mut self, nl: &Netlist, limit: Duration) -> Option<Placement> {
-        let start = Instant::now();
         let first = self.sat.solve(&[], limit);
         if std::env::var_os("REBANK_DEBUG").is_some() {
             eprintln!("place: {} sites: {:?}", self.sites, first);
@@ -209,12 +209,12 @@ impl<S: Sat> PlaceModel<S> {
         let mut best = self.read(nl);
         let mut best_cost = self.cost(&terms);
         // Tighten the cost bound under a guard literal until nothing cheaper exists.
-        while best_cost > 0 && start.elapsed() < limit {
+        while best_cost > 0 {
             let g = self.sat.new_var();
             let mut t = terms.clone();
             t.push((g, total));
             self.sat.pb_le(&t, best_cost - 1 + total);
-            match self.sat.solve(&[g], limit.saturating_sub(start.elapsed())) {
+            match self.sat.solve(&[g], limit) {
                 Outcome::Sat => {
                     best = self.read(nl);
                     best_cost = self.cost(&terms);

@@ -13,7 +13,7 @@
 
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
-use std::time::{Duration, Instant};
+use std::time::Duration;
 
 use crate::geom::{components, gap_filled, near, union_area, Near, Rect};
 use crate::layout::{li_rails, li_square, m1_node, Frontend, Routing, TOP_ROW};
@@ -22,6 +22,10 @@ use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
 
 type Node = (usize, usize);
+
+/// Negotiation rounds per placement: a count, not a time, so the same input always gives the
+/// same cell whatever the machine's load.
+const ROUNDS: usize = 80;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Layer {
@@ -79,7 +83,7 @@ pub struct Router<'a> {
     pad_ok: Vec<bool>,
     pad_clash: Vec<BTreeSet<usize>>,
     /// Poly joining two pads of one net that would otherwise sit too close.
-    pad_bridge: BTreeMap<(usize, usize), Rect>,
+    pad_bridge: BTreeMap<(usize, usize), Vec<Rect>>,
     pad_fixed: Vec<Vec<usize>>,
     terminals: Vec<Vec<Terminal>>,
 }
@@ -219,7 +223,7 @@ impl<'a> Router<'a> {
             }
         }
         let mut pad_clash = vec![BTreeSet::new(); nc];
-        let mut pad_bridge: BTreeMap<(usize, usize), Rect> = BTreeMap::new();
+        let mut pad_bridge: BTreeMap<(usize, usize), Vec<Rect>> = BTreeMap::new();
         for ci in 0..nc {
             for di in ci + 1..nc {
                 let (c, d) = (&f.candidates[ci], &f.candidates[di]);
@@ -231,20 +235,41 @@ impl<'a> Router<'a> {
                     Near::Joined => pad_net[ci] != pad_net[di],
                     Near::Close => true,
                 };
-                let mut poly_bad = c.poly.iter().any(|a| d.poly.iter().any(|b| a.overlaps(b) || a.dist2(b) < rules::POLY_SPACE.nm.pow(2)));
-                // Two pads of one net on one row may instead be joined by a poly bridge.
-                if poly_bad && pad_net[ci] == pad_net[di] && c.poly[0].y0 == d.poly[0].y0 {
-                    let bridge = c.poly[0].hull(&d.poly[0]);
-                    let clear_of_diff = f.diffs.iter().all(|(_, r)| !bridge.overlaps(r) && bridge.dist2(r) >= rules::POLY_TO_DIFF.nm.pow(2));
-                    let clear_of_poly = f.segments.iter().enumerate().all(|(si, sg)| {
-                        si == c.segment || si == d.segment || (!bridge.overlaps(&sg.poly) && bridge.dist2(&sg.poly) >= rules::POLY_SPACE.nm.pow(2))
-                    });
-                    if clear_of_diff && clear_of_poly {
-                        poly_bad = false;
-                        pad_bridge.insert((ci.min(di), ci.max(di)), bridge);
+                // Poly of one net may merge where the union stays clean, or where the gap between
+                // the two is bridged by poly of full width; otherwise poly.2 applies.
+                let same = pad_net[ci] == pad_net[di];
+                let mut poly_bad = false;
+                let mut bridges = Vec::new();
+                for pa in &c.poly {
+                    for pb in &d.poly {
+                        match near(pa, pb, rules::POLY_SPACE.nm, rules::POLY_WIDTH.nm) {
+                            Near::Apart => {}
+                            Near::Joined if same => {}
+                            Near::Close if same => {
+                                let g = pa.gap(pb);
+                                let bridge_ok = g.width() > 0
+                                    && g.height() >= rules::POLY_WIDTH.nm
+                                    && f.diffs.iter().all(|(_, r)| !g.overlaps(r) && g.dist2(r) >= rules::POLY_TO_DIFF.nm.pow(2))
+                                    && f.segments.iter().enumerate().all(|(si, sg)| {
+                                        si == c.segment || si == d.segment || (!g.overlaps(&sg.poly) && g.dist2(&sg.poly) >= rules::POLY_SPACE.nm.pow(2))
+                                    });
+                                if bridge_ok {
+                                    bridges.push(g);
+                                } else {
+                                    poly_bad = true;
+                                }
+                            }
+                            _ => poly_bad = true,
+                        }
                     }
                 }
+                if !poly_bad && !bridges.is_empty() {
+                    pad_bridge.insert((ci.min(di), ci.max(di)), bridges);
+                }
                 let licon_bad = c.licon.dist2(&d.licon) < rules::LICON_SPACE.nm.pow(2);
+                if (li_bad || poly_bad || licon_bad) && dbg() && same && std::env::var_os("REBANK_DEBUG_PADS").is_some() {
+                    eprintln!("  pad clash {ci}/{di} seg {}/{} li {li_bad} poly {poly_bad} licon {licon_bad} {:?} {:?}", c.segment, d.segment, c.poly, d.poly);
+                }
                 if li_bad || poly_bad || licon_bad {
                     pad_clash[ci].insert(di);
                     pad_clash[di].insert(ci);
@@ -323,7 +348,7 @@ impl<'a> Router<'a> {
                 }
             }
             // Targets.
-            let mut target_of: BTreeMap<usize, (Terminal, Option<usize>)> = BTreeMap::new();
+            let mut target_of: BTreeMap<usize, Vec<(Terminal, Option<usize>)>> = BTreeMap::new();
             for &tm in terms {
                 if done.contains(&tm) {
                     continue;
@@ -331,14 +356,14 @@ impl<'a> Router<'a> {
                 match tm {
                     Terminal::Fixed(fi) => {
                         for &e in &self.fixed_join[fi] {
-                            target_of.entry(e).or_insert((tm, None));
+                            target_of.entry(e).or_default().push((tm, None));
                         }
                     }
                     Terminal::Segment(si) => {
                         for (ci, c) in f.candidates.iter().enumerate() {
                             if c.segment == si && self.pad_ok[ci] && !self.pad_conflicts_tree(ci, &tree) {
                                 for &e in &self.pad_join[ci] {
-                                    target_of.entry(e).or_insert((tm, Some(ci)));
+                                    target_of.entry(e).or_default().push((tm, Some(ci)));
                                 }
                             }
                         }
@@ -347,12 +372,31 @@ impl<'a> Router<'a> {
             }
             let all_terms = terms.iter().all(|t| done.contains(t));
             let mut hit = None;
+            let mut reached: Option<(Terminal, Option<usize>)> = None;
             while let Some(Reverse((d, e))) = heap.pop() {
                 if d > dist[e] {
                     continue;
                 }
-                let is_target = target_of.contains_key(&e) || (all_terms && need_access && self.is_access_elem(e));
-                if is_target {
+                // A pad is a usable target only if no element of the path or tree sits too
+                // close to its li1 without the gap being filled.
+                let clean_for = |ci: usize| {
+                    let mut path: Vec<usize> = vec![e];
+                    let mut p = prev[e];
+                    while p < self.elems.len() {
+                        path.push(p);
+                        p = prev[p];
+                    }
+                    let li = f.candidates[ci].li;
+                    let mut rects: Vec<Rect> = path.iter().chain(tree.elems.iter()).filter(|&&q| self.elems[q].layer == Layer::Li).map(|&q| self.elems[q].rect).collect();
+                    rects.push(li);
+                    path.iter().chain(tree.elems.iter()).all(|&q| {
+                        !self.pad_halo[ci].contains(&q) || self.pad_join[ci].contains(&q) || gap_filled(&self.elems[q].rect, &li, &rects)
+                    })
+                };
+                if let Some(opts) = target_of.get(&e) {
+                    reached = opts.iter().copied().find(|&(_, ci)| ci.map_or(true, clean_for));
+                }
+                if reached.is_some() || (all_terms && need_access && self.is_access_elem(e)) {
                     hit = Some(e);
                     break;
                 }
@@ -396,7 +440,23 @@ impl<'a> Router<'a> {
             }
             let Some(e) = hit else {
                 if dbg() {
-                    eprintln!("  net {}: no path (done {:?}, targets {})", self.nets[n], done, target_of.len());
+                    let left: Vec<String> = terms
+                        .iter()
+                        .filter(|t| !done.contains(t))
+                        .map(|t| match t {
+                            Terminal::Fixed(fi) => format!("fixed{fi}:joins{}", self.fixed_join[*fi].iter().filter(|&&e| self.allowed[n][e]).count()),
+                            Terminal::Segment(si) => {
+                                let c: Vec<usize> = (0..f.candidates.len()).filter(|&c| f.candidates[c].segment == *si).collect();
+                                format!(
+                                    "seg{si}:cands{} ok{} free{}",
+                                    c.len(),
+                                    c.iter().filter(|&&x| self.pad_ok[x]).count(),
+                                    c.iter().filter(|&&x| self.pad_ok[x] && !self.pad_conflicts_tree(x, &tree)).count()
+                                )
+                            }
+                        })
+                        .collect();
+                    eprintln!("  net {}: no path (left {:?}, targets {})", self.nets[n], left, target_of.len());
                 }
                 return Err(tree.elems.iter().cloned().collect());
             };
@@ -414,7 +474,7 @@ impl<'a> Router<'a> {
                 }
                 cur = p;
             }
-            if let Some(&(tm, ci)) = target_of.get(&e) {
+            if let Some((tm, ci)) = reached {
                 done.insert(tm);
                 if let Some(ci) = ci {
                     tree.pads.insert(f.candidates[ci].segment, ci);
@@ -536,9 +596,9 @@ impl<'a> Router<'a> {
         Some(())
     }
 
-    /// Track assignment: exactly one tree per net, no two clashing, least wire.
+    /// Track assignment: exactly one tree per net, no two clashing, least wire.  `limit` bounds
+    /// each solver call only as a guard; these models answer in milliseconds.
     fn pick<S: Sat>(&self, mut sat: S, routed: &[usize], pool: &[Vec<Tree>], limit: Duration) -> Option<Vec<usize>> {
-        let start = Instant::now();
         let mut x: Vec<Vec<Lit>> = Vec::new();
         for &n in routed {
             if pool[n].is_empty() {
@@ -567,7 +627,7 @@ impl<'a> Router<'a> {
             .collect();
         let mut best: Option<Vec<usize>> = None;
         loop {
-            if sat.solve(&[], limit.saturating_sub(start.elapsed())) != Outcome::Sat {
+            if sat.solve(&[], limit) != Outcome::Sat {
                 break;
             }
             let pick: Vec<usize> = x.iter().map(|v| v.iter().position(|&l| sat.value(l)).expect("exactly one tree per net")).collect();
@@ -603,7 +663,7 @@ impl<'a> Router<'a> {
         }
         let bridges = |t: &Tree| -> Vec<Rect> {
             let p: Vec<usize> = t.pads.values().cloned().collect();
-            p.iter().flat_map(|&c| p.iter().filter_map(move |&d| self.pad_bridge.get(&(c, d)).copied())).collect()
+            p.iter().flat_map(|&c| p.iter().flat_map(move |&d| self.pad_bridge.get(&(c, d)).into_iter().flatten().copied())).collect()
         };
         let close_poly = |r: &Rect, t: &Tree| t.pads.values().any(|&c| self.f.candidates[c].poly.iter().any(|q| q.overlaps(r) || q.dist2(r) < rules::POLY_SPACE.nm.pow(2)));
         if bridges(a).iter().any(|r| close_poly(r, b)) || bridges(b).iter().any(|r| close_poly(r, a)) {
@@ -614,16 +674,12 @@ impl<'a> Router<'a> {
 
     /// Negotiated-congestion rounds produce candidate trees; SAT picks one per net.
     pub fn solve<S: Sat>(&self, new_sat: impl Fn() -> S, limit: Duration) -> Option<Routing> {
-        let start = Instant::now();
         let nn = self.nets.len();
         let mut pool: Vec<Vec<Tree>> = vec![Vec::new(); nn];
         let mut history = vec![0u32; self.elems.len()];
         let mut current: Vec<Option<Tree>> = vec![None; nn];
         let routed: Vec<usize> = (0..nn).filter(|&n| !self.terminals[n].is_empty()).collect();
-        for round in 0..80 {
-            if start.elapsed() > limit {
-                break;
-            }
+        for round in 0..ROUNDS {
             // Present congestion: elements near other nets' current trees cost more.
             // Nets take turns going first, so no net always has the grid to itself.
             let k = routed.len();
@@ -691,7 +747,7 @@ impl<'a> Router<'a> {
                 break;
             }
         }
-        let pick = self.pick(new_sat(), &routed, &pool, limit.saturating_sub(start.elapsed()).max(Duration::from_secs(2)))?;
+        let pick = self.pick(new_sat(), &routed, &pool, limit)?;
         let mut r = Routing::default();
         for (&n, &k) in routed.iter().zip(&pick) {
             let tr = &pool[n][k];
@@ -709,7 +765,7 @@ impl<'a> Router<'a> {
             for (&si, &ci) in &tr.pads {
                 r.pads.insert(si, ci);
                 for &cj in tr.pads.values() {
-                    if let Some(b) = self.pad_bridge.get(&(ci, cj)) {
+                    for b in self.pad_bridge.get(&(ci, cj)).into_iter().flatten() {
                         r.poly_bridges.push((*b, name.clone()));
                     }
                 }

@@ -1,7 +1,8 @@
 # Pulse family: reconstruction and first measurements (work in progress, issue 3)
 
 Nothing here is a released cell yet: these are the reconstructed schematics and what the first runs showed,
-so the next step starts from facts.  The cells enter `cells/` only when they pass every check.
+so the next step starts from facts.  The draft inputs are in `docs/pulse-family/` (CDL, spec, and the dpgen
+bench); they move to `cells/` and `tests/cases/` only when they pass every check.
 
 ## Reconstruction (from Shu et al., Sections II and IV; Wang, Fang and Feng 1994 for the XNOR)
 
@@ -53,3 +54,16 @@ Edited copies of the extracted dpgen netlist (sizes changed in the netlist, not 
 - With the same change, delay_l = 0.8 um gives 339/362 ps at tt but loses the falling-edge pulse at ss; 0.5 um
   gives none.  The width has to be set from a sweep of delay_l over all corners against the latch's minimum
   capture pulse, which is the next step.
+
+## The redesigned dpgen through the generator (docs/pulse-family/rebank_dpgen_1.*)
+
+- 13 transistors (Mp4 replaced by the Mp4a/Mp4b stack, Mn3 in two fingers), delay_l = 1.5 um: the generator
+  places and routes it at 20 sites (9.2 um) after about 5 minutes of negotiation (80 rounds per placement).
+  Magic DRC between taps 0, KLayout deck 0, LVS unique match, LEF read by OpenROAD, no kit cell equal.  The bench
+  (CLK edges at 1 and 4 ns, 7 ns window) passes at tt and at ss.
+- Open: the abutment array of three 9.2 um copies between row-end taps breaks the 15 um tap distance (LU.2/LU.3);
+  the array builder must put taps between copies of wide cells, as the placer's tap insertion does.
+- Open: 20 sites is far too wide.  The equal-W sharing rule and the two 4-slot long-channel devices cost most of
+  it; a folded long-channel inverter and sharing across different W (with the jog drawn to satisfy poly.4 and
+  poly.7) are the next generator features.
+- With delay_l = 1.0 um it did not route within 19 sites.
