@@ -3,7 +3,8 @@
 #   klayout -b -r flow/context.py -rd cell=CELL [-rd gds=build/gds/CELL.gds] [-rd out=build/ctx]
 #
 # Writes  OUT/CELL_tap.gds    top CELL_tap   : tapvpwrvgnd_1 | CELL | tapvpwrvgnd_1
-#         OUT/CELL_array.gds  top CELL_array : 2 rows, each  tap inv_1 CELL CELL CELL inv_1 tap ;
+#         OUT/CELL_array.gds  top CELL_array : 2 rows, each  tap inv_1 CELL CELL CELL inv_1 tap
+#                                              (wide cells: a tap between copies, as a placer would);
 #                                              row 0 R0 at y=0, row 1 flipped FS (mirror about X, at y=2*2.72)
 #                                              so that the two rows share the VPWR rail and the nwell.
 # Kit cells (sky130_fd_sc_hd__tapvpwrvgnd_1, __inv_1) are read from the kit GDS under $PDK_ROOT at run time.
@@ -97,6 +98,12 @@ def write(top_name, rows):
     os.replace(dst + ".tmp", dst)
 
 write(cell + "_tap", [([TAP, cell, TAP], False)])
-r = [TAP, INV, cell, cell, cell, INV, TAP]
+# A placer keeps every diffusion within 15 um of a tap (LU.2/LU.3): when three abutted copies
+# plus the inverters would leave the middle copy farther than that, it puts taps between copies.
+TAP_REACH = 14.0
+if 2 * 1.38 + 3 * W <= 2 * TAP_REACH:
+    r = [TAP, INV, cell, cell, cell, INV, TAP]
+else:
+    r = [TAP, INV, cell, TAP, cell, TAP, cell, INV, TAP]
 write(cell + "_array", [(r, False), (r, True)])
 print("CONTEXT %s OK %.2f" % (cell, W))

@@ -267,9 +267,6 @@ impl<'a> Router<'a> {
                     pad_bridge.insert((ci.min(di), ci.max(di)), bridges);
                 }
                 let licon_bad = c.licon.dist2(&d.licon) < rules::LICON_SPACE.nm.pow(2);
-                if (li_bad || poly_bad || licon_bad) && dbg() && same && std::env::var_os("REBANK_DEBUG_PADS").is_some() {
-                    eprintln!("  pad clash {ci}/{di} seg {}/{} li {li_bad} poly {poly_bad} licon {licon_bad} {:?} {:?}", c.segment, d.segment, c.poly, d.poly);
-                }
                 if li_bad || poly_bad || licon_bad {
                     pad_clash[ci].insert(di);
                     pad_clash[di].insert(ci);
