@@ -1,6 +1,6 @@
 # Rebank inverters next to the kit's inv_1 and inv_2
 
-Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations (4 cells x tt and ss) finished within 5 s of each other, 2026-12-16 05:43 UTC; generator and flow at commit `82c6e89`.
+Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations (4 cells x tt and ss) finished within 28 s of each other, 2026-12-16 06:25 UTC; generator and flow at commit `308e9bc`.
 
 - Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the **combined** set; here `$PDK_ROOT` = `/opt/pdk`), ngspice, `.spiceinit` from `libs.tech/combined/spinit`.
 - Corners: `tt` = section tt, 27 C, 1.8 V; `ss` = section ss, 125 C, 1.6 V.
@@ -13,9 +13,9 @@ Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight 
 
 | cell | sites | width (um) | area (um2) | transistors | solver time (s) | area ratio |
 |---|---|---|---|---|---|---|
-| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 0.03 | 1.00 |
+| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 0.02 | 1.00 |
 | sky130_fd_sc_hd__inv_1 | 3 | 1.380 | 3.7536 | 2 | - (kit) |  |
-| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 0.89 | 1.33 |
+| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 0.96 | 1.33 |
 | sky130_fd_sc_hd__inv_2 | 3 | 1.380 | 3.7536 | 4 | - (kit) |  |
 
 Width, area, transistors and solver time of our cells come from `build/stats/<cell>.txt` (written by `rebank build`); the kit's size is its LEF `SIZE`, its transistor count the devices Magic extracted.
