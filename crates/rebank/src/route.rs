@@ -64,6 +64,8 @@ struct Tree {
     vias: BTreeSet<usize>,
     pads: BTreeMap<usize, usize>, // segment -> candidate
     cost: u32,
+    /// Elements another net may not use next to this tree (its own, joined and too-close ones).
+    halo: BTreeSet<usize>,
 }
 
 pub struct Router<'a> {
@@ -287,7 +289,7 @@ impl<'a> Router<'a> {
     fn route_net(&self, n: usize, extra: &[u32], start_pad: Option<usize>) -> Result<Tree, Vec<usize>> {
         let f = self.f;
         let need_access = self.pins.contains(&self.nets[n]);
-        let mut tree = Tree { net: n, elems: BTreeSet::new(), vias: BTreeSet::new(), pads: BTreeMap::new(), cost: 0 };
+        let mut tree = Tree { net: n, elems: BTreeSet::new(), vias: BTreeSet::new(), pads: BTreeMap::new(), cost: 0, halo: BTreeSet::new() };
         let mut done: BTreeSet<Terminal> = BTreeSet::new();
         let terms = &self.terminals[n];
         if terms.is_empty() {
@@ -368,6 +370,8 @@ impl<'a> Router<'a> {
                 }
             }
             let all_terms = terms.iter().all(|t| done.contains(t));
+            // Elements too close to the tree's pads without joining them.
+            let halo: BTreeSet<usize> = tree.pads.values().flat_map(|&c| self.pad_halo[c].iter().filter(move |x| !self.pad_join[c].contains(x))).cloned().collect();
             let mut hit = None;
             let mut reached: Option<(Terminal, Option<usize>)> = None;
             while let Some(Reverse((d, e))) = heap.pop() {
@@ -407,7 +411,6 @@ impl<'a> Router<'a> {
                     path.push(p);
                     p = prev[p];
                 }
-                let halo: BTreeSet<usize> = tree.pads.values().flat_map(|&c| self.pad_halo[c].iter().filter(move |x| !self.pad_join[c].contains(x))).cloned().collect();
                 for nx in next {
                     if !self.allowed[n][nx] || halo.contains(&nx) {
                         continue;
@@ -497,6 +500,15 @@ impl<'a> Router<'a> {
             return Err(tree.elems.iter().cloned().collect());
         }
         tree.cost = tree.elems.iter().map(|&e| self.elems[e].cost).sum::<u32>() + 6 * tree.vias.len() as u32;
+        let mut halo = tree.elems.clone();
+        for &e in &tree.elems {
+            halo.extend(self.elems[e].joined.iter());
+            halo.extend(self.elems[e].close.iter());
+        }
+        for &c in tree.pads.values() {
+            halo.extend(self.pad_halo[c].iter());
+        }
+        tree.halo = halo;
         Ok(tree)
     }
 
@@ -637,18 +649,7 @@ impl<'a> Router<'a> {
 
     /// Do two trees of different nets clash?
     fn clash(&self, a: &Tree, b: &Tree) -> bool {
-        let halo = |t: &Tree| -> BTreeSet<usize> {
-            let mut h: BTreeSet<usize> = t.elems.clone();
-            for &e in &t.elems {
-                h.extend(self.elems[e].joined.iter());
-                h.extend(self.elems[e].close.iter());
-            }
-            for &c in t.pads.values() {
-                h.extend(self.pad_halo[c].iter());
-            }
-            h
-        };
-        let ha = halo(a);
+        let ha = &a.halo;
         if b.elems.iter().any(|e| ha.contains(e)) {
             return true;
         }
@@ -737,7 +738,7 @@ impl<'a> Router<'a> {
             if routed.iter().any(|&n| pool[n].is_empty()) && round >= 12 {
                 return None; // a net has found no clean tree at all
             }
-            if conflicts > 0 && round >= 2 && self.pick(new_sat(), &routed, &pool, Duration::from_secs(2)).is_some() {
+            if conflicts > 0 && round % 8 == 7 && self.pick(new_sat(), &routed, &pool, Duration::from_secs(2)).is_some() {
                 break; // the trees found so far already combine without a clash
             }
             if conflicts == 0 && routed.iter().all(|&n| current[n].is_some()) {

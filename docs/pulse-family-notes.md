@@ -58,7 +58,8 @@ Edited copies of the extracted dpgen netlist (sizes changed in the netlist, not 
 ## The redesigned dpgen through the generator (docs/pulse-family/rebank_dpgen_1.*)
 
 - 13 transistors (Mp4 replaced by the Mp4a/Mp4b stack, Mn3 in two fingers), delay_l = 1.5 um: the generator
-  places and routes it at 20 sites (9.2 um) after about 5 minutes of negotiation (80 rounds per placement).
+  places and routes it at 20 sites (9.2 um): about 5 minutes of negotiation at first (80 rounds per placement),
+  42 s once each tree keeps its own clash halo and the set pick is probed every 8 rounds.
   Magic DRC between taps 0, KLayout deck 0, LVS unique match, LEF read by OpenROAD, no kit cell equal.  The bench
   (CLK edges at 1 and 4 ns, 7 ns window) passes at tt and at ss.
 - Open: the abutment array of three 9.2 um copies between row-end taps breaks the 15 um tap distance (LU.2/LU.3);
@@ -67,3 +68,5 @@ Edited copies of the extracted dpgen netlist (sizes changed in the netlist, not 
   it; a folded long-channel inverter and sharing across different W (with the jog drawn to satisfy poly.4 and
   poly.7) are the next generator features.
 - With delay_l = 1.0 um it did not route within 19 sites.
+- rebank_plat_1 with the counted effort (80 rounds, no time limit) does not route within 15 sites; the 13-site
+  result above came from a time-limited run with more rounds.  Router capacity is the open problem.
