@@ -56,6 +56,7 @@ pub fn geometry(cell: &Cell) -> Vec<String> {
     let m1 = rects(cell, Layer::Met1);
     let npc = rects(cell, Layer::Npc);
     let gates: Vec<Rect> = cell.gates.iter().map(|g| g.1).collect();
+    let kinds = diff_kinds(cell);
     for lc in rects(cell, Layer::Licon) {
         let on_poly = cell.poly_licons.contains(&lc);
         if on_poly {
@@ -68,8 +69,8 @@ pub fn geometry(cell: &Cell) -> Vec<String> {
                     v.push(format!("{}: poly licon {:?} too close to diff {:?}", rules::POLY_LICON_TO_DIFF.name, lc, d));
                 }
             }
-            for (k, d) in diff_kinds(cell) {
-                if k == Kind::Pfet && lc.dist2(&d) < rules::POLY_LICON_TO_PDIFF.nm.pow(2) {
+            for (k, d) in &kinds {
+                if *k == Kind::Pfet && lc.dist2(d) < rules::POLY_LICON_TO_PDIFF.nm.pow(2) {
                     v.push(format!("{}: poly licon {:?} too close to P+ diff {:?}", rules::POLY_LICON_TO_PDIFF.name, lc, d));
                 }
             }
@@ -115,7 +116,7 @@ pub fn geometry(cell: &Cell) -> Vec<String> {
         }
     }
     // Wells and implants enclose the diffusion of their devices.
-    for (k, d) in diff_kinds(cell) {
+    for &(k, d) in &kinds {
         let (implant, nw_ok) = match k {
             Kind::Nfet => (Layer::Nsdm, rects(cell, Layer::Nwell).iter().all(|w| d.dist2(w) >= rules::NDIFF_TO_NWELL.nm.pow(2) && !d.overlaps(w))),
             Kind::Pfet => (Layer::Psdm, covered(&d.grow(rules::NWELL_ENC_PDIFF.nm), &rects(cell, Layer::Nwell))),

@@ -379,7 +379,6 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
     labels.push(Label { gds: (68, 5), x, y: h, text: "VPWR".into() });
     labels.push(Label { gds: (64, 5), x, y: h, text: "VPB".into() });
     labels.push(Label { gds: (64, 59), x, y: 0, text: "VNB".into() });
-    let _ = nl;
     Cell { name: nl.cell.clone(), width: w, sites: f.sites, shapes, labels, gates: f.gates.clone(), poly_licons }
 }
 
