@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 
 use crate::geom::{Layer, Rect, Shape};
 use crate::netlist::{Kind, Netlist};
-use crate::place::{span, terminals, Placement};
+use crate::place::{needs_contact, reach, terminals, Placement};
 use crate::rules::{self, template as t};
 
 /// A row of licons on one diffusion column and the li1 strip over them.
@@ -32,6 +32,8 @@ pub struct PadCandidate {
 pub struct Segment {
     pub net: String,
     pub poly: Rect,
+    /// The devices it gates (an nfet, a pfet, or an aligned pair).
+    pub devices: Vec<usize>,
 }
 
 #[derive(Debug, Clone)]
@@ -72,69 +74,95 @@ pub fn fits_row(d: &crate::netlist::Device) -> Result<(), String> {
     Ok(())
 }
 
-/// Build the front end; Err if a device cannot be drawn in the row (too wide, no licon room).
+/// Build the front end of a placed cell; Err if a device cannot be drawn in its row.
 pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
     let width = p.sites as i64 * t::SITE;
+    let enc = rules::LICON_SIZE.nm / 2 + rules::LICON_DIFF_ENC.nm;
+    let dev = &nl.devices;
+    let y_of = |d: usize| match dev[d].kind {
+        Kind::Nfet => (t::NDIFF_Y0, t::NDIFF_Y0 + dev[d].w),
+        Kind::Pfet => (t::PDIFF_Y1 - dev[d].w, t::PDIFF_Y1),
+    };
     let mut diffs = Vec::new();
     let mut gates = Vec::new();
-    let mut segs: Vec<(String, Rect, Kind, i64)> = Vec::new(); // net, poly, kind, gate centre
-    // (kind, boundary) -> (net, y-range intersection)
-    let mut bounds: BTreeMap<(Kind, usize), (String, i64, i64, usize)> = BTreeMap::new();
+    // (kind, contact column) -> (net, y range where every diffusion at the column overlaps)
+    let mut contact_at: BTreeMap<(Kind, i64), (String, i64, i64)> = BTreeMap::new();
+    let mut add_contact = |kind: Kind, col: i64, net: &str, y0: i64, y1: i64| -> Result<(), String> {
+        let e = contact_at.entry((kind, col)).or_insert((net.to_string(), y0, y1));
+        if e.0 != net {
+            return Err(format!("placement puts nets {} and {net} on one contact", e.0));
+        }
+        e.1 = e.1.max(y0);
+        e.2 = e.2.min(y1);
+        Ok(())
+    };
     for q in &p.placed {
-        let d = &nl.devices[q.device];
-        let k = span(d.l);
-        fits_row(d)?;
-        let (y0, y1) = match d.kind {
-            Kind::Nfet => (t::NDIFF_Y0, t::NDIFF_Y0 + d.w),
-            Kind::Pfet => (t::PDIFF_Y1 - d.w, t::PDIFF_Y1),
-        };
-        let xl = t::SITE * q.slot as i64;
-        let xr = t::SITE * (q.slot + k) as i64;
-        let enc = rules::LICON_SIZE.nm / 2 + rules::LICON_DIFF_ENC.nm;
-        diffs.push((d.kind, Rect::new(xl - enc, y0, xr + enc, y1)));
-        let gc = (xl + xr) / 2;
-        let gate = Rect::new(gc - d.l / 2, y0, gc + d.l / 2, y1);
-        gates.push((d.kind, gate));
-        let poly = Rect::new(gate.x0, y0 - rules::POLY_ENDCAP.nm, gate.x1, y1 + rules::POLY_ENDCAP.nm);
-        segs.push((d.gate.clone(), poly, d.kind, gc));
-        let (ln, rn) = terminals(nl, q);
-        for (b, net) in [(q.slot, ln), (q.slot + k, rn)] {
-            let e = bounds.entry((d.kind, b)).or_insert((net.clone(), y0, y1, 0));
-            if e.0 != net {
-                return Err(format!("placement shares a contact between nets {} and {}", e.0, net));
-            }
-            e.1 = e.1.max(y0);
-            e.2 = e.2.min(y1);
-            e.3 += 1;
+        let d = q.device;
+        fits_row(&dev[d])?;
+        let (y0, y1) = y_of(d);
+        let gx = q.gate * t::COL;
+        let l = dev[d].l;
+        let (g0, g1) = gate_span(gx, l);
+        gates.push((dev[d].kind, Rect::new(g0, y0, g1, y1)));
+        let (ln, rn) = terminals(nl, d, q.flip);
+        // Left and right ends of this device's diffusion.
+        let mut ends = [0i64; 2];
+        for (side, net) in [(0usize, &ln), (1usize, &rn)] {
+            let dir = if side == 0 { -1 } else { 1 };
+            let partner = p.shared.iter().find_map(|&(a, b)| if side == 0 && b == d { Some(a) } else if side == 1 && a == d { Some(b) } else { None });
+            ends[side] = match partner {
+                None => {
+                    let c = q.gate + dir * reach(l);
+                    add_contact(dev[d].kind, c, net, y0, y1)?;
+                    c * t::COL + dir * enc
+                }
+                Some(o) => {
+                    let (left, right) = if side == 0 { (o, d) } else { (d, o) };
+                    let (gl, gr) = (p.of(left).gate, p.of(right).gate);
+                    let narrower = |a: usize, b: usize| dev[a].w < dev[b].w;
+                    if needs_contact(nl, net) {
+                        // The contact sits reach (plus one column on a narrower device's side)
+                        // right of the left gate; each diffusion covers it.
+                        let c = gl + reach(dev[left].l) + narrower(left, right) as i64;
+                        let (oy0, oy1) = y_of(o);
+                        add_contact(dev[d].kind, c, net, y0.max(oy0), y1.min(oy1))?;
+                        c * t::COL + dir * enc
+                    } else if dev[left].w == dev[right].w {
+                        (gl + gr) * t::COL / 2
+                    } else if narrower(d, o) {
+                        // the narrow one runs under the wide one up to its gate
+                        p.of(o).gate * t::COL
+                    } else {
+                        // the wide one stops poly.7 past its gate
+                        let (g0, g1) = gate_span(gx, l);
+                        if side == 0 { g0 - rules::DIFF_EXT_PAST_GATE.nm } else { g1 + rules::DIFF_EXT_PAST_GATE.nm }
+                    }
+                }
+            };
         }
+        diffs.push((dev[d].kind, Rect::new(ends[0], y0, ends[1], y1)));
     }
-    // Merge an nfet gate and a pfet gate of one net in one column into a single straight poly.
+    // Gate poly: one segment per device, an aligned nfet/pfet pair on one straight poly.
     let mut segments: Vec<Segment> = Vec::new();
-    let mut used = vec![false; segs.len()];
-    for a in 0..segs.len() {
-        if used[a] {
-            continue;
+    for q in &p.placed {
+        let d = q.device;
+        if p.aligned.iter().any(|&(_, j)| j == d) {
+            continue; // drawn with its nfet
         }
-        let mut poly = segs[a].1;
-        for b in a + 1..segs.len() {
-            if !used[b] && segs[b].0 == segs[a].0 && segs[b].3 == segs[a].3 && segs[b].2 != segs[a].2 && segs[b].1.x0 == poly.x0 && segs[b].1.x1 == poly.x1 {
-                poly = poly.hull(&segs[b].1);
-                used[b] = true;
-            }
+        let (y0, y1) = y_of(d);
+        let gx = q.gate * t::COL;
+        let (g0, g1) = gate_span(gx, dev[d].l);
+        let mut poly = Rect::new(g0, y0 - rules::POLY_ENDCAP.nm, g1, y1 + rules::POLY_ENDCAP.nm);
+        let mut devices = vec![d];
+        if let Some(&(_, j)) = p.aligned.iter().find(|&&(i, _)| i == d) {
+            let (_, py1) = y_of(j);
+            poly = Rect::new(poly.x0, poly.y0, poly.x1, py1 + rules::POLY_ENDCAP.nm);
+            devices.push(j);
         }
-        used[a] = true;
-        segments.push(Segment { net: segs[a].0.clone(), poly });
+        segments.push(Segment { net: dev[d].gate.clone(), poly, devices });
     }
-    // Diffusion contacts: every terminal except an internal node shared by exactly two devices
-    // that nothing else touches (a series stack's middle needs no contact).
     let mut contacts = Vec::new();
-    for ((kind, b), (net, ylo, yhi, count)) in &bounds {
-        let gate_use = nl.devices.iter().any(|d| &d.gate == net);
-        let sd_use = nl.devices.iter().map(|d| (d.drain == *net) as usize + (d.source == *net) as usize).sum::<usize>();
-        let is_port = nl.ports.iter().any(|p| p == net);
-        if !gate_use && !is_port && *count == 2 && sd_use == 2 {
-            continue;
-        }
+    for (&(kind, col), (net, ylo, yhi)) in &contact_at {
         let rail = net == kind.rail();
         let half = rules::LICON_SIZE.nm / 2;
         let edge = half + rules::LICON_DIFF_ENC_ONE_DIR.nm;
@@ -145,13 +173,13 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
             cmin = cmin.max(t::RAIL_LI_HALF + rules::LI_SPACE.nm + li_reach);
             cmax = cmax.min(t::HEIGHT - t::RAIL_LI_HALF - rules::LI_SPACE.nm - li_reach);
         }
+        let x = col * t::COL;
         if cmax < cmin {
-            return Err(format!("no room for a licon on net {net} at x={} um", crate::geom::um(t::SITE * *b as i64)));
+            return Err(format!("no room for a licon on net {net} at x={} um", crate::geom::um(x)));
         }
         let pitch = rules::LICON_SIZE.nm + rules::LICON_SPACE.nm;
         let n = (cmax - cmin) / pitch + 1;
         let first = snap(cmin + ((cmax - cmin) - (n - 1) * pitch) / 2);
-        let x = t::SITE * *b as i64;
         let licons: Vec<Rect> = (0..n).map(|i| Rect::centred(x, first + i * pitch, half, half)).collect();
         let (mut y0, mut y1) = (first - li_reach, first + (n - 1) * pitch + li_reach);
         if rail {
@@ -167,23 +195,46 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
     Ok(Frontend { candidates, ..front })
 }
 
+/// x extent of a gate of length `l` centred on `gx`, on the 5 nm grid.
+pub fn gate_span(gx: i64, l: i64) -> (i64, i64) {
+    let x0 = gx - snap(l / 2);
+    (x0, x0 + l)
+}
+
 fn snap(v: i64) -> i64 {
     (v / 5) * 5
 }
 
-/// Every legal poly-contact of every segment: the pad on the gate or jogged up to half a site
+/// npc a poly contact needs: its licon grown by licon.15, stretched to meet the template band.
+pub fn pad_npc(licon: &Rect) -> Rect {
+    let e = licon.grow(rules::NPC_ENC_POLY_LICON.nm);
+    Rect::new(e.x0, e.y0.min(t::NPC_Y1), e.x1, e.y1.max(t::NPC_Y0))
+}
+
+/// A pad's npc as drawn in a cell of width `w`: stretched to the cell edge where it would
+/// otherwise leave less than npc.2 to a neighbour's npc.
+pub fn pad_npc_drawn(licon: &Rect, w: i64) -> Rect {
+    let r = pad_npc(licon);
+    let x0 = if r.x0 < rules::NPC_SPACE.nm { 0 } else { r.x0 };
+    let x1 = if w - r.x1 < rules::NPC_SPACE.nm { w } else { r.x1 };
+    Rect::new(x0, r.y0, x1, r.y1)
+}
+
+/// Every legal poly contact of every segment: the pad on the gate or jogged up to two columns
 /// aside, at any row of the routing grid (the licon may sit up to 80 nm off the row so the
 /// channel between the diffusion rows can hold it), with its li1 stretched either across or
 /// along (li.5).  Each is clear of all diffusion (poly.4, licon.14, licon.9), of every other
-/// segment's poly (poly.2) and of the cell edge.
+/// segment's poly (poly.2), of the cell edge, and its npc keeps licon.4 from diffusion licons.
 fn pad_candidates(f: &Frontend) -> Vec<PadCandidate> {
     let half = rules::LICON_SIZE.nm / 2;
     let reach = half + rules::LI_ENC_LICON.nm;
+    let diff_licons: Vec<Rect> = f.contacts.iter().flat_map(|c| c.licons.iter().copied()).collect();
     let mut out = Vec::new();
     for (si, s) in f.segments.iter().enumerate() {
-        let gx = (s.poly.x0 + s.poly.x1) / 2;
-        for jog in [0, -1, 1, -2, 2] {
-            let x = gx + jog * t::COL;
+        let c0 = s.poly.x0 / t::COL - 2;
+        let c1 = (s.poly.x1 + t::COL - 1) / t::COL + 2;
+        for col in c0..=c1 {
+            let x = col * t::COL;
             for row in 1..TOP_ROW {
                 let found = (0..=16).flat_map(|k| if k == 0 { vec![0] } else { vec![-5 * k, 5 * k] }).find_map(|off| {
                     let y = row as i64 * t::ROW + off;
@@ -206,11 +257,13 @@ fn pad_candidates(f: &Frontend) -> Vec<PadCandidate> {
                     let clear_of_poly = f.segments.iter().enumerate().all(|(oi, o)| {
                         oi == si || poly.iter().all(|r| !r.overlaps(&o.poly) && r.dist2(&o.poly) >= rules::POLY_SPACE.nm.pow(2))
                     });
+                    let npc = pad_npc_drawn(&licon, f.width);
+                    let npc_ok = diff_licons.iter().all(|l| !l.overlaps(&npc) && l.dist2(&npc) >= rules::LICON_DIFF_TO_NPC.nm.pow(2));
                     let half_space = rules::POLY_SPACE.nm / 2;
                     let inside = poly[0].x0 >= half_space
                         && poly[0].x1 <= f.width - half_space
                         && poly.iter().all(|r| r.y0 >= half_space && r.y1 <= t::HEIGHT - half_space);
-                    (clear_of_diff && ext_ok && clear_of_poly && inside).then_some((licon, poly))
+                    (clear_of_diff && ext_ok && clear_of_poly && npc_ok && inside).then_some((licon, poly))
                 });
                 let Some((licon, poly)) = found else { continue };
                 let across = Rect::new(licon.x0 - rules::LI_ENC_LICON.nm, licon.y0, licon.x1 + rules::LI_ENC_LICON.nm, licon.y1);
@@ -335,17 +388,18 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
             if ra.x1 <= rb.x0 && rb.x0 - ra.x1 < rules::NPC_SPACE.nm {
                 let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
                 if y0 < y1 {
-                    fills.push(Rect::new(ra.x1, y0, rb.x0, y1));
+                    // from ra's far side to rb's, so the fill is itself wider than npc.1
+                    fills.push(Rect::new(ra.x0, y0, rb.x1, y1));
                 }
             }
         }
         // Reach the cell edge rather than leave a sliver of npc spacing to the neighbour.
         let ra = npc[a];
         if ra.x0 < rules::NPC_SPACE.nm {
-            fills.push(Rect::new(0, ra.y0, ra.x0.max(1), ra.y1));
+            fills.push(Rect::new(0, ra.y0, ra.x1, ra.y1));
         }
         if w - ra.x1 < rules::NPC_SPACE.nm {
-            fills.push(Rect::new(ra.x1.min(w - 1), ra.y0, w, ra.y1));
+            fills.push(Rect::new(ra.x0, ra.y0, w, ra.y1));
         }
     }
     for n in npc.into_iter().chain(fills) {

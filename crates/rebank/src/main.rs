@@ -20,7 +20,7 @@ mod rules;
 mod solver;
 
 use std::path::PathBuf;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 use solver::Z3;
 
@@ -76,32 +76,46 @@ fn build(a: &Args) -> Result<(), String> {
         layout::fits_row(d).map_err(|e| format!("{}:{}: {e}", cdl.display(), d.line))?;
     }
     let t0 = Instant::now();
-    let per_row = |k| nl.devices.iter().filter(|d| d.kind == k).map(|d| place::span(d.l)).sum::<usize>();
-    let lower = per_row(netlist::Kind::Nfet).max(per_row(netlist::Kind::Pfet)) + 2;
+    // A lower bound on the width: each row's devices side by side, every node shared.
+    let lower = [netlist::Kind::Nfet, netlist::Kind::Pfet]
+        .iter()
+        .map(|&k| {
+            let c: i64 = 2 * place::edge() + nl.devices.iter().filter(|d| d.kind == k).map(|d| 2 * place::reach(d.l)).sum::<i64>();
+            (c * rules::template::COL + rules::template::SITE - 1) / rules::template::SITE
+        })
+        .max()
+        .unwrap_or(1)
+        .max(1) as usize;
     let upper = max_sites.unwrap_or(lower + 8);
     for sites in lower..=upper {
         eprintln!("rebank: {}: trying {} sites", a.cell, sites);
-        let Some(mut pm) = place::PlaceModel::new(Z3::new(), &nl, sites) else { continue };
-        for attempt in 0..4 {
-            let Some(p) = pm.next(&nl, Duration::from_secs(20)) else { break };
+        let mut pm = place::PlaceModel::new(Z3::new(), &nl, sites);
+        for attempt in 0..PLACEMENTS_PER_WIDTH {
+            let Some(p) = pm.next(&nl, PLACE_RLIMIT) else { break };
             place::verify(&nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
             let f = layout::frontend(&nl, &p)?;
             if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("{:?}\ncontacts {:?}\ncandidates {}", p, f.contacts, f.candidates.len());
+                eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
             }
-            let tm = Instant::now();
+            let tr = Instant::now();
             let router = route::Router::new(&nl, &f);
-            if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("router built in {:.2}s", tm.elapsed().as_secs_f64());
-            }
-            let Some(r) = router.solve(Z3::new, Duration::from_secs(20)) else {
-                eprintln!("rebank: {}: placement {} at {} sites does not route", a.cell, attempt + 1, sites);
+            let Some(r) = router.solve(Z3::boolean()) else {
+                eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", a.cell, attempt + 1, sites, tr.elapsed().as_secs_f64());
                 continue;
             };
             let cell = layout::assemble(&nl, &f, &r);
             let mut errs = check::geometry(&cell);
             errs.extend(check::connectivity(&nl, &cell));
             if !errs.is_empty() {
+                if std::env::var_os("REBANK_DEBUG").is_some() {
+                    eprintln!("{:?}", r);
+                    for (&si, &ci) in &r.pads {
+                        eprintln!("pad seg {} {}: li {:?} poly {:?}", si, f.segments[si].net, f.candidates[ci].li, f.candidates[ci].poly);
+                    }
+                    for c in &f.contacts {
+                        eprintln!("contact {}: {:?}", c.net, c.li);
+                    }
+                }
                 return Err(format!("internal: {} failed the Rust re-check:\n  {}", a.cell, errs.join("\n  ")));
             }
             let secs = t0.elapsed().as_secs_f64();
@@ -109,14 +123,14 @@ fn build(a: &Args) -> Result<(), String> {
             mag::write(&nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
             lef::write(&nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
             let stats = format!(
-                "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_breaks={}\nspan_cost={}\nsolver_s={:.2}\n",
+                "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_segments={}\nplacement_cost={}\nsolver_s={:.2}\n",
                 a.cell,
                 cell.sites,
                 geom::um(cell.width),
                 (cell.width * rules::template::HEIGHT) as f64 / 1e6,
                 nl.devices.len(),
-                p.gate_breaks,
-                p.span_cost,
+                f.segments.len(),
+                p.cost,
                 secs
             );
             io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;
@@ -126,6 +140,11 @@ fn build(a: &Args) -> Result<(), String> {
     }
     Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", cdl.display(), a.cell, upper))
 }
+
+/// Placements tried at one width before the next width, and the work budget of each placement
+/// solver call (z3 rlimit: counted, so the result never depends on the machine's load).
+const PLACEMENTS_PER_WIDTH: usize = 6;
+const PLACE_RLIMIT: u64 = 20_000_000;
 
 fn main() {
     let r = parse_args().and_then(|a| build(&a));

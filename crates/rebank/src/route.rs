@@ -1,31 +1,30 @@
-//! Routing: li1/met1 track assignment of every net on the cell's grid.
+//! Routing: li1/met1 track assignment of every net at once, as one SAT model.
 //!
 //! The grid has a column every 0.115 um and a row every 0.17 um.  An li1 node is a 0.17 um
-//! square (li.1; exactly one mcon, ct.4); a met1 node, on every other column, is an mcon's met1
-//! landing, 0.29 x 0.23 um (m1.4, m1.5).  Which elements join cleanly, which sit too close
-//! (li.3, m1.2, necks under li.1/m1.1) and which vias clash (ct.2) follows from their shapes
-//! and the rule table.
+//! square (li.1; it holds exactly one mcon, ct.4); a met1 node, on every other column, is an
+//! mcon's met1 landing, 0.29 x 0.23 um (m1.4, m1.5).  Which shapes join cleanly, which sit too
+//! close (li.3, m1.2, necks under li.1/m1.1) and which vias clash (ct.2) follows from their
+//! rectangles and the rule table.
 //!
-//! Each net gets candidate Steiner trees from a maze router run with negotiated congestion
-//! (each tree is connected and notch-free by construction); a SAT model then picks one tree per
-//! net so that no two nets clash, minimising the wire cost.  That choice is the track
-//! assignment; the trees are its columns.
+//! Variables: the net of every node (at most one), an mcon at every via site, one poly contact
+//! per gate segment (from the front end's legal candidates) and one access node per pin.
+//! Shapes of different nets never touch nor come closer than the spacing rule; two shapes of
+//! one net that come too close must have the gap between them filled.  Connectivity is added
+//! lazily: after each answer every net is checked in Rust, and a net in pieces gets a cut
+//! clause (some element on the boundary of a piece must join the net), until every net is
+//! whole.  A cost bound then shortens the wiring.  The budget is z3's counted work (rlimit),
+//! so the same input always gives the same cell.
 
-use std::cmp::Reverse;
-use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+use std::collections::{BTreeMap, BTreeSet};
 use std::time::Duration;
 
-use crate::geom::{components, gap_filled, near, union_area, Near, Rect};
-use crate::layout::{li_rails, li_square, m1_node, Frontend, Routing, TOP_ROW};
+use crate::geom::{gap_filled, near, union_area, Near, Rect};
+use crate::layout::{li_rails, li_square, m1_node, pad_npc, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
 use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
 
-type Node = (usize, usize);
-
-/// Negotiation rounds per placement: a count, not a time, so the same input always gives the
-/// same cell whatever the machine's load.
-const ROUNDS: usize = 80;
+type Pos = (usize, usize);
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Layer {
@@ -33,65 +32,63 @@ enum Layer {
     M1,
 }
 
-struct Elem {
+struct Node {
     layer: Layer,
-    pos: Node,
+    pos: Pos,
     rect: Rect,
-    /// Elements joined cleanly (same layer), or the via partner on the other layer.
-    joined: Vec<usize>,
-    /// Same-layer elements too close to carry another net, or to sit in one net unfilled.
-    close: Vec<usize>,
-    /// The element at the same node on the other layer (an mcon joins them).
-    partner: Option<usize>,
-    /// li1 nodes whose mcon would break ct.2 with this one's.
-    via_close: Vec<usize>,
-    cost: u32,
 }
 
-/// A terminal of a net: a fixed li1 shape (rail, diffusion-contact strip) or a gate segment
-/// (reached through one of its pad candidates).
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-enum Terminal {
+/// Something a net's shapes are made of, for the connectivity check.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+enum Item {
+    Node(usize),
     Fixed(usize),
+    Pad(usize),
     Segment(usize),
 }
 
-/// One net's routed tree.
-#[derive(Debug, Clone, PartialEq, Eq)]
-struct Tree {
-    net: usize,
-    elems: BTreeSet<usize>,
-    vias: BTreeSet<usize>,
-    pads: BTreeMap<usize, usize>, // segment -> candidate
-    cost: u32,
-    /// Elements another net may not use next to this tree (its own, joined and too-close ones).
-    halo: BTreeSet<usize>,
-}
+/// Work budget (z3 rlimit) of the calls that look for a routing, of each call that looks for a
+/// shorter one, and the number of calls one routing may take.
+const RLIMIT_FIND: u64 = 60_000_000;
+const RLIMIT_IMPROVE: u64 = 3_000_000;
+const MAX_CALLS: usize = 200;
+/// Extra columns a net may use beyond its terminals.
+const WINDOW: i64 = 6;
 
 pub struct Router<'a> {
     f: &'a Frontend,
     nets: Vec<String>,
-    pins: Vec<String>,
-    elems: Vec<Elem>,
+    pins: Vec<usize>,
+    nodes: Vec<Node>,
+    at: BTreeMap<(u8, Pos), usize>,
     fixed: Vec<(Rect, usize)>,
-    /// allowed[net][elem]
-    allowed: Vec<Vec<bool>>,
-    /// elements joined to each fixed shape / pad candidate; elements too close to each pad.
-    fixed_join: Vec<Vec<usize>>,
-    /// Fixed shapes each element sits too close to without joining.
-    fixed_close: Vec<Vec<usize>>,
-    pad_join: Vec<Vec<usize>>,
-    pad_halo: Vec<BTreeSet<usize>>,
-    pad_ok: Vec<bool>,
-    pad_clash: Vec<BTreeSet<usize>>,
-    /// Poly joining two pads of one net that would otherwise sit too close.
-    pad_bridge: BTreeMap<(usize, usize), Vec<Rect>>,
+    /// Nets each node may carry.
+    domain: Vec<Vec<usize>>,
+    /// Same-layer node pairs (i < j) that touch or sit too close.
+    pairs: Vec<(usize, usize, Near)>,
+    /// Node joined to node (same layer).
+    joined: Vec<Vec<usize>>,
+    /// Fixed shapes each node joins / sits close to.
+    node_fixed: Vec<Vec<(usize, Near)>>,
+    /// Usable pad candidates and, per candidate, the nodes it joins / sits close to.
+    pads: Vec<usize>,
+    pad_nodes: Vec<Vec<(usize, Near)>>,
+    /// Pads each node joins.
+    node_pads: Vec<Vec<usize>>,
     pad_fixed: Vec<Vec<usize>>,
-    terminals: Vec<Vec<Terminal>>,
+    pad_net: Vec<usize>,
+    /// li1 node index -> met1 node at the same position (a via site).
+    via_site: BTreeMap<usize, usize>,
+    terminals: Vec<Vec<Item>>,
+    /// Fixed shapes that touch one another share a group number.
+    fixed_group: Vec<usize>,
 }
 
-fn dbg() -> bool {
-    std::env::var_os("REBANK_DEBUG").is_some()
+fn node_key(layer: Layer) -> u8 {
+    match layer {
+        Layer::Li => 0,
+        Layer::M1 => 1,
+    }
 }
 
 impl<'a> Router<'a> {
@@ -101,15 +98,20 @@ impl<'a> Router<'a> {
         names.extend(f.segments.iter().map(|s| s.net.clone()));
         names.extend(nl.signal_pins());
         let nets: Vec<String> = names.into_iter().collect();
-        let ni = |n: &str| nets.iter().position(|x| x == n).unwrap();
+        let ni = |n: &str| nets.iter().position(|x| x == n).expect("net listed");
+        let pins: Vec<usize> = nl.signal_pins().iter().map(|p| ni(p)).collect();
         let (lsp, lw, msp, mw) = (rules::LI_SPACE.nm, rules::LI_WIDTH.nm, rules::M1_SPACE.nm, rules::M1_WIDTH.nm);
+
+        // Grid nodes inside the cell (half a spacing from its left and right edges).
         let max_col = (f.width / t::COL) as usize;
-        let mut elems: Vec<Elem> = Vec::new();
+        let mut nodes = Vec::new();
+        let mut at = BTreeMap::new();
         for c in 1..max_col {
             for r in 1..TOP_ROW {
                 let q = li_square(c, r);
                 if q.x0 >= lsp / 2 && q.x1 <= f.width - lsp / 2 {
-                    elems.push(Elem { layer: Layer::Li, pos: (c, r), rect: q, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 2 });
+                    at.insert((0, (c, r)), nodes.len());
+                    nodes.push(Node { layer: Layer::Li, pos: (c, r), rect: q });
                 }
                 let m = m1_node(c, r);
                 if c % 2 == 0
@@ -118,668 +120,961 @@ impl<'a> Router<'a> {
                     && m.y0 >= t::RAIL_M1_HALF + msp
                     && m.y1 <= t::HEIGHT - t::RAIL_M1_HALF - msp
                 {
-                    elems.push(Elem { layer: Layer::M1, pos: (c, r), rect: m, joined: vec![], close: vec![], partner: None, via_close: vec![], cost: 4 });
+                    at.insert((1, (c, r)), nodes.len());
+                    nodes.push(Node { layer: Layer::M1, pos: (c, r), rect: m });
                 }
             }
         }
-        let n_el = elems.len();
-        for i in 0..n_el {
-            for j in i + 1..n_el {
-                let (a_layer, a_pos, a_rect) = (elems[i].layer, elems[i].pos, elems[i].rect);
-                let (b_layer, b_pos, b_rect) = (elems[j].layer, elems[j].pos, elems[j].rect);
-                if a_pos.0.abs_diff(b_pos.0) > 6 || a_pos.1.abs_diff(b_pos.1) > 3 {
-                    continue;
-                }
-                if a_layer != b_layer {
-                    if a_pos == b_pos {
-                        elems[i].partner = Some(j);
-                        elems[j].partner = Some(i);
+        let nn = nodes.len();
+        let mut pairs = Vec::new();
+        let mut joined = vec![Vec::new(); nn];
+        for i in 0..nn {
+            let (ci, ri) = nodes[i].pos;
+            for dc in -4i64..=4 {
+                for dr in -3i64..=3 {
+                    let (c, r) = (ci as i64 + dc, ri as i64 + dr);
+                    if c < 0 || r < 0 {
+                        continue;
                     }
-                    continue;
-                }
-                let (sp, w) = if a_layer == Layer::Li { (lsp, lw) } else { (msp, mw) };
-                match near(&a_rect, &b_rect, sp, w) {
-                    Near::Joined => {
-                        elems[i].joined.push(j);
-                        elems[j].joined.push(i);
+                    let Some(&j) = at.get(&(node_key(nodes[i].layer), (c as usize, r as usize))) else { continue };
+                    if j <= i {
+                        continue;
                     }
-                    Near::Close => {
-                        elems[i].close.push(j);
-                        elems[j].close.push(i);
+                    let (sp, w) = if nodes[i].layer == Layer::Li { (lsp, lw) } else { (msp, mw) };
+                    match near(&nodes[i].rect, &nodes[j].rect, sp, w) {
+                        Near::Apart => {}
+                        k => {
+                            if k == Near::Joined {
+                                joined[i].push(j);
+                                joined[j].push(i);
+                            }
+                            pairs.push((i, j, k));
+                        }
                     }
-                    Near::Apart => {}
-                }
-                if a_layer == Layer::Li && li_square(a_pos.0, a_pos.1).dist2(&li_square(b_pos.0, b_pos.1)) < rules::MCON_SPACE.nm.pow(2) {
-                    elems[i].via_close.push(j);
-                    elems[j].via_close.push(i);
                 }
             }
         }
+        let mut via_site = BTreeMap::new();
+        for (i, n) in nodes.iter().enumerate() {
+            if n.layer == Layer::Li {
+                if let Some(&j) = at.get(&(1, n.pos)) {
+                    via_site.insert(i, j);
+                }
+            }
+        }
+
+        // Fixed li1: rails and diffusion-contact strips.
         let mut fixed: Vec<(Rect, usize)> = li_rails(f.width).iter().map(|(r, n)| (*r, ni(n))).collect();
         fixed.extend(f.contacts.iter().map(|c| (c.li, ni(&c.net))));
-        let nn = nets.len();
-        let mut allowed = vec![vec![true; n_el]; nn];
-        let mut fixed_join = vec![Vec::new(); fixed.len()];
-        let mut fixed_close = vec![Vec::new(); n_el];
-        for (e, el) in elems.iter().enumerate() {
-            if el.layer != Layer::Li {
+        let mut node_fixed = vec![Vec::new(); nn];
+        for (i, n) in nodes.iter().enumerate() {
+            if n.layer != Layer::Li {
                 continue;
             }
-            for (fi, (r, net)) in fixed.iter().enumerate() {
-                match near(&el.rect, r, lsp, lw) {
-                    Near::Joined => {
-                        fixed_join[fi].push(e);
-                        for n in (0..nn).filter(|n| n != net) {
-                            allowed[n][e] = false;
-                        }
-                    }
-                    Near::Close => {
-                        // Another net would clash; this net may sit there if the gap is filled.
-                        fixed_close[e].push(fi);
-                        for n in (0..nn).filter(|n| n != net) {
-                            allowed[n][e] = false;
-                        }
-                    }
-                    Near::Apart => {}
+            for (fi, (r, _)) in fixed.iter().enumerate() {
+                let k = near(&n.rect, r, lsp, lw);
+                if k != Near::Apart {
+                    node_fixed[i].push((fi, k));
                 }
             }
         }
-        // An element too close to its own net's fixed shape is usable only where one element
-        // joined to both can fill the gap.
-        for e in 0..n_el {
-            for &fi in &fixed_close[e] {
-                let fillable = elems[e].joined.iter().any(|c| fixed_join[fi].contains(c));
-                if !fillable {
-                    allowed[fixed[fi].1][e] = false;
-                }
-            }
-        }
-        let nc = f.candidates.len();
-        let pad_net: Vec<usize> = f.candidates.iter().map(|c| ni(&f.segments[c.segment].net)).collect();
-        let mut pad_join = vec![Vec::new(); nc];
-        let mut pad_halo = vec![BTreeSet::new(); nc];
-        let mut pad_ok = vec![true; nc];
-        let mut pad_fixed = vec![Vec::new(); nc];
+
+        // Pad candidates usable at all: clean against every fixed shape.
+        let pad_net_all: Vec<usize> = f.candidates.iter().map(|c| ni(&f.segments[c.segment].net)).collect();
+        let mut pads = Vec::new();
+        let mut pad_fixed = Vec::new();
         for (ci, c) in f.candidates.iter().enumerate() {
-            for (e, el) in elems.iter().enumerate() {
-                if el.layer != Layer::Li {
-                    continue;
-                }
-                match near(&c.li, &el.rect, lsp, lw) {
-                    Near::Joined => {
-                        pad_join[ci].push(e);
-                        pad_halo[ci].insert(e);
-                    }
-                    Near::Close => {
-                        pad_halo[ci].insert(e);
-                    }
-                    Near::Apart => {}
-                }
-            }
+            let mut ok = true;
+            let mut joins = Vec::new();
             for (fi, (r, net)) in fixed.iter().enumerate() {
                 match near(&c.li, r, lsp, lw) {
-                    Near::Joined if *net == pad_net[ci] => pad_fixed[ci].push(fi),
                     Near::Apart => {}
-                    _ => pad_ok[ci] = false,
+                    Near::Joined if *net == pad_net_all[ci] => joins.push(fi),
+                    _ => ok = false,
                 }
             }
+            if ok {
+                pads.push(ci);
+                pad_fixed.push(joins);
+            }
         }
-        let mut pad_clash = vec![BTreeSet::new(); nc];
-        let mut pad_bridge: BTreeMap<(usize, usize), Vec<Rect>> = BTreeMap::new();
-        for ci in 0..nc {
-            for di in ci + 1..nc {
-                let (c, d) = (&f.candidates[ci], &f.candidates[di]);
-                if c.segment == d.segment {
-                    continue;
-                }
-                let li_bad = match near(&c.li, &d.li, lsp, lw) {
-                    Near::Apart => false,
-                    Near::Joined => pad_net[ci] != pad_net[di],
-                    Near::Close => true,
-                };
-                // Poly of one net may merge where the union stays clean, or where the gap between
-                // the two is bridged by poly of full width; otherwise poly.2 applies.
-                let same = pad_net[ci] == pad_net[di];
-                let mut poly_bad = false;
-                let mut bridges = Vec::new();
-                for pa in &c.poly {
-                    for pb in &d.poly {
-                        match near(pa, pb, rules::POLY_SPACE.nm, rules::POLY_WIDTH.nm) {
-                            Near::Apart => {}
-                            Near::Joined if same => {}
-                            Near::Close if same => {
-                                let g = pa.gap(pb);
-                                let bridge_ok = g.width() > 0
-                                    && g.height() >= rules::POLY_WIDTH.nm
-                                    && f.diffs.iter().all(|(_, r)| !g.overlaps(r) && g.dist2(r) >= rules::POLY_TO_DIFF.nm.pow(2))
-                                    && f.segments.iter().enumerate().all(|(si, sg)| {
-                                        si == c.segment || si == d.segment || (!g.overlaps(&sg.poly) && g.dist2(&sg.poly) >= rules::POLY_SPACE.nm.pow(2))
-                                    });
-                                if bridge_ok {
-                                    bridges.push(g);
-                                } else {
-                                    poly_bad = true;
-                                }
-                            }
-                            _ => poly_bad = true,
-                        }
+        let pad_net: Vec<usize> = pads.iter().map(|&c| pad_net_all[c]).collect();
+        let mut pad_nodes = vec![Vec::new(); pads.len()];
+        for (k, &ci) in pads.iter().enumerate() {
+            let li = f.candidates[ci].li;
+            let (cc, rr) = ((li.centre().0 / t::COL) as i64, (li.centre().1 / t::ROW) as i64);
+            for dc in -5i64..=5 {
+                for dr in -3i64..=3 {
+                    let (c, r) = (cc + dc, rr + dr);
+                    if c < 0 || r < 0 {
+                        continue;
+                    }
+                    let Some(&j) = at.get(&(0, (c as usize, r as usize))) else { continue };
+                    let kind = near(&li, &nodes[j].rect, lsp, lw);
+                    if kind != Near::Apart {
+                        pad_nodes[k].push((j, kind));
                     }
                 }
-                if !poly_bad && !bridges.is_empty() {
-                    pad_bridge.insert((ci.min(di), ci.max(di)), bridges);
-                }
-                let licon_bad = c.licon.dist2(&d.licon) < rules::LICON_SPACE.nm.pow(2);
-                if li_bad || poly_bad || licon_bad {
-                    pad_clash[ci].insert(di);
-                    pad_clash[di].insert(ci);
+            }
+        }
+
+        let mut node_pads = vec![Vec::new(); nn];
+        for (k, pn) in pad_nodes.iter().enumerate() {
+            for &(j, kind) in pn {
+                if kind == Near::Joined {
+                    node_pads[j].push(k);
                 }
             }
         }
-        let mut terminals = vec![Vec::new(); nn];
-        for (fi, (_, n)) in fixed.iter().enumerate() {
-            terminals[*n].push(Terminal::Fixed(fi));
+        // Terminals and column windows of each net.
+        let mut terminals = vec![Vec::new(); nets.len()];
+        let mut lo = vec![i64::MAX; nets.len()];
+        let mut hi = vec![i64::MIN; nets.len()];
+        let mut widen = |n: usize, r: &Rect| {
+            lo[n] = lo[n].min(r.x0 / t::COL);
+            hi[n] = hi[n].max(r.x1 / t::COL + 1);
+        };
+        for (fi, (r, n)) in fixed.iter().enumerate() {
+            terminals[*n].push(Item::Fixed(fi));
+            if fi >= 2 {
+                widen(*n, r);
+            }
         }
         for (si, s) in f.segments.iter().enumerate() {
-            terminals[ni(&s.net)].push(Terminal::Segment(si));
+            terminals[ni(&s.net)].push(Item::Segment(si));
         }
-        Router { f, nets, pins: nl.signal_pins(), elems, fixed, allowed, fixed_join, fixed_close, pad_join, pad_halo, pad_ok, pad_clash, pad_bridge, pad_fixed, terminals }
-    }
-
-    /// A net whose terminals are all gate segments starts from `start_pad` of its first segment.
-    fn route_net(&self, n: usize, extra: &[u32], start_pad: Option<usize>) -> Result<Tree, Vec<usize>> {
-        let f = self.f;
-        let need_access = self.pins.contains(&self.nets[n]);
-        let mut tree = Tree { net: n, elems: BTreeSet::new(), vias: BTreeSet::new(), pads: BTreeMap::new(), cost: 0, halo: BTreeSet::new() };
-        let mut done: BTreeSet<Terminal> = BTreeSet::new();
-        let terms = &self.terminals[n];
-        if terms.is_empty() {
-            return Err(vec![]);
+        for (k, &ci) in pads.iter().enumerate() {
+            widen(pad_net[k], &f.candidates[ci].li);
         }
-        // Start from the first fixed terminal if any, else the first segment at its given pad.
-        done.insert(terms[0]);
-        if let Terminal::Segment(si) = terms[0] {
-            let ci = start_pad.filter(|&c| f.candidates[c].segment == si && self.pad_ok[c]).ok_or_else(Vec::new)?;
-            tree.pads.insert(si, ci);
-        }
+        let mut fixed_group: Vec<usize> = (0..fixed.len()).collect();
         loop {
-            // Zero-wire joins: fixed shapes touching each other, pads touching joined shapes.
-            let mut grew = true;
-            while grew {
-                grew = false;
-                for &tm in terms {
-                    if done.contains(&tm) {
-                        continue;
-                    }
-                    if let Terminal::Fixed(fi) = tm {
-                        let touching = done.iter().any(|d| match d {
-                            Terminal::Fixed(fj) => near(&self.fixed[fi].0, &self.fixed[*fj].0, rules::LI_SPACE.nm, rules::LI_WIDTH.nm) == Near::Joined,
-                            Terminal::Segment(sj) => tree.pads.get(sj).is_some_and(|&c| self.pad_fixed[c].contains(&fi)),
-                        });
-                        if touching {
-                            done.insert(tm);
-                            grew = true;
-                        }
+            let mut changed = false;
+            for a in 0..fixed.len() {
+                for b in 0..fixed.len() {
+                    if fixed[a].1 == fixed[b].1 && fixed_group[b] < fixed_group[a] && near(&fixed[a].0, &fixed[b].0, lsp, lw) == Near::Joined {
+                        fixed_group[a] = fixed_group[b];
+                        changed = true;
                     }
                 }
             }
-            if terms.iter().all(|t| done.contains(t)) && (!need_access || tree.elems.iter().any(|&e| self.is_access_elem(e))) {
+            if !changed {
                 break;
             }
-            // Sources: tree elements, and elements joined to connected terminals.
-            let mut dist: Vec<u32> = vec![u32::MAX; self.elems.len()];
-            let mut prev: Vec<usize> = vec![usize::MAX; self.elems.len()];
-            let mut heap = BinaryHeap::new();
-            let step = |e: usize| self.elems[e].cost + extra[e];
-            for &e in &tree.elems {
-                dist[e] = 0;
-                heap.push(Reverse((0u32, e)));
-            }
-            for d in &done {
-                let starts: Vec<usize> = match d {
-                    Terminal::Fixed(fi) => self.fixed_join[*fi].clone(),
-                    Terminal::Segment(si) => tree.pads.get(si).map(|&c| self.pad_join[c].clone()).unwrap_or_default(),
-                };
-                for e in starts {
-                    if self.allowed[n][e] && dist[e] == u32::MAX {
-                        dist[e] = step(e);
-                        heap.push(Reverse((dist[e], e)));
-                    }
-                }
-            }
-            // Targets.
-            let mut target_of: BTreeMap<usize, Vec<(Terminal, Option<usize>)>> = BTreeMap::new();
-            for &tm in terms {
-                if done.contains(&tm) {
-                    continue;
-                }
-                match tm {
-                    Terminal::Fixed(fi) => {
-                        for &e in &self.fixed_join[fi] {
-                            target_of.entry(e).or_default().push((tm, None));
-                        }
-                    }
-                    Terminal::Segment(si) => {
-                        for (ci, c) in f.candidates.iter().enumerate() {
-                            if c.segment == si && self.pad_ok[ci] && !self.pad_conflicts_tree(ci, &tree) {
-                                for &e in &self.pad_join[ci] {
-                                    target_of.entry(e).or_default().push((tm, Some(ci)));
-                                }
-                            }
-                        }
-                    }
-                }
-            }
-            let all_terms = terms.iter().all(|t| done.contains(t));
-            // Elements too close to the tree's pads without joining them.
-            let halo: BTreeSet<usize> = tree.pads.values().flat_map(|&c| self.pad_halo[c].iter().filter(move |x| !self.pad_join[c].contains(x))).cloned().collect();
-            let mut hit = None;
-            let mut reached: Option<(Terminal, Option<usize>)> = None;
-            while let Some(Reverse((d, e))) = heap.pop() {
-                if d > dist[e] {
-                    continue;
-                }
-                // A pad is a usable target only if no element of the path or tree sits too
-                // close to its li1 without the gap being filled.
-                let clean_for = |ci: usize| {
-                    let mut path: Vec<usize> = vec![e];
-                    let mut p = prev[e];
-                    while p < self.elems.len() {
-                        path.push(p);
-                        p = prev[p];
-                    }
-                    let li = f.candidates[ci].li;
-                    let mut rects: Vec<Rect> = path.iter().chain(tree.elems.iter()).filter(|&&q| self.elems[q].layer == Layer::Li).map(|&q| self.elems[q].rect).collect();
-                    rects.push(li);
-                    path.iter().chain(tree.elems.iter()).all(|&q| {
-                        !self.pad_halo[ci].contains(&q) || self.pad_join[ci].contains(&q) || gap_filled(&self.elems[q].rect, &li, &rects)
-                    })
-                };
-                if let Some(opts) = target_of.get(&e) {
-                    reached = opts.iter().copied().find(|&(_, ci)| ci.map_or(true, clean_for));
-                }
-                if reached.is_some() || (all_terms && need_access && self.is_access_elem(e)) {
-                    hit = Some(e);
-                    break;
-                }
-                let el = &self.elems[e];
-                let mut next: Vec<usize> = el.joined.clone();
-                next.extend(el.partner);
-                // The path so far, to keep a new step from sitting too close to it unjoined.
-                let mut path: Vec<usize> = vec![e];
-                let mut p = prev[e];
-                while p < self.elems.len() && path.len() < 64 {
-                    path.push(p);
-                    p = prev[p];
-                }
-                for nx in next {
-                    if !self.allowed[n][nx] || halo.contains(&nx) {
-                        continue;
-                    }
-                    let close = &self.elems[nx].close;
-                    let near_ones: Vec<usize> = path.iter().chain(tree.elems.iter()).filter(|q| close.contains(q)).cloned().collect();
-                    if !near_ones.is_empty() {
-                        let layer = self.elems[nx].layer;
-                        let rects: Vec<Rect> = path
-                            .iter()
-                            .chain(tree.elems.iter())
-                            .chain(std::iter::once(&nx))
-                            .filter(|&&q| self.elems[q].layer == layer)
-                            .map(|&q| self.elems[q].rect)
-                            .collect();
-                        if near_ones.iter().any(|&q| !gap_filled(&self.elems[nx].rect, &self.elems[q].rect, &rects)) {
-                            continue;
-                        }
-                    }
-                    let nd = d + step(nx) + if self.elems[nx].layer != el.layer { 6 } else { 0 };
-                    if nd < dist[nx] {
-                        dist[nx] = nd;
-                        prev[nx] = e;
-                        heap.push(Reverse((nd, nx)));
-                    }
-                }
-            }
-            let Some(e) = hit else {
-                if dbg() {
-                    let left: Vec<String> = terms
-                        .iter()
-                        .filter(|t| !done.contains(t))
-                        .map(|t| match t {
-                            Terminal::Fixed(fi) => format!("fixed{fi}:joins{}", self.fixed_join[*fi].iter().filter(|&&e| self.allowed[n][e]).count()),
-                            Terminal::Segment(si) => {
-                                let c: Vec<usize> = (0..f.candidates.len()).filter(|&c| f.candidates[c].segment == *si).collect();
-                                format!(
-                                    "seg{si}:cands{} ok{} free{}",
-                                    c.len(),
-                                    c.iter().filter(|&&x| self.pad_ok[x]).count(),
-                                    c.iter().filter(|&&x| self.pad_ok[x] && !self.pad_conflicts_tree(x, &tree)).count()
-                                )
-                            }
-                        })
-                        .collect();
-                    eprintln!("  net {}: no path (left {:?}, targets {})", self.nets[n], left, target_of.len());
-                }
-                return Err(tree.elems.iter().cloned().collect());
-            };
-            // Walk back, adding elements and vias.
-            let mut cur = e;
-            loop {
-                tree.elems.insert(cur);
-                let p = prev[cur];
-                if p == usize::MAX {
-                    break;
-                }
-                if self.elems[p].layer != self.elems[cur].layer {
-                    let li = if self.elems[cur].layer == Layer::Li { cur } else { p };
-                    tree.vias.insert(li);
-                }
-                cur = p;
-            }
-            if let Some((tm, ci)) = reached {
-                done.insert(tm);
-                if let Some(ci) = ci {
-                    tree.pads.insert(f.candidates[ci].segment, ci);
-                }
-            }
         }
-        // A lone segment net that needed no wire still needs a pad.
-        for &tm in terms {
-            if let Terminal::Segment(si) = tm {
-                if !tree.pads.contains_key(&si) {
-                    return Err(vec![]);
-                }
+        // Nets a node may carry: within the net's window, and only the net of a fixed shape it
+        // touches or sits close to (if at all: a close one it cannot fill is forbidden too).
+        let mut domain = vec![Vec::new(); nn];
+        for (i, n) in nodes.iter().enumerate() {
+            let c = n.pos.0 as i64;
+            let mut dom: Vec<usize> = (0..nets.len()).filter(|&k| lo[k] != i64::MAX && c >= lo[k] - WINDOW && c <= hi[k] + WINDOW).collect();
+            for &(fi, _) in &node_fixed[i] {
+                let fnet = fixed[fi].1;
+                dom.retain(|&k| k == fnet);
             }
+            domain[i] = dom;
         }
-        let pads: Vec<usize> = tree.pads.values().cloned().collect();
-        if pads.iter().any(|&c| pads.iter().any(|&d| self.pad_clash[c].contains(&d))) {
-            return Err(tree.elems.iter().cloned().collect());
-        }
-        if self.fill_notches(&mut tree).is_none() {
-            if dbg() {
-                eprintln!("  net {}: notch or via clash in {:?}", self.nets[n], tree);
-            }
-            return Err(tree.elems.iter().cloned().collect());
-        }
-        tree.cost = tree.elems.iter().map(|&e| self.elems[e].cost).sum::<u32>() + 6 * tree.vias.len() as u32;
-        let mut halo = tree.elems.clone();
-        for &e in &tree.elems {
-            halo.extend(self.elems[e].joined.iter());
-            halo.extend(self.elems[e].close.iter());
-        }
-        for &c in tree.pads.values() {
-            halo.extend(self.pad_halo[c].iter());
-        }
-        tree.halo = halo;
-        Ok(tree)
+        Router { f, nets, pins, nodes, at, fixed, domain, pairs, joined, node_fixed, pads, pad_nodes, node_pads, pad_fixed, pad_net, via_site, terminals, fixed_group }
     }
 
-    /// For a net of gate segments only: the usable pads of its first segment, nearest the
-    /// middle of the cell first (a deterministic order the rounds walk through).
-    fn start_pads(&self, n: usize) -> Vec<usize> {
-        let Some(Terminal::Segment(si)) = self.terminals[n].first().copied() else { return Vec::new() };
-        let mid = t::HEIGHT / 2;
-        let mut v: Vec<usize> = (0..self.f.candidates.len()).filter(|&c| self.f.candidates[c].segment == si && self.pad_ok[c]).collect();
-        v.sort_by_key(|&c| ((self.f.candidates[c].licon.centre().1 - mid).abs(), c));
+    /// Columns an item spans (a segment: where its poly contacts may sit).
+    fn item_cols(&self, it: Item) -> (i64, i64) {
+        match it {
+            Item::Fixed(fi) => (self.fixed[fi].0.x0 / t::COL, self.fixed[fi].0.x1 / t::COL + 1),
+            Item::Segment(si) => {
+                let cs = (0..self.pads.len()).filter(|&k| self.f.candidates[self.pads[k]].segment == si).map(|k| self.f.candidates[self.pads[k]].li.centre().0 / t::COL);
+                cs.fold((i64::MAX, i64::MIN), |(a, b), c| (a.min(c), b.max(c)))
+            }
+            Item::Node(i) => (self.nodes[i].pos.0 as i64, self.nodes[i].pos.0 as i64),
+            Item::Pad(k) => {
+                let c = self.f.candidates[self.pads[k]].li.centre().0 / t::COL;
+                (c, c)
+            }
+        }
+    }
+
+    /// Columns spanned by all terminals of a net.
+    fn net_cols(&self, n: usize) -> (i64, i64) {
+        self.terminals[n].iter().map(|&it| self.item_cols(it)).fold((i64::MAX, i64::MIN), |(a, b), (c, d)| (a.min(c), b.max(d)))
+    }
+
+    /// The via site (li1 node) under a met1 node.
+    fn via_of_m1(&self, m1: usize) -> Option<usize> {
+        self.at.get(&(0, self.nodes[m1].pos)).copied().filter(|li| self.via_site.contains_key(li))
+    }
+
+    /// Nodes whose presence fills the gap between two same-net shapes `a` and `b`.
+    fn fillers(&self, a: &Rect, b: &Rect, around: usize) -> Vec<usize> {
+        let mut v = Vec::new();
+        let (ci, ri) = self.nodes[around].pos;
+        for dc in -4i64..=4 {
+            for dr in -3i64..=3 {
+                let (c, r) = (ci as i64 + dc, ri as i64 + dr);
+                if c < 0 || r < 0 {
+                    continue;
+                }
+                let Some(&w) = self.at.get(&(node_key(self.nodes[around].layer), (c as usize, r as usize))) else { continue };
+                let wr = self.nodes[w].rect;
+                if wr == *a || wr == *b {
+                    continue;
+                }
+                // As the re-check judges them: shapes that touch through a neck need a shape
+                // joined to both; shapes apart need their gap filled.
+                let (sp, width) = if self.nodes[around].layer == Layer::Li { (rules::LI_SPACE.nm, rules::LI_WIDTH.nm) } else { (rules::M1_SPACE.nm, rules::M1_WIDTH.nm) };
+                let ok = if a.touches(b) {
+                    near(&wr, a, sp, width) == Near::Joined && near(&wr, b, sp, width) == Near::Joined
+                } else {
+                    gap_filled(a, b, &[*a, *b, wr])
+                };
+                if ok {
+                    v.push(w);
+                }
+            }
+        }
         v
     }
 
-    fn is_access_elem(&self, e: usize) -> bool {
-        self.elems[e].layer == Layer::Li && is_access(self.elems[e].pos)
-    }
-
-    fn pad_conflicts_tree(&self, ci: usize, tree: &Tree) -> bool {
-        tree.pads.values().any(|&c| self.pad_clash[ci].contains(&c))
-    }
-
-    /// Same-net shapes too close to each other (nodes, its fixed shapes, its pads) must have
-    /// the gap between them filled; where it is not, one node joined to both is added.  A gap
-    /// that cannot be filled, or two vias too close, rejects the tree.
-    fn fill_notches(&self, tree: &mut Tree) -> Option<()> {
-        let n = tree.net;
-        let own_fixed: Vec<usize> = (0..self.fixed.len()).filter(|&i| self.fixed[i].1 == n).collect();
-        for _ in 0..6 {
-            let li_rects: Vec<Rect> = tree
-                .elems
-                .iter()
-                .filter(|&&c| self.elems[c].layer == Layer::Li)
-                .map(|&c| self.elems[c].rect)
-                .chain(own_fixed.iter().map(|&i| self.fixed[i].0))
-                .chain(tree.pads.values().map(|&c| self.f.candidates[c].li))
-                .collect();
-            let m1_rects: Vec<Rect> = tree.elems.iter().filter(|&&c| self.elems[c].layer == Layer::M1).map(|&c| self.elems[c].rect).collect();
-            // Pairs: (element, element), (element, own fixed shape), (element, own pad).
-            let mut open: Option<(Rect, Rect, Vec<usize>)> = None;
-            'scan: for &a in &tree.elems {
-                let el = &self.elems[a];
-                let rects = if el.layer == Layer::Li { &li_rects } else { &m1_rects };
-                for &b in &el.close {
-                    if tree.elems.contains(&b) && !gap_filled(&el.rect, &self.elems[b].rect, rects) {
-                        let fill = el.joined.iter().filter(|c| self.elems[b].joined.contains(c)).cloned().collect();
-                        open = Some((el.rect, self.elems[b].rect, fill));
-                        break 'scan;
-                    }
+    /// Route every net; None when no routing exists in this grid or the budget ran out.
+    pub fn solve<S: Sat>(&self, mut sat: S) -> Option<Routing> {
+        let nn = self.nodes.len();
+        let nets = self.nets.len();
+        sat.set_budget(RLIMIT_FIND);
+        let forever = Duration::from_secs(3600);
+        // x[node][net]
+        let mut x: Vec<BTreeMap<usize, Lit>> = vec![BTreeMap::new(); nn];
+        for i in 0..nn {
+            for &n in &self.domain[i] {
+                x[i].insert(n, sat.new_var());
+            }
+        }
+        let lit = |x: &Vec<BTreeMap<usize, Lit>>, i: usize, n: usize| x[i].get(&n).copied();
+        let mut occ: Vec<Option<Lit>> = vec![None; nn];
+        for i in 0..nn {
+            let v: Vec<Lit> = x[i].values().copied().collect();
+            if v.is_empty() {
+                continue;
+            }
+            for a in 0..v.len() {
+                for b in a + 1..v.len() {
+                    sat.clause(&[!v[a], !v[b]]);
                 }
-                for &fi in &self.fixed_close[a] {
-                    if !gap_filled(&el.rect, &self.fixed[fi].0, rects) {
-                        let fill = el.joined.iter().filter(|c| self.fixed_join[fi].contains(c)).cloned().collect();
-                        open = Some((el.rect, self.fixed[fi].0, fill));
-                        break 'scan;
-                    }
+            }
+            occ[i] = Some(if v.len() == 1 { v[0] } else { sat.or(&v) });
+        }
+        // Fixed shapes: a node close to (not joined with) a fixed shape of its net needs a filler.
+        for i in 0..nn {
+            for &(fi, kind) in &self.node_fixed[i] {
+                if kind != Near::Close {
+                    continue;
                 }
-                for &ci in tree.pads.values() {
-                    if self.pad_halo[ci].contains(&a) && !self.pad_join[ci].contains(&a) && !gap_filled(&el.rect, &self.f.candidates[ci].li, rects) {
-                        let fill = el.joined.iter().filter(|c| self.pad_join[ci].contains(c)).cloned().collect();
-                        open = Some((el.rect, self.f.candidates[ci].li, fill));
-                        break 'scan;
+                let (fr, fnet) = self.fixed[fi];
+                let Some(l) = lit(&x, i, fnet) else { continue };
+                let fill: Vec<Lit> = self.fillers(&self.nodes[i].rect, &fr, i).iter().filter_map(|&w| lit(&x, w, fnet)).collect();
+                let mut c = vec![!l];
+                c.extend(fill);
+                sat.clause(&c);
+            }
+        }
+        // Node pairs: different nets never touch nor come close; one net fills its gaps.
+        for &(i, j, kind) in &self.pairs {
+            for (a, b) in [(i, j), (j, i)] {
+                let Some(ob) = occ[b] else { continue };
+                for (&n, &la) in &x[a] {
+                    match lit(&x, b, n) {
+                        Some(lb) => sat.clause(&[!la, !ob, lb]),
+                        None => sat.clause(&[!la, !ob]),
                     }
                 }
             }
-            let Some((ra, rb, fill)) = open else { break };
-            let Some(&c) = fill.iter().find(|&&c| self.allowed[n][c] && !tree.elems.contains(&c)) else {
-                if dbg() {
-                    eprintln!("  net {}: unfillable gap {:?} {:?}", self.nets[n], ra, rb);
+            if kind == Near::Close {
+                for (&n, &la) in &x[i] {
+                    let Some(lb) = lit(&x, j, n) else { continue };
+                    let fill: Vec<Lit> = self.fillers(&self.nodes[i].rect, &self.nodes[j].rect, i).iter().filter_map(|&w| lit(&x, w, n)).collect();
+                    let mut c = vec![!la, !lb];
+                    c.extend(fill);
+                    sat.clause(&c);
                 }
-                return None;
-            };
-            tree.elems.insert(c);
-        }
-        for &v in &tree.vias {
-            if self.elems[v].via_close.iter().any(|w| tree.vias.contains(w)) {
-                return None;
             }
         }
-        // li.6: an li1 piece below the minimum area grows by a joined node.
-        for _ in 0..4 {
-            let li: Vec<usize> = tree.elems.iter().cloned().filter(|&e| self.elems[e].layer == Layer::Li).collect();
-            let mut rects: Vec<Rect> = li.iter().map(|&e| self.elems[e].rect).collect();
-            rects.extend(own_fixed.iter().map(|&i| self.fixed[i].0));
-            rects.extend(tree.pads.values().map(|&c| self.f.candidates[c].li));
-            let small = components(&rects).into_iter().find(|c| union_area(&c.iter().map(|&i| rects[i]).collect::<Vec<_>>()) < rules::LI_AREA.nm);
-            let Some(piece) = small else { break };
-            let grow = piece
-                .iter()
-                .filter(|&&i| i < li.len())
-                .flat_map(|&i| self.elems[li[i]].joined.iter().cloned())
-                .find(|&c| self.elems[c].layer == Layer::Li && self.allowed[n][c] && !tree.elems.contains(&c))?;
-            tree.elems.insert(grow);
-        }
-        Some(())
-    }
-
-    /// Track assignment: exactly one tree per net, no two clashing, least wire.  `limit` bounds
-    /// each solver call only as a guard; these models answer in milliseconds.
-    fn pick<S: Sat>(&self, mut sat: S, routed: &[usize], pool: &[Vec<Tree>], limit: Duration) -> Option<Vec<usize>> {
-        let mut x: Vec<Vec<Lit>> = Vec::new();
-        for &n in routed {
-            if pool[n].is_empty() {
-                return None;
+        // Pads: one per segment; clean against nodes and against each other.
+        let pad: Vec<Lit> = self.pads.iter().map(|_| sat.new_var()).collect();
+        for si in 0..self.f.segments.len() {
+            let mine: Vec<Lit> = (0..self.pads.len()).filter(|&k| self.f.candidates[self.pads[k]].segment == si).map(|k| pad[k]).collect();
+            if mine.is_empty() {
+                return None; // a gate with no legal poly contact
             }
-            let v: Vec<Lit> = pool[n].iter().map(|_| sat.new_var()).collect();
-            sat.exactly_one(&v);
-            x.push(v);
+            sat.exactly_one(&mine);
         }
-        for (i, &a) in routed.iter().enumerate() {
-            for (j, &b) in routed.iter().enumerate().skip(i + 1) {
-                for (ka, ta) in pool[a].iter().enumerate() {
-                    for (kb, tb) in pool[b].iter().enumerate() {
-                        if self.clash(ta, tb) {
-                            sat.clause(&[!x[i][ka], !x[j][kb]]);
+        for k in 0..self.pads.len() {
+            let n = self.pad_net[k];
+            let li = self.f.candidates[self.pads[k]].li;
+            for &(j, kind) in &self.pad_nodes[k] {
+                let Some(oj) = occ[j] else { continue };
+                match lit(&x, j, n) {
+                    Some(lj) => {
+                        sat.clause(&[!pad[k], !oj, lj]);
+                        if kind == Near::Close {
+                            let fill: Vec<Lit> = self.fillers(&li, &self.nodes[j].rect, j).iter().filter_map(|&w| lit(&x, w, n)).collect();
+                            let mut c = vec![!pad[k], !lj];
+                            c.extend(fill);
+                            sat.clause(&c);
+                        }
+                    }
+                    None => sat.clause(&[!pad[k], !oj]),
+                }
+            }
+        }
+        let diff_licons: Vec<Rect> = self.f.contacts.iter().flat_map(|c| c.licons.iter().copied()).collect();
+        for a in 0..self.pads.len() {
+            for b in a + 1..self.pads.len() {
+                let (ca, cb) = (&self.f.candidates[self.pads[a]], &self.f.candidates[self.pads[b]]);
+                if ca.segment == cb.segment || (ca.li.centre().0 - cb.li.centre().0).abs() > 1500 {
+                    continue;
+                }
+                if self.pads_clash(ca, cb, self.pad_net[a] == self.pad_net[b], &diff_licons) {
+                    sat.clause(&[!pad[a], !pad[b]]);
+                }
+            }
+        }
+        // Vias: an mcon joins the li1 and met1 nodes of one net; ct.2 between mcons.
+        let mut via: BTreeMap<usize, Lit> = BTreeMap::new();
+        for (&li, &m1) in &self.via_site {
+            if occ[li].is_none() || occ[m1].is_none() {
+                continue;
+            }
+            let v = sat.new_var();
+            sat.implies(v, occ[li].unwrap());
+            for n in 0..nets {
+                match (lit(&x, li, n), lit(&x, m1, n)) {
+                    (Some(a), Some(b)) => {
+                        sat.clause(&[!v, !a, b]);
+                        sat.clause(&[!v, !b, a]);
+                    }
+                    (Some(a), None) => sat.clause(&[!v, !a]),
+                    (None, Some(b)) => sat.clause(&[!v, !b]),
+                    (None, None) => {}
+                }
+            }
+            via.insert(li, v);
+        }
+        let sites: Vec<usize> = via.keys().copied().collect();
+        for (ia, &a) in sites.iter().enumerate() {
+            for &b in &sites[ia + 1..] {
+                let (ra, rb) = (self.nodes[a].rect, self.nodes[b].rect);
+                if ra.dist2(&rb) < rules::MCON_SPACE.nm.pow(2) || ra.overlaps(&rb) {
+                    sat.clause(&[!via[&a], !via[&b]]);
+                }
+            }
+        }
+        // Pin access: each pin owns one li1 node on the block router's grid (li1 column
+        // x = 0.23 + 0.46k, met1 track y = 0.17 + 0.34k) with room above it for the router's
+        // mcon and met1 landing.
+        let mut access: BTreeMap<(usize, usize), Lit> = BTreeMap::new();
+        for &p in &self.pins {
+            let mut opts = Vec::new();
+            for i in 0..nn {
+                let nd = &self.nodes[i];
+                if nd.layer != Layer::Li || !is_access(nd.pos) {
+                    continue;
+                }
+                let Some(l) = lit(&x, i, p) else { continue };
+                let a = sat.new_var();
+                sat.implies(a, l);
+                let (c, r) = nd.pos;
+                for dc in -3i64..=3 {
+                    for dr in -2i64..=2 {
+                        let q = ((c as i64 + dc) as usize, (r as i64 + dr) as usize);
+                        if let Some(&m) = self.at.get(&(1, q)) {
+                            if let Some(o) = occ[m] {
+                                sat.clause(&[!a, !o]);
+                            }
                         }
                     }
                 }
+                for (&s, &v) in &via {
+                    let rs = self.nodes[s].rect;
+                    if rs.dist2(&nd.rect) < rules::MCON_SPACE.nm.pow(2) || rs.overlaps(&nd.rect) {
+                        sat.clause(&[!a, !v]);
+                    }
+                }
+                access.insert((p, i), a);
+                opts.push(a);
+            }
+            if opts.is_empty() {
+                return None;
+            }
+            sat.exactly_one(&opts);
+        }
+        // Connectivity: every terminal of a net is joined to the net's root terminal by a path
+        // of its own (the paths of one net may share nodes).  A path node has exactly two
+        // neighbours on its path (nodes, the via to the other layer, or an end it touches);
+        // each end touches exactly one path node, so the path cannot stop short of its end.
+        let mut via_edge: BTreeMap<(usize, usize), Lit> = BTreeMap::new(); // (connection, li site)
+        let yes = sat.new_var();
+        sat.clause(&[yes]);
+        let mut conn = 0usize;
+        let mut dbg_paths: Vec<(usize, End, BTreeMap<usize, Lit>)> = Vec::new();
+        let mut dbg_deg: Vec<(usize, usize, Lit, Vec<Lit>, i32)> = Vec::new();
+        for n in 0..nets {
+            let terms = &self.terminals[n];
+            if terms.is_empty() {
+                continue;
+            }
+            let root = terms.iter().copied().find(|t| matches!(t, Item::Fixed(fi) if *fi >= 2)).unwrap_or(terms[0]);
+            let mut ends: Vec<End> = terms.iter().copied().filter(|&t| t != root).map(End::Item).collect();
+            if self.pins.contains(&n) {
+                ends.push(End::Access);
+            }
+            for end in ends {
+                if let (Item::Fixed(a), End::Item(Item::Fixed(b))) = (root, end) {
+                    if self.fixed_group[a] == self.fixed_group[b] {
+                        continue; // already one shape
+                    }
+                }
+                // a pad of one end sitting on the other end's fixed shape joins them directly
+                let mut direct: Vec<Lit> = Vec::new();
+                for (seg, fixed) in [(end.item(), Some(root)), (Some(root), end.item())] {
+                    if let (Some(Item::Segment(si)), Some(Item::Fixed(fi))) = (seg, fixed) {
+                        for k in 0..self.pads.len() {
+                            if self.f.candidates[self.pads[k]].segment == si && self.pad_fixed[k].contains(&fi) {
+                                direct.push(pad[k]);
+                            }
+                        }
+                    }
+                }
+                let (lo, hi) = {
+                    let (a0, a1) = self.item_cols(root);
+                    let (b0, b1) = match end {
+                        End::Item(it) => self.item_cols(it),
+                        End::Access => self.net_cols(n),
+                    };
+                    (a0.min(b0) - WINDOW, a1.max(b1) + WINDOW)
+                };
+                let mut p: BTreeMap<usize, Lit> = BTreeMap::new();
+                for i in 0..nn {
+                    let c = self.nodes[i].pos.0 as i64;
+                    if c >= lo && c <= hi {
+                        if let Some(l) = lit(&x, i, n) {
+                            let v = sat.new_var();
+                            sat.implies(v, l);
+                            p.insert(i, v);
+                        }
+                    }
+                }
+                // what an end contributes to a node's count: (constant, literals)
+                let touch = |it: Item, i: usize| -> (i32, Vec<Lit>) {
+                    match it {
+                        Item::Fixed(fi) => ((self.node_fixed[i].iter().any(|&(f, k)| f == fi && k == Near::Joined)) as i32, vec![]),
+                        Item::Segment(si) => (0, self.node_pads[i].iter().filter(|&&k| self.f.candidates[self.pads[k]].segment == si).map(|&k| pad[k]).collect()),
+                        _ => (0, vec![]),
+                    }
+                };
+                for (&i, &pi) in &p {
+                    let mut nb: Vec<Lit> = self.joined[i].iter().filter_map(|j| p.get(j).copied()).collect();
+                    let mut konst = 0;
+                    for it in [Some(root), end.item()].into_iter().flatten() {
+                        let (c, l) = touch(it, i);
+                        konst += c;
+                        nb.extend(l);
+                    }
+                    if let End::Access = end {
+                        if let Some(&a) = access.get(&(n, i)) {
+                            nb.push(a);
+                            sat.implies(a, pi);
+                        }
+                    }
+                    let site = if self.nodes[i].layer == Layer::Li { Some(i) } else { self.via_of_m1(i) };
+                    if let Some(site) = site {
+                        if let (Some(&v), Some(&pl), Some(&pm)) = (via.get(&site), p.get(&site), self.via_site.get(&site).and_then(|m| p.get(m))) {
+                            let e = *via_edge.entry((conn, site)).or_insert_with(|| {
+                                let e = sat.new_var();
+                                sat.implies(e, v);
+                                sat.implies(e, pl);
+                                sat.implies(e, pm);
+                                e
+                            });
+                            nb.push(e);
+                        }
+                    }
+                    if std::env::var_os("REBANK_DEBUG2").is_some() && matches!(end, End::Access) {
+                        eprintln!("acc conn net {} node {:?} konst {} nb {}", self.nets[n], self.nodes[i].pos, konst, nb.len());
+                    }
+                    if std::env::var_os("REBANK_DEBUG2").is_some() {
+                        dbg_deg.push((conn, i, pi, nb.clone(), konst));
+                    }
+                    exactly_if(&mut sat, pi, &nb, 2 - konst);
+                }
+                // each end touches exactly one node of the path (none if joined directly)
+                for it in [Some(root), end.item()].into_iter().flatten() {
+                    match it {
+                        Item::Fixed(fi) => {
+                            let mut l: Vec<Lit> = p.iter().filter(|(&i, _)| touch(it, i).0 == 1).map(|(_, &v)| v).collect();
+                            l.extend(direct.iter().copied());
+                            let _ = fi;
+                            exactly_if(&mut sat, yes, &l, 1);
+                        }
+                        Item::Segment(si) => {
+                            for k in 0..self.pads.len() {
+                                if self.f.candidates[self.pads[k]].segment != si {
+                                    continue;
+                                }
+                                let mut l: Vec<Lit> = self.pad_nodes[k].iter().filter(|&&(_, kind)| kind == Near::Joined).filter_map(|(j, _)| p.get(j).copied()).collect();
+                                if direct.contains(&pad[k]) {
+                                    l.push(pad[k]);
+                                }
+                                exactly_if(&mut sat, pad[k], &l, 1);
+                            }
+                        }
+                        _ => {}
+                    }
+                }
+                conn += 1;
+                if std::env::var_os("REBANK_DEBUG2").is_some() {
+                    dbg_paths.push((n, end, p.clone()));
+                }
             }
         }
-        let terms: Vec<(Lit, i32)> = routed
-            .iter()
-            .enumerate()
-            .flat_map(|(i, &n)| pool[n].iter().enumerate().map(move |(k, t)| (i, k, t.cost)))
-            .map(|(i, k, c)| (x[i][k], c as i32))
+
+        // Solve, add cuts until every net is whole, then shorten the wiring.
+        let cost_terms: Vec<(Lit, i32)> = (0..nn)
+            .flat_map(|i| {
+                let w = if self.nodes[i].layer == Layer::Li { 2 } else { 3 };
+                x[i].values().map(move |&l| (l, w)).collect::<Vec<_>>()
+            })
+            .chain(via.values().map(|&v| (v, 4)))
             .collect();
-        let mut best: Option<Vec<usize>> = None;
-        loop {
-            if sat.solve(&[], limit) != Outcome::Sat {
-                break;
+        let total: i32 = cost_terms.iter().map(|t| t.1).sum();
+        let model = Model { x, pad, via, access };
+        let mut vx: BTreeMap<(usize, usize, usize), Lit> = BTreeMap::new();
+        let mut best: Option<Routing> = None;
+        let mut assume: Vec<Lit> = Vec::new();
+        let dbg = std::env::var_os("REBANK_DEBUG").is_some();
+        let t0 = std::time::Instant::now();
+        for call in 0..MAX_CALLS {
+            let outcome = sat.solve(&assume, forever);
+            if dbg {
+                eprintln!("  route call {call}: {outcome:?} at {:.2}s", t0.elapsed().as_secs_f64());
             }
-            let pick: Vec<usize> = x.iter().map(|v| v.iter().position(|&l| sat.value(l)).expect("exactly one tree per net")).collect();
-            let cost: i32 = routed.iter().zip(&pick).map(|(&n, &k)| pool[n][k].cost as i32).sum();
-            best = Some(pick);
-            sat.pb_le(&terms, cost - 1);
+            if outcome != Outcome::Sat {
+                break; // no (cheaper) routing, or out of budget: keep the best one
+            }
+            let present = self.present(&sat, &model);
+            let cuts = self.cuts(&model, &present);
+            if cuts.is_empty() {
+                for (n, end, p) in &dbg_paths {
+                    let on: Vec<String> = p.iter().filter(|(_, &l)| sat.value(l)).map(|(&i, _)| format!("{:?}{:?}", self.nodes[i].layer, self.nodes[i].pos)).collect();
+                    eprintln!("path {} -> {:?}: {}", self.nets[*n], end, on.join(" "));
+                }
+                for (c, i, pi, nb, k) in &dbg_deg {
+                    if sat.value(*pi) {
+                        let cnt = nb.iter().filter(|&&l| sat.value(l)).count() as i32;
+                        if cnt + k != 2 {
+                            eprintln!("BAD conn {c} node {:?}{:?} count {cnt} konst {k} nb {:?}", self.nodes[*i].layer, self.nodes[*i].pos, nb);
+                        }
+                    }
+                }
+                let cost: i32 = cost_terms.iter().filter(|t| sat.value(t.0)).map(|t| t.1).sum();
+                best = Some(self.routing(&sat, &model, &present));
+                // guard -> cost <= cost - 1
+                let guard = sat.new_var();
+                let mut terms = cost_terms.clone();
+                terms.push((guard, total));
+                sat.pb_le(&terms, cost - 1 + total);
+                assume = vec![guard];
+                sat.set_budget(RLIMIT_IMPROVE);
+                if dbg {
+                    eprintln!("    cost {cost}");
+                }
+                continue;
+            }
+            if dbg {
+                for c in &cuts {
+                    match c {
+                        Cut::Boundary(n, p) => eprintln!("    cut {}: {:?}", self.nets[*n], p),
+                        Cut::Grow(n, p) => eprintln!("    grow {}: {:?}", self.nets[*n], p),
+                    }
+                }
+            }
+            for c in cuts {
+                let lits = self.cut_lits(&mut sat, &model, &c, &mut vx);
+                if lits.is_empty() {
+                    return best; // a piece with no way out: unroutable as placed
+                }
+                sat.clause(&lits);
+            }
         }
         best
     }
 
-    /// Do two trees of different nets clash?
-    fn clash(&self, a: &Tree, b: &Tree) -> bool {
-        let ha = &a.halo;
-        if b.elems.iter().any(|e| ha.contains(e)) {
-            return true;
-        }
-        if b.pads.values().any(|&c| self.pad_halo[c].iter().any(|e| a.elems.contains(e))) {
-            return true;
-        }
-        if a.pads.values().any(|&c| b.pads.values().any(|&d| self.pad_clash[c].contains(&d))) {
-            return true;
-        }
-        let bridges = |t: &Tree| -> Vec<Rect> {
-            let p: Vec<usize> = t.pads.values().cloned().collect();
-            p.iter().flat_map(|&c| p.iter().flat_map(move |&d| self.pad_bridge.get(&(c, d)).into_iter().flatten().copied())).collect()
+    fn pads_clash(&self, a: &crate::layout::PadCandidate, b: &crate::layout::PadCandidate, same_net: bool, diff_licons: &[Rect]) -> bool {
+        let li_bad = match near(&a.li, &b.li, rules::LI_SPACE.nm, rules::LI_WIDTH.nm) {
+            Near::Apart => false,
+            Near::Joined => !same_net,
+            Near::Close => true,
         };
-        let close_poly = |r: &Rect, t: &Tree| t.pads.values().any(|&c| self.f.candidates[c].poly.iter().any(|q| q.overlaps(r) || q.dist2(r) < rules::POLY_SPACE.nm.pow(2)));
-        if bridges(a).iter().any(|r| close_poly(r, b)) || bridges(b).iter().any(|r| close_poly(r, a)) {
-            return true;
-        }
-        a.vias.iter().any(|&v| self.elems[v].via_close.iter().any(|w| b.vias.contains(w)) || b.vias.contains(&v))
+        let poly_bad = a.poly.iter().any(|pa| b.poly.iter().any(|pb| match near(pa, pb, rules::POLY_SPACE.nm, rules::POLY_WIDTH.nm) {
+            Near::Apart => false,
+            Near::Joined => !same_net,
+            Near::Close => true,
+        }));
+        let licon_bad = a.licon.dist2(&b.licon) < rules::LICON_SPACE.nm.pow(2) && a.licon != b.licon;
+        // npc closer than npc.2 is merged by a fill, which must keep licon.4 from diff licons.
+        let (na, nb) = (pad_npc(&a.licon), pad_npc(&b.licon));
+        let npc_bad = na.too_close(&nb, rules::NPC_SPACE.nm) && {
+            let fill = na.gap(&nb);
+            diff_licons.iter().any(|l| l.overlaps(&fill) || l.dist2(&fill) < rules::LICON_DIFF_TO_NPC.nm.pow(2))
+        };
+        li_bad || poly_bad || licon_bad || npc_bad
     }
 
-    /// Negotiated-congestion rounds produce candidate trees; SAT picks one per net.
-    pub fn solve<S: Sat>(&self, new_sat: impl Fn() -> S, limit: Duration) -> Option<Routing> {
-        let nn = self.nets.len();
-        let mut pool: Vec<Vec<Tree>> = vec![Vec::new(); nn];
-        let mut history = vec![0u32; self.elems.len()];
-        let mut current: Vec<Option<Tree>> = vec![None; nn];
-        let routed: Vec<usize> = (0..nn).filter(|&n| !self.terminals[n].is_empty()).collect();
-        for round in 0..ROUNDS {
-            // Present congestion: elements near other nets' current trees cost more.
-            // Nets take turns going first, so no net always has the grid to itself.
-            let k = routed.len();
-            let order: Vec<usize> = (0..k).map(|i| routed[(i + round) % k]).collect();
-            for &n in &order {
-                let mut extra = history.clone();
-                for (m, tr) in current.iter().enumerate() {
-                    if m == n {
-                        continue;
-                    }
-                    if let Some(tr) = tr {
-                        for &e in &tr.elems {
-                            for &h in std::iter::once(&e).chain(&self.elems[e].joined).chain(&self.elems[e].close) {
-                                extra[h] += 6 * (round as u32 + 1);
-                            }
-                        }
-                    }
+    /// The items of each net in the current answer.
+    fn present<S: Sat>(&self, sat: &S, m: &Model) -> Answer {
+        let mut out: Vec<BTreeSet<Item>> = self.terminals.iter().map(|t| t.iter().copied().collect()).collect();
+        for (i, xs) in m.x.iter().enumerate() {
+            for (&n, &l) in xs {
+                if sat.value(l) {
+                    out[n].insert(Item::Node(i));
                 }
-                let start_pad = self.start_pads(n).get(round % self.start_pads(n).len().max(1)).copied();
-                match self.route_net(n, &extra, start_pad) {
-                    Ok(tr) => {
-                        if !pool[n].contains(&tr) {
-                            pool[n].push(tr.clone());
-                        }
-                        current[n] = Some(tr);
-                    }
-                    Err(bad) => {
-                        for e in bad {
-                            history[e] += 5;
-                        }
-                    }
-                }
-            }
-            // Conflicts raise the history cost of the contested elements.
-            let mut conflicts = 0;
-            for (i, &a) in routed.iter().enumerate() {
-                for &b in &routed[i + 1..] {
-                    if let (Some(ta), Some(tb)) = (&current[a], &current[b]) {
-                        if self.clash(ta, tb) {
-                            conflicts += 1;
-                            if dbg() {
-                                eprintln!("    clash {} {}", self.nets[a], self.nets[b]);
-                            }
-                            for &e in ta.elems.iter().chain(&tb.elems) {
-                                history[e] += 8;
-                            }
-                        }
-                    }
-                }
-            }
-            if dbg() {
-                eprintln!(
-                    "route round {round}: {conflicts} clashes, pool {:?}, vias {:?}",
-                    pool.iter().map(|p| p.len()).collect::<Vec<_>>(),
-                    current.iter().map(|t| t.as_ref().map(|t| t.vias.len())).collect::<Vec<_>>()
-                );
-            }
-            if routed.iter().any(|&n| pool[n].is_empty()) && round >= 12 {
-                return None; // a net has found no clean tree at all
-            }
-            if conflicts > 0 && round % 8 == 7 && self.pick(new_sat(), &routed, &pool, Duration::from_secs(2)).is_some() {
-                break; // the trees found so far already combine without a clash
-            }
-            if conflicts == 0 && routed.iter().all(|&n| current[n].is_some()) {
-                break;
             }
         }
-        let pick = self.pick(new_sat(), &routed, &pool, limit)?;
-        let mut r = Routing::default();
-        for (&n, &k) in routed.iter().zip(&pick) {
-            let tr = &pool[n][k];
-            let name = &self.nets[n];
-            for &e in &tr.elems {
-                let el = &self.elems[e];
-                match el.layer {
-                    Layer::Li => r.li.insert(el.pos, name.clone()),
-                    Layer::M1 => r.m1.insert(el.pos, name.clone()),
-                };
-            }
-            for &v in &tr.vias {
-                r.vias.insert(self.elems[v].pos, name.clone());
-            }
-            for (&si, &ci) in &tr.pads {
-                r.pads.insert(si, ci);
-                for &cj in tr.pads.values() {
-                    for b in self.pad_bridge.get(&(ci, cj)).into_iter().flatten() {
-                        r.poly_bridges.push((*b, name.clone()));
-                    }
-                }
-            }
-            if self.pins.contains(name) {
-                let acc = tr.elems.iter().find(|&&e| self.is_access_elem(e)).map(|&e| self.elems[e].pos)?;
-                r.access.insert(name.clone(), acc);
+        for (k, &l) in m.pad.iter().enumerate() {
+            if sat.value(l) {
+                out[self.pad_net[k]].insert(Item::Pad(k));
             }
         }
-        Some(r)
+        let vias = m.via.iter().filter(|(_, &l)| sat.value(l)).map(|(&s, _)| s).collect();
+        Answer { items: out, vias }
     }
+
+    /// Items of one net joined to `it` (within the net's present items when `within` is given).
+    fn neighbours(&self, m: &Model, it: Item, net: usize) -> Vec<(Item, Option<(usize, usize)>)> {
+        let mut v = Vec::new();
+        match it {
+            Item::Node(i) => {
+                for &j in &self.joined[i] {
+                    if m.x[j].contains_key(&net) {
+                        v.push((Item::Node(j), None));
+                    }
+                }
+                for &(fi, k) in &self.node_fixed[i] {
+                    if k == Near::Joined && self.fixed[fi].1 == net {
+                        v.push((Item::Fixed(fi), None));
+                    }
+                }
+                for &k in &self.node_pads[i] {
+                    if self.pad_net[k] == net {
+                        v.push((Item::Pad(k), None));
+                    }
+                }
+                // the other layer through a via
+                let other = if self.nodes[i].layer == Layer::Li {
+                    self.via_site.get(&i).map(|&m1| (i, m1))
+                } else {
+                    self.via_site.iter().find(|(_, &m1)| m1 == i).map(|(&li, _)| (li, li))
+                };
+                if let Some((site, far)) = other {
+                    let far = if far == i { site } else { far };
+                    if m.via.contains_key(&site) && m.x[far].contains_key(&net) {
+                        v.push((Item::Node(far), Some((site, far))));
+                    }
+                }
+            }
+            Item::Fixed(fi) => {
+                for (i, nf) in self.node_fixed.iter().enumerate() {
+                    if m.x[i].contains_key(&net) && nf.iter().any(|&(f, k)| f == fi && k == Near::Joined) {
+                        v.push((Item::Node(i), None));
+                    }
+                }
+                for (k, pf) in self.pad_fixed.iter().enumerate() {
+                    if self.pad_net[k] == net && pf.contains(&fi) {
+                        v.push((Item::Pad(k), None));
+                    }
+                }
+                for (fj, (r, n)) in self.fixed.iter().enumerate() {
+                    if fj != fi && *n == net && near(r, &self.fixed[fi].0, rules::LI_SPACE.nm, rules::LI_WIDTH.nm) == Near::Joined {
+                        v.push((Item::Fixed(fj), None));
+                    }
+                }
+            }
+            Item::Pad(k) => {
+                for &(j, kind) in &self.pad_nodes[k] {
+                    if kind == Near::Joined && m.x[j].contains_key(&net) {
+                        v.push((Item::Node(j), None));
+                    }
+                }
+                for &fi in &self.pad_fixed[k] {
+                    v.push((Item::Fixed(fi), None));
+                }
+                v.push((Item::Segment(self.f.candidates[self.pads[k]].segment), None));
+            }
+            Item::Segment(si) => {
+                for k in 0..self.pads.len() {
+                    if self.f.candidates[self.pads[k]].segment == si {
+                        v.push((Item::Pad(k), None));
+                    }
+                }
+            }
+        }
+        v
+    }
+
+    /// The pieces (connected parts) of net n in an answer.
+    fn pieces(&self, m: &Model, ans: &Answer, n: usize) -> Vec<BTreeSet<Item>> {
+        let items = &ans.items[n];
+        let mut seen: BTreeSet<Item> = BTreeSet::new();
+        let mut pieces: Vec<BTreeSet<Item>> = Vec::new();
+        for &start in items {
+            if seen.contains(&start) {
+                continue;
+            }
+            let mut piece = BTreeSet::new();
+            let mut stack = vec![start];
+            while let Some(it) = stack.pop() {
+                if !piece.insert(it) {
+                    continue;
+                }
+                for (nb, via) in self.neighbours(m, it, n) {
+                    let on = items.contains(&nb) && via.is_none_or(|(site, _)| ans.vias.contains(&site));
+                    if on && !piece.contains(&nb) {
+                        stack.push(nb);
+                    }
+                }
+            }
+            seen.extend(piece.iter().copied());
+            pieces.push(piece);
+        }
+        pieces
+    }
+
+    /// Connectivity and area faults of the current answer, as the pieces to cut or forbid.
+    fn cuts(&self, m: &Model, ans: &Answer) -> Vec<Cut> {
+        let mut out = Vec::new();
+        for (n, items) in ans.items.iter().enumerate() {
+            let pieces = self.pieces(m, ans, n);
+            let terms: Vec<&BTreeSet<Item>> = pieces.iter().filter(|p| p.iter().any(|i| matches!(i, Item::Fixed(_) | Item::Segment(_)))).collect();
+            if terms.len() > 1 {
+                // cut around the smallest piece holding a terminal
+                let p = terms.iter().min_by_key(|p| p.len()).unwrap();
+                out.push(Cut::Boundary(n, (*p).clone()));
+            }
+            // li.6: a piece of li1 without a fixed shape must have the minimum area.
+            for p in &pieces {
+                // islands (no terminal) are dropped from the answer; pieces with a fixed shape are big
+                if p.iter().any(|i| matches!(i, Item::Fixed(_))) || !p.iter().any(|i| matches!(i, Item::Segment(_))) {
+                    continue;
+                }
+                let li: Vec<Rect> = p
+                    .iter()
+                    .filter_map(|i| match i {
+                        Item::Node(j) if self.nodes[*j].layer == Layer::Li => Some(self.nodes[*j].rect),
+                        Item::Pad(k) => Some(self.f.candidates[self.pads[*k]].li),
+                        _ => None,
+                    })
+                    .collect();
+                let m1: Vec<Rect> = p.iter().filter_map(|i| match i {
+                    Item::Node(j) if self.nodes[*j].layer == Layer::M1 => Some(self.nodes[*j].rect),
+                    _ => None,
+                }).collect();
+                let small_li = !li.is_empty() && crate::geom::components(&li).iter().any(|c| union_area(&c.iter().map(|&i| li[i]).collect::<Vec<_>>()) < rules::LI_AREA.nm);
+                let small_m1 = !m1.is_empty() && crate::geom::components(&m1).iter().any(|c| union_area(&c.iter().map(|&i| m1[i]).collect::<Vec<_>>()) < rules::M1_AREA.nm);
+                if small_li || small_m1 {
+                    out.push(Cut::Grow(n, p.clone()));
+                }
+            }
+        }
+        out
+    }
+
+    /// The clause of a cut: some element just outside the piece joins the net (and, for Grow,
+    /// or some element of the piece goes).
+    fn cut_lits<S: Sat>(&self, sat: &mut S, m: &Model, c: &Cut, vx: &mut BTreeMap<(usize, usize, usize), Lit>) -> Vec<Lit> {
+        let (n, piece, grow) = match c {
+            Cut::Boundary(n, p) => (*n, p, false),
+            Cut::Grow(n, p) => (*n, p, true),
+        };
+        let mut lits = BTreeSet::new();
+        for &it in piece {
+            for (nb, via) in self.neighbours(m, it, n) {
+                if piece.contains(&nb) && via.is_none() {
+                    continue;
+                }
+                match (nb, via) {
+                    (Item::Node(j), None) => {
+                        lits.insert(m.x[j][&n]);
+                    }
+                    (Item::Node(far), Some((site, _))) => {
+                        if piece.contains(&nb) {
+                            continue;
+                        }
+                        let key = (n, site, far);
+                        let l = *vx.entry(key).or_insert_with(|| {
+                            let v = m.via[&site];
+                            let xf = m.x[far][&n];
+                            sat.and(&[v, xf])
+                        });
+                        lits.insert(l);
+                    }
+                    (Item::Pad(k), _) => {
+                        lits.insert(m.pad[k]);
+                    }
+                    _ => {}
+                }
+            }
+            if grow {
+                match it {
+                    Item::Node(j) => {
+                        lits.insert(!m.x[j][&n]);
+                    }
+                    Item::Pad(k) => {
+                        lits.insert(!m.pad[k]);
+                    }
+                    _ => {}
+                }
+            }
+        }
+        lits.into_iter().collect()
+    }
+
+    /// The answer as the layout's routing record.
+    fn routing<S: Sat>(&self, sat: &S, m: &Model, ans: &Answer) -> Routing {
+        let mut r = Routing::default();
+        for n in 0..self.nets.len() {
+            let name = &self.nets[n];
+            // islands (pieces without a terminal) are left out
+            let kept: Vec<Item> = self
+                .pieces(m, ans, n)
+                .into_iter()
+                .filter(|p| p.iter().any(|i| matches!(i, Item::Fixed(_) | Item::Segment(_))))
+                .flatten()
+                .collect();
+            if std::env::var_os("REBANK_DEBUG").is_some() {
+                for p in self.pieces(m, ans, n) {
+                    let desc: Vec<String> = p.iter().map(|i| match i { Item::Node(j) => format!("{:?}{:?}", self.nodes[*j].layer, self.nodes[*j].pos), o => format!("{o:?}") }).collect();
+                    eprintln!("  piece {}: {}", name, desc.join(" "));
+                }
+            }
+            for it in &kept {
+                match *it {
+                    Item::Node(i) => {
+                        let nd = &self.nodes[i];
+                        match nd.layer {
+                            Layer::Li => r.li.insert(nd.pos, name.clone()),
+                            Layer::M1 => r.m1.insert(nd.pos, name.clone()),
+                        };
+                    }
+                    Item::Pad(k) => {
+                        let ci = self.pads[k];
+                        r.pads.insert(self.f.candidates[ci].segment, ci);
+                    }
+                    _ => {}
+                }
+            }
+        }
+        for &site in &ans.vias {
+            let nd = &self.nodes[site];
+            if let (Some(a), Some(b)) = (r.li.get(&nd.pos), r.m1.get(&nd.pos)) {
+                if a == b {
+                    r.vias.insert(nd.pos, a.clone());
+                }
+            }
+        }
+        for (&(p, i), &a) in &m.access {
+            if sat.value(a) {
+                r.access.insert(self.nets[p].clone(), self.nodes[i].pos);
+            }
+        }
+        r
+    }
+}
+
+/// The far end of a connection: a terminal, or the pin's access node.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum End {
+    Item(Item),
+    Access,
+}
+
+impl End {
+    fn item(self) -> Option<Item> {
+        match self {
+            End::Item(i) => Some(i),
+            End::Access => None,
+        }
+    }
+}
+
+/// If `cond`: exactly `k` of `lits` hold (k < 0 or k > |lits| makes `cond` false).  Small
+/// cases are written as clauses, which z3's SAT core handles faster than PB constraints.
+fn exactly_if<S: Sat>(sat: &mut S, cond: Lit, lits: &[Lit], k: i32) {
+    let m = lits.len() as i32;
+    if k < 0 || k > m {
+        sat.clause(&[!cond]);
+        return;
+    }
+    if m <= 8 && k <= 2 {
+        // at least k: every (m - k + 1)-subset has a true literal
+        let need = (m - k + 1) as usize;
+        for sub in subsets(lits, need) {
+            let mut c = vec![!cond];
+            c.extend(sub);
+            sat.clause(&c);
+        }
+        // at most k: every (k + 1)-subset has a false literal
+        for sub in subsets(lits, (k + 1) as usize) {
+            let mut c = vec![!cond];
+            c.extend(sub.iter().map(|&l| !l));
+            sat.clause(&c);
+        }
+        return;
+    }
+    // sum(l) + m*cond <= k + m ; sum(!l) + m*cond <= m - k + m
+    let mut t: Vec<(Lit, i32)> = lits.iter().map(|&l| (l, 1)).collect();
+    t.push((cond, m.max(1)));
+    sat.pb_le(&t, k + m.max(1));
+    let mut t: Vec<(Lit, i32)> = lits.iter().map(|&l| (!l, 1)).collect();
+    t.push((cond, m.max(1)));
+    sat.pb_le(&t, m - k + m.max(1));
+}
+
+/// Every subset of `lits` with `k` members (k > |lits|: none).
+fn subsets(lits: &[Lit], k: usize) -> Vec<Vec<Lit>> {
+    if k == 0 {
+        return vec![vec![]];
+    }
+    if k > lits.len() {
+        return vec![];
+    }
+    let mut out = subsets(&lits[1..], k - 1);
+    for s in out.iter_mut() {
+        s.insert(0, lits[0]);
+    }
+    out.extend(subsets(&lits[1..], k));
+    out
+}
+
+/// The items of each net in one answer, with the vias that are on.
+struct Answer {
+    items: Vec<BTreeSet<Item>>,
+    vias: BTreeSet<usize>,
+}
+
+/// The model's variables.
+struct Model {
+    x: Vec<BTreeMap<usize, Lit>>,
+    pad: Vec<Lit>,
+    via: BTreeMap<usize, Lit>,
+    access: BTreeMap<(usize, usize), Lit>,
+}
+
+enum Cut {
+    /// A piece of a net holding some of its terminals but not all.
+    Boundary(usize, BTreeSet<Item>),
+    /// A piece below the minimum area.
+    Grow(usize, BTreeSet<Item>),
 }
 
 /// A node on a vertical li1 router track (x = 0.23 + 0.46k) at a met1 track row
 /// (y = 0.17 + 0.34m), clear of the rails.
-pub fn is_access((c, r): Node) -> bool {
+pub fn is_access((c, r): Pos) -> bool {
     let x = c as i64 * t::COL;
     let y = r as i64 * t::ROW;
     (x - t::TRACK_X0) % t::TRACK_X_PITCH == 0 && (y - t::TRACK_Y0) % t::TRACK_Y_PITCH == 0 && r >= 3 && r + 3 <= TOP_ROW
