@@ -50,6 +50,12 @@ pub fn geometry(cell: &Cell) -> Vec<String> {
     spacing(&mut v, &rects(cell, Layer::Npc), rules::NPC_SPACE, "npc");
     area(&mut v, &rects(cell, Layer::Li), rules::LI_AREA, "li1");
     area(&mut v, &rects(cell, Layer::Met1), rules::M1_AREA, "met1");
+    for h in crate::geom::holes(&rects(cell, Layer::Met1)) {
+        let a: i64 = h.iter().map(|r| r.area()).sum();
+        if a < area_nm2(rules::M1_HOLE_AREA) {
+            v.push(format!("{}: met1 hole at {:?} has area {} nm^2", rules::M1_HOLE_AREA.name, h[0], a));
+        }
+    }
     let diff = rects(cell, Layer::Diff);
     let poly = rects(cell, Layer::Poly);
     let li = rects(cell, Layer::Li);

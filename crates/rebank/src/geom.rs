@@ -259,3 +259,60 @@ pub fn um(nm: i64) -> String {
     let a = nm.abs();
     format!("{}{}.{:03}", s, a / 1000, a % 1000)
 }
+
+/// Holes of the union of rectangles: each as the list of rectangles (cells of the compressed
+/// grid of all edges) it is made of.  A hole is a bounded region of the plane no rectangle covers.
+pub fn holes(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    if rects.is_empty() {
+        return Vec::new();
+    }
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
+    let mut covered = vec![false; nx * ny];
+    for r in rects {
+        let i0 = xs.binary_search(&r.x0).unwrap();
+        let i1 = xs.binary_search(&r.x1).unwrap();
+        let j0 = ys.binary_search(&r.y0).unwrap();
+        let j1 = ys.binary_search(&r.y1).unwrap();
+        for i in i0..i1 {
+            for j in j0..j1 {
+                covered[i * ny + j] = true;
+            }
+        }
+    }
+    // Flood the uncovered cells from the border; the ones left are holes.
+    let mut seen = vec![false; nx * ny];
+    let mut out = Vec::new();
+    for pass in 0..2 {
+        for i in 0..nx {
+            for j in 0..ny {
+                let border = i == 0 || j == 0 || i == nx - 1 || j == ny - 1;
+                if covered[i * ny + j] || seen[i * ny + j] || (pass == 0 && !border) {
+                    continue;
+                }
+                let mut cells = Vec::new();
+                let mut stack = vec![(i, j)];
+                seen[i * ny + j] = true;
+                while let Some((a, b)) = stack.pop() {
+                    cells.push(Rect { x0: xs[a], y0: ys[b], x1: xs[a + 1], y1: ys[b + 1] });
+                    let nb = [(a.wrapping_sub(1), b), (a + 1, b), (a, b.wrapping_sub(1)), (a, b + 1)];
+                    for (c, d) in nb {
+                        if c < nx && d < ny && !covered[c * ny + d] && !seen[c * ny + d] {
+                            seen[c * ny + d] = true;
+                            stack.push((c, d));
+                        }
+                    }
+                }
+                if pass == 1 {
+                    out.push(cells);
+                }
+            }
+        }
+    }
+    out
+}

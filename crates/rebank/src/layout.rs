@@ -32,8 +32,6 @@ pub struct PadCandidate {
 pub struct Segment {
     pub net: String,
     pub poly: Rect,
-    /// The devices it gates (an nfet, a pfet, or an aligned pair).
-    pub devices: Vec<usize>,
 }
 
 #[derive(Debug, Clone)]
@@ -120,22 +118,28 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
                     let (left, right) = if side == 0 { (o, d) } else { (d, o) };
                     let (gl, gr) = (p.of(left).gate, p.of(right).gate);
                     let narrower = |a: usize, b: usize| dev[a].w < dev[b].w;
+                    let narrow = dev[d].w < dev[o].w;
                     if needs_contact(nl, net) {
                         // The contact sits reach (plus one column on a narrower device's side)
-                        // right of the left gate; each diffusion covers it.
+                        // right of the left gate.  The wider diffusion covers it; a narrower one
+                        // starts where the wider one ends, so no diffusion edge sits under the
+                        // wider device's gate poly.
                         let c = gl + reach(dev[left].l) + narrower(left, right) as i64;
                         let (oy0, oy1) = y_of(o);
                         add_contact(dev[d].kind, c, net, y0.max(oy0), y1.min(oy1))?;
-                        c * t::COL + dir * enc
+                        if narrow {
+                            c * t::COL - dir * enc
+                        } else {
+                            c * t::COL + dir * enc
+                        }
                     } else if dev[left].w == dev[right].w {
                         (gl + gr) * t::COL / 2
-                    } else if narrower(d, o) {
-                        // the narrow one runs under the wide one up to its gate
-                        p.of(o).gate * t::COL
                     } else {
-                        // the wide one stops poly.7 past its gate
-                        let (g0, g1) = gate_span(gx, l);
-                        if side == 0 { g0 - rules::DIFF_EXT_PAST_GATE.nm } else { g1 + rules::DIFF_EXT_PAST_GATE.nm }
+                        // the wider one stops poly.7 past its gate, the narrower one starts there
+                        let wide = if narrow { o } else { d };
+                        let (g0, g1) = gate_span(p.of(wide).gate * t::COL, dev[wide].l);
+                        let wide_is_left = wide == left;
+                        if wide_is_left { g1 + rules::DIFF_EXT_PAST_GATE.nm } else { g0 - rules::DIFF_EXT_PAST_GATE.nm }
                     }
                 }
             };
@@ -153,13 +157,11 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
         let gx = q.gate * t::COL;
         let (g0, g1) = gate_span(gx, dev[d].l);
         let mut poly = Rect::new(g0, y0 - rules::POLY_ENDCAP.nm, g1, y1 + rules::POLY_ENDCAP.nm);
-        let mut devices = vec![d];
         if let Some(&(_, j)) = p.aligned.iter().find(|&&(i, _)| i == d) {
             let (_, py1) = y_of(j);
             poly = Rect::new(poly.x0, poly.y0, poly.x1, py1 + rules::POLY_ENDCAP.nm);
-            devices.push(j);
         }
-        segments.push(Segment { net: dev[d].gate.clone(), poly, devices });
+        segments.push(Segment { net: dev[d].gate.clone(), poly });
     }
     let mut contacts = Vec::new();
     for (&(kind, col), (net, ylo, yhi)) in &contact_at {
@@ -209,6 +211,17 @@ fn snap(v: i64) -> i64 {
 pub fn pad_npc(licon: &Rect) -> Rect {
     let e = licon.grow(rules::NPC_ENC_POLY_LICON.nm);
     Rect::new(e.x0, e.y0.min(t::NPC_Y1), e.x1, e.y1.max(t::NPC_Y0))
+}
+
+/// The npc joining two pads' npc (a left of b) that sit closer than npc.2, or None.  It spans
+/// both pads in x and the template band in y, so it is never narrower than npc.1.
+pub fn npc_fill(a: &Rect, b: &Rect) -> Option<Rect> {
+    let (a, b) = if a.x0 <= b.x0 { (a, b) } else { (b, a) };
+    if !(a.x1 <= b.x0 && b.x0 - a.x1 < rules::NPC_SPACE.nm) {
+        return None;
+    }
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    (y0 < y1).then(|| Rect::new(a.x0, y0.min(t::NPC_Y0), b.x1, y1.max(t::NPC_Y1)))
 }
 
 /// A pad's npc as drawn in a cell of width `w`: stretched to the cell edge where it would
@@ -375,31 +388,15 @@ pub fn assemble(nl: &Netlist, f: &Frontend, r: &Routing) -> Cell {
         }
         add(Layer::Licon, c.licon, Some(net));
         poly_licons.push(c.licon);
-        let e = c.licon.grow(rules::NPC_ENC_POLY_LICON.nm);
-        npc.push(Rect::new(e.x0, e.y0.min(t::NPC_Y1), e.x1, e.y1.max(t::NPC_Y0)));
+        npc.push(pad_npc_drawn(&c.licon, w));
     }
     for (b, net) in &r.poly_bridges {
         add(Layer::Poly, *b, Some(net));
     }
     let mut fills = Vec::new();
     for a in 1..npc.len() {
-        for b in 1..npc.len() {
-            let (ra, rb) = (npc[a], npc[b]);
-            if ra.x1 <= rb.x0 && rb.x0 - ra.x1 < rules::NPC_SPACE.nm {
-                let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
-                if y0 < y1 {
-                    // from ra's far side to rb's, so the fill is itself wider than npc.1
-                    fills.push(Rect::new(ra.x0, y0, rb.x1, y1));
-                }
-            }
-        }
-        // Reach the cell edge rather than leave a sliver of npc spacing to the neighbour.
-        let ra = npc[a];
-        if ra.x0 < rules::NPC_SPACE.nm {
-            fills.push(Rect::new(0, ra.y0, ra.x1, ra.y1));
-        }
-        if w - ra.x1 < rules::NPC_SPACE.nm {
-            fills.push(Rect::new(ra.x0, ra.y0, w, ra.y1));
+        for b in a + 1..npc.len() {
+            fills.extend(npc_fill(&npc[a], &npc[b]));
         }
     }
     for n in npc.into_iter().chain(fills) {

@@ -29,11 +29,13 @@ struct Args {
     cells: PathBuf,
     build: PathBuf,
     lef: PathBuf,
+    /// Spec parameters overridden on the command line (a delay_l sweep, say).
+    set: Vec<(String, String)>,
 }
 
 fn parse_args() -> Result<Args, String> {
     let mut it = std::env::args().skip(1);
-    let usage = "usage: rebank build <cell> [--cells DIR] [--build DIR] [--lef DIR]\n       rebank rules";
+    let usage = "usage: rebank build <cell> [--cells DIR] [--build DIR] [--lef DIR] [--set KEY=VALUE ...]\n       rebank rules";
     match it.next().as_deref() {
         Some("build") => {}
         Some("rules") => {
@@ -45,13 +47,18 @@ fn parse_args() -> Result<Args, String> {
         }
         _ => return Err(usage.into()),
     }
-    let mut a = Args { cell: String::new(), cells: "cells".into(), build: "build".into(), lef: "lef".into() };
+    let mut a = Args { cell: String::new(), cells: "cells".into(), build: "build".into(), lef: "lef".into(), set: Vec::new() };
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or(format!("{name} needs a value"));
         match x.as_str() {
             "--cells" => a.cells = val("--cells")?.into(),
             "--build" => a.build = val("--build")?.into(),
             "--lef" => a.lef = val("--lef")?.into(),
+            "--set" => {
+                let kv = val("--set")?;
+                let (k, v) = kv.split_once('=').ok_or(format!("--set wants KEY=VALUE, got '{kv}'"))?;
+                a.set.push((k.trim().to_string(), v.trim().to_string()));
+            }
             _ if x.starts_with('-') => return Err(format!("unknown option {x}\n{usage}")),
             _ if a.cell.is_empty() => a.cell = x,
             _ => return Err(usage.into()),
@@ -65,7 +72,13 @@ fn parse_args() -> Result<Args, String> {
 
 fn build(a: &Args) -> Result<(), String> {
     let dir = a.cells.join(&a.cell);
-    let spec = netlist::read_spec(&dir.join(format!("{}.spec", a.cell)))?;
+    let mut spec = netlist::read_spec(&dir.join(format!("{}.spec", a.cell)))?;
+    for (k, v) in &a.set {
+        if !spec.params.contains_key(k) {
+            return Err(format!("--set {k}: {} has no parameter '{k}'", spec.path.display()));
+        }
+        spec.params.insert(k.clone(), v.clone());
+    }
     let max_sites: Option<usize> = match spec.params.get("max_sites") {
         Some(v) => Some(v.parse().map_err(|_| format!("{}: max_sites '{v}' is not a number", dir.display()))?),
         None => None,
@@ -76,22 +89,21 @@ fn build(a: &Args) -> Result<(), String> {
         layout::fits_row(d).map_err(|e| format!("{}:{}: {e}", cdl.display(), d.line))?;
     }
     let t0 = Instant::now();
-    // A lower bound on the width: each row's devices side by side, every node shared.
-    let lower = [netlist::Kind::Nfet, netlist::Kind::Pfet]
-        .iter()
-        .map(|&k| {
-            let c: i64 = 2 * place::edge() + nl.devices.iter().filter(|d| d.kind == k).map(|d| 2 * place::reach(d.l)).sum::<i64>();
-            (c * rules::template::COL + rules::template::SITE - 1) / rules::template::SITE
-        })
-        .max()
-        .unwrap_or(1)
-        .max(1) as usize;
+    let lower = place::min_sites(&nl);
     let upper = max_sites.unwrap_or(lower + 8);
     for sites in lower..=upper {
         eprintln!("rebank: {}: trying {} sites", a.cell, sites);
-        let mut pm = place::PlaceModel::new(Z3::new(), &nl, sites);
-        for attempt in 0..PLACEMENTS_PER_WIDTH {
-            let Some(p) = pm.next(&nl, PLACE_RLIMIT) else { break };
+        let mut pm = place::PlaceModel::new(Z3::smt(), &nl, sites);
+        // The first few orders at this width, cheapest columns first.
+        let mut found = Vec::new();
+        while found.len() < ORDERS_PER_WIDTH {
+            match pm.next(&nl, PLACE_RLIMIT) {
+                Some(p) => found.push(p),
+                None => break,
+            }
+        }
+        found.sort_by_key(|p| p.cost);
+        for (attempt, p) in found.into_iter().take(PLACEMENTS_PER_WIDTH).enumerate() {
             place::verify(&nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
             let f = layout::frontend(&nl, &p)?;
             if std::env::var_os("REBANK_DEBUG").is_some() {
@@ -99,7 +111,7 @@ fn build(a: &Args) -> Result<(), String> {
             }
             let tr = Instant::now();
             let router = route::Router::new(&nl, &f);
-            let Some(r) = router.solve(Z3::boolean()) else {
+            let Some(r) = router.solve(Z3::new()) else {
                 eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", a.cell, attempt + 1, sites, tr.elapsed().as_secs_f64());
                 continue;
             };
@@ -141,9 +153,11 @@ fn build(a: &Args) -> Result<(), String> {
     Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", cdl.display(), a.cell, upper))
 }
 
-/// Placements tried at one width before the next width, and the work budget of each placement
-/// solver call (z3 rlimit: counted, so the result never depends on the machine's load).
-const PLACEMENTS_PER_WIDTH: usize = 6;
+/// Orders drawn at one width, placements of them routed (cheapest first) before the next width,
+/// and the work budget of each placement solver call (z3 rlimit: counted, so the result never
+/// depends on the machine's load).
+const ORDERS_PER_WIDTH: usize = 4;
+const PLACEMENTS_PER_WIDTH: usize = 4;
 const PLACE_RLIMIT: u64 = 20_000_000;
 
 fn main() {

@@ -16,11 +16,10 @@
 //! poly contact) and net spans (a routing-congestion estimate).
 
 use std::collections::BTreeMap;
-use std::time::Duration;
 
 use crate::netlist::{Kind, Netlist};
 use crate::rules::{self, template as t};
-use crate::solver::{IntVar, Lit, Outcome, Sat};
+use crate::solver::{IntVar, Lit, Outcome, Smt};
 
 fn cols(nm: i64) -> i64 {
     (nm + t::COL - 1) / t::COL
@@ -101,9 +100,51 @@ pub fn share_distance(nl: &Netlist, d: usize, e: usize, net: &str) -> i64 {
     base + (a.w != b.w) as i64
 }
 
+/// A lower bound on the cell width in sites: in each row, every device's contacts side by side,
+/// plus one diffusion break for every trail beyond the first that the row's diffusion graph
+/// (nets as nodes, devices as edges) needs: max(1, odd nodes / 2) per connected part.
+pub fn min_sites(nl: &Netlist) -> usize {
+    let mut cols = 0;
+    for kind in [Kind::Nfet, Kind::Pfet] {
+        let row: Vec<&crate::netlist::Device> = nl.devices.iter().filter(|d| d.kind == kind).collect();
+        if row.is_empty() {
+            continue;
+        }
+        let mut degree: BTreeMap<&str, usize> = BTreeMap::new();
+        let mut part: BTreeMap<&str, &str> = BTreeMap::new();
+        fn find<'a>(p: &BTreeMap<&'a str, &'a str>, mut x: &'a str) -> &'a str {
+            while let Some(&y) = p.get(x) {
+                if y == x {
+                    break;
+                }
+                x = y;
+            }
+            x
+        }
+        for d in &row {
+            *degree.entry(&d.source).or_default() += 1;
+            *degree.entry(&d.drain).or_default() += 1;
+            part.entry(&d.source).or_insert(&d.source);
+            part.entry(&d.drain).or_insert(&d.drain);
+            let (a, b) = (find(&part, &d.source), find(&part, &d.drain));
+            if a != b {
+                part.insert(a, b);
+            }
+        }
+        let mut odd: BTreeMap<&str, usize> = BTreeMap::new();
+        for (&net, &deg) in &degree {
+            *odd.entry(find(&part, net)).or_default() += deg % 2;
+        }
+        let trails: usize = odd.values().map(|&o| (o / 2).max(1)).sum();
+        let c = 2 * edge() + row.iter().map(|d| 2 * reach(d.l)).sum::<i64>() + (trails as i64 - 1) * break_gap();
+        cols = cols.max(c);
+    }
+    ((cols * t::COL + t::SITE - 1) / t::SITE) as usize
+}
+
 /// The placement model at one width; `next` yields placements in order of rising cost, each
 /// with a different order, orientation, sharing or alignment from the ones before.
-pub struct PlaceModel<S: Sat> {
+pub struct PlaceModel<S: Smt> {
     sat: S,
     sites: usize,
     n_dev: usize,
@@ -116,7 +157,7 @@ pub struct PlaceModel<S: Sat> {
     cost: IntVar,
 }
 
-impl<S: Sat> PlaceModel<S> {
+impl<S: Smt> PlaceModel<S> {
     pub fn new(mut sat: S, nl: &Netlist, sites: usize) -> PlaceModel<S> {
         let n = nl.devices.len();
         let width = sites as i64 * t::SITE / t::COL;
@@ -264,8 +305,12 @@ impl<S: Sat> PlaceModel<S> {
     /// The cheapest placement not yet returned; None when none is left (or the budget ran out).
     pub fn next(&mut self, nl: &Netlist, budget: u64) -> Option<Placement> {
         self.sat.set_budget(budget);
-        let forever = Duration::from_secs(3600);
-        if self.sat.solve(&[], forever) != Outcome::Sat {
+        let t0 = std::time::Instant::now();
+        let first = self.sat.solve(&[]);
+        if std::env::var_os("REBANK_DEBUG").is_some() {
+            eprintln!("  place {} sites: {:?} in {:.1}s", self.sites, first, t0.elapsed().as_secs_f64());
+        }
+        if first != Outcome::Sat {
             return None;
         }
         let mut best = self.read(nl);
@@ -273,7 +318,7 @@ impl<S: Sat> PlaceModel<S> {
         loop {
             let g = self.sat.new_var();
             self.sat.lin_ge(&[g], &[(self.cost, -1)], -(best.cost - 1));
-            match self.sat.solve(&[g], forever) {
+            match self.sat.solve(&[g]) {
                 Outcome::Sat => best = self.read(nl),
                 _ => break,
             }

@@ -16,10 +16,9 @@
 //! so the same input always gives the same cell.
 
 use std::collections::{BTreeMap, BTreeSet};
-use std::time::Duration;
 
 use crate::geom::{gap_filled, near, union_area, Near, Rect};
-use crate::layout::{li_rails, li_square, m1_node, pad_npc, Frontend, Routing, TOP_ROW};
+use crate::layout::{li_rails, li_square, m1_node, npc_fill, pad_npc_drawn, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
 use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
@@ -338,7 +337,6 @@ impl<'a> Router<'a> {
         let nn = self.nodes.len();
         let nets = self.nets.len();
         sat.set_budget(RLIMIT_FIND);
-        let forever = Duration::from_secs(3600);
         // x[node][net]
         let mut x: Vec<BTreeMap<usize, Lit>> = vec![BTreeMap::new(); nn];
         for i in 0..nn {
@@ -400,6 +398,9 @@ impl<'a> Router<'a> {
         for si in 0..self.f.segments.len() {
             let mine: Vec<Lit> = (0..self.pads.len()).filter(|&k| self.f.candidates[self.pads[k]].segment == si).map(|k| pad[k]).collect();
             if mine.is_empty() {
+                if std::env::var_os("REBANK_DEBUG").is_some() {
+                    eprintln!("  segment {} ({}) has no usable poly contact", si, self.f.segments[si].net);
+                }
                 return None; // a gate with no legal poly contact
             }
             sat.exactly_one(&mine);
@@ -500,6 +501,9 @@ impl<'a> Router<'a> {
                 opts.push(a);
             }
             if opts.is_empty() {
+                if std::env::var_os("REBANK_DEBUG").is_some() {
+                    eprintln!("  pin {} has no access node", self.nets[p]);
+                }
                 return None;
             }
             sat.exactly_one(&opts);
@@ -509,11 +513,9 @@ impl<'a> Router<'a> {
         // neighbours on its path (nodes, the via to the other layer, or an end it touches);
         // each end touches exactly one path node, so the path cannot stop short of its end.
         let mut via_edge: BTreeMap<(usize, usize), Lit> = BTreeMap::new(); // (connection, li site)
-        let yes = sat.new_var();
-        sat.clause(&[yes]);
+        let yes = sat.truth();
         let mut conn = 0usize;
-        let mut dbg_paths: Vec<(usize, End, BTreeMap<usize, Lit>)> = Vec::new();
-        let mut dbg_deg: Vec<(usize, usize, Lit, Vec<Lit>, i32)> = Vec::new();
+
         for n in 0..nets {
             let terms = &self.terminals[n];
             if terms.is_empty() {
@@ -595,12 +597,6 @@ impl<'a> Router<'a> {
                             nb.push(e);
                         }
                     }
-                    if std::env::var_os("REBANK_DEBUG2").is_some() && matches!(end, End::Access) {
-                        eprintln!("acc conn net {} node {:?} konst {} nb {}", self.nets[n], self.nodes[i].pos, konst, nb.len());
-                    }
-                    if std::env::var_os("REBANK_DEBUG2").is_some() {
-                        dbg_deg.push((conn, i, pi, nb.clone(), konst));
-                    }
                     exactly_if(&mut sat, pi, &nb, 2 - konst);
                 }
                 // each end touches exactly one node of the path (none if joined directly)
@@ -628,9 +624,6 @@ impl<'a> Router<'a> {
                     }
                 }
                 conn += 1;
-                if std::env::var_os("REBANK_DEBUG2").is_some() {
-                    dbg_paths.push((n, end, p.clone()));
-                }
             }
         }
 
@@ -650,7 +643,7 @@ impl<'a> Router<'a> {
         let dbg = std::env::var_os("REBANK_DEBUG").is_some();
         let t0 = std::time::Instant::now();
         for call in 0..MAX_CALLS {
-            let outcome = sat.solve(&assume, forever);
+            let outcome = sat.solve(&assume);
             if dbg {
                 eprintln!("  route call {call}: {outcome:?} at {:.2}s", t0.elapsed().as_secs_f64());
             }
@@ -660,18 +653,6 @@ impl<'a> Router<'a> {
             let present = self.present(&sat, &model);
             let cuts = self.cuts(&model, &present);
             if cuts.is_empty() {
-                for (n, end, p) in &dbg_paths {
-                    let on: Vec<String> = p.iter().filter(|(_, &l)| sat.value(l)).map(|(&i, _)| format!("{:?}{:?}", self.nodes[i].layer, self.nodes[i].pos)).collect();
-                    eprintln!("path {} -> {:?}: {}", self.nets[*n], end, on.join(" "));
-                }
-                for (c, i, pi, nb, k) in &dbg_deg {
-                    if sat.value(*pi) {
-                        let cnt = nb.iter().filter(|&&l| sat.value(l)).count() as i32;
-                        if cnt + k != 2 {
-                            eprintln!("BAD conn {c} node {:?}{:?} count {cnt} konst {k} nb {:?}", self.nodes[*i].layer, self.nodes[*i].pos, nb);
-                        }
-                    }
-                }
                 let cost: i32 = cost_terms.iter().filter(|t| sat.value(t.0)).map(|t| t.1).sum();
                 best = Some(self.routing(&sat, &model, &present));
                 // guard -> cost <= cost - 1
@@ -690,7 +671,7 @@ impl<'a> Router<'a> {
                 for c in &cuts {
                     match c {
                         Cut::Boundary(n, p) => eprintln!("    cut {}: {:?}", self.nets[*n], p),
-                        Cut::Grow(n, p) => eprintln!("    grow {}: {:?}", self.nets[*n], p),
+                        Cut::Clause(c) => eprintln!("    clause {c:?}"),
                     }
                 }
             }
@@ -718,10 +699,11 @@ impl<'a> Router<'a> {
         }));
         let licon_bad = a.licon.dist2(&b.licon) < rules::LICON_SPACE.nm.pow(2) && a.licon != b.licon;
         // npc closer than npc.2 is merged by a fill, which must keep licon.4 from diff licons.
-        let (na, nb) = (pad_npc(&a.licon), pad_npc(&b.licon));
-        let npc_bad = na.too_close(&nb, rules::NPC_SPACE.nm) && {
-            let fill = na.gap(&nb);
-            diff_licons.iter().any(|l| l.overlaps(&fill) || l.dist2(&fill) < rules::LICON_DIFF_TO_NPC.nm.pow(2))
+        let (na, nb) = (pad_npc_drawn(&a.licon, self.f.width), pad_npc_drawn(&b.licon, self.f.width));
+        let npc_bad = match npc_fill(&na, &nb) {
+            Some(fill) => diff_licons.iter().any(|l| l.overlaps(&fill) || l.dist2(&fill) < rules::LICON_DIFF_TO_NPC.nm.pow(2)),
+            // both reach the template band, which joins them
+            None => false,
         };
         li_bad || poly_bad || licon_bad || npc_bad
     }
@@ -742,7 +724,8 @@ impl<'a> Router<'a> {
             }
         }
         let vias = m.via.iter().filter(|(_, &l)| sat.value(l)).map(|(&s, _)| s).collect();
-        Answer { items: out, vias }
+        let access = m.access.iter().filter(|(_, &l)| sat.value(l)).map(|(&k, _)| k).collect();
+        Answer { items: out, vias, access }
     }
 
     /// Items of one net joined to `it` (within the net's present items when `within` is given).
@@ -817,6 +800,15 @@ impl<'a> Router<'a> {
         v
     }
 
+    /// Does a piece of net n hold one of its terminals (or its pin's access node)?
+    fn holds_terminal(&self, p: &BTreeSet<Item>, n: usize, ans: &Answer) -> bool {
+        p.iter().any(|i| match i {
+            Item::Fixed(_) | Item::Segment(_) => true,
+            Item::Node(j) => ans.access.contains(&(n, *j)),
+            Item::Pad(_) => false,
+        })
+    }
+
     /// The pieces (connected parts) of net n in an answer.
     fn pieces(&self, m: &Model, ans: &Answer, n: usize) -> Vec<BTreeSet<Item>> {
         let items = &ans.items[n];
@@ -850,46 +842,100 @@ impl<'a> Router<'a> {
         let mut out = Vec::new();
         for (n, items) in ans.items.iter().enumerate() {
             let pieces = self.pieces(m, ans, n);
-            let terms: Vec<&BTreeSet<Item>> = pieces.iter().filter(|p| p.iter().any(|i| matches!(i, Item::Fixed(_) | Item::Segment(_)))).collect();
+            let terms: Vec<&BTreeSet<Item>> = pieces.iter().filter(|p| self.holds_terminal(p, n, ans)).collect();
             if terms.len() > 1 {
                 // cut around the smallest piece holding a terminal
                 let p = terms.iter().min_by_key(|p| p.len()).unwrap();
                 out.push(Cut::Boundary(n, (*p).clone()));
             }
-            // li.6: a piece of li1 without a fixed shape must have the minimum area.
-            for p in &pieces {
-                // islands (no terminal) are dropped from the answer; pieces with a fixed shape are big
-                if p.iter().any(|i| matches!(i, Item::Fixed(_))) || !p.iter().any(|i| matches!(i, Item::Segment(_))) {
+            // li.6 / m1.6: each li1 and met1 polygon of a kept piece has the minimum area, or it
+            // grows by a node or loses one of its own.
+            for p in pieces.iter().filter(|p| self.holds_terminal(p, n, ans)) {
+                for layer in [Layer::Li, Layer::M1] {
+                    let parts: Vec<(Item, Rect)> = p
+                        .iter()
+                        .filter_map(|&i| match i {
+                            Item::Node(j) if self.nodes[j].layer == layer => Some((i, self.nodes[j].rect)),
+                            Item::Pad(k) if layer == Layer::Li => Some((i, self.f.candidates[self.pads[k]].li)),
+                            Item::Fixed(fi) if layer == Layer::Li => Some((i, self.fixed[fi].0)),
+                            _ => None,
+                        })
+                        .collect();
+                    let rects: Vec<Rect> = parts.iter().map(|x| x.1).collect();
+                    let min = if layer == Layer::Li { rules::LI_AREA.nm } else { rules::M1_AREA.nm };
+                    for comp in crate::geom::components(&rects) {
+                        if comp.iter().any(|&c| matches!(parts[c].0, Item::Fixed(_))) {
+                            continue;
+                        }
+                        if union_area(&comp.iter().map(|&c| rects[c]).collect::<Vec<_>>()) >= min {
+                            continue;
+                        }
+                        let mine: BTreeSet<Item> = comp.iter().map(|&c| parts[c].0).collect();
+                        let mut clause: Vec<Lit> = Vec::new();
+                        for &it in &mine {
+                            match it {
+                                Item::Node(j) => {
+                                    clause.push(!m.x[j][&n]);
+                                    for &w in &self.joined[j] {
+                                        if let Some(&l) = m.x[w].get(&n) {
+                                            if !mine.contains(&Item::Node(w)) {
+                                                clause.push(l);
+                                            }
+                                        }
+                                    }
+                                    for &k in &self.node_pads[j] {
+                                        if self.pad_net[k] == n && !mine.contains(&Item::Pad(k)) {
+                                            clause.push(m.pad[k]);
+                                        }
+                                    }
+                                }
+                                Item::Pad(k) => {
+                                    clause.push(!m.pad[k]);
+                                    for &(j, kind) in &self.pad_nodes[k] {
+                                        if kind == Near::Joined && !mine.contains(&Item::Node(j)) {
+                                            if let Some(&l) = m.x[j].get(&n) {
+                                                clause.push(l);
+                                            }
+                                        }
+                                    }
+                                }
+                                _ => {}
+                            }
+                        }
+                        out.push(Cut::Clause(clause));
+                    }
+                }
+            }
+            // m1.7: a small hole in the net's met1 is filled or its ring broken.
+            let m1: Vec<usize> = items.iter().filter_map(|i| match i {
+                Item::Node(j) if self.nodes[*j].layer == Layer::M1 => Some(*j),
+                _ => None,
+            }).collect();
+            let rects: Vec<Rect> = m1.iter().map(|&j| self.nodes[j].rect).collect();
+            for hole in crate::geom::holes(&rects) {
+                let area: i64 = hole.iter().map(|r| r.area()).sum();
+                if area >= rules::M1_HOLE_AREA.nm {
                     continue;
                 }
-                let li: Vec<Rect> = p
-                    .iter()
-                    .filter_map(|i| match i {
-                        Item::Node(j) if self.nodes[*j].layer == Layer::Li => Some(self.nodes[*j].rect),
-                        Item::Pad(k) => Some(self.f.candidates[self.pads[*k]].li),
-                        _ => None,
-                    })
-                    .collect();
-                let m1: Vec<Rect> = p.iter().filter_map(|i| match i {
-                    Item::Node(j) if self.nodes[*j].layer == Layer::M1 => Some(self.nodes[*j].rect),
-                    _ => None,
-                }).collect();
-                let small_li = !li.is_empty() && crate::geom::components(&li).iter().any(|c| union_area(&c.iter().map(|&i| li[i]).collect::<Vec<_>>()) < rules::LI_AREA.nm);
-                let small_m1 = !m1.is_empty() && crate::geom::components(&m1).iter().any(|c| union_area(&c.iter().map(|&i| m1[i]).collect::<Vec<_>>()) < rules::M1_AREA.nm);
-                if small_li || small_m1 {
-                    out.push(Cut::Grow(n, p.clone()));
+                let mut c: Vec<Lit> = m1.iter().filter(|&&j| hole.iter().any(|h| h.touches(&self.nodes[j].rect))).map(|&j| !m.x[j][&n]).collect();
+                for (j, nd) in self.nodes.iter().enumerate() {
+                    if nd.layer == Layer::M1 && hole.iter().any(|h| h.overlaps(&nd.rect)) {
+                        if let Some(&l) = m.x[j].get(&n) {
+                            c.push(l);
+                        }
+                    }
                 }
+                out.push(Cut::Clause(c));
             }
         }
         out
     }
 
-    /// The clause of a cut: some element just outside the piece joins the net (and, for Grow,
-    /// or some element of the piece goes).
+    /// The clause of a cut: some element just outside the piece joins the net.
     fn cut_lits<S: Sat>(&self, sat: &mut S, m: &Model, c: &Cut, vx: &mut BTreeMap<(usize, usize, usize), Lit>) -> Vec<Lit> {
-        let (n, piece, grow) = match c {
-            Cut::Boundary(n, p) => (*n, p, false),
-            Cut::Grow(n, p) => (*n, p, true),
+        let (n, piece) = match c {
+            Cut::Boundary(n, p) => (*n, p),
+            Cut::Clause(c) => return c.clone(),
         };
         let mut lits = BTreeSet::new();
         for &it in piece {
@@ -919,17 +965,6 @@ impl<'a> Router<'a> {
                     _ => {}
                 }
             }
-            if grow {
-                match it {
-                    Item::Node(j) => {
-                        lits.insert(!m.x[j][&n]);
-                    }
-                    Item::Pad(k) => {
-                        lits.insert(!m.pad[k]);
-                    }
-                    _ => {}
-                }
-            }
         }
         lits.into_iter().collect()
     }
@@ -943,7 +978,7 @@ impl<'a> Router<'a> {
             let kept: Vec<Item> = self
                 .pieces(m, ans, n)
                 .into_iter()
-                .filter(|p| p.iter().any(|i| matches!(i, Item::Fixed(_) | Item::Segment(_))))
+                .filter(|p| self.holds_terminal(p, n, ans))
                 .flatten()
                 .collect();
             if std::env::var_os("REBANK_DEBUG").is_some() {
@@ -1055,6 +1090,8 @@ fn subsets(lits: &[Lit], k: usize) -> Vec<Vec<Lit>> {
 struct Answer {
     items: Vec<BTreeSet<Item>>,
     vias: BTreeSet<usize>,
+    /// The access node of each pin net.
+    access: BTreeSet<(usize, usize)>,
 }
 
 /// The model's variables.
@@ -1068,8 +1105,8 @@ struct Model {
 enum Cut {
     /// A piece of a net holding some of its terminals but not all.
     Boundary(usize, BTreeSet<Item>),
-    /// A piece below the minimum area.
-    Grow(usize, BTreeSet<Item>),
+    /// Any other fault, as the clause that forbids it.
+    Clause(Vec<Lit>),
 }
 
 /// A node on a vertical li1 router track (x = 0.23 + 0.46k) at a met1 track row

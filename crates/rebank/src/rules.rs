@@ -59,6 +59,7 @@ rules! {
     M1_ENC_MCON = "m1.4", 30, "met1 enclosure of mcon";
     M1_ENC_MCON_ONE_DIR = "m1.5", 60, "met1 enclosure of mcon on two opposite sides";
     M1_AREA = "m1.6", 83000, "min. met1 area (in nm^2)";
+    M1_HOLE_AREA = "m1.7", 140000, "min. area of a hole in met1 (in nm^2)";
     // wells and implants
     NWELL_WIDTH = "nwell.1", 840, "min. nwell width";
     SDM_ENC_DIFF = "nsd.5a/psd.5a", 125, "n/psdm enclosure of diff";
