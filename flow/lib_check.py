@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+"""flow/lib_check.py -- checks on a generated Liberty file.  Each prints one verdict line per cell
+(`LIBCHECK <check> <cell> PASS|FAIL ...`) and exits 1 if any failed.
+
+  sta    LIB --cells C... [--out DIR]          (a) OpenSTA reads LIB and times a path through each cell
+                                               (a tiny generated Verilog netlist per cell)
+  interp LIB --corner K --cells C... [--spec-dir cells] [--out DIR]
+                                               (b) one arc per cell re-simulated at a (slew, load) point
+                                               between grid points; every delay/transition of the arc
+                                               within 10 % of the table's bilinear interpolation
+  damage LIB --out DAMAGED --kind delay|timing [--cells C...]
+                                               write a damaged copy: `delay` halves, for every cell, the
+                                               first cell_rise table of the arc `interp` checks;
+                                               `timing` deletes every timing group of every cell
+  equal  COMMITTED GENERATED                   (c) content equality, with a unified diff on failure
+  parse  LIB                                   parse only (prints cells)
+
+The Liberty reader here is a small generic parser (groups, simple and complex attributes).
+"""
+import argparse, difflib, os, re, shutil, subprocess, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+TOL = 0.10
+
+
+# ---- a small Liberty parser ----------------------------------------------------------------------
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args, self.attrs, self.groups, self.complex = kind, args, {}, [], {}
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def __repr__(self):
+        return "%s(%s)" % (self.kind, ",".join(self.args))
+
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def tokens(text):
+    pos = 0
+    n = len(text)
+    while pos < n:
+        m = TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                return
+            raise ValueError("liberty: cannot read at offset %d: %r" % (pos, text[pos:pos + 40]))
+        pos = m.end()
+        if m.group(1) or m.group(3):
+            continue
+        if m.group(2):
+            yield ("str", m.group(2)[1:-1])
+        elif m.group(4):
+            yield (m.group(4), m.group(4))
+        else:
+            yield ("id", m.group(5))
+
+
+def parse(text):
+    toks = list(tokens(text))
+    i = 0
+
+    def peek(k=0):
+        return toks[i + k] if i + k < len(toks) else (None, None)
+
+    def group_body(g):
+        nonlocal i
+        while True:
+            t, v = peek()
+            if t == "}":
+                i += 1
+                return
+            if t is None:
+                raise ValueError("liberty: unexpected end of file in %r" % g)
+            if t != "id":
+                raise ValueError("liberty: unexpected %r in %r" % (v, g))
+            name = v
+            i += 1
+            t, v = peek()
+            if t == ":":
+                i += 1
+                vals = []
+                while peek()[0] not in (";", "}", None):
+                    vals.append(peek()[1])
+                    i += 1
+                    if peek()[0] == "id" and peek(1)[0] == ":" :
+                        break
+                if peek()[0] == ";":
+                    i += 1
+                g.attrs[name] = " ".join(vals)
+            elif t == "(":
+                i += 1
+                args = []
+                while peek()[0] != ")":
+                    if peek()[0] is None:
+                        raise ValueError("liberty: unclosed ( after %s" % name)
+                    if peek()[0] != ",":
+                        args.append(peek()[1])
+                    i += 1
+                i += 1
+                if peek()[0] == "{":
+                    i += 1
+                    sub = Group(name, args)
+                    g.groups.append(sub)
+                    group_body(sub)
+                else:
+                    if peek()[0] == ";":
+                        i += 1
+                    g.complex.setdefault(name, []).append(args)
+            else:
+                raise ValueError("liberty: expected ':' or '(' after %s, got %r" % (name, v))
+
+    t, v = peek()
+    if v != "library":
+        raise ValueError("liberty: the file does not start with library(...)")
+    i += 1
+    if peek()[0] != "(":
+        raise ValueError("liberty: library without a name")
+    i += 1
+    args = []
+    while peek()[0] != ")":
+        args.append(peek()[1])
+        i += 1
+    i += 2                                   # ) {
+    lib = Group("library", args)
+    group_body(lib)
+    return lib
+
+
+def floats(s):
+    return [float(x) for x in s.replace("\\", " ").replace(",", " ").split()]
+
+
+def table(g):
+    i1 = floats(g.complex["index_1"][0][0])
+    i2 = floats(g.complex["index_2"][0][0]) if "index_2" in g.complex else None
+    rows = [floats(r) for r in g.complex["values"][0]]
+    return i1, i2, rows
+
+
+def bilinear(i1, i2, rows, x, y):
+    def seg(ax, v):
+        if not (ax[0] <= v <= ax[-1]):
+            raise ValueError("point %g outside the table axis %s..%s" % (v, ax[0], ax[-1]))
+        for k in range(len(ax) - 1):
+            if ax[k] <= v <= ax[k + 1]:
+                return k, (v - ax[k]) / (ax[k + 1] - ax[k])
+    j, u = seg(i1, x)
+    k, t = seg(i2, y)
+    a, b = rows[j][k], rows[j][k + 1]
+    c, d = rows[j + 1][k], rows[j + 1][k + 1]
+    return (1 - u) * (1 - t) * a + (1 - u) * t * b + u * (1 - t) * c + u * t * d
+
+
+def cells_of(lib):
+    return {g.args[0]: g for g in lib.find("cell")}
+
+
+def pick_arc(cellg):
+    """the arc the interpolation check uses: the first output pin (by name) and its first timing group
+    with a cell_rise table; returns (output pin group, timing group)."""
+    for pin in sorted(cellg.find("pin"), key=lambda p: p.args[0]):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for t in pin.find("timing"):
+            if t.find("cell_rise"):
+                return pin, t
+    return None, None
+
+
+# ---- (b) interpolation --------------------------------------------------------------------------
+def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None):
+    import measure
+    lib = parse(open(lib_path).read())
+    cg = cells_of(lib)
+    ok = True
+    for c in cells:
+        name = "LIBCHECK interp %s" % c
+        if c not in cg:
+            print("%s FAIL not in %s" % (name, lib_path)); ok = False; continue
+        pin, tg = pick_arc(cg[c])
+        if tg is None:
+            print("%s FAIL no timing arc with a cell_rise table" % name); ok = False; continue
+        rel = tg.attrs["related_pin"].strip('"')
+        ttype = tg.attrs.get("timing_type", "combinational")
+        i1, i2, _ = table(tg.find("cell_rise")[0])
+        # between grid points: geometric middle of slew points 3,4 and load points 3,4 (1-based 4 and 5)
+        slew = (i1[3] * i1[4]) ** 0.5 * 1e-9
+        load = (i2[3] * i2[4]) ** 0.5 * 1e-12
+        spec = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
+            os.path.join(spec_dir, c + ".spec")
+        nl = (netlists or {}).get(c) or ["build/ext/%s/%s.pex.spice" % (c, c)]
+        try:
+            cell = measure.Cell(c, spec, nl)
+            sim = measure.arc_point(cell, corner, rel, pin.args[0], slew, load,
+                                    workdir=os.path.join(out, c))
+        except Exception as e:
+            print("%s FAIL simulation: %s" % (name, e)); ok = False; continue
+        # which simulated values belong to this timing group
+        cmp = []
+        for tname, key in (("cell_rise", ("rise", 0)), ("cell_fall", ("fall", 0)),
+                           ("rise_transition", ("rise", 1)), ("fall_transition", ("fall", 1))):
+            tb = tg.find(tname)
+            if not tb:
+                continue
+            i1, i2, rows = table(tb[0])
+            lib_v = bilinear(i1, i2, rows, slew * 1e9, load * 1e12) * 1e-9
+            odir, idx = key
+            cand = []
+            for (fd, td), v in sim.items():
+                if td in ("first", "second"):
+                    pulse_high = pin.args[0] == cell.pulse
+                    td_ = ("rise" if td == "first" else "fall") if pulse_high else ("fall" if td == "first" else "rise")
+                    if td_ == odir:
+                        cand.append(v[idx])
+                    continue
+                if ttype in ("rising_edge", "falling_edge") and fd != ("rise" if ttype == "rising_edge" else "fall"):
+                    continue
+                if td == odir:
+                    cand.append(v[idx])
+            if not cand:
+                continue
+            sim_v = max(cand)            # the writer keeps the worst of the arcs that share a table
+            err = (lib_v - sim_v) / sim_v
+            cmp.append((tname, sim_v, lib_v, err))
+        if not cmp:
+            print("%s FAIL nothing to compare for %s->%s" % (name, rel, pin.args[0])); ok = False; continue
+        bad = [x for x in cmp if abs(x[3]) > TOL]
+        detail = " ".join("%s=%.2f/%.2fps(%+.1f%%)" % (t, s * 1e12, l * 1e12, e * 100) for t, s, l, e in cmp)
+        verdict = "FAIL" if bad else "PASS"
+        ok &= not bad
+        print("%s %s %s->%s %s at slew=%.4gns load=%.4gfF sim/lib %s" % (name, verdict, rel, pin.args[0], ttype,
+              slew * 1e9, load * 1e15, detail))
+    return ok
+
+
+# ---- damaged copies -----------------------------------------------------------------------------
+def damage(lib_path, out, kind, cells=None):
+    text = open(lib_path).read()
+    lib = parse(text)
+    cg = cells_of(lib)
+    lines = text.split("\n")
+    done = []
+    # locate by text: walk the lines, track cell / pin / timing nesting
+    cur_cell = cur_pin = None
+    depth = 0
+    stack = []
+    out_lines = []
+    skip_until = None
+    halved = set()
+    targets = {}
+    for c, g in cg.items():
+        if cells and c not in cells:
+            continue
+        pin, tg = pick_arc(g)
+        if tg is not None:
+            targets[c] = (pin.args[0], tg.attrs["related_pin"].strip('"'), tg.attrs.get("timing_type"))
+    i = 0
+    timing_idx = {}
+    while i < len(lines):
+        ln = lines[i]
+        s = ln.strip()
+        m = re.match(r'cell \("([^"]+)"\) \{', s)
+        if m:
+            cur_cell = m.group(1)
+        m = re.match(r'pin \("([^"]+)"\) \{', s)
+        if m:
+            cur_pin = m.group(1)
+        if kind == "timing" and s == "timing () {" and (not cells or cur_cell in cells):
+            d = 0
+            while True:                       # drop the whole group
+                d += lines[i].count("{") - lines[i].count("}")
+                i += 1
+                if d == 0:
+                    break
+            done.append(cur_cell)
+            continue
+        if kind == "delay" and s == "timing () {" and cur_cell in targets and cur_cell not in halved \
+                and cur_pin == targets[cur_cell][0]:
+            # is this the target group? read ahead its related_pin / timing_type
+            j, d, head = i, 0, []
+            while True:
+                d += lines[j].count("{") - lines[j].count("}")
+                head.append(lines[j])
+                j += 1
+                if d == 0:
+                    break
+            blk = "\n".join(head)
+            rp = re.search(r'related_pin : "([^"]+)"', blk)
+            tt = re.search(r"timing_type : (\w+)", blk)
+            if rp and rp.group(1) == targets[cur_cell][1] and (tt.group(1) if tt else None) == targets[cur_cell][2] \
+                    and "cell_rise" in blk:
+                new, in_cr = [], False
+                for h in head:
+                    if h.strip().startswith("cell_rise ("):
+                        in_cr = True
+                    if in_cr and ("values(" in h or h.strip().startswith('"')):
+                        h = re.sub(r"(-?\d+\.\d+(?:e-?\d+)?)", lambda m: "%.6g" % (float(m.group(1)) / 2), h)
+                    if in_cr and h.strip() == "}":
+                        in_cr = False
+                    new.append(h)
+                out_lines += new
+                halved.add(cur_cell)
+                done.append(cur_cell)
+                i = j
+                continue
+        out_lines.append(ln)
+        i += 1
+    want = set(cells or cg)
+    missing = sorted(want - set(done))
+    if missing:
+        raise SystemExit("lib_check.py damage: nothing damaged in %s" % " ".join(missing))
+    tmp = out + ".tmp"
+    open(tmp, "w").write("\n".join(out_lines))
+    os.replace(tmp, out)
+    print("DAMAGE %s %s: %s" % (kind, out, " ".join(sorted(set(done)))))
+
+
+# ---- (a) OpenSTA ---------------------------------------------------------------------------------
+def sta_netlist(cellg, spec):
+    """(verilog, tcl body, expected checks) for one cell, from its Liberty pins and spec roles."""
+    c = cellg.args[0]
+    pins = {p.args[0]: p.attrs.get("direction") for p in cellg.find("pin")}
+    ins = sorted(p for p, d in pins.items() if d == "input")
+    outs = sorted(p for p, d in pins.items() if d == "output")
+    ports = ins + outs
+    v = "module top_%s (%s);\n" % (c, ", ".join(ports))
+    v += "".join("  input %s;\n" % p for p in ins) + "".join("  output %s;\n" % p for p in outs)
+    v += "  %s u1 (%s);\nendmodule\n" % (c, ", ".join(".%s(%s)" % (p, p) for p in ports))
+    cls = spec.get("lib_class")
+    clk = spec.get("lib_clock")
+    t = []
+    if cls == "combinational" or clk is None:
+        t.append("create_clock -name vclk -period 10")
+        ck = "vclk"
+    else:
+        t.append("create_clock -name clk -period 10 [get_ports %s]" % clk)
+        ck = "clk"
+    others = [p for p in ins if p != clk]
+    if others:
+        t.append("set_input_delay 1 -clock %s [get_ports {%s}]" % (ck, " ".join(others)))
+    t.append("set_output_delay 1 -clock %s [get_ports {%s}]" % (ck, " ".join(outs)))
+    t.append("set_load 0.005 [get_ports {%s}]" % " ".join(outs))
+    t.append("set_input_transition 0.05 [all_inputs]")
+    checks = []                                   # (tcl command, what must appear)
+    if cls == "combinational" or cls == "pulsegen":
+        src = clk if cls == "pulsegen" else ins[0]
+        for o in outs:
+            checks.append(("report_checks -from [get_ports %s] -to [get_ports %s] -digits 4" % (src, o), "u1/%s" % o))
+    else:
+        q = spec.get("lib_q")
+        checks.append(("report_checks -to [get_ports %s] -digits 4" % q, "u1/%s" % q))
+        checks.append(("report_checks -to [get_pins u1/%s] -digits 4" % spec["lib_data"], "library setup time"))
+        checks.append(("report_checks -to [get_pins u1/%s] -path_delay min -digits 4" % spec["lib_data"],
+                       "library hold time"))
+        if cls == "flipflop" and spec.get("lib_clock_edges") == "both":
+            checks.append(("report_checks -from [get_pins u1/%s] -fall_from [get_ports %s] -to [get_ports %s] -digits 4"
+                           % (clk, clk, q), "u1/%s" % q))
+    return v, t, checks
+
+
+def check_sta(lib_path, cells, spec_dir, out):
+    import measure
+    os.makedirs(out, exist_ok=True)
+    if shutil.which("sta") is None:
+        print("LIBCHECK sta - FAIL OpenSTA (sta) is not on PATH")
+        return False
+    try:
+        lib = parse(open(lib_path).read())
+    except ValueError as e:
+        for c in cells:
+            print("LIBCHECK sta %s FAIL cannot parse %s: %s" % (c, lib_path, e))
+        return False
+    cg = cells_of(lib)
+    ok = True
+    for c in cells:
+        name = "LIBCHECK sta %s" % c
+        if c not in cg:
+            print("%s FAIL not in %s" % (name, lib_path)); ok = False; continue
+        spec_p = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
+            os.path.join(spec_dir, c + ".spec")
+        spec = measure.read_spec(spec_p)
+        v, t, checks = sta_netlist(cg[c], spec)
+        vf = os.path.join(out, c + ".v")
+        open(vf, "w").write(v)
+        tcl = ["read_liberty %s" % os.path.abspath(lib_path), "read_verilog %s" % os.path.abspath(vf),
+               "link_design top_%s" % c] + t
+        for k, (cmd, _) in enumerate(checks):
+            tcl.append('puts "@@check %d"' % k)
+            tcl.append(cmd)
+        tcl.append('puts "@@end"')
+        tf = os.path.join(out, c + ".tcl")
+        open(tf, "w").write("\n".join(tcl) + "\n")
+        p = subprocess.run(["sta", "-no_init", "-exit", tf], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, errors="replace")
+        log = p.stdout
+        open(os.path.join(out, c + ".log"), "w").write(log)
+        errs = []
+        if p.returncode != 0:
+            errs.append("sta exit %d" % p.returncode)
+        for ln in log.splitlines():
+            if re.search(r"\b(Error|Warning)\b", ln):
+                errs.append(ln.strip()[:160])
+        if "@@end" not in log:
+            errs.append("did not finish")
+        parts = re.split(r"@@check (\d+)\n", log)
+        found = {}
+        for k in range(1, len(parts) - 1, 2):
+            found[int(parts[k])] = parts[k + 1]
+        arrivals = []
+        for k, (cmd, must) in enumerate(checks):
+            rep = found.get(k, "")
+            if "No paths found" in rep or must not in rep:
+                errs.append("no path: %s" % cmd.split(" -digits")[0])
+                continue
+            m = re.search(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+[\^v]\s+u1/\S+\s+\(%s\)\s*$" % re.escape(c), rep, re.M)
+            # the cell's own arc delay on the path (0 for a clock pin): the largest increment on a u1 line
+            incs = [float(x) for x in re.findall(r"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+[\^v]\s+u1/\S+", rep, re.M)]
+            a = re.search(r"^\s*(-?[0-9.]+)\s+data arrival time", rep, re.M)
+            if must.startswith("u1/") and not any(x > 0 for x in incs):
+                errs.append("path through %s has no positive cell delay" % must)
+            if a:
+                arrivals.append(float(a.group(1)))
+        verdict = "FAIL" if errs else "PASS"
+        ok &= not errs
+        print("%s %s paths=%d arrivals_ns=%s%s" % (name, verdict, len(checks), ",".join("%.4f" % x for x in arrivals),
+                                                    (" errors: " + "; ".join(errs[:3])) if errs else ""))
+    return ok
+
+
+def check_equal(committed, generated):
+    if not os.path.isfile(committed):
+        print("LIBCHECK equal %s FAIL missing (run make lib and commit it)" % committed)
+        return False
+    if not os.path.isfile(generated):
+        print("LIBCHECK equal %s FAIL %s missing" % (committed, generated))
+        return False
+    a, b = open(committed).read().splitlines(), open(generated).read().splitlines()
+    if a == b:
+        print("LIBCHECK equal %s PASS %d lines identical to %s" % (committed, len(a), generated))
+        return True
+    diff = list(difflib.unified_diff(a, b, committed, generated, n=2, lineterm=""))
+    nch = sum(1 for l in diff if l[:1] in "+-" and not l.startswith(("+++", "---")))
+    print("LIBCHECK equal %s FAIL %d changed lines against %s (first lines of the diff below; make lib updates it)"
+          % (committed, nch, generated))
+    for l in diff[:40]:
+        print("  " + l)
+    return False
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    s = sub.add_parser("sta"); s.add_argument("lib"); s.add_argument("--cells", nargs="+", required=True)
+    s.add_argument("--spec-dir", default="cells"); s.add_argument("--out", default="build/libcheck/sta")
+    s = sub.add_parser("interp"); s.add_argument("lib"); s.add_argument("--corner", required=True)
+    s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
+    s.add_argument("--out", default="build/libcheck/interp")
+    s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
+    s.add_argument("--kind", choices=("delay", "timing"), required=True); s.add_argument("--cells", nargs="*")
+    s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
+    s = sub.add_parser("parse"); s.add_argument("lib")
+    a = ap.parse_args()
+    if a.cmd == "sta":
+        return 0 if check_sta(a.lib, a.cells, a.spec_dir, a.out) else 1
+    if a.cmd == "interp":
+        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out) else 1
+    if a.cmd == "damage":
+        damage(a.lib, a.out, a.kind, a.cells)
+        return 0
+    if a.cmd == "equal":
+        return 0 if check_equal(a.committed, a.generated) else 1
+    if a.cmd == "parse":
+        lib = parse(open(a.lib).read())
+        print(" ".join(sorted(cells_of(lib))))
+        return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

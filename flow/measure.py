@@ -1,0 +1,996 @@
+"""flow/measure.py -- reusable cell measurements on extracted netlists (ngspice, via flow/ngdeck.py).
+
+A cell is described by data (cells/<cell>/<cell>.spec, `key = value`; see flow/README-char.md):
+  lib_class = combinational | latch | flipflop | pulsegen
+  combinational: lib_function_<OUT> = <expr over input pins: ! ~ & | ^ ( )>
+  latch:         lib_clock = <enable pin>, lib_clock_active = high|low (default high), lib_data, lib_q
+  flipflop:      lib_clock, lib_clock_edges = rise|fall|both, lib_data, lib_q
+  pulsegen:      lib_clock, lib_clock_edges = rise|fall|both, lib_pulse (high pulse after every active edge),
+                 lib_pulse_complement (optional output, always !pulse)
+  any sequential class: lib_clock_complement = <pin driven as !clock in every run> (e.g. PB of a pulse latch)
+  lib_max_load = largest table load (default 160f); lib_half_period = base clock phase of the
+  constraint searches (default 2n; grows with the slews of each point).
+
+Functions (each returns plain dicts; times s, capacitances F, energies J, power W):
+  tables(cell, corner, slews, loads)            NLDM delay/transition/energy tables of every arc, pin
+                                                capacitances, input-pin energies (no output change)
+  constraints(cell, corner, slews3)             setup/hold (each active edge, each data direction) and
+                                                minimum pulse widths, by pass/fail sweeps with a 10 %
+                                                delay-pushout criterion
+  leakage(cell, corner)                         supply leakage of every stable state
+  arc_point(cell, corner, arc, slew, load)      one arc at one (slew, load) (the interpolation check)
+  clk_to_q / setup_hold / activity_energy       comparison helpers (both edges, energy per edge / bit)
+All runs of one call are batched into as few ngspice decks as possible (one instance per load; events
+in sequence), run concurrently under make's jobserver, and cached by content (ngdeck.py).
+"""
+import itertools, math, os, re
+import ngdeck
+from ngdeck import Deck, DeckError, Wave, run_decks, fmt_t
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+KIT_SLEWS = [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9]
+CONSTRAINT_SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
+INIT_SLEW = 0.05e-9          # slew of set-up edges that are not measured
+SETTLED = 0.02             # table slots end with every output within 2 % of vdd of its rail
+PUSHOUT = 1.10               # a constraint point passes while the output delay stays <= 110 % of nominal
+
+
+def si(s):
+    m = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|[afpnumkg])?[a-z]*\s*", str(s).lower())
+    if not m:
+        raise ValueError("bad number %r" % s)
+    mult = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+            "g": 1e9, None: 1}
+    return float(m.group(1)) * mult[m.group(2)]
+
+
+# ---- the cell ------------------------------------------------------------------------------------
+def read_spec(path):
+    spec = {}
+    for n, raw in enumerate(open(path), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise DeckError("%s:%d: expected 'key = value'" % (path, n))
+        k, v = (s.strip() for s in line.split("=", 1))
+        spec[k] = v
+    return spec
+
+
+def subckt_ports(netlists, cell):
+    for f in netlists:
+        if not os.path.isfile(f):
+            raise DeckError("missing netlist %s" % f)
+        text = open(f).read().replace("\n+", " ")
+        m = re.search(r"^\.subckt\s+%s\s+([^\n]*)" % re.escape(cell), text, re.M | re.I)
+        if m:
+            return [p for p in m.group(1).split() if "=" not in p]
+    raise DeckError("no .subckt %s in %s" % (cell, " ".join(netlists)))
+
+
+class Cell:
+    """name, netlists (files to .include), ports (subckt order), spec keys, derived pin roles."""
+
+    def __init__(self, name, spec_path, netlists, ports=None):
+        self.name, self.netlists = name, [os.path.abspath(f) for f in netlists]
+        self.spec_path = spec_path
+        self.spec = read_spec(spec_path)
+        self.ports = ports or subckt_ports(self.netlists, name)
+        sp = self.spec
+        self.inputs = sp.get("inputs", "").split()
+        self.outputs = sp.get("outputs", "").split()
+        for p in self.inputs + self.outputs:
+            if p not in self.ports:
+                raise DeckError("%s: pin %s of the spec is not a port of .subckt %s (%s)"
+                                % (spec_path, p, name, " ".join(self.ports)))
+        for p in self.ports:
+            if p not in self.inputs + self.outputs + list(SUPPLIES):
+                raise DeckError("%s: port %s has no direction in the spec" % (spec_path, p))
+        self.cls = sp.get("lib_class")
+        if self.cls not in ("combinational", "latch", "flipflop", "pulsegen"):
+            raise DeckError("%s: lib_class must be combinational, latch, flipflop or pulsegen (got %r)"
+                            % (spec_path, self.cls))
+        self.max_load = si(sp.get("lib_max_load", "160f"))
+        self.max_loads = {o: si(sp.get("lib_max_load_" + o, sp.get("lib_max_load", "160f"))) for o in self.outputs}
+        self.half_period = si(sp.get("lib_half_period", "2n"))
+        self.funcs = {}
+        need = []
+        if self.cls == "combinational":
+            for o in self.outputs:
+                k = "lib_function_" + o
+                if k not in sp:
+                    raise DeckError("%s: combinational output %s needs %s" % (spec_path, o, k))
+                self.funcs[o] = sp[k]
+                for name in re.findall(r"[A-Za-z_]\w*", sp[k]):
+                    if name not in self.inputs:
+                        raise DeckError("%s: %s uses %s, which is not an input" % (spec_path, k, name))
+        else:
+            need = ["lib_clock"] + (["lib_data", "lib_q"] if self.cls != "pulsegen" else ["lib_pulse"])
+            for k in need:
+                if k not in sp:
+                    raise DeckError("%s: lib_class %s needs %s" % (spec_path, self.cls, k))
+            self.clock = sp["lib_clock"]
+            self.clock_c = sp.get("lib_clock_complement")
+            self.data = sp.get("lib_data")
+            self.q = sp.get("lib_q")
+            self.pulse, self.pulse_c = sp.get("lib_pulse"), sp.get("lib_pulse_complement")
+            self.active = sp.get("lib_clock_active", "high")
+            if self.active not in ("high", "low"):
+                raise DeckError("%s: lib_clock_active must be high or low" % spec_path)
+            e = sp.get("lib_clock_edges", "rise")
+            if e not in ("rise", "fall", "both"):
+                raise DeckError("%s: lib_clock_edges must be rise, fall or both" % spec_path)
+            self.edges = ["rise", "fall"] if e == "both" else [e]
+            for k, p in (("lib_clock", self.clock), ("lib_clock_complement", self.clock_c), ("lib_data", self.data)):
+                if p and p not in self.inputs:
+                    raise DeckError("%s: %s = %s is not an input" % (spec_path, k, p))
+            for k, p in (("lib_q", self.q), ("lib_pulse", self.pulse), ("lib_pulse_complement", self.pulse_c)):
+                if p and p not in self.outputs:
+                    raise DeckError("%s: %s = %s is not an output" % (spec_path, k, p))
+            driven = {self.clock, self.clock_c, self.data} - {None}
+            extra = [p for p in self.inputs if p not in driven]
+            if extra:
+                raise DeckError("%s: inputs %s have no role (lib_clock/lib_data/lib_clock_complement)"
+                                % (spec_path, " ".join(extra)))
+
+    # instance line: own supply source per instance (for its energy), own source per driven input
+    def instance(self, deck, tag, nets, load):
+        """nets: pin -> node; returns the instance's VPWR source name."""
+        vs = "vdd_%s" % tag
+        deck.add("V%s pwr_%s 0 {vdd}" % (vs, tag))
+        conn = []
+        for p in self.ports:
+            if p in ("VPWR", "VPB"):
+                conn.append("pwr_%s" % tag)
+            elif p in ("VGND", "VNB"):
+                conn.append("0")
+            else:
+                conn.append(nets[p])
+        deck.add("X%s %s %s" % (tag, " ".join(conn), self.name))
+        for o in self.outputs:
+            c = load[o] if isinstance(load, dict) else load
+            deck.add("CL%s_%s %s 0 %s" % (tag, o, nets[o], "%.6gf" % (c * 1e15)))
+        return "v" + vs
+
+
+def evaluate(expr, values):
+    py = expr.replace("!", " not ").replace("~", " not ").replace("&", " and ").replace("|", " or ")
+    py = py.replace("^", " != ")
+    return int(bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()})))
+
+
+# ---- behavioural stimulus: a sequence of slots, one input event per slot --------------------------
+class Seq:
+    """Input waveforms for one instance group plus the behavioural state, built slot by slot.
+    Every event is placed at slot start + lead (lead = slew/0.6/2 + margin) so that its ramp starts
+    inside its own slot; the slot's window is [start, start + length)."""
+
+    def __init__(self, cell, t0=0.2e-9):
+        self.c = cell
+        self.t = t0
+        self.waves = {p: Wave(0) for p in cell.inputs}
+        self.lv = {p: 0 for p in cell.inputs}
+        self.q = 0
+        self.events = []
+        if cell.cls != "combinational":
+            # clock idle: the inactive level for a latch; for an edge cell, low
+            idle = 0 if (cell.cls != "latch" or cell.active == "high") else 1
+            self.lv[cell.clock] = idle
+            self.waves[cell.clock] = Wave(idle)
+            if cell.clock_c:
+                self.lv[cell.clock_c] = 1 - idle
+                self.waves[cell.clock_c] = Wave(1 - idle)
+        self._settle_model()
+
+    def _open(self):
+        c = self.c
+        return self.lv[c.clock] == (1 if c.active == "high" else 0)
+
+    def _settle_model(self):
+        if self.c.cls == "latch" and self._open():
+            self.q = self.lv[self.c.data]
+
+    def expected(self):
+        c = self.c
+        if c.cls == "combinational":
+            return {o: evaluate(c.funcs[o], self.lv) for o in c.outputs}
+        if c.cls == "pulsegen":
+            d = {c.pulse: 0}
+            if c.pulse_c:
+                d[c.pulse_c] = 1
+            return d
+        return {c.q: self.q}
+
+    def event(self, pin, level, slew, length, **meta):
+        """toggle `pin` to `level` in a new slot of `length`; records and returns the event dict."""
+        c = self.c
+        lead = slew / 1.2 + 0.1e-9
+        t50 = self.t + lead
+        before = self.expected()
+        was = self.lv[pin]
+        self.waves[pin].edge(t50, level, slew)
+        self.lv[pin] = level
+        if c.cls != "combinational" and pin == c.clock:
+            if c.clock_c:
+                self.waves[c.clock_c].edge(t50, 1 - level, slew)
+                self.lv[c.clock_c] = 1 - level
+            kind = "rise" if level else "fall"
+            if c.cls == "flipflop" and kind in c.edges:
+                self.q = self.lv[c.data]
+        self._settle_model()
+        after = self.expected()
+        ev = dict(meta, pin=pin, dir="rise" if level > was else "fall", slew=slew, t50=t50,
+                  start=self.t, end=self.t + length, before=before, after=after)
+        self.events.append(ev)
+        self.t += length
+        return ev
+
+    def wait(self, length):
+        self.t += length
+
+
+# ---- table decks ---------------------------------------------------------------------------------
+def settle_guess(cell, corner, cmax):
+    """time after an input ramp for the outputs to settle with load cmax (checked afterwards: a slot
+    that ends unsettled makes tables() double it and run again)."""
+    t = 0.3e-9 + 30e3 * cmax + (0.4e-9 if cell.cls != "combinational" else 0)
+    lib, temp = ngdeck.CORNERS[corner][:2]
+    return t * (1.8 if lib == "ss" else 1.0)
+
+
+def plan_events(cell, slews, settle):
+    """the stimulus of a table deck: list of events (dicts) for each slew index."""
+    s = Seq(cell)
+    c = cell
+    # a known start: the stored bit is written to 0 before anything is measured (the DC operating
+    # point of a bistable cell is either state)
+    Ls = INIT_SLEW / 0.6 + 0.1e-9 + settle
+    if c.cls == "flipflop":
+        for _ in range(2):
+            s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
+    elif c.cls == "latch":
+        s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
+        s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
+    for j, sl in enumerate(slews):
+        L = sl / 0.6 + 0.1e-9 + settle
+        if c.cls == "combinational":
+            for i in c.inputs:
+                others = [p for p in c.inputs if p != i]
+                for st in itertools.product((0, 1), repeat=len(others)):
+                    vals = dict(zip(others, st))
+                    lo, hi = dict(vals, **{i: 0}), dict(vals, **{i: 1})
+                    switching = [o for o in c.outputs if evaluate(c.funcs[o], lo) != evaluate(c.funcs[o], hi)]
+                    # set the side inputs and i=0 (unmeasured slots)
+                    for p, v in list(vals.items()) + [(i, 0)]:
+                        if s.lv[p] != v:
+                            s.event(p, v, INIT_SLEW, INIT_SLEW / 0.6 + 0.1e-9 + settle, role="set")
+                    role = "arc" if switching else "pin"
+                    s.event(i, 1, sl, L, role=role, j=j, when=vals)
+                    s.event(i, 0, sl, L, role=role, j=j, when=vals)
+        elif c.cls == "flipflop":
+            d, clk = c.data, c.clock
+
+            def edge(kind, target):
+                """clock edge `kind` capturing `target` (None: no data change, Q stays)."""
+                lvl = 1 if kind == "rise" else 0
+                if s.lv[clk] == lvl:                      # take the other edge first, without a Q change
+                    if ("fall" if lvl else "rise") in c.edges and s.lv[d] != s.q:
+                        s.event(d, s.q, sl, L, role="din", j=j)
+                    s.event(clk, 1 - lvl, sl, L, role="clk", j=j)
+                want = s.q if target is None or kind not in c.edges else target
+                if s.lv[d] != want:
+                    s.event(d, want, sl, L, role="din", j=j)
+                s.event(clk, lvl, sl, L, role="arc" if want != s.q and kind in c.edges else "clk", j=j)
+
+            for e in c.edges:
+                edge(e, 1 - s.q)                          # Q changes one way
+                edge(e, 1 - s.q)                          # and back
+                edge(e, None)                             # the same edge without a Q change
+            for e in ("rise", "fall"):
+                if e not in c.edges:
+                    edge(e, None)
+            for _ in range(2):                            # D with the clock at rest (no Q change)
+                s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)
+        elif c.cls == "latch":
+            en, d = c.clock, c.data
+            on = 1 if c.active == "high" else 0
+
+            def close():
+                if s._open():
+                    s.event(en, 1 - on, sl, L, role="clk", j=j)
+            for _ in range(2):                            # opening edge with Q changing, both ways
+                close()
+                s.event(d, 1 - s.q, sl, L, role="din", j=j)
+                s.event(en, on, sl, L, role="arc", j=j)
+            s.event(d, 1 - s.lv[d], sl, L, role="arc", j=j)   # transparent: D -> Q, both ways
+            s.event(d, 1 - s.lv[d], sl, L, role="arc", j=j)
+            close()                                       # closing edge
+            s.event(en, on, sl, L, role="clk", j=j)       # opening without a Q change
+            close()
+            s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)   # D while closed
+            s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)
+        elif c.cls == "pulsegen":
+            clk = c.clock
+            for e in ("rise", "fall"):
+                if s.lv[clk] == (1 if e == "rise" else 0):
+                    s.event(clk, 1 - s.lv[clk], sl, L, role="clk", j=j)
+                s.event(clk, 1 if e == "rise" else 0, sl, L, role="pulse" if e in c.edges else "clk", j=j)
+    return s
+
+
+def load_axis(cmax, n=7):
+    """n loads from cmax/320 to cmax, geometric (the kit's spacing: 0.5 fF .. 160 fF for a x1 output)."""
+    return [cmax / 320.0 * (320.0 ** (k / (n - 1))) for k in range(n)] if n > 1 else [cmax]
+
+
+def _out_meas(deck, name, node, vdd, rising, t_from, t_to, t50, first=True, desc=None):
+    """delay (50 %) and 20-80 % transition of the first (or last) output edge in a window; returns names."""
+    kw = "rise" if rising else "fall"
+    sel = "%s=1" % kw if first else "%s=last" % kw
+    desc = desc and "no full %s edge (20-50-80 %%) on %s" % (kw, desc)
+    a = deck.m("a%s_50" % name, "when v(%s)=%.6g %s from=%s to=%s" % (node, vdd / 2, sel, fmt_t(t_from), fmt_t(t_to)),
+               desc=desc)
+    lo, hi = (0.2, 0.8) if rising else (0.8, 0.2)
+    b = deck.m("a%s_lo" % name, "when v(%s)=%.6g %s from=%s to=%s" % (node, lo * vdd, sel, fmt_t(t_from), fmt_t(t_to)),
+               desc=desc)
+    cc = deck.m("a%s_hi" % name, "when v(%s)=%.6g %s from=%s to=%s" % (node, hi * vdd, sel, fmt_t(t_from), fmt_t(t_to)),
+                desc=desc)
+    dn = deck.m("d%s" % name, "param='%s-%.9e'" % (a, t50))
+    tn = deck.m("t%s" % name, "param='%s-%s'" % (cc, b))
+    return dn, tn
+
+
+def tables(cell, corner, slews=KIT_SLEWS, loads=None, workdir=None, progress=None,
+           parts=((0, 2, 4e-12), (2, 4, 10e-12), (4, 99, 25e-12))):
+    """NLDM tables of every arc.  Returns dict:
+      arcs: list of {from, to, kind (combinational|edge|pulse), from_dir, to_dir, when,
+                     delay[j][k], transition[j][k], energy[j][k]}  (pulse arcs: first/second[_tr])
+      pin_cap: {pin: {rise, fall}} (F), pin_energy: {pin: {rise: [j], fall: [j]}} (J, no output change)
+    One instance per load, all driven by the same event sequence (every slew in turn).  The loads are
+    split in decks run side by side (parts: load index from, to, largest time step): the small loads
+    (fast edges) with a fine time step and short slots, the large loads with a coarser step (their
+    edges are slow) and longer slots.  The .meas crossing times are interpolated between time points,
+    so the step bounds the error of fast edges: 4 ps kept 20-80 % times of 10-30 ps edges within
+    0.6 ps of a 1 ps run (inverter, tt).
+    Energies are internal energies: supply energy of the event minus 1/2 C_load vdd^2 per output
+    transition on the external load (the kit's convention)."""
+    if loads is None:
+        axes = {o: load_axis(cell.max_loads[o]) for o in cell.outputs}
+    elif isinstance(loads, dict):
+        axes = loads
+    else:
+        axes = {o: list(loads) for o in cell.outputs}
+    nl = len(axes[cell.outputs[0]])
+    vdd = ngdeck.CORNERS[corner][2]
+    workdir = workdir or "build/char/%s/%s" % (cell.name, corner)
+    if cell.cls == "pulsegen" and cell.pulse_c:
+        P, C, mid = cell.pulse, cell.pulse_c, nl // 2
+        groups = [("P", {P: axes[P][k], C: axes[C][mid]}, k) for k in range(nl)] + \
+                 [("C", {P: axes[P][mid], C: axes[C][k]}, k) for k in range(nl)]
+    else:
+        groups = [("L", {o: axes[o][k] for o in cell.outputs}, k) for k in range(nl)]
+    steps = [tm for lo, hi, tm in parts if any(lo <= g[2] < hi for g in groups)]
+    parts = [[g for g in groups if lo <= g[2] < hi] for lo, hi, tm in parts]
+    parts = [p for p in parts if p]
+    factor = [1.0] * len(parts)
+    for attempt in range(4):
+        built = []
+        for pi, part in enumerate(parts):
+            cmax = max(max(g[1].values()) for g in part)
+            seq = plan_events(cell, slews, settle_guess(cell, corner, cmax) * factor[pi])
+            d = Deck("tables%d_%s_%s%s" % (pi, cell.name, corner, "_x%g" % factor[pi] if factor[pi] != 1 else ""),
+                     corner, cell.netlists, seq.t + 0.2e-9, tmax=steps[pi],
+                     title="NLDM tables of %s, load index %s" % (cell.name, " ".join(str(g[2]) for g in part)))
+            meas = _table_meas(cell, d, seq, part, vdd)
+            built.append((d, seq, part, meas))
+        res = run_decks([b[0] for b in built], workdir, progress)
+        retry = False
+        for pi, ((d, seq, part, meas), (vals, info)) in enumerate(zip(built, res)):
+            bad = _unsettled(seq, part, vals, vdd)
+            if bad:
+                if attempt == 3:
+                    raise DeckError("%s %s: outputs not settled or wrong at the end of a slot even with %gx the "
+                                    "settling time: %s (deck %s)" % (cell.name, corner, factor[pi], "; ".join(bad[:3]), d.name))
+                factor[pi] *= 2
+                retry = True
+                print("char: %s %s: %s: outputs not settled (%s); doubling the slot time" % (cell.name, corner, d.name, bad[0]),
+                      file=__import__("sys").stderr)
+        if not retry:
+            break
+    return _collect_tables(cell, corner, slews, axes, vdd, built, res)
+
+
+def _table_meas(cell, d, seq, part, vdd):
+    meas = []
+    for (g, load, k) in part:
+        tag = "%s%d" % (g.lower(), k)
+        nets = {p: "%s_%s" % (p.lower(), tag) for p in cell.inputs + cell.outputs}
+        vs = cell.instance(d, tag, nets, load)
+        for p in cell.inputs:
+            d.add("Vin_%s_%s %s 0 %s" % (p.lower(), tag, nets[p], seq.waves[p].pwl()))
+        for ei, ev in enumerate(seq.events):
+            pre = "%s_%d" % (tag, ei)
+            for o, v in ev["after"].items():
+                d.m("s%s_%s" % (pre, o.lower()), "find v(%s) at=%s" % (nets[o], fmt_t(ev["end"] - 0.02e-9)))
+            if ev["role"] == "set":
+                continue
+            e_name = d.m("e%s" % pre, "integ i(%s) from=%s to=%s" % (vs, fmt_t(ev["start"]), fmt_t(ev["end"])))
+            q_name = d.m("q%s" % pre, "integ i(vin_%s_%s) from=%s to=%s" % (ev["pin"].lower(), tag,
+                                                                             fmt_t(ev["start"]), fmt_t(ev["end"])))
+            outs = {}
+            t_from, t_to = ev["t50"] - ev["slew"] / 1.2 - 0.05e-9, ev["end"] - 0.02e-9
+            what = lambda o: "%s after %s %s (slew %.4g ns; loads %s)" % (
+                o, ev["pin"], ev["dir"], ev["slew"] * 1e9, ", ".join("%s=%.3g fF" % (x, load[x] * 1e15) for x in sorted(load)))
+            if ev["role"] == "arc":
+                for o in ev["after"]:
+                    if ev["after"][o] != ev["before"][o]:
+                        outs[o] = _out_meas(d, "%s_%s" % (pre, o.lower()), nets[o], vdd, ev["after"][o] == 1,
+                                            t_from, t_to, ev["t50"], desc=what(o))
+            elif ev["role"] == "pulse":
+                for o in (cell.pulse, cell.pulse_c):
+                    if o:
+                        first_rising = o == cell.pulse
+                        outs[o] = (_out_meas(d, "%s_%s_a" % (pre, o.lower()), nets[o], vdd, first_rising, t_from,
+                                             t_to, ev["t50"], desc=what(o) + " (pulse start)"),
+                                   _out_meas(d, "%s_%s_b" % (pre, o.lower()), nets[o], vdd, not first_rising, t_from,
+                                             t_to, ev["t50"], desc=what(o) + " (pulse end)"))
+            meas.append(((g, load, k), ev, e_name, q_name, outs))
+    return meas
+
+
+def _unsettled(seq, part, vals, vdd):
+    bad = []
+    for (g, load, k) in part:
+        tag = "%s%d" % (g.lower(), k)
+        for ei, ev in enumerate(seq.events):
+            for o, v in ev["after"].items():
+                x = vals.get("s%s_%d_%s" % (tag, ei, o.lower()))
+                if x is None or abs(x - v * vdd) > SETTLED * vdd:
+                    bad.append("%s=%s V at %.4g ns, expected %d, load %.3g fF" % (o, x, ev["end"] * 1e9, v,
+                                                                              load[o] * 1e15))
+    return bad
+
+
+def _collect_tables(cell, corner, slews, loads, vdd, built, res):
+    nl, ns = len(list(loads.values())[0]), len(slews)
+    arcs, pin_e, cq = {}, {}, {}
+    jm = min(3, ns - 1)
+    for (d, seq, part, meas), (vals, info) in zip(built, res):
+        for (g, load, k), ev, e_name, q_name, outs in meas:
+            j = ev["j"]
+            energy = -vals[e_name] * vdd
+            n_tr = {o: (2 if ev["role"] == "pulse" else 1) for o in outs}
+            internal = energy - sum(0.5 * load[o] * vdd * vdd * n for o, n in n_tr.items())
+            if g in ("L", "P") and k == 0 and j == jm:
+                quiet = ev["role"] in ("clk", "din", "pin")
+                cq.setdefault((ev["pin"], ev["dir"]), []).append((quiet, abs(vals[q_name]) / vdd))
+            if ev["role"] in ("clk", "din", "pin"):
+                if g in ("L", "P") and k == 0:
+                    pin_e.setdefault(ev["pin"], {}).setdefault(ev["dir"], {}).setdefault(j, []).append(internal)
+                continue
+            for o, names in outs.items():
+                if ev["role"] == "pulse":
+                    if (g == "P" and o != cell.pulse) or (g == "C" and o != cell.pulse_c):
+                        continue
+                    (d1, t1), (d2, t2) = names
+                    key = (ev["pin"], o, "pulse", ev["dir"])
+                    a = arcs.setdefault(key, {"from": ev["pin"], "to": o, "kind": "pulse", "from_dir": ev["dir"],
+                                              "first": _grid(ns, nl), "second": _grid(ns, nl),
+                                              "first_tr": _grid(ns, nl), "second_tr": _grid(ns, nl),
+                                              "energy": _grid(ns, nl)})
+                    _put(a["first"], j, k, vals[d1]); _put(a["first_tr"], j, k, vals[t1])
+                    _put(a["second"], j, k, vals[d2]); _put(a["second_tr"], j, k, vals[t2])
+                    _put(a["energy"], j, k, internal if o == cell.pulse else 0.0)
+                    continue
+                dn, tn = names
+                odir = "rise" if ev["after"][o] else "fall"
+                kind = "combinational" if cell.cls == "combinational" or ev["pin"] == cell.data else "edge"
+                when = ev.get("when") or {}
+                key = (ev["pin"], o, kind, ev["dir"], odir, tuple(sorted(when.items())))
+                a = arcs.setdefault(key, {"from": ev["pin"], "to": o, "kind": kind, "from_dir": ev["dir"],
+                                          "to_dir": odir, "when": when, "delay": _grid(ns, nl),
+                                          "transition": _grid(ns, nl), "energy": _grid(ns, nl)})
+                _put(a["delay"], j, k, vals[dn])
+                _put(a["transition"], j, k, vals[tn])
+                _put(a["energy"], j, k, internal)
+    pin_cap = {}
+    for (p, dr), lst in sorted(cq.items()):
+        xs = [x for q, x in lst if q] or [x for q, x in lst]
+        pin_cap.setdefault(p, {})[dr] = sum(xs) / len(xs)
+    pin_energy = {p: {dr: [sum(v[j]) / len(v[j]) if j in v else None for j in range(ns)] for dr, v in dd.items()}
+                  for p, dd in pin_e.items()}
+    out = {"slews": list(slews), "loads": {o: list(v) for o, v in loads.items()}, "arcs": [], "pin_cap": pin_cap, "pin_energy": pin_energy,
+           "decks": [{"name": d.name, "wall_s": round(info["wall_s"], 2), "cached": info["cached"]}
+                     for (d, _, _, _), (_, info) in zip(built, res)]}
+    for key in sorted(arcs, key=lambda k: tuple(str(x) for x in k)):
+        a = arcs[key]
+        for nm, g in a.items():
+            if isinstance(g, list) and g and isinstance(g[0], list) and any(x is None for row in g for x in row):
+                raise DeckError("%s %s: arc %s->%s table %s has holes" % (cell.name, corner, a["from"], a["to"], nm))
+        out["arcs"].append(a)
+    return out
+
+
+def _grid(ns, nl):
+    return [[None] * nl for _ in range(ns)]
+
+
+def _put(g, j, k, v):
+    g[j][k] = v if g[j][k] is None else max(g[j][k], v)
+
+
+# ---- constraints: pass/fail sweeps ---------------------------------------------------------------
+class Experiment:
+    """One pass/fail trial: a stretch of stimulus on the single sweep instance, a reference time,
+    the output that must end at `v`, and the window in which its last 50 % crossing is measured."""
+    __slots__ = ("point", "x", "events", "t_ref", "out", "v", "w_from", "w_to", "t_sample", "count")
+
+    def __init__(self, **kw):
+        for k in self.__slots__:
+            setattr(self, k, kw.get(k))
+
+
+def _constraint_points(cell, slews3):
+    """the sweep points: (kind, edge, data dir, data slew index, clock slew index)."""
+    pts = []
+    c = cell
+    if c.cls in ("flipflop", "latch"):
+        edges = c.edges if c.cls == "flipflop" else ["fall" if c.active == "high" else "rise"]  # closing edge
+        for kind in ("setup", "hold"):
+            for e in edges:
+                for v in (1, 0):
+                    for jd in range(len(slews3)):
+                        for jc in range(len(slews3)):
+                            pts.append((kind, e, v, jd, jc))
+    # minimum pulse width: per clock polarity (latch: the active level only)
+    if c.cls == "latch":
+        pols = ["high" if c.active == "high" else "low"]
+    else:
+        pols = ["high", "low"]
+    for pol in pols:
+        for jc in range(len(slews3)):
+            pts.append(("mpw", pol, 1, 0, jc))
+    return pts
+
+
+def _hp(cell, ds, cs):
+    return cell.half_period + 2.0 * (ds + cs)
+
+
+def _x_range(cell, pt, slews3):
+    kind, e, v, jd, jc = pt
+    ds, cs = slews3[jd], slews3[jc]
+    H = _hp(cell, ds, cs)
+    if kind == "mpw":
+        return (cs / 0.6 + 0.005e-9, 0.8 * H)
+    rd = ds / 1.2
+    if kind == "setup":
+        return (-0.4 * H, 0.8 * H)
+    return (-0.8 * H + 2 * rd + 0.05e-9, 0.8 * H)
+
+
+class _Runner:
+    """one instance that runs experiments back to back (clock, data, complement)."""
+
+    def __init__(self, cell):
+        self.c = cell
+        self.seq = Seq(cell)
+
+    def clock_edge(self, t50, level, slew):
+        c = self.c
+        s = self.seq
+        s.waves[c.clock].edge(t50, level, slew)
+        s.lv[c.clock] = level
+        if c.clock_c:
+            s.waves[c.clock_c].edge(t50, 1 - level, slew)
+            s.lv[c.clock_c] = 1 - level
+
+    def data_edge(self, t50, level, slew):
+        s = self.seq
+        s.waves[self.c.data].edge(t50, level, slew)
+        s.lv[self.c.data] = level
+
+    def experiment(self, pt, x, slews3):
+        """append one trial; returns Experiment."""
+        c, s = self.c, self.seq
+        kind, e, v, jd, jc = pt
+        ds, cs = slews3[jd], slews3[jc]
+        H = _hp(c, ds, cs)
+        T = s.t
+        clk_lv = lambda: s.lv[c.clock]
+        if c.cls == "pulsegen":
+            # clock pulse of width x (high or low); the second edge must still make its own pulse
+            first = 1 if e == "high" else 0
+            if clk_lv() == first:
+                self.clock_edge(T + 0.3 * H, 1 - first, INIT_SLEW)
+            t1 = T + H
+            self.clock_edge(t1, first, cs)
+            self.clock_edge(t1 + x, 1 - first, cs)
+            s.t = t1 + x + H
+            return Experiment(point=pt, x=x, t_ref=t1 + x, out=c.pulse, v=0, w_from=t1 - 0.2 * H,
+                              w_to=s.t - 0.05e-9, t_sample=s.t - 0.05e-9, count=2)
+        nv = 1 - v
+        if c.cls == "latch":
+            on = 1 if c.active == "high" else 0
+            # init: open with D = !v, close
+            if s.lv[c.clock] == on:
+                self.clock_edge(T + 0.1 * H, 1 - on, INIT_SLEW)
+            if s.lv[c.data] != nv:
+                self.data_edge(T + 0.2 * H, nv, INIT_SLEW)
+            self.clock_edge(T + 0.4 * H, on, INIT_SLEW)
+            self.clock_edge(T + 0.9 * H, 1 - on, INIT_SLEW)
+            if kind == "mpw":
+                self.data_edge(T + 1.2 * H, v, ds)
+                t_o = T + 2 * H
+                self.clock_edge(t_o, on, cs)
+                self.clock_edge(t_o + x, 1 - on, cs)
+                s.t = t_o + x + H
+                return Experiment(point=pt, x=x, t_ref=t_o, out=c.q, v=v, w_from=t_o - 0.05e-9,
+                                  w_to=s.t - 0.1e-9, t_sample=s.t - 0.1e-9)
+            t_o, t_c = T + 1.4 * H, T + 2.4 * H          # open for H; D moves in (t_o, t_c + 0.9 H)
+            self.clock_edge(t_o, on, cs)
+            if kind == "setup":
+                t_d = t_c - x
+                self.data_edge(t_d, v, ds)
+                self.clock_edge(t_c, 1 - on, cs)
+                s.t = t_c + 0.9 * H
+                return Experiment(point=pt, x=x, t_ref=t_d, out=c.q, v=v, w_from=t_o, w_to=s.t - 0.1e-9,
+                                  t_sample=s.t - 0.1e-9)
+            t_d = t_o + 0.05 * H
+            self.data_edge(t_d, v, ds)
+            self.clock_edge(t_c, 1 - on, cs)
+            self.data_edge(t_c + x, nv, ds)
+            s.t = t_c + 0.9 * H
+            return Experiment(point=pt, x=x, t_ref=t_d, out=c.q, v=v, w_from=t_o, w_to=s.t - 0.1e-9,
+                              t_sample=s.t - 0.1e-9)
+        # flipflop: clock edges every H from T + H; D = !v before the init capture
+        act = c.edges
+        t = T
+        if s.lv[c.data] != nv:
+            self.data_edge(T + 0.3 * H, nv, INIT_SLEW)
+        captured = False
+        if kind == "mpw":
+            first = 1 if e == "high" else 0              # pulse level
+            cap_first = ("rise" if first else "fall") in act
+            # bring the clock to the level before the pulse, with one capture of !v on the way
+            while True:
+                t += H
+                lvl = 1 - clk_lv()
+                kd = "rise" if lvl else "fall"
+                self.clock_edge(t, lvl, INIT_SLEW)
+                captured |= kd in act
+                if captured and clk_lv() == 1 - first:
+                    break
+            if cap_first:
+                self.data_edge(t + 0.5 * H, v, INIT_SLEW)
+                t1 = t + H
+                self.clock_edge(t1, first, cs)
+                self.clock_edge(t1 + x, 1 - first, cs)
+                t_ref = t1
+            else:                                        # capture at the end of the pulse
+                t1 = t + H
+                self.clock_edge(t1, first, cs)
+                self.data_edge(t1 - 0.5 * H, v, INIT_SLEW)  # well before; the pulse edge is not active
+                self.clock_edge(t1 + x, 1 - first, cs)
+                t_ref = t1 + x
+            s.t = t1 + x + 0.9 * H
+            return Experiment(point=pt, x=x, t_ref=t_ref, out=c.q, v=v, w_from=t_ref - 0.05e-9,
+                              w_to=s.t - 0.1e-9, t_sample=s.t - 0.1e-9)
+        pre = 0 if e == "rise" else 1
+        while True:
+            t += H
+            lvl = 1 - clk_lv()
+            kd = "rise" if lvl else "fall"
+            self.clock_edge(t, lvl, INIT_SLEW if not captured else cs)
+            captured |= kd in act
+            if captured and clk_lv() == pre:
+                break
+        t_e = t + 2 * H                                  # D moves in (t, t_e + H)
+        if kind == "setup":
+            self.data_edge(t_e - x, v, ds)
+        else:
+            self.data_edge(t_e - 0.9 * H, v, ds)
+            self.data_edge(t_e + x, nv, ds)
+        self.clock_edge(t_e, 1 - pre, cs)
+        s.t = t_e + 0.9 * H
+        return Experiment(point=pt, x=x, t_ref=t_e, out=c.q, v=v, w_from=t_e - 0.05e-9,
+                          w_to=s.t - 0.1e-9, t_sample=s.t - 0.1e-9)
+
+
+def _sweep_decks(cell, corner, trials, slews3, tag, parts=1, tmax=100e-12):
+    """trials: list of (pt, x).  Returns decks and experiment lists (fixed chunking: deterministic)."""
+    decks = []
+    vdd = ngdeck.CORNERS[corner][2]
+    chunk = max(1, -(-len(trials) // parts))          # a fixed number of decks per round
+    for ci in range(0, len(trials), chunk):
+        r = _Runner(cell)
+        exps = [r.experiment(pt, x, slews3) for pt, x in trials[ci:ci + chunk]]
+        d = Deck("%s_%s_%s_%d" % (tag, cell.name, corner, ci // chunk), corner, cell.netlists, r.seq.t + 0.1e-9,
+                 tmax=tmax, title="constraint sweep of %s" % cell.name)
+        nets = {p: p.lower() + "_s" for p in cell.inputs + cell.outputs}
+        cell.instance(d, "s", nets, {o: cell.max_loads[o] / 32.0 for o in cell.outputs})
+        for p in cell.inputs:
+            d.add("Vin_%s %s 0 %s" % (p.lower(), nets[p], r.seq.waves[p].pwl()))
+        for i, x in enumerate(exps):
+            rising = x.v == 1
+            kw = ("rise" if rising else "fall") if x.count is None else "rise"
+            which = "last" if x.count is None else str(x.count)
+            if x.count is not None:
+                # pulse generator: the x.count-th rising edge of the pulse in the window
+                a = d.m("ox%d" % i, "when v(%s)=%.6g rise=%s from=%s to=%s" % (nets[x.out], vdd / 2, which,
+                                                                               fmt_t(x.w_from), fmt_t(x.w_to)))
+            else:
+                a = d.m("ox%d" % i, "when v(%s)=%.6g %s=last from=%s to=%s" % (nets[x.out], vdd / 2, kw,
+                                                                               fmt_t(x.w_from), fmt_t(x.w_to)))
+            d.m("om%d" % i, "param='%s-%.9e'" % (a, x.t_ref))
+            d.m("fs%d" % i, "find v(%s) at=%s" % (nets[x.out], fmt_t(x.t_sample)))
+        decks.append((d, exps))
+    return decks
+
+
+def _evaluate(cell, corner, decks, results):
+    vdd = ngdeck.CORNERS[corner][2]
+    out = []
+    for (d, exps), (vals, info) in zip(decks, results):
+        for i, x in enumerate(exps):
+            m = vals.get("om%d" % i)
+            fin = vals["fs%d" % i]
+            ok_final = abs(fin - x.v * vdd) < 0.1 * vdd
+            out.append((x.point, x.x, m if ok_final else None, fin))
+    return out
+
+
+def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=None, rounds=(8, 4, 4, 4)):
+    """setup/hold/min pulse width by pass/fail sweeps.  A trial passes if the output ends at the right
+    rail and its last 50 % crossing comes no later than PUSHOUT x the nominal delay (the delay at the
+    largest offset of round 1, which must pass).  Each round puts n points strictly inside the bracket
+    (last fail, first pass) of the previous one; the constraint is then interpolated on the delay
+    between the final bracket ends (or the passing end, if the failing end never switched)."""
+    workdir = workdir or "build/char/%s/%s" % (cell.name, corner)
+    pts = _constraint_points(cell, slews3)
+    nominal, hist, bracket = {}, {p: [] for p in pts}, {}
+    for r, n in enumerate(rounds):
+        trials = []
+        for p in pts:
+            if r == 0:
+                lo, hi = _x_range(cell, p, slews3)
+                xs = [lo + (hi - lo) * i / (n - 1) for i in range(n)]
+            else:
+                f, ps = bracket[p]
+                if f is None:
+                    continue
+                xs = [f + (ps - f) * (i + 1) / (n + 1) for i in range(n)]
+            trials += [(p, round(x, 15)) for x in xs]
+        decks = _sweep_decks(cell, corner, trials, slews3, "sweep%d" % (r + 1))
+        res = run_decks([d for d, _ in decks], workdir, progress)
+        for pt, x, m, fin in _evaluate(cell, corner, decks, res):
+            hist[pt].append((x, m))
+        for p in pts:
+            if r > 0 and bracket[p][0] is None:
+                continue
+            h = sorted(hist[p])
+            if r == 0:
+                top = h[-1]
+                if top[1] is None:
+                    raise DeckError("%s %s: %s %s %s: no capture even at the largest offset %.3g ns "
+                                    "(the cell does not work in this experiment, or lib_half_period is too short)"
+                                    % (cell.name, corner, p[0], p[1], "D%s" % ("rise" if p[2] else "fall"), top[0] * 1e9))
+                nominal[p] = top[1]
+            lim = PUSHOUT * nominal[p]
+            passed = [m is not None and m <= lim for x, m in h]
+            # first pass index above which everything passes
+            k = len(h) - 1
+            while k > 0 and passed[k - 1]:
+                k -= 1
+            if k == 0 and p[0] == "mpw":
+                bracket[p] = (None, h[0][0])     # passes down to the narrowest full-swing pulse (slew/0.6)
+                continue
+            if k == 0:
+                raise DeckError("%s %s: %s point %s passes over the whole search range (down to %.3g ns): "
+                                "widen it (lib_half_period)" % (cell.name, corner, p[0], p, h[0][0] * 1e9))
+            bracket[p] = (h[k - 1][0], h[k][0])
+    result = {}
+    for p in pts:
+        h = dict(hist[p])
+        f, ps = bracket[p]
+        if f is None:
+            result[p] = {"value": ps, "nominal_delay": nominal[p], "bracket": [ps, ps], "slew_limited": True}
+            continue
+        mf, mp = h[f], h[ps]
+        lim = PUSHOUT * nominal[p]
+        x = ps
+        if mf is not None and mf > lim and mf > mp:
+            x = ps - (ps - f) * (lim - mp) / (mf - mp)       # delay reaches the limit between f and ps
+        result[p] = {"value": x, "nominal_delay": nominal[p], "bracket": [f, ps]}
+    return {"slews": list(slews3), "points": result}
+
+
+# ---- leakage -------------------------------------------------------------------------------------
+def leakage_states(cell):
+    c = cell
+    if c.cls == "combinational":
+        return [dict(zip(c.inputs, st)) for st in itertools.product((0, 1), repeat=len(c.inputs))]
+    if c.cls == "pulsegen":
+        return [{c.clock: 0}, {c.clock: 1}]
+    sts = []
+    for clk in (0, 1):
+        for dv in (0, 1):
+            for q in (0, 1):
+                st = {c.clock: clk, c.data: dv, "Q": q}
+                if c.cls == "latch" and clk == (1 if c.active == "high" else 0) and q != dv:
+                    continue
+                sts.append(st)
+    return sts
+
+
+def leakage(cell, corner, workdir=None, progress=None, hold=200e-6):
+    """static supply power of every stable state.  One instance per state: the state is written in the
+    first nanoseconds (inputs, clock pulses), then held for `hold`; the supply current is read at the
+    end.  After a clock edge some internal nodes relax through subthreshold currents for tens of
+    microseconds (the current 200 ns after the edge was still 5-20x the final one), so the hold is long
+    and the run checks that the current changed by < 2 % over the second half of it.  gear integration
+    (no trapezoidal ringing over the long steps), gmin and abstol far below the pA currents.
+    Returns list of ({pin: level, 'Q': level}, watts)."""
+    vdd = ngdeck.CORNERS[corner][2]
+    c = cell
+    states = leakage_states(cell)
+    d = Deck("leak_%s_%s" % (cell.name, corner), corner, cell.netlists, hold, tmax=hold / 50,
+             title="leakage of %s" % cell.name, options="method=gear gmin=1e-15 abstol=1e-15")
+    for i, st in enumerate(states):
+        r = _Runner(c)
+        s = r.seq
+        t = 0.5e-9
+        if c.cls == "combinational":
+            for p, v in st.items():
+                if v:
+                    s.waves[p].edge(t, 1, INIT_SLEW)
+        elif c.cls == "pulsegen":
+            if st[c.clock]:
+                r.clock_edge(t, 1, INIT_SLEW)
+        else:
+            q = st["Q"]
+            if q:
+                r.data_edge(t, 1, INIT_SLEW)
+            t += 1e-9
+            if c.cls == "latch":
+                on = 1 if c.active == "high" else 0
+                if s.lv[c.clock] != on:
+                    r.clock_edge(t, on, INIT_SLEW); t += 2e-9
+                r.clock_edge(t, 1 - on, INIT_SLEW); t += 2e-9
+            else:
+                lvl = 1 if c.edges[0] == "rise" else 0
+                if s.lv[c.clock] == lvl:
+                    r.clock_edge(t, 1 - lvl, INIT_SLEW); t += 2e-9
+                r.clock_edge(t, lvl, INIT_SLEW); t += 2e-9
+            if s.lv[c.clock] != st[c.clock]:
+                r.clock_edge(t, st[c.clock], INIT_SLEW); t += 2e-9
+            if s.lv[c.data] != st[c.data]:
+                r.data_edge(t, st[c.data], INIT_SLEW); t += 2e-9
+        tag = "k%d" % i
+        nets = {p: "%s_%s" % (p.lower(), tag) for p in c.inputs + c.outputs}
+        vs = c.instance(d, tag, nets, {o: 1e-15 for o in c.outputs})
+        for p in c.inputs:
+            d.add("Vin_%s_%s %s 0 %s" % (p.lower(), tag, nets[p], s.waves[p].pwl()))
+        if "Q" in st:
+            d.m("lq%d" % i, "find v(%s) at=%s" % (nets[c.q], fmt_t(hold)))
+        d.m("l%d" % i, "find i(%s) at=%s" % (vs, fmt_t(hold)))
+        d.m("lh%d" % i, "find i(%s) at=%s" % (vs, fmt_t(hold / 2)))
+    (vals, info), = run_decks([d], workdir or "build/char/%s/%s" % (cell.name, corner), progress)
+    out = []
+    for i, st in enumerate(states):
+        if "Q" in st:
+            qv = vals["lq%d" % i]
+            if abs(qv - st["Q"] * vdd) > 0.1 * vdd:
+                raise DeckError("%s %s: leakage state %s did not hold (Q = %.3f V)" % (cell.name, corner, st, qv))
+        i1, i2 = vals["lh%d" % i], vals["l%d" % i]
+        if abs(i2 - i1) > 0.02 * abs(i2) + 0.05e-12:
+            raise DeckError("%s %s: leakage of state %s still moving at the end of the hold (%.4g A -> %.4g A)"
+                            % (cell.name, corner, st, -i1, -i2))
+        out.append((st, -i2 * vdd))
+    return out
+
+
+# ---- one arc at one point (interpolation check) ---------------------------------------------------
+def arc_point(cell, corner, pin, out, slew, load, workdir=None, progress=None):
+    """delay/transition of every arc event pin -> out at one (slew, load): reuses the table machinery
+    with a single slew and a single load.  Returns {(from_dir, to_dir or 'first'/'second'): (delay, tr)}."""
+    t = tables(cell, corner, slews=[slew], loads=[load], workdir=workdir, progress=progress)
+    res = {}
+    for a in t["arcs"]:
+        if a["from"] != pin or a["to"] != out:
+            continue
+        if a["kind"] == "pulse":
+            res[(a["from_dir"], "first")] = (a["first"][0][0], a["first_tr"][0][0])
+            res[(a["from_dir"], "second")] = (a["second"][0][0], a["second_tr"][0][0])
+        else:
+            key = (a["from_dir"], a["to_dir"])
+            d0, t0 = a["delay"][0][0], a["transition"][0][0]
+            if key in res:
+                d0, t0 = max(d0, res[key][0]), max(t0, res[key][1])
+            res[key] = (d0, t0)
+    return res
+
+
+# ---- comparison helpers (side-by-side reports) ----------------------------------------------------
+def clk_to_q(cell, corner, slew=0.05e-9, load=5e-15, workdir=None):
+    """clock->Q delay and output transition for every active edge and Q direction at one point."""
+    r = arc_point(cell, corner, cell.clock, cell.q if cell.cls != "pulsegen" else cell.pulse, slew, load, workdir)
+    return {"%s->%s" % k: {"delay": v[0], "transition": v[1]} for k, v in sorted(r.items())}
+
+
+def setup_hold(cell, corner, slew=0.05e-9, workdir=None, rounds=(8, 4, 4, 4)):
+    """setup and hold for every active edge and data direction at one (data, clock) slew."""
+    r = constraints(cell, corner, slews3=[slew], workdir=workdir, rounds=rounds)
+    out = {}
+    for (kind, e, v, jd, jc), x in sorted(r["points"].items()):
+        name = "%s_%s_D%s" % (kind, e, "rise" if v else "fall") if kind != "mpw" else "mpw_%s" % e
+        out[name] = x["value"]
+    return out
+
+
+def activity_energy(cell, corner, n_cycles=8, period=None, slew=0.05e-9, load=5e-15, workdir=None,
+                    clock_rate_factor=1):
+    """energy from the supply (and from the clock and data drivers) with real data activity.
+    Runs three patterns of n_cycles clock periods after a settling cycle:
+      idle  - clock running, D constant;     toggle - D changes before every active edge (Q toggles each
+      time);  random - a fixed pseudo-random bit per active edge.
+    Returns per pattern: energy per clock edge, per active edge, per captured bit, per bit that changed,
+    split into cell supply (VPWR), clock pin and data pin driver energies.  clock_rate_factor=2 runs a
+    single-edge flop with the period halved, i.e. the same data rate as a double-edge flop (energy per
+    data bit at twice the clock rate)."""
+    c = cell
+    vdd = ngdeck.CORNERS[corner][2]
+    period = (period or 4 * _hp(c, slew, slew)) / clock_rate_factor
+    act = c.edges if c.cls == "flipflop" else ["rise"]
+    import random
+    rnd = random.Random(1)
+    pats = {"idle": lambda k, q: q, "toggle": lambda k, q: 1 - q,
+            "random": lambda k, q: rnd.randint(0, 1)}
+    decks, meta = [], []
+    for name, f in pats.items():
+        r = _Runner(c)
+        s = r.seq
+        t = 0.5e-9
+        edges_t, bits, changes = [], 0, 0
+        q = 0
+        # settling cycle
+        r.clock_edge(t + period / 2, 1, slew); r.clock_edge(t + period, 0, slew)
+        t += period
+        t_start = t
+        for k in range(n_cycles):
+            for half, lvl in ((0, 1), (1, 0)):
+                te = t + period / 2 * (half + 1)
+                kd = "rise" if lvl else "fall"
+                if kd in act:
+                    nb = f(k, q)
+                    if s.lv[c.data] != nb:
+                        r.data_edge(te - period / 4, nb, slew)
+                    bits += 1
+                    changes += nb != q
+                    q = nb
+                r.clock_edge(te, lvl, slew)
+                edges_t.append(te)
+            t += period
+        t_stop = t
+        d = Deck("act_%s_%s_%s_x%d" % (name, c.name, corner, clock_rate_factor), corner, c.netlists,
+                 t_stop + 0.1e-9, tmax=20e-12, title="activity energy of %s" % c.name)
+        nets = {p: p.lower() + "_s" for p in c.inputs + c.outputs}
+        vs = c.instance(d, "s", nets, {o: load for o in c.outputs})
+        for p in c.inputs:
+            d.add("Vin_%s %s 0 %s" % (p.lower(), nets[p], s.waves[p].pwl()))
+        d.m("ecell", "integ i(%s) from=%s to=%s" % (vs, fmt_t(t_start), fmt_t(t_stop)))
+        d.m("eclk", "integ i(vin_%s) from=%s to=%s" % (c.clock.lower(), fmt_t(t_start), fmt_t(t_stop)))
+        d.m("edat", "integ i(vin_%s) from=%s to=%s" % (c.data.lower(), fmt_t(t_start), fmt_t(t_stop)))
+        decks.append(d)
+        meta.append((name, len(edges_t), bits, changes))
+    res = run_decks(decks, workdir or "build/char/%s/%s" % (c.name, corner))
+    out = {"period": period, "slew": slew, "load": load, "cycles": n_cycles}
+    for (name, n_edges, bits, changes), (vals, info) in zip(meta, res):
+        ec = -vals["ecell"] * vdd
+        ek = -vals["eclk"] * vdd
+        ed = -vals["edat"] * vdd
+        out[name] = {"cell_J": ec, "clock_pin_J": ek, "data_pin_J": ed, "edges": n_edges, "bits": bits,
+                     "changes": changes, "cell_per_edge_J": ec / n_edges, "cell_per_bit_J": ec / bits,
+                     "total_per_bit_J": (ec + ek + ed) / bits}
+    return out
