@@ -4,6 +4,7 @@
 #   make -j$(nproc) test  run every test (tests/run.sh); ends with "N passed, N failed"
 #   make reports/inv.md   inverter report (ours vs the kit, tt and ss) from one sign-off run
 #   make check-tools      only the tool check
+#   make lib              Liberty for every cell, tt and ss (lib/rebank__*.lib); make corners: all six
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
 # Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
@@ -64,6 +65,9 @@ cells/%.cdl cells/%.spec:
 
 # ---- sign-off rules (build/check/C/*.ok); their GDS prerequisite is made by the rule above -------
 include flow/checks.mk
+
+# ---- characterization and Liberty (make lib, make corners, make lib-check, make char-kit) ----------
+include flow/char.mk
 
 # ---- tests and reports ---------------------------------------------------------------------------
 # tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver

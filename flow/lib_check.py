@@ -8,10 +8,11 @@
                                                (b) one arc per cell re-simulated at a (slew, load) point
                                                between grid points; every delay/transition of the arc
                                                within 10 % of the table's bilinear interpolation
-  damage LIB --out DAMAGED --kind delay|timing [--cells C...]
+  damage LIB --out DAMAGED --kind delay|timing|number [--cells C...]
                                                write a damaged copy: `delay` halves, for every cell, the
                                                first cell_rise table of the arc `interp` checks;
-                                               `timing` deletes every timing group of every cell
+                                               `timing` deletes every timing group of every cell;
+                                               `number` changes the first value of the first table
   equal  COMMITTED GENERATED                   (c) content equality, with a unified diff on failure
   parse  LIB                                   parse only (prints cells)
 
@@ -240,6 +241,15 @@ def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None):
 # ---- damaged copies -----------------------------------------------------------------------------
 def damage(lib_path, out, kind, cells=None):
     text = open(lib_path).read()
+    if kind == "number":                     # one number of the first table changed
+        new, n = re.subn(r'values\("(-?[0-9.]+)', lambda m: 'values("%s' % ("9.999" if m.group(1) != "9.999" else "8.888"),
+                         text, count=1)
+        if n != 1:
+            raise SystemExit("lib_check.py damage: no table in %s" % lib_path)
+        open(out + ".tmp", "w").write(new)
+        os.replace(out + ".tmp", out)
+        print("DAMAGE number %s: the first value of the first table" % out)
+        return
     lib = parse(text)
     cg = cells_of(lib)
     lines = text.split("\n")
@@ -357,8 +367,10 @@ def sta_netlist(cellg, spec):
         checks.append(("report_checks -to [get_pins u1/%s] -path_delay min -digits 4" % spec["lib_data"],
                        "library hold time"))
         if cls == "flipflop" and spec.get("lib_clock_edges") == "both":
-            checks.append(("report_checks -from [get_pins u1/%s] -fall_from [get_ports %s] -to [get_ports %s] -digits 4"
-                           % (clk, clk, q), "u1/%s" % q))
+            # a double-edge flop must launch Q from both clock edges
+            for e in ("rise", "fall"):
+                checks.append(("report_checks -%s_from [get_clocks clk] -to [get_ports %s] -digits 4" % (e, q),
+                               "clock clk (%s edge)" % e))
     return v, t, checks
 
 
@@ -413,7 +425,7 @@ def check_sta(lib_path, cells, spec_dir, out):
         arrivals = []
         for k, (cmd, must) in enumerate(checks):
             rep = found.get(k, "")
-            if "No paths found" in rep or must not in rep:
+            if "No paths found" in rep or must not in rep or ("u1/" not in rep):
                 errs.append("no path: %s" % cmd.split(" -digits")[0])
                 continue
             m = re.search(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+[\^v]\s+u1/\S+\s+\(%s\)\s*$" % re.escape(c), rep, re.M)
@@ -460,7 +472,7 @@ def main():
     s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
     s.add_argument("--out", default="build/libcheck/interp")
     s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
-    s.add_argument("--kind", choices=("delay", "timing"), required=True); s.add_argument("--cells", nargs="*")
+    s.add_argument("--kind", choices=("delay", "timing", "number"), required=True); s.add_argument("--cells", nargs="*")
     s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
     s = sub.add_parser("parse"); s.add_argument("lib")
     a = ap.parse_args()

@@ -130,9 +130,9 @@ def write_cell(w, doc, area):
         edges = ["rise", "fall"] if sp.get("lib_clock_edges") == "both" else [sp.get("lib_clock_edges", "rise")]
         w.open('ff ("IQ", "IQN")')
         w.attr("clocked_on", '"%s"' % (clock if edges[0] == "rise" else "!" + clock))
-        if len(edges) == 2:
-            # double-edge: the state also changes on the other edge (STA times both from the arcs)
-            w.attr("clocked_on_also", '"!%s"' % clock)
+        # a double-edge flop cannot be said in an ff group (clocked_on_also means master/slave clocks):
+        # the group names the rising edge, the timing arcs and checks cover both edges (STA times both),
+        # and lib_dont_use = true keeps synthesis from mapping plain flops onto it
         w.attr("next_state", '"%s"' % sp["lib_data"])
         w.close()
     elif cls == "latch":
@@ -403,7 +403,13 @@ def main():
     for d in docs:
         if d["vdd"] != vdd or d["temperature"] != temp or d["models"] != d0["models"]:
             raise SystemExit("liberty.py: %s was characterized at another corner or model set" % d["cell"])
-        write_cell(w, d, area_of(d["cell"], lef_dirs))
+        try:
+            area = area_of(d["cell"], lef_dirs)
+        except SystemExit:
+            if "lib_area" not in d["spec"]["keys"]:
+                raise
+            area = float(d["spec"]["keys"]["lib_area"])      # test stand-ins without a LEF view
+        write_cell(w, d, area)
     w.close()
     text = "\n".join(w.lines) + "\n"
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)

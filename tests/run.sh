@@ -11,6 +11,14 @@
 #                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef sim_<corner>
 #                damage/<cell>/<fault>    each planted fault caught by its check
 #                kit/<kit cell>/sim_<corner>, selftest/standin_inv_1
+#   liberty    make -k lib-check (flow/char.mk), for each corner K in SIM_CORNERS:
+#                char/<cell>/K          characterization (build/char/<cell>/K.json)
+#                lib/K/liberty          build/lib/rebank__<K>.lib written
+#                lib/K/sta/<cell>       (a) OpenSTA reads it and times a path through the cell
+#                lib/K/interp/<cell>    (b) an off-grid re-simulation within 10 % of the tables
+#                lib/K/equal            (c) the committed lib/ file equals the regenerated one
+#                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
+#                                       (d) and the damaged copies that (a)-(c) must reject
 #   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION (flow/model_check.py)
@@ -117,6 +125,48 @@ s=build/check/standin_inv_1/xor_kit_caught.ok
 [ -f "$s" ] && uptodate "$s" || bad+=(xor_kit_caught)
 if [ ${#bad[@]} -eq 0 ]; then emit "PASS selftest/standin_inv_1"
 else emit "FAIL selftest/standin_inv_1 (${bad[*]} did not pass, see $T/signoff.log)"; fi
+stage_end
+
+# ---- characterization and Liberty ----------------------------------------------------------------
+stage_begin liberty
+"${MK[@]}" -k "${J[@]}" LIB_CORNERS="$CORNERS" lib-check >"$T/liberty.log" 2>&1
+libname() { case $1 in tt) echo tt_027C_1v80;; ss) echo ss_125C_1v60;; ff) echo ff_n40C_1v95;;
+                       ssn40) echo ss_n40C_1v60;; fs) echo fs_027C_1v80;; sf) echo sf_027C_1v80;; esac; }
+lines_of() {                  # lines_of STAMP: the stamp if it is up to date, else this run's log, else nothing
+  if [ -f "$1" ] && uptodate LIB_CORNERS="$CORNERS" "$1"; then cat "$1"; elif fresh "$1.log"; then cat "$1.log"; fi
+}
+for k in $CORNERS; do
+  for c in "${CELLS[@]}"; do
+    j=build/char/$c/$k.json
+    if [ -f "$j" ] && uptodate "$j"; then emit "PASS char/$c/$k ($(grep -o 'decks_run=.*' "$j.log"))"
+    elif fresh "$j.log"; then emit "FAIL char/$c/$k ($(grep -m1 'CHAR .* FAIL' "$j.log" | cut -c1-240))"
+    else emit "FAIL char/$c/$k (not run: an input failed, see $T/liberty.log)"; fi
+  done
+  lib=build/lib/rebank__$(libname "$k").lib
+  if [ -f "$lib" ] && uptodate LIB_CORNERS="$CORNERS" "$lib"; then emit "PASS lib/$k/liberty"
+  else emit "FAIL lib/$k/liberty ($lib not written, see $T/liberty.log)"; fi
+  S=build/check/lib_$k
+  for chk in sta interp; do
+    out=$(lines_of "$S/$chk.ok")
+    for c in "${CELLS[@]}"; do
+      l=$(grep -m1 "^LIBCHECK $chk $c " <<<"$out")
+      if [ -f "$S/$chk.ok" ] && uptodate LIB_CORNERS="$CORNERS" "$S/$chk.ok" && [[ "$l" == *" PASS "* ]]; then
+        emit "PASS lib/$k/$chk/$c"
+      else emit "FAIL lib/$k/$chk/$c (${l:-not run, see $T/liberty.log})"; fi
+    done
+  done
+  check_stamp "lib/$k/equal" "$S/equal.ok" LIB_CORNERS="$CORNERS"
+  for item in "damage_interp halved_delay interp" "damage_sta no_timing sta"; do
+    set -- $item
+    out=$(lines_of "$S/$1.ok")
+    for c in "${CELLS[@]}"; do
+      if [ -f "$S/$1.ok" ] && uptodate LIB_CORNERS="$CORNERS" "$S/$1.ok" && grep -qx "CAUGHT $c $2 by $3" <<<"$out"; then
+        emit "PASS lib/$k/$1/$c"
+      else emit "FAIL lib/$k/$1/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
+    done
+  done
+  check_stamp "lib/$k/damage_equal" "$S/damage_equal.ok" LIB_CORNERS="$CORNERS"
+done
 stage_end
 
 # ---- determinism ---------------------------------------------------------------------------------

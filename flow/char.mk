@@ -1,0 +1,95 @@
+# flow/char.mk -- characterization and Liberty (included by the top Makefile after flow/checks.mk).
+#
+#   make lib                  characterize every cell in cells/*/ at LIB_CORNERS (tt ss), write
+#                             build/lib/rebank__<corner>.lib and copy them to lib/ (commit them)
+#   make corners              the same for all six corners (adds ff, ssn40, fs, sf)
+#   make lib-check            (a)-(d) and the damaged copies for LIB_CORNERS: build/check/lib_<corner>/*.ok
+#   make char-kit             kit dlxtp_1/dfxtp_1 (and inv_1) characterized the same way, tt and ss,
+#                             and reports/char_kit.md (side by side with the kit's Liberty)
+#   make build/char/C/K.json  one cell at one corner
+#
+# A cell's Liberty class and behaviour come from its spec (flow/measure.py, flow/README-char.md).
+# build/char/C/K.json depends on the cell's extraction, its spec and the characterization scripts;
+# every ngspice deck is cached by content under build/char/cache, so an unchanged cell costs nothing.
+# Recipes that run ngspice are marked `+` so that flow/char.py can take extra decks from make's
+# jobserver.  lib/*.lib are written only by `make lib`/`make corners`, never by a check: check (c)
+# compares the committed lib/ file with the regenerated build/lib/ one.
+
+LIB_CORNERS  ?= tt ss
+ALL_CORNERS  := tt ss ff ssn40 fs sf
+CHAR_CELLS   ?= $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
+KIT_CHAR     ?= sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
+libname_tt    := tt_027C_1v80
+libname_ss    := ss_125C_1v60
+libname_ff    := ff_n40C_1v95
+libname_ssn40 := ss_n40C_1v60
+libname_fs    := fs_027C_1v80
+libname_sf    := sf_027C_1v80
+CHAR_CODE    := flow/char.py flow/measure.py flow/ngdeck.py
+LIBCHK       := build/check/lib
+
+.PHONY: lib corners lib-check char-kit
+lib: $(foreach k,$(LIB_CORNERS),build/lib/rebank__$(libname_$(k)).lib)
+	@mkdir -p lib && for f in $^; do cmp -s $$f lib/$$(basename $$f) || { cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f) && echo "updated lib/$$(basename $$f)"; }; done
+corners:
+	+@$(MAKE) --no-print-directory lib LIB_CORNERS="$(ALL_CORNERS)"
+
+lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
+
+.PRECIOUS: $(foreach k,$(ALL_CORNERS),build/char/%/$(k).json build/lib/rebank__$(libname_$(k)).lib)
+
+# ---- one cell, one corner --------------------------------------------------------------------------
+define char_rule
+build/char/%/$(1).json: build/check/%/ext.ok cells/$$$$*/$$$$*.spec $(CHAR_CODE)
+	+@mkdir -p $$(@D); python3 flow/char.py $$* $(1) --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
+build/char/sky130_fd_sc_hd__%/$(1).json: build/check/sky130_fd_sc_hd__%/ext.ok flow/kitspec/sky130_fd_sc_hd__%.spec $(CHAR_CODE)
+	+@mkdir -p $$(@D); python3 flow/char.py sky130_fd_sc_hd__$$* $(1) --spec flow/kitspec/sky130_fd_sc_hd__$$*.spec \
+	  --out $$@ 2> $$@.progress.log | tee $$@.log; r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
+build/lib/rebank__$(libname_$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json lef/$(c).lef) flow/liberty.py
+	@mkdir -p $$(@D); python3 flow/liberty.py --corner $(1) --out $$@ $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json)
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call char_rule,$(k))))
+
+# ---- checks on the Liberty of one corner (stamps via checks.mk's `run`) -----------------------------
+CHAR_SPECS := $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).spec)
+define libcheck_rule
+$(LIBCHK)_$(1)/sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_SPECS)
+	$$(call run,python3 flow/lib_check.py sta $$< --cells $(CHAR_CELLS) --out build/libcheck/$(1)/sta)
+$(LIBCHK)_$(1)/interp.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_CODE) $(CHAR_SPECS) \
+                          $(foreach c,$(CHAR_CELLS),build/check/$(c)/ext.ok)
+	+$$(call run,python3 flow/lib_check.py interp $$< --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp)
+# (c): the committed file (no rule makes it) against the regenerated one
+$(LIBCHK)_$(1)/equal.ok: build/lib/rebank__$(libname_$(1)).lib $$(wildcard lib/rebank__$(libname_$(1)).lib) flow/lib_check.py
+	$$(call run,python3 flow/lib_check.py equal lib/rebank__$(libname_$(1)).lib $$<)
+# (d): one delay table halved per cell must fail (b) for every cell, by more than 10 % on cell_rise
+$(LIBCHK)_$(1)/damage_interp.ok: build/lib/rebank__$(libname_$(1)).lib $(LIBCHK)_$(1)/interp.ok flow/lib_check.py
+	+$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
+	  python3 flow/lib_check.py damage $$< --out $$$$D/delay.lib --kind delay; \
+	  r=0; python3 flow/lib_check.py interp $$$$D/delay.lib --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp > $$$$D/interp.txt || r=$$$$?; \
+	  cat $$$$D/interp.txt; for c in $(CHAR_CELLS); do \
+	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK interp $$$$c FAIL .*cell_rise=[0-9.]*/[0-9.]*ps(-[4-6][0-9]\.[0-9]%)" $$$$D/interp.txt; \
+	    then echo "CAUGHT $$$$c halved_delay by interp"; else echo "MISSED $$$$c halved_delay by interp"; false; fi; done)
+# the sta check must fail on a copy without timing groups
+$(LIBCHK)_$(1)/damage_sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_SPECS)
+	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
+	  python3 flow/lib_check.py damage $$< --out $$$$D/timing.lib --kind timing; \
+	  r=0; python3 flow/lib_check.py sta $$$$D/timing.lib --cells $(CHAR_CELLS) --out build/libcheck/$(1)/sta_damage > $$$$D/sta.txt || r=$$$$?; \
+	  cat $$$$D/sta.txt; for c in $(CHAR_CELLS); do \
+	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK sta $$$$c FAIL .*no path" $$$$D/sta.txt; \
+	    then echo "CAUGHT $$$$c no_timing by sta"; else echo "MISSED $$$$c no_timing by sta"; false; fi; done)
+# the equality check must fail on a copy with one number changed
+$(LIBCHK)_$(1)/damage_equal.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py
+	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
+	  python3 flow/lib_check.py damage $$< --out $$$$D/equal.lib --kind number; \
+	  r=0; python3 flow/lib_check.py equal $$$$D/equal.lib $$< > $$$$D/equal.txt || r=$$$$?; cat $$$$D/equal.txt; \
+	  if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK equal .* FAIL 2 changed lines" $$$$D/equal.txt; \
+	  then echo "CAUGHT one_number by equal"; else echo "MISSED one_number by equal"; false; fi)
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call libcheck_rule,$(k))))
+.PRECIOUS: $(foreach k,$(ALL_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
+
+# ---- kit comparison cells --------------------------------------------------------------------------
+char-kit: reports/char_kit.md
+reports/char_kit.md: $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json)) flow/report_char.py
+	python3 flow/report_char.py --out $@ $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json))
