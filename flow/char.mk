@@ -93,3 +93,50 @@ $(foreach k,$(ALL_CORNERS),$(eval $(call libcheck_rule,$(k))))
 char-kit: reports/char_kit.md
 reports/char_kit.md: $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json)) flow/report_char.py
 	python3 flow/report_char.py --out $@ $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json))
+
+# ---- self-test of the sequential classes on stand-ins (tests/char), until the pulse cells exist -----
+#   make char-selftest   build/lib/selftest__<corner>.lib for LIB_CORNERS, with sta and interp checks:
+#     standin_detmux  double-edge flop of kit cells (dlxtn_1, dlxtp_1, mux2_1)        flipflop, both edges
+#     standin_plat    kit dlxtp_1 enabled by P, PB = !P loading an inv_1              latch + complement
+#     draft_dpgen     docs/pulse-family/rebank_dpgen_1 (generated into build/draft)   pulsegen
+#     standin_pdet    that pulse generator enabling a kit dlxtp_1                     pulse-triggered DET
+SELFTEST_CELLS := standin_detmux standin_plat rebank_dpgen_1 standin_pdet
+KX := build/ext/sky130_fd_sc_hd__
+st_nets_standin_detmux := $(KX)dlxtn_1/sky130_fd_sc_hd__dlxtn_1.pex.spice $(KX)dlxtp_1/sky130_fd_sc_hd__dlxtp_1.pex.spice $(KX)mux2_1/sky130_fd_sc_hd__mux2_1.pex.spice
+st_nets_standin_plat   := $(KX)dlxtp_1/sky130_fd_sc_hd__dlxtp_1.pex.spice $(KX)inv_1/sky130_fd_sc_hd__inv_1.pex.spice
+st_nets_standin_pdet   := build/draft/ext/rebank_dpgen_1.pex.spice $(KX)dlxtp_1/sky130_fd_sc_hd__dlxtp_1.pex.spice
+st_ext = $(patsubst $(KX)%/,build/check/sky130_fd_sc_hd__%/ext.ok,$(filter $(KX)%/,$(dir $(st_nets_$(1)))))
+.PHONY: char-selftest
+char-selftest: $(foreach k,$(LIB_CORNERS),build/check/selftest_$(k)/sta.ok build/check/selftest_$(k)/interp.ok)
+
+build/draft/gds/rebank_dpgen_1.gds: docs/pulse-family/rebank_dpgen_1.cdl docs/pulse-family/rebank_dpgen_1.spec $(REBANK)
+	@mkdir -p build/draft/cells/rebank_dpgen_1 build/draft/lef
+	cp docs/pulse-family/rebank_dpgen_1.cdl docs/pulse-family/rebank_dpgen_1.spec build/draft/cells/rebank_dpgen_1/
+	$(REBANK) build rebank_dpgen_1 --cells build/draft/cells --build build/draft --lef build/draft/lef
+build/draft/ext/rebank_dpgen_1.pex.spice: build/draft/gds/rebank_dpgen_1.gds flow/magic_ext.tcl
+	CELL=rebank_dpgen_1 GDS=$< REF=docs/pulse-family/rebank_dpgen_1.cdl OUT=build/draft/ext flow/magic.sh flow/magic_ext.tcl build/draft/ext/magic_ext.log MAGIC_EXT
+
+define selftest_rule
+build/char/standin_%/$(1).json: tests/char/standin_%.sp tests/char/standin_%.spec $$$$(st_nets_standin_$$$$*) $$$$(call st_ext,standin_$$$$*) $(CHAR_CODE)
+	+@mkdir -p $$(@D); python3 flow/char.py standin_$$* $(1) --spec tests/char/standin_$$*.spec \
+	  --netlist $$< $$(st_nets_standin_$$*) --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
+build/char/draft_dpgen/$(1).json: build/draft/ext/rebank_dpgen_1.pex.spice tests/char/rebank_dpgen_1.spec $(CHAR_CODE)
+	+@mkdir -p $$(@D); python3 flow/char.py rebank_dpgen_1 $(1) --spec tests/char/rebank_dpgen_1.spec \
+	  --netlist $$< --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
+build/lib/selftest__$(libname_$(1)).lib: $(foreach c,standin_detmux standin_plat draft_dpgen standin_pdet,build/char/$(c)/$(1).json) flow/liberty.py
+	@mkdir -p $$(@D); python3 flow/liberty.py --corner $(1) --name selftest__$(libname_$(1)) --lef-dir build/draft/lef --out $$@ $$(filter %.json,$$^)
+build/check/selftest_$(1)/sta.ok: build/lib/selftest__$(libname_$(1)).lib flow/lib_check.py
+	$$(call run,python3 flow/lib_check.py sta $$< --cells $(SELFTEST_CELLS) --spec-dir tests/char --out build/libcheck/selftest_$(1)/sta)
+build/check/selftest_$(1)/interp.ok: build/lib/selftest__$(libname_$(1)).lib flow/lib_check.py $(CHAR_CODE)
+	+$$(call run,python3 flow/lib_check.py interp $$< --corner $(1) --cells $(SELFTEST_CELLS) --spec-dir tests/char --out build/libcheck/selftest_$(1)/interp \
+	  --netlist standin_detmux=tests/char/standin_detmux.sp:$$(subst $$(space),:,$$(st_nets_standin_detmux)) \
+	  --netlist standin_plat=tests/char/standin_plat.sp:$$(subst $$(space),:,$$(st_nets_standin_plat)) \
+	  --netlist standin_pdet=tests/char/standin_pdet.sp:$$(subst $$(space),:,$$(st_nets_standin_pdet)) \
+	  --netlist rebank_dpgen_1=build/draft/ext/rebank_dpgen_1.pex.spice)
+endef
+space := $(subst ,, )
+$(foreach k,$(ALL_CORNERS),$(eval $(call selftest_rule,$(k))))
+.PRECIOUS: build/draft/gds/rebank_dpgen_1.gds build/draft/ext/rebank_dpgen_1.pex.spice \
+           $(foreach k,$(ALL_CORNERS),build/char/standin_%/$(k).json build/char/draft_dpgen/$(k).json)

@@ -343,13 +343,14 @@ def sta_netlist(cellg, spec):
     cls = spec.get("lib_class")
     clk = spec.get("lib_clock")
     t = []
-    if cls == "combinational" or clk is None:
+    if cls in ("combinational", "pulsegen") or clk is None:
+        # a pulse generator is timed as a data path CLK -> P (a clock on CLK would make P clock network)
         t.append("create_clock -name vclk -period 10")
         ck = "vclk"
     else:
         t.append("create_clock -name clk -period 10 [get_ports %s]" % clk)
         ck = "clk"
-    others = [p for p in ins if p != clk]
+    others = [p for p in ins if p != clk or ck == "vclk"]
     if others:
         t.append("set_input_delay 1 -clock %s [get_ports {%s}]" % (ck, " ".join(others)))
     t.append("set_output_delay 1 -clock %s [get_ports {%s}]" % (ck, " ".join(outs)))
@@ -471,6 +472,7 @@ def main():
     s = sub.add_parser("interp"); s.add_argument("lib"); s.add_argument("--corner", required=True)
     s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
     s.add_argument("--out", default="build/libcheck/interp")
+    s.add_argument("--netlist", action="append", default=[], help="CELL=file1:file2 (default build/ext/CELL/CELL.pex.spice)")
     s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
     s.add_argument("--kind", choices=("delay", "timing", "number"), required=True); s.add_argument("--cells", nargs="*")
     s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
@@ -479,7 +481,11 @@ def main():
     if a.cmd == "sta":
         return 0 if check_sta(a.lib, a.cells, a.spec_dir, a.out) else 1
     if a.cmd == "interp":
-        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out) else 1
+        nets = {}
+        for x in a.netlist:
+            c, fs = x.split("=", 1)
+            nets[c] = fs.split(":")
+        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out, nets) else 1
     if a.cmd == "damage":
         damage(a.lib, a.out, a.kind, a.cells)
         return 0

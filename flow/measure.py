@@ -8,8 +8,10 @@ A cell is described by data (cells/<cell>/<cell>.spec, `key = value`; see flow/R
   pulsegen:      lib_clock, lib_clock_edges = rise|fall|both, lib_pulse (high pulse after every active edge),
                  lib_pulse_complement (optional output, always !pulse)
   any sequential class: lib_clock_complement = <pin driven as !clock in every run> (e.g. PB of a pulse latch)
-  lib_max_load = largest table load (default 160f); lib_half_period = base clock phase of the
-  constraint searches (default 2n; grows with the slews of each point).
+  lib_max_load = largest table load (default 160f; lib_max_load_<OUT> for one output);
+  lib_half_period = base clock phase of the constraint searches (default 2n; grows with the slews);
+  lib_settle = time the cell stays busy inside after an input edge at tt (e.g. an internal pulse;
+  default 0.4n for sequential cells, 1.2n for pulse generators; doubled automatically if short).
 
 Functions (each returns plain dicts; times s, capacitances F, energies J, power W):
   tables(cell, corner, slews, loads)            NLDM delay/transition/energy tables of every arc, pin
@@ -94,6 +96,8 @@ class Cell:
         self.max_load = si(sp.get("lib_max_load", "160f"))
         self.max_loads = {o: si(sp.get("lib_max_load_" + o, sp.get("lib_max_load", "160f"))) for o in self.outputs}
         self.half_period = si(sp.get("lib_half_period", "2n"))
+        self.settle = si(sp.get("lib_settle", "0"))
+        self.corner_factor = 1.0                  # set by constraints()/activity_energy() for a corner
         self.funcs = {}
         need = []
         if self.cls == "combinational":
@@ -202,7 +206,7 @@ class Seq:
             return d
         return {c.q: self.q}
 
-    def event(self, pin, level, slew, length, **meta):
+    def event(self, pin, level, slew, length, full=False, **meta):
         """toggle `pin` to `level` in a new slot of `length`; records and returns the event dict."""
         c = self.c
         lead = slew / 1.2 + 0.1e-9
@@ -220,6 +224,8 @@ class Seq:
                 self.q = self.lv[c.data]
         self._settle_model()
         after = self.expected()
+        if after == before and not full and getattr(self, "quiet", None) is not None and c.cls != "pulsegen":
+            length = min(length, slew / 0.6 + 0.1e-9 + self.quiet)
         ev = dict(meta, pin=pin, dir="rise" if level > was else "fall", slew=slew, t50=t50,
                   start=self.t, end=self.t + length, before=before, after=after)
         self.events.append(ev)
@@ -234,24 +240,27 @@ class Seq:
 def settle_guess(cell, corner, cmax):
     """time after an input ramp for the outputs to settle with load cmax (checked afterwards: a slot
     that ends unsettled makes tables() double it and run again)."""
-    t = 0.3e-9 + 30e3 * cmax + (0.4e-9 if cell.cls != "combinational" else 0)
-    lib, temp = ngdeck.CORNERS[corner][:2]
-    return t * (1.8 if lib == "ss" else 1.0)
+    t = 0.3e-9 + 30e3 * cmax + max({"combinational": 0, "pulsegen": 1.2e-9}.get(cell.cls, 0.4e-9), cell.settle)
+    return t * corner_factor(corner)
 
 
-def plan_events(cell, slews, settle):
-    """the stimulus of a table deck: list of events (dicts) for each slew index."""
+def corner_factor(corner):
+    """how much slower than tt a corner may be, for time windows (checked afterwards, never trusted)."""
+    return 1.8 if ngdeck.CORNERS[corner][0] == "ss" else 1.0
+
+
+def plan_events(cell, slews, settle, quiet=None):
+    """the stimulus of a table deck: list of events (dicts) for each slew index.  Slots where no output
+    moves last only `quiet` after the ramp (the cell's inside still settles; the load does not)."""
     s = Seq(cell)
+    s.quiet = quiet
     c = cell
     # a known start: the stored bit is written to 0 before anything is measured (the DC operating
     # point of a bistable cell is either state)
     Ls = INIT_SLEW / 0.6 + 0.1e-9 + settle
-    if c.cls == "flipflop":
+    if c.cls in ("flipflop", "latch"):              # full slots: the real Q may move here
         for _ in range(2):
-            s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
-    elif c.cls == "latch":
-        s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
-        s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set")
+            s.event(c.clock, 1 - s.lv[c.clock], INIT_SLEW, Ls, role="set", full=True)
     for j, sl in enumerate(slews):
         L = sl / 0.6 + 0.1e-9 + settle
         if c.cls == "combinational":
@@ -268,48 +277,28 @@ def plan_events(cell, slews, settle):
                     role = "arc" if switching else "pin"
                     s.event(i, 1, sl, L, role=role, j=j, when=vals)
                     s.event(i, 0, sl, L, role=role, j=j, when=vals)
-        elif c.cls == "flipflop":
-            d, clk = c.data, c.clock
-
-            def edge(kind, target):
-                """clock edge `kind` capturing `target` (None: no data change, Q stays)."""
-                lvl = 1 if kind == "rise" else 0
-                if s.lv[clk] == lvl:                      # take the other edge first, without a Q change
-                    if ("fall" if lvl else "rise") in c.edges and s.lv[d] != s.q:
-                        s.event(d, s.q, sl, L, role="din", j=j)
-                    s.event(clk, 1 - lvl, sl, L, role="clk", j=j)
-                want = s.q if target is None or kind not in c.edges else target
-                if s.lv[d] != want:
-                    s.event(d, want, sl, L, role="din", j=j)
-                s.event(clk, lvl, sl, L, role="arc" if want != s.q and kind in c.edges else "clk", j=j)
-
-            for e in c.edges:
-                edge(e, 1 - s.q)                          # Q changes one way
-                edge(e, 1 - s.q)                          # and back
-                edge(e, None)                             # the same edge without a Q change
-            for e in ("rise", "fall"):
-                if e not in c.edges:
-                    edge(e, None)
-            for _ in range(2):                            # D with the clock at rest (no Q change)
-                s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)
-        elif c.cls == "latch":
-            en, d = c.clock, c.data
-            on = 1 if c.active == "high" else 0
-
-            def close():
-                if s._open():
-                    s.event(en, 1 - on, sl, L, role="clk", j=j)
-            for _ in range(2):                            # opening edge with Q changing, both ways
-                close()
-                s.event(d, 1 - s.q, sl, L, role="din", j=j)
-                s.event(en, on, sl, L, role="arc", j=j)
-            s.event(d, 1 - s.lv[d], sl, L, role="arc", j=j)   # transparent: D -> Q, both ways
-            s.event(d, 1 - s.lv[d], sl, L, role="arc", j=j)
-            close()                                       # closing edge
-            s.event(en, on, sl, L, role="clk", j=j)       # opening without a Q change
-            close()
-            s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)   # D while closed
-            s.event(d, 1 - s.lv[d], sl, L, role="din", j=j)
+        elif c.cls in ("flipflop", "latch"):
+            # fixed sequences from (clock at rest, D=0, Q=0) back to it; the behavioural model decides
+            # which event moves Q (an arc) and which does not (input energy, capacitance).  "C" is the
+            # clock (latch: 1 = open), "D" the data.
+            if c.cls == "latch":
+                # D up (closed), open: Q up; close; D down (closed), open: Q down; D up, D down while
+                # open (D->Q both ways); close; open and close without a change
+                steps = "D1 C1 C0 D0 C1 D1 D0 C0 C1 C0"
+            elif len(c.edges) == 2:
+                # D up, rise: Q up; D down, fall: Q down; rise without change; D up, fall: Q up;
+                # D down, rise: Q down; fall without change
+                steps = "D1 C1 D0 C0 C1 D1 C0 D0 C1 C0"
+            else:
+                # D up, both clock edges (one captures: Q up); D down, both edges (Q down); both edges
+                # again without a change
+                steps = "D1 C1 C0 D0 C1 C0 C1 C0"
+            on = 0 if (c.cls == "latch" and c.active == "low") else 1
+            for st in steps.split():
+                pin = c.clock if st[0] == "C" else c.data
+                lvl = int(st[1]) if st[0] == "D" else (int(st[1]) if on else 1 - int(st[1]))
+                ev = s.event(pin, lvl, sl, L, role="?", j=j)
+                ev["role"] = "arc" if ev["after"] != ev["before"] else ("clk" if pin == c.clock else "din")
         elif c.cls == "pulsegen":
             clk = c.clock
             for e in ("rise", "fall"):
@@ -342,17 +331,15 @@ def _out_meas(deck, name, node, vdd, rising, t_from, t_to, t50, first=True, desc
 
 
 def tables(cell, corner, slews=KIT_SLEWS, loads=None, workdir=None, progress=None,
-           parts=((0, 2, 4e-12), (2, 4, 10e-12), (4, 99, 25e-12))):
+           parts=((0, 4, 50e-12), (4, 99, 50e-12))):
     """NLDM tables of every arc.  Returns dict:
       arcs: list of {from, to, kind (combinational|edge|pulse), from_dir, to_dir, when,
                      delay[j][k], transition[j][k], energy[j][k]}  (pulse arcs: first/second[_tr])
       pin_cap: {pin: {rise, fall}} (F), pin_energy: {pin: {rise: [j], fall: [j]}} (J, no output change)
     One instance per load, all driven by the same event sequence (every slew in turn).  The loads are
     split in decks run side by side (parts: load index from, to, largest time step): the small loads
-    (fast edges) with a fine time step and short slots, the large loads with a coarser step (their
-    edges are slow) and longer slots.  The .meas crossing times are interpolated between time points,
-    so the step bounds the error of fast edges: 4 ps kept 20-80 % times of 10-30 ps edges within
-    0.6 ps of a 1 ps run (inverter, tt).
+    with short slots, the large loads with long ones.  The time step comes from the truncation-error
+    control (ngdeck.TIMING_OPTIONS), not from the maximum step.
     Energies are internal energies: supply energy of the event minus 1/2 C_load vdd^2 per output
     transition on the external load (the kit's convention)."""
     if loads is None:
@@ -378,23 +365,27 @@ def tables(cell, corner, slews=KIT_SLEWS, loads=None, workdir=None, progress=Non
         built = []
         for pi, part in enumerate(parts):
             cmax = max(max(g[1].values()) for g in part)
-            seq = plan_events(cell, slews, settle_guess(cell, corner, cmax) * factor[pi])
+            seq = plan_events(cell, slews, settle_guess(cell, corner, cmax) * factor[pi],
+                              settle_guess(cell, corner, 0) * factor[pi])
             d = Deck("tables%d_%s_%s%s" % (pi, cell.name, corner, "_x%g" % factor[pi] if factor[pi] != 1 else ""),
                      corner, cell.netlists, seq.t + 0.2e-9, tmax=steps[pi],
                      title="NLDM tables of %s, load index %s" % (cell.name, " ".join(str(g[2]) for g in part)))
             meas = _table_meas(cell, d, seq, part, vdd)
             built.append((d, seq, part, meas))
-        res = run_decks([b[0] for b in built], workdir, progress)
+        res = run_decks([b[0] for b in built], workdir, progress, allow_missing=True)
         retry = False
         for pi, ((d, seq, part, meas), (vals, info)) in enumerate(zip(built, res)):
             bad = _unsettled(seq, part, vals, vdd)
+            if not bad and info.get("missing"):
+                raise DeckError(info["missing"])
             if bad:
                 if attempt == 3:
                     raise DeckError("%s %s: outputs not settled or wrong at the end of a slot even with %gx the "
                                     "settling time: %s (deck %s)" % (cell.name, corner, factor[pi], "; ".join(bad[:3]), d.name))
                 factor[pi] *= 2
                 retry = True
-                print("char: %s %s: %s: outputs not settled (%s); doubling the slot time" % (cell.name, corner, d.name, bad[0]),
+                print("char: %s %s: %s: not settled at the end of a slot (%s%s); doubling the slot time"
+                      % (cell.name, corner, d.name, bad[0], "; some .meas without a value" if info.get("missing") else ""),
                       file=__import__("sys").stderr)
         if not retry:
             break
@@ -416,8 +407,17 @@ def _table_meas(cell, d, seq, part, vdd):
             if ev["role"] == "set":
                 continue
             e_name = d.m("e%s" % pre, "integ i(%s) from=%s to=%s" % (vs, fmt_t(ev["start"]), fmt_t(ev["end"])))
+            # the same without the last 30 % of the time after the input ramp: internal nodes (a pulse)
+            # must be quiet by then
+            ramp_end = ev["t50"] + ev["slew"] / 1.2
+            d.m("f%s" % pre, "integ i(%s) from=%s to=%s" % (vs, fmt_t(ev["start"]),
+                                                          fmt_t(ev["end"] - 0.3 * (ev["end"] - ramp_end))))
             q_name = d.m("q%s" % pre, "integ i(vin_%s_%s) from=%s to=%s" % (ev["pin"].lower(), tag,
                                                                              fmt_t(ev["start"]), fmt_t(ev["end"])))
+            if cell.cls != "combinational" and cell.clock_c and ev["pin"] == cell.clock:
+                # the complement pin moves with the clock: its own charge, for its capacitance
+                ev.setdefault("qc", {})[tag] = d.m("qc%s" % pre, "integ i(vin_%s_%s) from=%s to=%s" % (
+                    cell.clock_c.lower(), tag, fmt_t(ev["start"]), fmt_t(ev["end"])))
             outs = {}
             t_from, t_to = ev["t50"] - ev["slew"] / 1.2 - 0.05e-9, ev["end"] - 0.02e-9
             what = lambda o: "%s after %s %s (slew %.4g ns; loads %s)" % (
@@ -440,10 +440,17 @@ def _table_meas(cell, d, seq, part, vdd):
 
 
 def _unsettled(seq, part, vals, vdd):
+    """outputs within SETTLED of their rail at the end of every slot, and the supply energy of the last
+    30 % of the time after the input ramp below 3 % of the slot's energy (+0.2 fJ): nothing inside is
+    still switching."""
     bad = []
     for (g, load, k) in part:
         tag = "%s%d" % (g.lower(), k)
         for ei, ev in enumerate(seq.events):
+            e, f = vals.get("e%s_%d" % (tag, ei)), vals.get("f%s_%d" % (tag, ei))
+            if e is not None and f is not None and abs(e - f) * vdd > 0.03 * abs(e * vdd) + 0.2e-15:
+                bad.append("supply still delivering %.3g fJ at the end of the slot after %s %s (%.3g fJ in all)"
+                           % (abs(e - f) * vdd * 1e15, ev["pin"], ev["dir"], abs(e) * vdd * 1e15))
             for o, v in ev["after"].items():
                 x = vals.get("s%s_%d_%s" % (tag, ei, o.lower()))
                 if x is None or abs(x - v * vdd) > SETTLED * vdd:
@@ -465,6 +472,10 @@ def _collect_tables(cell, corner, slews, loads, vdd, built, res):
             if g in ("L", "P") and k == 0 and j == jm:
                 quiet = ev["role"] in ("clk", "din", "pin")
                 cq.setdefault((ev["pin"], ev["dir"]), []).append((quiet, abs(vals[q_name]) / vdd))
+                qc = ev.get("qc", {}).get("%s%d" % (g.lower(), k))
+                if qc:
+                    cdir = "fall" if ev["dir"] == "rise" else "rise"
+                    cq.setdefault((cell.clock_c, cdir), []).append((quiet, abs(vals[qc]) / vdd))
             if ev["role"] in ("clk", "din", "pin"):
                 if g in ("L", "P") and k == 0:
                     pin_e.setdefault(ev["pin"], {}).setdefault(ev["dir"], {}).setdefault(j, []).append(internal)
@@ -555,7 +566,10 @@ def _constraint_points(cell, slews3):
 
 
 def _hp(cell, ds, cs):
-    return cell.half_period + 2.0 * (ds + cs)
+    """clock phase of a constraint trial: the spec's lib_half_period (or 1.6x the cell's settle time, if
+    longer), x1.8 at the slow corners (as the settle time), plus room for both ramps."""
+    base = max(cell.half_period, 1.6 * max(cell.settle, {"pulsegen": 1.2e-9}.get(cell.cls, 0.4e-9)))
+    return base * cell.corner_factor + 2.0 * (ds + cs)
 
 
 def _x_range(cell, pt, slews3):
@@ -641,7 +655,7 @@ class _Runner:
             self.data_edge(t_d, v, ds)
             self.clock_edge(t_c, 1 - on, cs)
             self.data_edge(t_c + x, nv, ds)
-            s.t = t_c + 0.9 * H
+            s.t = max(t_c + 0.9 * H, t_c + x + ds / 1.2 + 0.2e-9)
             return Experiment(point=pt, x=x, t_ref=t_d, out=c.q, v=v, w_from=t_o, w_to=s.t - 0.1e-9,
                               t_sample=s.t - 0.1e-9)
         # flipflop: clock edges every H from T + H; D = !v before the init capture
@@ -693,12 +707,15 @@ class _Runner:
             self.data_edge(t_e - 0.9 * H, v, ds)
             self.data_edge(t_e + x, nv, ds)
         self.clock_edge(t_e, 1 - pre, cs)
-        s.t = t_e + 0.9 * H
+        s.t = max(t_e + 0.9 * H, t_e + x + ds / 1.2 + 0.2e-9)
         return Experiment(point=pt, x=x, t_ref=t_e, out=c.q, v=v, w_from=t_e - 0.05e-9,
                           w_to=s.t - 0.1e-9, t_sample=s.t - 0.1e-9)
 
 
-def _sweep_decks(cell, corner, trials, slews3, tag, parts=1, tmax=100e-12):
+SWEEP_OPTIONS = "reltol=1e-4 trtol=1"
+
+
+def _sweep_decks(cell, corner, trials, slews3, tag, parts=2, tmax=200e-12):
     """trials: list of (pt, x).  Returns decks and experiment lists (fixed chunking: deterministic)."""
     decks = []
     vdd = ngdeck.CORNERS[corner][2]
@@ -706,8 +723,11 @@ def _sweep_decks(cell, corner, trials, slews3, tag, parts=1, tmax=100e-12):
     for ci in range(0, len(trials), chunk):
         r = _Runner(cell)
         exps = [r.experiment(pt, x, slews3) for pt, x in trials[ci:ci + chunk]]
+        # a looser error control than the tables (SWEEP_OPTIONS): on standin_pdet it moved the trial delays
+        # by 0.6 ps on average (4.5 ps at most) against reltol=3e-5, at 0.7x the time; the default
+        # (1e-3, trtol 7) moved them by 30 ps on average
         d = Deck("%s_%s_%s_%d" % (tag, cell.name, corner, ci // chunk), corner, cell.netlists, r.seq.t + 0.1e-9,
-                 tmax=tmax, title="constraint sweep of %s" % cell.name)
+                 tmax=tmax, title="constraint sweep of %s" % cell.name, options=SWEEP_OPTIONS)
         nets = {p: p.lower() + "_s" for p in cell.inputs + cell.outputs}
         cell.instance(d, "s", nets, {o: cell.max_loads[o] / 32.0 for o in cell.outputs})
         for p in cell.inputs:
@@ -741,13 +761,14 @@ def _evaluate(cell, corner, decks, results):
     return out
 
 
-def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=None, rounds=(8, 4, 4, 4)):
+def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=None, rounds=(5, 4, 4, 4)):
     """setup/hold/min pulse width by pass/fail sweeps.  A trial passes if the output ends at the right
     rail and its last 50 % crossing comes no later than PUSHOUT x the nominal delay (the delay at the
     largest offset of round 1, which must pass).  Each round puts n points strictly inside the bracket
     (last fail, first pass) of the previous one; the constraint is then interpolated on the delay
     between the final bracket ends (or the passing end, if the failing end never switched)."""
     workdir = workdir or "build/char/%s/%s" % (cell.name, corner)
+    cell.corner_factor = corner_factor(corner)
     pts = _constraint_points(cell, slews3)
     nominal, hist, bracket = {}, {p: [] for p in pts}, {}
     for r, n in enumerate(rounds):
@@ -773,9 +794,10 @@ def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=No
             if r == 0:
                 top = h[-1]
                 if top[1] is None:
-                    raise DeckError("%s %s: %s %s %s: no capture even at the largest offset %.3g ns "
+                    raise DeckError("%s %s: %s %s%s: no capture even at the largest offset %.3g ns "
                                     "(the cell does not work in this experiment, or lib_half_period is too short)"
-                                    % (cell.name, corner, p[0], p[1], "D%s" % ("rise" if p[2] else "fall"), top[0] * 1e9))
+                                    % (cell.name, corner, p[0], p[1], "" if p[0] == "mpw" else " D%s" % ("rise" if p[2] else "fall"),
+                                       top[0] * 1e9))
                 nominal[p] = top[1]
             lim = PUSHOUT * nominal[p]
             passed = [m is not None and m <= lim for x, m in h]
@@ -894,8 +916,20 @@ def leakage(cell, corner, workdir=None, progress=None, hold=200e-6):
 # ---- one arc at one point (interpolation check) ---------------------------------------------------
 def arc_point(cell, corner, pin, out, slew, load, workdir=None, progress=None):
     """delay/transition of every arc event pin -> out at one (slew, load): reuses the table machinery
-    with a single slew and a single load.  Returns {(from_dir, to_dir or 'first'/'second'): (delay, tr)}."""
-    t = tables(cell, corner, slews=[slew], loads=[load], workdir=workdir, progress=progress)
+    with a single slew and a single load on `out`.  The other outputs get the load they had in the
+    tables: a pulse generator's other output its middle load, any other cell's the same geometric
+    position on its own axis (between load points 4 and 5, like the checked load).
+    Returns {(from_dir, to_dir or 'first'/'second'): (delay, tr)}."""
+    loads = {}
+    for o in cell.outputs:
+        ax = load_axis(cell.max_loads[o])
+        if o == out:
+            loads[o] = [load]
+        elif cell.cls == "pulsegen":
+            loads[o] = [ax[len(ax) // 2]]
+        else:
+            loads[o] = [(ax[3] * ax[4]) ** 0.5]
+    t = tables(cell, corner, slews=[slew], loads=loads, workdir=workdir, progress=progress)
     res = {}
     for a in t["arcs"]:
         if a["from"] != pin or a["to"] != out:
@@ -919,7 +953,7 @@ def clk_to_q(cell, corner, slew=0.05e-9, load=5e-15, workdir=None):
     return {"%s->%s" % k: {"delay": v[0], "transition": v[1]} for k, v in sorted(r.items())}
 
 
-def setup_hold(cell, corner, slew=0.05e-9, workdir=None, rounds=(8, 4, 4, 4)):
+def setup_hold(cell, corner, slew=0.05e-9, workdir=None, rounds=(5, 4, 4, 4)):
     """setup and hold for every active edge and data direction at one (data, clock) slew."""
     r = constraints(cell, corner, slews3=[slew], workdir=workdir, rounds=rounds)
     out = {}
@@ -941,6 +975,7 @@ def activity_energy(cell, corner, n_cycles=8, period=None, slew=0.05e-9, load=5e
     data bit at twice the clock rate)."""
     c = cell
     vdd = ngdeck.CORNERS[corner][2]
+    c.corner_factor = corner_factor(corner)
     period = (period or 4 * _hp(c, slew, slew)) / clock_rate_factor
     act = c.edges if c.cls == "flipflop" else ["rise"]
     import random

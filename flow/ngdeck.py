@@ -35,6 +35,11 @@ CORNERS = {
 HERE = os.path.dirname(os.path.abspath(__file__))
 CODE_FILES = ("ngdeck.py", "measure.py", "char.py")
 CACHE_DIR = os.environ.get("CHAR_CACHE", "build/char/cache")
+# Time steps are set by the truncation-error control, tightened (the defaults are reltol=1e-3, trtol=7):
+# on dfxtp_1 CLK->Q (0.5-3.4 fF) this put 50 % crossings within 0.2 ps and 20-80 % times within 2.4 %
+# of a 1 ps fixed-step run with a quarter of the time points of a 4 ps maximum step, and quiet stretches
+# cost almost nothing (the points did not change between a 200 ps and a 1 ns maximum step).
+TIMING_OPTIONS = "reltol=3e-5 trtol=1"
 
 
 class DeckError(Exception):
@@ -93,8 +98,7 @@ class Deck:
         L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, MODELS),
              ".lib %s %s" % (MODELS, lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
         L += [".include %s" % f for f in self.includes]
-        if self.options:
-            L.append(".options %s" % self.options)
+        L.append(".options %s" % (self.options if self.options is not None else TIMING_OPTIONS))
         L += self.lines + self.meas
         # tstep 10p (print step only with -b), tmax bounds the internal step
         L.append(".tran 10p %s 0 %s" % (fmt_t(self.tstop), fmt_t(self.tmax)))
@@ -111,14 +115,30 @@ class Deck:
         h.update(MODELS.encode() + _CODE_HASH.encode())
         return h.hexdigest()
 
-    def run(self, workdir, log=None):
-        """run (or fetch from the cache); returns (values dict, info dict with wall_s, cached)."""
+    def missing_error(self, values):
+        bad = sorted(n for n in self.required if n not in values)
+        if not bad:
+            return None
+        said = list(dict.fromkeys(self.desc[n] for n in bad if n in self.desc))
+        return "%d required .meas failed (%s)%s" % (len(bad), ", ".join(bad[:4]), ": " + "; ".join(said[:3]) if said else "")
+
+    def run(self, workdir, log=None, allow_missing=False):
+        """run (or fetch from the cache); returns (values dict, info dict with wall_s, cached, missing).
+        A failed required .meas raises DeckError, unless allow_missing: then info['missing'] says it
+        and the caller must raise (after looking at the values that did come out)."""
         key = self.key()
         cpath = os.path.join(CACHE_DIR, key[:2], key + ".json")
+        dpath = os.path.join(workdir, self.name + ".sp")
+        lpath = os.path.join(workdir, self.name + ".log")
         if os.path.exists(cpath):
             try:
                 d = json.load(open(cpath))
-                return d["values"], {"wall_s": d["wall_s"], "cached": True, "deck": self.name}
+                values = d["values"]
+                miss = self.missing_error(values)
+                if miss and not allow_missing:
+                    raise DeckError("%s: %s (cached result; deck %s)" % (self.name, miss, dpath))
+                return values, {"wall_s": d["wall_s"], "cached": True, "deck": self.name,
+                                "missing": miss and "%s: %s (deck %s, log %s)" % (self.name, miss, dpath, lpath)}
             except (ValueError, KeyError):
                 pass                                    # unreadable entry: run again
         if shutil.which("ngspice") is None:
@@ -127,8 +147,6 @@ class Deck:
         spi = os.path.join(workdir, ".spiceinit")
         if not os.path.exists(spi):
             shutil.copy(SPINIT, spi)
-        dpath = os.path.join(workdir, self.name + ".sp")
-        lpath = os.path.join(workdir, self.name + ".log")
         open(dpath, "w").write(self.text())
         env = dict(os.environ, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1", TMPDIR="/tmp")
         t0 = time.time()
@@ -147,18 +165,17 @@ class Deck:
                 errs.append(line.strip()[:160])
         if "simulation interrupted" in out or "Transient solution failed" in out or "timestep too small" in out.lower():
             errs.append("transient failed")
-        bad = sorted(n for n in self.required if n not in values)
-        if bad:
-            said = list(dict.fromkeys(self.desc[n] for n in bad if n in self.desc))
-            errs.append("%d required .meas failed (%s)%s" % (len(bad), ", ".join(bad[:4]),
-                                                              ": " + "; ".join(said[:3]) if said else ""))
+        miss = self.missing_error(values)
+        if miss and not allow_missing:
+            errs.append(miss)
         if errs:
             raise DeckError("%s: %s (deck %s, log %s)" % (self.name, "; ".join(errs[:4]), dpath, lpath))
         os.makedirs(os.path.dirname(cpath), exist_ok=True)
         tmp = cpath + ".tmp%d" % os.getpid()
         json.dump({"deck": self.name, "wall_s": round(wall, 2), "values": values}, open(tmp, "w"))
         os.replace(tmp, cpath)
-        return values, {"wall_s": wall, "cached": False, "deck": self.name}
+        return values, {"wall_s": wall, "cached": False, "deck": self.name,
+                        "missing": miss and "%s: %s (deck %s, log %s)" % (self.name, miss, dpath, lpath)}
 
 
 def parse_log(out):
@@ -229,7 +246,7 @@ def jobserver(jobs=None):
     return _JS
 
 
-def run_decks(decks, workdir, progress=None):
+def run_decks(decks, workdir, progress=None, allow_missing=False):
     """run several decks concurrently (jobserver-limited); returns list of (values, info) in order.
     Raises the first DeckError after all runs ended."""
     js = jobserver()
@@ -239,7 +256,7 @@ def run_decks(decks, workdir, progress=None):
     def one(i, d):
         rel = js.acquire()
         try:
-            res[i] = d.run(workdir)
+            res[i] = d.run(workdir, allow_missing=allow_missing)
             if progress:
                 progress(d, res[i][1])
         except DeckError as e:

@@ -1,0 +1,147 @@
+# Characterization and Liberty (flow/char.mk, char.py, measure.py, ngdeck.py, liberty.py, lib_check.py)
+
+```sh
+make -j$(nproc) lib          # every cell in cells/*/ at tt and ss -> lib/rebank__tt_027C_1v80.lib, lib/rebank__ss_125C_1v60.lib
+make -j$(nproc) corners      # all six: + ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
+make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (default tt ss), stamps in build/check/lib_<corner>/
+make -j$(nproc) char-kit     # kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md
+make -j$(nproc) char-selftest  # the sequential classes on stand-ins (tests/char) until the pulse cells exist
+python3 flow/char.py CELL CORNER [--spec S] [--netlist N...] [--out J] [--jobs N]   # one cell, one corner
+```
+
+Inputs of a cell C: `build/ext/C/C.pex.spice` (Magic extraction with parasitic C, made by
+`make -f flow/checks.mk build/check/C/ext.ok`; port order = the CDL's `.subckt` line), `cells/C/C.spec`,
+`lef/C.lef` (area).  Outputs: `build/char/C/<corner>.json` (all numbers, SI units), `build/lib/*.lib`;
+`make lib` copies changed files to `lib/` (commit them).  Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+`.param mc_mm_switch=0`; corners as in flow/sim.py (tt 27 C 1.80 V, ss 125 C 1.60 V, ff -40 C 1.95 V,
+ssn40 = ss -40 C 1.60 V, fs/sf 27 C 1.80 V).  The model set and corner are named in every Liberty header.
+
+## The spec keys (no code per cell)
+
+| key | value | used by |
+|---|---|---|
+| `lib_class` | `combinational`, `latch`, `flipflop`, `pulsegen` | all |
+| `lib_function_<OUT>` | Boolean expression over the inputs (`! ~ & \| ^ ( )`) | combinational |
+| `lib_clock` | the clock pin (a latch: its enable) | latch, flipflop, pulsegen |
+| `lib_clock_active` | `high` (default) or `low`: the level at which a latch is transparent | latch |
+| `lib_clock_edges` | `rise` (default), `fall`, `both` | flipflop, pulsegen |
+| `lib_clock_complement` | a pin always driven as the complement of `lib_clock` (same time, same slew) | latch, flipflop |
+| `lib_data`, `lib_q` | data input, stored-value output | latch, flipflop |
+| `lib_pulse`, `lib_pulse_complement` | pulse output (high for a while after every active clock edge), its complement | pulsegen |
+| `lib_max_load`, `lib_max_load_<OUT>` | largest table load (default 160f); the axis is 7 loads from max/320 to max, geometric | all |
+| `lib_settle` | how long the cell stays busy inside after an input edge at tt (e.g. an internal pulse); sizes the table slots and the constraint trials (x1.8 at ss); too short costs a rerun (the flow doubles it) | optional |
+| `lib_half_period` | base clock phase of a constraint trial (default 2n) | optional |
+| `lib_dont_use` | `true`: `dont_use : true` in the Liberty | optional |
+| `lib_area` | area in um2 when there is no LEF (stand-ins only) | optional |
+
+The pulse family, as designed in (tested on the stand-ins in tests/char):
+
+```
+# rebank_plat_1/_2: pulse-gated transparent latch, transparent while P = 1, PB = !P
+lib_class = latch
+lib_clock = P
+lib_clock_active = high
+lib_clock_complement = PB
+lib_data = D
+lib_q = Q
+lib_max_load = 160f            # 320f for _2
+
+# rebank_detff_1/_2: double-edge-triggered flip-flop
+lib_class = flipflop
+lib_clock = CLK
+lib_clock_edges = both
+lib_data = D
+lib_q = Q
+lib_settle = 1.6n              # the internal pulse (measure it: the first run says if it was short)
+lib_dont_use = true            # synthesis must not map plain flops onto it
+lib_max_load = 160f
+
+# rebank_dpgen_1/_2: pulse generator
+lib_class = pulsegen
+lib_clock = CLK
+lib_clock_edges = both
+lib_pulse = P
+lib_pulse_complement = PB
+lib_settle = 1.6n
+lib_dont_use = true
+lib_max_load = 20f             # what P can still pulse into (the draft: no full pulse at 40 fF, tt)
+lib_max_load_PB = 5f           # PB drives the P buffer: loading it kills the pulse
+```
+
+## What is measured, and how
+
+All runs are ngspice transients on the extracted netlist, batched: **one instance per load, all driven
+by one event sequence** that walks every input slew in turn (a deck per group of loads: small loads
+with short slots, large loads with long ones, side by side).  Each instance has its own VPWR source
+(energy) and its own input sources (input charge).  A slot ends only when every output is within 2 % of
+its rail and the supply delivered < 3 % of the slot's energy in the slot's last part; otherwise the flow
+doubles the slot time and runs again (so windows never cut an edge short).  Time steps come from the
+truncation-error control (`reltol=3e-5 trtol=1`), which kept 50 % crossings within 0.2 ps and 20-80 %
+times within 2.4 % of a 1 ps fixed-step run on dfxtp_1 at a quarter of the points of a 4 ps step (the
+default error control with a 50 ps step was 20 ps off).  Constraint trials use `reltol=1e-4 trtol=1`
+(trial delays within 0.6 ps on average, 4.5 ps at most, of the tighter setting, at 0.7x the time).
+
+- **Grid: 7 x 7** (input slew 0.01 ... 1.5 ns, the kit's axis; load max/320 ... max, geometric, the kit's
+  spacing).  Why 7 x 7 and not 5 x 5: the kit uses 7 x 7, so OpenSTA mixes our cells with kit cells on
+  the same ranges and our tables can be compared with the kit's point by point; delay is strongly
+  non-linear in slew at the small end, and with 5 points the geometric step grows to 3.5x (slew) and
+  4.2x (load), which roughly doubles the bilinear error (check (b) measured 0.0-4.6 % at the middle
+  of a 7 x 7 cell, the largest on the inverters' cell_fall, where 5 x 5 would come close to the 10 %
+  limit).  A 7 x 7 table costs little more than 5 x 5: the loads run in parallel instances and the
+  slews in one sequence.
+- **Delay** 50 % -> 50 %; **transition** 20 % -> 80 % (Liberty thresholds say so); arcs found from the
+  class: combinational (from the function: every input, every sensitizing state; the table keeps the
+  worst state), latch (enable opening -> Q: `rising_edge`; D -> Q while open: `combinational`),
+  flipflop (`rising_edge` and/or `falling_edge`), pulsegen (`combinational non_unate`: cell_rise = pulse
+  start, cell_fall = pulse end, worst of the two clock edges).
+- **Internal energy** (power tables): supply energy of the event's slot minus 1/2 C_load Vdd^2 per output
+  transition on the external load (the kit's convention; so fall_power goes negative at large loads).
+  Input pins: energy of edges that move no output (clock edges without a change, data edges with the
+  clock at rest).  Pulse generator: the whole clock event's energy sits on the pulse output's rise_power.
+- **Pin capacitance**: |input charge| / Vdd over edges that move no output (else over arc edges), at
+  slew 0.1225 ns and the smallest load; rise and fall separately.  A complement pin's own charge is
+  integrated during the clock's edges.
+- **Setup, hold, minimum pulse width** (3 x 3 tables over data slew x clock slew 0.01/0.5/1.5 ns; pulse
+  width over 3 clock slews): pass/fail trials run back to back on one instance, each writing !v first,
+  then testing the capture of v.  A trial passes if the output ends at v and its last 50 % crossing is no
+  later than 110 % of the nominal delay (measured at the largest offset, which must pass).  Search:
+  5 offsets over the range, then 3 rounds of 4 inside the bracket (last fail, first pass), then linear
+  interpolation of the delay to the 110 % point; brackets end at 5-20 ps.  A range that passes
+  everywhere, or a point that never captures, is an error (raise `lib_half_period`), except a pulse
+  width that passes down to the narrowest full-swing pulse (slew/0.6), which is reported as that limit
+  (as the kit does).  Setup = data edge before the active (latch: closing) edge; hold = data leaving
+  after it (Liberty rise/fall_constraint = the data edge's direction).
+- **Leakage**: every stable state (inputs x stored bit) written, then held 200 us; the supply current at
+  the end (checked flat over the second half; internal nodes relax for tens of us after an edge) with
+  gear integration, gmin and abstol 1e-15.  `leakage_power` per state with `when`, `cell_leakage_power`
+  = mean.
+
+## Speed
+
+Decks are cached by content (sha256 of the deck text, the netlist bytes, the model path and
+ngdeck/measure/char.py) in build/char/cache: a rerun with nothing changed runs no ngspice, a changed
+netlist/spec/script reruns exactly the decks it changes.  `flow/char.py` takes extra parallel decks
+from make's jobserver (GNU make 4.4 fifo or pipe); alone it uses `--jobs`/`CHAR_JOBS`/all CPUs.
+Constraint rounds are fixed-size decks (results do not depend on -j).  Progress: one stderr line per
+deck (`build/char/C/K.json.progress.log` under make).
+
+## Checks (make lib-check, tests/run.sh stage `liberty`)
+
+- (a) `lib_check.py sta`: OpenSTA reads the Liberty and a generated one-instance Verilog per cell; the
+  timed paths must exist, go through the cell with a positive delay (flipflop/latch: clock -> Q, setup
+  and hold at D; a double-edge flop launches from both clock edges), with no Error/Warning.  Damaged
+  copy: every timing group removed -> must fail for every cell.
+- (b) `lib_check.py interp`: one arc per cell (first output, first timing group) re-simulated at the
+  geometric middle of slew points 4-5 and load points 4-5; cell_rise/fall and rise/fall_transition
+  within 10 % of the table's bilinear interpolation.
+- (c) `lib_check.py equal`: committed lib/ file == regenerated build/lib/ file, unified diff on failure.
+  Damaged copy: one number changed -> must fail.
+- (d) the (b) arc's cell_rise table halved, per cell -> (b) must fail on it by 40-60 %.
+
+## Reusable measurements (measure.py), for the side-by-side reports
+
+`tables`, `constraints`, `leakage`, `arc_point` (one arc at one point), `clk_to_q` (every active edge
+and Q direction), `setup_hold` (both edges, both data directions, one slew), `activity_energy` (supply,
+clock-driver and data-driver energy over 8 cycles with D idle / toggling every active edge / pseudo
+random; per clock edge, per captured bit; `clock_rate_factor=2` runs a single-edge flop at twice the
+clock rate = the data rate of a double-edge flop).  Each takes a `measure.Cell(name, spec, netlists)`.
