@@ -28,7 +28,7 @@ connectivity in Rust against the rule table (`rules.rs`, `check.rs`), and only t
 ## What lands where
 
 - `build/` (git-ignored): GDS, Magic views, generator stats, extraction, sign-off stamps and logs, simulations, test logs.
-- `lef/`, `lib/`, `reports/` (committed): the LEF views, Liberty files (none yet) and reports.
+- `lef/`, `lib/`, `reports/` (committed): the LEF views, Liberty files (`make lib`, see `flow/README-char.md`) and reports.
 - `cells/<cell>/`: the inputs of one cell (`<cell>.cdl`, `<cell>.spec`); a new folder is picked up with no code change.
 - `flow/`: the per-cell sign-off scripts and `flow/checks.mk` (see `flow/README.md`); `tests/`: the test runner and cases.
 

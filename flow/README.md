@@ -1,5 +1,7 @@
 # flow/: per-cell sign-off scripts
 
+Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
+
 Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
 the repository root. Everything a script writes goes under `build/`, which is git-ignored.
