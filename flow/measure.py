@@ -715,7 +715,7 @@ class _Runner:
 SWEEP_OPTIONS = "reltol=1e-4 trtol=1"
 
 
-def _sweep_decks(cell, corner, trials, slews3, tag, parts=2, tmax=200e-12):
+def _sweep_decks(cell, corner, trials, slews3, tag, parts=1, tmax=200e-12):
     """trials: list of (pt, x).  Returns decks and experiment lists (fixed chunking: deterministic)."""
     decks = []
     vdd = ngdeck.CORNERS[corner][2]

@@ -34,7 +34,7 @@ def cell_block(path, cell):
         depth += c == "{"
         depth -= c == "}"
         i += 1
-    return lib_check.parse('library ("x") {\n%s\n}\n' % text[m.start():i])
+    return lib_check.parse('library ("x") {\n%s\n}\n' % text[m.start():i]).find("cell")[0]
 
 
 def timing_values(cellg):
@@ -140,8 +140,15 @@ def main():
                             "x%d" % fac, pat, x["changes"], x["bits"], r["period"] * 1e9, x["cell_per_edge_J"] * 1e15,
                             x["cell_per_bit_J"] * 1e15, x["total_per_bit_J"] * 1e15))
                 L.append("")
-    L += ["Notes: a ratio far from 1 at ss is expected (combined model set against a kit Liberty at 100 C, see",
-          "/work/shared/notes/models.md); compare cells only with each other through one flow.", ""]
+    L += ["Notes:",
+          "- ss: ours is ss 125 C with the combined model set against the kit's ss 100 C Liberty; the combined set is",
+          "  known to be 12-18 % faster than the kit's Liberty at ss (/work/shared/notes/models.md).  Compare cells only",
+          "  with each other through one flow.",
+          "- Leakage at ss: the kit's ss_100C_1v60 Liberty is about 100x above both ngspice model sets (an operating",
+          "  point of inv_1, A = 0, tt: 0.13 pA at 27 C, 33.6 pA at 125 C with libs.tech/combined, 32.4 pA with",
+          "  libs.tech/ngspice), so that ratio says more about the kit's Liberty than about the flow.",
+          "- Setup/hold/pulse width: pass/fail with a 10 % delay pushout; the kit's own criterion is not documented",
+          "  in its Liberty beyond violation_delay_degrade_pct : 10.", ""]
     tmp = a.out + ".tmp"
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     open(tmp, "w").write("\n".join(L))
