@@ -41,11 +41,11 @@ lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp equal damage_interp
 # ---- one cell, one corner --------------------------------------------------------------------------
 define char_rule
 build/char/%/$(1).json: build/check/%/ext.ok cells/$$$$*/$$$$*.spec $(CHAR_CODE)
-	+@mkdir -p $$(@D); python3 flow/char.py $$* $(1) --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	+@mkdir -p $$(@D); python3 flow/char.py $$* $(1) --out $$@ 2> >(tee $$@.progress.log >&2) | tee $$@.log; \
 	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
 build/char/sky130_fd_sc_hd__%/$(1).json: build/check/sky130_fd_sc_hd__%/ext.ok flow/kitspec/sky130_fd_sc_hd__%.spec $(CHAR_CODE)
 	+@mkdir -p $$(@D); python3 flow/char.py sky130_fd_sc_hd__$$* $(1) --spec flow/kitspec/sky130_fd_sc_hd__$$*.spec \
-	  --out $$@ 2> $$@.progress.log | tee $$@.log; r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
+	  --out $$@ 2> >(tee $$@.progress.log >&2) | tee $$@.log; r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
 build/lib/rebank__$(libname_$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json lef/$(c).lef) flow/liberty.py
 	@mkdir -p $$(@D); python3 flow/liberty.py --corner $(1) --out $$@ $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json)
 endef
@@ -119,11 +119,11 @@ build/draft/ext/rebank_dpgen_1.pex.spice: build/draft/gds/rebank_dpgen_1.gds flo
 define selftest_rule
 build/char/standin_%/$(1).json: tests/char/standin_%.sp tests/char/standin_%.spec $$$$(st_nets_standin_$$$$*) $$$$(call st_ext,standin_$$$$*) $(CHAR_CODE)
 	+@mkdir -p $$(@D); python3 flow/char.py standin_$$* $(1) --spec tests/char/standin_$$*.spec \
-	  --netlist $$< $$(st_nets_standin_$$*) --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	  --netlist $$< $$(st_nets_standin_$$*) --out $$@ 2> >(tee $$@.progress.log >&2) | tee $$@.log; \
 	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
 build/char/draft_dpgen/$(1).json: build/draft/ext/rebank_dpgen_1.pex.spice tests/char/rebank_dpgen_1.spec $(CHAR_CODE)
 	+@mkdir -p $$(@D); python3 flow/char.py rebank_dpgen_1 $(1) --spec tests/char/rebank_dpgen_1.spec \
-	  --netlist $$< --out $$@ 2> $$@.progress.log | tee $$@.log; \
+	  --netlist $$< --out $$@ 2> >(tee $$@.progress.log >&2) | tee $$@.log; \
 	  r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
 build/lib/selftest__$(libname_$(1)).lib: $(foreach c,standin_detmux standin_plat draft_dpgen standin_pdet,build/char/$(c)/$(1).json) flow/liberty.py
 	@mkdir -p $$(@D); python3 flow/liberty.py --corner $(1) --name selftest__$(libname_$(1)) --lef-dir build/draft/lef --out $$@ $$(filter %.json,$$^)
