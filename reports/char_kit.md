@@ -28,7 +28,7 @@ setup/hold at 0.01 ns data and clock slews; min pulse width at 0.01 ns.  ratio =
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) fall_constraint | 37.7 | 37.4 | 1.01 |
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) rise_constraint | 207.1 | 194.9 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE cap | 1.98 | 1.75 | 1.13 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 183.8 | 177.5 | 1.04 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 183.7 | 177.5 | 1.04 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 251.2 | 236.0 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 358.5 | 338.2 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 36.5 | 36.4 | 1.00 |
@@ -80,7 +80,7 @@ cell = from VPWR; clock/data = energy delivered by the clock and data drivers.
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) fall_constraint | 89.8 | 80.7 | 1.11 |
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) rise_constraint | 339.0 | 426.8 | 0.79 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE cap | 1.95 | 1.64 | 1.19 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 314.0 | 398.3 | 0.79 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 314.2 | 398.3 | 0.79 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 408.9 | 453.8 | 0.90 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 556.9 | 682.9 | 0.82 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 56.6 | 67.1 | 0.84 |
