@@ -969,8 +969,8 @@ def activity_energy(cell, corner, n_cycles=8, period=None, slew=0.05e-9, load=5e
     Runs three patterns of n_cycles clock periods after a settling cycle:
       idle  - clock running, D constant;     toggle - D changes before every active edge (Q toggles each
       time);  random - a fixed pseudo-random bit per active edge.
-    Returns per pattern: energy per clock edge, per active edge, per captured bit, per bit that changed,
-    split into cell supply (VPWR), clock pin and data pin driver energies.  clock_rate_factor=2 runs a
+    Returns per pattern: energy per clock edge, per captured bit, split into the cell's supply (VPWR)
+    and what the clock and data drivers draw from their supplies (vdd x the charge they push in).  clock_rate_factor=2 runs a
     single-edge flop with the period halved, i.e. the same data rate as a double-edge flop (energy per
     data bit at twice the clock rate)."""
     c = cell
@@ -1015,16 +1015,19 @@ def activity_energy(cell, corner, n_cycles=8, period=None, slew=0.05e-9, load=5e
         for p in c.inputs:
             d.add("Vin_%s %s 0 %s" % (p.lower(), nets[p], s.waves[p].pwl()))
         d.m("ecell", "integ i(%s) from=%s to=%s" % (vs, fmt_t(t_start), fmt_t(t_stop)))
-        d.m("eclk", "integ i(vin_%s) from=%s to=%s" % (c.clock.lower(), fmt_t(t_start), fmt_t(t_stop)))
-        d.m("edat", "integ i(vin_%s) from=%s to=%s" % (c.data.lower(), fmt_t(t_start), fmt_t(t_stop)))
+        # a driver pays vdd x the charge it pushes into the pin (its own supply); the charge that
+        # comes back on the falling edge goes to its ground: integrate only the outgoing current
+        for nm, p in (("eclk", c.clock), ("edat", c.data)):
+            d.add("B%s q%s 0 v='max(0, -i(vin_%s))'" % (nm, nm, p.lower()))
+            d.m(nm, "integ v(q%s) from=%s to=%s" % (nm, fmt_t(t_start), fmt_t(t_stop)))
         decks.append(d)
         meta.append((name, len(edges_t), bits, changes))
     res = run_decks(decks, workdir or "build/char/%s/%s" % (c.name, corner))
     out = {"period": period, "slew": slew, "load": load, "cycles": n_cycles}
     for (name, n_edges, bits, changes), (vals, info) in zip(meta, res):
         ec = -vals["ecell"] * vdd
-        ek = -vals["eclk"] * vdd
-        ed = -vals["edat"] * vdd
+        ek = vals["eclk"] * vdd
+        ed = vals["edat"] * vdd
         out[name] = {"cell_J": ec, "clock_pin_J": ek, "data_pin_J": ed, "edges": n_edges, "bits": bits,
                      "changes": changes, "cell_per_edge_J": ec / n_edges, "cell_per_bit_J": ec / bits,
                      "total_per_bit_J": (ec + ek + ed) / bits}

@@ -129,7 +129,7 @@ def main():
                     continue
                 cell = measure.Cell(d["cell"], d["spec"]["path"], [n["path"] for n in d["netlists"]])
                 L += ["Energy with real data activity (measure.activity_energy): %s, %s, slew 50 ps, load 5 fF, 8 cycles;" % (d["cell"], corner),
-                      "cell = from VPWR; clock/data = energy delivered by the clock and data drivers.", "",
+                      "cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push into the pins.", "",
                       "| clock | pattern | period (ns) | cell per clock edge (fJ) | cell per captured bit (fJ) | cell+clock+data per bit (fJ) |",
                       "|---|---|---|---|---|---|"]
                 for fac in (1, 2):
