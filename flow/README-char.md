@@ -123,7 +123,23 @@ ngdeck/measure/char.py) in build/char/cache: a rerun with nothing changed runs n
 netlist/spec/script reruns exactly the decks it changes.  `flow/char.py` takes extra parallel decks
 from make's jobserver (GNU make 4.4 fifo or pipe); alone it uses `--jobs`/`CHAR_JOBS`/all CPUs.
 Constraint rounds are fixed-size decks (results do not depend on -j).  Progress: one stderr line per
-deck (`build/char/C/K.json.progress.log` under make).
+deck (also kept in `build/char/C/K.json.progress.log` under make).
+
+Measured with `taskset -c 0,1 make -j2 ...` from an empty cache, on this 8-CPU host while other sessions
+kept its load average at 5-13 (so these are upper bounds); CPU seconds per cell and corner:
+
+| cell (stand-in for) | transistors | tt | ss | decks |
+|---|---|---|---|---|
+| rebank_inv_1 / rebank_inv_2 | 2 / 4 | 21 / 23 s | 24 / 23 s | 3 |
+| standin_plat (rebank_plat_*) | 20 | 141 s | 123 s | 7 |
+| draft rebank_dpgen_1 (rebank_dpgen_*) | 13 | 76 s (with one slot doubling, since fixed by lib_settle) | 58 s | 7-8 |
+| standin_pdet (rebank_detff_*) | 31 | 276 s | 271 s | 7 |
+| standin_detmux (kit-cell DET) | 48 | 374 s | 379 s | 7 |
+
+Most of a sequential cell's time is the 4 rounds of constraint trials (pdet: 206 of 276 s; about 0.15 s
+per trial).  From the cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  For the planned
+8 cells at tt and ss that is about 2 x (2 x 22 + 2 x 130 + 2 x 67 + 2 x 275) = 2000 CPU s, some 16
+minutes on the 2-core CI machine at this host's speed, plus 5-10 s per cell and corner for check (b).
 
 ## Checks (make lib-check, tests/run.sh stage `liberty`)
 
