@@ -46,16 +46,16 @@ setup/hold at 0.01 ns data and clock slews; min pulse width at 0.01 ns.  ratio =
 | sky130_fd_sc_hd__inv_1 | leakage, mean of states (nW) | 0.001477 | 0.005327 | 0.28 |
 
 Energy with real data activity (measure.activity_energy): sky130_fd_sc_hd__dfxtp_1, tt, slew 50 ps, load 5 fF, 8 cycles;
-cell = from VPWR; clock/data = energy delivered by the clock and data drivers.
+cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push into the pins.
 
 | clock | pattern | period (ns) | cell per clock edge (fJ) | cell per captured bit (fJ) | cell+clock+data per bit (fJ) |
 |---|---|---|---|---|---|
-| x1 | idle (0 of 8 bits change) | 8.8 | 21.01 | 42.02 | 42.02 |
-| x1 | toggle (8 of 8 bits change) | 8.8 | 43.62 | 87.24 | 87.25 |
-| x1 | random (3 of 8 bits change) | 8.8 | 29.75 | 59.49 | 60.22 |
-| x2 | idle (0 of 8 bits change) | 4.4 | 21.01 | 42.02 | 42.02 |
-| x2 | toggle (8 of 8 bits change) | 4.4 | 43.60 | 87.20 | 87.21 |
-| x2 | random (3 of 8 bits change) | 4.4 | 29.73 | 59.46 | 60.21 |
+| x1 | idle (0 of 8 bits change) | 8.8 | 21.01 | 42.02 | 53.07 |
+| x1 | toggle (8 of 8 bits change) | 8.8 | 43.62 | 87.24 | 99.53 |
+| x1 | random (3 of 8 bits change) | 8.8 | 29.75 | 59.49 | 70.77 |
+| x2 | idle (0 of 8 bits change) | 4.4 | 21.01 | 42.02 | 51.05 |
+| x2 | toggle (8 of 8 bits change) | 4.4 | 43.60 | 87.20 | 98.85 |
+| x2 | random (3 of 8 bits change) | 4.4 | 29.73 | 59.47 | 69.75 |
 
 ## ss (ours: ss 125 C 1.60 V; kit: sky130_fd_sc_hd__ss_100C_1v60.lib)
 
@@ -98,16 +98,16 @@ cell = from VPWR; clock/data = energy delivered by the clock and data drivers.
 | sky130_fd_sc_hd__inv_1 | leakage, mean of states (nW) | 0.02637 | 4.026 | 0.01 |
 
 Energy with real data activity (measure.activity_energy): sky130_fd_sc_hd__dfxtp_1, ss, slew 50 ps, load 5 fF, 8 cycles;
-cell = from VPWR; clock/data = energy delivered by the clock and data drivers.
+cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push into the pins.
 
 | clock | pattern | period (ns) | cell per clock edge (fJ) | cell per captured bit (fJ) | cell+clock+data per bit (fJ) |
 |---|---|---|---|---|---|
-| x1 | idle (0 of 8 bits change) | 15.2 | 16.69 | 33.37 | 33.37 |
-| x1 | toggle (8 of 8 bits change) | 15.2 | 34.77 | 69.54 | 69.53 |
-| x1 | random (3 of 8 bits change) | 15.2 | 23.68 | 47.36 | 47.93 |
-| x2 | idle (0 of 8 bits change) | 7.6 | 16.69 | 33.37 | 33.37 |
-| x2 | toggle (8 of 8 bits change) | 7.6 | 34.75 | 69.49 | 69.48 |
-| x2 | random (3 of 8 bits change) | 7.6 | 23.67 | 47.35 | 47.91 |
+| x1 | idle (0 of 8 bits change) | 15.2 | 16.69 | 33.37 | 40.39 |
+| x1 | toggle (8 of 8 bits change) | 15.2 | 34.77 | 69.54 | 79.50 |
+| x1 | random (3 of 8 bits change) | 15.2 | 23.68 | 47.36 | 55.75 |
+| x2 | idle (0 of 8 bits change) | 7.6 | 16.69 | 33.37 | 40.12 |
+| x2 | toggle (8 of 8 bits change) | 7.6 | 34.75 | 69.49 | 78.77 |
+| x2 | random (3 of 8 bits change) | 7.6 | 23.67 | 47.35 | 55.22 |
 
 Notes:
 - ss: ours is ss 125 C with the combined model set against the kit's ss 100 C Liberty; the combined set is
