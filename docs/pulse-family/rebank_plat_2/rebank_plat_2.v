@@ -1,0 +1,29 @@
+// rebank_plat_2: pulse-gated transparent latch, drive 2.  Q follows D while P = 1 and PB = 0, holds while
+// P = 0 and PB = 1.  Any other P/PB pair (not complementary, X or Z) is outside the cell's use: Q keeps its
+// value only if it equals D, else becomes X.
+`timescale 1ns / 1ps
+`celldefine
+module rebank_plat_2 (
+`ifdef USE_POWER_PINS
+    input VPWR,
+    input VGND,
+    input VPB,
+    input VNB,
+`endif
+    input  D,
+    input  P,
+    input  PB,
+    output Q
+);
+    reg q;
+    always @(D or P or PB)
+        if (P === 1'b1 && PB === 1'b0) q = D;
+        else if (!(P === 1'b0 && PB === 1'b1) && q !== D) q = 1'bx;
+    buf (Q, q);
+    specify
+        (D => Q) = (0, 0);
+        (P => Q) = (0, 0);
+        (PB => Q) = (0, 0);
+    endspecify
+endmodule
+`endcelldefine
