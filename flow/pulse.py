@@ -3,48 +3,59 @@
 narrowest pulse at which the pulse latch still captures, over process corner x temperature x supply.
 
   python3 flow/pulse.py --dpgen NETLIST --plat NETLIST [options]          margin verdict (exit 1 if any <= 0)
-  python3 flow/pulse.py --sweep LABEL=NETLIST ... --plat NETLIST [options] pulse width / margin vs delay_l
-  python3 flow/pulse.py --sweep-l 0.5,0.8,1.0 --dpgen CDL --plat NETLIST   the same, CDL resolved per value
+  python3 flow/pulse.py --sweep LABEL=NETLIST ... --plat NETLIST [options] pulse width / margin per netlist
+  python3 flow/pulse.py --sweep-l 0.6,0.8,1.0 --dpgen CDL --plat NETLIST   the same, CDL resolved per delay_l
 
 NETLIST: a netlist holding the cell's .subckt: a schematic CDL whose {params} are resolved (flow/cdl_resolve.py,
-or the --sweep-l mode), or an extracted .pex.spice.  The cells are found by name (--dpgen-cell, --plat-cell;
-default: the only rebank_dpgen_* / rebank_plat_* subckt in the file).
-  --corners tt,ss,ff,sf,fs  --temps -40,27,125  --vdds 1.60,1.70,1.80,1.95   the grid (default: all of these)
-  --parasitics auto|est|none   auto (default): a netlist without device junction data (ad=) is a schematic and
-        gets the stated estimate below; an extracted one is used as it is.  est forces it, none disables it.
-  --spec SPEC   the dpgen spec holding the rated load (default: next to the netlist, else cells/C/, else
+or the --sweep-l mode, which resolves CDL with each value and the other parameters from its spec), or an
+extracted .pex.spice.  Cells are found by name (--dpgen-cell, --plat-cell; default: the only rebank_dpgen_* /
+rebank_plat_* subckt in the file) and instantiated by port name, so any port order works.
+  --corners tt,ss,ff,sf,fs  --temps=-40,27,125  --vdds 1.60,1.80,1.95   the grid (default: all of these; a
+        smaller grid is reported as PARTIAL, not a sign-off result; write --temps=-40,... with the '=')
+  --parasitics auto|est|none   auto (default): a netlist without device junction data (no ad=) is a schematic
+        and gets the stated estimate below; an extracted one is used as it is.  est forces it, none disables it.
+  --est-scale K   multiply the estimate's wiring capacitors by K (sensitivity: how much extraction may add)
+  --spec SPEC   the dpgen spec holding the rating (default: next to the netlist, else cells/C/, else
         docs/pulse-family/C/): load_latches (plat instances on P/PB), load_wire_ff (wire C on P and on PB),
-        clk_slew_ps (the largest CLK 20-80 % slew the rating covers).
-  -j N (default: CPUs)  --out DIR (default build/pulse)  --quiet (no progress lines)
+        clk_slew_ps (the slowest CLK 20-80 % slew covered), clk_phase_ps (the shortest CLK half period covered).
+  -j N (default: CPUs)  --out DIR (default build/pulse)  --quiet (no progress lines on stderr)
 
-What one grid point measures (ngspice, combined models, one deck per process corner, every temperature and
-supply of that corner inside the deck's control script so the models are parsed once):
- 1. Generator: four copies of the dpgen, clocked together (CLK low -> rises -> falls): {rated load, light load}
-    x {CLK slew 50 ps, clk_slew_ps}.  Rated load = load_latches plat instances (real gate load, D low) plus
-    load_wire_ff on P and on PB; light load = one plat instance and no wire (the detff's own case).  For each
-    copy and CLK edge: P's 50 % pulse width, CLK->P, the 20-80 % slews of P and PB and the PB-to-P edge skews;
-    the pulse must swing P above 90 % and PB below 10 % of the supply, and P/PB must be back at rest (and
-    quiet) before the next edge.
- 2. Latch: one capture harness per (copy, edge): two plat copies fed complementary pulses with exactly the
-    slews and skews measured in step 1 (tests/cases/pulse/latch.sp) and D from a drive-1 inverter; one must
-    capture a 0 over a stored 1, the other a 1 over a stored 0.  The minimum capture pulse (P's 50 % width) is
-    found by bisection (all harnesses in parallel, 10 halvings of [0, max(2 x pulse width, 300 ps)]), then
-    checked again at 1.25 x that width and at the generator's actual pulse width (a non-monotonic latch fails).
+What one grid point measures (ngspice, combined models, .param mc_mm_switch=0; per process corner one
+generator deck and one capture deck, every temperature and supply inside each deck's control script so the
+models (about 8 s) are parsed twice per corner; corners run in parallel):
+ 1. Generator (tests/cases/pulse/dpgen.sp): four copies of the dpgen, clocked together (CLK low, rises, falls
+    one clk_phase_ps later): {rated load, light load} x {CLK slew 50 ps, clk_slew_ps}.  Rated load =
+    load_latches instances of the plat (real gate load, D low) + load_wire_ff on P and on PB; light load = one
+    plat instance and no wire (the detff's own case).  For each copy and CLK edge: P's 50 % pulse width, CLK->P,
+    the 20-80 % slews of P and PB and the PB-to-P edge skews.  Flags (each one a failure): no pulse in the
+    edge's window; a pulse that does not end before the next edge; a runt (P below 90 % or PB above 10 % of
+    the supply); P/PB not at rest before the edge or at the window's end; P above half supply again after
+    its fall (extra pulse).
+ 2. Latch (tests/cases/pulse/latch.sp): one capture harness per (copy, edge), two plat copies fed
+    complementary pulses with exactly the slews and skews measured in step 1, D from a drive-1 inverter; one
+    must capture a 0 over a stored 1, the other a 1 over a stored 0 (and the wide write pulse before must
+    have stored the opposite value).  All harnesses run in the same transients: first at the generator's own
+    pulse width, then 6 halvings of [0, pulse width] (of [pw, 4 pw] if the real pulse was missed), then once
+    more at 1.25 x the result.  The minimum capture pulse is the narrowest width seen to capture (an upper
+    bound, within pw/64); missing the real pulse or failing at 1.25 x is a failure.
  3. Margin = pulse width - minimum capture pulse (ps), ratio = pulse width / minimum capture pulse; the point's
-    figure is the worst over copies and edges.
-Exit 0 if every margin is positive (and every measurement succeeded), 1 otherwise, 2 on bad input.
+    line shows the worst over copies and edges.
+Exit 0 if every margin is positive and nothing was flagged (and every deck ran), 1 otherwise, 2 on bad input
+or an interrupted run.  In the sweep modes the exit status is 0 once every netlist was evaluated (failing
+values are expected there); read the PULSE SWEEP line.
 
-Schematic parasitic estimate (--parasitics est), written into a copy of the netlist: every MOSFET gets
-junctions ad = as = 0.26 um x W, pd = ps = 2 x (W + 0.26 um) (a contacted diffusion, as Magic extracts for the
-kit's cells), and every net other than the supplies gets a capacitor to ground of 0.3 fF + 0.2 fF per device
-terminal on it (gate, drain or source); a net joining exactly two diffusions and nothing else (an uncontacted
-stack node) gets 0.05 fF.  Compared with the kit's dlxtp_1/dfxtp_1 as Magic extracts them, this is about equal
-or above on most nets (see docs/pulse-family-notes.md).
+Schematic parasitic estimate, written into a copy of the netlist: every MOSFET gets junctions ad = as =
+0.26 um x W, pd = ps = 2 x (W + 0.26 um) (a contacted diffusion, as Magic extracts the kit's cells), and every net
+other than the supplies gets a capacitor to ground of 0.3 fF + 0.2 fF per device terminal on it (gate, drain or
+source); a net joining exactly two diffusions and nothing else (an uncontacted stack node) gets 0.05 fF.  Against
+the kit's dlxtp_1/dfxtp_1 as Magic extracts them this is about equal or above on most nets
+(docs/pulse-family-notes.md).
 
-Results: one line per grid point, then PULSE WORST and PULSE VERDICT lines.  Per deck, OUT/<hash>/ holds
-deck.sp, ngspice.log and result.json, keyed by a content hash of the deck, the netlists, the templates and the
-model file (a cache hit costs nothing); the full table goes to OUT/<name>.tsv.  A deck is written into
-<hash>.tmp and renamed only when complete, so an interrupted run leaves nothing that looks finished.
+Results: one line per grid point, then PULSE WORST (smallest margin), PULSE LOWEST-RATIO, PULSE RANGE and
+PULSE VERDICT.  Per deck, OUT/<hash>/ holds deck.sp, ngspice.log and result.json, keyed by a content hash of
+the deck text (templates and settings included), the netlists and the model file's path/size/time, so a
+repeated run costs nothing; the full table goes to OUT/<dpgen>__<plat>[_est<K>][_<label>].tsv.  A deck runs in
+<hash>.<pid>.tmp and is renamed only when complete (an incomplete one becomes <hash>.failed and is never reused).
 """
 import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, signal, string, subprocess, sys, threading, time
 
@@ -59,7 +70,8 @@ TEMPS = [-40, 27, 125]
 VDDS = [1.60, 1.80, 1.95]
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB", "0"}
 FAST_CLK_SLEW = 50e-12
-# generator timing (s): CLK rises at T1, falls at T2, the window ends at T3
+# generator timing (s): CLK rises at T1, falls at T2 = T1 + the spec's clk_phase_ps, the window ends one
+# phase later (set_phase)
 T1, T2, T3 = 0.3e-9, 3.3e-9, 6.3e-9
 # capture harness timing (s): init write pulse, D change, test pulse start, settle time after the pulse
 TI, WI, TD, TP, SETTLE = 0.05e-9, 0.4e-9, 0.5e-9, 0.7e-9, 0.5e-9
@@ -68,6 +80,7 @@ TSTEP = 10e-12                  # transient step (also its largest internal step
 SENT = -1.0                     # sentinel: a .meas that failed leaves this value
 running = set()                 # ngspice processes, killed on interrupt
 lock = threading.Lock()
+INTERRUPTED = threading.Event()
 
 
 class Bad(Exception):
@@ -213,10 +226,14 @@ def find_spec(netlist, cell, given):
     for c in cands:
         if c and os.path.isfile(c):
             sp = read_spec(c)
-            miss = [k for k in ("load_latches", "load_wire_ff", "clk_slew_ps") if k not in sp]
+            miss = [k for k in ("load_latches", "load_wire_ff", "clk_slew_ps", "clk_phase_ps") if k not in sp]
             if miss:
-                raise Bad("spec %s lacks %s (the dpgen's rated load)" % (c, ", ".join(miss)))
-            return c, int(sp["load_latches"]), float(sp["load_wire_ff"]) * 1e-15, float(sp["clk_slew_ps"]) * 1e-12
+                raise Bad("spec %s lacks %s (the dpgen's rating)" % (c, ", ".join(miss)))
+            try:
+                return (c, int(sp["load_latches"]), float(sp["load_wire_ff"]) * 1e-15, float(sp["clk_slew_ps"]) * 1e-12,
+                        float(sp["clk_phase_ps"]) * 1e-12)
+            except ValueError as e:
+                raise Bad("spec %s: %s" % (c, e))
     raise Bad("no spec for %s (looked for %s); give --spec" % (cell, ", ".join(c for c in cands if c)))
 
 
@@ -250,6 +267,14 @@ def finish(L, S):
 
 
 WINDOWS = {1: (T1 - 0.25e-9, T2 - 0.3e-9), 2: (T2 - 0.25e-9, T3 - 0.05e-9)}   # CLK edge -> measuring window
+
+
+def set_phase(phase):
+    """CLK phase (half period) of the generator decks: the pulse must end, and P/PB be back at rest, before the
+    next edge (the window of an edge ends 0.3 ns (rise) or 0.05 ns (fall) before the next edge)"""
+    global T2, T3, WINDOWS
+    T2, T3 = T1 + phase, T1 + 2 * phase
+    WINDOWS = {1: (T1 - 0.25e-9, T2 - 0.3e-9), 2: (T2 - 0.25e-9, T3 - 0.05e-9)}
 
 
 def gen_values(pt, k):
@@ -305,8 +330,8 @@ def gen_point(pid, temp, vdd, conds):
             for nm, m in ms:
                 S += ["let %s = %g" % (nm, SENT), "meas tran %s %s" % (nm, m)]
                 out.append(nm)
-            # quiet after the pulse: from 5 fall slews after P's fall to the window's end P stays below half supply
-            S += ["let qa_%s = tpf_%s + 5*spf_%s + 20e-12" % (k, k, k), "let pq_%s = %g" % (k, SENT),
+            # quiet after the pulse: from 2 fall slews after P's fall to the window's end P stays below half supply
+            S += ["let qa_%s = tpf_%s + 2*spf_%s + 50e-12" % (k, k, k), "let pq_%s = %g" % (k, SENT),
                   "if (tpf_%s > 0) & (spf_%s > 0) & (qa_%s < %s)" % (k, k, k, g(we)),
                   "meas tran pq_%s max v(p%s) from=$&qa_%s to=%s" % (k, c, k, g(we)), "end"]
             out.append("pq_" + k)
@@ -411,6 +436,8 @@ def run_deck(job, outdir, progress):
     if os.path.isfile(res_path):
         progress(job, job["npoints"], cached=True)
         return json.load(open(res_path))
+    if INTERRUPTED.is_set():
+        raise KeyboardInterrupt
     tmp = "%s.%d.tmp" % (final, os.getpid())
     shutil.rmtree(tmp, ignore_errors=True)
     os.makedirs(tmp)
@@ -418,10 +445,12 @@ def run_deck(job, outdir, progress):
     open(os.path.join(tmp, "deck.sp"), "w").write(job["deck"])
     env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", TMPDIR="/tmp")
     t0 = time.time()
-    p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=tmp, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, errors="replace", env=env)
     with lock:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=tmp, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True, errors="replace", env=env)
         running.add(p)
+        if INTERRUPTED.is_set():
+            p.kill()
     log = []
     for line in p.stdout:
         log.append(line)
@@ -430,6 +459,9 @@ def run_deck(job, outdir, progress):
     p.wait()
     with lock:
         running.discard(p)
+    if INTERRUPTED.is_set():
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise KeyboardInterrupt
     text = "".join(log)
     open(os.path.join(tmp, "ngspice.log"), "w").write(text)
     res = parse_log(text, job)
@@ -481,13 +513,16 @@ def evaluate(corner, pt, conds):
             C = pt["cap"].get(k, {})
             flags = []
             if not good:
-                flags.append("no-pulse")
+                ws, we = WINDOWS[e]
+                flags.append("pulse-does-not-end-before-next-edge" if ws < G["tpr"] < we else "no-pulse")
             else:
                 if G["pmax"] < 0.9 * vdd or G["bmin"] > 0.1 * vdd:
                     flags.append("runt(P=%.2fV,PB=%.2fV)" % (G["pmax"], G["bmin"]))
                 if G["p0"] > 0.1 * vdd or G["pend"] > 0.1 * vdd or G["bend"] < 0.9 * vdd:
                     flags.append("not-at-rest")
-                if G["pq"] == SENT or G["pq"] > 0.5 * vdd:
+                if G["pq"] == SENT:
+                    flags.append("no-rest-before-next-edge")
+                elif G["pq"] > 0.5 * vdd:
                     flags.append("extra-pulse")
             pw = G["tpf"] - G["tpr"] if good else float("nan")
             cap = C.get("cap", float("nan")) if good else float("nan")
@@ -515,7 +550,11 @@ def evaluate(corner, pt, conds):
 def analyse(dnet, pnet, args, label, jobs_out):
     dcell, dports = find_cell(dnet, args.dpgen_cell, "rebank_dpgen", "dpgen")
     pcell, pports = find_cell(pnet, args.plat_cell, "rebank_plat", "plat")
-    spec, nlat, cwire, clk_slew = find_spec(dnet, dcell, args.spec)
+    spec, nlat, cwire, clk_slew, phase = find_spec(dnet, dcell, args.spec)
+    if getattr(args, "phase", None) not in (None, phase):
+        raise Bad("%s: clk_phase_ps differs from the other netlists' spec (one run needs one phase)" % spec)
+    args.phase = phase
+    set_phase(phase)
     conds = conditions(nlat, cwire, clk_slew)
     os.makedirs(os.path.join(args.out, "net"), exist_ok=True)
     used = {}
@@ -539,7 +578,7 @@ def analyse(dnet, pnet, args, label, jobs_out):
                          "gen": gen_deck(corner, args.temps, args.vdds, dn, dcell, pn, pcell, ports_of, conds),
                          "gen_files": sorted({dn, pn}), "pn": pn, "pcell": pcell, "ports_of": ports_of, "conds": conds})
     return {"dcell": dcell, "pcell": pcell, "spec": spec, "conds": conds, "nlat": nlat, "cwire": cwire,
-            "clk_slew": clk_slew, "used": used}
+            "clk_slew": clk_slew, "phase": phase, "used": used}
 
 
 def pipeline(job, outdir, progress):
@@ -623,9 +662,10 @@ def main():
         print("PULSE ERROR %s" % e)
         return 2
     info0 = next(iter(infos.values()))
-    print("PULSE setup dpgen=%s plat=%s rated load=%d x %s + %.1f fF, CLK slew 50/%.0f ps; parasitics: dpgen %s, plat %s"
+    print("PULSE setup dpgen=%s plat=%s rated load=%d x %s + %.1f fF, CLK slew 50/%.0f ps, CLK phase %.0f ps; "
+          "parasitics: dpgen %s, plat %s"
           % (info0["dcell"], info0["pcell"], info0["nlat"], info0["pcell"], info0["cwire"] * 1e15,
-             info0["clk_slew"] * 1e12, info0["used"]["dpgen"][1], info0["used"]["plat"][1]))
+             info0["clk_slew"] * 1e12, info0["phase"] * 1e12, info0["used"]["dpgen"][1], info0["used"]["plat"][1]))
     print("PULSE grid corners=%s temps=%s vdds=%s (%d points per netlist, %d decks, -j %d)%s"
           % (",".join(a.corners), ",".join("%g" % t for t in a.temps), ",".join("%.2f" % v for v in a.vdds),
              len(a.corners) * len(a.temps) * len(a.vdds), len(jobs), a.j, "" if full else " PARTIAL GRID"))
@@ -643,21 +683,21 @@ def main():
                                                                time.time() - t0), file=sys.stderr, flush=True)
 
     def stop(signum, frame):
-        with lock:
-            for p in running:
-                p.kill()
         raise KeyboardInterrupt
     signal.signal(signal.SIGTERM, stop)
     results = []
+    ex = cf.ThreadPoolExecutor(max(1, min(a.j, len(jobs))))
     try:
-        with cf.ThreadPoolExecutor(max(1, min(a.j, len(jobs)))) as ex:
-            futs = [ex.submit(pipeline, j, a.out, progress) for j in jobs]
-            results = [f.result() for f in futs]
+        futs = [ex.submit(pipeline, j, a.out, progress) for j in jobs]
+        results = [f.result() for f in futs]
+        ex.shutdown()
     except KeyboardInterrupt:
+        INTERRUPTED.set()                      # workers stop starting decks and delete their .tmp folders
         with lock:
             for p in running:
                 p.kill()
-        print("PULSE ERROR interrupted: nothing was cached from unfinished decks")
+        ex.shutdown(wait=True, cancel_futures=True)
+        print("PULSE ERROR interrupted: unfinished decks were removed, nothing was cached from them")
         return 2
     return report(a, jobs, results, infos, full)
 
@@ -728,8 +768,9 @@ def report(a, jobs, results, infos, full):
                     rows_all.append(r)
                     if worst is None or rank(r) < rank(worst):
                         worst = r
-        tsv = os.path.join(a.out, "%s__%s%s.tsv" % (info["dcell"], info["pcell"],
-                                                    ("_" + re.sub(r"\W", "_", label)) if label else ""))
+        tsv = os.path.join(a.out, "%s__%s%s%s.tsv" % (info["dcell"], info["pcell"],
+                                                      ("_est%g" % a.est_scale) if a.est_scale != 1 else "",
+                                                      ("_" + re.sub(r"\W", "_", label)) if label else ""))
         keys = ["corner", "temp", "vdd", "cond", "edge", "latches", "wire_fF", "clk_slew_ps", "pw_ps", "cap_ps",
                 "margin_ps", "ratio", "clk2p_ps", "slew_p_ps", "slew_pb_ps", "skew_ps", "ok", "flags"]
         with open("%s.%d.tmp" % (tsv, os.getpid()), "w") as f:

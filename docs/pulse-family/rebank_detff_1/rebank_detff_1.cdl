@@ -17,7 +17,7 @@
 *   Mp4L Mn4L  forward inverter X -> XB
 *   Mp5L Mn5L    output inverter XB -> Q (drive 1, as the kit's dfxtp_1 output)
 .subckt rebank_detff_1 CLK D VGND VNB VPB VPWR Q
-XMpD CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l={delay_l}
+XMpD CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l={delay_l}
 XMnD CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l={delay_l}
 XMn1 XN CLK CKB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMn2 XN CKB CLK VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

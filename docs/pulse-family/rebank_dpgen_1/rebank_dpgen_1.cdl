@@ -20,7 +20,7 @@
 *   MpB MnB    P driver PBI -> P
 *   MpC MnC    PB driver P -> PB (PB follows P, so PB's low pulse covers P's high pulse)
 .subckt rebank_dpgen_1 CLK VGND VNB VPB VPWR P PB
-XMpD CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l={delay_l}
+XMpD CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l={delay_l}
 XMnD CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l={delay_l}
 XMn1 XN CLK CKB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMn2 XN CKB CLK VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
