@@ -634,8 +634,6 @@ def main():
         for f in (MODELS, SPINIT):
             if not os.path.isfile(f):
                 raise Bad("model file %s missing (is PDK_ROOT set?)" % f)
-        for f in os.listdir(TPL) if os.path.isdir(TPL) else []:
-            pass
         for f in ("common.sp", "dpgen.sp", "latch.sp"):
             if not os.path.isfile(os.path.join(TPL, f)):
                 raise Bad("template %s missing" % os.path.join(TPL, f))
@@ -803,12 +801,12 @@ def report(a, jobs, results, infos, full):
                  "" if full else " (partial grid: not a sign-off result)", os.path.relpath(tsv, ROOT)))
         if not ok:
             rc = 1
-        sweep_rows.append((label, ok, worst))
+        sweep_rows.append((label, ok, worst, min((r["ratio"] for r in rows_all if r["ratio"] == r["ratio"]),
+                                                  default=float("nan"))))
     if len(infos) > 1:
-        print("PULSE SWEEP " + "; ".join("%s %s margin=%.0fps ratio=%.2f" % (l, "PASS" if ok else "FAIL",
-                                                                         w["margin_ps"] if w else float("nan"),
-                                                                         w["ratio"] if w else float("nan"))
-                                         for l, ok, w in sweep_rows))
+        print("PULSE SWEEP " + "; ".join("%s %s min_margin=%.0fps min_ratio=%.2f" % (l, "PASS" if ok else "FAIL",
+                                                                                 w["margin_ps"] if w else float("nan"), mr)
+                                         for l, ok, w, mr in sweep_rows))
         return 0 if all(r[2] for r in sweep_rows) else 2      # a sweep reports; failing values are expected
     return rc
 

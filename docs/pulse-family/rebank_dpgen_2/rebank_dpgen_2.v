@@ -17,7 +17,7 @@ module rebank_dpgen_2 (
     output P,
     output PB
 );
-    parameter PW = 0.50;
+    parameter PW = 0.58;
     reg t;                  // toggles on every clean CLK edge
     wire #(PW) td = t;      // t, PW later: P is high while the two differ
     initial t = 1'b0;

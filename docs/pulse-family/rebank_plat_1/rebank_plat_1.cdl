@@ -4,7 +4,7 @@
 * P = 0 (PB = 1).  Hand-written schematic (never derived from the layout).  10 transistors.
 *
 *   Mn1 Mp2    input selector: D -> X while the pulse is on (Mn1 gate P, Mp2 gate PB).  Mp2 is 1.0 um: at
-*              ss -40 C 1.60 V the capture of a 1 waits for this hvt pass device (0.42 um: 24 % longer)
+*              ss -40 C 1.60 V the capture of a 1 waits for this hvt pass device (0.42 um: 19 % longer)
 *   Mp3 Mp1    lock inverter XB -> X, pull-up: Mp3 gate XB at VPWR, Mp1 gate P at X (off during the pulse)
 *   Mn2 Mn3    lock inverter XB -> X, pull-down: Mn2 gate PB at X (off during the pulse), Mn3 gate XB at VGND
 *   Mp4 Mn4    forward inverter X -> XB
