@@ -235,6 +235,13 @@ is 15 slots, a lower bound of 17 sites: **detff_1 cannot reach 15 sites until th
 diffusion and packs long devices as the brief's cost model assumes** (or the cell loses two nfets).
 `max_sites` is in the detff_1 (15) and plat_1 (11) specs, so the generator enforces the goal.
 
+Trial with today's generator (built into /tmp, `rebank build C --cells docs/pulse-family`, outputs outside the
+repository): all six CDL/spec pairs parse.  rebank_plat_1 places at 11 sites but none of the 4 placements
+routes (the same with all nfets 0.42 and all pfets 1.0, so it is router capacity, not diffusion sharing);
+rebank_plat_2 (no site limit) routed at 15 sites in 65 s; rebank_detff_1 cannot be placed within 15 sites (its
+lower bound is 17); rebank_dpgen_1/_2 had not routed at 20/19 sites when stopped; rebank_detff_2 did not route
+within 26 sites.
+
 ## Commands
 
 ```sh
