@@ -11,8 +11,8 @@ MACRO rebank_inv_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.525 1.080 0.855 1.250 ; 
-                RECT 0.605 1.105 0.775 1.275 ; 
+                RECT 0.145 1.105 0.430 1.275 ; 
+                RECT 0.180 1.080 0.510 1.250 ; 
         END 
     END A 
     PIN VGND 
@@ -54,17 +54,17 @@ MACRO rebank_inv_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.835 0.415 1.005 0.745 ; 
-                RECT 0.835 1.630 1.005 2.300 ; 
-                RECT 0.950 0.425 1.235 0.595 ; 
+                RECT 0.605 1.445 0.890 1.615 ; 
+                RECT 0.720 0.415 0.890 1.445 ; 
+                RECT 0.720 1.615 0.890 2.300 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 1.380 0.085 ; 
             RECT 0.000 2.635 1.380 2.805 ; 
-            RECT 0.375 0.000 0.545 0.895 ; 
-            RECT 0.375 1.480 0.545 2.720 ; 
+            RECT 0.260 0.000 0.430 0.895 ; 
+            RECT 0.260 1.480 0.430 2.720 ; 
     END 
 END rebank_inv_1 
 END LIBRARY 

@@ -11,10 +11,11 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.410 1.080 0.740 1.250 ; 
-                RECT 0.490 1.105 0.775 1.275 ; 
-                RECT 0.985 1.080 1.315 1.250 ; 
-                RECT 1.065 1.105 1.235 1.275 ; 
+                RECT 0.295 1.080 0.625 1.250 ; 
+                RECT 0.375 1.105 0.545 1.275 ; 
+                RECT 1.215 1.080 1.545 1.250 ; 
+                RECT 1.295 1.105 1.465 1.275 ; 
+                RECT 1.525 1.615 1.695 2.295 ; 
         END 
     END A 
     PIN VGND 
@@ -56,19 +57,20 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 1.785 0.430 1.955 ; 
-                RECT 0.375 1.615 0.545 2.300 ; 
-                RECT 0.835 0.415 1.005 0.765 ; 
-                RECT 1.295 1.615 1.465 2.300 ; 
+                RECT 0.605 1.615 0.775 1.955 ; 
+                RECT 0.720 0.415 0.890 0.745 ; 
+                RECT 0.720 1.615 0.890 2.300 ; 
+                RECT 0.835 0.425 1.005 1.785 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 1.840 0.085 ; 
             RECT 0.000 2.635 1.840 2.805 ; 
-            RECT 0.375 0.000 0.545 0.895 ; 
-            RECT 0.835 1.480 1.005 2.720 ; 
-            RECT 1.295 0.000 1.465 0.895 ; 
+            RECT 0.260 0.000 0.430 0.895 ; 
+            RECT 0.260 1.480 0.430 2.720 ; 
+            RECT 1.180 0.000 1.350 0.895 ; 
+            RECT 1.180 1.480 1.350 2.720 ; 
     END 
 END rebank_inv_2 
 END LIBRARY 

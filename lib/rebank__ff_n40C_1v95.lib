@@ -68,7 +68,7 @@ library ("rebank__ff_n40C_1v95") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.004729;
     leakage_power () {
-      value : 0.000009940;
+      value : 0.000009864;
       when : "!A";
     }
     leakage_power () {
@@ -99,9 +99,9 @@ library ("rebank__ff_n40C_1v95") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002376;
-      rise_capacitance : 0.002360;
-      fall_capacitance : 0.002391;
+      capacitance : 0.002438;
+      rise_capacitance : 0.002419;
+      fall_capacitance : 0.002458;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,7 +109,7 @@ library ("rebank__ff_n40C_1v95") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 1.545;
+      max_transition : 1.544;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -118,46 +118,46 @@ library ("rebank__ff_n40C_1v95") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01006, 0.01203, 0.01701, 0.02970, 0.06272, 0.1486, 0.3732", \
-            "0.01302, 0.01574, 0.02117, 0.03389, 0.06685, 0.1528, 0.3769", \
-            "0.01564, 0.01978, 0.02828, 0.04379, 0.07680, 0.1626, 0.3867", \
-            "0.01562, 0.02197, 0.03508, 0.05892, 0.09972, 0.1854, 0.4095", \
-            "0.007218, 0.01694, 0.03664, 0.07314, 0.1355, 0.2389, 0.4622", \
-            "-0.02458, -0.01006, 0.01965, 0.07478, 0.1700, 0.3278, 0.5857", \
-            "-0.1150, -0.09397, -0.04982, 0.03298, 0.1767, 0.4175, 0.8084");
+          values("0.009782, 0.01177, 0.01675, 0.02945, 0.06247, 0.1483, 0.3730", \
+            "0.01258, 0.01538, 0.02091, 0.03364, 0.06668, 0.1525, 0.3766", \
+            "0.01498, 0.01926, 0.02788, 0.04353, 0.07653, 0.1624, 0.3865", \
+            "0.01460, 0.02114, 0.03447, 0.05855, 0.09952, 0.1852, 0.4092", \
+            "0.005626, 0.01552, 0.03568, 0.07252, 0.1351, 0.2386, 0.4619", \
+            "-0.02694, -0.01195, 0.01819, 0.07379, 0.1695, 0.3274, 0.5854", \
+            "-0.1186, -0.09699, -0.05200, 0.03144, 0.1759, 0.4169, 0.8080");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02123, 0.02696, 0.04169, 0.07900, 0.1750, 0.4248, 1.078", \
-            "0.02600, 0.03162, 0.04616, 0.08358, 0.1804, 0.4300, 1.083", \
-            "0.03735, 0.04391, 0.05805, 0.09506, 0.1917, 0.4418, 1.095", \
-            "0.05560, 0.06526, 0.08495, 0.1233, 0.2193, 0.4695, 1.123", \
-            "0.08637, 0.1004, 0.1297, 0.1845, 0.2853, 0.5344, 1.188", \
-            "0.1434, 0.1627, 0.2044, 0.2854, 0.4282, 0.6871, 1.338", \
-            "0.2592, 0.2848, 0.3407, 0.4545, 0.6655, 1.026, 1.690");
+          values("0.02032, 0.02617, 0.04091, 0.07828, 0.1749, 0.4241, 1.077", \
+            "0.02524, 0.03082, 0.04539, 0.08281, 0.1794, 0.4292, 1.082", \
+            "0.03631, 0.04303, 0.05727, 0.09431, 0.1912, 0.4410, 1.094", \
+            "0.05417, 0.06400, 0.08399, 0.1225, 0.2189, 0.4688, 1.122", \
+            "0.08408, 0.09848, 0.1283, 0.1835, 0.2843, 0.5337, 1.187", \
+            "0.1403, 0.1600, 0.2023, 0.2839, 0.4273, 0.6864, 1.338", \
+            "0.2553, 0.2811, 0.3378, 0.4523, 0.6638, 1.025, 1.690");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.005836, 0.008019, 0.01431, 0.03080, 0.07395, 0.1868, 0.4819", \
-            "0.008582, 0.01037, 0.01541, 0.03079, 0.07391, 0.1868, 0.4819", \
-            "0.01399, 0.01668, 0.02233, 0.03466, 0.07414, 0.1868, 0.4821", \
-            "0.02341, 0.02744, 0.03599, 0.05160, 0.08374, 0.1870, 0.4820", \
-            "0.04013, 0.04608, 0.05877, 0.08250, 0.1238, 0.2072, 0.4821", \
-            "0.07243, 0.08054, 0.09908, 0.1345, 0.1966, 0.2995, 0.5211", \
-            "0.1385, 0.1497, 0.1756, 0.2259, 0.3178, 0.4728, 0.7290");
+          values("0.005508, 0.007653, 0.01395, 0.03042, 0.07359, 0.1864, 0.4816", \
+            "0.008219, 0.01011, 0.01503, 0.03044, 0.07359, 0.1864, 0.4816", \
+            "0.01344, 0.01628, 0.02207, 0.03436, 0.07378, 0.1864, 0.4817", \
+            "0.02267, 0.02683, 0.03551, 0.05125, 0.08355, 0.1866, 0.4816", \
+            "0.03903, 0.04510, 0.05824, 0.08196, 0.1234, 0.2070, 0.4817", \
+            "0.07062, 0.07949, 0.09790, 0.1338, 0.1957, 0.2990, 0.5208", \
+            "0.1368, 0.1480, 0.1739, 0.2254, 0.3179, 0.4729, 0.7287");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01771, 0.02520, 0.04517, 0.09715, 0.2338, 0.5894, 1.520", \
-            "0.01773, 0.02520, 0.04503, 0.09721, 0.2337, 0.5897, 1.520", \
-            "0.02368, 0.02943, 0.04648, 0.09706, 0.2341, 0.5894, 1.520", \
-            "0.03682, 0.04388, 0.05881, 0.1013, 0.2336, 0.5895, 1.520", \
-            "0.05733, 0.06785, 0.08955, 0.1304, 0.2425, 0.5896, 1.520", \
-            "0.09144, 0.1059, 0.1386, 0.1999, 0.3085, 0.6053, 1.520", \
-            "0.1581, 0.1766, 0.2199, 0.3100, 0.4705, 0.7465, 1.545");
+          values("0.01666, 0.02395, 0.04396, 0.09607, 0.2326, 0.5884, 1.519", \
+            "0.01688, 0.02411, 0.04396, 0.09591, 0.2325, 0.5884, 1.519", \
+            "0.02298, 0.02848, 0.04535, 0.09606, 0.2328, 0.5885, 1.518", \
+            "0.03550, 0.04276, 0.05772, 0.1002, 0.2328, 0.5886, 1.518", \
+            "0.05556, 0.06631, 0.08835, 0.1295, 0.2415, 0.5885, 1.519", \
+            "0.08896, 0.1038, 0.1372, 0.1984, 0.3072, 0.6050, 1.519", \
+            "0.1552, 0.1738, 0.2175, 0.3084, 0.4696, 0.7460, 1.544");
         }
       }
       internal_power () {
@@ -165,24 +165,24 @@ library ("rebank__ff_n40C_1v95") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.001785, -0.003213, -0.007100, -0.01751, -0.04499, -0.1168, -0.3047", \
-            "-0.002042, -0.003447, -0.007265, -0.01759, -0.04569, -0.1175, -0.3052", \
-            "-0.002329, -0.003734, -0.007535, -0.01779, -0.04514, -0.1169, -0.3046", \
-            "-0.002314, -0.003807, -0.007713, -0.01798, -0.04518, -0.1169, -0.3045", \
-            "-0.001878, -0.003514, -0.007629, -0.01812, -0.04536, -0.1170, -0.3045", \
-            "0.000009040, -0.001868, -0.006422, -0.01746, -0.04518, -0.1170, -0.3045", \
-            "0.005411, 0.003216, -0.002054, -0.01434, -0.04343, -0.1162, -0.3041");
+          values("-0.002006, -0.003425, -0.007303, -0.01771, -0.04514, -0.1170, -0.3048", \
+            "-0.002168, -0.003522, -0.007329, -0.01765, -0.04510, -0.1169, -0.3047", \
+            "-0.002141, -0.003633, -0.007444, -0.01768, -0.04543, -0.1172, -0.3049", \
+            "-0.002491, -0.003963, -0.007882, -0.01814, -0.04560, -0.1173, -0.3049", \
+            "-0.002077, -0.003718, -0.007834, -0.01832, -0.04558, -0.1172, -0.3047", \
+            "-0.00008869, -0.001985, -0.006563, -0.01762, -0.04536, -0.1172, -0.3047", \
+            "0.005344, 0.003133, -0.002168, -0.01448, -0.04358, -0.1164, -0.3043");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.008588, 0.01027, 0.01453, 0.02528, 0.05255, 0.1244, 0.3117", \
-            "0.008438, 0.01007, 0.01428, 0.02508, 0.05281, 0.1247, 0.3121", \
-            "0.008557, 0.01012, 0.01423, 0.02496, 0.05263, 0.1247, 0.3121", \
-            "0.008619, 0.01014, 0.01416, 0.02472, 0.05237, 0.1245, 0.3120", \
-            "0.009276, 0.01073, 0.01461, 0.02497, 0.05235, 0.1243, 0.3119", \
-            "0.01122, 0.01251, 0.01615, 0.02616, 0.05309, 0.1245, 0.3120", \
-            "0.01649, 0.01747, 0.02055, 0.02982, 0.05597, 0.1263, 0.3130");
+          values("0.008408, 0.01012, 0.01439, 0.02516, 0.05300, 0.1249, 0.3122", \
+            "0.008133, 0.009772, 0.01399, 0.02480, 0.05285, 0.1248, 0.3122", \
+            "0.008084, 0.009646, 0.01377, 0.02450, 0.05252, 0.1245, 0.3120", \
+            "0.008327, 0.009851, 0.01386, 0.02443, 0.05206, 0.1242, 0.3117", \
+            "0.008995, 0.01044, 0.01432, 0.02468, 0.05206, 0.1240, 0.3116", \
+            "0.01097, 0.01225, 0.01587, 0.02587, 0.05279, 0.1242, 0.3117", \
+            "0.01630, 0.01725, 0.02029, 0.02954, 0.05569, 0.1260, 0.3127");
         }
       }
     }
@@ -192,7 +192,7 @@ library ("rebank__ff_n40C_1v95") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.009458;
     leakage_power () {
-      value : 0.00002005;
+      value : 0.00001993;
       when : "!A";
     }
     leakage_power () {
@@ -223,9 +223,9 @@ library ("rebank__ff_n40C_1v95") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004983;
-      rise_capacitance : 0.004963;
-      fall_capacitance : 0.005004;
+      capacitance : 0.005209;
+      rise_capacitance : 0.005189;
+      fall_capacitance : 0.005229;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -233,7 +233,7 @@ library ("rebank__ff_n40C_1v95") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.3200;
-      max_transition : 1.544;
+      max_transition : 1.541;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -242,46 +242,46 @@ library ("rebank__ff_n40C_1v95") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01008, 0.01207, 0.01707, 0.02978, 0.06282, 0.1486, 0.3733", \
-            "0.01296, 0.01573, 0.02123, 0.03397, 0.06700, 0.1529, 0.3776", \
-            "0.01538, 0.01966, 0.02825, 0.04385, 0.07682, 0.1627, 0.3874", \
-            "0.01519, 0.02167, 0.03492, 0.05892, 0.09981, 0.1855, 0.4101", \
-            "0.006382, 0.01615, 0.03621, 0.07294, 0.1355, 0.2390, 0.4627", \
-            "-0.02585, -0.01118, 0.01889, 0.07435, 0.1698, 0.3278, 0.5860", \
-            "-0.1173, -0.09576, -0.05113, 0.03216, 0.1762, 0.4174, 0.8085");
+          values("0.009044, 0.01107, 0.01608, 0.02880, 0.06174, 0.1477, 0.3723", \
+            "0.01140, 0.01443, 0.02025, 0.03299, 0.06596, 0.1519, 0.3766", \
+            "0.01307, 0.01775, 0.02682, 0.04284, 0.07583, 0.1617, 0.3864", \
+            "0.01171, 0.01887, 0.03278, 0.05744, 0.09877, 0.1845, 0.4091", \
+            "0.001291, 0.01197, 0.03308, 0.07081, 0.1340, 0.2380, 0.4618", \
+            "-0.03338, -0.01739, 0.01427, 0.07116, 0.1677, 0.3264, 0.5850", \
+            "-0.1281, -0.1048, -0.05784, 0.02747, 0.1732, 0.4154, 0.8072");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02090, 0.02672, 0.04160, 0.07905, 0.1752, 0.4250, 1.078", \
-            "0.02579, 0.03139, 0.04600, 0.08351, 0.1804, 0.4301, 1.083", \
-            "0.03698, 0.04363, 0.05783, 0.09493, 0.1918, 0.4419, 1.095", \
-            "0.05488, 0.06464, 0.08461, 0.1231, 0.2195, 0.4695, 1.123", \
-            "0.08496, 0.09928, 0.1290, 0.1841, 0.2852, 0.5344, 1.188", \
-            "0.1414, 0.1609, 0.2031, 0.2846, 0.4278, 0.6869, 1.338", \
-            "0.2567, 0.2822, 0.3388, 0.4531, 0.6645, 1.025, 1.690");
+          values("0.01814, 0.02404, 0.03894, 0.07640, 0.1725, 0.4223, 1.075", \
+            "0.02317, 0.02880, 0.04340, 0.08091, 0.1773, 0.4274, 1.080", \
+            "0.03351, 0.04074, 0.05531, 0.09237, 0.1893, 0.4392, 1.092", \
+            "0.04986, 0.06057, 0.08151, 0.1206, 0.2170, 0.4669, 1.120", \
+            "0.07803, 0.09345, 0.1245, 0.1810, 0.2826, 0.5318, 1.185", \
+            "0.1323, 0.1530, 0.1968, 0.2801, 0.4250, 0.6844, 1.336", \
+            "0.2447, 0.2717, 0.3304, 0.4468, 0.6603, 1.022, 1.688");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.005517, 0.007748, 0.01402, 0.03053, 0.07370, 0.1865, 0.4818", \
-            "0.008293, 0.01013, 0.01509, 0.03053, 0.07370, 0.1865, 0.4817", \
-            "0.01353, 0.01629, 0.02213, 0.03437, 0.07390, 0.1865, 0.4818", \
-            "0.02270, 0.02689, 0.03550, 0.05127, 0.08353, 0.1868, 0.4819", \
-            "0.03896, 0.04531, 0.05830, 0.08202, 0.1235, 0.2070, 0.4817", \
-            "0.07070, 0.07959, 0.09816, 0.1337, 0.1963, 0.2992, 0.5208", \
-            "0.1365, 0.1482, 0.1744, 0.2250, 0.3171, 0.4726, 0.7286");
+          values("0.004627, 0.006782, 0.01301, 0.02950, 0.07266, 0.1856, 0.4808", \
+            "0.007361, 0.009476, 0.01427, 0.02950, 0.07263, 0.1856, 0.4808", \
+            "0.01217, 0.01522, 0.02128, 0.03358, 0.07291, 0.1855, 0.4808", \
+            "0.02064, 0.02531, 0.03431, 0.05050, 0.08255, 0.1859, 0.4806", \
+            "0.03607, 0.04290, 0.05654, 0.08079, 0.1226, 0.2061, 0.4806", \
+            "0.06685, 0.07620, 0.09566, 0.1320, 0.1951, 0.2985, 0.5199", \
+            "0.1311, 0.1436, 0.1704, 0.2224, 0.3162, 0.4717, 0.7280");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01671, 0.02437, 0.04429, 0.09641, 0.2329, 0.5888, 1.519", \
-            "0.01708, 0.02439, 0.04420, 0.09635, 0.2327, 0.5889, 1.519", \
-            "0.02309, 0.02864, 0.04549, 0.09633, 0.2328, 0.5887, 1.519", \
-            "0.03571, 0.04305, 0.05796, 0.1005, 0.2330, 0.5889, 1.519", \
-            "0.05589, 0.06661, 0.08849, 0.1298, 0.2422, 0.5890, 1.519", \
-            "0.08909, 0.1044, 0.1376, 0.1991, 0.3079, 0.6046, 1.519", \
-            "0.1558, 0.1745, 0.2182, 0.3093, 0.4701, 0.7457, 1.544");
+          values("0.01358, 0.02110, 0.04107, 0.09314, 0.2298, 0.5856, 1.516", \
+            "0.01429, 0.02107, 0.04107, 0.09314, 0.2299, 0.5856, 1.516", \
+            "0.02117, 0.02617, 0.04254, 0.09320, 0.2299, 0.5849, 1.516", \
+            "0.03216, 0.03994, 0.05561, 0.09759, 0.2300, 0.5856, 1.516", \
+            "0.05018, 0.06183, 0.08535, 0.1276, 0.2386, 0.5857, 1.516", \
+            "0.08168, 0.09797, 0.1326, 0.1956, 0.3051, 0.6022, 1.516", \
+            "0.1475, 0.1664, 0.2112, 0.3041, 0.4669, 0.7435, 1.541");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__ff_n40C_1v95") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.003518, -0.006338, -0.01407, -0.03487, -0.08981, -0.2334, -0.6092", \
-            "-0.004030, -0.006784, -0.01437, -0.03499, -0.08903, -0.2326, -0.6083", \
-            "-0.004599, -0.007420, -0.01499, -0.03544, -0.08979, -0.2333, -0.6089", \
-            "-0.004712, -0.007711, -0.01548, -0.03597, -0.09047, -0.2338, -0.6094", \
-            "-0.003715, -0.006998, -0.01523, -0.03618, -0.09077, -0.2340, -0.6094", \
-            "0.00007780, -0.003696, -0.01283, -0.03491, -0.09033, -0.2339, -0.6094", \
-            "0.01097, 0.006546, -0.004034, -0.02863, -0.08684, -0.2324, -0.6088");
+          values("-0.006051, -0.008812, -0.01650, -0.03728, -0.09207, -0.2357, -0.6115", \
+            "-0.006632, -0.009393, -0.01694, -0.03753, -0.09173, -0.2353, -0.6110", \
+            "-0.006781, -0.009607, -0.01717, -0.03760, -0.09261, -0.2361, -0.6118", \
+            "-0.007015, -0.01003, -0.01783, -0.03833, -0.09284, -0.2362, -0.6117", \
+            "-0.005953, -0.009306, -0.01759, -0.03858, -0.09302, -0.2362, -0.6117", \
+            "-0.001790, -0.005684, -0.01496, -0.03715, -0.09261, -0.2362, -0.6118", \
+            "0.009418, 0.004856, -0.005927, -0.03074, -0.08904, -0.2346, -0.6111");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01646, 0.01986, 0.02846, 0.05003, 0.1054, 0.2491, 0.6250", \
-            "0.01618, 0.01946, 0.02793, 0.04959, 0.1057, 0.2496, 0.6256", \
-            "0.01607, 0.01920, 0.02746, 0.04896, 0.1047, 0.2488, 0.6250", \
-            "0.01659, 0.01964, 0.02767, 0.04883, 0.1042, 0.2485, 0.6249", \
-            "0.01791, 0.02080, 0.02857, 0.04930, 0.1041, 0.2480, 0.6245", \
-            "0.02185, 0.02441, 0.03166, 0.05168, 0.1056, 0.2485, 0.6243", \
-            "0.03251, 0.03442, 0.04052, 0.05904, 0.1114, 0.2521, 0.6259");
+          values("0.01608, 0.01954, 0.02817, 0.04975, 0.1052, 0.2489, 0.6248", \
+            "0.01563, 0.01892, 0.02740, 0.04906, 0.1049, 0.2487, 0.6247", \
+            "0.01586, 0.01903, 0.02728, 0.04874, 0.1044, 0.2485, 0.6247", \
+            "0.01626, 0.01928, 0.02731, 0.04845, 0.1037, 0.2478, 0.6242", \
+            "0.01762, 0.02047, 0.02820, 0.04890, 0.1037, 0.2475, 0.6239", \
+            "0.02173, 0.02419, 0.03135, 0.05131, 0.1051, 0.2480, 0.6238", \
+            "0.03271, 0.03446, 0.04036, 0.05874, 0.1109, 0.2517, 0.6255");
         }
       }
     }

@@ -68,11 +68,11 @@ library ("rebank__fs_027C_1v80") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.001526;
     leakage_power () {
-      value : 0.00003336;
+      value : 0.00003334;
       when : "!A";
     }
     leakage_power () {
-      value : 0.003018;
+      value : 0.003019;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -99,9 +99,9 @@ library ("rebank__fs_027C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002371;
-      rise_capacitance : 0.002369;
-      fall_capacitance : 0.002374;
+      capacitance : 0.002437;
+      rise_capacitance : 0.002425;
+      fall_capacitance : 0.002450;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,130 +109,6 @@ library ("rebank__fs_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 1.453;
-      function : "!A";
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01546, 0.01858, 0.02649, 0.04667, 0.09908, 0.2355, 0.5924", \
-            "0.02036, 0.02355, 0.03158, 0.05190, 0.1043, 0.2408, 0.5968", \
-            "0.02936, 0.03414, 0.04376, 0.06417, 0.1167, 0.2533, 0.6093", \
-            "0.04224, 0.04961, 0.06491, 0.09235, 0.1455, 0.2821, 0.6382", \
-            "0.05959, 0.07112, 0.09536, 0.1387, 0.2111, 0.3488, 0.7049", \
-            "0.08075, 0.09883, 0.1370, 0.2054, 0.3192, 0.5027, 0.8594", \
-            "0.1015, 0.1298, 0.1889, 0.2963, 0.4764, 0.7643, 1.218");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02209, 0.02733, 0.04079, 0.07504, 0.1640, 0.3949, 0.9991", \
-            "0.02696, 0.03226, 0.04577, 0.08025, 0.1694, 0.4004, 1.005", \
-            "0.03891, 0.04489, 0.05818, 0.09260, 0.1819, 0.4133, 1.018", \
-            "0.05707, 0.06675, 0.08597, 0.1221, 0.2114, 0.4429, 1.047", \
-            "0.08214, 0.09807, 0.1293, 0.1846, 0.2803, 0.5116, 1.116", \
-            "0.1157, 0.1403, 0.1903, 0.2800, 0.4259, 0.6714, 1.276", \
-            "0.1606, 0.1968, 0.2721, 0.4136, 0.6496, 1.017, 1.645");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.009422, 0.01321, 0.02328, 0.04957, 0.1182, 0.2980, 0.7681", \
-            "0.01020, 0.01358, 0.02330, 0.04950, 0.1182, 0.2981, 0.7685", \
-            "0.01613, 0.01916, 0.02643, 0.04981, 0.1183, 0.2981, 0.7684", \
-            "0.02723, 0.03163, 0.04093, 0.05970, 0.1196, 0.2980, 0.7684", \
-            "0.04664, 0.05365, 0.06796, 0.09401, 0.1440, 0.3003, 0.7686", \
-            "0.08133, 0.09264, 0.1151, 0.1551, 0.2249, 0.3521, 0.7700", \
-            "0.1457, 0.1633, 0.1983, 0.2607, 0.3668, 0.5401, 0.8747");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01808, 0.02503, 0.04366, 0.09242, 0.2201, 0.5535, 1.424", \
-            "0.01798, 0.02503, 0.04370, 0.09243, 0.2201, 0.5533, 1.424", \
-            "0.02336, 0.02866, 0.04450, 0.09227, 0.2204, 0.5528, 1.424", \
-            "0.03786, 0.04439, 0.05736, 0.09620, 0.2206, 0.5531, 1.424", \
-            "0.06329, 0.07287, 0.09269, 0.1282, 0.2301, 0.5532, 1.424", \
-            "0.1035, 0.1190, 0.1514, 0.2071, 0.3029, 0.5714, 1.424", \
-            "0.1692, 0.1942, 0.2471, 0.3408, 0.4875, 0.7301, 1.453");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.001587, -0.002805, -0.006103, -0.01497, -0.03829, -0.09948, -0.2596", \
-            "-0.001824, -0.002999, -0.006236, -0.01502, -0.03797, -0.09915, -0.2591", \
-            "-0.001853, -0.003082, -0.006308, -0.01501, -0.03840, -0.09953, -0.2595", \
-            "-0.002246, -0.003486, -0.006762, -0.01546, -0.03868, -0.09973, -0.2596", \
-            "-0.002171, -0.003483, -0.006874, -0.01570, -0.03882, -0.09979, -0.2596", \
-            "-0.001469, -0.002875, -0.006439, -0.01551, -0.03889, -0.09992, -0.2596", \
-            "0.0005887, -0.0009664, -0.004824, -0.01434, -0.03825, -0.09971, -0.2595");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.008409, 0.009808, 0.01338, 0.02245, 0.04628, 0.1075, 0.2671", \
-            "0.007909, 0.009315, 0.01291, 0.02205, 0.04546, 0.1067, 0.2663", \
-            "0.007783, 0.009149, 0.01270, 0.02186, 0.04545, 0.1067, 0.2664", \
-            "0.007795, 0.009124, 0.01260, 0.02169, 0.04529, 0.1066, 0.2664", \
-            "0.008013, 0.009299, 0.01270, 0.02166, 0.04515, 0.1065, 0.2664", \
-            "0.008705, 0.009929, 0.01321, 0.02199, 0.04525, 0.1064, 0.2664", \
-            "0.01073, 0.01181, 0.01487, 0.02333, 0.04615, 0.1069, 0.2666");
-        }
-      }
-    }
-  }
-  cell ("rebank_inv_2") {
-    area : 5.005;
-    cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.003051;
-    leakage_power () {
-      value : 0.00006482;
-      when : "!A";
-    }
-    leakage_power () {
-      value : 0.006037;
-      when : "A";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("A") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.004959;
-      rise_capacitance : 0.004945;
-      fall_capacitance : 0.004973;
-      max_transition : 1.500;
-    }
-    pin ("Y") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
       max_transition : 1.452;
       function : "!A";
       timing () {
@@ -241,47 +117,171 @@ library ("rebank__fs_027C_1v80") {
         timing_type : combinational;
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01498, 0.01814, 0.02609, 0.04628, 0.09868, 0.2351, 0.5920", \
+            "0.01992, 0.02312, 0.03118, 0.05152, 0.1040, 0.2404, 0.5964", \
+            "0.02857, 0.03350, 0.04330, 0.06374, 0.1163, 0.2529, 0.6089", \
+            "0.04096, 0.04865, 0.06417, 0.09188, 0.1451, 0.2817, 0.6378", \
+            "0.05752, 0.06947, 0.09417, 0.1379, 0.2105, 0.3484, 0.7045", \
+            "0.07750, 0.09632, 0.1351, 0.2042, 0.3184, 0.5022, 0.8590", \
+            "0.09646, 0.1258, 0.1860, 0.2943, 0.4750, 0.7636, 1.218");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02128, 0.02659, 0.04007, 0.07437, 0.1633, 0.3942, 0.9985", \
+            "0.02625, 0.03150, 0.04505, 0.07954, 0.1687, 0.3997, 1.004", \
+            "0.03794, 0.04416, 0.05745, 0.09192, 0.1813, 0.4125, 1.017", \
+            "0.05564, 0.06550, 0.08506, 0.1214, 0.2106, 0.4422, 1.047", \
+            "0.07964, 0.09596, 0.1279, 0.1837, 0.2796, 0.5109, 1.116", \
+            "0.1117, 0.1370, 0.1879, 0.2784, 0.4252, 0.6708, 1.275", \
+            "0.1547, 0.1917, 0.2683, 0.4110, 0.6481, 1.017, 1.644");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.008846, 0.01262, 0.02264, 0.04893, 0.1176, 0.2974, 0.7675", \
+            "0.009711, 0.01304, 0.02273, 0.04900, 0.1177, 0.2974, 0.7680", \
+            "0.01563, 0.01873, 0.02594, 0.04929, 0.1177, 0.2976, 0.7680", \
+            "0.02641, 0.03101, 0.04049, 0.05922, 0.1191, 0.2974, 0.7677", \
+            "0.04535, 0.05274, 0.06736, 0.09352, 0.1432, 0.2997, 0.7680", \
+            "0.07963, 0.09102, 0.1140, 0.1542, 0.2244, 0.3516, 0.7696", \
+            "0.1433, 0.1598, 0.1958, 0.2598, 0.3665, 0.5397, 0.8742");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01701, 0.02388, 0.04264, 0.09140, 0.2187, 0.5525, 1.423", \
+            "0.01687, 0.02394, 0.04268, 0.09130, 0.2189, 0.5524, 1.423", \
+            "0.02269, 0.02779, 0.04367, 0.09134, 0.2189, 0.5524, 1.423", \
+            "0.03705, 0.04319, 0.05647, 0.09523, 0.2196, 0.5519, 1.423", \
+            "0.06158, 0.07142, 0.09141, 0.1276, 0.2289, 0.5521, 1.423", \
+            "0.1005, 0.1166, 0.1499, 0.2060, 0.3017, 0.5702, 1.423", \
+            "0.1651, 0.1905, 0.2441, 0.3393, 0.4865, 0.7295, 1.452");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("-0.001618, -0.002867, -0.006142, -0.01499, -0.03841, -0.09961, -0.2597", \
+            "-0.001981, -0.003150, -0.006379, -0.01516, -0.03825, -0.09942, -0.2594", \
+            "-0.002480, -0.003717, -0.006915, -0.01561, -0.03865, -0.09977, -0.2597", \
+            "-0.002389, -0.003624, -0.006901, -0.01559, -0.03863, -0.09968, -0.2596", \
+            "-0.002248, -0.003565, -0.006967, -0.01579, -0.03889, -0.09986, -0.2596", \
+            "-0.001592, -0.003004, -0.006573, -0.01564, -0.03903, -0.1001, -0.2597", \
+            "0.0004962, -0.001073, -0.004944, -0.01448, -0.03839, -0.09985, -0.2597");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.007734, 0.009203, 0.01278, 0.02185, 0.04577, 0.1070, 0.2666", \
+            "0.007733, 0.009166, 0.01277, 0.02192, 0.04568, 0.1069, 0.2665", \
+            "0.007521, 0.008887, 0.01244, 0.02161, 0.04532, 0.1066, 0.2663", \
+            "0.007555, 0.008886, 0.01236, 0.02145, 0.04505, 0.1064, 0.2662", \
+            "0.007751, 0.009037, 0.01244, 0.02140, 0.04490, 0.1063, 0.2661", \
+            "0.008472, 0.009691, 0.01297, 0.02175, 0.04500, 0.1062, 0.2661", \
+            "0.01051, 0.01158, 0.01463, 0.02308, 0.04590, 0.1066, 0.2663");
+        }
+      }
+    }
+  }
+  cell ("rebank_inv_2") {
+    area : 5.005;
+    cell_footprint : "rebank_inv";
+    cell_leakage_power : 0.003050;
+    leakage_power () {
+      value : 0.00006474;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.006034;
+      when : "A";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.005185;
+      rise_capacitance : 0.005188;
+      fall_capacitance : 0.005182;
+      max_transition : 1.500;
+    }
+    pin ("Y") {
+      direction : "output";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.3200;
+      max_transition : 1.449;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01528, 0.01847, 0.02645, 0.04666, 0.09906, 0.2355, 0.5924", \
-            "0.02020, 0.02342, 0.03151, 0.05188, 0.1043, 0.2408, 0.5977", \
-            "0.02895, 0.03384, 0.04363, 0.06410, 0.1167, 0.2533, 0.6102", \
-            "0.04134, 0.04907, 0.06450, 0.09222, 0.1454, 0.2820, 0.6390", \
-            "0.05778, 0.06996, 0.09453, 0.1383, 0.2108, 0.3487, 0.7055", \
-            "0.07787, 0.09673, 0.1355, 0.2046, 0.3189, 0.5026, 0.8598", \
-            "0.09699, 0.1262, 0.1865, 0.2947, 0.4752, 0.7640, 1.218");
+          values("0.01358, 0.01684, 0.02487, 0.04509, 0.09748, 0.2339, 0.5908", \
+            "0.01844, 0.02180, 0.02993, 0.05031, 0.1027, 0.2392, 0.5961", \
+            "0.02622, 0.03159, 0.04195, 0.06255, 0.1151, 0.2517, 0.6087", \
+            "0.03709, 0.04563, 0.06199, 0.09050, 0.1439, 0.2805, 0.6375", \
+            "0.05144, 0.06481, 0.09067, 0.1357, 0.2093, 0.3472, 0.7040", \
+            "0.06760, 0.08868, 0.1295, 0.2006, 0.3162, 0.5009, 0.8582", \
+            "0.08172, 0.1139, 0.1772, 0.2886, 0.4716, 0.7615, 1.217");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02150, 0.02687, 0.04049, 0.07484, 0.1638, 0.3947, 0.9991", \
-            "0.02648, 0.03178, 0.04541, 0.08000, 0.1691, 0.4003, 1.005", \
-            "0.03822, 0.04443, 0.05776, 0.09231, 0.1817, 0.4131, 1.018", \
-            "0.05578, 0.06571, 0.08536, 0.1218, 0.2111, 0.4427, 1.047", \
-            "0.07993, 0.09614, 0.1281, 0.1840, 0.2800, 0.5115, 1.116", \
-            "0.1115, 0.1368, 0.1880, 0.2786, 0.4254, 0.6712, 1.275", \
-            "0.1541, 0.1909, 0.2680, 0.4111, 0.6483, 1.017, 1.645");
+          values("0.01883, 0.02433, 0.03799, 0.07233, 0.1612, 0.3923, 0.9965", \
+            "0.02395, 0.02929, 0.04293, 0.07751, 0.1666, 0.3978, 1.002", \
+            "0.03490, 0.04169, 0.05533, 0.08987, 0.1793, 0.4106, 1.015", \
+            "0.05053, 0.06153, 0.08232, 0.1194, 0.2087, 0.4402, 1.045", \
+            "0.07159, 0.08956, 0.1233, 0.1809, 0.2776, 0.5090, 1.114", \
+            "0.09926, 0.1268, 0.1805, 0.2737, 0.4223, 0.6687, 1.273", \
+            "0.1367, 0.1763, 0.2568, 0.4034, 0.6434, 1.014, 1.642");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.008770, 0.01256, 0.02263, 0.04890, 0.1176, 0.2975, 0.7677", \
-            "0.009565, 0.01290, 0.02262, 0.04889, 0.1176, 0.2974, 0.7675", \
-            "0.01541, 0.01853, 0.02574, 0.04917, 0.1177, 0.2975, 0.7678", \
-            "0.02602, 0.03075, 0.04029, 0.05904, 0.1189, 0.2974, 0.7678", \
-            "0.04505, 0.05236, 0.06708, 0.09328, 0.1432, 0.2996, 0.7678", \
-            "0.07901, 0.09039, 0.1138, 0.1538, 0.2243, 0.3515, 0.7697", \
-            "0.1423, 0.1593, 0.1962, 0.2589, 0.3663, 0.5394, 0.8740");
+          values("0.007103, 0.01095, 0.02098, 0.04725, 0.1160, 0.2959, 0.7660", \
+            "0.008330, 0.01151, 0.02095, 0.04724, 0.1159, 0.2957, 0.7661", \
+            "0.01392, 0.01728, 0.02456, 0.04762, 0.1160, 0.2959, 0.7662", \
+            "0.02374, 0.02892, 0.03890, 0.05791, 0.1176, 0.2959, 0.7662", \
+            "0.04133, 0.04938, 0.06501, 0.09202, 0.1423, 0.2979, 0.7660", \
+            "0.07341, 0.08583, 0.1105, 0.1519, 0.2230, 0.3503, 0.7682", \
+            "0.1333, 0.1524, 0.1909, 0.2560, 0.3641, 0.5383, 0.8730");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01668, 0.02385, 0.04246, 0.09124, 0.2189, 0.5522, 1.423", \
-            "0.01676, 0.02380, 0.04238, 0.09122, 0.2191, 0.5517, 1.423", \
-            "0.02257, 0.02744, 0.04325, 0.09123, 0.2193, 0.5519, 1.423", \
-            "0.03681, 0.04312, 0.05637, 0.09509, 0.2194, 0.5519, 1.423", \
-            "0.06070, 0.07104, 0.09084, 0.1275, 0.2291, 0.5516, 1.423", \
-            "0.09999, 0.1169, 0.1503, 0.2058, 0.3018, 0.5701, 1.423", \
-            "0.1644, 0.1897, 0.2446, 0.3383, 0.4863, 0.7287, 1.452");
+          values("0.01369, 0.02073, 0.03944, 0.08810, 0.2164, 0.5491, 1.420", \
+            "0.01393, 0.02080, 0.03942, 0.08823, 0.2163, 0.5492, 1.420", \
+            "0.02068, 0.02522, 0.04074, 0.08822, 0.2163, 0.5486, 1.420", \
+            "0.03351, 0.04063, 0.05432, 0.09257, 0.2161, 0.5494, 1.420", \
+            "0.05562, 0.06688, 0.08820, 0.1255, 0.2266, 0.5492, 1.420", \
+            "0.09069, 0.1094, 0.1452, 0.2031, 0.2999, 0.5676, 1.420", \
+            "0.1502, 0.1788, 0.2357, 0.3334, 0.4833, 0.7273, 1.449");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__fs_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.003014, -0.005318, -0.01195, -0.02966, -0.07649, -0.1989, -0.5190", \
-            "-0.004819, -0.007080, -0.01348, -0.03101, -0.07665, -0.1990, -0.5191", \
-            "-0.004060, -0.006402, -0.01276, -0.03011, -0.07632, -0.1986, -0.5187", \
-            "-0.004494, -0.006984, -0.01350, -0.03084, -0.07730, -0.1994, -0.5194", \
-            "-0.004328, -0.006952, -0.01373, -0.03135, -0.07759, -0.1995, -0.5193", \
-            "-0.002952, -0.005772, -0.01291, -0.03103, -0.07774, -0.1997, -0.5195", \
-            "0.001241, -0.001893, -0.009635, -0.02869, -0.07649, -0.1994, -0.5195");
+          values("-0.005619, -0.007794, -0.01424, -0.03196, -0.07860, -0.2010, -0.5212", \
+            "-0.005831, -0.008082, -0.01445, -0.03196, -0.07916, -0.2015, -0.5216", \
+            "-0.006033, -0.008365, -0.01472, -0.03206, -0.07860, -0.2008, -0.5209", \
+            "-0.006538, -0.009029, -0.01556, -0.03290, -0.07923, -0.2013, -0.5213", \
+            "-0.006179, -0.008824, -0.01563, -0.03326, -0.07959, -0.2015, -0.5214", \
+            "-0.004721, -0.007588, -0.01477, -0.03294, -0.07970, -0.2017, -0.5215", \
+            "-0.0003606, -0.003571, -0.01141, -0.03054, -0.07840, -0.2013, -0.5215");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01509, 0.01785, 0.02521, 0.04342, 0.09069, 0.2131, 0.5334", \
-            "0.01499, 0.01784, 0.02508, 0.04343, 0.09077, 0.2132, 0.5336", \
-            "0.01463, 0.01741, 0.02454, 0.04291, 0.09022, 0.2128, 0.5333", \
-            "0.01474, 0.01741, 0.02439, 0.04260, 0.08987, 0.2126, 0.5332", \
-            "0.01520, 0.01778, 0.02459, 0.04252, 0.08953, 0.2123, 0.5330", \
-            "0.01662, 0.01906, 0.02563, 0.04319, 0.08974, 0.2121, 0.5328", \
-            "0.02070, 0.02285, 0.02896, 0.04587, 0.09155, 0.2130, 0.5329");
+          values("0.01538, 0.01811, 0.02525, 0.04349, 0.08991, 0.2123, 0.5326", \
+            "0.01453, 0.01739, 0.02465, 0.04300, 0.09013, 0.2126, 0.5329", \
+            "0.01425, 0.01700, 0.02414, 0.04251, 0.08977, 0.2124, 0.5328", \
+            "0.01437, 0.01702, 0.02400, 0.04219, 0.08945, 0.2122, 0.5328", \
+            "0.01487, 0.01743, 0.02422, 0.04214, 0.08914, 0.2119, 0.5326", \
+            "0.01636, 0.01877, 0.02530, 0.04283, 0.08937, 0.2117, 0.5323", \
+            "0.02059, 0.02267, 0.02869, 0.04555, 0.09123, 0.2126, 0.5325");
         }
       }
     }

@@ -99,9 +99,9 @@ library ("rebank__sf_027C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002364;
-      rise_capacitance : 0.002389;
-      fall_capacitance : 0.002339;
+      capacitance : 0.002412;
+      rise_capacitance : 0.002416;
+      fall_capacitance : 0.002408;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,7 +109,7 @@ library ("rebank__sf_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 2.018;
+      max_transition : 2.017;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -118,46 +118,46 @@ library ("rebank__sf_027C_1v80") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01236, 0.01485, 0.02114, 0.03728, 0.07935, 0.1889, 0.4757", \
-            "0.01626, 0.01917, 0.02551, 0.04171, 0.08374, 0.1934, 0.4801", \
-            "0.02045, 0.02517, 0.03456, 0.05203, 0.09397, 0.2036, 0.4904", \
-            "0.02237, 0.02981, 0.04483, 0.07173, 0.1181, 0.2276, 0.5143", \
-            "0.01427, 0.02625, 0.05034, 0.09308, 0.1641, 0.2832, 0.5695", \
-            "-0.02355, -0.004164, 0.03401, 0.1023, 0.2144, 0.3945, 0.6978", \
-            "-0.1401, -0.1099, -0.04930, 0.05962, 0.2388, 0.5230, 0.9682");
+          values("0.01203, 0.01451, 0.02081, 0.03697, 0.07904, 0.1886, 0.4754", \
+            "0.01579, 0.01879, 0.02517, 0.04138, 0.08344, 0.1930, 0.4798", \
+            "0.01977, 0.02457, 0.03411, 0.05170, 0.09374, 0.2034, 0.4901", \
+            "0.02114, 0.02887, 0.04414, 0.07128, 0.1178, 0.2273, 0.5140", \
+            "0.01245, 0.02472, 0.04915, 0.09233, 0.1636, 0.2829, 0.5692", \
+            "-0.02668, -0.007121, 0.03215, 0.1011, 0.2137, 0.3941, 0.6975", \
+            "-0.1450, -0.1140, -0.05225, 0.05766, 0.2376, 0.5223, 0.9678");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02860, 0.03640, 0.05607, 0.1058, 0.2344, 0.5683, 1.442", \
-            "0.03408, 0.04173, 0.06136, 0.1114, 0.2405, 0.5746, 1.448", \
-            "0.04861, 0.05601, 0.07525, 0.1252, 0.2546, 0.5890, 1.463", \
-            "0.07835, 0.08872, 0.1094, 0.1587, 0.2880, 0.6229, 1.497", \
-            "0.1305, 0.1470, 0.1797, 0.2385, 0.3669, 0.7013, 1.576", \
-            "0.2259, 0.2521, 0.3039, 0.3967, 0.5512, 0.8846, 1.758", \
-            "0.4136, 0.4512, 0.5305, 0.6766, 0.9201, 1.311, 2.182");
+          values("0.02748, 0.03529, 0.05504, 0.1049, 0.2335, 0.5673, 1.441", \
+            "0.03303, 0.04061, 0.06029, 0.1104, 0.2394, 0.5737, 1.447", \
+            "0.04756, 0.05496, 0.07422, 0.1242, 0.2533, 0.5882, 1.462", \
+            "0.07674, 0.08733, 0.1084, 0.1577, 0.2870, 0.6219, 1.496", \
+            "0.1277, 0.1449, 0.1782, 0.2375, 0.3658, 0.7003, 1.575", \
+            "0.2224, 0.2486, 0.3013, 0.3951, 0.5502, 0.8835, 1.757", \
+            "0.4073, 0.4460, 0.5266, 0.6739, 0.9185, 1.310, 2.181");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.007443, 0.01046, 0.01856, 0.03967, 0.09482, 0.2391, 0.6167", \
-            "0.009525, 0.01189, 0.01893, 0.03965, 0.09483, 0.2391, 0.6168", \
-            "0.01552, 0.01854, 0.02494, 0.04167, 0.09482, 0.2391, 0.6168", \
-            "0.02629, 0.03079, 0.03995, 0.05738, 0.1003, 0.2391, 0.6167", \
-            "0.04558, 0.05255, 0.06684, 0.09195, 0.1382, 0.2503, 0.6168", \
-            "0.08030, 0.09090, 0.1131, 0.1524, 0.2193, 0.3336, 0.6360", \
-            "0.1435, 0.1616, 0.1967, 0.2591, 0.3620, 0.5293, 0.8137");
+          values("0.006994, 0.01006, 0.01813, 0.03920, 0.09436, 0.2386, 0.6162", \
+            "0.009173, 0.01148, 0.01853, 0.03921, 0.09436, 0.2386, 0.6162", \
+            "0.01490, 0.01803, 0.02452, 0.04129, 0.09439, 0.2388, 0.6162", \
+            "0.02548, 0.03010, 0.03950, 0.05702, 0.1003, 0.2386, 0.6162", \
+            "0.04449, 0.05139, 0.06583, 0.09146, 0.1379, 0.2498, 0.6163", \
+            "0.07836, 0.08973, 0.1126, 0.1517, 0.2192, 0.3332, 0.6355", \
+            "0.1404, 0.1591, 0.1948, 0.2579, 0.3612, 0.5287, 0.8132");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02421, 0.03425, 0.06053, 0.1297, 0.3112, 0.7826, 2.018", \
-            "0.02433, 0.03421, 0.06054, 0.1298, 0.3111, 0.7831, 2.018", \
-            "0.02631, 0.03511, 0.06043, 0.1298, 0.3113, 0.7828, 2.018", \
-            "0.03926, 0.04597, 0.06618, 0.1296, 0.3112, 0.7831, 2.018", \
-            "0.06365, 0.07443, 0.09595, 0.1451, 0.3119, 0.7828, 2.018", \
-            "0.1049, 0.1216, 0.1553, 0.2139, 0.3458, 0.7830, 2.018", \
-            "0.1728, 0.1977, 0.2519, 0.3468, 0.5033, 0.8521, 2.018");
+          values("0.02261, 0.03250, 0.05910, 0.1283, 0.3097, 0.7811, 2.017", \
+            "0.02252, 0.03250, 0.05908, 0.1283, 0.3093, 0.7817, 2.017", \
+            "0.02502, 0.03366, 0.05910, 0.1281, 0.3095, 0.7813, 2.017", \
+            "0.03816, 0.04488, 0.06479, 0.1283, 0.3097, 0.7815, 2.016", \
+            "0.06233, 0.07293, 0.09492, 0.1438, 0.3101, 0.7813, 2.016", \
+            "0.1014, 0.1188, 0.1528, 0.2128, 0.3445, 0.7815, 2.017", \
+            "0.1683, 0.1939, 0.2493, 0.3450, 0.5027, 0.8508, 2.017");
         }
       }
       internal_power () {
@@ -165,24 +165,24 @@ library ("rebank__sf_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.001058, -0.002300, -0.005652, -0.01455, -0.03836, -0.09956, -0.2596", \
-            "-0.001347, -0.002559, -0.005856, -0.01470, -0.03847, -0.09966, -0.2597", \
-            "-0.001419, -0.002614, -0.005876, -0.01465, -0.03805, -0.09922, -0.2593", \
-            "-0.001784, -0.003081, -0.006364, -0.01511, -0.03804, -0.09916, -0.2592", \
-            "-0.001588, -0.002888, -0.006262, -0.01507, -0.03828, -0.09933, -0.2593", \
-            "-0.001122, -0.002502, -0.006019, -0.01502, -0.03836, -0.09942, -0.2594", \
-            "0.0004405, -0.001074, -0.004842, -0.01421, -0.03796, -0.09930, -0.2594");
+          values("-0.001220, -0.002454, -0.005799, -0.01470, -0.03850, -0.09970, -0.2598", \
+            "-0.001567, -0.002779, -0.006070, -0.01491, -0.03868, -0.09987, -0.2599", \
+            "-0.001621, -0.002826, -0.006078, -0.01485, -0.03819, -0.09935, -0.2594", \
+            "-0.001865, -0.003118, -0.006395, -0.01513, -0.03833, -0.09944, -0.2595", \
+            "-0.001772, -0.003070, -0.006447, -0.01526, -0.03844, -0.09949, -0.2595", \
+            "-0.001260, -0.002643, -0.006164, -0.01517, -0.03850, -0.09955, -0.2595", \
+            "0.0003391, -0.001185, -0.004965, -0.01435, -0.03809, -0.09943, -0.2595");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.007395, 0.008841, 0.01246, 0.02158, 0.04466, 0.1059, 0.2661", \
-            "0.007008, 0.008425, 0.01204, 0.02123, 0.04463, 0.1059, 0.2661", \
-            "0.007027, 0.008410, 0.01196, 0.02113, 0.04471, 0.1061, 0.2663", \
-            "0.006956, 0.008292, 0.01178, 0.02086, 0.04445, 0.1059, 0.2662", \
-            "0.007075, 0.008370, 0.01178, 0.02076, 0.04427, 0.1057, 0.2661", \
-            "0.007605, 0.008845, 0.01216, 0.02099, 0.04426, 0.1056, 0.2659", \
-            "0.009164, 0.01029, 0.01341, 0.02197, 0.04497, 0.1058, 0.2658");
+          values("0.007027, 0.008479, 0.01211, 0.02124, 0.04441, 0.1057, 0.2658", \
+            "0.006762, 0.008185, 0.01181, 0.02100, 0.04470, 0.1060, 0.2662", \
+            "0.006631, 0.008005, 0.01155, 0.02073, 0.04445, 0.1059, 0.2660", \
+            "0.006726, 0.008053, 0.01153, 0.02062, 0.04417, 0.1057, 0.2660", \
+            "0.006816, 0.008110, 0.01152, 0.02050, 0.04401, 0.1055, 0.2658", \
+            "0.007365, 0.008601, 0.01191, 0.02074, 0.04401, 0.1053, 0.2656", \
+            "0.008943, 0.01006, 0.01317, 0.02172, 0.04472, 0.1056, 0.2656");
         }
       }
     }
@@ -190,13 +190,13 @@ library ("rebank__sf_027C_1v80") {
   cell ("rebank_inv_2") {
     area : 5.005;
     cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.004628;
+    cell_leakage_power : 0.004627;
     leakage_power () {
       value : 0.003849;
       when : "!A";
     }
     leakage_power () {
-      value : 0.005408;
+      value : 0.005405;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -223,9 +223,9 @@ library ("rebank__sf_027C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004865;
-      rise_capacitance : 0.004873;
-      fall_capacitance : 0.004858;
+      capacitance : 0.005093;
+      rise_capacitance : 0.005092;
+      fall_capacitance : 0.005095;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -233,7 +233,7 @@ library ("rebank__sf_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.3200;
-      max_transition : 2.017;
+      max_transition : 2.012;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -242,46 +242,46 @@ library ("rebank__sf_027C_1v80") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01244, 0.01494, 0.02126, 0.03742, 0.07951, 0.1891, 0.4758", \
-            "0.01629, 0.01925, 0.02561, 0.04184, 0.08388, 0.1935, 0.4802", \
-            "0.02032, 0.02514, 0.03461, 0.05214, 0.09416, 0.2038, 0.4905", \
-            "0.02202, 0.02964, 0.04475, 0.07180, 0.1182, 0.2278, 0.5145", \
-            "0.01363, 0.02584, 0.04997, 0.09298, 0.1642, 0.2833, 0.5697", \
-            "-0.02490, -0.005655, 0.03325, 0.1019, 0.2143, 0.3946, 0.6979", \
-            "-0.1429, -0.1123, -0.05075, 0.05879, 0.2384, 0.5229, 0.9683");
+          values("0.01100, 0.01355, 0.01989, 0.03605, 0.07813, 0.1877, 0.4744", \
+            "0.01437, 0.01768, 0.02424, 0.04047, 0.08249, 0.1921, 0.4789", \
+            "0.01740, 0.02273, 0.03284, 0.05078, 0.09280, 0.2025, 0.4892", \
+            "0.01740, 0.02590, 0.04203, 0.06996, 0.1169, 0.2264, 0.5131", \
+            "0.006442, 0.02002, 0.04579, 0.09019, 0.1623, 0.2820, 0.5683", \
+            "-0.03627, -0.01466, 0.02671, 0.09765, 0.2116, 0.3928, 0.6966", \
+            "-0.1603, -0.1265, -0.06097, 0.05208, 0.2344, 0.5203, 0.9667");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02827, 0.03619, 0.05605, 0.1060, 0.2347, 0.5686, 1.442", \
-            "0.03374, 0.04145, 0.06123, 0.1115, 0.2407, 0.5749, 1.448", \
-            "0.04827, 0.05572, 0.07506, 0.1251, 0.2546, 0.5894, 1.463", \
-            "0.07779, 0.08825, 0.1092, 0.1586, 0.2877, 0.6230, 1.497", \
-            "0.1294, 0.1460, 0.1792, 0.2383, 0.3667, 0.7013, 1.576", \
-            "0.2238, 0.2500, 0.3025, 0.3961, 0.5510, 0.8845, 1.758", \
-            "0.4095, 0.4482, 0.5282, 0.6752, 0.9196, 1.311, 2.182");
+          values("0.02420, 0.03223, 0.05221, 0.1021, 0.2308, 0.5648, 1.438", \
+            "0.02994, 0.03764, 0.05743, 0.1077, 0.2366, 0.5711, 1.444", \
+            "0.04467, 0.05207, 0.07139, 0.1214, 0.2507, 0.5856, 1.459", \
+            "0.07190, 0.08345, 0.1056, 0.1549, 0.2843, 0.6191, 1.493", \
+            "0.1201, 0.1386, 0.1738, 0.2347, 0.3631, 0.6976, 1.572", \
+            "0.2099, 0.2387, 0.2942, 0.3906, 0.5475, 0.8808, 1.755", \
+            "0.3895, 0.4313, 0.5156, 0.6667, 0.9144, 1.307, 2.178");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.007140, 0.01020, 0.01822, 0.03931, 0.09453, 0.2388, 0.6163", \
-            "0.009189, 0.01151, 0.01857, 0.03933, 0.09447, 0.2388, 0.6162", \
-            "0.01503, 0.01813, 0.02453, 0.04131, 0.09456, 0.2388, 0.6162", \
-            "0.02546, 0.03013, 0.03945, 0.05701, 0.09996, 0.2387, 0.6163", \
-            "0.04439, 0.05159, 0.06571, 0.09144, 0.1379, 0.2497, 0.6163", \
-            "0.07834, 0.08981, 0.1127, 0.1516, 0.2189, 0.3332, 0.6355", \
-            "0.1411, 0.1587, 0.1954, 0.2573, 0.3613, 0.5287, 0.8134");
+          values("0.005641, 0.008746, 0.01680, 0.03786, 0.09310, 0.2374, 0.6148", \
+            "0.008233, 0.01047, 0.01725, 0.03789, 0.09310, 0.2374, 0.6147", \
+            "0.01345, 0.01683, 0.02361, 0.04011, 0.09308, 0.2374, 0.6149", \
+            "0.02307, 0.02822, 0.03805, 0.05608, 0.09925, 0.2374, 0.6149", \
+            "0.04061, 0.04864, 0.06396, 0.09012, 0.1361, 0.2487, 0.6149", \
+            "0.07242, 0.08511, 0.1091, 0.1496, 0.2180, 0.3324, 0.6342", \
+            "0.1315, 0.1511, 0.1903, 0.2541, 0.3588, 0.5274, 0.8123");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02315, 0.03297, 0.05950, 0.1287, 0.3102, 0.7816, 2.017", \
-            "0.02307, 0.03309, 0.05946, 0.1286, 0.3101, 0.7821, 2.017", \
-            "0.02508, 0.03400, 0.05945, 0.1285, 0.3096, 0.7822, 2.017", \
-            "0.03850, 0.04514, 0.06487, 0.1287, 0.3094, 0.7821, 2.017", \
-            "0.06233, 0.07304, 0.09454, 0.1441, 0.3108, 0.7818, 2.017", \
-            "0.1025, 0.1195, 0.1534, 0.2131, 0.3451, 0.7820, 2.017", \
-            "0.1687, 0.1947, 0.2496, 0.3453, 0.5033, 0.8512, 2.017");
+          values("0.01845, 0.02842, 0.05477, 0.1240, 0.3050, 0.7775, 2.012", \
+            "0.01821, 0.02841, 0.05484, 0.1241, 0.3046, 0.7774, 2.012", \
+            "0.02146, 0.02979, 0.05485, 0.1240, 0.3051, 0.7773, 2.012", \
+            "0.03438, 0.04207, 0.06108, 0.1240, 0.3056, 0.7771, 2.012", \
+            "0.05626, 0.06786, 0.09095, 0.1404, 0.3060, 0.7773, 2.012", \
+            "0.09252, 0.1120, 0.1478, 0.2095, 0.3411, 0.7773, 2.012", \
+            "0.1535, 0.1820, 0.2410, 0.3398, 0.4999, 0.8475, 2.012");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__sf_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001937, -0.004394, -0.01107, -0.02886, -0.07569, -0.1981, -0.5183", \
-            "-0.002259, -0.004678, -0.01124, -0.02892, -0.07688, -0.1993, -0.5194", \
-            "-0.002905, -0.005308, -0.01179, -0.02931, -0.07603, -0.1983, -0.5185", \
-            "-0.003299, -0.005777, -0.01231, -0.02976, -0.07613, -0.1983, -0.5184", \
-            "-0.003184, -0.005782, -0.01252, -0.03011, -0.07638, -0.1985, -0.5185", \
-            "-0.002228, -0.004986, -0.01202, -0.03003, -0.07665, -0.1987, -0.5186", \
-            "0.0009487, -0.002093, -0.009642, -0.02839, -0.07586, -0.1985, -0.5186");
+          values("-0.004640, -0.007049, -0.01369, -0.03147, -0.07826, -0.2007, -0.5208", \
+            "-0.004982, -0.007335, -0.01385, -0.03151, -0.07817, -0.2005, -0.5207", \
+            "-0.005177, -0.007541, -0.01398, -0.03149, -0.07836, -0.2007, -0.5208", \
+            "-0.005523, -0.008018, -0.01455, -0.03200, -0.07842, -0.2006, -0.5207", \
+            "-0.005311, -0.007929, -0.01469, -0.03229, -0.07868, -0.2008, -0.5208", \
+            "-0.004250, -0.007054, -0.01414, -0.03218, -0.07882, -0.2009, -0.5208", \
+            "-0.0009118, -0.004031, -0.01167, -0.03049, -0.07801, -0.2007, -0.5208");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01410, 0.01704, 0.02434, 0.04265, 0.08899, 0.2116, 0.5318", \
-            "0.01341, 0.01627, 0.02356, 0.04200, 0.08961, 0.2123, 0.5326", \
-            "0.01325, 0.01602, 0.02316, 0.04156, 0.08889, 0.2118, 0.5322", \
-            "0.01329, 0.01596, 0.02295, 0.04117, 0.08838, 0.2114, 0.5320", \
-            "0.01360, 0.01619, 0.02303, 0.04101, 0.08807, 0.2110, 0.5318", \
-            "0.01469, 0.01717, 0.02380, 0.04146, 0.08805, 0.2107, 0.5314", \
-            "0.01783, 0.02007, 0.02632, 0.04344, 0.08943, 0.2112, 0.5312");
+          values("0.01343, 0.01641, 0.02375, 0.04206, 0.08928, 0.2118, 0.5321", \
+            "0.01333, 0.01622, 0.02352, 0.04197, 0.08889, 0.2115, 0.5318", \
+            "0.01288, 0.01563, 0.02276, 0.04116, 0.08842, 0.2113, 0.5317", \
+            "0.01300, 0.01566, 0.02264, 0.04083, 0.08801, 0.2110, 0.5316", \
+            "0.01329, 0.01587, 0.02269, 0.04065, 0.08775, 0.2106, 0.5314", \
+            "0.01445, 0.01689, 0.02349, 0.04113, 0.08769, 0.2103, 0.5310", \
+            "0.01772, 0.01989, 0.02606, 0.04314, 0.08911, 0.2109, 0.5309");
         }
       }
     }

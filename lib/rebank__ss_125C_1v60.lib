@@ -99,9 +99,9 @@ library ("rebank__ss_125C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002310;
-      rise_capacitance : 0.002313;
-      fall_capacitance : 0.002308;
+      capacitance : 0.002390;
+      rise_capacitance : 0.002384;
+      fall_capacitance : 0.002396;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,7 +109,7 @@ library ("rebank__ss_125C_1v60") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 2.231;
+      max_transition : 2.230;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -118,46 +118,46 @@ library ("rebank__ss_125C_1v60") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02049, 0.02477, 0.03566, 0.06360, 0.1364, 0.3262, 0.8227", \
-            "0.02548, 0.02982, 0.04085, 0.06894, 0.1418, 0.3316, 0.8278", \
-            "0.03649, 0.04184, 0.05317, 0.08144, 0.1543, 0.3442, 0.8404", \
-            "0.05249, 0.06103, 0.07865, 0.1105, 0.1835, 0.3735, 0.8698", \
-            "0.07297, 0.08738, 0.1158, 0.1665, 0.2511, 0.4410, 0.9373", \
-            "0.09563, 0.1179, 0.1648, 0.2470, 0.3815, 0.5978, 1.094", \
-            "0.1042, 0.1419, 0.2179, 0.3521, 0.5698, 0.9102, 1.456");
+          values("0.01990, 0.02419, 0.03510, 0.06306, 0.1358, 0.3256, 0.8221", \
+            "0.02487, 0.02925, 0.04030, 0.06841, 0.1413, 0.3310, 0.8276", \
+            "0.03565, 0.04114, 0.05259, 0.08088, 0.1538, 0.3437, 0.8402", \
+            "0.05103, 0.06002, 0.07782, 0.1099, 0.1830, 0.3730, 0.8696", \
+            "0.07072, 0.08550, 0.1145, 0.1657, 0.2506, 0.4405, 0.9371", \
+            "0.09168, 0.1148, 0.1626, 0.2456, 0.3801, 0.5973, 1.093", \
+            "0.09802, 0.1365, 0.2143, 0.3498, 0.5684, 0.9093, 1.455");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.03395, 0.04241, 0.06373, 0.1181, 0.2593, 0.6272, 1.589", \
-            "0.03919, 0.04761, 0.06910, 0.1238, 0.2653, 0.6334, 1.596", \
-            "0.05285, 0.06116, 0.08259, 0.1375, 0.2795, 0.6476, 1.610", \
-            "0.08219, 0.09320, 0.1154, 0.1701, 0.3124, 0.6809, 1.643", \
-            "0.1293, 0.1472, 0.1835, 0.2470, 0.3886, 0.7576, 1.721", \
-            "0.2015, 0.2324, 0.2930, 0.3983, 0.5672, 0.9358, 1.899", \
-            "0.3186, 0.3666, 0.4651, 0.6402, 0.9194, 1.349, 2.311");
+          values("0.03282, 0.04126, 0.06259, 0.1170, 0.2584, 0.6261, 1.588", \
+            "0.03807, 0.04648, 0.06802, 0.1228, 0.2643, 0.6323, 1.594", \
+            "0.05164, 0.06000, 0.08146, 0.1364, 0.2785, 0.6467, 1.609", \
+            "0.08048, 0.09177, 0.1142, 0.1690, 0.3112, 0.6798, 1.642", \
+            "0.1262, 0.1451, 0.1818, 0.2459, 0.3878, 0.7566, 1.720", \
+            "0.1970, 0.2280, 0.2901, 0.3965, 0.5661, 0.9347, 1.898", \
+            "0.3104, 0.3598, 0.4603, 0.6372, 0.9176, 1.348, 2.310");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01385, 0.01927, 0.03352, 0.07072, 0.1680, 0.4227, 1.088", \
-            "0.01385, 0.01926, 0.03355, 0.07065, 0.1681, 0.4226, 1.088", \
-            "0.01890, 0.02266, 0.03470, 0.07074, 0.1679, 0.4227, 1.088", \
-            "0.03171, 0.03667, 0.04786, 0.07608, 0.1682, 0.4226, 1.088", \
-            "0.05484, 0.06260, 0.07938, 0.1099, 0.1826, 0.4228, 1.088", \
-            "0.09650, 0.1097, 0.1350, 0.1807, 0.2623, 0.4524, 1.088", \
-            "0.1736, 0.1935, 0.2346, 0.3069, 0.4278, 0.6328, 1.142");
+          values("0.01309, 0.01846, 0.03274, 0.06988, 0.1672, 0.4218, 1.087", \
+            "0.01322, 0.01851, 0.03263, 0.06983, 0.1673, 0.4219, 1.087", \
+            "0.01836, 0.02203, 0.03393, 0.06995, 0.1673, 0.4216, 1.087", \
+            "0.03060, 0.03591, 0.04749, 0.07531, 0.1672, 0.4219, 1.087", \
+            "0.05339, 0.06138, 0.07845, 0.1093, 0.1819, 0.4220, 1.087", \
+            "0.09435, 0.1079, 0.1337, 0.1796, 0.2624, 0.4522, 1.087", \
+            "0.1706, 0.1905, 0.2336, 0.3056, 0.4267, 0.6322, 1.141");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02899, 0.03990, 0.06908, 0.1453, 0.3458, 0.8671, 2.231", \
-            "0.02913, 0.03998, 0.06909, 0.1455, 0.3460, 0.8672, 2.231", \
-            "0.02983, 0.04003, 0.06914, 0.1456, 0.3459, 0.8669, 2.231", \
-            "0.04373, 0.05085, 0.07377, 0.1455, 0.3456, 0.8668, 2.231", \
-            "0.07411, 0.08388, 0.1057, 0.1602, 0.3462, 0.8670, 2.231", \
-            "0.1263, 0.1429, 0.1777, 0.2382, 0.3803, 0.8671, 2.231", \
-            "0.2106, 0.2388, 0.2989, 0.3989, 0.5606, 0.9368, 2.231");
+          values("0.02703, 0.03830, 0.06755, 0.1440, 0.3440, 0.8650, 2.230", \
+            "0.02748, 0.03835, 0.06736, 0.1437, 0.3442, 0.8655, 2.229", \
+            "0.02879, 0.03865, 0.06758, 0.1439, 0.3441, 0.8650, 2.230", \
+            "0.04274, 0.04976, 0.07235, 0.1441, 0.3436, 0.8654, 2.230", \
+            "0.07206, 0.08250, 0.1049, 0.1588, 0.3441, 0.8651, 2.230", \
+            "0.1229, 0.1408, 0.1760, 0.2371, 0.3791, 0.8655, 2.230", \
+            "0.2063, 0.2343, 0.2959, 0.3970, 0.5594, 0.9355, 2.230");
         }
       }
       internal_power () {
@@ -165,24 +165,24 @@ library ("rebank__ss_125C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.0008128, -0.001797, -0.004434, -0.01147, -0.03006, -0.07842, -0.2049", \
-            "-0.0009457, -0.001900, -0.004504, -0.01150, -0.03005, -0.07840, -0.2049", \
-            "-0.001050, -0.001995, -0.004543, -0.01147, -0.03033, -0.07866, -0.2051", \
-            "-0.001385, -0.002353, -0.004920, -0.01181, -0.03013, -0.07841, -0.2049", \
-            "-0.001402, -0.002413, -0.005045, -0.01196, -0.03028, -0.07851, -0.2049", \
-            "-0.001178, -0.002237, -0.004966, -0.01202, -0.03040, -0.07859, -0.2049", \
-            "-0.0003428, -0.001472, -0.004339, -0.01161, -0.03023, -0.07858, -0.2049");
+          values("-0.0009565, -0.001934, -0.004570, -0.01160, -0.02998, -0.07834, -0.2048", \
+            "-0.0008613, -0.001794, -0.004384, -0.01137, -0.02984, -0.07819, -0.2047", \
+            "-0.001661, -0.002566, -0.005119, -0.01204, -0.03012, -0.07844, -0.2049", \
+            "-0.001513, -0.002478, -0.005041, -0.01192, -0.03022, -0.07850, -0.2050", \
+            "-0.001555, -0.002564, -0.005197, -0.01211, -0.03035, -0.07857, -0.2050", \
+            "-0.001282, -0.002343, -0.005075, -0.01213, -0.03050, -0.07869, -0.2051", \
+            "-0.0004374, -0.001568, -0.004440, -0.01171, -0.03034, -0.07869, -0.2051");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.006735, 0.007833, 0.01068, 0.01781, 0.03560, 0.08403, 0.2104", \
-            "0.006199, 0.007320, 0.01015, 0.01735, 0.03604, 0.08448, 0.2109", \
-            "0.006037, 0.007139, 0.009969, 0.01720, 0.03584, 0.08431, 0.2107", \
-            "0.005982, 0.007049, 0.009834, 0.01706, 0.03569, 0.08423, 0.2107", \
-            "0.006036, 0.007075, 0.009803, 0.01694, 0.03554, 0.08412, 0.2107", \
-            "0.006277, 0.007280, 0.009940, 0.01698, 0.03544, 0.08399, 0.2106", \
-            "0.007106, 0.008038, 0.01058, 0.01745, 0.03574, 0.08400, 0.2105");
+          values("0.006255, 0.007375, 0.01019, 0.01733, 0.03529, 0.08371, 0.2102", \
+            "0.006020, 0.007148, 0.009990, 0.01719, 0.03555, 0.08399, 0.2105", \
+            "0.005877, 0.006981, 0.009816, 0.01706, 0.03567, 0.08414, 0.2107", \
+            "0.005811, 0.006880, 0.009666, 0.01689, 0.03549, 0.08403, 0.2106", \
+            "0.005838, 0.006877, 0.009604, 0.01675, 0.03535, 0.08393, 0.2106", \
+            "0.006085, 0.007088, 0.009746, 0.01678, 0.03524, 0.08379, 0.2104", \
+            "0.006930, 0.007852, 0.01039, 0.01726, 0.03553, 0.08380, 0.2104");
         }
       }
     }
@@ -190,13 +190,13 @@ library ("rebank__ss_125C_1v60") {
   cell ("rebank_inv_2") {
     area : 5.005;
     cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.04476;
+    cell_leakage_power : 0.02858;
     leakage_power () {
       value : 0.03924;
       when : "!A";
     }
     leakage_power () {
-      value : 0.05028;
+      value : 0.01792;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -223,9 +223,9 @@ library ("rebank__ss_125C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004849;
-      rise_capacitance : 0.004819;
-      fall_capacitance : 0.004879;
+      capacitance : 0.005028;
+      rise_capacitance : 0.004974;
+      fall_capacitance : 0.005081;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -233,7 +233,7 @@ library ("rebank__ss_125C_1v60") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.3200;
-      max_transition : 2.230;
+      max_transition : 2.224;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -242,46 +242,46 @@ library ("rebank__ss_125C_1v60") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02036, 0.02472, 0.03565, 0.06364, 0.1364, 0.3262, 0.8227", \
-            "0.02534, 0.02975, 0.04085, 0.06900, 0.1418, 0.3316, 0.8281", \
-            "0.03615, 0.04163, 0.05307, 0.08140, 0.1544, 0.3442, 0.8407", \
-            "0.05155, 0.06055, 0.07838, 0.1104, 0.1834, 0.3735, 0.8701", \
-            "0.07135, 0.08623, 0.1151, 0.1662, 0.2511, 0.4410, 0.9375", \
-            "0.09244, 0.1156, 0.1632, 0.2462, 0.3808, 0.5978, 1.094", \
-            "0.09897, 0.1373, 0.2150, 0.3504, 0.5688, 0.9099, 1.456");
+          values("0.01784, 0.02227, 0.03326, 0.06126, 0.1341, 0.3238, 0.8203", \
+            "0.02274, 0.02726, 0.03845, 0.06660, 0.1395, 0.3292, 0.8258", \
+            "0.03260, 0.03875, 0.05069, 0.07904, 0.1520, 0.3419, 0.8384", \
+            "0.04606, 0.05607, 0.07510, 0.1081, 0.1810, 0.3711, 0.8677", \
+            "0.06264, 0.07912, 0.1100, 0.1628, 0.2488, 0.4387, 0.9352", \
+            "0.07816, 0.1049, 0.1552, 0.2409, 0.3776, 0.5955, 1.091", \
+            "0.07630, 0.1190, 0.2020, 0.3420, 0.5637, 0.9066, 1.454");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03338, 0.04188, 0.06331, 0.1178, 0.2591, 0.6269, 1.589", \
-            "0.03832, 0.04695, 0.06866, 0.1235, 0.2652, 0.6331, 1.595", \
-            "0.05204, 0.06037, 0.08197, 0.1371, 0.2793, 0.6475, 1.610", \
-            "0.08099, 0.09222, 0.1147, 0.1695, 0.3120, 0.6807, 1.643", \
-            "0.1264, 0.1454, 0.1823, 0.2464, 0.3883, 0.7574, 1.720", \
-            "0.1975, 0.2284, 0.2905, 0.3969, 0.5667, 0.9354, 1.898", \
-            "0.3098, 0.3595, 0.4604, 0.6374, 0.9180, 1.348, 2.310");
+          values("0.02870, 0.03747, 0.05903, 0.1135, 0.2549, 0.6227, 1.585", \
+            "0.03395, 0.04259, 0.06439, 0.1193, 0.2610, 0.6289, 1.591", \
+            "0.04783, 0.05622, 0.07777, 0.1329, 0.2749, 0.6432, 1.606", \
+            "0.07451, 0.08696, 0.1106, 0.1654, 0.3078, 0.6764, 1.639", \
+            "0.1157, 0.1370, 0.1762, 0.2423, 0.3841, 0.7531, 1.716", \
+            "0.1801, 0.2149, 0.2807, 0.3907, 0.5626, 0.9312, 1.894", \
+            "0.2832, 0.3376, 0.4446, 0.6272, 0.9118, 1.344, 2.306");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01311, 0.01841, 0.03262, 0.06979, 0.1671, 0.4217, 1.087", \
-            "0.01307, 0.01836, 0.03262, 0.06976, 0.1672, 0.4217, 1.087", \
-            "0.01807, 0.02172, 0.03374, 0.06978, 0.1673, 0.4218, 1.087", \
-            "0.03013, 0.03566, 0.04702, 0.07513, 0.1672, 0.4215, 1.087", \
-            "0.05267, 0.06102, 0.07801, 0.1089, 0.1816, 0.4215, 1.087", \
-            "0.09348, 0.1068, 0.1331, 0.1792, 0.2623, 0.4515, 1.087", \
-            "0.1681, 0.1891, 0.2329, 0.3048, 0.4271, 0.6312, 1.141");
+          values("0.01038, 0.01579, 0.03003, 0.06731, 0.1646, 0.4193, 1.085", \
+            "0.01076, 0.01587, 0.03008, 0.06729, 0.1647, 0.4191, 1.085", \
+            "0.01619, 0.02003, 0.03153, 0.06725, 0.1647, 0.4192, 1.084", \
+            "0.02744, 0.03339, 0.04532, 0.07302, 0.1647, 0.4190, 1.084", \
+            "0.04836, 0.05756, 0.07570, 0.1073, 0.1796, 0.4192, 1.085", \
+            "0.08638, 0.1013, 0.1294, 0.1768, 0.2606, 0.4492, 1.085", \
+            "0.1565, 0.1807, 0.2271, 0.3011, 0.4248, 0.6298, 1.139");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02720, 0.03814, 0.06733, 0.1438, 0.3442, 0.8651, 2.230", \
-            "0.02725, 0.03821, 0.06732, 0.1438, 0.3444, 0.8654, 2.230", \
-            "0.02824, 0.03830, 0.06741, 0.1438, 0.3442, 0.8652, 2.230", \
-            "0.04231, 0.04909, 0.07165, 0.1437, 0.3433, 0.8653, 2.229", \
-            "0.07131, 0.08222, 0.1046, 0.1583, 0.3444, 0.8654, 2.229", \
-            "0.1222, 0.1402, 0.1750, 0.2368, 0.3786, 0.8654, 2.229", \
-            "0.2035, 0.2345, 0.2955, 0.3961, 0.5584, 0.9349, 2.229");
+          values("0.02195, 0.03301, 0.06233, 0.1386, 0.3389, 0.8599, 2.224", \
+            "0.02197, 0.03300, 0.06229, 0.1386, 0.3388, 0.8598, 2.224", \
+            "0.02406, 0.03347, 0.06232, 0.1387, 0.3390, 0.8600, 2.224", \
+            "0.03820, 0.04573, 0.06723, 0.1384, 0.3390, 0.8599, 2.224", \
+            "0.06512, 0.07724, 0.1011, 0.1543, 0.3392, 0.8602, 2.224", \
+            "0.1110, 0.1317, 0.1697, 0.2332, 0.3742, 0.8601, 2.224", \
+            "0.1853, 0.2198, 0.2862, 0.3907, 0.5555, 0.9309, 2.224");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__ss_125C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001775, -0.003700, -0.008974, -0.02303, -0.05996, -0.1567, -0.4097", \
-            "-0.001623, -0.003492, -0.008658, -0.02261, -0.05945, -0.1561, -0.4091", \
-            "-0.002234, -0.004092, -0.009170, -0.02299, -0.05961, -0.1563, -0.4092", \
-            "-0.002740, -0.004663, -0.009764, -0.02349, -0.06013, -0.1567, -0.4096", \
-            "-0.002864, -0.004873, -0.01013, -0.02392, -0.06048, -0.1569, -0.4097", \
-            "-0.002365, -0.004483, -0.009935, -0.02402, -0.06072, -0.1571, -0.4098", \
-            "-0.0006637, -0.002930, -0.008669, -0.02321, -0.06044, -0.1571, -0.4099");
+          values("-0.003600, -0.005479, -0.01071, -0.02477, -0.06164, -0.1584, -0.4113", \
+            "-0.003859, -0.005687, -0.01081, -0.02476, -0.06142, -0.1581, -0.4111", \
+            "-0.004099, -0.005950, -0.01100, -0.02480, -0.06160, -0.1582, -0.4112", \
+            "-0.004437, -0.006340, -0.01143, -0.02514, -0.06190, -0.1585, -0.4114", \
+            "-0.004588, -0.006603, -0.01187, -0.02568, -0.06224, -0.1587, -0.4115", \
+            "-0.004009, -0.006147, -0.01162, -0.02573, -0.06245, -0.1588, -0.4116", \
+            "-0.002232, -0.004527, -0.01031, -0.02488, -0.06214, -0.1588, -0.4116");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01208, 0.01438, 0.02002, 0.03433, 0.07072, 0.1676, 0.4206", \
-            "0.01156, 0.01386, 0.01959, 0.03401, 0.07117, 0.1680, 0.4211", \
-            "0.01149, 0.01372, 0.01943, 0.03395, 0.07106, 0.1680, 0.4211", \
-            "0.01136, 0.01351, 0.01910, 0.03358, 0.07087, 0.1680, 0.4211", \
-            "0.01142, 0.01351, 0.01897, 0.03328, 0.07052, 0.1677, 0.4210", \
-            "0.01195, 0.01395, 0.01927, 0.03335, 0.07029, 0.1674, 0.4208", \
-            "0.01358, 0.01546, 0.02056, 0.03429, 0.07088, 0.1674, 0.4206");
+          values("0.01163, 0.01397, 0.01965, 0.03394, 0.07156, 0.1684, 0.4214", \
+            "0.01100, 0.01331, 0.01905, 0.03349, 0.07111, 0.1680, 0.4210", \
+            "0.01107, 0.01330, 0.01901, 0.03354, 0.07073, 0.1677, 0.4208", \
+            "0.01102, 0.01318, 0.01876, 0.03322, 0.07049, 0.1676, 0.4207", \
+            "0.01113, 0.01321, 0.01867, 0.03296, 0.07018, 0.1674, 0.4206", \
+            "0.01171, 0.01370, 0.01900, 0.03306, 0.06998, 0.1671, 0.4204", \
+            "0.01342, 0.01526, 0.02032, 0.03402, 0.07057, 0.1671, 0.4202");
         }
       }
     }

@@ -66,13 +66,13 @@ library ("rebank__ss_n40C_1v60") {
   cell ("rebank_inv_1") {
     area : 3.754;
     cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.0002001;
+    cell_leakage_power : 0.0002003;
     leakage_power () {
-      value : 0.000002677;
+      value : 0.000002796;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0003976;
+      value : 0.0003977;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -99,9 +99,9 @@ library ("rebank__ss_n40C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002160;
-      rise_capacitance : 0.002160;
-      fall_capacitance : 0.002161;
+      capacitance : 0.002233;
+      rise_capacitance : 0.002235;
+      fall_capacitance : 0.002230;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,7 +109,7 @@ library ("rebank__ss_n40C_1v60") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 3.074;
+      max_transition : 3.071;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -118,46 +118,46 @@ library ("rebank__ss_n40C_1v60") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01694, 0.02031, 0.02894, 0.05128, 0.1096, 0.2617, 0.6597", \
-            "0.02280, 0.02622, 0.03492, 0.05731, 0.1156, 0.2677, 0.6645", \
-            "0.03512, 0.03962, 0.04885, 0.07127, 0.1296, 0.2817, 0.6785", \
-            "0.05484, 0.06224, 0.07705, 0.1037, 0.1620, 0.3140, 0.7109", \
-            "0.08624, 0.09832, 0.1229, 0.1658, 0.2370, 0.3888, 0.7856", \
-            "0.1339, 0.1553, 0.1962, 0.2668, 0.3804, 0.5623, 0.9583", \
-            "0.1981, 0.2358, 0.3081, 0.4283, 0.6156, 0.9049, 1.358");
+          values("0.01650, 0.01986, 0.02850, 0.05084, 0.1092, 0.2613, 0.6592", \
+            "0.02231, 0.02575, 0.03446, 0.05685, 0.1152, 0.2673, 0.6641", \
+            "0.03434, 0.03901, 0.04839, 0.07083, 0.1292, 0.2813, 0.6781", \
+            "0.05354, 0.06129, 0.07636, 0.1033, 0.1616, 0.3136, 0.7105", \
+            "0.08422, 0.09685, 0.1217, 0.1651, 0.2366, 0.3884, 0.7852", \
+            "0.1302, 0.1520, 0.1942, 0.2656, 0.3799, 0.5618, 0.9579", \
+            "0.1911, 0.2303, 0.3048, 0.4262, 0.6145, 0.9042, 1.358");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.04553, 0.05743, 0.08792, 0.1660, 0.3686, 0.8973, 2.279", \
-            "0.05206, 0.06392, 0.09455, 0.1730, 0.3762, 0.9049, 2.287", \
-            "0.06902, 0.08085, 0.1113, 0.1901, 0.3936, 0.9228, 2.305", \
-            "0.1104, 0.1221, 0.1522, 0.2306, 0.4343, 0.9641, 2.347", \
-            "0.2002, 0.2162, 0.2486, 0.3265, 0.5297, 1.060, 2.443", \
-            "0.3745, 0.4018, 0.4563, 0.5497, 0.7522, 1.282, 2.665", \
-            "0.7177, 0.7664, 0.8603, 1.019, 1.268, 1.796, 3.179");
+          values("0.04364, 0.05584, 0.08631, 0.1645, 0.3671, 0.8957, 2.278", \
+            "0.05025, 0.06215, 0.09294, 0.1715, 0.3747, 0.9034, 2.286", \
+            "0.06750, 0.07910, 0.1096, 0.1884, 0.3921, 0.9213, 2.304", \
+            "0.1088, 0.1205, 0.1506, 0.2290, 0.4329, 0.9625, 2.345", \
+            "0.1978, 0.2142, 0.2470, 0.3248, 0.5281, 1.058, 2.442", \
+            "0.3702, 0.3989, 0.4537, 0.5481, 0.7506, 1.280, 2.664", \
+            "0.7091, 0.7597, 0.8560, 1.016, 1.266, 1.795, 3.178");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01057, 0.01477, 0.02584, 0.05473, 0.1304, 0.3283, 0.8460", \
-            "0.01081, 0.01478, 0.02585, 0.05475, 0.1304, 0.3283, 0.8456", \
-            "0.01579, 0.01853, 0.02736, 0.05475, 0.1304, 0.3282, 0.8460", \
-            "0.02640, 0.03049, 0.03981, 0.06081, 0.1306, 0.3283, 0.8459", \
-            "0.04653, 0.05278, 0.06647, 0.09174, 0.1474, 0.3283, 0.8461", \
-            "0.08572, 0.09489, 0.1156, 0.1530, 0.2196, 0.3617, 0.8461", \
-            "0.1668, 0.1821, 0.2116, 0.2676, 0.3647, 0.5294, 0.9082");
+          values("0.009980, 0.01412, 0.02513, 0.05407, 0.1298, 0.3276, 0.8454", \
+            "0.01028, 0.01410, 0.02518, 0.05407, 0.1297, 0.3276, 0.8450", \
+            "0.01497, 0.01817, 0.02691, 0.05408, 0.1297, 0.3276, 0.8454", \
+            "0.02552, 0.03006, 0.03945, 0.06031, 0.1301, 0.3276, 0.8454", \
+            "0.04519, 0.05188, 0.06585, 0.09124, 0.1458, 0.3277, 0.8451", \
+            "0.08337, 0.09409, 0.1151, 0.1524, 0.2196, 0.3608, 0.8454", \
+            "0.1643, 0.1801, 0.2104, 0.2658, 0.3640, 0.5289, 0.9076");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.03820, 0.05324, 0.09377, 0.1989, 0.4745, 1.193, 3.074", \
-            "0.03821, 0.05357, 0.09357, 0.1988, 0.4746, 1.193, 3.074", \
-            "0.03825, 0.05341, 0.09382, 0.1990, 0.4739, 1.193, 3.074", \
-            "0.04054, 0.05463, 0.09348, 0.1989, 0.4741, 1.193, 3.074", \
-            "0.06216, 0.07130, 0.1019, 0.1990, 0.4741, 1.193, 3.074", \
-            "0.1082, 0.1233, 0.1527, 0.2238, 0.4743, 1.193, 3.074", \
-            "0.2002, 0.2210, 0.2662, 0.3471, 0.5324, 1.193, 3.074");
+          values("0.03613, 0.05113, 0.09151, 0.1965, 0.4717, 1.191, 3.071", \
+            "0.03584, 0.05109, 0.09126, 0.1966, 0.4721, 1.191, 3.071", \
+            "0.03575, 0.05124, 0.09115, 0.1966, 0.4719, 1.191, 3.071", \
+            "0.03885, 0.05222, 0.09135, 0.1966, 0.4724, 1.191, 3.071", \
+            "0.06053, 0.06945, 0.09951, 0.1966, 0.4720, 1.191, 3.071", \
+            "0.1060, 0.1200, 0.1506, 0.2217, 0.4722, 1.191, 3.071", \
+            "0.1961, 0.2174, 0.2639, 0.3453, 0.5305, 1.191, 3.071");
         }
       }
       internal_power () {
@@ -165,24 +165,24 @@ library ("rebank__ss_n40C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.0007136, -0.001722, -0.004402, -0.01146, -0.02991, -0.07827, -0.2048", \
-            "-0.0006290, -0.001610, -0.004263, -0.01130, -0.03019, -0.07855, -0.2050", \
-            "-0.0009127, -0.001872, -0.004489, -0.01149, -0.02999, -0.07834, -0.2048", \
-            "-0.001127, -0.002088, -0.004680, -0.01163, -0.03003, -0.07836, -0.2048", \
-            "-0.001248, -0.002238, -0.004844, -0.01177, -0.03014, -0.07843, -0.2048", \
-            "-0.001345, -0.002339, -0.004975, -0.01193, -0.03026, -0.07850, -0.2048", \
-            "-0.001410, -0.002416, -0.005070, -0.01206, -0.03041, -0.07861, -0.2048");
+          values("-0.0008130, -0.001817, -0.004495, -0.01155, -0.03001, -0.07838, -0.2049", \
+            "-0.0009186, -0.001898, -0.004547, -0.01158, -0.03015, -0.07851, -0.2049", \
+            "-0.001345, -0.002324, -0.004938, -0.01194, -0.03032, -0.07867, -0.2051", \
+            "-0.001277, -0.002246, -0.004834, -0.01178, -0.03013, -0.07846, -0.2049", \
+            "-0.001411, -0.002374, -0.004974, -0.01190, -0.03026, -0.07855, -0.2049", \
+            "-0.001467, -0.002468, -0.005095, -0.01204, -0.03037, -0.07860, -0.2049", \
+            "-0.001525, -0.002526, -0.005179, -0.01216, -0.03052, -0.07872, -0.2049");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.005802, 0.006899, 0.009689, 0.01683, 0.03554, 0.08392, 0.2100", \
-            "0.005901, 0.006998, 0.009810, 0.01700, 0.03555, 0.08396, 0.2100", \
-            "0.005657, 0.006736, 0.009533, 0.01674, 0.03534, 0.08379, 0.2099", \
-            "0.005625, 0.006691, 0.009459, 0.01664, 0.03529, 0.08379, 0.2099", \
-            "0.005569, 0.006629, 0.009379, 0.01653, 0.03513, 0.08367, 0.2099", \
-            "0.005524, 0.006577, 0.009317, 0.01644, 0.03502, 0.08353, 0.2098", \
-            "0.005495, 0.006539, 0.009264, 0.01637, 0.03492, 0.08338, 0.2097");
+          values("0.005569, 0.006676, 0.009472, 0.01661, 0.03514, 0.08353, 0.2096", \
+            "0.005613, 0.006715, 0.009533, 0.01672, 0.03514, 0.08355, 0.2096", \
+            "0.005470, 0.006559, 0.009360, 0.01657, 0.03522, 0.08367, 0.2098", \
+            "0.005432, 0.006503, 0.009273, 0.01646, 0.03510, 0.08360, 0.2097", \
+            "0.005371, 0.006430, 0.009182, 0.01633, 0.03494, 0.08348, 0.2097", \
+            "0.005326, 0.006380, 0.009121, 0.01625, 0.03482, 0.08333, 0.2096", \
+            "0.005294, 0.006338, 0.009064, 0.01617, 0.03472, 0.08318, 0.2095");
         }
       }
     }
@@ -190,9 +190,9 @@ library ("rebank__ss_n40C_1v60") {
   cell ("rebank_inv_2") {
     area : 5.005;
     cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.0004003;
+    cell_leakage_power : 0.0004002;
     leakage_power () {
-      value : 0.000005485;
+      value : 0.000005340;
       when : "!A";
     }
     leakage_power () {
@@ -223,9 +223,9 @@ library ("rebank__ss_n40C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004576;
-      rise_capacitance : 0.004590;
-      fall_capacitance : 0.004562;
+      capacitance : 0.004763;
+      rise_capacitance : 0.004762;
+      fall_capacitance : 0.004764;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -233,7 +233,7 @@ library ("rebank__ss_n40C_1v60") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.3200;
-      max_transition : 3.071;
+      max_transition : 3.064;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -242,46 +242,46 @@ library ("rebank__ss_n40C_1v60") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01691, 0.02030, 0.02896, 0.05131, 0.1096, 0.2617, 0.6597", \
-            "0.02274, 0.02620, 0.03494, 0.05734, 0.1157, 0.2678, 0.6657", \
-            "0.03477, 0.03949, 0.04882, 0.07129, 0.1296, 0.2817, 0.6797", \
-            "0.05420, 0.06194, 0.07693, 0.1037, 0.1620, 0.3141, 0.7121", \
-            "0.08491, 0.09778, 0.1224, 0.1657, 0.2371, 0.3889, 0.7867", \
-            "0.1316, 0.1534, 0.1952, 0.2664, 0.3808, 0.5623, 0.9592", \
-            "0.1929, 0.2318, 0.3060, 0.4272, 0.6150, 0.9047, 1.359");
+          values("0.01499, 0.01842, 0.02710, 0.04945, 0.1078, 0.2599, 0.6578", \
+            "0.02079, 0.02430, 0.03306, 0.05548, 0.1138, 0.2659, 0.6639", \
+            "0.03192, 0.03713, 0.04698, 0.06945, 0.1277, 0.2799, 0.6779", \
+            "0.04962, 0.05819, 0.07419, 0.1019, 0.1602, 0.3122, 0.7102", \
+            "0.07758, 0.09184, 0.1182, 0.1629, 0.2352, 0.3870, 0.7848", \
+            "0.1187, 0.1434, 0.1881, 0.2619, 0.3779, 0.5604, 0.9574", \
+            "0.1689, 0.2137, 0.2939, 0.4198, 0.6108, 0.9021, 1.357");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.04470, 0.05678, 0.08746, 0.1657, 0.3684, 0.8971, 2.279", \
-            "0.05115, 0.06313, 0.09400, 0.1727, 0.3759, 0.9048, 2.287", \
-            "0.06808, 0.07996, 0.1106, 0.1896, 0.3934, 0.9226, 2.305", \
-            "0.1095, 0.1211, 0.1514, 0.2299, 0.4339, 0.9639, 2.347", \
-            "0.1985, 0.2151, 0.2477, 0.3257, 0.5292, 1.059, 2.443", \
-            "0.3712, 0.3995, 0.4547, 0.5489, 0.7515, 1.281, 2.665", \
-            "0.7102, 0.7607, 0.8569, 1.017, 1.267, 1.795, 3.179");
+          values("0.03832, 0.05058, 0.08142, 0.1597, 0.3624, 0.8910, 2.273", \
+            "0.04486, 0.05700, 0.08798, 0.1667, 0.3699, 0.8987, 2.281", \
+            "0.06213, 0.07405, 0.1047, 0.1836, 0.3874, 0.9165, 2.299", \
+            "0.1037, 0.1154, 0.1456, 0.2241, 0.4281, 0.9578, 2.341", \
+            "0.1890, 0.2076, 0.2421, 0.3200, 0.5235, 1.054, 2.437", \
+            "0.3549, 0.3869, 0.4459, 0.5433, 0.7459, 1.275, 2.659", \
+            "0.6820, 0.7390, 0.8421, 1.008, 1.261, 1.790, 3.173");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.009870, 0.01411, 0.02517, 0.05408, 0.1297, 0.3276, 0.8452", \
-            "0.01009, 0.01413, 0.02515, 0.05407, 0.1297, 0.3277, 0.8454", \
-            "0.01499, 0.01772, 0.02674, 0.05405, 0.1298, 0.3276, 0.8454", \
-            "0.02493, 0.02963, 0.03912, 0.06009, 0.1300, 0.3276, 0.8454", \
-            "0.04392, 0.05120, 0.06545, 0.09080, 0.1458, 0.3278, 0.8451", \
-            "0.08236, 0.09267, 0.1139, 0.1517, 0.2198, 0.3604, 0.8453", \
-            "0.1622, 0.1771, 0.2087, 0.2644, 0.3635, 0.5285, 0.9071");
+          values("0.007916, 0.01213, 0.02321, 0.05212, 0.1278, 0.3256, 0.8432", \
+            "0.008524, 0.01222, 0.02321, 0.05212, 0.1278, 0.3256, 0.8431", \
+            "0.01337, 0.01658, 0.02506, 0.05213, 0.1278, 0.3257, 0.8434", \
+            "0.02265, 0.02787, 0.03774, 0.05865, 0.1282, 0.3256, 0.8430", \
+            "0.04076, 0.04823, 0.06313, 0.08960, 0.1453, 0.3257, 0.8433", \
+            "0.07730, 0.08863, 0.1112, 0.1499, 0.2186, 0.3587, 0.8432", \
+            "0.1543, 0.1717, 0.2049, 0.2618, 0.3610, 0.5268, 0.9056");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03577, 0.05095, 0.09120, 0.1963, 0.4721, 1.191, 3.071", \
-            "0.03579, 0.05102, 0.09121, 0.1964, 0.4723, 1.191, 3.071", \
-            "0.03581, 0.05097, 0.09120, 0.1964, 0.4719, 1.191, 3.071", \
-            "0.03820, 0.05186, 0.09120, 0.1966, 0.4717, 1.191, 3.071", \
-            "0.05913, 0.06895, 0.09922, 0.1966, 0.4715, 1.191, 3.071", \
-            "0.1048, 0.1197, 0.1499, 0.2213, 0.4724, 1.191, 3.071", \
-            "0.1927, 0.2164, 0.2627, 0.3447, 0.5307, 1.191, 3.071");
+          values("0.02868, 0.04408, 0.08415, 0.1893, 0.4649, 1.184, 3.064", \
+            "0.02868, 0.04402, 0.08414, 0.1893, 0.4648, 1.184, 3.064", \
+            "0.02872, 0.04406, 0.08417, 0.1893, 0.4653, 1.184, 3.064", \
+            "0.03269, 0.04547, 0.08410, 0.1894, 0.4653, 1.184, 3.064", \
+            "0.05391, 0.06484, 0.09351, 0.1896, 0.4648, 1.184, 3.064", \
+            "0.09683, 0.1134, 0.1450, 0.2160, 0.4655, 1.184, 3.064", \
+            "0.1811, 0.2069, 0.2557, 0.3403, 0.5254, 1.184, 3.064");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__ss_n40C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001488, -0.003489, -0.008837, -0.02295, -0.05989, -0.1566, -0.4096", \
-            "-0.002283, -0.004213, -0.009502, -0.02357, -0.05945, -0.1562, -0.4091", \
-            "-0.002318, -0.004208, -0.009414, -0.02340, -0.05985, -0.1565, -0.4095", \
-            "-0.002307, -0.004212, -0.009371, -0.02325, -0.05988, -0.1565, -0.4095", \
-            "-0.002559, -0.004497, -0.009681, -0.02351, -0.06017, -0.1567, -0.4096", \
-            "-0.002677, -0.004663, -0.009914, -0.02379, -0.06043, -0.1569, -0.4097", \
-            "-0.002816, -0.004830, -0.01012, -0.02407, -0.06075, -0.1571, -0.4098");
+          values("-0.003259, -0.005232, -0.01056, -0.02466, -0.06153, -0.1583, -0.4112", \
+            "-0.003579, -0.005493, -0.01076, -0.02481, -0.06050, -0.1572, -0.4102", \
+            "-0.003693, -0.005569, -0.01074, -0.02472, -0.06142, -0.1581, -0.4111", \
+            "-0.004021, -0.005916, -0.01105, -0.02492, -0.06174, -0.1584, -0.4113", \
+            "-0.004196, -0.006151, -0.01133, -0.02516, -0.06194, -0.1585, -0.4114", \
+            "-0.004380, -0.006361, -0.01161, -0.02549, -0.06214, -0.1586, -0.4114", \
+            "-0.004495, -0.006497, -0.01179, -0.02575, -0.06244, -0.1588, -0.4116");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01126, 0.01351, 0.01913, 0.03343, 0.07115, 0.1679, 0.4209", \
-            "0.01096, 0.01319, 0.01886, 0.03327, 0.07040, 0.1672, 0.4203", \
-            "0.01077, 0.01295, 0.01858, 0.03303, 0.07039, 0.1673, 0.4204", \
-            "0.01067, 0.01282, 0.01838, 0.03277, 0.07010, 0.1671, 0.4203", \
-            "0.01053, 0.01266, 0.01818, 0.03249, 0.06976, 0.1669, 0.4201", \
-            "0.01045, 0.01256, 0.01805, 0.03232, 0.06950, 0.1665, 0.4199", \
-            "0.01037, 0.01247, 0.01794, 0.03218, 0.06930, 0.1662, 0.4196");
+          values("0.01054, 0.01280, 0.01845, 0.03278, 0.06962, 0.1664, 0.4194", \
+            "0.01090, 0.01313, 0.01880, 0.03321, 0.06998, 0.1668, 0.4198", \
+            "0.01045, 0.01264, 0.01826, 0.03271, 0.07002, 0.1669, 0.4200", \
+            "0.01033, 0.01249, 0.01804, 0.03243, 0.06973, 0.1668, 0.4199", \
+            "0.01022, 0.01235, 0.01787, 0.03218, 0.06942, 0.1665, 0.4198", \
+            "0.01014, 0.01226, 0.01776, 0.03202, 0.06917, 0.1662, 0.4195", \
+            "0.01008, 0.01218, 0.01765, 0.03189, 0.06900, 0.1659, 0.4192");
         }
       }
     }

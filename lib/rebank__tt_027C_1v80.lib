@@ -68,7 +68,7 @@ library ("rebank__tt_027C_1v80") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.001477;
     leakage_power () {
-      value : 0.0002399;
+      value : 0.0002398;
       when : "!A";
     }
     leakage_power () {
@@ -99,9 +99,9 @@ library ("rebank__tt_027C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002359;
-      rise_capacitance : 0.002372;
-      fall_capacitance : 0.002345;
+      capacitance : 0.002416;
+      rise_capacitance : 0.002420;
+      fall_capacitance : 0.002412;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -109,7 +109,7 @@ library ("rebank__tt_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1600;
-      max_transition : 1.695;
+      max_transition : 1.694;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -118,46 +118,46 @@ library ("rebank__tt_027C_1v80") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.01383, 0.01657, 0.02358, 0.04154, 0.08821, 0.2099, 0.5282", \
-            "0.01833, 0.02122, 0.02831, 0.04635, 0.09311, 0.2148, 0.5304", \
-            "0.02485, 0.02960, 0.03910, 0.05766, 0.1044, 0.2261, 0.5418", \
-            "0.03232, 0.03966, 0.05480, 0.08198, 0.1309, 0.2525, 0.5684", \
-            "0.03677, 0.04854, 0.07266, 0.1157, 0.1874, 0.3137, 0.6297", \
-            "0.02772, 0.04700, 0.08498, 0.1534, 0.2664, 0.4481, 0.7715", \
-            "-0.02160, 0.008358, 0.06817, 0.1767, 0.3566, 0.6427, 1.091");
+          values("0.01341, 0.01619, 0.02323, 0.04119, 0.08785, 0.2095, 0.5278", \
+            "0.01788, 0.02085, 0.02797, 0.04603, 0.09276, 0.2144, 0.5301", \
+            "0.02410, 0.02899, 0.03866, 0.05730, 0.1040, 0.2258, 0.5415", \
+            "0.03110, 0.03865, 0.05408, 0.08150, 0.1306, 0.2522, 0.5681", \
+            "0.03480, 0.04700, 0.07148, 0.1149, 0.1870, 0.3133, 0.6293", \
+            "0.02463, 0.04443, 0.08314, 0.1522, 0.2658, 0.4477, 0.7712", \
+            "-0.02603, 0.003705, 0.06518, 0.1747, 0.3552, 0.6420, 1.091");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02503, 0.03156, 0.04778, 0.08902, 0.1957, 0.4731, 1.198", \
-            "0.03039, 0.03669, 0.05294, 0.09444, 0.2016, 0.4789, 1.204", \
-            "0.04405, 0.05019, 0.06616, 0.1076, 0.2150, 0.4926, 1.218", \
-            "0.06817, 0.07806, 0.09797, 0.1392, 0.2465, 0.5244, 1.250", \
-            "0.1076, 0.1237, 0.1554, 0.2122, 0.3203, 0.5983, 1.324", \
-            "0.1735, 0.1987, 0.2494, 0.3403, 0.4898, 0.7702, 1.496", \
-            "0.2921, 0.3293, 0.4067, 0.5503, 0.7892, 1.166, 1.893");
+          values("0.02416, 0.03062, 0.04693, 0.08817, 0.1949, 0.4723, 1.198", \
+            "0.02949, 0.03582, 0.05211, 0.09364, 0.2008, 0.4781, 1.203", \
+            "0.04301, 0.04931, 0.06529, 0.1067, 0.2140, 0.4919, 1.217", \
+            "0.06652, 0.07677, 0.09701, 0.1384, 0.2455, 0.5236, 1.249", \
+            "0.1048, 0.1214, 0.1539, 0.2112, 0.3195, 0.5975, 1.324", \
+            "0.1690, 0.1951, 0.2469, 0.3387, 0.4888, 0.7694, 1.495", \
+            "0.2861, 0.3243, 0.4028, 0.5477, 0.7878, 1.165, 1.892");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.008359, 0.01173, 0.02071, 0.04412, 0.1053, 0.2656, 0.6848", \
-            "0.009733, 0.01255, 0.02076, 0.04405, 0.1053, 0.2656, 0.6849", \
-            "0.01590, 0.01888, 0.02541, 0.04513, 0.1054, 0.2656, 0.6849", \
-            "0.02675, 0.03115, 0.04035, 0.05806, 0.1087, 0.2655, 0.6849", \
-            "0.04630, 0.05294, 0.06705, 0.09299, 0.1395, 0.2714, 0.6849", \
-            "0.08109, 0.09169, 0.1139, 0.1538, 0.2223, 0.3392, 0.6940", \
-            "0.1449, 0.1625, 0.1974, 0.2605, 0.3638, 0.5344, 0.8358");
+          values("0.007876, 0.01121, 0.02014, 0.04358, 0.1048, 0.2651, 0.6843", \
+            "0.009307, 0.01209, 0.02028, 0.04361, 0.1048, 0.2651, 0.6842", \
+            "0.01538, 0.01843, 0.02497, 0.04465, 0.1048, 0.2650, 0.6844", \
+            "0.02600, 0.03051, 0.03991, 0.05771, 0.1080, 0.2651, 0.6844", \
+            "0.04508, 0.05195, 0.06649, 0.09249, 0.1395, 0.2708, 0.6844", \
+            "0.07914, 0.09017, 0.1129, 0.1529, 0.2224, 0.3386, 0.6935", \
+            "0.1418, 0.1602, 0.1960, 0.2589, 0.3640, 0.5340, 0.8354");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.02086, 0.02910, 0.05129, 0.1092, 0.2610, 0.6563, 1.690", \
-            "0.02059, 0.02908, 0.05131, 0.1092, 0.2611, 0.6559, 1.690", \
-            "0.02449, 0.03123, 0.05126, 0.1093, 0.2610, 0.6557, 1.690", \
-            "0.03845, 0.04510, 0.06037, 0.1105, 0.2606, 0.6562, 1.690", \
-            "0.06345, 0.07297, 0.09330, 0.1338, 0.2646, 0.6563, 1.690", \
-            "0.1039, 0.1197, 0.1522, 0.2093, 0.3175, 0.6617, 1.690", \
-            "0.1708, 0.1960, 0.2491, 0.3431, 0.4928, 0.7734, 1.695");
+          values("0.01947, 0.02784, 0.05007, 0.1077, 0.2597, 0.6551, 1.689", \
+            "0.01963, 0.02791, 0.05001, 0.1079, 0.2597, 0.6546, 1.688", \
+            "0.02325, 0.03006, 0.05016, 0.1079, 0.2598, 0.6551, 1.689", \
+            "0.03739, 0.04417, 0.05934, 0.1094, 0.2596, 0.6548, 1.689", \
+            "0.06162, 0.07176, 0.09282, 0.1330, 0.2633, 0.6551, 1.689", \
+            "0.1013, 0.1182, 0.1518, 0.2084, 0.3168, 0.6601, 1.689", \
+            "0.1667, 0.1924, 0.2464, 0.3412, 0.4921, 0.7728, 1.694");
         }
       }
       internal_power () {
@@ -165,24 +165,24 @@ library ("rebank__tt_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.001406, -0.002632, -0.005964, -0.01485, -0.03809, -0.09929, -0.2594", \
-            "-0.001565, -0.002763, -0.006033, -0.01486, -0.03827, -0.09945, -0.2593", \
-            "-0.002031, -0.003214, -0.006443, -0.01519, -0.03807, -0.09922, -0.2590", \
-            "-0.002005, -0.003243, -0.006522, -0.01524, -0.03840, -0.09948, -0.2592", \
-            "-0.001899, -0.003200, -0.006580, -0.01539, -0.03857, -0.09958, -0.2591", \
-            "-0.001338, -0.002726, -0.006257, -0.01528, -0.03862, -0.09966, -0.2589", \
-            "0.0003868, -0.001141, -0.004939, -0.01436, -0.03815, -0.09953, -0.2588");
+          values("-0.001465, -0.002682, -0.006003, -0.01489, -0.03822, -0.09942, -0.2595", \
+            "-0.001569, -0.002738, -0.005993, -0.01481, -0.03842, -0.09960, -0.2594", \
+            "-0.001822, -0.003006, -0.006240, -0.01497, -0.03825, -0.09939, -0.2592", \
+            "-0.002120, -0.003362, -0.006637, -0.01535, -0.03856, -0.09965, -0.2593", \
+            "-0.002004, -0.003310, -0.006694, -0.01551, -0.03867, -0.09967, -0.2592", \
+            "-0.001473, -0.002864, -0.006400, -0.01543, -0.03876, -0.09979, -0.2591", \
+            "0.0002845, -0.001254, -0.005064, -0.01449, -0.03829, -0.09966, -0.2589");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.007930, 0.009396, 0.01299, 0.02209, 0.04543, 0.1067, 0.2651", \
-            "0.007798, 0.009206, 0.01281, 0.02198, 0.04523, 0.1065, 0.2650", \
-            "0.007315, 0.008693, 0.01224, 0.02140, 0.04507, 0.1064, 0.2650", \
-            "0.007354, 0.008685, 0.01217, 0.02125, 0.04490, 0.1063, 0.2650", \
-            "0.007504, 0.008797, 0.01221, 0.02118, 0.04470, 0.1061, 0.2650", \
-            "0.008086, 0.009322, 0.01263, 0.02144, 0.04476, 0.1060, 0.2651", \
-            "0.009793, 0.01090, 0.01401, 0.02254, 0.04546, 0.1063, 0.2655");
+          values("0.007316, 0.008745, 0.01235, 0.02145, 0.04576, 0.1070, 0.2655", \
+            "0.006977, 0.008383, 0.01199, 0.02117, 0.04525, 0.1065, 0.2650", \
+            "0.007030, 0.008400, 0.01197, 0.02114, 0.04485, 0.1062, 0.2648", \
+            "0.007113, 0.008444, 0.01193, 0.02101, 0.04461, 0.1060, 0.2648", \
+            "0.007256, 0.008548, 0.01196, 0.02093, 0.04445, 0.1059, 0.2648", \
+            "0.007852, 0.009084, 0.01239, 0.02120, 0.04449, 0.1057, 0.2649", \
+            "0.009578, 0.01068, 0.01377, 0.02229, 0.04520, 0.1061, 0.2653");
         }
       }
     }
@@ -190,13 +190,13 @@ library ("rebank__tt_027C_1v80") {
   cell ("rebank_inv_2") {
     area : 5.005;
     cell_footprint : "rebank_inv";
-    cell_leakage_power : 0.002953;
+    cell_leakage_power : 0.002951;
     leakage_power () {
-      value : 0.0004780;
+      value : 0.0004777;
       when : "!A";
     }
     leakage_power () {
-      value : 0.005427;
+      value : 0.005425;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -223,9 +223,9 @@ library ("rebank__tt_027C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004931;
-      rise_capacitance : 0.004966;
-      fall_capacitance : 0.004897;
+      capacitance : 0.005136;
+      rise_capacitance : 0.005164;
+      fall_capacitance : 0.005108;
       max_transition : 1.500;
     }
     pin ("Y") {
@@ -233,7 +233,7 @@ library ("rebank__tt_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.3200;
-      max_transition : 1.694;
+      max_transition : 1.691;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -242,46 +242,46 @@ library ("rebank__tt_027C_1v80") {
         cell_fall ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01376, 0.01657, 0.02363, 0.04161, 0.08828, 0.2099, 0.5282", \
-            "0.01826, 0.02122, 0.02836, 0.04644, 0.09311, 0.2148, 0.5331", \
-            "0.02460, 0.02947, 0.03909, 0.05771, 0.1045, 0.2262, 0.5446", \
-            "0.03156, 0.03928, 0.05457, 0.08195, 0.1310, 0.2526, 0.5709", \
-            "0.03545, 0.04779, 0.07208, 0.1154, 0.1874, 0.3137, 0.6318", \
-            "0.02549, 0.04512, 0.08383, 0.1528, 0.2662, 0.4481, 0.7730", \
-            "-0.02452, 0.005062, 0.06614, 0.1754, 0.3560, 0.6425, 1.092");
+          values("0.01220, 0.01507, 0.02216, 0.04015, 0.08681, 0.2085, 0.5268", \
+            "0.01640, 0.01972, 0.02689, 0.04498, 0.09165, 0.2134, 0.5317", \
+            "0.02178, 0.02714, 0.03737, 0.05627, 0.1030, 0.2248, 0.5431", \
+            "0.02728, 0.03571, 0.05194, 0.08016, 0.1294, 0.2511, 0.5694", \
+            "0.02857, 0.04210, 0.06805, 0.1128, 0.1855, 0.3123, 0.6303", \
+            "0.01484, 0.03632, 0.07754, 0.1487, 0.2636, 0.4464, 0.7715", \
+            "-0.04143, -0.008449, 0.05635, 0.1690, 0.3518, 0.6400, 1.091");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02467, 0.03117, 0.04760, 0.08893, 0.1959, 0.4730, 1.198", \
-            "0.02994, 0.03628, 0.05269, 0.09431, 0.2016, 0.4789, 1.204", \
-            "0.04357, 0.04980, 0.06581, 0.1073, 0.2149, 0.4926, 1.218", \
-            "0.06712, 0.07729, 0.09756, 0.1389, 0.2462, 0.5244, 1.250", \
-            "0.1055, 0.1221, 0.1545, 0.2117, 0.3202, 0.5981, 1.324", \
-            "0.1701, 0.1958, 0.2476, 0.3393, 0.4894, 0.7700, 1.496", \
-            "0.2868, 0.3249, 0.4034, 0.5484, 0.7885, 1.166, 1.893");
+          values("0.02140, 0.02801, 0.04448, 0.08583, 0.1928, 0.4699, 1.195", \
+            "0.02677, 0.03320, 0.04963, 0.09125, 0.1986, 0.4758, 1.201", \
+            "0.03994, 0.04683, 0.06283, 0.1043, 0.2118, 0.4895, 1.215", \
+            "0.06165, 0.07283, 0.09427, 0.1360, 0.2434, 0.5213, 1.247", \
+            "0.09700, 0.1151, 0.1494, 0.2084, 0.3172, 0.5952, 1.321", \
+            "0.1572, 0.1850, 0.2397, 0.3341, 0.4861, 0.7670, 1.493", \
+            "0.2681, 0.3090, 0.3915, 0.5404, 0.7832, 1.162, 1.890");
         }
         fall_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.007887, 0.01127, 0.02021, 0.04363, 0.1049, 0.2652, 0.6843", \
-            "0.009247, 0.01200, 0.02025, 0.04364, 0.1049, 0.2651, 0.6840", \
-            "0.01523, 0.01833, 0.02483, 0.04461, 0.1049, 0.2651, 0.6842", \
-            "0.02572, 0.03033, 0.03991, 0.05759, 0.1080, 0.2652, 0.6843", \
-            "0.04474, 0.05204, 0.06647, 0.09233, 0.1395, 0.2708, 0.6843", \
-            "0.07869, 0.08994, 0.1130, 0.1528, 0.2216, 0.3391, 0.6927", \
-            "0.1416, 0.1594, 0.1963, 0.2586, 0.3630, 0.5338, 0.8348");
+          values("0.006321, 0.009733, 0.01868, 0.04208, 0.1033, 0.2636, 0.6827", \
+            "0.008198, 0.01080, 0.01882, 0.04210, 0.1034, 0.2636, 0.6828", \
+            "0.01371, 0.01707, 0.02386, 0.04325, 0.1033, 0.2636, 0.6827", \
+            "0.02348, 0.02855, 0.03859, 0.05665, 0.1067, 0.2637, 0.6828", \
+            "0.04121, 0.04918, 0.06421, 0.09102, 0.1384, 0.2697, 0.6827", \
+            "0.07309, 0.08565, 0.1100, 0.1508, 0.2207, 0.3380, 0.6916", \
+            "0.1330, 0.1523, 0.1912, 0.2553, 0.3617, 0.5324, 0.8334");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01943, 0.02800, 0.05002, 0.1079, 0.2591, 0.6551, 1.689", \
-            "0.01946, 0.02802, 0.05001, 0.1079, 0.2591, 0.6551, 1.689", \
-            "0.02351, 0.02981, 0.05011, 0.1079, 0.2600, 0.6548, 1.689", \
-            "0.03741, 0.04428, 0.05916, 0.1092, 0.2597, 0.6550, 1.689", \
-            "0.06169, 0.07177, 0.09257, 0.1327, 0.2631, 0.6547, 1.689", \
-            "0.1012, 0.1179, 0.1512, 0.2084, 0.3163, 0.6606, 1.689", \
-            "0.1664, 0.1926, 0.2464, 0.3406, 0.4923, 0.7729, 1.694");
+          values("0.01577, 0.02425, 0.04638, 0.1041, 0.2558, 0.6512, 1.685", \
+            "0.01583, 0.02417, 0.04632, 0.1043, 0.2559, 0.6508, 1.685", \
+            "0.02068, 0.02689, 0.04668, 0.1043, 0.2562, 0.6509, 1.685", \
+            "0.03367, 0.04117, 0.05636, 0.1058, 0.2558, 0.6513, 1.685", \
+            "0.05574, 0.06730, 0.08891, 0.1302, 0.2599, 0.6513, 1.685", \
+            "0.09160, 0.1107, 0.1459, 0.2053, 0.3140, 0.6563, 1.685", \
+            "0.1520, 0.1811, 0.2378, 0.3356, 0.4887, 0.7696, 1.691");
         }
       }
       internal_power () {
@@ -289,24 +289,24 @@ library ("rebank__tt_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.002409, -0.004830, -0.01141, -0.02923, -0.07602, -0.1984, -0.5186", \
-            "-0.003738, -0.006144, -0.01265, -0.03026, -0.07616, -0.1985, -0.5187", \
-            "-0.003159, -0.005574, -0.01201, -0.02945, -0.07651, -0.1988, -0.5189", \
-            "-0.004004, -0.006484, -0.01301, -0.03039, -0.07655, -0.1987, -0.5187", \
-            "-0.003885, -0.006484, -0.01322, -0.03082, -0.07705, -0.1990, -0.5190", \
-            "-0.002686, -0.005464, -0.01252, -0.03056, -0.07720, -0.1992, -0.5191", \
-            "0.0008197, -0.002251, -0.009860, -0.02870, -0.07627, -0.1990, -0.5190");
+          values("-0.004975, -0.007340, -0.01392, -0.03165, -0.07820, -0.2006, -0.5208", \
+            "-0.004895, -0.007234, -0.01367, -0.03126, -0.07829, -0.2007, -0.5208", \
+            "-0.006103, -0.008502, -0.01489, -0.03231, -0.07860, -0.2009, -0.5210", \
+            "-0.006092, -0.008583, -0.01511, -0.03249, -0.07875, -0.2009, -0.5210", \
+            "-0.005806, -0.008429, -0.01520, -0.03280, -0.07910, -0.2011, -0.5210", \
+            "-0.004569, -0.007394, -0.01451, -0.03258, -0.07927, -0.2013, -0.5212", \
+            "-0.0009335, -0.004078, -0.01178, -0.03069, -0.07831, -0.2011, -0.5211");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01484, 0.01779, 0.02504, 0.04331, 0.09058, 0.2130, 0.5333", \
-            "0.01418, 0.01705, 0.02433, 0.04273, 0.09010, 0.2127, 0.5330", \
-            "0.01410, 0.01686, 0.02401, 0.04240, 0.08966, 0.2124, 0.5328", \
-            "0.01398, 0.01664, 0.02363, 0.04184, 0.08919, 0.2121, 0.5327", \
-            "0.01435, 0.01694, 0.02377, 0.04173, 0.08877, 0.2117, 0.5324", \
-            "0.01554, 0.01800, 0.02461, 0.04225, 0.08886, 0.2114, 0.5320", \
-            "0.01895, 0.02117, 0.02737, 0.04443, 0.09028, 0.2120, 0.5320");
+          values("0.01423, 0.01722, 0.02452, 0.04275, 0.08971, 0.2122, 0.5325", \
+            "0.01424, 0.01713, 0.02440, 0.04280, 0.08964, 0.2122, 0.5325", \
+            "0.01373, 0.01648, 0.02362, 0.04201, 0.08927, 0.2120, 0.5324", \
+            "0.01362, 0.01627, 0.02324, 0.04145, 0.08876, 0.2116, 0.5322", \
+            "0.01403, 0.01661, 0.02342, 0.04137, 0.08839, 0.2112, 0.5320", \
+            "0.01528, 0.01771, 0.02429, 0.04190, 0.08849, 0.2110, 0.5316", \
+            "0.01884, 0.02098, 0.02711, 0.04411, 0.08995, 0.2117, 0.5316");
         }
       }
     }
