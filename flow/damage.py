@@ -1,7 +1,7 @@
 # flow/damage.py -- planted faults: write damaged copies of a cell, each of which one check must catch.
 #
 #   klayout -b -r flow/damage.py -rd cell=CELL [-rd gds=build/gds/CELL.gds] [-rd lef=lef/CELL.lef]
-#                                [-rd out=build/damage/CELL] [-rd pins="A Y"]
+#                                [-rd out=build/damage/CELL] [-rd pins="A Y"] [-rd only="swap ..."]
 #
 # Writes into OUT (top cell keeps the name CELL):
 #   spacing.gds    a li1 (else met1) shape extended to 0.10 um from another shape of the layer
@@ -146,8 +146,11 @@ def lefmove():
                     return "lefmove: pin %s RECT moved by (%.1f,%.1f) um" % (pin, dx, dy)
     fail("no li1 pin RECT to move off its shape")
 
+# -rd only="swap ..." writes just those (flow/logic_damage.py swaps two inputs this way)
+only = (g.get("only") or "spacing nocontact swap lefmove").split()
 for f in (spacing, nocontact, swap, lefmove):
-    done.append(f())
+    if f.__name__ in only:
+        done.append(f())
 with open(os.path.join(outdir, "damage.txt"), "w") as fh:
     fh.write("\n".join(done) + "\n")
 print("DAMAGE %s OK %s" % (cell, " | ".join(done)))

@@ -8,6 +8,21 @@ the layout's extracted netlist is simulated against it by flow/sim.py.  This scr
 Verilog model cells/CELL/CELL.v with Icarus through every input combination and compares each
 output with the same FUNCTION, so the model, the bench and the layout all say the same thing.
 Prints `MODEL CELL PASS|FAIL ...`; exit 1 on a mismatch, 2 on bad input.
+
+usage: python3 flow/model_check.py CELL --lib LIB [--lib LIB ...] [--model cells/CELL/CELL.v]
+       python3 flow/model_check.py CELL --lib LIB --damage noarc|extraarc --out FILE   (damaged model copy)
+
+With --lib: the timing arcs instead.  Every timing group of CELL in each Liberty must have its
+specify entry in the model, and every specify entry must have its timing group:
+  combinational arc R -> P          (R => P) or (R *> P), no edge (any `if (...)` condition)
+  rising_edge / falling_edge R -> P (posedge R => ...P...) / (negedge R => ...P...)
+  setup_/hold_/recovery_/removal_rising|falling on D, related R
+                                    $setup(D, posedge R) / $hold(posedge R, D) / $setuphold(posedge R, D)
+                                    / $recovery / $removal / $recrem (negedge for _falling)
+  min_pulse_width on R              $width(posedge R) for its rise_constraint, $width(negedge R) for fall
+Other specify entries ($period, $skew, ...) cannot be matched and fail.  The arc sets of all the given
+Liberty files must be the same.  The model is then compiled with specify blocks on (iverilog -gspecify)
+and run.  Prints `MODEL_ARCS CELL PASS|FAIL ...`; exit 1 on a mismatch, 2 on bad input.
 """
 import itertools, os, re, subprocess, sys, tempfile
 
@@ -16,6 +31,10 @@ def die(msg, code=2):
     sys.exit(code)
 
 cell = sys.argv[1] if len(sys.argv) > 1 else die("usage: model_check.py CELL")
+if "--lib" in sys.argv[2:]:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import model_arcs
+    sys.exit(model_arcs.main(cell, sys.argv[2:]))
 bench = f"tests/cases/{cell}.sp"
 model = f"cells/{cell}/{cell}.v"
 heads = {}

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""flow/logic_damage.py -- planted logic faults that LVS must catch, for any cell.
+
+  python3 flow/logic_damage.py CELL [--gds build/gds/CELL.gds] [--cdl cells/CELL/CELL.cdl]
+                               [--spec cells/CELL/CELL.spec] [--out build/damage/CELL/logic]
+
+input_swap  two inputs of the cell swapped in the layout (their pin labels exchanged, flow/damage.py
+            -rd only=swap).  The pair must be one that the circuit tells apart: each input pair (in the
+            spec's order) is swapped in a copy of the CDL and netgen compares it with the CDL; the first
+            pair that does NOT match is used.  A cell with one input, or whose every input pair is
+            symmetric (netgen matches every swapped copy), cannot show this fault: `NA` with the reason.
+inner_cut   an inner node (a net of the CDL that is no port) cut in the layout (flow/inner_cut.py).  A
+            cell whose CDL has no inner net cannot show this fault: `NA` with the reason.  A cell whose
+            CDL has inner nets but whose layout gives nothing to cut is a failure.
+Each damaged layout is extracted (flow/magic_ext.tcl) and compared by flow/lvs.sh, which must FAIL with
+a netgen result (not with a tool error).
+Prints per fault  CAUGHT <cell> <fault> by lvs: <what>  |  MISSED <cell> <fault> ...  |
+                  NA <cell> <fault> <why>;   exit 0 when nothing was MISSED and no step broke.
+"""
+import argparse, itertools, os, re, shutil, subprocess, sys
+
+FLOW = os.path.dirname(os.path.abspath(__file__))
+
+
+def run(cmd, env=None):
+    e = dict(os.environ)
+    e.update(env or {})
+    r = subprocess.run(cmd, capture_output=True, text=True, env=e)
+    return r.returncode, (r.stdout + r.stderr).strip()
+
+
+def subckt(path, cell):
+    text = open(path).read().replace("\n+", " ")
+    m = re.search(r"^\.subckt\s+%s\s+(.*?)\n(.*?)^\.ends" % re.escape(cell), text, re.M | re.S | re.I)
+    if not m:
+        raise SystemExit("no .subckt %s in %s" % (cell, path))
+    return [p for p in m.group(1).split() if "=" not in p], m.group(2)
+
+
+def device_nets(body):
+    """nets on the device lines (X/M cards): the terminals before the model name."""
+    nets = []
+    for ln in body.split("\n"):
+        t = ln.split()
+        if not t or t[0][0].upper() not in "XM":
+            continue
+        for x in t[1:]:
+            if "=" in x or "fet" in x:
+                break
+            nets.append(x)
+    return nets
+
+
+def read_inputs(spec):
+    for raw in open(spec):
+        line = raw.split("#", 1)[0].strip()
+        if "=" in line:
+            k, v = (s.strip() for s in line.split("=", 1))
+            if k == "inputs":
+                return v.split()
+    return []
+
+
+def extract_lvs(cell, gds, cdl, out):
+    """(caught, detail): extract the damaged layout and run LVS; caught = netgen reported a mismatch."""
+    os.makedirs(out, exist_ok=True)
+    rc, ext = run([FLOW + "/magic.sh", FLOW + "/magic_ext.tcl", out + "/magic_ext.log", "MAGIC_EXT"],
+                  {"CELL": cell, "GDS": gds, "REF": cdl, "OUT": out})
+    rc, lvs = run([FLOW + "/lvs.sh", cell, "%s/%s.lvs.spice" % (out, cell), cdl, out])
+    caught = rc == 1 and lvs.startswith("LVS %s FAIL Final result:" % cell)
+    return caught, (lvs if caught else "%s | %s" % (ext, lvs))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("--gds")
+    ap.add_argument("--cdl")
+    ap.add_argument("--spec")
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    c = a.cell
+    gds = a.gds or "build/gds/%s.gds" % c
+    cdl = a.cdl or "cells/%s/%s.cdl" % (c, c)
+    spec = a.spec or os.path.splitext(cdl)[0] + ".spec"
+    out = a.out or "build/damage/%s/logic" % c
+    shutil.rmtree(out, ignore_errors=True)
+    os.makedirs(out)
+    for f in (gds, cdl, spec):
+        if not os.path.isfile(f):
+            print("ERROR %s missing %s" % (c, f))
+            return 2
+    # a CDL with {spec parameters} is resolved first (as flow/lvs.sh does)
+    ref = cdl
+    if "{" in open(cdl).read():
+        ref = os.path.join(out, c + ".resolved.cdl")
+        rc, msg = run([sys.executable, FLOW + "/cdl_resolve.py", cdl, spec, ref])
+        if rc:
+            print("ERROR %s %s" % (c, msg))
+            return 2
+    ports, body = subckt(ref, c)
+    ok = True
+
+    # ---- two inputs swapped ----------------------------------------------------------------------
+    ins = read_inputs(spec)
+    if len(ins) < 2:
+        print("NA %s input_swap the cell has %d input%s (%s in %s): there is no pair to swap"
+              % (c, len(ins), "" if len(ins) == 1 else "s", " ".join(ins) or "none", spec))
+    else:
+        pair, sym = None, []
+        for x, y in itertools.combinations(ins, 2):
+            swapped = re.sub(r"(?<![\w#])(%s|%s)(?![\w#])" % (re.escape(x), re.escape(y)),
+                             lambda m: y if m.group(1) == x else x, body)
+            head = open(ref).read().replace("\n+", " ")
+            hm = re.search(r"^\.subckt\s+%s\s+[^\n]*\n" % re.escape(c), head, re.M | re.I)
+            sw = os.path.join(out, "swap_%s_%s.spice" % (x, y))
+            with open(sw, "w") as f:
+                f.write("* %s with inputs %s and %s swapped (symmetry probe)\n" % (c, x, y) + hm.group(0) + swapped + ".ends\n")
+            rc, msg = run([FLOW + "/lvs.sh", c, sw, ref, os.path.join(out, "sym_%s_%s" % (x, y))])
+            if rc == 0:
+                sym.append("%s/%s" % (x, y))
+                continue
+            if not msg.startswith("LVS %s FAIL Final result:" % c):
+                print("MISSED %s input_swap: netgen could not compare the swapped CDL: %s" % (c, msg))
+                ok = False
+                break
+            pair = (x, y)
+            break
+        if ok and pair is None:
+            print("NA %s input_swap every input pair is symmetric (netgen matches the CDL with %s swapped)"
+                  % (c, ", ".join(sym)))
+        elif ok:
+            d = os.path.join(out, "swap")
+            rc, msg = run(["klayout", "-b", "-r", FLOW + "/damage.py", "-rd", "cell=" + c, "-rd", "gds=" + gds,
+                           "-rd", "out=" + d, "-rd", "pins=%s %s" % pair, "-rd", "only=swap"])
+            if rc:
+                print("MISSED %s input_swap: no damaged copy: %s" % (c, msg))
+                ok = False
+            else:
+                caught, det = extract_lvs(c, d + "/swap.gds", ref, d + "/ext")
+                if caught:
+                    print("CAUGHT %s input_swap by lvs: %s and %s swapped (%s)" % (c, pair[0], pair[1], det))
+                else:
+                    print("MISSED %s input_swap by lvs: %s and %s swapped: %s" % (c, pair[0], pair[1], det))
+                    ok = False
+
+    # ---- an inner node cut -----------------------------------------------------------------------
+    inner = sorted(set(device_nets(body)) - set(ports))
+    if not inner:
+        print("NA %s inner_cut the CDL has no inner node: every device net is a port (%s)"
+              % (c, " ".join(sorted(set(device_nets(body))))))
+    else:
+        d = os.path.join(out, "cut")
+        rc, msg = run(["klayout", "-b", "-r", FLOW + "/inner_cut.py", "-rd", "cell=" + c, "-rd", "gds=" + gds,
+                       "-rd", "out=" + d])
+        if rc:
+            print("MISSED %s inner_cut: the CDL has inner nets (%s) but: %s" % (c, " ".join(inner), msg))
+            ok = False
+        else:
+            caught, det = extract_lvs(c, d + "/innercut.gds", ref, d + "/ext")
+            what = msg.split(" OK ", 1)[-1]
+            if caught:
+                print("CAUGHT %s inner_cut by lvs: %s (%s)" % (c, what, det))
+            else:
+                print("MISSED %s inner_cut by lvs: %s: %s" % (c, what, det))
+                ok = False
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
