@@ -5,6 +5,7 @@
 #   make reports/inv.md   inverter report (ours vs the kit, tt and ss) from one sign-off run
 #   make check-tools      only the tool check
 #   make lib              Liberty for every cell, tt and ss (lib/rebank__*.lib); make corners: all six
+#   make datasheets       docs/datasheets/C.md (commit them) and build/png/C.png (flow/views.mk)
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
 # Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
@@ -68,6 +69,9 @@ include flow/checks.mk
 
 # ---- characterization and Liberty (make lib, make corners, make lib-check, make char-kit) ----------
 include flow/char.mk
+
+# ---- views: datasheets, all-cell array, model arcs, logic faults (make datasheets, make views-check) -
+include flow/views.mk
 
 # ---- tests and reports ---------------------------------------------------------------------------
 # tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver

@@ -4,6 +4,7 @@
   python3 flow/datasheet.py gen CELL --corners "tt ss ..." --out build/datasheets/CELL.md
                                 [--margin build/margin/CELL.json] [--peer-corners "tt ss"]
   python3 flow/datasheet.py equal COMMITTED GENERATED       committed == regenerated, unified diff if not
+  python3 flow/datasheet.py set DIR CELL...                 DIR holds exactly one CELL.md per cell, nothing else
   python3 flow/datasheet.py damage IN OUT                   IN with one number changed (for the equal check)
   python3 flow/datasheet.py selftest CELL --corners "..." --out DIR   damaged descriptions, specs, margin
                                 JSONs and datasheets that gen/equal must reject; the margin section shown
@@ -541,6 +542,17 @@ def selftest(a):
     return 0 if ok else 1
 
 
+def check_set(d, cells):
+    have = sorted(os.listdir(d)) if os.path.isdir(d) else []
+    want = sorted(c + ".md" for c in cells)
+    if have == want:
+        print("DATASHEET set PASS %s holds one page per cell: %s" % (d, " ".join(want)))
+        return 0
+    print("DATASHEET set FAIL %s: missing [%s], not a cell's page [%s] (make datasheets; git rm a removed cell's page)"
+          % (d, " ".join(sorted(set(want) - set(have))), " ".join(sorted(set(have) - set(want)))))
+    return 1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -557,6 +569,9 @@ def main():
     e = sub.add_parser("equal")
     e.add_argument("committed")
     e.add_argument("generated")
+    s = sub.add_parser("set")
+    s.add_argument("dir")
+    s.add_argument("cells", nargs="+")
     s = sub.add_parser("selftest")
     s.add_argument("cell")
     s.add_argument("--corners", required=True)
@@ -574,6 +589,8 @@ def main():
         return equal(a.committed, a.generated)
     if a.cmd == "damage":
         return damage(a.src, a.out)
+    if a.cmd == "set":
+        return check_set(a.dir, a.cells)
     if a.cmd == "selftest":
         return selftest(a)
     try:

@@ -22,6 +22,14 @@
 #   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION (flow/model_check.py)
+#   views      make -k views-check (flow/views.mk):
+#                datasheet/<cell>       docs/datasheets/<cell>.md equals the regenerated page (+ its PNG)
+#                datasheet/set, datasheet/selftest/<fault>   one page per cell; damaged inputs rejected
+#                all_array/drc          every cell + taps + kit inv_1 in two abutted rows: Magic and KLayout 0
+#                all_array/<fault>      no taps, a rail gap, taps at row ends only: caught; long row clean
+#                model_arcs/<cell>      specify paths == Liberty arcs (all lib/*.lib), iverilog -gspecify runs
+#                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut}
+#                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #   tools      the Makefile's tool check with magic removed from PATH
 #
@@ -185,6 +193,38 @@ for c in "${CELLS[@]}"; do
   if out=$(python3 flow/model_check.py "$c" 2>&1); then emit "PASS model/$c"
   else emit "FAIL model/$c ($(echo "$out" | tail -1 | cut -c1-200))"; fi
 done
+stage_end
+
+# ---- views: datasheets, all-cell array, model arcs, logic faults (flow/views.mk) -------------------
+stage_begin views
+"${MK[@]}" -k "${J[@]}" views-check >"$T/views.log" 2>&1
+items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
+  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3
+  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  for key in "$@"; do
+    name="$pre/${key// by /_by_}"
+    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
+    elif grep -qE "^CAUGHT $subj $key( |:|$)" "$src"; then emit "PASS $name"
+    elif l=$(grep -m1 -E "^NA $subj $key " "$src"); then
+      if [ "${NA_OK:-1}" = 1 ]; then emit "PASS $name (not applicable: ${l#NA $subj $key })"
+      else emit "FAIL $name (must apply here: ${l:0:200})"; fi
+    elif l=$(grep -m1 -E "^MISSED $subj $key" "$src"); then emit "FAIL $name (${l:0:240})"
+    else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|FAIL|[Ee]rror' "$src" | cut -c1-200))"; fi
+  done
+}
+for c in "${CELLS[@]}"; do check_stamp "datasheet/$c" "build/check/$c/datasheet.ok"; done
+check_stamp datasheet/set build/check/datasheets/set.ok
+items build/check/datasheets/selftest.ok "${CELLS[0]}" datasheet/selftest one_number no_schematic unknown_section \
+  no_kit_peer margin_missing margin_without_key margin_section_shown margin_other_models no_margin_section_without_key
+check_stamp all_array/drc build/check/all/array_drc.ok
+items build/check/all/array_damage.ok all_array all_array "notaps by magic_drc" "gap by magic_drc" "gap by klayout_drc" \
+  "long_row_clean by magic_drc" "endtaps by magic_drc"
+for c in "${CELLS[@]}"; do
+  check_stamp "model_arcs/$c" "build/check/$c/model_arcs.ok"
+  items "build/check/$c/model_damage.ok" "$c" "damage/$c" "noarc by model_arcs" "extraarc by model_arcs"
+  items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
+done
+NA_OK=0 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------

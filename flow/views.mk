@@ -1,0 +1,120 @@
+# flow/views.mk -- datasheets, the all-cell abutment array, model/Liberty arcs and logic faults
+# (included by the top Makefile after flow/char.mk; uses checks.mk's `run` and char.mk's corner names).
+#
+#   make datasheets       docs/datasheets/C.md for every cell (copied from build/datasheets/ when changed:
+#                         commit them) and the layout pictures build/png/C.png (never committed)
+#   make views-check      every check below; stamps under build/check/ (tests/run.sh stage `views`)
+#     build/check/C/datasheet.ok            docs/datasheets/C.md == regenerated build/datasheets/C.md
+#     build/check/datasheets/set.ok         docs/datasheets/ holds exactly one page per cell
+#     build/check/datasheets/selftest.ok    damaged datasheet / description / spec / margin JSON rejected
+#     build/check/all/array_drc.ok          build/ctx/all_array.gds: Magic full DRC 0 and KLayout deck 0
+#     build/check/all/array_damage.ok       no taps, a rail gap, a long row with taps at the ends only: caught
+#     build/check/C/model_arcs.ok           cells/C/C.v specify paths == the arcs of C in every lib/*.lib
+#     build/check/C/model_damage.ok         a path deleted from / added to the model: caught
+#     build/check/C/damage_logic.ok         two inputs swapped, an inner node cut: caught by LVS (or NA)
+#     build/check/standin_a21oi_1/damage_logic.ok   the same on a multi-input stand-in (must be caught)
+#
+# Datasheet corners: every corner whose Liberty is committed in lib/ (tt ss after `make lib`, all six
+# after `make corners`); the kit peer (spec key kit_peer) at tt and ss.  A spec with `margin = pulse|keeper`
+# makes build/margin/C.json a prerequisite: the rule that measures it must exist (no rule: make stops).
+
+VIEW_CELLS      ?= $(CHAR_CELLS)
+DS_CORNERS      := $(foreach k,$(ALL_CORNERS),$(if $(wildcard lib/rebank__$(libname_$(k)).lib),$(k)))
+DS_PEER_CORNERS := $(filter tt ss,$(DS_CORNERS))
+spec_key         = $(shell sed -n 's/^[[:space:]]*$(2)[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null)
+DS_CODE         := flow/datasheet.py flow/liberty.py flow/lib_check.py flow/ngdeck.py
+MODEL_LIBS      := $(sort $(wildcard lib/rebank__*.lib))
+LOGIC_STANDIN   := standin_a21oi_1
+LOGIC_STANDIN_IN := build/standin/gds/$(LOGIC_STANDIN).gds build/standin/lef/$(LOGIC_STANDIN).lef \
+                    build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl
+
+.PHONY: datasheets views-check
+datasheets: $(foreach c,$(VIEW_CELLS),build/datasheets/$(c).md build/png/$(c).png)
+	@mkdir -p docs/datasheets && for c in $(VIEW_CELLS); do f=docs/datasheets/$$c.md; \
+	  cmp -s build/datasheets/$$c.md $$f || { cp build/datasheets/$$c.md $$f.tmp && mv $$f.tmp $$f && echo "updated $$f"; }; done
+
+views-check: $(foreach c,$(VIEW_CELLS),$(foreach t,datasheet model_arcs model_damage damage_logic,$(CHK)/$(c)/$(t).ok)) \
+             $(CHK)/datasheets/set.ok $(CHK)/datasheets/selftest.ok $(CHK)/all/array_drc.ok $(CHK)/all/array_damage.ok \
+             $(CHK)/$(LOGIC_STANDIN)/damage_logic.ok
+
+.PRECIOUS: build/png/%.png build/datasheets/%.md build/ctx/all_array.gds \
+           $(foreach t,datasheet model_arcs model_damage damage_logic,$(CHK)/%/$(t).ok)
+
+# ---- datasheets ------------------------------------------------------------------------------------
+build/png/%.png: build/gds/%.gds flow/png.py
+	@mkdir -p $(@D); klayout -zz -r flow/png.py -rd cell=$* -rd gds=$< -rd out=$@
+
+define ds_rule
+build/datasheets/$(1).md: cells/$(1)/$(1).md cells/$(1)/$(1).spec cells/$(1)/$(1).cdl lef/$(1).lef build/stats/$(1).txt \
+    $(foreach k,$(DS_CORNERS),build/char/$(1)/$(k).json) \
+    $(if $(call spec_key,$(1),kit_peer),$(foreach k,$(DS_PEER_CORNERS),build/char/$(call spec_key,$(1),kit_peer)/$(k).json)) \
+    $(if $(call spec_key,$(1),margin),build/margin/$(1).json) $(DS_CODE)
+	@python3 flow/datasheet.py gen $(1) --corners "$(DS_CORNERS)" --peer-corners "$(DS_PEER_CORNERS)" --out $$@ \
+	  $(if $(call spec_key,$(1),margin),--margin build/margin/$(1).json)
+endef
+$(foreach c,$(VIEW_CELLS),$(eval $(call ds_rule,$(c))))
+
+$(CHK)/%/datasheet.ok: build/datasheets/%.md build/png/%.png $$(wildcard docs/datasheets/$$*.md) flow/datasheet.py
+	$(call run,python3 flow/datasheet.py equal docs/datasheets/$*.md $<)
+
+$(CHK)/datasheets/set.ok: $(wildcard docs/datasheets/*) flow/datasheet.py
+	$(call run,python3 flow/datasheet.py set docs/datasheets $(VIEW_CELLS))
+
+$(CHK)/datasheets/selftest.ok: build/datasheets/$(firstword $(VIEW_CELLS)).md $(DS_CODE)
+	$(call run,python3 flow/datasheet.py selftest $(firstword $(VIEW_CELLS)) --corners "$(DS_CORNERS)" \
+	  --peer-corners "$(DS_PEER_CORNERS)" --out build/datasheets/selftest)
+
+# ---- all cells in one abutment array ----------------------------------------------------------------
+ARRAY_GDS := $(foreach c,$(VIEW_CELLS),build/gds/$(c).gds)
+build/ctx/all_array.gds: $(ARRAY_GDS) flow/context.py
+	@mkdir -p $(@D); klayout -b -r flow/context.py -rd cells="$(VIEW_CELLS)" -rd out=$(@D)
+
+$(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic.sh flow/klayout_drc.sh
+	$(call run,GDS=$< TOP=all_array flow/magic.sh flow/magic_drc.tcl $(CHK)/all/magic_drc.log MAGIC_DRC; a=$$?; \
+	  flow/klayout_drc.sh $< all_array $(CHK)/all/klayout_drc && [ $$a -eq 0 ])
+
+# damaged arrays: each must be caught (exit 1 with the named rules, not an error)
+#   notaps  no tap cell at all                       Magic: nwell.4 / LU.2 / LU.3
+#   gap     0.07 um slit after the first cell        Magic: met1.2 or li.3; KLayout: m1.2 or li.3
+#   long    the cells repeated to 60 um rows: clean with the inserted taps, and with taps at the row ends
+#           only (reach 1000 um) Magic must report LU.2 / LU.3 -- so the tap spacing is really checked
+$(CHK)/all/array_damage.ok: $(ARRAY_GDS) flow/context.py flow/magic_drc.tcl flow/magic.sh flow/klayout_drc.sh
+	$(call run,D=build/damage/all_array; rm -rf $$D; set -e; K="klayout -b -r flow/context.py -rd cells=\"$(VIEW_CELLS)\""; \
+	  mag() { r=0; GDS=$$D/$$1/all_array.gds TOP=all_array flow/magic.sh flow/magic_drc.tcl $$D/$$1/magic.log MAGIC_DRC > $$D/$$1/magic.txt || r=$$?; }; \
+	  kl() { r=0; flow/klayout_drc.sh $$D/$$1/all_array.gds all_array $$D/$$1/kl > $$D/$$1/klayout.txt || r=$$?; }; \
+	  eval $$K -rd out=$$D/notaps -rd notaps=1; mag notaps; \
+	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(nwell\.4\|LU\.2\|LU\.3\))' $$D/notaps/magic.txt; then echo "CAUGHT all_array notaps by magic_drc"; else echo "MISSED all_array notaps by magic_drc (rc=$$r)"; false; fi; \
+	  eval $$K -rd out=$$D/gap -rd gap=0.07; mag gap; \
+	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(li\.3\|met1\.2\))' $$D/gap/magic.txt; then echo "CAUGHT all_array gap by magic_drc"; else echo "MISSED all_array gap by magic_drc (rc=$$r)"; false; fi; \
+	  kl gap; if [ $$r -eq 1 ] && grep -q '^KLAYOUT_DRC_RULE .* \(li\.3\|m1\.2\)$$' $$D/gap/klayout.txt; then echo "CAUGHT all_array gap by klayout_drc"; else echo "MISSED all_array gap by klayout_drc (rc=$$r)"; false; fi; \
+	  eval $$K -rd out=$$D/long -rd min_row=60 | tee $$D/long.txt; mag long; \
+	  if [ $$r -eq 0 ]; then echo "CAUGHT all_array long_row_clean by magic_drc: $$(cat $$D/long/magic.txt)"; else echo "MISSED all_array long_row_clean by magic_drc: $$(cat $$D/long/magic.txt)"; false; fi; \
+	  eval $$K -rd out=$$D/endtaps -rd min_row=60 -rd reach=1000; mag endtaps; \
+	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(LU\.2\|LU\.3\))' $$D/endtaps/magic.txt; then echo "CAUGHT all_array endtaps by magic_drc"; else echo "MISSED all_array endtaps by magic_drc (rc=$$r)"; false; fi)
+
+# ---- Verilog models against the Liberty -------------------------------------------------------------
+$(CHK)/%/model_arcs.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow/model_arcs.py flow/lib_check.py
+	$(call run,python3 flow/model_check.py $* $(addprefix --lib ,$(MODEL_LIBS)))
+
+$(CHK)/%/model_damage.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow/model_arcs.py flow/lib_check.py
+	$(call run,D=build/damage/$*; mkdir -p $$D; set -e; for k in noarc extraarc; do \
+	  python3 flow/model_check.py $* $(addprefix --lib ,$(MODEL_LIBS)) --damage $$k --out $$D/model_$$k.v; \
+	  r=0; python3 flow/model_check.py $* $(addprefix --lib ,$(MODEL_LIBS)) --model $$D/model_$$k.v > $$D/model_$$k.txt || r=$$?; cat $$D/model_$$k.txt; \
+	  if [ $$k = noarc ]; then w='missing in'; else w='not in the Liberty'; fi; \
+	  if [ $$r -eq 1 ] && grep -q "^MODEL_ARCS $* FAIL.* $$w" $$D/model_$$k.txt; then echo "CAUGHT $* $$k by model_arcs"; \
+	  else echo "MISSED $* $$k by model_arcs"; false; fi; done)
+
+# ---- logic faults: two inputs swapped, an inner node cut (LVS) ---------------------------------------
+LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh flow/cdl_resolve.py
+$(CHK)/%/damage_logic.ok: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.spec $(LOGIC_CODE)
+	$(call run,python3 flow/logic_damage.py $*)
+
+# the multi-input stand-in (kit a21oi_1 written out as our generator would): both faults must be caught
+$(LOGIC_STANDIN_IN) &: flow/standin.py $(KIT_GDS)
+	@$(KLAYOUT) flow/standin.py -rd kitcell=sky130_fd_sc_hd__a21oi_1 -rd name=$(LOGIC_STANDIN) -rd out=build/standin
+build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec: build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl
+	@printf 'inputs = A1 A2 B1\noutputs = Y\n' > $@
+$(CHK)/$(LOGIC_STANDIN)/damage_logic.ok: $(LOGIC_STANDIN_IN) build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec $(LOGIC_CODE)
+	$(call run,S=build/standin; python3 flow/logic_damage.py $(LOGIC_STANDIN) --gds $$S/gds/$(LOGIC_STANDIN).gds \
+	  --cdl $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl --out build/damage/$(LOGIC_STANDIN)/logic > $@.out; r=$$?; cat $@.out; \
+	  [ $$r -eq 0 ] && ! grep -q '^NA ' $@.out)
