@@ -1,6 +1,7 @@
 # flow/: per-cell sign-off scripts
 
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
+Datasheets, the all-cell abutment array, model/Liberty arcs and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
 Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from

@@ -1,0 +1,120 @@
+# Views and their checks (flow/views.mk)
+
+```sh
+make -j$(nproc) datasheets    # docs/datasheets/C.md for every cell in cells/*/ (commit them) + build/png/C.png
+make -j$(nproc) views-check   # every check below (tests/run.sh stage `views`)
+```
+
+Nothing here is per cell: a new folder `cells/C/` is picked up as soon as it has `C.md` (description),
+`C.v` (model), a `kit_peer` spec key, and its cell in the committed `lib/*.lib` (`make lib`).
+
+## Datasheets (`flow/datasheet.py`, `flow/png.py`)
+
+`docs/datasheets/C.md` is generated, never edited: `make datasheets` regenerates `build/datasheets/C.md`
+and copies it over when it changed (as `make lib` does for `lib/`).  Inputs, and nothing else:
+
+| input | gives |
+|---|---|
+| `cells/C/C.md` | title, function, schematic, transistor-count note, notes (hand-written, format below) |
+| `cells/C/C.spec` | pin directions, `kit_peer`, `margin` |
+| `cells/C/C.cdl` | transistor count by device model (`m=` counted) |
+| `lef/C.lef` | width in unithd sites, area |
+| `build/stats/C.txt` | the generator's transistor and site counts, which must agree with the CDL and LEF |
+| `build/char/C/K.json` | pin capacitance, delay, transition, energy, leakage, timing checks at corner K |
+| `build/char/P/{tt,ss}.json` | the kit peer P (spec `kit_peer`), characterized by the same flow from the kit's GDS |
+| `build/margin/C.json` | the margin section, only when the spec has `margin = pulse` or `margin = keeper` |
+
+- **Corners**: every corner whose Liberty is committed in `lib/` (tt, ss after `make lib`; all six after
+  `make corners`).  So CI characterizes every committed corner for the datasheets, not only tt and ss.
+- **Numbers** pass through `flow/liberty.py`'s writer first (4 significant digits, the worst `when` state per
+  arc), so a datasheet shows what the Liberty carries.  Reference point: input slew 53.1 ps (a grid point of the
+  kit's axis) at 5 fF and at the output's max load, by bilinear interpolation (`lib_check.bilinear`).
+- **Model set**: named in the header of every page.  Every JSON used, the peer's included, must name the same set.
+- **Kit peer**: one row per tt/ss corner each for C and P: sites, area, transistors, largest input cap, worst
+  delay and transition, energy of one output cycle (rise + fall), mean leakage.
+- **Picture**: `klayout -zz -r flow/png.py -rd cell=C` renders the GDS with the PDK's `sky130A.lyp` colours at
+  150 px/um into `build/png/C.png` (never committed); the page links it as `../../build/png/C.png`.
+- **Deterministic**: no dates, no machine paths, fixed formats.  CI checks `docs/datasheets/C.md` ==
+  `build/datasheets/C.md` with a unified diff on failure (`datasheet.py equal`), as `lib_check.py equal` does for lib/.
+
+### The description file `cells/C/C.md`
+
+```markdown
+# C                                  <- first line: the cell name
+One-line title (drive strength, family).
+
+## Function                          <- required
+What the cell does, its Boolean function or its behaviour around the clock.
+
+## Schematic                         <- required; an ASCII schematic in a ```text block
+(words around the block are kept: e.g. "Reconstructed from Shu et al., Fig. 4; Mp4 replaced by a
+series pfet pair for a full-swing pull-up, see docs/pulse-family-notes.md")
+    ```text
+    ... ASCII art ...
+    ```
+
+## Transistor count                  <- optional; printed under the counted number
+e.g. "11 in the paper's generator; 13 here: the full-swing pull-up adds two."
+
+## Notes                             <- optional; printed at the end
+```
+Any other `## ` heading, a second `# ` heading, a missing or empty Function/Schematic, or a schematic without a
+``` block is an error.
+
+### The margin JSON `build/margin/C.json`
+
+For the pulse family (pulse margin: pulse width against what the latch needs) and keeper cells (keeper margin).
+The cell's spec says `margin = pulse` or `margin = keeper`; then make needs `build/margin/C.json` as a
+prerequisite, so **the rule that measures it must be added to make** (no rule: make stops with "No rule to make
+target build/margin/C.json", the page is not silently left without it).  Without the key the section is left
+out, and a margin file given anyway is refused.
+
+```json
+{"format": 1, "cell": "rebank_dpgen_1", "kind": "pulse",
+ "what": "P pulse width minus the narrowest pulse rebank_plat_1 captures",
+ "unit": "ps",
+ "models": "sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0)",
+ "source": "flow/<script>.py, bench ...",
+ "rows": [{"corner": "tt", "condition": "CLK rise, P 5 fF", "value": 435.0, "required": 210.0},
+          {"corner": "ss", "condition": "CLK fall, P 5 fF", "value": 760.0, "required": 380.0}]}
+```
+`models` must equal the characterization's model set; corners are flow corners (tt ss ff ssn40 fs sf).  The
+page prints value, required, margin = value - required (a negative margin is printed in bold, "short") and
+value/required.
+
+## The all-cell abutment array (`flow/context.py -rd cells="..."`)
+
+`build/ctx/all_array.gds`, top `all_array`: row 0 (R0) `tap inv_1 C1 ... Cn inv_1 tap`, row 1 (FS, sharing the
+VPWR rail and the nwell) the cells in reverse order, so each cell meets other neighbours.  Taps go in wherever a
+row segment between taps would exceed 2 x 14 um, so no point is more than 14 um from a tap (LU.2/LU.3 need
+< 15 um).  Checked by Magic full DRC and the kit's KLayout deck (`-rd feol=1 -rd beol=1 -rd offgrid=1`) through
+`magic_drc.tcl` and `klayout_drc.sh`: both must report 0.
+
+Damaged arrays (`build/check/all/array_damage.ok`): no taps (Magic must report nwell.4/LU), a 0.07 um slit after
+the first cell (Magic li.3/met1.2, KLayout li.3/m1.2), and the cells repeated to 60 um rows: clean with the
+inserted taps, LU.2/LU.3 with taps at the row ends only.  The last pair shows the tap insertion itself works
+before the library is long enough to need it.
+
+## Verilog models against the Liberty (`flow/model_check.py --lib`, `flow/model_arcs.py`)
+
+Every timing group of C in every committed `lib/*.lib` must have its specify entry in `cells/C/C.v`, and every
+entry its timing group: combinational arcs <-> `(R => P)`/`(R *> P)` (any `if`), rising/falling_edge <->
+`(posedge|negedge R => ...)`, setup/hold/recovery/removal <-> `$setup`/`$hold`/`$setuphold`/`$recovery`/
+`$removal`/`$recrem`, min_pulse_width <-> `$width(posedge|negedge R)`.  The arc sets of all lib files must agree.
+The model is then compiled with `iverilog -gspecify` and run.  Damaged models (`model_damage.ok`): the first path
+deleted (must be "missing") and a path the Liberty lacks added (must be "not in the Liberty").  The existing
+function check (`model/C`, against the bench's FUNCTION) is unchanged.
+
+## Logic faults (`flow/logic_damage.py`, `flow/inner_cut.py`)
+
+- `input_swap`: two inputs exchanged in the layout (pin labels, `damage.py -rd only=swap`).  The pair is the first,
+  in spec order, that netgen tells apart in the CDL itself (each pair is swapped in a CDL copy and compared);
+  extraction + LVS must then fail.  One input, or every pair symmetric: `NA` with the reason.
+- `inner_cut`: an unlabelled net joining two or more device terminals is split in the layout: all licons on one of
+  its terminal pieces removed, else one cut removed, else a 0.05 um slit through a shared source/drain between two
+  gates.  The split is re-checked by rebuilding the layout's nets, then LVS must fail.  No inner net in the CDL:
+  `NA`; inner nets in the CDL but nothing to cut in the layout: failure.
+- Today's cells are inverters: one input, no inner node, so both are `NA` (shown in the test line, never a silent
+  pass).  The same code runs on a 3-input stand-in (`standin_a21oi_1`, kit a21oi_1 written out by
+  `flow/standin.py`), where both faults must be caught (`NA` there is a failure): A1/A2 swapped ("Top level cell
+  failed pin matching"), and the series node of the A1-A2 nfet stack slit ("Netlists do not match").
