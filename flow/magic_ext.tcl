@@ -53,6 +53,24 @@ if {[catch {
     ext2spice -o $cell.lvs.spice
     ext2spice cthresh 0
     ext2spice -o $cell.pex.spice
+    # Magic writes the parasitic capacitors in a different order from run to run (same values), and
+    # ngspice's results move in the 4th digit with the element order: sort them (by their nodes and
+    # value) and renumber, so one layout always gives the same netlist bytes (characterization cache,
+    # committed Liberty and datasheets).
+    set fh [open $cell.pex.spice]; set lines [split [read -nonewline $fh] "\n"]; close $fh
+    set caps {}; set first -1; set rest {}
+    foreach ln $lines {
+        if {[regexp {^C\d+ (.*)$} $ln -> body]} {
+            if {$first < 0} { set first [llength $rest]; lappend rest "" }
+            lappend caps $body
+        } else { lappend rest $ln }
+    }
+    if {$first >= 0} {
+        set sorted {}; set k 0
+        foreach body [lsort $caps] { lappend sorted "C$k $body"; incr k }
+        set rest [lreplace $rest $first $first {*}$sorted]
+    }
+    set fh [open $cell.pex.spice w]; puts $fh [join $rest "\n"]; close $fh
 
     set ndev 0; set ncap 0
     foreach f [list $cell.lvs.spice $cell.pex.spice] {

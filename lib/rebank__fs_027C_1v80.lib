@@ -176,9 +176,9 @@ library ("rebank__fs_027C_1v80") {
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.008409, 0.009808, 0.01338, 0.02245, 0.04628, 0.1075, 0.2671", \
+          values("0.008409, 0.009808, 0.01338, 0.02245, 0.04602, 0.1072, 0.2668", \
             "0.007909, 0.009315, 0.01291, 0.02205, 0.04546, 0.1067, 0.2663", \
-            "0.007783, 0.009149, 0.01270, 0.02186, 0.04545, 0.1067, 0.2664", \
+            "0.007843, 0.009223, 0.01277, 0.02193, 0.04553, 0.1068, 0.2665", \
             "0.007795, 0.009124, 0.01260, 0.02169, 0.04529, 0.1066, 0.2664", \
             "0.008013, 0.009299, 0.01270, 0.02166, 0.04515, 0.1065, 0.2664", \
             "0.008705, 0.009929, 0.01321, 0.02199, 0.04525, 0.1064, 0.2664", \
@@ -248,7 +248,7 @@ library ("rebank__fs_027C_1v80") {
             "0.04134, 0.04907, 0.06450, 0.09222, 0.1454, 0.2820, 0.6390", \
             "0.05778, 0.06996, 0.09453, 0.1383, 0.2108, 0.3487, 0.7055", \
             "0.07787, 0.09673, 0.1355, 0.2046, 0.3189, 0.5026, 0.8598", \
-            "0.09699, 0.1262, 0.1865, 0.2947, 0.4752, 0.7640, 1.218");
+            "0.09688, 0.1269, 0.1864, 0.2947, 0.4752, 0.7640, 1.218");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -258,7 +258,7 @@ library ("rebank__fs_027C_1v80") {
             "0.03822, 0.04443, 0.05776, 0.09231, 0.1817, 0.4131, 1.018", \
             "0.05578, 0.06571, 0.08536, 0.1218, 0.2111, 0.4427, 1.047", \
             "0.07993, 0.09614, 0.1281, 0.1840, 0.2800, 0.5115, 1.116", \
-            "0.1115, 0.1368, 0.1880, 0.2786, 0.4254, 0.6712, 1.275", \
+            "0.1115, 0.1369, 0.1880, 0.2786, 0.4254, 0.6712, 1.275", \
             "0.1541, 0.1909, 0.2680, 0.4111, 0.6483, 1.017, 1.645");
         }
         fall_transition ("del_1_7_7") {
@@ -268,9 +268,9 @@ library ("rebank__fs_027C_1v80") {
             "0.009565, 0.01290, 0.02262, 0.04889, 0.1176, 0.2974, 0.7675", \
             "0.01541, 0.01853, 0.02574, 0.04917, 0.1177, 0.2975, 0.7678", \
             "0.02602, 0.03075, 0.04029, 0.05904, 0.1189, 0.2974, 0.7678", \
-            "0.04505, 0.05236, 0.06708, 0.09328, 0.1432, 0.2996, 0.7678", \
+            "0.04505, 0.05236, 0.06708, 0.09329, 0.1432, 0.2996, 0.7678", \
             "0.07901, 0.09039, 0.1138, 0.1538, 0.2243, 0.3515, 0.7697", \
-            "0.1423, 0.1593, 0.1962, 0.2589, 0.3663, 0.5394, 0.8740");
+            "0.1416, 0.1597, 0.1956, 0.2594, 0.3663, 0.5394, 0.8740");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -279,8 +279,8 @@ library ("rebank__fs_027C_1v80") {
             "0.01676, 0.02380, 0.04238, 0.09122, 0.2191, 0.5517, 1.423", \
             "0.02257, 0.02744, 0.04325, 0.09123, 0.2193, 0.5519, 1.423", \
             "0.03681, 0.04312, 0.05637, 0.09509, 0.2194, 0.5519, 1.423", \
-            "0.06070, 0.07104, 0.09084, 0.1275, 0.2291, 0.5516, 1.423", \
-            "0.09999, 0.1169, 0.1503, 0.2058, 0.3018, 0.5701, 1.423", \
+            "0.06071, 0.07104, 0.09084, 0.1275, 0.2291, 0.5516, 1.423", \
+            "0.1000, 0.1169, 0.1503, 0.2058, 0.3018, 0.5701, 1.423", \
             "0.1644, 0.1897, 0.2446, 0.3383, 0.4863, 0.7287, 1.452");
         }
       }
@@ -289,13 +289,13 @@ library ("rebank__fs_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.003014, -0.005318, -0.01195, -0.02966, -0.07649, -0.1989, -0.5190", \
+          values("-0.003014, -0.005318, -0.01195, -0.02966, -0.07684, -0.1992, -0.5194", \
             "-0.004819, -0.007080, -0.01348, -0.03101, -0.07665, -0.1990, -0.5191", \
             "-0.004060, -0.006402, -0.01276, -0.03011, -0.07632, -0.1986, -0.5187", \
             "-0.004494, -0.006984, -0.01350, -0.03084, -0.07730, -0.1994, -0.5194", \
             "-0.004328, -0.006952, -0.01373, -0.03135, -0.07759, -0.1995, -0.5193", \
-            "-0.002952, -0.005772, -0.01291, -0.03103, -0.07774, -0.1997, -0.5195", \
-            "0.001241, -0.001893, -0.009635, -0.02869, -0.07649, -0.1994, -0.5195");
+            "-0.002952, -0.005772, -0.01290, -0.03103, -0.07774, -0.1997, -0.5195", \
+            "0.001244, -0.001891, -0.009633, -0.02869, -0.07649, -0.1994, -0.5195");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");

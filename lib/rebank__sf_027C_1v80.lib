@@ -156,7 +156,7 @@ library ("rebank__sf_027C_1v80") {
             "0.02631, 0.03511, 0.06043, 0.1298, 0.3113, 0.7828, 2.018", \
             "0.03926, 0.04597, 0.06618, 0.1296, 0.3112, 0.7831, 2.018", \
             "0.06365, 0.07443, 0.09595, 0.1451, 0.3119, 0.7828, 2.018", \
-            "0.1049, 0.1216, 0.1553, 0.2139, 0.3458, 0.7830, 2.018", \
+            "0.1048, 0.1216, 0.1553, 0.2139, 0.3458, 0.7830, 2.018", \
             "0.1728, 0.1977, 0.2519, 0.3468, 0.5033, 0.8521, 2.018");
         }
       }
@@ -166,12 +166,12 @@ library ("rebank__sf_027C_1v80") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
           values("-0.001058, -0.002300, -0.005652, -0.01455, -0.03836, -0.09956, -0.2596", \
-            "-0.001347, -0.002559, -0.005856, -0.01470, -0.03847, -0.09966, -0.2597", \
+            "-0.001347, -0.002559, -0.005856, -0.01470, -0.03861, -0.09980, -0.2599", \
             "-0.001419, -0.002614, -0.005876, -0.01465, -0.03805, -0.09922, -0.2593", \
             "-0.001784, -0.003081, -0.006364, -0.01511, -0.03804, -0.09916, -0.2592", \
             "-0.001588, -0.002888, -0.006262, -0.01507, -0.03828, -0.09933, -0.2593", \
             "-0.001122, -0.002502, -0.006019, -0.01502, -0.03836, -0.09942, -0.2594", \
-            "0.0004405, -0.001074, -0.004842, -0.01421, -0.03796, -0.09930, -0.2594");
+            "0.0004404, -0.001074, -0.004842, -0.01421, -0.03796, -0.09930, -0.2594");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -243,10 +243,10 @@ library ("rebank__sf_027C_1v80") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.01244, 0.01494, 0.02126, 0.03742, 0.07951, 0.1891, 0.4758", \
-            "0.01629, 0.01925, 0.02561, 0.04184, 0.08388, 0.1935, 0.4802", \
-            "0.02032, 0.02514, 0.03461, 0.05214, 0.09416, 0.2038, 0.4905", \
+            "0.01629, 0.01925, 0.02561, 0.04184, 0.08384, 0.1935, 0.4803", \
+            "0.02032, 0.02514, 0.03461, 0.05214, 0.09415, 0.2038, 0.4905", \
             "0.02202, 0.02964, 0.04475, 0.07180, 0.1182, 0.2278, 0.5145", \
-            "0.01363, 0.02584, 0.04997, 0.09298, 0.1642, 0.2833, 0.5697", \
+            "0.01363, 0.02584, 0.04997, 0.09298, 0.1641, 0.2833, 0.5697", \
             "-0.02490, -0.005655, 0.03325, 0.1019, 0.2143, 0.3946, 0.6979", \
             "-0.1429, -0.1123, -0.05075, 0.05879, 0.2384, 0.5229, 0.9683");
         }
@@ -254,9 +254,9 @@ library ("rebank__sf_027C_1v80") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.02827, 0.03619, 0.05605, 0.1060, 0.2347, 0.5686, 1.442", \
-            "0.03374, 0.04145, 0.06123, 0.1115, 0.2407, 0.5749, 1.448", \
-            "0.04827, 0.05572, 0.07506, 0.1251, 0.2546, 0.5894, 1.463", \
-            "0.07779, 0.08825, 0.1092, 0.1586, 0.2877, 0.6230, 1.497", \
+            "0.03374, 0.04145, 0.06123, 0.1115, 0.2404, 0.5749, 1.448", \
+            "0.04827, 0.05572, 0.07506, 0.1251, 0.2546, 0.5893, 1.463", \
+            "0.07779, 0.08825, 0.1092, 0.1586, 0.2876, 0.6230, 1.497", \
             "0.1294, 0.1460, 0.1792, 0.2383, 0.3667, 0.7013, 1.576", \
             "0.2238, 0.2500, 0.3025, 0.3961, 0.5510, 0.8845, 1.758", \
             "0.4095, 0.4482, 0.5282, 0.6752, 0.9196, 1.311, 2.182");
@@ -265,20 +265,20 @@ library ("rebank__sf_027C_1v80") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.007140, 0.01020, 0.01822, 0.03931, 0.09453, 0.2388, 0.6163", \
-            "0.009189, 0.01151, 0.01857, 0.03933, 0.09447, 0.2388, 0.6162", \
-            "0.01503, 0.01813, 0.02453, 0.04131, 0.09456, 0.2388, 0.6162", \
-            "0.02546, 0.03013, 0.03945, 0.05701, 0.09996, 0.2387, 0.6163", \
-            "0.04439, 0.05159, 0.06571, 0.09144, 0.1379, 0.2497, 0.6163", \
-            "0.07834, 0.08981, 0.1127, 0.1516, 0.2189, 0.3332, 0.6355", \
-            "0.1411, 0.1587, 0.1954, 0.2573, 0.3613, 0.5287, 0.8134");
+            "0.009189, 0.01151, 0.01857, 0.03933, 0.09451, 0.2389, 0.6160", \
+            "0.01503, 0.01813, 0.02453, 0.04131, 0.09455, 0.2387, 0.6164", \
+            "0.02546, 0.03013, 0.03945, 0.05701, 0.1002, 0.2387, 0.6163", \
+            "0.04439, 0.05159, 0.06571, 0.09144, 0.1374, 0.2499, 0.6163", \
+            "0.07834, 0.08981, 0.1127, 0.1516, 0.2191, 0.3332, 0.6355", \
+            "0.1411, 0.1587, 0.1954, 0.2573, 0.3613, 0.5287, 0.8133");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.02315, 0.03297, 0.05950, 0.1287, 0.3102, 0.7816, 2.017", \
-            "0.02307, 0.03309, 0.05946, 0.1286, 0.3101, 0.7821, 2.017", \
-            "0.02508, 0.03400, 0.05945, 0.1285, 0.3096, 0.7822, 2.017", \
-            "0.03850, 0.04514, 0.06487, 0.1287, 0.3094, 0.7821, 2.017", \
+            "0.02307, 0.03309, 0.05946, 0.1286, 0.3100, 0.7818, 2.017", \
+            "0.02508, 0.03400, 0.05945, 0.1285, 0.3101, 0.7817, 2.017", \
+            "0.03850, 0.04514, 0.06487, 0.1287, 0.3096, 0.7820, 2.017", \
             "0.06233, 0.07304, 0.09454, 0.1441, 0.3108, 0.7818, 2.017", \
             "0.1025, 0.1195, 0.1534, 0.2131, 0.3451, 0.7820, 2.017", \
             "0.1687, 0.1947, 0.2496, 0.3453, 0.5033, 0.8512, 2.017");
@@ -289,24 +289,24 @@ library ("rebank__sf_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001937, -0.004394, -0.01107, -0.02886, -0.07569, -0.1981, -0.5183", \
-            "-0.002259, -0.004678, -0.01124, -0.02892, -0.07688, -0.1993, -0.5194", \
-            "-0.002905, -0.005308, -0.01179, -0.02931, -0.07603, -0.1983, -0.5185", \
-            "-0.003299, -0.005777, -0.01231, -0.02976, -0.07613, -0.1983, -0.5184", \
-            "-0.003184, -0.005782, -0.01252, -0.03011, -0.07638, -0.1985, -0.5185", \
+          values("-0.001937, -0.004394, -0.01107, -0.02886, -0.07605, -0.1984, -0.5186", \
+            "-0.002259, -0.004678, -0.01124, -0.02892, -0.07676, -0.1991, -0.5193", \
+            "-0.002905, -0.005308, -0.01179, -0.02931, -0.07610, -0.1984, -0.5186", \
+            "-0.003299, -0.005777, -0.01231, -0.02976, -0.07627, -0.1985, -0.5186", \
+            "-0.003184, -0.005782, -0.01252, -0.03011, -0.07637, -0.1984, -0.5184", \
             "-0.002228, -0.004986, -0.01202, -0.03003, -0.07665, -0.1987, -0.5186", \
             "0.0009487, -0.002093, -0.009642, -0.02839, -0.07586, -0.1985, -0.5186");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01410, 0.01704, 0.02434, 0.04265, 0.08899, 0.2116, 0.5318", \
-            "0.01341, 0.01627, 0.02356, 0.04200, 0.08961, 0.2123, 0.5326", \
-            "0.01325, 0.01602, 0.02316, 0.04156, 0.08889, 0.2118, 0.5322", \
+          values("0.01410, 0.01704, 0.02434, 0.04265, 0.08939, 0.2120, 0.5322", \
+            "0.01341, 0.01627, 0.02356, 0.04200, 0.08941, 0.2121, 0.5324", \
+            "0.01325, 0.01602, 0.02316, 0.04156, 0.08890, 0.2118, 0.5322", \
             "0.01329, 0.01596, 0.02295, 0.04117, 0.08838, 0.2114, 0.5320", \
             "0.01360, 0.01619, 0.02303, 0.04101, 0.08807, 0.2110, 0.5318", \
             "0.01469, 0.01717, 0.02380, 0.04146, 0.08805, 0.2107, 0.5314", \
-            "0.01783, 0.02007, 0.02632, 0.04344, 0.08943, 0.2112, 0.5312");
+            "0.01783, 0.02007, 0.02632, 0.04344, 0.08943, 0.2112, 0.5313");
         }
       }
     }

@@ -170,7 +170,7 @@ library ("rebank__ss_125C_1v60") {
             "-0.001050, -0.001995, -0.004543, -0.01147, -0.03033, -0.07866, -0.2051", \
             "-0.001385, -0.002353, -0.004920, -0.01181, -0.03013, -0.07841, -0.2049", \
             "-0.001402, -0.002413, -0.005045, -0.01196, -0.03028, -0.07851, -0.2049", \
-            "-0.001178, -0.002237, -0.004966, -0.01202, -0.03040, -0.07859, -0.2049", \
+            "-0.001177, -0.002236, -0.004966, -0.01202, -0.03040, -0.07859, -0.2049", \
             "-0.0003428, -0.001472, -0.004339, -0.01161, -0.03023, -0.07858, -0.2049");
         }
         rise_power ("power_outputs_1") {
@@ -247,8 +247,8 @@ library ("rebank__ss_125C_1v60") {
             "0.03615, 0.04163, 0.05307, 0.08140, 0.1544, 0.3442, 0.8407", \
             "0.05155, 0.06055, 0.07838, 0.1104, 0.1834, 0.3735, 0.8701", \
             "0.07135, 0.08623, 0.1151, 0.1662, 0.2511, 0.4410, 0.9375", \
-            "0.09244, 0.1156, 0.1632, 0.2462, 0.3808, 0.5978, 1.094", \
-            "0.09897, 0.1373, 0.2150, 0.3504, 0.5688, 0.9099, 1.456");
+            "0.09172, 0.1160, 0.1633, 0.2462, 0.3808, 0.5978, 1.094", \
+            "0.09892, 0.1373, 0.2151, 0.3504, 0.5688, 0.9099, 1.456");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -269,8 +269,8 @@ library ("rebank__ss_125C_1v60") {
             "0.01807, 0.02172, 0.03374, 0.06978, 0.1673, 0.4218, 1.087", \
             "0.03013, 0.03566, 0.04702, 0.07513, 0.1672, 0.4215, 1.087", \
             "0.05267, 0.06102, 0.07801, 0.1089, 0.1816, 0.4215, 1.087", \
-            "0.09348, 0.1068, 0.1331, 0.1792, 0.2623, 0.4515, 1.087", \
-            "0.1681, 0.1891, 0.2329, 0.3048, 0.4271, 0.6312, 1.141");
+            "0.09353, 0.1065, 0.1335, 0.1791, 0.2623, 0.4515, 1.087", \
+            "0.1681, 0.1891, 0.2328, 0.3048, 0.4271, 0.6312, 1.141");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -279,7 +279,7 @@ library ("rebank__ss_125C_1v60") {
             "0.02725, 0.03821, 0.06732, 0.1438, 0.3444, 0.8654, 2.230", \
             "0.02824, 0.03830, 0.06741, 0.1438, 0.3442, 0.8652, 2.230", \
             "0.04231, 0.04909, 0.07165, 0.1437, 0.3433, 0.8653, 2.229", \
-            "0.07131, 0.08222, 0.1046, 0.1583, 0.3444, 0.8654, 2.229", \
+            "0.07133, 0.08220, 0.1046, 0.1582, 0.3444, 0.8654, 2.229", \
             "0.1222, 0.1402, 0.1750, 0.2368, 0.3786, 0.8654, 2.229", \
             "0.2035, 0.2345, 0.2955, 0.3961, 0.5584, 0.9349, 2.229");
         }
@@ -289,19 +289,19 @@ library ("rebank__ss_125C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001775, -0.003700, -0.008974, -0.02303, -0.05996, -0.1567, -0.4097", \
+          values("-0.001775, -0.003700, -0.008974, -0.02303, -0.05992, -0.1566, -0.4096", \
             "-0.001623, -0.003492, -0.008658, -0.02261, -0.05945, -0.1561, -0.4091", \
-            "-0.002234, -0.004092, -0.009170, -0.02299, -0.05961, -0.1563, -0.4092", \
+            "-0.002270, -0.004132, -0.009212, -0.02303, -0.05961, -0.1563, -0.4092", \
             "-0.002740, -0.004663, -0.009764, -0.02349, -0.06013, -0.1567, -0.4096", \
-            "-0.002864, -0.004873, -0.01013, -0.02392, -0.06048, -0.1569, -0.4097", \
-            "-0.002365, -0.004483, -0.009935, -0.02402, -0.06072, -0.1571, -0.4098", \
-            "-0.0006637, -0.002930, -0.008669, -0.02321, -0.06044, -0.1571, -0.4099");
+            "-0.002869, -0.004877, -0.01013, -0.02393, -0.06048, -0.1569, -0.4097", \
+            "-0.002363, -0.004481, -0.009934, -0.02401, -0.06072, -0.1571, -0.4098", \
+            "-0.0006636, -0.002930, -0.008669, -0.02321, -0.06044, -0.1571, -0.4099");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01208, 0.01438, 0.02002, 0.03433, 0.07072, 0.1676, 0.4206", \
-            "0.01156, 0.01386, 0.01959, 0.03401, 0.07117, 0.1680, 0.4211", \
+          values("0.01208, 0.01438, 0.02002, 0.03433, 0.07070, 0.1675, 0.4206", \
+            "0.01156, 0.01386, 0.01959, 0.03401, 0.07131, 0.1682, 0.4212", \
             "0.01149, 0.01372, 0.01943, 0.03395, 0.07106, 0.1680, 0.4211", \
             "0.01136, 0.01351, 0.01910, 0.03358, 0.07087, 0.1680, 0.4211", \
             "0.01142, 0.01351, 0.01897, 0.03328, 0.07052, 0.1677, 0.4210", \

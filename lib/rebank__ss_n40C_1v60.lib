@@ -68,7 +68,7 @@ library ("rebank__ss_n40C_1v60") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.0002001;
     leakage_power () {
-      value : 0.000002677;
+      value : 0.000002678;
       when : "!A";
     }
     leakage_power () {
@@ -165,7 +165,7 @@ library ("rebank__ss_n40C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.0007136, -0.001722, -0.004402, -0.01146, -0.02991, -0.07827, -0.2048", \
+          values("-0.0007136, -0.001722, -0.004402, -0.01146, -0.02991, -0.07828, -0.2048", \
             "-0.0006290, -0.001610, -0.004263, -0.01130, -0.03019, -0.07855, -0.2050", \
             "-0.0009127, -0.001872, -0.004489, -0.01149, -0.02999, -0.07834, -0.2048", \
             "-0.001127, -0.002088, -0.004680, -0.01163, -0.03003, -0.07836, -0.2048", \
@@ -176,8 +176,8 @@ library ("rebank__ss_n40C_1v60") {
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.005802, 0.006899, 0.009689, 0.01683, 0.03554, 0.08392, 0.2100", \
-            "0.005901, 0.006998, 0.009810, 0.01700, 0.03555, 0.08396, 0.2100", \
+          values("0.005802, 0.006899, 0.009689, 0.01683, 0.03572, 0.08411, 0.2102", \
+            "0.005901, 0.006998, 0.009810, 0.01700, 0.03540, 0.08381, 0.2099", \
             "0.005657, 0.006736, 0.009533, 0.01674, 0.03534, 0.08379, 0.2099", \
             "0.005625, 0.006691, 0.009459, 0.01664, 0.03529, 0.08379, 0.2099", \
             "0.005569, 0.006629, 0.009379, 0.01653, 0.03513, 0.08367, 0.2099", \
@@ -192,7 +192,7 @@ library ("rebank__ss_n40C_1v60") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.0004003;
     leakage_power () {
-      value : 0.000005485;
+      value : 0.000005496;
       when : "!A";
     }
     leakage_power () {
@@ -248,7 +248,7 @@ library ("rebank__ss_n40C_1v60") {
             "0.05420, 0.06194, 0.07693, 0.1037, 0.1620, 0.3141, 0.7121", \
             "0.08491, 0.09778, 0.1224, 0.1657, 0.2371, 0.3889, 0.7867", \
             "0.1316, 0.1534, 0.1952, 0.2664, 0.3808, 0.5623, 0.9592", \
-            "0.1929, 0.2318, 0.3060, 0.4272, 0.6150, 0.9047, 1.359");
+            "0.1928, 0.2319, 0.3060, 0.4272, 0.6151, 0.9047, 1.359");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -258,7 +258,7 @@ library ("rebank__ss_n40C_1v60") {
             "0.06808, 0.07996, 0.1106, 0.1896, 0.3934, 0.9226, 2.305", \
             "0.1095, 0.1211, 0.1514, 0.2299, 0.4339, 0.9639, 2.347", \
             "0.1985, 0.2151, 0.2477, 0.3257, 0.5292, 1.059, 2.443", \
-            "0.3712, 0.3995, 0.4547, 0.5489, 0.7515, 1.281, 2.665", \
+            "0.3712, 0.3997, 0.4546, 0.5489, 0.7515, 1.281, 2.665", \
             "0.7102, 0.7607, 0.8569, 1.017, 1.267, 1.795, 3.179");
         }
         fall_transition ("del_1_7_7") {
@@ -270,7 +270,7 @@ library ("rebank__ss_n40C_1v60") {
             "0.02493, 0.02963, 0.03912, 0.06009, 0.1300, 0.3276, 0.8454", \
             "0.04392, 0.05120, 0.06545, 0.09080, 0.1458, 0.3278, 0.8451", \
             "0.08236, 0.09267, 0.1139, 0.1517, 0.2198, 0.3604, 0.8453", \
-            "0.1622, 0.1771, 0.2087, 0.2644, 0.3635, 0.5285, 0.9071");
+            "0.1620, 0.1768, 0.2086, 0.2645, 0.3635, 0.5285, 0.9071");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -280,8 +280,8 @@ library ("rebank__ss_n40C_1v60") {
             "0.03581, 0.05097, 0.09120, 0.1964, 0.4719, 1.191, 3.071", \
             "0.03820, 0.05186, 0.09120, 0.1966, 0.4717, 1.191, 3.071", \
             "0.05913, 0.06895, 0.09922, 0.1966, 0.4715, 1.191, 3.071", \
-            "0.1048, 0.1197, 0.1499, 0.2213, 0.4724, 1.191, 3.071", \
-            "0.1927, 0.2164, 0.2627, 0.3447, 0.5307, 1.191, 3.071");
+            "0.1041, 0.1194, 0.1498, 0.2210, 0.4724, 1.191, 3.071", \
+            "0.1930, 0.2166, 0.2625, 0.3447, 0.5307, 1.191, 3.071");
         }
       }
       internal_power () {
@@ -289,23 +289,23 @@ library ("rebank__ss_n40C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.001488, -0.003489, -0.008837, -0.02295, -0.05989, -0.1566, -0.4096", \
+          values("-0.001488, -0.003489, -0.008837, -0.02295, -0.06012, -0.1568, -0.4098", \
             "-0.002283, -0.004213, -0.009502, -0.02357, -0.05945, -0.1562, -0.4091", \
-            "-0.002318, -0.004208, -0.009414, -0.02340, -0.05985, -0.1565, -0.4095", \
+            "-0.002259, -0.004150, -0.009356, -0.02334, -0.05985, -0.1565, -0.4095", \
             "-0.002307, -0.004212, -0.009371, -0.02325, -0.05988, -0.1565, -0.4095", \
-            "-0.002559, -0.004497, -0.009681, -0.02351, -0.06017, -0.1567, -0.4096", \
-            "-0.002677, -0.004663, -0.009914, -0.02379, -0.06043, -0.1569, -0.4097", \
-            "-0.002816, -0.004830, -0.01012, -0.02407, -0.06075, -0.1571, -0.4098");
+            "-0.002554, -0.004493, -0.009677, -0.02350, -0.06017, -0.1567, -0.4096", \
+            "-0.002674, -0.004661, -0.009912, -0.02379, -0.06043, -0.1569, -0.4097", \
+            "-0.002801, -0.004814, -0.01011, -0.02406, -0.06075, -0.1571, -0.4098");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01126, 0.01351, 0.01913, 0.03343, 0.07115, 0.1679, 0.4209", \
+          values("0.01126, 0.01351, 0.01913, 0.03343, 0.07111, 0.1679, 0.4209", \
             "0.01096, 0.01319, 0.01886, 0.03327, 0.07040, 0.1672, 0.4203", \
             "0.01077, 0.01295, 0.01858, 0.03303, 0.07039, 0.1673, 0.4204", \
             "0.01067, 0.01282, 0.01838, 0.03277, 0.07010, 0.1671, 0.4203", \
             "0.01053, 0.01266, 0.01818, 0.03249, 0.06976, 0.1669, 0.4201", \
-            "0.01045, 0.01256, 0.01805, 0.03232, 0.06950, 0.1665, 0.4199", \
+            "0.01044, 0.01255, 0.01804, 0.03231, 0.06950, 0.1665, 0.4199", \
             "0.01037, 0.01247, 0.01794, 0.03218, 0.06930, 0.1662, 0.4196");
         }
       }

@@ -124,7 +124,7 @@ library ("rebank__tt_027C_1v80") {
             "0.03232, 0.03966, 0.05480, 0.08198, 0.1309, 0.2525, 0.5684", \
             "0.03677, 0.04854, 0.07266, 0.1157, 0.1874, 0.3137, 0.6297", \
             "0.02772, 0.04700, 0.08498, 0.1534, 0.2664, 0.4481, 0.7715", \
-            "-0.02160, 0.008358, 0.06817, 0.1767, 0.3566, 0.6427, 1.091");
+            "-0.02160, 0.008361, 0.06817, 0.1767, 0.3566, 0.6427, 1.091");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -178,7 +178,7 @@ library ("rebank__tt_027C_1v80") {
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
           values("0.007930, 0.009396, 0.01299, 0.02209, 0.04543, 0.1067, 0.2651", \
             "0.007798, 0.009206, 0.01281, 0.02198, 0.04523, 0.1065, 0.2650", \
-            "0.007315, 0.008693, 0.01224, 0.02140, 0.04507, 0.1064, 0.2650", \
+            "0.007315, 0.008693, 0.01224, 0.02140, 0.04511, 0.1065, 0.2650", \
             "0.007354, 0.008685, 0.01217, 0.02125, 0.04490, 0.1063, 0.2650", \
             "0.007504, 0.008797, 0.01221, 0.02118, 0.04470, 0.1061, 0.2650", \
             "0.008086, 0.009322, 0.01263, 0.02144, 0.04476, 0.1060, 0.2651", \
@@ -305,7 +305,7 @@ library ("rebank__tt_027C_1v80") {
             "0.01410, 0.01686, 0.02401, 0.04240, 0.08966, 0.2124, 0.5328", \
             "0.01398, 0.01664, 0.02363, 0.04184, 0.08919, 0.2121, 0.5327", \
             "0.01435, 0.01694, 0.02377, 0.04173, 0.08877, 0.2117, 0.5324", \
-            "0.01554, 0.01800, 0.02461, 0.04225, 0.08886, 0.2114, 0.5320", \
+            "0.01554, 0.01800, 0.02462, 0.04225, 0.08886, 0.2114, 0.5320", \
             "0.01895, 0.02117, 0.02737, 0.04443, 0.09028, 0.2120, 0.5320");
         }
       }
