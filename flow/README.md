@@ -154,9 +154,9 @@ Compared with the kit's tt_025C_1v80 Liberty for inv_1 at 53 ps input slew and 5
 7. **Magic's DRC totals differ.** `drc list count total` (for example 6) is not the sum of the boxes in `drc listall why` (13). The verdict uses the count; the rule lines list the boxes.
 8. **Context coverage:** C_array covers R0 and FS abutment (C next to C, and next to kit inv_1/tap). It does not cover a cell abutting its own mirror image (FN/S orientations, which placers may also use for SYMMETRY X Y). Add that case if the placer is allowed to use it.
 9. A LEF `POLYGON`/`PATH` in a PIN is reported as unsupported by the hand parser (FAIL), not silently skipped.
+10. If an input is missing (for example no `build/gds/C.gds` yet), make only says `No rule to make target 'build/check/C/signoff.ok'`, because a pattern rule with a missing prerequisite does not apply. Check the inputs first. checks.mk deliberately has no rule for `build/gds/%.gds`, so that it does not clash with the generator rule in the top Makefile.
 11. **Magic writes the parasitic capacitors in a different order on every run** (same values; checked on 5 runs of
     rebank_inv_1 and 6 of the kit inv_2; device lines were stable), and ngspice's results move in the 4th
     significant digit with the element order, so a clean clone's Liberty differed from the committed one
     (`lib/*/equal` failed: 2-8 changed lines per file).  `magic_ext.tcl` sorts the C lines of the `.pex.spice`
     and renumbers them: five extractions then gave identical bytes.
-10. If an input is missing (for example no `build/gds/C.gds` yet), make only says `No rule to make target 'build/check/C/signoff.ok'`, because a pattern rule with a missing prerequisite does not apply. Check the inputs first. checks.mk deliberately has no rule for `build/gds/%.gds`, so that it does not clash with the generator rule in the top Makefile.
