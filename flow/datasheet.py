@@ -290,8 +290,8 @@ def generate(a):
     if sec.get("Transistor count"):
         L += ["", sec["Transistor count"]]
     L += ["", "## Area", "",
-          "%.2f x %.2f um = %.4g um2: %d unithd sites (0.46 um) in one sky130_fd_sc_hd row (lef/%s.lef)." % (
-              W, H, area, sites, cell), ""]
+          "%.2f x %.2f um = %.4g um2: %d unithd sites (0.46 um) in one sky130_fd_sc_hd row (%s)." % (
+              W, H, area, sites, os.path.join(a.lef_dir, cell + ".lef")), ""]
     # pins
     L += ["## Pins", "", "Input capacitance (fF, rise / fall; input edges that move no output where there are any,",
           "at 0.1225 ns slew):", ""]
@@ -317,13 +317,17 @@ def generate(a):
     L += ["## Delay and energy", "",
           "At input slew %.1f ps (20-80 %%) and two loads: 5 fF and the output's max load.  Delay 50-50 %%, transition" % (REF_SLEW * 1e3),
           "20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the",
-          "kit's convention).  Worst `when` state per arc, as in the Liberty.", "",
+          "kit's convention).  Worst `when` state per arc, as in the Liberty.%s" % (
+              "\nPulse generator: on the pulse output delay rise = pulse start and delay fall = pulse end after the"
+              "\nclock edge (on its complement the other way round), worst of the two clock edges; the clock"
+              "\nevent's whole energy is on the pulse output's rise."
+              if spec.get("lib_class") == "pulsegen" else ""), "",
           "| corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |",
           "|---|---|---|---|---|---|---|---|---|"]
     for k in corners:
         for label, pin, t in delay_arcs(cgs[k]):
             pw = power_of(pin, t.attrs.get("related_pin", "").strip('"'))
-            for load in (REF_LOAD, float(pin.attrs["max_capacitance"])):
+            for load in sorted({REF_LOAD, float(pin.attrs["max_capacitance"])}):
                 v = [at(one(t, n), load=load) if one(t, n) else None
                      for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
                 e = [at(one(pw, n), load=load) if pw and one(pw, n) else None for n in ("rise_power", "fall_power")]
