@@ -1,6 +1,7 @@
 # flow/: per-cell sign-off scripts
 
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
+Datasheets, the all-cell abutment array, model/Liberty arcs and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
 Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
@@ -154,3 +155,8 @@ Compared with the kit's tt_025C_1v80 Liberty for inv_1 at 53 ps input slew and 5
 8. **Context coverage:** C_array covers R0 and FS abutment (C next to C, and next to kit inv_1/tap). It does not cover a cell abutting its own mirror image (FN/S orientations, which placers may also use for SYMMETRY X Y). Add that case if the placer is allowed to use it.
 9. A LEF `POLYGON`/`PATH` in a PIN is reported as unsupported by the hand parser (FAIL), not silently skipped.
 10. If an input is missing (for example no `build/gds/C.gds` yet), make only says `No rule to make target 'build/check/C/signoff.ok'`, because a pattern rule with a missing prerequisite does not apply. Check the inputs first. checks.mk deliberately has no rule for `build/gds/%.gds`, so that it does not clash with the generator rule in the top Makefile.
+11. **Magic writes the parasitic capacitors in a different order on every run** (same values; checked on 5 runs of
+    rebank_inv_1 and 6 of the kit inv_2; device lines were stable), and ngspice's results move in the 4th
+    significant digit with the element order, so a clean clone's Liberty differed from the committed one
+    (`lib/*/equal` failed: 2-8 changed lines per file).  `magic_ext.tcl` sorts the C lines of the `.pex.spice`
+    and renumbers them: five extractions then gave identical bytes.
