@@ -68,7 +68,7 @@ library ("rebank__ff_n40C_1v95") {
     cell_footprint : "rebank_inv";
     cell_leakage_power : 0.004729;
     leakage_power () {
-      value : 0.000009864;
+      value : 0.000009866;
       when : "!A";
     }
     leakage_power () {
@@ -171,14 +171,14 @@ library ("rebank__ff_n40C_1v95") {
             "-0.002491, -0.003963, -0.007882, -0.01814, -0.04560, -0.1173, -0.3049", \
             "-0.002077, -0.003718, -0.007834, -0.01832, -0.04558, -0.1172, -0.3047", \
             "-0.00008869, -0.001985, -0.006563, -0.01762, -0.04536, -0.1172, -0.3047", \
-            "0.005344, 0.003133, -0.002168, -0.01448, -0.04358, -0.1164, -0.3043");
+            "0.005344, 0.003133, -0.002167, -0.01448, -0.04358, -0.1164, -0.3043");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.008408, 0.01012, 0.01439, 0.02516, 0.05300, 0.1249, 0.3122", \
+          values("0.008408, 0.01012, 0.01439, 0.02516, 0.05273, 0.1246, 0.3119", \
             "0.008133, 0.009772, 0.01399, 0.02480, 0.05285, 0.1248, 0.3122", \
-            "0.008084, 0.009646, 0.01377, 0.02450, 0.05252, 0.1245, 0.3120", \
+            "0.008084, 0.009646, 0.01377, 0.02450, 0.05246, 0.1245, 0.3119", \
             "0.008327, 0.009851, 0.01386, 0.02443, 0.05206, 0.1242, 0.3117", \
             "0.008995, 0.01044, 0.01432, 0.02468, 0.05206, 0.1240, 0.3116", \
             "0.01097, 0.01225, 0.01587, 0.02587, 0.05279, 0.1242, 0.3117", \
@@ -290,7 +290,7 @@ library ("rebank__ff_n40C_1v95") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("-0.006051, -0.008812, -0.01650, -0.03728, -0.09207, -0.2357, -0.6115", \
-            "-0.006632, -0.009393, -0.01694, -0.03753, -0.09173, -0.2353, -0.6110", \
+            "-0.006632, -0.009393, -0.01694, -0.03753, -0.09155, -0.2351, -0.6109", \
             "-0.006781, -0.009607, -0.01717, -0.03760, -0.09261, -0.2361, -0.6118", \
             "-0.007015, -0.01003, -0.01783, -0.03833, -0.09284, -0.2362, -0.6117", \
             "-0.005953, -0.009306, -0.01759, -0.03858, -0.09302, -0.2362, -0.6117", \
@@ -300,7 +300,7 @@ library ("rebank__ff_n40C_1v95") {
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01608, 0.01954, 0.02817, 0.04975, 0.1052, 0.2489, 0.6248", \
+          values("0.01608, 0.01954, 0.02817, 0.04975, 0.1048, 0.2484, 0.6244", \
             "0.01563, 0.01892, 0.02740, 0.04906, 0.1049, 0.2487, 0.6247", \
             "0.01586, 0.01903, 0.02728, 0.04874, 0.1044, 0.2485, 0.6247", \
             "0.01626, 0.01928, 0.02731, 0.04845, 0.1037, 0.2478, 0.6242", \

@@ -124,7 +124,7 @@ library ("rebank__fs_027C_1v80") {
             "0.04096, 0.04865, 0.06417, 0.09188, 0.1451, 0.2817, 0.6378", \
             "0.05752, 0.06947, 0.09417, 0.1379, 0.2105, 0.3484, 0.7045", \
             "0.07750, 0.09632, 0.1351, 0.2042, 0.3184, 0.5022, 0.8590", \
-            "0.09646, 0.1258, 0.1860, 0.2943, 0.4750, 0.7636, 1.218");
+            "0.09646, 0.1258, 0.1860, 0.2943, 0.4753, 0.7636, 1.218");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -146,7 +146,7 @@ library ("rebank__fs_027C_1v80") {
             "0.02641, 0.03101, 0.04049, 0.05922, 0.1191, 0.2974, 0.7677", \
             "0.04535, 0.05274, 0.06736, 0.09352, 0.1432, 0.2997, 0.7680", \
             "0.07963, 0.09102, 0.1140, 0.1542, 0.2244, 0.3516, 0.7696", \
-            "0.1433, 0.1598, 0.1958, 0.2598, 0.3665, 0.5397, 0.8742");
+            "0.1433, 0.1598, 0.1958, 0.2598, 0.3661, 0.5396, 0.8743");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -156,7 +156,7 @@ library ("rebank__fs_027C_1v80") {
             "0.02269, 0.02779, 0.04367, 0.09134, 0.2189, 0.5524, 1.423", \
             "0.03705, 0.04319, 0.05647, 0.09523, 0.2196, 0.5519, 1.423", \
             "0.06158, 0.07142, 0.09141, 0.1276, 0.2289, 0.5521, 1.423", \
-            "0.1005, 0.1166, 0.1499, 0.2060, 0.3017, 0.5702, 1.423", \
+            "0.1005, 0.1166, 0.1499, 0.2060, 0.3018, 0.5703, 1.423", \
             "0.1651, 0.1905, 0.2441, 0.3393, 0.4865, 0.7295, 1.452");
         }
       }
@@ -176,9 +176,9 @@ library ("rebank__fs_027C_1v80") {
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.007734, 0.009203, 0.01278, 0.02185, 0.04577, 0.1070, 0.2666", \
+          values("0.007734, 0.009203, 0.01278, 0.02185, 0.04602, 0.1072, 0.2668", \
             "0.007733, 0.009166, 0.01277, 0.02192, 0.04568, 0.1069, 0.2665", \
-            "0.007521, 0.008887, 0.01244, 0.02161, 0.04532, 0.1066, 0.2663", \
+            "0.007521, 0.008887, 0.01244, 0.02161, 0.04523, 0.1065, 0.2662", \
             "0.007555, 0.008886, 0.01236, 0.02145, 0.04505, 0.1064, 0.2662", \
             "0.007751, 0.009037, 0.01244, 0.02140, 0.04490, 0.1063, 0.2661", \
             "0.008472, 0.009691, 0.01297, 0.02175, 0.04500, 0.1062, 0.2661", \
@@ -247,17 +247,17 @@ library ("rebank__fs_027C_1v80") {
             "0.02622, 0.03159, 0.04195, 0.06255, 0.1151, 0.2517, 0.6087", \
             "0.03709, 0.04563, 0.06199, 0.09050, 0.1439, 0.2805, 0.6375", \
             "0.05144, 0.06481, 0.09067, 0.1357, 0.2093, 0.3472, 0.7040", \
-            "0.06760, 0.08868, 0.1295, 0.2006, 0.3162, 0.5009, 0.8582", \
+            "0.06760, 0.08868, 0.1295, 0.2006, 0.3162, 0.5010, 0.8583", \
             "0.08172, 0.1139, 0.1772, 0.2886, 0.4716, 0.7615, 1.217");
         }
         cell_rise ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.01883, 0.02433, 0.03799, 0.07233, 0.1612, 0.3923, 0.9965", \
-            "0.02395, 0.02929, 0.04293, 0.07751, 0.1666, 0.3978, 1.002", \
+            "0.02395, 0.02929, 0.04293, 0.07751, 0.1667, 0.3977, 1.002", \
             "0.03490, 0.04169, 0.05533, 0.08987, 0.1793, 0.4106, 1.015", \
-            "0.05053, 0.06153, 0.08232, 0.1194, 0.2087, 0.4402, 1.045", \
-            "0.07159, 0.08956, 0.1233, 0.1809, 0.2776, 0.5090, 1.114", \
+            "0.05053, 0.06153, 0.08232, 0.1194, 0.2085, 0.4402, 1.045", \
+            "0.07159, 0.08956, 0.1233, 0.1809, 0.2775, 0.5089, 1.114", \
             "0.09926, 0.1268, 0.1805, 0.2737, 0.4223, 0.6687, 1.273", \
             "0.1367, 0.1763, 0.2568, 0.4034, 0.6434, 1.014, 1.642");
         }
@@ -268,19 +268,19 @@ library ("rebank__fs_027C_1v80") {
             "0.008330, 0.01151, 0.02095, 0.04724, 0.1159, 0.2957, 0.7661", \
             "0.01392, 0.01728, 0.02456, 0.04762, 0.1160, 0.2959, 0.7662", \
             "0.02374, 0.02892, 0.03890, 0.05791, 0.1176, 0.2959, 0.7662", \
-            "0.04133, 0.04938, 0.06501, 0.09202, 0.1423, 0.2979, 0.7660", \
-            "0.07341, 0.08583, 0.1105, 0.1519, 0.2230, 0.3503, 0.7682", \
+            "0.04133, 0.04938, 0.06501, 0.09202, 0.1423, 0.2980, 0.7661", \
+            "0.07341, 0.08583, 0.1105, 0.1519, 0.2227, 0.3501, 0.7682", \
             "0.1333, 0.1524, 0.1909, 0.2560, 0.3641, 0.5383, 0.8730");
         }
         rise_transition ("del_1_7_7") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("0.01369, 0.02073, 0.03944, 0.08810, 0.2164, 0.5491, 1.420", \
-            "0.01393, 0.02080, 0.03942, 0.08823, 0.2163, 0.5492, 1.420", \
-            "0.02068, 0.02522, 0.04074, 0.08822, 0.2163, 0.5486, 1.420", \
-            "0.03351, 0.04063, 0.05432, 0.09257, 0.2161, 0.5494, 1.420", \
-            "0.05562, 0.06688, 0.08820, 0.1255, 0.2266, 0.5492, 1.420", \
-            "0.09069, 0.1094, 0.1452, 0.2031, 0.2999, 0.5676, 1.420", \
+            "0.01393, 0.02080, 0.03942, 0.08823, 0.2160, 0.5494, 1.420", \
+            "0.02068, 0.02522, 0.04074, 0.08822, 0.2161, 0.5487, 1.420", \
+            "0.03351, 0.04063, 0.05432, 0.09257, 0.2165, 0.5492, 1.420", \
+            "0.05562, 0.06688, 0.08820, 0.1255, 0.2261, 0.5494, 1.420", \
+            "0.09069, 0.1094, 0.1452, 0.2031, 0.2999, 0.5675, 1.420", \
             "0.1502, 0.1788, 0.2357, 0.3334, 0.4833, 0.7273, 1.449");
         }
       }
@@ -289,22 +289,22 @@ library ("rebank__fs_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.005619, -0.007794, -0.01424, -0.03196, -0.07860, -0.2010, -0.5212", \
-            "-0.005831, -0.008082, -0.01445, -0.03196, -0.07916, -0.2015, -0.5216", \
-            "-0.006033, -0.008365, -0.01472, -0.03206, -0.07860, -0.2008, -0.5209", \
-            "-0.006538, -0.009029, -0.01556, -0.03290, -0.07923, -0.2013, -0.5213", \
-            "-0.006179, -0.008824, -0.01563, -0.03326, -0.07959, -0.2015, -0.5214", \
-            "-0.004721, -0.007588, -0.01477, -0.03294, -0.07970, -0.2017, -0.5215", \
+          values("-0.005619, -0.007794, -0.01424, -0.03196, -0.07890, -0.2013, -0.5215", \
+            "-0.005831, -0.008082, -0.01445, -0.03196, -0.07929, -0.2016, -0.5218", \
+            "-0.006033, -0.008365, -0.01472, -0.03206, -0.07872, -0.2010, -0.5211", \
+            "-0.006538, -0.009029, -0.01556, -0.03290, -0.07929, -0.2014, -0.5214", \
+            "-0.006179, -0.008824, -0.01563, -0.03326, -0.07962, -0.2015, -0.5214", \
+            "-0.004721, -0.007588, -0.01477, -0.03294, -0.07969, -0.2017, -0.5215", \
             "-0.0003606, -0.003571, -0.01141, -0.03054, -0.07840, -0.2013, -0.5215");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01538, 0.01811, 0.02525, 0.04349, 0.08991, 0.2123, 0.5326", \
-            "0.01453, 0.01739, 0.02465, 0.04300, 0.09013, 0.2126, 0.5329", \
-            "0.01425, 0.01700, 0.02414, 0.04251, 0.08977, 0.2124, 0.5328", \
-            "0.01437, 0.01702, 0.02400, 0.04219, 0.08945, 0.2122, 0.5328", \
-            "0.01487, 0.01743, 0.02422, 0.04214, 0.08914, 0.2119, 0.5326", \
+          values("0.01538, 0.01811, 0.02525, 0.04349, 0.08976, 0.2121, 0.5324", \
+            "0.01453, 0.01739, 0.02465, 0.04300, 0.09012, 0.2126, 0.5329", \
+            "0.01425, 0.01700, 0.02414, 0.04251, 0.08996, 0.2125, 0.5330", \
+            "0.01437, 0.01702, 0.02400, 0.04219, 0.08947, 0.2122, 0.5328", \
+            "0.01487, 0.01743, 0.02422, 0.04214, 0.08913, 0.2119, 0.5326", \
             "0.01636, 0.01877, 0.02530, 0.04283, 0.08937, 0.2117, 0.5323", \
             "0.02059, 0.02267, 0.02869, 0.04555, 0.09123, 0.2126, 0.5325");
         }

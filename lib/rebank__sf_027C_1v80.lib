@@ -156,7 +156,7 @@ library ("rebank__sf_027C_1v80") {
             "0.02502, 0.03366, 0.05910, 0.1281, 0.3095, 0.7813, 2.017", \
             "0.03816, 0.04488, 0.06479, 0.1283, 0.3097, 0.7815, 2.016", \
             "0.06233, 0.07293, 0.09492, 0.1438, 0.3101, 0.7813, 2.016", \
-            "0.1014, 0.1188, 0.1528, 0.2128, 0.3445, 0.7815, 2.017", \
+            "0.1014, 0.1189, 0.1528, 0.2128, 0.3445, 0.7815, 2.017", \
             "0.1683, 0.1939, 0.2493, 0.3450, 0.5027, 0.8508, 2.017");
         }
       }
@@ -171,7 +171,7 @@ library ("rebank__sf_027C_1v80") {
             "-0.001865, -0.003118, -0.006395, -0.01513, -0.03833, -0.09944, -0.2595", \
             "-0.001772, -0.003070, -0.006447, -0.01526, -0.03844, -0.09949, -0.2595", \
             "-0.001260, -0.002643, -0.006164, -0.01517, -0.03850, -0.09955, -0.2595", \
-            "0.0003391, -0.001185, -0.004965, -0.01435, -0.03809, -0.09943, -0.2595");
+            "0.0003392, -0.001185, -0.004965, -0.01435, -0.03809, -0.09943, -0.2595");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
@@ -181,7 +181,7 @@ library ("rebank__sf_027C_1v80") {
             "0.006631, 0.008005, 0.01155, 0.02073, 0.04445, 0.1059, 0.2660", \
             "0.006726, 0.008053, 0.01153, 0.02062, 0.04417, 0.1057, 0.2660", \
             "0.006816, 0.008110, 0.01152, 0.02050, 0.04401, 0.1055, 0.2658", \
-            "0.007365, 0.008601, 0.01191, 0.02074, 0.04401, 0.1053, 0.2656", \
+            "0.007365, 0.008601, 0.01191, 0.02073, 0.04401, 0.1053, 0.2656", \
             "0.008943, 0.01006, 0.01317, 0.02172, 0.04472, 0.1056, 0.2656");
         }
       }
@@ -280,7 +280,7 @@ library ("rebank__sf_027C_1v80") {
             "0.02146, 0.02979, 0.05485, 0.1240, 0.3051, 0.7773, 2.012", \
             "0.03438, 0.04207, 0.06108, 0.1240, 0.3056, 0.7771, 2.012", \
             "0.05626, 0.06786, 0.09095, 0.1404, 0.3060, 0.7773, 2.012", \
-            "0.09252, 0.1120, 0.1478, 0.2095, 0.3411, 0.7773, 2.012", \
+            "0.09253, 0.1120, 0.1477, 0.2096, 0.3411, 0.7773, 2.012", \
             "0.1535, 0.1820, 0.2410, 0.3398, 0.4999, 0.8475, 2.012");
         }
       }
@@ -289,13 +289,13 @@ library ("rebank__sf_027C_1v80") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("-0.004640, -0.007049, -0.01369, -0.03147, -0.07826, -0.2007, -0.5208", \
-            "-0.004982, -0.007335, -0.01385, -0.03151, -0.07817, -0.2005, -0.5207", \
+          values("-0.004640, -0.007049, -0.01369, -0.03147, -0.07793, -0.2003, -0.5205", \
+            "-0.004982, -0.007335, -0.01385, -0.03151, -0.07838, -0.2008, -0.5209", \
             "-0.005177, -0.007541, -0.01398, -0.03149, -0.07836, -0.2007, -0.5208", \
             "-0.005523, -0.008018, -0.01455, -0.03200, -0.07842, -0.2006, -0.5207", \
             "-0.005311, -0.007929, -0.01469, -0.03229, -0.07868, -0.2008, -0.5208", \
             "-0.004250, -0.007054, -0.01414, -0.03218, -0.07882, -0.2009, -0.5208", \
-            "-0.0009118, -0.004031, -0.01167, -0.03049, -0.07801, -0.2007, -0.5208");
+            "-0.0009120, -0.004031, -0.01167, -0.03049, -0.07801, -0.2007, -0.5208");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");

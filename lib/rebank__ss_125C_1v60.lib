@@ -134,7 +134,7 @@ library ("rebank__ss_125C_1v60") {
             "0.05164, 0.06000, 0.08146, 0.1364, 0.2785, 0.6467, 1.609", \
             "0.08048, 0.09177, 0.1142, 0.1690, 0.3112, 0.6798, 1.642", \
             "0.1262, 0.1451, 0.1818, 0.2459, 0.3878, 0.7566, 1.720", \
-            "0.1970, 0.2280, 0.2901, 0.3965, 0.5661, 0.9347, 1.898", \
+            "0.1970, 0.2280, 0.2901, 0.3965, 0.5662, 0.9347, 1.898", \
             "0.3104, 0.3598, 0.4603, 0.6372, 0.9176, 1.348, 2.310");
         }
         fall_transition ("del_1_7_7") {
@@ -156,7 +156,7 @@ library ("rebank__ss_125C_1v60") {
             "0.02879, 0.03865, 0.06758, 0.1439, 0.3441, 0.8650, 2.230", \
             "0.04274, 0.04976, 0.07235, 0.1441, 0.3436, 0.8654, 2.230", \
             "0.07206, 0.08250, 0.1049, 0.1588, 0.3441, 0.8651, 2.230", \
-            "0.1229, 0.1408, 0.1760, 0.2371, 0.3791, 0.8655, 2.230", \
+            "0.1229, 0.1408, 0.1760, 0.2371, 0.3789, 0.8654, 2.230", \
             "0.2063, 0.2343, 0.2959, 0.3970, 0.5594, 0.9355, 2.230");
         }
       }
@@ -165,19 +165,19 @@ library ("rebank__ss_125C_1v60") {
         fall_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("-0.0009565, -0.001934, -0.004570, -0.01160, -0.02998, -0.07834, -0.2048", \
+          values("-0.0009565, -0.001934, -0.004570, -0.01160, -0.02996, -0.07832, -0.2048", \
             "-0.0008613, -0.001794, -0.004384, -0.01137, -0.02984, -0.07819, -0.2047", \
             "-0.001661, -0.002566, -0.005119, -0.01204, -0.03012, -0.07844, -0.2049", \
             "-0.001513, -0.002478, -0.005041, -0.01192, -0.03022, -0.07850, -0.2050", \
             "-0.001555, -0.002564, -0.005197, -0.01211, -0.03035, -0.07857, -0.2050", \
-            "-0.001282, -0.002343, -0.005075, -0.01213, -0.03050, -0.07869, -0.2051", \
+            "-0.001281, -0.002343, -0.005075, -0.01213, -0.03050, -0.07869, -0.2051", \
             "-0.0004374, -0.001568, -0.004440, -0.01171, -0.03034, -0.07869, -0.2051");
         }
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
-          values("0.006255, 0.007375, 0.01019, 0.01733, 0.03529, 0.08371, 0.2102", \
-            "0.006020, 0.007148, 0.009990, 0.01719, 0.03555, 0.08399, 0.2105", \
+          values("0.006255, 0.007375, 0.01019, 0.01733, 0.03555, 0.08397, 0.2105", \
+            "0.006020, 0.007148, 0.009990, 0.01719, 0.03573, 0.08416, 0.2107", \
             "0.005877, 0.006981, 0.009816, 0.01706, 0.03567, 0.08414, 0.2107", \
             "0.005811, 0.006880, 0.009666, 0.01689, 0.03549, 0.08403, 0.2106", \
             "0.005838, 0.006877, 0.009604, 0.01675, 0.03535, 0.08393, 0.2106", \
@@ -290,8 +290,8 @@ library ("rebank__ss_125C_1v60") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
           values("-0.003600, -0.005479, -0.01071, -0.02477, -0.06164, -0.1584, -0.4113", \
-            "-0.003859, -0.005687, -0.01081, -0.02476, -0.06142, -0.1581, -0.4111", \
-            "-0.004099, -0.005950, -0.01100, -0.02480, -0.06160, -0.1582, -0.4112", \
+            "-0.003751, -0.005577, -0.01070, -0.02465, -0.06142, -0.1581, -0.4111", \
+            "-0.004069, -0.005915, -0.01096, -0.02476, -0.06160, -0.1582, -0.4112", \
             "-0.004437, -0.006340, -0.01143, -0.02514, -0.06190, -0.1585, -0.4114", \
             "-0.004588, -0.006603, -0.01187, -0.02568, -0.06224, -0.1587, -0.4115", \
             "-0.004009, -0.006147, -0.01162, -0.02573, -0.06245, -0.1588, -0.4116", \
@@ -300,8 +300,8 @@ library ("rebank__ss_125C_1v60") {
         rise_power ("power_outputs_1") {
           index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
           index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01163, 0.01397, 0.01965, 0.03394, 0.07156, 0.1684, 0.4214", \
-            "0.01100, 0.01331, 0.01905, 0.03349, 0.07111, 0.1680, 0.4210", \
+          values("0.01163, 0.01397, 0.01965, 0.03394, 0.07158, 0.1684, 0.4214", \
+            "0.01100, 0.01331, 0.01905, 0.03349, 0.07095, 0.1679, 0.4209", \
             "0.01107, 0.01330, 0.01901, 0.03354, 0.07073, 0.1677, 0.4208", \
             "0.01102, 0.01318, 0.01876, 0.03322, 0.07049, 0.1676, 0.4207", \
             "0.01113, 0.01321, 0.01867, 0.03296, 0.07018, 0.1674, 0.4206", \

@@ -50,7 +50,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| A | input | 4.97 / 4.90 | 4.82 / 4.88 | 4.96 / 5.00 | 4.59 / 4.56 | 4.94 / 4.97 | 4.87 / 4.86 |
+| A | input | 5.16 / 5.11 | 4.97 / 5.08 | 5.19 / 5.23 | 4.76 / 4.76 | 5.19 / 5.18 | 5.09 / 5.09 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -65,22 +65,22 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | A -> Y (negative unate) | 5 | 58.8 | 34.9 | 41.3 | 22.0 | 20.90 | -9.21 |
-| tt | A -> Y (negative unate) | 320 | 1218.0 | 544.6 | 1689.0 | 684.2 | 532.80 | -518.90 |
-| ss | A -> Y (negative unate) | 5 | 72.6 | 48.1 | 54.7 | 28.5 | 16.94 | -7.00 |
-| ss | A -> Y (negative unate) | 320 | 1610.0 | 840.7 | 2230.0 | 1087.0 | 421.10 | -409.20 |
-| ff | A -> Y (negative unate) | 5 | 51.6 | 24.5 | 38.2 | 19.6 | 23.86 | -11.69 |
-| ff | A -> Y (negative unate) | 320 | 1095.0 | 387.4 | 1519.0 | 481.8 | 624.90 | -609.00 |
-| ssn40 | A -> Y (negative unate) | 5 | 97.3 | 44.8 | 73.7 | 22.8 | 16.13 | -7.09 |
-| ssn40 | A -> Y (negative unate) | 320 | 2305.0 | 679.7 | 3071.0 | 845.4 | 420.40 | -409.50 |
-| fs | A -> Y (negative unate) | 5 | 52.0 | 39.4 | 36.4 | 22.6 | 21.43 | -9.99 |
-| fs | A -> Y (negative unate) | 320 | 1018.0 | 610.2 | 1423.0 | 767.8 | 533.30 | -518.70 |
-| sf | A -> Y (negative unate) | 5 | 66.6 | 30.5 | 48.4 | 21.7 | 20.05 | -8.97 |
-| sf | A -> Y (negative unate) | 320 | 1463.0 | 490.5 | 2017.0 | 616.4 | 532.20 | -518.60 |
+| tt | A -> Y (negative unate) | 5 | 55.9 | 32.9 | 38.1 | 20.9 | 20.51 | -12.11 |
+| tt | A -> Y (negative unate) | 320 | 1215.0 | 543.1 | 1685.0 | 682.7 | 532.40 | -520.90 |
+| ss | A -> Y (negative unate) | 5 | 68.4 | 45.5 | 49.8 | 26.5 | 16.52 | -8.76 |
+| ss | A -> Y (negative unate) | 320 | 1606.0 | 838.4 | 2224.0 | 1084.0 | 420.80 | -411.20 |
+| ff | A -> Y (negative unate) | 5 | 49.0 | 22.9 | 35.4 | 18.6 | 23.69 | -13.88 |
+| ff | A -> Y (negative unate) | 320 | 1092.0 | 386.4 | 1516.0 | 480.8 | 624.70 | -611.80 |
+| ssn40 | A -> Y (negative unate) | 5 | 91.4 | 42.7 | 66.7 | 21.4 | 15.81 | -8.49 |
+| ssn40 | A -> Y (negative unate) | 320 | 2299.0 | 677.9 | 3064.0 | 843.4 | 420.00 | -411.10 |
+| fs | A -> Y (negative unate) | 5 | 49.4 | 37.4 | 34.0 | 21.4 | 21.03 | -11.95 |
+| fs | A -> Y (negative unate) | 320 | 1015.0 | 608.7 | 1420.0 | 766.2 | 533.00 | -521.10 |
+| sf | A -> Y (negative unate) | 5 | 63.0 | 28.4 | 43.9 | 20.7 | 19.65 | -11.18 |
+| sf | A -> Y (negative unate) | 320 | 1459.0 | 489.2 | 2012.0 | 614.9 | 531.70 | -520.80 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.002953, ss 0.04476, ff 0.009458, ssn40 0.0004003, fs 0.003051, sf 0.004628.
+Mean over the stable states (nW): tt 0.002951, ss 0.02858, ff 0.009458, ssn40 0.0004002, fs 0.00305, sf 0.004627.
 
 ## Against sky130_fd_sc_hd__inv_2
 
@@ -90,7 +90,7 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_inv_2 | 4 | 5.005 | 4 | 4.93 | 58.8 | 41.3 | 11.69 | 0.002953 |
+| tt | rebank_inv_2 | 4 | 5.005 | 4 | 5.14 | 55.9 | 38.1 | 8.40 | 0.002951 |
 | tt | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 4 | 4.72 | 55.9 | 38.3 | 8.80 | 0.002951 |
-| ss | rebank_inv_2 | 4 | 5.005 | 4 | 4.85 | 72.6 | 54.7 | 9.94 | 0.04476 |
+| ss | rebank_inv_2 | 4 | 5.005 | 4 | 5.03 | 68.4 | 49.8 | 7.76 | 0.02858 |
 | ss | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 4 | 4.66 | 68.3 | 49.8 | 7.56 | 0.02734 |
