@@ -96,12 +96,15 @@ $(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
 
 # ---- planted faults: every damaged copy must be caught ----------------------------------------
 # drc: the spacing fault must be reported as li.3 or m1.2 by both DRC engines (exit 1, not an error);
-# lvs: netgen must run and report a mismatch; lef: the LEF check must fail on the moved RECT.
+# lvs: netgen must run and report a mismatch (swap: the labels of the spec's first input and first output
+# exchanged; a cell without a spec, the stand-in: A and Y); lef: the LEF check must fail on the moved RECT.
 $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/damage.py \
                     $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
                     $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
-	$(call run,D=build/damage/$*; rm -rf $$D; set -e; \
-	  $(KLAYOUT) $(FLOW)/damage.py -rd cell=$* -rd gds=$< -rd lef=$(LEF_DIR)/$*.lef -rd out=$$D; \
+	$(call run,D=build/damage/$*; rm -rf $$D; set -e; S=$(CDL_DIR)/$*/$*.spec; \
+	  key() { [ -f $$S ] && sed -n "s/^[[:space:]]*$$1[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p" $$S; }; \
+	  pins="$$(key inputs) $$(key outputs)"; [ -n "$$(key inputs)" ] || pins="A Y"; \
+	  $(KLAYOUT) $(FLOW)/damage.py -rd cell=$* -rd gds=$< -rd lef=$(LEF_DIR)/$*.lef -rd out=$$D -rd pins="$$pins"; \
 	  $(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$$D/spacing.gds -rd out=$$D/ctx >/dev/null; \
 	  r=0; GDS=$$D/ctx/$*_tap.gds TOP=$*_tap $(FLOW)/magic.sh $(FLOW)/magic_drc.tcl $$D/magic_drc.log MAGIC_DRC > $$D/drc_magic.txt || r=$$?; \
 	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(li\.3\|met1\.2\))' $$D/drc_magic.txt; then echo "CAUGHT $* spacing by magic_drc"; else echo "MISSED $* spacing by magic_drc (rc=$$r)"; false; fi; \

@@ -1,6 +1,8 @@
 # flow/inner_cut.py -- planted fault: cut an inner node of a cell (a net that is no pin) in its layout.
 #
 #   klayout -b -r flow/inner_cut.py -rd cell=CELL [-rd gds=build/gds/CELL.gds] [-rd out=build/damage/CELL]
+#                                    [-rd at=X,Y]   (um: cut only the inner net with a shape at that point,
+#                                                    e.g. Magic's node name a_X_Y# x 0.005 um)
 #
 # Writes OUT/innercut.gds (top cell CELL, flattened): one unlabelled net that joins two or more device
 # terminals is split in two, so that extraction + LVS must report a mismatch.  The script finds the
@@ -118,6 +120,14 @@ def split(L, old_terms):
 nodes, find, inner, index = inner_nets(layers)
 if not inner:
     fail("no inner net with two or more device terminals in the layout")
+at = g.get("at")
+if at:                 # only the inner net with a conductor shape whose lower-left corner region holds the point
+    x, y = (int(round(float(v) / ly.dbu)) for v in at.split(","))
+    probe = db.Box(x, y, x + 1, y + 1)
+    hit = {r for r in inner for i in range(len(nodes)) if find(i) == r and not (db.Region(nodes[i][1]) & db.Region(probe)).is_empty()}
+    if len(hit) != 1:
+        fail("the point %s lies on %d inner nets (expected 1)" % (at, len(hit)))
+    inner = {r: inner[r] for r in hit}
 done = None
 for root in sorted(inner, key=lambda r: nodes[r][1].bbox().center().x * 1e6 + nodes[r][1].bbox().center().y):
     ts = inner[root]

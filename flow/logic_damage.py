@@ -9,9 +9,11 @@ input_swap  two inputs of the cell swapped in the layout (their pin labels excha
             spec's order) is swapped in a copy of the CDL and netgen compares it with the CDL; the first
             pair that does NOT match is used.  A cell with one input, or whose every input pair is
             symmetric (netgen matches every swapped copy), cannot show this fault: `NA` with the reason.
-inner_cut   an inner node (a net of the CDL that is no port) cut in the layout (flow/inner_cut.py).  A
-            cell whose CDL has no inner net cannot show this fault: `NA` with the reason.  A cell whose
-            CDL has inner nets but whose layout gives nothing to cut is a failure.
+inner_cut   every inner node (a net of the CDL that is no port) cut in the layout in turn, one damaged
+            copy each (flow/inner_cut.py -rd at=...): the undamaged layout is extracted and matched to the
+            CDL device by device, which names each layout net (Magic's a_X_Y# gives a point on it); every
+            copy must fail LVS.  A cell whose CDL has no inner net cannot show this fault: `NA` with the
+            reason.  A net that cannot be found or cut in the layout is a failure.
 Each damaged layout is extracted (flow/magic_ext.tcl) and compared by flow/lvs.sh, which must FAIL with
 a netgen result (not with a tool error).
 Prints per fault  CAUGHT <cell> <fault> by lvs: <what>  |  MISSED <cell> <fault> ...  |
@@ -69,6 +71,63 @@ def extract_lvs(cell, gds, cdl, out):
     rc, lvs = run([FLOW + "/lvs.sh", cell, "%s/%s.lvs.spice" % (out, cell), cdl, out])
     caught = rc == 1 and lvs.startswith("LVS %s FAIL Final result:" % cell)
     return caught, (lvs if caught else "%s | %s" % (ext, lvs))
+
+
+def devices(body):
+    """[(name, model, w, l, d, g, s, b)] of the X/M device lines of a .subckt body"""
+    out = []
+    for ln in body.split("\n"):
+        t = ln.split()
+        if not t or t[0][0].upper() not in "XM" or len(t) < 6:
+            continue
+        kv = {x.split("=", 1)[0].lower(): x.split("=", 1)[1] for x in t[6:] if "=" in x}
+        out.append((t[0], t[5].replace("sky130_fd_pr__", ""), round(float(kv.get("w", 0)), 3),
+                    round(float(kv.get("l", 0)), 3), t[1], t[2], t[3], t[4]))
+    return out
+
+
+def map_nets(lay_body, ref_body, ports):
+    """{layout net: CDL net} from a device-by-device match of the undamaged extraction to the CDL (ports map
+    to themselves; device kind, W and L must agree; source and drain may swap).  None if no match exists."""
+    L, R = devices(lay_body), devices(ref_body)
+    if len(L) != len(R):
+        return None
+    fwd, back = {p: p for p in ports}, {p: p for p in ports}
+    used = [False] * len(R)
+
+    def bind(pairs):
+        new = []
+        for a, b in pairs:
+            if fwd.get(a, b) != b or back.get(b, a) != a:
+                for x, y in new:
+                    del fwd[x], back[y]
+                return None
+            if a not in fwd:
+                fwd[a], back[b] = b, a
+                new.append((a, b))
+        return new
+
+    def rec(i):
+        if i == len(L):
+            return True
+        _, m, w, l, d, g, s_, b = L[i]
+        for j, (_, m2, w2, l2, d2, g2, s2, b2) in enumerate(R):
+            if used[j] or (m, w, l) != (m2, w2, l2):
+                continue
+            for dd, ss in ((d2, s2), (s2, d2)):
+                new = bind([(g, g2), (b, b2), (d, dd), (s_, ss)])
+                if new is None:
+                    continue
+                used[j] = True
+                if rec(i + 1):
+                    return True
+                used[j] = False
+                for x, y in new:
+                    del fwd[x], back[y]
+        return False
+    # most constrained first: devices with more port terminals
+    L.sort(key=lambda t: -sum(n in ports for n in t[4:8]))
+    return dict(fwd) if rec(0) else None
 
 
 def main():
@@ -144,26 +203,48 @@ def main():
                     print("MISSED %s input_swap by lvs: %s and %s swapped: %s" % (c, pair[0], pair[1], det))
                     ok = False
 
-    # ---- an inner node cut -----------------------------------------------------------------------
+    # ---- an inner node cut: every inner net of the CDL in turn ------------------------------------
     inner = sorted(set(device_nets(body)) - set(ports))
     if not inner:
         print("NA %s inner_cut the CDL has no inner node: every device net is a port (%s)"
               % (c, " ".join(sorted(set(device_nets(body))))))
     else:
-        d = os.path.join(out, "cut")
-        rc, msg = run(["klayout", "-b", "-r", FLOW + "/inner_cut.py", "-rd", "cell=" + c, "-rd", "gds=" + gds,
-                       "-rd", "out=" + d])
-        if rc:
-            print("MISSED %s inner_cut: the CDL has inner nets (%s) but: %s" % (c, " ".join(inner), msg))
+        # which layout net is which CDL net: the undamaged layout extracted and matched device by device;
+        # Magic names an unlabelled net a_X_Y# after a point of it (units of 0.005 um)
+        caught_all, missed = [], []
+        ok_ext, det = extract_lvs(c, gds, ref, os.path.join(out, "orig"))
+        lay = os.path.join(out, "orig", c + ".lvs.spice")
+        mp = None
+        if det.startswith("LVS %s PASS" % c) or os.path.isfile(lay):
+            _, lbody = subckt(lay, c)
+            mp = map_nets(lbody, body, ports)
+        if not mp:
+            print("MISSED %s inner_cut: the undamaged layout's nets could not be matched to the CDL (%s)" % (c, det))
             ok = False
         else:
-            caught, det = extract_lvs(c, d + "/innercut.gds", ref, d + "/ext")
-            what = msg.split(" OK ", 1)[-1]
-            if caught:
-                print("CAUGHT %s inner_cut by lvs: %s (%s)" % (c, what, det))
-            else:
-                print("MISSED %s inner_cut by lvs: %s: %s" % (c, what, det))
+            rev = {v: k for k, v in mp.items()}
+            for net in inner:
+                ln = rev.get(net, "")
+                m = re.match(r"a_(-?\d+)_(-?\d+)#$", ln)
+                if not m:
+                    missed.append("%s (layout net %r has no position in its name)" % (net, ln))
+                    continue
+                at = "%g,%g" % (int(m.group(1)) * 0.005, int(m.group(2)) * 0.005)
+                d = os.path.join(out, "cut_" + net)
+                rc, msg = run(["klayout", "-b", "-r", FLOW + "/inner_cut.py", "-rd", "cell=" + c, "-rd", "gds=" + gds,
+                               "-rd", "out=" + d, "-rd", "at=" + at])
+                if rc:
+                    missed.append("%s (%s): %s" % (net, ln, msg))
+                    continue
+                caught, det = extract_lvs(c, d + "/innercut.gds", ref, d + "/ext")
+                what = msg.split(" OK ", 1)[-1].rsplit(" (", 1)[0]
+                (caught_all if caught else missed).append("%s: %s%s" % (net, what, "" if caught else " -> " + det))
+            if missed:
+                print("MISSED %s inner_cut by lvs: %d of %d inner nets: %s" % (c, len(missed), len(inner), "; ".join(missed)))
                 ok = False
+            else:
+                print("CAUGHT %s inner_cut by lvs: each of the %d inner nets (%s) cut in turn, every copy a netgen "
+                      "mismatch: %s" % (c, len(inner), " ".join(inner), "; ".join(caught_all)))
     return 0 if ok else 1
 
 

@@ -215,7 +215,8 @@ items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per 
 for c in "${CELLS[@]}"; do check_stamp "datasheet/$c" "build/check/$c/datasheet.ok"; done
 check_stamp datasheet/set build/check/datasheets/set.ok
 items build/check/datasheets/selftest.ok "[^ ]+" datasheet/selftest one_number no_schematic unknown_section \
-  no_kit_peer margin_missing margin_without_key margin_section_shown margin_other_models no_margin_section_without_key
+  no_kit_peer margin_missing margin_without_key margin_section_shown margin_other_models no_margin_section_without_key \
+  lib_other_models lib_without_cell
 check_stamp all_array/drc build/check/all/array_drc.ok
 items build/check/all/array_damage.ok all_array all_array "notaps by magic_drc" "gap by magic_drc" "gap by klayout_drc" \
   "long_row_clean by magic_drc" "endtaps by magic_drc"
