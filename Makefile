@@ -6,6 +6,9 @@
 #   make check-tools      only the tool check
 #   make lib              Liberty for every cell, tt and ss (lib/rebank__*.lib); make corners: all six
 #   make datasheets       docs/datasheets/C.md (commit them) and build/png/C.png (flow/views.mk)
+#   make margin-check     pulse margins of the generator+latch pairs on the extracted netlists (flow/margin.mk)
+#   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long)
+#   make reports/pulse.md the pulse family against the kit's dfxtp_1/dlxtp_1
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
 # Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
@@ -72,6 +75,9 @@ include flow/char.mk
 
 # ---- views: datasheets, all-cell array, model arcs, logic faults (make datasheets, make views-check) -
 include flow/views.mk
+
+# ---- the pulse family: margins on the extracted netlists, delay_l sweep, CLK->Q, reports/pulse.md ---------
+include flow/margin.mk
 
 # ---- tests and reports ---------------------------------------------------------------------------
 # tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver

@@ -846,7 +846,19 @@ def leakage_states(cell):
     return sts
 
 
-def leakage(cell, corner, workdir=None, progress=None, hold=200e-6):
+def leakage(cell, corner, workdir=None, progress=None, hold=200e-6, doublings=3):
+    """leakage_once() with the hold doubled (up to `doublings` times) while some state's current is still
+    moving by more than the criterion over the second half of the hold: the criterion stays; only the
+    wait grows (rebank_plat_1 at tt: 3.48 pA at 100 us, 3.35 at 200 us, 3.28 at 400 us, 3.23 at 1.6 ms)."""
+    for k in range(doublings + 1):
+        try:
+            return leakage_once(cell, corner, workdir, progress, hold * 2 ** k)
+        except DeckError as e:
+            if "still moving" not in str(e) or k == doublings:
+                raise
+
+
+def leakage_once(cell, corner, workdir=None, progress=None, hold=200e-6):
     """static supply power of every stable state.  One instance per state: the state is written in the
     first nanoseconds (inputs, clock pulses), then held for `hold`; the supply current is read at the
     end.  After a clock edge some internal nodes relax through subthreshold currents for tens of
@@ -857,7 +869,8 @@ def leakage(cell, corner, workdir=None, progress=None, hold=200e-6):
     vdd = ngdeck.CORNERS[corner][2]
     c = cell
     states = leakage_states(cell)
-    d = Deck("leak_%s_%s" % (cell.name, corner), corner, cell.netlists, hold, tmax=hold / 50,
+    d = Deck("leak_%s_%s%s" % (cell.name, corner, "" if hold == 200e-6 else "_%dus" % round(hold * 1e6)), corner,
+             cell.netlists, hold, tmax=hold / 50,
              title="leakage of %s" % cell.name, options="method=gear gmin=1e-15 abstol=1e-15")
     for i, st in enumerate(states):
         r = _Runner(c)
@@ -907,8 +920,8 @@ def leakage(cell, corner, workdir=None, progress=None, hold=200e-6):
                 raise DeckError("%s %s: leakage state %s did not hold (Q = %.3f V)" % (cell.name, corner, st, qv))
         i1, i2 = vals["lh%d" % i], vals["l%d" % i]
         if abs(i2 - i1) > 0.02 * abs(i2) + 0.05e-12:
-            raise DeckError("%s %s: leakage of state %s still moving at the end of the hold (%.4g A -> %.4g A)"
-                            % (cell.name, corner, st, -i1, -i2))
+            raise DeckError("%s %s: leakage of state %s still moving at the end of the hold of %g us (%.4g A -> %.4g A)"
+                            % (cell.name, corner, st, hold * 1e6, -i1, -i2))
         out.append((st, -i2 * vdd))
     return out
 

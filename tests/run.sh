@@ -21,7 +21,12 @@
 #                                       (d) and the damaged copies that (a)-(c) must reject
 #   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
-#   models     each cell's Verilog model through Icarus against its bench's FUNCTION (flow/model_check.py)
+#   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
+#              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
+#                damage/<cell>/model_{invert_out,stuck_in}_by_model_check   damaged model copies must fail
+#   pulse      make -k margin-check (flow/margin.mk): margin/<dpgen>+<plat> (flow/pulse.py on the extracted
+#              netlists, full grid, every margin > 0), damage/<dpgen>+<plat>/margin_short_by_pulse (delay
+#              inverter cut short in a copy: must fail), clkq/<cell> (cells with clkq_limit)
 #   views      make -k views-check (flow/views.mk):
 #                datasheet/<cell>       docs/datasheets/<cell>.md equals the regenerated page (+ its PNG)
 #                datasheet/set, datasheet/selftest/<fault>   one page per cell; damaged inputs rejected
@@ -77,6 +82,21 @@ check_stamp() {               # check_stamp NAME STAMP [make variables...]
   local name=$1 stamp=$2; shift 2
   if [ -f "$stamp" ] && uptodate "$@" "$stamp"; then emit "PASS $name"
   else emit "FAIL $name ($(why_failed "$stamp"))"; fi
+}
+
+items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
+  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3
+  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  for key in "$@"; do
+    name="$pre/${key// by /_by_}"
+    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
+    elif grep -qE "^CAUGHT $subj $key( |:|$)" "$src"; then emit "PASS $name"
+    elif l=$(grep -m1 -E "^NA $subj $key " "$src"); then
+      if [ "${NA_OK:-1}" = 1 ]; then emit "PASS $name (not applicable: ${l#NA $subj $key })"
+      else emit "FAIL $name (must apply here: ${l:0:200})"; fi
+    elif l=$(grep -m1 -E "^MISSED $subj $key" "$src"); then emit "FAIL $name (${l:0:240})"
+    else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|FAIL|[Ee]rror' "$src" | cut -c1-200))"; fi
+  done
 }
 
 # ---- build ---------------------------------------------------------------------------------------
@@ -190,28 +210,38 @@ stage_end
 # ---- Verilog models ------------------------------------------------------------------------------
 stage_begin models
 for c in "${CELLS[@]}"; do
-  if out=$(python3 flow/model_check.py "$c" 2>&1); then emit "PASS model/$c"
+  if out=$(python3 flow/model_check.py "$c" 2>&1); then emit "PASS model/$c (${out#MODEL $c PASS })"
   else emit "FAIL model/$c ($(echo "$out" | tail -1 | cut -c1-200))"; fi
+  # damaged copies of the model (built here, each run) must fail the same check
+  for k in invert_out stuck_in; do
+    d=build/damage/$c/model_$k.v
+    if ! python3 flow/model_check.py "$c" --damage $k --out "$d" >/dev/null 2>&1; then
+      emit "FAIL damage/$c/model_${k}_by_model_check (no damaged copy)"; continue; fi
+    out=$(python3 flow/model_check.py "$c" --model "$d" 2>&1); r=$?
+    if [ $r -eq 1 ] && [[ "$out" == "MODEL $c FAIL mismatch"* ]]; then emit "PASS damage/$c/model_${k}_by_model_check"
+    else emit "FAIL damage/$c/model_${k}_by_model_check (rc=$r: ${out:0:200})"; fi
+  done
 done
+stage_end
+
+# ---- pulse family: margins on the extracted netlists, CLK->Q (flow/margin.mk) -----------------------
+stage_begin pulse
+"${MK[@]}" -k "${J[@]}" margin-check >"$T/pulse.log" 2>&1
+PAIRS=$("${MK[@]}" -s -f Makefile -f - print-pairs <<<'print-pairs: ; @echo $(PULSE_PAIRS)' 2>/dev/null)
+CLKQ=$("${MK[@]}" -s -f Makefile -f - print-clkq <<<'print-clkq: ; @echo $(CLKQ_CELLS)' 2>/dev/null)
+for p in $PAIRS; do
+  s=build/check/margin/$p.ok
+  l=$(grep -m1 '^MARGIN ' "$s" 2>/dev/null || { fresh "$s.log" && grep -m1 '^MARGIN ' "$s.log"; })
+  if [ -f "$s" ] && uptodate "$s"; then emit "PASS margin/${p/__/+} (${l#MARGIN * PASS })"
+  else emit "FAIL margin/${p/__/+} (${l:-$(why_failed "$s")})"; fi
+  items "build/check/margin/${p}_damage.ok" "$p" "damage/${p/__/+}" "margin_short by pulse"
+done
+for c in $CLKQ; do check_stamp "clkq/$c" "build/check/clkq/$c.ok"; done
 stage_end
 
 # ---- views: datasheets, all-cell array, model arcs, logic faults (flow/views.mk) -------------------
 stage_begin views
 "${MK[@]}" -k "${J[@]}" views-check >"$T/views.log" 2>&1
-items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
-  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3
-  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
-  for key in "$@"; do
-    name="$pre/${key// by /_by_}"
-    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
-    elif grep -qE "^CAUGHT $subj $key( |:|$)" "$src"; then emit "PASS $name"
-    elif l=$(grep -m1 -E "^NA $subj $key " "$src"); then
-      if [ "${NA_OK:-1}" = 1 ]; then emit "PASS $name (not applicable: ${l#NA $subj $key })"
-      else emit "FAIL $name (must apply here: ${l:0:200})"; fi
-    elif l=$(grep -m1 -E "^MISSED $subj $key" "$src"); then emit "FAIL $name (${l:0:240})"
-    else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|FAIL|[Ee]rror' "$src" | cut -c1-200))"; fi
-  done
-}
 for c in "${CELLS[@]}"; do check_stamp "datasheet/$c" "build/check/$c/datasheet.ok"; done
 check_stamp datasheet/set build/check/datasheets/set.ok
 items build/check/datasheets/selftest.ok "[^ ]+" datasheet/selftest one_number no_schematic unknown_section \

@@ -20,10 +20,12 @@ module rebank_plat_1 (
         if (P === 1'b1 && PB === 1'b0) q = D;
         else if (!(P === 1'b0 && PB === 1'b1) && q !== D) q = 1'bx;
     buf (Q, q);
+    // timing arcs as in the Liberty (latch enabled by P; PB is P's complement and carries no arc of its own)
     specify
         (D => Q) = (0, 0);
-        (P => Q) = (0, 0);
-        (PB => Q) = (0, 0);
+        (posedge P => (Q +: D)) = (0, 0);
+        $setuphold(negedge P, D, 0, 0);
+        $width(posedge P, 0);
     endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,10 @@ module rebank_detff_2 (
     specify
         (posedge CLK => (Q +: D)) = (0, 0);
         (negedge CLK => (Q +: D)) = (0, 0);
+        $setuphold(posedge CLK, D, 0, 0);
+        $setuphold(negedge CLK, D, 0, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
     endspecify
 endmodule
 `endcelldefine

@@ -26,9 +26,12 @@ module rebank_dpgen_2 (
         else t = 1'bx;
     xor (P, t, td);
     xnor (PB, t, td);
+    // timing arcs as in the Liberty (non-unate CLK -> pulse arcs, minimum CLK high and low phases)
     specify
         (CLK *> P) = (0, 0);
         (CLK *> PB) = (0, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
     endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // tests/cases/pulse/models_tb.v -- Icarus check of the pulse family's Verilog models (docs/pulse-family/*/*.v).
-//   iverilog -g2012 -o build/models_tb.vvp tests/cases/pulse/models_tb.v docs/pulse-family/rebank_*/rebank_*.v
+//   iverilog -g2012 -o build/models_tb.vvp tests/cases/pulse/models_tb.v cells/rebank_{dpgen,plat}_*/*.v docs/pulse-family/rebank_*/rebank_*.v
 //   vvp -n build/models_tb.vvp          -> "MODELS PASS checks=N" or "MODELS FAIL ..." (and $fatal)
 // Random D and CLK (edges 2-9 ns apart, D changes between edges, never within the 0.5 ns pulse): every
 // detff_1/_2 must hold the D value of the last CLK edge; rebank_dpgen_1 driving rebank_plat_1 (the detff's

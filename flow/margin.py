@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""flow/margin.py -- the pulse margin of the pulse family as make targets (flow/margin.mk).
+
+  python3 flow/margin.py json CELL --out build/margin/CELL.json PAIR_TSV...
+      the datasheet's margin JSON (flow/README-views.md) of CELL from the flow/pulse.py tables of every
+      generator+latch pair CELL is part of (build/margin/pairs/<dpgen>__<plat>.tsv)
+  python3 flow/margin.py verdict PAIR_TXT
+      the test line of one pair from flow/pulse.py's output: `MARGIN <dpgen>+<plat> PASS|FAIL ...`;
+      exit 1 unless pulse.py ran the full grid and said PASS (every margin > 0, nothing flagged)
+  python3 flow/margin.py damage IN_PEX SPEC OUT_PEX
+      a damaged copy of a generator's extracted netlist: every device whose L equals the spec's delay_l
+      (the delayed-clock inverter that sets the pulse width) gets L = 0.15 um, so the pulse shrinks to a
+      few tens of ps; flow/pulse.py must then FAIL (flow/margin.mk, damage stamp)
+
+JSON rows: per pair and process corner the grid point with the smallest margin (over -40/27/125 C x
+1.60/1.80/1.95 V, rated and light load, both CLK edges, both CLK slews), and per pair the point with the
+lowest ratio; value = the generator's P pulse width (50 %), required = the narrowest pulse the latch
+captures (both 0 and 1).  Rows are in a fixed order and numbers rounded to 0.1 ps: deterministic.
+"""
+import csv, json, os, re, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngdeck
+
+PROC = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def read_tsv(path):
+    rows = []
+    with open(path) as f:
+        for r in csv.DictReader(f, delimiter="\t"):
+            for k in ("temp", "vdd", "pw_ps", "cap_ps", "margin_ps", "ratio", "clk_slew_ps", "wire_fF"):
+                r[k] = float(r[k])
+            r["latches"] = int(r["latches"])
+            rows.append(r)
+    return rows
+
+
+def cond_text(r, plat):
+    load = ("rated load: %d x %s + %g fF" % (r["latches"], plat, r["wire_fF"]) if r["cond"].startswith("r")
+            else "light load: 1 x %s" % plat)
+    return "%g C %.2f V, %s, CLK %s edge, CLK slew %.0f ps%s" % (
+        r["temp"], r["vdd"], load, r["edge"], r["clk_slew_ps"], (", " + r["flags"]) if r.get("flags") else "")
+
+
+def key(r):
+    m = r["margin_ps"]
+    return (m if m == m else -1e99, r["corner"], r["temp"], r["vdd"], r["cond"], r["edge"])
+
+
+def cmd_json(cell, out, tsvs):
+    rows = []
+    pairs = []
+    for t in sorted(tsvs):
+        m = re.match(r"(.+?)__(.+)\.tsv$", os.path.basename(t))
+        if not m:
+            raise SystemExit("margin.py: %s is not <dpgen>__<plat>.tsv" % t)
+        dg, pl = m.group(1), m.group(2)
+        if cell not in (dg, pl):
+            raise SystemExit("margin.py: %s is not a pair of %s" % (t, cell))
+        pairs.append("%s + %s" % (dg, pl))
+        data = read_tsv(t)
+        if not data:
+            raise SystemExit("margin.py: %s has no rows" % t)
+        tag = "with %s" % (pl if cell == dg else dg)
+        for p in PROC:
+            sel = [r for r in data if r["corner"] == p]
+            if not sel:
+                raise SystemExit("margin.py: %s has no %s rows (a partial grid is not a sign-off result)" % (t, p))
+            w = min(sel, key=key)
+            rows.append({"corner": p, "condition": "%s; %s" % (tag, cond_text(w, pl)),
+                         "value": round(w["pw_ps"], 1), "required": round(w["cap_ps"], 1)})
+        lo = min(data, key=lambda r: (r["ratio"] if r["ratio"] == r["ratio"] else -1e99,) + key(r)[1:])
+        rows.append({"corner": lo["corner"], "condition": "%s; lowest ratio: %s" % (tag, cond_text(lo, pl)),
+                     "value": round(lo["pw_ps"], 1), "required": round(lo["cap_ps"], 1)})
+    if not rows:
+        raise SystemExit("margin.py: no pair for %s" % cell)
+    bad = [r for r in rows if r["value"] != r["value"] or r["required"] != r["required"]]
+    if bad:                       # no pulse or no capture at some point: no number to print (the pair's test fails)
+        raise SystemExit("margin.py: %s: no pulse width or capture result at %s" % (cell, bad[0]["condition"]))
+    doc = {"format": 1, "cell": cell, "kind": "pulse",
+           "what": "P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest "
+                   "margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges "
+                   "and CLK slews 50 ps and the rated slew (pairs: %s)" % "; ".join(pairs),
+           "unit": "ps", "models": ngdeck.MODEL_SET,
+           "source": "flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk",
+           "rows": rows}
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        json.dump(doc, f, indent=1, sort_keys=True)
+        f.write("\n")
+    os.replace(out + ".tmp", out)
+    w = min(rows, key=lambda r: r["value"] - r["required"])
+    print("MARGIN %s JSON %s rows=%d smallest=%.1fps (%s %s)" % (cell, out, len(rows), w["value"] - w["required"],
+                                                              w["corner"], w["condition"]))
+    return 0
+
+
+def cmd_verdict(txt):
+    pair = os.path.basename(txt).rsplit(".", 1)[0].replace("__", "+")
+    lines = open(txt).read().splitlines() if os.path.isfile(txt) else []
+    v = [l for l in lines if l.startswith("PULSE VERDICT ")]
+    det = [l for l in lines if l.startswith(("PULSE WORST", "PULSE LOWEST-RATIO", "PULSE RANGE", "PULSE ERROR"))]
+    if not v:
+        print("MARGIN %s FAIL no verdict from flow/pulse.py (see %s)" % (pair, txt))
+        return 1
+    ok = v[-1].startswith("PULSE VERDICT PASS") and "partial grid" not in v[-1]
+    print("MARGIN %s %s %s" % (pair, "PASS" if ok else "FAIL", v[-1][len("PULSE VERDICT "):]))
+    for l in det:
+        print("MARGIN_DETAIL %s %s" % (pair, l[len("PULSE "):]))
+    return 0 if ok else 1
+
+
+def cmd_damage(src, spec, dst):
+    sp = {}
+    for raw in open(spec):
+        line = raw.split("#", 1)[0].strip()
+        if "=" in line:
+            k, v = (s.strip() for s in line.split("=", 1))
+            sp[k] = v
+    if "delay_l" not in sp:
+        raise SystemExit("margin.py: %s has no delay_l" % spec)
+    dl = float(sp["delay_l"])
+    n, out = 0, []
+    for line in open(src):
+        t = line.split()
+        if t and t[0][0] in "Xx" and any(x.startswith("l=") and abs(float(x[2:]) - dl) < 1e-6 for x in t):
+            line = re.sub(r"(?<=\s)l=[0-9.eE+-]+", "l=0.15", line)
+            n += 1
+        out.append(line)
+    if n == 0:
+        raise SystemExit("margin.py: no device with l=%g in %s" % (dl, src))
+    with open(dst, "w") as f:
+        f.write("* damaged copy (flow/margin.py damage): the %d device(s) of L = delay_l = %g set to L = 0.15\n" % (n, dl))
+        f.writelines(out)
+    print("MARGIN damage %s: %d device(s) of L %g -> 0.15" % (dst, n, dl))
+    return 0
+
+
+def cmd_sweep_report(out, items):
+    L = ["# delay_l sweep of the pulse generators on generated and extracted layouts", "",
+         "Generated by `make pulse-sweep` (flow/margin.mk, flow/margin.py sweep-report); do not edit.  Each row: the",
+         "generator built with `--set delay_l=L`, Magic-extracted, LVS-clean against the CDL resolved with that L, then",
+         "flow/pulse.py over tt/ss/ff/sf/fs x -40/27/125 C x 1.60/1.80/1.95 V (rated and light load, both CLK edges,",
+         "CLK slews 50 ps and the rated slew) with the generator's first margin latch, also extracted.",
+         "Model set: %s." % ngdeck.MODEL_SET, ""]
+    for it in items:
+        gen, txt = it.split("=", 1)
+        lines = open(txt).read().splitlines()
+        L += ["## %s" % gen, ""]
+        setup = [l for l in lines if l.startswith("PULSE setup ")]
+        if setup:
+            L += ["%s" % setup[0][len("PULSE setup "):], ""]
+        L += ["| delay_l (um) | sites | generator run (s) | pulse width range (ps) | smallest margin (ps) | at | lowest ratio | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
+        labels = []
+        for l in lines:
+            m = re.match(r"PULSE (dl[0-9.]+) VERDICT", l)
+            if m and m.group(1) not in labels:
+                labels.append(m.group(1))
+        for lab in sorted(labels, key=lambda x: float(x[2:])):
+            get = lambda tag: next((l[len("PULSE %s %s " % (lab, tag)):] for l in lines if l.startswith("PULSE %s %s " % (lab, tag))), "")
+            v, w, rg = get("VERDICT"), get("WORST"), get("RANGE")
+            d = os.path.join(os.path.dirname(txt), lab)
+            st = {}
+            sp = os.path.join(d, "stats", gen + ".txt")
+            if os.path.isfile(sp):
+                st = dict(x.strip().split("=", 1) for x in open(sp) if "=" in x)
+            wall = ""
+            gl = os.path.join(d, "gen.log")
+            if os.path.isfile(gl):
+                m = re.search(r"wall=([0-9.]+)s", open(gl).read())
+                wall = "%.0f" % float(m.group(1)) if m else ""
+            mm = re.search(r"min_margin=(-?[0-9.na]+)ps min_ratio=([0-9.na]+)", v)
+            at = re.match(r"(\w+ -?[0-9.]+C [0-9.]+V \S+ CLK \w+ edge)", w)
+            rr = re.search(r"([0-9]+\.\.[0-9]+) ps", rg)
+            L.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (
+                lab[2:], st.get("sites", "-"), wall or "-", rr.group(1) if rr else "-", mm.group(1) if mm else "-",
+                at.group(1) if at else "-", mm.group(2) if mm else "-",
+                "PASS" if v.startswith("PASS") else ("FAIL " + ",".join(sorted(set(re.findall(r"(runt|no-pulse|not-at-rest|extra-pulse|misses-the-real-pulse|pulse-does-not-end-before-next-edge)", w)))) if v else "not run")))
+        L.append("")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    open(out + ".tmp", "w").write("\n".join(L))
+    os.replace(out + ".tmp", out)
+    print("MARGIN sweep report %s" % out)
+    return 0
+
+
+def main(a):
+    if len(a) >= 3 and a[0] == "sweep-report" and a[1] == "--out":
+        return cmd_sweep_report(a[2], a[3:])
+    if len(a) >= 4 and a[0] == "json" and a[2] == "--out":
+        return cmd_json(a[1], a[3], a[4:])
+    if len(a) == 2 and a[0] == "verdict":
+        return cmd_verdict(a[1])
+    if len(a) == 4 and a[0] == "damage":
+        return cmd_damage(a[1], a[2], a[3])
+    print(__doc__)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""flow/report_pulse.py -- reports/pulse.md: the pulse family against the kit's dfxtp_1 and dlxtp_1, all
+measured the same way (flow/measure.py on Magic-extracted netlists, combined models), at tt and ss.
+
+  python3 flow/report_pulse.py --out reports/pulse.md [--corners "tt ss"] [--pairs "GEN__LATCH ..."]
+                               [--margins build/margin/pairs/*.txt]
+
+Subjects, found from cells/ (no code per cell):
+  double-edge flip-flops   every cell with lib_class = flipflop and lib_clock_edges = both (rebank_detff_*),
+                           and every generator+latch pair given with --pairs as a two-cell DET (the two
+                           extracted cells wired CLK -> GEN -> P/PB -> LATCH, spec tests/cases/pulse/det_pair.spec)
+  pulse latches            every cell with lib_class = latch and lib_clock_complement (rebank_plat_*)
+  kit                      sky130_fd_sc_hd__dfxtp_1 (also at twice the clock rate: the same data rate as a
+                           DET) and sky130_fd_sc_hd__dlxtp_1, extracted from the kit GDS (flow/kitspec/*.spec)
+Measured (flow/measure.py, 50 ps input slews, 5 fF on Q): CLK->Q for every active edge and Q direction,
+setup and hold for every active edge and D direction, supply energy over 8 cycles with D idle (no data
+change), toggling (a change at every active edge) and pseudo-random, leakage (mean over the stable states),
+area from the LEF.  Decks are cached by content under build/char/<cell>/<corner>/ (as characterization).
+"""
+import argparse, os, re, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure, ngdeck
+from ngdeck import DeckError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
+DFF, DLX = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"
+GOALS = {"detff_area": ("rebank_detff_1", 20.02), "plat_area": ("rebank_plat_1", 15.01), "clkq_ratio": 1.2}
+
+
+def spec_of(path):
+    return measure.read_spec(path)
+
+
+def lef_area(cell):
+    for p in (os.path.join(ROOT, "lef", cell + ".lef"), os.path.join(KIT, "lef", "sky130_fd_sc_hd.lef")):
+        if os.path.isfile(p):
+            m = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), open(p).read(), re.S)
+            if m:
+                return float(m.group(1)) * float(m.group(2)), int(round(float(m.group(1)) / 0.46))
+    return None, None
+
+
+def ext(cell):
+    return os.path.join(ROOT, "build", "ext", cell, cell + ".pex.spice")
+
+
+def pair_cell(gen, lat):
+    """a two-cell DET: subckt <gen>__<lat> CLK D Q VGND VNB VPB VPWR from the two extracted netlists"""
+    name = "%s__%s" % (gen, lat)
+    d = os.path.join(ROOT, "build", "report_pulse")
+    os.makedirs(d, exist_ok=True)
+    gp = measure.subckt_ports([ext(gen)], gen)
+    lp = measure.subckt_ports([ext(lat)], lat)
+    conn = {"CLK": "CLK", "P": "p", "PB": "pb", "D": "D", "Q": "Q", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+    net = os.path.join(d, name + ".sp")
+    with open(net, "w") as f:
+        f.write("* two-cell DET flip-flop: %s driving %s (flow/report_pulse.py)\n" % (gen, lat))
+        f.write(".subckt %s CLK D Q VGND VNB VPB VPWR\n" % name)
+        f.write("Xg %s %s\nXl %s %s\n.ends\n" % (" ".join(conn[p] for p in gp), gen, " ".join(conn[p] for p in lp), lat))
+    return measure.Cell(name, os.path.join(ROOT, "tests", "cases", "pulse", "det_pair.spec"), [net, ext(gen), ext(lat)])
+
+
+def measure_all(c, corner, factor=1):
+    wd = os.path.join(ROOT, "build", "char", c.name, corner)
+    r = {"clkq": measure.clk_to_q(c, corner, workdir=wd), "sh": measure.setup_hold(c, corner, workdir=wd)}
+    r["act"] = measure.activity_energy(c, corner, workdir=wd, clock_rate_factor=factor)
+    if factor == 2:
+        r["act1"] = measure.activity_energy(c, corner, workdir=wd)
+    lk = measure.leakage(c, corner, workdir=wd)
+    r["leak"] = sum(p for _, p in lk) / len(lk)
+    return r
+
+
+def ps(x):
+    return "-" if x is None else "%.0f" % (x * 1e12)
+
+
+def fj(x):
+    return "-" if x is None else "%.1f" % (x * 1e15)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corners", default="tt ss")
+    ap.add_argument("--pairs", default="")
+    ap.add_argument("--margins", nargs="*", default=[])
+    ap.add_argument("--jobs", type=int)
+    a = ap.parse_args()
+    ngdeck.jobserver(a.jobs)
+    corners = a.corners.split()
+    cells = sorted(d for d in os.listdir(os.path.join(ROOT, "cells")) if os.path.isfile(os.path.join(ROOT, "cells", d, d + ".spec")))
+    specs = {c: spec_of(os.path.join(ROOT, "cells", c, c + ".spec")) for c in cells}
+    dets = [c for c in cells if specs[c].get("lib_class") == "flipflop" and specs[c].get("lib_clock_edges") == "both"]
+    lats = [c for c in cells if specs[c].get("lib_class") == "latch" and specs[c].get("lib_clock_complement")]
+    subj = []                               # (label, Cell, kind, area, sites, factor)
+    for c in dets:
+        ar, si = lef_area(c)
+        subj.append((c, measure.Cell(c, os.path.join(ROOT, "cells", c, c + ".spec"), [ext(c)]), "det", ar, si, 1))
+    for p in a.pairs.split():
+        g, l = p.split("__")
+        ag, sg = lef_area(g)
+        al, sl = lef_area(l)
+        subj.append(("%s + %s" % (g, l), pair_cell(g, l), "det", ag + al, sg + sl, 1))
+    kit = {k: measure.Cell(k, os.path.join(ROOT, "flow", "kitspec", k + ".spec"), [ext(k)]) for k in (DFF, DLX)}
+    subj.append((DFF, kit[DFF], "dff", *lef_area(DFF), 1))
+    subj.append((DFF + " at 2x clock", kit[DFF], "dff", *lef_area(DFF), 2))
+    for c in lats:
+        ar, si = lef_area(c)
+        subj.append((c, measure.Cell(c, os.path.join(ROOT, "cells", c, c + ".spec"), [ext(c)]), "lat", ar, si, 1))
+    subj.append((DLX, kit[DLX], "lat", *lef_area(DLX), 1))
+    res = {}
+    for label, c, kind, ar, si, fac in subj:
+        for k in corners:
+            if fac == 2:
+                continue
+            print("report_pulse: %s %s" % (c.name, k), file=sys.stderr, flush=True)
+            res[(c.name, k)] = measure_all(c, k, 2 if c.name == DFF else 1)
+
+    L = ["# The pulse family against the kit: double-edge flip-flop and pulse latch", "",
+         "Generated by `make reports/pulse.md` (flow/report_pulse.py); do not edit.  Every cell, ours and the kit's,",
+         "is Magic-extracted from its layout (C parasitics) and measured by the same flow/measure.py runs: 50 ps input",
+         "slews (20-80 %), 5 fF on Q.  Model set: %s.  Corners: %s." % (ngdeck.MODEL_SET, ", ".join(
+             "%s (%s %d C %.2f V)" % (k, ngdeck.CORNERS[k][0], ngdeck.CORNERS[k][1], ngdeck.CORNERS[k][2]) for k in corners)), ""]
+    notin = [c for c in ("rebank_detff_1", "rebank_detff_2") if c not in cells]
+    if notin:
+        L += ["**%s not in cells/**: the generator cannot build %s yet (docs/pulse-family-notes.md).  In their place the" % (
+            " and ".join(notin), "them" if len(notin) > 1 else "it"),
+              "same circuit as two cells: the extracted `rebank_dpgen_*` driving the extracted `rebank_plat_*` (P/PB wired",
+              "between the cells, no wiring capacitance added beyond each cell's own extraction).  That is the detff's",
+              "circuit and devices, not its layout: its area is the sum of the two cells.", ""]
+
+    def arcs(r, kind):
+        return " / ".join("%s %s" % (k, ps(v["delay"])) for k, v in sorted(r["clkq"].items()))
+
+    def edge_q(r, edge):
+        v = [x["delay"] for k, x in r["clkq"].items() if k.startswith(edge + "->")]
+        return max(v) if v else None
+
+    def cons(r, kind, edge):
+        g = lambda n: r["sh"].get(n)
+        s = [g("setup_%s_Drise" % edge), g("setup_%s_Dfall" % edge)]
+        h = [g("hold_%s_Drise" % edge), g("hold_%s_Dfall" % edge)]
+        s = [x for x in s if x is not None]
+        h = [x for x in h if x is not None]
+        return (max(s) if s else None, max(h) if h else None)
+
+    for k in corners:
+        L += ["## Double-edge flip-flop against dfxtp_1 (%s)" % k, "",
+              "CLK->Q: the slower Q direction after each clock edge.  Setup / hold: the larger of the two D directions,",
+              "per active clock edge.  Energy from the cell's supply (fJ) per clock edge with D idle (no data change)",
+              "and toggling (a data change at every active edge), and per captured data bit with pseudo-random D;",
+              "the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the rising edge only: its",
+              "\"2x clock\" row runs it at twice the clock rate, the same data rate as a DET at the first rows' clock.", "",
+              "| cell | sites | area (um2) | CLK rise->Q | CLK fall->Q | setup / hold rise (ps) | setup / hold fall (ps) | "
+              "E/edge idle | E/edge toggle | E/bit random | clock pin E/edge | leakage (nW) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for label, c, kind, ar, si, fac in subj:
+            if kind not in ("det", "dff"):
+                continue
+            r = res[(c.name, k)]
+            act = r["act"] if fac == 2 or c.name != DFF else r.get("act1", r["act"])
+            sr, hr = cons(r, kind, "rise")
+            sf, hf = cons(r, kind, "fall")
+            L.append("| %s | %s | %.2f | %s | %s | %s / %s | %s / %s | %s | %s | %s | %s | %.3g |" % (
+                label, si, ar, ps(edge_q(r, "rise")), ps(edge_q(r, "fall")), ps(sr), ps(hr), ps(sf), ps(hf),
+                fj(act["idle"]["cell_per_edge_J"]), fj(act["toggle"]["cell_per_edge_J"]), fj(act["random"]["cell_per_bit_J"]),
+                fj(act["idle"]["clock_pin_J"] / act["idle"]["edges"]), r["leak"] * 1e9))
+        L.append("")
+        L += ["## Pulse latch against dlxtp_1 (%s)" % k, "",
+              "Enable->Q (P rise for ours, GATE rise for dlxtp_1) and setup / hold at the closing edge.  Our latch's P/PB",
+              "are ideal complementary drivers here: the generator's energy is not included (it is in the rows above).", "",
+              "| cell | sites | area (um2) | enable->Q (ps) | setup / hold at closing (ps) | E/enable cycle idle | "
+              "E/cycle toggle | E/bit random | leakage (nW) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for label, c, kind, ar, si, fac in subj:
+            if kind != "lat":
+                continue
+            r = res[(c.name, k)]
+            s_, h_ = cons(r, kind, "fall")
+            act = r["act"]
+            L.append("| %s | %s | %.2f | %s | %s / %s | %s | %s | %s | %.3g |" % (
+                label, si, ar, ps(edge_q(r, "rise")), ps(s_), ps(h_), fj(act["idle"]["cell_per_edge_J"] * 2),
+                fj(act["toggle"]["cell_per_edge_J"] * 2), fj(act["random"]["cell_per_bit_J"]), r["leak"] * 1e9))
+        L.append("")
+
+    # margins
+    L += ["## Pulse margin (flow/pulse.py on the extracted netlists, `make margin-check`)", ""]
+    worst = None
+    for m in sorted(a.margins):
+        lines = open(m).read().splitlines() if os.path.isfile(m) else []
+        v = next((l for l in lines if l.startswith("PULSE VERDICT")), None)
+        w = next((l for l in lines if l.startswith("PULSE WORST")), None)
+        lo = next((l for l in lines if l.startswith("PULSE LOWEST-RATIO")), None)
+        pair = os.path.basename(m)[:-4].replace("__", " + ")
+        L.append("- %s: %s" % (pair, (v or "not run")[len("PULSE VERDICT "):].split(" table=")[0]))
+        for x in (w, lo):
+            if x:
+                L.append("  - %s" % x[len("PULSE "):])
+        mm = re.search(r"min_margin=(-?[0-9.]+)ps", v or "")
+        if mm and (worst is None or float(mm.group(1)) < worst[0]):
+            worst = (float(mm.group(1)), pair, w)
+    L.append("")
+    # goals
+    L += ["## Where the goals stand", ""]
+    c1, lim = GOALS["detff_area"]
+    if c1 in cells:
+        ar, si = lef_area(c1)
+        L.append("- %s area %.2f um2 against < %.2f um2 (dfxtp_1): %s." % (c1, ar, lim, "met" if ar < lim else "NOT met"))
+    else:
+        L.append("- %s area < %.2f um2 (dfxtp_1): **not met / not built**: the cell is not generated yet (docs/pulse-family-notes.md: "
+                 "its nfet row needs at least 17 sites in today's placement model, the goal is 15)." % (c1, lim))
+    c2, lim2 = GOALS["plat_area"]
+    if c2 in cells:
+        ar, si = lef_area(c2)
+        L.append("- %s area %.2f um2 (%d sites) against < %.2f um2 (dlxtp_1, 12 sites): %s." % (c2, ar, si, lim2, "met" if ar < lim2 else "NOT met"))
+    if "ss" in corners:
+        dff = edge_q(res[(DFF, "ss")], "rise")
+        for label, c, kind, ar, si, fac in subj:
+            if kind == "det":
+                r = res[(c.name, "ss")]
+                wq = max(x for x in (edge_q(r, "rise"), edge_q(r, "fall")) if x is not None)
+                L.append("- CLK->Q at ss 125 C, %s: %s ps against dfxtp_1's %s ps: ratio %.2f, goal <= %.1f: %s." % (
+                    label, ps(wq), ps(dff), wq / dff, GOALS["clkq_ratio"], "met" if wq / dff <= GOALS["clkq_ratio"] else "NOT met"))
+    if worst:
+        L.append("- Smallest pulse margin: %.0f ps (%s; %s)." % (worst[0], worst[1], (worst[2] or "")[len("PULSE WORST "):]))
+    L.append("")
+    os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
+    open(a.out + ".tmp", "w").write("\n".join(L))
+    os.replace(a.out + ".tmp", a.out)
+    print("REPORT %s OK" % a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except DeckError as e:
+        print("REPORT FAIL %s" % e)
+        sys.exit(1)
