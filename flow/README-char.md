@@ -112,7 +112,8 @@ default error control with a 50 ps step was 20 ps off).  Constraint trials use `
   (as the kit does).  Setup = data edge before the active (latch: closing) edge; hold = data leaving
   after it (Liberty rise/fall_constraint = the data edge's direction).
 - **Leakage**: every stable state (inputs x stored bit) written, then held 200 us; the supply current at
-  the end (checked flat over the second half; internal nodes relax for tens of us after an edge) with
+  the end (checked flat, < 2 % + 0.05 pA, over the second half; internal nodes relax for tens of us after an
+  edge; while a state is still moving the hold is doubled, up to 1.6 ms: rebank_plat_1 at tt needs 400 us) with
   gear integration, gmin and abstol 1e-15.  `leakage_power` per state with `when`, `cell_leakage_power`
   = mean.
 

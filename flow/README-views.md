@@ -20,12 +20,19 @@ and copies it over when it changed (as `make lib` does for `lib/`).  Inputs, and
 | `cells/C/C.cdl` | transistor count by device model (`m=` counted) |
 | `lef/C.lef` | width in unithd sites, area |
 | `build/stats/C.txt` | the generator's transistor and site counts, which must agree with the CDL and LEF |
-| `build/char/C/K.json` | pin capacitance, delay, transition, energy, leakage, timing checks at corner K |
+| `build/char/C/K.json` | pin capacitance, delay, transition, energy, leakage, timing checks at corner K in LIB_CORNERS (tt, ss) |
+| `lib/rebank__K.lib` | the same for the other committed corners K (the cell's group of the committed Liberty) |
 | `build/char/P/{tt,ss}.json` | the kit peer P (spec `kit_peer`), characterized by the same flow from the kit's GDS |
 | `build/margin/C.json` | the margin section, only when the spec has `margin = pulse` or `margin = keeper` |
 
 - **Corners**: every corner whose Liberty is committed in `lib/` (tt, ss after `make lib`; all six after
-  `make corners`).  So CI characterizes every committed corner for the datasheets, not only tt and ss.
+  `make corners`).  The `LIB_CORNERS` (tt, ss) come from the characterization JSONs, which CI regenerates
+  anyway (and whose Liberty it checks for equality with the committed one); the four extra corners
+  (ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80) are read from the committed `lib/*.lib` (`--lib-corners`,
+  the same JSONs through the same writer at `make corners` time, so the same numbers; the header must name the
+  corner and the model set).  So CI never characterizes the extra corners, and the equality check stays exact.
+  After a cell changes: `make corners`, then `make datasheets`, and commit both.  Self-test: a lib file of
+  another model set and one without the cell must be refused (`lib_other_models`, `lib_without_cell`).
 - **Numbers** pass through `flow/liberty.py`'s writer first (4 significant digits, the worst `when` state per
   arc), so a datasheet shows what the Liberty carries.  Reference point: input slew 53.1 ps (a grid point of the
   kit's axis) at 5 fF and at the output's max load, by bilinear interpolation (`lib_check.bilinear`).
@@ -102,19 +109,26 @@ entry its timing group: combinational arcs <-> `(R => P)`/`(R *> P)` (any `if`),
 `(posedge|negedge R => ...)`, setup/hold/recovery/removal <-> `$setup`/`$hold`/`$setuphold`/`$recovery`/
 `$removal`/`$recrem`, min_pulse_width <-> `$width(posedge|negedge R)`.  The arc sets of all lib files must agree.
 The model is then compiled with `iverilog -gspecify` and run.  Damaged models (`model_damage.ok`): the first path
-deleted (must be "missing") and a path the Liberty lacks added (must be "not in the Liberty").  The existing
-function check (`model/C`, against the bench's FUNCTION) is unchanged.
+deleted (must be "missing") and a path the Liberty lacks added (must be "not in the Liberty").  The function
+check (`model/C`, tests/run.sh stage `models`) compares the model with the bench: every input combination against
+its FUNCTION, and for sequential benches the bench's own PWL sources replayed as logic events (50 % crossings)
+with every `*@ EXPECT` sampled (x/z fails).  Damaged copies built each run must fail it: the first output
+inverted (`invert_out`) and the first input tied to 0 (`stuck_in`).
 
 ## Logic faults (`flow/logic_damage.py`, `flow/inner_cut.py`)
 
 - `input_swap`: two inputs exchanged in the layout (pin labels, `damage.py -rd only=swap`).  The pair is the first,
   in spec order, that netgen tells apart in the CDL itself (each pair is swapped in a CDL copy and compared);
-  extraction + LVS must then fail.  One input, or every pair symmetric: `NA` with the reason.
-- `inner_cut`: an unlabelled net joining two or more device terminals is split in the layout: all licons on one of
+  extraction + LVS must then fail.  One input, or every pair symmetric: `NA` with the reason.  rebank_plat_1:
+  D and P (the issue's planted fault).
+- `inner_cut`: every inner net of the CDL in turn (the undamaged extraction is matched to the CDL device by
+  device, which names each layout net; Magic's `a_X_Y#` gives a point on it, `inner_cut.py -rd at=X,Y`), each
+  in its own damaged copy, and every copy must fail LVS (rebank_plat_1: L1 and L2, the lock inverter's stack
+  nodes, X and XB).  The cut: all licons on one of
   its terminal pieces removed, else one cut removed, else a 0.05 um slit through a shared source/drain between two
   gates.  The split is re-checked by rebuilding the layout's nets, then LVS must fail.  No inner net in the CDL:
   `NA`; inner nets in the CDL but nothing to cut in the layout: failure.
-- Today's cells are inverters: one input, no inner node, so both are `NA` (shown in the test line, never a silent
-  pass).  The same code runs on a 3-input stand-in (`standin_a21oi_1`, kit a21oi_1 written out by
+- The inverters have one input and no inner node, so both are `NA` for them (shown in the test line, never a
+  silent pass).  The same code runs on a 3-input stand-in (`standin_a21oi_1`, kit a21oi_1 written out by
   `flow/standin.py`), where both faults must be caught (`NA` there is a failure): A1/A2 swapped ("Top level cell
   failed pin matching"), and the series node of the A1-A2 nfet stack slit ("Netlists do not match").
