@@ -1,8 +1,9 @@
 # flow/inner_cut.py -- planted fault: cut an inner node of a cell (a net that is no pin) in its layout.
 #
 #   klayout -b -r flow/inner_cut.py -rd cell=CELL [-rd gds=build/gds/CELL.gds] [-rd out=build/damage/CELL]
-#                                    [-rd at=X,Y]   (um: cut only the inner net with a shape at that point,
-#                                                    e.g. Magic's node name a_X_Y# x 0.005 um)
+#                                    [-rd at=X,Y[,TYPE]]  (um: cut only the inner net with a shape at that
+#                                    point, on the layer of Magic type TYPE if given; Magic's .ext node line
+#                                    "a_X_Y#" ... X Y TYPE gives it, X and Y x 0.005 um)
 #
 # Writes OUT/innercut.gds (top cell CELL, flattened): one unlabelled net that joins two or more device
 # terminals is split in two, so that extraction + LVS must report a mismatch.  The script finds the
@@ -121,10 +122,18 @@ nodes, find, inner, index = inner_nets(layers)
 if not inner:
     fail("no inner net with two or more device terminals in the layout")
 at = g.get("at")
-if at:                 # only the inner net with a conductor shape whose lower-left corner region holds the point
-    x, y = (int(round(float(v) / ly.dbu)) for v in at.split(","))
+MAGIC_TYPES = {"ndif": "sd", "pdif": "sd", "ndiff": "sd", "pdiff": "sd", "ndiffusion": "sd", "pdiffusion": "sd",
+               "p": "poly", "poly": "poly", "li": "li1", "locali": "li1", "m1": "met1", "metal1": "met1",
+               "m2": "met2", "metal2": "met2", "m3": "met3", "metal3": "met3", "nsd": "tap", "psd": "tap"}
+if at:                 # only the inner net with a shape of that layer whose lower-left corner region holds the point
+    xs, ys, lay = (at.split(",") + [""])[:3]
+    x, y = int(round(float(xs) / ly.dbu)), int(round(float(ys) / ly.dbu))
+    kind = MAGIC_TYPES.get(lay) if lay else None
+    if lay and kind is None:
+        fail("unknown Magic layer type %r in at=%s" % (lay, at))
     probe = db.Box(x, y, x + 1, y + 1)
-    hit = {r for r in inner for i in range(len(nodes)) if find(i) == r and not (db.Region(nodes[i][1]) & db.Region(probe)).is_empty()}
+    hit = {r for r in inner for i in range(len(nodes)) if find(i) == r and (kind is None or nodes[i][0] == kind)
+           and not (db.Region(nodes[i][1]) & db.Region(probe)).is_empty()}
     if len(hit) != 1:
         fail("the point %s lies on %d inner nets (expected 1)" % (at, len(hit)))
     inner = {r: inner[r] for r in hit}

@@ -223,13 +223,20 @@ def main():
             ok = False
         else:
             rev = {v: k for k, v in mp.items()}
+            types = {}                       # Magic's layer type of the point that names a node (.ext node lines)
+            ef = os.path.join(out, "orig", c + ".ext")
+            if os.path.isfile(ef):
+                for l in open(ef):
+                    t = l.split()
+                    if len(t) >= 7 and t[0] == "node":
+                        types[t[1].strip('"')] = t[6]
             for net in inner:
                 ln = rev.get(net, "")
                 m = re.match(r"a_(-?\d+)_(-?\d+)#$", ln)
                 if not m:
                     missed.append("%s (layout net %r has no position in its name)" % (net, ln))
                     continue
-                at = "%g,%g" % (int(m.group(1)) * 0.005, int(m.group(2)) * 0.005)
+                at = "%g,%g,%s" % (int(m.group(1)) * 0.005, int(m.group(2)) * 0.005, types.get(ln, ""))
                 d = os.path.join(out, "cut_" + net)
                 rc, msg = run(["klayout", "-b", "-r", FLOW + "/inner_cut.py", "-rd", "cell=" + c, "-rd", "gds=" + gds,
                                "-rd", "out=" + d, "-rd", "at=" + at])

@@ -311,4 +311,608 @@ library ("rebank__ss_n40C_1v60") {
       }
     }
   }
+  cell ("rebank_plat_1") {
+    area : 12.51;
+    cell_footprint : "rebank_plat";
+    cell_leakage_power : 0.0008603;
+    leakage_power () {
+      value : 0.001202;
+      when : "!D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.0008981;
+      when : "!D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.0008044;
+      when : "D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.0004993;
+      when : "D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.001358;
+      when : "!D&P&!Q";
+    }
+    leakage_power () {
+      value : 0.0004001;
+      when : "D&P&Q";
+    }
+    latch ("IQ", "IQN") {
+      enable : "P";
+      data_in : "D";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002008;
+      rise_capacitance : 0.002002;
+      fall_capacitance : 0.002015;
+      max_transition : 1.500;
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.002922, 0.002936, 0.002924, 0.002976, 0.002961, 0.002964, 0.002977");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.001809, -0.001977, -0.001836, -0.001845, -0.001818, -0.001812, -0.001803");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.05878, -0.3003, -0.7194", \
+            "-0.2450, -0.5275, -0.9353", \
+            "-0.4719, -0.7762, -1.441");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.08181, -0.3654, -0.8481", \
+            "-0.3476, -0.6245, -1.128", \
+            "-0.8087, -1.069, -1.723");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.1579, 0.4140, 0.9358", \
+            "0.3745, 0.5952, 1.102", \
+            "1.019, 1.217, 1.650");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.1147, 0.3943, 0.9101", \
+            "0.4328, 0.6952, 1.227", \
+            "1.179, 1.397, 1.949");
+        }
+      }
+    }
+    pin ("P") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001298;
+      rise_capacitance : 0.001309;
+      fall_capacitance : 0.001288;
+      max_transition : 1.500;
+      clock : "true";
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.0005904, 0.0005820, 0.0006421, 0.0006891, 0.0007256, 0.0007419, 0.0007582");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.0002611, 0.0001786, 0.00008474, 0.0001143, 0.0001003, 0.0001022, 0.0001061");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : min_pulse_width;
+        rise_constraint ("constraint_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          values("0.1216, 0.8383, 2.505");
+        }
+      }
+    }
+    pin ("PB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001572;
+      rise_capacitance : 0.001583;
+      fall_capacitance : 0.001562;
+      max_transition : 1.500;
+      clock : "true";
+    }
+    pin ("Q") {
+      direction : "output";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1600;
+      max_transition : 3.077;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.2137, 0.2207, 0.2356, 0.2652, 0.3286, 0.4818, 0.8792", \
+            "0.2182, 0.2251, 0.2400, 0.2696, 0.3330, 0.4862, 0.8836", \
+            "0.2309, 0.2379, 0.2527, 0.2824, 0.3457, 0.4989, 0.8963", \
+            "0.2657, 0.2727, 0.2875, 0.3172, 0.3806, 0.5338, 0.9313", \
+            "0.3555, 0.3626, 0.3774, 0.4070, 0.4705, 0.6237, 1.021", \
+            "0.5739, 0.5811, 0.5960, 0.6260, 0.6896, 0.8429, 1.241", \
+            "1.025, 1.035, 1.054, 1.089, 1.158, 1.313, 1.710");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1884, 0.2007, 0.2317, 0.3109, 0.5149, 1.044, 2.426", \
+            "0.1908, 0.2031, 0.2341, 0.3133, 0.5172, 1.047, 2.429", \
+            "0.2028, 0.2151, 0.2461, 0.3253, 0.5293, 1.059, 2.441", \
+            "0.2416, 0.2538, 0.2848, 0.3640, 0.5679, 1.097, 2.480", \
+            "0.3398, 0.3521, 0.3829, 0.4620, 0.6659, 1.195, 2.578", \
+            "0.5602, 0.5724, 0.6033, 0.6821, 0.8861, 1.416, 2.799", \
+            "1.005, 1.017, 1.048, 1.127, 1.331, 1.861, 3.244");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02820, 0.03258, 0.04376, 0.07070, 0.1406, 0.3332, 0.8496", \
+            "0.02817, 0.03247, 0.04376, 0.07066, 0.1406, 0.3332, 0.8498", \
+            "0.02816, 0.03248, 0.04376, 0.07066, 0.1406, 0.3332, 0.8496", \
+            "0.02811, 0.03255, 0.04371, 0.07066, 0.1407, 0.3331, 0.8498", \
+            "0.02784, 0.03279, 0.04392, 0.07071, 0.1406, 0.3332, 0.8496", \
+            "0.02905, 0.03348, 0.04455, 0.07108, 0.1407, 0.3332, 0.8498", \
+            "0.04261, 0.04768, 0.05916, 0.08360, 0.1487, 0.3359, 0.8497");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.04298, 0.05789, 0.09764, 0.2024, 0.4778, 1.196, 3.077", \
+            "0.04283, 0.05774, 0.09768, 0.2024, 0.4778, 1.196, 3.077", \
+            "0.04275, 0.05762, 0.09763, 0.2024, 0.4772, 1.196, 3.077", \
+            "0.04295, 0.05782, 0.09755, 0.2024, 0.4777, 1.196, 3.077", \
+            "0.04299, 0.05788, 0.09768, 0.2024, 0.4779, 1.196, 3.077", \
+            "0.04353, 0.05832, 0.09789, 0.2025, 0.4774, 1.196, 3.077", \
+            "0.04573, 0.06008, 0.09920, 0.2035, 0.4783, 1.196, 3.077");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.2186, 0.2258, 0.2410, 0.2709, 0.3343, 0.4875, 0.8854", \
+            "0.2254, 0.2326, 0.2478, 0.2777, 0.3410, 0.4942, 0.8922", \
+            "0.2409, 0.2481, 0.2632, 0.2932, 0.3565, 0.5097, 0.9076", \
+            "0.2743, 0.2815, 0.2966, 0.3265, 0.3900, 0.5432, 0.9412", \
+            "0.3463, 0.3535, 0.3686, 0.3985, 0.4617, 0.6149, 1.013", \
+            "0.4752, 0.4823, 0.4976, 0.5276, 0.5910, 0.7442, 1.142", \
+            "0.6987, 0.7059, 0.7212, 0.7515, 0.8151, 0.9684, 1.366");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1963, 0.2086, 0.2397, 0.3189, 0.5228, 1.052, 2.434", \
+            "0.2032, 0.2156, 0.2466, 0.3259, 0.5299, 1.059, 2.441", \
+            "0.2205, 0.2328, 0.2638, 0.3431, 0.5471, 1.076, 2.459", \
+            "0.2636, 0.2759, 0.3070, 0.3861, 0.5901, 1.119, 2.502", \
+            "0.3629, 0.3752, 0.4063, 0.4854, 0.6893, 1.219, 2.601", \
+            "0.5788, 0.5911, 0.6220, 0.7011, 0.9052, 1.435, 2.817", \
+            "1.005, 1.017, 1.048, 1.127, 1.331, 1.861, 3.244");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02882, 0.03329, 0.04450, 0.07115, 0.1408, 0.3332, 0.8498", \
+            "0.02884, 0.03324, 0.04458, 0.07121, 0.1408, 0.3332, 0.8497", \
+            "0.02880, 0.03329, 0.04449, 0.07115, 0.1408, 0.3332, 0.8497", \
+            "0.02881, 0.03327, 0.04452, 0.07115, 0.1408, 0.3332, 0.8498", \
+            "0.02878, 0.03337, 0.04451, 0.07117, 0.1408, 0.3332, 0.8498", \
+            "0.02905, 0.03343, 0.04488, 0.07137, 0.1409, 0.3332, 0.8499", \
+            "0.02958, 0.03423, 0.04536, 0.07182, 0.1411, 0.3332, 0.8497");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.04318, 0.05810, 0.09754, 0.2024, 0.4777, 1.196, 3.077", \
+            "0.04294, 0.05778, 0.09773, 0.2024, 0.4779, 1.196, 3.077", \
+            "0.04297, 0.05781, 0.09772, 0.2024, 0.4771, 1.196, 3.077", \
+            "0.04319, 0.05806, 0.09757, 0.2021, 0.4771, 1.196, 3.077", \
+            "0.04296, 0.05780, 0.09774, 0.2024, 0.4773, 1.196, 3.077", \
+            "0.04341, 0.05822, 0.09757, 0.2023, 0.4778, 1.196, 3.077", \
+            "0.04431, 0.05897, 0.09843, 0.2027, 0.4779, 1.196, 3.077");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01846, 0.01752, 0.01495, 0.008019, -0.01049, -0.05885, -0.1853", \
+            "0.01842, 0.01747, 0.01491, 0.007985, -0.01043, -0.05879, -0.1852", \
+            "0.01836, 0.01741, 0.01485, 0.007911, -0.01051, -0.05886, -0.1853", \
+            "0.01826, 0.01731, 0.01475, 0.007814, -0.01064, -0.05899, -0.1854", \
+            "0.01816, 0.01720, 0.01464, 0.007707, -0.01073, -0.05908, -0.1855", \
+            "0.01798, 0.01702, 0.01443, 0.007512, -0.01086, -0.05918, -0.1855", \
+            "0.01782, 0.01683, 0.01423, 0.007309, -0.01102, -0.05929, -0.1856");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.002853, 0.003948, 0.006764, 0.01401, 0.03238, 0.08083, 0.2071", \
+            "0.002673, 0.003757, 0.006578, 0.01382, 0.03268, 0.08113, 0.2074", \
+            "0.002706, 0.003784, 0.006601, 0.01384, 0.03248, 0.08094, 0.2072", \
+            "0.002499, 0.003587, 0.006403, 0.01364, 0.03228, 0.08075, 0.2070", \
+            "0.002314, 0.003405, 0.006213, 0.01344, 0.03209, 0.08057, 0.2069", \
+            "0.002133, 0.003214, 0.006005, 0.01321, 0.03186, 0.08037, 0.2067", \
+            "0.001949, 0.003022, 0.005797, 0.01298, 0.03163, 0.08015, 0.2066");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01673, 0.01578, 0.01321, 0.006279, -0.01217, -0.06052, -0.1870", \
+            "0.01675, 0.01580, 0.01324, 0.006308, -0.01204, -0.06040, -0.1869", \
+            "0.01676, 0.01581, 0.01325, 0.006309, -0.01217, -0.06053, -0.1870", \
+            "0.01663, 0.01568, 0.01311, 0.006174, -0.01227, -0.06063, -0.1871", \
+            "0.01648, 0.01553, 0.01296, 0.006018, -0.01241, -0.06076, -0.1872", \
+            "0.01630, 0.01534, 0.01277, 0.005839, -0.01258, -0.06093, -0.1874", \
+            "0.01608, 0.01513, 0.01255, 0.005625, -0.01277, -0.06110, -0.1876");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.005051, 0.006146, 0.008965, 0.01621, 0.03483, 0.08329, 0.2095", \
+            "0.004977, 0.006072, 0.008887, 0.01613, 0.03479, 0.08324, 0.2095", \
+            "0.004905, 0.005999, 0.008816, 0.01606, 0.03468, 0.08314, 0.2094", \
+            "0.004782, 0.005876, 0.008693, 0.01594, 0.03459, 0.08305, 0.2093", \
+            "0.004597, 0.005691, 0.008505, 0.01574, 0.03440, 0.08287, 0.2092", \
+            "0.004450, 0.005538, 0.008341, 0.01556, 0.03422, 0.08271, 0.2090", \
+            "0.004283, 0.005363, 0.008153, 0.01536, 0.03402, 0.08254, 0.2089");
+        }
+      }
+    }
+  }
+  cell ("rebank_plat_2") {
+    area : 13.76;
+    cell_footprint : "rebank_plat";
+    cell_leakage_power : 0.001072;
+    leakage_power () {
+      value : 0.001638;
+      when : "!D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.0008983;
+      when : "!D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.001240;
+      when : "D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.0004985;
+      when : "D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.001755;
+      when : "!D&P&!Q";
+    }
+    leakage_power () {
+      value : 0.0004029;
+      when : "D&P&Q";
+    }
+    latch ("IQ", "IQN") {
+      enable : "P";
+      data_in : "D";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001706;
+      rise_capacitance : 0.001698;
+      fall_capacitance : 0.001714;
+      max_transition : 1.500;
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.002829, 0.002608, 0.002496, 0.002549, 0.002531, 0.002531, 0.002544");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.001561, -0.001754, -0.001687, -0.001600, -0.001575, -0.001584, -0.001574");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.05878, -0.3133, -0.7516", \
+            "-0.2450, -0.5275, -0.9545", \
+            "-0.4719, -0.7988, -1.441");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.09333, -0.3654, -0.8642", \
+            "-0.3476, -0.6245, -1.147", \
+            "-0.8087, -1.069, -1.723");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.1977, 0.4475, 0.9911", \
+            "0.3675, 0.5946, 1.128", \
+            "0.9882, 1.204, 1.637");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.1230, 0.4024, 0.9248", \
+            "0.4329, 0.6973, 1.232", \
+            "1.176, 1.395, 1.951");
+        }
+      }
+    }
+    pin ("P") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001419;
+      rise_capacitance : 0.001422;
+      fall_capacitance : 0.001416;
+      max_transition : 1.500;
+      clock : "true";
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.0009092, 0.0009233, 0.0009116, 0.0009333, 0.0009523, 0.0009977, 0.001006");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.00002478, -0.00007438, -0.0001927, -0.0001801, -0.0001834, -0.0001793, -0.0001768");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : min_pulse_width;
+        rise_constraint ("constraint_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          values("0.1301, 0.8383, 2.505");
+        }
+      }
+    }
+    pin ("PB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001446;
+      rise_capacitance : 0.001472;
+      fall_capacitance : 0.001419;
+      max_transition : 1.500;
+      clock : "true";
+    }
+    pin ("Q") {
+      direction : "output";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.3200;
+      max_transition : 3.071;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.2507, 0.2598, 0.2779, 0.3118, 0.3794, 0.5346, 0.9328", \
+            "0.2550, 0.2641, 0.2821, 0.3160, 0.3836, 0.5388, 0.9370", \
+            "0.2675, 0.2766, 0.2946, 0.3285, 0.3962, 0.5514, 0.9495", \
+            "0.3023, 0.3114, 0.3294, 0.3633, 0.4309, 0.5861, 0.9843", \
+            "0.3921, 0.4012, 0.4192, 0.4531, 0.5207, 0.6759, 1.074", \
+            "0.6111, 0.6201, 0.6381, 0.6721, 0.7400, 0.8952, 1.293", \
+            "1.086, 1.098, 1.120, 1.158, 1.230, 1.387, 1.785");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.1989, 0.2116, 0.2430, 0.3224, 0.5266, 1.056, 2.438", \
+            "0.2013, 0.2141, 0.2455, 0.3249, 0.5291, 1.059, 2.441", \
+            "0.2136, 0.2264, 0.2577, 0.3371, 0.5412, 1.071, 2.453", \
+            "0.2527, 0.2654, 0.2968, 0.3761, 0.5804, 1.110, 2.492", \
+            "0.3509, 0.3637, 0.3950, 0.4743, 0.6784, 1.208, 2.591", \
+            "0.5726, 0.5854, 0.6166, 0.6957, 0.8999, 1.430, 2.813", \
+            "1.021, 1.034, 1.066, 1.145, 1.349, 1.879, 3.262");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.03365, 0.03885, 0.05107, 0.07853, 0.1475, 0.3365, 0.8508", \
+            "0.03363, 0.03885, 0.05106, 0.07853, 0.1475, 0.3365, 0.8509", \
+            "0.03366, 0.03881, 0.05102, 0.07855, 0.1475, 0.3365, 0.8509", \
+            "0.03352, 0.03883, 0.05105, 0.07855, 0.1475, 0.3365, 0.8509", \
+            "0.03371, 0.03886, 0.05108, 0.07859, 0.1475, 0.3365, 0.8508", \
+            "0.03396, 0.03924, 0.05146, 0.07876, 0.1475, 0.3364, 0.8508", \
+            "0.04694, 0.05301, 0.06495, 0.09039, 0.1551, 0.3386, 0.8510");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.03794, 0.05273, 0.09198, 0.1963, 0.4722, 1.191, 3.071", \
+            "0.03792, 0.05273, 0.09198, 0.1965, 0.4722, 1.191, 3.071", \
+            "0.03800, 0.05257, 0.09197, 0.1966, 0.4718, 1.191, 3.071", \
+            "0.03795, 0.05274, 0.09195, 0.1967, 0.4720, 1.191, 3.071", \
+            "0.03806, 0.05261, 0.09197, 0.1967, 0.4717, 1.191, 3.071", \
+            "0.03860, 0.05318, 0.09224, 0.1965, 0.4722, 1.190, 3.071", \
+            "0.04169, 0.05575, 0.09403, 0.1975, 0.4726, 1.190, 3.071");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.2547, 0.2641, 0.2826, 0.3170, 0.3846, 0.5399, 0.9380", \
+            "0.2616, 0.2710, 0.2895, 0.3239, 0.3915, 0.5468, 0.9449", \
+            "0.2770, 0.2863, 0.3049, 0.3392, 0.4069, 0.5621, 0.9603", \
+            "0.3104, 0.3197, 0.3382, 0.3725, 0.4401, 0.5954, 0.9935", \
+            "0.3816, 0.3909, 0.4094, 0.4437, 0.5114, 0.6666, 1.065", \
+            "0.5096, 0.5189, 0.5374, 0.5717, 0.6394, 0.7946, 1.193", \
+            "0.7319, 0.7412, 0.7599, 0.7944, 0.8622, 1.017, 1.415");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.2065, 0.2193, 0.2508, 0.3302, 0.5344, 1.064, 2.446", \
+            "0.2135, 0.2263, 0.2578, 0.3372, 0.5415, 1.071, 2.453", \
+            "0.2308, 0.2435, 0.2750, 0.3544, 0.5585, 1.088, 2.470", \
+            "0.2739, 0.2866, 0.3181, 0.3975, 0.6017, 1.131, 2.514", \
+            "0.3733, 0.3861, 0.4175, 0.4968, 0.7010, 1.231, 2.613", \
+            "0.5886, 0.6014, 0.6328, 0.7120, 0.9163, 1.446, 2.829", \
+            "1.015, 1.028, 1.059, 1.139, 1.343, 1.873, 3.256");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.03437, 0.03981, 0.05223, 0.07938, 0.1478, 0.3365, 0.8510", \
+            "0.03444, 0.03980, 0.05221, 0.07937, 0.1478, 0.3364, 0.8510", \
+            "0.03440, 0.03981, 0.05222, 0.07938, 0.1478, 0.3365, 0.8511", \
+            "0.03459, 0.03983, 0.05211, 0.07938, 0.1478, 0.3365, 0.8510", \
+            "0.03441, 0.03983, 0.05224, 0.07939, 0.1478, 0.3366, 0.8508", \
+            "0.03428, 0.04011, 0.05222, 0.07946, 0.1479, 0.3365, 0.8509", \
+            "0.03506, 0.04046, 0.05287, 0.07988, 0.1481, 0.3364, 0.8510");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.03799, 0.05285, 0.09204, 0.1967, 0.4715, 1.191, 3.071", \
+            "0.03809, 0.05288, 0.09208, 0.1964, 0.4722, 1.190, 3.071", \
+            "0.03799, 0.05285, 0.09204, 0.1967, 0.4720, 1.191, 3.071", \
+            "0.03801, 0.05286, 0.09205, 0.1967, 0.4722, 1.191, 3.071", \
+            "0.03812, 0.05288, 0.09204, 0.1967, 0.4713, 1.191, 3.071", \
+            "0.03833, 0.05283, 0.09214, 0.1967, 0.4717, 1.191, 3.071", \
+            "0.03933, 0.05399, 0.09281, 0.1967, 0.4723, 1.190, 3.071");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02291, 0.02101, 0.01590, 0.002079, -0.03473, -0.1314, -0.3844", \
+            "0.02285, 0.02096, 0.01585, 0.002028, -0.03479, -0.1315, -0.3844", \
+            "0.02275, 0.02086, 0.01575, 0.001929, -0.03490, -0.1316, -0.3845", \
+            "0.02263, 0.02075, 0.01565, 0.001835, -0.03502, -0.1317, -0.3846", \
+            "0.02252, 0.02062, 0.01550, 0.001677, -0.03512, -0.1318, -0.3847", \
+            "0.02234, 0.02041, 0.01525, 0.001427, -0.03529, -0.1319, -0.3848", \
+            "0.02212, 0.02016, 0.01495, 0.001104, -0.03554, -0.1320, -0.3849");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.007778, 0.009975, 0.01561, 0.03008, 0.06726, 0.1642, 0.4173", \
+            "0.007474, 0.009667, 0.01531, 0.02979, 0.06716, 0.1641, 0.4172", \
+            "0.007485, 0.009675, 0.01530, 0.02978, 0.06709, 0.1640, 0.4171", \
+            "0.007326, 0.009517, 0.01515, 0.02962, 0.06696, 0.1639, 0.4170", \
+            "0.007134, 0.009325, 0.01495, 0.02940, 0.06674, 0.1637, 0.4168", \
+            "0.006926, 0.009096, 0.01468, 0.02910, 0.06642, 0.1635, 0.4166", \
+            "0.006689, 0.008843, 0.01440, 0.02877, 0.06605, 0.1631, 0.4163");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02123, 0.01935, 0.01425, 0.0004287, -0.03638, -0.1331, -0.3860", \
+            "0.02126, 0.01938, 0.01427, 0.0004502, -0.03628, -0.1329, -0.3859", \
+            "0.02126, 0.01937, 0.01426, 0.0004420, -0.03635, -0.1330, -0.3860", \
+            "0.02111, 0.01922, 0.01411, 0.0002883, -0.03651, -0.1332, -0.3861", \
+            "0.02095, 0.01906, 0.01394, 0.0001185, -0.03665, -0.1333, -0.3863", \
+            "0.02078, 0.01888, 0.01375, -0.00006998, -0.03685, -0.1335, -0.3865", \
+            "0.02057, 0.01866, 0.01352, -0.0002983, -0.03705, -0.1337, -0.3866");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.009305, 0.01150, 0.01714, 0.03162, 0.06901, 0.1660, 0.4190", \
+            "0.009282, 0.01148, 0.01711, 0.03160, 0.06897, 0.1659, 0.4190", \
+            "0.009281, 0.01147, 0.01711, 0.03159, 0.06889, 0.1658, 0.4189", \
+            "0.009156, 0.01135, 0.01698, 0.03146, 0.06881, 0.1658, 0.4188", \
+            "0.008973, 0.01117, 0.01680, 0.03127, 0.06860, 0.1655, 0.4186", \
+            "0.008808, 0.01099, 0.01660, 0.03105, 0.06837, 0.1654, 0.4185", \
+            "0.008620, 0.01079, 0.01637, 0.03079, 0.06811, 0.1651, 0.4183");
+        }
+      }
+    }
+  }
 }

@@ -311,4 +311,608 @@ library ("rebank__tt_027C_1v80") {
       }
     }
   }
+  cell ("rebank_plat_1") {
+    area : 12.51;
+    cell_footprint : "rebank_plat";
+    cell_leakage_power : 0.005556;
+    leakage_power () {
+      value : 0.008522;
+      when : "!D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.005900;
+      when : "!D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.005819;
+      when : "D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.003122;
+      when : "D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.007020;
+      when : "!D&P&!Q";
+    }
+    leakage_power () {
+      value : 0.002953;
+      when : "D&P&Q";
+    }
+    latch ("IQ", "IQN") {
+      enable : "P";
+      data_in : "D";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001949;
+      rise_capacitance : 0.001952;
+      fall_capacitance : 0.001947;
+      max_transition : 1.500;
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.003673, 0.003673, 0.003680, 0.003642, 0.003660, 0.003663, 0.003683");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.002304, -0.002355, -0.002186, -0.002241, -0.002195, -0.002189, -0.002177");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.03701, -0.1901, -0.3806", \
+            "-0.1287, -0.3969, -0.6144", \
+            "-0.1578, -0.4649, -1.083");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.04340, -0.1822, -0.2490", \
+            "-0.2049, -0.4410, -0.5298", \
+            "-0.3968, -0.6566, -1.165");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.07644, 0.2524, 0.4654", \
+            "0.3303, 0.4898, 0.7214", \
+            "0.8043, 1.165, 1.374");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.06387, 0.2171, 0.3157", \
+            "0.3647, 0.5367, 0.6425", \
+            "0.9015, 1.277, 1.423");
+        }
+      }
+    }
+    pin ("P") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001315;
+      rise_capacitance : 0.001320;
+      fall_capacitance : 0.001309;
+      max_transition : 1.500;
+      clock : "true";
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.001127, 0.0009993, 0.001138, 0.001239, 0.001251, 0.001214, 0.001150");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.00008338, 0.0002539, 0.00007669, 0.00003604, 0.00005293, 0.00004835, 0.00005277");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : min_pulse_width;
+        rise_constraint ("constraint_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          values("0.06885, 0.8383, 2.505");
+        }
+      }
+    }
+    pin ("PB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001573;
+      rise_capacitance : 0.001611;
+      fall_capacitance : 0.001535;
+      max_transition : 1.500;
+      clock : "true";
+    }
+    pin ("Q") {
+      direction : "output";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1600;
+      max_transition : 1.692;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1204, 0.1257, 0.1368, 0.1596, 0.2094, 0.3316, 0.6484", \
+            "0.1237, 0.1289, 0.1401, 0.1629, 0.2126, 0.3349, 0.6518", \
+            "0.1341, 0.1393, 0.1505, 0.1733, 0.2230, 0.3453, 0.6623", \
+            "0.1638, 0.1690, 0.1801, 0.2029, 0.2527, 0.3750, 0.6922", \
+            "0.2343, 0.2398, 0.2515, 0.2748, 0.3250, 0.4474, 0.7650", \
+            "0.3547, 0.3618, 0.3766, 0.4039, 0.4574, 0.5815, 0.8994", \
+            "0.5455, 0.5551, 0.5751, 0.6104, 0.6717, 0.7985, 1.118");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1074, 0.1142, 0.1310, 0.1729, 0.2804, 0.5580, 1.283", \
+            "0.1100, 0.1168, 0.1335, 0.1754, 0.2828, 0.5605, 1.286", \
+            "0.1205, 0.1273, 0.1440, 0.1859, 0.2935, 0.5711, 1.297", \
+            "0.1501, 0.1569, 0.1735, 0.2153, 0.3224, 0.6005, 1.326", \
+            "0.2084, 0.2154, 0.2323, 0.2741, 0.3813, 0.6596, 1.385", \
+            "0.2904, 0.2990, 0.3174, 0.3595, 0.4668, 0.7452, 1.471", \
+            "0.3602, 0.3747, 0.4027, 0.4525, 0.5602, 0.8382, 1.565");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01941, 0.02308, 0.03205, 0.05380, 0.1113, 0.2685, 0.6872", \
+            "0.01943, 0.02307, 0.03203, 0.05385, 0.1113, 0.2685, 0.6872", \
+            "0.01946, 0.02309, 0.03207, 0.05386, 0.1113, 0.2685, 0.6872", \
+            "0.01951, 0.02316, 0.03211, 0.05391, 0.1113, 0.2684, 0.6872", \
+            "0.02193, 0.02558, 0.03402, 0.05513, 0.1118, 0.2685, 0.6867", \
+            "0.03101, 0.03513, 0.04391, 0.06385, 0.1177, 0.2708, 0.6873", \
+            "0.04571, 0.05117, 0.06212, 0.08272, 0.1318, 0.2761, 0.6898");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02511, 0.03281, 0.05397, 0.1110, 0.2628, 0.6577, 1.691", \
+            "0.02495, 0.03273, 0.05387, 0.1111, 0.2623, 0.6578, 1.692", \
+            "0.02514, 0.03283, 0.05399, 0.1110, 0.2623, 0.6578, 1.692", \
+            "0.02494, 0.03287, 0.05413, 0.1113, 0.2627, 0.6579, 1.692", \
+            "0.02770, 0.03511, 0.05556, 0.1119, 0.2629, 0.6581, 1.692", \
+            "0.03744, 0.04357, 0.06101, 0.1139, 0.2637, 0.6584, 1.692", \
+            "0.06731, 0.07452, 0.08979, 0.1301, 0.2671, 0.6597, 1.692");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1243, 0.1296, 0.1410, 0.1639, 0.2137, 0.3359, 0.6541", \
+            "0.1300, 0.1353, 0.1467, 0.1696, 0.2194, 0.3416, 0.6598", \
+            "0.1428, 0.1482, 0.1595, 0.1824, 0.2322, 0.3545, 0.6727", \
+            "0.1678, 0.1731, 0.1845, 0.2074, 0.2572, 0.3794, 0.6977", \
+            "0.2054, 0.2107, 0.2221, 0.2451, 0.2950, 0.4173, 0.7356", \
+            "0.2518, 0.2572, 0.2687, 0.2919, 0.3418, 0.4641, 0.7824", \
+            "0.2909, 0.2967, 0.3088, 0.3326, 0.3831, 0.5056, 0.8239");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.1127, 0.1196, 0.1364, 0.1784, 0.2859, 0.5634, 1.289", \
+            "0.1186, 0.1255, 0.1423, 0.1843, 0.2917, 0.5693, 1.295", \
+            "0.1337, 0.1406, 0.1574, 0.1993, 0.3067, 0.5844, 1.310", \
+            "0.1684, 0.1752, 0.1920, 0.2339, 0.3413, 0.6190, 1.344", \
+            "0.2324, 0.2392, 0.2560, 0.2979, 0.4053, 0.6832, 1.409", \
+            "0.3368, 0.3438, 0.3606, 0.4026, 0.5102, 0.7881, 1.514", \
+            "0.5039, 0.5113, 0.5286, 0.5707, 0.6782, 0.9564, 1.682");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.01989, 0.02359, 0.03252, 0.05414, 0.1113, 0.2685, 0.6872", \
+            "0.01986, 0.02353, 0.03245, 0.05412, 0.1114, 0.2684, 0.6872", \
+            "0.01986, 0.02353, 0.03243, 0.05412, 0.1114, 0.2684, 0.6872", \
+            "0.01991, 0.02360, 0.03252, 0.05418, 0.1113, 0.2685, 0.6872", \
+            "0.02013, 0.02379, 0.03271, 0.05422, 0.1114, 0.2684, 0.6872", \
+            "0.02062, 0.02439, 0.03324, 0.05469, 0.1116, 0.2684, 0.6872", \
+            "0.02302, 0.02661, 0.03525, 0.05608, 0.1124, 0.2687, 0.6871");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02493, 0.03285, 0.05401, 0.1113, 0.2622, 0.6578, 1.692", \
+            "0.02497, 0.03286, 0.05400, 0.1112, 0.2623, 0.6579, 1.692", \
+            "0.02522, 0.03294, 0.05407, 0.1110, 0.2624, 0.6577, 1.692", \
+            "0.02521, 0.03297, 0.05415, 0.1111, 0.2623, 0.6579, 1.692", \
+            "0.02539, 0.03329, 0.05433, 0.1112, 0.2627, 0.6578, 1.692", \
+            "0.02677, 0.03432, 0.05513, 0.1117, 0.2628, 0.6575, 1.692", \
+            "0.03011, 0.03723, 0.05683, 0.1124, 0.2626, 0.6576, 1.692");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02373, 0.02256, 0.01932, 0.01064, -0.01270, -0.07384, -0.2337", \
+            "0.02370, 0.02252, 0.01932, 0.01061, -0.01273, -0.07389, -0.2337", \
+            "0.02342, 0.02224, 0.01906, 0.01034, -0.01295, -0.07409, -0.2339", \
+            "0.02326, 0.02207, 0.01887, 0.01016, -0.01305, -0.07419, -0.2339", \
+            "0.02318, 0.02196, 0.01871, 0.01000, -0.01319, -0.07427, -0.2339", \
+            "0.02332, 0.02206, 0.01876, 0.01004, -0.01311, -0.07414, -0.2337", \
+            "0.02427, 0.02296, 0.01960, 0.01080, -0.01237, -0.07334, -0.2331");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.003530, 0.004965, 0.008540, 0.01776, 0.04138, 0.1027, 0.2618", \
+            "0.003464, 0.004868, 0.008458, 0.01770, 0.04130, 0.1026, 0.2617", \
+            "0.003062, 0.004467, 0.008276, 0.01737, 0.04106, 0.1024, 0.2616", \
+            "0.002894, 0.004279, 0.007917, 0.01708, 0.04073, 0.1021, 0.2613", \
+            "0.002928, 0.004292, 0.007827, 0.01697, 0.04062, 0.1020, 0.2615", \
+            "0.003568, 0.004898, 0.008374, 0.01744, 0.04104, 0.1025, 0.2622", \
+            "0.005848, 0.007136, 0.01054, 0.01950, 0.04300, 0.1044, 0.2645");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.02144, 0.02024, 0.01707, 0.008371, -0.01495, -0.07611, -0.2362", \
+            "0.02128, 0.02011, 0.01697, 0.008233, -0.01485, -0.07600, -0.2360", \
+            "0.02131, 0.02013, 0.01694, 0.008235, -0.01507, -0.07621, -0.2363", \
+            "0.02110, 0.01991, 0.01673, 0.008015, -0.01525, -0.07640, -0.2364", \
+            "0.02091, 0.01972, 0.01650, 0.007802, -0.01544, -0.07658, -0.2366", \
+            "0.02083, 0.01962, 0.01639, 0.007699, -0.01551, -0.07662, -0.2367", \
+            "0.02128, 0.02006, 0.01681, 0.008105, -0.01506, -0.07614, -0.2362");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.0005000, 0.001308, 0.003420, 0.008944, 0.02339, 0.06118, 0.1600");
+          values("0.006347, 0.007752, 0.01136, 0.02059, 0.04416, 0.1055, 0.2646", \
+            "0.006133, 0.007539, 0.01115, 0.02038, 0.04403, 0.1053, 0.2645", \
+            "0.005957, 0.007363, 0.01097, 0.02020, 0.04382, 0.1051, 0.2643", \
+            "0.005749, 0.007154, 0.01076, 0.01997, 0.04359, 0.1049, 0.2641", \
+            "0.005569, 0.006960, 0.01054, 0.01974, 0.04335, 0.1047, 0.2640", \
+            "0.005401, 0.006778, 0.01034, 0.01952, 0.04318, 0.1046, 0.2641", \
+            "0.005326, 0.006686, 0.01022, 0.01937, 0.04304, 0.1044, 0.2644");
+        }
+      }
+    }
+  }
+  cell ("rebank_plat_2") {
+    area : 13.76;
+    cell_footprint : "rebank_plat";
+    cell_leakage_power : 0.007001;
+    leakage_power () {
+      value : 0.01128;
+      when : "!D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.006031;
+      when : "!D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.008577;
+      when : "D&!P&!Q";
+    }
+    leakage_power () {
+      value : 0.003202;
+      when : "D&!P&Q";
+    }
+    leakage_power () {
+      value : 0.009726;
+      when : "!D&P&!Q";
+    }
+    leakage_power () {
+      value : 0.003191;
+      when : "D&P&Q";
+    }
+    latch ("IQ", "IQN") {
+      enable : "P";
+      data_in : "D";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001640;
+      rise_capacitance : 0.001637;
+      fall_capacitance : 0.001642;
+      max_transition : 1.500;
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.002973, 0.003086, 0.003120, 0.003101, 0.003098, 0.003118, 0.003135");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.001899, -0.001884, -0.001916, -0.001915, -0.001918, -0.001897, -0.001884");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.03701, -0.2059, -0.4244", \
+            "-0.1287, -0.3969, -0.6285", \
+            "-0.1578, -0.4649, -1.083");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("-0.04980, -0.1980, -0.2929", \
+            "-0.2049, -0.4410, -0.5580", \
+            "-0.3968, -0.6741, -1.185");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        fall_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.09617, 0.2826, 0.5280", \
+            "0.3191, 0.4859, 0.7448", \
+            "0.7771, 1.134, 1.364");
+        }
+        rise_constraint ("constraint_3_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          index_2("0.01000, 0.5000, 1.500");
+          values("0.07031, 0.2323, 0.3542", \
+            "0.3631, 0.5405, 0.6720", \
+            "0.8950, 1.269, 1.448");
+        }
+      }
+    }
+    pin ("P") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001445;
+      rise_capacitance : 0.001450;
+      fall_capacitance : 0.001440;
+      max_transition : 1.500;
+      clock : "true";
+      internal_power () {
+        fall_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("0.001411, 0.001441, 0.001444, 0.001520, 0.001548, 0.001488, 0.001421");
+        }
+        rise_power ("power_inputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          values("-0.0004672, -0.0004128, -0.0002686, -0.0002931, -0.0003136, -0.0003069, -0.0003026");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : min_pulse_width;
+        rise_constraint ("constraint_3") {
+          index_1("0.01000, 0.5000, 1.500");
+          values("0.07564, 0.8383, 2.505");
+        }
+      }
+    }
+    pin ("PB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.001465;
+      rise_capacitance : 0.001502;
+      fall_capacitance : 0.001428;
+      max_transition : 1.500;
+      clock : "true";
+    }
+    pin ("Q") {
+      direction : "output";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.3200;
+      max_transition : 1.689;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.1394, 0.1460, 0.1593, 0.1850, 0.2375, 0.3608, 0.6793", \
+            "0.1426, 0.1492, 0.1625, 0.1882, 0.2407, 0.3641, 0.6825", \
+            "0.1529, 0.1595, 0.1729, 0.1985, 0.2510, 0.3744, 0.6928", \
+            "0.1823, 0.1889, 0.2023, 0.2279, 0.2804, 0.4038, 0.7223", \
+            "0.2554, 0.2621, 0.2756, 0.3014, 0.3539, 0.4774, 0.7959", \
+            "0.3890, 0.3976, 0.4145, 0.4444, 0.5007, 0.6255, 0.9437", \
+            "0.6014, 0.6129, 0.6357, 0.6748, 0.7404, 0.8697, 1.189");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.1164, 0.1238, 0.1412, 0.1834, 0.2911, 0.5688, 1.294", \
+            "0.1190, 0.1265, 0.1438, 0.1861, 0.2938, 0.5715, 1.297", \
+            "0.1297, 0.1371, 0.1545, 0.1967, 0.3045, 0.5822, 1.308", \
+            "0.1594, 0.1669, 0.1842, 0.2263, 0.3337, 0.6119, 1.337", \
+            "0.2210, 0.2288, 0.2464, 0.2885, 0.3959, 0.6742, 1.400", \
+            "0.3114, 0.3211, 0.3406, 0.3834, 0.4909, 0.7691, 1.495", \
+            "0.4055, 0.4208, 0.4495, 0.4993, 0.6068, 0.8844, 1.611");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02268, 0.02688, 0.03637, 0.05848, 0.1149, 0.2698, 0.6875", \
+            "0.02270, 0.02690, 0.03639, 0.05847, 0.1151, 0.2698, 0.6872", \
+            "0.02264, 0.02683, 0.03637, 0.05852, 0.1150, 0.2697, 0.6873", \
+            "0.02268, 0.02685, 0.03642, 0.05853, 0.1151, 0.2698, 0.6873", \
+            "0.02391, 0.02804, 0.03732, 0.05903, 0.1153, 0.2698, 0.6874", \
+            "0.03425, 0.03901, 0.04844, 0.06873, 0.1217, 0.2720, 0.6875", \
+            "0.05177, 0.05775, 0.06973, 0.09132, 0.1403, 0.2803, 0.6901");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02363, 0.03125, 0.05200, 0.1085, 0.2599, 0.6551, 1.689", \
+            "0.02361, 0.03123, 0.05203, 0.1085, 0.2600, 0.6548, 1.689", \
+            "0.02364, 0.03125, 0.05203, 0.1085, 0.2594, 0.6549, 1.689", \
+            "0.02379, 0.03147, 0.05208, 0.1084, 0.2598, 0.6551, 1.689", \
+            "0.02637, 0.03368, 0.05361, 0.1091, 0.2600, 0.6552, 1.689", \
+            "0.03617, 0.04255, 0.06017, 0.1118, 0.2612, 0.6555, 1.689", \
+            "0.06328, 0.07080, 0.08655, 0.1271, 0.2644, 0.6561, 1.689");
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_fall ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.1426, 0.1494, 0.1631, 0.1889, 0.2415, 0.3648, 0.6833", \
+            "0.1484, 0.1551, 0.1688, 0.1947, 0.2472, 0.3706, 0.6890", \
+            "0.1611, 0.1679, 0.1816, 0.2074, 0.2600, 0.3833, 0.7017", \
+            "0.1858, 0.1926, 0.2062, 0.2321, 0.2846, 0.4080, 0.7264", \
+            "0.2229, 0.2297, 0.2433, 0.2692, 0.3217, 0.4451, 0.7635", \
+            "0.2688, 0.2756, 0.2893, 0.3153, 0.3679, 0.4913, 0.8096", \
+            "0.3080, 0.3151, 0.3291, 0.3554, 0.4085, 0.5320, 0.8503");
+        }
+        cell_rise ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.1216, 0.1291, 0.1465, 0.1888, 0.2966, 0.5742, 1.300", \
+            "0.1275, 0.1350, 0.1524, 0.1947, 0.3025, 0.5801, 1.306", \
+            "0.1426, 0.1501, 0.1675, 0.2098, 0.3175, 0.5952, 1.321", \
+            "0.1772, 0.1847, 0.2021, 0.2443, 0.3521, 0.6299, 1.355", \
+            "0.2413, 0.2488, 0.2662, 0.3084, 0.4157, 0.6939, 1.420", \
+            "0.3461, 0.3538, 0.3713, 0.4135, 0.5211, 0.7993, 1.525", \
+            "0.5152, 0.5234, 0.5415, 0.5839, 0.6916, 0.9696, 1.696");
+        }
+        fall_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02322, 0.02750, 0.03705, 0.05893, 0.1152, 0.2698, 0.6873", \
+            "0.02320, 0.02757, 0.03698, 0.05894, 0.1152, 0.2699, 0.6875", \
+            "0.02324, 0.02755, 0.03705, 0.05891, 0.1151, 0.2698, 0.6873", \
+            "0.02324, 0.02748, 0.03706, 0.05895, 0.1152, 0.2697, 0.6875", \
+            "0.02328, 0.02761, 0.03713, 0.05899, 0.1151, 0.2698, 0.6873", \
+            "0.02364, 0.02800, 0.03747, 0.05926, 0.1153, 0.2698, 0.6874", \
+            "0.02514, 0.02949, 0.03885, 0.06024, 0.1159, 0.2699, 0.6872");
+        }
+        rise_transition ("del_1_7_7") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02370, 0.03140, 0.05206, 0.1085, 0.2598, 0.6545, 1.689", \
+            "0.02368, 0.03141, 0.05205, 0.1085, 0.2598, 0.6545, 1.689", \
+            "0.02369, 0.03141, 0.05205, 0.1085, 0.2596, 0.6548, 1.689", \
+            "0.02369, 0.03137, 0.05213, 0.1086, 0.2598, 0.6551, 1.689", \
+            "0.02413, 0.03173, 0.05233, 0.1087, 0.2595, 0.6551, 1.689", \
+            "0.02533, 0.03272, 0.05313, 0.1090, 0.2595, 0.6550, 1.689", \
+            "0.02857, 0.03581, 0.05509, 0.1098, 0.2599, 0.6551, 1.689");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02954, 0.02716, 0.02077, 0.003452, -0.04295, -0.1652, -0.4853", \
+            "0.02947, 0.02708, 0.02070, 0.003407, -0.04304, -0.1653, -0.4854", \
+            "0.02934, 0.02699, 0.02049, 0.003231, -0.04331, -0.1656, -0.4857", \
+            "0.02905, 0.02672, 0.02022, 0.002947, -0.04352, -0.1657, -0.4858", \
+            "0.02888, 0.02643, 0.01993, 0.002569, -0.04375, -0.1659, -0.4859", \
+            "0.02903, 0.02648, 0.01985, 0.002376, -0.04387, -0.1659, -0.4858", \
+            "0.03011, 0.02744, 0.02062, 0.002953, -0.04336, -0.1653, -0.4852");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.009949, 0.01276, 0.01993, 0.03842, 0.08572, 0.2084, 0.5288", \
+            "0.009780, 0.01253, 0.01974, 0.03822, 0.08569, 0.2084, 0.5288", \
+            "0.009417, 0.01241, 0.01951, 0.03796, 0.08539, 0.2081, 0.5284", \
+            "0.009221, 0.01188, 0.01938, 0.03751, 0.08493, 0.2077, 0.5281", \
+            "0.009168, 0.01190, 0.01897, 0.03726, 0.08459, 0.2074, 0.5280", \
+            "0.009719, 0.01238, 0.01933, 0.03747, 0.08465, 0.2075, 0.5282", \
+            "0.01194, 0.01450, 0.02128, 0.03918, 0.08613, 0.2089, 0.5297");
+        }
+      }
+      internal_power () {
+        related_pin : "P";
+        fall_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.02729, 0.02489, 0.01858, 0.001178, -0.04517, -0.1674, -0.4875", \
+            "0.02731, 0.02490, 0.01851, 0.001199, -0.04519, -0.1674, -0.4875", \
+            "0.02727, 0.02490, 0.01849, 0.001168, -0.04530, -0.1675, -0.4876", \
+            "0.02705, 0.02470, 0.01818, 0.0009403, -0.04545, -0.1677, -0.4878", \
+            "0.02683, 0.02442, 0.01799, 0.0006516, -0.04573, -0.1679, -0.4880", \
+            "0.02672, 0.02429, 0.01783, 0.0004799, -0.04587, -0.1680, -0.4881", \
+            "0.02711, 0.02465, 0.01813, 0.0007576, -0.04554, -0.1677, -0.4877");
+        }
+        rise_power ("power_outputs_1") {
+          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
+          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
+          values("0.01200, 0.01480, 0.02201, 0.04048, 0.08789, 0.2106, 0.5309", \
+            "0.01198, 0.01478, 0.02199, 0.04046, 0.08780, 0.2105, 0.5309", \
+            "0.01187, 0.01467, 0.02188, 0.04034, 0.08768, 0.2104, 0.5307", \
+            "0.01161, 0.01441, 0.02161, 0.04005, 0.08743, 0.2101, 0.5305", \
+            "0.01143, 0.01421, 0.02138, 0.03979, 0.08711, 0.2099, 0.5303", \
+            "0.01129, 0.01404, 0.02115, 0.03950, 0.08682, 0.2096, 0.5301", \
+            "0.01113, 0.01385, 0.02091, 0.03920, 0.08654, 0.2094, 0.5300");
+        }
+      }
+    }
+  }
 }
