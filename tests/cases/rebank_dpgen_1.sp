@@ -6,12 +6,20 @@
 * with the schematic estimate of flow/pulse.py) + 2 fF wire = 4.8 fF on P, 5.4 fF on PB.
 * The two pulses are measured with the same start (td=0.9n), as the first and the second pulse on P:
 * a missing pulse after either edge leaves pw_fall without a value (a failure), and a pulse that does
-* not end before the next edge fails the EXPECT samples.  The pulse widths themselves are judged against
+* not end before the next edge fails the EXPECT samples.  The samples at 1.45 ns and 4.5 ns require the pulse
+* itself (P high, PB low) after each edge; they also hold for the Verilog model (pulse from the edge for PW =
+* 0.52 ns): extracted layout, P high 1.12-1.69 / 4.24-4.86 ns at tt and 1.17-2.18 / 4.33-5.38 ns at ss, PB low
+* from 1.20 (tt) / 1.31 ns (ss).  They are placed for tt and ss, the corners of the logic benches (at ff -40 C
+* the pulse has ended by 1.45 ns, at ss -40 C P is still rising at 4.5 ns); every corner's pulse is judged
+* against the latch by flow/pulse.py (make margin-check).  The pulse widths themselves are judged against
 * the latch by flow/pulse.py, not here.
 *@ INPUTS CLK
 *@ OUTPUTS P PB
 *@ EXPECT 0.95n P 0
 *@ EXPECT 0.95n PB 1
+*@ EXPECT 1.45n P 1
+*@ EXPECT 1.45n PB 0
+*@ EXPECT 4.5n P 1
 *@ EXPECT 3.95n P 0
 *@ EXPECT 3.95n PB 1
 *@ EXPECT 6.95n P 0
