@@ -5,8 +5,10 @@
 #                          1.60/1.80/1.95 V on build/ext/C/C.pex.spice (tests/run.sh stage `pulse`)
 #     build/margin/pairs/D__L.{txt,tsv}    pulse.py's output and table for generator D with latch L
 #     build/check/margin/D__L.ok           PASS: full grid, every margin > 0, nothing flagged
-#     build/check/margin/D__L_damage.ok    D's delay inverter cut to L = 0.15 in a copy of its extraction:
-#                                          pulse.py must FAIL on it (tt 27 C 1.80 V only: proves the check bites)
+#     build/check/margin/D__L_damage.ok    damaged copies of the extractions, each must make pulse.py FAIL (tt
+#                                          27 C 1.80 V only: proves the check bites): D's delay inverter at L 0.15
+#                                          (pulse_collapsed), L's clock-gated devices at L 2.0 (margin_short: the
+#                                          latch needs a wider pulse than D gives, margin < 0)
 #     build/margin/C.json                  the datasheet's margin section of every cell with `margin = pulse`
 #     build/check/clkq/C.ok                flow/clkq.py (CLK->Q <= 1.2 x dfxtp_1 at ss 125 C) for every cell with
 #                                          a `clkq_limit` spec key (rebank_detff_*), once it is in cells/
@@ -41,14 +43,18 @@ build/margin/pairs/$(1)__$(2).tsv: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/$
 	  [ $$$$r -le 1 ] && cp build/pulse/$(1)__$(2).tsv $$@
 $(CHK)/margin/$(1)__$(2).ok: build/margin/pairs/$(1)__$(2).tsv flow/margin.py
 	$$(call run,python3 flow/margin.py verdict build/margin/pairs/$(1)__$(2).txt)
-$(CHK)/margin/$(1)__$(2)_damage.ok: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/$(1)/$(1).spec $(PULSE_CODE)
+$(CHK)/margin/$(1)__$(2)_damage.ok: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/$(1)/$(1).spec cells/$(2)/$(2).spec $(PULSE_CODE)
 	$$(call run,D=build/damage/margin/$(1)__$(2); rm -rf $$$$D; mkdir -p $$$$D; set -e; \
-	  python3 flow/margin.py damage build/ext/$(1)/$(1).pex.spice cells/$(1)/$(1).spec $$$$D/$(1).pex.spice; \
-	  r=0; python3 flow/pulse.py --dpgen $$$$D/$(1).pex.spice --plat build/ext/$(2)/$(2).pex.spice --spec cells/$(1)/$(1).spec \
-	    --corners tt --temps=27 --vdds 1.80 --out $$$$D/pulse -j $(PULSE_JOBS) --quiet > $$$$D/pulse.txt 2>&1 || r=$$$$?; \
-	  grep -E '^PULSE (WORST|VERDICT)' $$$$D/pulse.txt; \
-	  if [ $$$$r -eq 1 ] && grep -q '^PULSE VERDICT FAIL' $$$$D/pulse.txt; then echo "CAUGHT $(1)__$(2) margin_short by pulse"; \
-	  else echo "MISSED $(1)__$(2) margin_short by pulse (rc=$$$$r)"; false; fi)
+	  G=build/ext/$(1)/$(1).pex.spice; L=build/ext/$(2)/$(2).pex.spice; \
+	  for k in gen latch; do \
+	    if [ $$$$k = gen ]; then python3 flow/margin.py damage gen $$$$G cells/$(1)/$(1).spec $$$$D/gen.spice; g=$$$$D/gen.spice; l=$$$$L; \
+	      name=pulse_collapsed; else python3 flow/margin.py damage latch $$$$L cells/$(2)/$(2).spec $$$$D/latch.spice; g=$$$$G; \
+	      l=$$$$D/latch.spice; name=margin_short; fi; \
+	    r=0; python3 flow/pulse.py --dpgen $$$$g --plat $$$$l --spec cells/$(1)/$(1).spec --corners tt --temps=27 --vdds 1.80 \
+	      --out $$$$D/pulse_$$$$k -j $(PULSE_JOBS) --quiet > $$$$D/pulse_$$$$k.txt 2>&1 || r=$$$$?; \
+	    grep -E '^PULSE (WORST|VERDICT)' $$$$D/pulse_$$$$k.txt; \
+	    if [ $$$$r -eq 1 ] && grep -q '^PULSE VERDICT FAIL' $$$$D/pulse_$$$$k.txt; then echo "CAUGHT $(1)__$(2) $$$$name by pulse"; \
+	    else echo "MISSED $(1)__$(2) $$$$name by pulse (rc=$$$$r)"; false; fi; done)
 endef
 $(foreach p,$(PULSE_PAIRS),$(eval $(call pair_rule,$(firstword $(subst __, ,$(p))),$(lastword $(subst __, ,$(p))))))
 

@@ -7,10 +7,12 @@
   python3 flow/margin.py verdict PAIR_TXT
       the test line of one pair from flow/pulse.py's output: `MARGIN <dpgen>+<plat> PASS|FAIL ...`;
       exit 1 unless pulse.py ran the full grid and said PASS (every margin > 0, nothing flagged)
-  python3 flow/margin.py damage IN_PEX SPEC OUT_PEX
-      a damaged copy of a generator's extracted netlist: every device whose L equals the spec's delay_l
-      (the delayed-clock inverter that sets the pulse width) gets L = 0.15 um, so the pulse shrinks to a
-      few tens of ps; flow/pulse.py must then FAIL (flow/margin.mk, damage stamp)
+  python3 flow/margin.py damage gen|latch IN_PEX SPEC OUT_PEX
+      a damaged copy of an extracted netlist, on which flow/pulse.py must FAIL (flow/margin.mk damage stamps):
+      gen    the generator's devices of L = delay_l (its delayed-clock inverter) at L 0.15: the pulse collapses
+             into a runt (rebank_dpgen_1 + plat_1 at tt: no clean pulse)
+      latch  the latch's devices gated by its clock pins (lib_clock, lib_clock_complement) at L 2.0: capture
+             needs a wider pulse than the generator gives (tt: 705 ps against a 567 ps pulse, margin -111 ps)
 
 JSON rows: per pair and process corner the grid point with the smallest margin (over -40/27/125 C x
 1.60/1.80/1.95 V, rated and light load, both CLK edges, both CLK slews), and per pair the point with the
@@ -111,29 +113,43 @@ def cmd_verdict(txt):
     return 0 if ok else 1
 
 
-def cmd_damage(src, spec, dst):
+def cmd_damage(kind, src, spec, dst):
+    """gen: the devices of L = delay_l (the delayed-clock inverter) set to L 0.15 -- the pulse collapses;
+    latch: the devices gated by the latch's clock pins (lib_clock, lib_clock_complement: the selector and the
+    pulse-gated lock devices) set to L 2.0 -- capture needs a wider pulse than the generator gives (margin < 0)"""
     sp = {}
     for raw in open(spec):
         line = raw.split("#", 1)[0].strip()
         if "=" in line:
             k, v = (s.strip() for s in line.split("=", 1))
             sp[k] = v
-    if "delay_l" not in sp:
-        raise SystemExit("margin.py: %s has no delay_l" % spec)
-    dl = float(sp["delay_l"])
+    if kind == "gen":
+        if "delay_l" not in sp:
+            raise SystemExit("margin.py: %s has no delay_l" % spec)
+        dl = float(sp["delay_l"])
+        hit = lambda t: any(x.startswith("l=") and abs(float(x[2:]) - dl) < 1e-6 for x in t)
+        new_l, what = "0.15", "L = delay_l = %g" % dl
+    elif kind == "latch":
+        gates = {sp.get("lib_clock"), sp.get("lib_clock_complement")} - {None}
+        if not gates:
+            raise SystemExit("margin.py: %s has no lib_clock" % spec)
+        hit = lambda t: len(t) > 5 and t[2] in gates
+        new_l, what = "2.0", "gate %s" % "/".join(sorted(gates))
+    else:
+        raise SystemExit("margin.py: damage kind gen or latch, not %s" % kind)
     n, out = 0, []
     for line in open(src):
         t = line.split()
-        if t and t[0][0] in "Xx" and any(x.startswith("l=") and abs(float(x[2:]) - dl) < 1e-6 for x in t):
-            line = re.sub(r"(?<=\s)l=[0-9.eE+-]+", "l=0.15", line)
+        if t and t[0][0] in "Xx" and hit(t):
+            line = re.sub(r"(?<=\s)l=[0-9.eE+-]+", "l=" + new_l, line)
             n += 1
         out.append(line)
     if n == 0:
-        raise SystemExit("margin.py: no device with l=%g in %s" % (dl, src))
+        raise SystemExit("margin.py: no device with %s in %s" % (what, src))
     with open(dst, "w") as f:
-        f.write("* damaged copy (flow/margin.py damage): the %d device(s) of L = delay_l = %g set to L = 0.15\n" % (n, dl))
+        f.write("* damaged copy (flow/margin.py damage %s): the %d device(s) of %s set to L = %s\n" % (kind, n, what, new_l))
         f.writelines(out)
-    print("MARGIN damage %s: %d device(s) of L %g -> 0.15" % (dst, n, dl))
+    print("MARGIN damage %s %s: %d device(s) of %s -> L %s" % (kind, dst, n, what, new_l))
     return 0
 
 
@@ -193,8 +209,8 @@ def main(a):
         return cmd_json(a[1], a[3], a[4:])
     if len(a) == 2 and a[0] == "verdict":
         return cmd_verdict(a[1])
-    if len(a) == 4 and a[0] == "damage":
-        return cmd_damage(a[1], a[2], a[3])
+    if len(a) == 5 and a[0] == "damage":
+        return cmd_damage(a[1], a[2], a[3], a[4])
     print(__doc__)
     return 2
 

@@ -25,8 +25,8 @@
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
 #                damage/<cell>/model_{invert_out,stuck_in}_by_model_check   damaged model copies must fail
 #   pulse      make -k margin-check (flow/margin.mk): margin/<dpgen>+<plat> (flow/pulse.py on the extracted
-#              netlists, full grid, every margin > 0), damage/<dpgen>+<plat>/margin_short_by_pulse (delay
-#              inverter cut short in a copy: must fail), clkq/<cell> (cells with clkq_limit)
+#              netlists, full grid, every margin > 0), damage/<dpgen>+<plat>/{pulse_collapsed,margin_short}_by_pulse
+#              (the generator's delay inverter cut short, the latch's clock-gated devices slowed, in copies: must fail), clkq/<cell> (cells with clkq_limit)
 #   views      make -k views-check (flow/views.mk):
 #                datasheet/<cell>       docs/datasheets/<cell>.md equals the regenerated page (+ its PNG)
 #                datasheet/set, datasheet/selftest/<fault>   one page per cell; damaged inputs rejected
@@ -234,7 +234,7 @@ for p in $PAIRS; do
   l=$(grep -m1 '^MARGIN ' "$s" 2>/dev/null || { fresh "$s.log" && grep -m1 '^MARGIN ' "$s.log"; })
   if [ -f "$s" ] && uptodate "$s"; then emit "PASS margin/${p/__/+} (${l#MARGIN * PASS })"
   else emit "FAIL margin/${p/__/+} (${l:-$(why_failed "$s")})"; fi
-  items "build/check/margin/${p}_damage.ok" "$p" "damage/${p/__/+}" "margin_short by pulse"
+  items "build/check/margin/${p}_damage.ok" "$p" "damage/${p/__/+}" "pulse_collapsed by pulse" "margin_short by pulse"
 done
 for c in $CLKQ; do check_stamp "clkq/$c" "build/check/clkq/$c.ok"; done
 stage_end
