@@ -43,7 +43,7 @@ reconstruction's names, as in docs/pulse-family-notes.md, which also gives the s
 
 ## Transistor count
 
-10.  The paper (Table I) counts 21 transistors for the whole flip-flop (generator and latch) and gives no
+The paper (Table I) counts 21 transistors for the whole flip-flop (generator and latch) and gives no
 split; the flip-flop built from these halves, `rebank_detff_1`, has 24 (its datasheet gives the reasons).
 
 ## Notes

@@ -43,7 +43,7 @@ reconstruction's names, as in docs/pulse-family-notes.md, which also gives the s
 
 ## Transistor count
 
-12: the latch of `rebank_plat_1` (the paper's Fig. 5) with the output inverter in two
+The latch of `rebank_plat_1` (the paper's Fig. 5) with the output inverter in two
 fingers for twice the drive; P and PB load it exactly as `rebank_plat_1`.
 
 ## Notes
