@@ -79,33 +79,47 @@ fn build(a: &Args) -> Result<(), String> {
         }
         spec.params.insert(k.clone(), v.clone());
     }
-    let max_sites: Option<usize> = match spec.params.get("max_sites") {
-        Some(v) => Some(v.parse().map_err(|_| format!("{}: max_sites '{v}' is not a number", dir.display()))?),
-        None => None,
-    };
+    let max_sites = spec_number(&spec, "max_sites")?;
     let cdl = dir.join(format!("{}.cdl", a.cell));
     let nl = netlist::read_cdl(&cdl, &a.cell, spec)?;
     for d in &nl.devices {
         layout::fits_row(d).map_err(|e| format!("{}:{}: {e}", cdl.display(), d.line))?;
     }
     let t0 = Instant::now();
-    let lower = place::min_sites(&nl);
-    let upper = max_sites.unwrap_or(lower + 8);
+    let bound = place::min_sites(&nl);
+    // `sites` in the spec is the width the cell is drawn at (found once by a search from the
+    // lower bound and kept, as a designer fixes a cell's width); without it the generator
+    // searches upward from the bound, to `max_sites` if given.
+    let (lower, upper) = match spec_number(&nl.spec, "sites")? {
+        Some(s) if s < bound => {
+            return Err(format!("{}: sites = {s} is below the {bound} sites the rows of {} need", nl.spec.path.display(), a.cell));
+        }
+        Some(s) => (s, s),
+        None => (bound, max_sites.unwrap_or(bound + 8)),
+    };
     for sites in lower..=upper {
         eprintln!("rebank: {}: trying {} sites", a.cell, sites);
         let mut pm = place::PlaceModel::new(Z3::smt(), &nl, sites);
-        // The first few orders at this width, cheapest columns first.
+        // Placements at this width whose every gate has a legal poly contact and every pin an
+        // access node, in the order the model yields them (cheapest first).
         let mut found = Vec::new();
-        while found.len() < ORDERS_PER_WIDTH {
-            match pm.next(&nl, PLACE_RLIMIT) {
-                Some(p) => found.push(p),
-                None => break,
+        for _ in 0..DRAWS_PER_WIDTH {
+            if found.len() == PLACEMENTS_PER_WIDTH {
+                break;
             }
-        }
-        found.sort_by_key(|p| p.cost);
-        for (attempt, p) in found.into_iter().take(PLACEMENTS_PER_WIDTH).enumerate() {
+            let Some(p) = pm.next(&nl, PLACE_RLIMIT) else { break };
             place::verify(&nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
             let f = layout::frontend(&nl, &p)?;
+            match route::Router::new(&nl, &f).drawable() {
+                Ok(()) => found.push((p, f)),
+                Err(why) if std::env::var_os("REBANK_DEBUG").is_some() => eprintln!("  skipped: {why}"),
+                Err(_) => {}
+            }
+        }
+        // The cheapest first.
+        found.sort_by_key(|(p, _)| p.cost);
+        found.truncate(PLACEMENTS_PER_WIDTH);
+        for (attempt, (p, f)) in found.into_iter().enumerate() {
             if std::env::var_os("REBANK_DEBUG").is_some() {
                 eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
             }
@@ -153,12 +167,20 @@ fn build(a: &Args) -> Result<(), String> {
     Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", cdl.display(), a.cell, upper))
 }
 
-/// Orders drawn at one width, placements of them routed (cheapest first) before the next width,
-/// and the work budget of each placement solver call (z3 rlimit: counted, so the result never
-/// depends on the machine's load).
-const ORDERS_PER_WIDTH: usize = 4;
+/// Placements drawn at one width, placements routed (the cheapest that can be drawn) before the
+/// next width, and the work budget of each placement solver call (z3 rlimit: counted, so the
+/// result never depends on the machine's load).
+const DRAWS_PER_WIDTH: usize = 40;
 const PLACEMENTS_PER_WIDTH: usize = 4;
 const PLACE_RLIMIT: u64 = 20_000_000;
+
+/// A whole-number spec parameter, if given.
+fn spec_number(spec: &netlist::Spec, key: &str) -> Result<Option<usize>, String> {
+    match spec.params.get(key) {
+        Some(v) => v.parse().map(Some).map_err(|_| format!("{}: {key} '{v}' is not a whole number", spec.path.display())),
+        None => Ok(None),
+    }
+}
 
 fn main() {
     let r = parse_args().and_then(|a| build(&a));

@@ -142,6 +142,9 @@ pub fn min_sites(nl: &Netlist) -> usize {
     ((cols * t::COL + t::SITE - 1) / t::SITE) as usize
 }
 
+/// Work budget of each step that looks for a cheaper placement.
+const TIGHTEN_RLIMIT: u64 = 3_000_000;
+
 /// The placement model at one width; `next` yields placements in order of rising cost, each
 /// with a different order, orientation, sharing or alignment from the ones before.
 pub struct PlaceModel<S: Smt> {
@@ -314,32 +317,36 @@ impl<S: Smt> PlaceModel<S> {
             return None;
         }
         let mut best = self.read(nl);
-        // Tighten the cost under a guard literal until nothing cheaper exists.
-        loop {
+        let mut values = self.structure_values();
+        // Tighten the cost under a guard literal, in steps that halve when no placement that
+        // much cheaper turns up within a small budget (an optimum is not worth a long proof).
+        self.sat.set_budget(TIGHTEN_RLIMIT);
+        let mut step = (best.cost / 8).max(1);
+        while step > 0 {
             let g = self.sat.new_var();
-            self.sat.lin_ge(&[g], &[(self.cost, -1)], -(best.cost - 1));
+            self.sat.lin_ge(&[g], &[(self.cost, -1)], -(best.cost - step));
             match self.sat.solve(&[g]) {
-                Outcome::Sat => best = self.read(nl),
-                _ => break,
+                Outcome::Sat => {
+                    best = self.read(nl);
+                    values = self.structure_values();
+                }
+                _ => step /= 2,
             }
         }
         // Never return this structure again.
-        let mut block = Vec::new();
-        for (&(d, e), &l) in &self.before {
-            if d < e {
-                block.push(if self.sat.value(l) { !l } else { l });
-            }
-        }
-        for d in 0..self.n_dev {
-            let l = self.flip[d];
-            block.push(if self.sat.value(l) { !l } else { l });
-        }
-        for &l in self.align.values().chain(self.share.values()) {
-            block.push(if self.sat.value(l) { !l } else { l });
-        }
-        // (The values read are best's: a tightening that fails leaves the last model in place.)
+        let block: Vec<Lit> = self.structure().iter().zip(&values).map(|(&l, &v)| if v { !l } else { l }).collect();
         self.sat.clause(&block);
         Some(best)
+    }
+
+    /// The literals that make a placement: row orders, orientations, alignments, sharing.
+    fn structure(&self) -> Vec<Lit> {
+        let order = self.before.iter().filter(|((d, e), _)| d < e).map(|(_, &l)| l);
+        order.chain(self.flip.iter().copied()).chain(self.align.values().copied()).chain(self.share.values().copied()).collect()
+    }
+
+    fn structure_values(&self) -> Vec<bool> {
+        self.structure().iter().map(|&l| self.sat.value(l)).collect()
     }
 
     fn read(&self, nl: &Netlist) -> Placement {

@@ -275,6 +275,22 @@ impl<'a> Router<'a> {
         Router { f, nets, pins, nodes, at, fixed, domain, pairs, joined, node_fixed, pads, pad_nodes, node_pads, pad_fixed, pad_net, via_site, terminals, fixed_group }
     }
 
+    /// Can this placement be routed at all: does every gate segment have a legal poly contact
+    /// and every pin an access node?
+    pub fn drawable(&self) -> Result<(), String> {
+        for (si, s) in self.f.segments.iter().enumerate() {
+            if !(0..self.pads.len()).any(|k| self.f.candidates[self.pads[k]].segment == si) {
+                return Err(format!("gate segment {si} ({}) has no legal poly contact", s.net));
+            }
+        }
+        for &p in &self.pins {
+            if !self.nodes.iter().enumerate().any(|(i, nd)| nd.layer == Layer::Li && is_access(nd.pos) && self.domain[i].contains(&p)) {
+                return Err(format!("pin {} has no access node", self.nets[p]));
+            }
+        }
+        Ok(())
+    }
+
     /// Columns an item spans (a segment: where its poly contacts may sit).
     fn item_cols(&self, it: Item) -> (i64, i64) {
         match it {
@@ -641,6 +657,9 @@ impl<'a> Router<'a> {
         let mut best: Option<Routing> = None;
         let mut assume: Vec<Lit> = Vec::new();
         let dbg = std::env::var_os("REBANK_DEBUG").is_some();
+        if dbg {
+            eprintln!("  route model: {} nodes, {}", nn, sat.size());
+        }
         let t0 = std::time::Instant::now();
         for call in 0..MAX_CALLS {
             let outcome = sat.solve(&assume);

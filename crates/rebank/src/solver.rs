@@ -38,6 +38,10 @@ pub trait Sat {
     fn solve(&mut self, assumptions: &[Lit]) -> Outcome;
     /// Value of a literal in the last model.
     fn value(&self, l: Lit) -> bool;
+    /// Variables and constraints so far, for progress messages.
+    fn size(&self) -> String {
+        String::new()
+    }
     /// Work budget of each later `solve` (z3's rlimit: counted work, not time, so the answer
     /// never depends on the machine's load).  0: no limit.
     fn set_budget(&mut self, rlimit: u64);
@@ -171,7 +175,9 @@ impl Sat for Z3 {
         self.solver.set_params(&p);
         let a: Vec<z3::ast::Bool> = assumptions.iter().map(|&l| self.ast(l)).collect();
         if let Some(path) = std::env::var_os("REBANK_SMT") {
-            let _ = std::fs::write(path, self.solver.to_smt2());
+            if !std::path::Path::new(&path).exists() && self.ints.is_empty() {
+                let _ = std::fs::write(path, self.solver.to_smt2());
+            }
         }
         match self.solver.check_assumptions(&a) {
             z3::SatResult::Sat => {
@@ -196,6 +202,9 @@ impl Sat for Z3 {
     }
     fn set_budget(&mut self, rlimit: u64) {
         self.rlimit = rlimit;
+    }
+    fn size(&self) -> String {
+        format!("{} variables, {} constraints", self.vars.len(), self.kept.len())
     }
 }
 
