@@ -1,21 +1,19 @@
 #!/usr/bin/env bash
-# tests/determinism.sh CELL: build CELL twice into two scratch folders and compare GDS, mag and LEF
-# byte for byte.  Prints one line, PASS or FAIL.
+# tests/determinism.sh CELL: build CELL again into a scratch folder and compare its GDS, mag and LEF
+# byte for byte with the build stage's (build/gds, build/mag, lef/).  Prints one line, PASS or FAIL.
 set -u
 cell=$1
 name=determinism/$cell
 REBANK=${REBANK:-target/release/rebank}
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
-for run in a b; do
-  if ! "$REBANK" build "$cell" --build "$tmp/$run/build" --lef "$tmp/$run/lef" 2>"$tmp/$run.err"; then
-    echo "FAIL $name (build $run failed: $(grep '^rebank: error:' "$tmp/$run.err" | head -1))"; exit 1
-  fi
-done
+if ! "$REBANK" build "$cell" --build "$tmp/build" --lef "$tmp/lef" 2>"$tmp/err"; then
+  echo "FAIL $name (rebuild failed: $(grep '^rebank: error:' "$tmp/err" | head -1))"; exit 1
+fi
 diffs=()
 for f in "build/gds/$cell.gds" "build/mag/$cell.mag" "lef/$cell.lef"; do
-  [ -s "$tmp/a/$f" ] && [ -s "$tmp/b/$f" ] || { diffs+=("$f missing"); continue; }
-  cmp -s "$tmp/a/$f" "$tmp/b/$f" || diffs+=("$(basename "$f") differs")
+  [ -s "$f" ] && [ -s "$tmp/$f" ] || { diffs+=("$f missing"); continue; }
+  cmp -s "$f" "$tmp/$f" || diffs+=("$(basename "$f") differs")
 done
 [ ${#diffs[@]} -eq 0 ] || { echo "FAIL $name (${diffs[*]})"; exit 1; }
 echo "PASS $name"

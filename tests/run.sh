@@ -19,7 +19,7 @@
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
 #                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
 #                                       (d) and the damaged copies that (a)-(c) must reject
-#   determinism two builds of every cell into scratch folders, GDS/mag/LEF compared byte for byte
+#   determinism every cell rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>

@@ -69,6 +69,9 @@ pub struct Netlist {
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
     pub spec: Spec,
+    /// Placement group of each device (spec `place_groups`): groups sit left to right in both
+    /// rows, as the stages of a cell made of two known circuits.  All 0 without the key.
+    pub group: Vec<usize>,
 }
 
 pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
@@ -241,9 +244,34 @@ pub fn read_cdl(path: &Path, cell: &str, spec: Spec) -> Result<Netlist, String> 
             return Err(err(&spec.path, spec.pin_lines[p], format!("pin '{p}' is not a port of .subckt {cell} in {}", path.display())));
         }
     }
-    let nl = Netlist { cell: cell.to_string(), ports, devices, spec };
+    let group = place_groups(&spec, &devices)?;
+    let nl = Netlist { cell: cell.to_string(), ports, devices, spec, group };
     check_connectivity(path, &nl)?;
     Ok(nl)
+}
+
+/// `place_groups = A B / C D ...`: device names (as in the CDL, the leading X optional), groups
+/// separated by `/`, left to right; every device in exactly one group.
+fn place_groups(spec: &Spec, devices: &[Device]) -> Result<Vec<usize>, String> {
+    let Some(v) = spec.params.get("place_groups") else { return Ok(vec![0; devices.len()]) };
+    let here = spec.path.display();
+    let mut group = vec![usize::MAX; devices.len()];
+    for (g, names) in v.split('/').enumerate() {
+        for name in names.split_whitespace() {
+            let d = devices
+                .iter()
+                .position(|d| d.name == name || d.name.strip_prefix('X') == Some(name))
+                .ok_or_else(|| format!("{here}: place_groups names '{name}', which is not a device of the CDL"))?;
+            if group[d] != usize::MAX {
+                return Err(format!("{here}: place_groups names '{name}' twice"));
+            }
+            group[d] = g;
+        }
+    }
+    if let Some(d) = group.iter().position(|&g| g == usize::MAX) {
+        return Err(format!("{here}: place_groups leaves out device '{}'", devices[d].name));
+    }
+    Ok(group)
 }
 
 fn parse_device(path: &Path, ln: usize, toks: &[&str], spec: &Spec) -> Result<Device, String> {

@@ -181,6 +181,10 @@ impl<S: Smt> PlaceModel<S> {
                 for &e in &row {
                     if d < e {
                         let b = sat.new_var();
+                        // Placement groups keep their order in both rows.
+                        if nl.group[d] != nl.group[e] {
+                            sat.clause(&[if nl.group[d] < nl.group[e] { b } else { !b }]);
+                        }
                         before.insert((d, e), b);
                         before.insert((e, d), !b);
                     }
@@ -377,6 +381,9 @@ pub fn verify(nl: &Netlist, p: &Placement) -> Result<(), String> {
         }
         for w in row.windows(2) {
             let (a, b) = (w[0], w[1]);
+            if nl.group[a.device] > nl.group[b.device] {
+                return Err(format!("{} (place group {}) is left of {} (group {})", name(a.device), nl.group[a.device] + 1, name(b.device), nl.group[b.device] + 1));
+            }
             let gap = b.gate - a.gate;
             let shared = p.shared.contains(&(a.device, b.device));
             if shared {
