@@ -102,7 +102,7 @@ $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(F
                     $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
                     $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
 	$(call run,D=build/damage/$*; rm -rf $$D; set -e; S=$(CDL_DIR)/$*/$*.spec; \
-	  key() { [ -f $$S ] && sed -n "s/^[[:space:]]*$$1[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p" $$S; }; \
+	  key() { [ -f $$S ] || return 0; sed -n "s/^[[:space:]]*$$1[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p" $$S; }; \
 	  pins="$$(key inputs) $$(key outputs)"; [ -n "$$(key inputs)" ] || pins="A Y"; \
 	  $(KLAYOUT) $(FLOW)/damage.py -rd cell=$* -rd gds=$< -rd lef=$(LEF_DIR)/$*.lef -rd out=$$D -rd pins="$$pins"; \
 	  $(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$$D/spacing.gds -rd out=$$D/ctx >/dev/null; \
