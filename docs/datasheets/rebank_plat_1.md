@@ -67,9 +67,9 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| D | input (data) | 1.95 / 1.95 | 2.03 / 2.02 | 1.86 / 1.87 | 2.00 / 2.01 | 1.94 / 1.96 | 1.94 / 1.94 |
-| P | input (clock) | 1.32 / 1.31 | 1.30 / 1.29 | 1.34 / 1.33 | 1.31 / 1.29 | 1.29 / 1.31 | 1.35 / 1.32 |
-| PB | input | 1.61 / 1.53 | 1.61 / 1.52 | 1.63 / 1.56 | 1.58 / 1.56 | 1.62 / 1.51 | 1.61 / 1.58 |
+| D | input (data) | 1.50 / 1.50 | 1.60 / 1.60 | 1.42 / 1.44 | 1.56 / 1.58 | 1.50 / 1.52 | 1.50 / 1.51 |
+| P | input (clock) | 1.27 / 1.26 | 1.25 / 1.25 | 1.30 / 1.28 | 1.25 / 1.23 | 1.26 / 1.26 | 1.29 / 1.27 |
+| PB | input | 1.56 / 1.48 | 1.55 / 1.46 | 1.57 / 1.51 | 1.53 / 1.48 | 1.56 / 1.47 | 1.56 / 1.50 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -84,47 +84,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 156.0 | 157.0 | 70.3 | 38.3 | 10.88 | 16.57 |
-| tt | D -> Q (positive unate) | 160 | 1297.0 | 662.3 | 1692.0 | 687.2 | 261.60 | -233.90 |
-| tt | rise P -> Q (non unate) | 5 | 169.4 | 166.1 | 70.4 | 38.6 | 13.61 | 14.45 |
-| tt | rise P -> Q (non unate) | 160 | 1310.0 | 672.7 | 1692.0 | 687.2 | 264.30 | -236.30 |
-| ss | D -> Q (positive unate) | 5 | 226.0 | 234.8 | 95.7 | 58.6 | 8.60 | 13.66 |
-| ss | D -> Q (positive unate) | 160 | 1739.0 | 1023.0 | 2234.0 | 1092.0 | 207.30 | -184.40 |
-| ss | rise P -> Q (non unate) | 5 | 240.9 | 248.3 | 95.9 | 59.2 | 10.96 | 11.80 |
-| ss | rise P -> Q (non unate) | 160 | 1754.0 | 1037.0 | 2234.0 | 1091.0 | 209.70 | -186.30 |
-| ff | D -> Q (positive unate) | 5 | 121.3 | 120.6 | 61.7 | 29.3 | 12.68 | 18.74 |
-| ff | D -> Q (positive unate) | 160 | 1148.0 | 479.9 | 1521.0 | 483.9 | 307.90 | -275.40 |
-| ff | rise P -> Q (non unate) | 5 | 135.4 | 125.8 | 61.7 | 29.7 | 15.73 | 16.29 |
-| ff | rise P -> Q (non unate) | 160 | 1162.0 | 485.5 | 1521.0 | 483.9 | 311.00 | -277.90 |
-| ssn40 | D -> Q (positive unate) | 5 | 268.8 | 261.2 | 127.6 | 51.5 | 8.67 | 12.87 |
-| ssn40 | D -> Q (positive unate) | 160 | 2441.0 | 896.3 | 3077.0 | 849.6 | 207.20 | -185.30 |
-| ssn40 | rise P -> Q (non unate) | 5 | 286.5 | 271.8 | 127.7 | 52.1 | 10.89 | 11.26 |
-| ssn40 | rise P -> Q (non unate) | 160 | 2459.0 | 907.6 | 3077.0 | 849.7 | 209.40 | -187.00 |
-| fs | D -> Q (positive unate) | 5 | 151.1 | 156.9 | 60.5 | 39.9 | 11.24 | 16.56 |
-| fs | D -> Q (positive unate) | 160 | 1101.0 | 721.9 | 1426.0 | 770.9 | 262.60 | -234.00 |
-| fs | rise P -> Q (non unate) | 5 | 163.0 | 168.0 | 60.6 | 40.3 | 14.01 | 14.36 |
-| fs | rise P -> Q (non unate) | 160 | 1113.0 | 733.6 | 1426.0 | 770.4 | 265.30 | -236.20 |
-| sf | D -> Q (positive unate) | 5 | 161.1 | 158.6 | 82.9 | 37.9 | 10.50 | 16.64 |
-| sf | D -> Q (positive unate) | 160 | 1535.0 | 618.4 | 2020.0 | 619.2 | 262.20 | -234.10 |
-| sf | rise P -> Q (non unate) | 5 | 176.4 | 165.0 | 83.0 | 38.3 | 13.29 | 14.42 |
-| sf | rise P -> Q (non unate) | 160 | 1550.0 | 624.9 | 2020.0 | 619.1 | 265.10 | -236.30 |
+| tt | D -> Q (positive unate) | 5 | 163.4 | 164.8 | 73.0 | 40.2 | 12.34 | 17.38 |
+| tt | D -> Q (positive unate) | 160 | 1305.0 | 670.7 | 1694.0 | 688.7 | 263.10 | -232.80 |
+| tt | rise P -> Q (non unate) | 5 | 176.6 | 173.5 | 73.0 | 40.4 | 15.69 | 15.35 |
+| tt | rise P -> Q (non unate) | 160 | 1318.0 | 680.7 | 1694.0 | 688.6 | 266.60 | -235.10 |
+| ss | D -> Q (positive unate) | 5 | 237.1 | 246.9 | 99.2 | 61.4 | 9.83 | 14.41 |
+| ss | D -> Q (positive unate) | 160 | 1751.0 | 1036.0 | 2238.0 | 1094.0 | 208.70 | -183.60 |
+| ss | rise P -> Q (non unate) | 5 | 251.8 | 259.9 | 99.4 | 61.8 | 12.67 | 12.59 |
+| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1049.0 | 2238.0 | 1094.0 | 211.50 | -185.40 |
+| ff | D -> Q (positive unate) | 5 | 127.1 | 126.3 | 63.9 | 30.9 | 14.45 | 19.70 |
+| ff | D -> Q (positive unate) | 160 | 1154.0 | 486.2 | 1523.0 | 484.9 | 309.90 | -274.30 |
+| ff | rise P -> Q (non unate) | 5 | 140.9 | 131.5 | 64.0 | 31.1 | 18.25 | 17.52 |
+| ff | rise P -> Q (non unate) | 160 | 1168.0 | 491.7 | 1523.0 | 484.9 | 313.50 | -276.50 |
+| ssn40 | D -> Q (positive unate) | 5 | 282.4 | 275.3 | 132.3 | 54.4 | 9.87 | 13.57 |
+| ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 911.3 | 3082.0 | 852.1 | 208.50 | -184.60 |
+| ssn40 | rise P -> Q (non unate) | 5 | 300.0 | 285.2 | 132.2 | 54.8 | 12.49 | 12.09 |
+| ssn40 | rise P -> Q (non unate) | 160 | 2473.0 | 921.9 | 3082.0 | 851.9 | 211.10 | -186.20 |
+| fs | D -> Q (positive unate) | 5 | 158.1 | 164.5 | 62.6 | 41.9 | 12.87 | 17.34 |
+| fs | D -> Q (positive unate) | 160 | 1109.0 | 730.1 | 1428.0 | 772.4 | 264.30 | -233.00 |
+| fs | rise P -> Q (non unate) | 5 | 169.9 | 175.4 | 62.8 | 42.2 | 16.27 | 15.42 |
+| fs | rise P -> Q (non unate) | 160 | 1120.0 | 741.5 | 1428.0 | 772.2 | 267.70 | -235.10 |
+| sf | D -> Q (positive unate) | 5 | 168.9 | 166.6 | 85.9 | 39.9 | 11.86 | 17.53 |
+| sf | D -> Q (positive unate) | 160 | 1543.0 | 627.1 | 2023.0 | 620.5 | 263.90 | -233.20 |
+| sf | rise P -> Q (non unate) | 5 | 184.0 | 172.7 | 85.9 | 40.1 | 15.35 | 15.44 |
+| sf | rise P -> Q (non unate) | 160 | 1558.0 | 633.3 | 2023.0 | 620.3 | 267.30 | -235.20 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | D | -2.19 | 3.68 |
-| tt | P | 0.08 | 1.14 |
-| ss | D | -2.02 | 3.00 |
-| ss | P | 0.03 | 0.96 |
-| ff | D | -2.44 | 4.10 |
-| ff | P | 0.07 | 1.42 |
-| ssn40 | D | -1.84 | 2.92 |
-| ssn40 | P | 0.08 | 0.64 |
-| fs | D | -2.06 | 3.49 |
-| fs | P | 0.03 | 1.25 |
-| sf | D | -2.49 | 3.77 |
-| sf | P | 0.09 | 1.09 |
+| tt | D | -1.65 | 2.89 |
+| tt | P | 0.46 | 0.71 |
+| ss | D | -1.41 | 2.40 |
+| ss | P | 0.38 | 0.62 |
+| ff | D | -1.72 | 3.23 |
+| ff | P | 0.48 | 0.71 |
+| ssn40 | D | -1.40 | 2.34 |
+| ssn40 | P | 0.45 | 0.29 |
+| fs | D | -1.59 | 2.75 |
+| fs | P | 0.46 | 0.81 |
+| sf | D | -1.68 | 2.92 |
+| sf | P | 0.48 | 0.58 |
 
 ## Timing checks
 
@@ -132,28 +132,28 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | D hold falling (P) | -43.4 | -37.0 |
-| tt | D setup falling (P) | 63.9 | 76.4 |
-| tt | P min pulse width (P) | 68.8 | - |
-| ss | D hold falling (P) | -70.3 | -58.8 |
-| ss | D setup falling (P) | 97.5 | 124.8 |
-| ss | P min pulse width (P) | 103.0 | - |
-| ff | D hold falling (P) | -37.0 | -24.2 |
-| ff | D setup falling (P) | 46.2 | 53.5 |
-| ff | P min pulse width (P) | 50.8 | - |
-| ssn40 | D hold falling (P) | -81.8 | -58.8 |
-| ssn40 | D setup falling (P) | 114.7 | 157.9 |
-| ssn40 | P min pulse width (P) | 121.6 | - |
-| fs | D hold falling (P) | -43.4 | -37.0 |
-| fs | D setup falling (P) | 65.4 | 74.5 |
-| fs | P min pulse width (P) | 69.8 | - |
-| sf | D hold falling (P) | -49.8 | -30.6 |
-| sf | D setup falling (P) | 61.6 | 79.4 |
-| sf | P min pulse width (P) | 67.0 | - |
+| tt | D hold falling (P) | -49.8 | -43.4 |
+| tt | D setup falling (P) | 65.3 | 80.2 |
+| tt | P min pulse width (P) | 70.5 | - |
+| ss | D hold falling (P) | -70.3 | -70.3 |
+| ss | D setup falling (P) | 98.9 | 131.3 |
+| ss | P min pulse width (P) | 105.7 | - |
+| ff | D hold falling (P) | -37.0 | -30.6 |
+| ff | D setup falling (P) | 47.8 | 55.3 |
+| ff | P min pulse width (P) | 52.1 | - |
+| ssn40 | D hold falling (P) | -81.8 | -70.3 |
+| ssn40 | D setup falling (P) | 116.2 | 168.1 |
+| ssn40 | P min pulse width (P) | 123.7 | - |
+| fs | D hold falling (P) | -43.4 | -43.4 |
+| fs | D setup falling (P) | 67.7 | 79.2 |
+| fs | P min pulse width (P) | 71.9 | - |
+| sf | D hold falling (P) | -49.8 | -37.0 |
+| sf | D setup falling (P) | 63.2 | 81.5 |
+| sf | P min pulse width (P) | 68.4 | - |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.005556, ss 0.09492, ff 0.01748, ssn40 0.0008603, fs 0.006012, sf 0.007709.
+Mean over the stable states (nW): tt 0.005588, ss 0.09492, ff 0.01746, ssn40 0.0008595, fs 0.006013, sf 0.00773.
 
 ## Against sky130_fd_sc_hd__dlxtp_1
 
@@ -163,9 +163,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.95 | 169.4 | 70.4 | 27.75 | 0.005556 |
+| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.52 | 176.6 | 73.0 | 30.38 | 0.005588 |
 | tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.79 | 0.009116 |
-| ss | rebank_plat_1 | 10 | 12.51 | 10 | 2.02 | 248.3 | 95.9 | 22.50 | 0.09492 |
+| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 259.9 | 99.4 | 24.75 | 0.09492 |
 | ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 556.9 | 95.9 | 45.64 | 0.1198 |
 
 ## Notes

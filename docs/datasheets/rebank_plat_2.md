@@ -67,9 +67,9 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| D | input (data) | 1.64 / 1.64 | 1.71 / 1.71 | 1.55 / 1.56 | 1.70 / 1.71 | 1.65 / 1.63 | 1.64 / 1.64 |
-| P | input (clock) | 1.45 / 1.44 | 1.43 / 1.42 | 1.46 / 1.46 | 1.42 / 1.42 | 1.42 / 1.43 | 1.47 / 1.45 |
-| PB | input | 1.50 / 1.43 | 1.49 / 1.39 | 1.51 / 1.43 | 1.47 / 1.42 | 1.50 / 1.39 | 1.50 / 1.44 |
+| D | input (data) | 2.05 / 2.04 | 2.11 / 2.14 | 1.96 / 1.97 | 2.10 / 2.11 | 2.03 / 2.05 | 2.03 / 2.04 |
+| P | input (clock) | 1.33 / 1.33 | 1.30 / 1.30 | 1.34 / 1.34 | 1.31 / 1.29 | 1.30 / 1.32 | 1.35 / 1.33 |
+| PB | input | 1.60 / 1.53 | 1.58 / 1.49 | 1.60 / 1.53 | 1.57 / 1.52 | 1.60 / 1.49 | 1.59 / 1.55 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -84,47 +84,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 146.9 | 167.1 | 43.0 | 32.2 | 16.42 | 23.32 |
-| tt | D -> Q (positive unate) | 320 | 1308.0 | 692.8 | 1689.0 | 687.3 | 528.40 | -485.70 |
-| tt | rise P -> Q (non unate) | 5 | 159.9 | 175.6 | 43.1 | 32.9 | 18.74 | 21.28 |
-| tt | rise P -> Q (non unate) | 320 | 1321.0 | 701.7 | 1689.0 | 687.3 | 530.70 | -487.60 |
-| ss | D -> Q (positive unate) | 5 | 216.2 | 247.5 | 60.4 | 47.1 | 13.02 | 18.93 |
-| ss | D -> Q (positive unate) | 320 | 1757.0 | 1063.0 | 2230.0 | 1092.0 | 417.50 | -383.10 |
-| ss | rise P -> Q (non unate) | 5 | 230.6 | 260.0 | 60.5 | 47.9 | 15.05 | 17.10 |
-| ss | rise P -> Q (non unate) | 320 | 1771.0 | 1076.0 | 2230.0 | 1091.0 | 419.50 | -384.90 |
-| ff | D -> Q (positive unate) | 5 | 111.4 | 130.0 | 36.6 | 26.4 | 19.18 | 26.61 |
-| ff | D -> Q (positive unate) | 320 | 1155.0 | 505.4 | 1519.0 | 484.5 | 620.30 | -570.60 |
-| ff | rise P -> Q (non unate) | 5 | 124.9 | 134.9 | 36.7 | 27.1 | 21.65 | 24.42 |
-| ff | rise P -> Q (non unate) | 320 | 1169.0 | 510.7 | 1519.0 | 484.5 | 622.80 | -572.80 |
-| ssn40 | D -> Q (positive unate) | 5 | 244.1 | 286.8 | 74.8 | 45.7 | 12.85 | 17.98 |
-| ssn40 | D -> Q (positive unate) | 320 | 2453.0 | 949.5 | 3071.0 | 850.9 | 417.10 | -384.50 |
-| ssn40 | rise P -> Q (non unate) | 5 | 261.3 | 296.8 | 75.0 | 46.8 | 14.65 | 16.49 |
-| ssn40 | rise P -> Q (non unate) | 320 | 2470.0 | 960.3 | 3071.0 | 851.1 | 418.90 | -386.00 |
-| fs | D -> Q (positive unate) | 5 | 146.1 | 164.5 | 38.4 | 31.9 | 17.12 | 23.04 |
-| fs | D -> Q (positive unate) | 320 | 1114.0 | 748.0 | 1423.0 | 770.9 | 529.00 | -485.50 |
-| fs | rise P -> Q (non unate) | 5 | 157.6 | 175.0 | 38.6 | 32.4 | 19.38 | 21.07 |
-| fs | rise P -> Q (non unate) | 320 | 1125.0 | 759.0 | 1423.0 | 770.9 | 531.20 | -487.50 |
-| sf | D -> Q (positive unate) | 5 | 147.5 | 170.8 | 49.3 | 33.9 | 15.76 | 23.46 |
-| sf | D -> Q (positive unate) | 320 | 1545.0 | 651.7 | 2017.0 | 619.8 | 527.90 | -485.60 |
-| sf | rise P -> Q (non unate) | 5 | 162.3 | 176.9 | 49.4 | 34.7 | 18.08 | 21.43 |
-| sf | rise P -> Q (non unate) | 320 | 1560.0 | 658.1 | 2017.0 | 619.7 | 530.20 | -487.60 |
+| tt | D -> Q (positive unate) | 5 | 144.8 | 164.3 | 42.6 | 31.7 | 16.97 | 21.84 |
+| tt | D -> Q (positive unate) | 320 | 1306.0 | 689.2 | 1688.0 | 687.4 | 529.10 | -487.10 |
+| tt | rise P -> Q (non unate) | 5 | 157.7 | 172.4 | 42.8 | 32.1 | 21.12 | 19.21 |
+| tt | rise P -> Q (non unate) | 320 | 1318.0 | 697.4 | 1688.0 | 687.2 | 533.10 | -489.80 |
+| ss | D -> Q (positive unate) | 5 | 212.8 | 243.2 | 59.8 | 46.4 | 13.55 | 17.70 |
+| ss | D -> Q (positive unate) | 320 | 1753.0 | 1058.0 | 2230.0 | 1091.0 | 418.00 | -384.30 |
+| ss | rise P -> Q (non unate) | 5 | 227.2 | 255.5 | 60.1 | 46.9 | 16.94 | 15.47 |
+| ss | rise P -> Q (non unate) | 320 | 1768.0 | 1070.0 | 2230.0 | 1091.0 | 421.40 | -386.50 |
+| ff | D -> Q (positive unate) | 5 | 109.8 | 127.8 | 36.5 | 26.0 | 19.91 | 24.93 |
+| ff | D -> Q (positive unate) | 320 | 1154.0 | 502.5 | 1518.0 | 484.5 | 621.00 | -572.30 |
+| ff | rise P -> Q (non unate) | 5 | 123.4 | 132.4 | 36.5 | 26.3 | 24.43 | 21.97 |
+| ff | rise P -> Q (non unate) | 320 | 1168.0 | 507.2 | 1518.0 | 484.4 | 625.60 | -575.20 |
+| ssn40 | D -> Q (positive unate) | 5 | 240.5 | 281.2 | 74.4 | 45.0 | 13.38 | 16.73 |
+| ssn40 | D -> Q (positive unate) | 320 | 2450.0 | 942.6 | 3071.0 | 850.8 | 417.60 | -385.70 |
+| ssn40 | rise P -> Q (non unate) | 5 | 257.6 | 290.6 | 74.7 | 45.5 | 16.45 | 14.79 |
+| ssn40 | rise P -> Q (non unate) | 320 | 2467.0 | 952.2 | 3071.0 | 851.0 | 420.70 | -387.60 |
+| fs | D -> Q (positive unate) | 5 | 143.9 | 161.8 | 38.1 | 31.4 | 17.76 | 21.56 |
+| fs | D -> Q (positive unate) | 320 | 1111.0 | 744.7 | 1423.0 | 770.8 | 529.60 | -487.00 |
+| fs | rise P -> Q (non unate) | 5 | 155.4 | 172.1 | 38.1 | 31.8 | 21.82 | 19.05 |
+| fs | rise P -> Q (non unate) | 320 | 1123.0 | 755.2 | 1423.0 | 770.8 | 533.60 | -489.60 |
+| sf | D -> Q (positive unate) | 5 | 145.4 | 168.0 | 49.0 | 33.2 | 16.37 | 21.93 |
+| sf | D -> Q (positive unate) | 320 | 1543.0 | 647.8 | 2016.0 | 619.6 | 528.60 | -487.10 |
+| sf | rise P -> Q (non unate) | 5 | 160.1 | 173.4 | 49.1 | 33.6 | 20.40 | 19.31 |
+| sf | rise P -> Q (non unate) | 320 | 1558.0 | 653.3 | 2016.0 | 619.6 | 532.60 | -489.80 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | D | -1.92 | 3.12 |
-| tt | P | -0.27 | 1.44 |
-| ss | D | -1.63 | 2.61 |
-| ss | P | -0.25 | 1.19 |
-| ff | D | -2.18 | 3.45 |
-| ff | P | -0.34 | 1.73 |
-| ssn40 | D | -1.69 | 2.50 |
-| ssn40 | P | -0.19 | 0.91 |
-| fs | D | -1.84 | 2.93 |
-| fs | P | -0.35 | 1.61 |
-| sf | D | -2.17 | 3.21 |
-| sf | P | -0.27 | 1.44 |
+| tt | D | -2.17 | 3.60 |
+| tt | P | 0.52 | 0.61 |
+| ss | D | -1.79 | 3.01 |
+| ss | P | 0.39 | 0.55 |
+| ff | D | -2.22 | 4.06 |
+| ff | P | 0.55 | 0.75 |
+| ssn40 | D | -1.89 | 2.93 |
+| ssn40 | P | 0.45 | 0.24 |
+| fs | D | -2.11 | 3.51 |
+| fs | P | 0.43 | 0.79 |
+| sf | D | -2.28 | 3.87 |
+| sf | P | 0.54 | 0.53 |
 
 ## Timing checks
 
@@ -132,28 +132,28 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | D hold falling (P) | -49.8 | -37.0 |
-| tt | D setup falling (P) | 70.3 | 96.2 |
-| tt | P min pulse width (P) | 75.6 | - |
-| ss | D hold falling (P) | -70.3 | -58.8 |
-| ss | D setup falling (P) | 107.7 | 149.9 |
-| ss | P min pulse width (P) | 113.9 | - |
-| ff | D hold falling (P) | -37.0 | -24.2 |
-| ff | D setup falling (P) | 51.1 | 69.8 |
-| ff | P min pulse width (P) | 56.1 | - |
-| ssn40 | D hold falling (P) | -93.3 | -58.8 |
-| ssn40 | D setup falling (P) | 123.0 | 197.7 |
-| ssn40 | P min pulse width (P) | 130.1 | - |
-| fs | D hold falling (P) | -49.8 | -43.4 |
-| fs | D setup falling (P) | 72.5 | 90.2 |
-| fs | P min pulse width (P) | 77.0 | - |
+| tt | D hold falling (P) | -43.4 | -43.4 |
+| tt | D setup falling (P) | 66.2 | 92.5 |
+| tt | P min pulse width (P) | 72.4 | - |
+| ss | D hold falling (P) | -70.3 | -70.3 |
+| ss | D setup falling (P) | 100.8 | 146.9 |
+| ss | P min pulse width (P) | 108.3 | - |
+| ff | D hold falling (P) | -37.0 | -30.6 |
+| ff | D setup falling (P) | 48.6 | 65.7 |
+| ff | P min pulse width (P) | 53.5 | - |
+| ssn40 | D hold falling (P) | -81.8 | -70.3 |
+| ssn40 | D setup falling (P) | 113.4 | 191.4 |
+| ssn40 | P min pulse width (P) | 121.7 | - |
+| fs | D hold falling (P) | -43.4 | -49.8 |
+| fs | D setup falling (P) | 68.2 | 88.9 |
+| fs | P min pulse width (P) | 74.5 | - |
 | sf | D hold falling (P) | -49.8 | -37.0 |
-| sf | D setup falling (P) | 68.5 | 100.0 |
-| sf | P min pulse width (P) | 73.6 | - |
+| sf | D setup falling (P) | 64.3 | 95.3 |
+| sf | P min pulse width (P) | 69.8 | - |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.007001, ss 0.09651, ff 0.02221, ssn40 0.001072, fs 0.00749, sf 0.009886.
+Mean over the stable states (nW): tt 0.007072, ss 0.09651, ff 0.02219, ssn40 0.001068, fs 0.007527, sf 0.01006.
 
 ## Against sky130_fd_sc_hd__dlxtp_1
 
@@ -163,9 +163,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_2 | 11 | 13.76 | 12 | 1.64 | 175.6 | 43.1 | 39.88 | 0.007001 |
+| tt | rebank_plat_2 | 11 | 13.76 | 12 | 2.04 | 172.4 | 42.8 | 39.57 | 0.007072 |
 | tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.79 | 0.009116 |
-| ss | rebank_plat_2 | 11 | 13.76 | 12 | 1.71 | 260.0 | 60.5 | 32.05 | 0.09651 |
+| ss | rebank_plat_2 | 11 | 13.76 | 12 | 2.12 | 255.5 | 60.1 | 31.83 | 0.09651 |
 | ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 556.9 | 95.9 | 45.64 | 0.1198 |
 
 ## Notes
