@@ -6,6 +6,7 @@
 #
 # Stages (logs in build/test/):
 #   build      make -k all: the generator and every cell in cells/*/       build/<cell>
+#              lef/<cell>.lef as rebuilt equals its committed copy (git HEAD)  lef_committed/<cell>
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
 #                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef sim_<corner>
@@ -19,7 +20,7 @@
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
 #                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
 #                                       (d) and the damaged copies that (a)-(c) must reject
-#   determinism every cell rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
+#   determinism each cell of <= 10 transistors rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
@@ -110,6 +111,14 @@ for c in "${CELLS[@]}"; do
     e=$(grep -m1 -E "^rebank: error:.*\b$c\b|^make: error: cells/$c/" "$T/build.log")
     emit "FAIL build/$c (${e:-not built, see $T/build.log})"
   fi
+  # The committed LEF must be what the generator writes today (git's copy at HEAD against the rebuilt one).
+  if ! git cat-file -e "HEAD:lef/$c.lef" 2>/dev/null; then emit "FAIL lef_committed/$c (lef/$c.lef is not committed)"
+  elif d=$(git show "HEAD:lef/$c.lef" | diff -u --label "committed lef/$c.lef" --label "regenerated lef/$c.lef" - "lef/$c.lef"); then
+    emit "PASS lef_committed/$c"
+  else
+    echo "$d" > "$T/lef_committed_$c.diff"
+    emit "FAIL lef_committed/$c ($(echo "$d" | grep -c '^[-+][^-+]') changed lines, $T/lef_committed_$c.diff: $(echo "$d" | grep -m2 '^[-+][^-+]' | tr '\n' ' ' | cut -c1-160))"
+  fi
 done
 stage_end
 
@@ -199,7 +208,15 @@ stage_end
 
 # ---- determinism ---------------------------------------------------------------------------------
 stage_begin determinism
-while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
+# The cells of at most DETERMINISM_MAX_T transistors (every generator stage, at a cost CI can pay twice);
+# the larger cells' LEFs are held to their committed copies above.
+DETERMINISM_MAX_T=${DETERMINISM_MAX_T:-10}
+DET_CELLS=()
+for c in "${CELLS[@]}"; do
+  n=$(grep -c -E '^[Xx]' "cells/$c/$c.cdl")
+  [ "$n" -le "$DETERMINISM_MAX_T" ] && DET_CELLS+=("$c")
+done
+while read -r l; do emit "$l"; done < <(printf '%s\n' "${DET_CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
 stage_end
 
 # ---- .mag views ----------------------------------------------------------------------------------

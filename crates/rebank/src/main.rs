@@ -98,73 +98,88 @@ fn build(a: &Args) -> Result<(), String> {
         None => (bound, max_sites.unwrap_or(bound + 8)),
     };
     for sites in lower..=upper {
-        eprintln!("rebank: {}: trying {} sites", a.cell, sites);
-        let mut pm = place::PlaceModel::new(Z3::smt(), &nl, sites);
-        // Placements at this width whose every gate has a legal poly contact and every pin an
-        // access node, in the order the model yields them (cheapest first).
-        let mut found = Vec::new();
-        for _ in 0..DRAWS_PER_WIDTH {
-            if found.len() == PLACEMENTS_PER_WIDTH {
-                break;
-            }
-            let Some(p) = pm.next(&nl, PLACE_RLIMIT) else { break };
-            place::verify(&nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
-            let f = layout::frontend(&nl, &p)?;
-            match route::Router::new(&nl, &f).drawable() {
-                Ok(()) => found.push((p, f)),
-                Err(why) if std::env::var_os("REBANK_DEBUG").is_some() => eprintln!("  skipped: {why}"),
-                Err(_) => {}
-            }
-        }
-        // The cheapest first.
-        found.sort_by_key(|(p, _)| p.cost);
-        found.truncate(PLACEMENTS_PER_WIDTH);
-        for (attempt, (p, f)) in found.into_iter().enumerate() {
-            if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
-            }
-            let tr = Instant::now();
-            let router = route::Router::new(&nl, &f);
-            let Some(r) = router.solve(Z3::new()) else {
-                eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", a.cell, attempt + 1, sites, tr.elapsed().as_secs_f64());
-                continue;
-            };
-            let cell = layout::assemble(&nl, &f, &r);
-            let mut errs = check::geometry(&cell);
-            errs.extend(check::connectivity(&nl, &cell));
-            if !errs.is_empty() {
-                if std::env::var_os("REBANK_DEBUG").is_some() {
-                    eprintln!("{:?}", r);
-                    for (&si, &ci) in &r.pads {
-                        eprintln!("pad seg {} {}: li {:?} poly {:?}", si, f.segments[si].net, f.candidates[ci].li, f.candidates[ci].poly);
-                    }
-                    for c in &f.contacts {
-                        eprintln!("contact {}: {:?}", c.net, c.li);
-                    }
-                }
-                return Err(format!("internal: {} failed the Rust re-check:\n  {}", a.cell, errs.join("\n  ")));
-            }
-            let secs = t0.elapsed().as_secs_f64();
-            gds::write(&cell, &a.build.join("gds").join(format!("{}.gds", a.cell)))?;
-            mag::write(&nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
-            lef::write(&nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
-            let stats = format!(
-                "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_segments={}\nplacement_cost={}\nsolver_s={:.2}\n",
-                a.cell,
-                cell.sites,
-                geom::um(cell.width),
-                (cell.width * rules::template::HEIGHT) as f64 / 1e6,
-                nl.devices.len(),
-                f.segments.len(),
-                p.cost,
-                secs
-            );
-            io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;
-            eprintln!("rebank: {}: {} sites, {} transistors, {:.1} s", a.cell, cell.sites, nl.devices.len(), secs);
+        // Each width in a thread of its own, so in a z3 context of its own: the answer at a width
+        // never depends on the widths tried before it (a width fixed by `sites` repeats the search).
+        // (The main thread's stack size: z3 recurses deeply on large models.)
+        let done = std::thread::scope(|s| {
+            let width = std::thread::Builder::new().stack_size(64 << 20).spawn_scoped(s, || try_width(a, &nl, sites, t0));
+            width.map_err(|e| format!("internal: cannot start a solver thread: {e}"))?.join().map_err(|_| "internal: a solver thread panicked".to_string())?
+        })?;
+        if done {
             return Ok(());
         }
     }
     Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", cdl.display(), a.cell, upper))
+}
+
+/// Place and route `nl` at `sites` and write its views; false if no placement tried routes.
+fn try_width(a: &Args, nl: &netlist::Netlist, sites: usize, t0: Instant) -> Result<bool, String> {
+    eprintln!("rebank: {}: trying {} sites", a.cell, sites);
+    let mut pm = place::PlaceModel::new(Z3::smt(), nl, sites);
+    // Placements at this width whose every gate has a legal poly contact and every pin an
+    // access node, in the order the model yields them (cheapest first).
+    let mut found = Vec::new();
+    for _ in 0..DRAWS_PER_WIDTH {
+        if found.len() == PLACEMENTS_PER_WIDTH {
+            break;
+        }
+        let Some(p) = pm.next(nl, PLACE_RLIMIT) else { break };
+        place::verify(nl, &p).map_err(|e| format!("internal: solver placement failed its re-check: {e}"))?;
+        let f = layout::frontend(nl, &p)?;
+        match route::Router::new(nl, &f).drawable() {
+            Ok(()) => found.push((p, f)),
+            Err(why) if std::env::var_os("REBANK_DEBUG").is_some() => eprintln!("  skipped: {why}"),
+            Err(_) => {}
+        }
+    }
+    // The cheapest first.
+    found.sort_by_key(|(p, _)| p.cost);
+    found.truncate(PLACEMENTS_PER_WIDTH);
+    for (attempt, (p, f)) in found.into_iter().enumerate() {
+        if std::env::var_os("REBANK_DEBUG").is_some() {
+            eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
+        }
+        let tr = Instant::now();
+        let router = route::Router::new(nl, &f);
+        let Some(r) = router.solve(Z3::new()) else {
+            eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", a.cell, attempt + 1, sites, tr.elapsed().as_secs_f64());
+            continue;
+        };
+        let cell = layout::assemble(nl, &f, &r);
+        let mut errs = check::geometry(&cell);
+        errs.extend(check::connectivity(nl, &cell));
+        if !errs.is_empty() {
+            if std::env::var_os("REBANK_DEBUG").is_some() {
+                eprintln!("{:?}", r);
+                for (&si, &ci) in &r.pads {
+                    eprintln!("pad seg {} {}: li {:?} poly {:?}", si, f.segments[si].net, f.candidates[ci].li, f.candidates[ci].poly);
+                }
+                for c in &f.contacts {
+                    eprintln!("contact {}: {:?}", c.net, c.li);
+                }
+            }
+            return Err(format!("internal: {} failed the Rust re-check:\n  {}", a.cell, errs.join("\n  ")));
+        }
+        let secs = t0.elapsed().as_secs_f64();
+        gds::write(&cell, &a.build.join("gds").join(format!("{}.gds", a.cell)))?;
+        mag::write(nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
+        lef::write(nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
+        let stats = format!(
+            "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_segments={}\nplacement_cost={}\nsolver_s={:.2}\n",
+            a.cell,
+            cell.sites,
+            geom::um(cell.width),
+            (cell.width * rules::template::HEIGHT) as f64 / 1e6,
+            nl.devices.len(),
+            f.segments.len(),
+            p.cost,
+            secs
+        );
+        io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;
+        eprintln!("rebank: {}: {} sites, {} transistors, {:.1} s", a.cell, cell.sites, nl.devices.len(), secs);
+        return Ok(true);
+    }
+    Ok(false)
 }
 
 /// Placements drawn at one width, placements routed (the cheapest that can be drawn) before the
