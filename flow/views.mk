@@ -65,8 +65,10 @@ $(CHK)/%/datasheet.ok: build/datasheets/%.md build/png/%.png $$(wildcard docs/da
 $(CHK)/datasheets/set.ok: $(wildcard docs/datasheets/*) flow/datasheet.py
 	$(call run,python3 flow/datasheet.py set docs/datasheets $(VIEW_CELLS))
 
-$(CHK)/datasheets/selftest.ok: build/datasheets/$(firstword $(VIEW_CELLS)).md $(DS_CODE)
-	$(call run,python3 flow/datasheet.py selftest $(firstword $(VIEW_CELLS)) --corners "$(DS_CORNERS)" --lib-corners "$(DS_LIB_CORNERS)" \
+# The selftest's subject: the first cell without a margin section (it brings its own example margin JSON).
+DS_SELFTEST_CELL := $(firstword $(foreach c,$(VIEW_CELLS),$(if $(call spec_key,$(c),margin),,$(c))))
+$(CHK)/datasheets/selftest.ok: build/datasheets/$(DS_SELFTEST_CELL).md $(DS_CODE)
+	$(call run,python3 flow/datasheet.py selftest $(DS_SELFTEST_CELL) --corners "$(DS_CORNERS)" --lib-corners "$(DS_LIB_CORNERS)" \
 	  --peer-corners "$(DS_PEER_CORNERS)" --out build/datasheets/selftest)
 
 # ---- all cells in one abutment array ----------------------------------------------------------------

@@ -123,7 +123,7 @@ Mean over the stable states (nW): tt 0.005396, ss 0.1315, ff 0.01569, ssn40 0.00
 
 ## Margin (pulse)
 
-P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_1; rebank_dpgen_1 + rebank_plat_2).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
+P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_1).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
@@ -133,12 +133,6 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 | sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 91.2 | 325.5 | 4.57 |
 | fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 108.1 | 298.8 | 3.76 |
 | fs | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 173 | 442 | 3.55 |
-| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.4 | 97.8 | 319.6 | 4.27 |
-| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 480.6 | 127.7 | 352.9 | 3.76 |
-| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.1 | 82.8 | 270.3 | 4.26 |
-| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.5 | 91.1 | 325.4 | 4.57 |
-| fs | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 410.4 | 109 | 301.4 | 3.77 |
-| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 173 | 442 | 3.55 |
 
 ## Against sky130_fd_sc_hd__xnor2_1
 

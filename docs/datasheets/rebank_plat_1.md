@@ -155,6 +155,19 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 Mean over the stable states (nW): tt 0.005588, ss 0.09492, ff 0.01746, ssn40 0.0008595, fs 0.006013, sf 0.00773.
 
+## Margin (pulse)
+
+P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_1).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
+
+| corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
+|---|---|---|---|---|---|
+| tt | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.6 | 97.9 | 319.7 | 4.27 |
+| ss | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 485.9 | 121.5 | 364.4 | 4.00 |
+| ff | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.3 | 82.8 | 270.5 | 4.27 |
+| sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 91.2 | 325.5 | 4.57 |
+| fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 108.1 | 298.8 | 3.76 |
+| fs | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 173 | 442 | 3.55 |
+
 ## Against sky130_fd_sc_hd__dlxtp_1
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
