@@ -6,12 +6,17 @@
 * with the schematic estimate of flow/pulse.py) + 4 fF wire = 9.6 fF on P, 10.8 fF on PB.
 * The two pulses are measured with the same start (td=0.9n), as the first and the second pulse on P:
 * a missing pulse after either edge leaves pw_fall without a value (a failure), and a pulse that does
-* not end before the next edge fails the EXPECT samples.  The pulse widths themselves are judged against
+* not end before the next edge fails the EXPECT samples.  The samples at 1.45 ns and 4.5 ns require the pulse
+* itself (P high, PB low) after each edge, as in rebank_dpgen_1.sp (a model or layout without the pulse fails).
+* The pulse widths themselves are judged against
 * the latch by flow/pulse.py, not here.
 *@ INPUTS CLK
 *@ OUTPUTS P PB
 *@ EXPECT 0.95n P 0
 *@ EXPECT 0.95n PB 1
+*@ EXPECT 1.45n P 1
+*@ EXPECT 1.45n PB 0
+*@ EXPECT 4.5n P 1
 *@ EXPECT 3.95n P 0
 *@ EXPECT 3.95n PB 1
 *@ EXPECT 6.95n P 0

@@ -18,12 +18,21 @@ make -j$(nproc) test  # run all the tests; ends with "N passed, N failed"
 ## How a cell is made
 
 `rebank build <cell>` reads `cells/<cell>/<cell>.cdl` and `.spec` (`crates/rebank/src/netlist.rs`), places the
-transistors in two rows with a SAT model of column order, orientation and diffusion sharing (`place.rs`,
-narrowest width first, then fewest gate breaks, then least net span), draws diffusion, gates, contacts and the
-legal poly-contact candidates (`layout.rs`), routes li1/met1 on a 0.115 x 0.17 um grid (`route.rs`: maze-routed
-candidate trees per net, and a SAT model that picks one clash-free tree per net), re-checks the geometry and the
-connectivity in Rust against the rule table (`rules.rs`, `check.rs`), and only then writes GDS, .mag and LEF
-(`gds.rs`, `mag.rs`, `lef.rs`).  z3 is reached only through the solver shim (`solver.rs`).
+transistors in two rows with an SMT model over grid columns (`place.rs`: row order, orientation, diffusion sharing
+and nfet/pfet gate alignment as z3 integer/Boolean constraints; cost = gate segments, then net spans, tightened
+under a work budget), draws diffusion, gates, contacts and the legal poly-contact candidates (`layout.rs`), routes
+li1/met1 on a 0.115 x 0.17 um grid with one SAT model of all nets (`route.rs`: node nets, fillers, pads, vias, pin
+access, a path per terminal for connectivity, lazy cuts for li.6/m1.6 areas and met1 holes), re-checks the geometry
+and the connectivity in Rust against the rule table (`rules.rs`, `check.rs`), and only then writes GDS, .mag and
+LEF (`gds.rs`, `mag.rs`, `lef.rs`).  z3 is reached only through the solver shim (`solver.rs`), every model is
+re-checked in Rust, and every solver call has a counted work budget (z3 rlimit), so a run never depends on the
+machine's load.
+
+Without `sites` in its spec, the generator searches upward from a lower bound on the width (each width in a fresh
+z3 context, so the result at a width does not depend on the widths tried before).  The search is long for the
+larger cells (dpgen_2: about 40 minutes), so each cell's spec fixes the width the search found (`sites = N`) and
+`make` builds that width directly; `--set KEY=VALUE` overrides a spec parameter (e.g. `delay_l`, `sites`).
+`place_groups = A B / C D` keeps groups of devices left to right in both rows (a cell built from two known stages).
 
 ## What lands where
 
