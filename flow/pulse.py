@@ -35,9 +35,9 @@ models (about 8 s) are parsed twice per corner; corners run in parallel):
     complementary pulses with exactly the slews and skews measured in step 1, D from a drive-1 inverter; one
     must capture a 0 over a stored 1, the other a 1 over a stored 0 (and the wide write pulse before must
     have stored the opposite value).  All harnesses run in the same transients: first at the generator's own
-    pulse width, then 6 halvings of [0, pulse width] (of [pw, 4 pw] if the real pulse was missed), then once
+    pulse width, then 3 bisection steps on [0, pulse width] (of [pw, 4 pw] if the real pulse was missed), then once
     more at 1.25 x the result.  The minimum capture pulse is the narrowest width seen to capture (an upper
-    bound, within pw/64); missing the real pulse or failing at 1.25 x is a failure.
+    bound, within pw/8: the margin is a lower bound); missing the real pulse or failing at 1.25 x is a failure.
  3. Margin = pulse width - minimum capture pulse (ps), ratio = pulse width / minimum capture pulse; the point's
     line shows the worst over copies and edges.
 Exit 0 if every margin is positive and nothing was flagged (and every deck ran), 1 otherwise, 2 on bad input
@@ -75,7 +75,9 @@ FAST_CLK_SLEW = 50e-12
 T1, T2, T3 = 0.3e-9, 3.3e-9, 6.3e-9
 # capture harness timing (s): init write pulse, D change, test pulse start, settle time after the pulse
 TI, WI, TD, TP, SETTLE = 0.05e-9, 0.4e-9, 0.5e-9, 0.7e-9, 0.5e-9
-NBISECT = 6
+# bisection steps: the minimum capture pulse to within pw/8 (a conservative margin: its upper bound); each step is a
+# transient of every harness at 9 supply/temperature points, the bulk of the CI time of `make margin-check`
+NBISECT = 3
 TSTEP = 10e-12                  # transient step (also its largest internal step)
 SENT = -1.0                     # sentinel: a .meas that failed leaves this value
 running = set()                 # ngspice processes, killed on interrupt

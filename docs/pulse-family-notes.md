@@ -157,7 +157,7 @@ a runt (P < 90 % / PB > 10 % of Vdd), a pulse not over before the next edge, an 
 edge a harness of two latches (capture 0, capture 1) fed ideal pulses with the measured slews and skews, D from a
 drive-1 inverter; minimum capture pulse by bisection (6 halvings of [0, pw]: resolution pw/64, the reported
 value is the narrowest width seen to capture, so the ratios come out in steps of 64/k), checked again at
-1.25 x and at the real pulse width.  Margin = pw - cap.  Grid: tt ss ff sf fs x -40 27 125 C x 1.60 1.80 1.95 V.
+1.25 x and at the real pulse width.  Margin = pw - cap.  (These schematic runs used 6 steps; flow/pulse.py now takes 3, resolution pw/8, to fit CI.)  Grid: tt ss ff sf fs x -40 27 125 C x 1.60 1.80 1.95 V.
 
 ## Parasitic estimate (schematic runs)
 

@@ -20,7 +20,6 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 | cell | sites | area (um2) | CLK rise->Q | CLK fall->Q | setup / hold rise (ps) | setup / hold fall (ps) | E/edge idle | E/edge toggle | E/bit random | clock pin E/edge | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 291 | 414 | -115 / 641 | -258 / 812 | 70.9 | 94.8 | 83.5 | 29.3 | 0.0113 |
-| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 260 | 377 | -113 / 692 | -247 / 863 | 86.6 | 115.0 | 101.5 | 31.6 | 0.0155 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 4.8 | 0.0154 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 3.9 | 0.0154 |
 
@@ -46,7 +45,6 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 | cell | sites | area (um2) | CLK rise->Q | CLK fall->Q | setup / hold rise (ps) | setup / hold fall (ps) | E/edge idle | E/edge toggle | E/bit random | clock pin E/edge | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 452 | 610 | -193 / 1095 | -377 / 1306 | 56.7 | 76.0 | 66.9 | 29.2 | 0.237 |
-| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 407 | 553 | -196 / 1201 | -362 / 1397 | 68.8 | 91.6 | 80.8 | 25.6 | 0.236 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.8 | 47.4 | 3.2 | 0.149 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.7 | 47.3 | 2.9 | 0.149 |
 
@@ -63,17 +61,13 @@ are ideal complementary drivers here: the generator's energy is not included (it
 
 ## Pulse margin (flow/pulse.py on the extracted netlists, `make margin-check`)
 
-- rebank_dpgen_1 + rebank_plat_1: PASS points=45 rows=360 failing=0 min_margin=270ps min_ratio=3.56
-  - WORST ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=353ps cap=83ps margin=270ps ratio=4.27
-  - LOWEST-RATIO fs -40C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=615ps cap=173ps margin=442ps ratio=3.56
-- rebank_dpgen_2 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=313ps min_ratio=3.76
-  - WORST ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=393ps cap=80ps margin=313ps ratio=4.92
-  - LOWEST-RATIO fs -40C 1.60V rated-load CLK rise edge (CLK slew 200 ps): pw=659ps cap=175ps margin=484ps ratio=3.76
+- rebank_dpgen_1 + rebank_plat_1: PASS points=45 rows=360 failing=0 min_margin=254ps min_ratio=2.67
+  - WORST fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67
+  - LOWEST-RATIO fs -40C 1.80V rated-load CLK rise edge (CLK slew 200 ps): pw=483ps cap=181ps margin=302ps ratio=2.67
 
 ## Where the goals stand
 
 - rebank_detff_1 area < 20.02 um2 (dfxtp_1): **not met / not built**: the cell is not generated yet (docs/pulse-family-notes.md: its nfet row needs at least 17 sites in today's placement model, the goal is 15).
 - rebank_plat_1 area 12.51 um2 (10 sites) against < 15.01 um2 (dlxtp_1, 12 sites): met.
 - CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 610 ps against dfxtp_1's 531 ps: ratio 1.15, goal <= 1.2: met.
-- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 553 ps against dfxtp_1's 531 ps: ratio 1.04, goal <= 1.2: met.
-- Smallest pulse margin: 270 ps (rebank_dpgen_1 + rebank_plat_1; ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=353ps cap=83ps margin=270ps ratio=4.27).
+- Smallest pulse margin: 254 ps (rebank_dpgen_1 + rebank_plat_1; fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67).

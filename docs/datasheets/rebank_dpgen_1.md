@@ -127,12 +127,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.6 | 97.9 | 319.7 | 4.27 |
-| ss | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 485.9 | 121.5 | 364.4 | 4.00 |
-| ff | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.3 | 82.8 | 270.5 | 4.27 |
-| sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 91.2 | 325.5 | 4.57 |
-| fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 108.1 | 298.8 | 3.76 |
-| fs | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 173 | 442 | 3.55 |
+| tt | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.6 | 104.4 | 313.2 | 4.00 |
+| ss | with rebank_plat_1; -40 C 1.80 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 568.8 | 213.3 | 355.5 | 2.67 |
+| ff | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.3 | 88.3 | 265 | 4.00 |
+| sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 104.2 | 312.5 | 4.00 |
+| fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 152.6 | 254.3 | 2.67 |
+| fs | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
 
 ## Against sky130_fd_sc_hd__xnor2_1
 

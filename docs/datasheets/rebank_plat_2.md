@@ -155,19 +155,6 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 Mean over the stable states (nW): tt 0.007072, ss 0.09651, ff 0.02219, ssn40 0.001068, fs 0.007527, sf 0.01006.
 
-## Margin (pulse)
-
-P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_2 + rebank_plat_2).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
-
-| corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
-|---|---|---|---|---|---|
-| tt | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 464.4 | 101.6 | 362.8 | 4.57 |
-| ss | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 538.9 | 126.3 | 412.6 | 4.27 |
-| ff | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 392.6 | 79.8 | 312.8 | 4.92 |
-| sf | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 467.7 | 95 | 372.7 | 4.92 |
-| fs | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 456.6 | 107 | 349.6 | 4.27 |
-| fs | with rebank_dpgen_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 668.5 | 177.6 | 490.9 | 3.76 |
-
 ## Against sky130_fd_sc_hd__dlxtp_1
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
