@@ -15,6 +15,10 @@
 
 SHELL  := bash
 CELLS  := $(patsubst cells/%/,%,$(wildcard cells/*/))
+# The cell list as a file that changes only when a cell folder comes or goes: what is merged over all cells
+# (the Liberty files) depends on it, so a removed cell leaves no stale entry.
+CELL_LIST := build/cells.list
+$(shell mkdir -p build; echo $(CELLS) | cmp -s - $(CELL_LIST) || echo $(CELLS) > $(CELL_LIST))
 REBANK := target/release/rebank
 TOOLS  := cargo magic netgen ngspice klayout openroad iverilog
 

@@ -46,7 +46,7 @@ build/char/%/$(1).json: build/check/%/ext.ok cells/$$$$*/$$$$*.spec $(CHAR_CODE)
 build/char/sky130_fd_sc_hd__%/$(1).json: build/check/sky130_fd_sc_hd__%/ext.ok flow/kitspec/sky130_fd_sc_hd__%.spec $(CHAR_CODE)
 	+@mkdir -p $$(@D); python3 flow/char.py sky130_fd_sc_hd__$$* $(1) --spec flow/kitspec/sky130_fd_sc_hd__$$*.spec \
 	  --out $$@ 2> >(tee $$@.progress.log >&2) | tee $$@.log; r=$$$${PIPESTATUS[0]}; [ $$$$r -eq 0 ] || { tail -3 $$@.progress.log; exit 1; }
-build/lib/rebank__$(libname_$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json lef/$(c).lef) flow/liberty.py
+build/lib/rebank__$(libname_$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json lef/$(c).lef) flow/liberty.py $(CELL_LIST)
 	@mkdir -p $$(@D); python3 flow/liberty.py --corner $(1) --out $$@ $(foreach c,$(CHAR_CELLS),build/char/$(c)/$(1).json)
 endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call char_rule,$(k))))

@@ -102,7 +102,7 @@ reports/pulse-sweep.md: $(foreach g,$(SWEEP_GENS),build/sweep/$(g)/sweep.txt) fl
 
 # ---- reports/pulse.md (not part of make test; flow/report_pulse.py) -----------------------------------
 REPORT_KIT := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
-reports/pulse.md: flow/report_pulse.py flow/measure.py flow/ngdeck.py tests/cases/pulse/det_pair.spec \
+reports/pulse.md: flow/report_pulse.py flow/measure.py flow/ngdeck.py tests/cases/pulse/det_pair.spec $(CELL_LIST) \
                   $(foreach c,$(VIEW_CELLS) $(REPORT_KIT),$(CHK)/$(c)/ext.ok) \
                   $(foreach p,$(PULSE_PAIRS),build/margin/pairs/$(p).tsv)
 	+python3 flow/report_pulse.py --out $@ --pairs "$(PULSE_PAIRS)" \

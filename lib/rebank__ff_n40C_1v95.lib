@@ -831,306 +831,4 @@ library ("rebank__ff_n40C_1v95") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.02219;
-    leakage_power () {
-      value : 0.03812;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.01907;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.02868;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.009616;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.02820;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.009467;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001961;
-      rise_capacitance : 0.001955;
-      fall_capacitance : 0.001967;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.004006, 0.004072, 0.004061, 0.004087, 0.004096, 0.004103, 0.004119");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.002387, -0.002451, -0.002221, -0.002429, -0.002435, -0.002441, -0.002431");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.03061, -0.1901, -0.3806", \
-            "-0.08103, -0.3638, -0.5721", \
-            "-0.03039, -0.3603, -1.021");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.03701, -0.09535, -0.04068", \
-            "-0.1668, -0.3858, -0.3465", \
-            "-0.3171, -0.6218, -1.001");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.06573, 0.2193, 0.4136", \
-            "0.2746, 0.4430, 0.6434", \
-            "0.6722, 1.117, 1.263");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.04865, 0.1268, 0.08440", \
-            "0.3441, 0.4865, 0.4488", \
-            "0.8515, 1.245, 1.234");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001340;
-      rise_capacitance : 0.001342;
-      fall_capacitance : 0.001338;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0007508, 0.0006278, 0.0007542, 0.0008487, 0.0008178, 0.0007677, 0.0007230");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0006549, 0.0005327, 0.0005525, 0.0005370, 0.0005621, 0.0005514, 0.0005565");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.05355, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001566;
-      rise_capacitance : 0.001603;
-      fall_capacitance : 0.001529;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 1.519;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1033, 0.1086, 0.1190, 0.1385, 0.1768, 0.2644, 0.4891", \
-            "0.1067, 0.1120, 0.1224, 0.1418, 0.1802, 0.2678, 0.4925", \
-            "0.1167, 0.1219, 0.1324, 0.1518, 0.1901, 0.2777, 0.5025", \
-            "0.1439, 0.1492, 0.1596, 0.1790, 0.2174, 0.3050, 0.5297", \
-            "0.2032, 0.2091, 0.2207, 0.2415, 0.2806, 0.3684, 0.5931", \
-            "0.2985, 0.3058, 0.3204, 0.3464, 0.3910, 0.4813, 0.7062", \
-            "0.4562, 0.4652, 0.4834, 0.5166, 0.5719, 0.6694, 0.8945");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.08328, 0.08951, 0.1045, 0.1422, 0.2393, 0.4892, 1.142", \
-            "0.08568, 0.09191, 0.1069, 0.1446, 0.2414, 0.4916, 1.144", \
-            "0.09514, 0.1014, 0.1163, 0.1539, 0.2506, 0.5010, 1.154", \
-            "0.1183, 0.1245, 0.1394, 0.1768, 0.2736, 0.5238, 1.177", \
-            "0.1512, 0.1586, 0.1743, 0.2115, 0.3077, 0.5582, 1.212", \
-            "0.1678, 0.1786, 0.1998, 0.2397, 0.3353, 0.5852, 1.238", \
-            "0.1245, 0.1379, 0.1654, 0.2164, 0.3155, 0.5644, 1.217");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01868, 0.02200, 0.02902, 0.04448, 0.08349, 0.1910, 0.4843", \
-            "0.01868, 0.02201, 0.02898, 0.04447, 0.08347, 0.1911, 0.4844", \
-            "0.01871, 0.02202, 0.02905, 0.04449, 0.08351, 0.1910, 0.4845", \
-            "0.01874, 0.02208, 0.02909, 0.04454, 0.08349, 0.1911, 0.4845", \
-            "0.02303, 0.02649, 0.03349, 0.04789, 0.08512, 0.1914, 0.4844", \
-            "0.03280, 0.03697, 0.04539, 0.06106, 0.09582, 0.1961, 0.4854", \
-            "0.04756, 0.05221, 0.06292, 0.08236, 0.1178, 0.2080, 0.4886");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01903, 0.02581, 0.04458, 0.09597, 0.2323, 0.5882, 1.518", \
-            "0.01895, 0.02576, 0.04459, 0.09588, 0.2323, 0.5884, 1.518", \
-            "0.01912, 0.02588, 0.04463, 0.09598, 0.2321, 0.5880, 1.518", \
-            "0.02020, 0.02671, 0.04501, 0.09607, 0.2325, 0.5883, 1.518", \
-            "0.02699, 0.03257, 0.04861, 0.09719, 0.2328, 0.5880, 1.518", \
-            "0.04245, 0.04953, 0.06389, 0.1042, 0.2340, 0.5887, 1.518", \
-            "0.05673, 0.06653, 0.08625, 0.1265, 0.2423, 0.5893, 1.519");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1059, 0.1112, 0.1218, 0.1413, 0.1797, 0.2673, 0.4920", \
-            "0.1109, 0.1162, 0.1268, 0.1463, 0.1847, 0.2723, 0.4970", \
-            "0.1211, 0.1264, 0.1370, 0.1565, 0.1948, 0.2825, 0.5072", \
-            "0.1363, 0.1417, 0.1522, 0.1717, 0.2101, 0.2977, 0.5224", \
-            "0.1519, 0.1573, 0.1679, 0.1874, 0.2258, 0.3134, 0.5381", \
-            "0.1578, 0.1632, 0.1739, 0.1935, 0.2320, 0.3197, 0.5445", \
-            "0.1236, 0.1293, 0.1405, 0.1607, 0.1996, 0.2874, 0.5122");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.08801, 0.09425, 0.1093, 0.1470, 0.2437, 0.4940, 1.147", \
-            "0.09357, 0.09982, 0.1149, 0.1526, 0.2493, 0.4995, 1.152", \
-            "0.1086, 0.1149, 0.1299, 0.1676, 0.2647, 0.5146, 1.168", \
-            "0.1394, 0.1456, 0.1606, 0.1983, 0.2950, 0.5453, 1.198", \
-            "0.1895, 0.1958, 0.2108, 0.2483, 0.3449, 0.5954, 1.248", \
-            "0.2698, 0.2763, 0.2915, 0.3289, 0.4254, 0.6759, 1.329", \
-            "0.4062, 0.4136, 0.4294, 0.4668, 0.5632, 0.8137, 1.467");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01901, 0.02236, 0.02930, 0.04464, 0.08360, 0.1910, 0.4843", \
-            "0.01901, 0.02237, 0.02934, 0.04465, 0.08361, 0.1910, 0.4843", \
-            "0.01899, 0.02234, 0.02932, 0.04465, 0.08361, 0.1911, 0.4844", \
-            "0.01904, 0.02238, 0.02937, 0.04466, 0.08361, 0.1910, 0.4843", \
-            "0.01916, 0.02251, 0.02948, 0.04479, 0.08373, 0.1911, 0.4843", \
-            "0.01964, 0.02300, 0.02992, 0.04508, 0.08379, 0.1912, 0.4844", \
-            "0.02187, 0.02528, 0.03200, 0.04663, 0.08463, 0.1914, 0.4844");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01894, 0.02580, 0.04467, 0.09586, 0.2321, 0.5881, 1.518", \
-            "0.01894, 0.02580, 0.04467, 0.09585, 0.2319, 0.5881, 1.518", \
-            "0.01906, 0.02589, 0.04470, 0.09603, 0.2323, 0.5882, 1.518", \
-            "0.01919, 0.02597, 0.04474, 0.09604, 0.2320, 0.5881, 1.518", \
-            "0.01997, 0.02654, 0.04496, 0.09605, 0.2319, 0.5879, 1.518", \
-            "0.02208, 0.02827, 0.04590, 0.09630, 0.2319, 0.5878, 1.518", \
-            "0.02605, 0.03203, 0.04834, 0.09725, 0.2329, 0.5883, 1.518");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03230, 0.02944, 0.02192, 0.001545, -0.05262, -0.1961, -0.5717", \
-            "0.03246, 0.02964, 0.02201, 0.001692, -0.05292, -0.1964, -0.5720", \
-            "0.03203, 0.02920, 0.02164, 0.001237, -0.05323, -0.1967, -0.5723", \
-            "0.03183, 0.02892, 0.02128, 0.0008927, -0.05349, -0.1969, -0.5725", \
-            "0.03195, 0.02893, 0.02114, 0.0006548, -0.05366, -0.1969, -0.5725", \
-            "0.03329, 0.03004, 0.02197, 0.001258, -0.05309, -0.1963, -0.5718", \
-            "0.03794, 0.03433, 0.02576, 0.004627, -0.04997, -0.1931, -0.5685");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01234, 0.01556, 0.02387, 0.04558, 0.1013, 0.2453, 0.6214", \
-            "0.01226, 0.01563, 0.02399, 0.04563, 0.1012, 0.2453, 0.6213", \
-            "0.01193, 0.01520, 0.02354, 0.04518, 0.1008, 0.2449, 0.6210", \
-            "0.01175, 0.01498, 0.02326, 0.04471, 0.1003, 0.2445, 0.6207", \
-            "0.01225, 0.01533, 0.02345, 0.04471, 0.1001, 0.2443, 0.6208", \
-            "0.01428, 0.01724, 0.02517, 0.04618, 0.1014, 0.2455, 0.6220", \
-            "0.01983, 0.02265, 0.03040, 0.05121, 0.1062, 0.2502, 0.6266");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02931, 0.02648, 0.01895, -0.001408, -0.05586, -0.1993, -0.5750", \
-            "0.02929, 0.02637, 0.01884, -0.001516, -0.05591, -0.1994, -0.5750", \
-            "0.02911, 0.02622, 0.01870, -0.001679, -0.05609, -0.1995, -0.5752", \
-            "0.02900, 0.02615, 0.01857, -0.001805, -0.05628, -0.1997, -0.5754", \
-            "0.02897, 0.02608, 0.01848, -0.001908, -0.05631, -0.1997, -0.5754", \
-            "0.02954, 0.02654, 0.01893, -0.001468, -0.05586, -0.1992, -0.5748", \
-            "0.03148, 0.02847, 0.02071, 0.0002343, -0.05411, -0.1974, -0.5730");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01666, 0.01992, 0.02833, 0.04998, 0.1057, 0.2497, 0.6258", \
-            "0.01664, 0.01989, 0.02831, 0.04998, 0.1056, 0.2497, 0.6257", \
-            "0.01643, 0.01968, 0.02809, 0.04975, 0.1054, 0.2495, 0.6256", \
-            "0.01616, 0.01940, 0.02780, 0.04942, 0.1051, 0.2492, 0.6253", \
-            "0.01599, 0.01919, 0.02753, 0.04908, 0.1047, 0.2488, 0.6250", \
-            "0.01591, 0.01907, 0.02733, 0.04879, 0.1044, 0.2486, 0.6249", \
-            "0.01609, 0.01921, 0.02738, 0.04873, 0.1043, 0.2485, 0.6249");
-        }
-      }
-    }
-  }
 }

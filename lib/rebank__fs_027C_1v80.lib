@@ -831,306 +831,4 @@ library ("rebank__fs_027C_1v80") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.007527;
-    leakage_power () {
-      value : 0.01255;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.006212;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.009848;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.003191;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.01028;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.003083;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.002040;
-      rise_capacitance : 0.002033;
-      fall_capacitance : 0.002046;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.003775, 0.003462, 0.003508, 0.003502, 0.003525, 0.003532, 0.003553");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.002068, -0.001887, -0.002109, -0.002092, -0.002100, -0.002085, -0.002076");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.04980, -0.2296, -0.4463", \
-            "-0.1859, -0.4520, -0.6990", \
-            "-0.3331, -0.6218, -1.246");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.04340, -0.1901, -0.3367", \
-            "-0.1668, -0.4079, -0.5862", \
-            "-0.2534, -0.5346, -1.103");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.08887, 0.2749, 0.4955", \
-            "0.3461, 0.5326, 0.7760", \
-            "0.8476, 1.231, 1.496");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.06820, 0.2327, 0.3997", \
-            "0.3524, 0.5116, 0.6934", \
-            "0.8642, 1.218, 1.411");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001312;
-      rise_capacitance : 0.001305;
-      fall_capacitance : 0.001318;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0006363, 0.0007010, 0.0007861, 0.0008750, 0.0008485, 0.0008024, 0.0007429");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0004419, 0.0004728, 0.0004310, 0.0004741, 0.0004735, 0.0004793, 0.0004849");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.07448, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001544;
-      rise_capacitance : 0.001597;
-      fall_capacitance : 0.001491;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 1.424;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1342, 0.1407, 0.1540, 0.1803, 0.2367, 0.3741, 0.7312", \
-            "0.1373, 0.1437, 0.1570, 0.1834, 0.2397, 0.3771, 0.7342", \
-            "0.1479, 0.1543, 0.1676, 0.1939, 0.2503, 0.3877, 0.7447", \
-            "0.1779, 0.1842, 0.1975, 0.2238, 0.2803, 0.4177, 0.7747", \
-            "0.2491, 0.2557, 0.2691, 0.2956, 0.3522, 0.4897, 0.8468", \
-            "0.3729, 0.3810, 0.3972, 0.4270, 0.4866, 0.6253, 0.9822", \
-            "0.5610, 0.5716, 0.5924, 0.6290, 0.6947, 0.8357, 1.194");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1145, 0.1212, 0.1362, 0.1717, 0.2612, 0.4927, 1.097", \
-            "0.1177, 0.1243, 0.1394, 0.1749, 0.2644, 0.4959, 1.100", \
-            "0.1288, 0.1354, 0.1505, 0.1859, 0.2755, 0.5070, 1.111", \
-            "0.1592, 0.1659, 0.1809, 0.2163, 0.3058, 0.5374, 1.142", \
-            "0.2249, 0.2319, 0.2474, 0.2829, 0.3723, 0.6041, 1.209", \
-            "0.3284, 0.3373, 0.3550, 0.3918, 0.4816, 0.7134, 1.318", \
-            "0.4772, 0.4896, 0.5131, 0.5552, 0.6456, 0.8772, 1.482");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02132, 0.02565, 0.03591, 0.06041, 0.1248, 0.3009, 0.7705", \
-            "0.02120, 0.02562, 0.03584, 0.06041, 0.1248, 0.3011, 0.7709", \
-            "0.02132, 0.02565, 0.03591, 0.06042, 0.1248, 0.3010, 0.7708", \
-            "0.02130, 0.02569, 0.03593, 0.06045, 0.1249, 0.3011, 0.7708", \
-            "0.02271, 0.02700, 0.03697, 0.06106, 0.1250, 0.3010, 0.7707", \
-            "0.03135, 0.03598, 0.04598, 0.06887, 0.1304, 0.3029, 0.7708", \
-            "0.04548, 0.05129, 0.06283, 0.08550, 0.1426, 0.3083, 0.7735");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02200, 0.02838, 0.04545, 0.09241, 0.2198, 0.5520, 1.423", \
-            "0.02200, 0.02838, 0.04557, 0.09229, 0.2197, 0.5521, 1.423", \
-            "0.02203, 0.02840, 0.04552, 0.09239, 0.2198, 0.5520, 1.423", \
-            "0.02202, 0.02847, 0.04547, 0.09244, 0.2198, 0.5520, 1.423", \
-            "0.02471, 0.03088, 0.04703, 0.09304, 0.2199, 0.5519, 1.423", \
-            "0.03358, 0.03947, 0.05406, 0.09646, 0.2202, 0.5529, 1.423", \
-            "0.04904, 0.05610, 0.07052, 0.1072, 0.2239, 0.5534, 1.424");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1378, 0.1443, 0.1578, 0.1842, 0.2406, 0.3780, 0.7350", \
-            "0.1438, 0.1503, 0.1637, 0.1902, 0.2466, 0.3839, 0.7410", \
-            "0.1579, 0.1645, 0.1779, 0.2043, 0.2607, 0.3981, 0.7552", \
-            "0.1881, 0.1946, 0.2080, 0.2344, 0.2908, 0.4282, 0.7853", \
-            "0.2414, 0.2479, 0.2613, 0.2878, 0.3441, 0.4816, 0.8386", \
-            "0.3251, 0.3317, 0.3452, 0.3717, 0.4283, 0.5658, 0.9229", \
-            "0.4540, 0.4608, 0.4748, 0.5019, 0.5589, 0.6966, 1.054");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1192, 0.1259, 0.1410, 0.1766, 0.2661, 0.4976, 1.102", \
-            "0.1252, 0.1319, 0.1471, 0.1826, 0.2721, 0.5037, 1.108", \
-            "0.1402, 0.1469, 0.1620, 0.1976, 0.2870, 0.5186, 1.123", \
-            "0.1715, 0.1782, 0.1933, 0.2289, 0.3186, 0.5500, 1.154", \
-            "0.2250, 0.2318, 0.2469, 0.2825, 0.3721, 0.6035, 1.208", \
-            "0.3012, 0.3081, 0.3235, 0.3591, 0.4485, 0.6803, 1.285", \
-            "0.3967, 0.4042, 0.4202, 0.4562, 0.5459, 0.7774, 1.382");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02156, 0.02599, 0.03618, 0.06057, 0.1249, 0.3011, 0.7708", \
-            "0.02157, 0.02600, 0.03620, 0.06058, 0.1249, 0.3011, 0.7708", \
-            "0.02156, 0.02600, 0.03620, 0.06058, 0.1248, 0.3011, 0.7708", \
-            "0.02158, 0.02601, 0.03621, 0.06060, 0.1249, 0.3011, 0.7709", \
-            "0.02166, 0.02611, 0.03633, 0.06068, 0.1248, 0.3011, 0.7708", \
-            "0.02219, 0.02663, 0.03681, 0.06106, 0.1252, 0.3011, 0.7707", \
-            "0.02425, 0.02862, 0.03861, 0.06236, 0.1258, 0.3014, 0.7708");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02207, 0.02850, 0.04563, 0.09255, 0.2198, 0.5520, 1.423", \
-            "0.02213, 0.02851, 0.04573, 0.09248, 0.2198, 0.5519, 1.423", \
-            "0.02194, 0.02847, 0.04558, 0.09256, 0.2198, 0.5520, 1.423", \
-            "0.02212, 0.02854, 0.04568, 0.09256, 0.2197, 0.5525, 1.423", \
-            "0.02255, 0.02893, 0.04588, 0.09269, 0.2192, 0.5526, 1.423", \
-            "0.02390, 0.03013, 0.04684, 0.09289, 0.2192, 0.5525, 1.423", \
-            "0.02722, 0.03313, 0.04907, 0.09411, 0.2194, 0.5526, 1.423");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02795, 0.02560, 0.01923, 0.002039, -0.04444, -0.1666, -0.4867", \
-            "0.02772, 0.02534, 0.01905, 0.001752, -0.04454, -0.1667, -0.4868", \
-            "0.02750, 0.02517, 0.01877, 0.001573, -0.04474, -0.1669, -0.4870", \
-            "0.02731, 0.02505, 0.01860, 0.001266, -0.04502, -0.1672, -0.4873", \
-            "0.02729, 0.02485, 0.01838, 0.001066, -0.04516, -0.1672, -0.4873", \
-            "0.02786, 0.02533, 0.01873, 0.001305, -0.04488, -0.1668, -0.4868", \
-            "0.03009, 0.02744, 0.02065, 0.003027, -0.04328, -0.1652, -0.4850");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01127, 0.01409, 0.02132, 0.03973, 0.08696, 0.2095, 0.5299", \
-            "0.01118, 0.01415, 0.02118, 0.03975, 0.08691, 0.2095, 0.5299", \
-            "0.01090, 0.01370, 0.02089, 0.03932, 0.08659, 0.2092, 0.5296", \
-            "0.01059, 0.01333, 0.02046, 0.03889, 0.08613, 0.2088, 0.5292", \
-            "0.01036, 0.01309, 0.02017, 0.03848, 0.08573, 0.2085, 0.5290", \
-            "0.01072, 0.01339, 0.02038, 0.03858, 0.08581, 0.2086, 0.5292", \
-            "0.01251, 0.01511, 0.02199, 0.04003, 0.08716, 0.2099, 0.5306");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02504, 0.02267, 0.01638, -0.0008894, -0.04695, -0.1692, -0.4892", \
-            "0.02507, 0.02271, 0.01637, -0.0008708, -0.04734, -0.1695, -0.4896", \
-            "0.02500, 0.02263, 0.01629, -0.0009558, -0.04727, -0.1695, -0.4896", \
-            "0.02481, 0.02246, 0.01613, -0.001155, -0.04750, -0.1697, -0.4898", \
-            "0.02477, 0.02238, 0.01600, -0.001273, -0.04758, -0.1697, -0.4898", \
-            "0.02494, 0.02253, 0.01610, -0.001192, -0.04746, -0.1696, -0.4896", \
-            "0.02597, 0.02352, 0.01702, -0.0003042, -0.04651, -0.1685, -0.4885");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01523, 0.01803, 0.02522, 0.04368, 0.09084, 0.2134, 0.5338", \
-            "0.01510, 0.01790, 0.02510, 0.04355, 0.09082, 0.2134, 0.5338", \
-            "0.01496, 0.01777, 0.02495, 0.04339, 0.09064, 0.2132, 0.5336", \
-            "0.01478, 0.01758, 0.02477, 0.04320, 0.09051, 0.2131, 0.5335", \
-            "0.01455, 0.01733, 0.02449, 0.04288, 0.09019, 0.2128, 0.5332", \
-            "0.01437, 0.01711, 0.02423, 0.04257, 0.08987, 0.2126, 0.5330", \
-            "0.01430, 0.01700, 0.02405, 0.04233, 0.08962, 0.2124, 0.5329");
-        }
-      }
-    }
-  }
 }

@@ -831,306 +831,4 @@ library ("rebank__sf_027C_1v80") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.01006;
-    leakage_power () {
-      value : 0.01293;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.01165;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.01023;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.007610;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.01139;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.006554;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.002034;
-      rise_capacitance : 0.002027;
-      fall_capacitance : 0.002040;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.003586, 0.003820, 0.003866, 0.003779, 0.003773, 0.003799, 0.003812");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.002337, -0.002236, -0.002284, -0.002375, -0.002380, -0.002370, -0.002357");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.03701, -0.2296, -0.5231", \
-            "-0.09057, -0.3638, -0.6285", \
-            "-0.01446, -0.3428, -0.9595");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.04980, -0.1269, -0.05164", \
-            "-0.2335, -0.3969, -0.3324", \
-            "-0.4924, -0.7438, -0.9187");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.09532, 0.2920, 0.5819", \
-            "0.2841, 0.4326, 0.7262", \
-            "0.6858, 0.9994, 1.201");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.06428, 0.1727, 0.1215", \
-            "0.3700, 0.5209, 0.4657", \
-            "0.9162, 1.270, 1.228");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001339;
-      rise_capacitance : 0.001350;
-      fall_capacitance : 0.001328;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0004427, 0.0004187, 0.0005344, 0.0005394, 0.0005866, 0.0005636, 0.0005268");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0005247, 0.0004133, 0.0005376, 0.0005063, 0.0005023, 0.0005087, 0.0005142");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.06982, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001570;
-      rise_capacitance : 0.001593;
-      fall_capacitance : 0.001547;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 2.017;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1403, 0.1472, 0.1608, 0.1860, 0.2355, 0.3478, 0.6347", \
-            "0.1436, 0.1504, 0.1641, 0.1893, 0.2388, 0.3510, 0.6379", \
-            "0.1534, 0.1603, 0.1739, 0.1991, 0.2486, 0.3609, 0.6478", \
-            "0.1830, 0.1899, 0.2035, 0.2287, 0.2782, 0.3905, 0.6774", \
-            "0.2591, 0.2661, 0.2798, 0.3051, 0.3548, 0.4672, 0.7541", \
-            "0.4064, 0.4155, 0.4330, 0.4633, 0.5170, 0.6308, 0.9175", \
-            "0.6635, 0.6760, 0.6995, 0.7399, 0.8054, 0.9258, 1.214");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1137, 0.1222, 0.1426, 0.1932, 0.3230, 0.6574, 1.531", \
-            "0.1158, 0.1243, 0.1447, 0.1953, 0.3249, 0.6596, 1.533", \
-            "0.1254, 0.1339, 0.1543, 0.2048, 0.3345, 0.6692, 1.543", \
-            "0.1520, 0.1605, 0.1807, 0.2310, 0.3605, 0.6955, 1.569", \
-            "0.2001, 0.2091, 0.2297, 0.2800, 0.4092, 0.7446, 1.619", \
-            "0.2289, 0.2420, 0.2674, 0.3194, 0.4488, 0.7837, 1.658", \
-            "0.1778, 0.1939, 0.2250, 0.2829, 0.4124, 0.7473, 1.622");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02407, 0.02821, 0.03715, 0.05719, 0.1074, 0.2449, 0.6196", \
-            "0.02406, 0.02821, 0.03716, 0.05720, 0.1074, 0.2449, 0.6195", \
-            "0.02403, 0.02820, 0.03710, 0.05719, 0.1074, 0.2449, 0.6196", \
-            "0.02402, 0.02818, 0.03722, 0.05724, 0.1074, 0.2449, 0.6196", \
-            "0.02520, 0.02927, 0.03801, 0.05769, 0.1076, 0.2447, 0.6196", \
-            "0.03682, 0.04146, 0.05071, 0.06912, 0.1151, 0.2473, 0.6195", \
-            "0.05579, 0.06193, 0.07364, 0.09499, 0.1379, 0.2584, 0.6229");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02536, 0.03481, 0.06003, 0.1281, 0.3096, 0.7809, 2.016", \
-            "0.02549, 0.03475, 0.06000, 0.1280, 0.3094, 0.7814, 2.016", \
-            "0.02534, 0.03472, 0.05998, 0.1282, 0.3095, 0.7809, 2.016", \
-            "0.02588, 0.03515, 0.06017, 0.1284, 0.3092, 0.7814, 2.016", \
-            "0.03026, 0.03887, 0.06249, 0.1292, 0.3088, 0.7814, 2.016", \
-            "0.04995, 0.05754, 0.07685, 0.1351, 0.3111, 0.7814, 2.016", \
-            "0.06343, 0.07311, 0.09395, 0.1474, 0.3152, 0.7840, 2.017");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1433, 0.1504, 0.1641, 0.1894, 0.2389, 0.3512, 0.6380", \
-            "0.1484, 0.1554, 0.1692, 0.1944, 0.2439, 0.3561, 0.6430", \
-            "0.1586, 0.1656, 0.1794, 0.2046, 0.2541, 0.3664, 0.6533", \
-            "0.1762, 0.1833, 0.1970, 0.2222, 0.2718, 0.3841, 0.6709", \
-            "0.1955, 0.2025, 0.2163, 0.2416, 0.2911, 0.4034, 0.6903", \
-            "0.2012, 0.2083, 0.2221, 0.2474, 0.2971, 0.4095, 0.6964", \
-            "0.1494, 0.1567, 0.1709, 0.1967, 0.2468, 0.3592, 0.6462");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1192, 0.1277, 0.1481, 0.1988, 0.3284, 0.6631, 1.537", \
-            "0.1249, 0.1334, 0.1538, 0.2045, 0.3342, 0.6688, 1.542", \
-            "0.1400, 0.1485, 0.1690, 0.2197, 0.3492, 0.6840, 1.558", \
-            "0.1770, 0.1855, 0.2059, 0.2565, 0.3860, 0.7209, 1.595", \
-            "0.2491, 0.2577, 0.2780, 0.3286, 0.4582, 0.7931, 1.667", \
-            "0.3767, 0.3853, 0.4058, 0.4563, 0.5856, 0.9209, 1.795", \
-            "0.6069, 0.6161, 0.6370, 0.6877, 0.8171, 1.152, 2.026");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02448, 0.02863, 0.03747, 0.05735, 0.1076, 0.2448, 0.6195", \
-            "0.02444, 0.02860, 0.03744, 0.05737, 0.1076, 0.2448, 0.6195", \
-            "0.02449, 0.02864, 0.03747, 0.05736, 0.1075, 0.2447, 0.6196", \
-            "0.02450, 0.02865, 0.03751, 0.05737, 0.1076, 0.2448, 0.6194", \
-            "0.02467, 0.02883, 0.03760, 0.05751, 0.1075, 0.2448, 0.6194", \
-            "0.02503, 0.02922, 0.03792, 0.05777, 0.1079, 0.2449, 0.6198", \
-            "0.02672, 0.03086, 0.03943, 0.05880, 0.1082, 0.2450, 0.6195");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02559, 0.03484, 0.06008, 0.1284, 0.3091, 0.7814, 2.016", \
-            "0.02549, 0.03478, 0.06011, 0.1284, 0.3095, 0.7814, 2.016", \
-            "0.02549, 0.03478, 0.06011, 0.1284, 0.3093, 0.7811, 2.016", \
-            "0.02552, 0.03497, 0.06024, 0.1283, 0.3095, 0.7810, 2.016", \
-            "0.02596, 0.03525, 0.06040, 0.1283, 0.3094, 0.7811, 2.016", \
-            "0.02744, 0.03651, 0.06120, 0.1288, 0.3089, 0.7814, 2.016", \
-            "0.03084, 0.03952, 0.06317, 0.1295, 0.3099, 0.7814, 2.016");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02821, 0.02583, 0.01941, 0.002013, -0.04452, -0.1668, -0.4869", \
-            "0.02820, 0.02577, 0.01935, 0.001950, -0.04451, -0.1668, -0.4869", \
-            "0.02802, 0.02556, 0.01913, 0.001754, -0.04472, -0.1670, -0.4871", \
-            "0.02783, 0.02532, 0.01886, 0.001536, -0.04494, -0.1672, -0.4873", \
-            "0.02752, 0.02504, 0.01850, 0.001076, -0.04528, -0.1674, -0.4875", \
-            "0.02764, 0.02507, 0.01839, 0.0008601, -0.04544, -0.1675, -0.4875", \
-            "0.02891, 0.02621, 0.01935, 0.001626, -0.04478, -0.1668, -0.4867");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.009832, 0.01266, 0.01987, 0.03836, 0.08568, 0.2085, 0.5288", \
-            "0.009724, 0.01254, 0.01973, 0.03823, 0.08559, 0.2084, 0.5288", \
-            "0.009626, 0.01226, 0.01954, 0.03802, 0.08536, 0.2082, 0.5286", \
-            "0.009117, 0.01206, 0.01934, 0.03747, 0.08492, 0.2079, 0.5283", \
-            "0.009125, 0.01182, 0.01884, 0.03707, 0.08434, 0.2074, 0.5280", \
-            "0.009494, 0.01212, 0.01903, 0.03712, 0.08421, 0.2073, 0.5280", \
-            "0.01079, 0.01338, 0.02022, 0.03823, 0.08525, 0.2083, 0.5290");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02528, 0.02272, 0.01636, -0.001014, -0.04723, -0.1695, -0.4896", \
-            "0.02538, 0.02299, 0.01653, -0.0008327, -0.04724, -0.1695, -0.4896", \
-            "0.02530, 0.02295, 0.01650, -0.0008993, -0.04740, -0.1697, -0.4898", \
-            "0.02520, 0.02279, 0.01635, -0.001054, -0.04754, -0.1698, -0.4899", \
-            "0.02500, 0.02257, 0.01611, -0.001289, -0.04772, -0.1700, -0.4901", \
-            "0.02492, 0.02248, 0.01599, -0.001423, -0.04784, -0.1701, -0.4902", \
-            "0.02522, 0.02274, 0.01622, -0.001214, -0.04758, -0.1698, -0.4898");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01363, 0.01643, 0.02365, 0.04214, 0.08963, 0.2124, 0.5328", \
-            "0.01358, 0.01639, 0.02362, 0.04210, 0.08947, 0.2123, 0.5326", \
-            "0.01351, 0.01632, 0.02354, 0.04202, 0.08938, 0.2122, 0.5326", \
-            "0.01329, 0.01610, 0.02331, 0.04177, 0.08914, 0.2120, 0.5323", \
-            "0.01309, 0.01588, 0.02306, 0.04148, 0.08881, 0.2117, 0.5321", \
-            "0.01291, 0.01566, 0.02278, 0.04114, 0.08842, 0.2114, 0.5319", \
-            "0.01286, 0.01557, 0.02263, 0.04092, 0.08820, 0.2113, 0.5318");
-        }
-      }
-    }
-  }
 }

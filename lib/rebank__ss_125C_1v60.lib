@@ -831,306 +831,4 @@ library ("rebank__ss_125C_1v60") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.09651;
-    leakage_power () {
-      value : 0.1123;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.1247;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.09166;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.09893;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.08714;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.06438;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.002125;
-      rise_capacitance : 0.002112;
-      fall_capacitance : 0.002138;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.003011, 0.002966, 0.003011, 0.003022, 0.003034, 0.003042, 0.003051");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.001895, -0.001642, -0.001787, -0.001874, -0.001923, -0.001903, -0.001892");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.07030, -0.2743, -0.5586", \
-            "-0.2157, -0.4629, -0.7623", \
-            "-0.3666, -0.6409, -1.236");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.07030, -0.2483, -0.4621", \
-            "-0.2304, -0.4629, -0.7047", \
-            "-0.4298, -0.6860, -1.210");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.1469, 0.3569, 0.6777", \
-            "0.3672, 0.5529, 0.8869", \
-            "0.9972, 1.200, 1.525");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.1008, 0.2979, 0.5424", \
-            "0.3832, 0.5680, 0.8322", \
-            "1.060, 1.263, 1.547");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001302;
-      rise_capacitance : 0.001303;
-      fall_capacitance : 0.001302;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0004712, 0.0004769, 0.0005516, 0.0005511, 0.0006496, 0.0006158, 0.0005708");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0003718, 0.0005032, 0.0003865, 0.0003905, 0.0003944, 0.0003975, 0.0004028");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.1083, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001537;
-      rise_capacitance : 0.001583;
-      fall_capacitance : 0.001492;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 2.230;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.2107, 0.2201, 0.2393, 0.2772, 0.3570, 0.5486, 1.045", \
-            "0.2134, 0.2228, 0.2420, 0.2799, 0.3597, 0.5513, 1.048", \
-            "0.2230, 0.2324, 0.2516, 0.2895, 0.3692, 0.5608, 1.058", \
-            "0.2523, 0.2617, 0.2809, 0.3188, 0.3985, 0.5901, 1.087", \
-            "0.3294, 0.3388, 0.3580, 0.3958, 0.4757, 0.6674, 1.164", \
-            "0.4991, 0.5095, 0.5302, 0.5699, 0.6508, 0.8427, 1.340", \
-            "0.7804, 0.7944, 0.8213, 0.8688, 0.9571, 1.153, 1.650");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1760, 0.1865, 0.2105, 0.2671, 0.4098, 0.7782, 1.741", \
-            "0.1787, 0.1892, 0.2131, 0.2698, 0.4122, 0.7808, 1.743", \
-            "0.1888, 0.1993, 0.2233, 0.2799, 0.4224, 0.7910, 1.753", \
-            "0.2199, 0.2304, 0.2544, 0.3109, 0.4534, 0.8221, 1.784", \
-            "0.2956, 0.3061, 0.3300, 0.3864, 0.5290, 0.8978, 1.860", \
-            "0.4374, 0.4490, 0.4743, 0.5317, 0.6747, 1.043, 2.006", \
-            "0.6523, 0.6672, 0.6966, 0.7569, 0.9002, 1.270, 2.233");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03173, 0.03808, 0.05284, 0.08792, 0.1789, 0.4274, 1.091", \
-            "0.03186, 0.03815, 0.05287, 0.08791, 0.1788, 0.4273, 1.091", \
-            "0.03180, 0.03814, 0.05277, 0.08792, 0.1788, 0.4272, 1.091", \
-            "0.03174, 0.03809, 0.05281, 0.08794, 0.1789, 0.4274, 1.091", \
-            "0.03186, 0.03826, 0.05305, 0.08800, 0.1790, 0.4274, 1.091", \
-            "0.03822, 0.04452, 0.05851, 0.09203, 0.1808, 0.4276, 1.091", \
-            "0.05690, 0.06403, 0.07905, 0.1105, 0.1944, 0.4340, 1.093");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03425, 0.04436, 0.07171, 0.1455, 0.3440, 0.8658, 2.230", \
-            "0.03426, 0.04439, 0.07170, 0.1456, 0.3450, 0.8658, 2.230", \
-            "0.03424, 0.04435, 0.07172, 0.1456, 0.3450, 0.8659, 2.230", \
-            "0.03431, 0.04444, 0.07175, 0.1456, 0.3450, 0.8659, 2.230", \
-            "0.03489, 0.04504, 0.07203, 0.1458, 0.3449, 0.8656, 2.230", \
-            "0.04099, 0.05082, 0.07645, 0.1482, 0.3454, 0.8654, 2.230", \
-            "0.05699, 0.06631, 0.08926, 0.1551, 0.3483, 0.8671, 2.230");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.2145, 0.2240, 0.2435, 0.2815, 0.3612, 0.5529, 1.050", \
-            "0.2206, 0.2301, 0.2496, 0.2876, 0.3673, 0.5589, 1.056", \
-            "0.2350, 0.2445, 0.2639, 0.3019, 0.3815, 0.5732, 1.070", \
-            "0.2665, 0.2760, 0.2955, 0.3334, 0.4131, 0.6047, 1.101", \
-            "0.3289, 0.3384, 0.3578, 0.3958, 0.4756, 0.6672, 1.164", \
-            "0.4285, 0.4381, 0.4576, 0.4957, 0.5756, 0.7673, 1.264", \
-            "0.5716, 0.5814, 0.6012, 0.6397, 0.7200, 0.9120, 1.409");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1817, 0.1922, 0.2163, 0.2731, 0.4157, 0.7842, 1.747", \
-            "0.1878, 0.1984, 0.2225, 0.2793, 0.4219, 0.7904, 1.753", \
-            "0.2030, 0.2136, 0.2377, 0.2945, 0.4369, 0.8055, 1.768", \
-            "0.2393, 0.2499, 0.2740, 0.3308, 0.4731, 0.8418, 1.804", \
-            "0.3135, 0.3241, 0.3482, 0.4049, 0.5478, 0.9163, 1.879", \
-            "0.4400, 0.4506, 0.4748, 0.5316, 0.6746, 1.043, 2.006", \
-            "0.6345, 0.6456, 0.6703, 0.7274, 0.8701, 1.239, 2.202");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03216, 0.03857, 0.05328, 0.08816, 0.1790, 0.4271, 1.092", \
-            "0.03225, 0.03859, 0.05327, 0.08816, 0.1790, 0.4274, 1.091", \
-            "0.03218, 0.03863, 0.05325, 0.08815, 0.1790, 0.4275, 1.091", \
-            "0.03221, 0.03863, 0.05324, 0.08814, 0.1789, 0.4274, 1.092", \
-            "0.03221, 0.03860, 0.05335, 0.08819, 0.1789, 0.4272, 1.091", \
-            "0.03269, 0.03915, 0.05379, 0.08857, 0.1791, 0.4274, 1.092", \
-            "0.03425, 0.04062, 0.05514, 0.08957, 0.1799, 0.4277, 1.091");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03433, 0.04449, 0.07204, 0.1458, 0.3450, 0.8659, 2.230", \
-            "0.03436, 0.04457, 0.07201, 0.1459, 0.3450, 0.8659, 2.230", \
-            "0.03435, 0.04457, 0.07202, 0.1459, 0.3451, 0.8658, 2.230", \
-            "0.03426, 0.04467, 0.07194, 0.1459, 0.3451, 0.8658, 2.230", \
-            "0.03443, 0.04466, 0.07212, 0.1459, 0.3449, 0.8655, 2.230", \
-            "0.03549, 0.04565, 0.07285, 0.1463, 0.3444, 0.8658, 2.230", \
-            "0.03813, 0.04810, 0.07466, 0.1471, 0.3453, 0.8655, 2.230");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02262, 0.02068, 0.01568, 0.002044, -0.03465, -0.1312, -0.3842", \
-            "0.02255, 0.02066, 0.01565, 0.001969, -0.03468, -0.1313, -0.3842", \
-            "0.02247, 0.02056, 0.01549, 0.001839, -0.03480, -0.1314, -0.3843", \
-            "0.02227, 0.02038, 0.01533, 0.001640, -0.03501, -0.1316, -0.3845", \
-            "0.02205, 0.02020, 0.01513, 0.001373, -0.03519, -0.1317, -0.3846", \
-            "0.02207, 0.02011, 0.01494, 0.001207, -0.03534, -0.1318, -0.3846", \
-            "0.02265, 0.02061, 0.01533, 0.001481, -0.03509, -0.1315, -0.3842");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.008363, 0.01060, 0.01631, 0.03088, 0.06818, 0.1652, 0.4182", \
-            "0.008302, 0.01057, 0.01627, 0.03082, 0.06817, 0.1652, 0.4182", \
-            "0.008199, 0.01029, 0.01607, 0.03067, 0.06790, 0.1649, 0.4180", \
-            "0.007920, 0.01011, 0.01583, 0.03040, 0.06767, 0.1647, 0.4177", \
-            "0.007740, 0.009924, 0.01558, 0.03007, 0.06731, 0.1644, 0.4175", \
-            "0.007794, 0.009948, 0.01553, 0.02998, 0.06722, 0.1644, 0.4176", \
-            "0.008731, 0.01083, 0.01633, 0.03067, 0.06789, 0.1650, 0.4183");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02029, 0.01836, 0.01335, -0.0002815, -0.03702, -0.1336, -0.3865", \
-            "0.02024, 0.01832, 0.01330, -0.0003429, -0.03696, -0.1335, -0.3865", \
-            "0.02021, 0.01831, 0.01328, -0.0003815, -0.03699, -0.1336, -0.3865", \
-            "0.02012, 0.01822, 0.01319, -0.0004729, -0.03714, -0.1337, -0.3866", \
-            "0.01995, 0.01806, 0.01303, -0.0006649, -0.03730, -0.1339, -0.3868", \
-            "0.01986, 0.01796, 0.01288, -0.0008093, -0.03743, -0.1340, -0.3869", \
-            "0.01987, 0.01798, 0.01283, -0.0008965, -0.03747, -0.1340, -0.3868");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01144, 0.01365, 0.01933, 0.03391, 0.07130, 0.1683, 0.4214", \
-            "0.01155, 0.01377, 0.01949, 0.03406, 0.07125, 0.1682, 0.4213", \
-            "0.01148, 0.01371, 0.01943, 0.03400, 0.07131, 0.1683, 0.4214", \
-            "0.01135, 0.01357, 0.01928, 0.03385, 0.07114, 0.1681, 0.4212", \
-            "0.01120, 0.01341, 0.01911, 0.03367, 0.07094, 0.1680, 0.4210", \
-            "0.01102, 0.01322, 0.01889, 0.03341, 0.07071, 0.1678, 0.4209", \
-            "0.01090, 0.01306, 0.01865, 0.03317, 0.07045, 0.1676, 0.4207");
-        }
-      }
-    }
-  }
 }

@@ -831,306 +831,4 @@ library ("rebank__ss_n40C_1v60") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.001068;
-    leakage_power () {
-      value : 0.001654;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.0008679;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.001260;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.0004703;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.001755;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.0004024;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.002109;
-      rise_capacitance : 0.002104;
-      fall_capacitance : 0.002113;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.002964, 0.003020, 0.002928, 0.002977, 0.002957, 0.002963, 0.002978");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.001867, -0.001546, -0.001887, -0.001910, -0.001836, -0.001844, -0.001839");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.07030, -0.3264, -0.7998", \
-            "-0.2597, -0.5275, -0.9737", \
-            "-0.4929, -0.7988, -1.466");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.08181, -0.3524, -0.8481", \
-            "-0.3476, -0.6083, -1.128", \
-            "-0.7876, -1.047, -1.697");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.1914, 0.4466, 0.9927", \
-            "0.3653, 0.5937, 1.128", \
-            "0.9847, 1.201, 1.636");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.1134, 0.3915, 0.8988", \
-            "0.4313, 0.6967, 1.229", \
-            "1.176, 1.393, 1.949");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001300;
-      rise_capacitance : 0.001306;
-      fall_capacitance : 0.001295;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0002294, 0.0002275, 0.0002354, 0.0002533, 0.0002989, 0.0003234, 0.0003304");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0005036, 0.0003600, 0.0004463, 0.0004516, 0.0004494, 0.0004560, 0.0004596");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.1217, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001544;
-      rise_capacitance : 0.001566;
-      fall_capacitance : 0.001522;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 3.071;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.2453, 0.2543, 0.2721, 0.3056, 0.3727, 0.5276, 0.9257", \
-            "0.2496, 0.2586, 0.2764, 0.3099, 0.3769, 0.5318, 0.9300", \
-            "0.2622, 0.2712, 0.2890, 0.3225, 0.3896, 0.5445, 0.9426", \
-            "0.2971, 0.3061, 0.3239, 0.3574, 0.4245, 0.5794, 0.9776", \
-            "0.3872, 0.3961, 0.4139, 0.4474, 0.5145, 0.6695, 1.068", \
-            "0.6064, 0.6153, 0.6330, 0.6665, 0.7339, 0.8889, 1.287", \
-            "1.079, 1.091, 1.112, 1.151, 1.222, 1.379, 1.776");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1953, 0.2080, 0.2394, 0.3188, 0.5230, 1.052, 2.435", \
-            "0.1978, 0.2105, 0.2419, 0.3213, 0.5254, 1.055, 2.437", \
-            "0.2101, 0.2228, 0.2542, 0.3336, 0.5378, 1.067, 2.450", \
-            "0.2493, 0.2620, 0.2934, 0.3727, 0.5770, 1.107, 2.489", \
-            "0.3476, 0.3603, 0.3916, 0.4709, 0.6752, 1.205, 2.587", \
-            "0.5687, 0.5815, 0.6127, 0.6918, 0.8959, 1.426, 2.809", \
-            "1.016, 1.029, 1.061, 1.140, 1.344, 1.874, 3.257");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03299, 0.03811, 0.05020, 0.07757, 0.1466, 0.3360, 0.8506", \
-            "0.03297, 0.03812, 0.05020, 0.07757, 0.1466, 0.3360, 0.8507", \
-            "0.03290, 0.03813, 0.05022, 0.07758, 0.1466, 0.3360, 0.8508", \
-            "0.03292, 0.03812, 0.05022, 0.07759, 0.1466, 0.3360, 0.8507", \
-            "0.03307, 0.03822, 0.05032, 0.07759, 0.1466, 0.3360, 0.8508", \
-            "0.03308, 0.03866, 0.05055, 0.07781, 0.1466, 0.3359, 0.8510", \
-            "0.04685, 0.05272, 0.06454, 0.08973, 0.1543, 0.3382, 0.8511");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03743, 0.05229, 0.09158, 0.1963, 0.4718, 1.190, 3.071", \
-            "0.03747, 0.05215, 0.09150, 0.1964, 0.4716, 1.190, 3.071", \
-            "0.03754, 0.05221, 0.09160, 0.1962, 0.4719, 1.190, 3.071", \
-            "0.03757, 0.05219, 0.09160, 0.1962, 0.4710, 1.190, 3.071", \
-            "0.03750, 0.05232, 0.09162, 0.1962, 0.4717, 1.190, 3.071", \
-            "0.03819, 0.05279, 0.09189, 0.1962, 0.4716, 1.190, 3.071", \
-            "0.04115, 0.05530, 0.09362, 0.1973, 0.4717, 1.190, 3.071");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.2493, 0.2585, 0.2766, 0.3102, 0.3773, 0.5322, 0.9303", \
-            "0.2561, 0.2652, 0.2833, 0.3169, 0.3839, 0.5389, 0.9370", \
-            "0.2712, 0.2804, 0.2985, 0.3321, 0.3991, 0.5541, 0.9522", \
-            "0.3046, 0.3137, 0.3318, 0.3654, 0.4325, 0.5874, 0.9855", \
-            "0.3757, 0.3848, 0.4028, 0.4365, 0.5035, 0.6584, 1.057", \
-            "0.5026, 0.5117, 0.5298, 0.5635, 0.6306, 0.7855, 1.184", \
-            "0.7229, 0.7321, 0.7503, 0.7841, 0.8514, 1.006, 1.405");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.2027, 0.2155, 0.2470, 0.3264, 0.5306, 1.060, 2.443", \
-            "0.2097, 0.2225, 0.2540, 0.3334, 0.5377, 1.067, 2.450", \
-            "0.2270, 0.2398, 0.2713, 0.3507, 0.5549, 1.084, 2.467", \
-            "0.2704, 0.2832, 0.3147, 0.3941, 0.5983, 1.128, 2.510", \
-            "0.3699, 0.3827, 0.4142, 0.4936, 0.6977, 1.227, 2.610", \
-            "0.5851, 0.5979, 0.6293, 0.7085, 0.9128, 1.443, 2.825", \
-            "1.011, 1.024, 1.055, 1.134, 1.339, 1.868, 3.251");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03353, 0.03883, 0.05076, 0.07790, 0.1467, 0.3360, 0.8508", \
-            "0.03353, 0.03872, 0.05081, 0.07789, 0.1467, 0.3360, 0.8506", \
-            "0.03351, 0.03871, 0.05081, 0.07790, 0.1467, 0.3360, 0.8510", \
-            "0.03356, 0.03877, 0.05081, 0.07790, 0.1467, 0.3360, 0.8511", \
-            "0.03341, 0.03876, 0.05085, 0.07791, 0.1468, 0.3361, 0.8508", \
-            "0.03359, 0.03907, 0.05099, 0.07809, 0.1467, 0.3361, 0.8507", \
-            "0.03423, 0.03940, 0.05150, 0.07850, 0.1471, 0.3363, 0.8508");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.03775, 0.05240, 0.09178, 0.1965, 0.4718, 1.190, 3.071", \
-            "0.03775, 0.05241, 0.09182, 0.1963, 0.4719, 1.190, 3.071", \
-            "0.03764, 0.05254, 0.09182, 0.1964, 0.4718, 1.190, 3.071", \
-            "0.03765, 0.05255, 0.09182, 0.1963, 0.4719, 1.190, 3.071", \
-            "0.03774, 0.05246, 0.09183, 0.1963, 0.4717, 1.190, 3.071", \
-            "0.03795, 0.05252, 0.09184, 0.1965, 0.4714, 1.190, 3.071", \
-            "0.03893, 0.05366, 0.09253, 0.1966, 0.4719, 1.190, 3.071");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02158, 0.01970, 0.01462, 0.0008238, -0.03596, -0.1326, -0.3856", \
-            "0.02165, 0.01976, 0.01466, 0.0008372, -0.03597, -0.1326, -0.3856", \
-            "0.02150, 0.01961, 0.01450, 0.0006833, -0.03611, -0.1328, -0.3857", \
-            "0.02141, 0.01952, 0.01441, 0.0005814, -0.03624, -0.1329, -0.3859", \
-            "0.02131, 0.01940, 0.01428, 0.0004436, -0.03631, -0.1330, -0.3859", \
-            "0.02113, 0.01920, 0.01403, 0.0002159, -0.03650, -0.1331, -0.3860", \
-            "0.02089, 0.01893, 0.01372, -0.0001239, -0.03677, -0.1333, -0.3862");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.008380, 0.01057, 0.01621, 0.03069, 0.06810, 0.1650, 0.4181", \
-            "0.007957, 0.01016, 0.01580, 0.03028, 0.06772, 0.1647, 0.4177", \
-            "0.007996, 0.01019, 0.01584, 0.03032, 0.06761, 0.1646, 0.4176", \
-            "0.007818, 0.01001, 0.01564, 0.03011, 0.06747, 0.1644, 0.4175", \
-            "0.007610, 0.009816, 0.01543, 0.02988, 0.06720, 0.1642, 0.4173", \
-            "0.007411, 0.009583, 0.01517, 0.02959, 0.06691, 0.1639, 0.4171", \
-            "0.007173, 0.009328, 0.01489, 0.02926, 0.06653, 0.1636, 0.4168");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01969, 0.01779, 0.01269, -0.001121, -0.03784, -0.1345, -0.3875", \
-            "0.01960, 0.01772, 0.01262, -0.001195, -0.03806, -0.1347, -0.3877", \
-            "0.01956, 0.01767, 0.01257, -0.001245, -0.03801, -0.1347, -0.3876", \
-            "0.01945, 0.01756, 0.01246, -0.001361, -0.03816, -0.1348, -0.3878", \
-            "0.01938, 0.01748, 0.01237, -0.001448, -0.03827, -0.1349, -0.3879", \
-            "0.01920, 0.01730, 0.01218, -0.001633, -0.03842, -0.1351, -0.3880", \
-            "0.01903, 0.01712, 0.01198, -0.001836, -0.03859, -0.1352, -0.3882");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01112, 0.01331, 0.01895, 0.03342, 0.07076, 0.1677, 0.4207", \
-            "0.01106, 0.01325, 0.01888, 0.03336, 0.07076, 0.1677, 0.4207", \
-            "0.01108, 0.01327, 0.01890, 0.03338, 0.07072, 0.1677, 0.4207", \
-            "0.01101, 0.01320, 0.01883, 0.03331, 0.07064, 0.1676, 0.4206", \
-            "0.01084, 0.01303, 0.01866, 0.03314, 0.07048, 0.1674, 0.4205", \
-            "0.01067, 0.01286, 0.01846, 0.03291, 0.07024, 0.1672, 0.4203", \
-            "0.01048, 0.01265, 0.01823, 0.03265, 0.06997, 0.1670, 0.4202");
-        }
-      }
-    }
-  }
 }

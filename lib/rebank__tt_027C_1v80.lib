@@ -831,306 +831,4 @@ library ("rebank__tt_027C_1v80") {
       }
     }
   }
-  cell ("rebank_plat_2") {
-    area : 13.76;
-    cell_footprint : "rebank_plat";
-    cell_leakage_power : 0.007072;
-    leakage_power () {
-      value : 0.01132;
-      when : "!D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.006174;
-      when : "!D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.008620;
-      when : "D&!P&!Q";
-    }
-    leakage_power () {
-      value : 0.003397;
-      when : "D&!P&Q";
-    }
-    leakage_power () {
-      value : 0.009727;
-      when : "!D&P&!Q";
-    }
-    leakage_power () {
-      value : 0.003191;
-      when : "D&P&Q";
-    }
-    latch ("IQ", "IQN") {
-      enable : "P";
-      data_in : "D";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.002044;
-      rise_capacitance : 0.002046;
-      fall_capacitance : 0.002042;
-      max_transition : 1.500;
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.003586, 0.003689, 0.003602, 0.003647, 0.003659, 0.003668, 0.003688");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("-0.002277, -0.002039, -0.002170, -0.002270, -0.002246, -0.002235, -0.002223");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : hold_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.04340, -0.2217, -0.4573", \
-            "-0.1382, -0.4079, -0.6567", \
-            "-0.1738, -0.4823, -1.103");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("-0.04340, -0.1822, -0.2600", \
-            "-0.1954, -0.4300, -0.5298", \
-            "-0.3809, -0.6566, -1.165");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : setup_falling;
-        fall_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.09245, 0.2809, 0.5233", \
-            "0.3176, 0.4863, 0.7410", \
-            "0.7744, 1.135, 1.363");
-        }
-        rise_constraint ("constraint_3_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          index_2("0.01000, 0.5000, 1.500");
-          values("0.06620, 0.2208, 0.3203", \
-            "0.3626, 0.5392, 0.6671", \
-            "0.8937, 1.270, 1.447");
-        }
-      }
-    }
-    pin ("P") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001330;
-      rise_capacitance : 0.001333;
-      fall_capacitance : 0.001327;
-      max_transition : 1.500;
-      clock : "true";
-      internal_power () {
-        fall_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0004719, 0.0005879, 0.0006146, 0.0007013, 0.0007297, 0.0006936, 0.0006433");
-        }
-        rise_power ("power_inputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          values("0.0005439, 0.0003878, 0.0005175, 0.0005029, 0.0004926, 0.0004963, 0.0005006");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_type : min_pulse_width;
-        rise_constraint ("constraint_3") {
-          index_1("0.01000, 0.5000, 1.500");
-          values("0.07239, 0.8383, 2.505");
-        }
-      }
-    }
-    pin ("PB") {
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : 0.001564;
-      rise_capacitance : 0.001599;
-      fall_capacitance : 0.001529;
-      max_transition : 1.500;
-      clock : "true";
-    }
-    pin ("Q") {
-      direction : "output";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : 0.3200;
-      max_transition : 1.689;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1366, 0.1432, 0.1564, 0.1817, 0.2339, 0.3572, 0.6756", \
-            "0.1399, 0.1464, 0.1596, 0.1850, 0.2372, 0.3604, 0.6788", \
-            "0.1503, 0.1568, 0.1700, 0.1954, 0.2475, 0.3708, 0.6892", \
-            "0.1799, 0.1864, 0.1996, 0.2249, 0.2771, 0.4003, 0.7188", \
-            "0.2527, 0.2594, 0.2727, 0.2982, 0.3506, 0.4739, 0.7923", \
-            "0.3851, 0.3936, 0.4104, 0.4402, 0.4959, 0.6206, 0.9388", \
-            "0.5953, 0.6069, 0.6294, 0.6682, 0.7333, 0.8622, 1.181");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1143, 0.1217, 0.1390, 0.1812, 0.2889, 0.5666, 1.292", \
-            "0.1169, 0.1243, 0.1417, 0.1839, 0.2915, 0.5693, 1.295", \
-            "0.1276, 0.1350, 0.1524, 0.1945, 0.3024, 0.5800, 1.306", \
-            "0.1574, 0.1648, 0.1821, 0.2242, 0.3319, 0.6097, 1.335", \
-            "0.2185, 0.2263, 0.2439, 0.2859, 0.3935, 0.6718, 1.398", \
-            "0.3080, 0.3177, 0.3372, 0.3799, 0.4874, 0.7655, 1.492", \
-            "0.4000, 0.4154, 0.4443, 0.4942, 0.6015, 0.8792, 1.605");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02227, 0.02643, 0.03581, 0.05785, 0.1144, 0.2694, 0.6873", \
-            "0.02226, 0.02638, 0.03581, 0.05787, 0.1145, 0.2695, 0.6872", \
-            "0.02228, 0.02642, 0.03583, 0.05785, 0.1145, 0.2695, 0.6874", \
-            "0.02229, 0.02644, 0.03586, 0.05787, 0.1145, 0.2695, 0.6874", \
-            "0.02365, 0.02777, 0.03679, 0.05844, 0.1146, 0.2697, 0.6874", \
-            "0.03409, 0.03877, 0.04813, 0.06818, 0.1212, 0.2718, 0.6875", \
-            "0.05148, 0.05744, 0.06926, 0.09063, 0.1395, 0.2798, 0.6903");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02322, 0.03089, 0.05164, 0.1082, 0.2598, 0.6550, 1.689", \
-            "0.02318, 0.03085, 0.05172, 0.1083, 0.2597, 0.6550, 1.689", \
-            "0.02328, 0.03090, 0.05169, 0.1083, 0.2598, 0.6547, 1.688", \
-            "0.02341, 0.03111, 0.05170, 0.1082, 0.2598, 0.6548, 1.688", \
-            "0.02617, 0.03353, 0.05328, 0.1089, 0.2598, 0.6550, 1.689", \
-            "0.03594, 0.04230, 0.05988, 0.1117, 0.2608, 0.6549, 1.688", \
-            "0.06365, 0.07154, 0.08689, 0.1271, 0.2641, 0.6559, 1.689");
-        }
-      }
-      timing () {
-        related_pin : "P";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_fall ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1399, 0.1465, 0.1599, 0.1853, 0.2375, 0.3607, 0.6791", \
-            "0.1456, 0.1522, 0.1655, 0.1910, 0.2431, 0.3663, 0.6847", \
-            "0.1582, 0.1649, 0.1782, 0.2036, 0.2558, 0.3790, 0.6974", \
-            "0.1827, 0.1894, 0.2027, 0.2281, 0.2803, 0.4035, 0.7219", \
-            "0.2194, 0.2260, 0.2394, 0.2648, 0.3170, 0.4402, 0.7586", \
-            "0.2643, 0.2710, 0.2844, 0.3100, 0.3622, 0.4856, 0.8040", \
-            "0.3022, 0.3092, 0.3229, 0.3488, 0.4014, 0.5249, 0.8434");
-        }
-        cell_rise ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.1194, 0.1268, 0.1442, 0.1865, 0.2943, 0.5719, 1.297", \
-            "0.1252, 0.1327, 0.1501, 0.1924, 0.2999, 0.5778, 1.303", \
-            "0.1405, 0.1479, 0.1653, 0.2076, 0.3153, 0.5930, 1.318", \
-            "0.1751, 0.1826, 0.1999, 0.2422, 0.3499, 0.6277, 1.353", \
-            "0.2389, 0.2464, 0.2638, 0.3060, 0.4137, 0.6917, 1.417", \
-            "0.3435, 0.3511, 0.3686, 0.4108, 0.5182, 0.7965, 1.522", \
-            "0.5118, 0.5199, 0.5380, 0.5805, 0.6881, 0.9662, 1.692");
-        }
-        fall_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02264, 0.02679, 0.03616, 0.05801, 0.1145, 0.2696, 0.6874", \
-            "0.02260, 0.02679, 0.03614, 0.05801, 0.1145, 0.2695, 0.6873", \
-            "0.02266, 0.02681, 0.03613, 0.05802, 0.1146, 0.2695, 0.6872", \
-            "0.02263, 0.02683, 0.03614, 0.05803, 0.1146, 0.2696, 0.6871", \
-            "0.02276, 0.02693, 0.03627, 0.05810, 0.1146, 0.2696, 0.6874", \
-            "0.02313, 0.02733, 0.03662, 0.05841, 0.1148, 0.2696, 0.6875", \
-            "0.02468, 0.02887, 0.03797, 0.05939, 0.1153, 0.2698, 0.6873");
-        }
-        rise_transition ("del_1_7_7") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02328, 0.03105, 0.05180, 0.1083, 0.2598, 0.6546, 1.688", \
-            "0.02330, 0.03099, 0.05186, 0.1084, 0.2597, 0.6550, 1.689", \
-            "0.02319, 0.03100, 0.05192, 0.1084, 0.2597, 0.6545, 1.688", \
-            "0.02320, 0.03106, 0.05194, 0.1084, 0.2597, 0.6549, 1.689", \
-            "0.02354, 0.03135, 0.05218, 0.1085, 0.2598, 0.6550, 1.689", \
-            "0.02512, 0.03251, 0.05278, 0.1088, 0.2592, 0.6549, 1.689", \
-            "0.02846, 0.03542, 0.05492, 0.1098, 0.2594, 0.6549, 1.689");
-        }
-      }
-      internal_power () {
-        related_pin : "D";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02807, 0.02569, 0.01931, 0.001992, -0.04454, -0.1668, -0.4869", \
-            "0.02795, 0.02559, 0.01910, 0.001898, -0.04463, -0.1668, -0.4870", \
-            "0.02780, 0.02545, 0.01905, 0.001720, -0.04478, -0.1670, -0.4871", \
-            "0.02746, 0.02516, 0.01870, 0.001377, -0.04494, -0.1672, -0.4873", \
-            "0.02733, 0.02487, 0.01837, 0.001012, -0.04529, -0.1674, -0.4875", \
-            "0.02746, 0.02492, 0.01828, 0.0008214, -0.04543, -0.1675, -0.4874", \
-            "0.02855, 0.02587, 0.01904, 0.001381, -0.04495, -0.1669, -0.4868");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01054, 0.01333, 0.02055, 0.03902, 0.08625, 0.2089, 0.5293", \
-            "0.01049, 0.01325, 0.02048, 0.03893, 0.08624, 0.2089, 0.5293", \
-            "0.01011, 0.01291, 0.02011, 0.03857, 0.08603, 0.2087, 0.5291", \
-            "0.009829, 0.01269, 0.01984, 0.03822, 0.08549, 0.2083, 0.5287", \
-            "0.009769, 0.01251, 0.01958, 0.03787, 0.08518, 0.2080, 0.5286", \
-            "0.01034, 0.01299, 0.01995, 0.03809, 0.08526, 0.2081, 0.5289", \
-            "0.01263, 0.01518, 0.02195, 0.03985, 0.08681, 0.2096, 0.5304");
-        }
-      }
-      internal_power () {
-        related_pin : "P";
-        fall_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.02522, 0.02292, 0.01652, -0.0007860, -0.04717, -0.1694, -0.4895", \
-            "0.02526, 0.02285, 0.01649, -0.0008287, -0.04716, -0.1694, -0.4895", \
-            "0.02520, 0.02281, 0.01643, -0.0008890, -0.04746, -0.1697, -0.4898", \
-            "0.02500, 0.02255, 0.01618, -0.001137, -0.04756, -0.1698, -0.4899", \
-            "0.02482, 0.02241, 0.01600, -0.001337, -0.04772, -0.1699, -0.4900", \
-            "0.02477, 0.02235, 0.01590, -0.001450, -0.04780, -0.1700, -0.4901", \
-            "0.02518, 0.02272, 0.01620, -0.001168, -0.04747, -0.1696, -0.4896");
-        }
-        rise_power ("power_outputs_1") {
-          index_1("0.01000, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.500");
-          index_2("0.001000, 0.002615, 0.006840, 0.01789, 0.04678, 0.1224, 0.3200");
-          values("0.01434, 0.01714, 0.02436, 0.04282, 0.09022, 0.2129, 0.5333", \
-            "0.01434, 0.01714, 0.02435, 0.04281, 0.09018, 0.2129, 0.5332", \
-            "0.01426, 0.01706, 0.02426, 0.04272, 0.09005, 0.2127, 0.5331", \
-            "0.01402, 0.01681, 0.02401, 0.04246, 0.08980, 0.2125, 0.5329", \
-            "0.01381, 0.01660, 0.02377, 0.04218, 0.08952, 0.2123, 0.5327", \
-            "0.01365, 0.01640, 0.02352, 0.04188, 0.08921, 0.2120, 0.5325", \
-            "0.01350, 0.01623, 0.02326, 0.04156, 0.08891, 0.2117, 0.5323");
-        }
-      }
-    }
-  }
 }

@@ -242,6 +242,24 @@ rebank_plat_2 (no site limit) routed at 15 sites in 65 s; rebank_detff_1 cannot 
 lower bound is 17); rebank_dpgen_1/_2 had not routed at 20/19 sites when stopped; rebank_detff_2 did not route
 within 26 sites.
 
+## Generator status (layouts)
+
+- In cells/: rebank_plat_1 (10 sites, 12.51 um2; dlxtp_1 is 12 sites), rebank_plat_2 (11), rebank_dpgen_1 (14).
+- Staged here, generated and signed off but not in cells/: rebank_dpgen_2 (16 sites; a search from 13 found no
+  routing at 13-15).  Its margin pair (dpgen_2 + plat_2: PASS, 45 points, smallest margin 313 ps with the 6-step
+  bisection) took about 15 minutes of CI on 2 cores; with it CI ran past 60 minutes, so it waits for a cheaper
+  pulse check.
+- rebank_detff_1/_2 are not generated.  With `place_groups` (generator devices left of the latch's) placement
+  succeeds at 19-24 sites, but routing fails: the quick Unsats are poly-contact clashes of three neighbouring
+  gate segments (XN/XN/CLK around Mn1/Mn2/Mp3, or CLK/CKB), which the placement model does not see (a pad check
+  that rejects such placements before routing is on branch `detff`, 4d29498, not merged: it changes which
+  placements the existing cells route); the rest are the router's search running out of budget in the
+  CLK/CKB/XN/PBI knot.  Placing the two parts' own routed placements side by side did not route either (up to
+  200M rlimit, several seeds, P/PB as pins, a 2-site gap).  The XNOR region routes only just: dpgen_1's own
+  placement routes in 6 of 16 seeds at 120M.  Next: pad room in the placement model, a sturdier path model.
+  So the detff area goal (< 20.02 um2, i.e. at most 15 sites) is not met; the two-cell stand-in in
+  reports/pulse.md is 24 sites (30.0 um2).
+
 ## Commands
 
 ```sh

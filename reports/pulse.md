@@ -31,7 +31,6 @@ are ideal complementary drivers here: the generator's energy is not included (it
 | cell | sites | area (um2) | enable->Q (ps) | setup / hold at closing (ps) | E/enable cycle idle | E/cycle toggle | E/bit random | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
 | rebank_plat_1 | 10 | 12.51 | 175 | 91 / -69 | -0.0 | 25.5 | 9.2 | 0.00559 |
-| rebank_plat_2 | 11 | 13.76 | 172 | 97 / -69 | 0.0 | 30.1 | 10.9 | 0.00707 |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 334 | 206 / -21 | 27.7 | 62.0 | 41.1 | 0.00912 |
 
 ## Double-edge flip-flop against dfxtp_1 (ss)
@@ -56,7 +55,6 @@ are ideal complementary drivers here: the generator's energy is not included (it
 | cell | sites | area (um2) | enable->Q (ps) | setup / hold at closing (ps) | E/enable cycle idle | E/cycle toggle | E/bit random | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
 | rebank_plat_1 | 10 | 12.51 | 259 | 138 / -88 | -0.0 | 20.5 | 7.4 | 0.0949 |
-| rebank_plat_2 | 11 | 13.76 | 255 | 149 / -88 | 0.0 | 24.1 | 8.7 | 0.0965 |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 533 | 337 / -52 | 22.2 | 49.8 | 33.1 | 0.12 |
 
 ## Pulse margin (flow/pulse.py on the extracted netlists, `make margin-check`)
