@@ -100,7 +100,7 @@ fn build(a: &Args) -> Result<(), String> {
     for sites in lower..=upper {
         // Each width in a thread of its own, so in a z3 context of its own: the answer at a width
         // never depends on the widths tried before it (a width fixed by `sites` repeats the search).
-        // (The main thread's stack size: z3 recurses deeply on large models.)
+        // 64 MiB of stack, as a main thread has at least: z3 recurses deeply on large models.
         let done = std::thread::scope(|s| {
             let width = std::thread::Builder::new().stack_size(64 << 20).spawn_scoped(s, || try_width(a, &nl, sites, t0));
             width.map_err(|e| format!("internal: cannot start a solver thread: {e}"))?.join().map_err(|_| "internal: a solver thread panicked".to_string())?
@@ -134,7 +134,6 @@ fn try_width(a: &Args, nl: &netlist::Netlist, sites: usize, t0: Instant) -> Resu
     }
     // The cheapest first.
     found.sort_by_key(|(p, _)| p.cost);
-    found.truncate(PLACEMENTS_PER_WIDTH);
     for (attempt, (p, f)) in found.into_iter().enumerate() {
         if std::env::var_os("REBANK_DEBUG").is_some() {
             eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
