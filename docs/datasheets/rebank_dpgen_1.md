@@ -143,9 +143,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.41 | 928.9 | 109.9 | 30.89 | 0.005396 |
-| tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.3 | 20.21 | 0.003708 |
+| tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.0 | 20.17 | 0.003708 |
 | ss | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.32 | 1482.0 | 155.4 | 24.85 | 0.1315 |
-| ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.0 | 237.1 | 16.93 | 0.05692 |
+| ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.1 | 237.1 | 16.92 | 0.05692 |
 
 ## Notes
 

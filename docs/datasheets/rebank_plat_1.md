@@ -177,9 +177,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.52 | 176.6 | 73.0 | 30.38 | 0.005588 |
-| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.79 | 0.009116 |
+| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.7 | 56.86 | 0.009116 |
 | ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 259.9 | 99.4 | 24.75 | 0.09492 |
-| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 556.9 | 95.9 | 45.64 | 0.1198 |
+| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.01 | 556.7 | 95.8 | 45.75 | 0.1198 |
 
 ## Notes
 
