@@ -61,8 +61,11 @@ $(REBANK): $(RUST_SRC) | z3
 	@touch $@
 
 # ---- cells: one generator run writes all four views ---------------------------------------------
+# A composite cell (spec key `compose = PART[:SUFFIX] ...`) is drawn from its parts, so their inputs are its inputs.
+compose_parts  = $(foreach p,$(shell sed -n 's/^[[:space:]]*compose[[:space:]]*=\([^#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null),$(firstword $(subst :, ,$(p))))
+compose_inputs = $(foreach p,$(call compose_parts,$(1)),cells/$(p)/$(p).cdl cells/$(p)/$(p).spec)
 .SECONDEXPANSION:
-build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt: cells/$$*/$$*.cdl cells/$$*/$$*.spec $(REBANK)
+build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt: cells/$$*/$$*.cdl cells/$$*/$$*.spec $$(call compose_inputs,$$*) $(REBANK)
 	$(REBANK) build $*
 
 .PRECIOUS: build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt

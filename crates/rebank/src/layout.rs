@@ -192,9 +192,13 @@ pub fn frontend(nl: &Netlist, p: &Placement) -> Result<Frontend, String> {
         }
         contacts.push(DiffContact { net: net.clone(), licons, li: Rect::new(x - half, y0, x + half, y1) });
     }
-    let front = Frontend { sites: p.sites, width, diffs, gates, segments, contacts, candidates: Vec::new() };
-    let candidates = pad_candidates(&front);
-    Ok(Frontend { candidates, ..front })
+    Ok(with_candidates(Frontend { sites: p.sites, width, diffs, gates, segments, contacts, candidates: Vec::new() }))
+}
+
+/// The front end with its poly-contact candidates found (every earlier one dropped).
+pub fn with_candidates(f: Frontend) -> Frontend {
+    let candidates = pad_candidates(&f);
+    Frontend { candidates, ..f }
 }
 
 /// x extent of a gate of length `l` centred on `gx`, on the 5 nm grid.

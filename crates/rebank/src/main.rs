@@ -7,6 +7,7 @@
 //! -> views (.mag, GDS, LEF).  Nothing is written unless the re-check passes.
 
 mod check;
+mod compose;
 mod gds;
 mod geom;
 mod io;
@@ -19,7 +20,7 @@ mod route;
 mod rules;
 mod solver;
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use solver::Z3;
@@ -71,50 +72,72 @@ fn parse_args() -> Result<Args, String> {
 }
 
 fn build(a: &Args) -> Result<(), String> {
-    let dir = a.cells.join(&a.cell);
-    let mut spec = netlist::read_spec(&dir.join(format!("{}.spec", a.cell)))?;
-    for (k, v) in &a.set {
+    let nl = read_cell(&a.cells, &a.cell, &a.set)?;
+    let t0 = Instant::now();
+    let drawn = match compose::parts(&nl.spec)? {
+        Some(parts) => draw_composite(a, &nl, &parts)?,
+        None => draw(&nl)?,
+    };
+    write_views(a, &nl, &drawn, t0)
+}
+
+/// Read `<cells>/<cell>/<cell>.spec` and `.cdl`, with spec parameters overridden by `set`.
+fn read_cell(cells: &Path, cell: &str, set: &[(String, String)]) -> Result<netlist::Netlist, String> {
+    let dir = cells.join(cell);
+    let mut spec = netlist::read_spec(&dir.join(format!("{cell}.spec")))?;
+    for (k, v) in set {
         if !spec.params.contains_key(k) {
             return Err(format!("--set {k}: {} has no parameter '{k}'", spec.path.display()));
         }
         spec.params.insert(k.clone(), v.clone());
     }
-    let max_sites = spec_number(&spec, "max_sites")?;
-    let cdl = dir.join(format!("{}.cdl", a.cell));
-    let nl = netlist::read_cdl(&cdl, &a.cell, spec)?;
+    let cdl = dir.join(format!("{cell}.cdl"));
+    let nl = netlist::read_cdl(&cdl, cell, spec)?;
     for d in &nl.devices {
         layout::fits_row(d).map_err(|e| format!("{}:{}: {e}", cdl.display(), d.line))?;
     }
-    let t0 = Instant::now();
-    let bound = place::min_sites(&nl);
+    Ok(nl)
+}
+
+/// A placed and routed cell, before assembly.
+struct Drawn {
+    frontend: layout::Frontend,
+    routing: layout::Routing,
+    placement_cost: i64,
+}
+
+/// Place and route a cell of transistors: at its spec's `sites`, or searching upward from the
+/// lower bound of its rows.
+fn draw(nl: &netlist::Netlist) -> Result<Drawn, String> {
+    let bound = place::min_sites(nl);
     // `sites` in the spec is the width the cell is drawn at (found once by a search from the
     // lower bound and kept, as a designer fixes a cell's width); without it the generator
     // searches upward from the bound, to `max_sites` if given.
     let (lower, upper) = match spec_number(&nl.spec, "sites")? {
         Some(s) if s < bound => {
-            return Err(format!("{}: sites = {s} is below the {bound} sites the rows of {} need", nl.spec.path.display(), a.cell));
+            return Err(format!("{}: sites = {s} is below the {bound} sites the rows of {} need", nl.spec.path.display(), nl.cell));
         }
         Some(s) => (s, s),
-        None => (bound, max_sites.unwrap_or(bound + 8)),
+        None => (bound, spec_number(&nl.spec, "max_sites")?.unwrap_or(bound + 8)),
     };
     for sites in lower..=upper {
         // Each width in a thread of its own, so in a z3 context of its own: the answer at a width
         // never depends on the widths tried before it (a width fixed by `sites` repeats the search).
         // 64 MiB of stack, as a main thread has at least: z3 recurses deeply on large models.
-        let done = std::thread::scope(|s| {
-            let width = std::thread::Builder::new().stack_size(64 << 20).spawn_scoped(s, || try_width(a, &nl, sites, t0));
+        let drawn = std::thread::scope(|s| {
+            let width = std::thread::Builder::new().stack_size(64 << 20).spawn_scoped(s, || draw_at(nl, sites));
             width.map_err(|e| format!("internal: cannot start a solver thread: {e}"))?.join().map_err(|_| "internal: a solver thread panicked".to_string())?
         })?;
-        if done {
-            return Ok(());
+        if let Some(d) = drawn {
+            return Ok(d);
         }
     }
-    Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", cdl.display(), a.cell, upper))
+    Err(format!("{}: {} cannot be placed and routed in the 2.72 um row within {} sites", nl.spec.path.with_extension("cdl").display(), nl.cell, upper))
 }
 
-/// Place and route `nl` at `sites` and write its views; false if no placement tried routes.
-fn try_width(a: &Args, nl: &netlist::Netlist, sites: usize, t0: Instant) -> Result<bool, String> {
-    eprintln!("rebank: {}: trying {} sites", a.cell, sites);
+/// Place and route `nl` at `sites`; None if no placement tried routes.
+fn draw_at(nl: &netlist::Netlist, sites: usize) -> Result<Option<Drawn>, String> {
+    eprintln!("rebank: {}: trying {} sites", nl.cell, sites);
     let mut pm = place::PlaceModel::new(Z3::smt(), nl, sites);
     // Placements at this width whose every gate has a legal poly contact and every pin an
     // access node, in the order the model yields them (cheapest first).
@@ -128,58 +151,108 @@ fn try_width(a: &Args, nl: &netlist::Netlist, sites: usize, t0: Instant) -> Resu
         let f = layout::frontend(nl, &p)?;
         match route::Router::new(nl, &f).drawable() {
             Ok(()) => found.push((p, f)),
-            Err(why) if std::env::var_os("REBANK_DEBUG").is_some() => eprintln!("  skipped: {why}"),
+            Err(why) if debug() => eprintln!("  skipped: {why}"),
             Err(_) => {}
         }
     }
     // The cheapest first.
     found.sort_by_key(|(p, _)| p.cost);
     for (attempt, (p, f)) in found.into_iter().enumerate() {
-        if std::env::var_os("REBANK_DEBUG").is_some() {
+        if debug() {
             eprintln!("{:?}\ncandidates {}", p, f.candidates.len());
         }
         let tr = Instant::now();
-        let router = route::Router::new(nl, &f);
-        let Some(r) = router.solve(Z3::new()) else {
-            eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", a.cell, attempt + 1, sites, tr.elapsed().as_secs_f64());
-            continue;
-        };
-        let cell = layout::assemble(nl, &f, &r);
-        let mut errs = check::geometry(&cell);
-        errs.extend(check::connectivity(nl, &cell));
-        if !errs.is_empty() {
-            if std::env::var_os("REBANK_DEBUG").is_some() {
-                eprintln!("{:?}", r);
-                for (&si, &ci) in &r.pads {
-                    eprintln!("pad seg {} {}: li {:?} poly {:?}", si, f.segments[si].net, f.candidates[ci].li, f.candidates[ci].poly);
-                }
-                for c in &f.contacts {
-                    eprintln!("contact {}: {:?}", c.net, c.li);
-                }
-            }
-            return Err(format!("internal: {} failed the Rust re-check:\n  {}", a.cell, errs.join("\n  ")));
+        match route::Router::new(nl, &f).solve(Z3::new()) {
+            Some(r) => return Ok(Some(Drawn { frontend: f, routing: r, placement_cost: p.cost })),
+            None => eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", nl.cell, attempt + 1, sites, tr.elapsed().as_secs_f64()),
         }
-        let secs = t0.elapsed().as_secs_f64();
-        gds::write(&cell, &a.build.join("gds").join(format!("{}.gds", a.cell)))?;
-        mag::write(nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
-        lef::write(nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
-        let stats = format!(
-            "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_segments={}\nplacement_cost={}\nsolver_s={:.2}\n",
-            a.cell,
-            cell.sites,
-            geom::um(cell.width),
-            (cell.width * rules::template::HEIGHT) as f64 / 1e6,
-            nl.devices.len(),
-            f.segments.len(),
-            p.cost,
-            secs
-        );
-        io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;
-        eprintln!("rebank: {}: {} sites, {} transistors, {:.1} s", a.cell, cell.sites, nl.devices.len(), secs);
-        return Ok(true);
     }
-    Ok(false)
+    Ok(None)
 }
+
+/// A composite cell (compose.rs): each part drawn as its own build draws it, the parts side by
+/// side, and only the nets joining them routed.
+fn draw_composite(a: &Args, nl: &netlist::Netlist, parts: &[compose::Part]) -> Result<Drawn, String> {
+    let here = nl.spec.path.display().to_string();
+    if nl.spec.params.contains_key("sites") {
+        return Err(format!("{here}: a composite cell takes its width from its parts; drop 'sites'"));
+    }
+    let mut used = vec![false; nl.devices.len()];
+    let mut drawn = Vec::new();
+    let mut maps = Vec::new();
+    for part in parts {
+        let pnl = read_cell(&a.cells, &part.cell, &[]).map_err(|e| format!("{here}: part {}: {e}", part.cell))?;
+        if spec_number(&pnl.spec, "sites")?.is_none() {
+            return Err(format!("{here}: part {} has no fixed 'sites' in its spec", part.cell));
+        }
+        maps.push(compose::net_map(&pnl, &part.suffix, nl, &mut used).map_err(|e| format!("{here}: {e}"))?);
+        eprintln!("rebank: {}: drawing part {}", nl.cell, part.cell);
+        drawn.push(draw(&pnl)?);
+    }
+    if let Some(i) = used.iter().position(|u| !u) {
+        return Err(format!("{here}: device {} of the CDL is in none of the parts", nl.devices[i].name));
+    }
+    for pin in nl.signal_pins() {
+        if !maps.iter().any(|m| m.values().any(|n| *n == pin)) {
+            return Err(format!("{here}: pin {pin} is no net of any part"));
+        }
+    }
+    let views: Vec<compose::Drawn> = drawn.iter().zip(&maps).map(|(d, m)| compose::Drawn { frontend: &d.frontend, routing: &d.routing, map: m }).collect();
+    let joining = compose::joining_nets(&maps);
+    let (f, preset, seams) = compose::join(&views, &joining).map_err(|e| format!("{here}: {e}"))?;
+    let open: Vec<(usize, usize)> = seams.iter().map(|&c| (c.saturating_sub(SEAM_COLS), c + SEAM_COLS)).collect();
+    eprintln!("rebank: {}: {} sites, routing {}", nl.cell, f.sites, joining.join(" "));
+    let router = route::Router::new(nl, &f).with_preset(&preset, &joining, &open).map_err(|e| format!("internal: {e}"))?;
+    router.drawable().map_err(|e| format!("{here}: {e}"))?;
+    let r = router.solve(Z3::new()).ok_or(format!("{here}: the nets {} joining the parts cannot be routed", joining.join(", ")))?;
+    Ok(Drawn { frontend: f, routing: r, placement_cost: drawn.iter().map(|d| d.placement_cost).sum() })
+}
+
+/// Assemble the drawn cell, re-check it in Rust, and only then write GDS, .mag, LEF and stats.
+fn write_views(a: &Args, nl: &netlist::Netlist, d: &Drawn, t0: Instant) -> Result<(), String> {
+    let (f, r) = (&d.frontend, &d.routing);
+    let cell = layout::assemble(nl, f, r);
+    let mut errs = check::geometry(&cell);
+    errs.extend(check::connectivity(nl, &cell));
+    if !errs.is_empty() {
+        if debug() {
+            eprintln!("{:?}", r);
+            for (&si, &ci) in &r.pads {
+                eprintln!("pad seg {} {}: li {:?} poly {:?}", si, f.segments[si].net, f.candidates[ci].li, f.candidates[ci].poly);
+            }
+            for c in &f.contacts {
+                eprintln!("contact {}: {:?}", c.net, c.li);
+            }
+        }
+        return Err(format!("internal: {} failed the Rust re-check:\n  {}", a.cell, errs.join("\n  ")));
+    }
+    let secs = t0.elapsed().as_secs_f64();
+    gds::write(&cell, &a.build.join("gds").join(format!("{}.gds", a.cell)))?;
+    mag::write(nl, &cell, &a.build.join("mag").join(format!("{}.mag", a.cell)))?;
+    lef::write(nl, &cell, &a.lef.join(format!("{}.lef", a.cell)))?;
+    let stats = format!(
+        "cell={}\nsites={}\nwidth_um={}\narea_um2={:.4}\ntransistors={}\ngate_segments={}\nplacement_cost={}\nsolver_s={:.2}\n",
+        a.cell,
+        cell.sites,
+        geom::um(cell.width),
+        (cell.width * rules::template::HEIGHT) as f64 / 1e6,
+        nl.devices.len(),
+        f.segments.len(),
+        d.placement_cost,
+        secs
+    );
+    io::write_atomic(&a.build.join("stats").join(format!("{}.txt", a.cell)), stats.as_bytes())?;
+    eprintln!("rebank: {}: {} sites, {} transistors, {:.1} s", a.cell, cell.sites, nl.devices.len(), secs);
+    Ok(())
+}
+
+fn debug() -> bool {
+    std::env::var_os("REBANK_DEBUG").is_some()
+}
+
+/// Grid columns each side of a seam between the parts of a composite cell in which the parts'
+/// routing is dropped and routed again with the joining nets.
+const SEAM_COLS: usize = 10;
 
 /// Placements drawn at one width, placements routed (the cheapest that can be drawn) before the
 /// next width, and the work budget of each placement solver call (z3 rlimit: counted, so the

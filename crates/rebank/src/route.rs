@@ -81,6 +81,16 @@ pub struct Router<'a> {
     terminals: Vec<Vec<Item>>,
     /// Fixed shapes that touch one another share a group number.
     fixed_group: Vec<usize>,
+    /// What an earlier routing fixes (a composite cell's parts): (node, net), pads, via sites.
+    preset: Preset,
+}
+
+/// Elements the solver must keep as they are.
+#[derive(Debug, Default)]
+struct Preset {
+    nodes: Vec<(usize, usize)>,
+    pads: Vec<usize>,
+    vias: Vec<usize>,
 }
 
 fn node_key(layer: Layer) -> u8 {
@@ -272,7 +282,49 @@ impl<'a> Router<'a> {
             }
             domain[i] = dom;
         }
-        Router { f, nets, pins, nodes, at, fixed, domain, pairs, joined, node_fixed, pads, pad_nodes, node_pads, pad_fixed, pad_net, via_site, terminals, fixed_group }
+        let preset = Preset::default();
+        Router { f, nets, pins, nodes, at, fixed, domain, pairs, joined, node_fixed, pads, pad_nodes, node_pads, pad_fixed, pad_net, via_site, terminals, fixed_group, preset }
+    }
+
+    /// Keep what `r` draws (the routed parts of a composite cell) and route the nets in `free`
+    /// on the grid nodes `r` leaves empty; within the column ranges `open` (the seams between
+    /// parts) nothing is kept and every net may be routed anew.  Err if `r` does not fit this grid.
+    pub fn with_preset(mut self, r: &Routing, free: &[String], open: &[(usize, usize)]) -> Result<Router<'a>, String> {
+        let free: Vec<usize> = free.iter().filter_map(|n| self.nets.iter().position(|x| x == n)).collect();
+        let is_open = |c: usize| open.iter().any(|&(a, b)| a <= c && c <= b);
+        let mut held = BTreeMap::new();
+        for (layer, nodes) in [(Layer::Li, &r.li), (Layer::M1, &r.m1)] {
+            for (pos, net) in nodes {
+                if is_open(pos.0) {
+                    continue;
+                }
+                let i = *self.at.get(&(node_key(layer), *pos)).ok_or(format!("preset {layer:?} node {pos:?} ({net}) is off the grid"))?;
+                let n = self.nets.iter().position(|x| x == net).ok_or(format!("preset net {net} is not in the cell"))?;
+                if !self.domain[i].contains(&n) {
+                    return Err(format!("preset {layer:?} node {pos:?} cannot carry {net}"));
+                }
+                held.insert(i, n);
+            }
+        }
+        for i in 0..self.nodes.len() {
+            match held.get(&i) {
+                Some(&n) => self.domain[i] = vec![n],
+                None if is_open(self.nodes[i].pos.0) => {}
+                None => self.domain[i].retain(|n| free.contains(n)),
+            }
+        }
+        self.preset.nodes = held.into_iter().collect();
+        for (&si, &ci) in &r.pads {
+            let k = self.pads.iter().position(|&c| c == ci).ok_or(format!("preset poly contact of segment {si} is not usable here"))?;
+            self.preset.pads.push(k);
+        }
+        for pos in r.vias.keys().filter(|p| !is_open(p.0)) {
+            match self.at.get(&(node_key(Layer::Li), *pos)) {
+                Some(&i) if self.via_site.contains_key(&i) => self.preset.vias.push(i),
+                _ => return Err(format!("preset via {pos:?} is not a via site")),
+            }
+        }
+        Ok(self)
     }
 
     /// Can this placement be routed at all: does every gate segment have a legal poly contact
@@ -481,6 +533,16 @@ impl<'a> Router<'a> {
                     sat.clause(&[!via[&a], !via[&b]]);
                 }
             }
+        }
+        // A preset routing stays as it is.
+        for &(i, n) in &self.preset.nodes {
+            sat.clause(&[lit(&x, i, n).expect("a preset node's domain is its net")]);
+        }
+        for &k in &self.preset.pads {
+            sat.clause(&[pad[k]]);
+        }
+        for site in &self.preset.vias {
+            sat.clause(&[*via.get(site)?]);
         }
         // Pin access: each pin owns one li1 node on the block router's grid (li1 column
         // x = 0.23 + 0.46k, met1 track y = 0.17 + 0.34k) with room above it for the router's

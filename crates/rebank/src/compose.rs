@@ -1,0 +1,151 @@
+//! Composite cells: a cell whose spec says `compose = PART[:SUFFIX] ...` is drawn as its parts'
+//! own placed and routed layouts side by side, left to right; only the nets that join parts
+//! are routed anew (`route::Router::with_preset`).
+//!
+//! The composite keeps its own hand-written CDL.  It must hold the parts' devices, each named
+//! as in its part plus the part's suffix, with the same kind, W and L, and with terminals that
+//! map every net of a part onto one net of the composite (and no two onto one): the generator
+//! checks that before it draws anything, so the drawing and the CDL can never drift apart.
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::geom::Rect;
+use crate::layout::{self, Frontend, Routing};
+use crate::netlist::{Netlist, Spec, SUPPLIES};
+use crate::rules::template as t;
+
+/// One part: a cell in the cells folder, and the suffix its device names carry here.
+#[derive(Debug, Clone)]
+pub struct Part {
+    pub cell: String,
+    pub suffix: String,
+}
+
+/// The spec's `compose` list, if it has one.
+pub fn parts(spec: &Spec) -> Result<Option<Vec<Part>>, String> {
+    let Some(v) = spec.params.get("compose") else { return Ok(None) };
+    let parts: Vec<Part> = v
+        .split_whitespace()
+        .map(|p| {
+            let (cell, suffix) = p.split_once(':').unwrap_or((p, ""));
+            Part { cell: cell.to_string(), suffix: suffix.to_string() }
+        })
+        .collect();
+    if parts.len() < 2 {
+        return Err(format!("{}: compose names {} part(s); a composite cell needs at least two", spec.path.display(), parts.len()));
+    }
+    Ok(Some(parts))
+}
+
+/// Part net -> composite net, from the device correspondence.  `used` marks the composite's
+/// devices claimed so far (a device may belong to one part only).
+pub fn net_map(part: &Netlist, suffix: &str, nl: &Netlist, used: &mut [bool]) -> Result<BTreeMap<String, String>, String> {
+    let mut map: BTreeMap<String, String> = SUPPLIES.iter().map(|s| (s.to_string(), s.to_string())).collect();
+    for d in &part.devices {
+        let name = format!("{}{suffix}", d.name);
+        let Some(i) = nl.devices.iter().position(|e| e.name == name) else {
+            return Err(format!("device {name} (part {} device {}) is not in the CDL", part.cell, d.name));
+        };
+        let e = &nl.devices[i];
+        if used[i] {
+            return Err(format!("device {name} belongs to two parts"));
+        }
+        used[i] = true;
+        if e.kind != d.kind || e.w != d.w || e.l != d.l {
+            return Err(format!("device {name} differs from {} in {} (kind, W or L)", d.name, part.cell));
+        }
+        for (pn, cn) in [(&d.drain, &e.drain), (&d.gate, &e.gate), (&d.source, &e.source)] {
+            match map.get(pn) {
+                Some(m) if m != cn => {
+                    return Err(format!("net {pn} of {} is both {m} and {cn} here (device {name})", part.cell));
+                }
+                Some(_) => {}
+                None => {
+                    map.insert(pn.clone(), cn.clone());
+                }
+            }
+        }
+    }
+    let mut images = BTreeSet::new();
+    for (pn, cn) in &map {
+        if !images.insert(cn) {
+            return Err(format!("two nets of {} meet in net {cn} (the second is {pn}): a short", part.cell));
+        }
+    }
+    Ok(map)
+}
+
+/// A drawn part: its front end and routing in its own frame and net names, and its net map.
+pub struct Drawn<'a> {
+    pub frontend: &'a Frontend,
+    pub routing: &'a Routing,
+    pub map: &'a BTreeMap<String, String>,
+}
+
+/// The parts side by side, in the composite's net names: the joined front end (poly-contact
+/// candidates found anew for the whole cell) and the parts' routing of every net but the
+/// `joining` ones, to be kept as it is.  The joining nets are routed anew in the whole cell:
+/// their parts' routing led each to a pin, which the composite does not have.  Also returns
+/// the grid column of each seam between two parts.
+pub fn join(parts: &[Drawn], joining: &[String]) -> Result<(Frontend, Routing, Vec<usize>), String> {
+    let mut f = Frontend { sites: 0, width: 0, diffs: Vec::new(), gates: Vec::new(), segments: Vec::new(), contacts: Vec::new(), candidates: Vec::new() };
+    let mut r = Routing::default();
+    // (segment index in the joined cell, its chosen candidate shifted into place)
+    let mut chosen: Vec<(usize, layout::PadCandidate)> = Vec::new();
+    let mut seams = Vec::new();
+    for p in parts {
+        if f.width > 0 {
+            seams.push((f.width / t::COL) as usize);
+        }
+        let (dx, dcol) = (f.width, (f.width / t::COL) as usize);
+        let net = |n: &String| p.map.get(n).cloned().ok_or(format!("net {n} has no image in the composite"));
+        let mv = |r: &Rect| Rect::new(r.x0 + dx, r.y0, r.x1 + dx, r.y1);
+        let first_segment = f.segments.len();
+        f.diffs.extend(p.frontend.diffs.iter().map(|(k, d)| (*k, mv(d))));
+        f.gates.extend(p.frontend.gates.iter().map(|(k, g)| (*k, mv(g))));
+        for s in &p.frontend.segments {
+            f.segments.push(layout::Segment { net: net(&s.net)?, poly: mv(&s.poly) });
+        }
+        for c in &p.frontend.contacts {
+            f.contacts.push(layout::DiffContact { net: net(&c.net)?, licons: c.licons.iter().map(mv).collect(), li: mv(&c.li) });
+        }
+        for (&si, &ci) in &p.routing.pads {
+            if joining.contains(&net(&p.frontend.segments[si].net)?) {
+                continue;
+            }
+            let c = &p.frontend.candidates[ci];
+            chosen.push((first_segment + si, layout::PadCandidate { segment: first_segment + si, licon: mv(&c.licon), li: mv(&c.li), poly: c.poly.iter().map(mv).collect() }));
+        }
+        for (to, from) in [(&mut r.li, &p.routing.li), (&mut r.m1, &p.routing.m1), (&mut r.vias, &p.routing.vias)] {
+            for (&(c, row), n) in from {
+                let n = net(n)?;
+                if !joining.contains(&n) {
+                    to.insert((c + dcol, row), n);
+                }
+            }
+        }
+        f.sites += p.frontend.sites;
+        f.width += p.frontend.width;
+    }
+    let f = layout::with_candidates(f);
+    for (si, c) in chosen {
+        let ci = f
+            .candidates
+            .iter()
+            .position(|k| k.segment == si && k.licon == c.licon && k.li == c.li && k.poly == c.poly)
+            .ok_or(format!("the poly contact of gate segment {si} ({}) is not legal beside the other parts", f.segments[si].net))?;
+        r.pads.insert(si, ci);
+    }
+    Ok((f, r, seams))
+}
+
+/// The composite's nets that more than one part touches (supplies aside): the nets to route.
+pub fn joining_nets(maps: &[BTreeMap<String, String>]) -> Vec<String> {
+    let mut count: BTreeMap<&String, usize> = BTreeMap::new();
+    for m in maps {
+        for cn in m.values() {
+            *count.entry(cn).or_default() += 1;
+        }
+    }
+    count.into_iter().filter(|(n, k)| *k > 1 && !SUPPLIES.contains(&n.as_str())).map(|(n, _)| n.clone()).collect()
+}
