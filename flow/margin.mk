@@ -22,7 +22,8 @@
 spec_list    = $(shell sed -n 's/^[[:space:]]*$(2)[[:space:]]*=[[:space:]]*\([^#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null)
 PULSE_GENS  := $(foreach c,$(VIEW_CELLS),$(if $(call spec_list,$(c),margin_latches),$(c)))
 PULSE_PAIRS := $(foreach g,$(PULSE_GENS),$(foreach l,$(filter $(VIEW_CELLS),$(call spec_list,$(g),margin_latches)),$(g)__$(l)))
-pairs_of     = $(foreach p,$(PULSE_PAIRS),$(if $(filter $(1),$(subst __, ,$(p))),$(p)))
+# a cell's pairs: those it is in; a composite cell's (rebank_detff_*): the pair made of its parts
+pairs_of     = $(foreach p,$(PULSE_PAIRS),$(if $(call compose_parts,$(1)),$(if $(filter-out $(call compose_parts,$(1)),$(subst __, ,$(p))),,$(p)),$(if $(filter $(1),$(subst __, ,$(p))),$(p))))
 CLKQ_CELLS  := $(foreach c,$(VIEW_CELLS),$(if $(call spec_key,$(c),clkq_limit),$(c)))
 PULSE_JOBS  ?= $(shell nproc)
 PULSE_CODE  := flow/pulse.py flow/margin.py tests/cases/pulse/common.sp tests/cases/pulse/dpgen.sp tests/cases/pulse/latch.sp
@@ -59,7 +60,7 @@ endef
 $(foreach p,$(PULSE_PAIRS),$(eval $(call pair_rule,$(firstword $(subst __, ,$(p))),$(lastword $(subst __, ,$(p))))))
 
 define margin_json_rule
-build/margin/$(1).json: $(foreach p,$(call pairs_of,$(1)),build/margin/pairs/$(p).tsv) flow/margin.py flow/ngdeck.py
+build/margin/$(1).json: $(foreach p,$(call pairs_of,$(1)),build/margin/pairs/$(p).tsv) cells/$(1)/$(1).spec flow/margin.py flow/ngdeck.py
 	@mkdir -p $$(@D); python3 flow/margin.py json $(1) --out $$@ $$(filter %.tsv,$$^)
 endef
 $(foreach c,$(VIEW_CELLS),$(if $(call spec_key,$(c),margin),$(eval $(call margin_json_rule,$(c)))))

@@ -3,7 +3,9 @@
 
   python3 flow/margin.py json CELL --out build/margin/CELL.json PAIR_TSV...
       the datasheet's margin JSON (flow/README-views.md) of CELL from the flow/pulse.py tables of every
-      generator+latch pair CELL is part of (build/margin/pairs/<dpgen>__<plat>.tsv)
+      generator+latch pair CELL is part of (build/margin/pairs/<dpgen>__<plat>.tsv); for a composite cell
+      (spec key compose, e.g. rebank_detff_1) the one pair of its parts, light-load rows only (one latch on
+      P/PB, as inside the cell)
   python3 flow/margin.py verdict PAIR_TXT
       the test line of one pair from flow/pulse.py's output: `MARGIN <dpgen>+<plat> PASS|FAIL ...`;
       exit 1 unless pulse.py ran the full grid and said PASS (every margin > 0, nothing flagged)
@@ -50,21 +52,35 @@ def key(r):
     return (m if m == m else -1e99, r["corner"], r["temp"], r["vdd"], r["cond"], r["edge"])
 
 
+def composite_parts(cell):
+    """The part cells of a composite cell (its spec's compose key), or []."""
+    spec = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", cell, cell + ".spec")
+    with open(spec) as f:
+        for line in f:
+            m = re.match(r"\s*compose\s*=\s*([^#]*)", line)
+            if m:
+                return [p.split(":")[0] for p in m.group(1).split()]
+    return []
+
+
 def cmd_json(cell, out, tsvs):
     rows = []
     pairs = []
+    parts = composite_parts(cell)
     for t in sorted(tsvs):
         m = re.match(r"(.+?)__(.+)\.tsv$", os.path.basename(t))
         if not m:
             raise SystemExit("margin.py: %s is not <dpgen>__<plat>.tsv" % t)
         dg, pl = m.group(1), m.group(2)
-        if cell not in (dg, pl):
+        if (sorted(parts) != sorted([dg, pl])) if parts else cell not in (dg, pl):
             raise SystemExit("margin.py: %s is not a pair of %s" % (t, cell))
         pairs.append("%s + %s" % (dg, pl))
         data = read_tsv(t)
+        if parts:                 # inside the cell the generator drives one latch: the light-load rows
+            data = [r for r in data if not r["cond"].startswith("r")]
         if not data:
             raise SystemExit("margin.py: %s has no rows" % t)
-        tag = "with %s" % (pl if cell == dg else dg)
+        tag = ("its parts %s + %s" % (dg, pl)) if parts else "with %s" % (pl if cell == dg else dg)
         for p in PROC:
             sel = [r for r in data if r["corner"] == p]
             if not sel:
@@ -82,8 +98,10 @@ def cmd_json(cell, out, tsvs):
         raise SystemExit("margin.py: %s: no pulse width or capture result at %s" % (cell, bad[0]["condition"]))
     doc = {"format": 1, "cell": cell, "kind": "pulse",
            "what": "P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest "
-                   "margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges "
-                   "and CLK slews 50 ps and the rated slew (pairs: %s)" % "; ".join(pairs),
+                   "margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, %s, both CLK edges "
+                   "and CLK slews 50 ps and the rated slew (pairs: %s)" % (
+                       "light load (one latch; the cell's own P/PB wiring is not in the parts' extractions)" if parts
+                       else "rated and light load", "; ".join(pairs)),
            "unit": "ps", "models": ngdeck.MODEL_SET,
            "source": "flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk",
            "rows": rows}

@@ -197,17 +197,22 @@ fn draw_composite(a: &Args, nl: &netlist::Netlist, parts: &[compose::Part]) -> R
             return Err(format!("{here}: pin {pin} is no net of any part"));
         }
     }
-    let views: Vec<compose::Drawn> = drawn.iter().zip(&maps).map(|(d, m)| compose::Drawn { frontend: &d.frontend, routing: &d.routing, map: m }).collect();
+    let views: Vec<compose::Drawn> =
+        drawn.iter().zip(&maps).zip(parts).map(|((d, m), p)| compose::Drawn { frontend: &d.frontend, routing: &d.routing, map: m, mirror: p.mirror }).collect();
     let joining = compose::joining_nets(&maps);
     let (f, preset, seams) = compose::join(&views, &joining).map_err(|e| format!("{here}: {e}"))?;
-    let open: Vec<(usize, usize)> = seams.iter().map(|&c| (c.saturating_sub(SEAM_COLS), c + SEAM_COLS)).collect();
-    eprintln!("rebank: {}: {} sites, routing {}", nl.cell, f.sites, joining.join(" "));
-    let router = route::Router::new(nl, &f).with_preset(&preset, &joining, &open).map_err(|e| format!("internal: {e}"))?;
-    router.drawable().map_err(|e| format!("{here}: {e}"))?;
-    let r = router.solve(Z3::new()).ok_or(format!("{here}: the nets {} joining the parts cannot be routed", joining.join(", ")))?;
-    Ok(Drawn { frontend: f, routing: r, placement_cost: drawn.iter().map(|d| d.placement_cost).sum() })
+    // The seams open step by step: the narrowest opening that routes keeps most of the parts' wiring.
+    for cols in SEAM_COLS {
+        eprintln!("rebank: {}: {} sites, routing {} with {cols} columns open at each seam", nl.cell, f.sites, joining.join(" "));
+        let open: Vec<(usize, usize)> = seams.iter().map(|&c| (c.saturating_sub(cols), c + cols)).collect();
+        let router = route::Router::new(nl, &f).with_preset(&preset, &joining, &open).map_err(|e| format!("internal: {e}"))?;
+        router.drawable().map_err(|e| format!("{here}: {e}"))?;
+        if let Some(r) = router.solve(Z3::new()) {
+            return Ok(Drawn { frontend: f, routing: r, placement_cost: drawn.iter().map(|d| d.placement_cost).sum() });
+        }
+    }
+    Err(format!("{here}: the nets {} joining the parts cannot be routed, even with {} columns open at each seam", joining.join(", "), SEAM_COLS[SEAM_COLS.len() - 1]))
 }
-
 /// Assemble the drawn cell, re-check it in Rust, and only then write GDS, .mag, LEF and stats.
 fn write_views(a: &Args, nl: &netlist::Netlist, d: &Drawn, t0: Instant) -> Result<(), String> {
     let (f, r) = (&d.frontend, &d.routing);
@@ -251,8 +256,8 @@ fn debug() -> bool {
 }
 
 /// Grid columns each side of a seam between the parts of a composite cell in which the parts'
-/// routing is dropped and routed again with the joining nets.
-const SEAM_COLS: usize = 10;
+/// routing is dropped and routed again with the joining nets, tried in turn.
+const SEAM_COLS: [usize; 4] = [10, 14, 18, 24];
 
 /// Placements drawn at one width, placements routed (the cheapest that can be drawn) before the
 /// next width, and the work budget of each placement solver call (z3 rlimit: counted, so the

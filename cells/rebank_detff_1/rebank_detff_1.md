@@ -34,3 +34,12 @@ gated by CKB and CLK (+1, full-swing XN after a falling edge without X), the ris
 nfet pass pair lifts XN only to Vdd - Vtn, and no rising-edge pulse reached P at ss -40 C 1.60 V without it),
 PB driven from P (+2: with PB from the XNOR inverter PB rose before P fell and the latch needed a pulse 1.8x as
 wide); latch 10.  Net +3.
+
+## Notes
+
+Layout: a composite cell (`compose` in its spec, crates/rebank/src/compose.rs): `rebank_plat_1` (10 sites) and `rebank_dpgen_1` (14 sites) side by side, each
+as its own build draws it, with P, PB and every net near the seam routed anew.  24 sites (30.03 um2): the issue's area
+goal (below the kit's dfxtp_1, 16 sites, 20.02 um2) is **not met**: the generator's placement model takes at
+least 17 sites for this netlist's nfet row alone (docs/pulse-family-notes.md).  The datasheet's pulse margin is the
+generator + latch pair measured on the parts' extractions with one latch on P/PB (light load, as inside this
+cell); the seam's P/PB wiring is in this cell's extraction (CLK->Q, Liberty) but not in that margin run.
