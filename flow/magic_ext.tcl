@@ -54,15 +54,16 @@ if {[catch {
     ext2spice cthresh 0
     ext2spice -o $cell.pex.spice
     # Magic writes the parasitic capacitors in a different order from run to run (same values), and
-    # ngspice's results move in the 4th digit with the element order: sort them (by their nodes and
-    # value) and renumber, so one layout always gives the same netlist bytes (characterization cache,
-    # committed Liberty and datasheets).
+    # also the two nodes of one capacitor in either order; ngspice's results move in the 4th digit with
+    # the element and node order: write each capacitor's nodes in sorted order, sort the capacitors (by
+    # their nodes and value) and renumber, so one layout always gives the same netlist bytes
+    # (characterization cache, committed Liberty and datasheets).
     set fh [open $cell.pex.spice]; set lines [split [read -nonewline $fh] "\n"]; close $fh
     set caps {}; set first -1; set rest {}
     foreach ln $lines {
-        if {[regexp {^C\d+ (.*)$} $ln -> body]} {
+        if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $ln -> a b value]} {
             if {$first < 0} { set first [llength $rest]; lappend rest "" }
-            lappend caps $body
+            lappend caps "[join [lsort [list $a $b]]] $value"
         } else { lappend rest $ln }
     }
     if {$first >= 0} {

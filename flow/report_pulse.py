@@ -124,13 +124,10 @@ def main():
          "is Magic-extracted from its layout (C parasitics) and measured by the same flow/measure.py runs: 50 ps input",
          "slews (20-80 %%), 5 fF on Q.  Model set: %s.  Corners: %s." % (ngdeck.MODEL_SET, ", ".join(
              "%s (%s %d C %.2f V)" % (k, ngdeck.CORNERS[k][0], ngdeck.CORNERS[k][1], ngdeck.CORNERS[k][2]) for k in corners)), ""]
-    notin = [c for c in ("rebank_detff_1", "rebank_detff_2") if c not in cells]
-    if notin:
-        L += ["**%s not in cells/**: the generator cannot build %s yet (docs/pulse-family-notes.md).  In their place the" % (
-            " and ".join(notin), "them" if len(notin) > 1 else "it"),
-              "same circuit as two cells: the extracted `rebank_dpgen_*` driving the extracted `rebank_plat_*` (P/PB wired",
-              "between the cells, no wiring capacitance added beyond each cell's own extraction).  That is the detff's",
-              "circuit and devices, not its layout: its area is the sum of the two cells.", ""]
+    if a.pairs.split():
+        L += ["Rows named `GEN + LATCH` are the same circuit as two cells: the extracted generator driving the extracted",
+              "latch (P/PB wired between the cells, no wiring capacitance added beyond each cell's own extraction).  Beside",
+              "a `rebank_detff_*` row built from the same two parts they show what the flip-flop's own seam wiring costs.", ""]
 
     def arcs(r, kind):
         return " / ".join("%s %s" % (k, ps(v["delay"])) for k, v in sorted(r["clkq"].items()))

@@ -1,8 +1,8 @@
 # Pulse family (issue 3): topology, sizing and margins
 
-Six cells, all staged in `docs/pulse-family/<cell>/` (CDL, spec, Verilog model) until the generator can build
-them: `rebank_dpgen_1/_2` (double-edge pulse generator), `rebank_plat_1/_2` (pulse-gated latch),
-`rebank_detff_1/_2` (the two in one cell: a double-edge-triggered D flip-flop).  Logic benches:
+Six cells: `rebank_dpgen_1/_2` (double-edge pulse generator), `rebank_plat_1/_2` (pulse-gated latch),
+`rebank_detff_1/_2` (the two in one cell: a double-edge-triggered D flip-flop); all but `rebank_dpgen_2` are in
+`cells/` (it is staged in `docs/pulse-family/`, see "Generator status").  Logic benches:
 `tests/cases/rebank_<cell>.sp`; margin driver: `flow/pulse.py` (templates in `tests/cases/pulse/`);
 CLK->Q against the kit: `flow/clkq.py`.
 
@@ -244,21 +244,24 @@ within 26 sites.
 
 ## Generator status (layouts)
 
-- In cells/: rebank_plat_1 (10 sites, 12.51 um2; dlxtp_1 is 12 sites), rebank_plat_2 (11), rebank_dpgen_1 (14).
-- Staged here, generated and signed off but not in cells/: rebank_dpgen_2 (16 sites; a search from 13 found no
-  routing at 13-15).  Its margin pair (dpgen_2 + plat_2: PASS, 45 points, smallest margin 313 ps with the 6-step
-  bisection) took about 15 minutes of CI on 2 cores; with it CI ran past 60 minutes, so it waits for a cheaper
-  pulse check.
-- rebank_detff_1/_2 are not generated.  With `place_groups` (generator devices left of the latch's) placement
-  succeeds at 19-24 sites, but routing fails: the quick Unsats are poly-contact clashes of three neighbouring
-  gate segments (XN/XN/CLK around Mn1/Mn2/Mp3, or CLK/CKB), which the placement model does not see (a pad check
-  that rejects such placements before routing is on branch `detff`, 4d29498, not merged: it changes which
-  placements the existing cells route); the rest are the router's search running out of budget in the
-  CLK/CKB/XN/PBI knot.  Placing the two parts' own routed placements side by side did not route either (up to
-  200M rlimit, several seeds, P/PB as pins, a 2-site gap).  The XNOR region routes only just: dpgen_1's own
-  placement routes in 6 of 16 seeds at 120M.  Next: pad room in the placement model, a sturdier path model.
-  So the detff area goal (< 20.02 um2, i.e. at most 15 sites) is not met; the two-cell stand-in in
-  reports/pulse.md is 24 sites (30.0 um2).
+- In cells/: rebank_plat_1 (10 sites, 12.51 um2; dlxtp_1 is 12 sites), rebank_plat_2 (11), rebank_dpgen_1 (14),
+  rebank_detff_1 (24 sites, 30.03 um2) and rebank_detff_2 (25 sites, 31.28 um2).
+- rebank_detff_1/_2 are composite cells (spec key `compose`, crates/rebank/src/compose.rs): the latch and the
+  generator, each placed and routed exactly as its own build does, side by side (detff_2's latch mirrored so its
+  P/PB face the seam); the router keeps the parts' wiring and routes P, PB and every net within 10 grid columns
+  (1.15 um) of the seam anew (detff_2 needed 14 columns; the generator opens 10, 14, 18, 24 in turn).  Both sign
+  off like every other cell (Magic/KLayout DRC, LVS against the hand-written 24/26-device CDL, tt/ss sims,
+  damage), and the generator checks the CDL against the parts device for device before it draws.
+  Keeping the parts' routing is what makes this tractable: the whole 24-device cell as one routing model
+  (a single placement of both parts, everything free) gave z3 no answer within its budget, and with only the
+  parts' P/PB stubs dropped the seam was too congested (the two pins' vias at row 6 blocked every crossing).
+- So the detff area goal (< 20.02 um2, i.e. at most 15 sites) is **not met**: 24 sites.  A flat placement of
+  all 24 devices is bounded below by 17 sites in the generator's slot model (one site per minimum-length
+  device, 3 for L = 0.8, diffusion breaks), and the flat routing did not converge (see above); the kit's
+  dfxtp_1 packs 24 devices into 16 sites with stacked gates at 0.36 um pitch, which this generator does not draw.
+- Staged in docs/pulse-family/, generated and signed off but not in cells/: rebank_dpgen_2 (16 sites; a search
+  from 13 found no routing at 13-15).  Its margin pair (dpgen_2 + plat_2: PASS, 45 points, smallest margin 313 ps
+  with the 6-step bisection) took about 15 minutes of CI on 2 cores.
 
 ## Commands
 

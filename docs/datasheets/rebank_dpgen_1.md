@@ -66,7 +66,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.46 / 18.36 | 14.22 / 18.43 | 14.62 / 18.36 | 13.24 / 17.26 | 14.22 / 18.59 | 14.62 / 18.24 |
+| CLK | input (clock) | 14.46 / 18.36 | 14.25 / 18.43 | 14.62 / 18.36 | 13.19 / 17.26 | 14.22 / 18.59 | 14.62 / 18.23 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -91,8 +91,8 @@ event's whole energy is on the pulse output's rise.
 | ss | CLK -> P (non unate) | 5 | 330.1 | 1376.7 | 120.6 | 155.3 | 49.70 | 0.00 |
 | ss | CLK -> P (non unate) | 10 | 380.1 | 1435.0 | 192.7 | 210.3 | 49.70 | 0.00 |
 | ss | CLK -> PB (non unate) | 5 | 1482.0 | 387.7 | 155.4 | 85.0 | 0.00 | 0.00 |
-| ff | CLK -> P (non unate) | 5 | 194.1 | 569.0 | 83.6 | 65.1 | 71.02 | 0.00 |
-| ff | CLK -> P (non unate) | 10 | 228.3 | 591.1 | 130.1 | 87.2 | 70.45 | 0.00 |
+| ff | CLK -> P (non unate) | 5 | 194.1 | 568.9 | 83.6 | 65.1 | 71.02 | 0.00 |
+| ff | CLK -> P (non unate) | 10 | 228.3 | 591.0 | 130.1 | 87.2 | 70.44 | 0.00 |
 | ff | CLK -> PB (non unate) | 5 | 625.4 | 205.4 | 84.4 | 35.8 | 0.00 | 0.00 |
 | ssn40 | CLK -> P (non unate) | 5 | 416.2 | 1703.4 | 160.8 | 123.9 | 47.55 | 0.00 |
 | ssn40 | CLK -> P (non unate) | 10 | 487.5 | 1752.0 | 260.8 | 169.6 | 47.19 | 0.00 |
@@ -100,7 +100,7 @@ event's whole energy is on the pulse output's rise.
 | fs | CLK -> P (non unate) | 5 | 215.1 | 830.2 | 76.7 | 96.0 | 62.82 | 0.00 |
 | fs | CLK -> P (non unate) | 10 | 246.4 | 868.1 | 122.7 | 133.8 | 62.84 | 0.00 |
 | fs | CLK -> PB (non unate) | 5 | 886.5 | 256.2 | 92.4 | 57.3 | 0.00 | 0.00 |
-| sf | CLK -> P (non unate) | 5 | 269.7 | 876.7 | 111.2 | 95.2 | 60.90 | 0.00 |
+| sf | CLK -> P (non unate) | 5 | 269.7 | 876.6 | 111.2 | 95.2 | 60.90 | 0.00 |
 | sf | CLK -> P (non unate) | 10 | 315.7 | 908.9 | 173.0 | 121.1 | 60.76 | 0.00 |
 | sf | CLK -> PB (non unate) | 5 | 973.7 | 282.4 | 133.3 | 45.7 | 0.00 | 0.00 |
 
@@ -123,7 +123,7 @@ Mean over the stable states (nW): tt 0.005396, ss 0.1315, ff 0.01569, ssn40 0.00
 
 ## Margin (pulse)
 
-P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_1).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
+P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_1; rebank_dpgen_1 + rebank_plat_2).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
@@ -133,6 +133,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 | sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 104.2 | 312.5 | 4.00 |
 | fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 152.6 | 254.3 | 2.67 |
 | fs | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
+| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.4 | 104.3 | 313.1 | 4.00 |
+| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 480.6 | 180.2 | 300.4 | 2.67 |
+| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.1 | 88.3 | 264.8 | 4.00 |
+| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.5 | 104.1 | 312.4 | 4.00 |
+| fs | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 410.4 | 153.9 | 256.5 | 2.67 |
+| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
 
 ## Against sky130_fd_sc_hd__xnor2_1
 
@@ -143,9 +149,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.41 | 928.9 | 109.9 | 30.89 | 0.005396 |
-| tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.0 | 20.17 | 0.003708 |
-| ss | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.32 | 1482.0 | 155.4 | 24.85 | 0.1315 |
-| ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.1 | 237.1 | 16.92 | 0.05692 |
+| tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.0 | 20.19 | 0.003708 |
+| ss | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.34 | 1482.0 | 155.4 | 24.85 | 0.1315 |
+| ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.1 | 237.1 | 16.91 | 0.05692 |
 
 ## Notes
 

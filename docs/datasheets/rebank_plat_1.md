@@ -67,9 +67,9 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| D | input (data) | 1.50 / 1.50 | 1.60 / 1.60 | 1.42 / 1.44 | 1.56 / 1.58 | 1.50 / 1.52 | 1.50 / 1.51 |
-| P | input (clock) | 1.27 / 1.26 | 1.25 / 1.25 | 1.30 / 1.28 | 1.25 / 1.23 | 1.26 / 1.26 | 1.29 / 1.27 |
-| PB | input | 1.56 / 1.48 | 1.55 / 1.46 | 1.57 / 1.51 | 1.53 / 1.48 | 1.56 / 1.47 | 1.56 / 1.50 |
+| D | input (data) | 1.50 / 1.50 | 1.59 / 1.59 | 1.44 / 1.43 | 1.57 / 1.57 | 1.53 / 1.52 | 1.52 / 1.51 |
+| P | input (clock) | 1.27 / 1.26 | 1.25 / 1.25 | 1.30 / 1.28 | 1.25 / 1.23 | 1.25 / 1.26 | 1.29 / 1.27 |
+| PB | input | 1.56 / 1.48 | 1.55 / 1.46 | 1.57 / 1.51 | 1.53 / 1.50 | 1.56 / 1.45 | 1.56 / 1.50 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -87,27 +87,27 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 | tt | D -> Q (positive unate) | 5 | 163.4 | 164.8 | 73.0 | 40.2 | 12.34 | 17.38 |
 | tt | D -> Q (positive unate) | 160 | 1305.0 | 670.7 | 1694.0 | 688.7 | 263.10 | -232.80 |
 | tt | rise P -> Q (non unate) | 5 | 176.6 | 173.5 | 73.0 | 40.4 | 15.69 | 15.35 |
-| tt | rise P -> Q (non unate) | 160 | 1318.0 | 680.7 | 1694.0 | 688.6 | 266.60 | -235.10 |
-| ss | D -> Q (positive unate) | 5 | 237.1 | 246.9 | 99.2 | 61.4 | 9.83 | 14.41 |
+| tt | rise P -> Q (non unate) | 160 | 1318.0 | 680.7 | 1694.0 | 688.7 | 266.60 | -235.20 |
+| ss | D -> Q (positive unate) | 5 | 237.1 | 246.9 | 99.3 | 61.3 | 9.83 | 14.37 |
 | ss | D -> Q (positive unate) | 160 | 1751.0 | 1036.0 | 2238.0 | 1094.0 | 208.70 | -183.60 |
-| ss | rise P -> Q (non unate) | 5 | 251.8 | 259.9 | 99.4 | 61.8 | 12.67 | 12.59 |
-| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1049.0 | 2238.0 | 1094.0 | 211.50 | -185.40 |
-| ff | D -> Q (positive unate) | 5 | 127.1 | 126.3 | 63.9 | 30.9 | 14.45 | 19.70 |
-| ff | D -> Q (positive unate) | 160 | 1154.0 | 486.2 | 1523.0 | 484.9 | 309.90 | -274.30 |
-| ff | rise P -> Q (non unate) | 5 | 140.9 | 131.5 | 64.0 | 31.1 | 18.25 | 17.52 |
-| ff | rise P -> Q (non unate) | 160 | 1168.0 | 491.7 | 1523.0 | 484.9 | 313.50 | -276.50 |
-| ssn40 | D -> Q (positive unate) | 5 | 282.4 | 275.3 | 132.3 | 54.4 | 9.87 | 13.57 |
+| ss | rise P -> Q (non unate) | 5 | 251.8 | 259.9 | 99.4 | 61.8 | 12.70 | 12.59 |
+| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1049.0 | 2238.0 | 1094.0 | 211.60 | -185.40 |
+| ff | D -> Q (positive unate) | 5 | 127.1 | 126.3 | 64.0 | 30.9 | 14.45 | 19.71 |
+| ff | D -> Q (positive unate) | 160 | 1154.0 | 486.2 | 1523.0 | 485.0 | 309.90 | -274.30 |
+| ff | rise P -> Q (non unate) | 5 | 140.9 | 131.5 | 63.9 | 31.2 | 18.32 | 17.51 |
+| ff | rise P -> Q (non unate) | 160 | 1168.0 | 491.7 | 1523.0 | 485.1 | 313.50 | -276.50 |
+| ssn40 | D -> Q (positive unate) | 5 | 282.4 | 275.3 | 132.1 | 54.5 | 9.87 | 13.57 |
 | ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 911.3 | 3082.0 | 852.1 | 208.50 | -184.60 |
-| ssn40 | rise P -> Q (non unate) | 5 | 300.0 | 285.2 | 132.2 | 54.8 | 12.49 | 12.09 |
+| ssn40 | rise P -> Q (non unate) | 5 | 300.0 | 285.2 | 132.2 | 54.9 | 12.49 | 12.04 |
 | ssn40 | rise P -> Q (non unate) | 160 | 2473.0 | 921.9 | 3082.0 | 851.9 | 211.10 | -186.20 |
-| fs | D -> Q (positive unate) | 5 | 158.1 | 164.5 | 62.6 | 41.9 | 12.87 | 17.34 |
-| fs | D -> Q (positive unate) | 160 | 1109.0 | 730.1 | 1428.0 | 772.4 | 264.30 | -233.00 |
-| fs | rise P -> Q (non unate) | 5 | 169.9 | 175.4 | 62.8 | 42.2 | 16.27 | 15.42 |
-| fs | rise P -> Q (non unate) | 160 | 1120.0 | 741.5 | 1428.0 | 772.2 | 267.70 | -235.10 |
-| sf | D -> Q (positive unate) | 5 | 168.9 | 166.6 | 85.9 | 39.9 | 11.86 | 17.53 |
-| sf | D -> Q (positive unate) | 160 | 1543.0 | 627.1 | 2023.0 | 620.5 | 263.90 | -233.20 |
-| sf | rise P -> Q (non unate) | 5 | 184.0 | 172.7 | 85.9 | 40.1 | 15.35 | 15.44 |
-| sf | rise P -> Q (non unate) | 160 | 1558.0 | 633.3 | 2023.0 | 620.3 | 267.30 | -235.20 |
+| fs | D -> Q (positive unate) | 5 | 158.1 | 164.5 | 62.7 | 41.9 | 12.88 | 17.38 |
+| fs | D -> Q (positive unate) | 160 | 1109.0 | 730.1 | 1428.0 | 772.4 | 264.20 | -233.00 |
+| fs | rise P -> Q (non unate) | 5 | 169.9 | 175.4 | 62.8 | 42.1 | 16.27 | 15.45 |
+| fs | rise P -> Q (non unate) | 160 | 1120.0 | 741.5 | 1428.0 | 772.1 | 267.70 | -235.00 |
+| sf | D -> Q (positive unate) | 5 | 168.9 | 166.6 | 85.8 | 39.9 | 11.85 | 17.51 |
+| sf | D -> Q (positive unate) | 160 | 1543.0 | 627.1 | 2023.0 | 620.2 | 263.90 | -233.20 |
+| sf | rise P -> Q (non unate) | 5 | 184.0 | 172.7 | 86.0 | 40.1 | 15.35 | 15.48 |
+| sf | rise P -> Q (non unate) | 160 | 1558.0 | 633.3 | 2023.0 | 620.7 | 267.30 | -235.20 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
@@ -115,16 +115,16 @@ Energy of input edges that move no output (fJ, slew 53.1 ps):
 |---|---|---|---|
 | tt | D | -1.65 | 2.89 |
 | tt | P | 0.46 | 0.71 |
-| ss | D | -1.41 | 2.40 |
-| ss | P | 0.38 | 0.62 |
-| ff | D | -1.72 | 3.23 |
-| ff | P | 0.48 | 0.71 |
-| ssn40 | D | -1.40 | 2.34 |
-| ssn40 | P | 0.45 | 0.29 |
-| fs | D | -1.59 | 2.75 |
-| fs | P | 0.46 | 0.81 |
-| sf | D | -1.68 | 2.92 |
-| sf | P | 0.48 | 0.58 |
+| ss | D | -1.60 | 2.38 |
+| ss | P | 0.35 | 0.60 |
+| ff | D | -1.94 | 3.22 |
+| ff | P | 0.53 | 0.90 |
+| ssn40 | D | -1.34 | 2.28 |
+| ssn40 | P | 0.44 | 0.29 |
+| fs | D | -1.61 | 2.69 |
+| fs | P | 0.42 | 0.83 |
+| sf | D | -1.69 | 2.91 |
+| sf | P | 0.42 | 0.59 |
 
 ## Timing checks
 
@@ -133,7 +133,7 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 | corner | check | rise | fall |
 |---|---|---|---|
 | tt | D hold falling (P) | -49.8 | -43.4 |
-| tt | D setup falling (P) | 65.3 | 80.2 |
+| tt | D setup falling (P) | 65.3 | 80.3 |
 | tt | P min pulse width (P) | 70.5 | - |
 | ss | D hold falling (P) | -70.3 | -70.3 |
 | ss | D setup falling (P) | 98.9 | 131.3 |
@@ -143,7 +143,7 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 | ff | P min pulse width (P) | 52.1 | - |
 | ssn40 | D hold falling (P) | -81.8 | -70.3 |
 | ssn40 | D setup falling (P) | 116.2 | 168.1 |
-| ssn40 | P min pulse width (P) | 123.7 | - |
+| ssn40 | P min pulse width (P) | 123.6 | - |
 | fs | D hold falling (P) | -43.4 | -43.4 |
 | fs | D setup falling (P) | 67.7 | 79.2 |
 | fs | P min pulse width (P) | 71.9 | - |
@@ -177,9 +177,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.52 | 176.6 | 73.0 | 30.38 | 0.005588 |
-| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.7 | 56.86 | 0.009116 |
-| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 259.9 | 99.4 | 24.75 | 0.09492 |
-| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.01 | 556.7 | 95.8 | 45.75 | 0.1198 |
+| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.83 | 0.009116 |
+| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.59 | 259.9 | 99.4 | 24.74 | 0.09492 |
+| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 45.73 | 0.1198 |
 
 ## Notes
 
