@@ -103,8 +103,8 @@ pub struct Drawn<'a> {
 pub fn join(parts: &[Drawn], joining: &[String]) -> Result<(Frontend, Routing, Vec<usize>), String> {
     let mut f = Frontend { sites: 0, width: 0, diffs: Vec::new(), gates: Vec::new(), segments: Vec::new(), contacts: Vec::new(), candidates: Vec::new() };
     let mut r = Routing::default();
-    // (segment index in the joined cell, its chosen candidate shifted into place)
-    let mut chosen: Vec<(usize, layout::PadCandidate)> = Vec::new();
+    // the parts' chosen poly contacts, moved into place
+    let mut chosen: Vec<layout::PadCandidate> = Vec::new();
     let mut seams = Vec::new();
     for p in parts {
         if f.width > 0 {
@@ -129,7 +129,7 @@ pub fn join(parts: &[Drawn], joining: &[String]) -> Result<(Frontend, Routing, V
                 continue;
             }
             let c = &p.frontend.candidates[ci];
-            chosen.push((first_segment + si, layout::PadCandidate { segment: first_segment + si, licon: mv(&c.licon), li: mv(&c.li), poly: c.poly.iter().map(mv).collect() }));
+            chosen.push(layout::PadCandidate { segment: first_segment + si, licon: mv(&c.licon), li: mv(&c.li), poly: c.poly.iter().map(mv).collect() });
         }
         for (to, from) in [(&mut r.li, &p.routing.li), (&mut r.m1, &p.routing.m1), (&mut r.vias, &p.routing.vias)] {
             for (&(c, row), n) in from {
@@ -143,13 +143,13 @@ pub fn join(parts: &[Drawn], joining: &[String]) -> Result<(Frontend, Routing, V
         f.width += p.frontend.width;
     }
     let f = layout::with_candidates(f);
-    for (si, c) in chosen {
+    for c in chosen {
         let ci = f
             .candidates
             .iter()
-            .position(|k| k.segment == si && k.licon == c.licon && k.li == c.li && k.poly == c.poly)
-            .ok_or(format!("the poly contact of gate segment {si} ({}) is not legal beside the other parts", f.segments[si].net))?;
-        r.pads.insert(si, ci);
+            .position(|k| k.segment == c.segment && k.licon == c.licon && k.li == c.li && k.poly == c.poly)
+            .ok_or(format!("the poly contact of gate segment {} ({}) is not legal beside the other parts", c.segment, f.segments[c.segment].net))?;
+        r.pads.insert(c.segment, ci);
     }
     Ok((f, r, seams))
 }
