@@ -61,9 +61,10 @@ $(REBANK): $(RUST_SRC) | z3
 	@touch $@
 
 # ---- cells: one generator run writes all four views ---------------------------------------------
-# A composite cell (spec key `compose = PART[:SUFFIX] ...`) is drawn from its parts, so their inputs are its inputs.
+# A composite cell (spec key `compose = PART[:SUFFIX][:mirror] ...`) is drawn from its parts as their builds drew
+# them (their records, build/drawn/PART.txt, written with their stats): the parts are built first.
 compose_parts  = $(foreach p,$(shell sed -n 's/^[[:space:]]*compose[[:space:]]*=\([^#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null),$(firstword $(subst :, ,$(p))))
-compose_inputs = $(foreach p,$(call compose_parts,$(1)),cells/$(p)/$(p).cdl cells/$(p)/$(p).spec)
+compose_inputs = $(foreach p,$(call compose_parts,$(1)),build/stats/$(p).txt)
 .SECONDEXPANSION:
 build/gds/%.gds build/mag/%.mag lef/%.lef build/stats/%.txt: cells/$$*/$$*.cdl cells/$$*/$$*.spec $$(call compose_inputs,$$*) $(REBANK)
 	$(REBANK) build $*

@@ -16,6 +16,7 @@ mod lef;
 mod mag;
 mod netlist;
 mod place;
+mod record;
 mod route;
 mod rules;
 mod solver;
@@ -78,7 +79,17 @@ fn build(a: &Args) -> Result<(), String> {
         Some(parts) => draw_composite(a, &nl, &parts)?,
         None => draw(&nl)?,
     };
-    write_views(a, &nl, &drawn, t0)
+    write_views(a, &nl, &drawn, t0)?;
+    // The record of the drawing, for composite cells made of this one (written last: a record
+    // exists only beside the views it was drawn with).
+    if let Some(p) = &drawn.placement {
+        io::write_atomic(&record_path(a, &nl.cell), record::text(&record::fingerprint(&nl)?, p, &drawn.routing).as_bytes())?;
+    }
+    Ok(())
+}
+
+fn record_path(a: &Args, cell: &str) -> PathBuf {
+    a.build.join("drawn").join(format!("{cell}.txt"))
 }
 
 /// Read `<cells>/<cell>/<cell>.spec` and `.cdl`, with spec parameters overridden by `set`.
@@ -99,10 +110,11 @@ fn read_cell(cells: &Path, cell: &str, set: &[(String, String)]) -> Result<netli
     Ok(nl)
 }
 
-/// A placed and routed cell, before assembly.
+/// A placed and routed cell, before assembly (a composite cell has no placement of its own).
 struct Drawn {
     frontend: layout::Frontend,
     routing: layout::Routing,
+    placement: Option<place::Placement>,
     placement_cost: i64,
 }
 
@@ -163,7 +175,7 @@ fn draw_at(nl: &netlist::Netlist, sites: usize) -> Result<Option<Drawn>, String>
         }
         let tr = Instant::now();
         match route::Router::new(nl, &f).solve(Z3::new()) {
-            Some(r) => return Ok(Some(Drawn { frontend: f, routing: r, placement_cost: p.cost })),
+            Some(r) => return Ok(Some(Drawn { frontend: f, routing: r, placement_cost: p.cost, placement: Some(p) })),
             None => eprintln!("rebank: {}: placement {} at {} sites does not route ({:.1} s)", nl.cell, attempt + 1, sites, tr.elapsed().as_secs_f64()),
         }
     }
@@ -186,8 +198,19 @@ fn draw_composite(a: &Args, nl: &netlist::Netlist, parts: &[compose::Part]) -> R
             return Err(format!("{here}: part {} has no fixed 'sites' in its spec", part.cell));
         }
         maps.push(compose::net_map(&pnl, &part.suffix, nl, &mut used).map_err(|e| format!("{here}: {e}"))?);
-        eprintln!("rebank: {}: drawing part {}", nl.cell, part.cell);
-        drawn.push(draw(&pnl)?);
+        // The part as its own build drew it (its record), or drawn here the same way.
+        let recorded = record::read(&record_path(a, &part.cell), &record::fingerprint(&pnl)?).filter(|(p, _)| place::verify(&pnl, p).is_ok());
+        match recorded {
+            Some((p, r)) => {
+                eprintln!("rebank: {}: part {} as recorded by its build", nl.cell, part.cell);
+                let f = layout::frontend(&pnl, &p)?;
+                drawn.push(Drawn { frontend: f, routing: r, placement_cost: p.cost, placement: Some(p) });
+            }
+            None => {
+                eprintln!("rebank: {}: drawing part {}", nl.cell, part.cell);
+                drawn.push(draw(&pnl)?);
+            }
+        }
     }
     if let Some(i) = used.iter().position(|u| !u) {
         return Err(format!("{here}: device {} of the CDL is in none of the parts", nl.devices[i].name));
@@ -208,7 +231,7 @@ fn draw_composite(a: &Args, nl: &netlist::Netlist, parts: &[compose::Part]) -> R
         let router = route::Router::new(nl, &f).with_preset(&preset, &joining, &open).map_err(|e| format!("internal: {e}"))?;
         router.drawable().map_err(|e| format!("{here}: {e}"))?;
         if let Some(r) = router.solve(Z3::new()) {
-            return Ok(Drawn { frontend: f, routing: r, placement_cost: drawn.iter().map(|d| d.placement_cost).sum() });
+            return Ok(Drawn { frontend: f, routing: r, placement: None, placement_cost: drawn.iter().map(|d| d.placement_cost).sum() });
         }
     }
     Err(format!("{here}: the nets {} joining the parts cannot be routed, even with {} columns open at each seam", joining.join(", "), SEAM_COLS[SEAM_COLS.len() - 1]))

@@ -1,8 +1,7 @@
 # Pulse family (issue 3): topology, sizing and margins
 
 Six cells: `rebank_dpgen_1/_2` (double-edge pulse generator), `rebank_plat_1/_2` (pulse-gated latch),
-`rebank_detff_1/_2` (the two in one cell: a double-edge-triggered D flip-flop); all but `rebank_dpgen_2` are in
-`cells/` (it is staged in `docs/pulse-family/`, see "Generator status").  Logic benches:
+`rebank_detff_1/_2` (the two in one cell: a double-edge-triggered D flip-flop), all in `cells/`.  Logic benches:
 `tests/cases/rebank_<cell>.sp`; margin driver: `flow/pulse.py` (templates in `tests/cases/pulse/`);
 CLK->Q against the kit: `flow/clkq.py`.
 
@@ -245,7 +244,7 @@ within 26 sites.
 ## Generator status (layouts)
 
 - In cells/: rebank_plat_1 (10 sites, 12.51 um2; dlxtp_1 is 12 sites), rebank_plat_2 (11), rebank_dpgen_1 (14),
-  rebank_detff_1 (24 sites, 30.03 um2) and rebank_detff_2 (25 sites, 31.28 um2).
+  rebank_dpgen_2 (16), rebank_detff_1 (24 sites, 30.03 um2) and rebank_detff_2 (25 sites, 31.28 um2).
 - rebank_detff_1/_2 are composite cells (spec key `compose`, crates/rebank/src/compose.rs): the latch and the
   generator, each placed and routed exactly as its own build does, side by side (detff_2's latch mirrored so its
   P/PB face the seam); the router keeps the parts' wiring and routes P, PB and every net within 10 grid columns
@@ -259,9 +258,8 @@ within 26 sites.
   all 24 devices is bounded below by 17 sites in the generator's slot model (one site per minimum-length
   device, 3 for L = 0.8, diffusion breaks), and the flat routing did not converge (see above); the kit's
   dfxtp_1 packs 24 devices into 16 sites with stacked gates at 0.36 um pitch, which this generator does not draw.
-- Staged in docs/pulse-family/, generated and signed off but not in cells/: rebank_dpgen_2 (16 sites; a search
-  from 13 found no routing at 13-15).  Its margin pair (dpgen_2 + plat_2: PASS, 45 points, smallest margin 313 ps
-  with the 6-step bisection) took about 15 minutes of CI on 2 cores.
+- rebank_dpgen_2: 16 sites (a search from 13 found no routing at 13-15), in cells/ with its margin pair
+  dpgen_2 + plat_2.
 
 ## Commands
 

@@ -5,7 +5,6 @@ make -j$(nproc) lib          # every cell in cells/*/ at tt and ss -> lib/rebank
 make -j$(nproc) corners      # all six: + ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
 make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (default tt ss), stamps in build/check/lib_<corner>/
 make -j$(nproc) char-kit     # kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md
-make -j$(nproc) char-selftest  # the sequential classes on stand-ins (tests/char) until the pulse cells exist
 python3 flow/char.py CELL CORNER [--spec S] [--netlist N...] [--out J] [--jobs N]   # one cell, one corner
 ```
 
@@ -34,7 +33,7 @@ ssn40 = ss -40 C 1.60 V, fs/sf 27 C 1.80 V).  The model set and corner are named
 | `lib_dont_use` | `true`: `dont_use : true` in the Liberty | optional |
 | `lib_area` | area in um2 when there is no LEF (stand-ins only) | optional |
 
-The pulse family, as designed in (tested on the stand-ins in tests/char):
+The pulse family's keys (as in cells/*/*.spec):
 
 ```
 # rebank_plat_1/_2: pulse-gated transparent latch, transparent while P = 1, PB = !P
@@ -126,21 +125,19 @@ from make's jobserver (GNU make 4.4 fifo or pipe); alone it uses `--jobs`/`CHAR_
 Constraint rounds are fixed-size decks (results do not depend on -j).  Progress: one stderr line per
 deck (also kept in `build/char/C/K.json.progress.log` under make).
 
-Measured with `taskset -c 0,1 make -j2 ...` from an empty cache, on this 8-CPU host while other sessions
-kept its load average at 5-13 (so these are upper bounds); CPU seconds per cell and corner:
+Measured with `make -j8 corners` from an empty cache on this 8-CPU host (2026-12-16, the library's own cells;
+simulation seconds summed over a cell's decks, each deck one single-threaded ngspice):
 
-| cell (stand-in for) | transistors | tt | ss | decks |
+| cell | transistors | tt | ss | decks |
 |---|---|---|---|---|
-| rebank_inv_1 / rebank_inv_2 | 2 / 4 | 21 / 23 s | 24 / 23 s | 3 |
-| standin_plat (rebank_plat_*) | 20 | 141 s | 123 s | 7 |
-| draft rebank_dpgen_1 (rebank_dpgen_*) | 13 | 76 s (with one slot doubling, since fixed by lib_settle) | 58 s | 7-8 |
-| standin_pdet (rebank_detff_*) | 31 | 276 s | 271 s | 7 |
-| standin_detmux (kit-cell DET) | 48 | 374 s | 379 s | 7 |
+| rebank_inv_1 / rebank_inv_2 | 2 / 4 | 14 / 9 s | 23 / 14 s | 3-5 |
+| rebank_dpgen_1 | 14 | 24 s | 25 s | 7 |
+| rebank_plat_1 / rebank_plat_2 | 10 / 12 | 35 / 39 s | 38 / 43 s | 7 |
+| rebank_detff_1 / rebank_detff_2 | 24 / 26 | 105 / 113 s | 108 / 121 s | 7 |
 
-Most of a sequential cell's time is the 4 rounds of constraint trials (pdet: 206 of 276 s; about 0.15 s
-per trial).  From the cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  For the planned
-8 cells at tt and ss that is about 2 x (2 x 22 + 2 x 130 + 2 x 67 + 2 x 275) = 2000 CPU s, some 16
-minutes on the 2-core CI machine at this host's speed, plus 5-10 s per cell and corner for check (b).
+Most of a sequential cell's time is the 4 rounds of constraint trials (about 0.15 s per trial).  From the
+cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  The eight cells at tt and ss are about
+1000 CPU s, some 8-9 minutes of CI's liberty stage on 2 cores, plus 5-10 s per cell and corner for check (b).
 
 ## Checks (make lib-check, tests/run.sh stage `liberty`)
 
