@@ -157,7 +157,7 @@ Mean over the stable states (nW): tt 0.007072, ss 0.09651, ff 0.02219, ssn40 0.0
 
 ## Margin (pulse)
 
-P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_2).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
+P pulse width of the generator minus the narrowest pulse the latch captures, each row the smallest margin of a process corner over -40/27/125 C x 1.60/1.80/1.95 V, rated and light load, both CLK edges and CLK slews 50 ps and the rated slew (pairs: rebank_dpgen_1 + rebank_plat_2; rebank_dpgen_2 + rebank_plat_2).  Source: flow/pulse.py on the Magic-extracted netlists build/ext/C/C.pex.spice (tests/cases/pulse/*.sp), via flow/margin.mk.  Model set: sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0).
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
@@ -167,6 +167,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 | sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.5 | 104.1 | 312.4 | 4.00 |
 | fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 410.4 | 153.9 | 256.5 | 2.67 |
 | fs | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
+| tt | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 464.4 | 116.1 | 348.3 | 4.00 |
+| ss | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 538.9 | 134.7 | 404.2 | 4.00 |
+| ff | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 392.6 | 98.2 | 294.4 | 4.00 |
+| sf | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 467.7 | 116.9 | 350.8 | 4.00 |
+| fs | with rebank_dpgen_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 449.6 | 112.4 | 337.2 | 4.00 |
+| fs | with rebank_dpgen_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 668.5 | 250.7 | 417.8 | 2.67 |
 
 ## Against sky130_fd_sc_hd__dlxtp_1
 
