@@ -22,6 +22,7 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 | rebank_detff_2 | 25 | 31.28 | 286 | 408 | -117 / 649 | -262 / 812 | 74.6 | 102.4 | 89.1 | 31.4 | 0.0128 |
 | rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 291 | 414 | -115 / 641 | -258 / 812 | 70.9 | 94.9 | 83.5 | 29.5 | 0.0113 |
 | rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 273 | 396 | -113 / 649 | -256 / 812 | 71.2 | 99.5 | 86.0 | 30.2 | 0.0128 |
+| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 260 | 377 | -113 / 692 | -246 / 863 | 86.6 | 115.0 | 101.5 | 31.6 | 0.0155 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 4.8 | 0.0154 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 3.9 | 0.0154 |
 
@@ -50,6 +51,7 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 | rebank_detff_2 | 25 | 31.28 | 448 | 606 | -197 / 1110 | -381 / 1322 | 59.7 | 82.0 | 71.3 | 28.8 | 0.238 |
 | rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 452 | 610 | -194 / 1095 | -377 / 1306 | 56.7 | 76.0 | 66.9 | 29.2 | 0.237 |
 | rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 429 | 587 | -191 / 1110 | -374 / 1322 | 56.9 | 79.7 | 68.9 | 31.4 | 0.238 |
+| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 407 | 553 | -196 / 1201 | -362 / 1397 | 68.8 | 91.6 | 80.8 | 25.6 | 0.236 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.8 | 47.4 | 3.1 | 0.149 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.7 | 47.3 | 3.0 | 0.149 |
 
@@ -72,6 +74,9 @@ are ideal complementary drivers here: the generator's energy is not included (it
 - rebank_dpgen_1 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=256ps min_ratio=2.67
   - WORST fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=410ps cap=154ps margin=256ps ratio=2.67
   - LOWEST-RATIO ss -40C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=784ps cap=294ps margin=490ps ratio=2.67
+- rebank_dpgen_2 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=294ps min_ratio=2.67
+  - WORST ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=393ps cap=98ps margin=294ps ratio=4.00
+  - LOWEST-RATIO fs -40C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=669ps cap=251ps margin=418ps ratio=2.67
 
 ## Where the goals stand
 
@@ -81,4 +86,5 @@ are ideal complementary drivers here: the generator's energy is not included (it
 - CLK->Q at ss 125 C, rebank_detff_2: 606 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.2: met.
 - CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 610 ps against dfxtp_1's 531 ps: ratio 1.15, goal <= 1.2: met.
 - CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_2: 587 ps against dfxtp_1's 531 ps: ratio 1.11, goal <= 1.2: met.
+- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 553 ps against dfxtp_1's 531 ps: ratio 1.04, goal <= 1.2: met.
 - Smallest pulse margin: 254 ps (rebank_dpgen_1 + rebank_plat_1; fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67).
