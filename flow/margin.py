@@ -213,6 +213,27 @@ def cmd_sweep_report(out, items):
                 at.group(1) if at else "-", mm.group(2) if mm else "-",
                 "PASS" if v.startswith("PASS") else ("FAIL " + ",".join(sorted(set(re.findall(r"(runt|no-pulse|not-at-rest|extra-pulse|misses-the-real-pulse|pulse-does-not-end-before-next-edge)", w)))) if v else "not run")))
         L.append("")
+        # the pulse width itself, per process corner and temperature, at the rated load
+        tables = {}
+        for lab in labels:
+            t = re.search(r"table=(\S+)", next((l for l in lines if l.startswith("PULSE %s VERDICT " % lab)), ""))
+            if t and os.path.isfile(t.group(1)):
+                tables[lab] = [r for r in read_tsv(t.group(1)) if r["cond"].startswith("r") and r["pw_ps"] == r["pw_ps"]]
+        if tables:
+            labs = sorted(tables, key=lambda x: float(x[2:]))
+            slews = re.search(r"CLK slew ([0-9/]+) ps", setup[0]) if setup else None
+            L += ["P pulse width (ps, 50 %%) at the rated load, min..max over 1.60/1.80/1.95 V, both CLK edges and CLK slews "
+                  "%s ps:" % (slews.group(1) if slews else "50 and the rated"), "",
+                  "| corner | T (C) | " + " | ".join("delay_l %s" % x[2:] for x in labs) + " |",
+                  "|---|---|" + "---|" * len(labs)]
+            for p in PROC:
+                for temp in (-40.0, 27.0, 125.0):
+                    cells = []
+                    for x in labs:
+                        pw = [r["pw_ps"] for r in tables[x] if r["corner"] == p and r["temp"] == temp]
+                        cells.append("%.0f..%.0f" % (min(pw), max(pw)) if pw else "-")
+                    L.append("| %s | %g | %s |" % (p, temp, " | ".join(cells)))
+            L.append("")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     open(out + ".tmp", "w").write("\n".join(L))
     os.replace(out + ".tmp", out)
