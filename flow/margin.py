@@ -24,7 +24,7 @@ captures (both 0 and 1).  Rows are in a fixed order and numbers rounded to 0.1 p
 import csv, json, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import ngdeck
+import measure, ngdeck
 
 PROC = ["tt", "ss", "ff", "sf", "fs"]
 
@@ -54,13 +54,8 @@ def key(r):
 
 def composite_parts(cell):
     """The part cells of a composite cell (its spec's compose key), or []."""
-    spec = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", cell, cell + ".spec")
-    with open(spec) as f:
-        for line in f:
-            m = re.match(r"\s*compose\s*=\s*([^#]*)", line)
-            if m:
-                return [p.split(":")[0] for p in m.group(1).split()]
-    return []
+    spec = measure.read_spec(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", cell, cell + ".spec"))
+    return [p.split(":")[0] for p in spec.get("compose", "").split()]
 
 
 def cmd_json(cell, out, tsvs):
@@ -135,12 +130,7 @@ def cmd_damage(kind, src, spec, dst):
     """gen: the devices of L = delay_l (the delayed-clock inverter) set to L 0.15 -- the pulse collapses;
     latch: the devices gated by the latch's clock pins (lib_clock, lib_clock_complement: the selector and the
     pulse-gated lock devices) set to L 2.0 -- capture needs a wider pulse than the generator gives (margin < 0)"""
-    sp = {}
-    for raw in open(spec):
-        line = raw.split("#", 1)[0].strip()
-        if "=" in line:
-            k, v = (s.strip() for s in line.split("=", 1))
-            sp[k] = v
+    sp = measure.read_spec(spec)
     if kind == "gen":
         if "delay_l" not in sp:
             raise SystemExit("margin.py: %s has no delay_l" % spec)
