@@ -88,7 +88,7 @@ pub fn net_map(part: &Netlist, suffix: &str, nl: &Netlist, used: &mut [bool]) ->
 
 /// A drawn part: its front end and routing in its own frame and net names, its net map, and
 /// whether it goes in mirrored.
-pub struct Drawn<'a> {
+pub struct PartDrawing<'a> {
     pub frontend: &'a Frontend,
     pub routing: &'a Routing,
     pub map: &'a BTreeMap<String, String>,
@@ -100,7 +100,7 @@ pub struct Drawn<'a> {
 /// `joining` ones, to be kept as it is.  The joining nets are routed anew in the whole cell:
 /// their parts' routing led each to a pin, which the composite does not have.  Also returns
 /// the grid column of each seam between two parts.
-pub fn join(parts: &[Drawn], joining: &[String]) -> Result<(Frontend, Routing, Vec<usize>), String> {
+pub fn join(parts: &[PartDrawing], joining: &[String]) -> Result<(Frontend, Routing, Vec<usize>), String> {
     let mut f = Frontend { sites: 0, width: 0, diffs: Vec::new(), gates: Vec::new(), segments: Vec::new(), contacts: Vec::new(), candidates: Vec::new() };
     let mut r = Routing::default();
     // the parts' chosen poly contacts, moved into place

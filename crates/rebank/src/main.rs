@@ -220,10 +220,10 @@ fn draw_composite(a: &Args, nl: &netlist::Netlist, parts: &[compose::Part]) -> R
             return Err(format!("{here}: pin {pin} is no net of any part"));
         }
     }
-    let views: Vec<compose::Drawn> =
-        drawn.iter().zip(&maps).zip(parts).map(|((d, m), p)| compose::Drawn { frontend: &d.frontend, routing: &d.routing, map: m, mirror: p.mirror }).collect();
+    let laid: Vec<compose::PartDrawing> =
+        drawn.iter().zip(&maps).zip(parts).map(|((d, m), p)| compose::PartDrawing { frontend: &d.frontend, routing: &d.routing, map: m, mirror: p.mirror }).collect();
     let joining = compose::joining_nets(&maps);
-    let (f, preset, seams) = compose::join(&views, &joining).map_err(|e| format!("{here}: {e}"))?;
+    let (f, preset, seams) = compose::join(&laid, &joining).map_err(|e| format!("{here}: {e}"))?;
     // The seams open step by step: the narrowest opening that routes keeps most of the parts' wiring.
     for cols in SEAM_COLS {
         eprintln!("rebank: {}: {} sites, routing {} with {cols} columns open at each seam", nl.cell, f.sites, joining.join(" "));
