@@ -9,6 +9,7 @@
 #   make margin-check     pulse margins of the generator+latch pairs on the extracted netlists (flow/margin.mk)
 #   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long)
 #   make reports/pulse.md the pulse family against the kit's dfxtp_1/dlxtp_1
+#   make unmet            reports/unmet.md, what is not met yet, from the last make test's results
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
 # Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
@@ -22,13 +23,8 @@ $(shell mkdir -p build; echo $(CELLS) | cmp -s - $(CELL_LIST) || echo $(CELLS) >
 REBANK := target/release/rebank
 TOOLS  := cargo magic netgen ngspice klayout openroad iverilog
 
-# ngspice is built with OpenMP: with more ngspice processes than CPUs (make -j plus sim.py's parallel
-# corners) the idle OpenMP threads spin and a 3 s simulation took 100-150 s on 2 CPUs.  Passive waiting
-# gives the same results (compared .meas values) in normal time.
-export OMP_WAIT_POLICY ?= passive
-
 .DEFAULT_GOAL := all
-.PHONY: all check-tools z3 test clean
+.PHONY: all check-tools deps test unmet clean
 
 all: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
@@ -41,22 +37,54 @@ ifneq ($(MAKECMDGOALS),clean)
 $(error required tool '$(MISSING_TOOL)' is not on PATH)
 endif
 endif
+# The flow is written for sky130A (its rule names, models and kit cells); another kit name stops here.
+ifneq ($(PDK),)
+ifneq ($(PDK),sky130A)
+$(error PDK is '$(PDK)': Rebank is made for sky130A only (unset PDK or set PDK=sky130A))
+endif
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error no sky130A under PDK_ROOT '$(PDK_ROOT)' (set PDK_ROOT to the folder holding sky130A))
+endif
+endif
+
+# rustup's cargo and rustc look for their toolchain under RUSTUP_HOME (default ~/.rustup).  With a home folder
+# that has none (a fresh user, CI's empty HOME) use the machine's toolchains in /root/.rustup; the crates then
+# come from the registry into a fresh CARGO_HOME.
+ifeq ($(RUSTUP_HOME),)
+ifeq ($(wildcard $(HOME)/.rustup/toolchains/*/bin/cargo),)
+ifneq ($(wildcard /root/.rustup/toolchains/*/bin/cargo),)
+export RUSTUP_HOME := /root/.rustup
+endif
+endif
+endif
+# A toolchain that cargo can use, new enough for the z3 crate (Debian 13's own rustc is 1.85).  Asked once: the
+# answer is exported, so the sub-makes (tests/run.sh asks make -q many times) inherit it.
+RUST_MIN := 1.88
+ifeq ($(REBANK_RUSTC),)
+export REBANK_RUSTC := $(shell rustc --version 2>/dev/null | sed -n 's/^rustc \([0-9]*\.[0-9]*\)\..*/\1/p')
+endif
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(REBANK_RUSTC),)
+$(error rustc found no toolchain (rustup: set RUSTUP_HOME to a folder that holds one))
+endif
+ifneq ($(firstword $(shell printf '%s\n' $(RUST_MIN) $(REBANK_RUSTC) | sort -V)),$(RUST_MIN))
+$(error rustc $(REBANK_RUSTC) is older than $(RUST_MIN), which the z3 crate needs (use rustup's stable))
+endif
+endif
 
 check-tools:
-	@echo "tools found: $(TOOLS)"
+	@echo "tools found: $(TOOLS); PDK_ROOT=$(PDK_ROOT) (sky130A); rustc $(REBANK_RUSTC)"
 
-# the z3 crate links the system libz3 (Debian package libz3-dev)
-z3:
-	@if [ ! -f /usr/include/z3.h ]; then \
-	  echo "make: /usr/include/z3.h missing: installing libz3-dev"; \
-	  sudo=; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
-	  $$sudo apt-get update -qq && $$sudo apt-get install -y -qq libz3-dev; \
-	fi
+# Debian packages a fresh machine may lack (libz3-dev, a linker, ...): flow/deps.sh installs them
+deps:
+	@flow/deps.sh
 
 # ---- the generator -----------------------------------------------------------------------------
 RUST_SRC := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-$(REBANK): $(RUST_SRC) | z3
+$(REBANK): $(RUST_SRC) | deps
 	cargo build --release
 	@touch $@
 
@@ -100,6 +128,11 @@ reports/inv.md: flow/report_inv.py flow/sim.py $(foreach c,$(INV_CELLS),tests/ca
 	rm -f $(INV_SIMS)
 	+$(MAKE) --no-print-directory $(INV_SIMS)
 	python3 flow/report_inv.py --out $@
+
+# The list of what is not met yet, from the last `make test`'s results (every test run writes build/unmet.md and
+# checks it against the committed copy): commit reports/unmet.md after a change that moves a row.
+unmet:
+	python3 flow/unmet.py --results build/test/results.txt --out reports/unmet.md
 
 clean:
 	rm -rf build

@@ -62,11 +62,13 @@ $(LIBCHK)_$(1)/interp.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.p
 # (c): the committed file (no rule makes it) against the regenerated one
 $(LIBCHK)_$(1)/equal.ok: build/lib/rebank__$(libname_$(1)).lib $$(wildcard lib/rebank__$(libname_$(1)).lib) flow/lib_check.py
 	$$(call run,python3 flow/lib_check.py equal lib/rebank__$(libname_$(1)).lib $$<)
-# (d): one delay table halved per cell must fail (b) for every cell, by more than 10 % on cell_rise
+# (d): one delay table halved per cell must fail (b) for every cell, by more than 10 % on cell_rise (compared with
+# the values (b) simulated; the gate's just-past-the-limit cases are fixtures: tests/cases/gates/interp)
 $(LIBCHK)_$(1)/damage_interp.ok: build/lib/rebank__$(libname_$(1)).lib $(LIBCHK)_$(1)/interp.ok flow/lib_check.py
-	+$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
+	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
 	  python3 flow/lib_check.py damage $$< --out $$$$D/delay.lib --kind delay; \
-	  r=0; python3 flow/lib_check.py interp $$$$D/delay.lib --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp > $$$$D/interp.txt || r=$$$$?; \
+	  r=0; python3 flow/lib_check.py interp $$$$D/delay.lib --corner $(1) --cells $(CHAR_CELLS) \
+	    --sims 'build/libcheck/$(1)/interp/{cell}.sims.json' > $$$$D/interp.txt || r=$$$$?; \
 	  cat $$$$D/interp.txt; for c in $(CHAR_CELLS); do \
 	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK interp $$$$c FAIL .*cell_rise=[0-9.]*/[0-9.]*ps(-[4-6][0-9]\.[0-9]%)" $$$$D/interp.txt; \
 	    then echo "CAUGHT $$$$c halved_delay by interp"; else echo "MISSED $$$$c halved_delay by interp"; false; fi; done)

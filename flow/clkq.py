@@ -2,6 +2,7 @@
 """flow/clkq.py -- CLK->Q of a double-edge flip-flop against the kit's sky130_fd_sc_hd__dfxtp_1.
 
   python3 flow/clkq.py NETLIST [--cell rebank_detff_1] [--kit-netlist KIT] [--corner ss] [--limit 1.2]
+  python3 flow/clkq.py --measured FIXTURE [--cell C] [--limit 1.2]   the same verdict on given values
 
 Runs flow/sim.py on tests/cases/<cell>.sp with NETLIST and on tests/cases/sky130_fd_sc_hd__dfxtp_1.sp with KIT
 (default build/ext/sky130_fd_sc_hd__dfxtp_1/sky130_fd_sc_hd__dfxtp_1.pex.spice, which
@@ -36,35 +37,68 @@ def run(cell, netlist, corner, out):
     return p.returncode == 0, line, meas
 
 
+def read_measured(path):
+    """a fixture of measured values instead of the two simulations: lines `CELL NAME VALUE` (SPICE suffixes
+    allowed, e.g. 605p), `#` comments; returns {cell: (ok, line, meas)} as run() does"""
+    res = {}
+    for n, raw in enumerate(open(path), 1):
+        t = raw.split("#", 1)[0].split()
+        if not t:
+            continue
+        if len(t) != 3:
+            raise SystemExit("clkq.py: %s:%d: expected 'CELL NAME VALUE'" % (path, n))
+        res.setdefault(t[0], (True, "measured in %s" % path, {}))[2][t[1]] = si(t[2])
+    return res
+
+
+def si(s):
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", s)
+    if not m:
+        raise SystemExit("clkq.py: bad number %r" % s)
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[m.group(2)]
+
+
+def verdict(cell, corner, limit, res):
+    """the gate: the slowest CLK->Q arc of CELL over the kit's slowest, at most `limit`; (ok, line)"""
+    bad = []
+    for c in (cell, KIT):
+        ok, line, meas = res.get(c, (False, "no result", {}))
+        if not ok:
+            bad.append("%s bench failed: %s" % (c, line[:160]))
+        if not any(k.startswith("tp_clk_q_") for k in meas):
+            bad.append("%s: no CLK->Q measurement" % c)
+    if bad:
+        return False, "CLKQ %s %s FAIL %s" % (cell, corner, "; ".join(bad))
+    worst = {c: max((v, k) for k, v in res[c][2].items() if k.startswith("tp_clk_q_")) for c in (cell, KIT)}
+    ratio = worst[cell][0] / worst[KIT][0]
+    cin = {c: abs(res[c][2].get("q_clk", float("nan"))) / VDD[corner] * 1e15 for c in (cell, KIT)}
+    arcs = " ".join("%s=%.0fps" % (k[9:], v * 1e12) for k, v in sorted(res[cell][2].items()) if k.startswith("tp_clk_q_"))
+    ok = ratio <= limit
+    return ok, ("CLKQ %s %s %s worst=%.0fps (%s) kit=%.0fps (%s) ratio=%.3f limit=%.2f arcs: %s cin_CLK=%.1ffF kit_cin_CLK=%.1ffF"
+                % (cell, corner, "PASS" if ok else "FAIL", worst[cell][0] * 1e12, worst[cell][1][9:],
+                   worst[KIT][0] * 1e12, worst[KIT][1][9:], ratio, limit, arcs, cin[cell], cin[KIT]))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("netlist")
+    ap.add_argument("netlist", nargs="?")
     ap.add_argument("--cell", default="rebank_detff_1")
     ap.add_argument("--kit-netlist", default=os.path.join(ROOT, "build", "ext", KIT, KIT + ".pex.spice"))
     ap.add_argument("--corner", default="ss", choices=sorted(VDD))
     ap.add_argument("--limit", type=float, default=1.2)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "clkq"))
+    ap.add_argument("--measured", help="judge the values of this fixture instead of simulating (tests/cases/gates/clkq/)")
     a = ap.parse_args()
-    res = {}
-    for cell, net in ((a.cell, a.netlist), (KIT, a.kit_netlist)):
-        res[cell] = run(cell, os.path.abspath(net), a.corner, os.path.join(a.out, cell))
-    bad = []
-    for cell, (ok, line, meas) in res.items():
-        if not ok:
-            bad.append("%s bench failed: %s" % (cell, line[:160]))
-        if not any(k.startswith("tp_clk_q_") for k in meas):
-            bad.append("%s: no CLK->Q measurement" % cell)
-    if bad:
-        print("CLKQ %s %s FAIL %s" % (a.cell, a.corner, "; ".join(bad)))
-        return 1
-    worst = {c: max(((v, k) for k, v in m.items() if k.startswith("tp_clk_q_")), default=(0, "")) for c, (_, _, m) in res.items()}
-    ratio = worst[a.cell][0] / worst[KIT][0]
-    cin = {c: abs(m.get("q_clk", float("nan"))) / VDD[a.corner] * 1e15 for c, (_, _, m) in res.items()}
-    arcs = " ".join("%s=%.0fps" % (k[9:], v * 1e12) for k, v in sorted(res[a.cell][2].items()) if k.startswith("tp_clk_q_"))
-    ok = ratio <= a.limit
-    print("CLKQ %s %s %s worst=%.0fps (%s) kit=%.0fps (%s) ratio=%.3f limit=%.2f arcs: %s cin_CLK=%.1ffF kit_cin_CLK=%.1ffF"
-          % (a.cell, a.corner, "PASS" if ok else "FAIL", worst[a.cell][0] * 1e12, worst[a.cell][1][9:],
-             worst[KIT][0] * 1e12, worst[KIT][1][9:], ratio, a.limit, arcs, cin[a.cell], cin[KIT]))
+    if a.measured:
+        res = read_measured(a.measured)
+    elif a.netlist:
+        res = {}
+        for cell, net in ((a.cell, a.netlist), (KIT, a.kit_netlist)):
+            res[cell] = run(cell, os.path.abspath(net), a.corner, os.path.join(a.out, cell))
+    else:
+        ap.error("give NETLIST (or --measured FIXTURE)")
+    ok, line = verdict(a.cell, a.corner, a.limit, res)
+    print(line)
     return 0 if ok else 1
 
 

@@ -4,10 +4,13 @@
 
   sta    LIB --cells C... [--out DIR]          (a) OpenSTA reads LIB and times a path through each cell
                                                (a tiny generated Verilog netlist per cell)
-  interp LIB --corner K --cells C... [--spec-dir cells] [--out DIR]
+  interp LIB --corner K --cells C... [--spec-dir cells] [--out DIR] [--sims FILE]
                                                (b) one arc per cell re-simulated at a (slew, load) point
-                                               between grid points; every delay/transition of the arc
-                                               within 10 % of the table's bilinear interpolation
+                                               between grid points (values kept in OUT/CELL.sims.json);
+                                               its delays, transitions and internal power against the
+                                               table's bilinear interpolation, within the tolerance of
+                                               each kind (TOLERANCE).  --sims: compare with the values
+                                               of that file ({cell}: each cell), simulate nothing
   damage LIB --out DAMAGED --kind delay|timing|number [--cells C...]
                                                write a damaged copy: `delay` halves, for every cell, the
                                                first cell_rise table of the arc `interp` checks;
@@ -18,11 +21,10 @@
 
 The Liberty reader here is a small generic parser (groups, simple and complex attributes).
 """
-import argparse, difflib, os, re, shutil, subprocess, sys
+import argparse, difflib, json, os, re, shutil, subprocess, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-TOL = 0.10
 
 
 # ---- a small Liberty parser ----------------------------------------------------------------------
@@ -173,8 +175,98 @@ def pick_arc(cellg):
 
 
 # ---- (b) interpolation --------------------------------------------------------------------------
-def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None):
+# The Liberty entries check (b) compares, by kind, and each kind's tolerance: |lib - sim| may be at most
+# REL x |sim| or FLOOR, whichever is larger (flow/README-char.md says why these).  A Liberty table that a
+# convention fills rather than a simulation (a pulse generator's fall_power and its complement's power,
+# zero by the kit's convention) is not an entry of the check.
+ENTRY_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
+              "fall_transition": "transition", "rise_power": "power", "fall_power": "power"}
+TOLERANCE = {"delay": (0.10, 0.0), "transition": (0.10, 0.0), "power": (0.10, 1e-15)}   # (REL, FLOOR in s / J)
+UNIT = {"delay": (1e-9, 1e12, "ps"), "transition": (1e-9, 1e12, "ps"), "power": (1e-12, 1e15, "fJ")}
+
+
+def interp_point(tg):
+    """the off-grid point of a timing group: the geometric middle of slew points 4-5 and load points 4-5 (1-based)
+    of its cell_rise table, in s and F"""
+    i1, i2, _ = table(tg.find("cell_rise")[0])
+    return (i1[3] * i1[4]) ** 0.5 * 1e-9, (i2[3] * i2[4]) ** 0.5 * 1e-12
+
+
+def simulate_entries(cellg, spec_path, netlists, corner, workdir):
+    """re-simulate the checked arc at its off-grid point; returns the sims record: the point and the value of
+    every entry (SI units) as the Liberty writer (flow/liberty.py) derives it from the arcs"""
     import measure
+    pin, tg = pick_arc(cellg)
+    rel = tg.attrs["related_pin"].strip('"')
+    ttype = tg.attrs.get("timing_type", "combinational")
+    slew, load = interp_point(tg)
+    cell = measure.Cell(cellg.args[0], spec_path, netlists)
+    arcs = measure.arc_point(cell, corner, rel, pin.args[0], slew, load, workdir=workdir)
+    vals = {}
+    if any(a["kind"] == "pulse" for a in arcs):
+        high = pin.args[0] == cell.pulse          # P: rises first; PB: falls first
+        start, end = ("first", "second") if high else ("second", "first")
+        vals["cell_rise"] = max(a[start] for a in arcs)
+        vals["cell_fall"] = max(a[end] for a in arcs)
+        vals["rise_transition"] = max(a[start + "_tr"] for a in arcs)
+        vals["fall_transition"] = max(a[end + "_tr"] for a in arcs)
+        if high:                                  # the clock event's energy sits on the pulse's rise_power
+            vals["rise_power"] = sum(a["energy"] for a in arcs) / len(arcs)
+    else:
+        kind = "edge" if ttype in ("rising_edge", "falling_edge") else "combinational"
+        ks = [a for a in arcs if a["kind"] == kind]
+        sel = [a for a in ks if kind != "edge" or a["from_dir"] == ("rise" if ttype == "rising_edge" else "fall")]
+        for d in ("rise", "fall"):
+            ds = [a for a in sel if a["to_dir"] == d]
+            if ds:                                # a table keeps the worst of the arcs that share it
+                vals["cell_" + d] = max(a["delay"] for a in ds)
+                vals[d + "_transition"] = max(a["transition"] for a in ds)
+            es = [a["energy"] for a in ks if a["to_dir"] == d]
+            if es:                                # power: the mean over the related pin's arcs of that output edge
+                vals[d + "_power"] = sum(es) / len(es)
+    return {"cell": cellg.args[0], "corner": corner, "related_pin": rel, "pin": pin.args[0], "timing_type": ttype,
+            "slew": slew, "load": load, "values": vals}
+
+
+def compare_entries(cellg, sims):
+    """check (b) itself: each simulated entry against the Liberty's bilinear interpolation at the sims' point,
+    which must lie strictly between index points.  Returns (ok, detail)."""
+    pin = [p for p in cellg.find("pin") if p.args[0] == sims["pin"]]
+    if not pin:
+        return False, "no pin %s" % sims["pin"]
+    pin = pin[0]
+    tgs = [t for t in pin.find("timing") if t.attrs.get("related_pin", "").strip('"') == sims["related_pin"]
+           and t.attrs.get("timing_type", "combinational") == sims["timing_type"]]
+    pgs = [g for g in pin.find("internal_power") if g.attrs.get("related_pin", "").strip('"') == sims["related_pin"]]
+    x, y = sims["slew"] * 1e9, sims["load"] * 1e12
+    out, ok = [], True
+    for entry, sim_v in sorted(sims["values"].items(), key=lambda kv: list(ENTRY_KIND).index(kv[0])):
+        kind = ENTRY_KIND[entry]
+        groups = tgs if kind != "power" else pgs
+        tb = [t for g in groups for t in g.find(entry)]
+        if not tb:
+            out.append("%s: no table" % entry); ok = False; continue
+        i1, i2, rows = table(tb[0])
+        if not (any(i1[k] < x < i1[k + 1] for k in range(len(i1) - 1)) and
+                any(i2[k] < y < i2[k + 1] for k in range(len(i2) - 1))):
+            out.append("%s: point (%g ns, %g pF) is not strictly between index points" % (entry, x, y)); ok = False
+            continue
+        scale, show, unit = UNIT[kind]
+        lib_v = bilinear(i1, i2, rows, x, y) * scale
+        rel, floor = TOLERANCE[kind]
+        err = (lib_v - sim_v) / abs(sim_v) if sim_v else float("inf")
+        bad = abs(lib_v - sim_v) > max(rel * abs(sim_v), floor)
+        ok &= not bad
+        out.append("%s=%.2f/%.2f%s(%+.1f%%)%s" % (entry, sim_v * show, lib_v * show, unit, err * 100, "!" if bad else ""))
+    if not sims["values"]:
+        return False, "nothing to compare"
+    return ok, " ".join(out)
+
+
+def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None, sims=None):
+    """(b) for each cell: simulate (the values written to OUT/CELL.sims.json), or with `sims` read them from
+    that file (`{cell}` in it stands for the cell's name): what an earlier run simulated, for a damaged copy of
+    the Liberty, or a fixture of the gate (tests/cases/gates/interp)"""
     lib = parse(open(lib_path).read())
     cg = cells_of(lib)
     ok = True
@@ -185,56 +277,29 @@ def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None):
         pin, tg = pick_arc(cg[c])
         if tg is None:
             print("%s FAIL no timing arc with a cell_rise table" % name); ok = False; continue
-        rel = tg.attrs["related_pin"].strip('"')
-        ttype = tg.attrs.get("timing_type", "combinational")
-        i1, i2, _ = table(tg.find("cell_rise")[0])
-        # between grid points: geometric middle of slew points 3,4 and load points 3,4 (1-based 4 and 5)
-        slew = (i1[3] * i1[4]) ** 0.5 * 1e-9
-        load = (i2[3] * i2[4]) ** 0.5 * 1e-12
-        spec = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
-            os.path.join(spec_dir, c + ".spec")
-        nl = (netlists or {}).get(c) or ["build/ext/%s/%s.pex.spice" % (c, c)]
-        try:
-            cell = measure.Cell(c, spec, nl)
-            sim = measure.arc_point(cell, corner, rel, pin.args[0], slew, load,
-                                    workdir=os.path.join(out, c))
-        except Exception as e:
-            print("%s FAIL simulation: %s" % (name, e)); ok = False; continue
-        # which simulated values belong to this timing group
-        cmp = []
-        for tname, key in (("cell_rise", ("rise", 0)), ("cell_fall", ("fall", 0)),
-                           ("rise_transition", ("rise", 1)), ("fall_transition", ("fall", 1))):
-            tb = tg.find(tname)
-            if not tb:
-                continue
-            i1, i2, rows = table(tb[0])
-            lib_v = bilinear(i1, i2, rows, slew * 1e9, load * 1e12) * 1e-9
-            odir, idx = key
-            cand = []
-            for (fd, td), v in sim.items():
-                if td in ("first", "second"):
-                    pulse_high = pin.args[0] == cell.pulse
-                    td_ = ("rise" if td == "first" else "fall") if pulse_high else ("fall" if td == "first" else "rise")
-                    if td_ == odir:
-                        cand.append(v[idx])
-                    continue
-                if ttype in ("rising_edge", "falling_edge") and fd != ("rise" if ttype == "rising_edge" else "fall"):
-                    continue
-                if td == odir:
-                    cand.append(v[idx])
-            if not cand:
-                continue
-            sim_v = max(cand)            # the writer keeps the worst of the arcs that share a table
-            err = (lib_v - sim_v) / sim_v
-            cmp.append((tname, sim_v, lib_v, err))
-        if not cmp:
-            print("%s FAIL nothing to compare for %s->%s" % (name, rel, pin.args[0])); ok = False; continue
-        bad = [x for x in cmp if abs(x[3]) > TOL]
-        detail = " ".join("%s=%.2f/%.2fps(%+.1f%%)" % (t, s * 1e12, l * 1e12, e * 100) for t, s, l, e in cmp)
-        verdict = "FAIL" if bad else "PASS"
-        ok &= not bad
-        print("%s %s %s->%s %s at slew=%.4gns load=%.4gfF sim/lib %s" % (name, verdict, rel, pin.args[0], ttype,
-              slew * 1e9, load * 1e15, detail))
+        if sims:
+            try:
+                rec = json.load(open(sims.format(cell=c)))
+            except (OSError, ValueError) as e:
+                print("%s FAIL no simulated values: %s" % (name, e)); ok = False; continue
+            if rec.get("cell") != c:
+                print("%s FAIL %s holds the values of %s" % (name, sims.format(cell=c), rec.get("cell"))); ok = False; continue
+        else:
+            spec = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
+                os.path.join(spec_dir, c + ".spec")
+            try:
+                rec = simulate_entries(cg[c], spec, (netlists or {}).get(c) or ["build/ext/%s/%s.pex.spice" % (c, c)],
+                                       corner, os.path.join(out, c))
+            except Exception as e:
+                print("%s FAIL simulation: %s" % (name, e)); ok = False; continue
+            os.makedirs(out, exist_ok=True)
+            with open(os.path.join(out, c + ".sims.json.tmp"), "w") as f:
+                json.dump(rec, f, indent=1, sort_keys=True)
+            os.replace(os.path.join(out, c + ".sims.json.tmp"), os.path.join(out, c + ".sims.json"))
+        good, detail = compare_entries(cg[c], rec)
+        ok &= good
+        print("%s %s %s->%s %s at slew=%.4gns load=%.4gfF sim/lib %s" % (name, "PASS" if good else "FAIL",
+              rec["related_pin"], rec["pin"], rec["timing_type"], rec["slew"] * 1e9, rec["load"] * 1e15, detail))
     return ok
 
 
@@ -473,6 +538,7 @@ def main():
     s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
     s.add_argument("--out", default="build/libcheck/interp")
     s.add_argument("--netlist", action="append", default=[], help="CELL=file1:file2 (default build/ext/CELL/CELL.pex.spice)")
+    s.add_argument("--sims", help="compare with the values of this file ({cell}: the cell's name) instead of simulating")
     s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
     s.add_argument("--kind", choices=("delay", "timing", "number"), required=True); s.add_argument("--cells", nargs="*")
     s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
@@ -485,7 +551,7 @@ def main():
         for x in a.netlist:
             c, fs = x.split("=", 1)
             nets[c] = fs.split(":")
-        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out, nets) else 1
+        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out, nets, a.sims) else 1
     if a.cmd == "damage":
         damage(a.lib, a.out, a.kind, a.cells)
         return 0

@@ -42,8 +42,8 @@ build/margin/pairs/$(1)__$(2).tsv: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/$
 	    --spec cells/$(1)/$(1).spec --out build/pulse -j $(PULSE_JOBS) --quiet > $$$$T.tmp 2>&1; r=$$$$?; mv $$$$T.tmp $$$$T; \
 	  grep -E '^PULSE (WORST|LOWEST|RANGE|VERDICT|ERROR)' $$$$T; \
 	  [ $$$$r -le 1 ] && cp build/pulse/$(1)__$(2).tsv $$@
-$(CHK)/margin/$(1)__$(2).ok: build/margin/pairs/$(1)__$(2).tsv flow/margin.py
-	$$(call run,python3 flow/margin.py verdict build/margin/pairs/$(1)__$(2).txt)
+$(CHK)/margin/$(1)__$(2).ok: build/margin/pairs/$(1)__$(2).tsv flow/margin.py flow/pulse.py
+	$$(call run,python3 flow/margin.py verdict build/margin/pairs/$(1)__$(2).tsv --txt build/margin/pairs/$(1)__$(2).txt)
 $(CHK)/margin/$(1)__$(2)_damage.ok: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/$(1)/$(1).spec cells/$(2)/$(2).spec $(PULSE_CODE)
 	$$(call run,D=build/damage/margin/$(1)__$(2); rm -rf $$$$D; mkdir -p $$$$D; set -e; \
 	  G=build/ext/$(1)/$(1).pex.spice; L=build/ext/$(2)/$(2).pex.spice; \
@@ -54,8 +54,9 @@ $(CHK)/margin/$(1)__$(2)_damage.ok: $(CHK)/$(1)/ext.ok $(CHK)/$(2)/ext.ok cells/
 	    r=0; python3 flow/pulse.py --dpgen $$$$g --plat $$$$l --spec cells/$(1)/$(1).spec --corners tt --temps=27 --vdds 1.80 \
 	      --out $$$$D/pulse_$$$$k -j $(PULSE_JOBS) --quiet > $$$$D/pulse_$$$$k.txt 2>&1 || r=$$$$?; \
 	    grep -E '^PULSE (WORST|VERDICT)' $$$$D/pulse_$$$$k.txt; \
-	    if [ $$$$r -eq 1 ] && grep -q '^PULSE VERDICT FAIL' $$$$D/pulse_$$$$k.txt; then echo "CAUGHT $(1)__$(2) $$$$name by pulse"; \
-	    else echo "MISSED $(1)__$(2) $$$$name by pulse (rc=$$$$r)"; false; fi; done)
+	    v=0; python3 flow/margin.py verdict $$$$D/pulse_$$$$k/$(1)__$(2).tsv --grid tt:27:1.80 || v=$$$$?; \
+	    if [ $$$$r -eq 1 ] && [ $$$$v -eq 1 ]; then echo "CAUGHT $(1)__$(2) $$$$name by pulse"; \
+	    else echo "MISSED $(1)__$(2) $$$$name by pulse (pulse.py rc=$$$$r, margin.py verdict rc=$$$$v)"; false; fi; done)
 endef
 $(foreach p,$(PULSE_PAIRS),$(eval $(call pair_rule,$(firstword $(subst __, ,$(p))),$(lastword $(subst __, ,$(p))))))
 

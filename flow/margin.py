@@ -6,9 +6,12 @@
       generator+latch pair CELL is part of (build/margin/pairs/<dpgen>__<plat>.tsv); for a composite cell
       (spec key compose, e.g. rebank_detff_1) the one pair of its parts, light-load rows only (one latch on
       P/PB, as inside the cell)
-  python3 flow/margin.py verdict PAIR_TXT
-      the test line of one pair from flow/pulse.py's output: `MARGIN <dpgen>+<plat> PASS|FAIL ...`;
-      exit 1 unless pulse.py ran the full grid and said PASS (every margin > 0, nothing flagged)
+  python3 flow/margin.py verdict PAIR_TSV [--txt PAIR_TXT] [--grid CORNER:TEMP:VDD ...]
+      the margin gate of one pair on flow/pulse.py's table: `MARGIN <dpgen>+<plat> PASS|FAIL ...`; exit 1
+      unless every point of the grid (default: the full sign-off grid, tt/ss/ff/sf/fs x -40/27/125 C x
+      1.60/1.80/1.95 V) is in the table with all its rows and every row has margin > 0 and no flag
+      (pulse.row_ok).  --txt adds pulse.py's detail lines; --grid names a smaller grid (the gate's fixtures,
+      tests/cases/gates/margin/)
   python3 flow/margin.py damage gen|latch IN_PEX SPEC OUT_PEX
       a damaged copy of an extracted netlist, on which flow/pulse.py must FAIL (flow/margin.mk damage stamps):
       gen    the generator's devices of L = delay_l (its delayed-clock inverter) at L 0.15: the pulse collapses
@@ -24,15 +27,15 @@ captures (both 0 and 1).  Rows are in a fixed order and numbers rounded to 0.1 p
 import csv, json, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure, ngdeck
+import measure, ngdeck, pulse
 
 PROC = ["tt", "ss", "ff", "sf", "fs"]
 
 
 def read_tsv(path):
     rows = []
-    with open(path) as f:
-        for r in csv.DictReader(f, delimiter="\t"):
+    with open(path) as f:                      # '#' lines: comments of the gate's fixtures (tests/cases/gates/margin)
+        for r in csv.DictReader((l for l in f if not l.startswith("#")), delimiter="\t"):
             for k in ("temp", "vdd", "pw_ps", "cap_ps", "margin_ps", "ratio", "clk_slew_ps", "wire_fF"):
                 r[k] = float(r[k])
             r["latches"] = int(r["latches"])
@@ -111,19 +114,38 @@ def cmd_json(cell, out, tsvs):
     return 0
 
 
-def cmd_verdict(txt):
-    pair = os.path.basename(txt).rsplit(".", 1)[0].replace("__", "+")
-    lines = open(txt).read().splitlines() if os.path.isfile(txt) else []
-    v = [l for l in lines if l.startswith("PULSE VERDICT ")]
-    det = [l for l in lines if l.startswith(("PULSE WORST", "PULSE LOWEST-RATIO", "PULSE RANGE", "PULSE ERROR"))]
-    if not v:
-        print("MARGIN %s FAIL no verdict from flow/pulse.py (see %s)" % (pair, txt))
+def cmd_verdict(tsv, txt=None, grid=None):
+    """the margin gate on flow/pulse.py's table: every point of the grid (default: the full sign-off grid) is in
+    the table with all its rows, and every row passes pulse.row_ok (nothing flagged, margin > 0 ps)"""
+    pair = os.path.basename(tsv).rsplit(".", 1)[0].replace("__", "+")
+    if not os.path.isfile(tsv):
+        print("MARGIN %s FAIL no table %s from flow/pulse.py%s" % (pair, tsv, " (see %s)" % txt if txt else ""))
         return 1
-    ok = v[-1].startswith("PULSE VERDICT PASS") and "partial grid" not in v[-1]
-    print("MARGIN %s %s %s" % (pair, "PASS" if ok else "FAIL", v[-1][len("PULSE VERDICT "):]))
-    for l in det:
-        print("MARGIN_DETAIL %s %s" % (pair, l[len("PULSE "):]))
-    return 0 if ok else 1
+    rows = read_tsv(tsv)
+    grid = grid or [(c, t, v) for c in pulse.CORNERS for t in pulse.TEMPS for v in pulse.VDDS]
+    per_point = {}
+    for r in rows:
+        r["flags"] = [f for f in r["flags"].split(",") if f]
+        per_point.setdefault((r["corner"], r["temp"], r["vdd"]), set()).add((r["cond"], r["edge"]))
+    want = set().union(*per_point.values()) if per_point else set()
+    missing = ["%s %gC %.2fV" % p for p in grid if per_point.get(p) != want or not want]
+    bad = [r for r in rows if not pulse.row_ok(r["flags"], r["margin_ps"])]
+    worst = min(rows, key=lambda r: (pulse.row_ok(r["flags"], r["margin_ps"]), r["margin_ps"] if r["margin_ps"] == r["margin_ps"] else -1e99), default=None)
+    why = []
+    if missing:
+        why.append("%d grid point(s) missing or incomplete (%s)" % (len(missing), ", ".join(missing[:3])))
+    if bad:
+        why.append("%d row(s) failing" % len(bad))
+    w = ("worst %s %gC %.2fV %s %s margin=%.2fps%s" % (worst["corner"], worst["temp"], worst["vdd"], worst["cond"],
+                                                    worst["edge"], worst["margin_ps"],
+                                                    (" " + ",".join(worst["flags"])) if worst["flags"] else "")) if worst else "no rows"
+    print("MARGIN %s %s points=%d rows=%d %s%s" % (pair, "FAIL" if why else "PASS", len(per_point), len(rows), w,
+                                                 ("; " + "; ".join(why)) if why else ""))
+    if txt and os.path.isfile(txt):
+        for l in open(txt).read().splitlines():
+            if l.startswith(("PULSE WORST", "PULSE LOWEST-RATIO", "PULSE RANGE", "PULSE ERROR")):
+                print("MARGIN_DETAIL %s %s" % (pair, l[len("PULSE "):]))
+    return 1 if why else 0
 
 
 def cmd_damage(kind, src, spec, dst):
@@ -236,8 +258,19 @@ def main(a):
         return cmd_sweep_report(a[2], a[3:])
     if len(a) >= 4 and a[0] == "json" and a[2] == "--out":
         return cmd_json(a[1], a[3], a[4:])
-    if len(a) == 2 and a[0] == "verdict":
-        return cmd_verdict(a[1])
+    if len(a) >= 2 and a[0] == "verdict":
+        import argparse
+        ap = argparse.ArgumentParser(prog="margin.py verdict")
+        ap.add_argument("tsv")
+        ap.add_argument("--txt")
+        ap.add_argument("--grid", nargs="+", metavar="CORNER:TEMP:VDD")
+        v = ap.parse_args(a[1:])
+        try:
+            grid = [(c, float(t), float(u)) for c, t, u in (x.split(":") for x in v.grid)] if v.grid else None
+        except ValueError:
+            print("margin.py verdict: --grid wants CORNER:TEMP:VDD, e.g. tt:27:1.80")
+            return 2
+        return cmd_verdict(v.tsv, v.txt, grid)
     if len(a) == 5 and a[0] == "damage":
         return cmd_damage(a[1], a[2], a[3], a[4])
     print(__doc__)

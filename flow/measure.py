@@ -928,11 +928,11 @@ def leakage_once(cell, corner, workdir=None, progress=None, hold=200e-6):
 
 # ---- one arc at one point (interpolation check) ---------------------------------------------------
 def arc_point(cell, corner, pin, out, slew, load, workdir=None, progress=None):
-    """delay/transition of every arc event pin -> out at one (slew, load): reuses the table machinery
-    with a single slew and a single load on `out`.  The other outputs get the load they had in the
-    tables: a pulse generator's other output its middle load, any other cell's the same geometric
-    position on its own axis (between load points 4 and 5, like the checked load).
-    Returns {(from_dir, to_dir or 'first'/'second'): (delay, tr)}."""
+    """every arc pin -> out at one (slew, load): reuses the table machinery with a single slew and a single
+    load on `out`.  The other outputs get the load they had in the tables: a pulse generator's other output
+    its middle load, any other cell's the same geometric position on its own axis (between load points 4 and
+    5, like the checked load).  Returns the arcs as tables() gives them, each table reduced to its one value
+    (delay, transition, energy; a pulse arc: first, second, first_tr, second_tr, energy)."""
     loads = {}
     for o in cell.outputs:
         ax = load_axis(cell.max_loads[o])
@@ -943,27 +943,25 @@ def arc_point(cell, corner, pin, out, slew, load, workdir=None, progress=None):
         else:
             loads[o] = [(ax[3] * ax[4]) ** 0.5]
     t = tables(cell, corner, slews=[slew], loads=loads, workdir=workdir, progress=progress)
-    res = {}
-    for a in t["arcs"]:
-        if a["from"] != pin or a["to"] != out:
-            continue
-        if a["kind"] == "pulse":
-            res[(a["from_dir"], "first")] = (a["first"][0][0], a["first_tr"][0][0])
-            res[(a["from_dir"], "second")] = (a["second"][0][0], a["second_tr"][0][0])
-        else:
-            key = (a["from_dir"], a["to_dir"])
-            d0, t0 = a["delay"][0][0], a["transition"][0][0]
-            if key in res:
-                d0, t0 = max(d0, res[key][0]), max(t0, res[key][1])
-            res[key] = (d0, t0)
-    return res
+    return [{k: (v[0][0] if isinstance(v, list) else v) for k, v in a.items()}
+            for a in t["arcs"] if a["from"] == pin and a["to"] == out]
 
 
 # ---- comparison helpers (side-by-side reports) ----------------------------------------------------
 def clk_to_q(cell, corner, slew=0.05e-9, load=5e-15, workdir=None):
     """clock->Q delay and output transition for every active edge and Q direction at one point."""
-    r = arc_point(cell, corner, cell.clock, cell.q if cell.cls != "pulsegen" else cell.pulse, slew, load, workdir)
-    return {"%s->%s" % k: {"delay": v[0], "transition": v[1]} for k, v in sorted(r.items())}
+    res = {}
+    for a in arc_point(cell, corner, cell.clock, cell.q if cell.cls != "pulsegen" else cell.pulse, slew, load, workdir):
+        if a["kind"] == "pulse":
+            for k in ("first", "second"):
+                res[(a["from_dir"], k)] = (a[k], a[k + "_tr"])
+            continue
+        key = (a["from_dir"], a["to_dir"])
+        d, tr = a["delay"], a["transition"]
+        if key in res:                       # arcs that differ only in the side inputs' state: the worst
+            d, tr = max(d, res[key][0]), max(tr, res[key][1])
+        res[key] = (d, tr)
+    return {"%s->%s" % k: {"delay": v[0], "transition": v[1]} for k, v in sorted(res.items())}
 
 
 def setup_hold(cell, corner, slew=0.05e-9, workdir=None, rounds=(5, 4, 4, 4)):

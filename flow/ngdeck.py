@@ -13,8 +13,8 @@ Results are cached by content: sha256 over the deck text, the bytes of every inc
 model file path and every flow/*.py file this package consists of.  A hit returns the stored values
 without running ngspice; a miss always runs.  The cache lives in build/char/cache/ (git-ignored).
 
-Several decks can run at once (run_decks): each ngspice is one process with OMP_NUM_THREADS=1 and
-OMP_WAIT_POLICY=passive.  Under make, extra parallelism is taken from make's jobserver (one token per
+Several decks can run at once (run_decks): each ngspice is one process on one thread (`set num_threads=1`
+in the .spiceinit that write_spiceinit() writes beside every deck).  Under make, extra parallelism is taken from make's jobserver (one token per
 extra deck, returned when it ends); alone, from --jobs/CHAR_JOBS (default: number of CPUs).
 """
 import hashlib, json, os, re, shutil, subprocess, sys, threading, time
@@ -44,6 +44,20 @@ TIMING_OPTIONS = "reltol=3e-5 trtol=1"
 
 class DeckError(Exception):
     pass
+
+
+def write_spiceinit(workdir):
+    """the kit's ngspice init for the combined models, plus one thread per ngspice run: runs go in parallel
+    (one per CPU, from make's jobserver or -j), never inside one.  Every ngspice run of the flow starts in a
+    folder holding this file (sim.py, pulse.py and Deck.run)."""
+    text = open(SPINIT).read().rstrip("\n") + "\n* one thread per ngspice run (flow/ngdeck.py write_spiceinit)\nset num_threads=1\n"
+    path = os.path.join(workdir, ".spiceinit")
+    if os.path.isfile(path) and open(path).read() == text:
+        return
+    tmp = "%s.%d.%d.tmp" % (path, os.getpid(), threading.get_ident())     # decks of one process share a folder
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
 
 
 def code_hash():
@@ -144,11 +158,9 @@ class Deck:
         if shutil.which("ngspice") is None:
             raise DeckError("ngspice is not on PATH")
         os.makedirs(workdir, exist_ok=True)
-        spi = os.path.join(workdir, ".spiceinit")
-        if not os.path.exists(spi):
-            shutil.copy(SPINIT, spi)
+        write_spiceinit(workdir)
         open(dpath, "w").write(self.text())
-        env = dict(os.environ, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1", TMPDIR="/tmp")
+        env = dict(os.environ, TMPDIR="/tmp")
         t0 = time.time()
         # stdout and stderr apart: ngspice's unbuffered stderr would otherwise split .meas lines
         p = subprocess.run(["ngspice", "-b", self.name + ".sp"], cwd=workdir, env=env, stdin=subprocess.DEVNULL,

@@ -59,9 +59,9 @@ repeated run costs nothing; the full table goes to OUT/<dpgen>__<plat>[_est<K>][
 """
 import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, signal, string, subprocess, sys, threading, time
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = PDK + "/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = PDK + "/sky130A/libs.tech/combined/spinit"
+import ngdeck
+
+MODELS = ngdeck.MODELS
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 TPL = os.path.join(ROOT, "tests", "cases", "pulse")
@@ -443,9 +443,9 @@ def run_deck(job, outdir, progress):
     tmp = "%s.%d.tmp" % (final, os.getpid())
     shutil.rmtree(tmp, ignore_errors=True)
     os.makedirs(tmp)
-    shutil.copy(SPINIT, os.path.join(tmp, ".spiceinit"))
+    ngdeck.write_spiceinit(tmp)
     open(os.path.join(tmp, "deck.sp"), "w").write(job["deck"])
-    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", TMPDIR="/tmp")
+    env = dict(os.environ, TMPDIR="/tmp")
     t0 = time.time()
     with lock:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=tmp, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -544,8 +544,14 @@ def evaluate(corner, pt, conds):
                          "clk2p_ps": (G["tpr"] - G["tc"]) * 1e12 if good else float("nan"), "slew_p_ps": max(G["spr"], G["spf"]) * 1e12,
                          "slew_pb_ps": max(G["sbr"], G["sbf"]) * 1e12,
                          "skew_ps": "%.0f/%.0f" % ((G["tpr"] - G["tbf"]) * 1e12, (G["tpf"] - G["tbr"]) * 1e12),
-                         "flags": flags, "ok": not flags and margin > 0})
+                         "flags": flags, "ok": row_ok(flags, margin * 1e12)})
     return rows
+
+
+def row_ok(flags, margin_ps):
+    """the margin gate of one row: nothing flagged and a positive margin (flow/margin.py verdict applies the
+    same test to the table)"""
+    return not flags and margin_ps > 0
 
 
 # ---------------------------------------------------------------- driver
@@ -633,7 +639,7 @@ def main():
             raise Bad("--plat NETLIST is required")
         if shutil.which("ngspice") is None:
             raise Bad("ngspice is not on PATH")
-        for f in (MODELS, SPINIT):
+        for f in (MODELS, ngdeck.SPINIT):
             if not os.path.isfile(f):
                 raise Bad("model file %s missing (is PDK_ROOT set?)" % f)
         for f in ("common.sp", "dpgen.sp", "latch.sp"):

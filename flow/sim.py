@@ -7,7 +7,7 @@
           fs, sf (27C 1.80V).  Several corners run in parallel.
 
 Model set: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (named in every result).
-Each corner runs `ngspice -b` in OUT/<corner>/ with .spiceinit copied from libs.tech/combined/spinit.
+Each corner runs `ngspice -b` in OUT/<corner>/ with the .spiceinit of flow/ngdeck.py (the kit's combined spinit, one thread).
 The deck is: .lib <corner>, .temp, supplies VPWR=vdd / VGND=0 (param vdd), .include NETLIST, the bench,
 generated stimuli and .meas lines, .tran, .end.
 
@@ -34,11 +34,11 @@ Prints one line per corner:
 and writes OUT/<corner>/result.txt (key=value, worst case over all edges of an arc), deck.sp, ngspice.log.
 Exit 0 if every corner passed, 1 otherwise.
 """
-import argparse, concurrent.futures as cf, os, re, shutil, subprocess, sys, time
+import argparse, concurrent.futures as cf, os, re, subprocess, sys, time
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = PDK + "/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = PDK + "/sky130A/libs.tech/combined/spinit"
+import ngdeck
+
+MODELS = ngdeck.MODELS
 CORNERS = {  # name: (lib section, temp C, vdd V)
     "tt": ("tt", 27, 1.80), "ss": ("ss", 125, 1.60), "ff": ("ff", -40, 1.95),
     "ssn40": ("ss", -40, 1.60), "fs": ("fs", 27, 1.80), "sf": ("sf", 27, 1.80)}
@@ -186,12 +186,10 @@ def run_corner(cell, corner, bench, netlist, outdir):
     for f in ("result.txt", "ngspice.log"):
         if os.path.exists(os.path.join(d, f)):
             os.remove(os.path.join(d, f))
-    shutil.copy(SPINIT, os.path.join(d, ".spiceinit"))
+    ngdeck.write_spiceinit(d)
     open(os.path.join(d, "deck.sp"), "w").write(deck)
     t = time.time()
-    # Idle OpenMP threads of parallel ngspice runs otherwise spin and starve each other.
-    env = dict(os.environ, OMP_WAIT_POLICY=os.environ.get("OMP_WAIT_POLICY", "passive"))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdin=subprocess.DEVNULL, env=env,
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdin=subprocess.DEVNULL,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     wall = time.time() - t
     log = p.stdout

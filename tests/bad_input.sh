@@ -23,7 +23,7 @@ tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$tmp/build" "$tmp/lef"
 rc=0
-timeout 600 "$REBANK" build "$cell" --cells "$case_dir" --build "$tmp/build" --lef "$tmp/lef" \
+"$REBANK" build "$cell" --cells "$case_dir" --build "$tmp/build" --lef "$tmp/lef" \
     >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
 
 written=$(cd "$tmp" && find build lef -type f | tr '\n' ' ')

@@ -37,7 +37,14 @@
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut}
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
-#   tools      the Makefile's tool check with magic removed from PATH
+#   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin) on its
+#              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside
+#   tools      the Makefile's tool check with magic removed from PATH, with PDK=nokit; Python imports only
+#              the standard library (tests/hygiene.py)
+#   unmet      every ngspice run of this test run on one thread (tests/hygiene.py threads); flow/unmet.py writes
+#              build/unmet.md from docs/product.txt, the specs' goals and this run's results ($T/results.txt),
+#              which must equal the committed reports/unmet.md (make unmet copies it); its own cases
+#              (tests/unmet_test.py).  The list is printed just before the closing line.
 #
 # A check counts as passed only if its stamp build/check/<cell>/<check>.ok exists and `make -q` says
 # it is up to date with its inputs (a stamp left over from an older run of other inputs does not count).
@@ -59,8 +66,10 @@ STANDIN_VARS=(GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef CDL_DIR=build/
               BENCH_DIR=build/standin/cases)
 
 npass=0 nfail=0 stage_times=()
+: > "$T/results.txt"          # every PASS/FAIL line of this run (flow/unmet.py reads it)
 emit() {                      # emit "PASS name" | "FAIL name (why)"
   echo "$1"
+  echo "$1" >> "$T/results.txt"
   case $1 in PASS\ *) npass=$((npass + 1)) ;; *) nfail=$((nfail + 1)) ;; esac
 }
 stage_begin() { stage=$1; t0=$(date +%s.%N); touch "$T/$stage.start"; }
@@ -69,7 +78,7 @@ stage_end() {
   echo "TIME $stage ${s}s"
   stage_times+=("$stage ${s}s")
 }
-uptodate() { "${MK[@]}" -q -o z3 "$@" >/dev/null 2>&1; }
+uptodate() { "${MK[@]}" -q -o deps "$@" >/dev/null 2>&1; }
 fresh() { [ -f "$1" ] && [ "$1" -nt "$T/$stage.start" ]; }   # written during this stage
 why_failed() {                # why_failed STAMP: one-line reason from the check's log
   local log=$1.log
@@ -280,11 +289,35 @@ stage_begin bad_input
 for d in tests/cases/bad_input/*/; do emit "$(tests/bad_input.sh "${d%/}")"; done
 stage_end
 
-# ---- tool check ----------------------------------------------------------------------------------
+# ---- gates: just past and just inside each limit --------------------------------------------------
+stage_begin gates
+while read -r l; do emit "$l"; done < <(tests/gates.sh 2>&1 | grep -E '^(PASS|FAIL) ')
+stage_end
+
+# ---- tool and kit checks, what the scripts import --------------------------------------------------
 stage_begin tools
 emit "$(tests/missing_tool.sh magic)"
+emit "$(tests/wrong_kit.sh)"
+emit "$(python3 tests/hygiene.py imports)"
+stage_end
+
+# ---- the list of what is not met yet ---------------------------------------------------------------
+stage_begin unmet
+emit "$(python3 tests/hygiene.py threads build)"
+if out=$(python3 flow/unmet.py --results "$T/results.txt" --out build/unmet.md 2>&1); then
+  if d=$(diff -u --label "committed reports/unmet.md" --label "generated build/unmet.md" reports/unmet.md build/unmet.md 2>&1); then
+    emit "PASS unmet/committed (${out#UNMET })"
+  else
+    echo "$d" > "$T/unmet.diff"
+    emit "FAIL unmet/committed (reports/unmet.md differs from this run's list, $T/unmet.diff; make unmet updates it)"
+  fi
+else emit "FAIL unmet/generate ($out)"; fi
+while read -r l; do emit "$l"; done < <(python3 tests/unmet_test.py --results "$T/results.txt" 2>&1 | grep -E '^(PASS|FAIL) ')
 stage_end
 
 echo "stage times: $(IFS=,; echo "${stage_times[*]}" | sed 's/,/, /g')"
+echo "==== not met yet (build/unmet.md) ===="
+cat build/unmet.md 2>/dev/null || echo "(no list: flow/unmet.py failed, see above)"
+echo "==== end of the list ===="
 echo "$npass passed, $nfail failed"
 [ "$nfail" -eq 0 ]

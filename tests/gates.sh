@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# tests/gates.sh: every gate of the flow against its fixtures just past and just inside its limit
+# (tests/cases/gates/, README there).  Each fixture goes through the gate's own code, unchanged:
+#   drc/*.txt      Magic drc(full) and the kit's KLayout deck (tests/drc_gate.sh), 0 errors
+#   interp/*.json  the Liberty interpolation check, flow/lib_check.py interp --sims, on interp/gate_fixture.lib
+#   clkq/*.txt     the CLK->Q gate, flow/clkq.py --measured (ratio to dfxtp_1 at most 1.2)
+#   margin/*.tsv   the pulse margin gate, flow/margin.py verdict on a one-point grid (margin > 0, no flag)
+# Each fixture says what it must give (`expect pass|fail`); a failing case must fail for its own reason (the
+# entry it puts off, the ratio, the failing row), not for another.  Prints `PASS gates/<family>/<case>[/<engine>]`
+# or `FAIL ... (why)` per case.  Exit 1 if any failed.  Run from the repository root.
+set -u -o pipefail
+G=tests/cases/gates
+out=build/gates
+mkdir -p "$out"
+nfail=0
+say() { if [ -z "$2" ]; then echo "PASS $1"; else echo "FAIL $1 ($2)"; nfail=$((nfail + 1)); fi; }
+
+# ---- DRC: both engines, cases in parallel ------------------------------------------------------------------
+while read -r l; do
+  echo "$l"; [[ "$l" == PASS\ * ]] || nfail=$((nfail + 1))
+done < <(ls "$G"/drc/*.txt | xargs -P "$(nproc)" -n 1 tests/drc_gate.sh)
+
+# ---- Liberty interpolation (b) --------------------------------------------------------------------------------
+for f in "$G"/interp/*.json; do
+  c=$(basename "$f" .json) name=gates/interp/$c
+  want=$(sed -n 's/^ *"expect": "\(pass\|fail\)".*/\1/p' "$f")
+  entry=$(sed -n 's/^ *"entry": "\([a-z_]*\)".*/\1/p' "$f")
+  r=0; o=$(python3 flow/lib_check.py interp "$G/interp/gate_fixture.lib" --corner fixture --cells gate_fixture \
+             --sims "$f" --out "$out/interp" 2>&1) || r=$?
+  flagged=$(grep -o '[a-z_]*=[-0-9.]*/[-0-9.]*[pf][sJ]([-+0-9.]*%)!' <<<"$o" | cut -d= -f1 | paste -sd' ' -)
+  if [ "$want" = pass ]; then
+    [ $r -eq 0 ] && [[ "$o" == "LIBCHECK interp gate_fixture PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
+  elif [ $r -eq 1 ] && [[ "$o" == "LIBCHECK interp gate_fixture FAIL "* ]] && [ "$flagged" = "$entry" ]; then say "$name" ""
+  else say "$name" "expected FAIL on $entry alone, rc=$r, flagged '$flagged': ${o:0:200}"; fi
+done
+
+# ---- CLK->Q -----------------------------------------------------------------------------------------------
+for f in "$G"/clkq/*.txt; do
+  c=$(basename "$f" .txt) name=gates/clkq/$c
+  want=$(sed -n 's/^#@ expect \(pass\|fail\)$/\1/p' "$f")
+  r=0; o=$(python3 flow/clkq.py --measured "$f" --cell rebank_detff_1 --limit 1.2 2>&1) || r=$?
+  if [ "$want" = pass ]; then
+    [ $r -eq 0 ] && [[ "$o" == "CLKQ rebank_detff_1 ss PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
+  elif [ $r -eq 1 ] && [[ "$o" == "CLKQ rebank_detff_1 ss FAIL worst="*" ratio="* ]]; then say "$name" ""
+  else say "$name" "expected FAIL on the ratio, rc=$r: ${o:0:200}"; fi
+done
+
+# ---- pulse margin -------------------------------------------------------------------------------------------
+for f in "$G"/margin/*.tsv; do
+  c=$(basename "$f" .tsv) name=gates/margin/$c
+  want=$(sed -n 's/^#@ expect \(pass\|fail\)$/\1/p' "$f")
+  r=0; o=$(python3 flow/margin.py verdict "$f" --grid tt:27:1.80 2>&1) || r=$?
+  if [ "$want" = pass ]; then
+    [ $r -eq 0 ] && [[ "$o" == "MARGIN $c PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
+  elif [ $r -eq 1 ] && [[ "$o" == "MARGIN $c FAIL "*"row(s) failing" ]]; then say "$name" ""
+  else say "$name" "expected FAIL on a row, rc=$r: ${o:0:200}"; fi
+done
+[ "$nfail" -eq 0 ]

@@ -146,11 +146,27 @@ cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  The eight cel
   and hold at D; a double-edge flop launches from both clock edges), with no Error/Warning.  Damaged
   copy: every timing group removed -> must fail for every cell.
 - (b) `lib_check.py interp`: one arc per cell (first output, first timing group) re-simulated at the
-  geometric middle of slew points 4-5 and load points 4-5; cell_rise/fall and rise/fall_transition
-  within 10 % of the table's bilinear interpolation.
+  geometric middle of slew points 4-5 and load points 4-5 (the values kept in
+  build/libcheck/K/interp/C.sims.json); cell_rise/fall, rise/fall_transition and the related pin's
+  rise/fall_power (as liberty.py derives them: worst arc for timing, mean over the arcs for power) against
+  the table's bilinear interpolation.  Tolerances, one place (`lib_check.TOLERANCE`): |lib - sim| at most
+  10 % of |sim| for every kind; for power also at least 1 fJ, because internal power crosses zero (the
+  kit's convention subtracts the load's 1/2 C V^2, so fall_power is near 0 or negative at mid loads: plat_1
+  fall_power 2.1-2.2 fJ at the check point) and 1 fJ is about 1 % of the cells' switching energy.
+  Measured on the eight cells (tt, ss): delays and transitions within 4.7 %, power within 0.8 %.
+  Setup/hold are not in (b) yet: at a point between the constraint axis' 0.01 and 0.5 ns the 3-point
+  tables (the kit's axis) are off the re-simulated value by up to 28 % (plat_1 setup at tt: 133 ps in
+  the table, 105 ps simulated: the setup time is flat up to about 70 ps of clock slew and then climbs),
+  and a fourth point still left 10-45 % on the small values (detff_1 setup_rising -23 ps against -13 ps);
+  a constraint check needs denser tables first (reports/unmet.md: the independent Liberty check).
+  The gate's own cases, just past and just inside each tolerance (tests/cases/gates/interp, read by
+  `interp --sims`): a flat-table fixture Liberty against simulated values that put the Liberty +10.5 %,
+  -10.5 % (must fail), +9.5 %, -9.5 % (must pass) off for a delay, a transition and a power entry, and
+  +/-1.05 fJ (fail), +/-0.95 fJ (pass) off a 2 fJ power entry where the floor governs.
 - (c) `lib_check.py equal`: committed lib/ file == regenerated build/lib/ file, unified diff on failure.
   Damaged copy: one number changed -> must fail.
-- (d) the (b) arc's cell_rise table halved, per cell -> (b) must fail on it by 40-60 %.
+- (d) the (b) arc's cell_rise table halved, per cell -> (b), on the values it simulated, must fail on it
+  by 40-60 %.
 
 ## Reusable measurements (measure.py), for the side-by-side reports
 
