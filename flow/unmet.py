@@ -103,9 +103,10 @@ def measured(key, cell, a):
     return clkq_ratio(a.clkq, cell)
 
 
-def signs_off(cell, results):
-    """the run has the cell's sign-off tests and no failing test names the cell"""
-    names = [t for t in results if cell in t.split("/")]
+def signs_off(cell, results, proofs):
+    """the run has the cell's sign-off tests and no failing test names the cell (the proofs of other product
+    rows aside: each has its own row)"""
+    names = [t for t in results if cell in t.split("/") and t not in proofs]
     return any(t.startswith("signoff/%s/" % cell) for t in names) and all(results[t] != "FAIL" for t in names)
 
 
@@ -135,11 +136,12 @@ def unmet_rows(a):
                 stands = ("not measured in this run" if fig is None else "%.2f %s" % (fig, unit)) + \
                          ", goal %s %g %s (%s)" % (op, goal, unit, key)
                 rows.append(("%s %s" % (cell, what), "goal", stands, src.format(cell=cell)))
+    proofs = {t for r in product for t in r["tests"]}
     for r in product:
         if r["kind"] == "cell":
             if not os.path.isdir(os.path.join(a.cells, r["id"])):
                 stands = "not built: no cells/%s/" % r["id"]
-            elif not signs_off(r["id"], results):
+            elif not signs_off(r["id"], results, proofs):
                 stands = "in cells/ but does not sign off in this run"
             else:
                 continue
@@ -149,8 +151,11 @@ def unmet_rows(a):
         failing = [t for t in r["tests"] if results.get(t) in ("FAIL", "NA")]
         if not missing and not failing:
             continue
-        stands = "; ".join(x for x in ("no test yet: %s" % " ".join(missing) if missing else "",
-                                       "failing: %s" % " ".join(failing) if failing else "") if x)
+        if len(missing) == len(r["tests"]):
+            stands = "no test yet"
+        else:
+            stands = "; ".join(x for x in ("no test yet: %s" % " ".join(missing) if missing else "",
+                                           "failing: %s" % " ".join(failing) if failing else "") if x)
         rows.append(("%s: %s" % (r["id"], r["what"]), r["kind"], stands, " ".join(r["tests"])))
     return rows
 

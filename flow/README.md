@@ -3,6 +3,13 @@
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
 Datasheets, the all-cell abutment array, model/Liberty arcs and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
+Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
+dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
+run through the gate's own code by `tests/gates.sh`.  What is not met yet is one list, `reports/unmet.md`, written by
+`unmet.py` from `docs/product.txt`, the goal keys of the specs (`area_goal_um2`, `clkq_limit`) and a test run's
+results.  `deps.sh` installs the Debian packages the flow calls.  Every ngspice run starts in a folder whose
+`.spiceinit` (`ngdeck.write_spiceinit`) sets `num_threads=1`: runs go in parallel, one per CPU, never threads inside one.
+
 Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
 the repository root. Everything a script writes goes under `build/`, which is git-ignored.
