@@ -47,7 +47,8 @@ def si(s):
 
 
 # ---- the cell ------------------------------------------------------------------------------------
-def read_spec(path):
+def read_spec(path, with_lines=False):
+    """a cell's spec: {key: value}, or {key: (value, line number)} with_lines"""
     spec = {}
     for n, raw in enumerate(open(path), 1):
         line = raw.split("#", 1)[0].strip()
@@ -56,7 +57,7 @@ def read_spec(path):
         if "=" not in line:
             raise DeckError("%s:%d: expected 'key = value'" % (path, n))
         k, v = (s.strip() for s in line.split("=", 1))
-        spec[k] = v
+        spec[k] = (v, n) if with_lines else v
     return spec
 
 

@@ -18,6 +18,9 @@ Exit 0 when the page was written (whatever it holds), 2 on bad input (one line: 
 """
 import argparse, os, re, sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
+
 GOAL_KEYS = {
     "area_goal_um2": ("area", "um2", "<", "lef/{cell}.lef SIZE"),
     "clkq_limit": ("CLK->Q at ss 125 C / dfxtp_1", "x", "<=", "clkq/{cell} (flow/clkq.py)"),
@@ -28,19 +31,6 @@ KINDS = ("cell", "row", "fault")
 
 class Bad(Exception):
     pass
-
-
-def read_spec(path):
-    spec = {}
-    for n, raw in enumerate(open(path), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        if "=" not in line:
-            raise Bad("%s:%d: expected KEY = VALUE" % (path, n))
-        k, v = (s.strip() for s in line.split("=", 1))
-        spec[k] = (v, n)
-    return spec
 
 
 def read_product(path):
@@ -118,7 +108,10 @@ def unmet_rows(a):
         sp = os.path.join(a.cells, cell, cell + ".spec")
         if not os.path.isfile(sp):
             continue
-        spec = read_spec(sp)
+        try:
+            spec = measure.read_spec(sp, with_lines=True)
+        except measure.DeckError as e:
+            raise Bad(str(e))
         for key, (val, n) in sorted(spec.items(), key=lambda kv: kv[1][1]):
             if key not in GOAL_KEYS:
                 if LOOKS_LIKE_GOAL.search(key):
