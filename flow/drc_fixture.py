@@ -1,10 +1,12 @@
 # flow/drc_fixture.py -- turn one DRC gate fixture (tests/cases/gates/drc/CASE.txt) into a GDS.
 #
-#   klayout -b -r flow/drc_fixture.py -rd case=tests/cases/gates/drc/CASE.txt -rd out=build/gates/drc
+#   klayout -b -r flow/drc_fixture.py -rd cases="tests/cases/gates/drc/CASE.txt ..." -rd out=build/gates/drc
 #
-# Writes  OUT/CASE.gds, one top cell named CASE (CASE = the fixture's file name without .txt), dbu 0.001.
+# Writes  OUT/CASE.gds for each case (one KLayout start for all: it costs 2.4 s), one top cell named CASE
+#         (CASE = the fixture's file name without .txt), dbu 0.001.
 # Prints  DRC_FIXTURE CASE OK shapes=N expect=<pass|fail RULE ...>
-#         DRC_FIXTURE CASE ERROR <why>   (exit 2) on anything it cannot read exactly.
+#         DRC_FIXTURE CASE ERROR <why>   on anything it cannot read exactly (no GDS for that case; exit 2
+#                                         after the other cases).
 #
 # Fixture format (one cell per file; blank lines and lines starting with # are comments):
 #   rect LAYER x1 y1 x2 y2     a rectangle, corners in um.  Every coordinate must lie on the
@@ -29,79 +31,91 @@ import klayout.db as db
 LAYERS = {"li1": (67, 20), "mcon": (67, 44), "met1": (68, 20)}
 GRID_NM = 5
 
-case_path = globals().get("case")
+case_paths = globals().get("cases", "").split()
 out_dir = globals().get("out", "build/gates/drc")
-name = os.path.basename(case_path or "?")
-if name.endswith(".txt"):
-    name = name[:-4]
 
 
-def die(msg):
-    print("DRC_FIXTURE %s ERROR %s" % (name, msg))
-    sys.stdout.flush()
-    os._exit(2)       # klayout -b: leave with this code, not via the interpreter's exception path
+class Bad(Exception):
+    pass
 
 
 def um_to_nm(tok, lineno):
     if not re.fullmatch(r"-?\d+(\.\d+)?", tok):
-        die("line %d: not a number in um: %r" % (lineno, tok))
+        raise Bad("line %d: not a number in um: %r" % (lineno, tok))
     neg = tok.startswith("-")
     ip, _, fp = tok.lstrip("-").partition(".")
     if len(fp) > 3 and fp[3:].strip("0"):
-        die("line %d: %s um is finer than 1 nm" % (lineno, tok))
+        raise Bad("line %d: %s um is finer than 1 nm" % (lineno, tok))
     nm = int(ip) * 1000 + int((fp + "000")[:3])
     nm = -nm if neg else nm
     if nm % GRID_NM:
-        die("line %d: %s um is off the %d nm grid" % (lineno, tok, GRID_NM))
+        raise Bad("line %d: %s um is off the %d nm grid" % (lineno, tok, GRID_NM))
     return nm
 
 
-if not case_path:
-    die("no -rd case=FILE")
-if not re.fullmatch(r"[A-Za-z0-9_]+", name):
-    die("case name %r must be [A-Za-z0-9_]+ (it becomes the GDS top cell)" % name)
-try:
-    lines = open(case_path).read().splitlines()
-except OSError as e:
-    die("cannot read %s: %s" % (case_path, e))
+def write_case(case_path):
+    """one fixture -> OUT/CASE.gds; returns the verdict line's tail"""
+    name = os.path.basename(case_path)[:-4] if case_path.endswith(".txt") else os.path.basename(case_path)
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise Bad("case name %r must be [A-Za-z0-9_]+ (it becomes the GDS top cell)" % name)
+    try:
+        lines = open(case_path).read().splitlines()
+    except OSError as e:
+        raise Bad("cannot read %s: %s" % (case_path, e))
+    rects, expect = [], None
+    for lineno, raw in enumerate(lines, 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        tok = line.split()
+        if tok[0] == "rect":
+            if len(tok) != 6:
+                raise Bad("line %d: want 'rect LAYER x1 y1 x2 y2'" % lineno)
+            if tok[1] not in LAYERS:
+                raise Bad("line %d: unknown layer %r (known: %s)" % (lineno, tok[1], " ".join(sorted(LAYERS))))
+            x1, y1, x2, y2 = (um_to_nm(t, lineno) for t in tok[2:])
+            if x2 <= x1 or y2 <= y1:
+                raise Bad("line %d: empty or reversed rect" % lineno)
+            rects.append((tok[1], x1, y1, x2, y2))
+        elif tok[0] == "expect":
+            if expect is not None:
+                raise Bad("line %d: second expect line" % lineno)
+            ok = (tok[1:] == ["pass"]) or (
+                len(tok) >= 3 and tok[1] == "fail"
+                and all(re.fullmatch(r"(magic|klayout)=\S+", t) for t in tok[3:]))
+            if not ok:
+                raise Bad("line %d: want 'expect pass' or 'expect fail RULE [magic=NAME] [klayout=NAME]'" % lineno)
+            expect = " ".join(tok[1:])
+        else:
+            raise Bad("line %d: unknown keyword %r" % (lineno, tok[0]))
+    if expect is None:
+        raise Bad("no expect line")
+    if not rects:
+        raise Bad("no rect lines")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    for lname, x1, y1, x2, y2 in rects:
+        top.shapes(ly.layer(*LAYERS[lname])).insert(db.Box(x1, y1, x2, y2))
+    os.makedirs(out_dir, exist_ok=True)
+    ly.write(os.path.join(out_dir, name + ".gds"))
+    return name, "shapes=%d expect=%s" % (len(rects), expect)
 
-rects, expect = [], None
-for lineno, raw in enumerate(lines, 1):
-    line = raw.strip()
-    if not line or line.startswith("#"):
-        continue
-    tok = line.split()
-    if tok[0] == "rect":
-        if len(tok) != 6:
-            die("line %d: want 'rect LAYER x1 y1 x2 y2'" % lineno)
-        if tok[1] not in LAYERS:
-            die("line %d: unknown layer %r (known: %s)" % (lineno, tok[1], " ".join(sorted(LAYERS))))
-        x1, y1, x2, y2 = (um_to_nm(t, lineno) for t in tok[2:])
-        if x2 <= x1 or y2 <= y1:
-            die("line %d: empty or reversed rect" % lineno)
-        rects.append((tok[1], x1, y1, x2, y2))
-    elif tok[0] == "expect":
-        if expect is not None:
-            die("line %d: second expect line" % lineno)
-        ok = (tok[1:] == ["pass"]) or (
-            len(tok) >= 3 and tok[1] == "fail"
-            and all(re.fullmatch(r"(magic|klayout)=\S+", t) for t in tok[3:]))
-        if not ok:
-            die("line %d: want 'expect pass' or 'expect fail RULE [magic=NAME] [klayout=NAME]'" % lineno)
-        expect = " ".join(tok[1:])
-    else:
-        die("line %d: unknown keyword %r" % (lineno, tok[0]))
-if expect is None:
-    die("no expect line")
-if not rects:
-    die("no rect lines")
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell(name)
-for lname, x1, y1, x2, y2 in rects:
-    top.shapes(ly.layer(*LAYERS[lname])).insert(db.Box(x1, y1, x2, y2))
-os.makedirs(out_dir, exist_ok=True)
-gds = os.path.join(out_dir, name + ".gds")
-ly.write(gds)
-print("DRC_FIXTURE %s OK shapes=%d expect=%s" % (name, len(rects), expect))
+errors = 0
+if not case_paths:
+    print("DRC_FIXTURE - ERROR no -rd cases=FILE...")
+    errors += 1
+for path in case_paths:
+    name = os.path.basename(path)[:-4] if path.endswith(".txt") else os.path.basename(path)
+    try:
+        gds = os.path.join(out_dir, name + ".gds")
+        if os.path.exists(gds):
+            os.remove(gds)
+        name, what = write_case(path)
+        print("DRC_FIXTURE %s OK %s" % (name, what))
+    except Bad as e:
+        print("DRC_FIXTURE %s ERROR %s" % (name, e))
+        errors += 1
+sys.stdout.flush()
+os._exit(2 if errors else 0)      # klayout -b: leave with this code, not via the interpreter's exception path

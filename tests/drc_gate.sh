@@ -5,7 +5,8 @@
 #
 #   tests/drc_gate.sh CASE...      CASE = tests/cases/gates/drc/NAME.txt or just NAME
 #
-# For each case: flow/drc_fixture.py writes build/gates/drc/NAME.gds (top cell NAME), then prints
+# flow/drc_fixture.py writes build/gates/drc/NAME.gds (top cell NAME) for all cases in one KLayout start; then
+# the cases run side by side (one per CPU), each printing
 #   PASS gates/drc/NAME/magic        or  FAIL gates/drc/NAME/magic (why)
 #   PASS gates/drc/NAME/klayout      or  FAIL gates/drc/NAME/klayout (why)
 # Verdict, from the fixture's expect line (format: see flow/drc_fixture.py):
@@ -16,7 +17,7 @@
 #                          KLAYOUT_DRC_RULE category is exactly NAME.  NAME = RULE unless the expect
 #                          line gives magic=NAME / klayout=NAME.
 #   Anything else (exit 2, no verdict line, wrong/extra rule, count 0) is FAIL.
-# Logs: build/gates/drc/NAME.{fixture,magic,klayout}.out, NAME.magic.log, NAME.klayout/ (lyrdb + log).
+# Logs: build/gates/drc/fixtures.out, NAME.{magic,klayout}.out, NAME.magic.log, NAME.klayout/ (lyrdb + log).
 # Exit status 1 if any line is FAIL.  Run from the repository root.
 set -u
 out=build/gates/drc
@@ -62,19 +63,12 @@ judge() {
     say "$name" "$eng" ""
 }
 
-run_case() {
-    local arg=$1 txt name exp want rule mrule krule tok rc
-    case $arg in
-        */*|*.txt) txt=$arg ;;
-        *) txt=tests/cases/gates/drc/$arg.txt ;;
-    esac
+run_case() {   # run_case FIXTURE: both engines on the GDS written for it (drc_fixture.py ran before)
+    local txt=$1 name exp want rule mrule krule tok rc
     name=$(basename "$txt" .txt)
-    if [ ! -r "$txt" ]; then say "$name" magic "no fixture $txt"; say "$name" klayout "no fixture $txt"; return; fi
-    rm -f "$out/$name.gds"
-    klayout -b -r flow/drc_fixture.py -rd case="$txt" -rd out="$out" >"$out/$name.fixture.out" 2>&1
-    if ! grep -q "^DRC_FIXTURE $name OK" "$out/$name.fixture.out" || [ ! -s "$out/$name.gds" ]; then
-        why="fixture: $(grep -a '^DRC_FIXTURE' "$out/$name.fixture.out" | head -1)"
-        say "$name" magic "$why"; say "$name" klayout "$why"; return
+    if ! grep -q "^DRC_FIXTURE $name OK" "$out/fixtures.out" || [ ! -s "$out/$name.gds" ]; then
+        why="fixture: $(grep -a "^DRC_FIXTURE $name " "$out/fixtures.out" | head -1)"
+        say "$name" magic "${why:-fixture: not written}"; say "$name" klayout "${why:-fixture: not written}"; return
     fi
     exp=$(grep -E '^[[:space:]]*expect[[:space:]]' "$txt" | head -1)
     set -- $exp
@@ -96,5 +90,11 @@ run_case() {
 }
 
 if [ $# -eq 0 ]; then echo "usage: tests/drc_gate.sh CASE..." >&2; exit 2; fi
-for c in "$@"; do run_case "$c"; done
-[ "$nfail" -eq 0 ]
+cases=()
+for c in "$@"; do case $c in */*|*.txt) cases+=("$c") ;; *) cases+=("tests/cases/gates/drc/$c.txt") ;; esac; done
+# one KLayout start writes every fixture's GDS; then the cases run side by side, one per CPU
+klayout -b -r flow/drc_fixture.py -rd cases="${cases[*]}" -rd out="$out" >"$out/fixtures.out" 2>&1
+export -f run_case judge say
+export out
+printf '%s\n' "${cases[@]}" | xargs -P "$(nproc)" -I{} bash -c 'run_case "$1"' _ {} | tee "$out/verdicts.out"
+! grep -q '^FAIL ' "$out/verdicts.out"

@@ -15,10 +15,10 @@ mkdir -p "$out"
 nfail=0
 say() { if [ -z "$2" ]; then echo "PASS $1"; else echo "FAIL $1 ($2)"; nfail=$((nfail + 1)); fi; }
 
-# ---- DRC: both engines, cases in parallel ------------------------------------------------------------------
+# ---- DRC: both engines, cases in parallel (tests/drc_gate.sh) ------------------------------------------------
 while read -r l; do
   echo "$l"; [[ "$l" == PASS\ * ]] || nfail=$((nfail + 1))
-done < <(ls "$G"/drc/*.txt | xargs -P "$(nproc)" -n 1 tests/drc_gate.sh)
+done < <(tests/drc_gate.sh "$G"/drc/*.txt 2>&1 | grep -E '^(PASS|FAIL) ' | sort -k2,2)
 
 # ---- Liberty interpolation (b) --------------------------------------------------------------------------------
 for f in "$G"/interp/*.json; do
