@@ -26,7 +26,9 @@ from ngdeck import DeckError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
 DFF, DLX = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"
-GOALS = {"detff_area": ("rebank_detff_1", 20.02), "plat_area": ("rebank_plat_1", 15.01), "clkq_ratio": 1.2}
+# the goals are the cells' spec keys (area_goal_um2, clkq_limit; flow/unmet.py lists those not met); a
+# two-cell pair is held to the CLK->Q goal of the flip-flop it stands for
+PAIR_GOAL_CELL = "rebank_detff_1"
 
 
 def spec_of(path):
@@ -202,25 +204,26 @@ def main():
     L.append("")
     # goals
     L += ["## Where the goals stand", ""]
-    c1, lim = GOALS["detff_area"]
-    if c1 in cells:
-        ar, si = lef_area(c1)
-        L.append("- %s area %.2f um2 against < %.2f um2 (dfxtp_1): %s." % (c1, ar, lim, "met" if ar < lim else "NOT met"))
-    else:
-        L.append("- %s area < %.2f um2 (dfxtp_1): **not met / not built**: the cell is not generated yet (docs/pulse-family-notes.md: "
-                 "its nfet row needs at least 17 sites in today's placement model, the goal is 15)." % (c1, lim))
-    c2, lim2 = GOALS["plat_area"]
-    if c2 in cells:
-        ar, si = lef_area(c2)
-        L.append("- %s area %.2f um2 (%d sites) against < %.2f um2 (dlxtp_1, 12 sites): %s." % (c2, ar, si, lim2, "met" if ar < lim2 else "NOT met"))
+    for c in cells:
+        if "area_goal_um2" not in specs[c]:
+            continue
+        ar, si = lef_area(c)
+        peer = specs[c].get("kit_peer", "")
+        par, psi = lef_area(peer) if peer else (None, None)
+        lim = float(specs[c]["area_goal_um2"])
+        L.append("- %s area %.2f um2 (%d sites) against < %.2f um2 (area_goal_um2%s): %s." % (
+            c, ar, si, lim, "; %s is %.2f um2, %d sites" % (peer.split("__")[-1], par, psi) if par else "",
+            "met" if ar < lim else "NOT met"))
     if "ss" in corners:
         dff = edge_q(res[(DFF, "ss")], "rise")
         for label, c, kind, ar, si, fac in subj:
             if kind == "det":
+                lim = float(specs[label if label in specs else PAIR_GOAL_CELL]["clkq_limit"])
                 r = res[(c.name, "ss")]
                 wq = max(x for x in (edge_q(r, "rise"), edge_q(r, "fall")) if x is not None)
-                L.append("- CLK->Q at ss 125 C, %s: %s ps against dfxtp_1's %s ps: ratio %.2f, goal <= %.1f: %s." % (
-                    label, ps(wq), ps(dff), wq / dff, GOALS["clkq_ratio"], "met" if wq / dff <= GOALS["clkq_ratio"] else "NOT met"))
+                L.append("- CLK->Q at ss 125 C, %s: %s ps against dfxtp_1's %s ps: ratio %.2f, goal <= %.2f (clkq_limit%s): %s." % (
+                    label, ps(wq), ps(dff), wq / dff, lim, "" if label in specs else " of " + PAIR_GOAL_CELL,
+                    "met" if wq / dff <= lim else "NOT met"))
     if worst:
         L.append("- Smallest pulse margin: %.0f ps (%s; %s)." % (worst[0], worst[1], (worst[2] or "")[len("PULSE WORST "):]))
     L.append("")

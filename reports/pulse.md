@@ -80,11 +80,11 @@ are ideal complementary drivers here: the generator's energy is not included (it
 
 ## Where the goals stand
 
-- rebank_detff_1 area 30.03 um2 against < 20.02 um2 (dfxtp_1): NOT met.
-- rebank_plat_1 area 12.51 um2 (10 sites) against < 15.01 um2 (dlxtp_1, 12 sites): met.
-- CLK->Q at ss 125 C, rebank_detff_1: 631 ps against dfxtp_1's 531 ps: ratio 1.19, goal <= 1.2: met.
-- CLK->Q at ss 125 C, rebank_detff_2: 606 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.2: met.
-- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 610 ps against dfxtp_1's 531 ps: ratio 1.15, goal <= 1.2: met.
-- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_2: 587 ps against dfxtp_1's 531 ps: ratio 1.11, goal <= 1.2: met.
-- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 553 ps against dfxtp_1's 531 ps: ratio 1.04, goal <= 1.2: met.
+- rebank_detff_1 area 30.03 um2 (24 sites) against < 20.02 um2 (area_goal_um2; dfxtp_1 is 20.02 um2, 16 sites): NOT met.
+- rebank_plat_1 area 12.51 um2 (10 sites) against < 15.01 um2 (area_goal_um2; dlxtp_1 is 15.01 um2, 12 sites): met.
+- CLK->Q at ss 125 C, rebank_detff_1: 631 ps against dfxtp_1's 531 ps: ratio 1.19, goal <= 1.20 (clkq_limit): met.
+- CLK->Q at ss 125 C, rebank_detff_2: 606 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.20 (clkq_limit): met.
+- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 610 ps against dfxtp_1's 531 ps: ratio 1.15, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
+- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_2: 587 ps against dfxtp_1's 531 ps: ratio 1.11, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
+- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 553 ps against dfxtp_1's 531 ps: ratio 1.04, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
 - Smallest pulse margin: 254 ps (rebank_dpgen_1 + rebank_plat_1; fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67).
