@@ -16,7 +16,7 @@
 #                char/<cell>/K          characterization (build/char/<cell>/K.json)
 #                lib/K/liberty          build/lib/rebank__<K>.lib written
 #                lib/K/sta/<cell>       (a) OpenSTA reads it and times a path through the cell
-#                lib/K/interp/<cell>    (b) an off-grid re-simulation within 10 % of the tables
+#                lib/K/interp/<cell>    (b) an off-grid re-simulation: delays, transitions, internal power within tolerance
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
 #                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
 #                                       (d) and the damaged copies that (a)-(c) must reject
