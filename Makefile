@@ -32,22 +32,6 @@ all: $(foreach c,$(CELLS),build/gds/$(c).gds)
 # Checked when the Makefile is read, so any goal (except clean) stops at once with one line, e.g.
 #   Makefile:NN: *** required tool 'magic' is not on PATH.  Stop.
 MISSING_TOOL := $(firstword $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
-ifneq ($(MISSING_TOOL),)
-ifneq ($(MAKECMDGOALS),clean)
-$(error required tool '$(MISSING_TOOL)' is not on PATH)
-endif
-endif
-# The flow is written for sky130A (its rule names, models and kit cells); another kit name stops here.
-ifneq ($(PDK),)
-ifneq ($(PDK),sky130A)
-$(error PDK is '$(PDK)': Rebank is made for sky130A only (unset PDK or set PDK=sky130A))
-endif
-endif
-ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
-ifneq ($(MAKECMDGOALS),clean)
-$(error no sky130A under PDK_ROOT '$(PDK_ROOT)' (set PDK_ROOT to the folder holding sky130A))
-endif
-endif
 
 # rustup's cargo and rustc look for their toolchain under RUSTUP_HOME (default ~/.rustup).  With a home folder
 # that has none (a fresh user, CI's empty HOME) use the machine's toolchains in /root/.rustup; the crates then
@@ -65,7 +49,18 @@ RUST_MIN := 1.88
 ifeq ($(REBANK_RUSTC),)
 export REBANK_RUSTC := $(shell rustc --version 2>/dev/null | sed -n 's/^rustc \([0-9]*\.[0-9]*\)\..*/\1/p')
 endif
+
 ifneq ($(MAKECMDGOALS),clean)
+ifneq ($(MISSING_TOOL),)
+$(error required tool '$(MISSING_TOOL)' is not on PATH)
+endif
+# The flow is written for sky130A (its rule names, models and kit cells); another kit name stops here.
+ifneq ($(filter-out sky130A,$(PDK)),)
+$(error PDK is '$(PDK)': Rebank is made for sky130A only (unset PDK or set PDK=sky130A))
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
+$(error no sky130A under PDK_ROOT '$(PDK_ROOT)' (set PDK_ROOT to the folder holding sky130A))
+endif
 ifeq ($(REBANK_RUSTC),)
 $(error rustc found no toolchain (rustup: set RUSTUP_HOME to a folder that holds one))
 endif

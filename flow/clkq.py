@@ -15,6 +15,9 @@ exit 0 on PASS, 1 on FAIL (ratio above the limit, a bench failing, or a missing 
 """
 import argparse, os, re, subprocess, sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 VDD = {"tt": 1.80, "ss": 1.60, "ff": 1.95, "ssn40": 1.60, "fs": 1.80, "sf": 1.80}
@@ -47,15 +50,12 @@ def read_measured(path):
             continue
         if len(t) != 3:
             raise SystemExit("clkq.py: %s:%d: expected 'CELL NAME VALUE'" % (path, n))
-        res.setdefault(t[0], (True, "measured in %s" % path, {}))[2][t[1]] = si(t[2])
+        try:
+            v = measure.si(t[2])
+        except ValueError:
+            raise SystemExit("clkq.py: %s:%d: bad number %r" % (path, n, t[2]))
+        res.setdefault(t[0], (True, "measured in %s" % path, {}))[2][t[1]] = v
     return res
-
-
-def si(s):
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", s)
-    if not m:
-        raise SystemExit("clkq.py: bad number %r" % s)
-    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[m.group(2)]
 
 
 def verdict(cell, corner, limit, res):

@@ -238,6 +238,8 @@ def compare_entries(cellg, sims):
     tgs = [t for t in pin.find("timing") if t.attrs.get("related_pin", "").strip('"') == sims["related_pin"]
            and t.attrs.get("timing_type", "combinational") == sims["timing_type"]]
     pgs = [g for g in pin.find("internal_power") if g.attrs.get("related_pin", "").strip('"') == sims["related_pin"]]
+    if not sims["values"]:
+        return False, "nothing to compare"
     x, y = sims["slew"] * 1e9, sims["load"] * 1e12
     out, ok = [], True
     for entry, sim_v in sorted(sims["values"].items(), key=lambda kv: list(ENTRY_KIND).index(kv[0])):
@@ -258,8 +260,6 @@ def compare_entries(cellg, sims):
         bad = abs(lib_v - sim_v) > max(rel * abs(sim_v), floor)
         ok &= not bad
         out.append("%s=%.2f/%.2f%s(%+.1f%%)%s" % (entry, sim_v * show, lib_v * show, unit, err * 100, "!" if bad else ""))
-    if not sims["values"]:
-        return False, "nothing to compare"
     return ok, " ".join(out)
 
 

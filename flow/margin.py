@@ -124,13 +124,14 @@ def cmd_verdict(tsv, txt=None, grid=None):
     rows = read_tsv(tsv)
     grid = grid or [(c, t, v) for c in pulse.CORNERS for t in pulse.TEMPS for v in pulse.VDDS]
     per_point = {}
-    for r in rows:
+    for r in rows:                             # the table's own ok column is not trusted: judged again here
         r["flags"] = [f for f in r["flags"].split(",") if f]
+        r["ok"] = pulse.row_ok(r["flags"], r["margin_ps"])
         per_point.setdefault((r["corner"], r["temp"], r["vdd"]), set()).add((r["cond"], r["edge"]))
     want = set().union(*per_point.values()) if per_point else set()
     missing = ["%s %gC %.2fV" % p for p in grid if per_point.get(p) != want or not want]
-    bad = [r for r in rows if not pulse.row_ok(r["flags"], r["margin_ps"])]
-    worst = min(rows, key=lambda r: (pulse.row_ok(r["flags"], r["margin_ps"]), r["margin_ps"] if r["margin_ps"] == r["margin_ps"] else -1e99), default=None)
+    bad = [r for r in rows if not r["ok"]]
+    worst = min(rows, key=pulse.rank, default=None)
     why = []
     if missing:
         why.append("%d grid point(s) missing or incomplete (%s)" % (len(missing), ", ".join(missing[:3])))

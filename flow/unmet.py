@@ -19,7 +19,7 @@ Exit 0 when the page was written (whatever it holds), 2 on bad input (one line: 
 import argparse, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure
+import liberty, measure
 
 GOAL_KEYS = {
     "area_goal_um2": ("area", "um2", "<", "lef/{cell}.lef SIZE"),
@@ -70,13 +70,6 @@ def read_results(path):
     return res
 
 
-def lef_area(path):
-    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", open(path).read(), re.M)
-    if not m:
-        raise Bad("%s: no SIZE" % path)
-    return float(m.group(1)) * float(m.group(2))
-
-
 def clkq_ratio(d, cell):
     for f in (os.path.join(d, cell + ".ok"), os.path.join(d, cell + ".ok.log")):
         if os.path.isfile(f):
@@ -88,8 +81,12 @@ def clkq_ratio(d, cell):
 
 def measured(key, cell, a):
     if key == "area_goal_um2":
-        p = os.path.join(a.lef, cell + ".lef")
-        return lef_area(p) if os.path.isfile(p) else None
+        if not os.path.isfile(os.path.join(a.lef, cell + ".lef")):
+            return None
+        try:
+            return liberty.area_of(cell, [a.lef])
+        except SystemExit as e:                # a LEF without SIZE: bad input, one line
+            raise Bad(str(e))
     return clkq_ratio(a.clkq, cell)
 
 

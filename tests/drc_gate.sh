@@ -22,10 +22,9 @@
 set -u
 out=build/gates/drc
 mkdir -p "$out"
-nfail=0
 
-say() {  # say NAME ENGINE "" | "why"
-    if [ -z "$3" ]; then echo "PASS gates/drc/$1/$2"; else echo "FAIL gates/drc/$1/$2 ($3)"; nfail=$((nfail + 1)); fi
+say() {  # say NAME ENGINE "" | "why"   (the cases run in subshells: the exit status comes from the FAIL lines)
+    if [ -z "$3" ]; then echo "PASS gates/drc/$1/$2"; else echo "FAIL gates/drc/$1/$2 ($3)"; fi
 }
 
 # judge NAME ENGINE RC OUTFILE VERDICT_TAG RULE_TAG WANT(pass|fail) NAME_FOR_ENGINE

@@ -46,7 +46,7 @@ def copy_cells(dst):
 def case_goal(s, results):
     base = run(os.path.join(s, "base.md"), results, os.path.join(ROOT, "cells"))
     bad = []
-    area = unmet.lef_area(os.path.join(ROOT, "lef", "rebank_plat_1.lef"))
+    area = unmet.liberty.area_of("rebank_plat_1", [os.path.join(ROOT, "lef")])
     ratio = unmet.clkq_ratio(os.path.join(ROOT, "build", "check", "clkq"), "rebank_detff_1")
     if ratio is None:
         return "no measured CLK->Q ratio of rebank_detff_1 in build/check/clkq (the clkq test did not run)"
