@@ -19,6 +19,14 @@ MACRO rebank_detff_1
                 RECT 9.920 2.295 10.435 2.465 ; 
                 RECT 10.265 2.125 10.435 2.295 ; 
                 RECT 10.610 1.105 10.895 1.275 ; 
+            LAYER met1 ;
+                RECT 7.215 0.905 7.735 1.135 ; 
+                RECT 7.445 0.735 8.885 0.965 ; 
+                RECT 7.675 0.395 8.885 0.795 ; 
+                RECT 8.595 0.905 9.345 1.135 ; 
+                RECT 8.825 1.075 9.345 1.305 ; 
+                RECT 10.205 2.095 10.955 2.325 ; 
+                RECT 10.665 0.905 10.955 2.155 ; 
         END 
     END CLK 
     PIN D 
@@ -52,6 +60,8 @@ MACRO rebank_detff_1
                 RECT 0.490 0.415 0.660 0.745 ; 
                 RECT 0.490 1.615 0.660 2.300 ; 
                 RECT 0.605 1.785 0.775 2.295 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 1.645 ; 
         END 
     END Q 
     PIN VGND 

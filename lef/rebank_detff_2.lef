@@ -19,6 +19,14 @@ MACRO rebank_detff_2
                 RECT 10.380 2.295 10.895 2.465 ; 
                 RECT 10.725 2.125 10.895 2.295 ; 
                 RECT 11.070 1.105 11.355 1.275 ; 
+            LAYER met1 ;
+                RECT 7.675 0.905 8.195 1.135 ; 
+                RECT 7.905 0.735 9.345 0.965 ; 
+                RECT 8.135 0.395 9.345 0.795 ; 
+                RECT 9.055 0.905 9.805 1.135 ; 
+                RECT 9.285 1.075 9.805 1.305 ; 
+                RECT 10.665 2.095 11.415 2.325 ; 
+                RECT 11.125 0.905 11.415 2.155 ; 
         END 
     END CLK 
     PIN D 
@@ -35,6 +43,9 @@ MACRO rebank_detff_2
                 RECT 4.745 1.105 5.375 1.275 ; 
                 RECT 4.860 0.255 5.260 0.425 ; 
                 RECT 5.090 0.595 5.260 1.105 ; 
+            LAYER met1 ;
+                RECT 3.305 1.415 4.975 1.645 ; 
+                RECT 4.685 1.075 4.975 1.475 ; 
         END 
     END D 
     PIN Q 
@@ -47,6 +58,10 @@ MACRO rebank_detff_2
                 RECT 0.720 0.415 0.890 0.745 ; 
                 RECT 0.720 1.445 0.890 2.300 ; 
                 RECT 0.835 1.445 1.005 1.955 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 2.155 ; 
+                RECT 0.315 0.395 0.835 0.625 ; 
+                RECT 0.315 1.585 0.835 1.815 ; 
         END 
     END Q 
     PIN VGND 

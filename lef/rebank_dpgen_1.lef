@@ -19,6 +19,14 @@ MACRO rebank_dpgen_1
                 RECT 5.320 2.295 5.835 2.465 ; 
                 RECT 5.665 2.125 5.835 2.295 ; 
                 RECT 6.010 1.105 6.295 1.275 ; 
+            LAYER met1 ;
+                RECT 2.615 0.905 3.135 1.135 ; 
+                RECT 2.845 0.735 4.285 0.965 ; 
+                RECT 3.075 0.395 4.285 0.795 ; 
+                RECT 3.995 0.905 4.745 1.135 ; 
+                RECT 4.225 1.075 4.745 1.305 ; 
+                RECT 5.605 2.095 6.355 2.325 ; 
+                RECT 6.065 0.905 6.355 2.155 ; 
         END 
     END CLK 
     PIN P 
@@ -47,6 +55,15 @@ MACRO rebank_dpgen_1
                 RECT 0.145 0.935 0.315 1.615 ; 
                 RECT 0.835 0.300 1.005 0.630 ; 
                 RECT 0.835 1.980 1.005 2.310 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 1.135 ; 
+                RECT 0.315 0.565 1.295 0.795 ; 
+                RECT 0.315 1.925 0.835 2.155 ; 
+                RECT 0.545 1.585 0.835 1.985 ; 
+                RECT 0.545 2.095 1.065 2.325 ; 
+                RECT 0.775 0.395 1.065 0.625 ; 
+                RECT 0.775 1.585 1.295 1.815 ; 
+                RECT 1.005 0.735 1.295 1.645 ; 
         END 
     END PB 
     PIN VGND 

@@ -30,6 +30,13 @@ MACRO rebank_dpgen_2
                 RECT 6.585 0.425 6.755 0.765 ; 
                 RECT 6.585 1.615 6.755 1.955 ; 
                 RECT 7.045 0.935 7.215 1.105 ; 
+            LAYER met1 ;
+                RECT 4.225 0.565 4.745 0.795 ; 
+                RECT 4.455 0.395 5.435 0.625 ; 
+                RECT 4.915 0.565 5.435 0.795 ; 
+                RECT 4.915 1.245 5.205 1.645 ; 
+                RECT 5.145 0.735 5.435 1.645 ; 
+                RECT 5.375 0.905 5.665 1.135 ; 
         END 
     END CLK 
     PIN P 
@@ -46,6 +53,11 @@ MACRO rebank_dpgen_2
                 RECT 1.640 1.615 2.040 1.785 ; 
                 RECT 1.755 0.300 1.925 0.630 ; 
                 RECT 1.755 1.630 1.925 2.300 ; 
+            LAYER met1 ;
+                RECT 0.545 1.415 0.835 1.815 ; 
+                RECT 0.775 1.245 1.065 1.815 ; 
+                RECT 1.005 0.395 1.295 1.475 ; 
+                RECT 1.235 0.395 1.985 0.625 ; 
         END 
     END P 
     PIN PB 
@@ -59,6 +71,10 @@ MACRO rebank_dpgen_2
                 RECT 0.720 0.300 0.890 0.765 ; 
                 RECT 0.720 1.980 0.890 2.310 ; 
                 RECT 0.835 1.785 1.120 2.125 ; 
+            LAYER met1 ;
+                RECT 0.085 0.905 0.375 2.325 ; 
+                RECT 0.315 0.905 0.605 1.135 ; 
+                RECT 0.315 2.095 0.835 2.325 ; 
         END 
     END PB 
     PIN VGND 

@@ -16,6 +16,10 @@ MACRO rebank_inv_2
                 RECT 1.215 1.080 1.545 1.250 ; 
                 RECT 1.295 1.105 1.465 1.275 ; 
                 RECT 1.525 1.615 1.695 2.295 ; 
+            LAYER met1 ;
+                RECT 0.315 1.075 1.525 1.305 ; 
+                RECT 1.235 1.245 1.525 1.645 ; 
+                RECT 1.465 1.415 1.755 1.815 ; 
         END 
     END A 
     PIN VGND 

@@ -18,6 +18,10 @@ MACRO rebank_plat_1
                 RECT 4.170 0.300 4.340 1.105 ; 
                 RECT 4.285 0.425 4.455 0.595 ; 
                 RECT 4.285 0.765 4.455 1.105 ; 
+            LAYER met1 ;
+                RECT 3.305 1.075 3.595 1.645 ; 
+                RECT 3.535 0.905 4.055 1.305 ; 
+                RECT 3.995 0.905 4.285 1.135 ; 
         END 
     END D 
     PIN P 
@@ -53,6 +57,8 @@ MACRO rebank_plat_1
                 RECT 0.490 0.415 0.660 0.745 ; 
                 RECT 0.490 1.615 0.660 2.300 ; 
                 RECT 0.605 1.785 0.775 2.295 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 1.645 ; 
         END 
     END Q 
     PIN VGND 

@@ -21,6 +21,15 @@ MACRO rebank_plat_2
                 RECT 1.525 1.445 1.810 2.465 ; 
                 RECT 1.755 1.445 2.155 1.615 ; 
                 RECT 1.755 1.785 1.925 2.465 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.835 0.625 ; 
+                RECT 0.085 1.585 0.375 1.985 ; 
+                RECT 0.315 0.565 0.835 0.795 ; 
+                RECT 0.315 1.585 0.835 1.815 ; 
+                RECT 0.545 0.735 0.835 1.645 ; 
+                RECT 0.775 0.905 1.065 1.475 ; 
+                RECT 1.005 1.075 1.295 1.645 ; 
+                RECT 1.235 1.245 1.755 1.645 ; 
         END 
     END D 
     PIN P 
@@ -51,6 +60,11 @@ MACRO rebank_plat_2
                 RECT 4.170 1.445 4.340 2.300 ; 
                 RECT 4.285 0.425 4.455 0.595 ; 
                 RECT 4.285 1.445 4.455 2.295 ; 
+            LAYER met1 ;
+                RECT 4.225 0.395 4.975 0.625 ; 
+                RECT 4.225 1.585 4.975 1.815 ; 
+                RECT 4.685 0.565 4.975 1.645 ; 
+                RECT 4.685 1.755 4.975 2.155 ; 
         END 
     END Q 
     PIN VGND 

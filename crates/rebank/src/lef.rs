@@ -1,5 +1,10 @@
-//! LEF writer (lef21): SITE unithd, CLASS CORE, SYMMETRY X Y, pins on li1 (signals) and met1
-//! (rails), the wells as VPB/VNB, and every other conductor as OBS.
+//! LEF writer (lef21): SITE unithd, CLASS CORE, SYMMETRY X Y, the wells as VPB/VNB, the met1
+//! rails as VGND/VPWR, and every other li1 and met1 shape either in a signal pin or in OBS.
+//!
+//! A signal pin holds every li1 and met1 shape of its net, as the kit's pins do (dfrtp_1's
+//! RESET_B is met1): a block router sees the whole pin and may land on its met1, and no shape of
+//! the cell is left out of the abstract for the router to draw over.  Everything else (inner
+//! nets, the li1 rails, supply straps off the rails) is OBS.
 
 use lef21::*;
 
@@ -49,7 +54,12 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
             Direction::Input => LefPinDirection::Input,
             Direction::Output => LefPinDirection::Output { tristate: false },
         };
-        pins.push(pin(&p, dir, LefPinUse::Signal, vec![layer("li1", &of(Layer::Li, Some(&p)))], false));
+        let mut port = vec![layer("li1", &of(Layer::Li, Some(&p)))];
+        let m1 = of(Layer::Met1, Some(&p));
+        if !m1.is_empty() {
+            port.push(layer("met1", &m1));
+        }
+        pins.push(pin(&p, dir, LefPinUse::Signal, port, false));
     }
     let rail = |net: &str| -> Vec<Rect> { of(Layer::Met1, Some(net)).into_iter().filter(|r| r.width() == w).collect() };
     pins.push(pin("VGND", LefPinDirection::Inout, LefPinUse::Ground, vec![layer("met1", &rail("VGND"))], true));
@@ -58,7 +68,7 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
     pins.push(pin("VPWR", LefPinDirection::Inout, LefPinUse::Power, vec![layer("met1", &rail("VPWR"))], true));
     pins.sort_by(|a, b| a.name.cmp(&b.name));
     m.pins = pins;
-    // Obstructions: li1 and met1 that are not pin shapes.
+    // Obstructions: li1 and met1 that are not pin shapes (the pins above and the met1 rails).
     let sig: Vec<String> = nl.signal_pins();
     let obs = |l: Layer| -> Vec<Rect> {
         cell.shapes
