@@ -97,7 +97,8 @@ $(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
 # ---- planted faults: every damaged copy must be caught ----------------------------------------
 # drc: the spacing fault must be reported as li.3 or m1.2 by both DRC engines (exit 1, not an error);
 # lvs: netgen must run and report a mismatch (swap: the labels of the spec's first input and first output
-# exchanged; a cell without a spec, the stand-in: A and Y); lef: the LEF check must fail on the moved RECT.
+# exchanged; a cell without a spec, the stand-in: A and Y); lef: the LEF check must fail on the moved RECT and on
+# the LEF with one OBS RECT dropped.
 $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/damage.py \
                     $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
                     $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
@@ -116,7 +117,9 @@ $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(F
 	    if [ $$r -eq 1 ] && grep -q '^LVS $* FAIL Final result:' $$D/lvs_$$f.txt; then echo "CAUGHT $* $$f by lvs"; else echo "MISSED $* $$f by lvs: $$(cat $$D/ext_$$f.txt $$D/lvs_$$f.txt)"; false; fi; \
 	  done; \
 	  r=0; $(FLOW)/lef_check.sh $* $$D/lefmove.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef > $$D/lef.txt || r=$$?; \
-	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*not inside' $$D/lef.txt; then echo "CAUGHT $* lefmove by lef_check"; else echo "MISSED $* lefmove by lef_check"; false; fi)
+	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*not inside' $$D/lef.txt; then echo "CAUGHT $* lefmove by lef_check"; else echo "MISSED $* lefmove by lef_check"; false; fi; \
+	  r=0; $(FLOW)/lef_check.sh $* $$D/obsdrop.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef_obsdrop > $$D/lef_obsdrop.txt || r=$$?; \
+	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*under no PIN or OBS' $$D/lef_obsdrop.txt; then echo "CAUGHT $* obsdrop by lef_check"; else echo "MISSED $* obsdrop by lef_check"; false; fi)
 
 # ---- self-test on the stand-in (kit inv_1 written out as our generator would) ---------------
 # Everything lands in build/ only. The XOR check is expected to FAIL on the stand-in (it IS a kit

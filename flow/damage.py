@@ -10,6 +10,8 @@
 #   swap.gds       the texts of pin labels A and Y (or -rd pins="P Q") swapped     -> LVS must fail
 #   lefmove.lef    the first RECT of the first li1 signal pin moved by 0.2 um so it is no longer
 #                  inside its li1 shape                                         -> LEF check must fail
+#   obsdrop.lef    one OBS RECT removed (met1 if the cell has met1 OBS, else li1) whose GDS shape no other
+#                  RECT covers                                                  -> LEF check must fail
 # Prints  DAMAGE <cell> OK <what was done>   or  DAMAGE <cell> FAIL <why>;  exit 0 / 1.
 import os, re, sys
 import klayout.db as db
@@ -146,9 +148,38 @@ def lefmove():
                     return "lefmove: pin %s RECT moved by (%.1f,%.1f) um" % (pin, dx, dy)
     fail("no li1 pin RECT to move off its shape")
 
+# ---- LEF: drop an OBS RECT whose shape nothing else in the LEF covers ------------------------
+def obsdrop():
+    if not os.path.isfile(lef_in):
+        fail("no LEF %s" % lef_in)
+    ly, c = load()
+    lines = open(lef_in).read().split("\n")
+    rects = []                      # (line index, layer, in OBS, DBox)
+    section = layer = None
+    for i, s in enumerate(lines):
+        t = s.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] in ("PIN", "OBS"):
+            section = t[0]
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT":
+            rects.append((i, layer, section == "OBS", db.DBox(*map(float, t[1:5]))))
+    for want in ("met1", "li1"):
+        gds = reg(ly, c, *{"met1": (68, 20), "li1": (67, 20)}[want]).merged()
+        for i, lay, in_obs, r in rects:
+            if not in_obs or lay != want:
+                continue
+            rest = db.Region([q.to_itype(ly.dbu) for j, l, _, q in rects if l == want and j != i])
+            if not (gds - rest).is_empty():
+                open(os.path.join(outdir, "obsdrop.lef"), "w").write("\n".join(lines[:i] + lines[i + 1:]))
+                return "obsdrop: OBS %s RECT %s removed" % (want, r)
+    fail("no OBS RECT whose shape only it covers")
+
 # -rd only="swap ..." writes just those (flow/logic_damage.py swaps two inputs this way)
-only = (g.get("only") or "spacing nocontact swap lefmove").split()
-for f in (spacing, nocontact, swap, lefmove):
+only = (g.get("only") or "spacing nocontact swap lefmove obsdrop").split()
+for f in (spacing, nocontact, swap, lefmove, obsdrop):
     if f.__name__ in only:
         done.append(f())
 with open(os.path.join(outdir, "damage.txt"), "w") as fh:

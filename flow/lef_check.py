@@ -9,6 +9,8 @@
 #     (a pwell RECT is not checked: there is no drawn pwell layer; any other layer is an error);
 #   - every li1/met1 pin RECT sits on the net that carries the GDS label of the same name
 #     (labels 67/5 on li1, 68/5 on met1; nets connected li1-mcon-met1);
+#   - every li1 and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the LEF on the same
+#     layer (a conductor the abstract leaves out is one a block router draws over: a short in the block);
 #   - the LEF pin names equal the CDL .subckt ports (if the CDL exists).
 # Prints  LEFGDS <cell> PASS   or   LEFGDS <cell> FAIL <first reasons>.  Exit 0 / 1.
 import os, re, sys
@@ -34,6 +36,7 @@ for f in (lef_in, gds_in):
 # ---- LEF hand parser: only what is needed -------------------------------------------------
 macro = None; size = None; site = None
 pins = {}                 # name -> list of (layer, DBox)
+obs = []                  # list of (layer, DBox)
 state = []                # stack: MACRO / PIN / PORT / OBS
 layer = None
 for raw in open(lef_in):
@@ -56,13 +59,13 @@ for raw in open(lef_in):
         state = ["MACRO", "PIN", "PORT"]; layer = None
     elif k == "OBS":
         state = ["MACRO", "OBS"]
-    elif k == "LAYER" and state[-1] == "PORT":
+    elif k == "LAYER" and state[-1] in ("PORT", "OBS"):
         layer = t[1]
-    elif k == "RECT" and state[-1] == "PORT":
+    elif k == "RECT" and state[-1] in ("PORT", "OBS"):
         x1, y1, x2, y2 = map(float, t[1:5])
-        pins[pin].append((layer, db.DBox(x1, y1, x2, y2)))
-    elif k in ("POLYGON", "PATH") and state[-1] == "PORT":
-        errors.append("pin %s: %s not supported by this check" % (pin, k))
+        (pins[pin] if state[-1] == "PORT" else obs).append((layer, db.DBox(x1, y1, x2, y2)))
+    elif k in ("POLYGON", "PATH") and state[-1] in ("PORT", "OBS"):
+        errors.append("%s: %s not supported by this check" % ("pin " + pin if state[-1] == "PORT" else "OBS", k))
     elif k == "END":
         if len(t) > 1 and t[1] == cell:
             state = []; in_macro = False
@@ -124,6 +127,15 @@ for p, rects in sorted(pins.items()):
             nname = net.expanded_name() if net is not None else None
             if nname != p:
                 errors.append("pin %s RECT %s is on net %s" % (p, r, nname))
+
+# every conductor of the layout is in the abstract: li1 and met1 of the GDS minus the LEF's PIN and OBS rects
+for lay in ("li1", "met1"):
+    lef_cover = db.Region([r.to_itype(ly.dbu) for rects in list(pins.values()) + [obs] for (l, r) in rects if l == lay])
+    bare = (shapes[lay] - lef_cover).merged()
+    for b in list(bare.each())[:2]:
+        errors.append("GDS %s at %s is under no PIN or OBS RECT" % (lay, b.bbox().to_dtype(ly.dbu)))
+    if bare.count() > 2:
+        errors.append("GDS %s: %d more pieces under no PIN or OBS RECT" % (lay, bare.count() - 2))
 
 if os.path.isfile(cdl_in):
     txt = re.sub(r"\n\+", " ", open(cdl_in).read())

@@ -147,10 +147,10 @@ for c in "${CELLS[@]}"; do
   for chk in drc_magic drc_klayout ext lvs xor_kit lef $(printf 'sim_%s ' $CORNERS); do
     check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
   done
-  # damage.ok runs the five catches in turn; report each one
+  # damage.ok runs the six catches in turn; report each one
   stamp=build/check/$c/damage.ok src=
   if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
-  for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check"; do
+  for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check" "obsdrop lef_check"; do
     set -- $item
     name="damage/$c/$1_$2"
     if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/signoff.log)"

@@ -80,13 +80,20 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
     - SITE unithd, and that SIZE equals the GDS boundary;
     - every pin RECT on li1/met1/nwell lies inside the merged 67/20, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
     - every li1/met1 pin RECT lies on the net (li1–mcon–met1 connectivity) that carries the GDS label of the same name;
+    - every li1 and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the same layer (GDS inside
+      LEF: a conductor left out of the abstract is one a block router draws over);
     - the LEF pins equal the CDL ports.
+  - Which way the writer goes (`crates/rebank/src/lef.rs`): a signal pin holds every li1 **and met1** shape of its
+    net, as the kit's pins do (dfrtp_1's RESET_B is met1); every other li1/met1 shape (inner nets, the li1 rails,
+    supply met1 off the rails) is OBS.  A router may land on a pin's met1, and never draws over a cell's metal.
 - **sim.py**: see the bench convention below.
 - **damage.py / `damage.ok`**:
   - spacing fault: li1 grown to 0.10 µm from another shape. It must be reported as `li.3`/`met1.2` by Magic (in C_tap) and as `li.3`/`m1.2` by the KLayout deck. Exit 1, not an error.
   - the only licon of a poly net removed, and labels A↔Y swapped: netgen must run and report a mismatch.
   - a LEF pin RECT moved 0.2 µm: LEFGDS must report "not inside".
-  - On the stand-in all four faults are caught by all checks; `xor_kit` also catches the stand-in itself as a copy of inv_1 (`xor_kit_caught.ok`).
+  - one OBS RECT dropped (met1 if the cell has met1 OBS, else li1; one that no other RECT covers): LEFGDS must
+    report "under no PIN or OBS RECT".
+  - On the stand-in all five faults are caught by all checks; `xor_kit` also catches the stand-in itself as a copy of inv_1 (`xor_kit_caught.ok`).
   - Checked by hand as well: a wrong W in the CDL → `Property errors`; a rewired gate → mismatch; a LEF with a pin rect on the other net → `is on net Y`; a renamed LEF pin → fails; the kit's LEF header → OpenROAD warning, FAIL; a wrong FUNCTION in a bench → logic errors, FAIL; a bench `.meas` that cannot be met → FAIL.
 
 ## GDS conventions Magic needs to extract the ports (checked on the stand-in)
