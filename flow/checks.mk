@@ -11,11 +11,14 @@
 # Results: build/check/C/<check>.ok holds the check's verdict lines and exists only if the check
 # passed (written to .tmp and renamed); build/check/C/<check>.log holds the last run's output.
 #   ctx (build/ctx/C_tap.gds, C_array.gds)  drc_magic.ok (both contexts)  drc_klayout.ok (array)
-#   ext.ok (build/ext/C/C.{lvs,pex}.spice)   lvs.ok  xor_kit.ok  lef.ok  sim_<corner>.ok  signoff.ok
+#   ext.ok (build/ext/C/C.{lvs,pex}.spice)   lvs.ok  xor_kit.ok  lef.ok  pin_access.ok  sim_<corner>.ok  signoff.ok
 #   damage.ok: planted faults of build/damage/C are each caught by their check.
 
 CELLS       ?= $(notdir $(wildcard cells/*))
 KIT_CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+# kit cells the pin-access check runs on too (its own self-test, and their counts beside ours)
+KIT_PA_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1
+KIT_LEF     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 SIM_CORNERS ?= tt ss
 GDS_DIR     ?= build/gds
 LEF_DIR     ?= lef
@@ -34,7 +37,7 @@ _checks_prev_goal := $(.DEFAULT_GOAL)
 # (.PRECIOUS needs the exact target patterns of the rules)
 .PRECIOUS: build/ctx/%_tap.gds build/ctx/%_array.gds $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__%/ext.ok \
            $(foreach k,tt ss ff ssn40 fs sf,$(CHK)/%/sim_$(k).ok) \
-           $(foreach t,drc_magic drc_klayout lvs xor_kit lef damage signoff,$(CHK)/%/$(t).ok)
+           $(foreach t,drc_magic drc_klayout lvs xor_kit lef pin_access damage signoff,$(CHK)/%/$(t).ok)
 
 # $(call run,command): run quietly into $@.log, show the verdict lines, keep $@ only on success.
 define run
@@ -46,13 +49,14 @@ endef
 .PHONY: signoff signoff-damage signoff-kit signoff-selftest
 signoff: $(foreach c,$(CELLS),$(CHK)/$(c)/signoff.ok)
 signoff-damage: $(foreach c,$(CELLS),$(CHK)/$(c)/damage.ok)
-signoff-kit: $(foreach c,$(KIT_CELLS),$(foreach k,$(SIM_CORNERS),$(CHK)/$(c)/sim_$(k).ok))
+signoff-kit: $(foreach c,$(KIT_CELLS),$(foreach k,$(SIM_CORNERS),$(CHK)/$(c)/sim_$(k).ok)) \
+             $(foreach c,$(KIT_PA_CELLS),$(CHK)/$(c)/pin_access.ok)
 signoff-%: $(CHK)/%/signoff.ok ;
 
 .SECONDEXPANSION:
 
 $(CHK)/%/signoff.ok: $(CHK)/%/drc_magic.ok $(CHK)/%/drc_klayout.ok $(CHK)/%/lvs.ok $(CHK)/%/xor_kit.ok \
-                     $(CHK)/%/lef.ok $$(foreach k,$$(SIM_CORNERS),$(CHK)/$$*/sim_$$(k).ok)
+                     $(CHK)/%/lef.ok $(CHK)/%/pin_access.ok $$(foreach k,$$(SIM_CORNERS),$(CHK)/$$*/sim_$$(k).ok)
 	$(call run,cat $^ | grep -v '_RULE ' ; echo "SIGNOFF $* PASS")
 
 # ---- context layouts -----------------------------------------------------------------------
@@ -85,6 +89,12 @@ $(CHK)/%/xor_kit.ok: $(GDS_DIR)/%.gds $(FLOW)/xor_kit.py
 
 $(CHK)/%/lef.ok: $(LEF_DIR)/%.lef $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
 	$(call run,$(FLOW)/lef_check.sh $* $< $(GDS_DIR)/$*.gds $(CDL_DIR)/$*/$*.cdl $(CHK)/$*)
+
+# every signal pin has an access point for OpenROAD's detailed router, in every orientation (kit cells: the kit LEF)
+$(CHK)/%/pin_access.ok: $(LEF_DIR)/%.lef $(FLOW)/pin_access.py $(FLOW)/pin_access.sh
+	$(call run,$(FLOW)/pin_access.sh $* $< $(CHK)/$*/pin_access)
+$(CHK)/sky130_fd_sc_hd__%/pin_access.ok: $(KIT_LEF) $(FLOW)/pin_access.py $(FLOW)/pin_access.sh
+	$(call run,$(FLOW)/pin_access.sh sky130_fd_sc_hd__$* $< $(CHK)/sky130_fd_sc_hd__$*/pin_access)
 
 # ---- simulation ------------------------------------------------------------------------------
 SIM_ALL_CORNERS := tt ss ff ssn40 fs sf
