@@ -20,6 +20,12 @@
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
 #                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
 #                                       (d) and the damaged copies that (a)-(c) must reject
+#   yosys_map  flow/yosys_map.py: synthesis never picks a pulse-family cell:
+#                yosys_map/dont_use     every latch/flipflop/pulsegen cell (specs' lib_class) has dont_use in all lib/*.lib
+#                yosys_map/rebank, yosys_map/kit+rebank   Yosys maps tests/cases/yosys_map/flops.v (posedge flops, a
+#                                       latch) with the tt Liberty alone / with the kit's as ORFS does: no Rebank cell
+#                damage/yosys_map/{dont_use,rebank}/no_dont_use_by_yosys_map, damage/yosys_map/kit+rebank/
+#                no_dont_use_half_area_by_yosys_map   copies without dont_use (+ areas halved) must fail on rebank_detff
 #   determinism each cell of <= 10 transistors rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
@@ -212,6 +218,30 @@ for k in $CORNERS; do
     done
   done
   check_stamp "lib/$k/damage_equal" "$S/damage_equal.ok" LIB_CORNERS="$CORNERS"
+done
+stage_end
+
+# ---- synthesis never picks a pulse-family cell (flow/yosys_map.py) --------------------------------
+stage_begin yosys_map
+Y=build/yosys_map
+ylib=lib/rebank__tt_027C_1v80.lib
+for case in dont_use rebank kit+rebank; do
+  out=$(python3 flow/yosys_map.py "$case" 2>&1); r=$?
+  if [ $r -eq 0 ] && [[ "$out" == "YOSYS_MAP $case PASS "* ]]; then emit "PASS yosys_map/$case (${out#YOSYS_MAP $case PASS })"
+  else emit "FAIL yosys_map/$case (rc=$r: $(echo "$out" | tail -1 | cut -c1-240))"; fi
+done
+# damaged copies of the committed tt Liberty, made here each run: without its dont_use lines (and, for the
+# kit+rebank read that picks the smallest flop, with every area halved) the check must fail on rebank_detff
+for item in "dont_use no_dont_use" "rebank no_dont_use" "kit+rebank no_dont_use_half_area"; do
+  set -- $item
+  name="damage/yosys_map/$1/$2_by_yosys_map"
+  d=$Y/damage/$2.lib
+  if ! python3 flow/yosys_map.py damage "$2" "$ylib" "$d" >/dev/null 2>&1; then emit "FAIL $name (no damaged copy)"; continue; fi
+  args=(--lib "$d"); [ "$1" = dont_use ] || args+=(--out "$Y/damage/$1/$2")
+  out=$(python3 flow/yosys_map.py "$1" "${args[@]}" 2>&1); r=$?
+  want=rebank_detff; [ "$1" = dont_use ] && want="lacks dont_use"
+  if [ $r -eq 1 ] && [[ "$out" == "YOSYS_MAP $1 FAIL "* && "$out" == *"$want"* ]]; then emit "PASS $name"
+  else emit "FAIL $name (rc=$r, must fail on $want: ${out:0:200})"; fi
 done
 stage_end
 

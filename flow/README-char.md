@@ -1,4 +1,4 @@
-# Characterization and Liberty (flow/char.mk, char.py, measure.py, ngdeck.py, liberty.py, lib_check.py)
+# Characterization and Liberty (flow/char.mk, char.py, measure.py, ngdeck.py, liberty.py, lib_check.py, yosys_map.py)
 
 ```sh
 make -j$(nproc) lib          # every cell in cells/*/ at tt and ss -> lib/rebank__tt_027C_1v80.lib, lib/rebank__ss_125C_1v60.lib
@@ -30,7 +30,7 @@ ssn40 = ss -40 C 1.60 V, fs/sf 27 C 1.80 V).  The model set and corner are named
 | `lib_max_load`, `lib_max_load_<OUT>` | largest table load (default 160f); the axis is 7 loads from max/320 to max, geometric | all |
 | `lib_settle` | how long the cell stays busy inside after an input edge at tt (e.g. an internal pulse); sizes the table slots and the constraint trials (x1.8 at ss); too short costs a rerun (the flow doubles it) | optional |
 | `lib_half_period` | base clock phase of a constraint trial (default 2n) | optional |
-| `lib_dont_use` | `true`: `dont_use : true` in the Liberty | optional |
+| `lib_dont_use` | `true`: `dont_use : true` in the Liberty (synthesis and the resizer never pick the cell); required for every `latch`, `flipflop` and `pulsegen` cell (flow/yosys_map.py) | optional |
 | `lib_area` | area in um2 when there is no LEF (stand-ins only) | optional |
 
 The pulse family's keys (as in cells/*/*.spec):
@@ -43,6 +43,7 @@ lib_clock_active = high
 lib_clock_complement = PB
 lib_data = D
 lib_q = Q
+lib_dont_use = true            # opened by a generator's P/PB, never by a plain clock
 lib_max_load = 160f            # 320f for _2
 
 # rebank_detff_1/_2: double-edge-triggered flip-flop
@@ -167,6 +168,27 @@ cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  The eight cel
   Damaged copy: one number changed -> must fail.
 - (d) the (b) arc's cell_rise table halved, per cell -> (b), on the values it simulated, must fail on it
   by 40-60 %.
+
+## dont_use: synthesis never picks the pulse family (flow/yosys_map.py, tests/run.sh stage `yosys_map`)
+
+The Liberty says what a flow may use: `rebank_detff_*` is written as `ff(IQ,IQN){clocked_on:"CLK"}`, which Yosys's
+dfflibmap takes for `$_DFF_P_`, so without `dont_use` every posedge flop could land on it.  Every cell whose
+`lib_class` is `latch`, `flipflop` or `pulsegen` (the pulse family; `yosys_map.PULSE_CLASSES`) must say
+`lib_dont_use = true`, and every other cell's Liberty `dont_use` must be what its spec says (the inverters stay
+usable).  Yosys 0.69 honours the attribute itself, in dfflibmap and in abc, with no `-dont_use` given; a plat
+escapes dfflibmap even without it (PB is in no latch group), the attribute keeps it from the resizer.
+
+- `yosys_map.py dont_use`: the specs and all six lib/rebank__*.lib.
+- `yosys_map.py rebank`: Yosys synthesizes tests/cases/yosys_map/flops.v (4 posedge flops, a level latch, no
+  logic) against the tt Liberty alone (dfflibmap -map-only: plain dfflibmap stops when no cell can take a flop);
+  no Rebank cell may appear, the flops and the latch stay unmapped.
+- `yosys_map.py kit+rebank`: the kit's tt Liberty and ours read as ORFS reads LIB_FILES (read_liberty -lib,
+  dfflibmap and abc with both -liberty, no LATCH_MAP_FILE); no Rebank cell, every flop and latch on a kit cell.
+- Damaged copies (build/yosys_map/damage/, made by the test): every `dont_use : true` line removed -> `dont_use`
+  and `rebank` fail (the flops map onto rebank_detff_1); the same with every area halved -> `kit+rebank` fails
+  (dfflibmap takes the smallest match: rebank_detff_1 at 30.03 um2 loses to dfxtp_1 at 20.02 today, so without
+  the halved areas that case cannot fail until detff meets its area goal).
+- About 5 s for the stage.
 
 ## Reusable measurements (measure.py), for the side-by-side reports
 

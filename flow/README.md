@@ -1,6 +1,6 @@
 # flow/: per-cell sign-off scripts
 
-Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
+Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) and the synthesis check (`yosys_map.py`: no plain flop or latch maps onto a pulse-family cell) are described in `flow/README-char.md`.
 Datasheets, the all-cell abutment array, model/Liberty arcs and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
@@ -13,7 +13,7 @@ results.  `deps.sh` installs the Debian packages the flow calls.  Every ngspice 
 Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail lines that start with a tag too.
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
 the repository root. Everything a script writes goes under `build/`, which is git-ignored.
-Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2. PDK at `$PDK_ROOT`.
+Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2, Yosys 0.69. PDK at `$PDK_ROOT`.
 
 Inputs for a cell `C`: `build/gds/C.gds` (top cell `C`), `lef/C.lef`, `cells/C/C.cdl`, `tests/cases/C.sp`.
 Kit cells are read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/` at run time and never copied into the repository.
