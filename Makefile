@@ -21,7 +21,7 @@ CELLS  := $(patsubst cells/%/,%,$(wildcard cells/*/))
 CELL_LIST := build/cells.list
 $(shell mkdir -p build; echo $(CELLS) | cmp -s - $(CELL_LIST) || echo $(CELLS) > $(CELL_LIST))
 REBANK := target/release/rebank
-TOOLS  := cargo magic netgen ngspice klayout openroad sta iverilog
+TOOLS  := cargo magic netgen ngspice klayout openroad sta iverilog yosys
 
 .DEFAULT_GOAL := all
 .PHONY: all check-tools deps test unmet clean

@@ -6,7 +6,7 @@ Every cell is signed off with Magic and KLayout DRC, netgen LVS, ngspice and Ope
 
 ## On a fresh machine
 
-Needs magic, netgen, ngspice, klayout, openroad, sta, iverilog and rustup's cargo on PATH and `$PDK_ROOT` set
+Needs magic, netgen, ngspice, klayout, openroad, sta, iverilog, yosys and rustup's cargo on PATH and `$PDK_ROOT` set
 (sky130A).  `make` installs the Debian packages it calls that a fresh Debian 13 lacks (`flow/deps.sh`: libz3-dev,
 a C linker, pkgconf, ...; with sudo when not root), and where the home folder has no rustup toolchain (a new user,
 an empty HOME) it takes the machine's from `/root/.rustup` (crates come from crates.io).  Every missing piece stops
