@@ -108,10 +108,10 @@ $(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
 # drc: the spacing fault must be reported as li.3 or m1.2 by both DRC engines (exit 1, not an error);
 # lvs: netgen must run and report a mismatch (swap: the labels of the spec's first input and first output
 # exchanged; a cell without a spec, the stand-in: A and Y); lef: the LEF check must fail on the moved RECT and on
-# the LEF with one OBS RECT dropped.
+# the LEF with one OBS RECT dropped; pin_access: a pin under an OBS met1 RECT must have no access point.
 $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/damage.py \
                     $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
-                    $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
+                    $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py $(FLOW)/pin_access.sh $(FLOW)/pin_access.py
 	$(call run,D=build/damage/$*; rm -rf $$D; set -e; S=$(CDL_DIR)/$*/$*.spec; \
 	  key() { [ -f $$S ] || return 0; sed -n "s/^[[:space:]]*$$1[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p" $$S; }; \
 	  pins="$$(key inputs) $$(key outputs)"; [ -n "$$(key inputs)" ] || pins="A Y"; \
@@ -129,7 +129,9 @@ $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(F
 	  r=0; $(FLOW)/lef_check.sh $* $$D/lefmove.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef > $$D/lef.txt || r=$$?; \
 	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*not inside' $$D/lef.txt; then echo "CAUGHT $* lefmove by lef_check"; else echo "MISSED $* lefmove by lef_check"; false; fi; \
 	  r=0; $(FLOW)/lef_check.sh $* $$D/obsdrop.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef_obsdrop > $$D/lef_obsdrop.txt || r=$$?; \
-	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*under no PIN or OBS' $$D/lef_obsdrop.txt; then echo "CAUGHT $* obsdrop by lef_check"; else echo "MISSED $* obsdrop by lef_check"; false; fi)
+	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*under no PIN or OBS' $$D/lef_obsdrop.txt; then echo "CAUGHT $* obsdrop by lef_check"; else echo "MISSED $* obsdrop by lef_check"; false; fi; \
+	  r=0; $(FLOW)/pin_access.sh $* $$D/pincover.lef $$D/pin_access > $$D/pin_access.txt || r=$$?; \
+	  if [ $$r -eq 1 ] && grep -q '^PINACCESS_NOAP $* ' $$D/pin_access.txt; then echo "CAUGHT $* pincover by pin_access"; else echo "MISSED $* pincover by pin_access (rc=$$r)"; false; fi)
 
 # ---- self-test on the stand-in (kit inv_1 written out as our generator would) ---------------
 # Everything lands in build/ only. The XOR check is expected to FAIL on the stand-in (it IS a kit
@@ -148,7 +150,7 @@ signoff-selftest: $(SELFTEST_IN) build/standin/cases/$(STANDIN).sp $(CHK)/$(STAN
 	@$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef \
 	  CDL_DIR=build/standin/cells BENCH_DIR=build/standin/cases signoff-selftest-inner
 .PHONY: signoff-selftest-inner
-signoff-selftest-inner: $(foreach t,drc_magic drc_klayout lvs lef damage $(addprefix sim_,$(SIM_CORNERS)),$(CHK)/$(STANDIN)/$(t).ok)
+signoff-selftest-inner: $(foreach t,drc_magic drc_klayout lvs lef pin_access damage $(addprefix sim_,$(SIM_CORNERS)),$(CHK)/$(STANDIN)/$(t).ok)
 	@:
 
 .DEFAULT_GOAL := $(_checks_prev_goal)

@@ -10,6 +10,7 @@
 #   swap.gds       the texts of pin labels A and Y (or -rd pins="P Q") swapped     -> LVS must fail
 #   lefmove.lef    the first RECT of the first li1 signal pin moved by 0.2 um so it is no longer
 #                  inside its li1 shape                                         -> LEF check must fail
+#   pincover.lef   an OBS RECT on met1 over the whole of the first signal pin        -> pin access must fail
 #   obsdrop.lef    one OBS RECT removed (met1 if the cell has met1 OBS, else li1) whose GDS shape no other
 #                  RECT covers                                                  -> LEF check must fail
 # Prints  DAMAGE <cell> OK <what was done>   or  DAMAGE <cell> FAIL <why>;  exit 0 / 1.
@@ -177,9 +178,43 @@ def obsdrop():
                 return "obsdrop: OBS %s RECT %s removed" % (want, r)
     fail("no OBS RECT whose shape only it covers")
 
+# ---- LEF: cover a pin with met1 OBS ---------------------------------------------------------
+def pincover():
+    if not os.path.isfile(lef_in):
+        fail("no LEF %s" % lef_in)
+    lines = open(lef_in).read().split("\n")
+    pin = use = None
+    box = None
+    obs_end = None
+    for i, s in enumerate(lines):
+        t = s.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "PIN":
+            pin, use = t[1], None
+        elif t[0] == "USE" and pin:
+            use = t[1]
+        elif t[0] == "RECT" and pin and use == "SIGNAL" and (box is None or box[0] == pin):
+            r = db.DBox(*map(float, t[1:5]))
+            box = (pin, r if box is None else box[1] + r)
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "OBS":
+            obs_end = i + 1
+    if box is None:
+        fail("no signal pin RECT to cover")
+    name, r = box
+    rect = "        LAYER met1 ;\n            RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top)
+    if obs_end is None:                  # no OBS yet: one just before the macro's END
+        obs_end = max(i for i, s in enumerate(lines) if s.strip().startswith("END %s" % cell))
+        rect = "    OBS\n" + rect + "\n    END"
+    lines.insert(obs_end, rect)
+    open(os.path.join(outdir, "pincover.lef"), "w").write("\n".join(lines))
+    return "pincover: pin %s under an OBS met1 RECT %s" % (name, r)
+
 # -rd only="swap ..." writes just those (flow/logic_damage.py swaps two inputs this way)
-only = (g.get("only") or "spacing nocontact swap lefmove obsdrop").split()
-for f in (spacing, nocontact, swap, lefmove, obsdrop):
+only = (g.get("only") or "spacing nocontact swap lefmove obsdrop pincover").split()
+for f in (spacing, nocontact, swap, lefmove, obsdrop, pincover):
     if f.__name__ in only:
         done.append(f())
 with open(os.path.join(outdir, "damage.txt"), "w") as fh:

@@ -84,12 +84,9 @@ for inst in block.getInsts():                                  # the placement i
     if b.xMin() < 2760 or b.yMin() < 2720 or b.yMax() > 8160:
         verdict(False, "internal: %s placed off the core at %s" % (inst.getName(), (b.xMin(), b.yMin())), 2)
 
-try:
-    d.evalTclString("pin_access")
-    error = None
-except Exception as e:           # DRT-0073 "No access point for INST/PIN" ends pin access with an error
-    error = str(e)
-if error is not None:             # the DRT-0073 lines (flow/pin_access.sh prints them) name the pins
+# DRT-0073 "No access point for INST/PIN" ends pin access with a Tcl error (evalTclString does not raise it)
+error = d.evalTclString("if {[catch {pin_access} e]} { set e } else { list }")
+if error:                        # the DRT-0073 lines (flow/pin_access.sh prints them) name the pins
     verdict(False, "pin_access stopped (%s): a pin has no access point" % error)
 counts = {p: 0 for p in pins}
 for ap in block.getAccessPoints():

@@ -9,9 +9,9 @@
 #              lef/<cell>.lef as rebuilt equals its committed copy (git HEAD)  lef_committed/<cell>
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
-#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef sim_<corner>
+#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef pin_access sim_<corner>
 #                damage/<cell>/<fault>    each planted fault caught by its check
-#                kit/<kit cell>/sim_<corner>, selftest/standin_inv_1
+#                kit/<kit cell>/sim_<corner>, kit/<kit cell>/pin_access, selftest/standin_inv_1
 #   liberty    make -k lib-check (flow/char.mk), for each corner K in SIM_CORNERS:
 #                char/<cell>/K          characterization (build/char/<cell>/K.json)
 #                lib/K/liberty          build/lib/rebank__<K>.lib written
@@ -100,6 +100,10 @@ check_stamp() {               # check_stamp NAME STAMP [make variables...]
   else emit "FAIL $name ($(why_failed "$stamp"))"; fi
 }
 
+pin_counts() {                # pin_counts STAMP: "A 64, Y 32" from the PINACCESS_PIN lines
+  awk '/^PINACCESS_PIN /{printf "%s%s %s", (n++ ? ", " : "access points: "), $3, $4}' "$1"
+}
+
 items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
   local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3
   if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
@@ -153,10 +157,14 @@ for c in "${CELLS[@]}"; do
   for chk in drc_magic drc_klayout ext lvs xor_kit lef $(printf 'sim_%s ' $CORNERS); do
     check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
   done
-  # damage.ok runs the six catches in turn; report each one
+  s=build/check/$c/pin_access.ok
+  if [ -f "$s" ] && uptodate "$s"; then emit "PASS signoff/$c/pin_access ($(pin_counts "$s"))"
+  else emit "FAIL signoff/$c/pin_access ($(why_failed "$s"))"; fi
+  # damage.ok runs the seven catches in turn; report each one
   stamp=build/check/$c/damage.ok src=
   if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
-  for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check" "obsdrop lef_check"; do
+  for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check" "obsdrop lef_check" \
+              "pincover pin_access"; do
     set -- $item
     name="damage/$c/$1_$2"
     if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/signoff.log)"
@@ -168,8 +176,14 @@ done
 for k in $KIT_CELLS; do
   for corner in $CORNERS; do check_stamp "kit/$k/sim_$corner" "build/check/$k/sim_$corner.ok"; done
 done
+KIT_PA_CELLS=$("${MK[@]}" -s -f Makefile -f - print-kit-pa <<<'print-kit-pa: ; @echo $(KIT_PA_CELLS)' 2>/dev/null)
+for k in $KIT_PA_CELLS; do
+  s=build/check/$k/pin_access.ok
+  if [ -f "$s" ] && uptodate "$s"; then emit "PASS kit/$k/pin_access ($(pin_counts "$s"))"
+  else emit "FAIL kit/$k/pin_access ($(why_failed "$s"))"; fi
+done
 bad=()
-for chk in drc_magic drc_klayout lvs lef damage $(printf 'sim_%s ' $CORNERS); do
+for chk in drc_magic drc_klayout lvs lef pin_access damage $(printf 'sim_%s ' $CORNERS); do
   s=build/check/standin_inv_1/$chk.ok
   [ -f "$s" ] && uptodate "${STANDIN_VARS[@]}" "$s" || bad+=("$chk")
 done
