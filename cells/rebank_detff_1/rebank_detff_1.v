@@ -1,5 +1,6 @@
 // rebank_detff_1: double-edge-triggered D flip-flop, drive 1.  Q takes D at every clean CLK edge, rising
-// (0 -> 1) and falling (1 -> 0).  An edge from or to X/Z makes Q unknown unless Q already equals D.
+// (0 -> 1) and falling (1 -> 0).  An edge from or to X/Z makes Q unknown unless Q already equals D.  A CLK
+// at 0 or 1 when the model starts (time 0) is a clean start: the first edge from it takes D.
 `timescale 1ns / 1ps
 `celldefine
 module rebank_detff_1 (
@@ -13,12 +14,18 @@ module rebank_detff_1 (
     input  D,
     output Q
 );
-    reg q, c;
-    initial c = 1'bx;
-    always @(CLK) begin
-        if ((CLK === 1'b0 || CLK === 1'b1) && (c === 1'b0 || c === 1'b1)) q <= D;
-        else if (q !== D) q <= 1'bx;
+    reg q;
+    reg c;                  // CLK before the event at hand
+    initial begin
+        // CLK as the model finds it, read just before it waits for the first event: a value CLK had
+        // before (a declaration's value makes no event) is then the start, and a change the model does
+        // see at time 0 (X -> 0) is an edge from X as any other.
         c = CLK;
+        forever @(CLK) begin
+            if ((CLK === 1'b0 || CLK === 1'b1) && (c === 1'b0 || c === 1'b1)) q <= D;
+            else if (q !== D) q <= 1'bx;
+            c = CLK;
+        end
     end
     buf (Q, q);
     specify

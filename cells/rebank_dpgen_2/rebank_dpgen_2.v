@@ -3,7 +3,8 @@
 // load (schematic with flow/pulse.py's parasitic estimate, docs/pulse-family-notes.md); the real width
 // depends on corner, temperature, supply and load (flow/pulse.py measures it).  Edges closer together than
 // PW are outside the rating (the model then ends the pulse at the second edge).  An X or Z on CLK makes P
-// and PB unknown until PW after the next clean edge.
+// and PB unknown until PW after the next clean edge.  A CLK at 0 or 1 when the model starts (time 0) is at
+// rest: P = 0 and PB = 1 from then on, and the first edge from it makes a pulse.
 `timescale 1ns / 1ps
 `celldefine
 module rebank_dpgen_2 (
@@ -18,12 +19,28 @@ module rebank_dpgen_2 (
     output PB
 );
     parameter PW = 0.58;
+    reg c;                  // CLK before the event at hand
     reg t;                  // toggles on every clean CLK edge
-    wire #(PW) td = t;      // t, PW later: P is high while the two differ
-    initial t = 1'b0;
-    always @(CLK)
-        if (CLK === 1'b0 || CLK === 1'b1) t = (t === 1'b0 || t === 1'b1) ? ~t : 1'b0;
-        else t = 1'bx;
+    reg s;                  // 1 from a clean start until tl has its first value
+    wire #(PW) tl = t;      // t, PW later (X until then: a delayed net starts unknown)
+    wire td = s ? 1'b0 : tl;    // P is high while t and td differ; after a clean start t was 0 before time 0
+    always @(tl) s = 1'b0;
+    initial begin
+        // CLK as the model finds it, read just before it waits for the first event: a value CLK had
+        // before (a declaration's value makes no event) is then the start, and a change the model does
+        // see at time 0 (X -> 0) is an edge from X as any other.
+        c = CLK;
+        t = (c === 1'b0 || c === 1'b1) ? 1'b0 : 1'bx;
+        s = t === 1'b0;
+        forever @(CLK) begin
+            if (CLK === 1'b0 || CLK === 1'b1) t = (c === 1'b0 || c === 1'b1) ? ~t : 1'b0;
+            else begin
+                t = 1'bx;
+                s = 1'b0;
+            end
+            c = CLK;
+        end
+    end
     xor (P, t, td);
     xnor (PB, t, td);
     // timing arcs as in the Liberty (non-unate CLK -> pulse arcs, minimum CLK high and low phases)
