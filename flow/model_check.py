@@ -36,6 +36,12 @@ specify entry in the model, and every specify entry must have its timing group:
 Other specify entries ($period, $skew, ...) cannot be matched and fail.  The arc sets of all the given
 Liberty files must be the same.  The model is then compiled with specify blocks on (iverilog -gspecify)
 and run.  Prints `MODEL_ARCS CELL PASS|FAIL ...`; exit 1 on a mismatch, 2 on bad input.
+
+usage: python3 flow/model_check.py CELL --no-x [--model FILE]
+       python3 flow/model_check.py CELL --no-x --damage x_start --out FILE   (damaged model copy)
+
+With --no-x (flow/model_x.py): no x/z at any output from the first active edge on, for a cell with a clock
+whose inputs are known from time 0.  Prints `MODEL_X CELL PASS|FAIL|NA ...`.
 """
 import os, re, subprocess, sys, tempfile
 
@@ -59,6 +65,10 @@ def opt(name):
 cell = sys.argv[1] if len(sys.argv) > 1 else "?"
 if len(sys.argv) < 2 or cell.startswith("-"):
     die("usage: model_check.py CELL [--model FILE] | --damage invert_out|stuck_in --out FILE")
+if "--no-x" in sys.argv[2:]:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import model_x
+    sys.exit(model_x.main(cell, [a for a in sys.argv[2:] if a != "--no-x"]))
 if "--lib" in sys.argv[2:]:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import model_arcs

@@ -25,6 +25,10 @@
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
 #                damage/<cell>/model_{invert_out,stuck_in}_by_model_check   damaged model copies must fail
+#              no x/z at any output from the first active edge on, inputs known from time 0 (cells with a clock
+#              or pulse input; model_check.py --no-x): model_x/<cell>, combinational cells not applicable
+#                damage/<cell>/model_x_start_by_model_x   the previous-clock register starting at X (the old
+#                                       detff models' defect) must fail it; latches keep none (not applicable)
 #   pulse      make -k margin-check (flow/margin.mk): margin/<dpgen>+<plat> (flow/pulse.py on the extracted
 #              netlists, full grid, every margin > 0), damage/<dpgen>+<plat>/{pulse_collapsed,margin_short}_by_pulse
 #              (the generator's delay inverter cut short, the latch's clock-gated devices slowed, in copies: must fail), clkq/<cell> (cells with clkq_limit)
@@ -247,6 +251,21 @@ for c in "${CELLS[@]}"; do
     if [ $r -eq 1 ] && [[ "$out" == "MODEL $c FAIL mismatch"* ]]; then emit "PASS damage/$c/model_${k}_by_model_check"
     else emit "FAIL damage/$c/model_${k}_by_model_check (rc=$r: ${out:0:200})"; fi
   done
+  # no X at an output after the first active edge; the damaged copy (built here, each run) must fail it
+  out=$(python3 flow/model_check.py "$c" --no-x 2>&1); r=$?
+  if [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c PASS "* ]]; then emit "PASS model_x/$c (${out#MODEL_X $c PASS })"
+  elif [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then emit "PASS model_x/$c (not applicable: ${out#MODEL_X $c NA })"
+  else emit "FAIL model_x/$c ($(echo "$out" | tail -1 | cut -c1-200))"; fi
+  d=build/damage/$c/model_x_start.v name=damage/$c/model_x_start_by_model_x
+  rm -f "$d"
+  out=$(python3 flow/model_check.py "$c" --no-x --damage x_start --out "$d" 2>&1); r=$?
+  if [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then emit "PASS $name (not applicable: ${out#MODEL_X $c NA })"
+  elif [ $r -ne 0 ] || [ ! -f "$d" ]; then emit "FAIL $name (no damaged copy: ${out:0:200})"
+  else
+    out=$(python3 flow/model_check.py "$c" --no-x --model "$d" 2>&1); r=$?
+    if [ $r -eq 1 ] && [[ "$out" == "MODEL_X $c FAIL undefined:"* ]]; then emit "PASS $name"
+    else emit "FAIL $name (rc=$r: ${out:0:200})"; fi
+  fi
 done
 stage_end
 

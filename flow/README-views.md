@@ -115,6 +115,22 @@ its FUNCTION, and for sequential benches the bench's own PWL sources replayed as
 with every `*@ EXPECT` sampled (x/z fails).  Damaged copies built each run must fail it: the first output
 inverted (`invert_out`) and the first input tied to 0 (`stuck_in`).
 
+## No X after the first active edge (`flow/model_check.py --no-x`, `flow/model_x.py`)
+
+A model must give 0 or 1 at every output from the first active edge after its inputs are known: a flop whose
+first edge from a clean CLK = 0 gives Q = X (the detff models' previous-clock register started at X) passes the
+function check, whose stimulus happens to make an X -> 0 event at time 0, and fails in a design that declares
+its clock `reg clk = 0`.  `model_x/C` (stage `models`) runs every cell with a clock (spec `lib_class` latch,
+flipflop, pulsegen; clock, complement and data from `lib_clock`, `lib_clock_complement`, `lib_data`) twice in
+Icarus, inputs known from time 0 both times: declared with their values (no event; first edge at 0.1 ns,
+sooner than any delay in a model) and assigned at time 0 (an X -> 0 edge, which a model may answer with X
+for a while; first edge one phase later).  The clock toggles every 5 ns (or `clk_phase_ps`), the data
+changes between edges, and from the first active edge on every output is sampled after each edge and data
+change and before the next edge, and watched for any x/z in between; compiled plain and with `-gspecify`.
+Combinational cells are `NA`.  Damaged copy built each run (`x_start`): the start value of the model's
+previous-clock register (`c = CLK;`) made `1'bx`, the old detff; it must fail.  A latch keeps no previous clock
+(`NA`); a flip-flop or pulse generator whose model has no such statement is an error, not a pass.
+
 ## Logic faults (`flow/logic_damage.py`, `flow/inner_cut.py`)
 
 - `input_swap`: two inputs exchanged in the layout (pin labels, `damage.py -rd only=swap`).  The pair is the first,

@@ -1,7 +1,7 @@
 # flow/: per-cell sign-off scripts
 
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) are described in `flow/README-char.md`.
-Datasheets, the all-cell abutment array, model/Liberty arcs and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
+Datasheets, the all-cell abutment array, model/Liberty arcs, models without X and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `model_x.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
