@@ -1,6 +1,6 @@
 # Rebank: build the cell library and run the tests.
 #
-#   make                  check tools, build the generator, generate every cell in cells/*/
+#   make                  check tools, build the generator, generate every cell in cells/*/ and its CDL view
 #   make -j$(nproc) test  run every test (tests/run.sh); ends with "N passed, N failed"
 #   make reports/inv.md   inverter report (ours vs the kit, tt and ss) from one sign-off run
 #   make check-tools      only the tool check
@@ -12,7 +12,8 @@
 #   make unmet            reports/unmet.md, what is not met yet, from the last make test's results
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
-# Outputs: build/{gds,mag,stats}/ (git-ignored) and lef/C.lef (committed).
+# Outputs: build/{gds,mag,stats}/ (git-ignored), lef/C.lef and cdl/C.cdl (committed; cdl/C.cdl is C.cdl with
+# every {name} filled in from C.spec, what netgen and Magic read: its rule is in flow/checks.mk).
 
 SHELL  := bash
 CELLS  := $(patsubst cells/%/,%,$(wildcard cells/*/))
@@ -26,7 +27,7 @@ TOOLS  := cargo magic netgen ngspice klayout openroad sta iverilog
 .DEFAULT_GOAL := all
 .PHONY: all check-tools deps test unmet clean
 
-all: $(foreach c,$(CELLS),build/gds/$(c).gds)
+all: $(foreach c,$(CELLS),build/gds/$(c).gds cdl/$(c).cdl)
 
 # ---- tools -------------------------------------------------------------------------------------
 # Checked when the Makefile is read, so any goal (except clean) stops at once with one line, e.g.

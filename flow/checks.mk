@@ -7,7 +7,10 @@
 #   make -f flow/checks.mk -j8 signoff-kit                  extract + simulate the kit comparison cells
 #   make -f flow/checks.mk -j8 signoff-selftest             everything on the kit-inv_1 stand-in (build/standin)
 #
-# Inputs of a cell C: $(GDS_DIR)/C.gds, $(LEF_DIR)/C.lef, $(CDL_DIR)/C/C.cdl, $(BENCH_DIR)/C.sp.
+# Inputs of a cell C: $(GDS_DIR)/C.gds, $(LEF_DIR)/C.lef, $(CDL_DIR)/C/C.{cdl,spec}, $(BENCH_DIR)/C.sp.
+# Every check that reads a schematic (Magic's readspice, netgen, the LEF's port list) reads the resolved
+# CDL view $(CDLVIEW_DIR)/C.cdl, which the rule below writes from $(CDL_DIR)/C/C.cdl and its spec
+# (flow/cdl_resolve.py: every {name} filled in from the spec); cdl/ is committed.
 # Results: build/check/C/<check>.ok holds the check's verdict lines and exists only if the check
 # passed (written to .tmp and renamed); build/check/C/<check>.log holds the last run's output.
 #   ctx (build/ctx/C_tap.gds, C_array.gds)  drc_magic.ok (both contexts)  drc_klayout.ok (array)
@@ -20,6 +23,7 @@ SIM_CORNERS ?= tt ss
 GDS_DIR     ?= build/gds
 LEF_DIR     ?= lef
 CDL_DIR     ?= cells
+CDLVIEW_DIR ?= cdl
 BENCH_DIR   ?= tests/cases
 CHK         := build/check
 FLOW        := flow
@@ -32,7 +36,7 @@ _checks_prev_goal := $(.DEFAULT_GOAL)
 
 # stamps and context layouts are intermediate for make; keep them (they are written atomically)
 # (.PRECIOUS needs the exact target patterns of the rules)
-.PRECIOUS: build/ctx/%_tap.gds build/ctx/%_array.gds $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__%/ext.ok \
+.PRECIOUS: $(CDLVIEW_DIR)/%.cdl build/ctx/%_tap.gds build/ctx/%_array.gds $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__%/ext.ok \
            $(foreach k,tt ss ff ssn40 fs sf,$(CHK)/%/sim_$(k).ok) \
            $(foreach t,drc_magic drc_klayout lvs xor_kit lef damage signoff,$(CHK)/%/$(t).ok)
 
@@ -68,23 +72,29 @@ $(CHK)/%/drc_magic.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(FLOW)/magic_d
 $(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(FLOW)/klayout_drc.sh
 	$(call run,$(FLOW)/klayout_drc.sh $< $*_array $(CHK)/$*/klayout_drc)
 
+# ---- the CDL view netgen reads as it is -------------------------------------------------------
+# A cell whose CDL has no {name} needs no spec (the stand-in has none); a spec that exists is a prerequisite.
+$(CDLVIEW_DIR)/%.cdl: $(CDL_DIR)/$$*/$$*.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/cdl_resolve.py
+	@mkdir -p $(@D)
+	python3 $(FLOW)/cdl_resolve.py $< $(CDL_DIR)/$*/$*.spec $@
+
 # ---- extraction, LVS ---------------------------------------------------------------------------
-$(CHK)/%/ext.ok: $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
-	$(call run,CELL=$* GDS=$< REF=$(CDL_DIR)/$*/$*.cdl OUT=build/ext/$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/$*/magic_ext.log MAGIC_EXT)
+$(CHK)/%/ext.ok: $(GDS_DIR)/%.gds $(CDLVIEW_DIR)/%.cdl $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
+	$(call run,CELL=$* GDS=$< REF=$(CDLVIEW_DIR)/$*.cdl OUT=build/ext/$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/$*/magic_ext.log MAGIC_EXT)
 
 # kit comparison cells: from the kit GDS, port order from the kit spice netlist
 $(CHK)/sky130_fd_sc_hd__%/ext.ok: $(KIT_GDS) $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
 	$(call run,CELL=sky130_fd_sc_hd__$* KIT=1 OUT=build/ext/sky130_fd_sc_hd__$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/sky130_fd_sc_hd__$*/magic_ext.log MAGIC_EXT)
 
-$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDL_DIR)/$$*/$$*.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/lvs.sh $(FLOW)/cdl_resolve.py
-	$(call run,$(FLOW)/lvs.sh $* build/ext/$*/$*.lvs.spice $(CDL_DIR)/$*/$*.cdl build/ext/$*)
+$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDLVIEW_DIR)/%.cdl $(FLOW)/lvs.sh
+	$(call run,$(FLOW)/lvs.sh $* build/ext/$*/$*.lvs.spice $(CDLVIEW_DIR)/$*.cdl build/ext/$*)
 
 # ---- not a kit copy, LEF ---------------------------------------------------------------------
 $(CHK)/%/xor_kit.ok: $(GDS_DIR)/%.gds $(FLOW)/xor_kit.py
 	$(call run,$(KLAYOUT) $(FLOW)/xor_kit.py -rd cell=$* -rd gds=$<)
 
-$(CHK)/%/lef.ok: $(LEF_DIR)/%.lef $(GDS_DIR)/%.gds $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
-	$(call run,$(FLOW)/lef_check.sh $* $< $(GDS_DIR)/$*.gds $(CDL_DIR)/$*/$*.cdl $(CHK)/$*)
+$(CHK)/%/lef.ok: $(LEF_DIR)/%.lef $(GDS_DIR)/%.gds $(CDLVIEW_DIR)/%.cdl $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
+	$(call run,$(FLOW)/lef_check.sh $* $< $(GDS_DIR)/$*.gds $(CDLVIEW_DIR)/$*.cdl $(CHK)/$*)
 
 # ---- simulation ------------------------------------------------------------------------------
 SIM_ALL_CORNERS := tt ss ff ssn40 fs sf
@@ -98,7 +108,7 @@ $(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
 # drc: the spacing fault must be reported as li.3 or m1.2 by both DRC engines (exit 1, not an error);
 # lvs: netgen must run and report a mismatch (swap: the labels of the spec's first input and first output
 # exchanged; a cell without a spec, the stand-in: A and Y); lef: the LEF check must fail on the moved RECT.
-$(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(FLOW)/damage.py \
+$(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDLVIEW_DIR)/%.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/damage.py \
                     $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
                     $(FLOW)/lvs.sh $(FLOW)/lef_check.sh $(FLOW)/lef_check.py
 	$(call run,D=build/damage/$*; rm -rf $$D; set -e; S=$(CDL_DIR)/$*/$*.spec; \
@@ -111,11 +121,11 @@ $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDL_DIR)/$$*/$$*.cdl $(F
 	  r=0; $(FLOW)/klayout_drc.sh $$D/spacing.gds $* $$D/klayout_drc > $$D/drc_klayout.txt || r=$$?; \
 	  if [ $$r -eq 1 ] && grep -q '^KLAYOUT_DRC_RULE .* \(li\.3\|m1\.2\)$$' $$D/drc_klayout.txt; then echo "CAUGHT $* spacing by klayout_drc"; else echo "MISSED $* spacing by klayout_drc (rc=$$r)"; false; fi; \
 	  for f in nocontact swap; do \
-	    CELL=$* GDS=$$D/$$f.gds REF=$(CDL_DIR)/$*/$*.cdl OUT=$$D/ext_$$f $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl $$D/ext_$$f/magic_ext.log MAGIC_EXT > $$D/ext_$$f.txt || true; \
-	    r=0; $(FLOW)/lvs.sh $* $$D/ext_$$f/$*.lvs.spice $(CDL_DIR)/$*/$*.cdl $$D/ext_$$f > $$D/lvs_$$f.txt || r=$$?; \
+	    CELL=$* GDS=$$D/$$f.gds REF=$(CDLVIEW_DIR)/$*.cdl OUT=$$D/ext_$$f $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl $$D/ext_$$f/magic_ext.log MAGIC_EXT > $$D/ext_$$f.txt || true; \
+	    r=0; $(FLOW)/lvs.sh $* $$D/ext_$$f/$*.lvs.spice $(CDLVIEW_DIR)/$*.cdl $$D/ext_$$f > $$D/lvs_$$f.txt || r=$$?; \
 	    if [ $$r -eq 1 ] && grep -q '^LVS $* FAIL Final result:' $$D/lvs_$$f.txt; then echo "CAUGHT $* $$f by lvs"; else echo "MISSED $* $$f by lvs: $$(cat $$D/ext_$$f.txt $$D/lvs_$$f.txt)"; false; fi; \
 	  done; \
-	  r=0; $(FLOW)/lef_check.sh $* $$D/lefmove.lef $< $(CDL_DIR)/$*/$*.cdl $$D/lef > $$D/lef.txt || r=$$?; \
+	  r=0; $(FLOW)/lef_check.sh $* $$D/lefmove.lef $< $(CDLVIEW_DIR)/$*.cdl $$D/lef > $$D/lef.txt || r=$$?; \
 	  if [ $$r -eq 1 ] && grep -q '^LEFGDS $* FAIL .*not inside' $$D/lef.txt; then echo "CAUGHT $* lefmove by lef_check"; else echo "MISSED $* lefmove by lef_check"; false; fi)
 
 # ---- self-test on the stand-in (kit inv_1 written out as our generator would) ---------------
@@ -133,7 +143,7 @@ $(CHK)/$(STANDIN)/xor_kit_caught.ok: build/standin/gds/$(STANDIN).gds $(FLOW)/xo
 
 signoff-selftest: $(SELFTEST_IN) build/standin/cases/$(STANDIN).sp $(CHK)/$(STANDIN)/xor_kit_caught.ok
 	@$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef \
-	  CDL_DIR=build/standin/cells BENCH_DIR=build/standin/cases signoff-selftest-inner
+	  CDL_DIR=build/standin/cells CDLVIEW_DIR=build/standin/cdl BENCH_DIR=build/standin/cases signoff-selftest-inner
 .PHONY: signoff-selftest-inner
 signoff-selftest-inner: $(foreach t,drc_magic drc_klayout lvs lef damage $(addprefix sim_,$(SIM_CORNERS)),$(CHK)/$(STANDIN)/$(t).ok)
 	@:

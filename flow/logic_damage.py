@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """flow/logic_damage.py -- planted logic faults that LVS must catch, for any cell.
 
-  python3 flow/logic_damage.py CELL [--gds build/gds/CELL.gds] [--cdl cells/CELL/CELL.cdl]
+  python3 flow/logic_damage.py CELL [--gds build/gds/CELL.gds] [--cdl cdl/CELL.cdl]
                                [--spec cells/CELL/CELL.spec] [--out build/damage/CELL/logic]
+
+The CDL is one netgen reads as it is (the resolved view cdl/CELL.cdl; flow/lvs.sh refuses a `{name}`).
 
 input_swap  two inputs of the cell swapped in the layout (their pin labels exchanged, flow/damage.py
             -rd only=swap).  The pair must be one that the circuit tells apart: each input pair (in the
@@ -140,8 +142,8 @@ def main():
     a = ap.parse_args()
     c = a.cell
     gds = a.gds or "build/gds/%s.gds" % c
-    cdl = a.cdl or "cells/%s/%s.cdl" % (c, c)
-    spec = a.spec or os.path.splitext(cdl)[0] + ".spec"
+    cdl = a.cdl or "cdl/%s.cdl" % c
+    spec = a.spec or "cells/%s/%s.spec" % (c, c)
     out = a.out or "build/damage/%s/logic" % c
     shutil.rmtree(out, ignore_errors=True)
     os.makedirs(out)
@@ -149,14 +151,7 @@ def main():
         if not os.path.isfile(f):
             print("ERROR %s missing %s" % (c, f))
             return 2
-    # a CDL with {spec parameters} is resolved first (as flow/lvs.sh does)
     ref = cdl
-    if "{" in open(cdl).read():
-        ref = os.path.join(out, c + ".resolved.cdl")
-        rc, msg = run([sys.executable, FLOW + "/cdl_resolve.py", cdl, spec, ref])
-        if rc:
-            print("ERROR %s %s" % (c, msg))
-            return 2
     ports, body = subckt(ref, c)
     ok = True
 

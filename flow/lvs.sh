@@ -2,7 +2,7 @@
 # flow/lvs.sh -- netgen LVS of an extracted cell against its schematic.
 #
 #   flow/lvs.sh CELL [LAYOUT_SPICE] [SCHEMATIC] [OUTDIR]
-#     defaults: build/ext/CELL/CELL.lvs.spice   cells/CELL/CELL.cdl   build/ext/CELL
+#     defaults: build/ext/CELL/CELL.lvs.spice   cdl/CELL.cdl   build/ext/CELL
 #
 # Uses $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl and writes OUTDIR/CELL.lvs.out (report)
 # and OUTDIR/CELL.netgen.log.  netgen exits 0 whatever the result, so the report is parsed:
@@ -12,7 +12,7 @@
 set -u
 cell=$1
 lay=${2:-build/ext/$cell/$cell.lvs.spice}
-sch=${3:-cells/$cell/$cell.cdl}
+sch=${3:-cdl/$cell.cdl}
 out=${4:-build/ext/$cell}
 mkdir -p "$out"
 rep=$out/$cell.lvs.out
@@ -20,12 +20,13 @@ rm -f "$rep"
 for f in "$lay" "$sch"; do
     [ -r "$f" ] || { echo "LVS $cell FAIL cannot read $f"; exit 1; }
 done
-# Sizes the CDL leaves to the cell's spec ({name}) are filled in from the spec beside it.
-if grep -q '{' "$sch"; then
-    spec=${sch%.cdl}.spec
-    python3 "$(dirname "$0")/cdl_resolve.py" "$sch" "$spec" "$out/$cell.resolved.cdl" 2>"$out/$cell.resolve.log" ||
-        { echo "LVS $cell FAIL $(cat "$out/$cell.resolve.log")"; exit 1; }
-    sch=$out/$cell.resolved.cdl
+# The schematic must be a CDL netgen reads as it is: a `{name}` left to the spec (the hand-written
+# cells/C/C.cdl) would only give "Property errors ... (unresolved expression)".  The resolved view is
+# cdl/C.cdl (make cdl/C.cdl, flow/cdl_resolve.py); this script resolves nothing itself.
+left=$(grep -n -o -E '[{][^}]*[}]?' "$sch" | head -n 1)
+if [ -n "$left" ]; then
+    echo "LVS $cell FAIL $sch:${left%%:*}: unresolved ${left#*:} (use the resolved view: make cdl/$cell.cdl, flow/cdl_resolve.py)"
+    exit 1
 fi
 netgen -batch lvs "$lay $cell" "$sch $cell" \
     "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$rep" </dev/null >"$out/$cell.netgen.log" 2>&1

@@ -6,7 +6,7 @@
 #   CELL   cell / GDS top cell name (required)
 #   GDS    default build/gds/CELL.gds;  KIT=1: the kit GDS $PDK_ROOT/.../sky130_fd_sc_hd.gds
 #   REF    netlist whose .subckt CELL line gives the port order;
-#          default cells/CELL/CELL.cdl;  KIT=1: the kit spice netlist (its .subckt line is copied to OUT/CELL.ref.spice)
+#          default cdl/CELL.cdl (the resolved CDL view);  KIT=1: the kit spice netlist (its .subckt line is copied to OUT/CELL.ref.spice)
 #   OUT    default build/ext/CELL.  Magic runs with OUT as its folder, so the .ext files land there.
 # Writes   OUT/CELL.lvs.spice   devices only (ext2spice lvs)          -> for netgen
 #          OUT/CELL.pex.spice   devices + all parasitic caps (cthresh 0) -> for ngspice
@@ -24,7 +24,7 @@ if {[catch {
     set kitspice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     if {[info exists ::env(GDS)]} { set gds $::env(GDS) } elseif {$kit} { set gds $kitgds } else { set gds build/gds/$cell.gds }
     if {[info exists ::env(OUT)]} { set out $::env(OUT) } else { set out build/ext/$cell }
-    if {[info exists ::env(REF)]} { set ref $::env(REF) } elseif {$kit} { set ref $kitspice } else { set ref cells/$cell/$cell.cdl }
+    if {[info exists ::env(REF)]} { set ref $::env(REF) } elseif {$kit} { set ref $kitspice } else { set ref cdl/$cell.cdl }
     set gds [file normalize $gds]; set out [file normalize $out]; set ref [file normalize $ref]
     foreach f [list $gds $ref] { if {![file readable $f]} { verdict $cell ERROR "cannot read $f" 2 } }
     file mkdir $out

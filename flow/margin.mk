@@ -81,11 +81,12 @@ build/sweep/$(1)/dl$(2)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/$(1).spec $
 	@mkdir -p $$(@D); /usr/bin/time -f "SWEEP_GEN $(1) delay_l=$(2) wall=%es" $(REBANK) build $(1) --set delay_l=$(2) \
 	  --build build/sweep/$(1)/dl$(2) --lef build/sweep/$(1)/dl$(2)/lef > build/sweep/$(1)/dl$(2)/gen.log 2>&1; r=$$$$?; \
 	  tail -2 build/sweep/$(1)/dl$(2)/gen.log; exit $$$$r
-build/sweep/$(1)/dl$(2)/ext/$(1).pex.spice: build/sweep/$(1)/dl$(2)/gds/$(1).gds cells/$(1)/$(1).cdl flow/magic_ext.tcl flow/lvs.sh flow/cdl_resolve.py
+build/sweep/$(1)/dl$(2)/ext/$(1).pex.spice: build/sweep/$(1)/dl$(2)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/$(1).spec \
+    flow/magic_ext.tcl flow/lvs.sh flow/cdl_resolve.py
 	@mkdir -p $$(@D); D=build/sweep/$(1)/dl$(2); \
-	  CELL=$(1) GDS=$$< REF=cells/$(1)/$(1).cdl OUT=$$$$D/ext flow/magic.sh flow/magic_ext.tcl $$$$D/ext/magic_ext.log MAGIC_EXT && \
 	  sed 's/^\([[:space:]]*delay_l[[:space:]]*=\).*/\1 $(2)/' cells/$(1)/$(1).spec > $$$$D/ext/$(1).spec && \
 	  python3 flow/cdl_resolve.py cells/$(1)/$(1).cdl $$$$D/ext/$(1).spec $$$$D/ext/$(1).ref.cdl && \
+	  CELL=$(1) GDS=$$< REF=$$$$D/ext/$(1).ref.cdl OUT=$$$$D/ext flow/magic.sh flow/magic_ext.tcl $$$$D/ext/magic_ext.log MAGIC_EXT && \
 	  flow/lvs.sh $(1) $$$$D/ext/$(1).lvs.spice $$$$D/ext/$(1).ref.cdl $$$$D/ext
 endef
 $(foreach g,$(SWEEP_GENS),$(foreach l,$(PULSE_SWEEP_L),$(eval $(call sweep_rule,$(g),$(l)))))

@@ -112,8 +112,8 @@ $(CHK)/%/model_damage.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow
 	  else echo "MISSED $* $$k by model_arcs"; false; fi; done)
 
 # ---- logic faults: two inputs swapped, an inner node cut (LVS) ---------------------------------------
-LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh flow/cdl_resolve.py
-$(CHK)/%/damage_logic.ok: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.spec $(LOGIC_CODE)
+LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh
+$(CHK)/%/damage_logic.ok: build/gds/%.gds cdl/%.cdl cells/$$*/$$*.spec $(LOGIC_CODE)
 	$(call run,python3 flow/logic_damage.py $*)
 
 # the multi-input stand-in (kit a21oi_1 written out as our generator would): both faults must be caught
@@ -123,5 +123,6 @@ build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec: build/standin/cells/
 	@printf 'inputs = A1 A2 B1\noutputs = Y\n' > $@
 $(CHK)/$(LOGIC_STANDIN)/damage_logic.ok: $(LOGIC_STANDIN_IN) build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec $(LOGIC_CODE)
 	$(call run,S=build/standin; python3 flow/logic_damage.py $(LOGIC_STANDIN) --gds $$S/gds/$(LOGIC_STANDIN).gds \
-	  --cdl $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl --out build/damage/$(LOGIC_STANDIN)/logic > $@.out; r=$$?; cat $@.out; \
+	  --cdl $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl --spec $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec \
+	  --out build/damage/$(LOGIC_STANDIN)/logic > $@.out; r=$$?; cat $@.out; \
 	  [ $$r -eq 0 ] && ! grep -q '^NA ' $@.out)

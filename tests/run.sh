@@ -62,7 +62,7 @@ NPROC=$(nproc)
 # Under `make -jN test` the sub-makes share make's jobserver; run alone, use every CPU.
 if [[ "${MAKEFLAGS:-}" == *jobserver* ]]; then J=(); else J=(-j"$NPROC"); fi
 MK=(make --no-print-directory "SIM_CORNERS=$CORNERS")
-STANDIN_VARS=(GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef CDL_DIR=build/standin/cells
+STANDIN_VARS=(GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef CDL_DIR=build/standin/cells CDLVIEW_DIR=build/standin/cdl
               BENCH_DIR=build/standin/cases)
 
 npass=0 nfail=0 stage_times=()
