@@ -1,7 +1,7 @@
 # flow/lef_check.py -- LEF abstract vs. GDS layout (KLayout Python); part (b) of flow/lef_check.sh.
 #
 #   klayout -b -r flow/lef_check.py -rd cell=CELL [-rd lef=lef/CELL.lef] [-rd gds=build/gds/CELL.gds]
-#                                   [-rd cdl=cells/CELL/CELL.cdl]
+#                                   [-rd cdl=cdl/CELL.cdl]
 #
 # Hand-parses the LEF (MACRO, SIZE, SITE, RECT lines under PIN/PORT/LAYER) and checks:
 #   - MACRO CELL exists, SITE unithd, SIZE equals the GDS boundary (235/4 or 81/4);
@@ -9,7 +9,7 @@
 #     (a pwell RECT is not checked: there is no drawn pwell layer; any other layer is an error);
 #   - every li1/met1 pin RECT sits on the net that carries the GDS label of the same name
 #     (labels 67/5 on li1, 68/5 on met1; nets connected li1-mcon-met1);
-#   - the LEF pin names equal the CDL .subckt ports (if the CDL exists).
+#   - the LEF pin names equal the CDL .subckt ports (a CDL that cannot be read is a failure).
 # Prints  LEFGDS <cell> PASS   or   LEFGDS <cell> FAIL <first reasons>.  Exit 0 / 1.
 import os, re, sys
 import klayout.db as db
@@ -17,7 +17,7 @@ import klayout.db as db
 g = globals()
 lef_in = g.get("lef") or "lef/%s.lef" % cell
 gds_in = g.get("gds") or "build/gds/%s.gds" % cell
-cdl_in = g.get("cdl") or "cells/%s/%s.cdl" % (cell, cell)
+cdl_in = g.get("cdl") or "cdl/%s.cdl" % cell
 errors = []
 
 def done():
@@ -27,7 +27,7 @@ def done():
     print("LEFGDS %s PASS" % cell)
     sys.exit(0)
 
-for f in (lef_in, gds_in):
+for f in (lef_in, gds_in, cdl_in):
     if not os.path.isfile(f):
         errors.append("cannot read %s" % f); done()
 
@@ -125,13 +125,13 @@ for p, rects in sorted(pins.items()):
             if nname != p:
                 errors.append("pin %s RECT %s is on net %s" % (p, r, nname))
 
-if os.path.isfile(cdl_in):
-    txt = re.sub(r"\n\+", " ", open(cdl_in).read())
-    m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(cell), txt, re.M | re.I)
-    if not m:
-        errors.append("no .subckt %s in %s" % (cell, cdl_in))
-    else:
-        ports = {x for x in m.group(1).split() if "=" not in x}
-        if ports != set(pins):
-            errors.append("LEF pins %s != CDL ports %s" % (sorted(pins), sorted(ports)))
+# pins = CDL ports
+txt = re.sub(r"\n\+", " ", open(cdl_in).read())
+m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(cell), txt, re.M | re.I)
+if not m:
+    errors.append("no .subckt %s in %s" % (cell, cdl_in))
+else:
+    ports = {x for x in m.group(1).split() if "=" not in x}
+    if ports != set(pins):
+        errors.append("LEF pins %s != CDL ports %s" % (sorted(pins), sorted(ports)))
 done()

@@ -2,7 +2,7 @@
 # flow/lef_check.sh -- LEF sign-off of one cell.
 #
 #   flow/lef_check.sh CELL [LEF] [GDS] [CDL] [OUTDIR]
-#     defaults: lef/CELL.lef  build/gds/CELL.gds  cells/CELL/CELL.cdl  build/check/CELL
+#     defaults: lef/CELL.lef  build/gds/CELL.gds  cdl/CELL.cdl  build/check/CELL
 #
 # (a) OpenROAD reads the kit tech LEF sky130_fd_sc_hd__nom.tlef plus LEF; any [WARNING or [ERROR line
 #     in its output is a failure (exit codes of openroad are not trusted), and the macro CELL must
@@ -15,7 +15,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 cell=$1
 lef=${2:-lef/$cell.lef}
 gds=${3:-build/gds/$cell.gds}
-cdl=${4:-cells/$cell/$cell.cdl}
+cdl=${4:-cdl/$cell.cdl}
 out=${5:-build/check/$cell}
 mkdir -p "$out"
 log=$out/lef_openroad.log
