@@ -7,6 +7,8 @@
 # Stages (logs in build/test/):
 #   build      make -k all: the generator and every cell in cells/*/       build/<cell>
 #              lef/<cell>.lef as rebuilt equals its committed copy (git HEAD)  lef_committed/<cell>
+#              cdl/<cell>.cdl (the CDL view every LVS reads: cells/<cell>/<cell>.cdl with its {name}s filled in
+#              from the spec, flow/cdl_resolve.py) as regenerated equals its committed copy  cdl_committed/<cell>
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
 #                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef sim_<corner>
@@ -37,6 +39,8 @@
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut}
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
+#              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
+#              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
 #   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin) on its
 #              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside
 #   tools      the Makefile's tool check with magic removed from PATH, with PDK=nokit; Python imports only
@@ -112,22 +116,32 @@ items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per 
 # ---- build ---------------------------------------------------------------------------------------
 stage_begin build
 "${MK[@]}" -k "${J[@]}" all >"$T/build.log" 2>&1
+# The CDL views once more, by the same rule, into a scratch folder: regenerated whatever the timestamps say
+# (a committed cdl/C.cdl newer than its inputs is not remade by make all).
+rm -rf "$T/cdl"
+"${MK[@]}" -k "${J[@]}" CDLVIEW_DIR="$T/cdl" $(printf "$T/cdl/%s.cdl " "${CELLS[@]}") >"$T/cdl.log" 2>&1
 if uptodate target/release/rebank; then emit "PASS build/rebank"
 else emit "FAIL build/rebank (cargo build failed, see $T/build.log: $(grep -m1 -E '^error|\*\*\*' "$T/build.log"))"; fi
 for c in "${CELLS[@]}"; do
-  if uptodate "build/gds/$c.gds" "build/mag/$c.mag" "lef/$c.lef" "build/stats/$c.txt"; then emit "PASS build/$c"
+  if uptodate "build/gds/$c.gds" "build/mag/$c.mag" "lef/$c.lef" "build/stats/$c.txt" "cdl/$c.cdl"; then emit "PASS build/$c"
   else
-    e=$(grep -m1 -E "^rebank: error:.*\b$c\b|^make: error: cells/$c/" "$T/build.log")
+    e=$(grep -m1 -E "^rebank: error:.*\b$c\b|^make: error: cells/$c/|^cdl_resolve: cells/$c/" "$T/build.log")
     emit "FAIL build/$c (${e:-not built, see $T/build.log})"
   fi
-  # The committed LEF must be what the generator writes today (git's copy at HEAD against the rebuilt one).
-  if ! git cat-file -e "HEAD:lef/$c.lef" 2>/dev/null; then emit "FAIL lef_committed/$c (lef/$c.lef is not committed)"
-  elif d=$(git show "HEAD:lef/$c.lef" | diff -u --label "committed lef/$c.lef" --label "regenerated lef/$c.lef" - "lef/$c.lef"); then
-    emit "PASS lef_committed/$c"
-  else
-    echo "$d" > "$T/lef_committed_$c.diff"
-    emit "FAIL lef_committed/$c ($(echo "$d" | grep -c '^[-+][^-+]') changed lines, $T/lef_committed_$c.diff: $(echo "$d" | grep -m2 '^[-+][^-+]' | tr '\n' ' ' | cut -c1-160))"
-  fi
+  # The committed LEF and CDL views must be what the flow writes today (git's copy at HEAD against the one
+  # rebuilt: lef/C.lef by make all, the CDL view in $T/cdl).
+  for v in "lef/$c.lef lef/$c.lef" "cdl/$c.cdl $T/cdl/$c.cdl"; do
+    set -- $v
+    t=${1%%/*}_committed
+    if ! git cat-file -e "HEAD:$1" 2>/dev/null; then emit "FAIL $t/$c ($1 is not committed)"
+    elif [ ! -f "$2" ]; then emit "FAIL $t/$c ($2 was not written, see $T/cdl.log: $(grep -h -m1 -E "^cdl_resolve: cells/$c/|\*\*\*" "$T/cdl.log" | cut -c1-200))"
+    elif d=$(git show "HEAD:$1" | diff -u --label "committed $1" --label "regenerated $2" - "$2"); then
+      emit "PASS $t/$c"
+    else
+      echo "$d" > "$T/${t}_$c.diff"
+      emit "FAIL $t/$c ($(echo "$d" | grep -c '^[-+][^-+]') changed lines, $T/${t}_$c.diff: $(echo "$d" | grep -m2 '^[-+][^-+]' | tr '\n' ' ' | cut -c1-160))"
+    fi
+  done
 done
 stage_end
 
@@ -287,6 +301,7 @@ stage_end
 # ---- bad input -----------------------------------------------------------------------------------
 stage_begin bad_input
 for d in tests/cases/bad_input/*/; do emit "$(tests/bad_input.sh "${d%/}")"; done
+for d in tests/cases/bad_cdl/*/; do emit "$(tests/bad_cdl.sh "${d%/}")"; done
 stage_end
 
 # ---- gates: just past and just inside each limit --------------------------------------------------
