@@ -15,7 +15,11 @@ It exits non-zero on failure. Tool chatter goes to a log file next to the result
 the repository root. Everything a script writes goes under `build/`, which is git-ignored.
 Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2. PDK at `$PDK_ROOT`.
 
-Inputs for a cell `C`: `build/gds/C.gds` (top cell `C`), `lef/C.lef`, `cells/C/C.cdl`, `tests/cases/C.sp`.
+Inputs for a cell `C`: `build/gds/C.gds` (top cell `C`), `lef/C.lef`, `cdl/C.cdl`, `tests/cases/C.sp`.
+`cdl/C.cdl` is the CDL view netgen and Magic read (committed): `cdl_resolve.py cells/C/C.cdl cells/C/C.spec cdl/C.cdl`
+(the rule is in `checks.mk`, `make` runs it) fills each `{name}` of the hand-written CDL from the spec and puts a
+header line in front; a CDL without `{name}` needs no spec.  A `{name}` without a value, a brace that is no `{name}`
+or a missing spec that is needed: one `cdl_resolve:` line, exit 1, nothing written.
 Kit cells are read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/` at run time and never copied into the repository.
 
 ## Make (flow/checks.mk)
@@ -28,7 +32,8 @@ make -f flow/checks.mk -j8 signoff-damage              # planted faults for ever
 make -f flow/checks.mk -j8 signoff-kit                 # extract + simulate sky130_fd_sc_hd__inv_1/2 (comparison)
 make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the kit-inv_1 stand-in
 ```
-- Variables: `CELLS`, `KIT_CELLS`, `SIM_CORNERS` (default `tt ss`), `GDS_DIR`, `LEF_DIR`, `CDL_DIR`, `BENCH_DIR`.
+- Variables: `CELLS`, `KIT_CELLS`, `SIM_CORNERS` (default `tt ss`), `GDS_DIR`, `LEF_DIR`, `CDL_DIR` (the sources
+  `C/C.cdl`, `C/C.spec`), `CDLVIEW_DIR` (the resolved `C.cdl`, default `cdl`), `BENCH_DIR`.
 - Stamps are written under `build/check/C/`:
   - `drc_magic.ok`, `drc_klayout.ok`, `ext.ok`, `lvs.ok`, `xor_kit.ok`, `lef.ok`, `sim_<corner>.ok`;
   - `signoff.ok`, which needs all of the above;
@@ -47,7 +52,7 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 | `magic_drc.tcl` (via `magic.sh`) | `GDS=build/ctx/C_tap.gds TOP=C_tap flow/magic.sh flow/magic_drc.tcl LOG MAGIC_DRC` | `MAGIC_DRC <top> <n>` + `MAGIC_DRC_RULE <top> <tiles> <reason>` | 1.0 s each (tap, array) |
 | `klayout_drc.sh` | `flow/klayout_drc.sh GDS TOP OUTDIR` (the make rule runs it on `C_array`) | `KLAYOUT_DRC <top> <n>` + `KLAYOUT_DRC_RULE <top> <n> <rule>` | 2.9–3.3 s |
 | `magic_ext.tcl` (via `magic.sh`) | `CELL=C flow/magic.sh flow/magic_ext.tcl build/ext/C/magic_ext.log MAGIC_EXT`; kit cell: add `KIT=1`; overrides `GDS= REF= OUT=` | `MAGIC_EXT C OK devices= caps= ports=` | 0.4 s (ours); 2.0 s (kit: reads the 4 MB kit GDS) |
-| `lvs.sh` | `flow/lvs.sh C [layout.spice] [schematic.cdl] [outdir]` | `LVS C PASS\|FAIL <why>` | 0.03 s |
+| `lvs.sh` | `flow/lvs.sh C [layout.spice] [schematic.cdl (default cdl/C.cdl)] [outdir]` | `LVS C PASS\|FAIL <why>` | 0.03 s |
 | `xor_kit.py` | `klayout -b -r flow/xor_kit.py -rd cell=C [-rd gds=...]` | `XOR_KIT C compared=N equal=K skipped=S nearest=<kit cell> xor_area=<um2>` | 1.8 s |
 | `lef_check.sh` (+`lef_check.py`) | `flow/lef_check.sh C [lef] [gds] [cdl] [outdir]` | `LEFGDS C PASS\|FAIL ...`, then `LEF C PASS\|FAIL` | 1.9 s (OpenROAD 0.15 s) |
 | `sim.py` | `python3 flow/sim.py C [tt ss ff ssn40 fs sf] [--bench] [--netlist] [--out]` | `SIM C <corner> PASS\|FAIL tp_..=ps slew_..=ps cin_..=fF` + `build/sim/C/<corner>/result.txt` | 4.8–5.6 s per run; corners run in parallel (tt+ss 5.1 s) |
@@ -70,6 +75,9 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 - **magic_ext.tcl**: see the conventions below.
   - After extraction it checks that the `.subckt` line of both netlists is exactly the CDL's port list, and that at least one device was extracted.
 - **lvs.sh**: PASS requires that the last `Final result:` line is `Circuits match uniquely.` and that the report has no `Property errors`.
+  - It resolves nothing: a schematic that still holds a `{name}` (the hand-written `cells/C/C.cdl`; netgen would only report
+    "match uniquely with property errors ... (unresolved expression)") is refused before netgen runs, with one line
+    `LVS C FAIL <file>:<line>: unresolved {name} (use the resolved view ...)` (`tests/cases/bad_cdl/lvs_unresolved`).
 - **xor_kit.py**: layers 65/20, 65/44, 66/20, 67/20, 68/20, flattened and merged.
   - C is compared with every kit cell whose boundary has the same W×H, in all 4 box-preserving orientations (R0, MX, MY, R180), so a mirrored copy is caught too.
   - `compared=0` passes: no kit cell has that size.
@@ -80,7 +88,7 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
     - SITE unithd, and that SIZE equals the GDS boundary;
     - every pin RECT on li1/met1/nwell lies inside the merged 67/20, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
     - every li1/met1 pin RECT lies on the net (li1–mcon–met1 connectivity) that carries the GDS label of the same name;
-    - the LEF pins equal the CDL ports.
+    - the LEF pins equal the ports of the CDL view `cdl/C.cdl` (a CDL that cannot be read fails).
 - **sim.py**: see the bench convention below.
 - **damage.py / `damage.ok`**:
   - spacing fault: li1 grown to 0.10 µm from another shape. It must be reported as `li.3`/`met1.2` by Magic (in C_tap) and as `li.3`/`m1.2` by the KLayout deck. Exit 1, not an error.
