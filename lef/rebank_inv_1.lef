@@ -54,9 +54,9 @@ MACRO rebank_inv_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.605 1.445 0.890 1.615 ; 
-                RECT 0.720 0.415 0.890 1.445 ; 
-                RECT 0.720 1.615 0.890 2.300 ; 
+                RECT 0.605 0.765 0.890 0.935 ; 
+                RECT 0.720 0.415 0.890 0.765 ; 
+                RECT 0.720 0.935 0.890 2.300 ; 
         END 
     END Y 
     OBS 

@@ -11,15 +11,15 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.295 1.080 0.625 1.250 ; 
-                RECT 0.375 1.105 0.545 1.275 ; 
+                RECT 0.180 1.080 0.510 1.250 ; 
+                RECT 0.260 1.105 0.545 1.275 ; 
                 RECT 1.215 1.080 1.545 1.250 ; 
                 RECT 1.295 1.105 1.465 1.275 ; 
                 RECT 1.525 1.615 1.695 2.295 ; 
             LAYER met1 ;
                 RECT 0.315 1.075 1.525 1.305 ; 
-                RECT 1.235 1.245 1.525 1.645 ; 
-                RECT 1.465 1.415 1.755 1.815 ; 
+                RECT 1.235 1.245 1.525 1.815 ; 
+                RECT 1.465 1.585 1.755 1.815 ; 
         END 
     END A 
     PIN VGND 
@@ -61,10 +61,8 @@ MACRO rebank_inv_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.605 1.615 0.775 1.955 ; 
-                RECT 0.720 0.415 0.890 0.745 ; 
-                RECT 0.720 1.615 0.890 2.300 ; 
-                RECT 0.835 0.425 1.005 1.785 ; 
+                RECT 0.605 0.425 0.775 0.765 ; 
+                RECT 0.720 0.415 0.890 2.300 ; 
         END 
     END Y 
     OBS 

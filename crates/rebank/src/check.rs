@@ -7,7 +7,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::geom::{components, covered, gap_filled, near, union_area, Layer, Near, Rect, Shape};
-use crate::layout::Cell;
+use crate::layout::{access_escapes, access_landing, m1_clear, Cell};
 use crate::netlist::{Kind, Netlist};
 use crate::rules::{self, area_nm2, template as t, Rule};
 
@@ -222,6 +222,48 @@ fn enclosure(v: &mut Vec<String>, inner: Rect, outer: &[Rect], all: Rule, one_di
     }
 }
 
+/// Every signal pin can be reached by a block router (rules::template::ACCESS_ESCAPE): its label sits on the
+/// router's li1 and met1 tracks, on li1 of its net, its mcon keeps ct.2 from every mcon and its met1 landing
+/// m1.2 from all met1 and from the other pins' landings, and one escape wire keeps m1.2 from other nets' met1.
+pub fn pin_access(pins: &[String], cell: &Cell) -> Vec<String> {
+    let mut v = Vec::new();
+    let m1 = on(cell, Layer::Met1);
+    let mcons = rects(cell, Layer::Mcon);
+    let mut landed: Vec<(String, Rect, Rect)> = Vec::new();
+    for p in pins {
+        let Some(lab) = cell.labels.iter().find(|l| l.gds == (67, 5) && l.text == *p) else {
+            v.push(format!("pin {p} has no access label"));
+            continue;
+        };
+        let (x, y) = (lab.x, lab.y);
+        if (x - t::TRACK_X0) % t::TRACK_X_PITCH != 0 || (y - t::TRACK_Y0) % t::TRACK_Y_PITCH != 0 {
+            v.push(format!("pin {p}: access point ({x}, {y}) is off the router's tracks"));
+        }
+        let square = Rect::centred(x, y, rules::MCON_SIZE.nm / 2, rules::MCON_SIZE.nm / 2);
+        if !covered(&square, &on(cell, Layer::Li).iter().filter(|s| s.net.as_deref() == Some(p.as_str())).map(|s| s.rect).collect::<Vec<_>>()) {
+            v.push(format!("pin {p}: no li1 of the pin under its access mcon at ({x}, {y})"));
+        }
+        if let Some(m) = mcons.iter().find(|m| m.dist2(&square) < rules::MCON_SPACE.nm.pow(2)) {
+            v.push(format!("{}: pin {p}'s access mcon at ({x}, {y}) too close to mcon {:?}", rules::MCON_SPACE.name, m));
+        }
+        let landing = access_landing(x, y);
+        if let Some(s) = m1.iter().find(|s| !m1_clear(&landing, &s.rect)) {
+            v.push(format!("{}: pin {p}'s met1 landing {:?} too close to met1 {:?} ({})", rules::M1_SPACE.name, landing, s.rect, s.net.as_deref().unwrap_or("-")));
+        }
+        let free = access_escapes(x, y, cell.width).iter().any(|e| m1.iter().all(|s| s.net.as_deref() == Some(p.as_str()) || m1_clear(e, &s.rect)));
+        if !free {
+            v.push(format!("pin {p}: no met1 escape from its landing at ({x}, {y}) keeps {} from other nets", rules::M1_SPACE.name));
+        }
+        for (q, ql, qs) in &landed {
+            if !m1_clear(&landing, ql) || square.dist2(qs) < rules::MCON_SPACE.nm.pow(2) {
+                v.push(format!("pins {q} and {p}: access landings too close"));
+            }
+        }
+        landed.push((p.to_string(), landing, square));
+    }
+    v
+}
+
 /// Connectivity of the drawn conductors against the netlist.
 pub fn connectivity(nl: &Netlist, cell: &Cell) -> Vec<String> {
     // Conductors: li1, met1 and poly shapes, joined by touching on one layer, by mcon
@@ -335,4 +377,77 @@ pub fn connectivity(nl: &Netlist, cell: &Cell) -> Vec<String> {
         }
     }
     v
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::Label;
+
+    /// A 10-site cell with its met1 rails, pin A's li1 and label at (2.53, 1.19) on the router's tracks, and
+    /// the extra met1 shapes of net B given.
+    fn cell(b_met1: &[Rect]) -> Cell {
+        let w = 4600;
+        let mut shapes = vec![
+            Shape { layer: Layer::Met1, rect: Rect::new(0, -240, w, 240), net: Some("VGND".into()) },
+            Shape { layer: Layer::Met1, rect: Rect::new(0, 2480, w, 2960), net: Some("VPWR".into()) },
+            Shape { layer: Layer::Li, rect: Rect::centred(2530, 1190, 85, 85), net: Some("A".into()) },
+        ];
+        shapes.extend(b_met1.iter().map(|&rect| Shape { layer: Layer::Met1, rect, net: Some("B".into()) }));
+        let labels = vec![Label { gds: (67, 5), x: 2530, y: 1190, text: "A".into() }];
+        Cell { name: "t".into(), width: w, sites: 10, shapes, labels, gates: vec![], poly_licons: vec![] }
+    }
+
+    fn errors(b_met1: &[Rect]) -> Vec<String> {
+        pin_access(&["A".to_string()], &cell(b_met1))
+    }
+
+    #[test]
+    fn a_free_pin_passes() {
+        assert!(errors(&[]).is_empty(), "{:?}", errors(&[]));
+    }
+
+    #[test]
+    fn the_landing_keeps_m1_spacing() {
+        // the landing is x 2.385..2.675: other met1 at 0.14 passes, at 0.135 fails
+        assert!(errors(&[Rect::new(2815, 1000, 3200, 1400)]).is_empty());
+        let e = errors(&[Rect::new(2810, 1000, 3200, 1400)]);
+        assert!(e.iter().any(|m| m.contains("landing")), "{e:?}");
+    }
+
+    #[test]
+    fn one_escape_must_keep_m1_spacing() {
+        // east, north and south blocked just outside the landing's spacing; west free up to its end (x 2.04)
+        let walls = |west_x1: i64| {
+            vec![
+                Rect::new(2815, 1000, 3200, 1400),
+                Rect::new(2000, 1445, 3000, 1800),
+                Rect::new(2000, 600, 3000, 935),
+                Rect::new(1500, 1000, west_x1, 1400),
+            ]
+        };
+        assert!(errors(&walls(1900)).is_empty(), "{:?}", errors(&walls(1900)));
+        let e = errors(&walls(1905));
+        assert!(e.iter().any(|m| m.contains("no met1 escape")), "{e:?}");
+        // the same walls of the pin's own net block nothing
+        let mut own = cell(&walls(1905));
+        for s in own.shapes.iter_mut().filter(|s| s.net.as_deref() == Some("B")) {
+            s.net = Some("A".into());
+        }
+        assert!(pin_access(&["A".to_string()], &own).iter().all(|m| !m.contains("escape")));
+    }
+
+    #[test]
+    fn off_track_and_close_landings_fail() {
+        let mut c = cell(&[]);
+        c.labels[0].x = 2530 - 115;
+        c.shapes[2].rect = Rect::centred(2415, 1190, 85, 85);
+        assert!(pin_access(&["A".to_string()], &c).iter().any(|m| m.contains("off the router's tracks")));
+        // pin B's access one met1 track above A's: landings 0.11 apart
+        let mut c = cell(&[]);
+        c.shapes.push(Shape { layer: Layer::Li, rect: Rect::centred(2530, 1530, 85, 85), net: Some("B".into()) });
+        c.labels.push(Label { gds: (67, 5), x: 2530, y: 1530, text: "B".into() });
+        let e = pin_access(&["A".to_string(), "B".to_string()], &c);
+        assert!(e.iter().any(|m| m.contains("landings too close")), "{e:?}");
+    }
 }

@@ -322,6 +322,27 @@ pub fn m1_node(col: usize, row: usize) -> Rect {
     Rect::centred(col as i64 * t::COL, row as i64 * t::ROW, t::M1_NODE_HALF_X, t::M1_NODE_HALF_Y)
 }
 
+/// The met1 a block router lands on a pin at (x, y): the mcon's L1M1_PR landing (the met1 node).
+pub fn access_landing(x: i64, y: i64) -> Rect {
+    Rect::centred(x, y, t::M1_NODE_HALF_X, t::M1_NODE_HALF_Y)
+}
+
+/// The four met1 wires (east, west, north, south) by one of which the router leaves a pin's landing, those that
+/// stay inside a cell of width `w` (half a met1 spacing from its edges, a spacing from its rails).
+pub fn access_escapes(x: i64, y: i64, w: i64) -> Vec<Rect> {
+    let (e, h) = (t::ACCESS_ESCAPE, t::ACCESS_ESCAPE_HALF_W);
+    let sp = rules::M1_SPACE.nm;
+    [Rect::new(x, y - h, x + e, y + h), Rect::new(x - e, y - h, x, y + h), Rect::new(x - h, y, x + h, y + e), Rect::new(x - h, y - e, x + h, y)]
+        .into_iter()
+        .filter(|r| r.x0 >= sp / 2 && r.x1 <= w - sp / 2 && r.y0 >= t::RAIL_M1_HALF + sp && r.y1 <= t::HEIGHT - t::RAIL_M1_HALF - sp)
+        .collect()
+}
+
+/// Met1 at `m` keeps the spacing rule from `r` (dist2 is 0 where they touch or overlap).
+pub fn m1_clear(r: &Rect, m: &Rect) -> bool {
+    r.dist2(m) >= rules::M1_SPACE.nm.pow(2)
+}
+
 /// A text label: layer purpose (GDS layer, datatype), position, text.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Label {

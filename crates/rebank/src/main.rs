@@ -242,6 +242,7 @@ fn write_views(a: &Args, nl: &netlist::Netlist, d: &Drawn, t0: Instant) -> Resul
     let cell = layout::assemble(nl, f, r);
     let mut errs = check::geometry(&cell);
     errs.extend(check::connectivity(nl, &cell));
+    errs.extend(check::pin_access(&nl.signal_pins(), &cell));
     if !errs.is_empty() {
         if debug() {
             eprintln!("{:?}", r);

@@ -18,7 +18,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::geom::{gap_filled, near, union_area, Near, Rect};
-use crate::layout::{li_rails, li_square, m1_node, npc_fill, pad_npc_drawn, Frontend, Routing, TOP_ROW};
+use crate::layout::{access_escapes, access_landing, li_rails, li_square, m1_clear, m1_node, npc_fill, pad_npc_drawn, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
 use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
@@ -544,9 +544,11 @@ impl<'a> Router<'a> {
         for site in &self.preset.vias {
             sat.clause(&[*via.get(site)?]);
         }
-        // Pin access: each pin owns one li1 node on the block router's grid (li1 column
-        // x = 0.23 + 0.46k, met1 track y = 0.17 + 0.34k) with room above it for the router's
-        // mcon and met1 landing.
+        // Pin access: each pin owns one li1 node on the block router's grid (li1 column x = 0.23 + 0.46k, met1
+        // track y = 0.17 + 0.34k) where the router can land and leave: its mcon keeps ct.2 from every mcon, its
+        // met1 landing keeps m1.2 from all met1, and one of its escape wires (layout::access_escapes) from the
+        // met1 of every other net.  Landings of two pins keep m1.2 and ct.2 between them.
+        let m1_nodes: Vec<usize> = (0..nn).filter(|&m| self.nodes[m].layer == Layer::M1 && occ[m].is_some()).collect();
         let mut access: BTreeMap<(usize, usize), Lit> = BTreeMap::new();
         for &p in &self.pins {
             let mut opts = Vec::new();
@@ -556,19 +558,34 @@ impl<'a> Router<'a> {
                     continue;
                 }
                 let Some(l) = lit(&x, i, p) else { continue };
+                let (ax, ay) = (nd.pos.0 as i64 * t::COL, nd.pos.1 as i64 * t::ROW);
+                let escapes = access_escapes(ax, ay, self.f.width);
+                if escapes.is_empty() {
+                    continue;
+                }
                 let a = sat.new_var();
                 sat.implies(a, l);
-                let (c, r) = nd.pos;
-                for dc in -3i64..=3 {
-                    for dr in -2i64..=2 {
-                        let q = ((c as i64 + dc) as usize, (r as i64 + dr) as usize);
-                        if let Some(&m) = self.at.get(&(1, q)) {
-                            if let Some(o) = occ[m] {
-                                sat.clause(&[!a, !o]);
+                let landing = access_landing(ax, ay);
+                for &m in &m1_nodes {
+                    if !m1_clear(&landing, &self.nodes[m].rect) {
+                        sat.clause(&[!a, !occ[m].unwrap()]);
+                    }
+                }
+                let mut free = vec![!a];
+                for e in &escapes {
+                    let v = sat.new_var();
+                    for &m in &m1_nodes {
+                        if !m1_clear(e, &self.nodes[m].rect) {
+                            for (&n, &xm) in &x[m] {
+                                if n != p {
+                                    sat.clause(&[!v, !xm]);
+                                }
                             }
                         }
                     }
+                    free.push(v);
                 }
+                sat.clause(&free);
                 for (&s, &v) in &via {
                     let rs = self.nodes[s].rect;
                     if rs.dist2(&nd.rect) < rules::MCON_SPACE.nm.pow(2) || rs.overlaps(&nd.rect) {
@@ -585,6 +602,19 @@ impl<'a> Router<'a> {
                 return None;
             }
             sat.exactly_one(&opts);
+        }
+        let keys: Vec<(usize, usize)> = access.keys().copied().collect();
+        for (ka, &(pa, ia)) in keys.iter().enumerate() {
+            for &(pb, ib) in &keys[ka + 1..] {
+                if pa == pb {
+                    continue;
+                }
+                let (na, nb) = (&self.nodes[ia], &self.nodes[ib]);
+                let landings = |n: &Node| access_landing(n.pos.0 as i64 * t::COL, n.pos.1 as i64 * t::ROW);
+                if !m1_clear(&landings(na), &landings(nb)) || na.rect.dist2(&nb.rect) < rules::MCON_SPACE.nm.pow(2) {
+                    sat.clause(&[!access[&(pa, ia)], !access[&(pb, ib)]]);
+                }
+            }
         }
         // Connectivity: every terminal of a net is joined to the net's root terminal by a path
         // of its own (the paths of one net may share nodes).  A path node has exactly two

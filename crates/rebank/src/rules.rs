@@ -124,4 +124,10 @@ pub mod template {
     pub const TRACK_X_PITCH: i64 = 460;
     pub const TRACK_Y0: i64 = 170;
     pub const TRACK_Y_PITCH: i64 = 340;
+    /// What OpenROAD's detailed router asks of a pin access point (pin access, measured on OpenROAD 26Q2 with
+    /// a probe cell: flow/README.md): an mcon with its L1M1_PR met1 landing (0.29 x 0.23 um, the met1 node),
+    /// and from the point a min.-width met1 wire (half width 0.07 um) reaching 0.49 um east, west, north or
+    /// south, each kept the met1 spacing from other nets' metal.  One free direction is enough.
+    pub const ACCESS_ESCAPE: i64 = 490;
+    pub const ACCESS_ESCAPE_HALF_W: i64 = 70;
 }
