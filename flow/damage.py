@@ -10,7 +10,8 @@
 #   swap.gds       the texts of pin labels A and Y (or -rd pins="P Q") swapped     -> LVS must fail
 #   lefmove.lef    the first RECT of the first li1 signal pin moved by 0.2 um so it is no longer
 #                  inside its li1 shape                                         -> LEF check must fail
-#   pincover.lef   an OBS RECT on met1 over the whole of the first signal pin        -> pin access must fail
+#   pincover.lef   an OBS RECT on met1 over the whole of the first signal pin, whose own met1 goes to OBS
+#                  as well                                                      -> pin access must fail
 #   obsdrop.lef    one OBS RECT removed (met1 if the cell has met1 OBS, else li1) whose GDS shape no other
 #                  RECT covers                                                  -> LEF check must fail
 # Prints  DAMAGE <cell> OK <what was done>   or  DAMAGE <cell> FAIL <why>;  exit 0 / 1.
@@ -180,37 +181,49 @@ def obsdrop():
 
 # ---- LEF: cover a pin with met1 OBS ---------------------------------------------------------
 def pincover():
+    # A pin's own met1 is where a router lands with no via, whatever OBS lies on it, so it goes into the OBS too:
+    # the pin keeps only its li1, all of it under met1 OBS (what a writer that treats pin-net met1 as OBS gives).
     if not os.path.isfile(lef_in):
         fail("no LEF %s" % lef_in)
     lines = open(lef_in).read().split("\n")
-    pin = use = None
-    box = None
-    obs_end = None
-    for i, s in enumerate(lines):
+    pin = use = layer = None
+    target = box = None
+    moved, keep = [], []
+    obs_at = None
+    for s in lines:
         t = s.replace(";", " ").split()
-        if not t:
-            continue
-        if t[0] == "PIN":
-            pin, use = t[1], None
-        elif t[0] == "USE" and pin:
+        k = t[0] if t else ""
+        if k == "PIN":
+            pin, use, layer = t[1], None, None
+        elif k == "USE" and pin:
             use = t[1]
-        elif t[0] == "RECT" and pin and use == "SIGNAL" and (box is None or box[0] == pin):
-            r = db.DBox(*map(float, t[1:5]))
-            box = (pin, r if box is None else box[1] + r)
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "OBS":
-            obs_end = i + 1
+            if use == "SIGNAL" and target is None:
+                target = pin
+        elif k == "LAYER":
+            layer = t[1]
+        elif k == "END" and len(t) > 1 and t[1] == pin:
+            pin = layer = None
+        elif k == "OBS":
+            pin, layer = None, None
+            obs_at = len(keep) + 1
+        if pin is not None and pin == target and k in ("LAYER", "RECT"):
+            if k == "RECT":
+                r = db.DBox(*map(float, t[1:5]))
+                box = r if box is None else box + r
+                if layer == "met1":
+                    moved.append(r)
+            if layer == "met1":
+                continue                 # the pin's met1 leaves the PORT
+        keep.append(s)
     if box is None:
         fail("no signal pin RECT to cover")
-    name, r = box
-    rect = "        LAYER met1 ;\n            RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top)
-    if obs_end is None:                  # no OBS yet: one just before the macro's END
-        obs_end = max(i for i, s in enumerate(lines) if s.strip().startswith("END %s" % cell))
-        rect = "    OBS\n" + rect + "\n    END"
-    lines.insert(obs_end, rect)
-    open(os.path.join(outdir, "pincover.lef"), "w").write("\n".join(lines))
-    return "pincover: pin %s under an OBS met1 RECT %s" % (name, r)
+    obs = ["        LAYER met1 ;"] + ["            RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top) for r in [box] + moved]
+    if obs_at is None:                   # no OBS yet: one just before the macro's END
+        obs_at = max(i for i, s in enumerate(keep) if s.strip().startswith("END %s" % cell))
+        obs = ["    OBS"] + obs + ["    END"]
+    keep[obs_at:obs_at] = obs
+    open(os.path.join(outdir, "pincover.lef"), "w").write("\n".join(keep))
+    return "pincover: pin %s under an OBS met1 RECT %s%s" % (target, box, " (its %d met1 RECTs moved to OBS)" % len(moved) if moved else "")
 
 # -rd only="swap ..." writes just those (flow/logic_damage.py swaps two inputs this way)
 only = (g.get("only") or "spacing nocontact swap lefmove obsdrop pincover").split()
