@@ -55,6 +55,7 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 | `lvs.sh` | `flow/lvs.sh C [layout.spice] [schematic.cdl (default cdl/C.cdl)] [outdir]` | `LVS C PASS\|FAIL <why>` | 0.03 s |
 | `xor_kit.py` | `klayout -b -r flow/xor_kit.py -rd cell=C [-rd gds=...]` | `XOR_KIT C compared=N equal=K skipped=S nearest=<kit cell> xor_area=<um2>` | 1.8 s |
 | `lef_check.sh` (+`lef_check.py`) | `flow/lef_check.sh C [lef] [gds] [cdl] [outdir]` | `LEFGDS C PASS\|FAIL ...`, then `LEF C PASS\|FAIL` | 1.9 s (OpenROAD 0.15 s) |
+| `pin_access.sh` (+`pin_access.py`) | `flow/pin_access.sh C LEF OUTDIR` (kit cells: the kit LEF) | `PINACCESS_PIN C <pin> <n>`, then `PINACCESS C PASS\|FAIL` (+`PINACCESS_NOAP C inst/pin`) | 0.6–3 s |
 | `sim.py` | `python3 flow/sim.py C [tt ss ff ssn40 fs sf] [--bench] [--netlist] [--out]` | `SIM C <corner> PASS\|FAIL tp_..=ps slew_..=ps cin_..=fF` + `build/sim/C/<corner>/result.txt` | 4.8–5.6 s per run; corners run in parallel (tt+ss 5.1 s) |
 | `damage.py` | `klayout -b -r flow/damage.py -rd cell=C [-rd gds= -rd lef= -rd out=build/damage/C -rd pins="A Y"]` | `DAMAGE C OK <what>` | 2.2 s; the whole `damage.ok` takes 16 s (serial) |
 | `standin.py` | test only: `klayout -b -r flow/standin.py -rd kitcell=sky130_fd_sc_hd__inv_1 -rd name=standin_inv_1 -rd out=build/standin` | `STANDIN ... OK` | 2.0 s |
@@ -94,6 +95,23 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   - Which way the writer goes (`crates/rebank/src/lef.rs`): a signal pin holds every li1 **and met1** shape of its
     net, as the kit's pins do (dfrtp_1's RESET_B is met1); every other li1/met1 shape (inner nets, the li1 rails,
     supply met1 off the rails) is OBS.  A router may land on a pin's met1, and never draws over a cell's metal.
+- **pin_access** (`openroad -python`): the cell alone in a small design (two unithd rows, `make_tracks` from the
+  kit's tech LEF: li1 x = 0.23 + 0.46k, met1 y = 0.17 + 0.34k, as ORFS sky130hd), eight instances (N, FN, FS, S,
+  each at two x offsets), and the detailed router's `pin_access` on met1-met5.  Every signal pin needs an access
+  point: the router otherwise stops a block with `DRT-0073 No access point`.  The counts are summed over the
+  design's unique instances (the kit's inv_1 gets A 64, Y 24; dlxtp_1 and dfxtp_1 at least 12 per pin).
+  - Damage `pincover`: an OBS met1 RECT over the first signal pin, whose own met1 goes to OBS too (a router lands
+    on a pin's met1 whatever OBS lies on it): the pin must have no access point.
+  - What the router asks of an access point on a li1 pin, measured with a probe cell (one li1 pin square on the
+    tracks, met1 OBS walls moved 5 nm at a time): the mcon with its L1M1_PR landing (0.29 x 0.23 um) clear of
+    all met1 by 0.14, and a met1 wire 0.14 wide from the point, reaching 0.49 um east, west, north or south,
+    clear of other metal by 0.14 (east: a wall 0.63 um from the point passes, 0.625 fails; north the same; a
+    bar 0.14 beside the wire passes, 0.12 fails).  One free direction is enough; with all four walled in, the
+    pin has none.  The generator keeps that for every pin (`rules::template::ACCESS_ESCAPE`, the routing model
+    and `check::pin_access`).
+  - OpenROAD pitfalls: a design with top-level ports crashes `pin_access` until they are placed (the check has
+    none); `Design.evalTclString` does not raise DRT-0073 (the script reads the Tcl `catch` result); the nested
+    vectors of `dbMPin.getPinAccess` are not wrapped for Python or Tcl (counts come from `dbBlock.getAccessPoints`).
 - **sim.py**: see the bench convention below.
 - **damage.py / `damage.ok`**:
   - spacing fault: li1 grown to 0.10 µm from another shape. It must be reported as `li.3`/`met1.2` by Magic (in C_tap) and as `li.3`/`m1.2` by the KLayout deck. Exit 1, not an error.
