@@ -1,0 +1,100 @@
+# Using Rebank cells in an OpenROAD-flow-scripts block
+
+How a designer puts Rebank cells into a block taken through OpenROAD-flow-scripts (`$FLOW_HOME`, platform
+`sky130hd`).  Each recipe below is run by the block test of `block/` (the routed register file); the notes in
+`/work/shared/notes/block-flow.md` say why each piece is there.
+
+## 1. Build the library
+
+```sh
+make            # the generator, then every cell: build/gds/C.gds (not committed), lef/C.lef, cdl/C.cdl
+```
+
+What a block reads:
+
+| view | file | what for |
+|---|---|---|
+| LEF | `lef/rebank_*.lef` | placement and routing: every li1 and met1 shape of a cell is in a PIN or OBS, and every signal pin has an access point for the detailed router (both checked for every cell) |
+| Liberty | `lib/rebank__<corner>.lib` | synthesis, STA, the resizer (one file per corner, the kit's units and templates) |
+| GDS | `build/gds/rebank_*.gds` | the merged GDS |
+| CDL | `cdl/rebank_*.cdl` | LVS: sizes resolved, read by netgen as it is (the kit's `cdl/` view) |
+| Verilog | `cells/*/rebank_*.v` | simulation (Icarus, with `USE_POWER_PINS` for a power-aware netlist) |
+
+## 2. config.mk
+
+```make
+export PLATFORM    = sky130hd
+REBANK            ?= /path/to/rebank
+export ADDITIONAL_LEFS = $(wildcard $(REBANK)/lef/rebank_*.lef)
+export ADDITIONAL_LIBS = $(REBANK)/lib/rebank__tt_027C_1v80.lib
+export ADDITIONAL_GDS  = $(wildcard $(REBANK)/build/gds/rebank_*.gds)
+```
+
+- `ADDITIONAL_GDS` is required: without it the merge stops with `LEF Cell 'rebank_...' has no matching GDS/OAS cell`.
+- **What synthesis may pick.**  Every pulse-family cell (`dpgen`, `plat`, `detff`) is `dont_use : true` in the
+  Liberty, and Yosys honours it in `dfflibmap` and `abc`: a plain RTL flop or latch never becomes a Rebank cell
+  (`flow/yosys_map.py` tests it).  The pulse cells go into a block only by hand instantiation.  The inverters
+  (`rebank_inv_1/_2`) stay usable; to keep synthesis and the resizer to the kit's cells altogether, add
+  `export DONT_USE_CELLS += rebank_inv_1 rebank_inv_2`.
+- **Corners.**  `lib/` holds tt 27 C 1.80 V, ss 125 C 1.60 V, ss -40 C, ff -40 C 1.95 V, fs and sf.  A
+  two-corner flow takes `SLOW_LIB_FILES`/`FAST_LIB_FILES` with the ss_125C and ff_n40C files beside the kit's.
+
+## 3. Keep the hand-instantiated cells as they are
+
+The resizer would otherwise size, buffer or remove the generators and latches.  Set `dont_touch` on them before
+floorplan and lift it around the two steps that must rewire them:
+
+```make
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl   # set_dont_touch
+export PRE_PDN_TCL       = $(DESIGN_DIR)/pre_pdn.tcl         # unset_dont_touch: global_connect skips dont_touch
+export POST_PDN_TCL      = $(DESIGN_DIR)/post_pdn.tcl        # set_dont_touch   instances (ODB-0383, no power pins)
+export PRE_CTS_TCL       = $(DESIGN_DIR)/pre_cts.tcl         # unset_dont_touch: CTS rewires the clock sinks
+export POST_CTS_TCL      = $(DESIGN_DIR)/post_cts.tcl        # set_dont_touch; global_connect
+```
+
+each hook selecting the cells by master, e.g.
+
+```tcl
+set rebank [get_cells -hierarchical -filter "ref_name =~ rebank_*"]
+set_dont_touch $rebank
+```
+
+- Grep the floorplan and PDN logs for `ODB-0383`: a dont_touch instance is skipped by `global_connect`, its
+  VPWR/VGND/VPB/VNB stay unconnected in the database, and the power-aware netlist LVS reads then fails with
+  "Top level cell failed pin matching".
+- Run `global_connect` again in `POST_CTS_TCL`: the clock buffers CTS inserts must get their supply pins.
+
+## 4. Clock tree: the generators' CLK, never their pulses
+
+A generator (`rebank_dpgen_*`) turns each CLK edge, rising and falling, into a pulse on P (and its complement on
+PB) that opens the latches it drives.  Its CLK is a clock sink; P and PB are pulse nets that CTS must not buffer
+(a buffer stage changes the pulse width, which `flow/pulse.py` proved only for the cell's own rated load).  Give
+CTS the clock root only:
+
+```make
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+```
+
+(`CTS_ARGS` replaces ORFS's whole argument list, so its defaults are repeated; `clk` is the block's clock net.)
+
+## 5. Loads and placement of the pulse family
+
+| generator | rated load (flow/pulse.py, every corner -40 C .. 125 C) | P max load in the Liberty |
+|---|---|---|
+| `rebank_dpgen_1` | 2 `rebank_plat_1` on P/PB plus 2 fF of wire on each | 10 fF (PB 5 fF) |
+| `rebank_dpgen_2` | 4 latches (`plat_1` or `plat_2`) plus 4 fF of wire on each | 20 fF (PB 10 fF) |
+
+- Never load a generator beyond its rating: use more generators (one per two or four latches) rather than a
+  buffer on P.  PB drives only the latches' PB pins.
+- Place each generator beside the latches it drives, so that the P/PB wire stays within the rated few fF: the
+  tech LEF's met1 figures (area and both edges, no coupling) give 0.085 fF/um, so 2 fF is some 20 um of wire.
+  Instantiate each generator and its latches in one Verilog module, and keep them together in the placement
+  (the block test says how it does it).
+- `rebank_detff_*` holds its own generator and latch: a flop of its own, with no pulse net outside the cell.
+
+## 6. Sign-off of the merged GDS
+
+As in `/work/shared/notes/block-flow.md` section 4: Magic `drc(full)` and the kit's KLayout deck
+(`-rd feol=1 -rd beol=1 -rd offgrid=1`) on `6_final.gds`, Magic extraction, and netgen LVS against a power-aware
+netlist (`write_verilog -include_pwr_gnd` from `6_final.odb`) with the kit's spice netlist and `cdl/rebank_*.cdl`
+read as schematics.  ORFS's own `make lvs` cannot read the cells' CDL; use Magic and netgen.
