@@ -42,10 +42,10 @@ larger cells (dpgen_2: about 40 minutes), so each cell's spec fixes the width th
 `make` builds that width directly; `--set KEY=VALUE` overrides a spec parameter (e.g. `delay_l`, `sites`).
 `place_groups = A B / C D` keeps groups of devices left to right in both rows (a cell built from two known stages).
 
-A composite cell (`compose = rebank_plat_1:L rebank_dpgen_1` in rebank_detff_1's spec; `compose.rs`) is drawn from
+A composite cell (`compose = rebank_plat_1:L rebank_dpgen_1::mirror` in rebank_detff_1's spec; `compose.rs`) is drawn from
 its parts: each part as its own build drew it (the record `build/drawn/PART.txt` that build writes, `record.rs`,
 used only when its fingerprint of the part's CDL, spec and the generator matches; else the part is drawn again
-the same way), the parts side by side (`:mirror` flips one left to right), and the router keeps their wiring and
+the same way), the parts side by side (`:mirror` flips one left to right; `PART::mirror` without a suffix), and the router keeps their wiring and
 routes only the nets that join them (P, PB), re-routing every net within 10 grid columns of each seam (14, 18, 24
 if 10 does not route).  Its CDL is still written by hand; the generator first checks it against the parts
 device for device (each part device, named with the suffix, with the same kind, W, L and consistently mapped nets).

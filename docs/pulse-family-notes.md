@@ -246,9 +246,12 @@ within 26 sites.
 - In cells/: rebank_plat_1 (10 sites, 12.51 um2; dlxtp_1 is 12 sites), rebank_plat_2 (11), rebank_dpgen_1 (14),
   rebank_dpgen_2 (16), rebank_detff_1 (24 sites, 30.03 um2) and rebank_detff_2 (25 sites, 31.28 um2).
 - rebank_detff_1/_2 are composite cells (spec key `compose`, crates/rebank/src/compose.rs): the latch and the
-  generator, each placed and routed exactly as its own build does, side by side (detff_2's latch mirrored so its
-  P/PB face the seam); the router keeps the parts' wiring and routes P, PB and every net within 10 grid columns
-  (1.15 um) of the seam anew (detff_2 needed 14 columns; the generator opens 10, 14, 18, 24 in turn).  Both sign
+  generator, each placed and routed exactly as its own build does, side by side, each mirrored where that turns
+  its P/PB towards the seam (detff_1: the generator; detff_2: both); the router keeps the parts' wiring and routes
+  P, PB and every net within 10 grid columns (1.15 um) of the seam anew (detff_2 needed 14 columns; the
+  generator opens 10, 14, 18, 24 in turn).  Since every pin keeps a router access point (issue 10), dpgen_1
+  draws with its P/PB at its right end: unmirrored, its P/PB would have to cross the whole generator, and the
+  seam did not route even with 24 columns open.  Both sign
   off like every other cell (Magic/KLayout DRC, LVS against the hand-written 24/26-device CDL, tt/ss sims,
   damage), and the generator checks the CDL against the parts device for device before it draws.
   Keeping the parts' routing is what makes this tractable: the whole 24-device cell as one routing model
