@@ -1,6 +1,6 @@
 # Rebank inverters next to the kit's inv_1 and inv_2
 
-Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations (4 cells x tt and ss) finished within 5 s of each other, 2026-12-16 18:21 UTC; generator and flow at commit `57a4aa0`.
+Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations (4 cells x tt and ss) finished within 23 s of each other, 2026-12-17 03:29 UTC; generator and flow at commit `aae46ea`.
 
 - Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the **combined** set; here `$PDK_ROOT` = `/opt/pdk`), ngspice, `.spiceinit` from `libs.tech/combined/spinit`.
 - Corners: `tt` = section tt, 27 C, 1.8 V; `ss` = section ss, 125 C, 1.6 V.
@@ -13,9 +13,9 @@ Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight 
 
 | cell | sites | width (um) | area (um2) | transistors | solver time (s) | area ratio |
 |---|---|---|---|---|---|---|
-| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 1.32 | 1.00 |
+| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 1.12 | 1.00 |
 | sky130_fd_sc_hd__inv_1 | 3 | 1.380 | 3.7536 | 2 | - (kit) |  |
-| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 1.51 | 1.33 |
+| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 4.55 | 1.33 |
 | sky130_fd_sc_hd__inv_2 | 3 | 1.380 | 3.7536 | 4 | - (kit) |  |
 
 Width, area, transistors and solver time of our cells come from `build/stats/<cell>.txt` (written by `rebank build`); the kit's size is its LEF `SIZE`, its transistor count the devices Magic extracted.
@@ -24,20 +24,20 @@ Width, area, transistors and solver time of our cells come from `build/stats/<ce
 
 | metric | rebank_inv_1 | sky130_fd_sc_hd__inv_1 | ratio | rebank_inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|---|---|---|
-| delay A->Y, Y falling (ps) | 43.3 | 43.6 | 0.99 | 32.6 | 32.6 | 1.00 |
-| delay A->Y, Y rising (ps) | 75.8 | 76.5 | 0.99 | 54.4 | 54.5 | 1.00 |
-| output slew 20-80 %, falling (ps) | 29.4 | 29.7 | 0.99 | 20.4 | 20.4 | 1.00 |
-| output slew 20-80 %, rising (ps) | 66.4 | 67.3 | 0.99 | 37.2 | 37.4 | 1.00 |
-| input capacitance A (fF) | 2.41 | 2.42 | 0.99 | 5.13 | 4.70 | 1.09 |
+| delay A->Y, Y falling (ps) | 43.3 | 43.6 | 0.99 | 32.5 | 32.6 | 1.00 |
+| delay A->Y, Y rising (ps) | 75.8 | 76.5 | 0.99 | 54.3 | 54.5 | 1.00 |
+| output slew 20-80 %, falling (ps) | 29.4 | 29.7 | 0.99 | 20.3 | 20.4 | 1.00 |
+| output slew 20-80 %, rising (ps) | 66.4 | 67.3 | 0.99 | 37.0 | 37.4 | 0.99 |
+| input capacitance A (fF) | 2.41 | 2.42 | 0.99 | 5.15 | 4.70 | 1.09 |
 
 ## ss: 125 C, 1.6 V
 
 | metric | rebank_inv_1 | sky130_fd_sc_hd__inv_1 | ratio | rebank_inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|---|---|---|
-| delay A->Y, Y falling (ps) | 59.5 | 60.0 | 0.99 | 44.6 | 44.5 | 1.00 |
-| delay A->Y, Y rising (ps) | 95.9 | 96.8 | 0.99 | 67.0 | 67.0 | 1.00 |
-| output slew 20-80 %, falling (ps) | 43.4 | 43.9 | 0.99 | 25.6 | 25.7 | 1.00 |
-| output slew 20-80 %, rising (ps) | 89.1 | 90.3 | 0.99 | 49.3 | 49.5 | 1.00 |
-| input capacitance A (fF) | 2.38 | 2.40 | 0.99 | 5.07 | 4.64 | 1.09 |
+| delay A->Y, Y falling (ps) | 59.5 | 60.0 | 0.99 | 44.5 | 44.5 | 1.00 |
+| delay A->Y, Y rising (ps) | 95.9 | 96.8 | 0.99 | 66.8 | 67.0 | 1.00 |
+| output slew 20-80 %, falling (ps) | 43.4 | 43.9 | 0.99 | 25.6 | 25.7 | 0.99 |
+| output slew 20-80 %, rising (ps) | 89.1 | 90.3 | 0.99 | 49.1 | 49.5 | 0.99 |
+| input capacitance A (fF) | 2.38 | 2.40 | 0.99 | 5.09 | 4.64 | 1.10 |
 
 Source: `build/sim/<cell>/<corner>/result.txt` (worst case over the edges of each arc), from `make reports/inv.md`.

@@ -56,8 +56,8 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.47 / 18.34 | 14.13 / 18.45 | 14.61 / 18.34 | 13.20 / 17.35 | 14.31 / 18.52 | 14.52 / 18.20 |
-| D | input (data) | 1.56 / 1.55 | 1.64 / 1.65 | 1.47 / 1.47 | 1.60 / 1.62 | 1.56 / 1.55 | 1.56 / 1.55 |
+| CLK | input (clock) | 14.34 / 17.62 | 14.08 / 17.70 | 14.47 / 17.60 | 13.13 / 16.51 | 14.25 / 17.86 | 14.38 / 17.43 |
+| D | input (data) | 1.67 / 1.69 | 1.76 / 1.77 | 1.59 / 1.61 | 1.73 / 1.74 | 1.67 / 1.68 | 1.68 / 1.68 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -72,47 +72,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | fall CLK -> Q (non unate) | 5 | 428.2 | 398.5 | 73.1 | 40.5 | 89.97 | 92.91 |
-| tt | fall CLK -> Q (non unate) | 160 | 1570.0 | 905.5 | 1695.0 | 688.4 | 341.70 | -157.50 |
-| tt | rise CLK -> Q (non unate) | 5 | 304.8 | 275.2 | 73.1 | 40.5 | 89.97 | 92.91 |
-| tt | rise CLK -> Q (non unate) | 160 | 1446.0 | 781.5 | 1695.0 | 688.3 | 341.70 | -157.50 |
-| ss | fall CLK -> Q (non unate) | 5 | 631.8 | 587.0 | 99.5 | 61.9 | 72.19 | 74.57 |
-| ss | fall CLK -> Q (non unate) | 160 | 2146.0 | 1377.0 | 2238.0 | 1094.0 | 271.30 | -123.20 |
-| ss | rise CLK -> Q (non unate) | 5 | 473.0 | 428.5 | 99.6 | 61.9 | 72.19 | 74.57 |
-| ss | rise CLK -> Q (non unate) | 160 | 1987.0 | 1218.0 | 2238.0 | 1094.0 | 271.30 | -123.20 |
-| ff | fall CLK -> Q (non unate) | 5 | 330.9 | 308.0 | 64.0 | 31.2 | 103.52 | 106.90 |
-| ff | fall CLK -> Q (non unate) | 160 | 1358.0 | 667.6 | 1523.0 | 484.7 | 399.40 | -187.00 |
-| ff | rise CLK -> Q (non unate) | 5 | 228.4 | 205.6 | 64.0 | 31.2 | 103.52 | 106.90 |
-| ff | rise CLK -> Q (non unate) | 160 | 1256.0 | 565.4 | 1523.0 | 484.9 | 399.40 | -187.00 |
-| ssn40 | fall CLK -> Q (non unate) | 5 | 752.3 | 692.6 | 132.4 | 54.9 | 69.23 | 71.28 |
-| ssn40 | fall CLK -> Q (non unate) | 160 | 2926.0 | 1329.0 | 3082.0 | 851.9 | 268.20 | -126.70 |
-| ssn40 | rise CLK -> Q (non unate) | 5 | 533.0 | 473.1 | 132.4 | 54.9 | 69.23 | 71.28 |
-| ssn40 | rise CLK -> Q (non unate) | 160 | 2707.0 | 1109.0 | 3082.0 | 851.5 | 268.20 | -126.70 |
-| fs | fall CLK -> Q (non unate) | 5 | 409.5 | 382.8 | 62.9 | 42.2 | 91.73 | 94.00 |
-| fs | fall CLK -> Q (non unate) | 160 | 1361.0 | 947.9 | 1428.0 | 772.1 | 343.60 | -156.30 |
-| fs | rise CLK -> Q (non unate) | 5 | 308.2 | 281.7 | 62.8 | 42.2 | 91.73 | 94.00 |
-| fs | rise CLK -> Q (non unate) | 160 | 1259.0 | 847.3 | 1428.0 | 772.2 | 343.60 | -156.30 |
-| sf | fall CLK -> Q (non unate) | 5 | 456.2 | 423.1 | 86.1 | 40.1 | 88.08 | 91.75 |
-| sf | fall CLK -> Q (non unate) | 160 | 1831.0 | 883.9 | 2023.0 | 620.2 | 339.40 | -158.80 |
-| sf | rise CLK -> Q (non unate) | 5 | 308.4 | 275.6 | 86.0 | 40.1 | 88.08 | 91.75 |
-| sf | rise CLK -> Q (non unate) | 160 | 1683.0 | 736.2 | 2023.0 | 620.3 | 339.40 | -158.80 |
+| tt | fall CLK -> Q (non unate) | 5 | 413.1 | 389.0 | 72.4 | 39.4 | 81.76 | 86.39 |
+| tt | fall CLK -> Q (non unate) | 160 | 1553.0 | 894.4 | 1694.0 | 688.0 | 332.90 | -164.40 |
+| tt | rise CLK -> Q (non unate) | 5 | 294.4 | 270.1 | 72.3 | 39.4 | 81.76 | 86.39 |
+| tt | rise CLK -> Q (non unate) | 160 | 1434.0 | 775.5 | 1694.0 | 688.0 | 332.90 | -164.40 |
+| ss | fall CLK -> Q (non unate) | 5 | 607.8 | 573.8 | 98.4 | 60.4 | 65.43 | 69.04 |
+| ss | fall CLK -> Q (non unate) | 160 | 2120.0 | 1360.0 | 2237.0 | 1092.0 | 264.00 | -129.00 |
+| ss | rise CLK -> Q (non unate) | 5 | 456.5 | 422.4 | 98.2 | 60.4 | 65.43 | 69.04 |
+| ss | rise CLK -> Q (non unate) | 160 | 1969.0 | 1209.0 | 2237.0 | 1093.0 | 264.00 | -129.00 |
+| ff | fall CLK -> Q (non unate) | 5 | 319.3 | 299.8 | 63.2 | 30.1 | 93.88 | 99.16 |
+| ff | fall CLK -> Q (non unate) | 160 | 1345.0 | 658.8 | 1523.0 | 484.5 | 389.00 | -195.20 |
+| ff | rise CLK -> Q (non unate) | 5 | 220.2 | 200.7 | 63.2 | 30.1 | 93.88 | 99.16 |
+| ff | rise CLK -> Q (non unate) | 160 | 1246.0 | 559.7 | 1523.0 | 484.4 | 389.00 | -195.20 |
+| ssn40 | fall CLK -> Q (non unate) | 5 | 720.8 | 666.2 | 130.8 | 53.0 | 62.74 | 66.09 |
+| ssn40 | fall CLK -> Q (non unate) | 160 | 2892.0 | 1301.0 | 3081.0 | 849.3 | 261.20 | -132.20 |
+| ssn40 | rise CLK -> Q (non unate) | 5 | 516.1 | 460.7 | 130.9 | 53.0 | 62.74 | 66.09 |
+| ssn40 | rise CLK -> Q (non unate) | 160 | 2687.0 | 1095.0 | 3080.0 | 850.4 | 261.20 | -132.20 |
+| fs | fall CLK -> Q (non unate) | 5 | 394.5 | 374.6 | 62.0 | 41.2 | 83.46 | 87.29 |
+| fs | fall CLK -> Q (non unate) | 160 | 1344.0 | 939.4 | 1428.0 | 771.6 | 334.70 | -163.40 |
+| fs | rise CLK -> Q (non unate) | 5 | 297.4 | 277.4 | 62.1 | 41.2 | 83.46 | 87.29 |
+| fs | rise CLK -> Q (non unate) | 160 | 1247.0 | 842.3 | 1428.0 | 771.4 | 334.70 | -163.40 |
+| sf | fall CLK -> Q (non unate) | 5 | 440.3 | 412.4 | 85.2 | 38.8 | 79.97 | 85.15 |
+| sf | fall CLK -> Q (non unate) | 160 | 1813.0 | 871.0 | 2022.0 | 619.8 | 330.70 | -165.60 |
+| sf | rise CLK -> Q (non unate) | 5 | 297.3 | 269.3 | 85.2 | 38.8 | 79.97 | 85.15 |
+| sf | rise CLK -> Q (non unate) | 160 | 1670.0 | 728.2 | 2022.0 | 619.4 | 330.70 | -165.60 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | CLK | 46.37 | 102.90 |
-| tt | D | -2.53 | 3.36 |
-| ss | CLK | 36.87 | 82.71 |
-| ss | D | -2.09 | 2.77 |
-| ff | CLK | 52.74 | 119.10 |
-| ff | D | -2.76 | 3.70 |
-| ssn40 | CLK | 36.52 | 78.73 |
-| ssn40 | D | -2.06 | 2.65 |
-| fs | CLK | 46.45 | 104.60 |
-| fs | D | -2.40 | 3.13 |
-| sf | CLK | 45.95 | 101.70 |
-| sf | D | -2.58 | 3.51 |
+| tt | CLK | 40.75 | 95.23 |
+| tt | D | -2.54 | 3.97 |
+| ss | CLK | 31.94 | 76.66 |
+| ss | D | -2.13 | 3.21 |
+| ff | CLK | 46.29 | 110.20 |
+| ff | D | -3.04 | 4.58 |
+| ssn40 | CLK | 32.24 | 72.86 |
+| ssn40 | D | -2.12 | 3.17 |
+| fs | CLK | 40.87 | 96.95 |
+| fs | D | -2.44 | 3.85 |
+| sf | CLK | 40.48 | 94.11 |
+| sf | D | -2.78 | 4.08 |
 
 ## Timing checks
 
@@ -120,40 +120,40 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 38.6 | 120.8 |
-| tt | D hold rising (CLK) | 631.0 | 557.3 |
-| tt | D hold falling (CLK) | 827.4 | 753.8 |
-| tt | D setup rising (CLK) | -170.3 | -125.5 |
-| tt | D setup falling (CLK) | -298.0 | -259.7 |
-| ss | CLK min pulse width (CLK) | 70.3 | 158.5 |
-| ss | D hold rising (CLK) | 1080.0 | 947.2 |
-| ss | D hold falling (CLK) | 1330.0 | 1198.0 |
-| ss | D setup rising (CLK) | -278.1 | -206.1 |
-| ss | D setup falling (CLK) | -439.3 | -374.1 |
-| ff | CLK min pulse width (CLK) | 25.8 | 99.4 |
-| ff | D hold rising (CLK) | 409.9 | 352.6 |
-| ff | D hold falling (CLK) | 540.9 | 500.0 |
-| ff | D setup rising (CLK) | -124.7 | -93.1 |
-| ff | D setup falling (CLK) | -231.5 | -205.0 |
-| ssn40 | CLK min pulse width (CLK) | 63.2 | 224.6 |
-| ssn40 | D hold rising (CLK) | 888.3 | 785.1 |
-| ssn40 | D hold falling (CLK) | 1670.0 | 1566.0 |
-| ssn40 | D setup rising (CLK) | -296.5 | -227.2 |
-| ssn40 | D setup falling (CLK) | -525.1 | -462.9 |
-| fs | CLK min pulse width (CLK) | 47.1 | 102.0 |
-| fs | D hold rising (CLK) | 614.6 | 532.7 |
-| fs | D hold falling (CLK) | 794.7 | 721.0 |
-| fs | D setup rising (CLK) | -177.8 | -130.8 |
-| fs | D setup falling (CLK) | -281.8 | -241.6 |
-| sf | CLK min pulse width (CLK) | 34.0 | 143.9 |
-| sf | D hold rising (CLK) | 647.3 | 573.7 |
-| sf | D hold falling (CLK) | 843.8 | 778.3 |
-| sf | D setup rising (CLK) | -168.8 | -125.4 |
-| sf | D setup falling (CLK) | -324.4 | -286.8 |
+| tt | CLK min pulse width (CLK) | 38.1 | 116.0 |
+| tt | D hold rising (CLK) | 590.0 | 524.5 |
+| tt | D hold falling (CLK) | 737.4 | 671.9 |
+| tt | D setup rising (CLK) | -156.5 | -125.6 |
+| tt | D setup falling (CLK) | -279.3 | -252.6 |
+| ss | CLK min pulse width (CLK) | 66.0 | 148.2 |
+| ss | D hold rising (CLK) | 1006.0 | 888.3 |
+| ss | D hold falling (CLK) | 1183.0 | 1080.0 |
+| ss | D setup rising (CLK) | -256.6 | -205.5 |
+| ss | D setup falling (CLK) | -408.0 | -362.0 |
+| ff | CLK min pulse width (CLK) | 25.8 | 95.8 |
+| ff | D hold rising (CLK) | 377.2 | 336.2 |
+| ff | D hold falling (CLK) | 483.6 | 442.7 |
+| ff | D setup rising (CLK) | -114.4 | -92.7 |
+| ff | D setup falling (CLK) | -218.2 | -199.2 |
+| ssn40 | CLK min pulse width (CLK) | 58.6 | 211.7 |
+| ssn40 | D hold rising (CLK) | 844.0 | 740.9 |
+| ssn40 | D hold falling (CLK) | 1507.0 | 1404.0 |
+| ssn40 | D setup rising (CLK) | -271.5 | -220.2 |
+| ssn40 | D setup falling (CLK) | -484.2 | -437.3 |
+| fs | CLK min pulse width (CLK) | 46.4 | 97.3 |
+| fs | D hold rising (CLK) | 573.7 | 500.0 |
+| fs | D hold falling (CLK) | 712.8 | 647.3 |
+| fs | D setup rising (CLK) | -164.0 | -132.4 |
+| fs | D setup falling (CLK) | -263.4 | -235.9 |
+| sf | CLK min pulse width (CLK) | 31.7 | 137.3 |
+| sf | D hold rising (CLK) | 606.4 | 540.9 |
+| sf | D hold falling (CLK) | 753.8 | 696.5 |
+| sf | D setup rising (CLK) | -154.5 | -123.9 |
+| sf | D setup falling (CLK) | -305.8 | -278.5 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.0113, ss 0.2368, ff 0.03483, ssn40 0.001647, fs 0.01191, sf 0.01902.
+Mean over the stable states (nW): tt 0.01132, ss 0.2368, ff 0.03478, ssn40 0.001669, fs 0.0119, sf 0.01898.
 
 ## Margin (pulse)
 
@@ -161,12 +161,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 417.9 | 104.5 | 313.4 | 4.00 |
-| ss | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 485.2 | 121.3 | 363.9 | 4.00 |
-| ff | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 356.2 | 89.1 | 267.1 | 4.00 |
-| sf | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 425.1 | 106.3 | 318.8 | 4.00 |
-| fs | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 403.1 | 100.8 | 302.3 | 4.00 |
-| ff | its parts rebank_dpgen_1 + rebank_plat_1; lowest ratio: -40 C 1.60 V, light load: 1 x rebank_plat_1, CLK fall edge, CLK slew 50 ps | 866.2 | 216.5 | 649.7 | 4.00 |
+| tt | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 401.9 | 100.5 | 301.4 | 4.00 |
+| ss | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 469 | 117.2 | 351.8 | 4.00 |
+| ff | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK fall edge, CLK slew 50 ps | 340.4 | 85.1 | 255.3 | 4.00 |
+| sf | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK fall edge, CLK slew 50 ps | 402.3 | 100.6 | 301.7 | 4.00 |
+| fs | its parts rebank_dpgen_1 + rebank_plat_1; -40 C 1.95 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 50 ps | 392.2 | 98 | 294.2 | 4.00 |
+| fs | its parts rebank_dpgen_1 + rebank_plat_1; lowest ratio: -40 C 1.60 V, light load: 1 x rebank_plat_1, CLK rise edge, CLK slew 200 ps | 580.5 | 217.7 | 362.8 | 2.67 |
 
 ## Against sky130_fd_sc_hd__dfxtp_1
 
@@ -176,9 +176,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_detff_1 | 24 | 30.03 | 24 | 16.41 | 428.2 | 73.1 | 182.88 | 0.0113 |
+| tt | rebank_detff_1 | 24 | 30.03 | 24 | 15.98 | 413.1 | 72.4 | 168.15 | 0.01132 |
 | tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 78.69 | 0.01541 |
-| ss | rebank_detff_1 | 24 | 30.03 | 24 | 16.29 | 631.8 | 99.6 | 146.76 | 0.2368 |
+| ss | rebank_detff_1 | 24 | 30.03 | 24 | 15.89 | 607.8 | 98.4 | 134.47 | 0.2368 |
 | ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 63.07 | 0.1493 |
 
 ## Notes

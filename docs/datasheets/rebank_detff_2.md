@@ -56,8 +56,8 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.44 / 18.35 | 14.20 / 18.47 | 14.60 / 18.33 | 13.19 / 17.31 | 14.29 / 18.51 | 14.57 / 18.18 |
-| D | input (data) | 1.90 / 1.91 | 1.99 / 2.00 | 1.82 / 1.84 | 1.95 / 1.97 | 1.91 / 1.91 | 1.90 / 1.90 |
+| CLK | input (clock) | 14.31 / 17.64 | 14.11 / 17.73 | 14.48 / 17.57 | 13.10 / 16.51 | 14.23 / 17.82 | 14.43 / 17.41 |
+| D | input (data) | 2.12 / 2.13 | 2.22 / 2.22 | 2.04 / 2.04 | 2.18 / 2.19 | 2.12 / 2.13 | 2.10 / 2.12 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -72,47 +72,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | fall CLK -> Q (non unate) | 5 | 409.4 | 400.0 | 42.8 | 32.1 | 95.22 | 96.02 |
-| tt | fall CLK -> Q (non unate) | 320 | 1571.0 | 924.5 | 1689.0 | 687.4 | 607.50 | -412.70 |
-| tt | rise CLK -> Q (non unate) | 5 | 286.3 | 276.7 | 42.8 | 32.1 | 95.22 | 96.02 |
-| tt | rise CLK -> Q (non unate) | 320 | 1447.0 | 801.1 | 1689.0 | 687.4 | 607.50 | -412.70 |
-| ss | fall CLK -> Q (non unate) | 5 | 606.6 | 586.0 | 60.1 | 46.9 | 76.44 | 76.91 |
-| ss | fall CLK -> Q (non unate) | 320 | 2148.0 | 1401.0 | 2231.0 | 1092.0 | 481.00 | -324.80 |
-| ss | rise CLK -> Q (non unate) | 5 | 448.3 | 427.5 | 60.1 | 46.9 | 76.44 | 76.91 |
-| ss | rise CLK -> Q (non unate) | 320 | 1990.0 | 1242.0 | 2231.0 | 1091.0 | 481.00 | -324.80 |
-| ff | fall CLK -> Q (non unate) | 5 | 313.8 | 311.0 | 36.5 | 26.3 | 109.64 | 110.47 |
-| ff | fall CLK -> Q (non unate) | 320 | 1358.0 | 685.6 | 1518.0 | 484.5 | 710.90 | -486.50 |
-| ff | rise CLK -> Q (non unate) | 5 | 211.6 | 208.7 | 36.5 | 26.3 | 109.64 | 110.47 |
-| ff | rise CLK -> Q (non unate) | 320 | 1256.0 | 583.4 | 1518.0 | 484.6 | 710.90 | -486.50 |
-| ssn40 | fall CLK -> Q (non unate) | 5 | 711.1 | 703.0 | 74.7 | 45.6 | 73.32 | 73.67 |
-| ssn40 | fall CLK -> Q (non unate) | 320 | 2921.0 | 1365.0 | 3072.0 | 850.4 | 477.70 | -328.50 |
-| ssn40 | rise CLK -> Q (non unate) | 5 | 491.9 | 483.1 | 74.7 | 45.6 | 73.32 | 73.67 |
-| ssn40 | rise CLK -> Q (non unate) | 320 | 2702.0 | 1144.0 | 3071.0 | 850.9 | 477.70 | -328.50 |
-| fs | fall CLK -> Q (non unate) | 5 | 394.6 | 381.6 | 38.3 | 31.7 | 97.36 | 96.91 |
-| fs | fall CLK -> Q (non unate) | 320 | 1362.0 | 964.3 | 1423.0 | 771.0 | 609.30 | -411.50 |
-| fs | rise CLK -> Q (non unate) | 5 | 293.6 | 280.5 | 38.3 | 31.8 | 97.36 | 96.91 |
-| fs | rise CLK -> Q (non unate) | 320 | 1261.0 | 863.5 | 1424.0 | 770.8 | 609.30 | -411.50 |
-| sf | fall CLK -> Q (non unate) | 5 | 432.8 | 426.6 | 49.1 | 33.6 | 93.18 | 94.96 |
-| sf | fall CLK -> Q (non unate) | 320 | 1831.0 | 906.7 | 2016.0 | 619.5 | 605.60 | -413.80 |
-| sf | rise CLK -> Q (non unate) | 5 | 285.3 | 279.1 | 49.1 | 33.6 | 93.18 | 94.96 |
-| sf | rise CLK -> Q (non unate) | 320 | 1683.0 | 758.9 | 2016.0 | 619.7 | 605.60 | -413.80 |
+| tt | fall CLK -> Q (non unate) | 5 | 394.4 | 388.6 | 42.2 | 32.3 | 89.11 | 91.54 |
+| tt | fall CLK -> Q (non unate) | 320 | 1556.0 | 914.4 | 1688.0 | 686.6 | 601.20 | -417.00 |
+| tt | rise CLK -> Q (non unate) | 5 | 275.5 | 269.7 | 42.3 | 32.4 | 89.11 | 91.54 |
+| tt | rise CLK -> Q (non unate) | 320 | 1437.0 | 795.5 | 1688.0 | 686.7 | 601.20 | -417.00 |
+| ss | fall CLK -> Q (non unate) | 5 | 583.8 | 568.4 | 59.4 | 47.2 | 71.34 | 73.09 |
+| ss | fall CLK -> Q (non unate) | 320 | 2126.0 | 1384.0 | 2230.0 | 1090.0 | 475.80 | -328.70 |
+| ss | rise CLK -> Q (non unate) | 5 | 432.4 | 416.8 | 59.5 | 47.2 | 71.34 | 73.09 |
+| ss | rise CLK -> Q (non unate) | 320 | 1974.0 | 1232.0 | 2230.0 | 1091.0 | 475.80 | -328.70 |
+| ff | fall CLK -> Q (non unate) | 5 | 301.6 | 302.2 | 36.0 | 26.6 | 102.54 | 105.41 |
+| ff | fall CLK -> Q (non unate) | 320 | 1346.0 | 678.2 | 1518.0 | 484.2 | 703.80 | -491.70 |
+| ff | rise CLK -> Q (non unate) | 5 | 202.4 | 203.0 | 36.0 | 26.6 | 102.54 | 105.41 |
+| ff | rise CLK -> Q (non unate) | 320 | 1247.0 | 579.0 | 1517.0 | 484.0 | 703.80 | -491.70 |
+| ssn40 | fall CLK -> Q (non unate) | 5 | 675.3 | 675.2 | 73.3 | 46.1 | 68.33 | 70.01 |
+| ssn40 | fall CLK -> Q (non unate) | 320 | 2885.0 | 1339.0 | 3070.0 | 849.1 | 472.70 | -332.20 |
+| ssn40 | rise CLK -> Q (non unate) | 5 | 470.1 | 469.7 | 73.3 | 46.1 | 68.33 | 70.01 |
+| ssn40 | rise CLK -> Q (non unate) | 320 | 2680.0 | 1132.0 | 3070.0 | 850.1 | 472.70 | -332.20 |
+| fs | fall CLK -> Q (non unate) | 5 | 380.4 | 370.6 | 37.8 | 31.9 | 91.05 | 92.38 |
+| fs | fall CLK -> Q (non unate) | 320 | 1349.0 | 954.5 | 1423.0 | 769.9 | 603.00 | -416.00 |
+| fs | rise CLK -> Q (non unate) | 5 | 283.3 | 273.4 | 37.9 | 31.9 | 91.05 | 92.38 |
+| fs | rise CLK -> Q (non unate) | 320 | 1252.0 | 857.4 | 1423.0 | 770.2 | 603.00 | -416.00 |
+| sf | fall CLK -> Q (non unate) | 5 | 416.3 | 414.9 | 48.4 | 34.0 | 87.05 | 90.59 |
+| sf | fall CLK -> Q (non unate) | 320 | 1814.0 | 895.9 | 2015.0 | 619.1 | 599.40 | -418.30 |
+| sf | rise CLK -> Q (non unate) | 5 | 273.3 | 271.8 | 48.4 | 34.0 | 87.05 | 90.59 |
+| sf | rise CLK -> Q (non unate) | 320 | 1671.0 | 753.0 | 2016.0 | 619.2 | 599.40 | -418.30 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | CLK | 46.40 | 102.90 |
-| tt | D | -2.81 | 3.76 |
-| ss | CLK | 36.85 | 82.46 |
-| ss | D | -2.24 | 3.18 |
-| ff | CLK | 53.04 | 118.80 |
-| ff | D | -3.18 | 4.35 |
-| ssn40 | CLK | 36.72 | 78.74 |
-| ssn40 | D | -2.29 | 3.16 |
-| fs | CLK | 46.65 | 104.20 |
-| fs | D | -2.64 | 3.72 |
-| sf | CLK | 46.10 | 101.40 |
-| sf | D | -2.93 | 3.98 |
+| tt | CLK | 41.52 | 96.02 |
+| tt | D | -3.49 | 4.61 |
+| ss | CLK | 32.35 | 77.19 |
+| ss | D | -2.97 | 3.81 |
+| ff | CLK | 47.45 | 110.80 |
+| ff | D | -3.91 | 5.24 |
+| ssn40 | CLK | 32.88 | 73.31 |
+| ssn40 | D | -2.80 | 3.84 |
+| fs | CLK | 41.55 | 97.70 |
+| fs | D | -3.38 | 4.58 |
+| sf | CLK | 41.04 | 95.24 |
+| sf | D | -3.50 | 4.82 |
 
 ## Timing checks
 
@@ -120,40 +120,40 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 38.8 | 120.6 |
-| tt | D hold rising (CLK) | 631.0 | 557.3 |
-| tt | D hold falling (CLK) | 819.3 | 745.6 |
-| tt | D setup rising (CLK) | -171.4 | -128.8 |
-| tt | D setup falling (CLK) | -299.0 | -263.3 |
-| ss | CLK min pulse width (CLK) | 70.6 | 158.2 |
-| ss | D hold rising (CLK) | 1080.0 | 947.2 |
-| ss | D hold falling (CLK) | 1316.0 | 1183.0 |
-| ss | D setup rising (CLK) | -280.1 | -209.5 |
-| ss | D setup falling (CLK) | -440.0 | -378.9 |
-| ff | CLK min pulse width (CLK) | 25.8 | 99.1 |
-| ff | D hold rising (CLK) | 409.9 | 352.6 |
-| ff | D hold falling (CLK) | 540.9 | 491.8 |
-| ff | D setup rising (CLK) | -125.9 | -95.8 |
-| ff | D setup falling (CLK) | -232.7 | -207.6 |
-| ssn40 | CLK min pulse width (CLK) | 63.5 | 223.9 |
-| ssn40 | D hold rising (CLK) | 903.0 | 785.1 |
-| ssn40 | D hold falling (CLK) | 1655.0 | 1552.0 |
-| ssn40 | D setup rising (CLK) | -300.0 | -234.5 |
-| ssn40 | D setup falling (CLK) | -527.8 | -469.7 |
-| fs | CLK min pulse width (CLK) | 47.3 | 101.8 |
-| fs | D hold rising (CLK) | 614.6 | 532.7 |
-| fs | D hold falling (CLK) | 794.7 | 712.8 |
-| fs | D setup rising (CLK) | -178.8 | -133.7 |
-| fs | D setup falling (CLK) | -282.8 | -244.4 |
-| sf | CLK min pulse width (CLK) | 34.0 | 143.5 |
-| sf | D hold rising (CLK) | 647.3 | 573.7 |
-| sf | D hold falling (CLK) | 835.6 | 770.1 |
-| sf | D setup rising (CLK) | -170.6 | -128.5 |
-| sf | D setup falling (CLK) | -325.6 | -290.9 |
+| tt | CLK min pulse width (CLK) | 38.1 | 115.9 |
+| tt | D hold rising (CLK) | 598.2 | 516.3 |
+| tt | D hold falling (CLK) | 745.6 | 671.9 |
+| tt | D setup rising (CLK) | -158.4 | -122.4 |
+| tt | D setup falling (CLK) | -281.5 | -250.6 |
+| ss | CLK min pulse width (CLK) | 66.0 | 148.2 |
+| ss | D hold rising (CLK) | 1006.0 | 888.3 |
+| ss | D hold falling (CLK) | 1198.0 | 1065.0 |
+| ss | D setup rising (CLK) | -259.8 | -199.9 |
+| ss | D setup falling (CLK) | -411.1 | -357.2 |
+| ff | CLK min pulse width (CLK) | 25.8 | 95.8 |
+| ff | D hold rising (CLK) | 385.4 | 336.2 |
+| ff | D hold falling (CLK) | 491.8 | 442.7 |
+| ff | D setup rising (CLK) | -115.6 | -90.8 |
+| ff | D setup falling (CLK) | -219.8 | -198.1 |
+| ssn40 | CLK min pulse width (CLK) | 58.6 | 211.8 |
+| ssn40 | D hold rising (CLK) | 858.8 | 755.6 |
+| ssn40 | D hold falling (CLK) | 1507.0 | 1404.0 |
+| ssn40 | D setup rising (CLK) | -273.9 | -216.8 |
+| ssn40 | D setup falling (CLK) | -486.5 | -435.6 |
+| fs | CLK min pulse width (CLK) | 46.4 | 97.3 |
+| fs | D hold rising (CLK) | 581.8 | 500.0 |
+| fs | D hold falling (CLK) | 721.0 | 647.3 |
+| fs | D setup rising (CLK) | -166.1 | -128.0 |
+| fs | D setup falling (CLK) | -265.6 | -232.1 |
+| sf | CLK min pulse width (CLK) | 31.6 | 137.3 |
+| sf | D hold rising (CLK) | 614.6 | 540.9 |
+| sf | D hold falling (CLK) | 761.9 | 696.5 |
+| sf | D setup rising (CLK) | -156.7 | -121.4 |
+| sf | D setup falling (CLK) | -307.5 | -277.1 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.01277, ss 0.2384, ff 0.03955, ssn40 0.001839, fs 0.01343, sf 0.02132.
+Mean over the stable states (nW): tt 0.01279, ss 0.2384, ff 0.0395, ssn40 0.001867, fs 0.01343, sf 0.02128.
 
 ## Margin (pulse)
 
@@ -161,12 +161,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 417.9 | 104.5 | 313.4 | 4.00 |
-| ss | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 482.7 | 120.7 | 362 | 4.00 |
-| ff | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 356.2 | 89 | 267.2 | 4.00 |
-| sf | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 425.1 | 106.3 | 318.8 | 4.00 |
-| fs | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 404.7 | 101.2 | 303.5 | 4.00 |
-| ff | its parts rebank_dpgen_1 + rebank_plat_2; lowest ratio: -40 C 1.60 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 552.3 | 138.1 | 414.2 | 4.00 |
+| tt | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 404.2 | 101 | 303.2 | 4.00 |
+| ss | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 469 | 117.2 | 351.8 | 4.00 |
+| ff | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK fall edge, CLK slew 50 ps | 340.3 | 85.1 | 255.2 | 4.00 |
+| sf | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK fall edge, CLK slew 50 ps | 402.2 | 100.5 | 301.7 | 4.00 |
+| fs | its parts rebank_dpgen_1 + rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 392.3 | 98.1 | 294.2 | 4.00 |
+| ff | its parts rebank_dpgen_1 + rebank_plat_2; lowest ratio: -40 C 1.60 V, light load: 1 x rebank_plat_2, CLK fall edge, CLK slew 50 ps | 772.2 | 193.1 | 579.1 | 4.00 |
 
 ## Against sky130_fd_sc_hd__dfxtp_1
 
@@ -176,9 +176,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_detff_2 | 25 | 31.28 | 26 | 16.40 | 409.4 | 42.8 | 191.24 | 0.01277 |
+| tt | rebank_detff_2 | 25 | 31.28 | 26 | 15.97 | 394.4 | 42.3 | 180.65 | 0.01279 |
 | tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 78.69 | 0.01541 |
-| ss | rebank_detff_2 | 25 | 31.28 | 26 | 16.33 | 606.6 | 60.1 | 153.35 | 0.2384 |
+| ss | rebank_detff_2 | 25 | 31.28 | 26 | 15.92 | 583.8 | 59.5 | 144.43 | 0.2384 |
 | ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 63.07 | 0.1493 |
 
 ## Notes

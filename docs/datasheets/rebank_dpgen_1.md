@@ -66,7 +66,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.46 / 18.36 | 14.25 / 18.43 | 14.62 / 18.36 | 13.19 / 17.26 | 14.22 / 18.59 | 14.62 / 18.23 |
+| CLK | input (clock) | 14.36 / 17.71 | 14.02 / 17.73 | 14.60 / 17.60 | 13.08 / 16.59 | 14.16 / 17.86 | 14.50 / 17.44 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -85,24 +85,24 @@ event's whole energy is on the pulse output's rise.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | CLK -> P (non unate) | 5 | 238.9 | 854.1 | 92.7 | 91.1 | 61.78 | 0.00 |
-| tt | CLK -> P (non unate) | 10 | 276.8 | 888.7 | 146.3 | 122.6 | 61.83 | 0.00 |
-| tt | CLK -> PB (non unate) | 5 | 928.9 | 266.0 | 109.9 | 50.2 | 0.00 | 0.00 |
-| ss | CLK -> P (non unate) | 5 | 330.1 | 1376.7 | 120.6 | 155.3 | 49.70 | 0.00 |
-| ss | CLK -> P (non unate) | 10 | 380.1 | 1435.0 | 192.7 | 210.3 | 49.70 | 0.00 |
-| ss | CLK -> PB (non unate) | 5 | 1482.0 | 387.7 | 155.4 | 85.0 | 0.00 | 0.00 |
-| ff | CLK -> P (non unate) | 5 | 194.1 | 568.9 | 83.6 | 65.1 | 71.02 | 0.00 |
-| ff | CLK -> P (non unate) | 10 | 228.3 | 591.0 | 130.1 | 87.2 | 70.44 | 0.00 |
-| ff | CLK -> PB (non unate) | 5 | 625.4 | 205.4 | 84.4 | 35.8 | 0.00 | 0.00 |
-| ssn40 | CLK -> P (non unate) | 5 | 416.2 | 1703.4 | 160.8 | 123.9 | 47.55 | 0.00 |
-| ssn40 | CLK -> P (non unate) | 10 | 487.5 | 1752.0 | 260.8 | 169.6 | 47.19 | 0.00 |
-| ssn40 | CLK -> PB (non unate) | 5 | 1879.0 | 451.0 | 217.1 | 70.6 | 0.00 | 0.00 |
-| fs | CLK -> P (non unate) | 5 | 215.1 | 830.2 | 76.7 | 96.0 | 62.82 | 0.00 |
-| fs | CLK -> P (non unate) | 10 | 246.4 | 868.1 | 122.7 | 133.8 | 62.84 | 0.00 |
-| fs | CLK -> PB (non unate) | 5 | 886.5 | 256.2 | 92.4 | 57.3 | 0.00 | 0.00 |
-| sf | CLK -> P (non unate) | 5 | 269.7 | 876.6 | 111.2 | 95.2 | 60.90 | 0.00 |
-| sf | CLK -> P (non unate) | 10 | 315.7 | 908.9 | 173.0 | 121.1 | 60.76 | 0.00 |
-| sf | CLK -> PB (non unate) | 5 | 973.7 | 282.4 | 133.3 | 45.7 | 0.00 | 0.00 |
+| tt | CLK -> P (non unate) | 5 | 235.5 | 788.2 | 95.4 | 92.5 | 59.78 | 0.00 |
+| tt | CLK -> P (non unate) | 10 | 273.4 | 821.5 | 148.2 | 124.2 | 59.65 | 0.00 |
+| tt | CLK -> PB (non unate) | 5 | 863.3 | 262.6 | 107.5 | 49.5 | 0.00 | 0.00 |
+| ss | CLK -> P (non unate) | 5 | 324.1 | 1272.7 | 124.0 | 158.0 | 47.76 | 0.00 |
+| ss | CLK -> P (non unate) | 10 | 374.1 | 1331.0 | 196.0 | 213.2 | 47.71 | 0.00 |
+| ss | CLK -> PB (non unate) | 5 | 1379.0 | 381.9 | 152.6 | 83.7 | 0.00 | 0.00 |
+| ff | CLK -> P (non unate) | 5 | 192.1 | 524.4 | 85.4 | 66.3 | 68.19 | 0.00 |
+| ff | CLK -> P (non unate) | 10 | 226.3 | 543.3 | 131.8 | 89.0 | 67.10 | 0.00 |
+| ff | CLK -> PB (non unate) | 5 | 581.7 | 203.3 | 82.7 | 35.4 | 0.00 | 0.00 |
+| ssn40 | CLK -> P (non unate) | 5 | 404.7 | 1559.4 | 165.7 | 126.8 | 45.69 | 0.00 |
+| ssn40 | CLK -> P (non unate) | 10 | 476.0 | 1608.0 | 265.2 | 176.1 | 44.90 | 0.00 |
+| ssn40 | CLK -> PB (non unate) | 5 | 1735.0 | 440.4 | 212.3 | 69.7 | 0.00 | 0.00 |
+| fs | CLK -> P (non unate) | 5 | 211.4 | 768.8 | 79.0 | 97.8 | 60.83 | 0.00 |
+| fs | CLK -> P (non unate) | 10 | 242.7 | 806.1 | 125.0 | 135.7 | 60.72 | 0.00 |
+| fs | CLK -> PB (non unate) | 5 | 825.3 | 252.5 | 90.6 | 56.2 | 0.00 | 0.00 |
+| sf | CLK -> P (non unate) | 5 | 267.0 | 806.2 | 113.5 | 96.0 | 58.71 | 0.00 |
+| sf | CLK -> P (non unate) | 10 | 312.9 | 835.4 | 175.1 | 122.5 | 58.31 | 0.00 |
+| sf | CLK -> PB (non unate) | 5 | 904.0 | 279.6 | 130.7 | 45.3 | 0.00 | 0.00 |
 
 ## Timing checks
 
@@ -110,16 +110,16 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 530.6 | 787.6 |
-| ss | CLK min pulse width (CLK) | 954.6 | 1259.0 |
-| ff | CLK min pulse width (CLK) | 325.0 | 515.2 |
-| ssn40 | CLK min pulse width (CLK) | 742.1 | 1629.0 |
-| fs | CLK min pulse width (CLK) | 530.6 | 756.8 |
-| sf | CLK min pulse width (CLK) | 520.3 | 803.0 |
+| tt | CLK min pulse width (CLK) | 499.7 | 720.8 |
+| ss | CLK min pulse width (CLK) | 899.2 | 1158.0 |
+| ff | CLK min pulse width (CLK) | 304.4 | 474.0 |
+| ssn40 | CLK min pulse width (CLK) | 714.4 | 1481.0 |
+| fs | CLK min pulse width (CLK) | 504.9 | 700.2 |
+| sf | CLK min pulse width (CLK) | 489.5 | 736.2 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.005396, ss 0.1315, ff 0.01569, ssn40 0.0007846, fs 0.005523, sf 0.01066.
+Mean over the stable states (nW): tt 0.005396, ss 0.1315, ff 0.01569, ssn40 0.0007849, fs 0.005521, sf 0.01066.
 
 ## Margin (pulse)
 
@@ -127,18 +127,18 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.6 | 104.4 | 313.2 | 4.00 |
-| ss | with rebank_plat_1; -40 C 1.80 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 568.8 | 213.3 | 355.5 | 2.67 |
-| ff | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.3 | 88.3 | 265 | 4.00 |
-| sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 104.2 | 312.5 | 4.00 |
-| fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 152.6 | 254.3 | 2.67 |
-| fs | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
-| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.4 | 104.3 | 313.1 | 4.00 |
-| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 480.6 | 180.2 | 300.4 | 2.67 |
-| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.1 | 88.3 | 264.8 | 4.00 |
-| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.5 | 104.1 | 312.4 | 4.00 |
-| fs | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 410.4 | 153.9 | 256.5 | 2.67 |
-| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
+| tt | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.8 | 148.8 | 248 | 2.67 |
+| ss | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 466.7 | 175 | 291.7 | 2.67 |
+| ff | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK fall edge, CLK slew 50 ps | 337.6 | 126.6 | 211 | 2.67 |
+| sf | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK fall edge, CLK slew 50 ps | 395.2 | 98.8 | 296.4 | 4.00 |
+| fs | with rebank_plat_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.2 | 148.6 | 247.6 | 2.67 |
+| ff | with rebank_plat_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 522.4 | 195.9 | 326.5 | 2.67 |
+| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 401.3 | 100.3 | 301 | 4.00 |
+| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 466.4 | 174.9 | 291.5 | 2.67 |
+| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK fall edge, CLK slew 50 ps | 337.3 | 84.3 | 253 | 4.00 |
+| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK fall edge, CLK slew 50 ps | 394.8 | 98.7 | 296.1 | 4.00 |
+| fs | with rebank_plat_2; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.1 | 148.5 | 247.6 | 2.67 |
+| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 590.7 | 221.5 | 369.2 | 2.67 |
 
 ## Against sky130_fd_sc_hd__xnor2_1
 
@@ -148,9 +148,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.41 | 928.9 | 109.9 | 30.89 | 0.005396 |
+| tt | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.04 | 863.3 | 107.5 | 29.89 | 0.005396 |
 | tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.0 | 20.19 | 0.003708 |
-| ss | rebank_dpgen_1 | 14 | 17.52 | 14 | 16.34 | 1482.0 | 155.4 | 24.85 | 0.1315 |
+| ss | rebank_dpgen_1 | 14 | 17.52 | 14 | 15.87 | 1379.0 | 158.0 | 23.88 | 0.1315 |
 | ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.1 | 237.1 | 16.91 | 0.05692 |
 
 ## Notes

@@ -65,7 +65,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.39 / 17.78 | 14.16 / 17.88 | 14.47 / 17.88 | 13.22 / 16.71 | 14.15 / 17.96 | 14.44 / 17.66 |
+| CLK | input (clock) | 15.14 / 18.80 | 14.98 / 18.83 | 15.39 / 18.73 | 14.00 / 17.71 | 14.91 / 19.01 | 15.25 / 18.69 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -84,30 +84,30 @@ event's whole energy is on the pulse output's rise.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | CLK -> P (non unate) | 5 | 215.2 | 898.5 | 62.5 | 88.3 | 77.31 | 0.00 |
-| tt | CLK -> P (non unate) | 20 | 272.4 | 959.5 | 140.4 | 136.0 | 77.40 | 0.00 |
-| tt | CLK -> PB (non unate) | 5 | 955.3 | 240.0 | 60.6 | 28.9 | 0.00 | 0.00 |
-| tt | CLK -> PB (non unate) | 10 | 985.2 | 255.0 | 99.6 | 44.9 | 0.00 | 0.00 |
-| ss | CLK -> P (non unate) | 5 | 298.1 | 1443.6 | 81.8 | 146.3 | 61.70 | 0.00 |
-| ss | CLK -> P (non unate) | 20 | 374.1 | 1547.0 | 187.5 | 231.5 | 61.77 | 0.00 |
-| ss | CLK -> PB (non unate) | 5 | 1528.9 | 345.6 | 88.1 | 48.1 | 0.00 | 0.00 |
-| ss | CLK -> PB (non unate) | 10 | 1571.0 | 370.3 | 141.0 | 75.9 | 0.00 | 0.00 |
-| ff | CLK -> P (non unate) | 5 | 173.2 | 598.3 | 55.7 | 64.8 | 89.30 | 0.00 |
-| ff | CLK -> P (non unate) | 20 | 224.8 | 637.4 | 125.3 | 97.9 | 88.54 | 0.00 |
-| ff | CLK -> PB (non unate) | 5 | 639.7 | 186.6 | 46.3 | 21.2 | 0.00 | 0.00 |
-| ff | CLK -> PB (non unate) | 10 | 662.5 | 197.4 | 76.8 | 32.0 | 0.00 | 0.00 |
-| ssn40 | CLK -> P (non unate) | 5 | 361.4 | 1802.9 | 104.8 | 119.4 | 58.67 | 0.00 |
-| ssn40 | CLK -> P (non unate) | 20 | 468.8 | 1889.0 | 251.7 | 192.6 | 57.39 | 0.00 |
-| ssn40 | CLK -> PB (non unate) | 5 | 1931.5 | 400.9 | 115.3 | 41.1 | 0.00 | 0.00 |
-| ssn40 | CLK -> PB (non unate) | 10 | 1993.0 | 421.5 | 195.5 | 62.9 | 0.00 | 0.00 |
-| fs | CLK -> P (non unate) | 5 | 196.3 | 867.6 | 52.4 | 87.1 | 78.51 | 0.00 |
-| fs | CLK -> P (non unate) | 20 | 243.8 | 932.6 | 119.9 | 144.7 | 78.82 | 0.00 |
-| fs | CLK -> PB (non unate) | 5 | 912.7 | 229.3 | 52.4 | 32.2 | 0.00 | 0.00 |
-| fs | CLK -> PB (non unate) | 10 | 937.3 | 246.3 | 83.9 | 51.3 | 0.00 | 0.00 |
-| sf | CLK -> P (non unate) | 5 | 240.4 | 925.5 | 74.0 | 98.4 | 76.12 | 0.00 |
-| sf | CLK -> P (non unate) | 20 | 309.8 | 984.8 | 166.4 | 139.2 | 76.02 | 0.00 |
-| sf | CLK -> PB (non unate) | 5 | 997.0 | 256.7 | 72.4 | 27.1 | 0.00 | 0.00 |
-| sf | CLK -> PB (non unate) | 10 | 1034.0 | 270.5 | 121.1 | 40.8 | 0.00 | 0.00 |
+| tt | CLK -> P (non unate) | 5 | 224.9 | 903.4 | 62.8 | 93.3 | 78.94 | 0.00 |
+| tt | CLK -> P (non unate) | 20 | 282.2 | 966.2 | 140.3 | 141.8 | 79.02 | 0.00 |
+| tt | CLK -> PB (non unate) | 5 | 959.7 | 248.9 | 59.9 | 28.5 | 0.00 | 0.00 |
+| tt | CLK -> PB (non unate) | 10 | 989.6 | 264.0 | 98.7 | 44.4 | 0.00 | 0.00 |
+| ss | CLK -> P (non unate) | 5 | 312.5 | 1456.5 | 82.8 | 155.0 | 62.94 | 0.00 |
+| ss | CLK -> P (non unate) | 20 | 388.7 | 1563.0 | 187.5 | 240.8 | 62.94 | 0.00 |
+| ss | CLK -> PB (non unate) | 5 | 1540.1 | 358.8 | 87.5 | 47.4 | 0.00 | 0.00 |
+| ss | CLK -> PB (non unate) | 10 | 1583.0 | 383.5 | 139.8 | 75.2 | 0.00 | 0.00 |
+| ff | CLK -> P (non unate) | 5 | 180.2 | 601.4 | 55.6 | 68.5 | 90.90 | 0.00 |
+| ff | CLK -> P (non unate) | 20 | 231.8 | 640.3 | 124.9 | 102.2 | 90.31 | 0.00 |
+| ff | CLK -> PB (non unate) | 5 | 642.4 | 193.1 | 45.9 | 20.9 | 0.00 | 0.00 |
+| ff | CLK -> PB (non unate) | 10 | 665.2 | 203.9 | 76.2 | 31.7 | 0.00 | 0.00 |
+| ssn40 | CLK -> P (non unate) | 5 | 380.1 | 1806.8 | 106.0 | 127.3 | 59.74 | 0.00 |
+| ssn40 | CLK -> P (non unate) | 20 | 487.7 | 1896.0 | 251.3 | 205.5 | 58.05 | 0.00 |
+| ssn40 | CLK -> PB (non unate) | 5 | 1934.5 | 418.7 | 113.3 | 40.6 | 0.00 | 0.00 |
+| ssn40 | CLK -> PB (non unate) | 10 | 1996.0 | 439.3 | 193.2 | 62.4 | 0.00 | 0.00 |
+| fs | CLK -> P (non unate) | 5 | 205.3 | 872.3 | 53.0 | 91.4 | 80.15 | 0.00 |
+| fs | CLK -> P (non unate) | 20 | 253.0 | 939.2 | 119.8 | 149.4 | 80.33 | 0.00 |
+| fs | CLK -> PB (non unate) | 5 | 916.6 | 237.5 | 52.1 | 31.7 | 0.00 | 0.00 |
+| fs | CLK -> PB (non unate) | 10 | 941.4 | 254.6 | 83.2 | 50.8 | 0.00 | 0.00 |
+| sf | CLK -> P (non unate) | 5 | 250.6 | 931.3 | 73.9 | 104.4 | 77.79 | 0.00 |
+| sf | CLK -> P (non unate) | 20 | 320.0 | 991.9 | 166.0 | 146.5 | 77.50 | 0.00 |
+| sf | CLK -> PB (non unate) | 5 | 1002.3 | 266.2 | 71.6 | 26.7 | 0.00 | 0.00 |
+| sf | CLK -> PB (non unate) | 10 | 1039.0 | 280.0 | 120.0 | 40.5 | 0.00 | 0.00 |
 
 ## Timing checks
 
@@ -115,16 +115,16 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 597.4 | 849.3 |
-| ss | CLK min pulse width (CLK) | 1065.0 | 1361.0 |
-| ff | CLK min pulse width (CLK) | 366.1 | 561.4 |
-| ssn40 | CLK min pulse width (CLK) | 825.3 | 1749.0 |
-| fs | CLK min pulse width (CLK) | 597.4 | 818.5 |
-| sf | CLK min pulse width (CLK) | 582.0 | 869.9 |
+| tt | CLK min pulse width (CLK) | 623.1 | 844.2 |
+| ss | CLK min pulse width (CLK) | 1093.0 | 1352.0 |
+| ff | CLK min pulse width (CLK) | 386.7 | 556.3 |
+| ssn40 | CLK min pulse width (CLK) | 862.2 | 1740.0 |
+| fs | CLK min pulse width (CLK) | 612.8 | 813.3 |
+| sf | CLK min pulse width (CLK) | 618.0 | 869.9 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.008174, ss 0.1293, ff 0.02515, ssn40 0.001214, fs 0.008544, sf 0.01471.
+Mean over the stable states (nW): tt 0.008175, ss 0.1293, ff 0.02515, ssn40 0.001216, fs 0.008543, sf 0.01471.
 
 ## Margin (pulse)
 
@@ -132,12 +132,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 464.4 | 116.1 | 348.3 | 4.00 |
-| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 538.9 | 134.7 | 404.2 | 4.00 |
-| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 392.6 | 98.2 | 294.4 | 4.00 |
-| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 467.7 | 116.9 | 350.8 | 4.00 |
-| fs | with rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 449.6 | 112.4 | 337.2 | 4.00 |
-| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 668.5 | 250.7 | 417.8 | 2.67 |
+| tt | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 469.2 | 117.3 | 351.9 | 4.00 |
+| ss | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 542.9 | 135.7 | 407.2 | 4.00 |
+| ff | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 396.6 | 99.2 | 297.4 | 4.00 |
+| sf | with rebank_plat_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 476.3 | 119.1 | 357.2 | 4.00 |
+| fs | with rebank_plat_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 450.5 | 112.6 | 337.9 | 4.00 |
+| fs | with rebank_plat_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 662.4 | 248.4 | 414 | 2.67 |
 
 ## Against sky130_fd_sc_hd__xnor2_1
 
@@ -147,9 +147,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_dpgen_2 | 16 | 20.02 | 18 | 16.09 | 955.3 | 88.3 | 38.66 | 0.008174 |
+| tt | rebank_dpgen_2 | 16 | 20.02 | 18 | 16.97 | 959.7 | 93.3 | 39.47 | 0.008175 |
 | tt | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.53 | 180.7 | 170.0 | 20.19 | 0.003708 |
-| ss | rebank_dpgen_2 | 16 | 20.02 | 18 | 16.02 | 1528.9 | 146.3 | 30.85 | 0.1293 |
+| ss | rebank_dpgen_2 | 16 | 20.02 | 18 | 16.90 | 1540.1 | 155.0 | 31.47 | 0.1293 |
 | ss | sky130_fd_sc_hd__xnor2_1 | 7 | 8.758 | 10 | 4.50 | 248.1 | 237.1 | 16.91 | 0.05692 |
 
 ## Notes

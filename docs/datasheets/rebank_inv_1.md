@@ -50,7 +50,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| A | input | 2.42 / 2.41 | 2.38 / 2.40 | 2.42 / 2.46 | 2.23 / 2.23 | 2.43 / 2.45 | 2.42 / 2.41 |
+| A | input | 2.42 / 2.41 | 2.34 / 2.37 | 2.54 / 2.46 | 2.22 / 2.23 | 2.43 / 2.45 | 2.42 / 2.41 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -65,22 +65,22 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | A -> Y (negative unate) | 5 | 77.1 | 44.0 | 66.7 | 30.6 | 14.59 | -8.74 |
-| tt | A -> Y (negative unate) | 160 | 1217.0 | 541.5 | 1689.0 | 684.4 | 264.80 | -259.20 |
-| ss | A -> Y (negative unate) | 5 | 97.2 | 60.7 | 89.4 | 44.2 | 11.89 | -7.10 |
-| ss | A -> Y (negative unate) | 160 | 1609.0 | 840.3 | 2229.0 | 1087.0 | 210.70 | -205.00 |
-| ff | A -> Y (negative unate) | 5 | 67.9 | 32.4 | 59.9 | 25.6 | 16.84 | -10.37 |
-| ff | A -> Y (negative unate) | 160 | 1094.0 | 386.5 | 1518.0 | 481.7 | 311.90 | -304.90 |
-| ssn40 | A -> Y (negative unate) | 5 | 132.1 | 54.8 | 121.3 | 34.7 | 11.42 | -6.94 |
-| ssn40 | A -> Y (negative unate) | 160 | 2304.0 | 678.1 | 3071.0 | 845.4 | 209.80 | -205.10 |
-| fs | A -> Y (negative unate) | 5 | 67.3 | 49.1 | 57.3 | 32.6 | 15.06 | -9.40 |
-| fs | A -> Y (negative unate) | 160 | 1017.0 | 608.9 | 1423.0 | 768.0 | 266.30 | -259.70 |
-| sf | A -> Y (negative unate) | 5 | 88.5 | 39.1 | 78.8 | 29.3 | 14.18 | -8.59 |
-| sf | A -> Y (negative unate) | 160 | 1462.0 | 490.1 | 2017.0 | 616.2 | 266.00 | -259.40 |
+| tt | A -> Y (negative unate) | 5 | 77.1 | 44.0 | 66.7 | 30.6 | 14.61 | -8.73 |
+| tt | A -> Y (negative unate) | 160 | 1217.0 | 541.6 | 1689.0 | 684.3 | 264.90 | -259.20 |
+| ss | A -> Y (negative unate) | 5 | 97.2 | 60.7 | 89.3 | 44.3 | 11.86 | -6.67 |
+| ss | A -> Y (negative unate) | 160 | 1609.0 | 840.2 | 2230.0 | 1087.0 | 210.60 | -204.80 |
+| ff | A -> Y (negative unate) | 5 | 67.9 | 32.4 | 59.7 | 25.6 | 16.81 | -10.70 |
+| ff | A -> Y (negative unate) | 160 | 1094.0 | 386.5 | 1519.0 | 481.7 | 311.90 | -304.60 |
+| ssn40 | A -> Y (negative unate) | 5 | 132.1 | 54.8 | 121.5 | 34.7 | 11.42 | -6.65 |
+| ssn40 | A -> Y (negative unate) | 160 | 2304.0 | 678.1 | 3071.0 | 845.4 | 209.80 | -205.00 |
+| fs | A -> Y (negative unate) | 5 | 67.3 | 49.2 | 57.3 | 32.6 | 15.08 | -9.04 |
+| fs | A -> Y (negative unate) | 160 | 1017.0 | 608.9 | 1423.0 | 767.5 | 266.20 | -259.70 |
+| sf | A -> Y (negative unate) | 5 | 88.5 | 39.1 | 78.8 | 29.4 | 14.30 | -8.45 |
+| sf | A -> Y (negative unate) | 160 | 1462.0 | 490.1 | 2017.0 | 616.3 | 266.00 | -259.40 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.001477, ss 0.02699, ff 0.004729, ssn40 0.0002003, fs 0.001526, sf 0.002315.
+Mean over the stable states (nW): tt 0.001477, ss 0.02699, ff 0.004729, ssn40 0.0002001, fs 0.001526, sf 0.002314.
 
 ## Against sky130_fd_sc_hd__inv_1
 
@@ -90,7 +90,7 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_inv_1 | 3 | 3.754 | 2 | 2.42 | 77.1 | 66.7 | 5.86 | 0.001477 |
+| tt | rebank_inv_1 | 3 | 3.754 | 2 | 2.41 | 77.1 | 66.7 | 5.87 | 0.001477 |
 | tt | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 2 | 2.42 | 77.9 | 67.6 | 6.39 | 0.001477 |
-| ss | rebank_inv_1 | 3 | 3.754 | 2 | 2.39 | 97.2 | 89.4 | 4.79 | 0.02699 |
+| ss | rebank_inv_1 | 3 | 3.754 | 2 | 2.36 | 97.2 | 89.3 | 5.19 | 0.02699 |
 | ss | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 2 | 2.39 | 98.1 | 90.4 | 5.20 | 0.02637 |

@@ -50,7 +50,7 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| A | input | 5.16 / 5.11 | 4.97 / 5.08 | 5.19 / 5.23 | 4.76 / 4.76 | 5.19 / 5.18 | 5.09 / 5.09 |
+| A | input | 5.18 / 5.15 | 5.11 / 5.11 | 5.17 / 5.25 | 4.78 / 4.78 | 5.19 / 5.20 | 5.10 / 5.07 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -65,22 +65,22 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | A -> Y (negative unate) | 5 | 55.9 | 32.9 | 38.1 | 20.9 | 20.51 | -12.11 |
-| tt | A -> Y (negative unate) | 320 | 1215.0 | 543.1 | 1685.0 | 682.7 | 532.40 | -520.90 |
-| ss | A -> Y (negative unate) | 5 | 68.4 | 45.5 | 49.8 | 26.5 | 16.52 | -8.80 |
-| ss | A -> Y (negative unate) | 320 | 1606.0 | 838.4 | 2224.0 | 1084.0 | 420.80 | -411.20 |
-| ff | A -> Y (negative unate) | 5 | 49.0 | 22.9 | 35.4 | 18.6 | 23.69 | -13.88 |
-| ff | A -> Y (negative unate) | 320 | 1092.0 | 386.4 | 1516.0 | 480.8 | 624.70 | -611.80 |
-| ssn40 | A -> Y (negative unate) | 5 | 91.4 | 42.7 | 66.7 | 21.4 | 15.81 | -8.49 |
-| ssn40 | A -> Y (negative unate) | 320 | 2299.0 | 677.9 | 3064.0 | 843.4 | 420.00 | -411.10 |
-| fs | A -> Y (negative unate) | 5 | 49.4 | 37.4 | 34.0 | 21.4 | 21.03 | -11.95 |
-| fs | A -> Y (negative unate) | 320 | 1015.0 | 608.7 | 1420.0 | 766.2 | 532.90 | -521.10 |
-| sf | A -> Y (negative unate) | 5 | 63.0 | 28.4 | 43.9 | 20.7 | 19.65 | -11.18 |
-| sf | A -> Y (negative unate) | 320 | 1459.0 | 489.2 | 2012.0 | 614.9 | 531.70 | -520.80 |
+| tt | A -> Y (negative unate) | 5 | 55.7 | 32.8 | 37.9 | 20.9 | 20.51 | -11.44 |
+| tt | A -> Y (negative unate) | 320 | 1215.0 | 543.0 | 1685.0 | 682.7 | 532.30 | -521.10 |
+| ss | A -> Y (negative unate) | 5 | 68.2 | 45.4 | 49.6 | 26.5 | 16.66 | -8.88 |
+| ss | A -> Y (negative unate) | 320 | 1605.0 | 838.3 | 2224.0 | 1084.0 | 420.80 | -411.30 |
+| ff | A -> Y (negative unate) | 5 | 48.8 | 22.8 | 35.3 | 18.6 | 23.55 | -14.09 |
+| ff | A -> Y (negative unate) | 320 | 1092.0 | 386.3 | 1516.0 | 480.8 | 624.70 | -611.80 |
+| ssn40 | A -> Y (negative unate) | 5 | 91.0 | 42.6 | 66.4 | 21.3 | 15.80 | -8.62 |
+| ssn40 | A -> Y (negative unate) | 320 | 2299.0 | 677.8 | 3064.0 | 843.4 | 419.90 | -411.30 |
+| fs | A -> Y (negative unate) | 5 | 49.2 | 37.3 | 33.9 | 21.3 | 20.99 | -11.99 |
+| fs | A -> Y (negative unate) | 320 | 1015.0 | 608.6 | 1420.0 | 766.1 | 532.80 | -521.30 |
+| sf | A -> Y (negative unate) | 5 | 62.8 | 28.4 | 43.7 | 20.6 | 19.68 | -11.44 |
+| sf | A -> Y (negative unate) | 320 | 1459.0 | 489.1 | 2012.0 | 614.9 | 531.60 | -520.80 |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.002951, ss 0.02858, ff 0.009458, ssn40 0.0004002, fs 0.00305, sf 0.004627.
+Mean over the stable states (nW): tt 0.002951, ss 0.02858, ff 0.009458, ssn40 0.0004001, fs 0.00305, sf 0.004627.
 
 ## Against sky130_fd_sc_hd__inv_2
 
@@ -90,7 +90,7 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_inv_2 | 4 | 5.005 | 4 | 5.14 | 55.9 | 38.1 | 8.40 | 0.002951 |
+| tt | rebank_inv_2 | 4 | 5.005 | 4 | 5.17 | 55.7 | 37.9 | 9.07 | 0.002951 |
 | tt | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 4 | 4.72 | 55.9 | 38.3 | 8.80 | 0.002951 |
-| ss | rebank_inv_2 | 4 | 5.005 | 4 | 5.03 | 68.4 | 49.8 | 7.72 | 0.02858 |
+| ss | rebank_inv_2 | 4 | 5.005 | 4 | 5.11 | 68.2 | 49.6 | 7.79 | 0.02858 |
 | ss | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 4 | 4.66 | 68.3 | 49.8 | 7.56 | 0.02734 |

@@ -67,9 +67,9 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| D | input (data) | 1.50 / 1.50 | 1.59 / 1.59 | 1.44 / 1.43 | 1.57 / 1.57 | 1.53 / 1.52 | 1.52 / 1.51 |
-| P | input (clock) | 1.27 / 1.26 | 1.25 / 1.25 | 1.30 / 1.28 | 1.25 / 1.23 | 1.25 / 1.26 | 1.29 / 1.27 |
-| PB | input | 1.56 / 1.48 | 1.55 / 1.46 | 1.57 / 1.51 | 1.53 / 1.50 | 1.56 / 1.45 | 1.56 / 1.50 |
+| D | input (data) | 1.61 / 1.60 | 1.69 / 1.71 | 1.53 / 1.54 | 1.69 / 1.69 | 1.62 / 1.63 | 1.63 / 1.62 |
+| P | input (clock) | 1.23 / 1.23 | 1.22 / 1.21 | 1.25 / 1.24 | 1.21 / 1.20 | 1.21 / 1.22 | 1.26 / 1.23 |
+| PB | input | 1.59 / 1.50 | 1.58 / 1.50 | 1.60 / 1.51 | 1.55 / 1.52 | 1.59 / 1.47 | 1.59 / 1.53 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -84,47 +84,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 163.4 | 164.8 | 73.0 | 40.2 | 12.34 | 17.38 |
-| tt | D -> Q (positive unate) | 160 | 1305.0 | 670.7 | 1694.0 | 688.7 | 263.10 | -232.80 |
-| tt | rise P -> Q (non unate) | 5 | 176.6 | 173.5 | 73.0 | 40.4 | 15.69 | 15.35 |
-| tt | rise P -> Q (non unate) | 160 | 1318.0 | 680.7 | 1694.0 | 688.7 | 266.60 | -235.20 |
-| ss | D -> Q (positive unate) | 5 | 237.1 | 246.9 | 99.3 | 61.3 | 9.83 | 14.37 |
-| ss | D -> Q (positive unate) | 160 | 1751.0 | 1036.0 | 2238.0 | 1094.0 | 208.70 | -183.60 |
-| ss | rise P -> Q (non unate) | 5 | 251.8 | 259.9 | 99.4 | 61.8 | 12.70 | 12.59 |
-| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1049.0 | 2238.0 | 1094.0 | 211.60 | -185.40 |
-| ff | D -> Q (positive unate) | 5 | 127.1 | 126.3 | 64.0 | 30.9 | 14.45 | 19.71 |
-| ff | D -> Q (positive unate) | 160 | 1154.0 | 486.2 | 1523.0 | 485.0 | 309.90 | -274.30 |
-| ff | rise P -> Q (non unate) | 5 | 140.9 | 131.5 | 63.9 | 31.2 | 18.32 | 17.51 |
-| ff | rise P -> Q (non unate) | 160 | 1168.0 | 491.7 | 1523.0 | 485.1 | 313.50 | -276.50 |
-| ssn40 | D -> Q (positive unate) | 5 | 282.4 | 275.3 | 132.1 | 54.5 | 9.87 | 13.57 |
-| ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 911.3 | 3082.0 | 852.1 | 208.50 | -184.60 |
-| ssn40 | rise P -> Q (non unate) | 5 | 300.0 | 285.2 | 132.2 | 54.9 | 12.49 | 12.04 |
-| ssn40 | rise P -> Q (non unate) | 160 | 2473.0 | 921.9 | 3082.0 | 851.9 | 211.10 | -186.20 |
-| fs | D -> Q (positive unate) | 5 | 158.1 | 164.5 | 62.7 | 41.9 | 12.88 | 17.38 |
-| fs | D -> Q (positive unate) | 160 | 1109.0 | 730.1 | 1428.0 | 772.4 | 264.20 | -233.00 |
-| fs | rise P -> Q (non unate) | 5 | 169.9 | 175.4 | 62.8 | 42.1 | 16.27 | 15.45 |
-| fs | rise P -> Q (non unate) | 160 | 1120.0 | 741.5 | 1428.0 | 772.1 | 267.70 | -235.00 |
-| sf | D -> Q (positive unate) | 5 | 168.9 | 166.6 | 85.8 | 39.9 | 11.85 | 17.51 |
-| sf | D -> Q (positive unate) | 160 | 1543.0 | 627.1 | 2023.0 | 620.2 | 263.90 | -233.20 |
-| sf | rise P -> Q (non unate) | 5 | 184.0 | 172.7 | 86.0 | 40.1 | 15.35 | 15.48 |
-| sf | rise P -> Q (non unate) | 160 | 1558.0 | 633.3 | 2023.0 | 620.7 | 267.30 | -235.20 |
+| tt | D -> Q (positive unate) | 5 | 163.8 | 164.5 | 72.2 | 39.1 | 10.33 | 17.84 |
+| tt | D -> Q (positive unate) | 160 | 1304.0 | 669.1 | 1693.0 | 687.8 | 260.90 | -232.80 |
+| tt | rise P -> Q (non unate) | 5 | 177.3 | 173.2 | 72.2 | 39.3 | 14.36 | 15.65 |
+| tt | rise P -> Q (non unate) | 160 | 1317.0 | 679.1 | 1693.0 | 687.8 | 264.90 | -235.30 |
+| ss | D -> Q (positive unate) | 5 | 238.2 | 247.6 | 98.0 | 59.9 | 8.27 | 14.76 |
+| ss | D -> Q (positive unate) | 160 | 1750.0 | 1035.0 | 2236.0 | 1093.0 | 206.90 | -183.50 |
+| ss | rise P -> Q (non unate) | 5 | 253.2 | 260.3 | 98.3 | 60.4 | 11.52 | 12.79 |
+| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1048.0 | 2236.0 | 1093.0 | 210.10 | -185.50 |
+| ff | D -> Q (positive unate) | 5 | 127.2 | 125.6 | 63.2 | 29.9 | 12.11 | 20.27 |
+| ff | D -> Q (positive unate) | 160 | 1153.0 | 484.4 | 1523.0 | 484.4 | 307.20 | -274.10 |
+| ff | rise P -> Q (non unate) | 5 | 141.1 | 130.9 | 63.2 | 30.1 | 16.61 | 17.69 |
+| ff | rise P -> Q (non unate) | 160 | 1167.0 | 490.0 | 1523.0 | 484.4 | 311.50 | -276.70 |
+| ssn40 | D -> Q (positive unate) | 5 | 285.1 | 274.7 | 130.7 | 52.6 | 8.34 | 13.97 |
+| ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 909.0 | 3080.0 | 850.5 | 206.70 | -184.40 |
+| ssn40 | rise P -> Q (non unate) | 5 | 303.1 | 284.3 | 130.7 | 53.0 | 11.39 | 12.25 |
+| ssn40 | rise P -> Q (non unate) | 160 | 2474.0 | 919.3 | 3080.0 | 850.6 | 209.80 | -186.20 |
+| fs | D -> Q (positive unate) | 5 | 158.6 | 164.5 | 61.9 | 40.9 | 10.77 | 17.85 |
+| fs | D -> Q (positive unate) | 160 | 1108.0 | 729.0 | 1427.0 | 771.7 | 261.90 | -232.90 |
+| fs | rise P -> Q (non unate) | 5 | 170.8 | 175.4 | 62.0 | 41.1 | 14.79 | 15.61 |
+| fs | rise P -> Q (non unate) | 160 | 1120.0 | 740.2 | 1427.0 | 771.7 | 265.90 | -235.20 |
+| sf | D -> Q (positive unate) | 5 | 169.1 | 166.0 | 84.9 | 38.6 | 10.09 | 17.96 |
+| sf | D -> Q (positive unate) | 160 | 1542.0 | 625.1 | 2022.0 | 619.6 | 261.70 | -233.00 |
+| sf | rise P -> Q (non unate) | 5 | 184.3 | 171.9 | 85.1 | 38.8 | 13.89 | 15.62 |
+| sf | rise P -> Q (non unate) | 160 | 1557.0 | 631.1 | 2022.0 | 619.5 | 265.60 | -235.50 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | D | -1.65 | 2.89 |
-| tt | P | 0.46 | 0.71 |
-| ss | D | -1.60 | 2.38 |
-| ss | P | 0.35 | 0.60 |
-| ff | D | -1.94 | 3.22 |
-| ff | P | 0.53 | 0.90 |
-| ssn40 | D | -1.34 | 2.28 |
-| ssn40 | P | 0.44 | 0.29 |
-| fs | D | -1.61 | 2.69 |
-| fs | P | 0.42 | 0.83 |
-| sf | D | -1.69 | 2.91 |
-| sf | P | 0.42 | 0.59 |
+| tt | D | -1.91 | 3.14 |
+| tt | P | 0.54 | 0.63 |
+| ss | D | -1.56 | 2.57 |
+| ss | P | 0.47 | 0.53 |
+| ff | D | -2.22 | 3.41 |
+| ff | P | 0.62 | 0.74 |
+| ssn40 | D | -1.75 | 2.52 |
+| ssn40 | P | 0.52 | 0.22 |
+| fs | D | -1.79 | 2.96 |
+| fs | P | 0.57 | 0.73 |
+| sf | D | -2.20 | 3.18 |
+| sf | P | 0.59 | 0.56 |
 
 ## Timing checks
 
@@ -133,27 +133,27 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 | corner | check | rise | fall |
 |---|---|---|---|
 | tt | D hold falling (P) | -49.8 | -43.4 |
-| tt | D setup falling (P) | 65.3 | 80.3 |
-| tt | P min pulse width (P) | 70.5 | - |
+| tt | D setup falling (P) | 69.0 | 81.9 |
+| tt | P min pulse width (P) | 73.3 | - |
 | ss | D hold falling (P) | -70.3 | -70.3 |
-| ss | D setup falling (P) | 98.9 | 131.3 |
-| ss | P min pulse width (P) | 105.7 | - |
+| ss | D setup falling (P) | 104.7 | 134.4 |
+| ss | P min pulse width (P) | 110.7 | - |
 | ff | D hold falling (P) | -37.0 | -30.6 |
-| ff | D setup falling (P) | 47.8 | 55.3 |
-| ff | P min pulse width (P) | 52.1 | - |
-| ssn40 | D hold falling (P) | -81.8 | -70.3 |
-| ssn40 | D setup falling (P) | 116.2 | 168.1 |
-| ssn40 | P min pulse width (P) | 123.6 | - |
-| fs | D hold falling (P) | -43.4 | -43.4 |
-| fs | D setup falling (P) | 67.7 | 79.2 |
-| fs | P min pulse width (P) | 71.9 | - |
+| ff | D setup falling (P) | 49.9 | 56.0 |
+| ff | P min pulse width (P) | 54.3 | - |
+| ssn40 | D hold falling (P) | -93.3 | -70.3 |
+| ssn40 | D setup falling (P) | 124.6 | 169.6 |
+| ssn40 | P min pulse width (P) | 131.0 | - |
+| fs | D hold falling (P) | -43.4 | -49.8 |
+| fs | D setup falling (P) | 70.4 | 81.7 |
+| fs | P min pulse width (P) | 75.0 | - |
 | sf | D hold falling (P) | -49.8 | -37.0 |
-| sf | D setup falling (P) | 63.2 | 81.5 |
-| sf | P min pulse width (P) | 68.4 | - |
+| sf | D setup falling (P) | 66.6 | 82.8 |
+| sf | P min pulse width (P) | 71.7 | - |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.005588, ss 0.09492, ff 0.01746, ssn40 0.0008595, fs 0.006013, sf 0.00773.
+Mean over the stable states (nW): tt 0.00559, ss 0.09492, ff 0.01747, ssn40 0.0008599, fs 0.006012, sf 0.00773.
 
 ## Margin (pulse)
 
@@ -161,12 +161,12 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.6 | 104.4 | 313.2 | 4.00 |
-| ss | with rebank_dpgen_1; -40 C 1.80 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 568.8 | 213.3 | 355.5 | 2.67 |
-| ff | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.3 | 88.3 | 265 | 4.00 |
-| sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.7 | 104.2 | 312.5 | 4.00 |
-| fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 406.9 | 152.6 | 254.3 | 2.67 |
-| fs | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
+| tt | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.8 | 148.8 | 248 | 2.67 |
+| ss | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 466.7 | 175 | 291.7 | 2.67 |
+| ff | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK fall edge, CLK slew 50 ps | 337.6 | 126.6 | 211 | 2.67 |
+| sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK fall edge, CLK slew 50 ps | 395.2 | 98.8 | 296.4 | 4.00 |
+| fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.2 | 148.6 | 247.6 | 2.67 |
+| ff | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_1 + 2 fF, CLK rise edge, CLK slew 50 ps | 522.4 | 195.9 | 326.5 | 2.67 |
 
 ## Against sky130_fd_sc_hd__dlxtp_1
 
@@ -176,9 +176,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.52 | 176.6 | 73.0 | 30.38 | 0.005588 |
+| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 177.3 | 72.2 | 29.09 | 0.00559 |
 | tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.83 | 0.009116 |
-| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.59 | 259.9 | 99.4 | 24.74 | 0.09492 |
+| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.70 | 260.3 | 98.3 | 23.67 | 0.09492 |
 | ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 45.73 | 0.1198 |
 
 ## Notes

@@ -67,9 +67,9 @@ at 0.1225 ns slew):
 
 | pin | direction | tt | ss | ff | ssn40 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| D | input (data) | 2.04 / 2.05 | 2.12 / 2.12 | 1.96 / 1.97 | 2.10 / 2.11 | 2.05 / 2.05 | 2.04 / 2.04 |
-| P | input (clock) | 1.33 / 1.32 | 1.31 / 1.30 | 1.34 / 1.34 | 1.30 / 1.29 | 1.30 / 1.32 | 1.35 / 1.32 |
-| PB | input | 1.59 / 1.52 | 1.58 / 1.49 | 1.60 / 1.53 | 1.56 / 1.52 | 1.60 / 1.49 | 1.59 / 1.55 |
+| D | input (data) | 1.59 / 1.58 | 1.66 / 1.65 | 1.49 / 1.50 | 1.61 / 1.64 | 1.57 / 1.59 | 1.56 / 1.58 |
+| P | input (clock) | 1.28 / 1.27 | 1.26 / 1.26 | 1.29 / 1.29 | 1.25 / 1.24 | 1.27 / 1.27 | 1.30 / 1.28 |
+| PB | input | 1.53 / 1.45 | 1.52 / 1.42 | 1.54 / 1.45 | 1.49 / 1.44 | 1.53 / 1.43 | 1.53 / 1.47 |
 | VGND | ground | - | - | - | - | - | - |
 | VNB | pwell (nfet body) | - | - | - | - | - | - |
 | VPB | nwell (pfet body) | - | - | - | - | - | - |
@@ -84,47 +84,47 @@ kit's convention).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 144.9 | 164.3 | 42.6 | 31.7 | 17.03 | 21.79 |
-| tt | D -> Q (positive unate) | 320 | 1306.0 | 689.2 | 1689.0 | 687.4 | 529.00 | -487.10 |
-| tt | rise P -> Q (non unate) | 5 | 157.7 | 172.4 | 42.8 | 32.0 | 21.11 | 19.14 |
-| tt | rise P -> Q (non unate) | 320 | 1318.0 | 697.4 | 1688.0 | 687.2 | 533.10 | -489.70 |
-| ss | D -> Q (positive unate) | 5 | 212.8 | 243.2 | 59.8 | 46.4 | 13.55 | 17.71 |
-| ss | D -> Q (positive unate) | 320 | 1753.0 | 1058.0 | 2230.0 | 1091.0 | 418.00 | -384.30 |
-| ss | rise P -> Q (non unate) | 5 | 227.1 | 255.4 | 60.1 | 46.9 | 16.96 | 15.47 |
-| ss | rise P -> Q (non unate) | 320 | 1768.0 | 1070.0 | 2230.0 | 1091.0 | 421.30 | -386.60 |
-| ff | D -> Q (positive unate) | 5 | 109.8 | 127.8 | 36.4 | 26.0 | 19.91 | 24.89 |
-| ff | D -> Q (positive unate) | 320 | 1154.0 | 502.5 | 1518.0 | 484.4 | 621.00 | -572.40 |
-| ff | rise P -> Q (non unate) | 5 | 123.4 | 132.4 | 36.5 | 26.3 | 24.43 | 22.00 |
-| ff | rise P -> Q (non unate) | 320 | 1168.0 | 507.2 | 1518.0 | 484.4 | 625.60 | -575.10 |
-| ssn40 | D -> Q (positive unate) | 5 | 240.5 | 281.2 | 74.5 | 44.9 | 13.29 | 16.76 |
-| ssn40 | D -> Q (positive unate) | 320 | 2450.0 | 942.7 | 3071.0 | 850.7 | 417.60 | -385.70 |
-| ssn40 | rise P -> Q (non unate) | 5 | 257.6 | 290.6 | 74.7 | 45.5 | 16.44 | 14.81 |
-| ssn40 | rise P -> Q (non unate) | 320 | 2467.0 | 952.2 | 3071.0 | 851.1 | 420.70 | -387.60 |
-| fs | D -> Q (positive unate) | 5 | 143.9 | 161.8 | 38.1 | 31.5 | 17.76 | 21.61 |
-| fs | D -> Q (positive unate) | 320 | 1111.0 | 744.8 | 1423.0 | 770.7 | 529.60 | -487.00 |
-| fs | rise P -> Q (non unate) | 5 | 155.4 | 172.1 | 38.2 | 31.8 | 21.81 | 19.05 |
-| fs | rise P -> Q (non unate) | 320 | 1123.0 | 755.1 | 1423.0 | 770.8 | 533.60 | -489.60 |
-| sf | D -> Q (positive unate) | 5 | 145.4 | 168.0 | 49.0 | 33.3 | 16.42 | 21.94 |
-| sf | D -> Q (positive unate) | 320 | 1543.0 | 647.8 | 2016.0 | 619.5 | 528.60 | -487.10 |
-| sf | rise P -> Q (non unate) | 5 | 160.1 | 173.4 | 49.1 | 33.6 | 20.41 | 19.25 |
-| sf | rise P -> Q (non unate) | 320 | 1558.0 | 653.3 | 2016.0 | 619.5 | 532.60 | -489.80 |
+| tt | D -> Q (positive unate) | 5 | 146.7 | 167.3 | 42.1 | 31.9 | 17.04 | 22.18 |
+| tt | D -> Q (positive unate) | 320 | 1307.0 | 693.5 | 1688.0 | 686.7 | 529.00 | -486.70 |
+| tt | rise P -> Q (non unate) | 5 | 159.5 | 176.0 | 42.3 | 32.3 | 20.37 | 20.22 |
+| tt | rise P -> Q (non unate) | 320 | 1320.0 | 702.3 | 1688.0 | 686.7 | 532.30 | -488.70 |
+| ss | D -> Q (positive unate) | 5 | 215.8 | 247.9 | 59.2 | 46.6 | 13.58 | 18.08 |
+| ss | D -> Q (positive unate) | 320 | 1757.0 | 1064.0 | 2229.0 | 1091.0 | 418.00 | -384.00 |
+| ss | rise P -> Q (non unate) | 5 | 230.0 | 260.7 | 59.4 | 47.2 | 16.37 | 16.38 |
+| ss | rise P -> Q (non unate) | 320 | 1771.0 | 1077.0 | 2229.0 | 1091.0 | 420.70 | -385.70 |
+| ff | D -> Q (positive unate) | 5 | 111.1 | 130.1 | 35.9 | 26.1 | 19.92 | 25.32 |
+| ff | D -> Q (positive unate) | 320 | 1155.0 | 506.0 | 1517.0 | 484.2 | 621.00 | -571.90 |
+| ff | rise P -> Q (non unate) | 5 | 124.5 | 135.2 | 36.0 | 26.6 | 23.57 | 23.20 |
+| ff | rise P -> Q (non unate) | 320 | 1169.0 | 511.3 | 1517.0 | 484.0 | 624.70 | -574.10 |
+| ssn40 | D -> Q (positive unate) | 5 | 243.3 | 288.1 | 73.1 | 45.2 | 13.32 | 17.13 |
+| ssn40 | D -> Q (positive unate) | 320 | 2452.0 | 951.5 | 3069.0 | 850.2 | 417.60 | -385.40 |
+| ssn40 | rise P -> Q (non unate) | 5 | 260.3 | 298.2 | 73.2 | 46.1 | 15.84 | 15.61 |
+| ssn40 | rise P -> Q (non unate) | 320 | 2469.0 | 962.0 | 3069.0 | 850.2 | 420.10 | -386.80 |
+| fs | D -> Q (positive unate) | 5 | 145.9 | 164.6 | 37.7 | 31.5 | 17.71 | 21.92 |
+| fs | D -> Q (positive unate) | 320 | 1114.0 | 748.6 | 1422.0 | 770.4 | 529.60 | -486.60 |
+| fs | rise P -> Q (non unate) | 5 | 157.2 | 175.3 | 37.8 | 31.9 | 21.11 | 20.01 |
+| fs | rise P -> Q (non unate) | 320 | 1125.0 | 759.5 | 1423.0 | 770.4 | 532.90 | -488.50 |
+| sf | D -> Q (positive unate) | 5 | 147.1 | 171.3 | 48.2 | 33.5 | 16.42 | 22.35 |
+| sf | D -> Q (positive unate) | 320 | 1544.0 | 652.7 | 2015.0 | 619.1 | 528.50 | -486.70 |
+| sf | rise P -> Q (non unate) | 5 | 161.7 | 177.4 | 48.3 | 34.0 | 19.68 | 20.36 |
+| sf | rise P -> Q (non unate) | 320 | 1559.0 | 659.0 | 2015.0 | 619.1 | 531.80 | -488.80 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
-| tt | D | -2.29 | 3.59 |
-| tt | P | 0.52 | 0.68 |
-| ss | D | -2.04 | 3.01 |
-| ss | P | 0.39 | 0.56 |
-| ff | D | -2.35 | 4.10 |
-| ff | P | 0.51 | 0.75 |
-| ssn40 | D | -1.99 | 2.93 |
-| ssn40 | P | 0.45 | 0.23 |
-| fs | D | -1.93 | 3.50 |
-| fs | P | 0.48 | 0.79 |
-| sf | D | -2.42 | 3.86 |
-| sf | P | 0.53 | 0.53 |
+| tt | D | -1.63 | 2.98 |
+| tt | P | 0.43 | 0.84 |
+| ss | D | -1.52 | 2.47 |
+| ss | P | 0.36 | 0.68 |
+| ff | D | -1.97 | 3.23 |
+| ff | P | 0.44 | 0.93 |
+| ssn40 | D | -1.52 | 2.43 |
+| ssn40 | P | 0.42 | 0.40 |
+| fs | D | -1.69 | 2.84 |
+| fs | P | 0.44 | 0.99 |
+| sf | D | -1.94 | 3.17 |
+| sf | P | 0.47 | 0.71 |
 
 ## Timing checks
 
@@ -132,28 +132,28 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | D hold falling (P) | -43.4 | -43.4 |
-| tt | D setup falling (P) | 66.2 | 92.4 |
-| tt | P min pulse width (P) | 72.4 | - |
+| tt | D hold falling (P) | -49.8 | -43.4 |
+| tt | D setup falling (P) | 69.5 | 95.1 |
+| tt | P min pulse width (P) | 74.8 | - |
 | ss | D hold falling (P) | -70.3 | -70.3 |
-| ss | D setup falling (P) | 100.8 | 146.9 |
-| ss | P min pulse width (P) | 108.3 | - |
+| ss | D setup falling (P) | 106.3 | 150.3 |
+| ss | P min pulse width (P) | 112.9 | - |
 | ff | D hold falling (P) | -37.0 | -30.6 |
-| ff | D setup falling (P) | 48.6 | 65.7 |
-| ff | P min pulse width (P) | 53.5 | - |
-| ssn40 | D hold falling (P) | -81.8 | -70.3 |
-| ssn40 | D setup falling (P) | 113.4 | 191.6 |
-| ssn40 | P min pulse width (P) | 121.7 | - |
+| ff | D setup falling (P) | 50.4 | 67.6 |
+| ff | P min pulse width (P) | 55.5 | - |
+| ssn40 | D hold falling (P) | -81.8 | -58.8 |
+| ssn40 | D setup falling (P) | 119.8 | 197.2 |
+| ssn40 | P min pulse width (P) | 127.0 | - |
 | fs | D hold falling (P) | -43.4 | -49.8 |
-| fs | D setup falling (P) | 68.2 | 88.8 |
-| fs | P min pulse width (P) | 74.5 | - |
+| fs | D setup falling (P) | 71.8 | 91.4 |
+| fs | P min pulse width (P) | 76.8 | - |
 | sf | D hold falling (P) | -49.8 | -37.0 |
-| sf | D setup falling (P) | 64.3 | 95.4 |
-| sf | P min pulse width (P) | 69.8 | - |
+| sf | D setup falling (P) | 67.3 | 97.4 |
+| sf | P min pulse width (P) | 72.7 | - |
 
 ## Leakage
 
-Mean over the stable states (nW): tt 0.007072, ss 0.09651, ff 0.02219, ssn40 0.001068, fs 0.007527, sf 0.01006.
+Mean over the stable states (nW): tt 0.007074, ss 0.09651, ff 0.02219, ssn40 0.001069, fs 0.007526, sf 0.01006.
 
 ## Margin (pulse)
 
@@ -161,18 +161,18 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 | corner | condition | value (ps) | required (ps) | margin (ps) | value / required |
 |---|---|---|---|---|---|
-| tt | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 417.4 | 104.3 | 313.1 | 4.00 |
-| ss | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 480.6 | 180.2 | 300.4 | 2.67 |
-| ff | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 353.1 | 88.3 | 264.8 | 4.00 |
-| sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 416.5 | 104.1 | 312.4 | 4.00 |
-| fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 410.4 | 153.9 | 256.5 | 2.67 |
-| fs | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 615 | 230.6 | 384.4 | 2.67 |
-| tt | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 464.4 | 116.1 | 348.3 | 4.00 |
-| ss | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 538.9 | 134.7 | 404.2 | 4.00 |
-| ff | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 392.6 | 98.2 | 294.4 | 4.00 |
-| sf | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 467.7 | 116.9 | 350.8 | 4.00 |
-| fs | with rebank_dpgen_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 449.6 | 112.4 | 337.2 | 4.00 |
-| fs | with rebank_dpgen_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 668.5 | 250.7 | 417.8 | 2.67 |
+| tt | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 401.3 | 100.3 | 301 | 4.00 |
+| ss | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 466.4 | 174.9 | 291.5 | 2.67 |
+| ff | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK fall edge, CLK slew 50 ps | 337.3 | 84.3 | 253 | 4.00 |
+| sf | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK fall edge, CLK slew 50 ps | 394.8 | 98.7 | 296.1 | 4.00 |
+| fs | with rebank_dpgen_1; -40 C 1.95 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 396.1 | 148.5 | 247.6 | 2.67 |
+| fs | with rebank_dpgen_1; lowest ratio: -40 C 1.60 V, rated load: 2 x rebank_plat_2 + 2 fF, CLK rise edge, CLK slew 50 ps | 590.7 | 221.5 | 369.2 | 2.67 |
+| tt | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 469.2 | 117.3 | 351.9 | 4.00 |
+| ss | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 542.9 | 135.7 | 407.2 | 4.00 |
+| ff | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 396.6 | 99.2 | 297.4 | 4.00 |
+| sf | with rebank_dpgen_2; -40 C 1.95 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 476.3 | 119.1 | 357.2 | 4.00 |
+| fs | with rebank_dpgen_2; -40 C 1.95 V, light load: 1 x rebank_plat_2, CLK rise edge, CLK slew 50 ps | 450.5 | 112.6 | 337.9 | 4.00 |
+| fs | with rebank_dpgen_2; lowest ratio: -40 C 1.60 V, rated load: 4 x rebank_plat_2 + 4 fF, CLK rise edge, CLK slew 50 ps | 662.4 | 248.4 | 414 | 2.67 |
 
 ## Against sky130_fd_sc_hd__dlxtp_1
 
@@ -182,9 +182,9 @@ of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: th
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_2 | 11 | 13.76 | 12 | 2.04 | 172.4 | 42.8 | 39.53 | 0.007072 |
+| tt | rebank_plat_2 | 11 | 13.76 | 12 | 1.58 | 176.0 | 42.3 | 39.90 | 0.007074 |
 | tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.83 | 0.009116 |
-| ss | rebank_plat_2 | 11 | 13.76 | 12 | 2.12 | 255.4 | 60.1 | 31.85 | 0.09651 |
+| ss | rebank_plat_2 | 11 | 13.76 | 12 | 1.65 | 260.7 | 59.4 | 32.21 | 0.09651 |
 | ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 45.73 | 0.1198 |
 
 ## Notes
