@@ -18,11 +18,11 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 
 | cell | sites | area (um2) | CLK rise->Q | CLK fall->Q | setup / hold rise (ps) | setup / hold fall (ps) | E/edge idle | E/edge toggle | E/bit random | clock pin E/edge | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| rebank_detff_1 | 24 | 30.03 | 304 | 427 | -114 / 649 | -258 / 820 | 74.7 | 98.4 | 87.1 | 31.5 | 0.0113 |
-| rebank_detff_2 | 25 | 31.28 | 286 | 408 | -117 / 649 | -262 / 812 | 74.6 | 102.4 | 89.1 | 31.4 | 0.0128 |
-| rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 291 | 414 | -115 / 641 | -258 / 812 | 70.9 | 94.9 | 83.5 | 29.5 | 0.0113 |
-| rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 273 | 396 | -113 / 649 | -256 / 812 | 71.2 | 99.5 | 86.0 | 30.2 | 0.0128 |
-| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 260 | 377 | -113 / 692 | -246 / 863 | 86.6 | 115.0 | 101.5 | 31.6 | 0.0155 |
+| rebank_detff_1 | 24 | 30.03 | 294 | 412 | -114 / 615 | -252 / 735 | 68.2 | 91.3 | 80.2 | 31.3 | 0.0113 |
+| rebank_detff_2 | 25 | 31.28 | 275 | 393 | -111 / 615 | -249 / 743 | 68.9 | 97.2 | 83.6 | 31.3 | 0.0128 |
+| rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 292 | 411 | -117 / 623 | -256 / 743 | 68.8 | 92.0 | 81.0 | 31.7 | 0.0113 |
+| rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 275 | 393 | -117 / 623 | -256 / 743 | 68.8 | 97.2 | 83.8 | 31.4 | 0.0127 |
+| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 270 | 390 | -122 / 701 | -258 / 863 | 87.8 | 116.3 | 102.9 | 32.1 | 0.0155 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 4.8 | 0.0154 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 325 | - | 115 / -34 | - / - | 21.0 | 43.6 | 59.5 | 3.9 | 0.0154 |
 
@@ -33,8 +33,8 @@ are ideal complementary drivers here: the generator's energy is not included (it
 
 | cell | sites | area (um2) | enable->Q (ps) | setup / hold at closing (ps) | E/enable cycle idle | E/cycle toggle | E/bit random | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
-| rebank_plat_1 | 10 | 12.51 | 175 | 91 / -69 | -0.0 | 25.5 | 9.2 | 0.00559 |
-| rebank_plat_2 | 11 | 13.76 | 172 | 98 / -69 | 0.0 | 30.1 | 10.9 | 0.00707 |
+| rebank_plat_1 | 10 | 12.51 | 176 | 93 / -69 | -0.0 | 24.8 | 8.8 | 0.00559 |
+| rebank_plat_2 | 11 | 13.76 | 175 | 100 / -69 | 0.0 | 30.3 | 11.0 | 0.00707 |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 334 | 206 / -21 | 27.7 | 62.0 | 41.1 | 0.00912 |
 
 ## Double-edge flip-flop against dfxtp_1 (ss)
@@ -47,11 +47,11 @@ the clock and data drivers' energy is listed apart.  dfxtp_1 captures on the ris
 
 | cell | sites | area (um2) | CLK rise->Q | CLK fall->Q | setup / hold rise (ps) | setup / hold fall (ps) | E/edge idle | E/edge toggle | E/bit random | clock pin E/edge | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| rebank_detff_1 | 24 | 30.03 | 472 | 631 | -193 / 1110 | -376 / 1322 | 59.7 | 78.8 | 69.7 | 29.8 | 0.237 |
-| rebank_detff_2 | 25 | 31.28 | 448 | 606 | -197 / 1110 | -381 / 1322 | 59.7 | 82.0 | 71.3 | 28.8 | 0.238 |
-| rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 452 | 610 | -194 / 1095 | -377 / 1306 | 56.7 | 76.0 | 66.9 | 29.2 | 0.237 |
-| rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 429 | 587 | -191 / 1110 | -374 / 1322 | 56.9 | 79.7 | 68.9 | 31.4 | 0.238 |
-| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 407 | 553 | -196 / 1201 | -362 / 1397 | 68.8 | 91.6 | 80.8 | 25.6 | 0.236 |
+| rebank_detff_1 | 24 | 30.03 | 456 | 607 | -192 / 1034 | -367 / 1185 | 54.2 | 72.9 | 64.0 | 28.2 | 0.237 |
+| rebank_detff_2 | 25 | 31.28 | 432 | 583 | -187 / 1049 | -362 / 1201 | 54.8 | 77.5 | 66.7 | 29.4 | 0.238 |
+| rebank_dpgen_1 + rebank_plat_1 | 24 | 30.03 | 453 | 604 | -198 / 1049 | -374 / 1201 | 54.7 | 73.5 | 64.6 | 27.3 | 0.237 |
+| rebank_dpgen_1 + rebank_plat_2 | 25 | 31.28 | 430 | 581 | -197 / 1049 | -373 / 1216 | 54.7 | 77.6 | 66.8 | 29.7 | 0.238 |
+| rebank_dpgen_2 + rebank_plat_2 | 27 | 33.78 | 426 | 573 | -214 / 1201 | -379 / 1397 | 69.8 | 92.8 | 81.9 | 31.2 | 0.236 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.8 | 47.4 | 3.1 | 0.149 |
 | sky130_fd_sc_hd__dfxtp_1 at 2x clock | 16 | 20.02 | 531 | - | 207 / -55 | - / - | 16.7 | 34.7 | 47.3 | 3.0 | 0.149 |
 
@@ -62,29 +62,29 @@ are ideal complementary drivers here: the generator's energy is not included (it
 
 | cell | sites | area (um2) | enable->Q (ps) | setup / hold at closing (ps) | E/enable cycle idle | E/cycle toggle | E/bit random | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
-| rebank_plat_1 | 10 | 12.51 | 259 | 138 / -88 | -0.0 | 20.5 | 7.4 | 0.0949 |
-| rebank_plat_2 | 11 | 13.76 | 255 | 149 / -88 | 0.0 | 24.1 | 8.7 | 0.0965 |
+| rebank_plat_1 | 10 | 12.51 | 260 | 143 / -88 | 0.0 | 19.9 | 7.0 | 0.0949 |
+| rebank_plat_2 | 11 | 13.76 | 260 | 153 / -88 | 0.0 | 24.4 | 8.8 | 0.0965 |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 533 | 337 / -52 | 22.2 | 49.8 | 33.1 | 0.12 |
 
 ## Pulse margin (flow/pulse.py on the extracted netlists, `make margin-check`)
 
-- rebank_dpgen_1 + rebank_plat_1: PASS points=45 rows=360 failing=0 min_margin=254ps min_ratio=2.67
-  - WORST fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67
-  - LOWEST-RATIO fs -40C 1.80V rated-load CLK rise edge (CLK slew 200 ps): pw=483ps cap=181ps margin=302ps ratio=2.67
-- rebank_dpgen_1 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=256ps min_ratio=2.67
-  - WORST fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=410ps cap=154ps margin=256ps ratio=2.67
-  - LOWEST-RATIO ss -40C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=784ps cap=294ps margin=490ps ratio=2.67
-- rebank_dpgen_2 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=294ps min_ratio=2.67
-  - WORST ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=393ps cap=98ps margin=294ps ratio=4.00
-  - LOWEST-RATIO fs -40C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=669ps cap=251ps margin=418ps ratio=2.67
+- rebank_dpgen_1 + rebank_plat_1: PASS points=45 rows=360 failing=0 min_margin=211ps min_ratio=2.67
+  - WORST ff -40C 1.95V rated-load CLK fall edge (CLK slew 50 ps): pw=338ps cap=127ps margin=211ps ratio=2.67
+  - LOWEST-RATIO ff 125C 1.95V rated-load CLK fall edge (CLK slew 50 ps): pw=360ps cap=135ps margin=225ps ratio=2.67
+- rebank_dpgen_1 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=248ps min_ratio=2.67
+  - WORST fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=396ps cap=149ps margin=248ps ratio=2.67
+  - LOWEST-RATIO fs 27C 1.60V rated-load CLK rise edge (CLK slew 50 ps): pw=683ps cap=256ps margin=427ps ratio=2.67
+- rebank_dpgen_2 + rebank_plat_2: PASS points=45 rows=360 failing=0 min_margin=297ps min_ratio=2.67
+  - WORST ff -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=397ps cap=99ps margin=297ps ratio=4.00
+  - LOWEST-RATIO fs -40C 1.60V rated-load CLK rise edge (CLK slew 200 ps): pw=650ps cap=244ps margin=406ps ratio=2.67
 
 ## Where the goals stand
 
 - rebank_detff_1 area 30.03 um2 (24 sites) against < 20.02 um2 (area_goal_um2; dfxtp_1 is 20.02 um2, 16 sites): NOT met.
 - rebank_plat_1 area 12.51 um2 (10 sites) against < 15.01 um2 (area_goal_um2; dlxtp_1 is 15.01 um2, 12 sites): met.
-- CLK->Q at ss 125 C, rebank_detff_1: 631 ps against dfxtp_1's 531 ps: ratio 1.19, goal <= 1.20 (clkq_limit): met.
-- CLK->Q at ss 125 C, rebank_detff_2: 606 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.20 (clkq_limit): met.
-- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 610 ps against dfxtp_1's 531 ps: ratio 1.15, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
-- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_2: 587 ps against dfxtp_1's 531 ps: ratio 1.11, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
-- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 553 ps against dfxtp_1's 531 ps: ratio 1.04, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
-- Smallest pulse margin: 254 ps (rebank_dpgen_1 + rebank_plat_1; fs -40C 1.95V rated-load CLK rise edge (CLK slew 50 ps): pw=407ps cap=153ps margin=254ps ratio=2.67).
+- CLK->Q at ss 125 C, rebank_detff_1: 607 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.20 (clkq_limit): met.
+- CLK->Q at ss 125 C, rebank_detff_2: 583 ps against dfxtp_1's 531 ps: ratio 1.10, goal <= 1.20 (clkq_limit): met.
+- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_1: 604 ps against dfxtp_1's 531 ps: ratio 1.14, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
+- CLK->Q at ss 125 C, rebank_dpgen_1 + rebank_plat_2: 581 ps against dfxtp_1's 531 ps: ratio 1.09, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
+- CLK->Q at ss 125 C, rebank_dpgen_2 + rebank_plat_2: 573 ps against dfxtp_1's 531 ps: ratio 1.08, goal <= 1.20 (clkq_limit of rebank_detff_1): met.
+- Smallest pulse margin: 211 ps (rebank_dpgen_1 + rebank_plat_1; ff -40C 1.95V rated-load CLK fall edge (CLK slew 50 ps): pw=338ps cap=127ps margin=211ps ratio=2.67).
