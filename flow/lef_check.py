@@ -5,12 +5,13 @@
 #
 # Hand-parses the LEF (MACRO, SIZE, SITE, RECT lines under PIN/PORT/LAYER) and checks:
 #   - MACRO CELL exists, SITE unithd, SIZE equals the GDS boundary (235/4 or 81/4);
-#   - every pin RECT lies inside the merged GDS shapes of its layer: li1 67/20, met1 68/20, nwell 64/20
+#   - every pin RECT lies inside the merged GDS shapes of its layer: li1 67/20, mcon 67/44, met1 68/20, nwell 64/20
 #     (a pwell RECT is not checked: there is no drawn pwell layer; any other layer is an error);
-#   - every li1/met1 pin RECT sits on the net that carries the GDS label of the same name
+#   - every li1/mcon/met1 pin RECT sits on the net that carries the GDS label of the same name
 #     (labels 67/5 on li1, 68/5 on met1; nets connected li1-mcon-met1);
-#   - every li1 and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the LEF on the same
-#     layer (a conductor the abstract leaves out is one a block router draws over: a short in the block);
+#   - every li1, mcon and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the LEF on the same
+#     layer (a conductor the abstract leaves out is one a block router draws over: a short in the block; an mcon
+#     left out is one the router puts its own via cut against);
 #   - the LEF pin names equal the CDL .subckt ports (a CDL that cannot be read is a failure).
 # Prints  LEFGDS <cell> PASS   or   LEFGDS <cell> FAIL <first reasons>.  Exit 0 / 1.
 import os, re, sys
@@ -110,7 +111,7 @@ l2n.connect(L["li1"], L["mcon"]); l2n.connect(L["mcon"], L["met1"])
 l2n.connect(L["li1"], Tli); l2n.connect(L["met1"], Tm1)
 l2n.extract_netlist()
 
-shapes = {"li1": reg(67, 20), "met1": reg(68, 20), "nwell": reg(64, 20)}
+shapes = {"li1": reg(67, 20), "mcon": reg(67, 44), "met1": reg(68, 20), "nwell": reg(64, 20)}
 for p, rects in sorted(pins.items()):
     if not rects:
         errors.append("pin %s has no RECT" % p)
@@ -122,14 +123,14 @@ for p, rects in sorted(pins.items()):
         ir = db.Region(r.to_itype(ly.dbu))
         if not (ir - shapes[lay]).is_empty():
             errors.append("pin %s RECT %s not inside GDS %s" % (p, r, lay)); continue
-        if lay in ("li1", "met1"):
+        if lay in ("li1", "mcon", "met1"):
             net = l2n.probe_net(L[lay], r.center())
             nname = net.expanded_name() if net is not None else None
             if nname != p:
                 errors.append("pin %s RECT %s is on net %s" % (p, r, nname))
 
 # every conductor of the layout is in the abstract: li1 and met1 of the GDS minus the LEF's PIN and OBS rects
-for lay in ("li1", "met1"):
+for lay in ("li1", "mcon", "met1"):
     lef_cover = db.Region([r.to_itype(ly.dbu) for rects in list(pins.values()) + [obs] for (l, r) in rects if l == lay])
     bare = (shapes[lay] - lef_cover).merged()
     for b in list(bare.each())[:2]:

@@ -9,7 +9,7 @@
 #                        (pin shapes xx/16, 122/16, 83/44 text, 236/0 boundary), prBoundary 235/4
 #                        added from the kit's 236/0 outline (our generator's convention).
 #         OUT/cells/NAME/NAME.cdl : .subckt NAME <ports> with X-instances derived from the kit spice netlist.
-#         OUT/lef/NAME.lef : the kit's LEF macro, renamed.
+#         OUT/lef/NAME.lef : the kit's LEF macro, renamed, with the GDS's mcons (as our writer writes them).
 # Prints  STANDIN <name> OK
 import os, re, sys
 import klayout.db as db
@@ -59,10 +59,31 @@ def um(mo):  # kit spice writes w=650000u (scaled by .option scale=1e-6): write 
 body = re.sub(r"\b([wl])=(\S+)", um, body)
 with open(os.path.join(out, "cells", name, name + ".cdl"), "w") as f:
     f.write("* stand-in derived from kit %s (test only)\n.subckt %s %s\n%s.ends\n" % (kitcell, name, " ".join(po), body))
-# LEF: the kit macro, renamed (header without the kit's NOWIREEXTENSIONATPIN, which OpenROAD warns about)
+# LEF: the kit macro, renamed (header without the kit's NOWIREEXTENSIONATPIN, which OpenROAD warns about), with
+# the cell's mcons added as our writer puts them (the kit's libs.ref LEF has none): an mcon on a pin's li1 in that
+# pin's PORT, every other one in OBS.
 lef = open(kit + "/lef/sky130_fd_sc_hd.lef").read()
 m = re.search(r"^MACRO %s\n.*?^END %s\n" % (re.escape(kitcell), re.escape(kitcell)), lef, re.M | re.S)
 macro = m.group(0).replace(kitcell, name)
+pin_li1 = {}                                      # pin -> li1 region of its PORT
+for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", macro, re.M | re.S):
+    li = re.search(r"LAYER li1 ;\n((?:\s+RECT .*\n)+)", pm.group(2))
+    if li:
+        boxes = [db.DBox(*map(float, r.split()[1:5])).to_itype(ly.dbu) for r in li.group(1).strip().split("\n")]
+        pin_li1[pm.group(1)] = db.Region(boxes)
+cuts = {p: [] for p in pin_li1}
+cuts[None] = []
+for mc in db.Region(top.begin_shapes_rec(ly.layer(67, 44))).merged().each():
+    on = [p for p, r in pin_li1.items() if not (r & db.Region(mc)).is_empty()]
+    cuts[on[0] if on else None].append(mc.bbox().to_dtype(ly.dbu))
+def rects(boxes, indent):
+    return "".join("%sRECT %.3f %.3f %.3f %.3f ;\n" % (indent, b.left, b.bottom, b.right, b.top) for b in boxes)
+for p, boxes in cuts.items():
+    if p is not None and boxes:
+        macro = re.sub(r"(^  PIN %s\n.*?      LAYER li1 ;\n(?:\s+RECT .*\n)+)" % re.escape(p),
+                       lambda mo: mo.group(1) + "      LAYER mcon ;\n" + rects(boxes, "        "), macro, count=1, flags=re.M | re.S)
+if cuts[None]:
+    macro = re.sub(r"(^  OBS\n)", lambda mo: mo.group(1) + "      LAYER mcon ;\n" + rects(cuts[None], "        "), macro, count=1, flags=re.M)
 with open(os.path.join(out, "lef", name + ".lef"), "w") as f:
     f.write('VERSION 5.7 ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\n'
             + macro + "END LIBRARY\n")

@@ -30,6 +30,10 @@ MACRO rebank_detff_1
                 RECT 9.805 0.595 9.975 0.765 ; 
                 RECT 9.805 1.000 9.975 1.330 ; 
                 RECT 9.805 1.955 9.975 2.295 ; 
+            LAYER mcon ;
+                RECT 7.505 0.595 7.675 0.765 ; 
+                RECT 8.425 0.425 8.595 0.595 ; 
+                RECT 9.805 0.595 9.975 0.765 ; 
             LAYER met1 ;
                 RECT 7.215 0.395 8.195 0.795 ; 
                 RECT 8.135 0.395 10.035 0.625 ; 
@@ -49,6 +53,9 @@ MACRO rebank_detff_1
                 RECT 3.940 0.595 4.110 0.935 ; 
                 RECT 4.055 0.425 4.225 0.765 ; 
                 RECT 4.170 0.300 4.340 0.630 ; 
+            LAYER mcon ;
+                RECT 2.905 1.615 3.075 1.785 ; 
+                RECT 3.825 0.935 3.995 1.105 ; 
             LAYER met1 ;
                 RECT 2.845 1.585 3.595 1.815 ; 
                 RECT 3.305 1.075 3.595 1.645 ; 
@@ -67,6 +74,9 @@ MACRO rebank_detff_1
                 RECT 0.260 1.615 0.545 1.955 ; 
                 RECT 0.490 0.415 0.660 0.745 ; 
                 RECT 0.490 1.630 0.660 2.300 ; 
+            LAYER mcon ;
+                RECT 0.145 0.425 0.315 0.595 ; 
+                RECT 0.145 1.445 0.315 1.615 ; 
             LAYER met1 ;
                 RECT 0.085 0.395 0.375 1.135 ; 
                 RECT 0.085 1.415 0.835 1.645 ; 
@@ -204,6 +214,71 @@ MACRO rebank_detff_1
             RECT 10.495 0.000 10.665 0.610 ; 
             RECT 10.495 1.480 10.665 2.720 ; 
             RECT 10.610 1.785 10.895 1.955 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 1.615 1.695 1.785 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 1.615 2.155 1.785 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 0.935 2.615 1.105 ; 
+            RECT 2.445 2.125 2.615 2.295 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.595 0.425 3.765 0.595 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 1.615 3.995 1.785 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.125 4.455 2.295 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 0.935 4.915 1.105 ; 
+            RECT 4.745 1.955 4.915 2.125 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 0.935 6.295 1.105 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 6.585 2.635 6.755 2.805 ; 
+            RECT 6.815 0.425 6.985 0.595 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.045 2.635 7.215 2.805 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.505 2.635 7.675 2.805 ; 
+            RECT 7.735 1.105 7.905 1.275 ; 
+            RECT 7.965 -0.085 8.135 0.085 ; 
+            RECT 7.965 2.635 8.135 2.805 ; 
+            RECT 8.195 2.125 8.365 2.295 ; 
+            RECT 8.425 -0.085 8.595 0.085 ; 
+            RECT 8.425 1.105 8.595 1.275 ; 
+            RECT 8.425 2.635 8.595 2.805 ; 
+            RECT 8.885 -0.085 9.055 0.085 ; 
+            RECT 8.885 2.635 9.055 2.805 ; 
+            RECT 9.345 -0.085 9.515 0.085 ; 
+            RECT 9.345 1.785 9.515 1.955 ; 
+            RECT 9.345 2.635 9.515 2.805 ; 
+            RECT 9.805 -0.085 9.975 0.085 ; 
+            RECT 9.805 2.635 9.975 2.805 ; 
+            RECT 10.035 1.615 10.205 1.785 ; 
+            RECT 10.265 -0.085 10.435 0.085 ; 
+            RECT 10.265 2.635 10.435 2.805 ; 
+            RECT 10.725 -0.085 10.895 0.085 ; 
+            RECT 10.725 2.635 10.895 2.805 ; 
         LAYER met1 ;
             RECT 1.005 0.395 1.295 2.325 ; 
             RECT 1.235 0.395 3.135 0.625 ; 

@@ -30,6 +30,10 @@ MACRO rebank_detff_2
                 RECT 10.265 0.595 10.435 0.765 ; 
                 RECT 10.265 1.000 10.435 1.330 ; 
                 RECT 10.265 1.955 10.435 2.295 ; 
+            LAYER mcon ;
+                RECT 7.965 0.595 8.135 0.765 ; 
+                RECT 8.885 0.425 9.055 0.595 ; 
+                RECT 10.265 0.595 10.435 0.765 ; 
             LAYER met1 ;
                 RECT 7.675 0.395 8.655 0.795 ; 
                 RECT 8.595 0.395 10.495 0.625 ; 
@@ -51,6 +55,10 @@ MACRO rebank_detff_2
                 RECT 4.860 0.765 5.030 1.105 ; 
                 RECT 4.975 0.425 5.145 0.595 ; 
                 RECT 4.975 0.935 5.375 1.105 ; 
+            LAYER mcon ;
+                RECT 3.365 1.445 3.535 1.615 ; 
+                RECT 4.515 1.615 4.685 1.785 ; 
+                RECT 5.205 0.935 5.375 1.105 ; 
             LAYER met1 ;
                 RECT 3.305 1.415 4.285 1.645 ; 
                 RECT 3.995 1.585 4.745 1.815 ; 
@@ -71,6 +79,9 @@ MACRO rebank_detff_2
                 RECT 0.720 1.615 0.890 2.300 ; 
                 RECT 0.835 0.595 1.005 0.935 ; 
                 RECT 0.835 1.615 1.005 1.785 ; 
+                RECT 0.835 1.955 1.005 2.125 ; 
+            LAYER mcon ;
+                RECT 0.605 1.445 0.775 1.615 ; 
                 RECT 0.835 1.955 1.005 2.125 ; 
             LAYER met1 ;
                 RECT 0.545 1.415 0.835 1.815 ; 
@@ -200,6 +211,76 @@ MACRO rebank_detff_2
             RECT 10.955 0.000 11.125 0.610 ; 
             RECT 10.955 1.480 11.125 2.720 ; 
             RECT 11.070 1.785 11.355 1.955 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 1.105 0.315 1.275 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 1.105 1.235 1.275 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 0.425 1.695 0.595 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 0.935 2.615 1.105 ; 
+            RECT 2.445 1.615 2.615 1.785 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 1.275 3.075 1.445 ; 
+            RECT 2.905 2.125 3.075 2.295 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.595 0.935 3.765 1.105 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 0.425 3.995 0.595 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.125 4.455 2.295 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.435 0.425 5.605 0.595 ; 
+            RECT 5.435 1.955 5.605 2.125 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 6.585 1.105 6.755 1.275 ; 
+            RECT 6.585 2.635 6.755 2.805 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.045 2.635 7.215 2.805 ; 
+            RECT 7.275 0.425 7.445 0.595 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.505 2.635 7.675 2.805 ; 
+            RECT 7.965 -0.085 8.135 0.085 ; 
+            RECT 7.965 2.635 8.135 2.805 ; 
+            RECT 8.195 1.105 8.365 1.275 ; 
+            RECT 8.425 -0.085 8.595 0.085 ; 
+            RECT 8.425 2.635 8.595 2.805 ; 
+            RECT 8.655 2.125 8.825 2.295 ; 
+            RECT 8.885 -0.085 9.055 0.085 ; 
+            RECT 8.885 1.105 9.055 1.275 ; 
+            RECT 8.885 2.635 9.055 2.805 ; 
+            RECT 9.345 -0.085 9.515 0.085 ; 
+            RECT 9.345 2.635 9.515 2.805 ; 
+            RECT 9.805 -0.085 9.975 0.085 ; 
+            RECT 9.805 1.785 9.975 1.955 ; 
+            RECT 9.805 2.635 9.975 2.805 ; 
+            RECT 10.265 -0.085 10.435 0.085 ; 
+            RECT 10.265 2.635 10.435 2.805 ; 
+            RECT 10.495 1.615 10.665 1.785 ; 
+            RECT 10.725 -0.085 10.895 0.085 ; 
+            RECT 10.725 2.635 10.895 2.805 ; 
+            RECT 11.185 -0.085 11.355 0.085 ; 
+            RECT 11.185 2.635 11.355 2.805 ; 
         LAYER met1 ;
             RECT 0.085 0.905 0.375 1.305 ; 
             RECT 0.315 0.905 1.295 1.135 ; 

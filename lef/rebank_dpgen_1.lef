@@ -29,6 +29,10 @@ MACRO rebank_dpgen_1
                 RECT 3.595 0.935 3.880 1.105 ; 
                 RECT 3.630 1.080 3.960 1.250 ; 
                 RECT 3.710 1.105 3.995 1.275 ; 
+            LAYER mcon ;
+                RECT 1.065 0.595 1.235 0.765 ; 
+                RECT 2.445 0.425 2.615 0.595 ; 
+                RECT 3.365 0.595 3.535 0.765 ; 
             LAYER met1 ;
                 RECT 1.005 0.395 1.295 0.795 ; 
                 RECT 1.235 0.395 3.825 0.625 ; 
@@ -48,6 +52,9 @@ MACRO rebank_dpgen_1
                 RECT 5.205 0.765 5.375 1.105 ; 
                 RECT 5.205 1.275 5.375 2.465 ; 
                 RECT 5.320 0.935 5.605 1.615 ; 
+            LAYER mcon ;
+                RECT 5.205 0.425 5.375 0.595 ; 
+                RECT 5.205 0.935 5.375 1.105 ; 
             LAYER met1 ;
                 RECT 5.145 0.395 5.435 1.135 ; 
         END 
@@ -64,6 +71,9 @@ MACRO rebank_dpgen_1
                 RECT 6.125 0.425 6.295 0.765 ; 
                 RECT 6.125 1.445 6.295 1.785 ; 
                 RECT 6.125 2.125 6.295 2.295 ; 
+            LAYER mcon ;
+                RECT 5.895 1.615 6.065 1.785 ; 
+                RECT 6.125 0.595 6.295 0.765 ; 
             LAYER met1 ;
                 RECT 5.145 1.415 6.125 1.645 ; 
                 RECT 5.605 0.565 6.125 1.475 ; 
@@ -147,6 +157,42 @@ MACRO rebank_dpgen_1
             RECT 4.860 1.000 5.030 1.330 ; 
             RECT 5.550 0.000 5.720 0.610 ; 
             RECT 5.550 1.830 5.720 2.720 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 0.835 1.615 1.005 1.785 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 1.785 1.695 1.955 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 1.105 2.615 1.275 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.675 2.125 2.845 2.295 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.135 1.105 3.305 1.275 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.055 0.425 4.225 0.595 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 0.935 4.915 1.105 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
         LAYER met1 ;
             RECT 0.775 1.415 1.065 1.815 ; 
             RECT 1.005 1.245 1.295 1.815 ; 

@@ -32,6 +32,14 @@ MACRO rebank_dpgen_2
                 RECT 6.585 1.445 6.755 2.295 ; 
                 RECT 6.700 1.105 7.215 1.275 ; 
                 RECT 7.045 0.935 7.215 1.105 ; 
+            LAYER mcon ;
+                RECT 2.675 0.425 2.845 0.595 ; 
+                RECT 3.135 0.935 3.305 1.105 ; 
+                RECT 4.285 0.425 4.455 0.595 ; 
+                RECT 5.665 0.935 5.835 1.105 ; 
+                RECT 6.125 2.125 6.295 2.295 ; 
+                RECT 6.355 1.275 6.525 1.445 ; 
+                RECT 7.045 0.935 7.215 1.105 ; 
             LAYER met1 ;
                 RECT 2.385 0.395 2.675 1.135 ; 
                 RECT 2.615 0.395 2.905 0.625 ; 
@@ -69,6 +77,10 @@ MACRO rebank_dpgen_2
                 RECT 1.640 1.615 1.925 1.785 ; 
                 RECT 1.755 0.300 1.925 0.630 ; 
                 RECT 1.755 1.630 1.925 2.300 ; 
+            LAYER mcon ;
+                RECT 1.065 0.935 1.235 1.105 ; 
+                RECT 1.295 1.445 1.465 1.615 ; 
+                RECT 1.525 0.425 1.695 0.595 ; 
             LAYER met1 ;
                 RECT 1.005 0.395 1.295 1.645 ; 
                 RECT 1.235 0.395 1.755 0.625 ; 
@@ -85,6 +97,9 @@ MACRO rebank_dpgen_2
                 RECT 0.720 0.300 0.890 0.630 ; 
                 RECT 0.720 1.785 0.890 2.310 ; 
                 RECT 0.835 1.785 1.120 2.125 ; 
+            LAYER mcon ;
+                RECT 0.605 0.425 0.775 0.595 ; 
+                RECT 0.605 1.615 0.775 1.785 ; 
             LAYER met1 ;
                 RECT 0.085 0.735 0.375 1.475 ; 
                 RECT 0.315 0.395 0.605 0.965 ; 
@@ -169,6 +184,48 @@ MACRO rebank_dpgen_2
             RECT 6.125 0.595 6.295 1.105 ; 
             RECT 6.930 0.000 7.100 0.610 ; 
             RECT 6.930 1.480 7.100 2.720 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 0.935 1.695 1.105 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 1.105 2.155 1.275 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 2.125 3.075 2.295 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.135 1.615 3.305 1.785 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 0.425 3.535 0.595 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.055 1.445 4.225 1.615 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.515 0.935 4.685 1.105 ; 
+            RECT 4.515 1.615 4.685 1.785 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 2.125 5.835 2.295 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 6.585 2.635 6.755 2.805 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.045 2.635 7.215 2.805 ; 
         LAYER met1 ;
             RECT 1.465 0.905 2.215 1.135 ; 
             RECT 1.465 2.095 2.215 2.325 ; 

@@ -65,6 +65,13 @@ MACRO rebank_inv_1
             RECT 0.000 2.635 1.380 2.805 ; 
             RECT 0.260 0.000 0.430 0.895 ; 
             RECT 0.260 1.480 0.430 2.720 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
     END 
 END rebank_inv_1 
 END LIBRARY 

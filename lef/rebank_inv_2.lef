@@ -16,6 +16,10 @@ MACRO rebank_inv_2
                 RECT 1.215 1.080 1.545 1.250 ; 
                 RECT 1.295 1.105 1.465 1.275 ; 
                 RECT 1.525 1.615 1.695 2.295 ; 
+            LAYER mcon ;
+                RECT 0.375 1.105 0.545 1.275 ; 
+                RECT 1.295 1.105 1.465 1.275 ; 
+                RECT 1.525 1.615 1.695 1.785 ; 
             LAYER met1 ;
                 RECT 0.315 1.075 1.525 1.305 ; 
                 RECT 1.235 1.245 1.525 1.815 ; 
@@ -73,6 +77,15 @@ MACRO rebank_inv_2
             RECT 0.260 1.480 0.430 2.720 ; 
             RECT 1.180 0.000 1.350 0.895 ; 
             RECT 1.180 1.480 1.350 2.720 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
     END 
 END rebank_inv_2 
 END LIBRARY 

@@ -17,6 +17,9 @@ MACRO rebank_plat_1
                 RECT 3.135 1.630 3.305 2.300 ; 
                 RECT 4.170 0.300 4.340 0.765 ; 
                 RECT 4.285 0.425 4.455 1.275 ; 
+            LAYER mcon ;
+                RECT 2.905 1.615 3.075 1.785 ; 
+                RECT 4.285 1.105 4.455 1.275 ; 
             LAYER met1 ;
                 RECT 2.845 1.585 4.515 1.815 ; 
                 RECT 4.225 1.075 4.515 1.645 ; 
@@ -51,6 +54,9 @@ MACRO rebank_plat_1
                 RECT 0.260 1.615 0.545 1.955 ; 
                 RECT 0.490 0.415 0.660 0.745 ; 
                 RECT 0.490 1.630 0.660 2.300 ; 
+            LAYER mcon ;
+                RECT 0.145 0.425 0.315 0.595 ; 
+                RECT 0.145 1.445 0.315 1.615 ; 
             LAYER met1 ;
                 RECT 0.085 0.395 0.375 1.135 ; 
                 RECT 0.085 1.415 0.835 1.645 ; 
@@ -132,6 +138,33 @@ MACRO rebank_plat_1
             RECT 3.825 1.615 3.995 1.955 ; 
             RECT 4.055 2.125 4.225 2.295 ; 
             RECT 4.170 2.090 4.340 2.420 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 1.615 1.695 1.785 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 1.615 2.155 1.785 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 0.935 2.615 1.105 ; 
+            RECT 2.445 2.125 2.615 2.295 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.595 0.425 3.765 0.595 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.055 2.125 4.225 2.295 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
         LAYER met1 ;
             RECT 1.005 0.395 1.295 2.325 ; 
             RECT 1.235 0.395 3.135 0.625 ; 

@@ -18,6 +18,9 @@ MACRO rebank_plat_2
                 RECT 1.410 1.615 1.580 2.125 ; 
                 RECT 1.525 1.630 1.695 2.300 ; 
                 RECT 1.640 1.955 1.810 2.295 ; 
+            LAYER mcon ;
+                RECT 0.605 0.425 0.775 0.595 ; 
+                RECT 1.065 1.275 1.235 1.445 ; 
             LAYER met1 ;
                 RECT 0.545 0.395 0.835 1.305 ; 
                 RECT 0.775 1.075 1.295 1.305 ; 
@@ -54,6 +57,9 @@ MACRO rebank_plat_2
                 RECT 4.055 1.955 4.225 2.125 ; 
                 RECT 4.170 0.415 4.340 2.300 ; 
                 RECT 4.285 0.425 4.455 0.595 ; 
+                RECT 4.285 1.445 4.455 1.615 ; 
+            LAYER mcon ;
+                RECT 4.055 1.955 4.225 2.125 ; 
                 RECT 4.285 1.445 4.455 1.615 ; 
             LAYER met1 ;
                 RECT 3.765 1.585 4.515 1.815 ; 
@@ -136,6 +142,38 @@ MACRO rebank_plat_2
             RECT 4.630 0.000 4.800 0.895 ; 
             RECT 4.630 1.105 4.915 1.275 ; 
             RECT 4.630 1.480 4.800 2.720 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.125 0.315 2.295 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 0.425 1.235 0.595 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 1.275 2.155 1.445 ; 
+            RECT 1.985 2.125 2.155 2.295 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 0.935 2.615 1.105 ; 
+            RECT 2.445 1.615 2.615 1.785 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 0.425 3.535 0.595 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 1.105 3.995 1.275 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 1.105 4.915 1.275 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
         LAYER met1 ;
             RECT 0.085 2.095 1.065 2.325 ; 
             RECT 0.775 1.925 2.215 2.155 ; 

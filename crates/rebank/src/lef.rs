@@ -1,10 +1,11 @@
 //! LEF writer (lef21): SITE unithd, CLASS CORE, SYMMETRY X Y, the wells as VPB/VNB, the met1
 //! rails as VGND/VPWR, and every other li1 and met1 shape either in a signal pin or in OBS.
 //!
-//! A signal pin holds every li1 and met1 shape of its net, as the kit's pins do (dfrtp_1's
-//! RESET_B is met1): a block router sees the whole pin and may land on its met1, and no shape of
-//! the cell is left out of the abstract for the router to draw over.  Everything else (inner
-//! nets, the li1 rails, supply straps off the rails) is OBS.
+//! A signal pin holds every li1, mcon and met1 shape of its net, as the kit's pins do in the LEF
+//! OpenROAD-flow-scripts routes sky130hd with (dfrtp_1's RESET_B is met1 and mcon): a block router
+//! sees the whole pin and may land on its met1, and no shape of the cell is left out of the
+//! abstract for the router to draw over or to put a via cut against.  Everything else (inner nets,
+//! the li1 rails and their mcons, supply straps off the rails) is OBS.
 
 use lef21::*;
 
@@ -55,9 +56,11 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
             Direction::Output => LefPinDirection::Output { tristate: false },
         };
         let mut port = vec![layer("li1", &of(Layer::Li, Some(&p)))];
-        let m1 = of(Layer::Met1, Some(&p));
-        if !m1.is_empty() {
-            port.push(layer("met1", &m1));
+        for l in [Layer::Mcon, Layer::Met1] {
+            let rs = of(l, Some(&p));
+            if !rs.is_empty() {
+                port.push(layer(l.name(), &rs));
+            }
         }
         pins.push(pin(&p, dir, LefPinUse::Signal, port, false));
     }
@@ -68,7 +71,7 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
     pins.push(pin("VPWR", LefPinDirection::Inout, LefPinUse::Power, vec![layer("met1", &rail("VPWR"))], true));
     pins.sort_by(|a, b| a.name.cmp(&b.name));
     m.pins = pins;
-    // Obstructions: li1 and met1 that are not pin shapes (the pins above and the met1 rails).
+    // Obstructions: li1, mcon and met1 that are not pin shapes (the pins above and the met1 rails).
     let sig: Vec<String> = nl.signal_pins();
     let obs = |l: Layer| -> Vec<Rect> {
         cell.shapes
@@ -83,9 +86,11 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
             .collect()
     };
     let mut o = vec![layer("li1", &obs(Layer::Li))];
-    let m1 = obs(Layer::Met1);
-    if !m1.is_empty() {
-        o.push(layer("met1", &m1));
+    for l in [Layer::Mcon, Layer::Met1] {
+        let rs = obs(l);
+        if !rs.is_empty() {
+            o.push(layer(l.name(), &rs));
+        }
     }
     m.obs = o;
     LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() }

@@ -49,7 +49,7 @@ export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl   # set_dont_touch
 export PRE_PDN_TCL       = $(DESIGN_DIR)/pre_pdn.tcl         # unset_dont_touch: global_connect skips dont_touch
 export POST_PDN_TCL      = $(DESIGN_DIR)/post_pdn.tcl        # set_dont_touch   instances (ODB-0383, no power pins)
 export PRE_CTS_TCL       = $(DESIGN_DIR)/pre_cts.tcl         # unset_dont_touch: CTS rewires the clock sinks
-export POST_CTS_TCL      = $(DESIGN_DIR)/post_cts.tcl        # set_dont_touch; global_connect
+export POST_CTS_TCL      = $(DESIGN_DIR)/post_cts.tcl        # global_connect, then set_dont_touch
 ```
 
 each hook selecting the cells by master, e.g.
@@ -59,10 +59,19 @@ set rebank [get_cells -hierarchical -filter "ref_name =~ rebank_*"]
 set_dont_touch $rebank
 ```
 
-- Grep the floorplan and PDN logs for `ODB-0383`: a dont_touch instance is skipped by `global_connect`, its
-  VPWR/VGND/VPB/VNB stay unconnected in the database, and the power-aware netlist LVS reads then fails with
-  "Top level cell failed pin matching".
-- Run `global_connect` again in `POST_CTS_TCL`: the clock buffers CTS inserts must get their supply pins.
+- `global_connect` skips a dont_touch instance, whose VPWR/VGND/VPB/VNB then stay unconnected in the database,
+  and the LVS of the power-aware netlist fails with "Top level cell failed pin matching".  It says so
+  (`ODB-0383`) only sometimes, so count the unconnected supply pins on the final database instead:
+  ```tcl
+  set n 0
+  foreach it [[ord::get_db_block] getITerms] {
+    if {[[$it getMTerm] getSigType] in {POWER GROUND} && [$it getNet] eq "NULL"} { incr n }
+  }
+  puts "UNPOWERED_ITERMS: $n"      ;# must be 0
+  ```
+- In `POST_CTS_TCL`, `global_connect` comes **before** `set_dont_touch`: CTS (`repair_clock_inverters`) copies an
+  inverter that drives clock sinks, a `rebank_inv_*` among them, once per sink, and CTS inserts clock buffers;
+  the new instances need their supply pins before dont_touch hides them from `global_connect`.
 
 ## 4. Clock tree: the generators' CLK, never their pulses
 
@@ -84,10 +93,13 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 | `rebank_dpgen_1` | 2 `rebank_plat_1` on P/PB plus 2 fF of wire on each | 10 fF (PB 5 fF) |
 | `rebank_dpgen_2` | 4 latches (`plat_1` or `plat_2`) plus 4 fF of wire on each | 20 fF (PB 10 fF) |
 
+- The Liberty's PB limit is a little below the rated load (2 x 1.55 fF of plat_1 PB pins + 2 fF of wire = 5.1
+  fF against 5 fF; 10.2 fF against 10 fF for dpgen_2): STA reports a max-capacitance violation on PB at the
+  rated load.  It is an open point (`reports/unmet.md`, rated_load_limits).
 - Never load a generator beyond its rating: use more generators (one per two or four latches) rather than a
   buffer on P.  PB drives only the latches' PB pins.
-- Place each generator beside the latches it drives, so that the P/PB wire stays within the rated few fF: the
-  tech LEF's met1 figures (area and both edges, no coupling) give 0.085 fF/um, so 2 fF is some 20 um of wire.
+- Place each generator beside the latches it drives, so that the P/PB wire stays within the rated few fF: in a
+  routed trial block, OpenRCX gave 0.14 to 0.20 fF per um of routed P/PB wire, so 2 fF is some 10 um.
   Instantiate each generator and its latches in one Verilog module, and keep them together in the placement
   (the block test says how it does it).
 - `rebank_detff_*` holds its own generator and latch: a flop of its own, with no pulse net outside the cell.

@@ -87,14 +87,17 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   - (a) OpenROAD `read_lef` of the kit `nom.tlef` and then `lef/C.lef`. Any `[WARNING`/`[ERROR` line fails the check, and the master must then exist with SITE unithd.
   - (b) `lef_check.py` parses the LEF by hand. It checks:
     - SITE unithd, and that SIZE equals the GDS boundary;
-    - every pin RECT on li1/met1/nwell lies inside the merged 67/20, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
+    - every pin RECT on li1/mcon/met1/nwell lies inside the merged 67/20, 67/44, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
     - every li1/met1 pin RECT lies on the net (li1–mcon–met1 connectivity) that carries the GDS label of the same name;
-    - every li1 and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the same layer (GDS inside
-      LEF: a conductor left out of the abstract is one a block router draws over);
+    - every li1, mcon and met1 shape of the GDS lies under a PIN port RECT or an OBS RECT of the same layer (GDS
+      inside LEF: a conductor left out of the abstract is one a block router draws over, an mcon left out one it
+      puts its own via cut against: a trial block got ct.1_b where a router via abutted a generator's mcon);
     - the LEF pins equal the ports of the CDL view `cdl/C.cdl` (a CDL that cannot be read fails).
-  - Which way the writer goes (`crates/rebank/src/lef.rs`): a signal pin holds every li1 **and met1** shape of its
-    net, as the kit's pins do (dfrtp_1's RESET_B is met1); every other li1/met1 shape (inner nets, the li1 rails,
-    supply met1 off the rails) is OBS.  A router may land on a pin's met1, and never draws over a cell's metal.
+  - Which way the writer goes (`crates/rebank/src/lef.rs`): a signal pin holds every li1, mcon **and met1** shape
+    of its net, as the kit's pins do in the LEF ORFS routes sky130hd with (`platforms/sky130hd/lef/
+    sky130_fd_sc_hd_merged.lef`: dfrtp_1's RESET_B is met1 and mcon; the kit's own `libs.ref` LEF has no mcon);
+    every other li1/mcon/met1 shape (inner nets, the li1 rails and their mcons, supply met1 off the rails) is OBS.
+    A router may land on a pin's met1, and never draws over a cell's metal nor cuts beside its mcons.
 - **pin_access** (`openroad -python`): the cell alone in a small design (two unithd rows, `make_tracks` from the
   kit's tech LEF: li1 x = 0.23 + 0.46k, met1 y = 0.17 + 0.34k, as ORFS sky130hd), eight instances (N, FN, FS, S,
   each at two x offsets), and the detailed router's `pin_access` on met1-met5.  Every signal pin needs an access
