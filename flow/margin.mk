@@ -72,15 +72,19 @@ $(CHK)/clkq/%.ok: $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__dfxtp_1/ext.ok tests/c
 	$(call run,python3 flow/clkq.py build/ext/$*/$*.pex.spice --cell $* --corner ss --limit $(call spec_key,$*,clkq_limit) --out build/clkq)
 
 # ---- delay_l sweep on generated and extracted layouts (make pulse-sweep; not part of make test) --------
-# Each point is a full generator run (`--set delay_l=L`), its extraction, LVS against the CDL resolved with
-# that L, and then flow/pulse.py --sweep over the full grid with the generator's first margin latch.
+# Each point is a full generator run (`--set delay_l=L`, at the spec's sites, else one or two sites wider: a
+# longer delay inverter may not fit; the report's sites column says), its extraction, LVS against the CDL resolved
+# with that L, and then flow/pulse.py --sweep over the full grid with the generator's first margin latch.
 PULSE_SWEEP_L ?= 0.5 0.6 0.7 0.8 1.0
 SWEEP_GENS    ?= $(PULSE_GENS)
 define sweep_rule
 build/sweep/$(1)/dl$(2)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/$(1).spec $(REBANK)
-	@mkdir -p $$(@D); /usr/bin/time -f "SWEEP_GEN $(1) delay_l=$(2) wall=%es" $(REBANK) build $(1) --set delay_l=$(2) \
-	  --build build/sweep/$(1)/dl$(2) --lef build/sweep/$(1)/dl$(2)/lef > build/sweep/$(1)/dl$(2)/gen.log 2>&1; r=$$$$?; \
-	  tail -2 build/sweep/$(1)/dl$(2)/gen.log; exit $$$$r
+	@mkdir -p $$(@D); s=$$$$(sed -n 's/^[[:space:]]*sites[[:space:]]*=[[:space:]]*\([0-9]*\).*/\1/p' cells/$(1)/$(1).spec); \
+	  for w in $$$$s $$$$((s + 1)) $$$$((s + 2)); do \
+	    /usr/bin/time -f "SWEEP_GEN $(1) delay_l=$(2) sites=$$$$w wall=%es" $(REBANK) build $(1) --set delay_l=$(2) --set sites=$$$$w \
+	      --build build/sweep/$(1)/dl$(2) --lef build/sweep/$(1)/dl$(2)/lef > build/sweep/$(1)/dl$(2)/gen.log 2>&1; r=$$$$?; \
+	    tail -2 build/sweep/$(1)/dl$(2)/gen.log; [ $$$$r -eq 0 ] && break; \
+	  done; exit $$$$r
 build/sweep/$(1)/dl$(2)/ext/$(1).pex.spice: build/sweep/$(1)/dl$(2)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/$(1).spec \
     flow/magic_ext.tcl flow/lvs.sh flow/cdl_resolve.py
 	@mkdir -p $$(@D); D=build/sweep/$(1)/dl$(2); \
