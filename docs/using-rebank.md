@@ -1,8 +1,11 @@
 # Using Rebank cells in an OpenROAD-flow-scripts block
 
 How a designer puts Rebank cells into a block taken through OpenROAD-flow-scripts (`$FLOW_HOME`, platform
-`sky130hd`).  Each recipe below is run by the block test of `block/` (the routed register file); the notes in
-`/work/shared/notes/block-flow.md` say why each piece is there.
+`sky130hd`); the notes in `/work/shared/notes/block-flow.md` say why each piece is there.  Every recipe here was
+tried by hand on a 4-word x 4-bit pulse-latch register file (dpgen_1/_2, plat_1/_2, detff_1/_2, inv_1/_2 and kit
+logic, OpenROAD 26Q2): route DRC 0, merged GDS Magic 0 and KLayout 0, LVS "Circuits match uniquely", every P/PB
+net within its rated wire.  The routed block of `block/` is to run them in CI (`block_signoff` in
+`reports/unmet.md` until it does).
 
 ## 1. Build the library
 
@@ -98,13 +101,39 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
   rated load.  It is an open point (`reports/unmet.md`, rated_load_limits).
 - Never load a generator beyond its rating: use more generators (one per two or four latches) rather than a
   buffer on P.  PB drives only the latches' PB pins.
-- Place each generator beside the latches it drives, so that the P/PB wire stays within the rated few fF: in a
-  routed trial block, OpenRCX gave 0.14 to 0.20 fF per um of routed P/PB wire, so 2 fF is some 10 um.
-  Instantiate each generator and its latches in one Verilog module, and keep them together in the placement
-  (the block test says how it does it).
+- Place each generator beside the latches it drives, so that the P/PB wire stays within the rated 2 or 4 fF: in
+  the trial block, OpenRCX gave 0.11 to 0.20 fF per um of routed P/PB wire, so 2 fF is some 10 um.  Neither the
+  placer nor a Verilog module keeps them together (the flow flattens the design): left to the placer, 9 of the
+  trial's 12 P/PB nets were over their rated wire (up to 6.7 fF against 4), and STA flagged PB's max
+  capacitance and slew.  `flow/orfs/rebank_pulse_place.tcl`, a hook after global placement, stacks each
+  generator and the latches on its P net in one column (the generator in a row, its latches in the rows above
+  and below, each shifted and mirrored so that its P pin lies over the generator's), at the free place nearest
+  to where global placement left them, FIRM, so that nothing later moves them:
+  ```make
+  export POST_GLOBAL_PLACE_TCL = $(REBANK)/flow/orfs/rebank_pulse_place.tcl
+  ```
+  In the trial every P/PB net then came out at 0.6 to 2.0 fF of wire (dpgen_1: 2 fF rated, dpgen_2: 4 fF), at
+  30 to 60 % core utilization.  The hook needs as many free rows above and below a generator as it has
+  latches, and stops with `FLW-901` when no column fits.
 - `rebank_detff_*` holds its own generator and latch: a flop of its own, with no pulse net outside the cell.
 
-## 6. Sign-off of the merged GDS
+## 6. Timing of the pulse latches
+
+With only the block's clocks in the SDC, STA takes a latch driven by a generator's P as open for half the word
+clock's period (the trial: "nominal pulse width 10.000, max time borrow 10.5"), which is optimistic.  Give each
+generator's P a generated clock of its own, a pulse at every edge of the generator's CLK:
+
+```tcl
+create_generated_clock -name p_gen0 -source [get_pins gen0/CLK] -master_clock wclk -edges {1 1 2} [get_pins gen0/P]
+```
+
+- `-master_clock` is required: without it OpenROAD 26Q2 hangs at its first timing update.
+- With propagated clocks the pulse width is the difference of the Liberty's CLK->P rise and fall delays (the
+  trial: 0.675 ns of latency difference, max time borrow 0.50 ns, min pulse width met); before CTS, with ideal
+  clocks, the pulse has no width and the latch checks are pessimistic.  Do not add `-edge_shift` for the
+  width: it adds to the arcs.
+
+## 7. Sign-off of the merged GDS
 
 As in `/work/shared/notes/block-flow.md` section 4: Magic `drc(full)` and the kit's KLayout deck
 (`-rd feol=1 -rd beol=1 -rd offgrid=1`) on `6_final.gds`, Magic extraction, and netgen LVS against a power-aware

@@ -3,6 +3,9 @@
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) and the synthesis check (`yosys_map.py`: no plain flop or latch maps onto a pulse-family cell) are described in `flow/README-char.md`.
 Datasheets, the all-cell abutment array, model/Liberty arcs, models without X and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `model_x.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
+`orfs/rebank_pulse_place.tcl` is not a check: it is the placement hook a block flow uses (docs/using-rebank.md
+section 5), stacking each pulse generator with its latches.
+
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
 run through the gate's own code by `tests/gates.sh`.  What is not met yet is one list, `reports/unmet.md`, written by
