@@ -2,9 +2,10 @@
 """tests/hygiene.py -- what CI needs from the project's own scripts on a fresh machine.
 
   python3 tests/hygiene.py imports          every Python file of flow/ and tests/ imports only the standard
-                                            library, the project's own modules, and klayout (the scripts run by
-                                            `klayout -b -r` use the tool's own Python): nothing to install from a
-                                            registry (flow/deps.sh installs the rest)
+                                            library, the project's own modules, klayout (the scripts run by
+                                            `klayout -b -r` use the tool's own Python) and openroad/odb (those run
+                                            by `openroad -python`, likewise): nothing to install from a registry
+                                            (flow/deps.sh installs the rest)
   python3 tests/hygiene.py threads [BUILD]  one thread per ngspice run: every file that starts ngspice writes its
                                             run folder's .spiceinit through ngdeck.write_spiceinit, and every
                                             .spiceinit under BUILD (default build/, after the run) holds
@@ -15,7 +16,7 @@ import ast, glob, os, re, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = sorted(glob.glob(os.path.join(ROOT, "flow", "*.py")) + glob.glob(os.path.join(ROOT, "tests", "*.py")))
-TOOL_MODULES = {"klayout"}
+TOOL_MODULES = {"klayout", "openroad", "odb"}
 
 
 def imports():

@@ -5,7 +5,7 @@ each cell's spec goals against its measured figures, and that run's test results
 here.  Never edit it by hand.  A row leaves only when its cell folder exists and signs off, its figure is
 met, or its proof passes.  No release is cut while a row is left.
 
-25 rows.
+26 rows.
 
 | row | kind | stands | proof |
 |---|---|---|---|
@@ -32,5 +32,6 @@ met, or its proof passes.  No release is cut while a row is left.
 | mlsense_loss: one mismatching bit wins against the mlsense keeper within the search window at ss -40 C 1.60 V | row | no test yet | keeper/rebank_mlsense_1/loss_ss_n40C |
 | mc_pulse_width: Monte Carlo pulse width of the generators (fixed seeds) against the latch's minimum capture pulse | row | no test yet | montecarlo/rebank_dpgen_1/pulse_width montecarlo/rebank_dpgen_2/pulse_width |
 | independent_check: every Liberty entry type (setup/hold and min_pulse_width among them) and every reported figure checked by an independent simulation; today one arc per cell is re-simulated off-grid (delay, transition, internal power) | row | no test yet | libcheck/independent/tt libcheck/independent/ss |
+| rated_load_limits: each generator's Liberty max_capacitance on P and PB covers its rated load (load_latches latch pins plus load_wire_ff, the load flow/pulse.py proves); today PB's limit (5 fF, 10 fF) is below it (about 5.1 fF, 10.2 fF), so STA flags PB at the rated load | row | no test yet | lib/rated_load/rebank_dpgen_1 lib/rated_load/rebank_dpgen_2 |
 | micropipeline: two-phase micropipeline write port (C-elements, delay buffers, pulse latches) of shared/refs/000 Section III | row | no test yet | micropipeline/write_port |
 | rom1_via_deleted: rebank_rom1_1 with its programming via deleted: LVS against rom1_1's CDL and the 16x4 ROM's read must fail | fault | no test yet | damage/rebank_rom1_1/via_deleted |
