@@ -7,7 +7,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::geom::{components, covered, gap_filled, near, union_area, Layer, Near, Rect, Shape};
-use crate::layout::{access_escapes, access_landing, m1_clear, Cell};
+use crate::layout::{access_clash, access_escapes, access_landing, m1_clear, mcon_clear, Cell};
 use crate::netlist::{Kind, Netlist};
 use crate::rules::{self, area_nm2, template as t, Rule};
 
@@ -229,7 +229,7 @@ pub fn pin_access(pins: &[String], cell: &Cell) -> Vec<String> {
     let mut v = Vec::new();
     let m1 = on(cell, Layer::Met1);
     let mcons = rects(cell, Layer::Mcon);
-    let mut landed: Vec<(String, Rect, Rect)> = Vec::new();
+    let mut landed: Vec<(String, (i64, i64))> = Vec::new();
     for p in pins {
         let Some(lab) = cell.labels.iter().find(|l| l.gds == (67, 5) && l.text == *p) else {
             v.push(format!("pin {p} has no access label"));
@@ -243,7 +243,7 @@ pub fn pin_access(pins: &[String], cell: &Cell) -> Vec<String> {
         if !covered(&square, &on(cell, Layer::Li).iter().filter(|s| s.net.as_deref() == Some(p.as_str())).map(|s| s.rect).collect::<Vec<_>>()) {
             v.push(format!("pin {p}: no li1 of the pin under its access mcon at ({x}, {y})"));
         }
-        if let Some(m) = mcons.iter().find(|m| m.dist2(&square) < rules::MCON_SPACE.nm.pow(2)) {
+        if let Some(m) = mcons.iter().find(|m| !mcon_clear(m, &square)) {
             v.push(format!("{}: pin {p}'s access mcon at ({x}, {y}) too close to mcon {:?}", rules::MCON_SPACE.name, m));
         }
         let landing = access_landing(x, y);
@@ -254,12 +254,12 @@ pub fn pin_access(pins: &[String], cell: &Cell) -> Vec<String> {
         if !free {
             v.push(format!("pin {p}: no met1 escape from its landing at ({x}, {y}) keeps {} from other nets", rules::M1_SPACE.name));
         }
-        for (q, ql, qs) in &landed {
-            if !m1_clear(&landing, ql) || square.dist2(qs) < rules::MCON_SPACE.nm.pow(2) {
+        for (q, at) in &landed {
+            if access_clash(*at, (x, y)) {
                 v.push(format!("pins {q} and {p}: access landings too close"));
             }
         }
-        landed.push((p.to_string(), landing, square));
+        landed.push((p.to_string(), (x, y)));
     }
     v
 }

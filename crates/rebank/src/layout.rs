@@ -343,6 +343,17 @@ pub fn m1_clear(r: &Rect, m: &Rect) -> bool {
     r.dist2(m) >= rules::M1_SPACE.nm.pow(2)
 }
 
+/// Two mcons keep ct.2 (dist2 is 0 where they touch or overlap).
+pub fn mcon_clear(a: &Rect, b: &Rect) -> bool {
+    a.dist2(b) >= rules::MCON_SPACE.nm.pow(2)
+}
+
+/// Two pins' access points at `a` and `b` clash: their met1 landings closer than m1.2, or their mcons than ct.2.
+pub fn access_clash(a: (i64, i64), b: (i64, i64)) -> bool {
+    let cut = |(x, y): (i64, i64)| Rect::centred(x, y, rules::MCON_SIZE.nm / 2, rules::MCON_SIZE.nm / 2);
+    !m1_clear(&access_landing(a.0, a.1), &access_landing(b.0, b.1)) || !mcon_clear(&cut(a), &cut(b))
+}
+
 /// A text label: layer purpose (GDS layer, datatype), position, text.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Label {

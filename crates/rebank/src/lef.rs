@@ -26,6 +26,11 @@ fn layer(name: &str, rs: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(rect).collect(), ..Default::default() }
 }
 
+/// The li1, mcon and met1 geometries `shapes` gives, each layer that has any.
+fn conductors(shapes: impl Fn(Layer) -> Vec<Rect>) -> Vec<LefLayerGeometries> {
+    [Layer::Li, Layer::Mcon, Layer::Met1].into_iter().map(|l| (l, shapes(l))).filter(|(_, rs)| !rs.is_empty()).map(|(l, rs)| layer(l.name(), &rs)).collect()
+}
+
 fn pin(name: &str, dir: LefPinDirection, use_: LefPinUse, layers: Vec<LefLayerGeometries>, abut: bool) -> LefPin {
     LefPin {
         name: name.into(),
@@ -55,14 +60,7 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
             Direction::Input => LefPinDirection::Input,
             Direction::Output => LefPinDirection::Output { tristate: false },
         };
-        let mut port = vec![layer("li1", &of(Layer::Li, Some(&p)))];
-        for l in [Layer::Mcon, Layer::Met1] {
-            let rs = of(l, Some(&p));
-            if !rs.is_empty() {
-                port.push(layer(l.name(), &rs));
-            }
-        }
-        pins.push(pin(&p, dir, LefPinUse::Signal, port, false));
+        pins.push(pin(&p, dir, LefPinUse::Signal, conductors(|l| of(l, Some(&p))), false));
     }
     let rail = |net: &str| -> Vec<Rect> { of(Layer::Met1, Some(net)).into_iter().filter(|r| r.width() == w).collect() };
     pins.push(pin("VGND", LefPinDirection::Inout, LefPinUse::Ground, vec![layer("met1", &rail("VGND"))], true));
@@ -85,14 +83,7 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
             .map(|s| s.rect)
             .collect()
     };
-    let mut o = vec![layer("li1", &obs(Layer::Li))];
-    for l in [Layer::Mcon, Layer::Met1] {
-        let rs = obs(l);
-        if !rs.is_empty() {
-            o.push(layer(l.name(), &rs));
-        }
-    }
-    m.obs = o;
+    m.obs = conductors(obs);
     LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() }
 }
 

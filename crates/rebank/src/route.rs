@@ -18,7 +18,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::geom::{gap_filled, near, union_area, Near, Rect};
-use crate::layout::{access_escapes, access_landing, li_rails, li_square, m1_clear, m1_node, npc_fill, pad_npc_drawn, Frontend, Routing, TOP_ROW};
+use crate::layout::{access_clash, access_escapes, access_landing, li_rails, li_square, m1_clear, m1_node, mcon_clear, npc_fill, pad_npc_drawn, Frontend, Routing, TOP_ROW};
 use crate::netlist::Netlist;
 use crate::rules::{self, template as t};
 use crate::solver::{Lit, Outcome, Sat};
@@ -529,7 +529,7 @@ impl<'a> Router<'a> {
         for (ia, &a) in sites.iter().enumerate() {
             for &b in &sites[ia + 1..] {
                 let (ra, rb) = (self.nodes[a].rect, self.nodes[b].rect);
-                if ra.dist2(&rb) < rules::MCON_SPACE.nm.pow(2) || ra.overlaps(&rb) {
+                if !mcon_clear(&ra, &rb) {
                     sat.clause(&[!via[&a], !via[&b]]);
                 }
             }
@@ -558,7 +558,7 @@ impl<'a> Router<'a> {
                     continue;
                 }
                 let Some(l) = lit(&x, i, p) else { continue };
-                let (ax, ay) = (nd.pos.0 as i64 * t::COL, nd.pos.1 as i64 * t::ROW);
+                let (ax, ay) = point(nd.pos);
                 let escapes = access_escapes(ax, ay, self.f.width);
                 if escapes.is_empty() {
                     continue;
@@ -587,8 +587,7 @@ impl<'a> Router<'a> {
                 }
                 sat.clause(&free);
                 for (&s, &v) in &via {
-                    let rs = self.nodes[s].rect;
-                    if rs.dist2(&nd.rect) < rules::MCON_SPACE.nm.pow(2) || rs.overlaps(&nd.rect) {
+                    if !mcon_clear(&self.nodes[s].rect, &nd.rect) {
                         sat.clause(&[!a, !v]);
                     }
                 }
@@ -609,9 +608,7 @@ impl<'a> Router<'a> {
                 if pa == pb {
                     continue;
                 }
-                let (na, nb) = (&self.nodes[ia], &self.nodes[ib]);
-                let landings = |n: &Node| access_landing(n.pos.0 as i64 * t::COL, n.pos.1 as i64 * t::ROW);
-                if !m1_clear(&landings(na), &landings(nb)) || na.rect.dist2(&nb.rect) < rules::MCON_SPACE.nm.pow(2) {
+                if access_clash(point(self.nodes[ia].pos), point(self.nodes[ib].pos)) {
                     sat.clause(&[!access[&(pa, ia)], !access[&(pb, ib)]]);
                 }
             }
@@ -1220,10 +1217,14 @@ enum Cut {
     Clause(Vec<Lit>),
 }
 
+/// The grid position's point in nm.
+fn point((c, r): Pos) -> (i64, i64) {
+    (c as i64 * t::COL, r as i64 * t::ROW)
+}
+
 /// A node on a vertical li1 router track (x = 0.23 + 0.46k) at a met1 track row
 /// (y = 0.17 + 0.34m), clear of the rails.
 pub fn is_access((c, r): Pos) -> bool {
-    let x = c as i64 * t::COL;
-    let y = r as i64 * t::ROW;
+    let (x, y) = point((c, r));
     (x - t::TRACK_X0) % t::TRACK_X_PITCH == 0 && (y - t::TRACK_Y0) % t::TRACK_Y_PITCH == 0 && r >= 3 && r + 3 <= TOP_ROW
 }
