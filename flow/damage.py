@@ -123,51 +123,52 @@ def swap():
     return "swap: labels %s<->%s swapped (%d+%d texts)" % (a, b, n[a], n[b])
 
 # ---- LEF: move a pin RECT off its shape ----------------------------------------------------
-def lefmove():
-    if not os.path.isfile(lef_in):
-        fail("no LEF %s" % lef_in)
-    ly, c = load()
-    li1 = reg(ly, c, 67, 20).merged()
-    lines = open(lef_in).read().split("\n")
-    pin = layer = None
+def lef_walk(lines):
+    """Each line of a LEF macro as (index, tokens, pin it is in or None, that pin's USE, current LAYER, in OBS)."""
+    pin = use = layer = None
+    in_obs = False
     for i, s in enumerate(lines):
         t = s.replace(";", " ").split()
-        if not t:
-            continue
-        if t[0] == "PIN":
-            pin = t[1]
-        elif t[0] == "LAYER":
+        k = t[0] if t else ""
+        if k == "PIN":
+            pin, use, layer = t[1], None, None
+        elif k == "USE" and pin:
+            use = t[1]
+        elif k == "OBS":
+            pin, layer, in_obs = None, None, True
+        elif k == "LAYER":
             layer = t[1]
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "RECT" and pin and layer == "li1":
+        elif k == "END" and len(t) > 1 and t[1] == pin:
+            pin = layer = None
+        yield i, t, pin, use, layer, in_obs
+
+
+def lef_lines():
+    if not os.path.isfile(lef_in):
+        fail("no LEF %s" % lef_in)
+    return open(lef_in).read().split("\n")
+
+
+def lefmove():
+    ly, c = load()
+    li1 = reg(ly, c, 67, 20).merged()
+    lines = lef_lines()
+    for i, t, pin, _, layer, _ in lef_walk(lines):
+        if t and t[0] == "RECT" and pin and layer == "li1":
             x1, y1, x2, y2 = map(float, t[1:5])
             for dx, dy in ((0.2, 0), (-0.2, 0), (0, 0.2), (0, -0.2)):
                 r = db.DBox(x1 + dx, y1 + dy, x2 + dx, y2 + dy)
                 if not (db.Region(r.to_itype(ly.dbu)) - li1).is_empty():
-                    lines[i] = re.sub(r"RECT.*", "RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top), s)
+                    lines[i] = re.sub(r"RECT.*", "RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top), lines[i])
                     open(os.path.join(outdir, "lefmove.lef"), "w").write("\n".join(lines))
                     return "lefmove: pin %s RECT moved by (%.1f,%.1f) um" % (pin, dx, dy)
     fail("no li1 pin RECT to move off its shape")
 
 # ---- LEF: drop an OBS RECT whose shape nothing else in the LEF covers ------------------------
 def obsdrop():
-    if not os.path.isfile(lef_in):
-        fail("no LEF %s" % lef_in)
     ly, c = load()
-    lines = open(lef_in).read().split("\n")
-    rects = []                      # (line index, layer, in OBS, DBox)
-    section = layer = None
-    for i, s in enumerate(lines):
-        t = s.replace(";", " ").split()
-        if not t:
-            continue
-        if t[0] in ("PIN", "OBS"):
-            section = t[0]
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT":
-            rects.append((i, layer, section == "OBS", db.DBox(*map(float, t[1:5]))))
+    lines = lef_lines()
+    rects = [(i, layer, in_obs, db.DBox(*map(float, t[1:5]))) for i, t, _, _, layer, in_obs in lef_walk(lines) if t and t[0] == "RECT"]
     for want in ("met1", "li1"):
         gds = reg(ly, c, *{"met1": (68, 20), "li1": (67, 20)}[want]).merged()
         for i, lay, in_obs, r in rects:
@@ -183,28 +184,14 @@ def obsdrop():
 def pincover():
     # A pin's own met1 is where a router lands with no via, whatever OBS lies on it, so it goes into the OBS too:
     # the pin keeps only its li1, all of it under met1 OBS (what a writer that treats pin-net met1 as OBS gives).
-    if not os.path.isfile(lef_in):
-        fail("no LEF %s" % lef_in)
-    lines = open(lef_in).read().split("\n")
-    pin = use = layer = None
-    target = box = None
+    lines = lef_lines()
+    target = box = obs_at = None
     moved, keep = [], []
-    obs_at = None
-    for s in lines:
-        t = s.replace(";", " ").split()
+    for i, t, pin, use, layer, _ in lef_walk(lines):
         k = t[0] if t else ""
-        if k == "PIN":
-            pin, use, layer = t[1], None, None
-        elif k == "USE" and pin:
-            use = t[1]
-            if use == "SIGNAL" and target is None:
-                target = pin
-        elif k == "LAYER":
-            layer = t[1]
-        elif k == "END" and len(t) > 1 and t[1] == pin:
-            pin = layer = None
+        if k == "USE" and use == "SIGNAL" and target is None:
+            target = pin
         elif k == "OBS":
-            pin, layer = None, None
             obs_at = len(keep) + 1
         if pin is not None and pin == target and k in ("LAYER", "RECT"):
             if k == "RECT":
@@ -214,7 +201,7 @@ def pincover():
                     moved.append(r)
             if layer == "met1":
                 continue                 # the pin's met1 leaves the PORT
-        keep.append(s)
+        keep.append(lines[i])
     if box is None:
         fail("no signal pin RECT to cover")
     obs = ["        LAYER met1 ;"] + ["            RECT %.3f %.3f %.3f %.3f ;" % (r.left, r.bottom, r.right, r.top) for r in [box] + moved]
