@@ -8,9 +8,12 @@ replaced by the spec's `name = value`.  OUT is the CDL with one header comment l
 `{name}` filled in; a CDL without any `{name}` is copied unchanged below the header (its SPEC is then
 not read and need not exist).  Errors, one line on stderr, exit 1 and no OUT written: a `{name}` the
 spec gives no (or an empty) value, a brace that is no `{name}` (an expression), a SPEC that is missing
-while the CDL needs it.
+while the CDL needs it or that measure.read_spec refuses (a line that is no `key = value`).
 """
 import os, re, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
 
 if len(sys.argv) != 4:
     sys.exit("usage: flow/cdl_resolve.py CDL SPEC OUT")
@@ -29,11 +32,10 @@ params = {}
 if wanted:
     if not os.path.isfile(spec):
         die("needs a value for %s but the spec %s does not exist" % (", ".join(wanted), spec))
-    for line in open(spec):
-        line = line.split("#", 1)[0].strip()
-        if "=" in line:
-            k, v = (s.strip() for s in line.split("=", 1))
-            params[k] = v
+    try:
+        params = measure.read_spec(spec)
+    except measure.DeckError as e:
+        die(str(e))
 missing = [m for m in wanted if not params.get(m)]
 if missing:
     die("no value in %s for %s" % (spec, ", ".join("{%s}" % m for m in missing)))

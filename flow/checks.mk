@@ -78,7 +78,7 @@ $(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(FLOW)/klayout_drc.sh
 
 # ---- the CDL view netgen reads as it is -------------------------------------------------------
 # A cell whose CDL has no {name} needs no spec (the stand-in has none); a spec that exists is a prerequisite.
-$(CDLVIEW_DIR)/%.cdl: $(CDL_DIR)/$$*/$$*.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/cdl_resolve.py
+$(CDLVIEW_DIR)/%.cdl: $(CDL_DIR)/$$*/$$*.cdl $$(wildcard $(CDL_DIR)/$$*/$$*.spec) $(FLOW)/cdl_resolve.py $(FLOW)/measure.py
 	@mkdir -p $(@D)
 	python3 $(FLOW)/cdl_resolve.py $< $(CDL_DIR)/$*/$*.spec $@
 

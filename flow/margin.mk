@@ -86,7 +86,7 @@ build/sweep/$(1)/dl$(2)/gds/$(1).gds: cells/$(1)/$(1).cdl cells/$(1)/$(1).spec $
 	    tail -2 build/sweep/$(1)/dl$(2)/gen.log; [ $$$$r -eq 0 ] && break; \
 	  done; exit $$$$r
 build/sweep/$(1)/dl$(2)/ext/$(1).pex.spice: build/sweep/$(1)/dl$(2)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/$(1).spec \
-    flow/magic_ext.tcl flow/lvs.sh flow/cdl_resolve.py
+    flow/magic_ext.tcl flow/lvs.sh flow/cdl_resolve.py flow/measure.py
 	@mkdir -p $$(@D); D=build/sweep/$(1)/dl$(2); \
 	  sed 's/^\([[:space:]]*delay_l[[:space:]]*=\).*/\1 $(2)/' cells/$(1)/$(1).spec > $$$$D/ext/$(1).spec && \
 	  python3 flow/cdl_resolve.py cells/$(1)/$(1).cdl $$$$D/ext/$(1).spec $$$$D/ext/$(1).ref.cdl && \
