@@ -108,8 +108,10 @@ check_stamp() {               # check_stamp NAME STAMP [make variables...]
   else emit "FAIL $name ($(why_failed "$stamp"))"; fi
 }
 
-pin_counts() {                # pin_counts STAMP: "A 64, Y 32" from the PINACCESS_PIN lines
-  awk '/^PINACCESS_PIN /{printf "%s%s %s", (n++ ? ", " : "access points: "), $3, $4}' "$1"
+check_pin_access() {          # check_pin_access NAME STAMP: as check_stamp, with the access points per pin
+  if [ -f "$2" ] && uptodate "$2"; then
+    emit "PASS $1 ($(awk '/^PINACCESS_PIN /{printf "%s%s %s", (n++ ? ", " : "access points: "), $3, $4}' "$2"))"
+  else emit "FAIL $1 ($(why_failed "$2"))"; fi
 }
 
 items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
@@ -175,9 +177,7 @@ for c in "${CELLS[@]}"; do
   for chk in drc_magic drc_klayout ext lvs xor_kit lef $(printf 'sim_%s ' $CORNERS); do
     check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
   done
-  s=build/check/$c/pin_access.ok
-  if [ -f "$s" ] && uptodate "$s"; then emit "PASS signoff/$c/pin_access ($(pin_counts "$s"))"
-  else emit "FAIL signoff/$c/pin_access ($(why_failed "$s"))"; fi
+  check_pin_access "signoff/$c/pin_access" "build/check/$c/pin_access.ok"
   # damage.ok runs the seven catches in turn; report each one
   stamp=build/check/$c/damage.ok src=
   if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
@@ -195,11 +195,7 @@ for k in $KIT_CELLS; do
   for corner in $CORNERS; do check_stamp "kit/$k/sim_$corner" "build/check/$k/sim_$corner.ok"; done
 done
 KIT_PA_CELLS=$("${MK[@]}" -s -f Makefile -f - print-kit-pa <<<'print-kit-pa: ; @echo $(KIT_PA_CELLS)' 2>/dev/null)
-for k in $KIT_PA_CELLS; do
-  s=build/check/$k/pin_access.ok
-  if [ -f "$s" ] && uptodate "$s"; then emit "PASS kit/$k/pin_access ($(pin_counts "$s"))"
-  else emit "FAIL kit/$k/pin_access ($(why_failed "$s"))"; fi
-done
+for k in $KIT_PA_CELLS; do check_pin_access "kit/$k/pin_access" "build/check/$k/pin_access.ok"; done
 bad=()
 for chk in drc_magic drc_klayout lvs lef pin_access damage $(printf 'sim_%s ' $CORNERS); do
   s=build/check/standin_inv_1/$chk.ok
