@@ -44,7 +44,12 @@ def read_measured(path):
     """a fixture of measured values instead of the two simulations: lines `CELL NAME VALUE` (SPICE suffixes
     allowed, e.g. 605p), `#` comments; returns {cell: (ok, line, meas)} as run() does"""
     res = {}
-    for n, raw in enumerate(open(path), 1):
+    try:
+        lines = open(path).readlines()
+    except OSError as e:
+        print("CLKQ - - FAIL cannot read %s: %s" % (path, e.strerror))
+        sys.exit(2)
+    for n, raw in enumerate(lines, 1):
         t = raw.split("#", 1)[0].split()
         if not t:
             continue

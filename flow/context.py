@@ -27,10 +27,12 @@
 import os, sys
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pdk
+
 H = 2.72
 SITE = 0.46
-pdk = os.environ["PDK_ROOT"]
-KITGDS = pdk + "/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KITGDS = pdk.root("flow/context.py") + "/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"   # no $PDK_ROOT: one line, exit 2
 TAP, INV = "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"
 g = globals()
 all_cells = (g.get("cells") or "").split()

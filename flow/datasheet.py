@@ -50,13 +50,17 @@ Prints `DATASHEET C OK <out>` or `DATASHEET C FAIL <why>` (exit 1).
 import argparse, difflib, json, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lib_check, liberty, ngdeck
+import lib_check, liberty, ngdeck, pdk
 
 SITE_W, ROW_H = 0.46, 2.72
 REF_SLEW, REF_LOAD = 0.0531329, 0.005            # ns, pF: a slew grid point of the kit's axis, 5 fF
 SECTIONS = ("Function", "Schematic", "Transistor count", "Notes")
 POWER = {"VPWR": "power", "VGND": "ground", "VPB": "nwell (pfet body)", "VNB": "pwell (nfet body)"}
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
+
+
+def kit():
+    """the kit's sky130_fd_sc_hd folder, for gen and selftest (no $PDK_ROOT: one line, exit 2, flow/pdk.py)"""
+    return pdk.path("sky130A/libs.ref/sky130_fd_sc_hd", "flow/datasheet.py")
 
 
 class Fail(Exception):
@@ -411,8 +415,8 @@ def generate(a):
     if not pcorners:
         L += ["No peer corner among %s." % " ".join(corners), ""]
     else:
-        pW, pH = lef_size(os.path.join(KIT, "lef", "sky130_fd_sc_hd.lef"), peer)
-        kit_sp = os.path.join(KIT, "spice", "sky130_fd_sc_hd.spice")
+        pW, pH = lef_size(os.path.join(kit(), "lef", "sky130_fd_sc_hd.lef"), peer)
+        kit_sp = os.path.join(kit(), "spice", "sky130_fd_sc_hd.spice")
         _, pdev = cdl_devices(kit_sp, peer)
         L += ["| corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -652,6 +656,7 @@ def main():
         return damage(a.src, a.out)
     if a.cmd == "set":
         return check_set(a.dir, a.cells)
+    kit()                   # gen and selftest read the kit: no $PDK_ROOT stops here (one line, exit 2)
     if a.cmd == "selftest":
         return selftest(a)
     try:

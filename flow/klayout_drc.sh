@@ -8,9 +8,12 @@
 # OUTDIR/TOP.klayout_drc.log, and prints
 #   KLAYOUT_DRC <top> <count>
 #   KLAYOUT_DRC_RULE <top> <count> <rule>      one per violated rule
-# Exit 0 if count == 0, 1 if count > 0, 2 if the deck did not produce a report.
+# Exit 0 if count == 0, 1 if count > 0, 2 if the deck did not produce a report or flow/drc_report.py cannot
+# read it (see there: a count is never taken as 0 from a report it cannot read).
 # The deck has no tap/latch-up rules (nwell.4, LU.x): Magic's drc(full) covers those.
 set -u
+[ -n "${PDK_ROOT:-}" ] || { echo "flow/klayout_drc.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
+[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/klayout_drc.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
 gds=$1 top=$2 out=$3
 mkdir -p "$out"
 out=$(cd "$out" && pwd)                  # the deck resolves a relative report path against the GDS folder
@@ -22,20 +25,6 @@ klayout -b -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" \
     -rd input="$gds" -rd top_cell="$top" -rd report="$rdb" \
     -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr="${THR:-2}" >"$log" 2>&1
 rc=$?
-if [ ! -s "$rdb" ]; then echo "KLAYOUT_DRC $top ERROR no report (klayout rc=$rc), see $log"; exit 2; fi
-python3 - "$rdb" "$top" <<'PY'
-import sys, collections
-import xml.etree.ElementTree as ET
-rdb, top = sys.argv[1], sys.argv[2]
-root = ET.parse(rdb).getroot()
-cells = [c.findtext("name") for c in root.iter("cell")]
-if top not in cells:
-    print("KLAYOUT_DRC %s ERROR report is for cells %s" % (top, cells)); sys.exit(2)
-n = collections.Counter()
-for it in root.find("items").iter("item"):
-    n[(it.findtext("category") or "?").strip("'")] += 1
-print("KLAYOUT_DRC %s %d" % (top, sum(n.values())))
-for rule, k in sorted(n.items()):
-    print("KLAYOUT_DRC_RULE %s %d %s" % (top, k, rule))
-sys.exit(1 if n else 0)
-PY
+# KLayout exits 0 even when the deck cannot write its report; a report next to a non-zero exit is not trusted either
+if [ $rc -ne 0 ] || [ ! -s "$rdb" ]; then echo "KLAYOUT_DRC $top ERROR no report or klayout rc=$rc, see $log"; exit 2; fi
+python3 "$(dirname "$0")/drc_report.py" klayout "$rdb" "$top"

@@ -281,7 +281,7 @@ def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None, sims=Non
             try:
                 rec = json.load(open(sims.format(cell=c)))
             except (OSError, ValueError) as e:
-                print("%s FAIL no simulated values: %s" % (name, e)); ok = False; continue
+                print("%s FAIL no simulated values in %s: %s" % (name, sims.format(cell=c), e)); ok = False; continue
             if rec.get("cell") != c:
                 print("%s FAIL %s holds the values of %s" % (name, sims.format(cell=c), rec.get("cell"))); ok = False; continue
         else:

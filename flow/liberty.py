@@ -3,7 +3,8 @@
 
   python3 flow/liberty.py --corner tt --out build/lib/rebank__tt_027C_1v80.lib CHAR_JSON... [--lef-dir lef]
 
-Deterministic: cells sorted by name, pins and groups in a fixed order, every number rounded to 4
+Deterministic: cells sorted by name, pg_pins and pins in the spec's declared port order (inputs, VGND VNB
+VPB VPWR, outputs; flow/port_order.py checks it), other groups in a fixed order, every number rounded to 4
 significant digits and printed in fixed notation, no dates, no paths of the machine.  Written to
 <out>.tmp, then renamed.  Units: ns, pF, pJ (internal energy), nW (leakage), V, mA.
 The model set, the corner and the source of every number are named in the header.
@@ -23,6 +24,8 @@ each active edge; pulsegen -> non_unate clock -> pulse arcs (cell_rise: pulse st
 end, worst of the two clock edges), min_pulse_width on the clock.
 """
 import argparse, json, math, os, re, sys
+
+import pdk
 
 SIG = 4
 
@@ -82,8 +85,9 @@ def area_of(cell, lef_dirs):
             m = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), text, re.S)
             if m:
                 return float(m.group(1)) * float(m.group(2))
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
-    if cell.startswith("sky130_fd_sc_hd__") and os.path.isfile(kit):
+    # a kit cell's SIZE is read from the kit (no $PDK_ROOT: one line, exit 2, flow/pdk.py); ours never need it
+    kit = cell.startswith("sky130_fd_sc_hd__") and pdk.path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+    if kit and os.path.isfile(kit):
         m = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), open(kit).read(), re.S)
         if m:
             return float(m.group(1)) * float(m.group(2))
@@ -152,7 +156,8 @@ def write_cell(w, doc, area):
         w.close()
     cons = doc.get("constraints")
     arcs = t["arcs"]
-    for p in sorted(inputs + outputs):
+    # the spec's declared port order (measure.declared_ports without the supplies), as every view lists pins
+    for p in inputs + outputs:
         w.open('pin ("%s")' % p)
         w.attr("direction", '"%s"' % ("input" if p in inputs else "output"))
         w.attr("related_power_pin", '"VPWR"')
@@ -405,8 +410,8 @@ def main():
             raise SystemExit("liberty.py: %s was characterized at another corner or model set" % d["cell"])
         try:
             area = area_of(d["cell"], lef_dirs)
-        except SystemExit:
-            if "lib_area" not in d["spec"]["keys"]:
+        except SystemExit as e:
+            if "lib_area" not in d["spec"]["keys"] or e.code == 2:      # 2: no kit (flow/pdk.py), said already
                 raise
             area = float(d["spec"]["keys"]["lib_area"])      # test stand-ins without a LEF view
         write_cell(w, d, area)

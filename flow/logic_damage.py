@@ -65,12 +65,12 @@ def read_inputs(spec):
     return []
 
 
-def extract_lvs(cell, gds, cdl, out):
+def extract_lvs(cell, gds, cdl, spec, out):
     """(caught, detail): extract the damaged layout and run LVS; caught = netgen reported a mismatch."""
     os.makedirs(out, exist_ok=True)
     rc, ext = run([FLOW + "/magic.sh", FLOW + "/magic_ext.tcl", out + "/magic_ext.log", "MAGIC_EXT"],
                   {"CELL": cell, "GDS": gds, "REF": cdl, "OUT": out})
-    rc, lvs = run([FLOW + "/lvs.sh", cell, "%s/%s.lvs.spice" % (out, cell), cdl, out])
+    rc, lvs = run([FLOW + "/lvs.sh", cell, "%s/%s.lvs.spice" % (out, cell), cdl, out, spec])
     caught = rc == 1 and lvs.startswith("LVS %s FAIL Final result:" % cell)
     return caught, (lvs if caught else "%s | %s" % (ext, lvs))
 
@@ -170,7 +170,7 @@ def main():
             sw = os.path.join(out, "swap_%s_%s.spice" % (x, y))
             with open(sw, "w") as f:
                 f.write("* %s with inputs %s and %s swapped (symmetry probe)\n" % (c, x, y) + hm.group(0) + swapped + ".ends\n")
-            rc, msg = run([FLOW + "/lvs.sh", c, sw, ref, os.path.join(out, "sym_%s_%s" % (x, y))])
+            rc, msg = run([FLOW + "/lvs.sh", c, sw, ref, os.path.join(out, "sym_%s_%s" % (x, y)), spec])
             if rc == 0:
                 sym.append("%s/%s" % (x, y))
                 continue
@@ -191,7 +191,7 @@ def main():
                 print("MISSED %s input_swap: no damaged copy: %s" % (c, msg))
                 ok = False
             else:
-                caught, det = extract_lvs(c, d + "/swap.gds", ref, d + "/ext")
+                caught, det = extract_lvs(c, d + "/swap.gds", ref, spec, d + "/ext")
                 if caught:
                     print("CAUGHT %s input_swap by lvs: %s and %s swapped (%s)" % (c, pair[0], pair[1], det))
                 else:
@@ -207,7 +207,7 @@ def main():
         # which layout net is which CDL net: the undamaged layout extracted and matched device by device;
         # Magic names an unlabelled net a_X_Y# after a point of it (units of 0.005 um)
         caught_all, missed = [], []
-        ok_ext, det = extract_lvs(c, gds, ref, os.path.join(out, "orig"))
+        ok_ext, det = extract_lvs(c, gds, ref, spec, os.path.join(out, "orig"))
         lay = os.path.join(out, "orig", c + ".lvs.spice")
         mp = None
         if det.startswith("LVS %s PASS" % c) or os.path.isfile(lay):
@@ -238,7 +238,7 @@ def main():
                 if rc:
                     missed.append("%s (%s): %s" % (net, ln, msg))
                     continue
-                caught, det = extract_lvs(c, d + "/innercut.gds", ref, d + "/ext")
+                caught, det = extract_lvs(c, d + "/innercut.gds", ref, spec, d + "/ext")
                 what = msg.split(" OK ", 1)[-1].rsplit(" (", 1)[0]
                 (caught_all if caught else missed).append("%s: %s%s" % (net, what, "" if caught else " -> " + det))
             if missed:

@@ -35,11 +35,15 @@ PROC = ["tt", "ss", "ff", "sf", "fs"]
 def read_tsv(path):
     rows = []
     with open(path) as f:                      # '#' lines: comments of the gate's fixtures (tests/cases/gates/margin)
-        for r in csv.DictReader((l for l in f if not l.startswith("#")), delimiter="\t"):
-            for k in ("temp", "vdd", "pw_ps", "cap_ps", "margin_ps", "ratio", "clk_slew_ps", "wire_fF"):
-                r[k] = float(r[k])
-            r["latches"] = int(r["latches"])
-            rows.append(r)
+        kept = [(n, l) for n, l in enumerate(f, 1) if not l.startswith("#")]
+    for (n, _), r in zip(kept[1:], csv.DictReader((l for _, l in kept), delimiter="\t")):
+        for k, conv in [(k, float) for k in ("temp", "vdd", "pw_ps", "cap_ps", "margin_ps", "ratio", "clk_slew_ps",
+                                             "wire_fF")] + [("latches", int)]:
+            try:
+                r[k] = conv(r[k])
+            except (TypeError, ValueError):
+                raise SystemExit("margin.py: %s:%d: %s is not a number: %r" % (path, n, k, r.get(k)))
+        rows.append(r)
     return rows
 
 

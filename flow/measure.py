@@ -61,6 +61,25 @@ def read_spec(path, with_lines=False):
     return spec
 
 
+def declared_ports(spec_path):
+    """The cell's one port order, from its spec: the `inputs` in their order, the supplies VGND VNB VPB VPWR
+    (the kit's order), then the `outputs` in their order, as the kit's spice netlist lists a cell's ports.
+    Every positional view (the CDL view, the extracted netlists, the Verilog model, the benches) and every
+    pin list (LEF, Liberty) follows it; flow/README.md says so."""
+    spec = read_spec(spec_path, with_lines=True)
+    lists = {}
+    for key in ("inputs", "outputs"):
+        if key not in spec or not spec[key][0].split():
+            raise DeckError("%s: no %s (the port order is inputs, %s, outputs)" % (spec_path, key, " ".join(SUPPLIES)))
+        lists[key] = spec[key][0].split()
+    ports = lists["inputs"] + list(SUPPLIES) + lists["outputs"]
+    for p in ports:
+        if ports.count(p) > 1:
+            raise DeckError("%s:%d: pin %s is listed twice (inputs, outputs and the supplies)"
+                            % (spec_path, spec["outputs" if p in lists["outputs"] else "inputs"][1], p))
+    return ports
+
+
 def subckt_ports(netlists, cell):
     for f in netlists:
         if not os.path.isfile(f):

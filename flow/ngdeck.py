@@ -18,11 +18,20 @@ in the .spiceinit that write_spiceinit() writes beside every deck).  Under make,
 extra deck, returned when it ends); alone, from --jobs/CHAR_JOBS (default: number of CPUs).
 """
 import hashlib, json, os, re, shutil, subprocess, sys, threading, time
+import pdk
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = PDK + "/sky130A/libs.tech/combined/sky130.lib.spice"
 MODEL_SET = "sky130A libs.tech/combined/sky130.lib.spice (mc_mm_switch=0)"
-SPINIT = PDK + "/sky130A/libs.tech/combined/spinit"
+
+
+def models():
+    """the kit's model set; read when a deck is written (no $PDK_ROOT: one line, exit 2, flow/pdk.py)"""
+    return pdk.root() + "/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def spinit():
+    return pdk.root() + "/sky130A/libs.tech/combined/spinit"
+
+
 # name: (lib section, temperature C, vdd V, liberty name)
 CORNERS = {
     "tt": ("tt", 27, 1.80, "tt_027C_1v80"),
@@ -50,7 +59,7 @@ def write_spiceinit(workdir):
     """the kit's ngspice init for the combined models, plus one thread per ngspice run: runs go in parallel
     (one per CPU, from make's jobserver or -j), never inside one.  Every ngspice run of the flow starts in a
     folder holding this file (sim.py, pulse.py and Deck.run)."""
-    text = open(SPINIT).read().rstrip("\n") + "\n* one thread per ngspice run (flow/ngdeck.py write_spiceinit)\nset num_threads=1\n"
+    text = open(spinit()).read().rstrip("\n") + "\n* one thread per ngspice run (flow/ngdeck.py write_spiceinit)\nset num_threads=1\n"
     path = os.path.join(workdir, ".spiceinit")
     if os.path.isfile(path) and open(path).read() == text:
         return
@@ -109,8 +118,8 @@ class Deck:
 
     def text(self):
         lib, temp, vdd, _ = CORNERS[self.corner]
-        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, MODELS),
-             ".lib %s %s" % (MODELS, lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
+        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, models()),
+             ".lib %s %s" % (models(), lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
         L += [".include %s" % f for f in self.includes]
         L.append(".options %s" % (self.options if self.options is not None else TIMING_OPTIONS))
         L += self.lines + self.meas
@@ -126,7 +135,7 @@ class Deck:
             if not os.path.isfile(f):
                 raise DeckError("missing netlist %s" % f)
             h.update(open(f, "rb").read())
-        h.update(MODELS.encode() + _CODE_HASH.encode())
+        h.update(models().encode() + _CODE_HASH.encode())
         return h.hexdigest()
 
     def missing_error(self, values):
@@ -261,6 +270,7 @@ def jobserver(jobs=None):
 def run_decks(decks, workdir, progress=None, allow_missing=False):
     """run several decks concurrently (jobserver-limited); returns list of (values, info) in order.
     Raises the first DeckError after all runs ended."""
+    models()                                    # no kit: stop here (one line), not in a run's thread
     js = jobserver()
     res, errs = [None] * len(decks), []
     threads = []

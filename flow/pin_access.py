@@ -18,10 +18,13 @@ import os, re, sys
 import odb
 from openroad import Design, Tech
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pdk
+
 cell = os.environ.get("CELL", "")
 lef = os.environ.get("LEF") or "lef/%s.lef" % cell
 out = os.environ.get("OUT") or "build/check/%s/pin_access" % cell
-tlef = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+tlef = pdk.path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "flow/pin_access.py")   # no $PDK_ROOT: one line, exit 2
 ORIENTS = (("N", "R0", 0), ("FN", "MY", 0), ("FS", "MX", 1), ("S", "R180", 1))   # name, odb orient, row
 OFFSETS = (0, 1)                                                                  # extra sites before the cell
 
@@ -36,8 +39,11 @@ for f in (lef, tlef):
         verdict(False, "cannot read %s" % f, 2)
 os.makedirs(out, exist_ok=True)
 tech = Tech()
-tech.readLef(tlef)
-tech.readLef(lef)
+for f in (tlef, lef):
+    try:                                      # OpenROAD raises on a LEF it cannot parse (ODB-0292)
+        tech.readLef(f)
+    except RuntimeError as e:
+        verdict(False, "cannot read %s: OpenROAD %s (see %s/openroad.log)" % (f, e, out), 2)
 master = tech.getDB().findMaster(cell)
 if master is None:
     verdict(False, "no MACRO %s in %s" % (cell, lef), 2)

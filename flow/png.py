@@ -10,10 +10,13 @@ import os, struct, sys
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pdk
+
 g = globals()
 gds_in = g.get("gds") or "build/gds/%s.gds" % cell
 out = g.get("out") or "build/png/%s.png" % cell
-LYP = os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LYP = pdk.root("flow/png.py") + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"   # no $PDK_ROOT: one line, exit 2
 
 def fail(msg):
     print("PNG %s FAIL %s" % (cell, msg)); sys.exit(1)

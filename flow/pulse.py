@@ -61,7 +61,6 @@ import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, signal
 
 import ngdeck
 
-MODELS = ngdeck.MODELS
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 TPL = os.path.join(ROOT, "tests", "cases", "pulse")
@@ -250,7 +249,7 @@ def g(x):
 
 
 def deck_head(corner, title, dn, pn):
-    L = [title, ".lib %s %s" % (MODELS, corner), ".param mc_mm_switch=0", ".include %s" % dn]
+    L = [title, ".lib %s %s" % (ngdeck.models(), corner), ".param mc_mm_switch=0", ".include %s" % dn]
     if pn != dn:
         L.append(".include %s" % pn)
     return L + ["Vpwr VPWR 0 1.8", "Vgnd VGND 0 0", open(os.path.join(TPL, "common.sp")).read()]
@@ -425,8 +424,9 @@ def deck_key(deck, files):
     h = hashlib.sha256(deck.encode())
     for f in files:
         file_hash(h, f)
-    st = os.stat(MODELS)
-    h.update(("%s %d %d" % (MODELS, st.st_size, int(st.st_mtime))).encode())
+    models = ngdeck.models()
+    st = os.stat(models)
+    h.update(("%s %d %d" % (models, st.st_size, int(st.st_mtime))).encode())
     return h.hexdigest()[:20]
 
 
@@ -639,7 +639,7 @@ def main():
             raise Bad("--plat NETLIST is required")
         if shutil.which("ngspice") is None:
             raise Bad("ngspice is not on PATH")
-        for f in (MODELS, ngdeck.SPINIT):
+        for f in (ngdeck.models(), ngdeck.spinit()):      # no $PDK_ROOT: one line, exit 2 (flow/pdk.py)
             if not os.path.isfile(f):
                 raise Bad("model file %s missing (is PDK_ROOT set?)" % f)
         for f in ("common.sp", "dpgen.sp", "latch.sp"):

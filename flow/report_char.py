@@ -15,9 +15,9 @@ at the normal clock rate and at twice the rate = the data rate of a double-edge 
 import argparse, json, os, re, subprocess, sys, tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lib_check, measure, ngdeck
+import lib_check, measure, ngdeck, pdk
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lib")
+KIT = pdk.path("sky130A/libs.ref/sky130_fd_sc_hd/lib", "flow/report_char.py")   # no $PDK_ROOT: one line, exit 2
 KITLIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
 SLEW, LOAD = 0.0531329, 0.005          # ns, pF
 

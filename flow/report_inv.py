@@ -14,7 +14,9 @@ Python standard library only.
 """
 import argparse, datetime, os, re, subprocess, sys
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+import pdk
+
+PDK = pdk.root("flow/report_inv.py")          # no $PDK_ROOT: one line, exit 2 (flow/pdk.py)
 KIT_LEF = PDK + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 SITE_W, ROW_H = 0.46, 2.72
 # (label, result.txt key, unit, digits); the inverter bench has input A and output Y

@@ -20,11 +20,11 @@ area from the LEF.  Decks are cached by content under build/char/<cell>/<corner>
 import argparse, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure, ngdeck
+import measure, ngdeck, pdk
 from ngdeck import DeckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
+KIT = pdk.path("sky130A/libs.ref/sky130_fd_sc_hd", "flow/report_pulse.py")   # no $PDK_ROOT: one line, exit 2
 DFF, DLX = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"
 # the goals are the cells' spec keys (area_goal_um2, clkq_limit; flow/unmet.py lists those not met); a
 # two-cell pair is held to the CLK->Q goal of the flip-flop it stands for

@@ -9,13 +9,17 @@
 #                        (pin shapes xx/16, 122/16, 83/44 text, 236/0 boundary), prBoundary 235/4
 #                        added from the kit's 236/0 outline (our generator's convention).
 #         OUT/cells/NAME/NAME.cdl : .subckt NAME <ports> with X-instances derived from the kit spice netlist.
+#         OUT/cells/NAME/NAME.spec : the pins' directions from the kit LEF (inputs, outputs), so the declared port
+#                        order (inputs, VGND VNB VPB VPWR, outputs) is the kit spice netlist's.
 #         OUT/lef/NAME.lef : the kit's LEF macro, renamed, with the GDS's mcons (as our writer writes them).
 # Prints  STANDIN <name> OK
 import os, re, sys
 import klayout.db as db
 
-pdk = os.environ["PDK_ROOT"]
-kit = pdk + "/sky130A/libs.ref/sky130_fd_sc_hd"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pdk
+
+kit = pdk.root("flow/standin.py") + "/sky130A/libs.ref/sky130_fd_sc_hd"   # no $PDK_ROOT: one line, exit 2
 src = db.Layout()
 src.read(kit + "/gds/sky130_fd_sc_hd.gds")
 kc = src.cell(kitcell)
@@ -87,4 +91,9 @@ if cuts[None]:
 with open(os.path.join(out, "lef", name + ".lef"), "w") as f:
     f.write('VERSION 5.7 ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\n'
             + macro + "END LIBRARY\n")
+dirs = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (INPUT|OUTPUT)\b", macro, re.M))
+with open(os.path.join(out, "cells", name, name + ".spec"), "w") as f:
+    f.write("# stand-in for %s (test only): pin directions from the kit LEF\n" % kitcell)
+    for key, d in (("inputs", "INPUT"), ("outputs", "OUTPUT")):
+        f.write("%s = %s\n" % (key, " ".join(p for p in po if dirs.get(p) == d)))
 print("STANDIN %s OK" % name)

@@ -31,7 +31,7 @@ DS_CODE         := flow/datasheet.py flow/liberty.py flow/lib_check.py flow/ngde
 MODEL_LIBS      := $(sort $(wildcard lib/rebank__*.lib))
 LOGIC_STANDIN   := standin_a21oi_1
 LOGIC_STANDIN_IN := build/standin/gds/$(LOGIC_STANDIN).gds build/standin/lef/$(LOGIC_STANDIN).lef \
-                    build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl
+                    build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec
 
 .PHONY: datasheets views-check
 datasheets: $(foreach c,$(VIEW_CELLS),build/datasheets/$(c).md build/png/$(c).png)
@@ -76,8 +76,8 @@ ARRAY_GDS := $(foreach c,$(VIEW_CELLS),build/gds/$(c).gds)
 build/ctx/all_array.gds: $(ARRAY_GDS) flow/context.py
 	@mkdir -p $(@D); klayout -b -r flow/context.py -rd cells="$(VIEW_CELLS)" -rd out=$(@D)
 
-$(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic.sh flow/klayout_drc.sh
-	$(call run,GDS=$< TOP=all_array flow/magic.sh flow/magic_drc.tcl $(CHK)/all/magic_drc.log MAGIC_DRC; a=$$?; \
+$(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic_drc.sh flow/drc_report.py flow/magic.sh flow/klayout_drc.sh
+	$(call run,flow/magic_drc.sh $< all_array $(CHK)/all/magic_drc.log; a=$$?; \
 	  flow/klayout_drc.sh $< all_array $(CHK)/all/klayout_drc && [ $$a -eq 0 ])
 
 # damaged arrays: each must be caught (exit 1 with the named rules, not an error)
@@ -85,9 +85,9 @@ $(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic.s
 #   gap     0.07 um slit after the first cell        Magic: met1.2 or li.3; KLayout: m1.2 or li.3
 #   long    the cells repeated to 60 um rows: clean with the inserted taps, and with taps at the row ends
 #           only (reach 1000 um) Magic must report LU.2 / LU.3 -- so the tap spacing is really checked
-$(CHK)/all/array_damage.ok: $(ARRAY_GDS) flow/context.py flow/magic_drc.tcl flow/magic.sh flow/klayout_drc.sh
+$(CHK)/all/array_damage.ok: $(ARRAY_GDS) flow/context.py flow/magic_drc.tcl flow/magic_drc.sh flow/drc_report.py flow/magic.sh flow/klayout_drc.sh
 	$(call run,D=build/damage/all_array; rm -rf $$D; set -e; K="klayout -b -r flow/context.py -rd cells=\"$(VIEW_CELLS)\""; \
-	  mag() { r=0; GDS=$$D/$$1/all_array.gds TOP=all_array flow/magic.sh flow/magic_drc.tcl $$D/$$1/magic.log MAGIC_DRC > $$D/$$1/magic.txt || r=$$?; }; \
+	  mag() { r=0; flow/magic_drc.sh $$D/$$1/all_array.gds all_array $$D/$$1/magic.log > $$D/$$1/magic.txt || r=$$?; }; \
 	  kl() { r=0; flow/klayout_drc.sh $$D/$$1/all_array.gds all_array $$D/$$1/kl > $$D/$$1/klayout.txt || r=$$?; }; \
 	  eval $$K -rd out=$$D/notaps -rd notaps=1; mag notaps; \
 	  if [ $$r -eq 1 ] && grep -q '^MAGIC_DRC_RULE .*(\(nwell\.4\|LU\.2\|LU\.3\))' $$D/notaps/magic.txt; then echo "CAUGHT all_array notaps by magic_drc"; else echo "MISSED all_array notaps by magic_drc (rc=$$r)"; false; fi; \
@@ -112,16 +112,15 @@ $(CHK)/%/model_damage.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow
 	  else echo "MISSED $* $$k by model_arcs"; false; fi; done)
 
 # ---- logic faults: two inputs swapped, an inner node cut (LVS) ---------------------------------------
-LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh
+LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh flow/lvs_verdict.py \
+              flow/measure.py
 $(CHK)/%/damage_logic.ok: build/gds/%.gds cdl/%.cdl cells/$$*/$$*.spec $(LOGIC_CODE)
 	$(call run,python3 flow/logic_damage.py $*)
 
 # the multi-input stand-in (kit a21oi_1 written out as our generator would): both faults must be caught
 $(LOGIC_STANDIN_IN) &: flow/standin.py $(KIT_GDS)
 	@$(KLAYOUT) flow/standin.py -rd kitcell=sky130_fd_sc_hd__a21oi_1 -rd name=$(LOGIC_STANDIN) -rd out=build/standin
-build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec: build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl
-	@printf 'inputs = A1 A2 B1\noutputs = Y\n' > $@
-$(CHK)/$(LOGIC_STANDIN)/damage_logic.ok: $(LOGIC_STANDIN_IN) build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec $(LOGIC_CODE)
+$(CHK)/$(LOGIC_STANDIN)/damage_logic.ok: $(LOGIC_STANDIN_IN) $(LOGIC_CODE)
 	$(call run,S=build/standin; python3 flow/logic_damage.py $(LOGIC_STANDIN) --gds $$S/gds/$(LOGIC_STANDIN).gds \
 	  --cdl $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl --spec $$S/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec \
 	  --out build/damage/$(LOGIC_STANDIN)/logic > $@.out; r=$$?; cat $@.out; \

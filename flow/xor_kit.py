@@ -8,17 +8,22 @@
 # Each kit cell is compared in all four orientations that keep the boundary (R0, MX, MY, R180),
 # so a mirrored copy is caught too.
 # Prints  XOR_KIT <cell> compared=<N> equal=<K> [skipped=<S>] nearest=<kit cell> xor_area=<um2> [equal_to=a,b]
-# Exit 1 if any kit cell is equal or on error, else 0 (compared=0 is a pass: no kit cell has that size).
+#    or   XOR_KIT <cell> ERROR <why>
+# Exit 0 when no kit cell is equal, 1 when one is, 2 on an error or when nothing was compared (no kit cell has
+# the cell's size: a check that compared nothing proves nothing).
 import os, sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pdk
 
 LAYERS = [(65, 20), (65, 44), (66, 20), (67, 20), (68, 20)]
 g = globals()
 gds_in = g.get("gds") or "build/gds/%s.gds" % cell
-KITGDS = os.environ["PDK_ROOT"] + "/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KITGDS = pdk.root("flow/xor_kit.py") + "/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"   # no $PDK_ROOT: one line, exit 2
 
 def fail(msg):
-    print("XOR_KIT %s ERROR %s" % (cell, msg)); sys.exit(1)
+    print("XOR_KIT %s ERROR %s" % (cell, msg)); sys.exit(2)
 
 def boundary(ly, c, layers):
     for (l, d) in layers:
@@ -38,11 +43,20 @@ def regions(ly, c):
 
 if not os.path.isfile(gds_in):
     fail("no GDS %s" % gds_in)
-ours = db.Layout(); ours.read(gds_in)
+def read(path):
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except RuntimeError as e:              # a cut or garbled GDS is no answer (exit 1 would mean "equal")
+        fail("cannot read %s: %s" % (path, str(e).split("\n")[0]))
+    return ly
+
+
+ours = read(gds_in)
 me = ours.cell(cell)
 if me is None:
     fail("no cell %s in %s" % (cell, gds_in))
-kit = db.Layout(); kit.read(KITGDS)
+kit = read(KITGDS)
 if kit.dbu != ours.dbu:
     fail("dbu differs")
 mb = boundary(ours, me, [(235, 4), (81, 4)])
@@ -76,9 +90,7 @@ for kc in kit.each_cell():
             equal.append(kc.name)
             break
 if compared == 0:
-    print("XOR_KIT %s compared=0 equal=0 skipped=%d (no kit cell of width %.2f: nothing to compare)"
-          % (cell, skipped, W * ours.dbu))
-    sys.exit(0)
+    fail("compared=0 skipped=%d: no kit cell of width %.2f x %.2f um, nothing was compared" % (skipped, W * ours.dbu, H * ours.dbu))
 msg = "XOR_KIT %s compared=%d equal=%d skipped=%d nearest=%s xor_area=%.4f" % (
     cell, compared, len(equal), skipped, nearest, best * ours.dbu ** 2)
 if equal:

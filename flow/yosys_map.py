@@ -36,7 +36,7 @@ the resizer.
 import argparse, glob, json, os, re, shutil, subprocess, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lib_check, measure
+import lib_check, measure, pdk
 
 # lib_class of the pulse family: every Rebank latch is a pulse-gated latch (opened by a pulse generator's P/PB,
 # not by a clock), every flip-flop holds its own pulse generator (double-edge: the ff group can only name the
@@ -132,10 +132,8 @@ def run_map(a):
     libs = [lib]
     if case == "kit+rebank":
         kit = a.kit_lib
-        if not kit:
-            if not os.environ.get("PDK_ROOT"):
-                raise Bad("PDK_ROOT is not set (the kit's Liberty: $PDK_ROOT/%s)" % KIT_LIB)
-            kit = os.path.join(os.environ["PDK_ROOT"], KIT_LIB)
+        if not kit:                     # the kit's Liberty: no $PDK_ROOT is one line, exit 2 (flow/pdk.py)
+            kit = pdk.path(KIT_LIB, "flow/yosys_map.py")
         if not os.path.isfile(kit):
             raise Bad("%s is missing" % kit)
         libs = [os.path.abspath(kit), lib]

@@ -63,27 +63,6 @@ MACRO rebank_detff_1
                 RECT 3.765 0.905 4.055 1.135 ; 
         END 
     END D 
-    PIN Q 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER li1 ;
-                RECT 0.145 0.425 0.775 0.595 ; 
-                RECT 0.145 1.445 0.430 1.615 ; 
-                RECT 0.145 1.785 0.315 2.125 ; 
-                RECT 0.260 1.615 0.545 1.955 ; 
-                RECT 0.490 0.415 0.660 0.745 ; 
-                RECT 0.490 1.630 0.660 2.300 ; 
-            LAYER mcon ;
-                RECT 0.145 0.425 0.315 0.595 ; 
-                RECT 0.145 1.445 0.315 1.615 ; 
-            LAYER met1 ;
-                RECT 0.085 0.395 0.375 1.135 ; 
-                RECT 0.085 1.415 0.835 1.645 ; 
-                RECT 0.315 0.905 0.835 1.135 ; 
-                RECT 0.545 1.075 0.835 1.475 ; 
-        END 
-    END Q 
     PIN VGND 
         DIRECTION INOUT ; 
         USE GROUND ; 
@@ -118,6 +97,27 @@ MACRO rebank_detff_1
                 RECT 0.000 2.480 11.040 2.960 ; 
         END 
     END VPWR 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.145 0.425 0.775 0.595 ; 
+                RECT 0.145 1.445 0.430 1.615 ; 
+                RECT 0.145 1.785 0.315 2.125 ; 
+                RECT 0.260 1.615 0.545 1.955 ; 
+                RECT 0.490 0.415 0.660 0.745 ; 
+                RECT 0.490 1.630 0.660 2.300 ; 
+            LAYER mcon ;
+                RECT 0.145 0.425 0.315 0.595 ; 
+                RECT 0.145 1.445 0.315 1.615 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 1.135 ; 
+                RECT 0.085 1.415 0.835 1.645 ; 
+                RECT 0.315 0.905 0.835 1.135 ; 
+                RECT 0.545 1.075 0.835 1.475 ; 
+        END 
+    END Q 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 11.040 0.085 ; 

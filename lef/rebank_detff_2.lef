@@ -68,27 +68,6 @@ MACRO rebank_detff_2
                 RECT 5.145 0.905 5.435 1.135 ; 
         END 
     END D 
-    PIN Q 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER li1 ;
-                RECT 0.605 0.425 1.005 0.595 ; 
-                RECT 0.605 1.445 1.005 1.615 ; 
-                RECT 0.720 0.415 0.890 1.445 ; 
-                RECT 0.720 1.615 0.890 2.300 ; 
-                RECT 0.835 0.595 1.005 0.935 ; 
-                RECT 0.835 1.615 1.005 1.785 ; 
-                RECT 0.835 1.955 1.005 2.125 ; 
-            LAYER mcon ;
-                RECT 0.605 1.445 0.775 1.615 ; 
-                RECT 0.835 1.955 1.005 2.125 ; 
-            LAYER met1 ;
-                RECT 0.545 1.415 0.835 1.815 ; 
-                RECT 0.775 1.585 1.065 2.155 ; 
-                RECT 1.005 1.585 1.295 1.815 ; 
-        END 
-    END Q 
     PIN VGND 
         DIRECTION INOUT ; 
         USE GROUND ; 
@@ -123,6 +102,27 @@ MACRO rebank_detff_2
                 RECT 0.000 2.480 11.500 2.960 ; 
         END 
     END VPWR 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.605 0.425 1.005 0.595 ; 
+                RECT 0.605 1.445 1.005 1.615 ; 
+                RECT 0.720 0.415 0.890 1.445 ; 
+                RECT 0.720 1.615 0.890 2.300 ; 
+                RECT 0.835 0.595 1.005 0.935 ; 
+                RECT 0.835 1.615 1.005 1.785 ; 
+                RECT 0.835 1.955 1.005 2.125 ; 
+            LAYER mcon ;
+                RECT 0.605 1.445 0.775 1.615 ; 
+                RECT 0.835 1.955 1.005 2.125 ; 
+            LAYER met1 ;
+                RECT 0.545 1.415 0.835 1.815 ; 
+                RECT 0.775 1.585 1.065 2.155 ; 
+                RECT 1.005 1.585 1.295 1.815 ; 
+        END 
+    END Q 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 11.500 0.085 ; 

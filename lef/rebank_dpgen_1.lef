@@ -39,6 +39,40 @@ MACRO rebank_dpgen_1
                 RECT 2.845 0.565 3.825 0.795 ; 
         END 
     END CLK 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 -0.240 6.440 0.240 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.000 0.000 6.440 1.015 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.190 1.305 6.630 2.910 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 2.480 6.440 2.960 ; 
+        END 
+    END VPWR 
     PIN P 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
@@ -82,40 +116,6 @@ MACRO rebank_dpgen_1
                 RECT 6.065 0.565 6.355 0.795 ; 
         END 
     END PB 
-    PIN VGND 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER met1 ;
-                RECT 0.000 -0.240 6.440 0.240 ; 
-        END 
-    END VGND 
-    PIN VNB 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        PORT 
-            LAYER pwell ;
-                RECT 0.000 0.000 6.440 1.015 ; 
-        END 
-    END VNB 
-    PIN VPB 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        PORT 
-            LAYER nwell ;
-                RECT -0.190 1.305 6.630 2.910 ; 
-        END 
-    END VPB 
-    PIN VPWR 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER met1 ;
-                RECT 0.000 2.480 6.440 2.960 ; 
-        END 
-    END VPWR 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 6.440 0.085 ; 

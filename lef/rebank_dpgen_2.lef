@@ -58,6 +58,40 @@ MACRO rebank_dpgen_2
                 RECT 6.985 0.735 7.275 1.305 ; 
         END 
     END CLK 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 -0.240 7.360 0.240 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.000 0.000 7.360 1.015 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.190 1.305 7.550 2.910 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 2.480 7.360 2.960 ; 
+        END 
+    END VPWR 
     PIN P 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
@@ -108,40 +142,6 @@ MACRO rebank_dpgen_2
                 RECT 0.545 1.415 0.835 1.815 ; 
         END 
     END PB 
-    PIN VGND 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER met1 ;
-                RECT 0.000 -0.240 7.360 0.240 ; 
-        END 
-    END VGND 
-    PIN VNB 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        PORT 
-            LAYER pwell ;
-                RECT 0.000 0.000 7.360 1.015 ; 
-        END 
-    END VNB 
-    PIN VPB 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        PORT 
-            LAYER nwell ;
-                RECT -0.190 1.305 7.550 2.910 ; 
-        END 
-    END VPB 
-    PIN VPWR 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER met1 ;
-                RECT 0.000 2.480 7.360 2.960 ; 
-        END 
-    END VPWR 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 7.360 0.085 ; 

@@ -43,27 +43,6 @@ MACRO rebank_plat_1
                 RECT 3.020 0.855 3.190 1.185 ; 
         END 
     END PB 
-    PIN Q 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER li1 ;
-                RECT 0.145 0.425 0.775 0.595 ; 
-                RECT 0.145 1.445 0.430 1.615 ; 
-                RECT 0.145 1.785 0.315 2.125 ; 
-                RECT 0.260 1.615 0.545 1.955 ; 
-                RECT 0.490 0.415 0.660 0.745 ; 
-                RECT 0.490 1.630 0.660 2.300 ; 
-            LAYER mcon ;
-                RECT 0.145 0.425 0.315 0.595 ; 
-                RECT 0.145 1.445 0.315 1.615 ; 
-            LAYER met1 ;
-                RECT 0.085 0.395 0.375 1.135 ; 
-                RECT 0.085 1.415 0.835 1.645 ; 
-                RECT 0.315 0.905 0.835 1.135 ; 
-                RECT 0.545 1.075 0.835 1.475 ; 
-        END 
-    END Q 
     PIN VGND 
         DIRECTION INOUT ; 
         USE GROUND ; 
@@ -98,6 +77,27 @@ MACRO rebank_plat_1
                 RECT 0.000 2.480 4.600 2.960 ; 
         END 
     END VPWR 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.145 0.425 0.775 0.595 ; 
+                RECT 0.145 1.445 0.430 1.615 ; 
+                RECT 0.145 1.785 0.315 2.125 ; 
+                RECT 0.260 1.615 0.545 1.955 ; 
+                RECT 0.490 0.415 0.660 0.745 ; 
+                RECT 0.490 1.630 0.660 2.300 ; 
+            LAYER mcon ;
+                RECT 0.145 0.425 0.315 0.595 ; 
+                RECT 0.145 1.445 0.315 1.615 ; 
+            LAYER met1 ;
+                RECT 0.085 0.395 0.375 1.135 ; 
+                RECT 0.085 1.415 0.835 1.645 ; 
+                RECT 0.315 0.905 0.835 1.135 ; 
+                RECT 0.545 1.075 0.835 1.475 ; 
+        END 
+    END Q 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 4.600 0.085 ; 

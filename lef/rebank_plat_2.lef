@@ -47,26 +47,6 @@ MACRO rebank_plat_2
                 RECT 1.525 1.105 1.695 1.275 ; 
         END 
     END PB 
-    PIN Q 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER li1 ;
-                RECT 4.055 0.425 4.225 0.935 ; 
-                RECT 4.055 1.445 4.225 1.785 ; 
-                RECT 4.055 1.955 4.225 2.125 ; 
-                RECT 4.170 0.415 4.340 2.300 ; 
-                RECT 4.285 0.425 4.455 0.595 ; 
-                RECT 4.285 1.445 4.455 1.615 ; 
-            LAYER mcon ;
-                RECT 4.055 1.955 4.225 2.125 ; 
-                RECT 4.285 1.445 4.455 1.615 ; 
-            LAYER met1 ;
-                RECT 3.765 1.585 4.515 1.815 ; 
-                RECT 3.995 1.755 4.285 2.155 ; 
-                RECT 4.225 1.415 4.515 1.645 ; 
-        END 
-    END Q 
     PIN VGND 
         DIRECTION INOUT ; 
         USE GROUND ; 
@@ -101,6 +81,26 @@ MACRO rebank_plat_2
                 RECT 0.000 2.480 5.060 2.960 ; 
         END 
     END VPWR 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 4.055 0.425 4.225 0.935 ; 
+                RECT 4.055 1.445 4.225 1.785 ; 
+                RECT 4.055 1.955 4.225 2.125 ; 
+                RECT 4.170 0.415 4.340 2.300 ; 
+                RECT 4.285 0.425 4.455 0.595 ; 
+                RECT 4.285 1.445 4.455 1.615 ; 
+            LAYER mcon ;
+                RECT 4.055 1.955 4.225 2.125 ; 
+                RECT 4.285 1.445 4.455 1.615 ; 
+            LAYER met1 ;
+                RECT 3.765 1.585 4.515 1.815 ; 
+                RECT 3.995 1.755 4.285 2.155 ; 
+                RECT 4.225 1.415 4.515 1.645 ; 
+        END 
+    END Q 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 5.060 0.085 ; 

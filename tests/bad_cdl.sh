@@ -3,7 +3,7 @@
 #   CASE_DIR = tests/cases/bad_cdl/<case>: rebank_bad.cdl, maybe rebank_bad.spec, and `expect`:
 #     run=resolve  flow/cdl_resolve.py CDL SPEC OUT must exit 1 with exactly one stderr line, starting
 #                  "cdl_resolve: <CDL>:" and holding match=, nothing on stdout and no OUT (nor OUT.tmp) written;
-#     run=lvs      flow/lvs.sh rebank_bad CDL CDL OUTDIR (the CDL as schematic and as layout) must exit 1 with
+#     run=lvs      flow/lvs.sh rebank_bad CDL CDL OUTDIR SPEC (the CDL as schematic and as layout) must exit 1 with
 #                  exactly one line, starting "LVS rebank_bad FAIL <CDL>:" and holding match=, before netgen
 #                  runs: nothing written in OUTDIR.
 set -u
@@ -25,7 +25,7 @@ rc=0
 case $run in
   resolve) python3 flow/cdl_resolve.py "$cdl" "$spec" "$tmp/out/$cell.cdl" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
            msg=$tmp/stderr quiet=$tmp/stdout want="cdl_resolve: $cdl:" ;;
-  lvs)     flow/lvs.sh "$cell" "$cdl" "$cdl" "$tmp/out" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
+  lvs)     flow/lvs.sh "$cell" "$cdl" "$cdl" "$tmp/out" "$spec" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
            msg=$tmp/stdout quiet=$tmp/stderr want="LVS $cell FAIL $cdl:" ;;
   *)       fail "expect has run=$run, not resolve or lvs" ;;
 esac

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # tests/drc_gate.sh -- does the DRC gate bite just past each rule?  Runs DRC fixtures through both
-# sign-off engines, unchanged: Magic drc(full) (flow/magic_drc.tcl via flow/magic.sh) and the kit's
+# sign-off engines, unchanged: Magic drc(full) (flow/magic_drc.sh: flow/magic_drc.tcl, judged by flow/drc_report.py) and the kit's
 # KLayout deck (flow/klayout_drc.sh).
 #
 #   tests/drc_gate.sh CASE...      CASE = tests/cases/gates/drc/NAME.txt or just NAME
@@ -78,8 +78,7 @@ run_case() {   # run_case FIXTURE: both engines on the GDS written for it (drc_f
     done
 
     mkdir -p "$out/$name.magic"
-    GDS=$PWD/$out/$name.gds TOP=$name WORK=$PWD/$out/$name.magic \
-        flow/magic.sh flow/magic_drc.tcl "$out/$name.magic.log" MAGIC_DRC >"$out/$name.magic.out" 2>&1
+    WORK=$PWD/$out/$name.magic flow/magic_drc.sh "$PWD/$out/$name.gds" "$name" "$out/$name.magic.log" >"$out/$name.magic.out" 2>&1
     rc=$?
     judge "$name" magic "$rc" "$out/$name.magic.out" MAGIC_DRC MAGIC_DRC_RULE "$want" "$mrule"
 

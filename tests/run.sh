@@ -2,7 +2,14 @@
 # tests/run.sh: run every Rebank test (this is what `make test` calls).
 #
 # Prints one line per test, `PASS name` or `FAIL name (why)`, a time line per stage, and ends with
-# exactly `N passed, N failed`.  Exit status 1 if any test failed.
+# exactly `N passed, N failed`.  Exit status 1 if any test failed.  Two more kinds of line, counted in neither:
+#   MISS name (...)          a listed miss (tests/misses.txt): a test case that fails today and stays in the run; a row
+#                            of the unmet list.  A listed test that passes or is not reached fails (misses/<test>).
+#   SKIP name [kind] (why)   a check that does not exist for this item (a one-input cell has no input pair to
+#                            swap); the unmet list gives each kind one row with its items and why.  Never a PASS.
+# A helper script's lines are taken only if its exit status agrees with them (non-zero exactly when one is a
+# FAIL) and it printed as many as it must; a list a stage reads (the cells, the pulse pairs, the CLK->Q cells, the
+# kit's pin-access cells) that comes out empty or short fails (lists/<name>).
 #
 # Stages (logs in build/test/):
 #   build      make -k all: the generator and every cell in cells/*/       build/<cell>
@@ -11,8 +18,14 @@
 #              from the spec, flow/cdl_resolve.py) as regenerated equals its committed copy  cdl_committed/<cell>
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
-#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef pin_access sim_<corner>
+#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef ports pin_access sim_<corner>
 #                damage/<cell>/<fault>    each planted fault caught by its check
+#                lvs_damage/<cell>/{w,l}_{past,inside}_{up,down}, ports_{swapped,own}   LVS alone against copies of the
+#                                       CDL view: W or L 1.05 x the netgen setup's tolerance off (must fail), 0.95 x
+#                                       (must pass); two ports exchanged in the .subckt line (must fail), the
+#                                       declared order (must pass) (tests/lvs_damage.py)
+#                implant_damage/<cell>/psdm_{past,inside}   psdm pulled back one grid step past n/psdm.5a (DRC must
+#                                       fail; a listed miss today) and to the rule exactly (must pass)
 #                kit/<kit cell>/sim_<corner>, kit/<kit cell>/pin_access, selftest/standin_inv_1
 #   liberty    make -k lib-check (flow/char.mk), for each corner K in SIM_CORNERS:
 #                char/<cell>/K          characterization (build/char/<cell>/K.json)
@@ -28,15 +41,15 @@
 #                                       latch) with the tt Liberty alone / with the kit's as ORFS does: no Rebank cell
 #                damage/yosys_map/{dont_use,rebank}/no_dont_use_by_yosys_map, damage/yosys_map/kit+rebank/
 #                no_dont_use_half_area_by_yosys_map   copies without dont_use (+ areas halved) must fail on rebank_detff
-#   determinism each cell of <= 10 transistors rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
+#   determinism every cell rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
 #                damage/<cell>/model_{invert_out,stuck_in}_by_model_check   damaged model copies must fail
 #              no x/z at any output from the first active edge on, inputs known from time 0 (cells with a clock
-#              or pulse input; model_check.py --no-x): model_x/<cell>, combinational cells not applicable
+#              or pulse input; model_check.py --no-x): model_x/<cell>; a combinational cell: SKIP
 #                damage/<cell>/model_x_start_by_model_x   the previous-clock register starting at X (the old
-#                                       detff models' defect) must fail it; latches keep none (not applicable)
+#                                       detff models' defect) must fail it; a latch keeps none: SKIP
 #   pulse      make -k margin-check (flow/margin.mk): margin/<dpgen>+<plat> (flow/pulse.py on the extracted
 #              netlists, full grid, every margin > 0), damage/<dpgen>+<plat>/{pulse_collapsed,margin_short}_by_pulse
 #              (the generator's delay inverter cut short, the latch's clock-gated devices slowed, in copies: must fail), clkq/<cell> (cells with clkq_limit)
@@ -46,15 +59,19 @@
 #                all_array/drc          every cell + taps + kit inv_1 in two abutted rows: Magic and KLayout 0
 #                all_array/<fault>      no taps, a rail gap, taps at row ends only: caught; long row clean
 #                model_arcs/<cell>      specify paths == Liberty arcs (all lib/*.lib), iverilog -gspecify runs
-#                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut}
+#                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut} (a cell with
+#                                       one input, or no inner net: SKIP)
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
 #              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
 #   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin) on its
-#              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside
+#              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside;
+#              tests/gate_inputs.sh: each gate on its input removed or garbled (must fail); tests/port_order_test.sh:
+#              every view's port order, and copies of each view with two ports exchanged (must fail)
 #   tools      the Makefile's tool check with magic removed from PATH, with PDK=nokit; Python imports only
-#              the standard library (tests/hygiene.py)
+#              the standard library (tests/hygiene.py); every script that reads the kit, without PDK_ROOT, stops
+#              with one line (tests/no_pdk_root.sh)
 #   unmet      every ngspice run of this test run on one thread (tests/hygiene.py threads); flow/unmet.py writes
 #              build/unmet.md from docs/product.txt, the specs' goals and this run's results ($T/results.txt),
 #              which must equal the committed reports/unmet.md (make unmet copies it); its own cases
@@ -79,12 +96,53 @@ MK=(make --no-print-directory "SIM_CORNERS=$CORNERS")
 STANDIN_VARS=(GDS_DIR=build/standin/gds LEF_DIR=build/standin/lef CDL_DIR=build/standin/cells CDLVIEW_DIR=build/standin/cdl
               BENCH_DIR=build/standin/cases)
 
-npass=0 nfail=0 stage_times=()
-: > "$T/results.txt"          # every PASS/FAIL line of this run (flow/unmet.py reads it)
-emit() {                      # emit "PASS name" | "FAIL name (why)"
+npass=0 nfail=0 nmiss=0 stage_times=()
+: > "$T/results.txt"          # every PASS/FAIL/MISS/SKIP line of this run (flow/unmet.py reads it)
+# Listed misses (tests/misses.txt, `<test> | <why>`): a test case that fails today stays in the run; its FAIL line
+# becomes `MISS <test> (...)`, a row of the unmet list that does not fail the run.  A listed test that passes, or
+# that the run never reaches, fails: the list cannot go stale.
+declare -A MISS=() MISS_SEEN=()
+MISS_BAD=()
+while IFS= read -r l; do
+  if [[ "$l" =~ ^([^[:space:]|]+)[[:space:]]*\|[[:space:]]*([^[:space:]].*)$ ]]; then MISS[${BASH_REMATCH[1]}]=${BASH_REMATCH[2]}
+  else MISS_BAD+=("$l"); fi
+done < <(grep -v -E '^[[:space:]]*(#|$)' tests/misses.txt)
+record() {                    # a line into the log and the results
   echo "$1"
   echo "$1" >> "$T/results.txt"
-  case $1 in PASS\ *) npass=$((npass + 1)) ;; *) nfail=$((nfail + 1)) ;; esac
+}
+emit() {                      # emit "PASS name" | "FAIL name (why)"
+  local l=$1 name
+  name=$(awk '{print $2}' <<<"$l")
+  if [ -n "${MISS[$name]+listed}" ]; then
+    MISS_SEEN[$name]=1
+    case $l in
+      FAIL\ *) l="MISS $name (listed in tests/misses.txt: ${MISS[$name]}; ${l#FAIL $name })" ;;
+      PASS\ *) l="FAIL $name (listed in tests/misses.txt as a miss, but it passes: take it off the list)" ;;
+    esac
+  fi
+  record "$l"
+  case $l in PASS\ *) npass=$((npass + 1)) ;; MISS\ *) nmiss=$((nmiss + 1)) ;; *) nfail=$((nfail + 1)) ;; esac
+}
+skip() {                      # skip NAME KIND WHY: a check that does not exist for this item (no PASS, no FAIL);
+  record "SKIP $1 [$2] ($3)"  # flow/unmet.py lists each KIND with its items and reasons as one row
+}
+helper() {                    # helper NAME WANT CMD...: the PASS/FAIL lines a helper script prints, emitted; the
+  local name=$1 want=$2 out rc n f; shift 2   # helper must print WANT of them (any number >= 1 if WANT is 0), and
+  out=$("$@" 2>&1); rc=$?                     # exit non-zero exactly when one is a FAIL
+  local lines; lines=$(grep -E '^(PASS|FAIL) ' <<<"$out")
+  while IFS= read -r l; do [ -n "$l" ] && emit "$l"; done <<<"$lines"
+  n=$(grep -c . <<<"$lines"); f=$(grep -c '^FAIL ' <<<"$lines")
+  if [ "$n" -eq 0 ] || { [ "$want" -gt 0 ] && [ "$n" -ne "$want" ]; } || { [ $rc -ne 0 ] && [ "$f" -eq 0 ]; } || { [ $rc -eq 0 ] && [ "$f" -gt 0 ]; }; then
+    emit "FAIL $name (exit status $rc with $n result lines, $f failing, expected $([ "$want" -gt 0 ] && echo "$want" || echo 'at least 1'): $(grep -vE '^(PASS|FAIL) ' <<<"$out" | grep . | tail -1 | cut -c1-160))"
+  fi
+}
+need_list() {                 # need_list NAME "GOT" "EXPECTED": a list a stage reads must not be empty or short
+  local name=$1 got=$2 want=$3 x missing=()
+  for x in $want; do [[ " $got " == *" $x "* ]] || missing+=("$x"); done
+  if [ -z "${got// /}" ]; then emit "FAIL lists/$name (empty: its tests would be dropped)"
+  elif [ ${#missing[@]} -gt 0 ]; then emit "FAIL lists/$name (short: ${missing[*]} missing from '$got')"
+  else emit "PASS lists/$name ($(wc -w <<<"$got") entries: $got)"; fi
 }
 stage_begin() { stage=$1; t0=$(date +%s.%N); touch "$T/$stage.start"; }
 stage_end() {
@@ -108,22 +166,35 @@ check_stamp() {               # check_stamp NAME STAMP [make variables...]
   else emit "FAIL $name ($(why_failed "$stamp"))"; fi
 }
 
+twins() {                     # twins STAMP CELL PREFIX CHECK NAME:WANT...: a damaged copy the check must fail (CAUGHT)
+  local stamp=$1 c=$2 pre=$3 chk=$4 src= item n want name m; shift 4   # or a twin it must pass (PASSED)
+  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  for item in "$@"; do
+    n=${item%:*} want=${item#*:} name=$pre/$c/${item%:*}
+    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
+    elif grep -qE "^$want $c $n by $chk( |:|$)" "$src"; then emit "PASS $name"
+    elif m=$(grep -m1 -E "^(MISSED|REJECTED) $c $n by $chk" "$src"); then emit "FAIL $name (${m:0:240})"
+    else emit "FAIL $name (not reached: $(grep -m1 -E ' ERROR |MISSED|REJECTED|[Ee]rror' "$src" | cut -c1-200))"; fi
+  done
+}
+
 check_pin_access() {          # check_pin_access NAME STAMP: as check_stamp, with the access points per pin
   if [ -f "$2" ] && uptodate "$2"; then
     emit "PASS $1 ($(awk '/^PINACCESS_PIN /{printf "%s%s %s", (n++ ? ", " : "access points: "), $3, $4}' "$2"))"
   else emit "FAIL $1 ($(why_failed "$2"))"; fi
 }
 
-items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines
-  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3
+items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines.  A key the
+  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3   # check says does not exist here (`NA`) fails, unless
+  # NA_SKIP=1: then it is no test at all, a skip of the kind PREFIX's last part / KEY (a row of the unmet list)
   if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
   for key in "$@"; do
     name="$pre/${key// by /_by_}"
     if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
     elif grep -qE "^CAUGHT $subj $key( |:|$)" "$src"; then emit "PASS $name"
     elif l=$(grep -m1 -E "^NA $subj $key " "$src"); then
-      if [ "${NA_OK:-1}" = 1 ]; then emit "PASS $name (not applicable: ${l#NA $subj $key })"
-      else emit "FAIL $name (must apply here: ${l:0:200})"; fi
+      if [ "${NA_SKIP:-0}" = 1 ]; then skip "$name" "${pre%%/*}/${key// by /_by_}" "${l#NA $subj $key }"
+      else emit "FAIL $name (the check does not run here: ${l:0:200})"; fi
     elif l=$(grep -m1 -E "^MISSED $subj $key" "$src"); then emit "FAIL $name (${l:0:240})"
     else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|FAIL|[Ee]rror' "$src" | cut -c1-200))"; fi
   done
@@ -131,6 +202,9 @@ items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per 
 
 # ---- build ---------------------------------------------------------------------------------------
 stage_begin build
+[ ${#MISS_BAD[@]} -eq 0 ] && emit "PASS misses/list (${#MISS[@]} listed)" \
+  || emit "FAIL misses/list (tests/misses.txt: a line that is not '<test> | <why>': ${MISS_BAD[0]:0:160})"
+need_list cells "${CELLS[*]}" ""
 "${MK[@]}" -k "${J[@]}" all >"$T/build.log" 2>&1
 # The CDL views once more, by the same rule, into a scratch folder: regenerated whatever the timestamps say
 # (a committed cdl/C.cdl newer than its inputs is not remade by make all).
@@ -174,7 +248,7 @@ stage_end
 stage_begin signoff
 "${MK[@]}" -k "${J[@]}" signoff signoff-damage signoff-kit signoff-selftest >"$T/signoff.log" 2>&1
 for c in "${CELLS[@]}"; do
-  for chk in drc_magic drc_klayout ext lvs xor_kit lef $(printf 'sim_%s ' $CORNERS); do
+  for chk in drc_magic drc_klayout ext lvs xor_kit lef ports $(printf 'sim_%s ' $CORNERS); do
     check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
   done
   check_pin_access "signoff/$c/pin_access" "build/check/$c/pin_access.ok"
@@ -190,14 +264,22 @@ for c in "${CELLS[@]}"; do
     elif m=$(grep -m1 "^MISSED $c $1 by $2" "$src"); then emit "FAIL $name (${m:0:240})"
     else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|[Ee]rror' "$src" | cut -c1-200))"; fi
   done
+  # lvs_damage.ok: LVS alone on damaged copies of the CDL view (CAUGHT) and their twins (PASSED); implant_damage.ok:
+  # DRC on the psdm pulled back past n/psdm.5a and its twin at the rule
+  twins "build/check/$c/lvs_damage.ok" "$c" lvs_damage lvs w_past_up:CAUGHT w_past_down:CAUGHT w_inside_up:PASSED \
+    w_inside_down:PASSED l_past_up:CAUGHT l_past_down:CAUGHT l_inside_up:PASSED l_inside_down:PASSED \
+    ports_swapped:CAUGHT ports_own:PASSED
+  twins "build/check/$c/implant_damage.ok" "$c" implant_damage drc psdm_past:CAUGHT psdm_inside:PASSED
 done
 for k in $KIT_CELLS; do
   for corner in $CORNERS; do check_stamp "kit/$k/sim_$corner" "build/check/$k/sim_$corner.ok"; done
 done
 KIT_PA_CELLS=$("${MK[@]}" -s -f Makefile -f - print-kit-pa <<<'print-kit-pa: ; @echo $(KIT_PA_CELLS)' 2>/dev/null)
+# the kit cells whose pin-access counts flow/README.md gives beside ours
+need_list kit_pin_access "$KIT_PA_CELLS" "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1"
 for k in $KIT_PA_CELLS; do check_pin_access "kit/$k/pin_access" "build/check/$k/pin_access.ok"; done
 bad=()
-for chk in drc_magic drc_klayout lvs lef pin_access damage $(printf 'sim_%s ' $CORNERS); do
+for chk in drc_magic drc_klayout lvs lef pin_access damage lvs_damage $(printf 'sim_%s ' $CORNERS); do
   s=build/check/standin_inv_1/$chk.ok
   [ -f "$s" ] && uptodate "${STANDIN_VARS[@]}" "$s" || bad+=("$chk")
 done
@@ -275,20 +357,13 @@ stage_end
 
 # ---- determinism ---------------------------------------------------------------------------------
 stage_begin determinism
-# The cells of at most DETERMINISM_MAX_T transistors (every generator stage, at a cost CI can pay twice);
-# the larger cells' LEFs are held to their committed copies above.
-DETERMINISM_MAX_T=${DETERMINISM_MAX_T:-10}
-DET_CELLS=()
-for c in "${CELLS[@]}"; do
-  n=$(grep -c -E '^[Xx]' "cells/$c/$c.cdl")
-  [ "$n" -le "$DETERMINISM_MAX_T" ] && DET_CELLS+=("$c")
-done
-while read -r l; do emit "$l"; done < <(printf '%s\n' "${DET_CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/determinism.sh)
+# every cell rebuilt into a scratch folder (one per CPU), its GDS, .mag and LEF compared with the build stage's
+helper determinism "${#CELLS[@]}" bash -c 'printf "%s\n" "$@" | xargs -r -P "$(nproc)" -n1 tests/determinism.sh' _ "${CELLS[@]}"
 stage_end
 
 # ---- .mag views ----------------------------------------------------------------------------------
 stage_begin mag_views
-while read -r l; do emit "$l"; done < <(printf '%s\n' "${CELLS[@]}" | xargs -r -P "$NPROC" -n1 tests/mag_view.sh)
+helper mag_views "${#CELLS[@]}" bash -c 'printf "%s\n" "$@" | xargs -r -P "$(nproc)" -n1 tests/mag_view.sh' _ "${CELLS[@]}"
 stage_end
 
 # ---- Verilog models ------------------------------------------------------------------------------
@@ -305,15 +380,17 @@ for c in "${CELLS[@]}"; do
     if [ $r -eq 1 ] && [[ "$out" == "MODEL $c FAIL mismatch"* ]]; then emit "PASS damage/$c/model_${k}_by_model_check"
     else emit "FAIL damage/$c/model_${k}_by_model_check (rc=$r: ${out:0:200})"; fi
   done
-  # no X at an output after the first active edge; the damaged copy (built here, each run) must fail it
+  # no X at an output after the first active edge; the damaged copy (built here, each run) must fail it.  A cell
+  # for which the check does not exist (model_x.py says NA: no clock, no register to start at X) has no test: a
+  # row of the unmet list says so.
   out=$(python3 flow/model_check.py "$c" --no-x 2>&1); r=$?
   if [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c PASS "* ]]; then emit "PASS model_x/$c (${out#MODEL_X $c PASS })"
-  elif [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then emit "PASS model_x/$c (not applicable: ${out#MODEL_X $c NA })"
+  elif [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then skip "model_x/$c" model_x "${out#MODEL_X $c NA }"
   else emit "FAIL model_x/$c ($(echo "$out" | tail -1 | cut -c1-200))"; fi
   d=build/damage/$c/model_x_start.v name=damage/$c/model_x_start_by_model_x
   rm -f "$d"
   out=$(python3 flow/model_check.py "$c" --no-x --damage x_start --out "$d" 2>&1); r=$?
-  if [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then emit "PASS $name (not applicable: ${out#MODEL_X $c NA })"
+  if [ $r -eq 0 ] && [[ "$out" == "MODEL_X $c NA "* ]]; then skip "$name" damage/model_x_start "${out#MODEL_X $c NA }"
   elif [ $r -ne 0 ] || [ ! -f "$d" ]; then emit "FAIL $name (no damaged copy: ${out:0:200})"
   else
     out=$(python3 flow/model_check.py "$c" --no-x --model "$d" 2>&1); r=$?
@@ -328,6 +405,16 @@ stage_begin pulse
 "${MK[@]}" -k "${J[@]}" margin-check >"$T/pulse.log" 2>&1
 PAIRS=$("${MK[@]}" -s -f Makefile -f - print-pairs <<<'print-pairs: ; @echo $(PULSE_PAIRS)' 2>/dev/null)
 CLKQ=$("${MK[@]}" -s -f Makefile -f - print-clkq <<<'print-clkq: ; @echo $(CLKQ_CELLS)' 2>/dev/null)
+# what the specs ask for, counted here apart from flow/margin.mk: a pair per latch a generator lists (`margin_latches`)
+# that is in cells/, a CLK->Q test per cell with a `clkq_limit`
+spec_val() { sed -n "s/^[[:space:]]*$2[[:space:]]*=[[:space:]]*\([^#]*\).*/\1/p" "cells/$1/$1.spec"; }
+want_pairs= want_clkq=
+for c in "${CELLS[@]}"; do
+  for l in $(spec_val "$c" margin_latches); do [ -d "cells/$l" ] && want_pairs+=" ${c}__$l"; done
+  [ -n "$(spec_val "$c" clkq_limit)" ] && want_clkq+=" $c"
+done
+need_list pulse_pairs "$PAIRS" "$want_pairs"
+need_list clkq_cells "$CLKQ" "$want_clkq"
 for p in $PAIRS; do
   s=build/check/margin/$p.ok
   l=$(grep -m1 '^MARGIN ' "$s" 2>/dev/null || { fresh "$s.log" && grep -m1 '^MARGIN ' "$s.log"; })
@@ -352,32 +439,40 @@ items build/check/all/array_damage.ok all_array all_array "notaps by magic_drc" 
 for c in "${CELLS[@]}"; do
   check_stamp "model_arcs/$c" "build/check/$c/model_arcs.ok"
   items "build/check/$c/model_damage.ok" "$c" "damage/$c" "noarc by model_arcs" "extraarc by model_arcs"
-  items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
+  # a cell with one input has no pair to swap, one without an inner net nothing to cut: no test, a row of the list
+  NA_SKIP=1 items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
 done
-NA_OK=0 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
+items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------
 stage_begin bad_input
-for d in tests/cases/bad_input/*/; do emit "$(tests/bad_input.sh "${d%/}")"; done
-for d in tests/cases/bad_cdl/*/; do emit "$(tests/bad_cdl.sh "${d%/}")"; done
+for d in tests/cases/bad_input/*/; do helper "bad_input/$(basename "$d")" 1 tests/bad_input.sh "${d%/}"; done
+for d in tests/cases/bad_cdl/*/; do helper "bad_cdl/$(basename "$d")" 1 tests/bad_cdl.sh "${d%/}"; done
 stage_end
 
 # ---- gates: just past and just inside each limit --------------------------------------------------
 stage_begin gates
-while read -r l; do emit "$l"; done < <(tests/gates.sh 2>&1 | grep -E '^(PASS|FAIL) ')
+helper gates 0 tests/gates.sh
+# each gate on its input removed or garbled (tests/gate_inputs.sh), each view's port order (tests/port_order_test.sh)
+helper gate_inputs 0 tests/gate_inputs.sh
+helper port_order 0 tests/port_order_test.sh
 stage_end
 
 # ---- tool and kit checks, what the scripts import --------------------------------------------------
 stage_begin tools
-emit "$(tests/missing_tool.sh magic)"
-emit "$(tests/wrong_kit.sh)"
-emit "$(python3 tests/hygiene.py imports)"
+helper tools/missing_tool 1 tests/missing_tool.sh magic
+helper tools/wrong_kit 1 tests/wrong_kit.sh
+helper tools/imports 1 python3 tests/hygiene.py imports
+helper tools/no_pdk_root 0 tests/no_pdk_root.sh
 stage_end
 
 # ---- the list of what is not met yet ---------------------------------------------------------------
 stage_begin unmet
-emit "$(python3 tests/hygiene.py threads build)"
+helper hygiene/threads 1 python3 tests/hygiene.py threads build
+for t in "${!MISS[@]}"; do
+  [ -n "${MISS_SEEN[$t]+seen}" ] || emit "FAIL misses/$t (listed in tests/misses.txt, but this run has no test of that name)"
+done
 if out=$(python3 flow/unmet.py --results "$T/results.txt" --out build/unmet.md 2>&1); then
   if d=$(diff -u --label "committed reports/unmet.md" --label "generated build/unmet.md" reports/unmet.md build/unmet.md 2>&1); then
     emit "PASS unmet/committed (${out#UNMET })"
@@ -386,12 +481,13 @@ if out=$(python3 flow/unmet.py --results "$T/results.txt" --out build/unmet.md 2
     emit "FAIL unmet/committed (reports/unmet.md differs from this run's list, $T/unmet.diff; make unmet updates it)"
   fi
 else emit "FAIL unmet/generate ($out)"; fi
-while read -r l; do emit "$l"; done < <(python3 tests/unmet_test.py --results "$T/results.txt" 2>&1 | grep -E '^(PASS|FAIL) ')
+helper unmet/selftest 0 python3 tests/unmet_test.py --results "$T/results.txt"
 stage_end
 
 echo "stage times: $(IFS=,; echo "${stage_times[*]}" | sed 's/,/, /g')"
 echo "==== not met yet (build/unmet.md) ===="
 cat build/unmet.md 2>/dev/null || echo "(no list: flow/unmet.py failed, see above)"
 echo "==== end of the list ===="
+[ "$nmiss" -eq 0 ] || echo "$nmiss listed miss(es): failing test cases kept in the run (tests/misses.txt), rows of the list above"
 echo "$npass passed, $nfail failed"
 [ "$nfail" -eq 0 ]

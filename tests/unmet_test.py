@@ -10,6 +10,9 @@ goal_past_figure   rebank_plat_1's area_goal_um2 set to its area (12.51 um2, the
 cell_removed       a built cell's folder removed (rebank_inv_2): its product row comes back.
 every_row          a run in which every product row is met gives an empty list; then each row in turn left
                    unmet gives a list of exactly that row (so no row can stay, and none can leave, by mistake).
+skip_and_miss      the run's results plus two SKIP lines of one new kind give exactly one new row (kind skip) naming
+                   both; plus one MISS line, exactly one new row (kind miss) with its reason; a garbled result line
+                   stops flow/unmet.py (exit 2, one line naming the file and line).
 Prints `PASS unmet/selftest/<case>` or `FAIL unmet/selftest/<case> (why)` per case; exit 1 if any failed.
 """
 import argparse, os, re, shutil, subprocess, sys
@@ -110,6 +113,29 @@ def case_every_row(s, results_path):
     return "; ".join(bad[:3]) + (" (+%d more)" % (len(bad) - 3) if len(bad) > 3 else "")
 
 
+def case_skip_and_miss(s, results):
+    base = run(os.path.join(s, "base.md"), results, os.path.join(ROOT, "cells"))
+    text = open(results).read()
+    bad = []
+    for extra, want in (("SKIP selftest/a/probe [selftest/probe] (no input pair)\nSKIP selftest/b/probe [selftest/probe] "
+                         "(no input pair)\n", "| selftest/probe: not run on 2 items"),
+                        ("MISS selftest/planted (listed: a planted miss; it fails)\n", "| selftest/planted | miss | listed: a planted miss")):
+        p = os.path.join(s, "results_extra.txt")
+        open(p, "w").write(text + extra)
+        added = [r for r in run(os.path.join(s, "extra.md"), p, os.path.join(ROOT, "cells")) if r not in base]
+        if len(added) != 1 or not added[0].startswith(want):
+            bad.append("expected one row starting '%s', got %s" % (want, added or "none"))
+    p = os.path.join(s, "results_garbled.txt")
+    open(p, "w").write(text + "PASSED garbled line\n")
+    try:
+        run(os.path.join(s, "garbled.md"), p, os.path.join(ROOT, "cells"))
+        bad.append("a garbled result line was accepted")
+    except RuntimeError as e:
+        if "exit 2" not in str(e) or "%s:%d:" % (p, text.count("\n") + 1) not in str(e):
+            bad.append("a garbled result line gave: %s" % e)
+    return "; ".join(bad)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--results", required=True)
@@ -117,7 +143,8 @@ def main():
     a = ap.parse_args()
     os.makedirs(a.scratch, exist_ok=True)
     nfail = 0
-    for name, f in (("goal_past_figure", case_goal), ("cell_removed", case_removed), ("every_row", case_every_row)):
+    for name, f in (("goal_past_figure", case_goal), ("cell_removed", case_removed), ("every_row", case_every_row),
+                    ("skip_and_miss", case_skip_and_miss)):
         try:
             why = f(a.scratch, a.results)
         except Exception as e:                          # a broken generator is a failed case, with its reason

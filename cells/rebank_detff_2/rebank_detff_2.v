@@ -4,14 +4,14 @@
 `timescale 1ns / 1ps
 `celldefine
 module rebank_detff_2 (
-`ifdef USE_POWER_PINS
-    input VPWR,
-    input VGND,
-    input VPB,
-    input VNB,
-`endif
     input  CLK,
     input  D,
+`ifdef USE_POWER_PINS
+    input VGND,
+    input VNB,
+    input VPB,
+    input VPWR,
+`endif
     output Q
 );
     reg q;

@@ -8,13 +8,13 @@
 `timescale 1ns / 1ps
 `celldefine
 module rebank_dpgen_1 (
-`ifdef USE_POWER_PINS
-    input VPWR,
-    input VGND,
-    input VPB,
-    input VNB,
-`endif
     input  CLK,
+`ifdef USE_POWER_PINS
+    input VGND,
+    input VNB,
+    input VPB,
+    input VPWR,
+`endif
     output P,
     output PB
 );

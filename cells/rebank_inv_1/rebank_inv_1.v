@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 `celldefine
 module rebank_inv_1 (
-`ifdef USE_POWER_PINS
-    input VPWR,
-    input VGND,
-    input VPB,
-    input VNB,
-`endif
     input  A,
+`ifdef USE_POWER_PINS
+    input VGND,
+    input VNB,
+    input VPB,
+    input VPWR,
+`endif
     output Y
 );
     not (Y, A);

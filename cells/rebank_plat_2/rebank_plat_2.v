@@ -4,15 +4,15 @@
 `timescale 1ns / 1ps
 `celldefine
 module rebank_plat_2 (
-`ifdef USE_POWER_PINS
-    input VPWR,
-    input VGND,
-    input VPB,
-    input VNB,
-`endif
     input  D,
     input  P,
     input  PB,
+`ifdef USE_POWER_PINS
+    input VGND,
+    input VNB,
+    input VPB,
+    input VPWR,
+`endif
     output Q
 );
     reg q;

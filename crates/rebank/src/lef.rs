@@ -67,7 +67,8 @@ pub fn library(nl: &Netlist, cell: &Cell) -> LefLibrary {
     pins.push(pin("VNB", LefPinDirection::Inout, LefPinUse::Ground, vec![layer("pwell", &[Rect::new(0, 0, w, t::NWELL_Y0 - 290)])], false));
     pins.push(pin("VPB", LefPinDirection::Inout, LefPinUse::Power, vec![layer("nwell", &of(Layer::Nwell, None))], false));
     pins.push(pin("VPWR", LefPinDirection::Inout, LefPinUse::Power, vec![layer("met1", &rail("VPWR"))], true));
-    pins.sort_by(|a, b| a.name.cmp(&b.name));
+    // the cell's one port order (the CDL's .subckt line, which the netlist reader holds to the spec's order)
+    pins.sort_by_key(|p| nl.ports.iter().position(|q| *q == p.name));
     m.pins = pins;
     // Obstructions: li1, mcon and met1 that are not pin shapes (the pins above and the met1 rails).
     let sig: Vec<String> = nl.signal_pins();

@@ -60,6 +60,9 @@ pub struct Spec {
     pub params: BTreeMap<String, String>,
     /// Where each pin was given (spec file, line), for messages.
     pub pin_lines: BTreeMap<String, usize>,
+    /// The `inputs` and the `outputs` as listed: the cell's port order is inputs, SUPPLIES, outputs.
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
     pub path: std::path::PathBuf,
 }
 
@@ -142,6 +145,7 @@ pub fn read_spec(path: &Path) -> Result<Spec, String> {
                         return Err(err(path, i + 1, format!("pin '{p}' is listed twice")));
                     }
                     spec.pin_lines.insert(p.to_string(), i + 1);
+                    if k == "inputs" { &mut spec.inputs } else { &mut spec.outputs }.push(p.to_string());
                 }
             }
             _ if k.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !k.is_empty() => {
@@ -243,6 +247,14 @@ pub fn read_cdl(path: &Path, cell: &str, spec: Spec) -> Result<Netlist, String> 
         if !ports.contains(p) {
             return Err(err(&spec.path, spec.pin_lines[p], format!("pin '{p}' is not a port of .subckt {cell} in {}", path.display())));
         }
+    }
+    // One port order per cell, the spec's (flow/README.md): every positional view follows the CDL's .subckt line.
+    let declared: Vec<String> =
+        spec.inputs.iter().map(String::as_str).chain(SUPPLIES).chain(spec.outputs.iter().map(String::as_str)).map(String::from).collect();
+    if ports != declared {
+        return Err(err(path, subckt_line, format!(
+            "port order '{}' is not the declared order '{}' (the inputs of {}, {}, its outputs)",
+            ports.join(" "), declared.join(" "), spec.path.display(), SUPPLIES.join(" "))));
     }
     let group = place_groups(&spec, &devices)?;
     let nl = Netlist { cell: cell.to_string(), ports, devices, spec, group };

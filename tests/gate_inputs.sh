@@ -1,0 +1,403 @@
+#!/usr/bin/env bash
+# tests/gate_inputs.sh -- does every gate of the flow fail on a missing or garbled input?
+#
+#   tests/gate_inputs.sh            from the repository root, after the sign-off has run (it reads build/gds/C.gds,
+#                                   build/ext/C/, build/ctx/ (else makes the context itself), lef/, cdl/, cells/C/,
+#                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
+#   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU); TIMEOUT=<s> per gate run (default 60)
+#
+# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, margin, unmet) the
+# cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
+# fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
+# the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
+# A case passes only if the gate
+#   - exits non-zero (exactly 2 where the gate's interface reserves 2 for an input it cannot judge: judge NAME 2),
+#   - prints no PASS verdict (no word PASS in its output) and no Python traceback (a crash is no verdict),
+#   - finished within TIMEOUT,
+#   - and its output names the problem: every phrase of the case (extended regular expressions, kept next to the
+#     case below) matches its output; a phrase naming the scratch file means the gate named the file it could not
+#     use, and a parse error must name the file and the line.
+# Where a case garbles a real report (Magic's DRC log, the KLayout lyrdb, netgen's LVS report), the real one is
+# made first (build/gate_inputs/<gate>/real/) and must be judged by the same gate (a control: DRC exit 0 or 1, LVS
+# PASS): a parser that refuses every input proves nothing.  A needed input, tool or gate script that is missing is that case's FAIL, never a skip.
+# Prints `PASS inputs/<gate>/<case>` or `FAIL inputs/<gate>/<case> (why)`, one line per case, in case order;
+# each case's output stays in its folder (out, rc).  Exit 1 if any case failed.
+set -u -o pipefail
+# the script's own names start with GI_: none of them may reach a gate (magic_ext.tcl reads CELL, OUT, GDS, ...)
+export GI_OUT=build/gate_inputs GI_CELL=rebank_inv_1 GI_FIX=tests/cases/gate_inputs
+export GI_TIMEOUT=${TIMEOUT:-60}
+mkdir -p "$GI_OUT"
+
+# ---- helpers (exported: each job runs in its own bash) ----------------------------------------------------------
+say() {  # say NAME "" | WHY
+    if [ -z "$2" ]; then echo "PASS inputs/$1"; else echo "FAIL inputs/$1 ($(printf '%s' "$2" | tr '\n' ' ' | cut -c1-400))"; fi
+}
+fresh() {  # fresh NAME: an empty scratch folder build/gate_inputs/NAME
+    rm -rf "${GI_OUT:?}/$1"; mkdir -p "$GI_OUT/$1"
+}
+need() {  # need NAME FILE|tool:T|env:V ...: FAIL the case naming whatever is missing
+    local n=$1 x v miss=(); shift
+    for x in "$@"; do
+        case $x in
+            tool:*) command -v "${x#tool:}" >/dev/null 2>&1 || miss+=("tool ${x#tool:} not on PATH") ;;
+            env:*) v=${x#env:}; [ -n "${!v:-}" ] || miss+=("\$$v not set") ;;
+            $GI_OUT/ctx/*) [ -s "$x" ] || miss+=("$x (flow/context.py: see $GI_OUT/ctx/context.out)") ;;
+            *) [ -s "$x" ] || miss+=("$x") ;;
+        esac
+    done
+    [ ${#miss[@]} -eq 0 ] && return 0
+    say "$n" "input missing: $(printf '%s; ' "${miss[@]}" | sed 's/; $//')"; return 1
+}
+run() {  # run NAME CMD ...: the gate, output (stdout+stderr) to OUT/NAME/out, status to OUT/NAME/rc
+    local n=$1; shift
+    timeout "$GI_TIMEOUT" "$@" >"$GI_OUT/$n/out" 2>&1 </dev/null
+    echo $? >"$GI_OUT/$n/rc"
+}
+judge() {  # judge NAME WANT PHRASE...   WANT = nz (any non-zero status) or the exact status
+    local n=$1 want=$2 rc o p; shift 2
+    rc=$(cat "$GI_OUT/$n/rc" 2>/dev/null) || { say "$n" "no exit status recorded"; return; }
+    o=$(cat "$GI_OUT/$n/out")
+    if [ "$rc" = 124 ] || [ "$rc" = 137 ]; then say "$n" "timed out after ${GI_TIMEOUT}s: ${o:0:200}"; return; fi
+    if [ "$rc" = 0 ]; then say "$n" "exit 0 on a broken input: ${o:0:300}"; return; fi
+    if [ "$want" != nz ] && [ "$rc" != "$want" ]; then say "$n" "exit $rc, expected $want: ${o:0:300}"; return; fi
+    if grep -qw PASS <<<"$o"; then say "$n" "printed a PASS verdict: $(grep -w PASS <<<"$o" | head -n 1)"; return; fi
+    if grep -q '^Traceback' <<<"$o"; then say "$n" "crashed (exit $rc): $(grep -v '^ ' <<<"$o" | tail -n 1)"; return; fi
+    for p in "$@"; do
+        grep -Eq -- "$p" <<<"$o" || { say "$n" "exit $rc, but the output lacks /$p/: ${o:0:300}"; return; }
+    done
+    say "$n" ""
+}
+lines() {  # lines NAME K: the output must be exactly K lines (a gate that promises one line)
+    local k; k=$(grep -c '' "$GI_OUT/$1/out")
+    [ "$k" = "$2" ] || { say "$1" "$k output lines, expected $2: $(head -c 300 "$GI_OUT/$1/out")"; return 1; }
+}
+export -f say fresh need run judge lines
+
+# Context GDS for the DRC cases: the sign-off's build/ctx, else made here once (flow/context.py, as the flow does)
+GI_CTX=build/ctx
+if [ ! -s "$GI_CTX/${GI_CELL}_tap.gds" ] || [ ! -s "$GI_CTX/${GI_CELL}_array.gds" ]; then
+    GI_CTX=$GI_OUT/ctx
+    rm -rf "$GI_CTX"; mkdir -p "$GI_CTX"
+    timeout "$GI_TIMEOUT" klayout -b -r flow/context.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds -rd out=$GI_CTX \
+        >"$GI_CTX/context.out" 2>&1 </dev/null
+fi
+export GI_CTX
+
+# ---- the cases: one job per function; a job whose cases share a real report makes it once ------------------------
+
+# drc_magic: flow/magic_drc.sh GDS TOP LOG (Magic, then flow/drc_report.py magic LOG TOP; exit 2 = cannot judge)
+j_drc_magic_missing_gds() {
+    local n=drc_magic/missing_gds d=$GI_OUT/drc_magic/missing_gds; fresh $n
+    need $n flow/magic_drc.sh flow/drc_report.py flow/magic_drc.tcl tool:magic env:PDK_ROOT || return
+    run $n env WORK="$PWD/$d" flow/magic_drc.sh "$PWD/$d/$GI_CELL.gds" $GI_CELL "$d/magic.log"      # no such GDS
+    judge $n 2 "^MAGIC_DRC $GI_CELL ERROR .*cannot read [^ ]*$d/$GI_CELL\.gds"
+}
+j_drc_magic_log() {
+    local r=drc_magic/real n d top=${GI_CELL}_tap ln c
+    fresh $r
+    for c in count_word count_deleted; do fresh drc_magic/$c; done
+    local ok=1
+    need drc_magic/count_word flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
+    need drc_magic/count_deleted flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
+    [ $ok = 1 ] || return
+    # the real log: the gate once on the cell in its tap context (the control: it must judge it, exit 0 or 1)
+    # absolute paths: magic_drc.tcl reads the GDS after its cd to WORK (as tests/drc_gate.sh passes them)
+    run $r env WORK="$PWD/$GI_OUT/$r" flow/magic_drc.sh "$PWD/$GI_CTX/$top.gds" $top "$GI_OUT/$r/magic.log"
+    ln=$(grep -n "^MAGIC_DRC $top [0-9][0-9]*\$" "$GI_OUT/$r/magic.log" 2>/dev/null | cut -d: -f1)
+    if ! [[ $(cat "$GI_OUT/$r/rc") =~ ^[01]$ ]] || [ -z "$ln" ]; then
+        for c in count_word count_deleted; do
+            say drc_magic/$c "control: the real log of $GI_CTX/$top.gds was not judged (exit $(cat "$GI_OUT/$r/rc"), count line '${ln}'): $(head -c 200 "$GI_OUT/$r/out")"
+        done; return
+    fi
+    # (b1) the number of the count line replaced by a word
+    n=drc_magic/count_word d=$GI_OUT/$n
+    sed "${ln}s/^\(MAGIC_DRC $top\) [0-9]*\$/\1 none/" "$GI_OUT/$r/magic.log" >"$d/magic.log"
+    run $n python3 flow/drc_report.py magic "$d/magic.log" $top
+    judge $n 2 "^MAGIC_DRC $top ERROR $d/magic\.log:$ln:"                     # names file:line
+    # (b2) the count line deleted
+    n=drc_magic/count_deleted d=$GI_OUT/$n
+    sed "${ln}d" "$GI_OUT/$r/magic.log" >"$d/magic.log"
+    run $n python3 flow/drc_report.py magic "$d/magic.log" $top
+    judge $n 2 "^MAGIC_DRC $top ERROR $d/magic\.log.*no count line"
+}
+
+# drc_klayout: flow/klayout_drc.sh GDS TOP OUTDIR; the report judged by flow/drc_report.py klayout LYRDB TOP
+j_drc_klayout_missing_gds() {
+    local n=drc_klayout/missing_gds d=$GI_OUT/drc_klayout/missing_gds; fresh $n
+    need $n flow/klayout_drc.sh tool:klayout env:PDK_ROOT || return
+    run $n flow/klayout_drc.sh "$d/$GI_CELL.gds" $GI_CELL "$d/drc"                   # no such GDS
+    judge $n 2 "^KLAYOUT_DRC $GI_CELL ERROR .*cannot read [^ ]*$d/$GI_CELL\.gds"
+}
+j_drc_klayout_lyrdb() {
+    local r=drc_klayout/real n d top=${GI_CELL}_array rdb sz c
+    fresh $r
+    for c in truncated no_items; do fresh drc_klayout/$c; done
+    local ok=1
+    need drc_klayout/truncated flow/klayout_drc.sh flow/drc_report.py tool:klayout env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
+    need drc_klayout/no_items flow/klayout_drc.sh flow/drc_report.py tool:klayout env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
+    [ $ok = 1 ] || return
+    # the real report: the gate on the cell's array context, as the sign-off runs it (control: judged, exit 0 or 1)
+    run $r flow/klayout_drc.sh "$GI_CTX/$top.gds" $top "$GI_OUT/$r"
+    rdb=$GI_OUT/$r/$top.lyrdb
+    if ! [[ $(cat "$GI_OUT/$r/rc") =~ ^[01]$ ]] || ! grep -q '<items' "$rdb" 2>/dev/null; then
+        for c in truncated no_items; do
+            say drc_klayout/$c "control: no judged report from $GI_CTX/$top.gds (exit $(cat "$GI_OUT/$r/rc")): $(head -c 200 "$GI_OUT/$r/out")"
+        done; return
+    fi
+    # (b) the report cut in the middle
+    n=drc_klayout/truncated d=$GI_OUT/$n
+    sz=$(stat -c %s "$rdb"); head -c $((sz / 2)) "$rdb" >"$d/$top.lyrdb"
+    run $n python3 flow/drc_report.py klayout "$d/$top.lyrdb" $top
+    judge $n 2 "^KLAYOUT_DRC $top ERROR $d/$top\.lyrdb: .*line [0-9]+"          # a parse error naming file, line
+    # (c) the <items> section removed (a clean report has '<items>' and '</items>' on their own lines, or '<items/>')
+    n=drc_klayout/no_items d=$GI_OUT/$n
+    sed -e '/<items>/,/<\/items>/d' -e '/<items\/>/d' "$rdb" >"$d/$top.lyrdb"
+    if grep -q '<items' "$d/$top.lyrdb"; then say $n "fixture: could not remove <items> from $rdb"; return; fi
+    run $n python3 flow/drc_report.py klayout "$d/$top.lyrdb" $top
+    judge $n 2 "^KLAYOUT_DRC $top ERROR $d/$top\.lyrdb: .*items"
+}
+
+# ext: flow/magic_ext.tcl through flow/magic.sh (CELL, GDS, OUT in the environment)
+j_ext_missing_gds() {
+    local n=ext/missing_gds d=$GI_OUT/ext/missing_gds; fresh $n
+    need $n flow/magic.sh flow/magic_ext.tcl cdl/$GI_CELL.cdl tool:magic env:PDK_ROOT || return
+    run $n env CELL=$GI_CELL GDS="$d/$GI_CELL.gds" OUT="$d/ext" flow/magic.sh flow/magic_ext.tcl "$d/magic_ext.log" MAGIC_EXT
+    judge $n nz "^MAGIC_EXT $GI_CELL ERROR cannot read [^ ]*$d/$GI_CELL\.gds"
+}
+j_ext_truncated_gds() {
+    local n=ext/truncated_gds d=$GI_OUT/ext/truncated_gds; fresh $n
+    need $n flow/magic.sh flow/magic_ext.tcl cdl/$GI_CELL.cdl build/gds/$GI_CELL.gds tool:magic env:PDK_ROOT || return
+    head -c 100 build/gds/$GI_CELL.gds >"$d/$GI_CELL.gds"                            # the first 100 bytes of the real GDS
+    run $n env CELL=$GI_CELL GDS="$d/$GI_CELL.gds" OUT="$d/ext" flow/magic.sh flow/magic_ext.tcl "$d/magic_ext.log" MAGIC_EXT
+    judge $n nz "^MAGIC_EXT $GI_CELL ERROR .*$d/$GI_CELL\.gds"
+}
+
+# lvs: flow/lvs.sh CELL LAYOUT SCHEMATIC OUTDIR [SPEC]; the report judged by flow/lvs_verdict.py (exit 2 = cannot judge)
+GI_SPEC=cells/$GI_CELL/$GI_CELL.spec GI_LAY=build/ext/$GI_CELL/$GI_CELL.lvs.spice
+export GI_SPEC GI_LAY
+j_lvs_missing_layout() {
+    local n=lvs/missing_layout d=$GI_OUT/lvs/missing_layout; fresh $n
+    need $n flow/lvs.sh cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || return
+    run $n flow/lvs.sh $GI_CELL "$d/$GI_CELL.lvs.spice" cdl/$GI_CELL.cdl "$d/lvs" $GI_SPEC     # no such layout netlist
+    judge $n nz "^LVS $GI_CELL FAIL cannot read $d/$GI_CELL\.lvs\.spice"
+}
+j_lvs_report() {
+    local r=lvs/real n d rep fl c
+    fresh $r
+    for c in cut_before_final cut_after_final; do fresh lvs/$c; done
+    local ok=1
+    need lvs/cut_before_final flow/lvs.sh flow/lvs_verdict.py $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || ok=0
+    need lvs/cut_after_final flow/lvs.sh flow/lvs_verdict.py $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || ok=0
+    [ $ok = 1 ] || return
+    # the real report: the gate on the sign-off's extraction (control: it must pass)
+    run $r flow/lvs.sh $GI_CELL $GI_LAY cdl/$GI_CELL.cdl "$GI_OUT/$r" $GI_SPEC
+    rep=$GI_OUT/$r/$GI_CELL.lvs.out
+    fl=$(grep -n '^Final result:' "$rep" 2>/dev/null | tail -n 1 | cut -d: -f1)
+    if [ "$(cat "$GI_OUT/$r/rc")" != 0 ] || [ -z "$fl" ]; then
+        for c in cut_before_final cut_after_final; do
+            say lvs/$c "control: the real LVS did not pass (exit $(cat "$GI_OUT/$r/rc"), Final result at line '${fl}'): $(head -c 200 "$GI_OUT/$r/out")"
+        done; return
+    fi
+    # (i) cut just before the last 'Final result:' line
+    n=lvs/cut_before_final d=$GI_OUT/$n
+    head -n $((fl - 1)) "$rep" >"$d/$GI_CELL.lvs.out"
+    run $n python3 flow/lvs_verdict.py $GI_CELL "$d/$GI_CELL.lvs.out" $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC
+    judge $n 2 "^LVS $GI_CELL FAIL .*$d/$GI_CELL\.lvs\.out" "Final result"
+    # (ii) cut just after it: netgen's closing '.' (or 'Property errors were found.') is gone
+    n=lvs/cut_after_final d=$GI_OUT/$n
+    head -n "$fl" "$rep" >"$d/$GI_CELL.lvs.out"
+    run $n python3 flow/lvs_verdict.py $GI_CELL "$d/$GI_CELL.lvs.out" $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC
+    judge $n 2 "^LVS $GI_CELL FAIL .*$d/$GI_CELL\.lvs\.out" "cut short"
+}
+
+# lef: flow/lef_check.sh CELL LEF GDS CDL OUTDIR
+trunc_lef() {  # trunc_lef OUTFILE: the real LEF cut right after the first RECT of its first PIN (inside that PIN)
+    awk '/^[ \t]*PIN /{p=1} {print} p && /^[ \t]*RECT /{exit}' lef/$GI_CELL.lef >"$1"
+    grep -q '^[ \t]*RECT ' "$1" && ! grep -q "^[ \t]*END $GI_CELL" "$1"
+}
+export -f trunc_lef
+j_lef_missing_lef() {
+    local n=lef/missing_lef d=$GI_OUT/lef/missing_lef; fresh $n
+    need $n flow/lef_check.sh flow/lef_check.py build/gds/$GI_CELL.gds cdl/$GI_CELL.cdl tool:openroad tool:klayout env:PDK_ROOT || return
+    run $n flow/lef_check.sh $GI_CELL "$d/$GI_CELL.lef" build/gds/$GI_CELL.gds cdl/$GI_CELL.cdl "$d/check"
+    judge $n nz "^LEF $GI_CELL FAIL cannot read $d/$GI_CELL\.lef"
+}
+j_lef_truncated_pin() {
+    local n=lef/truncated_pin d=$GI_OUT/lef/truncated_pin; fresh $n
+    need $n flow/lef_check.sh flow/lef_check.py lef/$GI_CELL.lef build/gds/$GI_CELL.gds cdl/$GI_CELL.cdl tool:openroad tool:klayout env:PDK_ROOT || return
+    trunc_lef "$d/$GI_CELL.lef" || { say $n "fixture: could not cut lef/$GI_CELL.lef inside a PIN"; return; }
+    run $n flow/lef_check.sh $GI_CELL "$d/$GI_CELL.lef" build/gds/$GI_CELL.gds cdl/$GI_CELL.cdl "$d/check"
+    judge $n nz "^LEF $GI_CELL FAIL .*$d/$GI_CELL\.lef at line [0-9]+"                 # OpenROAD's LEF parse error: file, line
+}
+
+# pin_access: flow/pin_access.sh CELL LEF OUTDIR (OpenROAD, flow/pin_access.py)
+j_pin_access_missing_lef() {
+    local n=pin_access/missing_lef d=$GI_OUT/pin_access/missing_lef; fresh $n
+    need $n flow/pin_access.sh flow/pin_access.py tool:openroad env:PDK_ROOT || return
+    run $n flow/pin_access.sh $GI_CELL "$d/$GI_CELL.lef" "$d/pa"
+    judge $n nz "^PINACCESS $GI_CELL (FAIL|ERROR) cannot read $d/$GI_CELL\.lef"
+}
+j_pin_access_truncated_lef() {
+    local n=pin_access/truncated_lef d=$GI_OUT/pin_access/truncated_lef; fresh $n
+    need $n flow/pin_access.sh flow/pin_access.py lef/$GI_CELL.lef tool:openroad env:PDK_ROOT || return
+    trunc_lef "$d/$GI_CELL.lef" || { say $n "fixture: could not cut lef/$GI_CELL.lef inside a PIN"; return; }
+    run $n flow/pin_access.sh $GI_CELL "$d/$GI_CELL.lef" "$d/pa"
+    judge $n nz "^PINACCESS $GI_CELL (FAIL|ERROR) .*$d/$GI_CELL\.lef"                  # the verdict names the LEF it could not read
+}
+
+# xor_kit: klayout -b -r flow/xor_kit.py -rd cell=C -rd gds=G
+j_xor_kit_missing_gds() {
+    local n=xor_kit/missing_gds d=$GI_OUT/xor_kit/missing_gds; fresh $n
+    need $n flow/xor_kit.py tool:klayout env:PDK_ROOT || return
+    run $n klayout -b -r flow/xor_kit.py -rd cell=$GI_CELL -rd gds="$d/$GI_CELL.gds"
+    judge $n nz "^XOR_KIT $GI_CELL ERROR .*$d/$GI_CELL\.gds"
+}
+j_xor_kit_no_kit_width() {
+    local n=xor_kit/no_kit_width d=$GI_OUT/xor_kit/no_kit_width; fresh $n
+    need $n flow/xor_kit.py $GI_FIX/widen_boundary.py build/gds/$GI_CELL.gds tool:klayout env:PDK_ROOT || return
+    # the cell with its boundary widened to 16.10 um (35 sites): no kit cell is that wide, so nothing is compared
+    timeout "$GI_TIMEOUT" klayout -b -r $GI_FIX/widen_boundary.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds \
+        -rd out="$d/$GI_CELL.gds" -rd width=16.10 >"$d/widen.out" 2>&1 </dev/null
+    grep -q "^WIDEN $GI_CELL OK" "$d/widen.out" || { say $n "fixture: $(head -c 200 "$d/widen.out")"; return; }
+    run $n klayout -b -r flow/xor_kit.py -rd cell=$GI_CELL -rd gds="$d/$GI_CELL.gds"
+    judge $n 2 "^XOR_KIT $GI_CELL .*(ERROR|[Nn]othing (was )?(to )?compared?)"      # compared=0 is no pass
+}
+
+# sim: python3 flow/sim.py CELL [CORNER] --bench --netlist --out
+j_sim_missing_netlist() {
+    local n=sim/missing_netlist d=$GI_OUT/sim/missing_netlist; fresh $n
+    need $n flow/sim.py tests/cases/$GI_CELL.sp tool:ngspice env:PDK_ROOT || return
+    run $n python3 flow/sim.py $GI_CELL tt --bench tests/cases/$GI_CELL.sp --netlist "$d/$GI_CELL.pex.spice" --out "$d/sim"
+    judge $n nz "^SIM $GI_CELL .*FAIL cannot read $d/$GI_CELL\.pex\.spice"
+}
+j_sim_no_function() {
+    local n=sim/no_function d=$GI_OUT/sim/no_function; fresh $n
+    need $n flow/sim.py tests/cases/$GI_CELL.sp build/ext/$GI_CELL/$GI_CELL.pex.spice tool:ngspice env:PDK_ROOT || return
+    # the bench without its '*@ FUNCTION' and '*@ EXPECT' lines: a bench that checks nothing must be refused
+    grep -Eq '^\*@ *(FUNCTION|EXPECT)' tests/cases/$GI_CELL.sp || { say $n "fixture: tests/cases/$GI_CELL.sp has no FUNCTION/EXPECT"; return; }
+    grep -Ev '^\*@ *(FUNCTION|EXPECT)' tests/cases/$GI_CELL.sp >"$d/$GI_CELL.sp"
+    run $n python3 flow/sim.py $GI_CELL tt --bench "$d/$GI_CELL.sp" --netlist build/ext/$GI_CELL/$GI_CELL.pex.spice --out "$d/sim"
+    judge $n nz "no FUNCTION/EXPECT"
+}
+
+# interp: python3 flow/lib_check.py interp gate_fixture.lib ... --sims JSON (as tests/gates.sh runs it)
+GI_INTERP=tests/cases/gates/interp
+export GI_INTERP
+interp() {  # interp NAME SIMS
+    run "$1" python3 flow/lib_check.py interp $GI_INTERP/gate_fixture.lib --corner fixture --cells gate_fixture \
+        --sims "$2" --out "$GI_OUT/$1/interp"
+}
+export -f interp
+j_interp() {
+    local n d sz
+    n=interp/missing_sims d=$GI_OUT/$n; fresh $n
+    if need $n flow/lib_check.py $GI_INTERP/gate_fixture.lib; then
+        interp $n "$d/sims.json"
+        judge $n nz "^LIBCHECK interp gate_fixture FAIL .*$d/sims\.json"
+    fi
+    n=interp/garbled_json d=$GI_OUT/$n; fresh $n
+    if need $n flow/lib_check.py $GI_INTERP/gate_fixture.lib $GI_INTERP/delay_lib_plus9p5.json; then
+        sz=$(stat -c %s $GI_INTERP/delay_lib_plus9p5.json); head -c $((sz / 2)) $GI_INTERP/delay_lib_plus9p5.json >"$d/sims.json"  # cut in half
+        interp $n "$d/sims.json"
+        judge $n nz "^LIBCHECK interp gate_fixture FAIL .*$d/sims\.json"            # names the file it cannot parse
+    fi
+}
+
+# clkq: python3 flow/clkq.py --measured FILE --cell rebank_detff_1 --limit 1.2 (as tests/gates.sh runs it)
+j_clkq() {
+    local n d src=tests/cases/gates/clkq/ratio_1p19.txt ln
+    n=clkq/missing_file d=$GI_OUT/$n; fresh $n
+    if need $n flow/clkq.py; then
+        run $n python3 flow/clkq.py --measured "$d/measured.txt" --cell rebank_detff_1 --limit 1.2
+        judge $n nz "$d/measured\.txt"
+    fi
+    n=clkq/garbled_number d=$GI_OUT/$n; fresh $n
+    if need $n flow/clkq.py $src; then
+        ln=$(grep -n '^rebank_detff_1 ' $src | head -n 1 | cut -d: -f1)                 # its first value: 58O0p
+        sed "${ln}s/ \([0-9]*\)0p\$/ \1O0p/" $src >"$d/measured.txt"
+        if cmp -s $src "$d/measured.txt"; then say $n "fixture: no value garbled in $src"; else
+            run $n python3 flow/clkq.py --measured "$d/measured.txt" --cell rebank_detff_1 --limit 1.2
+            judge $n nz "$d/measured\.txt:$ln:"
+        fi
+    fi
+}
+
+# margin: python3 flow/margin.py verdict TSV --grid tt:27:1.80 (as tests/gates.sh runs it)
+j_margin() {
+    local n d src=tests/cases/gates/margin/plus_1ps.tsv ln
+    n=margin/missing_table d=$GI_OUT/$n; fresh $n
+    if need $n flow/margin.py; then
+        run $n python3 flow/margin.py verdict "$d/plus_1ps.tsv" --grid tt:27:1.80
+        judge $n nz "^MARGIN plus_1ps FAIL .*$d/plus_1ps\.tsv"
+    fi
+    n=margin/garbled_row d=$GI_OUT/$n; fresh $n
+    if need $n flow/margin.py $src; then
+        ln=$(grep -n $'^tt\t' $src | head -n 1 | cut -d: -f1)                       # its first row: margin_ps 'n/a'
+        awk -F'\t' -v OFS='\t' -v ln="$ln" 'NR == ln { $11 = "n/a" } { print }' $src >"$d/plus_1ps.tsv"
+        if cmp -s $src "$d/plus_1ps.tsv"; then say $n "fixture: no row garbled in $src"; else
+            run $n python3 flow/margin.py verdict "$d/plus_1ps.tsv" --grid tt:27:1.80
+            judge $n nz "$d/plus_1ps\.tsv:$ln"                                     # names file:line
+        fi
+    fi
+    n=margin/missing_point d=$GI_OUT/$n; fresh $n
+    if need $n flow/margin.py $src; then
+        # every row moved from 1.80 V to 1.60 V: the table holds tt 27C 1.60V, not the point asked for
+        awk -F'\t' -v OFS='\t' '$1 == "tt" && $3 == "1.80" { $3 = "1.60" } { print }' $src >"$d/plus_1ps.tsv"
+        run $n python3 flow/margin.py verdict "$d/plus_1ps.tsv" --grid tt:27:1.80
+        judge $n nz "^MARGIN plus_1ps FAIL .*missing.*tt 27C 1\.80V"
+    fi
+}
+
+# unmet: python3 flow/unmet.py --results R --product P --out O (exit 2 on bad input, one line: file, line, why)
+j_unmet() {
+    local n d ln
+    n=unmet/garbled_product_row d=$GI_OUT/$n; fresh $n
+    if need $n flow/unmet.py docs/product.txt; then
+        ln=$(grep -nEv '^[[:space:]]*(#|$)' docs/product.txt | head -n 1 | cut -d: -f1)   # its first row: no '|' left
+        sed "${ln}s/|/ /g" docs/product.txt >"$d/product.txt"
+        echo "PASS signoff/$GI_CELL/lvs" >"$d/results.txt"                          # any readable results
+        run $n python3 flow/unmet.py --results "$d/results.txt" --product "$d/product.txt" --out "$d/unmet.md"
+        if lines $n 1; then
+            if [ -e "$d/unmet.md" ]; then say $n "wrote $d/unmet.md from a product it cannot parse"
+            else judge $n 2 "$d/product\.txt:$ln:"; fi
+        fi
+    fi
+    n=unmet/missing_results d=$GI_OUT/$n; fresh $n
+    if need $n flow/unmet.py docs/product.txt; then
+        run $n python3 flow/unmet.py --results "$d/results.txt" --product docs/product.txt --out "$d/unmet.md"
+        if lines $n 1; then
+            if [ -e "$d/unmet.md" ]; then say $n "wrote $d/unmet.md without results"
+            else judge $n 2 "$d/results\.txt"; fi
+        fi
+    fi
+}
+
+export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
+
+# ---- run: slow tool starts first, JOBS at a time; print in case order ------------------------------------------------
+jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
+      j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
+      j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
+      j_sim_missing_netlist j_interp j_clkq j_margin j_unmet)
+cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
+       drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items
+       ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
+       lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
+       xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
+       interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number
+       margin/missing_table margin/garbled_row margin/missing_point  unmet/garbled_product_row unmet/missing_results"
+printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-$(nproc)}" -I{} bash -c '{}' >"$GI_OUT/verdicts.tmp" 2>"$GI_OUT/jobs.err"
+nfail=0
+for c in $cases; do                                   # every case exactly one line; none is a silent skip
+    l=$(grep -E "^(PASS|FAIL) inputs/$c( |\$)" "$GI_OUT/verdicts.tmp")
+    case $(grep -c '' <<<"$l") in
+        1) [ -n "$l" ] || l="FAIL inputs/$c (no verdict line; see $GI_OUT/jobs.err)" ;;
+        *) l="FAIL inputs/$c ($(grep -c '' <<<"$l") verdict lines)" ;;
+    esac
+    echo "$l"; [[ $l == PASS\ * ]] || nfail=$((nfail + 1))
+done >"$GI_OUT/verdicts.out"
+for l in $(grep -oE "^(PASS|FAIL) inputs/[^ ]+" "$GI_OUT/verdicts.tmp" | cut -d' ' -f2 | sed 's|^inputs/||'); do
+    [[ " $(echo $cases) " == *" $l "* ]] || { echo "FAIL inputs/$l (a case not in the list)"; }
+done >>"$GI_OUT/verdicts.out"
+cat "$GI_OUT/verdicts.out"
+! grep -q '^FAIL ' "$GI_OUT/verdicts.out"

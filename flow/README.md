@@ -17,12 +17,21 @@ Every script prints one verdict line (`TAG <cell> ...`) and maybe a few detail l
 It exits non-zero on failure. Tool chatter goes to a log file next to the results. Run everything from
 the repository root. Everything a script writes goes under `build/`, which is git-ignored.
 Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2, Yosys 0.69. PDK at `$PDK_ROOT`.
+There is no default kit folder: without `$PDK_ROOT` (or without sky130A in it) a script that reads the kit stops
+with one line, `<script>: PDK_ROOT is not set ...`, exit 2 (`pdk.py` for the Python scripts, under `klayout -b -r`
+and `openroad -python` too; a check at the top of each `.sh`, `magic.sh` for the Tcl scripts).  `ngdeck.py` and
+`liberty.py` look for the kit only when they read it, so `unmet.py`, `cdl_resolve.py` and `margin.py`'s table
+modes run without it.  `tests/no_pdk_root.sh` runs every script that names `PDK_ROOT` without it.
 
 Inputs for a cell `C`: `build/gds/C.gds` (top cell `C`), `lef/C.lef`, `cdl/C.cdl`, `tests/cases/C.sp`.
 `cdl/C.cdl` is the CDL view netgen and Magic read (committed): `cdl_resolve.py cells/C/C.cdl cells/C/C.spec cdl/C.cdl`
 (the rule is in `checks.mk`, `make` runs it) fills each `{name}` of the hand-written CDL from the spec and puts a
 header line in front; a CDL without `{name}` needs no spec.  A `{name}` without a value, a brace that is no `{name}`
 or a missing spec that is needed: one `cdl_resolve:` line, exit 1, nothing written.
+The spec is the source of truth for a cell's port order: its `inputs`, then VGND VNB VPB VPWR, then its `outputs`
+(`measure.declared_ports`, the order of the kit's spice netlist), and every view follows it.  The generator refuses
+a CDL source whose `.subckt` line differs from it and writes the LEF pins in it; `lvs.sh` checks the CDL view and
+the extracted netlists, `port_order.py` the Verilog model (with and without `USE_POWER_PINS`), LEF, Liberty and bench.
 Kit cells are read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/` at run time and never copied into the repository.
 
 ## Make (flow/checks.mk)
@@ -38,9 +47,9 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 - Variables: `CELLS`, `KIT_CELLS`, `SIM_CORNERS` (default `tt ss`), `GDS_DIR`, `LEF_DIR`, `CDL_DIR` (the sources
   `C/C.cdl`, `C/C.spec`), `CDLVIEW_DIR` (the resolved `C.cdl`, default `cdl`), `BENCH_DIR`.
 - Stamps are written under `build/check/C/`:
-  - `drc_magic.ok`, `drc_klayout.ok`, `ext.ok`, `lvs.ok`, `xor_kit.ok`, `lef.ok`, `sim_<corner>.ok`;
+  - `drc_magic.ok`, `drc_klayout.ok`, `ext.ok`, `lvs.ok`, `xor_kit.ok`, `lef.ok`, `pin_access.ok`, `ports.ok`, `sim_<corner>.ok`;
   - `signoff.ok`, which needs all of the above;
-  - `damage.ok`.
+  - `damage.ok`, `lvs_damage.ok`, `implant_damage.ok` (planted faults and their twins, below).
 - A stamp holds the check's verdict lines. It is written only when the check passes: the output goes to `.tmp` and is then renamed.
 - `build/check/C/<check>.ok.log` keeps the output of the last run.
 - The rules depend on the real files: the inputs and the script files themselves.
@@ -52,15 +61,17 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 | script | usage | verdict | wall time* |
 |---|---|---|---|
 | `context.py` | `klayout -b -r flow/context.py -rd cell=C [-rd gds=build/gds/C.gds] [-rd out=build/ctx]` → `C_tap.gds` (tap\|C\|tap) and `C_array.gds` (2 rows, each `tap inv_1 C C C inv_1 tap`; row 2 is FS: mirrored about X at y=5.44) | `CONTEXT C OK <width>` | 1.7–1.8 s |
-| `magic_drc.tcl` (via `magic.sh`) | `GDS=build/ctx/C_tap.gds TOP=C_tap flow/magic.sh flow/magic_drc.tcl LOG MAGIC_DRC` | `MAGIC_DRC <top> <n>` + `MAGIC_DRC_RULE <top> <tiles> <reason>` | 1.0 s each (tap, array) |
-| `klayout_drc.sh` | `flow/klayout_drc.sh GDS TOP OUTDIR` (the make rule runs it on `C_array`) | `KLAYOUT_DRC <top> <n>` + `KLAYOUT_DRC_RULE <top> <n> <rule>` | 2.9–3.3 s |
+| `magic_drc.sh` (`magic_drc.tcl` via `magic.sh`, judged by `drc_report.py`) | `flow/magic_drc.sh build/ctx/C_tap.gds C_tap LOG` | `MAGIC_DRC <top> <n>` + `MAGIC_DRC_RULE <top> <tiles> <reason>` | 1.0 s each (tap, array) |
+| `klayout_drc.sh` (judged by `drc_report.py`) | `flow/klayout_drc.sh GDS TOP OUTDIR` (the make rule runs it on `C_array`) | `KLAYOUT_DRC <top> <n>` + `KLAYOUT_DRC_RULE <top> <n> <rule>` | 2.9–3.3 s |
+| `drc_report.py` | `python3 flow/drc_report.py magic LOG TOP` / `klayout LYRDB TOP`: the verdict read from what the engine wrote | the lines above, or `<TAG> <top> ERROR <why>` (exit 2) | – |
 | `magic_ext.tcl` (via `magic.sh`) | `CELL=C flow/magic.sh flow/magic_ext.tcl build/ext/C/magic_ext.log MAGIC_EXT`; kit cell: add `KIT=1`; overrides `GDS= REF= OUT=` | `MAGIC_EXT C OK devices= caps= ports=` | 0.4 s (ours); 2.0 s (kit: reads the 4 MB kit GDS) |
-| `lvs.sh` | `flow/lvs.sh C [layout.spice] [schematic.cdl (default cdl/C.cdl)] [outdir]` | `LVS C PASS\|FAIL <why>` | 0.03 s |
+| `lvs.sh` (judged by `lvs_verdict.py`) | `flow/lvs.sh C [layout.spice] [schematic.cdl (default cdl/C.cdl)] [outdir] [spec (default cells/C/C.spec)]` | `LVS C PASS\|FAIL <why>` (exit 0, 1 judged, 2 cannot be judged) | 0.03 s |
 | `xor_kit.py` | `klayout -b -r flow/xor_kit.py -rd cell=C [-rd gds=...]` | `XOR_KIT C compared=N equal=K skipped=S nearest=<kit cell> xor_area=<um2>` | 1.8 s |
 | `lef_check.sh` (+`lef_check.py`) | `flow/lef_check.sh C [lef] [gds] [cdl] [outdir]` | `LEFGDS C PASS\|FAIL ...`, then `LEF C PASS\|FAIL` | 1.9 s (OpenROAD 0.15 s) |
 | `pin_access.sh` (+`pin_access.py`) | `flow/pin_access.sh C LEF OUTDIR` (kit cells: the kit LEF) | `PINACCESS_PIN C <pin> <n>`, then `PINACCESS C PASS\|FAIL` (+`PINACCESS_NOAP C inst/pin`) | 0.6–3 s |
 | `sim.py` | `python3 flow/sim.py C [tt ss ff ssn40 fs sf] [--bench] [--netlist] [--out]` | `SIM C <corner> PASS\|FAIL tp_..=ps slew_..=ps cin_..=fF` + `build/sim/C/<corner>/result.txt` | 4.8–5.6 s per run; corners run in parallel (tt+ss 5.1 s) |
 | `damage.py` | `klayout -b -r flow/damage.py -rd cell=C [-rd gds= -rd lef= -rd out=build/damage/C -rd pins="A Y"]` | `DAMAGE C OK <what>` | 2.2 s; the whole `damage.ok` takes 16 s (serial) |
+| `port_order.py` | `python3 flow/port_order.py C [--spec S] [--verilog V] [--lef L] [--libs LIB...] [--bench B]` (defaults: the cell's files, every `lib/rebank__*.lib`); a view it cannot read fails | `PORTS C <view> PASS\|FAIL <why>` for verilog, verilog_pg, lef, liberty, bench, then `PORTS C PASS\|FAIL` | 0.3–0.4 s |
 | `standin.py` | test only: `klayout -b -r flow/standin.py -rd kitcell=sky130_fd_sc_hd__inv_1 -rd name=standin_inv_1 -rd out=build/standin` | `STANDIN ... OK` | 2.0 s |
 | `magic.sh` | `flow/magic.sh SCRIPT LOG TAG`: runs Magic in batch mode with the sky130A magicrc, prints only `^TAG` lines; **no verdict line = failure** (exit 2) | – | – |
 
@@ -69,22 +80,26 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
 ### What each check does and what makes it fail
 - **context.py**: the width comes from the boundary layer: 235/4, else 81/4 (kit: 236/0, else 81/4), never from the bbox.
   - It fails if the boundary is not (0,0)–(W,2.72), if W is not a multiple of 0.46, if dbu ≠ 0.001, or if the cell's name clashes with a kit cell.
-- **magic_drc.tcl**: `gds read`, flatten, `box grow c 2um`, `drc style drc(full)`, `drc euclidean on`, `drc check`, `drc catchup`, `drc list count total`.
-  - It fails on a missing file or cell, or on an empty layout (exit 2).
+- **magic_drc.sh**: `magic_drc.tcl` does `gds read`, flatten, `box grow c 2um`, `drc style drc(full)`, `drc euclidean on`, `drc check`, `drc catchup`, `drc list count total` (0 on a clean layout), prints the count, a line per reason and an end line; `drc_report.py` judges those lines.
+  - It fails (exit 2) on a missing file or cell, an empty layout, a count that is no whole number (never taken as 0), a missing, doubled or garbled count line, or a log without its end line (a run cut short).
   - A lone cell always shows nwell.4/LU.2/LU.3, so the flow checks C_tap and C_array only.
 - **klayout_drc.sh**: runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd top_cell=...` and counts the `<item>`s in the lyrdb, per rule.
-  - It fails (exit 2) if no report was written or the report is for another cell.
+  - It fails (exit 2) if KLayout exits non-zero, no report was written, or `drc_report.py` cannot read it: no report database, another cell, no `<items>` section, an item without category.
   - Pass absolute paths: the deck resolves a relative `report=` against the GDS folder. The wrapper does this for you.
   - KLayout exits 0 even when it cannot write the report.
 - **magic_ext.tcl**: see the conventions below.
   - After extraction it checks that the `.subckt` line of both netlists is exactly the CDL's port list, and that at least one device was extracted.
-- **lvs.sh**: PASS requires that the last `Final result:` line is `Circuits match uniquely.` and that the report has no `Property errors`.
+- **lvs.sh**: `lvs_verdict.py` passes it only if the report is whole (its last `Final result:` line is followed by the
+  closing `.` netgen writes after a clean comparison), that line is `Circuits match uniquely.`, the report has no
+  `Property errors` (W or L outside the setup's tolerance), and the `.subckt` line of both netlists lists the ports
+  in the cell's declared order (netgen pairs top-level pins by name and never compares their order).  A missing
+  file, a spec without inputs/outputs or a report cut short: exit 2.
   - It resolves nothing: a schematic that still holds a `{name}` (the hand-written `cells/C/C.cdl`; netgen would only report
     "match uniquely with property errors ... (unresolved expression)") is refused before netgen runs, with one line
     `LVS C FAIL <file>:<line>: unresolved {name} (use the resolved view ...)` (`tests/cases/bad_cdl/lvs_unresolved`).
 - **xor_kit.py**: layers 65/20, 65/44, 66/20, 67/20, 68/20, flattened and merged.
   - C is compared with every kit cell whose boundary has the same W×H, in all 4 box-preserving orientations (R0, MX, MY, R180), so a mirrored copy is caught too.
-  - `compared=0` passes: no kit cell has that size.
+  - Nothing compared (no kit cell has that size) is an error (exit 2), as is a GDS it cannot read; exit 1 means equal.
   - It only rules out exact copies. A copy with one changed shape would not count as "equal", so read `nearest=`/`xor_area=` for near-copies.
 - **lef_check**:
   - (a) OpenROAD `read_lef` of the kit `nom.tlef` and then `lef/C.lef`. Any `[WARNING`/`[ERROR` line fails the check, and the master must then exist with SITE unithd.
@@ -125,8 +140,19 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   - a LEF pin RECT moved 0.2 µm: LEFGDS must report "not inside".
   - one OBS RECT dropped (met1 if the cell has met1 OBS, else li1; one that no other RECT covers): LEFGDS must
     report "under no PIN or OBS RECT".
-  - On the stand-in all five faults are caught by all checks; `xor_kit` also catches the stand-in itself as a copy of inv_1 (`xor_kit_caught.ok`).
-  - Checked by hand as well: a wrong W in the CDL → `Property errors`; a rewired gate → mismatch; a LEF with a pin rect on the other net → `is on net Y`; a renamed LEF pin → fails; the kit's LEF header → OpenROAD warning, FAIL; a wrong FUNCTION in a bench → logic errors, FAIL; a bench `.meas` that cannot be met → FAIL.
+  - On the stand-in all five faults are caught by all checks; `xor_kit` also catches the stand-in itself as a copy of inv_1 (`xor_kit_caught.ok`: exit 1 with `equal_to=` inv_1; an error is no catch).
+  - Run once outside the tests: a rewired gate → mismatch; a LEF with a pin rect on the other net → `is on net Y`; a renamed LEF pin → fails; the kit's LEF header → OpenROAD warning, FAIL; a wrong FUNCTION in a bench → logic errors, FAIL; a bench `.meas` that cannot be met → FAIL.
+- **`lvs_damage.ok`** (`tests/lvs_damage.py`, every cell, every run): LVS alone, against the cell's own extraction,
+  on copies of the CDL view.  The first device's W, then its L, moved up and down by 1.05 x the tolerance of the
+  netgen setup the cell's LVS read (its netgen log names the file; the setup's block for the device's model gives
+  `tolerance {w ..} {l ..}` and whether parallel devices merge with W added, in which case the change is sized on
+  the merged W that netgen compares): each must fail with a property error; by 0.95 x: each must pass.  The first
+  input and first output exchanged in the `.subckt` line: must fail on the port order; the line in the declared
+  order: must pass.  Each run must read the setup the tolerance came from.
+- **`implant_damage.ok`** (`tests/implant_damage.py`): psdm's lower edge raised so that it encloses the pfet
+  diffusion by 0.120 um, one grid step inside n/psdm.5a (0.125): Magic between taps or the KLayout deck in the array
+  must name an implant rule; at 0.125 exactly both must pass.  Neither deck checks that enclosure today, so the
+  past copies are listed misses (`tests/misses.txt`).
 
 ## GDS conventions Magic needs to extract the ports (checked on the stand-in)
 
