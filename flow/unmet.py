@@ -100,9 +100,9 @@ def measured(key, cell, a):
 
 def signs_off(cell, results, proofs):
     """the run has the cell's sign-off tests and no failing test names the cell (the proofs of other product
-    rows aside: each has its own row)"""
+    rows, the skipped checks and the listed misses aside: each has its own row)"""
     names = [t for t in results if cell in t.split("/") and t not in proofs]
-    return any(t.startswith("signoff/%s/" % cell) for t in names) and all(results[t][0] in ("PASS", "SKIP") for t in names)
+    return any(t.startswith("signoff/%s/" % cell) for t in names) and all(results[t][0] != "FAIL" for t in names)
 
 
 def unmet_rows(a):

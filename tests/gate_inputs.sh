@@ -101,7 +101,6 @@ j_drc_magic_log() {
     need drc_magic/count_deleted flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
     [ $ok = 1 ] || return
     # the real log: the gate once on the cell in its tap context (the control: it must judge it, exit 0 or 1)
-    # absolute paths: magic_drc.tcl reads the GDS after its cd to WORK (as tests/drc_gate.sh passes them)
     run $r env WORK="$PWD/$GI_OUT/$r" flow/magic_drc.sh "$PWD/$GI_CTX/$top.gds" $top "$GI_OUT/$r/magic.log"
     ln=$(grep -n "^MAGIC_DRC $top [0-9][0-9]*\$" "$GI_OUT/$r/magic.log" 2>/dev/null | cut -d: -f1)
     if ! [[ $(cat "$GI_OUT/$r/rc") =~ ^[01]$ ]] || [ -z "$ln" ]; then

@@ -112,12 +112,12 @@ record() {                    # a line into the log and the results
   echo "$1" >> "$T/results.txt"
 }
 emit() {                      # emit "PASS name" | "FAIL name (why)"
-  local l=$1 name
+  local l=$1 name why
   name=$(awk '{print $2}' <<<"$l")
   if [ -n "${MISS[$name]+listed}" ]; then
     MISS_SEEN[$name]=1
     case $l in
-      FAIL\ *) l="MISS $name (listed in tests/misses.txt: ${MISS[$name]}; ${l#FAIL $name })" ;;
+      FAIL\ *) why=${l#FAIL $name }; why=${why#(}; l="MISS $name (listed in tests/misses.txt: ${MISS[$name]}; ${why%)})" ;;
       PASS\ *) l="FAIL $name (listed in tests/misses.txt as a miss, but it passes: take it off the list)" ;;
     esac
   fi
