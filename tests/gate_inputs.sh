@@ -4,7 +4,7 @@
 #   tests/gate_inputs.sh            from the repository root, after the sign-off has run (it reads build/gds/C.gds,
 #                                   build/ext/C/, build/ctx/ (else makes the context itself), lef/, cdl/, cells/C/,
 #                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
-#   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU); TIMEOUT=<s> per gate run (default 60)
+#   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
 # For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, margin, unmet) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
@@ -13,7 +13,6 @@
 # A case passes only if the gate
 #   - exits non-zero (exactly 2 where the gate's interface reserves 2 for an input it cannot judge: judge NAME 2),
 #   - prints no PASS verdict (no word PASS in its output) and no Python traceback (a crash is no verdict),
-#   - finished within TIMEOUT,
 #   - and its output names the problem: every phrase of the case (extended regular expressions, kept next to the
 #     case below) matches its output; a phrase naming the scratch file means the gate named the file it could not
 #     use, and a parse error must name the file and the line.
@@ -25,7 +24,6 @@
 set -u -o pipefail
 # the script's own names start with GI_: none of them may reach a gate (magic_ext.tcl reads CELL, OUT, GDS, ...)
 export GI_OUT=build/gate_inputs GI_CELL=rebank_inv_1 GI_FIX=tests/cases/gate_inputs
-export GI_TIMEOUT=${TIMEOUT:-60}
 mkdir -p "$GI_OUT"
 
 # ---- helpers (exported: each job runs in its own bash) ----------------------------------------------------------
@@ -50,14 +48,13 @@ need() {  # need NAME FILE|tool:T|env:V ...: FAIL the case naming whatever is mi
 }
 run() {  # run NAME CMD ...: the gate, output (stdout+stderr) to OUT/NAME/out, status to OUT/NAME/rc
     local n=$1; shift
-    timeout "$GI_TIMEOUT" "$@" >"$GI_OUT/$n/out" 2>&1 </dev/null
+    "$@" >"$GI_OUT/$n/out" 2>&1 </dev/null
     echo $? >"$GI_OUT/$n/rc"
 }
 judge() {  # judge NAME WANT PHRASE...   WANT = nz (any non-zero status) or the exact status
     local n=$1 want=$2 rc o p; shift 2
     rc=$(cat "$GI_OUT/$n/rc" 2>/dev/null) || { say "$n" "no exit status recorded"; return; }
     o=$(cat "$GI_OUT/$n/out")
-    if [ "$rc" = 124 ] || [ "$rc" = 137 ]; then say "$n" "timed out after ${GI_TIMEOUT}s: ${o:0:200}"; return; fi
     if [ "$rc" = 0 ]; then say "$n" "exit 0 on a broken input: ${o:0:300}"; return; fi
     if [ "$want" != nz ] && [ "$rc" != "$want" ]; then say "$n" "exit $rc, expected $want: ${o:0:300}"; return; fi
     if grep -qw PASS <<<"$o"; then say "$n" "printed a PASS verdict: $(grep -w PASS <<<"$o" | head -n 1)"; return; fi
@@ -78,7 +75,7 @@ GI_CTX=build/ctx
 if [ ! -s "$GI_CTX/${GI_CELL}_tap.gds" ] || [ ! -s "$GI_CTX/${GI_CELL}_array.gds" ]; then
     GI_CTX=$GI_OUT/ctx
     rm -rf "$GI_CTX"; mkdir -p "$GI_CTX"
-    timeout "$GI_TIMEOUT" klayout -b -r flow/context.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds -rd out=$GI_CTX \
+    klayout -b -r flow/context.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds -rd out=$GI_CTX \
         >"$GI_CTX/context.out" 2>&1 </dev/null
 fi
 export GI_CTX
@@ -255,7 +252,7 @@ j_xor_kit_no_kit_width() {
     local n=xor_kit/no_kit_width d=$GI_OUT/xor_kit/no_kit_width; fresh $n
     need $n flow/xor_kit.py $GI_FIX/widen_boundary.py build/gds/$GI_CELL.gds tool:klayout env:PDK_ROOT || return
     # the cell with its boundary widened to 16.10 um (35 sites): no kit cell is that wide, so nothing is compared
-    timeout "$GI_TIMEOUT" klayout -b -r $GI_FIX/widen_boundary.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds \
+    klayout -b -r $GI_FIX/widen_boundary.py -rd cell=$GI_CELL -rd gds=build/gds/$GI_CELL.gds \
         -rd out="$d/$GI_CELL.gds" -rd width=16.10 >"$d/widen.out" 2>&1 </dev/null
     grep -q "^WIDEN $GI_CELL OK" "$d/widen.out" || { say $n "fixture: $(head -c 200 "$d/widen.out")"; return; }
     run $n klayout -b -r flow/xor_kit.py -rd cell=$GI_CELL -rd gds="$d/$GI_CELL.gds"

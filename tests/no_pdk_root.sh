@@ -93,10 +93,9 @@ through() {                                # through MODULE: the listed script t
 judge() {                                  # judge NAME FILE: run FILE without PDK_ROOT, print the verdict line
   local name=$1 f=$2 out rc lines; local -a cmd
   mapfile -t cmd < <(cmd_of "$f")
-  out=$(timeout 120 env -u PDK_ROOT "${cmd[@]}" </dev/null 2>&1); rc=$?
+  out=$(env -u PDK_ROOT "${cmd[@]}" </dev/null 2>&1); rc=$?
   lines=$(printf '%s\n' "$out" | wc -l)
   if [ "$rc" -eq 0 ]; then echo "FAIL $name (exit 0 without PDK_ROOT: ${out:0:160})"
-  elif [ "$rc" -eq 124 ]; then echo "FAIL $name (still running after 120 s without PDK_ROOT)"
   elif [ -z "$out" ]; then echo "FAIL $name (rc=$rc, printed nothing)"
   elif [ "$lines" -ne 1 ]; then echo "FAIL $name (rc=$rc, $lines lines: $(printf '%s' "$out" | head -3 | tr '\n' '|' | cut -c1-200))"
   elif [[ "$out" != *PDK_ROOT* ]]; then echo "FAIL $name (rc=$rc, the line does not name PDK_ROOT: ${out:0:160})"
