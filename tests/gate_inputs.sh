@@ -46,6 +46,13 @@ need() {  # need NAME FILE|tool:T|env:V ...: FAIL the case naming whatever is mi
     [ ${#miss[@]} -eq 0 ] && return 0
     say "$n" "input missing: $(printf '%s; ' "${miss[@]}" | sed 's/; $//')"; return 1
 }
+prepare() {  # prepare GATE/real "CASE ..." NEEDS...: fresh folders for the real report and each case that garbles
+    local r=$1 g=${1%/*} c ok=0; shift           # it; every case FAILs naming what is missing (need)
+    local cases=$1; shift
+    fresh "$r"
+    for c in $cases; do fresh "$g/$c"; need "$g/$c" "$@" || ok=1; done
+    return $ok
+}
 run() {  # run NAME CMD ...: the gate, output (stdout+stderr) to OUT/NAME/out, status to OUT/NAME/rc
     local n=$1; shift
     "$@" >"$GI_OUT/$n/out" 2>&1 </dev/null
@@ -68,7 +75,7 @@ lines() {  # lines NAME K: the output must be exactly K lines (a gate that promi
     local k; k=$(grep -c '' "$GI_OUT/$1/out")
     [ "$k" = "$2" ] || { say "$1" "$k output lines, expected $2: $(head -c 300 "$GI_OUT/$1/out")"; return 1; }
 }
-export -f say fresh need run judge lines
+export -f say fresh need prepare run judge lines
 
 # Context GDS for the DRC cases: the sign-off's build/ctx, else made here once (flow/context.py, as the flow does)
 GI_CTX=build/ctx
@@ -91,12 +98,7 @@ j_drc_magic_missing_gds() {
 }
 j_drc_magic_log() {
     local r=drc_magic/real n d top=${GI_CELL}_tap ln c
-    fresh $r
-    for c in count_word count_deleted; do fresh drc_magic/$c; done
-    local ok=1
-    need drc_magic/count_word flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
-    need drc_magic/count_deleted flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
-    [ $ok = 1 ] || return
+    prepare $r "count_word count_deleted" flow/magic_drc.sh flow/drc_report.py tool:magic env:PDK_ROOT "$GI_CTX/$top.gds" || return
     # the real log: the gate once on the cell in its tap context (the control: it must judge it, exit 0 or 1)
     run $r env WORK="$PWD/$GI_OUT/$r" flow/magic_drc.sh "$PWD/$GI_CTX/$top.gds" $top "$GI_OUT/$r/magic.log"
     ln=$(grep -n "^MAGIC_DRC $top [0-9][0-9]*\$" "$GI_OUT/$r/magic.log" 2>/dev/null | cut -d: -f1)
@@ -126,12 +128,7 @@ j_drc_klayout_missing_gds() {
 }
 j_drc_klayout_lyrdb() {
     local r=drc_klayout/real n d top=${GI_CELL}_array rdb sz c
-    fresh $r
-    for c in truncated no_items; do fresh drc_klayout/$c; done
-    local ok=1
-    need drc_klayout/truncated flow/klayout_drc.sh flow/drc_report.py tool:klayout env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
-    need drc_klayout/no_items flow/klayout_drc.sh flow/drc_report.py tool:klayout env:PDK_ROOT "$GI_CTX/$top.gds" || ok=0
-    [ $ok = 1 ] || return
+    prepare $r "truncated no_items" flow/klayout_drc.sh flow/drc_report.py tool:klayout env:PDK_ROOT "$GI_CTX/$top.gds" || return
     # the real report: the gate on the cell's array context, as the sign-off runs it (control: judged, exit 0 or 1)
     run $r flow/klayout_drc.sh "$GI_CTX/$top.gds" $top "$GI_OUT/$r"
     rdb=$GI_OUT/$r/$top.lyrdb
@@ -179,12 +176,7 @@ j_lvs_missing_layout() {
 }
 j_lvs_report() {
     local r=lvs/real n d rep fl c
-    fresh $r
-    for c in cut_before_final cut_after_final; do fresh lvs/$c; done
-    local ok=1
-    need lvs/cut_before_final flow/lvs.sh flow/lvs_verdict.py $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || ok=0
-    need lvs/cut_after_final flow/lvs.sh flow/lvs_verdict.py $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || ok=0
-    [ $ok = 1 ] || return
+    prepare $r "cut_before_final cut_after_final" flow/lvs.sh flow/lvs_verdict.py $GI_LAY cdl/$GI_CELL.cdl $GI_SPEC tool:netgen env:PDK_ROOT || return
     # the real report: the gate on the sign-off's extraction (control: it must pass)
     run $r flow/lvs.sh $GI_CELL $GI_LAY cdl/$GI_CELL.cdl "$GI_OUT/$r" $GI_SPEC
     rep=$GI_OUT/$r/$GI_CELL.lvs.out
