@@ -129,7 +129,8 @@ changes between edges, and from the first active edge on every output is sampled
 change and before the next edge, and watched for any x/z in between; compiled plain and with `-gspecify`.
 Combinational cells are `NA`.  Damaged copy built each run (`x_start`): the start value of the model's
 previous-clock register (`c = CLK;`) made `1'bx`, the old detff; it must fail.  A latch keeps no previous clock
-(`NA`); a flip-flop or pulse generator whose model has no such statement is an error, not a pass.
+(`NA`); a flip-flop or pulse generator whose model has no such statement is an error, not a pass.  tests/run.sh
+prints an `NA` as `SKIP <test> [<kind>] (<why>)`, never a PASS, and the unmet list gives each kind one row.
 
 ## Logic faults (`flow/logic_damage.py`, `flow/inner_cut.py`)
 
@@ -144,7 +145,7 @@ previous-clock register (`c = CLK;`) made `1'bx`, the old detff; it must fail.  
   its terminal pieces removed, else one cut removed, else a 0.05 um slit through a shared source/drain between two
   gates.  The split is re-checked by rebuilding the layout's nets, then LVS must fail.  No inner net in the CDL:
   `NA`; inner nets in the CDL but nothing to cut in the layout: failure.
-- The inverters have one input and no inner node, so both are `NA` for them (shown in the test line, never a
-  silent pass).  The same code runs on a 3-input stand-in (`standin_a21oi_1`, kit a21oi_1 written out by
+- The inverters have one input and no inner node, so both are `NA` for them (a `SKIP` line and a row of the
+  unmet list per kind, never a PASS).  The same code runs on a 3-input stand-in (`standin_a21oi_1`, kit a21oi_1 written out by
   `flow/standin.py`), where both faults must be caught (`NA` there is a failure): A1/A2 swapped ("Top level cell
   failed pin matching"), and the series node of the A1-A2 nfet stack slit ("Netlists do not match").
