@@ -10,6 +10,7 @@
 #   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long)
 #   make reports/pulse.md the pulse family against the kit's dfxtp_1/dlxtp_1
 #   make unmet            reports/unmet.md, what is not met yet, from the last make test's results
+#   make layout-digests   reports/layout-digests.txt, the GDS and .mag digests the last make test built
 #
 # A cell C is a folder cells/C/ holding C.cdl and C.spec; new folders are picked up automatically.
 # Outputs: build/{gds,mag,stats}/ (git-ignored), lef/C.lef and cdl/C.cdl (committed; cdl/C.cdl is C.cdl with
@@ -25,7 +26,7 @@ REBANK := target/release/rebank
 TOOLS  := cargo magic netgen ngspice klayout openroad sta iverilog yosys
 
 .DEFAULT_GOAL := all
-.PHONY: all check-tools deps test unmet clean
+.PHONY: all check-tools deps test unmet layout-digests clean
 
 all: $(foreach c,$(CELLS),build/gds/$(c).gds cdl/$(c).cdl)
 
@@ -129,6 +130,12 @@ reports/inv.md: flow/report_inv.py flow/sim.py $(foreach c,$(INV_CELLS),tests/ca
 # checks it against the committed copy): commit reports/unmet.md after a change that moves a row.
 unmet:
 	python3 flow/unmet.py --results build/test/results.txt --out reports/unmet.md
+
+# The digests of the GDS and Magic views as the last `make test` built them (tests/run.sh writes build/layout-digests.txt):
+# commit reports/layout-digests.txt after a change of the generator or a cell, as the LEF views
+layout-digests:
+	@test -s build/layout-digests.txt || { echo "no build/layout-digests.txt: run make test first" >&2; exit 1; }
+	cp build/layout-digests.txt reports/layout-digests.txt
 
 clean:
 	rm -rf build

@@ -175,8 +175,8 @@ $(CHK)/%/lvs_damage.ok: $(CHK)/%/lvs.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.
 	  done < $$D/damage.txt; [ $$ok = 1 ])
 
 # DRC must fail the psdm pulled back one grid step inside the kit's n/psdm.5a and pass its twin at the rule exactly
-# (tests/implant_damage.py): Magic drc(full) between taps or the kit's KLayout deck in the array must name an implant
-# rule (nsd/psd).  Neither does today (tests/misses.txt: the sign-off decks check no implant enclosure of diffusion).
+# (tests/implant_damage.py): Magic drc(full) between taps or the kit's KLayout deck on the cell (it has no rule that
+# needs a context; the spacing fault above is judged the same way) must name an implant rule (nsd/psd).  Neither does today (tests/misses.txt: the sign-off decks check no implant enclosure of diffusion).
 $(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/context.py $(FLOW)/magic_drc.tcl \
                             $(FLOW)/magic_drc.sh $(FLOW)/drc_report.py $(FLOW)/magic.sh $(FLOW)/klayout_drc.sh
 	$(call run,D=build/damage/$*/implant; rm -rf $$D; ok=1; \
@@ -184,7 +184,7 @@ $(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/con
 	  for n in psdm_past psdm_inside; do \
 	    $(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$$D/$$n.gds -rd out=$$D/ctx_$$n > /dev/null || { echo "MISSED $* $$n by drc: no context"; ok=0; continue; }; \
 	    m=0; $(FLOW)/magic_drc.sh $$D/ctx_$$n/$*_tap.gds $*_tap $$D/magic_$$n.log > $$D/magic_$$n.txt || m=$$?; \
-	    k=0; $(FLOW)/klayout_drc.sh $$D/ctx_$$n/$*_array.gds $*_array $$D/klayout_$$n > $$D/klayout_$$n.txt || k=$$?; \
+	    k=0; $(FLOW)/klayout_drc.sh $$D/$$n.gds $* $$D/klayout_$$n > $$D/klayout_$$n.txt || k=$$?; \
 	    flagged=$$(grep -ihE '^(MAGIC|KLAYOUT)_DRC_RULE .*[np]sd' $$D/magic_$$n.txt $$D/klayout_$$n.txt | head -1); \
 	    if [ $$n = psdm_past ]; then \
 	      if [ $$m -le 1 ] && [ $$k -le 1 ] && [ -n "$$flagged" ]; then echo "CAUGHT $* $$n by drc: $$flagged"; \

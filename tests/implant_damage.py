@@ -39,9 +39,9 @@ def region(ly, c, ld):
     return db.Region(c.begin_shapes_rec(li)).merged() if li is not None else db.Region()
 
 
-ly, c = layout()
-psdm = region(ly, c, PSDM)
-pdiff = region(ly, c, DIFF) & psdm
+base, base_cell = layout()          # kept open: a region read from a layout is empty once that layout is gone
+psdm = region(base, base_cell, PSDM)
+pdiff = region(base, base_cell, DIFF) & psdm
 if psdm.is_empty() or pdiff.is_empty():
     error("no psdm over diffusion in %s" % gds)
 if psdm.count() != 1:
@@ -62,6 +62,16 @@ for name, enc, what in (("psdm_past", RULE - GRID, "DELIBERATE TEST FAULT (tests
     c.shapes(li).clear()
     c.shapes(li).insert(psdm - db.Region(db.Box(box.left, box.bottom, box.right, y_new)))
     c.shapes(ly.layer(0, 0)).insert(db.Text(what, db.Trans(box.left, box.top)))
-    ly.write(os.path.join(out, name + ".gds"))
+    path = os.path.join(out, name + ".gds")
+    ly.write(path)
+    # the copy as written must enclose the pfet diffusion by exactly enc: a check under enc + 1 dbu flags it, at enc not
+    back = db.Layout()
+    back.read(path)
+    bc = back.cell(cell)
+    new = region(back, bc, PSDM)
+    d = int(round(enc / back.dbu))
+    if new.is_empty() or new.enclosing_check(pdiff, d + 1).is_empty() or not new.enclosing_check(pdiff, d).is_empty():
+        error("%s: psdm does not enclose the pfet diffusion by %.3f um as written" % (path, enc))
     done.append("%.3f" % (y_new * ly.dbu))
-print("IMPLANT %s OK psdm bottom %.3f -> %s um (diffusion at %.3f)" % (cell, box.bottom * ly.dbu, " / ".join(done), y_diff * ly.dbu))
+print("IMPLANT %s OK psdm bottom %.3f -> %s um (diffusion at %.3f; each copy read back and measured)"
+      % (cell, box.bottom * base.dbu, " / ".join(done), y_diff * base.dbu))

@@ -16,6 +16,10 @@
 #              lef/<cell>.lef as rebuilt equals its committed copy (git HEAD)  lef_committed/<cell>
 #              cdl/<cell>.cdl (the CDL view every LVS reads: cells/<cell>/<cell>.cdl with its {name}s filled in
 #              from the spec, flow/cdl_resolve.py) as regenerated equals its committed copy  cdl_committed/<cell>
+#              build/gds/<cell>.gds and build/mag/<cell>.mag hash (sha256) to the lines of the committed
+#              reports/layout-digests.txt (git HEAD): the generator writes the same bytes from the same inputs, in any
+#              run, on any machine, as the committed LEF shows for the LEF view   determinism/<cell>
+#              (this run's lines: build/layout-digests.txt; make layout-digests copies them after a generator change)
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
 #                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef ports pin_access sim_<corner>
@@ -41,7 +45,6 @@
 #                                       latch) with the tt Liberty alone / with the kit's as ORFS does: no Rebank cell
 #                damage/yosys_map/{dont_use,rebank}/no_dont_use_by_yosys_map, damage/yosys_map/kit+rebank/
 #                no_dont_use_half_area_by_yosys_map   copies without dont_use (+ areas halved) must fail on rebank_detff
-#   determinism every cell rebuilt into a scratch folder, GDS/mag/LEF compared byte for byte with the build stage's
 #   mag_views  each cell's .mag view extracted by Magic and matched by netgen against its CDL
 #   models     each cell's Verilog model through Icarus against its bench's FUNCTION, or its EXPECT samples
 #              driven by the bench's own PWL sources (flow/model_check.py):  model/<cell>
@@ -202,6 +205,7 @@ items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per 
 
 # ---- build ---------------------------------------------------------------------------------------
 stage_begin build
+rm -f "$T/layout-digests.new"
 [ ${#MISS_BAD[@]} -eq 0 ] && emit "PASS misses/list (${#MISS[@]} listed)" \
   || emit "FAIL misses/list (tests/misses.txt: a line that is not '<test> | <why>': ${MISS_BAD[0]:0:160})"
 need_list cells "${CELLS[*]}" ""
@@ -232,7 +236,19 @@ for c in "${CELLS[@]}"; do
       emit "FAIL $t/$c ($(echo "$d" | grep -c '^[-+][^-+]') changed lines, $T/${t}_$c.diff: $(echo "$d" | grep -m2 '^[-+][^-+]' | tr '\n' ' ' | cut -c1-160))"
     fi
   done
+  # the GDS and Magic views against the committed digests of an earlier build
+  got=() want=$(git show HEAD:reports/layout-digests.txt 2>/dev/null | grep -E "^$c (gds|mag) ")
+  for k in gds mag; do
+    [ -s "build/$k/$c.$k" ] && got+=("$c $k $(sha256sum < "build/$k/$c.$k" | cut -d' ' -f1)")
+  done
+  printf '%s\n' "${got[@]}" >> "$T/layout-digests.new"
+  if [ ${#got[@]} -ne 2 ]; then emit "FAIL determinism/$c (build/gds/$c.gds or build/mag/$c.mag was not written)"
+  elif [ -z "$want" ]; then emit "FAIL determinism/$c (reports/layout-digests.txt at HEAD has no line of $c: make layout-digests, commit)"
+  elif [ "$(printf '%s\n' "${got[@]}")" = "$want" ]; then emit "PASS determinism/$c (GDS and .mag equal the committed digests)"
+  else emit "FAIL determinism/$c (the GDS or .mag differs from the committed digest: $(diff <(echo "$want") <(printf '%s\n' "${got[@]}") | grep '^>' | cut -c3-40 | tr '\n' ' '))"; fi
 done
+{ sed -n '/^#/p' reports/layout-digests.txt 2>/dev/null; cat "$T/layout-digests.new"; } > build/layout-digests.txt
+rm -f "$T/layout-digests.new"
 stage_end
 
 # ---- Rust unit tests -----------------------------------------------------------------------------
@@ -353,12 +369,6 @@ for item in "dont_use no_dont_use" "rebank no_dont_use" "kit+rebank no_dont_use_
   if [ $r -eq 1 ] && [[ "$out" == "YOSYS_MAP $1 FAIL "* && "$out" == *"$want"* ]]; then emit "PASS $name"
   else emit "FAIL $name (rc=$r, must fail on $want: ${out:0:200})"; fi
 done
-stage_end
-
-# ---- determinism ---------------------------------------------------------------------------------
-stage_begin determinism
-# every cell rebuilt into a scratch folder (one per CPU), its GDS, .mag and LEF compared with the build stage's
-helper determinism "${#CELLS[@]}" bash -c 'printf "%s\n" "$@" | xargs -r -P "$(nproc)" -n1 tests/determinism.sh' _ "${CELLS[@]}"
 stage_end
 
 # ---- .mag views ----------------------------------------------------------------------------------

@@ -150,7 +150,7 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   input and first output exchanged in the `.subckt` line: must fail on the port order; the line in the declared
   order: must pass.  Each run must read the setup the tolerance came from.
 - **`implant_damage.ok`** (`tests/implant_damage.py`): psdm's lower edge raised so that it encloses the pfet
-  diffusion by 0.120 um, one grid step inside n/psdm.5a (0.125): Magic between taps or the KLayout deck in the array
+  diffusion by 0.120 um, one grid step inside n/psdm.5a (0.125): Magic between taps or the KLayout deck on the cell
   must name an implant rule; at 0.125 exactly both must pass.  Neither deck checks that enclosure today, so the
   past copies are listed misses (`tests/misses.txt`).
 
