@@ -6,7 +6,7 @@
 For every JSON (a kit cell characterized by flow/char.py from its Magic extraction of the kit GDS) the
 report reads our tables and the kit's Liberty at the same point, by bilinear interpolation in both:
   tt  <-> sky130_fd_sc_hd__tt_025C_1v80.lib      ss (125 C) <-> sky130_fd_sc_hd__ss_100C_1v60.lib
-(the kit has no 125 C file; see /work/shared/notes/models.md for the offset of the combined model
+(the kit has no 125 C file; see the workplace notes shared/notes/models.md for the offset of the combined model
 set against the kit's Liberty).  The reference point: input slew 0.0531 ns (a grid point of both),
 load 5 fF; constraints at 0.01 ns data and clock slews; minimum pulse width at 0.01 ns.
 Also runs measure.activity_energy for the flip-flop (energy from the supply with real data activity,
@@ -142,7 +142,7 @@ def main():
                 L.append("")
     L += ["Notes:",
           "- ss: ours is ss 125 C with the combined model set against the kit's ss 100 C Liberty; the combined set is",
-          "  known to be 12-18 % faster than the kit's Liberty at ss (/work/shared/notes/models.md).  Compare cells only",
+          "  known to be 12-18 % faster than the kit's Liberty at ss (shared/notes/models.md).  Compare cells only",
           "  with each other through one flow.",
           "- Leakage at ss: the kit's ss_100C_1v60 Liberty is about 100x above both ngspice model sets (an operating",
           "  point of inv_1, A = 0, tt: 0.13 pA at 27 C, 33.6 pA at 125 C with libs.tech/combined, 32.4 pA with",

@@ -10,8 +10,8 @@ parasitic estimate of `flow/pulse.py` (see "Parasitic estimate"), combined model
 The kit's `dfxtp_1` in the comparison is Magic-extracted from the kit GDS.  Re-run on extracted netlists when
 the layouts exist (commands at the end).
 
-Source: Shu et al., "XNOR-based double-edge-triggered flip-flop for two-phase pipelines", IEEE TCAS-II 2005
-(`/work/shared/refs/000_6a448cc4090dfcb8.txt`): pulse generator of Fig. 4 (the capture-pass XOR/XNOR of Wang,
+Source: the XNOR-based DET flip-flop paper (Shu et al., "XNOR-Based Double-Edge-Triggered Flip-Flop for
+Two-Phase Pipelines", IEEE TCAS-II 2005), Section II: pulse generator of Fig. 4 (the capture-pass XOR/XNOR of Wang,
 Fang and Feng 1994 with Mn4 removed and a single output, fed by CLK and a delayed CLK from an inverter with a
 long channel), transparent latch of Fig. 5 (lock inverter gated by the complementary pulses, P on Mp1, PB on
 Mn2), 21 transistors for the flip-flop.

@@ -1,8 +1,8 @@
 # Using Rebank cells in an OpenROAD-flow-scripts block
 
 How a designer puts Rebank cells into a block taken through OpenROAD-flow-scripts (`$FLOW_HOME`, platform
-`sky130hd`); the notes in `/work/shared/notes/block-flow.md` say why each piece is there.  Every recipe here was
-tried by hand on a 4-word x 4-bit pulse-latch register file (dpgen_1/_2, plat_1/_2, detff_1/_2, inv_1/_2 and kit
+`sky130hd`); the workplace notes `shared/notes/block-flow.md` say why each piece is there.  Every recipe here was
+tried on a 4-word x 4-bit pulse-latch register file (dpgen_1/_2, plat_1/_2, detff_1/_2, inv_1/_2 and kit
 logic, OpenROAD 26Q2): route DRC 0, merged GDS Magic 0 and KLayout 0, LVS "Circuits match uniquely", every P/PB
 net within its rated wire.  The routed block of `block/` is to run them in CI (`block_signoff` in
 `reports/unmet.md` until it does).
@@ -135,7 +135,7 @@ create_generated_clock -name p_gen0 -source [get_pins gen0/CLK] -master_clock wc
 
 ## 7. Sign-off of the merged GDS
 
-As in `/work/shared/notes/block-flow.md` section 4: Magic `drc(full)` and the kit's KLayout deck
+As in the workplace notes `shared/notes/block-flow.md`, section 4: Magic `drc(full)` and the kit's KLayout deck
 (`-rd feol=1 -rd beol=1 -rd offgrid=1`) on `6_final.gds`, Magic extraction, and netgen LVS against a power-aware
 netlist (`write_verilog -include_pwr_gnd` from `6_final.odb`) with the kit's spice netlist and `cdl/rebank_*.cdl`
 read as schematics.  ORFS's own `make lvs` cannot read the cells' CDL; use Magic and netgen.

@@ -214,7 +214,7 @@ Compared with the kit's tt_025C_1v80 Liberty for inv_1 at 53 ps input slew and 5
 - Liberty: fall 46.0 ps, rise 64.7 ps; fall slew 30.9 ps, rise slew 51.8 ps; A capacitance 2.30 fF.
 - Our falling edges and Cin agree.
 - Our rising edges are slower: delay +18 %, slew +30 %. The `libs.tech/ngspice` model set gave 71.6 / 59.4 ps for the rise.
-- Compare our cells only with kit cells simulated the same way, never with the Liberty (see also /work/shared/notes/models.md).
+- Compare our cells only with kit cells simulated the same way, never with the Liberty (see also the workplace notes, shared/notes/models.md).
 
 ## Pitfalls found (beyond the shared notes)
 1. **Labels on xx/5 give no ports in Magic.** See above; `readspice` fixes it, and `magic_ext.tcl` checks the resulting port list.

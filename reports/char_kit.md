@@ -111,7 +111,7 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 
 Notes:
 - ss: ours is ss 125 C with the combined model set against the kit's ss 100 C Liberty; the combined set is
-  known to be 12-18 % faster than the kit's Liberty at ss (/work/shared/notes/models.md).  Compare cells only
+  known to be 12-18 % faster than the kit's Liberty at ss (shared/notes/models.md).  Compare cells only
   with each other through one flow.
 - Leakage at ss: the kit's ss_100C_1v60 Liberty is about 100x above both ngspice model sets (an operating
   point of inv_1, A = 0, tt: 0.13 pA at 27 C, 33.6 pA at 125 C with libs.tech/combined, 32.4 pA with
