@@ -50,7 +50,7 @@ its parts: each part as its own build drew it (the record `build/drawn/PART.txt`
 used only when its fingerprint of the part's CDL, spec and the generator matches; else the part is drawn again
 the same way), the parts side by side (`:mirror` flips one left to right; `PART::mirror` without a suffix), and the router keeps their wiring and
 routes only the nets that join them (P, PB), re-routing every net within 10 grid columns of each seam (14, 18, 24
-if 10 does not route).  Its CDL is still written by hand; the generator first checks it against the parts
+if 10 does not route).  Its CDL is still a hand-written source; the generator first checks it against the parts
 device for device (each part device, named with the suffix, with the same kind, W, L and consistently mapped nets).
 
 ## What lands where

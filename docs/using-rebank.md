@@ -36,7 +36,7 @@ export ADDITIONAL_GDS  = $(wildcard $(REBANK)/build/gds/rebank_*.gds)
 - `ADDITIONAL_GDS` is required: without it the merge stops with `LEF Cell 'rebank_...' has no matching GDS/OAS cell`.
 - **What synthesis may pick.**  Every pulse-family cell (`dpgen`, `plat`, `detff`) is `dont_use : true` in the
   Liberty, and Yosys honours it in `dfflibmap` and `abc`: a plain RTL flop or latch never becomes a Rebank cell
-  (`flow/yosys_map.py` tests it).  The pulse cells go into a block only by hand instantiation.  The inverters
+  (`flow/yosys_map.py` tests it).  The pulse cells go into a block only by explicit instantiation.  The inverters
   (`rebank_inv_1/_2`) stay usable; to keep synthesis and the resizer to the kit's cells altogether, add
   `export DONT_USE_CELLS += rebank_inv_1 rebank_inv_2`.
 - **Corners.**  `lib/` holds tt 27 C 1.80 V, ss 125 C 1.60 V, ss -40 C, ff -40 C 1.95 V, fs and sf.  A

@@ -103,7 +103,7 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   - It only rules out exact copies. A copy with one changed shape would not count as "equal", so read `nearest=`/`xor_area=` for near-copies.
 - **lef_check**:
   - (a) OpenROAD `read_lef` of the kit `nom.tlef` and then `lef/C.lef`. Any `[WARNING`/`[ERROR` line fails the check, and the master must then exist with SITE unithd.
-  - (b) `lef_check.py` parses the LEF by hand. It checks:
+  - (b) `lef_check.py` parses the LEF with its own reader. It checks:
     - SITE unithd, and that SIZE equals the GDS boundary;
     - every pin RECT on li1/mcon/met1/nwell lies inside the merged 67/20, 67/44, 68/20, 64/20 shapes (pwell RECTs are not checked, because no pwell is drawn; any other layer fails);
     - every li1/met1 pin RECT lies on the net (li1–mcon–met1 connectivity) that carries the GDS label of the same name;

@@ -10,4 +10,4 @@ and checks that it gives what the file says (`expect pass` / `expect fail`), a f
 | `clkq/` | CLK->Q against dfxtp_1, `flow/clkq.py --measured` | ratio at most 1.2 | 1.21 (fail), 1.19 (pass) |
 | `margin/` | pulse margin, `flow/margin.py verdict --grid tt:27:1.80` | margin > 0 ps, no flag | -1 ps (fail), +1 ps (pass), a positive margin with a runt flag (fail) |
 
-The files are written by hand (their comments say what each holds); nothing here is generated.
+The files are hand-written sources (their comments say what each holds); nothing here is generated.
