@@ -12,8 +12,7 @@
 # read it (see there: a count is never taken as 0 from a report it cannot read).
 # The deck has no tap/latch-up rules (nwell.4, LU.x): Magic's drc(full) covers those.
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/klayout_drc.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/klayout_drc.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 gds=$1 top=$2 out=$3
 mkdir -p "$out"
 out=$(cd "$out" && pwd)                  # the deck resolves a relative report path against the GDS folder

@@ -11,8 +11,7 @@
 #     pins = CDL ports.
 # Prints  LEF <cell> PASS   or   LEF <cell> FAIL <why>  (plus the LEFGDS line of part b).  Exit 0 / 1.
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/lef_check.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/lef_check.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 here=$(cd "$(dirname "$0")" && pwd)
 cell=$1
 lef=${2:-lef/$cell.lef}

@@ -12,8 +12,7 @@
 # never compares (it pairs top-level pins by name).
 # Prints  LVS <cell> PASS   or   LVS <cell> FAIL <why>.   Exit 0 / 1 (judged) / 2 (cannot be judged).
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/lvs.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/lvs.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 cell=$1
 lay=${2:-build/ext/$cell/$cell.lvs.spice}
 sch=${3:-cdl/$cell.cdl}

@@ -5,8 +5,7 @@
 # Magic's exit status is not trusted alone: a run that printed no "TAG <name> ..." verdict
 # line (Tcl error, crash, missing file) is a failure too.
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/magic.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/magic.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 script=$1 log=$2 tag=$3
 mkdir -p "$(dirname "$log")"
 magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$script" </dev/null >"$log" 2>&1

@@ -7,8 +7,7 @@
 # whose lines it prints:  MAGIC_DRC <top> <count>, MAGIC_DRC_RULE <top> <tiles> <reason> ..., or
 # MAGIC_DRC <top> ERROR <why>.  Exit 0 clean, 1 violations, 2 when the run cannot be judged (drc_report.py).
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/magic_drc.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/magic_drc.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 here=$(dirname "$0")
 [ $# -eq 3 ] || { echo "usage: flow/magic_drc.sh GDS TOP LOG" >&2; exit 2; }
 GDS=$1 TOP=$2 "$here/magic.sh" "$here/magic_drc.tcl" "$3" MAGIC_DRC >/dev/null

@@ -5,8 +5,7 @@
 # "No access point for INST/PIN" as PINACCESS_NOAP CELL INST/PIN.  A run that printed no
 # "PINACCESS CELL PASS|FAIL" verdict (a crash, a Python error) is a failure too (exit 2).
 set -u
-[ -n "${PDK_ROOT:-}" ] || { echo "flow/pin_access.sh: PDK_ROOT is not set (set it to the folder that holds sky130A)" >&2; exit 2; }
-[ -d "$PDK_ROOT/sky130A" ] || { echo "flow/pin_access.sh: PDK_ROOT '$PDK_ROOT' holds no sky130A (set it to the folder that holds sky130A)" >&2; exit 2; }
+. "$(dirname "$0")/pdk.sh"          # no $PDK_ROOT: one line, exit 2
 cell=$1 lef=$2 out=$3
 mkdir -p "$out"
 CELL=$cell LEF=$lef OUT=$out openroad -python -exit "$(dirname "$0")/pin_access.py" </dev/null >"$out/openroad.log" 2>&1

@@ -2,7 +2,7 @@
 # tests/no_pdk_root.sh: without PDK_ROOT, every script that reads the process kit stops with one line.
 #
 # The scripts, found by grep at run time (so a new script is covered with no edit here): every file of flow/ that
-# names PDK_ROOT, and every tests/*.sh that reads the kit itself ($PDK_ROOT or ${PDK_ROOT} in it; a test that only
+# names PDK_ROOT or sources flow/pdk.sh (the shell scripts' guard, covered through them), and every tests/*.sh that reads the kit itself ($PDK_ROOT or ${PDK_ROOT} in it; a test that only
 # runs flow scripts is covered through them).  Each runs with PDK_ROOT removed from the environment (env -u PDK_ROOT),
 # the way the flow runs it, with plausible arguments (the cell rebank_inv_1, outputs under
 # build/no_pdk_root_helper/):
@@ -28,8 +28,8 @@ C=rebank_inv_1
 printf '%s\n' '{"cell": "sky130_fd_sc_hd__inv_1", "corner": "tt", "liberty_corner": "tt_027C_1v80", "vdd": 1.8,' \
   ' "temperature": 27, "models": "sky130A", "lib_section": "tt", "spec": {"keys": {}}}' >"$H/kit_inv_1.json"
 
-mapfile -t FILES < <({ grep -l -s PDK_ROOT flow/*; grep -l -s -E '[$][{]?PDK_ROOT' tests/*.sh; } \
-                     | grep -v -x -e 'tests/no_pdk_root.sh' -e 'flow/deps.sh' | grep -v -e '[.]md$' -e '[.]mk$' | sort -u)
+mapfile -t FILES < <({ grep -l -s -e PDK_ROOT -e '/pdk[.]sh' flow/*; grep -l -s -E '[$][{]?PDK_ROOT' tests/*.sh; } \
+                     | grep -v -x -e 'tests/no_pdk_root.sh' -e 'flow/deps.sh' -e 'flow/pdk.sh' | grep -v -e '[.]md$' -e '[.]mk$' | sort -u)
 if [ ${#FILES[@]} -eq 0 ]; then echo "FAIL tools/no_pdk_root (no script names PDK_ROOT: grep found nothing)"; exit 1; fi
 
 kind() {                                   # kind FILE: sh tcl klayout openroad python module unknown

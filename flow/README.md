@@ -19,7 +19,7 @@ the repository root. Everything a script writes goes under `build/`, which is gi
 Tools: magic 8.3.629, netgen 1.5, ngspice-45, KLayout 0.30.8, OpenROAD 26Q2, Yosys 0.69. PDK at `$PDK_ROOT`.
 There is no default kit folder: without `$PDK_ROOT` (or without sky130A in it) a script that reads the kit stops
 with one line, `<script>: PDK_ROOT is not set ...`, exit 2 (`pdk.py` for the Python scripts, under `klayout -b -r`
-and `openroad -python` too; a check at the top of each `.sh`, `magic.sh` for the Tcl scripts).  `ngdeck.py` and
+and `openroad -python` too; `pdk.sh`, sourced at the top of each `.sh`, `magic.sh` for the Tcl scripts).  `ngdeck.py` and
 `liberty.py` look for the kit only when they read it, so `unmet.py`, `cdl_resolve.py` and `margin.py`'s table
 modes run without it.  `tests/no_pdk_root.sh` runs every script that names `PDK_ROOT` without it.
 
