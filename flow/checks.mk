@@ -35,6 +35,10 @@ FLOW        := flow
 KIT_GDS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KLAYOUT     := klayout -b -r
+# the code behind each DRC and LVS verdict, for every rule that asks for one
+MAGIC_DRC_CODE   := $(FLOW)/magic_drc.sh $(FLOW)/magic_drc.tcl $(FLOW)/drc_report.py $(FLOW)/magic.sh
+KLAYOUT_DRC_CODE := $(FLOW)/klayout_drc.sh $(FLOW)/drc_report.py
+LVS_CODE         := $(FLOW)/lvs.sh $(FLOW)/lvs_verdict.py $(FLOW)/measure.py
 STANDIN     := standin_inv_1
 
 _checks_prev_goal := $(.DEFAULT_GOAL)
@@ -71,11 +75,11 @@ build/ctx/%_tap.gds build/ctx/%_array.gds: $(GDS_DIR)/%.gds $(FLOW)/context.py
 	@$(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$< -rd out=build/ctx
 
 # ---- DRC -------------------------------------------------------------------------------------
-$(CHK)/%/drc_magic.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(FLOW)/magic_drc.tcl $(FLOW)/magic_drc.sh $(FLOW)/drc_report.py $(FLOW)/magic.sh
+$(CHK)/%/drc_magic.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(MAGIC_DRC_CODE)
 	$(call run,$(FLOW)/magic_drc.sh build/ctx/$*_tap.gds $*_tap $(CHK)/$*/magic_drc_tap.log; a=$$?; \
 	  $(FLOW)/magic_drc.sh build/ctx/$*_array.gds $*_array $(CHK)/$*/magic_drc_array.log && [ $$a -eq 0 ])
 
-$(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(FLOW)/klayout_drc.sh $(FLOW)/drc_report.py
+$(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(KLAYOUT_DRC_CODE)
 	$(call run,$(FLOW)/klayout_drc.sh $< $*_array $(CHK)/$*/klayout_drc)
 
 # ---- the CDL view netgen reads as it is -------------------------------------------------------
@@ -92,7 +96,7 @@ $(CHK)/%/ext.ok: $(GDS_DIR)/%.gds $(CDLVIEW_DIR)/%.cdl $(FLOW)/magic_ext.tcl $(F
 $(CHK)/sky130_fd_sc_hd__%/ext.ok: $(KIT_GDS) $(FLOW)/magic_ext.tcl $(FLOW)/magic.sh
 	$(call run,CELL=sky130_fd_sc_hd__$* KIT=1 OUT=build/ext/sky130_fd_sc_hd__$* $(FLOW)/magic.sh $(FLOW)/magic_ext.tcl build/ext/sky130_fd_sc_hd__$*/magic_ext.log MAGIC_EXT)
 
-$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.spec $(FLOW)/lvs.sh $(FLOW)/lvs_verdict.py $(FLOW)/measure.py
+$(CHK)/%/lvs.ok: $(CHK)/%/ext.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.spec $(LVS_CODE)
 	$(call run,$(FLOW)/lvs.sh $* build/ext/$*/$*.lvs.spice $(CDLVIEW_DIR)/$*.cdl build/ext/$* $(CDL_DIR)/$*/$*.spec)
 
 # ---- not a kit copy, LEF ---------------------------------------------------------------------
@@ -130,8 +134,8 @@ $(foreach k,$(SIM_ALL_CORNERS),$(eval $(call sim_rule,$(k))))
 # exchanged); lef: the LEF check must fail on the moved RECT and on
 # the LEF with one OBS RECT dropped; pin_access: a pin under an OBS met1 RECT must have no access point.
 $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.spec $(FLOW)/damage.py \
-                    $(FLOW)/context.py $(FLOW)/magic_drc.tcl $(FLOW)/magic_drc.sh $(FLOW)/drc_report.py $(FLOW)/magic.sh $(FLOW)/klayout_drc.sh $(FLOW)/magic_ext.tcl \
-                    $(FLOW)/lvs.sh $(FLOW)/lvs_verdict.py $(FLOW)/lef_check.sh $(FLOW)/lef_check.py $(FLOW)/pin_access.sh $(FLOW)/pin_access.py
+                    $(FLOW)/context.py $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE) $(FLOW)/magic_ext.tcl $(LVS_CODE) \
+                    $(FLOW)/lef_check.sh $(FLOW)/lef_check.py $(FLOW)/pin_access.sh $(FLOW)/pin_access.py
 	$(call run,D=build/damage/$*; rm -rf $$D; set -e; S=$(CDL_DIR)/$*/$*.spec; \
 	  key() { sed -n "s/^[[:space:]]*$$1[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p" $$S; }; \
 	  pins="$$(key inputs) $$(key outputs)"; \
@@ -158,8 +162,7 @@ $(CHK)/%/damage.ok: $(GDS_DIR)/%.gds $(LEF_DIR)/%.lef $(CDLVIEW_DIR)/%.cdl $(CDL
 # read, up and down, and 0.95 x; two ports exchanged in the .subckt line, and the line in the declared order).
 # Each run must read the setup the tolerance came from.  CAUGHT: a damaged copy failed for its own reason (a
 # property error, the port order); PASSED: a twin passed; MISSED / REJECTED: the other way round.
-$(CHK)/%/lvs_damage.ok: $(CHK)/%/lvs.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.spec tests/lvs_damage.py $(FLOW)/lvs.sh \
-                        $(FLOW)/lvs_verdict.py $(FLOW)/measure.py
+$(CHK)/%/lvs_damage.ok: $(CHK)/%/lvs.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.spec tests/lvs_damage.py $(LVS_CODE)
 	$(call run,D=build/damage/$*/lvs; rm -rf $$D; \
 	  python3 tests/lvs_damage.py $* --cdl $(CDLVIEW_DIR)/$*.cdl --spec $(CDL_DIR)/$*/$*.spec \
 	    --netgen-log build/ext/$*/$*.netgen.log --out $$D || exit 1; ok=1; \
@@ -176,9 +179,9 @@ $(CHK)/%/lvs_damage.ok: $(CHK)/%/lvs.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.
 
 # DRC must fail the psdm pulled back one grid step inside the kit's n/psdm.5a and pass its twin at the rule exactly
 # (tests/implant_damage.py): Magic drc(full) between taps or the kit's KLayout deck on the cell (it has no rule that
-# needs a context; the spacing fault above is judged the same way) must name an implant rule (nsd/psd).  Neither does today (tests/misses.txt: the sign-off decks check no implant enclosure of diffusion).
-$(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/context.py $(FLOW)/magic_drc.tcl \
-                            $(FLOW)/magic_drc.sh $(FLOW)/drc_report.py $(FLOW)/magic.sh $(FLOW)/klayout_drc.sh
+# needs a context; the spacing fault above is judged the same way) must name an implant rule (nsd/psd).  Neither
+# does today (tests/misses.txt: the sign-off decks check no implant enclosure of diffusion).
+$(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/context.py $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE)
 	$(call run,D=build/damage/$*/implant; rm -rf $$D; ok=1; \
 	  $(KLAYOUT) tests/implant_damage.py -rd cell=$* -rd gds=$< -rd out=$$D || exit 1; \
 	  for n in psdm_past psdm_inside; do \

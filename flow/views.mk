@@ -76,7 +76,7 @@ ARRAY_GDS := $(foreach c,$(VIEW_CELLS),build/gds/$(c).gds)
 build/ctx/all_array.gds: $(ARRAY_GDS) flow/context.py
 	@mkdir -p $(@D); klayout -b -r flow/context.py -rd cells="$(VIEW_CELLS)" -rd out=$(@D)
 
-$(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic_drc.sh flow/drc_report.py flow/magic.sh flow/klayout_drc.sh
+$(CHK)/all/array_drc.ok: build/ctx/all_array.gds $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE)
 	$(call run,flow/magic_drc.sh $< all_array $(CHK)/all/magic_drc.log; a=$$?; \
 	  flow/klayout_drc.sh $< all_array $(CHK)/all/klayout_drc && [ $$a -eq 0 ])
 
@@ -85,7 +85,7 @@ $(CHK)/all/array_drc.ok: build/ctx/all_array.gds flow/magic_drc.tcl flow/magic_d
 #   gap     0.07 um slit after the first cell        Magic: met1.2 or li.3; KLayout: m1.2 or li.3
 #   long    the cells repeated to 60 um rows: clean with the inserted taps, and with taps at the row ends
 #           only (reach 1000 um) Magic must report LU.2 / LU.3 -- so the tap spacing is really checked
-$(CHK)/all/array_damage.ok: $(ARRAY_GDS) flow/context.py flow/magic_drc.tcl flow/magic_drc.sh flow/drc_report.py flow/magic.sh flow/klayout_drc.sh
+$(CHK)/all/array_damage.ok: $(ARRAY_GDS) flow/context.py $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE)
 	$(call run,D=build/damage/all_array; rm -rf $$D; set -e; K="klayout -b -r flow/context.py -rd cells=\"$(VIEW_CELLS)\""; \
 	  mag() { r=0; flow/magic_drc.sh $$D/$$1/all_array.gds all_array $$D/$$1/magic.log > $$D/$$1/magic.txt || r=$$?; }; \
 	  kl() { r=0; flow/klayout_drc.sh $$D/$$1/all_array.gds all_array $$D/$$1/kl > $$D/$$1/klayout.txt || r=$$?; }; \
@@ -112,8 +112,7 @@ $(CHK)/%/model_damage.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow
 	  else echo "MISSED $* $$k by model_arcs"; false; fi; done)
 
 # ---- logic faults: two inputs swapped, an inner node cut (LVS) ---------------------------------------
-LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh flow/lvs.sh flow/lvs_verdict.py \
-              flow/measure.py
+LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh $(LVS_CODE)
 $(CHK)/%/damage_logic.ok: build/gds/%.gds cdl/%.cdl cells/$$*/$$*.spec $(LOGIC_CODE)
 	$(call run,python3 flow/logic_damage.py $*)
 
