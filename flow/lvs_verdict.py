@@ -16,7 +16,7 @@ Prints  LVS <cell> PASS   or   LVS <cell> FAIL <why>   (netgen's mismatch as `FA
 Exit 0 pass, 1 a judged failure (a netgen mismatch, property errors, a port order), 2 when it cannot be judged
 (a missing or unreadable file, no .subckt CELL, a spec without inputs/outputs, a report cut short).
 """
-import os, re, sys
+import os, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402  (the project's spec reader)
@@ -34,11 +34,12 @@ def read(path):
 
 
 def ports_of(path, cell):
-    text = read(path).replace("\n+", " ")
-    m = re.search(r"^\.subckt\s+%s(?:[ \t]+([^\n]*))?$" % re.escape(cell), text, re.M | re.I)
-    if not m:
-        raise Unjudged("no .subckt %s in %s" % (cell, path))
-    return [p for p in (m.group(1) or "").split() if "=" not in p]
+    try:
+        return measure.subckt_ports([path], cell)
+    except OSError as e:
+        raise Unjudged("cannot read %s: %s" % (path, e.strerror))
+    except measure.DeckError as e:
+        raise Unjudged(str(e))
 
 
 def report_verdict(path):

@@ -118,8 +118,9 @@ class Deck:
 
     def text(self):
         lib, temp, vdd, _ = CORNERS[self.corner]
-        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, models()),
-             ".lib %s %s" % (models(), lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
+        m = models()
+        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, m),
+             ".lib %s %s" % (m, lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
         L += [".include %s" % f for f in self.includes]
         L.append(".options %s" % (self.options if self.options is not None else TIMING_OPTIONS))
         L += self.lines + self.meas

@@ -119,7 +119,6 @@ def make(a):
     except OSError as e:
         raise Bad("cannot read %s: %s" % (a.cdl, e.strerror))
     try:
-        spec = measure.read_spec(a.spec)
         declared = measure.declared_ports(a.spec)
     except (OSError, measure.DeckError) as e:
         raise Bad(str(e))
@@ -153,8 +152,7 @@ def make(a):
                 kind = "DELIBERATE TEST FAULT" if where == "past" else "test twin, just inside the tolerance: must pass"
                 copy = lines[:i] + [resized(lines[i], k, new)] + lines[i + 1:]
                 out.append(("%s_%s_%s" % (k, where, d), "fail" if where == "past" else "pass", what, head(kind, what) + copy))
-    ins, outs = spec.get("inputs", "").split(), spec.get("outputs", "").split()
-    x, y = ins[0], outs[0]
+    x, y = declared[0], declared[declared.index("VPWR") + 1]          # the first input and the first output
     sw = [y if q == x else x if q == y else q for q in declared]
     subline = lambda order: ".subckt %s %s" % (a.cell, " ".join(order))
     out.append(("ports_swapped", "fail", "ports %s and %s exchanged in the .subckt line" % (x, y),

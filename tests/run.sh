@@ -169,16 +169,19 @@ check_stamp() {               # check_stamp NAME STAMP [make variables...]
   else emit "FAIL $name ($(why_failed "$stamp"))"; fi
 }
 
-twins() {                     # twins STAMP CELL PREFIX CHECK NAME:WANT...: a damaged copy the check must fail (CAUGHT)
-  local stamp=$1 c=$2 pre=$3 chk=$4 src= item n want name m; shift 4   # or a twin it must pass (PASSED)
-  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
-  for item in "$@"; do
-    n=${item%:*} want=${item#*:} name=$pre/$c/${item%:*}
-    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
-    elif grep -qE "^$want $c $n by $chk( |:|$)" "$src"; then emit "PASS $name"
-    elif m=$(grep -m1 -E "^(MISSED|REJECTED) $c $n by $chk" "$src"); then emit "FAIL $name (${m:0:240})"
-    else emit "FAIL $name (not reached: $(grep -m1 -E ' ERROR |MISSED|REJECTED|[Ee]rror' "$src" | cut -c1-200))"; fi
-  done
+src_of() {                    # src_of STAMP: the stamp if it is up to date, else its log if written in this stage
+  if [ -f "$1" ] && uptodate "$1"; then echo "$1"; elif fresh "$1.log"; then echo "$1.log"; fi
+}
+verdict_item() {              # verdict_item NAME SRC WORD KEY: PASS if SRC holds `WORD KEY`, else FAIL with its
+  local name=$1 src=$2 word=$3 key=$4 m                 # `MISSED|REJECTED KEY` line, or why it was not reached
+  if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
+  elif grep -qE "^$word $key( |:|$)" "$src"; then emit "PASS $name"
+  elif m=$(grep -m1 -E "^(MISSED|REJECTED) $key" "$src"); then emit "FAIL $name (${m:0:240})"
+  else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|REJECTED|FAIL| ERROR |[Ee]rror' "$src" | cut -c1-200))"; fi
+}
+twins() {                     # twins STAMP CELL PREFIX CHECK NAME:WORD...: a damaged copy the check must fail (WORD
+  local src c=$2 pre=$3 chk=$4 item; src=$(src_of "$1"); shift 4   # CAUGHT) or a twin it must pass (PASSED)
+  for item in "$@"; do verdict_item "$pre/$c/${item%:*}" "$src" "${item#*:}" "$c ${item%:*} by $chk"; done
 }
 
 check_pin_access() {          # check_pin_access NAME STAMP: as check_stamp, with the access points per pin
@@ -188,24 +191,20 @@ check_pin_access() {          # check_pin_access NAME STAMP: as check_stamp, wit
 }
 
 items() {                     # items STAMP SUBJECT PREFIX KEY...: one line per KEY from the stamp's lines.  A key the
-  local stamp=$1 subj=$2 pre=$3 src= key name l; shift 3   # check says does not exist here (`NA`) fails, unless
-  # NA_SKIP=1: then it is no test at all, a skip of the kind PREFIX's last part / KEY (a row of the unmet list)
-  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  local src subj=$2 pre=$3 key name l; src=$(src_of "$1"); shift 3   # check says does not exist here (`NA`)
+  # fails, unless NA_SKIP=1: then it is no test at all, a skip of the kind PREFIX's last part / KEY (an unmet row)
   for key in "$@"; do
     name="$pre/${key// by /_by_}"
-    if [ -z "$src" ]; then emit "FAIL $name (not run: an input failed, see $T/$stage.log)"
-    elif grep -qE "^CAUGHT $subj $key( |:|$)" "$src"; then emit "PASS $name"
-    elif l=$(grep -m1 -E "^NA $subj $key " "$src"); then
+    if [ -n "$src" ] && ! grep -qE "^CAUGHT $subj $key( |:|$)" "$src" && l=$(grep -m1 -E "^NA $subj $key " "$src"); then
       if [ "${NA_SKIP:-0}" = 1 ]; then skip "$name" "${pre%%/*}/${key// by /_by_}" "${l#NA $subj $key }"
       else emit "FAIL $name (the check does not run here: ${l:0:200})"; fi
-    elif l=$(grep -m1 -E "^MISSED $subj $key" "$src"); then emit "FAIL $name (${l:0:240})"
-    else emit "FAIL $name (not reached: $(grep -m1 -E 'MISSED|FAIL|[Ee]rror' "$src" | cut -c1-200))"; fi
+    else verdict_item "$name" "$src" CAUGHT "$subj $key"; fi
   done
 }
 
 # ---- build ---------------------------------------------------------------------------------------
 stage_begin build
-rm -f "$T/layout-digests.new"
+digests=()                    # this run's lines of reports/layout-digests.txt
 [ ${#MISS_BAD[@]} -eq 0 ] && emit "PASS misses/list (${#MISS[@]} listed)" \
   || emit "FAIL misses/list (tests/misses.txt: a line that is not '<test> | <why>': ${MISS_BAD[0]:0:160})"
 need_list cells "${CELLS[*]}" ""
@@ -241,14 +240,13 @@ for c in "${CELLS[@]}"; do
   for k in gds mag; do
     [ -s "build/$k/$c.$k" ] && got+=("$c $k $(sha256sum < "build/$k/$c.$k" | cut -d' ' -f1)")
   done
-  printf '%s\n' "${got[@]}" >> "$T/layout-digests.new"
+  digests+=("${got[@]}")
   if [ ${#got[@]} -ne 2 ]; then emit "FAIL determinism/$c (build/gds/$c.gds or build/mag/$c.mag was not written)"
   elif [ -z "$want" ]; then emit "FAIL determinism/$c (reports/layout-digests.txt at HEAD has no line of $c: make layout-digests, commit)"
   elif [ "$(printf '%s\n' "${got[@]}")" = "$want" ]; then emit "PASS determinism/$c (GDS and .mag equal the committed digests)"
   else emit "FAIL determinism/$c (the GDS or .mag differs from the committed digest: $(diff <(echo "$want") <(printf '%s\n' "${got[@]}") | grep '^>' | cut -c3-40 | tr '\n' ' '))"; fi
 done
-{ sed -n '/^#/p' reports/layout-digests.txt 2>/dev/null; cat "$T/layout-digests.new"; } > build/layout-digests.txt
-rm -f "$T/layout-digests.new"
+{ sed -n '/^#/p' reports/layout-digests.txt 2>/dev/null; printf '%s\n' "${digests[@]}"; } > build/layout-digests.txt
 stage_end
 
 # ---- Rust unit tests -----------------------------------------------------------------------------
@@ -269,8 +267,7 @@ for c in "${CELLS[@]}"; do
   done
   check_pin_access "signoff/$c/pin_access" "build/check/$c/pin_access.ok"
   # damage.ok runs the seven catches in turn; report each one
-  stamp=build/check/$c/damage.ok src=
-  if [ -f "$stamp" ] && uptodate "$stamp"; then src=$stamp; elif fresh "$stamp.log"; then src=$stamp.log; fi
+  src=$(src_of "build/check/$c/damage.ok")
   for item in "spacing magic_drc" "spacing klayout_drc" "nocontact lvs" "swap lvs" "lefmove lef_check" "obsdrop lef_check" \
               "pincover pin_access"; do
     set -- $item
