@@ -2,13 +2,12 @@
 #
 #   make                  check tools, build the generator, generate every cell in cells/*/ and its CDL view
 #   make -j$(nproc) test  run every test (tests/run.sh); ends with "N passed, N failed"
-#   make reports/inv.md   inverter report (ours vs the kit, tt and ss) from one sign-off run
 #   make check-tools      only the tool check
-#   make lib              Liberty for every cell, tt and ss (lib/rebank__*.lib); make corners: all six
+#   make lib              Liberty for every cell at all six corners (lib/rebank__*.lib)
 #   make datasheets       docs/datasheets/C.md (commit them) and build/png/C.png (flow/views.mk)
 #   make margin-check     pulse margins of the generator+latch pairs on the extracted netlists (flow/margin.mk)
-#   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long)
-#   make reports/pulse.md the pulse family against the kit's dfxtp_1/dlxtp_1
+#   make reports          reports/inv.md, pulse.md, char_kit.md (make reports/R.md: one); CI writes them again
+#   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long, not in CI)
 #   make unmet            reports/unmet.md, what is not met yet, from the last make test's results
 #   make layout-digests   reports/layout-digests.txt, the GDS and .mag digests the last make test built
 #
@@ -103,28 +102,22 @@ cells/%.cdl cells/%.spec:
 # ---- sign-off rules (build/check/C/*.ok); their GDS prerequisite is made by the rule above -------
 include flow/checks.mk
 
-# ---- characterization and Liberty (make lib, make corners, make lib-check, make char-kit) ----------
+# ---- characterization and Liberty (make lib, make lib-check) ---------------------------------------
 include flow/char.mk
 
 # ---- views: datasheets, all-cell array, model arcs, logic faults (make datasheets, make views-check) -
 include flow/views.mk
 
-# ---- the pulse family: margins on the extracted netlists, delay_l sweep, CLK->Q, reports/pulse.md ---------
+# ---- the pulse family: margins on the extracted netlists, delay_l sweep, CLK->Q ---------------------------
 include flow/margin.mk
+
+# ---- the reports CI writes again (make reports, make reports-check) --------------------------------------
+include flow/reports.mk
 
 # ---- tests and reports ---------------------------------------------------------------------------
 # tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver
 test:
 	+@tests/run.sh
-
-# inverter report: the four cells' tt/ss sims are re-run together, so every figure comes from one run
-INV_CELLS := rebank_inv_1 rebank_inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
-INV_SIMS  := $(foreach c,$(INV_CELLS),$(foreach k,tt ss,build/check/$(c)/sim_$(k).ok))
-reports/inv.md: flow/report_inv.py flow/sim.py $(foreach c,$(INV_CELLS),tests/cases/$(c).sp) \
-                $(foreach c,rebank_inv_1 rebank_inv_2,build/gds/$(c).gds build/stats/$(c).txt)
-	rm -f $(INV_SIMS)
-	+$(MAKE) --no-print-directory $(INV_SIMS)
-	python3 flow/report_inv.py --out $@
 
 # The list of what is not met yet, from the last `make test`'s results (every test run writes build/unmet.md and
 # checks it against the committed copy): commit reports/unmet.md after a change that moves a row.

@@ -1,24 +1,23 @@
 # flow/char.mk -- characterization and Liberty (included by the top Makefile after flow/checks.mk).
 #
-#   make lib                  characterize every cell in cells/*/ at LIB_CORNERS (tt ss), write
-#                             build/lib/rebank__<corner>.lib and copy them to lib/ (commit them)
-#   make corners              the same for all six corners (adds ff, ssn40, fs, sf)
+#   make lib                  characterize every cell in cells/*/ at LIB_CORNERS (all six: tt ss ff ssn40 fs
+#                             sf), write build/lib/rebank__<corner>.lib and copy them to lib/ (commit them)
 #   make lib-check            (a)-(d) and the damaged copies for LIB_CORNERS: build/check/lib_<corner>/*.ok
+#                             (tests/run.sh stage liberty: every corner, so every committed lib/ file is held)
 #   make char-kit             kit dlxtp_1/dfxtp_1 (and inv_1) characterized the same way, tt and ss,
-#                             and reports/char_kit.md (side by side with the kit's Liberty)
+#                             and reports/char_kit.md (side by side with the kit's Liberty; flow/reports.mk)
 #   make build/char/C/K.json  one cell at one corner
 #
 # A cell's Liberty class and behaviour come from its spec (flow/measure.py, flow/README-char.md).
 # build/char/C/K.json depends on the cell's extraction, its spec and the characterization scripts;
 # every ngspice deck is cached by content under build/char/cache, so an unchanged cell costs nothing.
 # Recipes that run ngspice are marked `+` so that flow/char.py can take extra decks from make's
-# jobserver.  lib/*.lib are written only by `make lib`/`make corners`, never by a check: check (c)
-# compares the committed lib/ file with the regenerated build/lib/ one.
+# jobserver.  lib/*.lib are written only by `make lib`, never by a check: check (c) compares the committed
+# lib/ file with the regenerated build/lib/ one.
 
-LIB_CORNERS  ?= tt ss
 ALL_CORNERS  := tt ss ff ssn40 fs sf
+LIB_CORNERS  ?= $(ALL_CORNERS)
 CHAR_CELLS   ?= $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
-KIT_CHAR     ?= sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
 libname_tt    := tt_027C_1v80
 libname_ss    := ss_125C_1v60
 libname_ff    := ff_n40C_1v95
@@ -28,11 +27,9 @@ libname_sf    := sf_027C_1v80
 CHAR_CODE    := flow/char.py flow/measure.py flow/ngdeck.py
 LIBCHK       := build/check/lib
 
-.PHONY: lib corners lib-check char-kit
+.PHONY: lib lib-check
 lib: $(foreach k,$(LIB_CORNERS),build/lib/rebank__$(libname_$(k)).lib)
 	@mkdir -p lib && for f in $^; do cmp -s $$f lib/$$(basename $$f) || { cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f) && echo "updated lib/$$(basename $$f)"; }; done
-corners:
-	+@$(MAKE) --no-print-directory lib LIB_CORNERS="$(ALL_CORNERS)"
 
 lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
 
@@ -60,7 +57,7 @@ $(LIBCHK)_$(1)/interp.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.p
                           $(foreach c,$(CHAR_CELLS),build/check/$(c)/ext.ok)
 	+$$(call run,python3 flow/lib_check.py interp $$< --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp)
 # (c): the committed file (no rule makes it) against the regenerated one
-$(LIBCHK)_$(1)/equal.ok: build/lib/rebank__$(libname_$(1)).lib $$(wildcard lib/rebank__$(libname_$(1)).lib) flow/lib_check.py
+$(LIBCHK)_$(1)/equal.ok: build/lib/rebank__$(libname_$(1)).lib $$(wildcard lib/rebank__$(libname_$(1)).lib) flow/lib_check.py flow/committed.py
 	$$(call run,python3 flow/lib_check.py equal lib/rebank__$(libname_$(1)).lib $$<)
 # (d): one delay table halved per cell must fail (b) for every cell, by more than 10 % on cell_rise (compared with
 # the values (b) simulated; the gate's just-past-the-limit cases are fixtures: tests/cases/gates/interp)
@@ -80,18 +77,17 @@ $(LIBCHK)_$(1)/damage_sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_che
 	  cat $$$$D/sta.txt; for c in $(CHAR_CELLS); do \
 	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK sta $$$$c FAIL .*no path" $$$$D/sta.txt; \
 	    then echo "CAUGHT $$$$c no_timing by sta"; else echo "MISSED $$$$c no_timing by sta"; false; fi; done)
-# the equality check must fail on a copy with one number changed
-$(LIBCHK)_$(1)/damage_equal.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py
+# (c) must fail a copy of the committed file with rows of one delay table halved (rebank_plat_1, Q related to D,
+# cell_rise at the input slews 0.2823 and 0.6507 ns: rows no datasheet reads), on exactly the lines it changed
+$(LIBCHK)_$(1)/damage_equal.ok: $(LIBCHK)_$(1)/equal.ok build/lib/rebank__$(libname_$(1)).lib tests/committed_damage.py flow/lib_check.py flow/committed.py
 	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
-	  python3 flow/lib_check.py damage $$< --out $$$$D/equal.lib --kind number; \
-	  r=0; python3 flow/lib_check.py equal $$$$D/equal.lib $$< > $$$$D/equal.txt || r=$$$$?; cat $$$$D/equal.txt; \
-	  if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK equal .* FAIL 2 changed lines" $$$$D/equal.txt; \
-	  then echo "CAUGHT one_number by equal"; else echo "MISSED one_number by equal"; false; fi)
+	  n=$$$$(python3 tests/committed_damage.py liberty lib/rebank__$(libname_$(1)).lib $$$$D/committed.lib --cell rebank_plat_1 \
+	    --pin Q --related D --table cell_rise --rows 5 6 | sed -n 's/^DAMAGED .* lines=\([0-9]*\)$$$$/\1/p'); \
+	  [ -n "$$$$n" ] || { echo "MISSED halved_rows by equal (no damaged copy)"; exit 1; }; \
+	  r=0; python3 flow/lib_check.py equal $$$$D/committed.lib build/lib/rebank__$(libname_$(1)).lib > $$$$D/equal.txt || r=$$$$?; \
+	  head -1 $$$$D/equal.txt; \
+	  if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK equal .* FAIL $$$$((2 * n)) changed lines" $$$$D/equal.txt; \
+	  then echo "CAUGHT halved_rows by equal"; else echo "MISSED halved_rows by equal"; false; fi)
 endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call libcheck_rule,$(k))))
 .PRECIOUS: $(foreach k,$(ALL_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
-
-# ---- kit comparison cells --------------------------------------------------------------------------
-char-kit: reports/char_kit.md
-reports/char_kit.md: $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json)) flow/report_char.py
-	python3 flow/report_char.py --out $@ $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/$(c)/$(k).json))

@@ -15,12 +15,9 @@ Inputs of `gen` (nothing else; no dates, no machine paths, fixed number formats:
   cells/C/C.cdl      transistor count (devices of the .subckt; m= counted)
   lef/C.lef          SIZE -> width in unithd sites and area
   build/stats/C.txt  the generator's transistor count and sites (must agree with the CDL and the LEF)
-  build/char/C/K.json for every K in --corners but not in --lib-corners (flow/char.py); turned into a
-                     Liberty cell with flow/liberty.py's writer, so the datasheet shows the numbers the Liberty carries
-  lib/rebank__K.lib  for every K in --lib-corners: the cell group of the committed Liberty (`make corners`,
-                     the same JSONs through the same writer, so the same numbers); its header must name the
-                     corner and the model set of the other JSONs.  CI characterizes only tt and ss (whose
-                     committed Liberty it checks for equality) and reads the other corners from lib/.
+  build/char/C/K.json for every K in --corners (flow/char.py); turned into a Liberty cell with flow/liberty.py's
+                     writer, so the datasheet shows the numbers the Liberty carries (CI characterizes every corner
+                     and holds each committed lib/ file to the one the writer makes of these JSONs)
   build/char/P/K.json the kit peer P (kit_peer) for K in --peer-corners (same flow on the kit's layout)
   --margin FILE      margin JSON (format below); required when the spec has `margin = ...`,
                      refused when it has not (so a stray file in build/ cannot change a datasheet)
@@ -47,10 +44,11 @@ Margin JSON (build/margin/C.json, written by the cell's margin measurement):
   margin = value - required (printed with the ratio); corners must be flow corners (tt ss ff ssn40 fs sf).
 Prints `DATASHEET C OK <out>` or `DATASHEET C FAIL <why>` (exit 1).
 """
-import argparse, difflib, json, os, re, sys
+import argparse, json, os, re, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lib_check, liberty, ngdeck, pdk
+import committed as committed_file
 
 SITE_W, ROW_H = 0.46, 2.72
 REF_SLEW, REF_LOAD = 0.0531329, 0.005            # ns, pF: a slew grid point of the kit's axis, 5 fF
@@ -158,26 +156,6 @@ def liberty_cell(doc, area):
     return lib_check.parse('library ("datasheet") {\n%s\n}\n' % "\n".join(w.lines)).find("cell")[0]
 
 
-def committed_lib_cell(lib_dir, cell, corner, area):
-    """(cell group, model set) of CELL in the committed Liberty of CORNER (lib/rebank__<corner>.lib, made by
-    `make corners` from the same flow/char.py JSONs through the same writer, so its numbers are the ones
-    liberty_cell() would give); the header's model set, section, temperature and supply must match CORNER."""
-    sec, temp, vdd, libname = ngdeck.CORNERS[corner]
-    path = os.path.join(lib_dir, "rebank__%s.lib" % libname)
-    if not os.path.isfile(path):
-        raise Fail("%s is missing (make corners)" % path)
-    text = open(path).read()
-    m = re.search(r"Models: (.*?), section (\w+), (-?[0-9.]+) C, ([0-9.]+) V\.", text)
-    if not m or m.group(2) != sec or abs(float(m.group(3)) - temp) > 1e-9 or abs(float(m.group(4)) - vdd) > 1e-9:
-        raise Fail("%s: header does not name section %s, %g C, %.2f V" % (path, sec, temp, vdd))
-    cg = lib_check.cells_of(lib_check.parse(text)).get(cell)
-    if cg is None:
-        raise Fail("%s has no cell %s (make corners, then commit lib/)" % (path, cell))
-    if abs(float(cg.attrs.get("area", "nan")) - float(liberty.num(area))) > 1e-9:
-        raise Fail("%s: area of %s is %s, the LEF gives %s (make corners)" % (path, cell, cg.attrs.get("area"), liberty.num(area)))
-    return cg, m.group(1)
-
-
 def load_json(path, cell, corner):
     if not os.path.isfile(path):
         raise Fail("%s is missing (make %s)" % (path, path))
@@ -282,17 +260,10 @@ def generate(a):
     for k in corners:
         if k not in ngdeck.CORNERS:
             raise Fail("unknown corner %s" % k)
-    lib_corners = (getattr(a, "lib_corners", "") or "").split()
-    bad = [k for k in lib_corners if k not in corners]
-    if bad:
-        raise Fail("--lib-corners %s not among --corners" % " ".join(bad))
-    docs = {k: load_json(os.path.join(a.char_dir, cell, k + ".json"), cell, k) for k in corners if k not in lib_corners}
+    docs = {k: load_json(os.path.join(a.char_dir, cell, k + ".json"), cell, k) for k in corners}
     models = {d["models"] for d in docs.values()}
     area = W * H
     cgs = {k: liberty_cell(docs[k], area) for k in docs}
-    for k in lib_corners:
-        cgs[k], m = committed_lib_cell(getattr(a, "lib_dir", "lib"), cell, k, area)
-        models.add(m)
     peer = spec.get("kit_peer")
     if not peer:
         raise Fail("the spec has no kit_peer (the kit cell this cell replaces, e.g. kit_peer = sky130_fd_sc_hd__inv_1)")
@@ -313,9 +284,7 @@ def generate(a):
     L = ["# %s" % cell, "",
          "%s" % title, "",
          "Generated by `make datasheets` (flow/datasheet.py) from the characterization of the extracted layout",
-         "(flow/char.py, build/char/%s/*.json%s); do not edit: edit cells/%s/%s.md and regenerate." % (
-             cell, "; corners %s from the committed lib/*.lib of `make corners`" % " ".join(lib_corners) if lib_corners else "",
-             cell, cell),
+         "(flow/char.py, build/char/%s/*.json); do not edit: edit cells/%s/%s.md and regenerate." % (cell, cell, cell),
          "Model set: **%s**.  Corners: %s." % (model, ", ".join(
              "%s (%s %d C %.2f V)" % (k, ngdeck.CORNERS[k][0], ngdeck.CORNERS[k][1], ngdeck.CORNERS[k][2]) for k in corners)),
          "", "![layout of %s](../../build/png/%s.png)" % (cell, cell), "",
@@ -472,23 +441,7 @@ def read_margin(path, cell, kind, model):
 
 # ---- equality and damage -------------------------------------------------------------------------
 def equal(committed, generated):
-    if not os.path.isfile(committed):
-        print("DATASHEET equal %s FAIL missing (run make datasheets and commit it)" % committed)
-        return 1
-    if not os.path.isfile(generated):
-        print("DATASHEET equal %s FAIL %s missing" % (committed, generated))
-        return 1
-    a, b = open(committed).read().split("\n"), open(generated).read().split("\n")
-    if a == b:
-        print("DATASHEET equal %s PASS %d lines identical to %s" % (committed, len(a), generated))
-        return 0
-    diff = list(difflib.unified_diff(a, b, committed, generated, lineterm="", n=1))
-    nchg = sum(1 for l in diff if l[:1] in "+-" and not l.startswith(("+++", "---")))
-    print("DATASHEET equal %s FAIL %d changed lines against %s (make datasheets updates it; diff below)"
-          % (committed, nchg, generated))
-    for l in diff[:40]:
-        print("  " + l)
-    return 1
+    return 0 if committed_file.equal("DATASHEET", committed, generated, "make datasheets") else 1
 
 
 def damage(src, out):
@@ -512,8 +465,7 @@ def selftest(a):
     ok = True
 
     def gen(cells_dir, name, margin=None):
-        ns = _ap.Namespace(cell=c, corners=a.corners, peer_corners=a.peer_corners, lib_corners=a.lib_corners,
-                           lib_dir=a.lib_dir, out=os.path.join(out, name + ".md"),
+        ns = _ap.Namespace(cell=c, corners=a.corners, peer_corners=a.peer_corners, out=os.path.join(out, name + ".md"),
                            margin=margin, cells_dir=cells_dir, lef_dir=a.lef_dir, stats_dir=a.stats_dir,
                            char_dir=a.char_dir)
         try:
@@ -579,25 +531,6 @@ def selftest(a):
     json.dump(bad, open(mj + ".bad", "w"))
     err, _ = gen(mdir, "margin_other_models", margin=mj + ".bad")
     verdict("margin_other_models", err is not None and "model set" in err, err)
-    # corners read from the committed Liberty: a file of another model set, a file without the cell
-    lc = a.lib_corners.split()
-    if not lc:
-        for n in ("lib_other_models", "lib_without_cell"):
-            print("NA %s %s no corner is read from lib/ (--lib-corners is empty)" % (c, n))
-    else:
-        k = lc[0]
-        src = os.path.join(a.lib_dir, "rebank__%s.lib" % ngdeck.CORNERS[k][3])
-        for n, edit, want in (("lib_other_models", lambda t: t.replace("Models: ", "Models: another set; ", 1), "model set"),
-                              ("lib_without_cell", lambda t: t.replace('cell ("%s")' % c, 'cell ("%s_renamed")' % c, 1), "no cell")):
-            d = os.path.join(out, n, "lib")
-            os.makedirs(d, exist_ok=True)
-            for f in os.listdir(a.lib_dir):
-                shutil.copy(os.path.join(a.lib_dir, f), d)
-            open(os.path.join(d, os.path.basename(src)), "w").write(edit(open(src).read()))
-            save, a.lib_dir = a.lib_dir, d
-            err, _ = gen(a.cells_dir, n)
-            a.lib_dir = save
-            verdict(n, err is not None and want in err, err)
     without = "## Margin" not in good
     verdict("no_margin_section_without_key", without, "no margin section in the plain datasheet" if without else "a margin section appeared")
     return 0 if ok else 1
@@ -623,8 +556,6 @@ def main():
     g.add_argument("--peer-corners", default="tt ss")
     g.add_argument("--out", required=True)
     g.add_argument("--margin")
-    g.add_argument("--lib-corners", default="")
-    g.add_argument("--lib-dir", default="lib")
     g.add_argument("--cells-dir", default="cells")
     g.add_argument("--lef-dir", default="lef")
     g.add_argument("--stats-dir", default="build/stats")
@@ -639,8 +570,6 @@ def main():
     s.add_argument("cell")
     s.add_argument("--corners", required=True)
     s.add_argument("--peer-corners", default="tt ss")
-    s.add_argument("--lib-corners", default="")
-    s.add_argument("--lib-dir", default="lib")
     s.add_argument("--out", required=True)
     s.add_argument("--cells-dir", default="cells")
     s.add_argument("--lef-dir", default="lef")

@@ -11,19 +11,20 @@
                                                table's bilinear interpolation, within the tolerance of
                                                each kind (TOLERANCE).  --sims: compare with the values
                                                of that file ({cell}: each cell), simulate nothing
-  damage LIB --out DAMAGED --kind delay|timing|number [--cells C...]
+  damage LIB --out DAMAGED --kind delay|timing [--cells C...]
                                                write a damaged copy: `delay` halves, for every cell, the
                                                first cell_rise table of the arc `interp` checks;
-                                               `timing` deletes every timing group of every cell;
-                                               `number` changes the first value of the first table
+                                               `timing` deletes every timing group of every cell
   equal  COMMITTED GENERATED                   (c) content equality, with a unified diff on failure
+                                               (flow/committed.py; its damaged copies: tests/committed_damage.py)
   parse  LIB                                   parse only (prints cells)
 
 The Liberty reader here is a small generic parser (groups, simple and complex attributes).
 """
-import argparse, difflib, json, os, re, shutil, subprocess, sys
+import argparse, json, os, re, shutil, subprocess, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import committed as committed_file
 
 
 
@@ -306,15 +307,6 @@ def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None, sims=Non
 # ---- damaged copies -----------------------------------------------------------------------------
 def damage(lib_path, out, kind, cells=None):
     text = open(lib_path).read()
-    if kind == "number":                     # one number of the first table changed
-        new, n = re.subn(r'values\("(-?[0-9.]+)', lambda m: 'values("%s' % ("9.999" if m.group(1) != "9.999" else "8.888"),
-                         text, count=1)
-        if n != 1:
-            raise SystemExit("lib_check.py damage: no table in %s" % lib_path)
-        open(out + ".tmp", "w").write(new)
-        os.replace(out + ".tmp", out)
-        print("DAMAGE number %s: the first value of the first table" % out)
-        return
     lib = parse(text)
     cg = cells_of(lib)
     lines = text.split("\n")
@@ -510,23 +502,7 @@ def check_sta(lib_path, cells, spec_dir, out):
 
 
 def check_equal(committed, generated):
-    if not os.path.isfile(committed):
-        print("LIBCHECK equal %s FAIL missing (run make lib and commit it)" % committed)
-        return False
-    if not os.path.isfile(generated):
-        print("LIBCHECK equal %s FAIL %s missing" % (committed, generated))
-        return False
-    a, b = open(committed).read().splitlines(), open(generated).read().splitlines()
-    if a == b:
-        print("LIBCHECK equal %s PASS %d lines identical to %s" % (committed, len(a), generated))
-        return True
-    diff = list(difflib.unified_diff(a, b, committed, generated, n=2, lineterm=""))
-    nch = sum(1 for l in diff if l[:1] in "+-" and not l.startswith(("+++", "---")))
-    print("LIBCHECK equal %s FAIL %d changed lines against %s (first lines of the diff below; make lib updates it)"
-          % (committed, nch, generated))
-    for l in diff[:40]:
-        print("  " + l)
-    return False
+    return committed_file.equal("LIBCHECK", committed, generated, "make lib")
 
 
 def main():
@@ -540,7 +516,7 @@ def main():
     s.add_argument("--netlist", action="append", default=[], help="CELL=file1:file2 (default build/ext/CELL/CELL.pex.spice)")
     s.add_argument("--sims", help="compare with the values of this file ({cell}: the cell's name) instead of simulating")
     s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
-    s.add_argument("--kind", choices=("delay", "timing", "number"), required=True); s.add_argument("--cells", nargs="*")
+    s.add_argument("--kind", choices=("delay", "timing"), required=True); s.add_argument("--cells", nargs="*")
     s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
     s = sub.add_parser("parse"); s.add_argument("lib")
     a = ap.parse_args()

@@ -1,5 +1,5 @@
-# flow/margin.mk -- the pulse margin on the extracted netlists, the delay_l sweep, the CLK->Q test and
-# reports/pulse.md (included by the top Makefile after flow/views.mk; uses checks.mk's `run`).
+# flow/margin.mk -- the pulse margin on the extracted netlists, the delay_l sweep and the CLK->Q test
+# (included by the top Makefile after flow/views.mk; uses checks.mk's `run`).
 #
 #   make margin-check      every generator+latch pair: flow/pulse.py over tt/ss/ff/sf/fs x -40/27/125 C x
 #                          1.60/1.80/1.95 V on build/ext/C/C.pex.spice (tests/run.sh stage `pulse`)
@@ -14,7 +14,7 @@
 #                                          a `clkq_limit` spec key (rebank_detff_*), once it is in cells/
 #   make pulse-sweep       reports/pulse-sweep.md: delay_l of each generator swept on generated + extracted
 #                          layouts (PULSE_SWEEP_L), full grid each; long, not part of `make test`
-#   make reports/pulse.md  the pulse family against the kit's dfxtp_1 / dlxtp_1 (flow/report_pulse.py)
+#   make reports/pulse.md  the pulse family against the kit's dfxtp_1 / dlxtp_1 (flow/reports.mk)
 #
 # Pairs come from the specs: a generator lists the latches it is proved with (`margin_latches = ...`); a pair
 # exists when both cells are in cells/.  No code per cell.
@@ -106,11 +106,3 @@ pulse-sweep: reports/pulse-sweep.md
 reports/pulse-sweep.md: $(foreach g,$(SWEEP_GENS),build/sweep/$(g)/sweep.txt) flow/margin.py
 	python3 flow/margin.py sweep-report --out $@ $(foreach g,$(SWEEP_GENS),$(g)=build/sweep/$(g)/sweep.txt)
 .PRECIOUS: build/sweep/%.gds build/sweep/%.pex.spice build/sweep/%/sweep.txt
-
-# ---- reports/pulse.md (not part of make test; flow/report_pulse.py) -----------------------------------
-REPORT_KIT := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
-reports/pulse.md: flow/report_pulse.py flow/measure.py flow/ngdeck.py tests/cases/pulse/det_pair.spec $(CELL_LIST) \
-                  $(foreach c,$(VIEW_CELLS) $(REPORT_KIT),$(CHK)/$(c)/ext.ok) \
-                  $(foreach p,$(PULSE_PAIRS),build/margin/pairs/$(p).tsv)
-	+python3 flow/report_pulse.py --out $@ --pairs "$(PULSE_PAIRS)" \
-	  --margins $(foreach p,$(PULSE_PAIRS),build/margin/pairs/$(p).txt)

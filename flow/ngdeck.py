@@ -28,6 +28,45 @@ def models():
     return pdk.root() + "/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
+_SECTIONS = {}
+
+
+def model_section(section):
+    """the lines of section SECTION of the kit's model set (models()), to write into a deck where `.lib FILE SECTION`
+    stood: the section's own .param lines and its .include lines with each path made absolute (ngspice resolves them
+    against the model file's folder, as here; a file they include resolves its own includes against its folder, as
+    before).  The models are the same; the load is not: ngspice 45 took 6.2 s to read `.lib ... tt` for a deck of one
+    nfet_01v8 and 0.25 s for the section's lines, with the same operating point to the last printed digit.
+    A section that is missing, or holds any other statement (a nested .lib), stops the deck: DeckError naming the file
+    and line."""
+    if section not in _SECTIONS:
+        path = models()
+        lines, inside = None, False
+        for n, raw in enumerate(open(path), 1):
+            line = raw.strip()
+            words = line.split()
+            if not inside:
+                if words[:2] == [".lib", section] and len(words) == 2:
+                    inside, lines = True, []
+                continue
+            if words[:2] == [".endl", section] and len(words) == 2:
+                break
+            if not line or line.startswith("*"):
+                continue
+            if words[0].lower() == ".param":
+                lines.append(line)
+            elif words[0].lower() == ".include" and len(words) == 2:
+                lines.append(".include %s" % os.path.join(os.path.dirname(path), words[1].strip("'\"")))
+            else:
+                raise DeckError("%s:%d: section %s holds '%s', which flow/ngdeck.py model_section does not read"
+                                % (path, n, section, line[:60]))
+        else:
+            raise DeckError("%s: no section '.lib %s' ... '.endl %s'" % (path, section, section) if lines is None
+                            else "%s: section %s has no '.endl %s'" % (path, section, section))
+        _SECTIONS[section] = lines
+    return list(_SECTIONS[section])
+
+
 def spinit():
     return pdk.root() + "/sky130A/libs.tech/combined/spinit"
 
@@ -120,7 +159,8 @@ class Deck:
         lib, temp, vdd, _ = CORNERS[self.corner]
         m = models()
         L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, m),
-             ".lib %s %s" % (m, lib), ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
+             "* models: section %s of %s (model_section)" % (lib, m)] + model_section(lib) + [
+             ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
         L += [".include %s" % f for f in self.includes]
         L.append(".options %s" % (self.options if self.options is not None else TIMING_OPTIONS))
         L += self.lines + self.meas

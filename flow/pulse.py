@@ -22,7 +22,7 @@ rebank_plat_* subckt in the file) and instantiated by port name, so any port ord
 
 What one grid point measures (ngspice, combined models, .param mc_mm_switch=0; per process corner one
 generator deck and one capture deck, every temperature and supply inside each deck's control script so the
-models (about 8 s) are parsed twice per corner; corners run in parallel):
+models are parsed twice per corner (the section's own lines, ngdeck.model_section); corners run in parallel):
  1. Generator (tests/cases/pulse/dpgen.sp): four copies of the dpgen, clocked together (CLK low, rises, falls
     one clk_phase_ps later): {rated load, light load} x {CLK slew 50 ps, clk_slew_ps}.  Rated load =
     load_latches instances of the plat (real gate load, D low) + load_wire_ff on P and on PB; light load = one
@@ -249,7 +249,8 @@ def g(x):
 
 
 def deck_head(corner, title, dn, pn):
-    L = [title, ".lib %s %s" % (ngdeck.models(), corner), ".param mc_mm_switch=0", ".include %s" % dn]
+    L = [title, "* models: section %s of %s (ngdeck.model_section)" % (corner, ngdeck.models())] + ngdeck.model_section(corner) + [
+         ".param mc_mm_switch=0", ".include %s" % dn]
     if pn != dn:
         L.append(".include %s" % pn)
     return L + ["Vpwr VPWR 0 1.8", "Vgnd VGND 0 0", open(os.path.join(TPL, "common.sp")).read()]
@@ -661,6 +662,11 @@ def main():
             runs = [("", a.dpgen)]
         else:
             raise Bad("give --dpgen NETLIST (or --sweep / --sweep-l)")
+        for c in a.corners:                    # the model sections, read here: a bad one is one line, not a worker's trace
+            try:
+                ngdeck.model_section(c)
+            except ngdeck.DeckError as e:
+                raise Bad(str(e))
         jobs, infos = [], {}
         for label, net in runs:
             infos[label] = analyse(net, a.plat, a, label, jobs)

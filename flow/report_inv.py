@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
-"""flow/report_inv.py -- write reports/inv.md: Rebank inverters next to the kit's, from one sign-off run.
+"""flow/report_inv.py -- write reports/inv.md: Rebank inverters next to the kit's, from the sign-off simulations.
 
-  python3 flow/report_inv.py [--out reports/inv.md] [--corners tt ss] [OURS:KIT ...]
+  python3 flow/report_inv.py [--out build/reports/inv.md] [--corners tt ss] [OURS:KIT ...]
   default pairs: rebank_inv_1:sky130_fd_sc_hd__inv_1 rebank_inv_2:sky130_fd_sc_hd__inv_2
 
-Reads (run `make reports/inv.md`, which re-runs the eight simulations together first):
-  build/stats/<ours>.txt                 sites, width_um, area_um2, transistors, solver_s (rebank)
+The page is a function of its inputs alone (no date, commit, machine path or wall time), so that CI can hold the
+committed reports/inv.md to what this script writes in the same run (`make test`, stage reports).
+Reads (`make reports/inv.md` makes them first):
+  build/stats/<ours>.txt                 sites, width_um, area_um2, transistors (rebank)
   build/sim/<cell>/<corner>/result.txt   flow/sim.py results (extracted netlist with parasitic C)
   $PDK_ROOT/.../lef/sky130_fd_sc_hd.lef  the kit cell's SIZE (read at run time, never copied)
   build/ext/<kit>/<kit>.lvs.spice        the kit cell's extracted device count
 Fails (exit 1) if a result is missing, did not PASS, or the results disagree on the model file.
 Python standard library only.
 """
-import argparse, datetime, os, re, subprocess, sys
+import argparse, os, re, sys
 
 import pdk
 
@@ -53,23 +55,16 @@ def kit_layout(cell):
         die("missing %s" % ext)
     n = sum(1 for l in open(ext) if re.match(r"^[XxMm]", l))
     return {"sites": str(round(w / SITE_W)), "width_um": "%.3f" % w, "area_um2": "%.4f" % (w * h),
-            "transistors": str(n), "solver_s": None}
+            "transistors": str(n)}
 
 
 def ratio(a, b):
     return "%.2f" % (float(a) / float(b)) if a is not None and b is not None and float(b) != 0 else "-"
 
 
-def git(*args):
-    try:
-        return subprocess.run(["git"] + list(args), capture_output=True, text=True, check=True).stdout.strip()
-    except Exception:
-        return "?"
-
-
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="reports/inv.md")
+    ap.add_argument("--out", default="build/reports/inv.md")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     ap.add_argument("pairs", nargs="*",
                     default=["rebank_inv_1:sky130_fd_sc_hd__inv_1", "rebank_inv_2:sky130_fd_sc_hd__inv_2"])
@@ -78,7 +73,7 @@ def main():
     if any(len(p) != 2 for p in pairs):
         die("pairs are OURS:KIT")
 
-    res, stamps = {}, []
+    res = {}
     for pair in pairs:
         for cell in pair:
             for k in a.corners:
@@ -87,7 +82,6 @@ def main():
                 if r.get("status") != "PASS":
                     die("%s: status %s" % (path, r.get("status")))
                 res[cell, k] = r
-                stamps.append(os.path.getmtime(path))
     models = {r["models"] for r in res.values()}
     if len(models) != 1:
         die("results use different model files: %s" % sorted(models))
@@ -101,22 +95,19 @@ def main():
     lay = {}
     for ours, kit in pairs:
         s = read_kv("build/stats/%s.txt" % ours)
-        lay[ours] = {x: s.get(x) for x in ("sites", "width_um", "area_um2", "transistors", "solver_s")}
+        lay[ours] = {x: s.get(x) for x in ("sites", "width_um", "area_um2", "transistors")}
         lay[kit] = kit_layout(kit)
 
-    t0, t1 = min(stamps), max(stamps)
-    when = datetime.datetime.fromtimestamp(t1, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    dirty = " (with uncommitted changes)" if git("status", "--porcelain", "--", "crates", "cells", "flow", "tests") else ""
     L = []
     L.append("# Rebank inverters next to the kit's inv_1 and inv_2")
     L.append("")
-    L.append("Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations "
-             "(%d cells x %s) finished within %.0f s of each other, %s; generator and flow at commit `%s`%s."
-             % (2 * len(pairs), " and ".join(a.corners), t1 - t0, when, git("rev-parse", "--short", "HEAD"), dirty))
+    L.append("Written by `make reports/inv.md` (`flow/report_inv.py`) from the sign-off simulations of the %d cells "
+             "at %s; do not edit.  `make test` writes it again in every run (stage reports) and fails while the "
+             "committed copy differs." % (2 * len(pairs), " and ".join(a.corners)))
     L.append("")
     shown = model.replace(PDK, "$PDK_ROOT", 1) if model.startswith(PDK + "/") else model
-    L.append("- Model set: `%s` (the **combined** set; here `$PDK_ROOT` = `%s`), ngspice, `.spiceinit` from "
-             "`libs.tech/combined/spinit`." % (shown, PDK))
+    L.append("- Model set: `%s` (the **combined** set), ngspice, `.spiceinit` from "
+             "`libs.tech/combined/spinit`." % shown)
     L.append("- Corners: " + "; ".join("`%s` = section %s, %s C, %s V" % (k, *cond[k]) for k in a.corners) + ".")
     L.append("- Netlists: Magic extraction with parasitic capacitance (`build/ext/<cell>/<cell>.pex.spice`), "
              "ours from our GDS, the kit's from the kit GDS in `$PDK_ROOT`, by the same script (`flow/magic_ext.tcl`).")
@@ -124,23 +115,19 @@ def main():
              "slew, 2 ns steps, 5 fF on Y, VNB = VGND, VPB = VPWR (`flow/sim.py`). Delays at 50 %, slews 20-80 %, "
              "Cin = |charge from the A source| / vdd averaged over both edges (includes the Miller charge).")
     L.append("- Ratios are ours / kit: below 1.00 means smaller or faster than the kit.")
-    L.append("- **The machine is shared with other jobs**: the solver times below are wall times under "
-             "whatever load there was, so read them as an order of magnitude. The simulated figures do not "
-             "depend on load; compare cells through the ratios, which come from one model set and one bench.")
     L.append("")
     L.append("## Layout")
     L.append("")
-    L.append("| cell | sites | width (um) | area (um2) | transistors | solver time (s) | area ratio |")
-    L.append("|---|---|---|---|---|---|---|")
+    L.append("| cell | sites | width (um) | area (um2) | transistors | area ratio |")
+    L.append("|---|---|---|---|---|---|")
     for ours, kit in pairs:
         for cell in (ours, kit):
             d = lay[cell]
-            L.append("| %s | %s | %s | %s | %s | %s | %s |" % (
+            L.append("| %s | %s | %s | %s | %s | %s |" % (
                 cell, d["sites"], d["width_um"], d["area_um2"], d["transistors"],
-                d["solver_s"] if d["solver_s"] is not None else "- (kit)",
                 ratio(lay[ours]["area_um2"], lay[kit]["area_um2"]) if cell == ours else ""))
     L.append("")
-    L.append("Width, area, transistors and solver time of our cells come from `build/stats/<cell>.txt` "
+    L.append("Width, area and transistors of our cells come from `build/stats/<cell>.txt` "
              "(written by `rebank build`); the kit's size is its LEF `SIZE`, its transistor count the devices "
              "Magic extracted.")
     for k in a.corners:

@@ -13,8 +13,8 @@ Rows, in this order:
          goal can never be skipped by a typo.
   cell, row, fault   every line of --product (docs/product.txt explains the kinds) that is not met in the run
          whose PASS/FAIL lines are in --results (tests/run.sh writes them).
-  skip   one row per kind of check that the run did not run on some item because it does not exist there
-         (`SKIP <test> [<kind>] (<why>)` lines: a one-input cell has no input pair to swap), with its items and why.
+  skip   one row per kind of check that the run did not run on some item (`SKIP <test> [<kind>] (<why>)` lines: a
+         one-input cell has no input pair to swap; a report too long to make again in CI), with its items and why.
   miss   one row per listed miss (`MISS <test> (<why>)` lines): a test case that fails today and stays in the run
          (tests/misses.txt) instead of being removed or replaced by one that passes.
 The page says how many rows it holds; it is empty only when every product row is met and every goal too.
@@ -161,7 +161,7 @@ def unmet_rows(a):
             kinds.setdefault(kind, {}).setdefault(why, []).append(t)
     for kind in sorted(kinds):
         tests = [t for why in kinds[kind] for t in kinds[kind][why]]
-        rows.append(("%s: not run on %d item%s (the check does not exist there)" % (kind, len(tests), "" if len(tests) == 1 else "s"),
+        rows.append(("%s: not run on %d item%s" % (kind, len(tests), "" if len(tests) == 1 else "s"),
                      "skip", "; ".join("%s: %s" % (", ".join(ts), why) for why, ts in sorted(kinds[kind].items())),
                      " ".join(tests)))
     for t, (v, _, why) in results.items():

@@ -14,20 +14,15 @@
 #     build/check/C/damage_logic.ok         two inputs swapped, an inner node cut: caught by LVS (or NA)
 #     build/check/standin_a21oi_1/damage_logic.ok   the same on a multi-input stand-in (must be caught)
 #
-# Datasheet corners: every corner whose Liberty is committed in lib/ (tt ss after `make lib`, all six
-# after `make corners`); the LIB_CORNERS (tt ss) from the characterization JSONs, the others from the committed
-# lib/*.lib (so CI never characterizes them); the kit peer (spec key kit_peer) at tt and ss.  A spec with `margin = pulse|keeper`
-# makes build/margin/C.json a prerequisite: the rule that measures it must exist (no rule: make stops).
+# Datasheet corners: the LIB_CORNERS (all six), from the characterization JSONs that the Liberty files are written
+# from; the kit peer (spec key kit_peer) at tt and ss.  A spec with `margin = pulse|keeper` makes
+# build/margin/C.json a prerequisite: the rule that measures it must exist (no rule: make stops).
 
 VIEW_CELLS      ?= $(CHAR_CELLS)
-DS_CORNERS      := $(foreach k,$(ALL_CORNERS),$(if $(wildcard lib/rebank__$(libname_$(k)).lib),$(k)))
+DS_CORNERS      := $(LIB_CORNERS)
 DS_PEER_CORNERS := $(filter tt ss,$(DS_CORNERS))
-# corners characterized for the datasheet (the Liberty corners CI regenerates and checks for equality);
-# the other committed corners are read from lib/*.lib (made by `make corners`), so CI never runs them
-DS_JSON_CORNERS := $(filter $(LIB_CORNERS),$(DS_CORNERS))
-DS_LIB_CORNERS  := $(filter-out $(LIB_CORNERS),$(DS_CORNERS))
 spec_key         = $(shell sed -n 's/^[[:space:]]*$(2)[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null)
-DS_CODE         := flow/datasheet.py flow/liberty.py flow/lib_check.py flow/ngdeck.py
+DS_CODE         := flow/datasheet.py flow/liberty.py flow/lib_check.py flow/committed.py flow/ngdeck.py
 MODEL_LIBS      := $(sort $(wildcard lib/rebank__*.lib))
 LOGIC_STANDIN   := standin_a21oi_1
 LOGIC_STANDIN_IN := build/standin/gds/$(LOGIC_STANDIN).gds build/standin/lef/$(LOGIC_STANDIN).lef \
@@ -51,15 +46,15 @@ build/png/%.png: build/gds/%.gds flow/png.py
 
 define ds_rule
 build/datasheets/$(1).md: cells/$(1)/$(1).md cells/$(1)/$(1).spec cells/$(1)/$(1).cdl lef/$(1).lef build/stats/$(1).txt \
-    $(foreach k,$(DS_JSON_CORNERS),build/char/$(1)/$(k).json) $(foreach k,$(DS_LIB_CORNERS),lib/rebank__$(libname_$(k)).lib) \
+    $(foreach k,$(DS_CORNERS),build/char/$(1)/$(k).json) \
     $(if $(call spec_key,$(1),kit_peer),$(foreach k,$(DS_PEER_CORNERS),build/char/$(call spec_key,$(1),kit_peer)/$(k).json)) \
     $(if $(call spec_key,$(1),margin),build/margin/$(1).json) $(DS_CODE)
-	@python3 flow/datasheet.py gen $(1) --corners "$(DS_CORNERS)" --lib-corners "$(DS_LIB_CORNERS)" --peer-corners "$(DS_PEER_CORNERS)" --out $$@ \
+	@python3 flow/datasheet.py gen $(1) --corners "$(DS_CORNERS)" --peer-corners "$(DS_PEER_CORNERS)" --out $$@ \
 	  $(if $(call spec_key,$(1),margin),--margin build/margin/$(1).json)
 endef
 $(foreach c,$(VIEW_CELLS),$(eval $(call ds_rule,$(c))))
 
-$(CHK)/%/datasheet.ok: build/datasheets/%.md build/png/%.png $$(wildcard docs/datasheets/$$*.md) flow/datasheet.py
+$(CHK)/%/datasheet.ok: build/datasheets/%.md build/png/%.png $$(wildcard docs/datasheets/$$*.md) flow/datasheet.py flow/committed.py
 	$(call run,python3 flow/datasheet.py equal docs/datasheets/$*.md $<)
 
 $(CHK)/datasheets/set.ok: $(wildcard docs/datasheets/*) flow/datasheet.py
@@ -68,7 +63,7 @@ $(CHK)/datasheets/set.ok: $(wildcard docs/datasheets/*) flow/datasheet.py
 # The selftest's subject: the first cell without a margin section (it brings its own example margin JSON).
 DS_SELFTEST_CELL := $(firstword $(foreach c,$(VIEW_CELLS),$(if $(call spec_key,$(c),margin),,$(c))))
 $(CHK)/datasheets/selftest.ok: build/datasheets/$(DS_SELFTEST_CELL).md $(DS_CODE)
-	$(call run,python3 flow/datasheet.py selftest $(DS_SELFTEST_CELL) --corners "$(DS_CORNERS)" --lib-corners "$(DS_LIB_CORNERS)" \
+	$(call run,python3 flow/datasheet.py selftest $(DS_SELFTEST_CELL) --corners "$(DS_CORNERS)" \
 	  --peer-corners "$(DS_PEER_CORNERS)" --out build/datasheets/selftest)
 
 # ---- all cells in one abutment array ----------------------------------------------------------------

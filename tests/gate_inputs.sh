@@ -6,7 +6,7 @@
 #                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
 #   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
-# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, margin, unmet) the
+# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, margin, unmet, committed) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
 # fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
 # the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
@@ -360,20 +360,45 @@ j_unmet() {
     fi
 }
 
+# committed: python3 flow/committed.py TAG COMMITTED GENERATED REMAKE (the equality every committed output is held to;
+# exit 1 on a missing or different file).  Subject: reports/inv.md; the control: the file against its own copy passes.
+j_committed() {
+    local r=committed/real n d c src=reports/inv.md
+    prepare $r "missing_committed missing_generated truncated" flow/committed.py $src || return
+    cp $src "$GI_OUT/$r/generated.md"
+    run $r python3 flow/committed.py REPORT $src "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    if [ "$(cat "$GI_OUT/$r/rc")" != 0 ]; then
+        for c in missing_committed missing_generated truncated; do
+            say committed/$c "control: $src against its own copy was not equal (exit $(cat "$GI_OUT/$r/rc")): $(head -c 200 "$GI_OUT/$r/out")"
+        done; return
+    fi
+    n=committed/missing_committed d=$GI_OUT/$n                                   # no committed copy
+    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    judge $n 1 "^REPORT equal $d/inv\.md FAIL missing"
+    n=committed/missing_generated d=$GI_OUT/$n                                   # the run wrote none
+    run $n python3 flow/committed.py REPORT $src "$d/inv.md" "make reports/inv.md"
+    judge $n 1 "^REPORT equal $src FAIL $d/inv\.md missing"
+    n=committed/truncated d=$GI_OUT/$n                                           # the committed copy cut in half
+    head -c $(( $(stat -c %s $src) / 2 )) $src >"$d/inv.md"
+    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    judge $n 1 "^REPORT equal $d/inv\.md FAIL [0-9]+ changed lines against $GI_OUT/$r/generated\.md"
+}
+
 export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
 
 # ---- run: slow tool starts first, JOBS at a time; print in case order ------------------------------------------------
 jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
       j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
       j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
-      j_sim_missing_netlist j_interp j_clkq j_margin j_unmet)
+      j_sim_missing_netlist j_interp j_clkq j_margin j_unmet j_committed)
 cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
        lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
        xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
        interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number
-       margin/missing_table margin/garbled_row margin/missing_point  unmet/garbled_product_row unmet/missing_results"
+       margin/missing_table margin/garbled_row margin/missing_point  unmet/garbled_product_row unmet/missing_results
+       committed/missing_committed committed/missing_generated committed/truncated"
 printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-$(nproc)}" -I{} bash -c '{}' >"$GI_OUT/verdicts.tmp" 2>"$GI_OUT/jobs.err"
 nfail=0
 for c in $cases; do                                   # every case exactly one line; none is a silent skip

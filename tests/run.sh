@@ -31,14 +31,16 @@
 #                implant_damage/<cell>/psdm_{past,inside}   psdm pulled back one grid step past n/psdm.5a (DRC must
 #                                       fail; a listed miss today) and to the rule exactly (must pass)
 #                kit/<kit cell>/sim_<corner>, kit/<kit cell>/pin_access, selftest/standin_inv_1
-#   liberty    make -k lib-check (flow/char.mk), for each corner K in SIM_CORNERS:
+#   liberty    make -k lib-check (flow/char.mk), for each corner K of LIB_CORNERS (all six: tt ss ff ssn40 fs sf;
+#              lists/lib_corners fails if one is missing, lists/lib_files if a committed lib/ file is no corner's):
 #                char/<cell>/K          characterization (build/char/<cell>/K.json)
 #                lib/K/liberty          build/lib/rebank__<K>.lib written
 #                lib/K/sta/<cell>       (a) OpenSTA reads it and times a path through the cell
 #                lib/K/interp/<cell>    (b) an off-grid re-simulation: delays, transitions, internal power within tolerance
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
-#                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>, lib/K/damage_equal
-#                                       (d) and the damaged copies that (a)-(c) must reject
+#                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>   (d) the damaged copies that (a), (b) must reject
+#                lib/K/damage_equal     a copy of the committed file with two rows of rebank_plat_1's D->Q cell_rise
+#                                       halved (tests/committed_damage.py): (c) must reject it
 #   yosys_map  flow/yosys_map.py: synthesis never picks a pulse-family cell:
 #                yosys_map/dont_use     every latch/flipflop/pulsegen cell (specs' lib_class) has dont_use in all lib/*.lib
 #                yosys_map/rebank, yosys_map/kit+rebank   Yosys maps tests/cases/yosys_map/flops.v (posedge flops, a
@@ -65,6 +67,10 @@
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut} (a cell with
 #                                       one input, or no inner net: SKIP)
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
+#   reports    make -k reports-check (flow/reports.mk): each committed report R (inv, pulse, char_kit) equals the
+#              one written from this run's results (build/reports/R.md)  reports/R;  fixed damages of a copy of
+#              reports/R.md (tests/committed_damage.py: the smallest pulse margin doubled, a CLK->Q, a delay halved)
+#              must fail that check  reports/R/<damage>;  reports/pulse-sweep.md is not written again (SKIP)
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
 #              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
@@ -304,13 +310,22 @@ stage_end
 
 # ---- characterization and Liberty ----------------------------------------------------------------
 stage_begin liberty
-"${MK[@]}" -k "${J[@]}" LIB_CORNERS="$CORNERS" lib-check >"$T/liberty.log" 2>&1
+"${MK[@]}" -k "${J[@]}" lib-check >"$T/liberty.log" 2>&1
 libname() { case $1 in tt) echo tt_027C_1v80;; ss) echo ss_125C_1v60;; ff) echo ff_n40C_1v95;;
                        ssn40) echo ss_n40C_1v60;; fs) echo fs_027C_1v80;; sf) echo sf_027C_1v80;; esac; }
+LIB_K=$("${MK[@]}" -s -f Makefile -f - print-lib <<<'print-lib: ; @echo $(LIB_CORNERS)' 2>/dev/null)
+# every committed Liberty file is regenerated and held to what the flow writes: its corner must be in the list
+want_k="tt ss ff ssn40 fs sf"
+for f in lib/rebank__*.lib; do
+  [ -e "$f" ] || continue
+  k=$(for x in $want_k; do [ "lib/rebank__$(libname "$x").lib" = "$f" ] && echo "$x"; done)
+  [ -n "$k" ] || emit "FAIL lists/lib_files ($f is no corner the flow characterizes: nothing would regenerate it)"
+done
+need_list lib_corners "$LIB_K" "$want_k"
 lines_of() {                  # lines_of STAMP: the stamp if it is up to date, else this run's log, else nothing
-  if [ -f "$1" ] && uptodate LIB_CORNERS="$CORNERS" "$1"; then cat "$1"; elif fresh "$1.log"; then cat "$1.log"; fi
+  if [ -f "$1" ] && uptodate "$1"; then cat "$1"; elif fresh "$1.log"; then cat "$1.log"; fi
 }
-for k in $CORNERS; do
+for k in $LIB_K; do
   for c in "${CELLS[@]}"; do
     j=build/char/$c/$k.json
     if [ -f "$j" ] && uptodate "$j"; then emit "PASS char/$c/$k ($(grep -o 'decks_run=.*' "$j.log"))"
@@ -318,29 +333,30 @@ for k in $CORNERS; do
     else emit "FAIL char/$c/$k (not run: an input failed, see $T/liberty.log)"; fi
   done
   lib=build/lib/rebank__$(libname "$k").lib
-  if [ -f "$lib" ] && uptodate LIB_CORNERS="$CORNERS" "$lib"; then emit "PASS lib/$k/liberty"
+  if [ -f "$lib" ] && uptodate "$lib"; then emit "PASS lib/$k/liberty"
   else emit "FAIL lib/$k/liberty ($lib not written, see $T/liberty.log)"; fi
   S=build/check/lib_$k
   for chk in sta interp; do
     out=$(lines_of "$S/$chk.ok")
     for c in "${CELLS[@]}"; do
       l=$(grep -m1 "^LIBCHECK $chk $c " <<<"$out")
-      if [ -f "$S/$chk.ok" ] && uptodate LIB_CORNERS="$CORNERS" "$S/$chk.ok" && [[ "$l" == *" PASS "* ]]; then
+      if [ -f "$S/$chk.ok" ] && uptodate "$S/$chk.ok" && [[ "$l" == *" PASS "* ]]; then
         emit "PASS lib/$k/$chk/$c"
       else emit "FAIL lib/$k/$chk/$c (${l:-not run, see $T/liberty.log})"; fi
     done
   done
-  check_stamp "lib/$k/equal" "$S/equal.ok" LIB_CORNERS="$CORNERS"
+  check_stamp "lib/$k/equal" "$S/equal.ok"
   for item in "damage_interp halved_delay interp" "damage_sta no_timing sta"; do
     set -- $item
     out=$(lines_of "$S/$1.ok")
     for c in "${CELLS[@]}"; do
-      if [ -f "$S/$1.ok" ] && uptodate LIB_CORNERS="$CORNERS" "$S/$1.ok" && grep -qx "CAUGHT $c $2 by $3" <<<"$out"; then
+      if [ -f "$S/$1.ok" ] && uptodate "$S/$1.ok" && grep -qx "CAUGHT $c $2 by $3" <<<"$out"; then
         emit "PASS lib/$k/$1/$c"
       else emit "FAIL lib/$k/$1/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
     done
   done
-  check_stamp "lib/$k/damage_equal" "$S/damage_equal.ok" LIB_CORNERS="$CORNERS"
+  # a copy of the committed file with two rows of one delay table halved (the rows no datasheet reads)
+  verdict_item "lib/$k/damage_equal" "$(src_of "$S/damage_equal.ok")" CAUGHT "halved_rows by equal"
 done
 stage_end
 
@@ -438,8 +454,7 @@ stage_begin views
 for c in "${CELLS[@]}"; do check_stamp "datasheet/$c" "build/check/$c/datasheet.ok"; done
 check_stamp datasheet/set build/check/datasheets/set.ok
 items build/check/datasheets/selftest.ok "[^ ]+" datasheet/selftest one_number no_schematic unknown_section \
-  no_kit_peer margin_missing margin_without_key margin_section_shown margin_other_models no_margin_section_without_key \
-  lib_other_models lib_without_cell
+  no_kit_peer margin_missing margin_without_key margin_section_shown margin_other_models no_margin_section_without_key
 check_stamp all_array/drc build/check/all/array_drc.ok
 items build/check/all/array_damage.ok all_array all_array "notaps by magic_drc" "gap by magic_drc" "gap by klayout_drc" \
   "long_row_clean by magic_drc" "endtaps by magic_drc"
@@ -450,6 +465,26 @@ for c in "${CELLS[@]}"; do
   NA_SKIP=1 items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
 done
 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
+stage_end
+
+# ---- the committed reports, written again from this run (flow/reports.mk) ---------------------------
+stage_begin reports
+"${MK[@]}" -k "${J[@]}" reports-check >"$T/reports.log" 2>&1
+REPS=$("${MK[@]}" -s -f Makefile -f - print-reports <<<'print-reports: ; @echo $(REPORTS)' 2>/dev/null)
+# every committed report but the two written by their own rules (unmet.md, layout-digests.txt: stage unmet and build)
+# and pulse-sweep.md (too long to make in CI: a skip, below) is in the list
+want_reps=$(for f in reports/*.md; do r=$(basename "$f" .md); [[ " unmet pulse-sweep " == *" $r "* ]] || echo "$r"; done)
+need_list reports "$REPS" "$want_reps"
+for r in $REPS; do
+  check_stamp "reports/$r" "build/check/reports/$r.ok"
+  dmg=$("${MK[@]}" -s -f Makefile -f - print-dmg <<<"print-dmg: ; @echo \$(REPORT_DAMAGE_$r)" 2>/dev/null)
+  [ -n "$dmg" ] || emit "FAIL reports/$r/damage (no damage listed for it: REPORT_DAMAGE_$r in flow/reports.mk)"
+  src=$(src_of "build/check/reports/${r}_damage.ok")
+  for k in $dmg; do verdict_item "reports/$r/$k" "$src" CAUGHT "$r $k by committed"; done
+done
+skip reports/pulse-sweep reports/not_remade "make pulse-sweep draws, extracts, checks by LVS and runs the full pulse \
+grid on a generator per delay_l point (ten points), which CI's time does not hold: reports/pulse-sweep.md is not written \
+again and its figures are not checked; the page names the commit it was made at"
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------

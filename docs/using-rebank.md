@@ -39,7 +39,8 @@ export ADDITIONAL_GDS  = $(wildcard $(REBANK)/build/gds/rebank_*.gds)
   (`flow/yosys_map.py` tests it).  The pulse cells go into a block only by explicit instantiation.  The inverters
   (`rebank_inv_1/_2`) stay usable; to keep synthesis and the resizer to the kit's cells altogether, add
   `export DONT_USE_CELLS += rebank_inv_1 rebank_inv_2`.
-- **Corners.**  `lib/` holds tt 27 C 1.80 V, ss 125 C 1.60 V, ss -40 C, ff -40 C 1.95 V, fs and sf.  A
+- **Corners.**  `lib/` holds tt 27 C 1.80 V, ss 125 C 1.60 V, ss -40 C 1.60 V, ff -40 C 1.95 V, fs and sf 27 C
+  1.80 V, each characterized again in every CI run and held to the committed file (`make lib`).  A
   two-corner flow takes `SLOW_LIB_FILES`/`FAST_LIB_FILES` with the ss_125C and ff_n40C files beside the kit's.
 
 ## 3. Keep the hand-instantiated cells as they are

@@ -1,10 +1,10 @@
 # Characterization and Liberty (flow/char.mk, char.py, measure.py, ngdeck.py, liberty.py, lib_check.py, yosys_map.py)
 
 ```sh
-make -j$(nproc) lib          # every cell in cells/*/ at tt and ss -> lib/rebank__tt_027C_1v80.lib, lib/rebank__ss_125C_1v60.lib
-make -j$(nproc) corners      # all six: + ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
-make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (default tt ss), stamps in build/check/lib_<corner>/
-make -j$(nproc) char-kit     # kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md
+make -j$(nproc) lib          # every cell in cells/*/ at the six LIB_CORNERS -> lib/rebank__tt_027C_1v80.lib,
+                             #   ss_125C_1v60, ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
+make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (all six), stamps in build/check/lib_<corner>/
+make -j$(nproc) char-kit     # kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md (flow/reports.mk)
 python3 flow/char.py CELL CORNER [--spec S] [--netlist N...] [--out J] [--jobs N]   # one cell, one corner
 ```
 
@@ -12,7 +12,10 @@ Inputs of a cell C: `build/ext/C/C.pex.spice` (Magic extraction with parasitic C
 `make -f flow/checks.mk build/check/C/ext.ok`; port order = the CDL's `.subckt` line), `cells/C/C.spec`,
 `lef/C.lef` (area).  Outputs: `build/char/C/<corner>.json` (all numbers, SI units), `build/lib/*.lib`;
 `make lib` copies changed files to `lib/` (commit them).  Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
-`.param mc_mm_switch=0`; corners as in flow/sim.py (tt 27 C 1.80 V, ss 125 C 1.60 V, ff -40 C 1.95 V,
+`.param mc_mm_switch=0`: each deck holds the section's own lines (its `.param` and `.include` lines, paths made
+absolute; `ngdeck.model_section`) where `.lib FILE SECTION` would stand, because ngspice 45 took 6.2 s to load
+`.lib ... tt` for a one-transistor deck and 0.25 s for the section's lines (the same operating point to the
+last printed digit; all six Liberty files came out byte-identical both ways); corners as in flow/sim.py (tt 27 C 1.80 V, ss 125 C 1.60 V, ff -40 C 1.95 V,
 ssn40 = ss -40 C 1.60 V, fs/sf 27 C 1.80 V).  The model set and corner are named in every Liberty header.
 
 ## The spec keys (no code per cell)
@@ -126,19 +129,20 @@ from make's jobserver (GNU make 4.4 fifo or pipe); alone it uses `--jobs`/`CHAR_
 Constraint rounds are fixed-size decks (results do not depend on -j).  Progress: one stderr line per
 deck (also kept in `build/char/C/K.json.progress.log` under make).
 
-Measured with `make -j8 corners` from an empty cache on this 8-CPU host (2026-12-16, the library's own cells;
-simulation seconds summed over a cell's decks, each deck one single-threaded ngspice):
+Measured with `make -j6 lib` (all six corners) from an empty cache, on 6 of this host's 8 CPUs while a CI run used
+the other 2 (2026-12-17; simulation seconds summed over a cell's decks, each deck one single-threaded ngspice;
+the range over the six corners):
 
-| cell | transistors | tt | ss | decks |
-|---|---|---|---|---|
-| rebank_inv_1 / rebank_inv_2 | 2 / 4 | 14 / 9 s | 23 / 14 s | 3-5 |
-| rebank_dpgen_1 | 14 | 24 s | 25 s | 7 |
-| rebank_plat_1 / rebank_plat_2 | 10 / 12 | 35 / 39 s | 38 / 43 s | 7 |
-| rebank_detff_1 / rebank_detff_2 | 24 / 26 | 105 / 113 s | 108 / 121 s | 7 |
+| cell | transistors | per corner | decks |
+|---|---|---|---|
+| rebank_inv_1 / rebank_inv_2 | 2 / 4 | 1-3 s | 3-4 |
+| rebank_dpgen_1 / rebank_dpgen_2 | 14 / 16 | 12-19 s | 7 |
+| rebank_plat_1 / rebank_plat_2 | 10 / 12 | 23-38 s | 7-8 |
+| rebank_detff_1 / rebank_detff_2 | 24 / 26 | 137-186 s | 7-8 |
 
-Most of a sequential cell's time is the 4 rounds of constraint trials (about 0.15 s per trial).  From the
-cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  The eight cells at tt and ss are about
-1000 CPU s, some 8-9 minutes of CI's liberty stage on 2 cores, plus 5-10 s per cell and corner for check (b).
+The six corners took 2459 simulation seconds in all, 9 min 34 s of wall time.  Most of a sequential cell's time
+is the 4 rounds of constraint trials (about 0.08 s per trial for detff).  From the cache a cell costs 0.2 s;
+`make lib` with nothing changed 0.06 s.
 
 ## Checks (make lib-check, tests/run.sh stage `liberty`)
 
@@ -164,8 +168,10 @@ cache a cell costs 0.2 s; `make lib` with nothing changed 0.06 s.  The eight cel
   `interp --sims`): a flat-table fixture Liberty against simulated values that put the Liberty +10.5 %,
   -10.5 % (must fail), +9.5 %, -9.5 % (must pass) off for a delay, a transition and a power entry, and
   +/-1.05 fJ (fail), +/-0.95 fJ (pass) off a 2 fJ power entry where the floor governs.
-- (c) `lib_check.py equal`: committed lib/ file == regenerated build/lib/ file, unified diff on failure.
-  Damaged copy: one number changed -> must fail.
+- (c) `lib_check.py equal` (`flow/committed.py`): committed lib/ file == regenerated build/lib/ file, unified diff
+  on failure, at every corner.  Damaged copy (tests/committed_damage.py): the committed file with rebank_plat_1's
+  Q-related-to-D cell_rise rows at input slews 0.2823 and 0.6507 ns halved (rows no datasheet reads) -> must fail
+  on exactly those two lines.
 - (d) the (b) arc's cell_rise table halved, per cell -> (b), on the values it simulated, must fail on it
   by 40-60 %.
 

@@ -20,19 +20,14 @@ and copies it over when it changed (as `make lib` does for `lib/`).  Inputs, and
 | `cells/C/C.cdl` | transistor count by device model (`m=` counted) |
 | `lef/C.lef` | width in unithd sites, area |
 | `build/stats/C.txt` | the generator's transistor and site counts, which must agree with the CDL and LEF |
-| `build/char/C/K.json` | pin capacitance, delay, transition, energy, leakage, timing checks at corner K in LIB_CORNERS (tt, ss) |
-| `lib/rebank__K.lib` | the same for the other committed corners K (the cell's group of the committed Liberty) |
+| `build/char/C/K.json` | pin capacitance, delay, transition, energy, leakage, timing checks at corner K in LIB_CORNERS (all six) |
 | `build/char/P/{tt,ss}.json` | the kit peer P (spec `kit_peer`), characterized by the same flow from the kit's GDS |
 | `build/margin/C.json` | the margin section, only when the spec has `margin = pulse` or `margin = keeper` |
 
-- **Corners**: every corner whose Liberty is committed in `lib/` (tt, ss after `make lib`; all six after
-  `make corners`).  The `LIB_CORNERS` (tt, ss) come from the characterization JSONs, which CI regenerates
-  anyway (and whose Liberty it checks for equality with the committed one); the four extra corners
-  (ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80) are read from the committed `lib/*.lib` (`--lib-corners`,
-  the same JSONs through the same writer at `make corners` time, so the same numbers; the header must name the
-  corner and the model set).  So CI never characterizes the extra corners, and the equality check stays exact.
-  After a cell changes: `make corners`, then `make datasheets`, and commit both.  Self-test: a lib file of
-  another model set and one without the cell must be refused (`lib_other_models`, `lib_without_cell`).
+- **Corners**: the `LIB_CORNERS` (all six: tt, ss, ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80), from
+  the characterization JSONs that the Liberty files are written from.  CI characterizes every one of them and
+  holds each committed `lib/` file to the one written in the run (tests/run.sh stage liberty).  After a cell
+  changes: `make lib`, then `make datasheets`, and commit both.
 - **Numbers** pass through `flow/liberty.py`'s writer first (4 significant digits, the worst `when` state per
   arc), so a datasheet shows what the Liberty carries.  Reference point: input slew 53.1 ps (a grid point of the
   kit's axis) at 5 fF and at the output's max load, by bilinear interpolation (`lib_check.bilinear`).

@@ -31,7 +31,7 @@ setup/hold at 0.01 ns data and clock slews; min pulse width at 0.01 ns.  ratio =
 | sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 183.7 | 177.5 | 1.04 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 251.2 | 236.0 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 358.5 | 338.2 | 1.06 |
-| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 36.5 | 36.4 | 1.00 |
+| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 36.4 | 36.4 | 1.00 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational rise_transition | 69.7 | 61.6 | 1.13 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge cell_fall | 297.3 | 278.9 | 1.07 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge cell_rise | 335.0 | 320.9 | 1.04 |
@@ -51,27 +51,27 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 | clock | pattern | period (ns) | cell per clock edge (fJ) | cell per captured bit (fJ) | cell+clock+data per bit (fJ) |
 |---|---|---|---|---|---|
 | x1 | idle (0 of 8 bits change) | 8.8 | 21.01 | 42.02 | 53.07 |
-| x1 | toggle (8 of 8 bits change) | 8.8 | 43.62 | 87.24 | 99.53 |
-| x1 | random (3 of 8 bits change) | 8.8 | 29.75 | 59.49 | 70.77 |
+| x1 | toggle (8 of 8 bits change) | 8.8 | 43.62 | 87.24 | 99.81 |
+| x1 | random (3 of 8 bits change) | 8.8 | 29.74 | 59.49 | 70.77 |
 | x2 | idle (0 of 8 bits change) | 4.4 | 21.01 | 42.02 | 51.05 |
-| x2 | toggle (8 of 8 bits change) | 4.4 | 43.60 | 87.20 | 98.85 |
-| x2 | random (3 of 8 bits change) | 4.4 | 29.73 | 59.47 | 69.75 |
+| x2 | toggle (8 of 8 bits change) | 4.4 | 43.60 | 87.20 | 98.77 |
+| x2 | random (3 of 8 bits change) | 4.4 | 29.73 | 59.47 | 69.95 |
 
 ## ss (ours: ss 125 C 1.60 V; kit: sky130_fd_sc_hd__ss_100C_1v60.lib)
 
 | cell | quantity | ours | kit | ratio |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | CLK cap | 2.01 | 1.66 | 1.21 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 332.1 | 454.3 | 0.73 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 286.9 | 375.2 | 0.76 |
-| sky130_fd_sc_hd__dfxtp_1 | D cap | 1.79 | 1.58 | 1.14 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 332.3 | 454.3 | 0.73 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 286.8 | 375.2 | 0.76 |
+| sky130_fd_sc_hd__dfxtp_1 | D cap | 1.79 | 1.58 | 1.13 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) fall_constraint | -52.9 | -96.9 | 0.55 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) rise_constraint | -66.6 | -67.6 | 0.98 |
 | sky130_fd_sc_hd__dfxtp_1 | D setup_rising (CLK) fall_constraint | 209.9 | 260.2 | 0.81 |
 | sky130_fd_sc_hd__dfxtp_1 | D setup_rising (CLK) rise_constraint | 138.3 | 122.8 | 1.13 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge cell_fall | 531.5 | 583.8 | 0.91 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge cell_rise | 516.5 | 641.0 | 0.81 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge fall_transition | 57.3 | 67.8 | 0.84 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge cell_fall | 531.6 | 583.8 | 0.91 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge cell_rise | 516.4 | 641.0 | 0.81 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge fall_transition | 57.2 | 67.8 | 0.84 |
 | sky130_fd_sc_hd__dfxtp_1 | CLK->Q rising_edge rise_transition | 96.0 | 100.9 | 0.95 |
 | sky130_fd_sc_hd__dfxtp_1 | leakage, mean of states (nW) | 0.1493 | 14.65 | 0.01 |
 | sky130_fd_sc_hd__dlxtp_1 | D cap | 2.02 | 1.66 | 1.22 |
@@ -80,12 +80,12 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) fall_constraint | 89.8 | 80.7 | 1.11 |
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) rise_constraint | 339.0 | 426.8 | 0.79 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE cap | 1.95 | 1.64 | 1.19 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 314.2 | 398.3 | 0.79 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 314.0 | 398.3 | 0.79 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 408.9 | 453.8 | 0.90 |
-| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 556.9 | 682.9 | 0.82 |
+| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 557.0 | 682.9 | 0.82 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 56.6 | 67.1 | 0.84 |
-| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational rise_transition | 95.7 | 101.5 | 0.94 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge cell_fall | 498.2 | 542.0 | 0.92 |
+| sky130_fd_sc_hd__dlxtp_1 | D->Q combinational rise_transition | 95.8 | 101.5 | 0.94 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge cell_fall | 498.1 | 542.0 | 0.92 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge cell_rise | 532.9 | 653.5 | 0.82 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge fall_transition | 56.9 | 67.5 | 0.84 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q rising_edge rise_transition | 95.9 | 101.7 | 0.94 |
@@ -102,12 +102,12 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 
 | clock | pattern | period (ns) | cell per clock edge (fJ) | cell per captured bit (fJ) | cell+clock+data per bit (fJ) |
 |---|---|---|---|---|---|
-| x1 | idle (0 of 8 bits change) | 15.2 | 16.69 | 33.37 | 40.39 |
-| x1 | toggle (8 of 8 bits change) | 15.2 | 34.77 | 69.54 | 79.50 |
-| x1 | random (3 of 8 bits change) | 15.2 | 23.68 | 47.36 | 55.75 |
-| x2 | idle (0 of 8 bits change) | 7.6 | 16.69 | 33.37 | 40.12 |
-| x2 | toggle (8 of 8 bits change) | 7.6 | 34.75 | 69.49 | 78.77 |
-| x2 | random (3 of 8 bits change) | 7.6 | 23.67 | 47.35 | 55.22 |
+| x1 | idle (0 of 8 bits change) | 15.2 | 16.69 | 33.37 | 40.40 |
+| x1 | toggle (8 of 8 bits change) | 15.2 | 34.77 | 69.54 | 79.45 |
+| x1 | random (3 of 8 bits change) | 15.2 | 23.68 | 47.36 | 55.78 |
+| x2 | idle (0 of 8 bits change) | 7.6 | 16.69 | 33.38 | 40.21 |
+| x2 | toggle (8 of 8 bits change) | 7.6 | 34.75 | 69.50 | 78.84 |
+| x2 | random (3 of 8 bits change) | 7.6 | 23.67 | 47.34 | 55.20 |
 
 Notes:
 - ss: ours is ss 125 C with the combined model set against the kit's ss 100 C Liberty; the combined set is

@@ -1,24 +1,23 @@
 # Rebank inverters next to the kit's inv_1 and inv_2
 
-Written by `make reports/inv.md` (`flow/report_inv.py`) from one run: the eight simulations (4 cells x tt and ss) finished within 23 s of each other, 2026-12-17 03:29 UTC; generator and flow at commit `aae46ea`.
+Written by `make reports/inv.md` (`flow/report_inv.py`) from the sign-off simulations of the 4 cells at tt and ss; do not edit.  `make test` writes it again in every run (stage reports) and fails while the committed copy differs.
 
-- Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the **combined** set; here `$PDK_ROOT` = `/opt/pdk`), ngspice, `.spiceinit` from `libs.tech/combined/spinit`.
+- Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the **combined** set), ngspice, `.spiceinit` from `libs.tech/combined/spinit`.
 - Corners: `tt` = section tt, 27 C, 1.8 V; `ss` = section ss, 125 C, 1.6 V.
 - Netlists: Magic extraction with parasitic capacitance (`build/ext/<cell>/<cell>.pex.spice`), ours from our GDS, the kit's from the kit GDS in `$PDK_ROOT`, by the same script (`flow/magic_ext.tcl`).
 - Bench: `tests/cases/<cell>.sp`, the same for all four cells: A driven 0->1->0 with 50 ps (20-80 %) slew, 2 ns steps, 5 fF on Y, VNB = VGND, VPB = VPWR (`flow/sim.py`). Delays at 50 %, slews 20-80 %, Cin = |charge from the A source| / vdd averaged over both edges (includes the Miller charge).
 - Ratios are ours / kit: below 1.00 means smaller or faster than the kit.
-- **The machine is shared with other jobs**: the solver times below are wall times under whatever load there was, so read them as an order of magnitude. The simulated figures do not depend on load; compare cells through the ratios, which come from one model set and one bench.
 
 ## Layout
 
-| cell | sites | width (um) | area (um2) | transistors | solver time (s) | area ratio |
-|---|---|---|---|---|---|---|
-| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 1.12 | 1.00 |
-| sky130_fd_sc_hd__inv_1 | 3 | 1.380 | 3.7536 | 2 | - (kit) |  |
-| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 4.55 | 1.33 |
-| sky130_fd_sc_hd__inv_2 | 3 | 1.380 | 3.7536 | 4 | - (kit) |  |
+| cell | sites | width (um) | area (um2) | transistors | area ratio |
+|---|---|---|---|---|---|
+| rebank_inv_1 | 3 | 1.380 | 3.7536 | 2 | 1.00 |
+| sky130_fd_sc_hd__inv_1 | 3 | 1.380 | 3.7536 | 2 |  |
+| rebank_inv_2 | 4 | 1.840 | 5.0048 | 4 | 1.33 |
+| sky130_fd_sc_hd__inv_2 | 3 | 1.380 | 3.7536 | 4 |  |
 
-Width, area, transistors and solver time of our cells come from `build/stats/<cell>.txt` (written by `rebank build`); the kit's size is its LEF `SIZE`, its transistor count the devices Magic extracted.
+Width, area and transistors of our cells come from `build/stats/<cell>.txt` (written by `rebank build`); the kit's size is its LEF `SIZE`, its transistor count the devices Magic extracted.
 
 ## tt: 27 C, 1.8 V
 
