@@ -8,7 +8,7 @@
 
 Model set: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (named in every result).
 Each corner runs `ngspice -b` in OUT/<corner>/ with the .spiceinit of flow/ngdeck.py (the kit's combined spinit, one thread).
-The deck is: .lib <corner>, .temp, supplies VPWR=vdd / VGND=0 (param vdd), .include NETLIST, the bench,
+The deck is: the model section of the corner (its own .param/.include lines, ngdeck.model_section), .temp, supplies VPWR=vdd / VGND=0 (param vdd), .include NETLIST, the bench,
 generated stimuli and .meas lines, .tran, .end.
 
 Bench convention (tests/cases/CELL.sp): a SPICE fragment that instantiates the cell (positional ports,

@@ -198,7 +198,9 @@ CL Y 0 5f
 - Corners use the **combined** model set (`libs.tech/combined/sky130.lib.spice`):
   - `tt` 27 °C 1.80 V; `ss` 125 °C 1.60 V; `ff` −40 °C 1.95 V; `ssn40` (ss) −40 °C 1.60 V; `fs`/`sf` 27 °C 1.80 V.
   - `.spiceinit` is copied from `libs.tech/combined/spinit`.
-  - The model file already sets MC_MM_SWITCH=0.
+  - The model file's section already sets MC_MM_SWITCH=0.
+  - Each deck holds the corner's section as its own `.param`/`.include` lines (`ngdeck.model_section`), not a
+    `.lib` line: the same models, loaded in 0.25 s instead of 6.2 s (flow/README-char.md).
 
 All four inverter benches are identical except for the cell name: A driven 0→1→0, 50 ps slew, 2 ns steps, 5 fF on Y, VNB=VGND, VPB=VPWR.
 Kit comparison, extracted from the kit GDS with our script (pex netlist, combined models):
