@@ -483,8 +483,8 @@ for r in $REPS; do
   for k in $dmg; do verdict_item "reports/$r/$k" "$src" CAUGHT "$r $k by committed"; done
 done
 skip reports/pulse-sweep reports/not_remade "make pulse-sweep draws, extracts, checks by LVS and runs the full pulse \
-grid on a generator per delay_l point (ten points), which CI's time does not hold: reports/pulse-sweep.md is not written \
-again and its figures are not checked; the page names the commit it was made at"
+grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not \
+hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at"
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------
