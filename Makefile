@@ -6,7 +6,7 @@
 #   make lib              Liberty for every cell at all six corners (lib/rebank__*.lib)
 #   make datasheets       docs/datasheets/C.md (commit them) and build/png/C.png (flow/views.mk)
 #   make margin-check     pulse margins of the generator+latch pairs on the extracted netlists (flow/margin.mk)
-#   make reports          reports/inv.md, pulse.md, char_kit.md (make reports/R.md: one); CI writes them again
+#   make reports          reports/inv.md, pulse.md, char_kit.md (flow/reports.mk); CI writes them again
 #   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long, not in CI)
 #   make unmet            reports/unmet.md, what is not met yet, from the last make test's results
 #   make layout-digests   reports/layout-digests.txt, the GDS and .mag digests the last make test built

@@ -4,7 +4,7 @@
 #                             sf), write build/lib/rebank__<corner>.lib and copy them to lib/ (commit them)
 #   make lib-check            (a)-(d) and the damaged copies for LIB_CORNERS: build/check/lib_<corner>/*.ok
 #                             (tests/run.sh stage liberty: every corner, so every committed lib/ file is held)
-#   make char-kit             kit dlxtp_1/dfxtp_1 (and inv_1) characterized the same way, tt and ss,
+#   make reports              also the kit dlxtp_1/dfxtp_1 (and inv_1) characterized the same way, tt and ss,
 #                             and reports/char_kit.md (side by side with the kit's Liberty; flow/reports.mk)
 #   make build/char/C/K.json  one cell at one corner
 #

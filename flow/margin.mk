@@ -14,7 +14,7 @@
 #                                          a `clkq_limit` spec key (rebank_detff_*), once it is in cells/
 #   make pulse-sweep       reports/pulse-sweep.md: delay_l of each generator swept on generated + extracted
 #                          layouts (PULSE_SWEEP_L), full grid each; long, not part of `make test`
-#   make reports/pulse.md  the pulse family against the kit's dfxtp_1 / dlxtp_1 (flow/reports.mk)
+#   make reports           reports/pulse.md, the pulse family against the kit's dfxtp_1 / dlxtp_1 (flow/reports.mk)
 #
 # Pairs come from the specs: a generator lists the latches it is proved with (`margin_latches = ...`); a pair
 # exists when both cells are in cells/.  No code per cell.

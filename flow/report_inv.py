@@ -6,7 +6,7 @@
 
 The page is a function of its inputs alone (no date, commit, machine path or wall time), so that CI can hold the
 committed reports/inv.md to what this script writes in the same run (`make test`, stage reports).
-Reads (`make reports/inv.md` makes them first):
+Reads (`make reports` makes them first):
   build/stats/<ours>.txt                 sites, width_um, area_um2, transistors (rebank)
   build/sim/<cell>/<corner>/result.txt   flow/sim.py results (extracted netlist with parasitic C)
   $PDK_ROOT/.../lef/sky130_fd_sc_hd.lef  the kit cell's SIZE (read at run time, never copied)
@@ -35,7 +35,7 @@ def die(msg):
 
 def read_kv(path):
     if not os.path.isfile(path):
-        die("missing %s (run `make reports/inv.md`)" % path)
+        die("missing %s (run `make reports`)" % path)
     kv = {}
     for line in open(path):
         if "=" in line:
@@ -101,7 +101,7 @@ def main():
     L = []
     L.append("# Rebank inverters next to the kit's inv_1 and inv_2")
     L.append("")
-    L.append("Written by `make reports/inv.md` (`flow/report_inv.py`) from the sign-off simulations of the %d cells "
+    L.append("Written by `make reports` (`flow/report_inv.py`) from the sign-off simulations of the %d cells "
              "at %s; do not edit.  `make test` writes it again in every run (stage reports) and fails while the "
              "committed copy differs." % (2 * len(pairs), " and ".join(a.corners)))
     L.append("")
@@ -152,7 +152,7 @@ def main():
             L.append(row)
     L.append("")
     L.append("Source: `build/sim/<cell>/<corner>/result.txt` (worst case over the edges of each arc), "
-             "from `make reports/inv.md`.")
+             "from `make reports`.")
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     tmp = a.out + ".tmp"
     with open(tmp, "w") as f:

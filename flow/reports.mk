@@ -2,7 +2,8 @@
 # flow/margin.mk; uses checks.mk's `run`, char.mk's kit characterization and margin.mk's pulse pairs).
 #
 #   make reports              build/reports/R.md for every R in REPORTS, each copied to reports/R.md when it differs
-#                             (commit them); make reports/R.md: one of them
+#                             (commit them).  No rule makes reports/R.md itself: a check that reads it could
+#                             otherwise have make copy the run's page over it first and compare it with itself.
 #   make reports-check        every check below (tests/run.sh stage reports)
 #     build/check/reports/R.ok          the committed reports/R.md equals build/reports/R.md of this run
 #                                       (flow/committed.py)
@@ -27,13 +28,10 @@ REPORT_DAMAGE_inv      := inv_fall_halved
 REPORT_DAMAGE_pulse    := pulse_margin_doubled pulse_clkq_halved
 REPORT_DAMAGE_char_kit := char_kit_ours_halved
 
-.PHONY: reports reports-check char-kit
+.PHONY: reports reports-check
 reports: $(foreach r,$(REPORTS),build/reports/$(r).md)
 	@for r in $(REPORTS); do cmp -s build/reports/$$r.md reports/$$r.md || \
 	  { cp build/reports/$$r.md reports/$$r.md.tmp && mv reports/$$r.md.tmp reports/$$r.md && echo "updated reports/$$r.md"; }; done
-$(foreach r,$(REPORTS),reports/$(r).md): reports/%.md: build/reports/%.md
-	@cmp -s $< $@ || { cp $< $@.tmp && mv $@.tmp $@ && echo "updated $@"; }
-char-kit: reports/char_kit.md
 
 reports-check: $(foreach r,$(REPORTS),$(CHK)/reports/$(r).ok $(CHK)/reports/$(r)_damage.ok)
 .PRECIOUS: build/reports/%.md $(CHK)/reports/%.ok
@@ -57,7 +55,7 @@ build/reports/char_kit.md: $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/
 
 # ---- the checks ----------------------------------------------------------------------------------------
 $(CHK)/reports/%.ok: build/reports/%.md $$(wildcard reports/$$*.md) flow/committed.py
-	$(call run,python3 flow/committed.py REPORT reports/$*.md $< "make reports/$*.md")
+	$(call run,python3 flow/committed.py REPORT reports/$*.md $< "make reports")
 
 # Each damaged copy differs from the committed file in N lines (the maker says N); the check, which passed on the
 # committed file, must fail it with exactly those lines changed (2N diff lines).
@@ -66,7 +64,7 @@ $(CHK)/reports/%_damage.ok: $(CHK)/reports/%.ok build/reports/%.md tests/committ
 	  for k in $(REPORT_DAMAGE_$*); do \
 	    n=$$(python3 tests/committed_damage.py report $$k reports/$*.md $$D/$*.$$k.md | sed -n 's/^DAMAGED .* lines=\([0-9]*\)$$/\1/p'); \
 	    [ -n "$$n" ] || { echo "MISSED $* $$k by committed (no damaged copy)"; exit 1; }; \
-	    r=0; python3 flow/committed.py REPORT $$D/$*.$$k.md build/reports/$*.md "make reports/$*.md" > $$D/$*.$$k.txt || r=$$?; \
+	    r=0; python3 flow/committed.py REPORT $$D/$*.$$k.md build/reports/$*.md "make reports" > $$D/$*.$$k.txt || r=$$?; \
 	    head -1 $$D/$*.$$k.txt; \
 	    if [ $$r -eq 1 ] && grep -q "^REPORT equal .* FAIL $$((2 * n)) changed lines" $$D/$*.$$k.txt; \
 	    then echo "CAUGHT $* $$k by committed"; else echo "MISSED $* $$k by committed"; false; fi; done)

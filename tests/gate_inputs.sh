@@ -366,21 +366,21 @@ j_committed() {
     local r=committed/real n d c src=reports/inv.md
     prepare $r "missing_committed missing_generated truncated" flow/committed.py $src || return
     cp $src "$GI_OUT/$r/generated.md"
-    run $r python3 flow/committed.py REPORT $src "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    run $r python3 flow/committed.py REPORT $src "$GI_OUT/$r/generated.md" "make reports"
     if [ "$(cat "$GI_OUT/$r/rc")" != 0 ]; then
         for c in missing_committed missing_generated truncated; do
             say committed/$c "control: $src against its own copy was not equal (exit $(cat "$GI_OUT/$r/rc")): $(head -c 200 "$GI_OUT/$r/out")"
         done; return
     fi
     n=committed/missing_committed d=$GI_OUT/$n                                   # no committed copy
-    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports"
     judge $n 1 "^REPORT equal $d/inv\.md FAIL missing"
     n=committed/missing_generated d=$GI_OUT/$n                                   # the run wrote none
-    run $n python3 flow/committed.py REPORT $src "$d/inv.md" "make reports/inv.md"
+    run $n python3 flow/committed.py REPORT $src "$d/inv.md" "make reports"
     judge $n 1 "^REPORT equal $src FAIL $d/inv\.md missing"
     n=committed/truncated d=$GI_OUT/$n                                           # the committed copy cut in half
     head -c $(( $(stat -c %s $src) / 2 )) $src >"$d/inv.md"
-    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports/inv.md"
+    run $n python3 flow/committed.py REPORT "$d/inv.md" "$GI_OUT/$r/generated.md" "make reports"
     judge $n 1 "^REPORT equal $d/inv\.md FAIL [0-9]+ changed lines against $GI_OUT/$r/generated\.md"
 }
 

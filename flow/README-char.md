@@ -4,7 +4,7 @@
 make -j$(nproc) lib          # every cell in cells/*/ at the six LIB_CORNERS -> lib/rebank__tt_027C_1v80.lib,
                              #   ss_125C_1v60, ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
 make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (all six), stamps in build/check/lib_<corner>/
-make -j$(nproc) char-kit     # kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md (flow/reports.mk)
+make -j$(nproc) reports      # also kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md (flow/reports.mk)
 python3 flow/char.py CELL CORNER [--spec S] [--netlist N...] [--out J] [--jobs N]   # one cell, one corner
 ```
 

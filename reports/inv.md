@@ -1,6 +1,6 @@
 # Rebank inverters next to the kit's inv_1 and inv_2
 
-Written by `make reports/inv.md` (`flow/report_inv.py`) from the sign-off simulations of the 4 cells at tt and ss; do not edit.  `make test` writes it again in every run (stage reports) and fails while the committed copy differs.
+Written by `make reports` (`flow/report_inv.py`) from the sign-off simulations of the 4 cells at tt and ss; do not edit.  `make test` writes it again in every run (stage reports) and fails while the committed copy differs.
 
 - Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the **combined** set), ngspice, `.spiceinit` from `libs.tech/combined/spinit`.
 - Corners: `tt` = section tt, 27 C, 1.8 V; `ss` = section ss, 125 C, 1.6 V.
@@ -39,4 +39,4 @@ Width, area and transistors of our cells come from `build/stats/<cell>.txt` (wri
 | output slew 20-80 %, rising (ps) | 89.1 | 90.3 | 0.99 | 49.1 | 49.5 | 0.99 |
 | input capacitance A (fF) | 2.38 | 2.40 | 0.99 | 5.09 | 4.64 | 1.10 |
 
-Source: `build/sim/<cell>/<corner>/result.txt` (worst case over the edges of each arc), from `make reports/inv.md`.
+Source: `build/sim/<cell>/<corner>/result.txt` (worst case over the edges of each arc), from `make reports`.
