@@ -489,15 +489,15 @@ done
 # otherwise copy the run's file over it while making the check's prerequisites, and the check would compare the run's
 # copy with itself (the first reports.mk did so).  `make -n -B FILE` must have nothing to do; the planted case is that
 # rule, added from stdin, which the same test must see.
-norule() { "${MK[@]}" -n -B "$@" 2>&1 | grep -vE "^make: Nothing to be done for '[^']*'\.$"; }
+norule() { "${MK[@]}" -n -B "$@" 2>&1 | grep -vE "^make(\[[0-9]+\])?: Nothing to be done for '[^']*'\.$"; }
 for f in lib/rebank__*.lib docs/datasheets/*.md $(for r in $REPS; do echo "reports/$r.md"; done) reports/unmet.md; do
   if [ ! -f "$f" ]; then emit "FAIL committed_no_rule/$f (no such file)"
   elif w=$(norule "$f"); then emit "FAIL committed_no_rule/$f (a make rule writes it: $(head -1 <<<"$w" | cut -c1-160))"
   else emit "PASS committed_no_rule/$f"; fi
 done
 if w=$(norule -f Makefile -f - reports/inv.md <<<'reports/inv.md: build/reports/inv.md ; cp $< $@') && [[ "$w" == *"cp build/reports/inv.md reports/inv.md"* ]]
-then emit "PASS damage/committed_no_rule/copy_rule (seen: $w)"
-else emit "FAIL damage/committed_no_rule/copy_rule (a rule copying build/reports/inv.md over reports/inv.md went unseen: ${w:0:160})"; fi
+then emit "PASS damage/committed_no_rule/copy_rule"
+else emit "FAIL damage/committed_no_rule/copy_rule (a rule copying build/reports/inv.md over reports/inv.md went unseen: $(tail -1 <<<"$w" | cut -c1-160))"; fi
 skip reports/pulse-sweep reports/not_remade "make pulse-sweep draws, extracts, checks by LVS and runs the full pulse \
 grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not \
 hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at"
