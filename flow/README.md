@@ -3,6 +3,11 @@
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) and the synthesis check (`yosys_map.py`: no plain flop or latch maps onto a pulse-family cell) are described in `flow/README-char.md`.
 Datasheets, the all-cell abutment array, model/Liberty arcs, models without X and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `model_x.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
+The reports CI writes again in every run (`reports/inv.md`, `pulse.md`, `char_kit.md`: `reports.mk`, `report_inv.py`,
+`report_pulse.py`, `report_char.py`; `make reports` copies them to `reports/`) and every other committed output that a
+check compares with the run's copy (the Liberty files, the datasheets) are held by one equality, `committed.py`; no
+make rule writes such a committed file, so that a check cannot compare the run's copy with itself.
+
 `orfs/rebank_pulse_place.tcl` is not a check: it is the placement hook a block flow uses (docs/using-rebank.md
 section 5), stacking each pulse generator with its latches.
 
