@@ -79,15 +79,10 @@ $(LIBCHK)_$(1)/damage_sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_che
 	    then echo "CAUGHT $$$$c no_timing by sta"; else echo "MISSED $$$$c no_timing by sta"; false; fi; done)
 # (c) must fail a copy of the committed file with rows of one delay table halved (rebank_plat_1, Q related to D,
 # cell_rise at the input slews 0.2823 and 0.6507 ns: rows no datasheet reads), on exactly the lines it changed
-$(LIBCHK)_$(1)/damage_equal.ok: $(LIBCHK)_$(1)/equal.ok build/lib/rebank__$(libname_$(1)).lib tests/committed_damage.py flow/lib_check.py flow/committed.py
-	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
-	  n=$$$$(python3 tests/committed_damage.py liberty lib/rebank__$(libname_$(1)).lib $$$$D/committed.lib --cell rebank_plat_1 \
-	    --pin Q --related D --table cell_rise --rows 5 6 | sed -n 's/^DAMAGED .* lines=\([0-9]*\)$$$$/\1/p'); \
-	  [ -n "$$$$n" ] || { echo "MISSED halved_rows by equal (no damaged copy)"; exit 1; }; \
-	  r=0; python3 flow/lib_check.py equal $$$$D/committed.lib build/lib/rebank__$(libname_$(1)).lib > $$$$D/equal.txt || r=$$$$?; \
-	  head -1 $$$$D/equal.txt; \
-	  if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK equal .* FAIL $$$$((2 * n)) changed lines" $$$$D/equal.txt; \
-	  then echo "CAUGHT halved_rows by equal"; else echo "MISSED halved_rows by equal"; false; fi)
+$(LIBCHK)_$(1)/damage_equal.ok: $(LIBCHK)_$(1)/equal.ok build/lib/rebank__$(libname_$(1)).lib tests/committed_damage.py flow/committed.py
+	$$(call run,python3 tests/committed_damage.py liberty lib/rebank__$(libname_$(1)).lib build/libcheck/$(1)/damage/committed.lib \
+	  --cell rebank_plat_1 --pin Q --related D --table cell_rise --rows 5 6 \
+	  --check LIBCHECK build/lib/rebank__$(libname_$(1)).lib "make lib" "halved_rows by equal")
 endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call libcheck_rule,$(k))))
 .PRECIOUS: $(foreach k,$(ALL_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))

@@ -33,23 +33,23 @@ _SECTIONS = {}
 
 def model_section(section):
     """the lines of section SECTION of the kit's model set (models()), to write into a deck where `.lib FILE SECTION`
-    stood: the section's own .param lines and its .include lines with each path made absolute (ngspice resolves them
-    against the model file's folder, as here; a file they include resolves its own includes against its folder, as
-    before).  The models are the same; the load is not: ngspice 45 took 6.2 s to read `.lib ... tt` for a deck of one
+    stood: a comment naming the file and section, the section's own .param lines and its .include lines with each
+    path made absolute (ngspice resolves them against the model file's folder, as here; a file they include resolves
+    its own includes against its folder, as before).  The models are the same; the load is not: ngspice 45 took 6.2 s to read `.lib ... tt` for a deck of one
     nfet_01v8 and 0.25 s for the section's lines, with the same operating point to the last printed digit.
     A section that is missing, or holds any other statement (a nested .lib), stops the deck: DeckError naming the file
     and line."""
     if section not in _SECTIONS:
         path = models()
-        lines, inside = None, False
+        lines = None                                    # None until the section's `.lib` line
         for n, raw in enumerate(open(path), 1):
             line = raw.strip()
             words = line.split()
-            if not inside:
-                if words[:2] == [".lib", section] and len(words) == 2:
-                    inside, lines = True, []
+            if lines is None:
+                if words == [".lib", section]:
+                    lines = ["* models: section %s of %s (flow/ngdeck.py model_section)" % (section, path)]
                 continue
-            if words[:2] == [".endl", section] and len(words) == 2:
+            if words == [".endl", section]:
                 break
             if not line or line.startswith("*"):
                 continue
@@ -158,9 +158,8 @@ class Deck:
     def text(self):
         lib, temp, vdd, _ = CORNERS[self.corner]
         m = models()
-        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, m),
-             "* models: section %s of %s (model_section)" % (lib, m)] + model_section(lib) + [
-             ".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
+        L = ["* %s (flow/ngdeck.py): corner %s = %s %d C %.2f V; models %s" % (self.title, self.corner, lib, temp, vdd, m)]
+        L += model_section(lib) + [".param mc_mm_switch=0", ".temp %d" % temp, ".param vdd=%g" % vdd]
         L += [".include %s" % f for f in self.includes]
         L.append(".options %s" % (self.options if self.options is not None else TIMING_OPTIONS))
         L += self.lines + self.meas

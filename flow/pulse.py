@@ -249,8 +249,7 @@ def g(x):
 
 
 def deck_head(corner, title, dn, pn):
-    L = [title, "* models: section %s of %s (ngdeck.model_section)" % (corner, ngdeck.models())] + ngdeck.model_section(corner) + [
-         ".param mc_mm_switch=0", ".include %s" % dn]
+    L = [title] + ngdeck.model_section(corner) + [".param mc_mm_switch=0", ".include %s" % dn]
     if pn != dn:
         L.append(".include %s" % pn)
     return L + ["Vpwr VPWR 0 1.8", "Vgnd VGND 0 0", open(os.path.join(TPL, "common.sp")).read()]

@@ -57,14 +57,9 @@ build/reports/char_kit.md: $(foreach c,$(KIT_CHAR),$(foreach k,tt ss,build/char/
 $(CHK)/reports/%.ok: build/reports/%.md $$(wildcard reports/$$*.md) flow/committed.py
 	$(call run,python3 flow/committed.py REPORT reports/$*.md $< "make reports")
 
-# Each damaged copy differs from the committed file in N lines (the maker says N); the check, which passed on the
-# committed file, must fail it with exactly those lines changed (2N diff lines).
+# Each damaged copy must fail the check that passed on the committed file, on exactly the lines it changed
+# (tests/committed_damage.py --check).
 $(CHK)/reports/%_damage.ok: $(CHK)/reports/%.ok build/reports/%.md tests/committed_damage.py flow/committed.py
-	$(call run,D=build/damage/reports; mkdir -p $$D; set -e; \
-	  for k in $(REPORT_DAMAGE_$*); do \
-	    n=$$(python3 tests/committed_damage.py report $$k reports/$*.md $$D/$*.$$k.md | sed -n 's/^DAMAGED .* lines=\([0-9]*\)$$/\1/p'); \
-	    [ -n "$$n" ] || { echo "MISSED $* $$k by committed (no damaged copy)"; exit 1; }; \
-	    r=0; python3 flow/committed.py REPORT $$D/$*.$$k.md build/reports/$*.md "make reports" > $$D/$*.$$k.txt || r=$$?; \
-	    head -1 $$D/$*.$$k.txt; \
-	    if [ $$r -eq 1 ] && grep -q "^REPORT equal .* FAIL $$((2 * n)) changed lines" $$D/$*.$$k.txt; \
-	    then echo "CAUGHT $* $$k by committed"; else echo "MISSED $* $$k by committed"; false; fi; done)
+	$(call run,set -e; for k in $(REPORT_DAMAGE_$*); do \
+	  python3 tests/committed_damage.py report $$k reports/$*.md build/damage/reports/$*.$$k.md \
+	    --check REPORT build/reports/$*.md "make reports" "$* $$k by committed"; done)

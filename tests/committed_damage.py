@@ -8,6 +8,9 @@ flow/reports.mk); each changes figures that no datasheet row reads, as a stale o
       the rows (1-based, the index_1 positions) of table T in the timing group of pin P related to R, cell C: every
       value halved
   python3 tests/committed_damage.py report KIND IN OUT
+  ... --check TAG GENERATED REMAKE ITEM
+      then judge the copy as CI judges the committed file (flow/committed.py TAG OUT GENERATED REMAKE): it must fail
+      on exactly the lines changed (2N diff lines); prints `CAUGHT ITEM` or `MISSED ITEM (why)` (exit 1)
       pulse_margin_doubled   reports/pulse.md: the smallest pulse margin doubled where it stands (the pair's
                              min_margin= and margin= in its VERDICT and WORST lines, and "Smallest pulse margin")
       pulse_clkq_halved      reports/pulse.md: the first rebank_detff row of the first corner's table, CLK rise->Q
@@ -17,14 +20,20 @@ flow/reports.mk); each changes figures that no datasheet row reads, as a stale o
       char_kit_ours_halved   reports/char_kit.md: the first row's own figure ("ours") and its ratio halved
 
 Prints `DAMAGED OUT lines=N` (N lines differ from IN) and exits 0; what it must damage is not there: one line,
-exit 2, nothing written.  Standard library only.
+exit 2 (with --check: `MISSED ITEM (no damaged copy: why)`, exit 1), nothing written.  Standard library only.
 """
-import argparse, os, re, sys
+import argparse, contextlib, io, os, re, sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+import committed
+
+
+class NoDamage(Exception):
+    pass
 
 
 def stop(msg):
-    print("committed_damage.py: %s" % msg, file=sys.stderr)
-    sys.exit(2)
+    raise NoDamage(msg)
 
 
 def halve(num):
@@ -130,17 +139,38 @@ def main():
     s.add_argument("--table", required=True); s.add_argument("--rows", type=int, nargs="+", required=True)
     s = sub.add_parser("report")
     s.add_argument("kind"); s.add_argument("inp"); s.add_argument("out")
+    for s in sub.choices.values():
+        s.add_argument("--check", nargs=4, metavar=("TAG", "GENERATED", "REMAKE", "ITEM"))
     a = ap.parse_args()
-    if not os.path.isfile(a.inp):
-        stop("no file %s" % a.inp)
-    lines, changed = (damage_liberty if a.cmd == "liberty" else damage_report)(a)
-    if not changed:
-        stop("%s: nothing changed" % a.inp)
+    try:
+        if not os.path.isfile(a.inp):
+            stop("no file %s" % a.inp)
+        lines, changed = (damage_liberty if a.cmd == "liberty" else damage_report)(a)
+        if not changed:
+            stop("%s: nothing changed" % a.inp)
+    except NoDamage as e:
+        if a.check:
+            print("MISSED %s (no damaged copy: %s)" % (a.check[3], e))
+            return 1
+        print("committed_damage.py: %s" % e, file=sys.stderr)
+        return 2
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     open(a.out + ".tmp", "w").write("\n".join(lines))
     os.replace(a.out + ".tmp", a.out)
     print("DAMAGED %s lines=%d" % (a.out, len(changed)))
-    return 0
+    if not a.check:
+        return 0
+    tag, generated, remake, item = a.check
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        same = committed.equal(tag, a.out, generated, remake)
+    verdict = buf.getvalue().split("\n")[0]
+    print(verdict)
+    if not same and re.match(r"%s equal \S+ FAIL %d changed lines " % (re.escape(tag), 2 * len(changed)), verdict):
+        print("CAUGHT %s" % item)
+        return 0
+    print("MISSED %s (the check must fail on exactly the %d changed lines)" % (item, len(changed)))
+    return 1
 
 
 if __name__ == "__main__":
