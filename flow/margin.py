@@ -59,6 +59,11 @@ def key(r):
     return (m if m == m else -1e99, r["corner"], r["temp"], r["vdd"], r["cond"], r["edge"])
 
 
+def span(values):
+    """the range of the sweep page's pulse widths: `smallest..largest` (ps)"""
+    return "%.0f..%.0f" % (min(values), max(values))
+
+
 def composite_parts(cell):
     """The part cells of a composite cell (its spec's compose key), or []."""
     spec = measure.read_spec(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", cell, cell + ".spec"))
@@ -258,7 +263,7 @@ def cmd_sweep_report(out, items):
                     cells = []
                     for x in labs:
                         pw = [r["pw_ps"] for r in tables[x] if r["corner"] == p and r["temp"] == temp]
-                        cells.append("%.0f..%.0f" % (min(pw), max(pw)) if pw else "-")
+                        cells.append(span(pw) if pw else "-")
                     L.append("| %s | %g | %s |" % (p, temp, " | ".join(cells)))
             L.append("")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

@@ -81,6 +81,13 @@
 #              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside;
 #              tests/gate_inputs.sh: each gate on its input removed or garbled (must fail); tests/port_order_test.sh:
 #              every view's port order, and copies of each view with two ports exchanged (must fail)
+#   extremes   tests/extremes/run.py: each place in flow/ that picks a worst, least or greatest value a gate judges,
+#              a page reports or the Liberty holds (the datasheet's smallest margin per corner, the Liberty's worst
+#              `when` state and clock edge, the bench's worst edge, the largest input capacitance, the slower CLK->Q
+#              ...), run on unequal inputs with a known answer in both orders  extreme/<site>;  every min/max call in
+#              flow/*.py belongs to a site or is listed as picking no reported value  extreme/lint;  each line of
+#              tests/extremes/damage.txt, a deliberate min/max swap (one per site, and the case c-margin-minmax from
+#              tests/fixtures/) applied to a copy of flow/, must fail its site  damage/extreme/<patch>
 #   tools      the Makefile's tool check with magic removed from PATH, with PDK=nokit; Python imports only
 #              the standard library (tests/hygiene.py); every script that reads the kit, without PDK_ROOT, stops
 #              with one line (tests/no_pdk_root.sh)
@@ -515,6 +522,11 @@ helper gates 0 tests/gates.sh
 # each gate on its input removed or garbled (tests/gate_inputs.sh), each view's port order (tests/port_order_test.sh)
 helper gate_inputs 0 tests/gate_inputs.sh
 helper port_order 0 tests/port_order_test.sh
+stage_end
+
+# ---- every worst, least or greatest value the flow picks, on unequal inputs in both orders ------------
+stage_begin extremes
+helper extremes 0 python3 tests/extremes/run.py all
 stage_end
 
 # ---- tool and kit checks, what the scripts import --------------------------------------------------

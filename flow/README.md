@@ -13,7 +13,12 @@ section 5), stacking each pulse generator with its latches.
 
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
-run through the gate's own code by `tests/gates.sh`.  What is not met yet is one list, `reports/unmet.md`, written by
+run through the gate's own code by `tests/gates.sh`.  Every worst, least or greatest value a script picks for a gate, a
+page or the Liberty (a datasheet's smallest margin per process corner, the Liberty's worst `when` state and clock edge
+per arc, a bench's worst edge, the largest input capacitance, the slower CLK->Q direction, ...) is tested in
+`tests/extremes/` on unequal inputs with a known answer, in both orders, through the script's own code; a lint holds
+every `min(`/`max(` call here to such a test or to a list of calls that pick no reported value, and a fixed list of
+planted min/max swaps (patches applied to a copy of `flow/`) must each fail its test.  What is not met yet is one list, `reports/unmet.md`, written by
 `unmet.py` from `docs/product.txt`, the goal keys of the specs (`area_goal_um2`, `clkq_limit`) and a test run's
 results.  `deps.sh` installs the Debian packages the flow calls.  Every ngspice run starts in a folder whose
 `.spiceinit` (`ngdeck.write_spiceinit`) sets `num_threads=1`: runs go in parallel, one per CPU, never threads inside one.
