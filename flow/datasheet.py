@@ -231,9 +231,12 @@ def summary(cg):
         p = power_of(pin, t.attrs.get("related_pin", "").strip('"'))
         if p:                                    # one output cycle: rise + fall (fall alone goes negative)
             en.append(sum(at(one(p, k)) for k in ("rise_power", "fall_power") if one(p, k)))
-    caps = [float(p.attrs["capacitance"]) for p in cg.find("pin") if "capacitance" in p.attrs]
-    return {"delay": max(d) if d else None, "tran": max(tr) if tr else None,
-            "energy": sum(en) / len(en) if en else None, "cap": max(caps) if caps else None,
+    caps = [float(p.attrs["capacitance"]) for p in cg.find("pin")
+            if p.attrs.get("direction", "").strip('"') == "input" and "capacitance" in p.attrs]
+    return {"delay": max(d) if d else None,
+            "tran": max(tr) if tr else None,
+            "energy": sum(en) / len(en) if en else None,
+            "cap": max(caps) if caps else None,
             "leak": float(cg.attrs["cell_leakage_power"])}
 
 

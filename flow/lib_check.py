@@ -203,15 +203,22 @@ def simulate_entries(cellg, spec_path, netlists, corner, workdir):
     slew, load = interp_point(tg)
     cell = measure.Cell(cellg.args[0], spec_path, netlists)
     arcs = measure.arc_point(cell, corner, rel, pin.args[0], slew, load, workdir=workdir)
+    pulse_high = cell.cls == "pulsegen" and pin.args[0] == cell.pulse
+    return {"cell": cellg.args[0], "corner": corner, "related_pin": rel, "pin": pin.args[0], "timing_type": ttype,
+            "slew": slew, "load": load, "values": entry_values(arcs, ttype, pulse_high)}
+
+
+def entry_values(arcs, ttype, pulse_high):
+    """the value of every entry of the checked timing group (timing_type ttype) as the Liberty writer derives it
+    from arc_point's arcs at one point; pulse_high: the output is a pulse generator's pulse, not its complement"""
     vals = {}
     if any(a["kind"] == "pulse" for a in arcs):
-        high = pin.args[0] == cell.pulse          # P: rises first; PB: falls first
-        start, end = ("first", "second") if high else ("second", "first")
+        start, end = ("first", "second") if pulse_high else ("second", "first")     # P: rises first; PB: falls first
         vals["cell_rise"] = max(a[start] for a in arcs)
         vals["cell_fall"] = max(a[end] for a in arcs)
         vals["rise_transition"] = max(a[start + "_tr"] for a in arcs)
         vals["fall_transition"] = max(a[end + "_tr"] for a in arcs)
-        if high:                                  # the clock event's energy sits on the pulse's rise_power
+        if pulse_high:                            # the clock event's energy sits on the pulse's rise_power
             vals["rise_power"] = sum(a["energy"] for a in arcs) / len(arcs)
     else:
         kind = "edge" if ttype in ("rising_edge", "falling_edge") else "combinational"
@@ -225,8 +232,7 @@ def simulate_entries(cellg, spec_path, netlists, corner, workdir):
             es = [a["energy"] for a in ks if a["to_dir"] == d]
             if es:                                # power: the mean over the related pin's arcs of that output edge
                 vals[d + "_power"] = sum(es) / len(es)
-    return {"cell": cellg.args[0], "corner": corner, "related_pin": rel, "pin": pin.args[0], "timing_type": ttype,
-            "slew": slew, "load": load, "values": vals}
+    return vals
 
 
 def compare_entries(cellg, sims):
@@ -487,7 +493,7 @@ def check_sta(lib_path, cells, spec_dir, out):
                 errs.append("no path: %s" % cmd.split(" -digits")[0])
                 continue
             m = re.search(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+[\^v]\s+u1/\S+\s+\(%s\)\s*$" % re.escape(c), rep, re.M)
-            # the cell's own arc delay on the path (0 for a clock pin): the largest increment on a u1 line
+            # the cell's own arc delay on the path (0 for a clock pin): some increment on a u1 line must be positive
             incs = [float(x) for x in re.findall(r"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+[\^v]\s+u1/\S+", rep, re.M)]
             a = re.search(r"^\s*(-?[0-9.]+)\s+data arrival time", rep, re.M)
             if must.startswith("u1/") and not any(x > 0 for x in incs):

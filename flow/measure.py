@@ -970,8 +970,15 @@ def arc_point(cell, corner, pin, out, slew, load, workdir=None, progress=None):
 # ---- comparison helpers (side-by-side reports) ----------------------------------------------------
 def clk_to_q(cell, corner, slew=0.05e-9, load=5e-15, workdir=None):
     """clock->Q delay and output transition for every active edge and Q direction at one point."""
+    return clk_to_q_of_arcs(arc_point(cell, corner, cell.clock, cell.q if cell.cls != "pulsegen" else cell.pulse,
+                                      slew, load, workdir))
+
+
+def clk_to_q_of_arcs(arcs):
+    """clk_to_q's entries from the clock arcs of one point (arc_point's dicts): per clock edge and Q direction
+    (a pulse: its first and second edge) the delay and the transition"""
     res = {}
-    for a in arc_point(cell, corner, cell.clock, cell.q if cell.cls != "pulsegen" else cell.pulse, slew, load, workdir):
+    for a in arcs:
         if a["kind"] == "pulse":
             for k in ("first", "second"):
                 res[(a["from_dir"], k)] = (a[k], a[k + "_tr"])
@@ -979,7 +986,8 @@ def clk_to_q(cell, corner, slew=0.05e-9, load=5e-15, workdir=None):
         key = (a["from_dir"], a["to_dir"])
         d, tr = a["delay"], a["transition"]
         if key in res:                       # arcs that differ only in the side inputs' state: the worst
-            d, tr = max(d, res[key][0]), max(tr, res[key][1])
+            d = max(d, res[key][0])
+            tr = max(tr, res[key][1])
         res[key] = (d, tr)
     return {"%s->%s" % k: {"delay": v[0], "transition": v[1]} for k, v in sorted(res.items())}
 

@@ -24,11 +24,16 @@ import measure, ngdeck, pdk
 from ngdeck import DeckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = pdk.path("sky130A/libs.ref/sky130_fd_sc_hd", "flow/report_pulse.py")   # no $PDK_ROOT: one line, exit 2
 DFF, DLX = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"
 # the goals are the cells' spec keys (area_goal_um2, clkq_limit; flow/unmet.py lists those not met); a
 # two-cell pair is held to the CLK->Q goal of the flip-flop it stands for
 PAIR_GOAL_CELL = "rebank_detff_1"
+
+
+def kit_dir():
+    """the kit's sky130_fd_sc_hd folder (no $PDK_ROOT: one line, exit 2, flow/pdk.py); resolved when the script
+    runs, not at import (tests/extremes imports this module for its picks)"""
+    return pdk.path("sky130A/libs.ref/sky130_fd_sc_hd", "flow/report_pulse.py")
 
 
 def spec_of(path):
@@ -36,7 +41,7 @@ def spec_of(path):
 
 
 def lef_area(cell):
-    for p in (os.path.join(ROOT, "lef", cell + ".lef"), os.path.join(KIT, "lef", "sky130_fd_sc_hd.lef")):
+    for p in (os.path.join(ROOT, "lef", cell + ".lef"), os.path.join(kit_dir(), "lef", "sky130_fd_sc_hd.lef")):
         if os.path.isfile(p):
             m = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), open(p).read(), re.S)
             if m:
@@ -83,7 +88,55 @@ def fj(x):
     return "-" if x is None else "%.1f" % (x * 1e15)
 
 
+# ---- the picks (pure; tests/extremes/sites_report_pulse.py tests them) -----------------------------
+def edge_q(r, edge):
+    """CLK->Q after the clock edge `edge` (rise|fall): the slower Q direction of measure.clk_to_q's arcs; None if
+    the cell has no arc from that edge"""
+    v = [x["delay"] for k, x in r["clkq"].items() if k.startswith(edge + "->")]
+    return max(v) if v else None
+
+
+def slower_edge_q(r):
+    """the CLK->Q that the clkq_limit goal judges: the slower of the two clock edges' edge_q"""
+    return max(x for x in (edge_q(r, "rise"), edge_q(r, "fall")) if x is not None)
+
+
+def cons(r, edge):
+    """(setup, hold) at the clock edge `edge`: each the larger of the two D directions' (the one that binds);
+    None where measure.setup_hold has neither"""
+    g = lambda n: r["sh"].get(n)
+    s = [g("setup_%s_Drise" % edge), g("setup_%s_Dfall" % edge)]
+    h = [g("hold_%s_Drise" % edge), g("hold_%s_Dfall" % edge)]
+    s = [x for x in s if x is not None]
+    h = [x for x in h if x is not None]
+    setup = max(s) if s else None
+    hold = max(h) if h else None
+    return setup, hold
+
+
+def margin_section(paths):
+    """the pulse-margin lines of the pairs' `make margin-check` verdicts (files taken in name order), and the pair
+    with the smallest min_margin as (margin ps, pair, its PULSE WORST line); None if no verdict has a margin"""
+    L = []
+    worst = None
+    for m in sorted(paths):
+        lines = open(m).read().splitlines() if os.path.isfile(m) else []
+        v = next((l for l in lines if l.startswith("PULSE VERDICT")), None)
+        w = next((l for l in lines if l.startswith("PULSE WORST")), None)
+        lo = next((l for l in lines if l.startswith("PULSE LOWEST-RATIO")), None)
+        pair = os.path.basename(m)[:-4].replace("__", " + ")
+        L.append("- %s: %s" % (pair, (v or "not run")[len("PULSE VERDICT "):].split(" table=")[0]))
+        for x in (w, lo):
+            if x:
+                L.append("  - %s" % x[len("PULSE "):])
+        mm = re.search(r"min_margin=(-?[0-9.]+)ps", v or "")
+        if mm and (worst is None or float(mm.group(1)) < worst[0]):
+            worst = (float(mm.group(1)), pair, w)
+    return L, worst
+
+
 def main():
+    kit_dir()                               # no $PDK_ROOT: one line, exit 2, before anything runs
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="tt ss")
@@ -137,21 +190,6 @@ def main():
               "latch (P/PB wired between the cells, no wiring capacitance added beyond each cell's own extraction).  Beside",
               "a `rebank_detff_*` row built from the same two parts they show what the flip-flop's own seam wiring costs.", ""]
 
-    def arcs(r, kind):
-        return " / ".join("%s %s" % (k, ps(v["delay"])) for k, v in sorted(r["clkq"].items()))
-
-    def edge_q(r, edge):
-        v = [x["delay"] for k, x in r["clkq"].items() if k.startswith(edge + "->")]
-        return max(v) if v else None
-
-    def cons(r, kind, edge):
-        g = lambda n: r["sh"].get(n)
-        s = [g("setup_%s_Drise" % edge), g("setup_%s_Dfall" % edge)]
-        h = [g("hold_%s_Drise" % edge), g("hold_%s_Dfall" % edge)]
-        s = [x for x in s if x is not None]
-        h = [x for x in h if x is not None]
-        return (max(s) if s else None, max(h) if h else None)
-
     for k in corners:
         L += ["## Double-edge flip-flop against dfxtp_1 (%s)" % k, "",
               "CLK->Q: the slower Q direction after each clock edge.  Setup / hold: the larger of the two D directions,",
@@ -167,8 +205,8 @@ def main():
                 continue
             r = res[(c.name, k)]
             act = r["act"] if fac == 2 or c.name != DFF else r.get("act1", r["act"])
-            sr, hr = cons(r, kind, "rise")
-            sf, hf = cons(r, kind, "fall")
+            sr, hr = cons(r, "rise")
+            sf, hf = cons(r, "fall")
             L.append("| %s | %s | %.2f | %s | %s | %s / %s | %s / %s | %s | %s | %s | %s | %.3g |" % (
                 label, si, ar, ps(edge_q(r, "rise")), ps(edge_q(r, "fall")), ps(sr), ps(hr), ps(sf), ps(hf),
                 fj(act["idle"]["cell_per_edge_J"]), fj(act["toggle"]["cell_per_edge_J"]), fj(act["random"]["cell_per_bit_J"]),
@@ -184,7 +222,7 @@ def main():
             if kind != "lat":
                 continue
             r = res[(c.name, k)]
-            s_, h_ = cons(r, kind, "fall")
+            s_, h_ = cons(r, "fall")
             act = r["act"]
             L.append("| %s | %s | %.2f | %s | %s / %s | %s | %s | %s | %.3g |" % (
                 label, si, ar, ps(edge_q(r, "rise")), ps(s_), ps(h_), fj(act["idle"]["cell_per_edge_J"] * 2),
@@ -193,20 +231,8 @@ def main():
 
     # margins
     L += ["## Pulse margin (flow/pulse.py on the extracted netlists, `make margin-check`)", ""]
-    worst = None
-    for m in sorted(a.margins):
-        lines = open(m).read().splitlines() if os.path.isfile(m) else []
-        v = next((l for l in lines if l.startswith("PULSE VERDICT")), None)
-        w = next((l for l in lines if l.startswith("PULSE WORST")), None)
-        lo = next((l for l in lines if l.startswith("PULSE LOWEST-RATIO")), None)
-        pair = os.path.basename(m)[:-4].replace("__", " + ")
-        L.append("- %s: %s" % (pair, (v or "not run")[len("PULSE VERDICT "):].split(" table=")[0]))
-        for x in (w, lo):
-            if x:
-                L.append("  - %s" % x[len("PULSE "):])
-        mm = re.search(r"min_margin=(-?[0-9.]+)ps", v or "")
-        if mm and (worst is None or float(mm.group(1)) < worst[0]):
-            worst = (float(mm.group(1)), pair, w)
+    lines, worst = margin_section(a.margins)
+    L += lines
     L.append("")
     # goals
     L += ["## Where the goals stand", ""]
@@ -226,7 +252,7 @@ def main():
             if kind == "det":
                 lim = float(specs[label if label in specs else PAIR_GOAL_CELL]["clkq_limit"])
                 r = res[(c.name, "ss")]
-                wq = max(x for x in (edge_q(r, "rise"), edge_q(r, "fall")) if x is not None)
+                wq = slower_edge_q(r)
                 L.append("- CLK->Q at ss 125 C, %s: %s ps against dfxtp_1's %s ps: ratio %.2f, goal <= %.2f (clkq_limit%s): %s." % (
                     label, ps(wq), ps(dff), wq / dff, lim, "" if label in specs else " of " + PAIR_GOAL_CELL,
                     "met" if wq / dff <= lim else "NOT met"))

@@ -181,6 +181,19 @@ def build_deck(b, corner, netlist):
     return "\n".join(L) + "\n", samples, arcs, cin
 
 
+def worst_over_edges(arcs, meas):
+    """the worst case over all walk edges of an arc, written to result.txt: {tp_<in>_<out>_<rise|fall>: the largest
+    delay, slew_<out>_<rise|fall>: the largest output slew (over every input too)}, seconds; arcs as build_deck
+    returns them, meas the .meas values by lower-case name (a missing one is skipped: run_corner reports it)"""
+    worst = {}
+    for tag, i, o, odir in arcs:
+        for kind, key in (("tp", "tp_%s_%s_%s" % (i, o, odir)), ("sl", "slew_%s_%s" % (o, odir))):
+            v = meas.get(("%s_%s" % (kind, tag)).lower())
+            if v is not None:
+                worst[key] = max(worst.get(key, -1e99), v)
+    return worst
+
+
 def run_corner(cell, corner, bench, netlist, outdir):
     lib, temp, vdd = CORNERS[corner]
     b = parse_bench(bench)
@@ -224,12 +237,7 @@ def run_corner(cell, corner, bench, netlist, outdir):
     res = {"cell": cell, "corner": corner, "lib": lib, "temp": temp, "vdd": vdd, "models": ngdeck.models(),
            "netlist": os.path.abspath(netlist), "bench": os.path.abspath(bench), "logic_checks": nlogic,
            "wall_s": "%.2f" % wall}
-    worst = {}
-    for tag, i, o, odir in arcs:
-        for kind, key in (("tp", "tp_%s_%s_%s" % (i, o, odir)), ("sl", "slew_%s_%s" % (o, odir))):
-            v = meas.get(("%s_%s" % (kind, tag)).lower())
-            if v is not None:
-                worst[key] = max(worst.get(key, -1e99), v)
+    worst = worst_over_edges(arcs, meas)
     for k, v in sorted(worst.items()):
         res[k + "_ps"] = "%.2f" % (v * 1e12)
     for i in b["inputs"]:

@@ -38,9 +38,11 @@ NOT_EXTREMES = [
     ("measure.py", r"s\.t = max\(t_[ce] \+ 0\.9 \* H", "the time of the next stimulus event"),
     ("measure.py", r"chunk = max\(1, -\(-len\(trials\) // parts\)\)", "decks per sweep round"),
     ("measure.py", r"v='max\(0, -i\(vin_", "an ngspice B-source expression (the charge a driver delivers), not Python"),
+    ("model_x.py", r"c\.phase = max\(PHASE_PS, int\(float\(sp\.get\(\"clk_phase_ps\"", "the clock half period of the X test's stimulus"),
     ("ngdeck.py", r"threading\.Semaphore\(max\(1, n - 1\)\)", "a thread count"),
     ("pin_access.py", r"slot = width \+ \(max\(OFFSETS\) \+ 2\) \* site", "the placement slot of the test instances"),
     ("png.py", r"scale = min\(150\.0, 1600\.0 / bb\.width\(\)\)", "the picture's scale"),
+    ("sim.py", r"tstop = max\(tstop, t \* 1\.05\)", "a transient's stop time (the latest EXPECT sample plus 5 %)"),
     ("pulse.py", r"cf\.ThreadPoolExecutor\(max\(1, min\(a\.j, len\(jobs\)\)\)\)", "a thread count"),
 ]
 

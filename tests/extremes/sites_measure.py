@@ -1,0 +1,52 @@
+"""Both-order tests of flow/measure.py's picks: the worst of repeated measurements of one arc's table point
+(_put, every NLDM table of the characterization JSON) and clk_to_q's worst delay and transition over arcs that
+differ only in the side inputs' state (the clock-to-Q columns of the pulse report)."""
+from common import Miss, both_orders, site
+
+
+@site("measure_table_point_worst", "measure.py", r"g\[j\]\[k\] = v if g\[j\]\[k\] is None else max\(g\[j\]\[k\], v\)")
+def table_point_worst():
+    import measure
+
+    def pick(values):
+        g = measure._grid(2, 3)
+        for v in values:                     # three measurements of one arc at one table point
+            measure._put(g, 1, 2, v)
+        if any(x is not None for r, row in enumerate(g) for c, x in enumerate(row) if (r, c) != (1, 2)):
+            raise Miss("_put wrote outside its point: %r" % g)
+        return g[1][2]
+    return both_orders([212e-12, 487e-12, 305e-12], pick, 487e-12, "one arc's table point measured three times (s)")
+
+
+def clock_arc(from_dir, to_dir, when, delay, transition):
+    """a CLK -> Q arc at one point, as arc_point gives it"""
+    return {"from": "CLK", "to": "Q", "kind": "edge", "from_dir": from_dir, "to_dir": to_dir, "when": when,
+            "delay": delay, "transition": transition, "energy": 3e-15}
+
+
+# Three side-input states of the rising clock edge to Q rise (the largest delay and the largest transition in
+# different states) and one arc of Q fall, which shares with none.
+RISE_STATES = [clock_arc("rise", "rise", {"S": 0, "R": 0}, 180e-12, 75e-12),
+               clock_arc("rise", "rise", {"S": 0, "R": 1}, 240e-12, 48e-12),
+               clock_arc("rise", "rise", {"S": 1, "R": 0}, 205e-12, 61e-12)]
+Q_FALL = clock_arc("rise", "fall", {}, 150e-12, 40e-12)
+
+
+def clk_to_q_rise(arcs):
+    import measure
+    got = measure.clk_to_q_of_arcs(arcs)
+    if sorted(got) != ["rise->fall", "rise->rise"] or got["rise->fall"] != {"delay": 150e-12, "transition": 40e-12}:
+        raise Miss("clk_to_q's entries: %r" % got)
+    return got["rise->rise"]
+
+
+@site("measure_clk_to_q_worst_delay", "measure.py", r"d = max\(d, res\[key\]\[0\]\)")
+def clk_to_q_worst_delay():
+    return both_orders([Q_FALL] + RISE_STATES, lambda arcs: clk_to_q_rise(arcs)["delay"], 240e-12,
+                       "clk_to_q rise->rise delay over three side-input states (s)")
+
+
+@site("measure_clk_to_q_worst_transition", "measure.py", r"tr = max\(tr, res\[key\]\[1\]\)")
+def clk_to_q_worst_transition():
+    return both_orders([Q_FALL] + RISE_STATES, lambda arcs: clk_to_q_rise(arcs)["transition"], 75e-12,
+                       "clk_to_q rise->rise transition over three side-input states (s)")
