@@ -781,6 +781,23 @@ def _evaluate(cell, corner, decks, results):
     return out
 
 
+def largest_offset(trials):
+    """the trial (offset, delay) of the largest offset: its delay is the constraint point's nominal delay"""
+    return max(trials)
+
+
+def passing_bracket(trials, lim):
+    """(last failing offset, least passing offset) of one constraint point's trials [(offset, delay or None)] in
+    any order: the least offset above which every trial passes (a delay, not None, of at most lim), and the
+    failing trial just below it (None when every trial passes)"""
+    h = sorted(trials)
+    passed = [m is not None and m <= lim for x, m in h]
+    k = len(h) - 1
+    while k > 0 and passed[k - 1]:
+        k -= 1
+    return (h[k - 1][0] if k else None), h[k][0]
+
+
 def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=None, rounds=(5, 4, 4, 4)):
     """setup/hold/min pulse width by pass/fail sweeps.  A trial passes if the output ends at the right
     rail and its last 50 % crossing comes no later than PUSHOUT x the nominal delay (the delay at the
@@ -810,28 +827,22 @@ def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=No
         for p in pts:
             if r > 0 and bracket[p][0] is None:
                 continue
-            h = sorted(hist[p])
             if r == 0:
-                top = h[-1]
+                top = largest_offset(hist[p])
                 if top[1] is None:
                     raise DeckError("%s %s: %s %s%s: no capture even at the largest offset %.3g ns "
                                     "(the cell does not work in this experiment, or lib_half_period is too short)"
                                     % (cell.name, corner, p[0], p[1], "" if p[0] == "mpw" else " D%s" % ("rise" if p[2] else "fall"),
                                        top[0] * 1e9))
                 nominal[p] = top[1]
-            lim = PUSHOUT * nominal[p]
-            passed = [m is not None and m <= lim for x, m in h]
-            # first pass index above which everything passes
-            k = len(h) - 1
-            while k > 0 and passed[k - 1]:
-                k -= 1
-            if k == 0 and p[0] == "mpw":
-                bracket[p] = (None, h[0][0])     # passes down to the narrowest full-swing pulse (slew/0.6)
+            f, ps = passing_bracket(hist[p], PUSHOUT * nominal[p])
+            if f is None and p[0] == "mpw":
+                bracket[p] = (None, ps)          # passes down to the narrowest full-swing pulse (slew/0.6)
                 continue
-            if k == 0:
+            if f is None:
                 raise DeckError("%s %s: %s point %s passes over the whole search range (down to %.3g ns): "
-                                "widen it (lib_half_period)" % (cell.name, corner, p[0], p, h[0][0] * 1e9))
-            bracket[p] = (h[k - 1][0], h[k][0])
+                                "widen it (lib_half_period)" % (cell.name, corner, p[0], p, ps * 1e9))
+            bracket[p] = (f, ps)
     result = {}
     for p in pts:
         h = dict(hist[p])

@@ -750,6 +750,25 @@ def rank(r):
     return (r["ok"], m if m == m else -1e99)
 
 
+def measured(rows, key, edge):
+    """`key` of the rows of one CLK edge that had a pulse (a figure that could not be computed, NaN, is left out)"""
+    return [r[key] for r in rows if r["edge"] == edge and r[key] == r[key] and "no-pulse" not in r["flags"]]
+
+
+def point_line(label, corner, pt, rows):
+    """the PULSE line of one grid point: per CLK edge the narrowest pulse and the widest capture pulse (ps, '-'
+    when no copy gave a pulse), the worst row's margin and ratio, and the flags of the failing rows"""
+    w = min(rows, key=rank)
+    narrowest = {e: min(measured(rows, "pw_ps", e), default=None) for e in ("rise", "fall")}
+    widest_cap = {e: max(measured(rows, "cap_ps", e), default=None) for e in ("rise", "fall")}
+    ps = lambda v: "-" if v is None else "%.0f" % v
+    bad = [r for r in rows if not r["ok"]]
+    return ("PULSE %s%-2s %4gC %.2fV pw=%s/%s cap=%s/%s margin=%.0fps ratio=%.2f worst=%s/%s%s"
+            % ((label + " ") if label else "", corner, pt["temp"], pt["vdd"], ps(narrowest["rise"]), ps(narrowest["fall"]),
+               ps(widest_cap["rise"]), ps(widest_cap["fall"]), w["margin_ps"], w["ratio"], w["cond"], w["edge"],
+               (" FAIL " + ",".join(sorted({f for r in bad for f in r["flags"]} or {"margin<=0"}))) if bad else ""))
+
+
 def report(a, jobs, results, infos, full):
     rc, sweep_rows = 0, []
     for label, info in infos.items():
@@ -762,18 +781,7 @@ def report(a, jobs, results, infos, full):
                                 "; ".join(res["errors"][:2]) or "no error line", res.get("dir", "")))
             for pt in res["points"]:
                 rows = evaluate(job["corner"], pt, info["conds"])
-                w = min(rows, key=rank)
-                bad = [r for r in rows if not r["ok"]]
-
-                def fig(key, f, e):
-                    v = [r[key] for r in rows if r["edge"] == e and r[key] == r[key] and "no-pulse" not in r["flags"]]
-                    return "%.0f" % f(v) if v else "-"
-                line = ("PULSE %s%-2s %4gC %.2fV pw=%s/%s cap=%s/%s margin=%.0fps ratio=%.2f worst=%s/%s%s"
-                        % ((label + " ") if label else "", job["corner"], pt["temp"], pt["vdd"],
-                           fig("pw_ps", min, "rise"), fig("pw_ps", min, "fall"), fig("cap_ps", max, "rise"),
-                           fig("cap_ps", max, "fall"), w["margin_ps"], w["ratio"], w["cond"], w["edge"],
-                           (" FAIL " + ",".join(sorted({f for r in bad for f in r["flags"]} or {"margin<=0"}))) if bad else ""))
-                print(line)
+                print(point_line(label, job["corner"], pt, rows))
                 for r in rows:
                     r.update(corner=job["corner"], temp=pt["temp"], vdd=pt["vdd"])
                     rows_all.append(r)
@@ -807,15 +815,14 @@ def report(a, jobs, results, infos, full):
             pws = [r["pw_ps"] for r in rows_all if r["pw_ps"] == r["pw_ps"] and not r["flags"]]
             if pws:
                 print(pre + "RANGE pulse width %.0f..%.0f ps over the grid" % (min(pws), max(pws)))
+        min_ratio = min((r["ratio"] for r in rows_all if r["ratio"] == r["ratio"]), default=float("nan"))
         print(pre + "VERDICT %s points=%d rows=%d failing=%d min_margin=%.0fps min_ratio=%.2f%s table=%s"
               % ("PASS" if ok else "FAIL", len(rows_all) // 8 if rows_all else 0, len(rows_all), nbad,
-                 worst["margin_ps"] if worst else float("nan"),
-                 min((r["ratio"] for r in rows_all if r["ratio"] == r["ratio"]), default=float("nan")),
+                 worst["margin_ps"] if worst else float("nan"), min_ratio,
                  "" if full else " (partial grid: not a sign-off result)", os.path.relpath(tsv, ROOT)))
         if not ok:
             rc = 1
-        sweep_rows.append((label, ok, worst, min((r["ratio"] for r in rows_all if r["ratio"] == r["ratio"]),
-                                                  default=float("nan"))))
+        sweep_rows.append((label, ok, worst, min_ratio))
     if len(infos) > 1:
         print("PULSE SWEEP " + "; ".join("%s %s min_margin=%.0fps min_ratio=%.2f" % (l, "PASS" if ok else "FAIL",
                                                                                  w["margin_ps"] if w else float("nan"), mr)

@@ -13,8 +13,10 @@ tested on unequal inputs in both orders (tests/extremes/sites_*.py), and planted
                                                       the copy must fail that line's site: `PASS|FAIL damage/extreme/<patch>`
   python3 tests/extremes/run.py all                   the three, in that order
 Exit 1 if any line is a FAIL.  A test that crashes, a patch that does not apply and a copy whose run prints no line
-for the site are failures, never passes.  The lint sees calls of min and max only: a worst value found by a
-comparison in a loop has its site all the same (pulse.py's per-pair worst row, report_pulse.py's smallest margin)."""
+for the site are failures, never passes.  The lint sees Python calls of min and max only; a pick made another way has
+its site and its planted bug all the same, and no lint line: a comparison in a loop (pulse.py's per-pair worst row,
+report_pulse.py's smallest margin), a search over sorted trials (measure.py's least passing offset of a constraint
+sweep), an ngspice `.meas ... max|min` (pulse.py's P peak, PB trough and P after the pulse)."""
 import argparse, glob, importlib, os, re, shutil, subprocess, sys, tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
