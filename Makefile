@@ -114,6 +114,9 @@ include flow/margin.mk
 # ---- the reports CI writes again (make reports, make reports-check) --------------------------------------
 include flow/reports.mk
 
+# ---- the block of block/ through OpenROAD-flow-scripts with docs/using-rebank.md's lines (make block-check) ----
+include flow/block.mk
+
 # ---- tests and reports ---------------------------------------------------------------------------
 # tests/run.sh runs `make all` itself (as its first stage), then every test; "+" shares the jobserver
 test:

@@ -15,7 +15,7 @@ Prints `PASS <name>` or `FAIL <name> (why)`; exit 1 on FAIL.
 import ast, glob, os, re, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = sorted(glob.glob(os.path.join(ROOT, "flow", "*.py")) + glob.glob(os.path.join(ROOT, "tests", "**", "*.py"), recursive=True))
+SOURCES = sorted(glob.glob(os.path.join(ROOT, "flow", "**", "*.py"), recursive=True) + glob.glob(os.path.join(ROOT, "tests", "**", "*.py"), recursive=True))
 TOOL_MODULES = {"klayout", "openroad", "odb"}
 
 

@@ -74,6 +74,14 @@
 #              with the run's copy (lib/, docs/datasheets/, these reports, unmet.md)  committed_no_rule/<file>, and a
 #              planted copy rule is seen  damage/committed_no_rule/copy_rule;  reports/pulse-sweep.md is not written
 #              again (SKIP)
+#   block      make block-check (flow/block.mk): the block of block/ (every Rebank cell, kit logic) through
+#              OpenROAD-flow-scripts' synth, floorplan, place and cts, configured with the make blocks of
+#              docs/using-rebank.md themselves (flow/orfs/doc_config.py), every hook seen to run with the Rebank
+#              instances it must hold  block/hooks;  each hook line of the document put into make's environment
+#              and sourced as ORFS does, in copies of the case c-hook-paths (tests/fixtures/)  doc_hooks/<VAR>, the
+#              case as filed still failing  doc_hooks/case_as_filed, the document with a comment after a hook path
+#              refused  damage/doc_hooks/comment_after_path (tests/doc_hooks.sh);  block_hooks.py on its fixtures,
+#              one line changed per copy  block_hooks/selftest/<case>
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
 #              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
@@ -508,6 +516,14 @@ else emit "FAIL damage/committed_no_rule/copy_rule (a rule copying build/reports
 skip reports/pulse-sweep reports/not_remade "make pulse-sweep draws, extracts, checks by LVS and runs the full pulse \
 grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not \
 hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at"
+stage_end
+
+# ---- the block of block/ with docs/using-rebank.md's make lines, through OpenROAD-flow-scripts ----------
+stage_begin block
+"${MK[@]}" -k "${J[@]}" block-check >"$T/block.log" 2>&1
+check_stamp block/hooks build/check/block/hooks.ok
+helper doc_hooks 0 tests/doc_hooks.sh
+helper block_hooks/selftest 0 tests/block_hooks_test.sh
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------

@@ -1,11 +1,17 @@
 # Using Rebank cells in an OpenROAD-flow-scripts block
 
 How a designer puts Rebank cells into a block taken through OpenROAD-flow-scripts (`$FLOW_HOME`, platform
-`sky130hd`); the workplace notes `shared/notes/block-flow.md` say why each piece is there.  Every recipe here was
-tried on a 4-word x 4-bit pulse-latch register file (dpgen_1/_2, plat_1/_2, detff_1/_2, inv_1/_2 and kit
-logic, OpenROAD 26Q2): route DRC 0, merged GDS Magic 0 and KLayout 0, LVS "Circuits match uniquely", every P/PB
-net within its rated wire.  The routed block of `block/` is to run them in CI (`block_signoff` in
-`reports/unmet.md` until it does).
+`sky130hd`); the workplace notes `shared/notes/block-flow.md` say why each piece is there.
+
+What CI runs of it: the make blocks of sections 2 to 5, taken from this page as they stand (`flow/orfs/doc_config.py`,
+which refuses a line that make would read otherwise than it shows), configure the block of `block/`, a 4-word x
+4-bit pulse-latch register file with every Rebank cell (dpgen_1/_2, plat_1/_2, detff_1/_2, inv_1/_2) and kit
+logic, and OpenROAD-flow-scripts takes it through synthesis, floorplan, placement and CTS in every test run (`make
+block-check`): each hook of section 3 and the placement hook of section 5 must be seen to run, holding every Rebank
+instance, with no supply pin left unconnected.  Each hook line of section 3 is also put into make's environment and
+sourced the way ORFS sources a hook (`tests/doc_hooks.sh`).  Routing, the merged GDS's DRC and LVS (section 7) are
+not in CI yet (`block_signoff` in `reports/unmet.md`); an earlier register file of the same plan, outside CI, gave
+route DRC 0, merged GDS Magic 0 and KLayout 0, LVS "Circuits match uniquely", every P/PB net within its rated wire.
 
 ## 1. Build the library
 
@@ -46,15 +52,25 @@ export ADDITIONAL_GDS  = $(wildcard $(REBANK)/build/gds/rebank_*.gds)
 ## 3. Keep the hand-instantiated cells as they are
 
 The resizer would otherwise size, buffer or remove the generators and latches.  Set `dont_touch` on them before
-floorplan and lift it around the two steps that must rewire them:
+floorplan and lift it around the two steps that must rewire them (the power grid and CTS; ORFS's CTS step also
+runs its timing repair and detailed placement between the two CTS hooks, so the Rebank cells are open to the
+resizer there too: `block-check` counts them after it):
 
 ```make
-export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl   # set_dont_touch
-export PRE_PDN_TCL       = $(DESIGN_DIR)/pre_pdn.tcl         # unset_dont_touch: global_connect skips dont_touch
-export POST_PDN_TCL      = $(DESIGN_DIR)/post_pdn.tcl        # set_dont_touch   instances (ODB-0383, no power pins)
-export PRE_CTS_TCL       = $(DESIGN_DIR)/pre_cts.tcl         # unset_dont_touch: CTS rewires the clock sinks
-export POST_CTS_TCL      = $(DESIGN_DIR)/post_cts.tcl        # global_connect, then set_dont_touch
+# set_dont_touch
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl
+# unset_dont_touch: global_connect skips dont_touch instances (ODB-0383, no power pins)
+export PRE_PDN_TCL       = $(DESIGN_DIR)/pre_pdn.tcl
+# set_dont_touch
+export POST_PDN_TCL      = $(DESIGN_DIR)/post_pdn.tcl
+# unset_dont_touch: CTS rewires the clock sinks
+export PRE_CTS_TCL       = $(DESIGN_DIR)/pre_cts.tcl
+# global_connect, then set_dont_touch
+export POST_CTS_TCL      = $(DESIGN_DIR)/post_cts.tcl
 ```
+
+(A comment goes on a line of its own: make keeps the blanks before a `#` after a value, and a hook path that ends in
+blanks is a file ORFS cannot source.)
 
 each hook selecting the cells by master, e.g.
 

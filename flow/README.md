@@ -9,7 +9,10 @@ check compares with the run's copy (the Liberty files, the datasheets) are held 
 make rule writes such a committed file, so that a check cannot compare the run's copy with itself.
 
 `orfs/rebank_pulse_place.tcl` is not a check: it is the placement hook a block flow uses (docs/using-rebank.md
-section 5), stacking each pulse generator with its latches.
+section 5), stacking each pulse generator with its latches.  `block.mk` (`make block-check`) takes the block of
+`block/` through OpenROAD-flow-scripts to CTS with the document's own make lines: `orfs/doc_config.py DOC OUT` writes
+the make blocks of docs/using-rebank.md, in order, to the fragment `block/config.mk` includes, and
+`orfs/block_hooks.py` reads the run's logs for every hook's line (`block/README.md`).
 
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
