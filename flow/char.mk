@@ -2,7 +2,8 @@
 #
 #   make lib                  characterize every cell in cells/*/ at LIB_CORNERS (all six: tt ss ff ssn40 fs
 #                             sf), write build/lib/rebank__<corner>.lib and copy them to lib/ (commit them)
-#   make lib-check            (a)-(d) and the damaged copies for LIB_CORNERS: build/check/lib_<corner>/*.ok
+#   make lib-check            (a)-(d), the power check and the damaged copies for LIB_CORNERS:
+#                             build/check/lib_<corner>/*.ok
 #                             (tests/run.sh stage liberty: every corner, so every committed lib/ file is held)
 #   make reports              also the kit dlxtp_1/dfxtp_1 (and inv_1) characterized the same way, tt and ss,
 #                             and reports/char_kit.md (side by side with the kit's Liberty; flow/reports.mk)
@@ -31,7 +32,7 @@ LIBCHK       := build/check/lib
 lib: $(foreach k,$(LIB_CORNERS),build/lib/rebank__$(libname_$(k)).lib)
 	@mkdir -p lib && for f in $^; do cmp -s $$f lib/$$(basename $$f) || { cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f) && echo "updated lib/$$(basename $$f)"; }; done
 
-lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
+lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp power equal damage_interp damage_sta damage_power damage_equal,$(LIBCHK)_$(k)/$(t).ok))
 
 .PRECIOUS: $(foreach k,$(ALL_CORNERS),build/char/%/$(k).json build/lib/rebank__$(libname_$(k)).lib)
 
@@ -77,6 +78,21 @@ $(LIBCHK)_$(1)/damage_sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_che
 	  cat $$$$D/sta.txt; for c in $(CHAR_CELLS); do \
 	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK sta $$$$c FAIL .*no path" $$$$D/sta.txt; \
 	    then echo "CAUGHT $$$$c no_timing by sta"; else echo "MISSED $$$$c no_timing by sta"; false; fi; done)
+# the power a tool reads from the Liberty against the circuit under the same activities (flow/power_check.py; the
+# cells whose input pins have an energy of their own); a copy with every output internal power doubled must fail it
+# on every cell it checks (tests/power_damage.py; the gate's just-past-the-limit cases: tests/cases/gates/power)
+$(LIBCHK)_$(1)/power.ok: build/lib/rebank__$(libname_$(1)).lib flow/power_check.py flow/lib_check.py $(CHAR_CODE) $(CHAR_SPECS) \
+                         $(foreach c,$(CHAR_CELLS),build/check/$(c)/ext.ok)
+	+$$(call run,python3 flow/power_check.py $$< --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/power)
+$(LIBCHK)_$(1)/damage_power.ok: build/lib/rebank__$(libname_$(1)).lib $(LIBCHK)_$(1)/power.ok flow/power_check.py tests/power_damage.py
+	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
+	  python3 tests/power_damage.py $$< $$$$D/power.lib; \
+	  r=0; python3 flow/power_check.py $$$$D/power.lib --corner $(1) --cells $(CHAR_CELLS) --out $$$$D/power \
+	    --sims 'build/libcheck/$(1)/power/{cell}.power.json' > $$$$D/power.txt || r=$$$$?; \
+	  cat $$$$D/power.txt; for c in $(CHAR_CELLS); do \
+	    if l=$$$$(grep -m1 "^LIBCHECK power $$$$c NA " $$$$D/power.txt); then echo "NA $$$$c output_power_doubled by power $$$${l#*NA }"; \
+	    elif [ $$$$r -eq 1 ] && grep -q "^LIBCHECK power $$$$c FAIL .*: off in" $$$$D/power.txt; \
+	    then echo "CAUGHT $$$$c output_power_doubled by power"; else echo "MISSED $$$$c output_power_doubled by power"; false; fi; done)
 # (c) must fail a copy of the committed file with rows of one delay table halved (rebank_plat_1, Q related to D,
 # cell_rise at the input slews 0.2823 and 0.6507 ns: rows no datasheet reads), on exactly the lines it changed
 $(LIBCHK)_$(1)/damage_equal.ok: $(LIBCHK)_$(1)/equal.ok build/lib/rebank__$(libname_$(1)).lib tests/committed_damage.py flow/committed.py
@@ -85,4 +101,4 @@ $(LIBCHK)_$(1)/damage_equal.ok: $(LIBCHK)_$(1)/equal.ok build/lib/rebank__$(libn
 	  --check LIBCHECK build/lib/rebank__$(libname_$(1)).lib "make lib" "halved_rows by equal")
 endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call libcheck_rule,$(k))))
-.PRECIOUS: $(foreach k,$(ALL_CORNERS),$(foreach t,sta interp equal damage_interp damage_sta damage_equal,$(LIBCHK)_$(k)/$(t).ok))
+.PRECIOUS: $(foreach k,$(ALL_CORNERS),$(foreach t,sta interp power equal damage_interp damage_sta damage_power damage_equal,$(LIBCHK)_$(k)/$(t).ok))

@@ -326,7 +326,8 @@ def generate(a):
     L += ["## Delay and energy", "",
           "At input slew %.1f ps (20-80 %%) and two loads: 5 fF and the output's max load.  Delay 50-50 %%, transition" % (REF_SLEW * 1e3),
           "20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the",
-          "kit's convention).  Worst `when` state per arc, as in the Liberty.%s" % (
+          "kit's convention, and minus the related input pin's own energy for that edge where the table of input",
+          "edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.%s" % (
               "\nPulse generator: on the pulse output delay rise = pulse start and delay fall = pulse end after the"
               "\nclock edge (on its complement the other way round), worst of the two clock edges; the clock"
               "\nevent's whole energy is on the pulse output's rise."
@@ -383,7 +384,8 @@ def generate(a):
     L += ["## Against %s" % peer, "",
           "The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow",
           "(flow/kitspec/%s.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy" % peer,
-          "of an output cycle, mean over arcs; all at %.1f ps slew and 5 fF.  Input cap: the largest input (fF)." % (REF_SLEW * 1e3), ""]
+          "of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at %.1f ps slew and" % (REF_SLEW * 1e3),
+          "5 fF.  Input cap: the largest input (fF).", ""]
     if not pcorners:
         L += ["No peer corner among %s." % " ".join(corners), ""]
     else:

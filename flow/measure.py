@@ -361,7 +361,8 @@ def tables(cell, corner, slews=KIT_SLEWS, loads=None, workdir=None, progress=Non
     with short slots, the large loads with long ones.  The time step comes from the truncation-error
     control (ngdeck.TIMING_OPTIONS), not from the maximum step.
     Energies are internal energies: supply energy of the event minus 1/2 C_load vdd^2 per output
-    transition on the external load (the kit's convention)."""
+    transition on the external load (the kit's convention); an arc's energy also leaves out its related pin's
+    own energy for that edge where the pin has one (pin_energy), which a power tool adds on every pin edge."""
     if loads is None:
         axes = {o: load_axis(cell.max_loads[o]) for o in cell.outputs}
     elif isinstance(loads, dict):
@@ -483,12 +484,34 @@ def _collect_tables(cell, corner, slews, loads, vdd, built, res):
     nl, ns = len(list(loads.values())[0]), len(slews)
     arcs, pin_e, cq = {}, {}, {}
     jm = min(3, ns - 1)
+
+    def internal_of(vals, ev, load, e_name, outs):
+        energy = -vals[e_name] * vdd
+        n_tr = {o: (2 if ev["role"] == "pulse" else 1) for o in outs}
+        return energy - sum(0.5 * load[o] * vdd * vdd * n for o, n in n_tr.items())
+
+    # An input pin's own energy: its edges that move no output, taken where the cell is at rest (the event before
+    # moved no output either); an edge right after a change (a latch closing on the value it just took) also pays
+    # the end of that change, which goes to the change's arcs below.  Without an edge at rest, every edge of the pin.
     for (d, seq, part, meas), (vals, info) in zip(built, res):
+        moved = {}
+        for (g, load, k), ev, e_name, q_name, outs in meas:
+            after_change, moved[(g, k)] = moved.get((g, k), False), ev["role"] in ("arc", "pulse")
+            if ev["role"] in ("clk", "din", "pin") and g in ("L", "P") and k == 0:
+                pin_e.setdefault(ev["pin"], {}).setdefault(ev["dir"], {}).setdefault(ev["j"], []).append(
+                    (after_change, internal_of(vals, ev, load, e_name, outs)))
+    pin_energy = {p: {dr: [None] * ns for dr in dd} for p, dd in pin_e.items()}
+    for p, dd in pin_e.items():
+        for dr, per_j in dd.items():
+            for j, lst in per_j.items():
+                xs = [x for after, x in lst if not after] or [x for after, x in lst]
+                pin_energy[p][dr][j] = sum(xs) / len(xs)
+
+    for (d, seq, part, meas), (vals, info) in zip(built, res):
+        pending = {}                               # per instance: the arcs' (grid, j, k, energy) since the last rest
         for (g, load, k), ev, e_name, q_name, outs in meas:
             j = ev["j"]
-            energy = -vals[e_name] * vdd
-            n_tr = {o: (2 if ev["role"] == "pulse" else 1) for o in outs}
-            internal = energy - sum(0.5 * load[o] * vdd * vdd * n for o, n in n_tr.items())
+            internal = internal_of(vals, ev, load, e_name, outs)
             if g in ("L", "P") and k == 0 and j == jm:
                 quiet = ev["role"] in ("clk", "din", "pin")
                 cq.setdefault((ev["pin"], ev["dir"]), []).append((quiet, abs(vals[q_name]) / vdd))
@@ -497,8 +520,15 @@ def _collect_tables(cell, corner, slews, loads, vdd, built, res):
                     cdir = "fall" if ev["dir"] == "rise" else "rise"
                     cq.setdefault((cell.clock_c, cdir), []).append((quiet, abs(vals[qc]) / vdd))
             if ev["role"] in ("clk", "din", "pin"):
-                if g in ("L", "P") and k == 0:
-                    pin_e.setdefault(ev["pin"], {}).setdefault(ev["dir"], {}).setdefault(j, []).append(internal)
+                changed = pending.pop((g, k), [])
+                if changed:                        # the end of those changes, beyond the pin's own energy at rest
+                    rest = pin_energy.get(ev["pin"], {}).get(ev["dir"], [None] * ns)[j]
+                    if rest is None:
+                        raise DeckError("%s %s: no %s %s edge at slew %d measured on the first load, whose energy "
+                                        "an edge after a change is compared with" % (cell.name, corner, ev["pin"], ev["dir"], j))
+                    extra = (internal - rest) / len(changed)
+                    for grid, jj, kk, e in changed:
+                        _put(grid, jj, kk, e + extra)
                 continue
             for o, names in outs.items():
                 if ev["role"] == "pulse":
@@ -512,7 +542,10 @@ def _collect_tables(cell, corner, slews, loads, vdd, built, res):
                                               "energy": _grid(ns, nl)})
                     _put(a["first"], j, k, vals[d1]); _put(a["first_tr"], j, k, vals[t1])
                     _put(a["second"], j, k, vals[d2]); _put(a["second_tr"], j, k, vals[t2])
-                    _put(a["energy"], j, k, internal if o == cell.pulse else 0.0)
+                    if o == cell.pulse:                # the clock event's whole energy sits on the pulse output
+                        pending.setdefault((g, k), []).append((a["energy"], j, k, internal))
+                    else:
+                        _put(a["energy"], j, k, 0.0)
                     continue
                 dn, tn = names
                 odir = "rise" if ev["after"][o] else "fall"
@@ -524,13 +557,26 @@ def _collect_tables(cell, corner, slews, loads, vdd, built, res):
                                           "transition": _grid(ns, nl), "energy": _grid(ns, nl)})
                 _put(a["delay"], j, k, vals[dn])
                 _put(a["transition"], j, k, vals[tn])
-                _put(a["energy"], j, k, internal)
+                pending.setdefault((g, k), []).append((a["energy"], j, k, internal))
+        for changed in pending.values():           # changes the sequence ends on: no edge at rest after them
+            for grid, jj, kk, e in changed:
+                _put(grid, jj, kk, e)
     pin_cap = {}
     for (p, dr), lst in sorted(cq.items()):
         xs = [x for q, x in lst if q] or [x for q, x in lst]
         pin_cap.setdefault(p, {})[dr] = sum(xs) / len(xs)
-    pin_energy = {p: {dr: [sum(v[j]) / len(v[j]) if j in v else None for j in range(ns)] for dr, v in dd.items()}
-                  for p, dd in pin_e.items()}
+    # A power tool counts an input pin's own energy (its internal_power, edges that move no output) at every edge of
+    # the pin, and an arc's energy at every output transition it causes: the arc keeps what its event costs beyond
+    # the related pin's own energy for that edge, so that the two add up to the event once.
+    for a in arcs.values():
+        own = pin_energy.get(a["from"], {}).get(a["from_dir"])
+        if own is None:
+            continue
+        for j, row in enumerate(a["energy"]):
+            if own[j] is None:
+                raise DeckError("%s %s: no %s %s edge that moves no output at slew %d, whose energy the arc %s->%s "
+                                "must leave out" % (cell.name, corner, a["from"], a["from_dir"], j, a["from"], a["to"]))
+            a["energy"][j] = [None if x is None else x - own[j] for x in row]
     out = {"slews": list(slews), "loads": {o: list(v) for o, v in loads.items()}, "arcs": [], "pin_cap": pin_cap, "pin_energy": pin_energy,
            "decks": [{"name": d.name, "wall_s": round(info["wall_s"], 2), "cached": info["cached"]}
                      for (d, _, _, _), (_, info) in zip(built, res)]}

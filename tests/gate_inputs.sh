@@ -6,7 +6,7 @@
 #                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
 #   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
-# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, margin, unmet, committed) the
+# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin, unmet, committed) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
 # fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
 # the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
@@ -310,6 +310,25 @@ j_clkq() {
     fi
 }
 
+# power: python3 flow/power_check.py DIR --corner tt --cells gate_fixture --figures FILE (as tests/gates.sh runs it)
+j_power() {
+    local n d src=tests/cases/gates/power/toggle_plus_9p5.txt ln
+    n=power/missing_file d=$GI_OUT/$n; fresh $n
+    if need $n flow/power_check.py; then
+        run $n python3 flow/power_check.py "$d" --corner tt --cells gate_fixture --figures "$d/figures.txt"
+        judge $n nz "$d/figures\.txt"
+    fi
+    n=power/garbled_number d=$GI_OUT/$n; fresh $n
+    if need $n flow/power_check.py $src; then
+        ln=$(grep -n '^toggle ' $src | head -n 1 | cut -d: -f1)                          # its sta figure: 181.7O
+        sed "${ln}s/^toggle \([0-9.]*\)7 /toggle \1O /" $src >"$d/figures.txt"
+        if cmp -s $src "$d/figures.txt"; then say $n "fixture: no value garbled in $src"; else
+            run $n python3 flow/power_check.py "$d" --corner tt --cells gate_fixture --figures "$d/figures.txt"
+            judge $n nz "$d/figures\.txt:$ln:"
+        fi
+    fi
+}
+
 # margin: python3 flow/margin.py verdict TSV --grid tt:27:1.80 (as tests/gates.sh runs it)
 j_margin() {
     local n d src=tests/cases/gates/margin/plus_1ps.tsv ln
@@ -390,7 +409,7 @@ export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
 jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
       j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
       j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
-      j_sim_missing_netlist j_interp j_clkq j_margin j_unmet j_committed)
+      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_unmet j_committed)
 cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final

@@ -4,6 +4,7 @@
 #   drc/*.txt      Magic drc(full) and the kit's KLayout deck (tests/drc_gate.sh), 0 errors
 #   interp/*.json  the Liberty interpolation check, flow/lib_check.py interp --sims, on interp/gate_fixture.lib
 #   clkq/*.txt     the CLK->Q gate, flow/clkq.py --measured (ratio to dfxtp_1 at most 1.2)
+#   power/*.txt    the power check, flow/power_check.py --figures (OpenSTA within 10 % of the circuit, at least 1 fJ)
 #   margin/*.tsv   the pulse margin gate, flow/margin.py verdict on a one-point grid (margin > 0, no flag)
 # Each fixture says what it must give (`expect pass|fail`); a failing case must fail for its own reason (the
 # entry it puts off, the ratio, the failing row), not for another.  Prints `PASS gates/<family>/<case>[/<engine>]`
@@ -43,6 +44,17 @@ for f in "$G"/clkq/*.txt; do
     [ $r -eq 0 ] && [[ "$o" == "CLKQ rebank_detff_1 ss PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
   elif [ $r -eq 1 ] && [[ "$o" == "CLKQ rebank_detff_1 ss FAIL worst="*" ratio="* ]]; then say "$name" ""
   else say "$name" "expected FAIL on the ratio, rc=$r: ${o:0:200}"; fi
+done
+
+# ---- power as OpenSTA reads it against the circuit ----------------------------------------------------------
+for f in "$G"/power/*.txt; do
+  c=$(basename "$f" .txt) name=gates/power/$c act=${c%%_*}
+  want=$(sed -n 's/^#@ expect \(pass\|fail\)$/\1/p' "$f")
+  r=0; o=$(python3 flow/power_check.py "$G/power" --corner tt --cells gate_fixture --figures "$f" 2>&1) || r=$?
+  if [ "$want" = pass ]; then
+    [ $r -eq 0 ] && [[ "$o" == "LIBCHECK power gate_fixture PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
+  elif [ $r -eq 1 ] && [[ "$o" == "LIBCHECK power gate_fixture FAIL "*": off in $act" ]]; then say "$name" ""
+  else say "$name" "expected FAIL on $act alone, rc=$r: ${o:0:200}"; fi
 done
 
 # ---- pulse margin -------------------------------------------------------------------------------------------

@@ -41,6 +41,15 @@
 #                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>   (d) the damaged copies that (a), (b) must reject
 #                lib/K/damage_equal     a copy of the committed file with two rows of rebank_plat_1's D->Q cell_rise
 #                                       halved (tests/committed_damage.py): (c) must reject it
+#                lib/K/power/<cell>     OpenSTA's power of one instance from the Liberty against the extracted
+#                                       netlist under the same activities (D idle, changing at every active edge,
+#                                       pseudo-random), within 10 % or 1 fJ per clock period (flow/power_check.py);
+#                                       a cell whose input pins have no energy of their own: SKIP
+#                lib/K/damage_power/<cell>   a copy with every output internal power doubled (tests/power_damage.py)
+#                                       must fail it
+#                power/case/c-detff-power   the case's own OpenSTA script on the tt Liberty against the circuit
+#                                       (tests/detff_power_case.py), and on the doubled copy (must fail)
+#                                       damage/power/case_output_power_doubled
 #   yosys_map  flow/yosys_map.py: synthesis never picks a pulse-family cell:
 #                yosys_map/dont_use     every latch/flipflop/pulsegen cell (specs' lib_class) has dont_use in all lib/*.lib
 #                yosys_map/rebank, yosys_map/kit+rebank   Yosys maps tests/cases/yosys_map/flops.v (posedge flops, a
@@ -363,6 +372,23 @@ for k in $LIB_K; do
       else emit "FAIL lib/$k/$chk/$c (${l:-not run, see $T/liberty.log})"; fi
     done
   done
+  # the power OpenSTA reads from the Liberty against the circuit, for the cells whose input pins have an energy of
+  # their own; the others have no such check (SKIP)
+  out=$(lines_of "$S/power.ok")
+  for c in "${CELLS[@]}"; do
+    l=$(grep -m1 "^LIBCHECK power $c " <<<"$out")
+    if [ -f "$S/power.ok" ] && uptodate "$S/power.ok" && [[ "$l" == *" NA "* ]]; then skip "lib/$k/power/$c" lib/power "${l#*NA }"
+    elif [ -f "$S/power.ok" ] && uptodate "$S/power.ok" && [[ "$l" == *" PASS "* ]]; then emit "PASS lib/$k/power/$c"
+    else emit "FAIL lib/$k/power/$c (${l:-not run, see $T/liberty.log})"; fi
+  done
+  out=$(lines_of "$S/damage_power.ok")
+  for c in "${CELLS[@]}"; do
+    if l=$(grep -m1 -E "^NA $c output_power_doubled by power " <<<"$out"); then
+      skip "lib/$k/damage_power/$c" lib/power "${l#NA $c output_power_doubled by power }"
+    elif [ -f "$S/damage_power.ok" ] && uptodate "$S/damage_power.ok" && grep -qx "CAUGHT $c output_power_doubled by power" <<<"$out"; then
+      emit "PASS lib/$k/damage_power/$c"
+    else emit "FAIL lib/$k/damage_power/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
+  done
   check_stamp "lib/$k/equal" "$S/equal.ok"
   for item in "damage_interp halved_delay interp" "damage_sta no_timing sta"; do
     set -- $item
@@ -376,6 +402,16 @@ for k in $LIB_K; do
   # a copy of the committed file with two rows of one delay table halved (the rows no datasheet reads)
   verdict_item "lib/$k/damage_equal" "$(src_of "$S/damage_equal.ok")" CAUGHT "halved_rows by equal"
 done
+# the case c-detff-power (tests/fixtures/), its OpenSTA script on this run's tt Liberty against the circuit, and on
+# the copy with every output internal power doubled (must fail)
+if [[ " $LIB_K " == *" tt "* ]]; then
+  P=build/libcheck/tt
+  helper power/case 1 python3 tests/detff_power_case.py build/lib/rebank__tt_027C_1v80.lib $P/power/rebank_detff_1.power.json
+  out=$(python3 tests/detff_power_case.py $P/damage/power.lib $P/power/rebank_detff_1.power.json 2>&1)
+  if [[ "$out" == "FAIL power/case/c-detff-power (LIBCHECK power rebank_detff_1 FAIL "*": off in toggle)" ]]; then
+    emit "PASS damage/power/case_output_power_doubled"
+  else emit "FAIL damage/power/case_output_power_doubled (not caught: ${out:0:200})"; fi
+else emit "FAIL power/case/c-detff-power (tt is not among the corners of this run: $LIB_K)"; fi
 stage_end
 
 # ---- synthesis never picks a pulse-family cell (flow/yosys_map.py) --------------------------------

@@ -100,7 +100,14 @@ default error control with a 50 ps step was 20 ps off).  Constraint trials use `
 - **Internal energy** (power tables): supply energy of the event's slot minus 1/2 C_load Vdd^2 per output
   transition on the external load (the kit's convention; so fall_power goes negative at large loads).
   Input pins: energy of edges that move no output (clock edges without a change, data edges with the
-  clock at rest).  Pulse generator: the whole clock event's energy sits on the pulse output's rise_power.
+  clock at rest), taken where the cell is at rest (the event before moved no output either; without such
+  an edge, every edge of the pin).  A power tool adds an input pin's energy at every edge of the pin and an
+  arc's energy at every output transition, so an arc holds what its event costs beyond its related pin's
+  energy for that edge, plus what the next edge at rest costs beyond that pin's energy (a latch closing on
+  the value it just took pays the end of the change), shared among the changes since the last rest; pin
+  and arc then add up to each event once.  (When the arc held the whole event, OpenSTA counted
+  rebank_detff_1's clock twice: 1.81 x the circuit with data changing at every edge, the case c-detff-power.)
+  Pulse generator: the whole clock event's energy sits on the pulse output's rise_power.
 - **Pin capacitance**: |input charge| / Vdd over edges that move no output (else over arc edges), at
   slew 0.1225 ns and the smallest load; rise and fall separately.  A complement pin's own charge is
   integrated during the clock's edges.
@@ -168,6 +175,19 @@ is the 4 rounds of constraint trials (about 0.08 s per trial for detff).  From t
   `interp --sims`): a flat-table fixture Liberty against simulated values that put the Liberty +10.5 %,
   -10.5 % (must fail), +9.5 %, -9.5 % (must pass) off for a delay, a transition and a power entry, and
   +/-1.05 fJ (fail), +/-0.95 fJ (pass) off a 2 fJ power entry where the floor governs.
+- (power) `power_check.py`: for each cell whose Liberty gives an input pin an energy of its own (the flip-flops
+  and latches), OpenSTA reads the Liberty and reports one instance's internal (+ leakage) power, and
+  `measure.activity_energy` simulates the same on the extracted netlist: a 6 ns clock, 53.1 ps edges, 5 fF on
+  Q, D idle, D and Q changing at every active edge, and a fixed pseudo-random D (OpenSTA gets the
+  simulation's own D/Q changes per period).  Per clock period OpenSTA must be within the power tolerance above
+  (10 % of the circuit's figure, at least 1 fJ) of the supply's energy minus 1/2 C V^2 per Q transition, in
+  every activity and at every corner (build/libcheck/K/power/C.power.json).  The gate's cases:
+  tests/cases/gates/power (10.5 % off either way fails, 9.5 % passes, 1.05 fJ / 0.95 fJ where the floor
+  governs, an activity missing fails).  Damaged copy (tests/power_damage.py): every output internal power
+  table doubled -> must fail on every cell checked.  The case c-detff-power's own OpenSTA script runs on the tt
+  Liberty against the same circuit figures (tests/detff_power_case.py).  Cells whose input pins have no energy
+  of their own (inverters, pulse generators: every input edge moves an output) have nothing a tool could add
+  twice; the check does not run on them (a skip of the unmet list).
 - (c) `lib_check.py equal` (`flow/committed.py`): committed lib/ file == regenerated build/lib/ file, unified diff
   on failure, at every corner.  Damaged copy (tests/committed_damage.py): the committed file with rebank_plat_1's
   Q-related-to-D cell_rise rows at input slews 0.2823 and 0.6507 ns halved (rows no datasheet reads) -> must fail

@@ -8,6 +8,7 @@ and checks that it gives what the file says (`expect pass` / `expect fail`), a f
 | `drc/` | Magic drc(full) (`flow/magic_drc.sh`) and the kit's KLayout deck (`flow/klayout_drc.sh`); GDS written by `flow/drc_fixture.py` | 0 errors | one 5 nm grid step past each rule, and the twin exactly at it: li1 width li.1, spacing li.3, area li.6; met1 width m1.1, spacing m1.2, area m1.6; met1 enclosure of mcon m1.4 and m1.5. Each engine must name the intended rule and no other. |
 | `interp/` | Liberty interpolation check, `flow/lib_check.py interp --sims` on `gate_fixture.lib` | 10 % of the simulated value (power: or 1 fJ) | the Liberty +10.5 %, -10.5 % (fail) and +9.5 %, -9.5 % (pass) off for a delay, a transition and an internal power entry; +/-1.05 fJ (fail) and +/-0.95 fJ (pass) where the power floor governs |
 | `clkq/` | CLK->Q against dfxtp_1, `flow/clkq.py --measured` | ratio at most 1.2 | 1.21 (fail), 1.19 (pass) |
+| `power/` | power as OpenSTA reads it against the circuit, `flow/power_check.py --figures` | 10 % of the circuit's energy per clock period, at least 1 fJ, in each activity | toggle +10.5 % and idle -10.5 % (fail), +9.5 % and -9.5 % (pass); where the floor governs +1.05 fJ and -1.05 fJ (fail), +/-0.95 fJ (pass); one activity without figures (fail); each with the other activities equal |
 | `margin/` | pulse margin, `flow/margin.py verdict --grid tt:27:1.80` | margin > 0 ps, no flag | -1 ps (fail), +1 ps (pass), a positive margin with a runt flag (fail) |
 
-The files are hand-written sources (their comments say what each holds); nothing here is generated.
+The files are written as sources (their comments say what each holds); nothing here is generated.
