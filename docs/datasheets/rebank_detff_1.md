@@ -68,34 +68,35 @@ at 0.1225 ns slew):
 
 At input slew 53.1 ps (20-80 %) and two loads: 5 fF and the output's max load.  Delay 50-50 %, transition
 20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the
-kit's convention).  Worst `when` state per arc, as in the Liberty.
+kit's convention, and minus the related input pin's own energy for that edge where the table of input
+edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | fall CLK -> Q (non unate) | 5 | 413.1 | 389.0 | 72.4 | 39.4 | 81.76 | 86.39 |
-| tt | fall CLK -> Q (non unate) | 160 | 1553.0 | 894.4 | 1694.0 | 688.0 | 332.90 | -164.40 |
-| tt | rise CLK -> Q (non unate) | 5 | 294.4 | 270.1 | 72.3 | 39.4 | 81.76 | 86.39 |
-| tt | rise CLK -> Q (non unate) | 160 | 1434.0 | 775.5 | 1694.0 | 688.0 | 332.90 | -164.40 |
-| ss | fall CLK -> Q (non unate) | 5 | 607.8 | 573.8 | 98.4 | 60.4 | 65.43 | 69.04 |
-| ss | fall CLK -> Q (non unate) | 160 | 2120.0 | 1360.0 | 2237.0 | 1092.0 | 264.00 | -129.00 |
-| ss | rise CLK -> Q (non unate) | 5 | 456.5 | 422.4 | 98.2 | 60.4 | 65.43 | 69.04 |
-| ss | rise CLK -> Q (non unate) | 160 | 1969.0 | 1209.0 | 2237.0 | 1093.0 | 264.00 | -129.00 |
-| ff | fall CLK -> Q (non unate) | 5 | 319.3 | 299.8 | 63.2 | 30.1 | 93.88 | 99.16 |
-| ff | fall CLK -> Q (non unate) | 160 | 1345.0 | 658.8 | 1523.0 | 484.5 | 389.00 | -195.20 |
-| ff | rise CLK -> Q (non unate) | 5 | 220.2 | 200.7 | 63.2 | 30.1 | 93.88 | 99.16 |
-| ff | rise CLK -> Q (non unate) | 160 | 1246.0 | 559.7 | 1523.0 | 484.4 | 389.00 | -195.20 |
-| ssn40 | fall CLK -> Q (non unate) | 5 | 720.8 | 666.2 | 130.8 | 53.0 | 62.74 | 66.09 |
-| ssn40 | fall CLK -> Q (non unate) | 160 | 2892.0 | 1301.0 | 3081.0 | 849.3 | 261.20 | -132.20 |
-| ssn40 | rise CLK -> Q (non unate) | 5 | 516.1 | 460.7 | 130.9 | 53.0 | 62.74 | 66.09 |
-| ssn40 | rise CLK -> Q (non unate) | 160 | 2687.0 | 1095.0 | 3080.0 | 850.4 | 261.20 | -132.20 |
-| fs | fall CLK -> Q (non unate) | 5 | 394.5 | 374.6 | 62.0 | 41.2 | 83.46 | 87.29 |
-| fs | fall CLK -> Q (non unate) | 160 | 1344.0 | 939.4 | 1428.0 | 771.6 | 334.70 | -163.40 |
-| fs | rise CLK -> Q (non unate) | 5 | 297.4 | 277.4 | 62.1 | 41.2 | 83.46 | 87.29 |
-| fs | rise CLK -> Q (non unate) | 160 | 1247.0 | 842.3 | 1428.0 | 771.4 | 334.70 | -163.40 |
-| sf | fall CLK -> Q (non unate) | 5 | 440.3 | 412.4 | 85.2 | 38.8 | 79.97 | 85.15 |
-| sf | fall CLK -> Q (non unate) | 160 | 1813.0 | 871.0 | 2022.0 | 619.8 | 330.70 | -165.60 |
-| sf | rise CLK -> Q (non unate) | 5 | 297.3 | 269.3 | 85.2 | 38.8 | 79.97 | 85.15 |
-| sf | rise CLK -> Q (non unate) | 160 | 1670.0 | 728.2 | 2022.0 | 619.4 | 330.70 | -165.60 |
+| tt | fall CLK -> Q (non unate) | 5 | 413.1 | 389.0 | 72.4 | 39.4 | 13.77 | 18.43 |
+| tt | fall CLK -> Q (non unate) | 160 | 1553.0 | 894.4 | 1694.0 | 688.0 | 265.00 | -232.30 |
+| tt | rise CLK -> Q (non unate) | 5 | 294.4 | 270.1 | 72.3 | 39.4 | 13.77 | 18.43 |
+| tt | rise CLK -> Q (non unate) | 160 | 1434.0 | 775.5 | 1694.0 | 688.0 | 265.00 | -232.30 |
+| ss | fall CLK -> Q (non unate) | 5 | 607.8 | 573.8 | 98.4 | 60.4 | 11.13 | 14.73 |
+| ss | fall CLK -> Q (non unate) | 160 | 2120.0 | 1360.0 | 2237.0 | 1092.0 | 209.60 | -183.40 |
+| ss | rise CLK -> Q (non unate) | 5 | 456.5 | 422.4 | 98.2 | 60.4 | 11.13 | 14.73 |
+| ss | rise CLK -> Q (non unate) | 160 | 1969.0 | 1209.0 | 2237.0 | 1093.0 | 209.60 | -183.40 |
+| ff | fall CLK -> Q (non unate) | 5 | 319.3 | 299.8 | 63.2 | 30.1 | 15.60 | 20.77 |
+| ff | fall CLK -> Q (non unate) | 160 | 1345.0 | 658.8 | 1523.0 | 484.5 | 310.60 | -273.50 |
+| ff | rise CLK -> Q (non unate) | 5 | 220.2 | 200.7 | 63.2 | 30.1 | 15.60 | 20.77 |
+| ff | rise CLK -> Q (non unate) | 160 | 1246.0 | 559.7 | 1523.0 | 484.4 | 310.60 | -273.50 |
+| ssn40 | fall CLK -> Q (non unate) | 5 | 720.8 | 666.2 | 130.8 | 53.0 | 10.19 | 13.56 |
+| ssn40 | fall CLK -> Q (non unate) | 160 | 2892.0 | 1301.0 | 3081.0 | 849.3 | 208.70 | -184.80 |
+| ssn40 | rise CLK -> Q (non unate) | 5 | 516.1 | 460.7 | 130.9 | 53.0 | 10.19 | 13.56 |
+| ssn40 | rise CLK -> Q (non unate) | 160 | 2687.0 | 1095.0 | 3080.0 | 850.4 | 208.70 | -184.80 |
+| fs | fall CLK -> Q (non unate) | 5 | 394.5 | 374.6 | 62.0 | 41.2 | 14.55 | 18.28 |
+| fs | fall CLK -> Q (non unate) | 160 | 1344.0 | 939.4 | 1428.0 | 771.6 | 265.80 | -232.30 |
+| fs | rise CLK -> Q (non unate) | 5 | 297.4 | 277.4 | 62.1 | 41.2 | 14.55 | 18.28 |
+| fs | rise CLK -> Q (non unate) | 160 | 1247.0 | 842.3 | 1428.0 | 771.4 | 265.80 | -232.30 |
+| sf | fall CLK -> Q (non unate) | 5 | 440.3 | 412.4 | 85.2 | 38.8 | 12.65 | 17.92 |
+| sf | fall CLK -> Q (non unate) | 160 | 1813.0 | 871.0 | 2022.0 | 619.8 | 264.10 | -232.80 |
+| sf | rise CLK -> Q (non unate) | 5 | 297.3 | 269.3 | 85.2 | 38.8 | 12.65 | 17.92 |
+| sf | rise CLK -> Q (non unate) | 160 | 1670.0 | 728.2 | 2022.0 | 619.4 | 264.10 | -232.80 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
@@ -172,14 +173,15 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
 (flow/kitspec/sky130_fd_sc_hd__dfxtp_1.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy
-of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: the largest input (fF).
+of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at 53.1 ps slew and
+5 fF.  Input cap: the largest input (fF).
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_detff_1 | 24 | 30.03 | 24 | 15.98 | 413.1 | 72.4 | 168.15 | 0.01132 |
-| tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 78.69 | 0.01541 |
-| ss | rebank_detff_1 | 24 | 30.03 | 24 | 15.89 | 607.8 | 98.4 | 134.47 | 0.2368 |
-| ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 63.07 | 0.1493 |
+| tt | rebank_detff_1 | 24 | 30.03 | 24 | 15.98 | 413.1 | 72.4 | 32.20 | 0.01132 |
+| tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 43.27 | 0.01541 |
+| ss | rebank_detff_1 | 24 | 30.03 | 24 | 15.89 | 607.8 | 98.4 | 25.86 | 0.2368 |
+| ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 34.88 | 0.1493 |
 
 ## Notes
 

@@ -68,34 +68,35 @@ at 0.1225 ns slew):
 
 At input slew 53.1 ps (20-80 %) and two loads: 5 fF and the output's max load.  Delay 50-50 %, transition
 20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the
-kit's convention).  Worst `when` state per arc, as in the Liberty.
+kit's convention, and minus the related input pin's own energy for that edge where the table of input
+edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | fall CLK -> Q (non unate) | 5 | 394.4 | 388.6 | 42.2 | 32.3 | 89.11 | 91.54 |
-| tt | fall CLK -> Q (non unate) | 320 | 1556.0 | 914.4 | 1688.0 | 686.6 | 601.20 | -417.00 |
-| tt | rise CLK -> Q (non unate) | 5 | 275.5 | 269.7 | 42.3 | 32.4 | 89.11 | 91.54 |
-| tt | rise CLK -> Q (non unate) | 320 | 1437.0 | 795.5 | 1688.0 | 686.7 | 601.20 | -417.00 |
-| ss | fall CLK -> Q (non unate) | 5 | 583.8 | 568.4 | 59.4 | 47.2 | 71.34 | 73.09 |
-| ss | fall CLK -> Q (non unate) | 320 | 2126.0 | 1384.0 | 2230.0 | 1090.0 | 475.80 | -328.70 |
-| ss | rise CLK -> Q (non unate) | 5 | 432.4 | 416.8 | 59.5 | 47.2 | 71.34 | 73.09 |
-| ss | rise CLK -> Q (non unate) | 320 | 1974.0 | 1232.0 | 2230.0 | 1091.0 | 475.80 | -328.70 |
-| ff | fall CLK -> Q (non unate) | 5 | 301.6 | 302.2 | 36.0 | 26.6 | 102.54 | 105.41 |
-| ff | fall CLK -> Q (non unate) | 320 | 1346.0 | 678.2 | 1518.0 | 484.2 | 703.80 | -491.70 |
-| ff | rise CLK -> Q (non unate) | 5 | 202.4 | 203.0 | 36.0 | 26.6 | 102.54 | 105.41 |
-| ff | rise CLK -> Q (non unate) | 320 | 1247.0 | 579.0 | 1517.0 | 484.0 | 703.80 | -491.70 |
-| ssn40 | fall CLK -> Q (non unate) | 5 | 675.3 | 675.2 | 73.3 | 46.1 | 68.33 | 70.01 |
-| ssn40 | fall CLK -> Q (non unate) | 320 | 2885.0 | 1339.0 | 3070.0 | 849.1 | 472.70 | -332.20 |
-| ssn40 | rise CLK -> Q (non unate) | 5 | 470.1 | 469.7 | 73.3 | 46.1 | 68.33 | 70.01 |
-| ssn40 | rise CLK -> Q (non unate) | 320 | 2680.0 | 1132.0 | 3070.0 | 850.1 | 472.70 | -332.20 |
-| fs | fall CLK -> Q (non unate) | 5 | 380.4 | 370.6 | 37.8 | 31.9 | 91.05 | 92.38 |
-| fs | fall CLK -> Q (non unate) | 320 | 1349.0 | 954.5 | 1423.0 | 769.9 | 603.00 | -416.00 |
-| fs | rise CLK -> Q (non unate) | 5 | 283.3 | 273.4 | 37.9 | 31.9 | 91.05 | 92.38 |
-| fs | rise CLK -> Q (non unate) | 320 | 1252.0 | 857.4 | 1423.0 | 770.2 | 603.00 | -416.00 |
-| sf | fall CLK -> Q (non unate) | 5 | 416.3 | 414.9 | 48.4 | 34.0 | 87.05 | 90.59 |
-| sf | fall CLK -> Q (non unate) | 320 | 1814.0 | 895.9 | 2015.0 | 619.1 | 599.40 | -418.30 |
-| sf | rise CLK -> Q (non unate) | 5 | 273.3 | 271.8 | 48.4 | 34.0 | 87.05 | 90.59 |
-| sf | rise CLK -> Q (non unate) | 320 | 1671.0 | 753.0 | 2016.0 | 619.2 | 599.40 | -418.30 |
+| tt | fall CLK -> Q (non unate) | 5 | 394.4 | 388.6 | 42.2 | 32.3 | 20.33 | 22.83 |
+| tt | fall CLK -> Q (non unate) | 320 | 1556.0 | 914.4 | 1688.0 | 686.6 | 532.40 | -485.80 |
+| tt | rise CLK -> Q (non unate) | 5 | 275.5 | 269.7 | 42.3 | 32.4 | 20.33 | 22.83 |
+| tt | rise CLK -> Q (non unate) | 320 | 1437.0 | 795.5 | 1688.0 | 686.7 | 532.40 | -485.80 |
+| ss | fall CLK -> Q (non unate) | 5 | 583.8 | 568.4 | 59.4 | 47.2 | 16.57 | 18.37 |
+| ss | fall CLK -> Q (non unate) | 320 | 2126.0 | 1384.0 | 2230.0 | 1090.0 | 421.10 | -383.50 |
+| ss | rise CLK -> Q (non unate) | 5 | 432.4 | 416.8 | 59.5 | 47.2 | 16.57 | 18.37 |
+| ss | rise CLK -> Q (non unate) | 320 | 1974.0 | 1232.0 | 2230.0 | 1091.0 | 421.10 | -383.50 |
+| ff | fall CLK -> Q (non unate) | 5 | 301.6 | 302.2 | 36.0 | 26.6 | 23.43 | 26.35 |
+| ff | fall CLK -> Q (non unate) | 320 | 1346.0 | 678.2 | 1518.0 | 484.2 | 624.60 | -570.50 |
+| ff | rise CLK -> Q (non unate) | 5 | 202.4 | 203.0 | 36.0 | 26.6 | 23.43 | 26.35 |
+| ff | rise CLK -> Q (non unate) | 320 | 1247.0 | 579.0 | 1517.0 | 484.0 | 624.60 | -570.50 |
+| ssn40 | fall CLK -> Q (non unate) | 5 | 675.3 | 675.2 | 73.3 | 46.1 | 15.23 | 16.92 |
+| ssn40 | fall CLK -> Q (non unate) | 320 | 2885.0 | 1339.0 | 3070.0 | 849.1 | 419.60 | -385.40 |
+| ssn40 | rise CLK -> Q (non unate) | 5 | 470.1 | 469.7 | 73.3 | 46.1 | 15.23 | 16.92 |
+| ssn40 | rise CLK -> Q (non unate) | 320 | 2680.0 | 1132.0 | 3070.0 | 850.1 | 419.60 | -385.40 |
+| fs | fall CLK -> Q (non unate) | 5 | 380.4 | 370.6 | 37.8 | 31.9 | 21.42 | 22.79 |
+| fs | fall CLK -> Q (non unate) | 320 | 1349.0 | 954.5 | 1423.0 | 769.9 | 533.20 | -485.70 |
+| fs | rise CLK -> Q (non unate) | 5 | 283.3 | 273.4 | 37.9 | 31.9 | 21.42 | 22.79 |
+| fs | rise CLK -> Q (non unate) | 320 | 1252.0 | 857.4 | 1423.0 | 770.2 | 533.20 | -485.70 |
+| sf | fall CLK -> Q (non unate) | 5 | 416.3 | 414.9 | 48.4 | 34.0 | 18.92 | 22.39 |
+| sf | fall CLK -> Q (non unate) | 320 | 1814.0 | 895.9 | 2015.0 | 619.1 | 531.20 | -486.60 |
+| sf | rise CLK -> Q (non unate) | 5 | 273.3 | 271.8 | 48.4 | 34.0 | 18.92 | 22.39 |
+| sf | rise CLK -> Q (non unate) | 320 | 1671.0 | 753.0 | 2016.0 | 619.2 | 531.20 | -486.60 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
@@ -172,14 +173,15 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
 (flow/kitspec/sky130_fd_sc_hd__dfxtp_1.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy
-of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: the largest input (fF).
+of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at 53.1 ps slew and
+5 fF.  Input cap: the largest input (fF).
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_detff_2 | 25 | 31.28 | 26 | 15.97 | 394.4 | 42.3 | 180.65 | 0.01279 |
-| tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 78.69 | 0.01541 |
-| ss | rebank_detff_2 | 25 | 31.28 | 26 | 15.92 | 583.8 | 59.5 | 144.43 | 0.2384 |
-| ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 63.07 | 0.1493 |
+| tt | rebank_detff_2 | 25 | 31.28 | 26 | 15.97 | 394.4 | 42.3 | 43.16 | 0.01279 |
+| tt | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.04 | 325.1 | 69.9 | 43.27 | 0.01541 |
+| ss | rebank_detff_2 | 25 | 31.28 | 26 | 15.92 | 583.8 | 59.5 | 34.95 | 0.2384 |
+| ss | sky130_fd_sc_hd__dfxtp_1 | 16 | 20.02 | 24 | 2.01 | 531.6 | 96.0 | 34.88 | 0.1493 |
 
 ## Notes
 

@@ -78,7 +78,8 @@ at 0.1225 ns slew):
 
 At input slew 53.1 ps (20-80 %) and two loads: 5 fF and the output's max load.  Delay 50-50 %, transition
 20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the
-kit's convention).  Worst `when` state per arc, as in the Liberty.
+kit's convention, and minus the related input pin's own energy for that edge where the table of input
+edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.
 Pulse generator: on the pulse output delay rise = pulse start and delay fall = pulse end after the
 clock edge (on its complement the other way round), worst of the two clock edges; the clock
 event's whole energy is on the pulse output's rise.
@@ -144,7 +145,8 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
 (flow/kitspec/sky130_fd_sc_hd__xnor2_1.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy
-of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: the largest input (fF).
+of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at 53.1 ps slew and
+5 fF.  Input cap: the largest input (fF).
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -80,51 +80,52 @@ at 0.1225 ns slew):
 
 At input slew 53.1 ps (20-80 %) and two loads: 5 fF and the output's max load.  Delay 50-50 %, transition
 20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the
-kit's convention).  Worst `when` state per arc, as in the Liberty.
+kit's convention, and minus the related input pin's own energy for that edge where the table of input
+edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 163.8 | 164.5 | 72.2 | 39.1 | 10.33 | 17.84 |
-| tt | D -> Q (positive unate) | 160 | 1304.0 | 669.1 | 1693.0 | 687.8 | 260.90 | -232.80 |
-| tt | rise P -> Q (non unate) | 5 | 177.3 | 173.2 | 72.2 | 39.3 | 14.36 | 15.65 |
-| tt | rise P -> Q (non unate) | 160 | 1317.0 | 679.1 | 1693.0 | 687.8 | 264.90 | -235.30 |
-| ss | D -> Q (positive unate) | 5 | 238.2 | 247.6 | 98.0 | 59.9 | 8.27 | 14.76 |
-| ss | D -> Q (positive unate) | 160 | 1750.0 | 1035.0 | 2236.0 | 1093.0 | 206.90 | -183.50 |
-| ss | rise P -> Q (non unate) | 5 | 253.2 | 260.3 | 98.3 | 60.4 | 11.52 | 12.79 |
-| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1048.0 | 2236.0 | 1093.0 | 210.10 | -185.50 |
-| ff | D -> Q (positive unate) | 5 | 127.2 | 125.6 | 63.2 | 29.9 | 12.11 | 20.27 |
-| ff | D -> Q (positive unate) | 160 | 1153.0 | 484.4 | 1523.0 | 484.4 | 307.20 | -274.10 |
-| ff | rise P -> Q (non unate) | 5 | 141.1 | 130.9 | 63.2 | 30.1 | 16.61 | 17.69 |
-| ff | rise P -> Q (non unate) | 160 | 1167.0 | 490.0 | 1523.0 | 484.4 | 311.50 | -276.70 |
-| ssn40 | D -> Q (positive unate) | 5 | 285.1 | 274.7 | 130.7 | 52.6 | 8.34 | 13.97 |
-| ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 909.0 | 3080.0 | 850.5 | 206.70 | -184.40 |
-| ssn40 | rise P -> Q (non unate) | 5 | 303.1 | 284.3 | 130.7 | 53.0 | 11.39 | 12.25 |
-| ssn40 | rise P -> Q (non unate) | 160 | 2474.0 | 919.3 | 3080.0 | 850.6 | 209.80 | -186.20 |
-| fs | D -> Q (positive unate) | 5 | 158.6 | 164.5 | 61.9 | 40.9 | 10.77 | 17.85 |
-| fs | D -> Q (positive unate) | 160 | 1108.0 | 729.0 | 1427.0 | 771.7 | 261.90 | -232.90 |
-| fs | rise P -> Q (non unate) | 5 | 170.8 | 175.4 | 62.0 | 41.1 | 14.79 | 15.61 |
-| fs | rise P -> Q (non unate) | 160 | 1120.0 | 740.2 | 1427.0 | 771.7 | 265.90 | -235.20 |
-| sf | D -> Q (positive unate) | 5 | 169.1 | 166.0 | 84.9 | 38.6 | 10.09 | 17.96 |
-| sf | D -> Q (positive unate) | 160 | 1542.0 | 625.1 | 2022.0 | 619.6 | 261.70 | -233.00 |
-| sf | rise P -> Q (non unate) | 5 | 184.3 | 171.9 | 85.1 | 38.8 | 13.89 | 15.62 |
-| sf | rise P -> Q (non unate) | 160 | 1557.0 | 631.1 | 2022.0 | 619.5 | 265.60 | -235.50 |
+| tt | D -> Q (positive unate) | 5 | 163.8 | 164.5 | 72.2 | 39.1 | 12.74 | 15.20 |
+| tt | D -> Q (positive unate) | 160 | 1304.0 | 669.1 | 1693.0 | 687.8 | 263.30 | -235.40 |
+| tt | rise P -> Q (non unate) | 5 | 177.3 | 173.2 | 72.2 | 39.3 | 15.75 | 15.61 |
+| tt | rise P -> Q (non unate) | 160 | 1317.0 | 679.1 | 1693.0 | 687.8 | 266.90 | -235.40 |
+| ss | D -> Q (positive unate) | 5 | 238.2 | 247.6 | 98.0 | 59.9 | 10.24 | 12.60 |
+| ss | D -> Q (positive unate) | 160 | 1750.0 | 1035.0 | 2236.0 | 1093.0 | 208.80 | -185.60 |
+| ss | rise P -> Q (non unate) | 5 | 253.2 | 260.3 | 98.3 | 60.4 | 12.62 | 12.74 |
+| ss | rise P -> Q (non unate) | 160 | 1765.0 | 1048.0 | 2236.0 | 1093.0 | 211.20 | -185.60 |
+| ff | D -> Q (positive unate) | 5 | 127.2 | 125.6 | 63.2 | 29.9 | 14.91 | 17.44 |
+| ff | D -> Q (positive unate) | 160 | 1153.0 | 484.4 | 1523.0 | 484.4 | 310.00 | -276.90 |
+| ff | rise P -> Q (non unate) | 5 | 141.1 | 130.9 | 63.2 | 30.1 | 18.24 | 17.65 |
+| ff | rise P -> Q (non unate) | 160 | 1167.0 | 490.0 | 1523.0 | 484.4 | 313.30 | -276.70 |
+| ssn40 | D -> Q (positive unate) | 5 | 285.1 | 274.7 | 130.7 | 52.6 | 10.39 | 11.74 |
+| ssn40 | D -> Q (positive unate) | 160 | 2456.0 | 909.0 | 3080.0 | 850.5 | 208.70 | -186.60 |
+| ssn40 | rise P -> Q (non unate) | 5 | 303.1 | 284.3 | 130.7 | 53.0 | 12.12 | 12.03 |
+| ssn40 | rise P -> Q (non unate) | 160 | 2474.0 | 919.3 | 3080.0 | 850.6 | 210.80 | -186.40 |
+| fs | D -> Q (positive unate) | 5 | 158.6 | 164.5 | 61.9 | 40.9 | 13.12 | 15.43 |
+| fs | D -> Q (positive unate) | 160 | 1108.0 | 729.0 | 1427.0 | 771.7 | 264.20 | -235.30 |
+| fs | rise P -> Q (non unate) | 5 | 170.8 | 175.4 | 62.0 | 41.1 | 16.31 | 15.59 |
+| fs | rise P -> Q (non unate) | 160 | 1120.0 | 740.2 | 1427.0 | 771.7 | 267.70 | -235.20 |
+| sf | D -> Q (positive unate) | 5 | 169.1 | 166.0 | 84.9 | 38.6 | 12.72 | 15.21 |
+| sf | D -> Q (positive unate) | 160 | 1542.0 | 625.1 | 2022.0 | 619.6 | 264.30 | -235.70 |
+| sf | rise P -> Q (non unate) | 5 | 184.3 | 171.9 | 85.1 | 38.8 | 15.10 | 15.48 |
+| sf | rise P -> Q (non unate) | 160 | 1557.0 | 631.1 | 2022.0 | 619.5 | 266.70 | -235.60 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
 | tt | D | -1.91 | 3.14 |
-| tt | P | 0.54 | 0.63 |
+| tt | P | 0.54 | -0.50 |
 | ss | D | -1.56 | 2.57 |
-| ss | P | 0.47 | 0.53 |
+| ss | P | 0.47 | -0.40 |
 | ff | D | -2.22 | 3.41 |
-| ff | P | 0.62 | 0.74 |
+| ff | P | 0.62 | -0.59 |
 | ssn40 | D | -1.75 | 2.52 |
-| ssn40 | P | 0.52 | 0.22 |
+| ssn40 | P | 0.52 | -0.48 |
 | fs | D | -1.79 | 2.96 |
-| fs | P | 0.57 | 0.73 |
+| fs | P | 0.57 | -0.51 |
 | sf | D | -2.20 | 3.18 |
-| sf | P | 0.59 | 0.56 |
+| sf | P | 0.59 | -0.51 |
 
 ## Timing checks
 
@@ -172,14 +173,15 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
 (flow/kitspec/sky130_fd_sc_hd__dlxtp_1.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy
-of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: the largest input (fF).
+of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at 53.1 ps slew and
+5 fF.  Input cap: the largest input (fF).
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 177.3 | 72.2 | 29.09 | 0.00559 |
-| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.83 | 0.009116 |
-| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.70 | 260.3 | 98.3 | 23.67 | 0.09492 |
-| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 45.73 | 0.1198 |
+| tt | rebank_plat_1 | 10 | 12.51 | 10 | 1.60 | 177.3 | 72.2 | 29.65 | 0.00559 |
+| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 41.97 | 0.009116 |
+| ss | rebank_plat_1 | 10 | 12.51 | 10 | 1.70 | 260.3 | 98.3 | 24.10 | 0.09492 |
+| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 33.63 | 0.1198 |
 
 ## Notes
 

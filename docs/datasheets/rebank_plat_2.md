@@ -80,51 +80,52 @@ at 0.1225 ns slew):
 
 At input slew 53.1 ps (20-80 %) and two loads: 5 fF and the output's max load.  Delay 50-50 %, transition
 20-80 %, in ps; internal energy per output transition (fJ; supply energy minus 1/2 C V^2 on the load, the
-kit's convention).  Worst `when` state per arc, as in the Liberty.
+kit's convention, and minus the related input pin's own energy for that edge where the table of input
+edges below has one: a power tool adds the two).  Worst `when` state per arc, as in the Liberty.
 
 | corner | arc | load (fF) | delay rise | delay fall | transition rise | transition fall | energy rise | energy fall |
 |---|---|---|---|---|---|---|---|---|
-| tt | D -> Q (positive unate) | 5 | 146.7 | 167.3 | 42.1 | 31.9 | 17.04 | 22.18 |
-| tt | D -> Q (positive unate) | 320 | 1307.0 | 693.5 | 1688.0 | 686.7 | 529.00 | -486.70 |
-| tt | rise P -> Q (non unate) | 5 | 159.5 | 176.0 | 42.3 | 32.3 | 20.37 | 20.22 |
-| tt | rise P -> Q (non unate) | 320 | 1320.0 | 702.3 | 1688.0 | 686.7 | 532.30 | -488.70 |
-| ss | D -> Q (positive unate) | 5 | 215.8 | 247.9 | 59.2 | 46.6 | 13.58 | 18.08 |
-| ss | D -> Q (positive unate) | 320 | 1757.0 | 1064.0 | 2229.0 | 1091.0 | 418.00 | -384.00 |
-| ss | rise P -> Q (non unate) | 5 | 230.0 | 260.7 | 59.4 | 47.2 | 16.37 | 16.38 |
-| ss | rise P -> Q (non unate) | 320 | 1771.0 | 1077.0 | 2229.0 | 1091.0 | 420.70 | -385.70 |
-| ff | D -> Q (positive unate) | 5 | 111.1 | 130.1 | 35.9 | 26.1 | 19.92 | 25.32 |
-| ff | D -> Q (positive unate) | 320 | 1155.0 | 506.0 | 1517.0 | 484.2 | 621.00 | -571.90 |
-| ff | rise P -> Q (non unate) | 5 | 124.5 | 135.2 | 36.0 | 26.6 | 23.57 | 23.20 |
-| ff | rise P -> Q (non unate) | 320 | 1169.0 | 511.3 | 1517.0 | 484.0 | 624.70 | -574.10 |
-| ssn40 | D -> Q (positive unate) | 5 | 243.3 | 288.1 | 73.1 | 45.2 | 13.32 | 17.13 |
-| ssn40 | D -> Q (positive unate) | 320 | 2452.0 | 951.5 | 3069.0 | 850.2 | 417.60 | -385.40 |
-| ssn40 | rise P -> Q (non unate) | 5 | 260.3 | 298.2 | 73.2 | 46.1 | 15.84 | 15.61 |
-| ssn40 | rise P -> Q (non unate) | 320 | 2469.0 | 962.0 | 3069.0 | 850.2 | 420.10 | -386.80 |
-| fs | D -> Q (positive unate) | 5 | 145.9 | 164.6 | 37.7 | 31.5 | 17.71 | 21.92 |
-| fs | D -> Q (positive unate) | 320 | 1114.0 | 748.6 | 1422.0 | 770.4 | 529.60 | -486.60 |
-| fs | rise P -> Q (non unate) | 5 | 157.2 | 175.3 | 37.8 | 31.9 | 21.11 | 20.01 |
-| fs | rise P -> Q (non unate) | 320 | 1125.0 | 759.5 | 1423.0 | 770.4 | 532.90 | -488.50 |
-| sf | D -> Q (positive unate) | 5 | 147.1 | 171.3 | 48.2 | 33.5 | 16.42 | 22.35 |
-| sf | D -> Q (positive unate) | 320 | 1544.0 | 652.7 | 2015.0 | 619.1 | 528.50 | -486.70 |
-| sf | rise P -> Q (non unate) | 5 | 161.7 | 177.4 | 48.3 | 34.0 | 19.68 | 20.36 |
-| sf | rise P -> Q (non unate) | 320 | 1559.0 | 659.0 | 2015.0 | 619.1 | 531.80 | -488.80 |
+| tt | D -> Q (positive unate) | 5 | 146.7 | 167.3 | 42.1 | 31.9 | 19.17 | 19.70 |
+| tt | D -> Q (positive unate) | 320 | 1307.0 | 693.5 | 1688.0 | 686.7 | 531.10 | -489.10 |
+| tt | rise P -> Q (non unate) | 5 | 159.5 | 176.0 | 42.3 | 32.3 | 21.97 | 20.29 |
+| tt | rise P -> Q (non unate) | 320 | 1320.0 | 702.3 | 1688.0 | 686.7 | 534.00 | -488.60 |
+| ss | D -> Q (positive unate) | 5 | 215.8 | 247.9 | 59.2 | 46.6 | 15.53 | 16.03 |
+| ss | D -> Q (positive unate) | 320 | 1757.0 | 1064.0 | 2229.0 | 1091.0 | 419.90 | -386.00 |
+| ss | rise P -> Q (non unate) | 5 | 230.0 | 260.7 | 59.4 | 47.2 | 17.65 | 16.45 |
+| ss | rise P -> Q (non unate) | 320 | 1771.0 | 1077.0 | 2229.0 | 1091.0 | 422.00 | -385.60 |
+| ff | D -> Q (positive unate) | 5 | 111.1 | 130.1 | 35.9 | 26.1 | 22.49 | 22.70 |
+| ff | D -> Q (positive unate) | 320 | 1155.0 | 506.0 | 1517.0 | 484.2 | 623.60 | -574.50 |
+| ff | rise P -> Q (non unate) | 5 | 124.5 | 135.2 | 36.0 | 26.6 | 25.47 | 23.36 |
+| ff | rise P -> Q (non unate) | 320 | 1169.0 | 511.3 | 1517.0 | 484.0 | 626.60 | -573.90 |
+| ssn40 | D -> Q (positive unate) | 5 | 243.3 | 288.1 | 73.1 | 45.2 | 15.14 | 15.00 |
+| ssn40 | D -> Q (positive unate) | 320 | 2452.0 | 951.5 | 3069.0 | 850.2 | 419.40 | -387.50 |
+| ssn40 | rise P -> Q (non unate) | 5 | 260.3 | 298.2 | 73.2 | 46.1 | 16.81 | 15.49 |
+| ssn40 | rise P -> Q (non unate) | 320 | 2469.0 | 962.0 | 3069.0 | 850.2 | 421.10 | -386.90 |
+| fs | D -> Q (positive unate) | 5 | 145.9 | 164.6 | 37.7 | 31.5 | 19.94 | 19.63 |
+| fs | D -> Q (positive unate) | 320 | 1114.0 | 748.6 | 1422.0 | 770.4 | 531.80 | -488.90 |
+| fs | rise P -> Q (non unate) | 5 | 157.2 | 175.3 | 37.8 | 31.9 | 22.97 | 20.12 |
+| fs | rise P -> Q (non unate) | 320 | 1125.0 | 759.5 | 1423.0 | 770.4 | 534.70 | -488.40 |
+| sf | D -> Q (positive unate) | 5 | 147.1 | 171.3 | 48.2 | 33.5 | 18.81 | 19.63 |
+| sf | D -> Q (positive unate) | 320 | 1544.0 | 652.7 | 2015.0 | 619.1 | 530.90 | -489.40 |
+| sf | rise P -> Q (non unate) | 5 | 161.7 | 177.4 | 48.3 | 34.0 | 20.95 | 20.33 |
+| sf | rise P -> Q (non unate) | 320 | 1559.0 | 659.0 | 2015.0 | 619.1 | 533.20 | -488.80 |
 
 Energy of input edges that move no output (fJ, slew 53.1 ps):
 
 | corner | pin | rise | fall |
 |---|---|---|---|
 | tt | D | -1.63 | 2.98 |
-| tt | P | 0.43 | 0.84 |
+| tt | P | 0.43 | -0.35 |
 | ss | D | -1.52 | 2.47 |
-| ss | P | 0.36 | 0.68 |
+| ss | P | 0.36 | -0.26 |
 | ff | D | -1.97 | 3.23 |
-| ff | P | 0.44 | 0.93 |
+| ff | P | 0.44 | -0.46 |
 | ssn40 | D | -1.52 | 2.43 |
-| ssn40 | P | 0.42 | 0.40 |
+| ssn40 | P | 0.42 | -0.36 |
 | fs | D | -1.69 | 2.84 |
-| fs | P | 0.44 | 0.99 |
+| fs | P | 0.44 | -0.34 |
 | sf | D | -1.94 | 3.17 |
-| sf | P | 0.47 | 0.71 |
+| sf | P | 0.47 | -0.35 |
 
 ## Timing checks
 
@@ -178,14 +179,15 @@ P pulse width of the generator minus the narrowest pulse the latch captures, eac
 
 The kit cell this one replaces, extracted from the kit's own layout and characterized by the same flow
 (flow/kitspec/sky130_fd_sc_hd__dlxtp_1.spec, same model set).  Delay, transition (ps): worst arc; energy (fJ): rise + fall energy
-of an output cycle, mean over arcs; all at 53.1 ps slew and 5 fF.  Input cap: the largest input (fF).
+of an output cycle, mean over arcs (beyond the related pin's own energy, as above); all at 53.1 ps slew and
+5 fF.  Input cap: the largest input (fF).
 
 | corner | cell | sites | area (um2) | transistors | input cap | delay | transition | energy | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rebank_plat_2 | 11 | 13.76 | 12 | 1.58 | 176.0 | 42.3 | 39.90 | 0.007074 |
-| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 56.83 | 0.009116 |
-| ss | rebank_plat_2 | 11 | 13.76 | 12 | 1.65 | 260.7 | 59.4 | 32.21 | 0.09651 |
-| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 45.73 | 0.1198 |
+| tt | rebank_plat_2 | 11 | 13.76 | 12 | 1.58 | 176.0 | 42.3 | 40.57 | 0.007074 |
+| tt | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.04 | 358.5 | 69.8 | 41.97 | 0.009116 |
+| ss | rebank_plat_2 | 11 | 13.76 | 12 | 1.65 | 260.7 | 59.4 | 32.83 | 0.09651 |
+| ss | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 | 18 | 2.02 | 557.0 | 95.9 | 33.63 | 0.1198 |
 
 ## Notes
 
