@@ -14,7 +14,8 @@ Timing conventions (flow/measure.py measures them):
   tables: index_1 input transition (ns), index_2 output load (pF), 7 x 7 (the kit's axes; see
   flow/README-char.md for why 7 x 7);
   internal_power: supply energy of the event minus 1/2 C_load Vdd^2 per output transition (the kit's
-  convention); input pins: energy of input edges that switch no output;
+  convention); input pins: energy of input edges that switch no output; an output arc: beyond its related
+  pin's own energy for that edge (measure.tables; a power tool adds the two);
   setup/hold: 3 x 3 (index_1 related pin transition, index_2 constrained pin transition), pass/fail
   with a 10 % delay pushout; min_pulse_width: 3 clock transitions (rise_constraint: high pulse).
 Cell classes (spec lib_class): combinational -> function + combinational arcs; latch -> latch group,
