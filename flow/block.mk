@@ -7,8 +7,10 @@
 #
 # The document's make blocks become build/block/doc_config.mk (flow/orfs/doc_config.py, which refuses a line that
 # make would read otherwise than it shows); block/config.mk includes that file, with REBANK this checkout.  A run
-# starts in an empty build/block/run (WORK_HOME): ORFS's own dependencies never mix two runs.  place runs on one
-# thread (global placement of a small block is many times slower on several: shared/notes/block-flow.md, section 3).
+# starts in an empty build/block/run (WORK_HOME): ORFS's own dependencies never mix two runs.  ORFS's make runs
+# alone, without this make's flags (-j: its rules for 2_floorplan.sdc miss a file another rule writes as a side
+# effect, so it stops under -j2; -k, the variables of the command line); place runs on one thread (global
+# placement of a small block is many times slower on several: shared/notes/block-flow.md, section 3).
 BLOCK_DESIGN  := rebank_regfile
 BLOCK_RUN     := build/block/run
 BLOCK_DOC_MK  := build/block/doc_config.mk
@@ -16,7 +18,7 @@ BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/$(BLOCK_DESIGN)/base
 BLOCK_LOGS    := $(BLOCK_RUN)/logs/sky130hd/$(BLOCK_DESIGN)/base
 BLOCK_INPUTS  := $(wildcard block/*) $(BLOCK_DOC_MK) $(foreach c,$(CELLS),lef/$(c).lef build/gds/$(c).gds) \
                  $(wildcard lib/rebank__*.lib) flow/orfs/rebank_pulse_place.tcl
-ORFS_BLOCK     = TMPDIR=/tmp $(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile \
+ORFS_BLOCK     = TMPDIR=/tmp MAKEFLAGS= $(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile \
                  DESIGN_CONFIG=$(CURDIR)/block/config.mk DOC_CONFIG=$(CURDIR)/$(BLOCK_DOC_MK) REBANK=$(CURDIR) \
                  WORK_HOME=$(CURDIR)/$(BLOCK_RUN)
 
