@@ -17,7 +17,9 @@ Timing conventions (flow/measure.py measures them):
   convention); input pins: energy of input edges that switch no output; an output arc: beyond its related
   pin's own energy for that edge (measure.tables; a power tool adds the two);
   setup/hold: 3 x 3 (index_1 related pin transition, index_2 constrained pin transition), pass/fail
-  with a 10 % delay pushout; min_pulse_width: 3 clock transitions (rise_constraint: high pulse).
+  with a 10 % delay pushout; min_pulse_width: 3 clock transitions (rise_constraint: high pulse), the
+  larger of the widths that capture a 0 and a 1 (measure.constraints: the narrowest seen to pass plus the
+  search's resolution).
 Cell classes (spec lib_class): combinational -> function + combinational arcs; latch -> latch group,
 enable arcs (rising_edge / falling_edge) and D->Q combinational arcs, setup/hold on the closing edge;
 flipflop -> ff group, rising_edge/falling_edge arcs (both for lib_clock_edges = both), setup/hold on
@@ -277,6 +279,12 @@ def write_output_arcs(w, cls, sp, p, arcs, slews, loads):
         w.close()
 
 
+def widest_pulse(pts, pol, jc):
+    """the minimum pulse width of polarity pol at clock slew jc: the largest over the captured values measured
+    (a latch or flip-flop: 0 and 1; a pulse generator: its one trial)"""
+    return max(pts[k]["value"] for k in ("mpw_%s_%d_0_%d" % (pol, v, jc) for v in (1, 0)) if k in pts)
+
+
 def write_constraints(w, cls, sp, p, cons):
     slews = cons["slews"]
     n = len(slews)
@@ -316,7 +324,7 @@ def write_constraints(w, cls, sp, p, cons):
                 if pol in pols:
                     w.open('%s ("constraint_3")' % nm)
                     w.raw("index_1(%s);" % qlist([x * 1e9 for x in slews]))
-                    w.raw("values(%s);" % qlist([pts["mpw_%s_1_0_%d" % (pol, jc)]["value"] * 1e9 for jc in range(n)]))
+                    w.raw("values(%s);" % qlist([widest_pulse(pts, pol, jc) * 1e9 for jc in range(n)]))
                     w.close()
             w.close()
 

@@ -620,14 +620,17 @@ def _constraint_points(cell, slews3):
                     for jd in range(len(slews3)):
                         for jc in range(len(slews3)):
                             pts.append((kind, e, v, jd, jc))
-    # minimum pulse width: per clock polarity (latch: the active level only)
+    # minimum pulse width: per clock polarity (latch: the active level only), and for a latch or flip-flop per
+    # captured value (a 0 can need a wider pulse than a 1: the Liberty keeps the larger); a pulse generator's
+    # trial captures nothing (its point keeps v = 1)
     if c.cls == "latch":
         pols = ["high" if c.active == "high" else "low"]
     else:
         pols = ["high", "low"]
     for pol in pols:
-        for jc in range(len(slews3)):
-            pts.append(("mpw", pol, 1, 0, jc))
+        for v in ((1, 0) if c.cls in ("flipflop", "latch") else (1,)):
+            for jc in range(len(slews3)):
+                pts.append(("mpw", pol, v, 0, jc))
     return pts
 
 
@@ -848,8 +851,9 @@ def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=No
     """setup/hold/min pulse width by pass/fail sweeps.  A trial passes if the output ends at the right
     rail and its last 50 % crossing comes no later than PUSHOUT x the nominal delay (the delay at the
     largest offset of round 1, which must pass).  Each round puts n points strictly inside the bracket
-    (last fail, first pass) of the previous one; the constraint is then interpolated on the delay
-    between the final bracket ends (or the passing end, if the failing end never switched)."""
+    (last fail, first pass) of the previous one; setup and hold are then interpolated on the delay
+    between the final bracket ends (or the passing end, if the failing end never switched), a minimum
+    pulse width is the bracket's passing end plus its width."""
     workdir = workdir or "build/char/%s/%s" % (cell.name, corner)
     cell.corner_factor = corner_factor(corner)
     pts = _constraint_points(cell, slews3)
@@ -878,7 +882,7 @@ def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=No
                 if top[1] is None:
                     raise DeckError("%s %s: %s %s%s: no capture even at the largest offset %.3g ns "
                                     "(the cell does not work in this experiment, or lib_half_period is too short)"
-                                    % (cell.name, corner, p[0], p[1], "" if p[0] == "mpw" else " D%s" % ("rise" if p[2] else "fall"),
+                                    % (cell.name, corner, p[0], p[1], "" if cell.cls == "pulsegen" else " D%s" % ("rise" if p[2] else "fall"),
                                        top[0] * 1e9))
                 nominal[p] = top[1]
             f, ps = passing_bracket(hist[p], PUSHOUT * nominal[p])
@@ -899,8 +903,16 @@ def constraints(cell, corner, slews3=CONSTRAINT_SLEWS, workdir=None, progress=No
         mf, mp = h[f], h[ps]
         lim = PUSHOUT * nominal[p]
         x = ps
-        if mf is not None and mf > lim and mf > mp:
-            x = ps - (ps - f) * (lim - mp) / (mf - mp)       # delay reaches the limit between f and ps
+        if p[0] == "mpw":
+            # a minimum pulse width: the narrowest pulse seen to pass plus the final bracket's width.  The delay
+            # climbs steeply and not linearly as the pulse narrows, so a width between the ends is one no trial
+            # showed to work; and the trial's own history (the time since the write of !v, the solver's
+            # tolerances) moves the edge by a fraction of a picosecond: a bench of its own (the case
+            # c-plat-mpw0) needed about 0.5 to 1 ps more than the passing end.  The bracket's width is the search's
+            # resolution, kept as the margin.
+            x = ps + (ps - f)
+        elif mf is not None and mf > lim and mf > mp:
+            x = ps - (ps - f) * (lim - mp) / (mf - mp)       # setup, hold: the delay reaches the limit between f and ps
         result[p] = {"value": x, "nominal_delay": nominal[p], "bracket": [f, ps]}
     return {"slews": list(slews3), "points": result}
 
@@ -1054,7 +1066,7 @@ def setup_hold(cell, corner, slew=0.05e-9, workdir=None, rounds=(5, 4, 4, 4)):
     r = constraints(cell, corner, slews3=[slew], workdir=workdir, rounds=rounds)
     out = {}
     for (kind, e, v, jd, jc), x in sorted(r["points"].items()):
-        name = "%s_%s_D%s" % (kind, e, "rise" if v else "fall") if kind != "mpw" else "mpw_%s" % e
+        name = "%s_%s_D%s" % (kind, e, "rise" if v else "fall")
         out[name] = x["value"]
     return out
 

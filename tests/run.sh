@@ -47,6 +47,8 @@
 #                                       a cell whose input pins have no energy of their own: SKIP
 #                lib/K/damage_power/<cell>   a copy with every output internal power doubled (tests/power_damage.py)
 #                                       must fail it
+#                plat_mpw/<latch>/K     the case c-plat-mpw0's deck (tests/plat_mpw_case.py) with the Liberty's
+#                                       min_pulse_width of P: a 0 captured within 1.10 x the nominal delay
 #                power/case/c-detff-power   the case's own OpenSTA script on the tt Liberty against the circuit
 #                                       (tests/detff_power_case.py), and on the doubled copy (must fail)
 #                                       damage/power/case_output_power_doubled
@@ -412,6 +414,10 @@ if [[ " $LIB_K " == *" tt "* ]]; then
     emit "PASS damage/power/case_output_power_doubled"
   else emit "FAIL damage/power/case_output_power_doubled (not caught: ${out:0:200})"; fi
 else emit "FAIL power/case/c-detff-power (tt is not among the corners of this run: $LIB_K)"; fi
+# the case c-plat-mpw0 (tests/fixtures/): its deck on every pulse latch and corner, with this run's min_pulse_width
+LATCHES=$(for f in cells/*/*.spec; do grep -qE '^lib_class *= *latch' "$f" && basename "$f" .spec; done)
+need_list latches "$(echo $LATCHES)" "rebank_plat_1 rebank_plat_2"
+helper plat_mpw $(( $(wc -w <<<"$LATCHES") * $(wc -w <<<"$LIB_K") )) python3 tests/plat_mpw_case.py --cells $LATCHES --corners $LIB_K
 stage_end
 
 # ---- synthesis never picks a pulse-family cell (flow/yosys_map.py) --------------------------------

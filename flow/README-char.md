@@ -115,12 +115,17 @@ default error control with a 50 ps step was 20 ps off).  Constraint trials use `
   width over 3 clock slews): pass/fail trials run back to back on one instance, each writing !v first,
   then testing the capture of v.  A trial passes if the output ends at v and its last 50 % crossing is no
   later than 110 % of the nominal delay (measured at the largest offset, which must pass).  Search:
-  5 offsets over the range, then 3 rounds of 4 inside the bracket (last fail, first pass), then linear
-  interpolation of the delay to the 110 % point; brackets end at 5-20 ps.  A range that passes
-  everywhere, or a point that never captures, is an error (raise `lib_half_period`), except a pulse
-  width that passes down to the narrowest full-swing pulse (slew/0.6), which is reported as that limit
-  (as the kit does).  Setup = data edge before the active (latch: closing) edge; hold = data leaving
-  after it (Liberty rise/fall_constraint = the data edge's direction).
+  5 offsets over the range, then 3 rounds of 4 inside the bracket (last fail, first pass), then for setup
+  and hold linear interpolation of the delay to the 110 % point; brackets end at 3-20 ps.  A minimum
+  pulse width is measured for the capture of a 0 and of a 1 (a latch or flip-flop; the Liberty keeps the
+  larger: capturing a 0 needs 13 to 30 % more on the pulse latches) and is the bracket's passing end plus
+  its width: the delay climbs steeply as the pulse narrows, so no interpolated width is one a trial showed
+  to work, and a bench of its own (the case c-plat-mpw0, checked on every latch and corner) needed about
+  0.5 to 1 ps more than the passing end.  A range that passes everywhere, or a point that never captures,
+  is an error (raise `lib_half_period`), except a pulse width that passes down to the narrowest
+  full-swing pulse (slew/0.6), which is reported as that limit (as the kit does).  Setup = data edge
+  before the active (latch: closing) edge; hold = data leaving after it (Liberty rise/fall_constraint =
+  the data edge's direction).
 - **Leakage**: every stable state (inputs x stored bit) written, then held 200 us; the supply current at
   the end (checked flat, < 2 % + 0.05 pA, over the second half; internal nodes relax for tens of us after an
   edge; while a state is still moving the hold is doubled, up to 1.6 ms: rebank_plat_1 at tt needs 400 us) with
