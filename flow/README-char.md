@@ -118,7 +118,7 @@ default error control with a 50 ps step was 20 ps off).  Constraint trials use `
   5 offsets over the range, then 3 rounds of 4 inside the bracket (last fail, first pass), then for setup
   and hold linear interpolation of the delay to the 110 % point; brackets end at 3-20 ps.  A minimum
   pulse width is measured for the capture of a 0 and of a 1 (a latch or flip-flop; the Liberty keeps the
-  larger: capturing a 0 needs 13 to 30 % more on the pulse latches) and is the bracket's passing end plus
+  larger: capturing a 0 needs 6 to 57 % more on the pulse latches) and is the bracket's passing end plus
   its width: the delay climbs steeply as the pulse narrows, so no interpolated width is one a trial showed
   to work, and a bench of its own (the case c-plat-mpw0, checked on every latch and corner) needed about
   0.5 to 1 ps more than the passing end.  A range that passes everywhere, or a point that never captures,

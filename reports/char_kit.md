@@ -10,8 +10,8 @@ setup/hold at 0.01 ns data and clock slews; min pulse width at 0.01 ns.  ratio =
 | cell | quantity | ours | kit | ratio |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | CLK cap | 2.04 | 1.79 | 1.14 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 190.6 | 208.2 | 0.92 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 165.9 | 168.7 | 0.98 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 240.7 | 208.2 | 1.16 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 169.8 | 168.7 | 1.01 |
 | sky130_fd_sc_hd__dfxtp_1 | D cap | 1.83 | 1.68 | 1.09 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) fall_constraint | -37.2 | -46.8 | 0.79 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) rise_constraint | -30.6 | -28.5 | 1.07 |
@@ -28,7 +28,7 @@ setup/hold at 0.01 ns data and clock slews; min pulse width at 0.01 ns.  ratio =
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) fall_constraint | 37.7 | 37.4 | 1.01 |
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) rise_constraint | 207.1 | 194.9 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE cap | 1.98 | 1.75 | 1.13 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 183.7 | 177.5 | 1.04 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 189.1 | 177.5 | 1.07 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 251.2 | 236.0 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 358.5 | 338.2 | 1.06 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 36.4 | 36.4 | 1.00 |
@@ -62,8 +62,8 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 | cell | quantity | ours | kit | ratio |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | CLK cap | 2.01 | 1.66 | 1.21 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 332.3 | 454.3 | 0.73 |
-| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 286.8 | 375.2 | 0.76 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) fall_constraint | 397.4 | 454.3 | 0.87 |
+| sky130_fd_sc_hd__dfxtp_1 | CLK min_pulse_width (CLK) rise_constraint | 293.4 | 375.2 | 0.78 |
 | sky130_fd_sc_hd__dfxtp_1 | D cap | 1.79 | 1.58 | 1.13 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) fall_constraint | -52.9 | -96.9 | 0.55 |
 | sky130_fd_sc_hd__dfxtp_1 | D hold_rising (CLK) rise_constraint | -66.6 | -67.6 | 0.98 |
@@ -80,7 +80,7 @@ cell = from VPWR; clock/data = vdd x the charge the clock and data drivers push 
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) fall_constraint | 89.8 | 80.7 | 1.11 |
 | sky130_fd_sc_hd__dlxtp_1 | D setup_falling (GATE) rise_constraint | 339.0 | 426.8 | 0.79 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE cap | 1.95 | 1.64 | 1.19 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 314.0 | 398.3 | 0.79 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE min_pulse_width (GATE) rise_constraint | 322.3 | 398.3 | 0.81 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_fall | 408.9 | 453.8 | 0.90 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational cell_rise | 557.0 | 682.9 | 0.82 |
 | sky130_fd_sc_hd__dlxtp_1 | D->Q combinational fall_transition | 56.6 | 67.1 | 0.84 |

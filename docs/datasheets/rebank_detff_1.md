@@ -121,32 +121,32 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 38.1 | 116.0 |
+| tt | CLK min pulse width (CLK) | 42.2 | 120.5 |
 | tt | D hold rising (CLK) | 590.0 | 524.5 |
 | tt | D hold falling (CLK) | 737.4 | 671.9 |
 | tt | D setup rising (CLK) | -156.5 | -125.6 |
 | tt | D setup falling (CLK) | -279.3 | -252.6 |
-| ss | CLK min pulse width (CLK) | 66.0 | 148.2 |
+| ss | CLK min pulse width (CLK) | 80.8 | 162.1 |
 | ss | D hold rising (CLK) | 1006.0 | 888.3 |
 | ss | D hold falling (CLK) | 1183.0 | 1080.0 |
 | ss | D setup rising (CLK) | -256.6 | -205.5 |
 | ss | D setup falling (CLK) | -408.0 | -362.0 |
-| ff | CLK min pulse width (CLK) | 25.8 | 95.8 |
+| ff | CLK min pulse width (CLK) | 29.9 | 99.9 |
 | ff | D hold rising (CLK) | 377.2 | 336.2 |
 | ff | D hold falling (CLK) | 483.6 | 442.7 |
 | ff | D setup rising (CLK) | -114.4 | -92.7 |
 | ff | D setup falling (CLK) | -218.2 | -199.2 |
-| ssn40 | CLK min pulse width (CLK) | 58.6 | 211.7 |
+| ssn40 | CLK min pulse width (CLK) | 73.4 | 221.3 |
 | ssn40 | D hold rising (CLK) | 844.0 | 740.9 |
 | ssn40 | D hold falling (CLK) | 1507.0 | 1404.0 |
 | ssn40 | D setup rising (CLK) | -271.5 | -220.2 |
 | ssn40 | D setup falling (CLK) | -484.2 | -437.3 |
-| fs | CLK min pulse width (CLK) | 46.4 | 97.3 |
+| fs | CLK min pulse width (CLK) | 54.6 | 104.0 |
 | fs | D hold rising (CLK) | 573.7 | 500.0 |
 | fs | D hold falling (CLK) | 712.8 | 647.3 |
 | fs | D setup rising (CLK) | -164.0 | -132.4 |
 | fs | D setup falling (CLK) | -263.4 | -235.9 |
-| sf | CLK min pulse width (CLK) | 31.7 | 137.3 |
+| sf | CLK min pulse width (CLK) | 38.1 | 145.2 |
 | sf | D hold rising (CLK) | 606.4 | 540.9 |
 | sf | D hold falling (CLK) | 753.8 | 696.5 |
 | sf | D setup rising (CLK) | -154.5 | -123.9 |

@@ -121,32 +121,32 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 38.1 | 115.9 |
+| tt | CLK min pulse width (CLK) | 42.2 | 120.5 |
 | tt | D hold rising (CLK) | 598.2 | 516.3 |
 | tt | D hold falling (CLK) | 745.6 | 671.9 |
 | tt | D setup rising (CLK) | -158.4 | -122.4 |
 | tt | D setup falling (CLK) | -281.5 | -250.6 |
-| ss | CLK min pulse width (CLK) | 66.0 | 148.2 |
+| ss | CLK min pulse width (CLK) | 80.8 | 162.1 |
 | ss | D hold rising (CLK) | 1006.0 | 888.3 |
 | ss | D hold falling (CLK) | 1198.0 | 1065.0 |
 | ss | D setup rising (CLK) | -259.8 | -199.9 |
 | ss | D setup falling (CLK) | -411.1 | -357.2 |
-| ff | CLK min pulse width (CLK) | 25.8 | 95.8 |
+| ff | CLK min pulse width (CLK) | 29.9 | 99.9 |
 | ff | D hold rising (CLK) | 385.4 | 336.2 |
 | ff | D hold falling (CLK) | 491.8 | 442.7 |
 | ff | D setup rising (CLK) | -115.6 | -90.8 |
 | ff | D setup falling (CLK) | -219.8 | -198.1 |
-| ssn40 | CLK min pulse width (CLK) | 58.6 | 211.8 |
+| ssn40 | CLK min pulse width (CLK) | 66.0 | 221.3 |
 | ssn40 | D hold rising (CLK) | 858.8 | 755.6 |
 | ssn40 | D hold falling (CLK) | 1507.0 | 1404.0 |
 | ssn40 | D setup rising (CLK) | -273.9 | -216.8 |
 | ssn40 | D setup falling (CLK) | -486.5 | -435.6 |
-| fs | CLK min pulse width (CLK) | 46.4 | 97.3 |
+| fs | CLK min pulse width (CLK) | 50.5 | 104.0 |
 | fs | D hold rising (CLK) | 581.8 | 500.0 |
 | fs | D hold falling (CLK) | 721.0 | 647.3 |
 | fs | D setup rising (CLK) | -166.1 | -128.0 |
 | fs | D setup falling (CLK) | -265.6 | -232.1 |
-| sf | CLK min pulse width (CLK) | 31.6 | 137.3 |
+| sf | CLK min pulse width (CLK) | 38.1 | 145.2 |
 | sf | D hold rising (CLK) | 614.6 | 540.9 |
 | sf | D hold falling (CLK) | 761.9 | 696.5 |
 | sf | D setup rising (CLK) | -156.7 | -121.4 |

@@ -111,12 +111,12 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 499.7 | 720.8 |
-| ss | CLK min pulse width (CLK) | 899.2 | 1158.0 |
-| ff | CLK min pulse width (CLK) | 304.4 | 474.0 |
-| ssn40 | CLK min pulse width (CLK) | 714.4 | 1481.0 |
-| fs | CLK min pulse width (CLK) | 504.9 | 700.2 |
-| sf | CLK min pulse width (CLK) | 489.5 | 736.2 |
+| tt | CLK min pulse width (CLK) | 504.9 | 725.9 |
+| ss | CLK min pulse width (CLK) | 908.4 | 1167.0 |
+| ff | CLK min pulse width (CLK) | 309.5 | 479.2 |
+| ssn40 | CLK min pulse width (CLK) | 723.7 | 1490.0 |
+| fs | CLK min pulse width (CLK) | 510.0 | 705.4 |
+| sf | CLK min pulse width (CLK) | 494.6 | 741.4 |
 
 ## Leakage
 

@@ -116,12 +116,12 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 
 | corner | check | rise | fall |
 |---|---|---|---|
-| tt | CLK min pulse width (CLK) | 623.1 | 844.2 |
-| ss | CLK min pulse width (CLK) | 1093.0 | 1352.0 |
-| ff | CLK min pulse width (CLK) | 386.7 | 556.3 |
-| ssn40 | CLK min pulse width (CLK) | 862.2 | 1740.0 |
-| fs | CLK min pulse width (CLK) | 612.8 | 813.3 |
-| sf | CLK min pulse width (CLK) | 618.0 | 869.9 |
+| tt | CLK min pulse width (CLK) | 628.3 | 849.3 |
+| ss | CLK min pulse width (CLK) | 1102.0 | 1361.0 |
+| ff | CLK min pulse width (CLK) | 391.8 | 561.4 |
+| ssn40 | CLK min pulse width (CLK) | 871.4 | 1749.0 |
+| fs | CLK min pulse width (CLK) | 618.0 | 818.5 |
+| sf | CLK min pulse width (CLK) | 623.1 | 875.0 |
 
 ## Leakage
 

@@ -135,22 +135,22 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 |---|---|---|---|
 | tt | D hold falling (P) | -49.8 | -43.4 |
 | tt | D setup falling (P) | 69.0 | 81.9 |
-| tt | P min pulse width (P) | 73.3 | - |
+| tt | P min pulse width (P) | 89.3 | - |
 | ss | D hold falling (P) | -70.3 | -70.3 |
 | ss | D setup falling (P) | 104.7 | 134.4 |
-| ss | P min pulse width (P) | 110.7 | - |
+| ss | P min pulse width (P) | 148.8 | - |
 | ff | D hold falling (P) | -37.0 | -30.6 |
 | ff | D setup falling (P) | 49.9 | 56.0 |
-| ff | P min pulse width (P) | 54.3 | - |
+| ff | P min pulse width (P) | 63.5 | - |
 | ssn40 | D hold falling (P) | -93.3 | -70.3 |
 | ssn40 | D setup falling (P) | 124.6 | 169.6 |
-| ssn40 | P min pulse width (P) | 131.0 | - |
+| ssn40 | P min pulse width (P) | 183.5 | - |
 | fs | D hold falling (P) | -43.4 | -49.8 |
 | fs | D setup falling (P) | 70.4 | 81.7 |
-| fs | P min pulse width (P) | 75.0 | - |
+| fs | P min pulse width (P) | 89.3 | - |
 | sf | D hold falling (P) | -49.8 | -37.0 |
 | sf | D setup falling (P) | 66.6 | 82.8 |
-| sf | P min pulse width (P) | 71.7 | - |
+| sf | P min pulse width (P) | 89.3 | - |
 
 ## Leakage
 

@@ -135,22 +135,22 @@ At the smallest data and clock slews (10 ps), ps; pass/fail with a 10 % delay pu
 |---|---|---|---|
 | tt | D hold falling (P) | -49.8 | -43.4 |
 | tt | D setup falling (P) | 69.5 | 95.1 |
-| tt | P min pulse width (P) | 74.8 | - |
+| tt | P min pulse width (P) | 102.2 | - |
 | ss | D hold falling (P) | -70.3 | -70.3 |
 | ss | D setup falling (P) | 106.3 | 150.3 |
-| ss | P min pulse width (P) | 112.9 | - |
+| ss | P min pulse width (P) | 160.4 | - |
 | ff | D hold falling (P) | -37.0 | -30.6 |
 | ff | D setup falling (P) | 50.4 | 67.6 |
-| ff | P min pulse width (P) | 55.5 | - |
+| ff | P min pulse width (P) | 73.2 | - |
 | ssn40 | D hold falling (P) | -81.8 | -58.8 |
 | ssn40 | D setup falling (P) | 119.8 | 197.2 |
-| ssn40 | P min pulse width (P) | 127.0 | - |
+| ssn40 | P min pulse width (P) | 212.4 | - |
 | fs | D hold falling (P) | -43.4 | -49.8 |
 | fs | D setup falling (P) | 71.8 | 91.4 |
-| fs | P min pulse width (P) | 76.8 | - |
+| fs | P min pulse width (P) | 99.0 | - |
 | sf | D hold falling (P) | -49.8 | -37.0 |
 | sf | D setup falling (P) | 67.3 | 97.4 |
-| sf | P min pulse width (P) | 72.7 | - |
+| sf | P min pulse width (P) | 105.4 | - |
 
 ## Leakage
 
