@@ -88,7 +88,14 @@
 #   block      make block-check (flow/block.mk): the block of block/ (every Rebank cell, kit logic) through
 #              OpenROAD-flow-scripts' synth, floorplan, place and cts, configured with the make blocks of
 #              docs/using-rebank.md themselves (flow/orfs/doc_config.py), every hook seen to run with the Rebank
-#              instances it must hold  block/hooks;  each hook line of the document put into make's environment
+#              instances it must hold  block/hooks;  then grt, route and finish: the router's violations 0
+#              block/route_drc, the merged GDS 0 in Magic drc(full) and the kit's KLayout deck
+#              block/drc_magic, block/drc_klayout, and LVS of its Magic extraction against the power-aware
+#              netlist (kit spice and cdl/), every Rebank cell compared  block/lvs;  a copy with a li1 box one grid
+#              step under li.3 in a Rebank cell must fail both DRC engines
+#              block/damage/rebank_regfile/spacing_by_{magic,klayout}_drc, one with a routed met2 segment of a
+#              Rebank net cut must fail LVS  block/damage/rebank_regfile/netcut_by_lvs (tests/block_damage.py);
+#              route_drc.py on its cases  route_drc/selftest/<case>;  each hook line of the document put into make's environment
 #              and sourced as ORFS does, in copies of the case c-hook-paths (tests/fixtures/)  doc_hooks/<VAR>, the
 #              case as filed still failing  doc_hooks/case_as_filed, the document with a comment after a hook path
 #              refused  damage/doc_hooks/comment_after_path (tests/doc_hooks.sh);  block_hooks.py on its fixtures,
@@ -564,6 +571,10 @@ stage_end
 stage_begin block
 "${MK[@]}" -k "${J[@]}" block-check >"$T/block.log" 2>&1
 check_stamp block/hooks build/check/block/hooks.ok
+for chk in route_drc drc_magic drc_klayout lvs; do check_stamp "block/$chk" "build/check/block/$chk.ok"; done
+items build/check/block/damage_spacing.ok rebank_regfile block/damage "spacing by magic_drc" "spacing by klayout_drc"
+items build/check/block/damage_netcut.ok rebank_regfile block/damage "netcut by lvs"
+helper route_drc/selftest 0 tests/route_drc_test.sh
 helper doc_hooks 0 tests/doc_hooks.sh
 helper block_hooks/selftest 0 tests/block_hooks_test.sh
 stage_end

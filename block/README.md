@@ -19,15 +19,34 @@ the flow.  It is the block of `docs/using-rebank.md`, configured with that docum
 would read otherwise than it shows is refused), starts an empty run folder `build/block/run` (ORFS's `WORK_HOME`)
 and runs ORFS's `synth floorplan place` (place on one thread: global placement of a block this small is many times
 slower with several threads on a busy host, `shared/notes/block-flow.md` section 3) and `cts`, with `REBANK` this
-checkout (`lef/`, `lib/`, `build/gds/`, `flow/orfs/`); then `flow/orfs/block_hooks.py` reads the logs
-(`build/check/block/hooks.ok`).  `config.mk` stops with one line if `DOC_CONFIG` names no file.  The later stages
-run by hand in the same folder:
+checkout (`lef/`, `lib/`, `build/gds/`, `flow/orfs/`); then `grt route finish` in the same folder, on every CPU
+(`6_final.gds`, `6_final.odb`, `6_final.def`).  `config.mk` stops with one line if `DOC_CONFIG` names no file.
+ORFS's make runs without this make's flags (it is not safe under `-j`).
 
-```sh
-cd build/block/run
-make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$R/block/config.mk DOC_CONFIG=$R/build/block/doc_config.mk REBANK=$R \
-  WORK_HOME=$PWD grt route finish          # R: the checkout
-```
+## What is checked
+
+Each stamp in `build/check/block/` exists only if its check passed; `<stamp>.log` beside it holds what the check
+printed, also when it failed.  The sign-off is that of docs/using-rebank.md section 7, on the merged GDS.
+
+| stamp | check | passes when |
+|---|---|---|
+| `hooks.ok` | `flow/orfs/block_hooks.py` on the logs (below) | every hook printed its line once, with the block's 34 Rebank instances |
+| `route_drc.ok` | `flow/orfs/route_drc.py` on ORFS's `reports/.../5_route_drc.rpt` and `logs/.../5_2_route.log` | the router finished and left 0 violations; report and log agree; a missing report is an error, never a 0 |
+| `drc_magic.ok` | `flow/magic_drc.sh` (Magic `drc(full)`, flattened) on `6_final.gds`, top `rebank_regfile` | 0 |
+| `drc_klayout.ok` | `flow/klayout_drc.sh` (the kit's deck, `feol beol offgrid`) on the same | 0 |
+| `lvs.ok` | `flow/orfs/block_pwr_netlist.tcl` (OpenROAD: the liberties, `6_final.odb`, `write_verilog -include_pwr_gnd`), then `flow/orfs/block_lvs.sh`: Magic extracts `6_final.gds` (`flow/orfs/block_ext.tcl`, in a folder of its own), netgen compares it with the kit's spice netlist, `cdl/rebank_*.cdl` and that netlist, with the kit's `sky130A_setup.tcl` | the last `Final result:` is `Circuits match uniquely.`, no property errors (the cells' judgement, `flow/lvs_verdict.py`), and every Rebank cell of the block was compared at transistor level (`flow/orfs/block_lvs_verdict.py`) |
+| `damage_spacing.ok` | `tests/block_damage.py` writes a copy of `6_final.gds` in which one Rebank cell's definition (`rebank_inv_1`, the first where a place is found) has a new li1 box one grid step (0.005 um) under the kit's li.3 (values read from the kit's KLayout deck), as wide and large as li.1 and li.6 ask; both DRC engines run on it | Magic and KLayout each exit 1 naming li.3 (`CAUGHT rebank_regfile spacing by magic_drc`, `... by klayout_drc`) |
+| `damage_netcut.ok` | `tests/block_damage.py` writes a copy without the longest routed met2 segment (a path of the top cell, from the DEF) of a net that reaches a Rebank pin; `block_lvs.sh` on it | netgen ran and found the netlists different (exit 1, `Netlists do not match.`): `CAUGHT rebank_regfile netcut by lvs` |
+
+A damaged copy is judged only after the clean block passed the same check.  Where the runs leave their files:
+
+| what | where |
+|---|---|
+| ORFS synth..cts, grt..finish | `build/block/run.log`, `build/block/route.log`; ORFS's own `build/block/run/{logs,reports,results}/sky130hd/rebank_regfile/base/` |
+| Magic DRC, KLayout DRC | `build/block/signoff/magic_drc.log`, `build/block/signoff/klayout_drc/rebank_regfile.{lyrdb,klayout_drc.log}` |
+| power-aware netlist | `build/block/signoff/rebank_regfile_pwr.v` (`.log`: OpenROAD) |
+| extraction, LVS | `build/block/signoff/lvs/ext/` (`rebank_regfile.spice`, `magic_ext.log`), `build/block/signoff/lvs/rebank_regfile.lvs.out` (netgen's report), `netgen.log`, `lvs.tcl` |
+| damaged copies | `build/block/damage/{spacing,netcut}.gds`, what each check printed on them (`spacing_magic.txt`, `spacing_klayout.txt`, `netcut_lvs.txt`) and their run folders |
 
 ## What the logs show
 

@@ -10,9 +10,13 @@ make rule writes such a committed file, so that a check cannot compare the run's
 
 `orfs/rebank_pulse_place.tcl` is not a check: it is the placement hook a block flow uses (docs/using-rebank.md
 section 5), stacking each pulse generator with its latches.  `block.mk` (`make block-check`) takes the block of
-`block/` through OpenROAD-flow-scripts to CTS with the document's own make lines: `orfs/doc_config.py DOC OUT` writes
+`block/` through OpenROAD-flow-scripts with the document's own make lines: `orfs/doc_config.py DOC OUT` writes
 the make blocks of docs/using-rebank.md, in order, to the fragment `block/config.mk` includes, and
-`orfs/block_hooks.py` reads the run's logs for every hook's line (`block/README.md`).
+`orfs/block_hooks.py` reads the run's logs for every hook's line; the block is then routed (grt, route, finish) and
+signed off on its merged GDS: `orfs/route_drc.py` (the detailed router's violations), `magic_drc.sh` and
+`klayout_drc.sh` as for a cell, and LVS by `orfs/block_lvs.sh` (Magic extraction `orfs/block_ext.tcl`, the
+power-aware netlist `orfs/block_pwr_netlist.tcl`, netgen, `orfs/block_lvs_verdict.py`); `tests/block_damage.py`
+writes the damaged copies these checks must fail (`block/README.md`).
 
 Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
