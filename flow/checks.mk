@@ -14,6 +14,7 @@
 # Results: build/check/C/<check>.ok holds the check's verdict lines and exists only if the check
 # passed (written to .tmp and renamed); build/check/C/<check>.log holds the last run's output.
 #   ctx (build/ctx/C_tap.gds, C_array.gds)  drc_magic.ok (both contexts)  drc_klayout.ok (array)
+#                                            drc_feol.ok (both contexts: the front-end rules of sky130A.lydrc)
 #   ext.ok (build/ext/C/C.{lvs,pex}.spice)   lvs.ok  xor_kit.ok  lef.ok  pin_access.ok  ports.ok  sim_<corner>.ok
 #   signoff.ok
 #   damage.ok: planted faults of build/damage/C are each caught by their check; lvs_damage.ok: damaged copies of the
@@ -38,6 +39,7 @@ KLAYOUT     := klayout -b -r
 # the code behind each DRC and LVS verdict, for every rule that asks for one
 MAGIC_DRC_CODE   := $(FLOW)/magic_drc.sh $(FLOW)/magic_drc.tcl $(FLOW)/drc_report.py $(FLOW)/magic.sh
 KLAYOUT_DRC_CODE := $(FLOW)/klayout_drc.sh $(FLOW)/drc_report.py
+KLAYOUT_FEOL_CODE := $(FLOW)/klayout_feol.sh $(FLOW)/kit_feol_deck.py $(FLOW)/drc_report.py
 LVS_CODE         := $(FLOW)/lvs.sh $(FLOW)/lvs_verdict.py $(FLOW)/measure.py
 STANDIN     := standin_inv_1
 
@@ -47,7 +49,7 @@ _checks_prev_goal := $(.DEFAULT_GOAL)
 # (.PRECIOUS needs the exact target patterns of the rules)
 .PRECIOUS: $(CDLVIEW_DIR)/%.cdl build/ctx/%_tap.gds build/ctx/%_array.gds $(CHK)/%/ext.ok $(CHK)/sky130_fd_sc_hd__%/ext.ok \
            $(foreach k,tt ss ff ssn40 fs sf,$(CHK)/%/sim_$(k).ok) \
-           $(foreach t,drc_magic drc_klayout lvs xor_kit lef pin_access ports damage lvs_damage implant_damage signoff,$(CHK)/%/$(t).ok)
+           $(foreach t,drc_magic drc_klayout drc_feol lvs xor_kit lef pin_access ports damage lvs_damage implant_damage signoff,$(CHK)/%/$(t).ok)
 
 # $(call run,command): run quietly into $@.log, show the verdict lines, keep $@ only on success.
 define run
@@ -65,7 +67,7 @@ signoff-%: $(CHK)/%/signoff.ok ;
 
 .SECONDEXPANSION:
 
-$(CHK)/%/signoff.ok: $(CHK)/%/drc_magic.ok $(CHK)/%/drc_klayout.ok $(CHK)/%/lvs.ok $(CHK)/%/xor_kit.ok \
+$(CHK)/%/signoff.ok: $(CHK)/%/drc_magic.ok $(CHK)/%/drc_klayout.ok $(CHK)/%/drc_feol.ok $(CHK)/%/lvs.ok $(CHK)/%/xor_kit.ok \
                      $(CHK)/%/lef.ok $(CHK)/%/pin_access.ok $(CHK)/%/ports.ok $$(foreach k,$$(SIM_CORNERS),$(CHK)/$$*/sim_$$(k).ok)
 	$(call run,cat $^ | grep -v '_RULE ' ; echo "SIGNOFF $* PASS")
 
@@ -81,6 +83,12 @@ $(CHK)/%/drc_magic.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(MAGIC_DRC_COD
 
 $(CHK)/%/drc_klayout.ok: build/ctx/%_array.gds $(KLAYOUT_DRC_CODE)
 	$(call run,$(FLOW)/klayout_drc.sh $< $*_array $(CHK)/$*/klayout_drc)
+
+# the front-end rules of the kit's sky130A.lydrc (implant enclosure of diffusion, n/psdm.5a, among them), which
+# sky130A_mr.drc lacks, between taps and in the array (flow/klayout_feol.sh)
+$(CHK)/%/drc_feol.ok: build/ctx/%_tap.gds build/ctx/%_array.gds $(KLAYOUT_FEOL_CODE)
+	$(call run,$(FLOW)/klayout_feol.sh build/ctx/$*_tap.gds $*_tap $(CHK)/$*/klayout_feol; a=$$?; \
+	  $(FLOW)/klayout_feol.sh build/ctx/$*_array.gds $*_array $(CHK)/$*/klayout_feol && [ $$a -eq 0 ])
 
 # ---- the CDL view netgen reads as it is -------------------------------------------------------
 # A cell whose CDL has no {name} needs no spec (the stand-in has none); a spec that exists is a prerequisite.
@@ -178,22 +186,23 @@ $(CHK)/%/lvs_damage.ok: $(CHK)/%/lvs.ok $(CDLVIEW_DIR)/%.cdl $(CDL_DIR)/$$*/$$*.
 	  done < $$D/damage.txt; [ $$ok = 1 ])
 
 # DRC must fail the psdm pulled back one grid step inside the kit's n/psdm.5a and pass its twin at the rule exactly
-# (tests/implant_damage.py): Magic drc(full) between taps or the kit's KLayout deck on the cell (it has no rule that
-# needs a context; the spacing fault above is judged the same way) must name an implant rule (nsd/psd).  Neither
-# does today (tests/misses.txt: the sign-off decks check no implant enclosure of diffusion).
-$(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/context.py $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE)
+# (tests/implant_damage.py): the sign-off DRC (Magic drc(full) between taps, the kit's sky130A_mr.drc on the cell,
+# the front-end rules of the kit's sky130A.lydrc between taps) must name an implant rule (n/psdm, nsd/psd) on the
+# copy past the rule and pass its twin at the rule.  Only sky130A.lydrc's front-end group has the rule (n/psdm.5a).
+$(CHK)/%/implant_damage.ok: $(GDS_DIR)/%.gds tests/implant_damage.py $(FLOW)/context.py $(MAGIC_DRC_CODE) $(KLAYOUT_DRC_CODE) $(KLAYOUT_FEOL_CODE)
 	$(call run,D=build/damage/$*/implant; rm -rf $$D; ok=1; \
 	  $(KLAYOUT) tests/implant_damage.py -rd cell=$* -rd gds=$< -rd out=$$D || exit 1; \
 	  for n in psdm_past psdm_inside; do \
 	    $(KLAYOUT) $(FLOW)/context.py -rd cell=$* -rd gds=$$D/$$n.gds -rd out=$$D/ctx_$$n > /dev/null || { echo "MISSED $* $$n by drc: no context"; ok=0; continue; }; \
 	    m=0; $(FLOW)/magic_drc.sh $$D/ctx_$$n/$*_tap.gds $*_tap $$D/magic_$$n.log > $$D/magic_$$n.txt || m=$$?; \
 	    k=0; $(FLOW)/klayout_drc.sh $$D/$$n.gds $* $$D/klayout_$$n > $$D/klayout_$$n.txt || k=$$?; \
-	    flagged=$$(grep -ihE '^(MAGIC|KLAYOUT)_DRC_RULE .*[np]sd' $$D/magic_$$n.txt $$D/klayout_$$n.txt | head -1); \
+	    f=0; $(FLOW)/klayout_feol.sh $$D/ctx_$$n/$*_tap.gds $*_tap $$D/feol_$$n > $$D/feol_$$n.txt || f=$$?; \
+	    flagged=$$(grep -ihE '^(MAGIC|KLAYOUT)_DRC_RULE .*([np]sd|n/psdm)' $$D/magic_$$n.txt $$D/klayout_$$n.txt $$D/feol_$$n.txt | head -1); \
 	    if [ $$n = psdm_past ]; then \
-	      if [ $$m -le 1 ] && [ $$k -le 1 ] && [ -n "$$flagged" ]; then echo "CAUGHT $* $$n by drc: $$flagged"; \
-	      else echo "MISSED $* $$n by drc (Magic rc=$$m and KLayout rc=$$k: no implant rule named)"; ok=0; fi; \
-	    elif [ $$m -eq 0 ] && [ $$k -eq 0 ]; then echo "PASSED $* $$n by drc"; \
-	    else echo "REJECTED $* $$n by drc (Magic rc=$$m and KLayout rc=$$k)"; ok=0; fi; \
+	      if [ $$m -le 1 ] && [ $$k -le 1 ] && [ $$f -le 1 ] && [ -n "$$flagged" ]; then echo "CAUGHT $* $$n by drc: $$flagged"; \
+	      else echo "MISSED $* $$n by drc (Magic rc=$$m, KLayout rc=$$k and front-end rc=$$f: no implant rule named)"; ok=0; fi; \
+	    elif [ $$m -eq 0 ] && [ $$k -eq 0 ] && [ $$f -eq 0 ]; then echo "PASSED $* $$n by drc"; \
+	    else echo "REJECTED $* $$n by drc (Magic rc=$$m, KLayout rc=$$k and front-end rc=$$f)"; ok=0; fi; \
 	  done; [ $$ok = 1 ])
 
 # ---- self-test on the stand-in (kit inv_1 written out as our generator would) ---------------

@@ -6,7 +6,7 @@
 #                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
 #   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
-# For each gate (drc_magic, drc_klayout, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin, unmet, committed) the
+# For each gate (drc_magic, drc_klayout, drc_feol, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin, unmet, committed) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
 # fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
 # the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
@@ -148,6 +148,14 @@ j_drc_klayout_lyrdb() {
     if grep -q '<items' "$d/$top.lyrdb"; then say $n "fixture: could not remove <items> from $rdb"; return; fi
     run $n python3 flow/drc_report.py klayout "$d/$top.lyrdb" $top
     judge $n 2 "^KLAYOUT_DRC $top ERROR $d/$top\.lyrdb: .*items"
+}
+
+# drc_feol: flow/klayout_feol.sh GDS TOP OUTDIR (its report is read by flow/drc_report.py, as drc_klayout's above)
+j_drc_feol_missing_gds() {
+    local n=drc_feol/missing_gds d=$GI_OUT/drc_feol/missing_gds; fresh $n
+    need $n flow/klayout_feol.sh tool:klayout env:PDK_ROOT || return
+    run $n flow/klayout_feol.sh "$d/$GI_CELL.gds" $GI_CELL "$d/drc"                  # no such GDS
+    judge $n 2 "^KLAYOUT_DRC $GI_CELL ERROR .*cannot read [^ ]*$d/$GI_CELL\.gds"
 }
 
 # ext: flow/magic_ext.tcl through flow/magic.sh (CELL, GDS, OUT in the environment)
@@ -409,13 +417,13 @@ export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
 jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
       j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
       j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
-      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_unmet j_committed)
+      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_unmet j_committed j_drc_feol_missing_gds)
 cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
-       drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items
+       drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items  drc_feol/missing_gds
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
        lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
        xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
-       interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number
+       interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
        margin/missing_table margin/garbled_row margin/missing_point  unmet/garbled_product_row unmet/missing_results
        committed/missing_committed committed/missing_generated committed/truncated"
 printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-$(nproc)}" -I{} bash -c '{}' >"$GI_OUT/verdicts.tmp" 2>"$GI_OUT/jobs.err"

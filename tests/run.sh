@@ -22,14 +22,16 @@
 #              (this run's lines: build/layout-digests.txt; make layout-digests copies them after a generator change)
 #   cargo      cargo test --release                                        cargo_test
 #   signoff    make -k signoff signoff-damage signoff-kit signoff-selftest (flow/checks.mk):
-#                signoff/<cell>/<check>   drc_magic drc_klayout ext lvs xor_kit lef ports pin_access sim_<corner>
+#                signoff/<cell>/<check>   drc_magic drc_klayout drc_feol ext lvs xor_kit lef ports pin_access sim_<corner>
+#                                       (drc_feol: the front-end rules of the kit's sky130A.lydrc between taps and in
+#                                       the array, flow/klayout_feol.sh; sky130A_mr.drc has no implant enclosure)
 #                damage/<cell>/<fault>    each planted fault caught by its check
 #                lvs_damage/<cell>/{w,l}_{past,inside}_{up,down}, ports_{swapped,own}   LVS alone against copies of the
 #                                       CDL view: W or L 1.05 x the netgen setup's tolerance off (must fail), 0.95 x
 #                                       (must pass); two ports exchanged in the .subckt line (must fail), the
 #                                       declared order (must pass) (tests/lvs_damage.py)
 #                implant_damage/<cell>/psdm_{past,inside}   psdm pulled back one grid step past n/psdm.5a (DRC must
-#                                       fail; a listed miss today) and to the rule exactly (must pass)
+#                                       fail: drc_feol names n/psdm.5a) and to the rule exactly (must pass)
 #                kit/<kit cell>/sim_<corner>, kit/<kit cell>/pin_access, selftest/standin_inv_1
 #   liberty    make -k lib-check (flow/char.mk), for each corner K of LIB_CORNERS (all six: tt ss ff ssn40 fs sf;
 #              lists/lib_corners fails if one is missing, lists/lib_files if a committed lib/ file is no corner's):
@@ -304,7 +306,7 @@ stage_end
 stage_begin signoff
 "${MK[@]}" -k "${J[@]}" signoff signoff-damage signoff-kit signoff-selftest >"$T/signoff.log" 2>&1
 for c in "${CELLS[@]}"; do
-  for chk in drc_magic drc_klayout ext lvs xor_kit lef ports $(printf 'sim_%s ' $CORNERS); do
+  for chk in drc_magic drc_klayout drc_feol ext lvs xor_kit lef ports $(printf 'sim_%s ' $CORNERS); do
     check_stamp "signoff/$c/$chk" "build/check/$c/$chk.ok"
   done
   check_pin_access "signoff/$c/pin_access" "build/check/$c/pin_access.ok"
