@@ -104,6 +104,12 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   - It fails (exit 2) if KLayout exits non-zero, no report was written, or `drc_report.py` cannot read it: no report database, another cell, no `<items>` section, an item without category.
   - Pass absolute paths: the deck resolves a relative `report=` against the GDS folder. The wrapper does this for you.
   - KLayout exits 0 even when it cannot write the report.
+- **klayout_feol.sh**: the kit's other deck, `sky130A.lydrc`, has the implant enclosure of diffusion (n/psdm.5a) and
+  the other front-end rules that `sky130A_mr.drc` lacks, in a group its own text switches off (`FEOL = false`; no
+  `-rd` option reaches it).  `kit_feol_deck.py` writes the deck's text from the kit's file at every run with the
+  front-end group on and the back-end and grid groups off (the mr deck checks those); each switch line must be
+  there exactly once, else it stops (a kit this flow was not written for).  Run on C_tap and C_array
+  (`drc_feol.ok`), judged by `drc_report.py` as above.
 - **magic_ext.tcl**: see the conventions below.
   - After extraction it checks that the `.subckt` line of both netlists is exactly the CDL's port list, and that at least one device was extracted.
 - **lvs.sh**: `lvs_verdict.py` passes it only if the report is whole (its last `Final result:` line is followed by the
@@ -167,9 +173,9 @@ make -f flow/checks.mk -j8 signoff-selftest            # the whole flow on the k
   input and first output exchanged in the `.subckt` line: must fail on the port order; the line in the declared
   order: must pass.  Each run must read the setup the tolerance came from.
 - **`implant_damage.ok`** (`tests/implant_damage.py`): psdm's lower edge raised so that it encloses the pfet
-  diffusion by 0.120 um, one grid step inside n/psdm.5a (0.125): Magic between taps or the KLayout deck on the cell
-  must name an implant rule; at 0.125 exactly both must pass.  Neither deck checks that enclosure today, so the
-  past copies are listed misses (`tests/misses.txt`).
+  diffusion by 0.120 um, one grid step inside n/psdm.5a (0.125): Magic between taps, the KLayout deck on the cell
+  or the front-end rules of `sky130A.lydrc` between taps must name an implant rule (only the last has it: n/psdm.5a
+  on every cell); at 0.125 exactly all three must pass.
 
 ## GDS conventions Magic needs to extract the ports (checked on the stand-in)
 

@@ -6,7 +6,7 @@ here; no other writer changes it.  A row leaves only when its cell folder exists
 is met, its proof passes, its check runs on every item, or its listed miss passes.  No release is cut while
 a row is left.
 
-40 rows.
+32 rows.
 
 | row | kind | stands | proof |
 |---|---|---|---|
@@ -42,11 +42,3 @@ a row is left.
 | lib/power: not run on 48 items | skip | lib/tt/power/rebank_dpgen_1, lib/tt/damage_power/rebank_dpgen_1, lib/tt/power/rebank_dpgen_2, lib/tt/damage_power/rebank_dpgen_2, lib/tt/power/rebank_inv_1, lib/tt/damage_power/rebank_inv_1, lib/tt/power/rebank_inv_2, lib/tt/damage_power/rebank_inv_2, lib/ss/power/rebank_dpgen_1, lib/ss/damage_power/rebank_dpgen_1, lib/ss/power/rebank_dpgen_2, lib/ss/damage_power/rebank_dpgen_2, lib/ss/power/rebank_inv_1, lib/ss/damage_power/rebank_inv_1, lib/ss/power/rebank_inv_2, lib/ss/damage_power/rebank_inv_2, lib/ff/power/rebank_dpgen_1, lib/ff/damage_power/rebank_dpgen_1, lib/ff/power/rebank_dpgen_2, lib/ff/damage_power/rebank_dpgen_2, lib/ff/power/rebank_inv_1, lib/ff/damage_power/rebank_inv_1, lib/ff/power/rebank_inv_2, lib/ff/damage_power/rebank_inv_2, lib/ssn40/power/rebank_dpgen_1, lib/ssn40/damage_power/rebank_dpgen_1, lib/ssn40/power/rebank_dpgen_2, lib/ssn40/damage_power/rebank_dpgen_2, lib/ssn40/power/rebank_inv_1, lib/ssn40/damage_power/rebank_inv_1, lib/ssn40/power/rebank_inv_2, lib/ssn40/damage_power/rebank_inv_2, lib/fs/power/rebank_dpgen_1, lib/fs/damage_power/rebank_dpgen_1, lib/fs/power/rebank_dpgen_2, lib/fs/damage_power/rebank_dpgen_2, lib/fs/power/rebank_inv_1, lib/fs/damage_power/rebank_inv_1, lib/fs/power/rebank_inv_2, lib/fs/damage_power/rebank_inv_2, lib/sf/power/rebank_dpgen_1, lib/sf/damage_power/rebank_dpgen_1, lib/sf/power/rebank_dpgen_2, lib/sf/damage_power/rebank_dpgen_2, lib/sf/power/rebank_inv_1, lib/sf/damage_power/rebank_inv_1, lib/sf/power/rebank_inv_2, lib/sf/damage_power/rebank_inv_2: no input pin has an energy of its own in the Liberty: nothing a power tool could add twice (its arcs' energies are checked by interp) | lib/tt/power/rebank_dpgen_1 lib/tt/damage_power/rebank_dpgen_1 lib/tt/power/rebank_dpgen_2 lib/tt/damage_power/rebank_dpgen_2 lib/tt/power/rebank_inv_1 lib/tt/damage_power/rebank_inv_1 lib/tt/power/rebank_inv_2 lib/tt/damage_power/rebank_inv_2 lib/ss/power/rebank_dpgen_1 lib/ss/damage_power/rebank_dpgen_1 lib/ss/power/rebank_dpgen_2 lib/ss/damage_power/rebank_dpgen_2 lib/ss/power/rebank_inv_1 lib/ss/damage_power/rebank_inv_1 lib/ss/power/rebank_inv_2 lib/ss/damage_power/rebank_inv_2 lib/ff/power/rebank_dpgen_1 lib/ff/damage_power/rebank_dpgen_1 lib/ff/power/rebank_dpgen_2 lib/ff/damage_power/rebank_dpgen_2 lib/ff/power/rebank_inv_1 lib/ff/damage_power/rebank_inv_1 lib/ff/power/rebank_inv_2 lib/ff/damage_power/rebank_inv_2 lib/ssn40/power/rebank_dpgen_1 lib/ssn40/damage_power/rebank_dpgen_1 lib/ssn40/power/rebank_dpgen_2 lib/ssn40/damage_power/rebank_dpgen_2 lib/ssn40/power/rebank_inv_1 lib/ssn40/damage_power/rebank_inv_1 lib/ssn40/power/rebank_inv_2 lib/ssn40/damage_power/rebank_inv_2 lib/fs/power/rebank_dpgen_1 lib/fs/damage_power/rebank_dpgen_1 lib/fs/power/rebank_dpgen_2 lib/fs/damage_power/rebank_dpgen_2 lib/fs/power/rebank_inv_1 lib/fs/damage_power/rebank_inv_1 lib/fs/power/rebank_inv_2 lib/fs/damage_power/rebank_inv_2 lib/sf/power/rebank_dpgen_1 lib/sf/damage_power/rebank_dpgen_1 lib/sf/power/rebank_dpgen_2 lib/sf/damage_power/rebank_dpgen_2 lib/sf/power/rebank_inv_1 lib/sf/damage_power/rebank_inv_1 lib/sf/power/rebank_inv_2 lib/sf/damage_power/rebank_inv_2 |
 | model_x: not run on 2 items | skip | model_x/rebank_inv_1, model_x/rebank_inv_2: lib_class combinational: no clock or pulse input | model_x/rebank_inv_1 model_x/rebank_inv_2 |
 | reports/not_remade: not run on 1 item | skip | reports/pulse-sweep: make pulse-sweep draws, extracts, checks by LVS and runs the full pulse grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at | reports/pulse-sweep |
-| implant_damage/rebank_detff_1/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_detff_1 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_detff_1/psdm_past |
-| implant_damage/rebank_detff_2/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_detff_2 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_detff_2/psdm_past |
-| implant_damage/rebank_dpgen_1/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_dpgen_1 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_dpgen_1/psdm_past |
-| implant_damage/rebank_dpgen_2/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_dpgen_2 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_dpgen_2/psdm_past |
-| implant_damage/rebank_inv_1/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_inv_1 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_inv_1/psdm_past |
-| implant_damage/rebank_inv_2/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_inv_2 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_inv_2/psdm_past |
-| implant_damage/rebank_plat_1/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_plat_1 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_plat_1/psdm_past |
-| implant_damage/rebank_plat_2/psdm_past | miss | listed in tests/misses.txt: no sign-off DRC checks psdm's enclosure of diffusion (n/psdm.5a); passes when a deck that does (sky130A.lydrc with its front-end rules on) joins the sign-off; MISSED rebank_plat_2 psdm_past by drc (Magic rc=0 and KLayout rc=0: no implant rule named) | implant_damage/rebank_plat_2/psdm_past |
