@@ -75,6 +75,7 @@ cmd_of() {                                 # cmd_of FILE: the command line that 
         report_inv.py)  printf '%s\n' python3 "$f" --out "$o/inv.md" ;;
         report_pulse.py) printf '%s\n' python3 "$f" --out "$o/pulse.md" ;;
         yosys_map.py)   printf '%s\n' python3 "$f" kit+rebank --out "$o" ;;
+        kit_feol_deck.py) printf '%s\n' python3 "$f" "$o/sky130A_feol.drc" 2 ;;
         *)              printf '%s\n' python3 "$f" $C ;;
       esac ;;
   esac

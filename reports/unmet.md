@@ -39,6 +39,6 @@ a row is left.
 | damage/inner_cut: not run on 2 items | skip | damage/rebank_inv_1/inner_cut, damage/rebank_inv_2/inner_cut: the CDL has no inner node: every device net is a port (A VGND VNB VPB VPWR Y) | damage/rebank_inv_1/inner_cut damage/rebank_inv_2/inner_cut |
 | damage/input_swap: not run on 4 items | skip | damage/rebank_inv_1/input_swap: the cell has 1 input (A in cells/rebank_inv_1/rebank_inv_1.spec): there is no pair to swap; damage/rebank_inv_2/input_swap: the cell has 1 input (A in cells/rebank_inv_2/rebank_inv_2.spec): there is no pair to swap; damage/rebank_dpgen_1/input_swap: the cell has 1 input (CLK in cells/rebank_dpgen_1/rebank_dpgen_1.spec): there is no pair to swap; damage/rebank_dpgen_2/input_swap: the cell has 1 input (CLK in cells/rebank_dpgen_2/rebank_dpgen_2.spec): there is no pair to swap | damage/rebank_dpgen_1/input_swap damage/rebank_dpgen_2/input_swap damage/rebank_inv_1/input_swap damage/rebank_inv_2/input_swap |
 | damage/model_x_start: not run on 4 items | skip | damage/rebank_inv_1/model_x_start_by_model_x, damage/rebank_inv_2/model_x_start_by_model_x: lib_class combinational: no clock or pulse input; damage/rebank_plat_1/model_x_start_by_model_x, damage/rebank_plat_2/model_x_start_by_model_x: x_start: a latch is level-sensitive and keeps no previous value of P | damage/rebank_inv_1/model_x_start_by_model_x damage/rebank_inv_2/model_x_start_by_model_x damage/rebank_plat_1/model_x_start_by_model_x damage/rebank_plat_2/model_x_start_by_model_x |
-| lib/power: not run on 48 items | skip | lib/tt/power/rebank_dpgen_1, lib/tt/damage_power/rebank_dpgen_1, lib/tt/power/rebank_dpgen_2, lib/tt/damage_power/rebank_dpgen_2, lib/tt/power/rebank_inv_1, lib/tt/damage_power/rebank_inv_1, lib/tt/power/rebank_inv_2, lib/tt/damage_power/rebank_inv_2, lib/ss/power/rebank_dpgen_1, lib/ss/damage_power/rebank_dpgen_1, lib/ss/power/rebank_dpgen_2, lib/ss/damage_power/rebank_dpgen_2, lib/ss/power/rebank_inv_1, lib/ss/damage_power/rebank_inv_1, lib/ss/power/rebank_inv_2, lib/ss/damage_power/rebank_inv_2, lib/ff/power/rebank_dpgen_1, lib/ff/damage_power/rebank_dpgen_1, lib/ff/power/rebank_dpgen_2, lib/ff/damage_power/rebank_dpgen_2, lib/ff/power/rebank_inv_1, lib/ff/damage_power/rebank_inv_1, lib/ff/power/rebank_inv_2, lib/ff/damage_power/rebank_inv_2, lib/ssn40/power/rebank_dpgen_1, lib/ssn40/damage_power/rebank_dpgen_1, lib/ssn40/power/rebank_dpgen_2, lib/ssn40/damage_power/rebank_dpgen_2, lib/ssn40/power/rebank_inv_1, lib/ssn40/damage_power/rebank_inv_1, lib/ssn40/power/rebank_inv_2, lib/ssn40/damage_power/rebank_inv_2, lib/fs/power/rebank_dpgen_1, lib/fs/damage_power/rebank_dpgen_1, lib/fs/power/rebank_dpgen_2, lib/fs/damage_power/rebank_dpgen_2, lib/fs/power/rebank_inv_1, lib/fs/damage_power/rebank_inv_1, lib/fs/power/rebank_inv_2, lib/fs/damage_power/rebank_inv_2, lib/sf/power/rebank_dpgen_1, lib/sf/damage_power/rebank_dpgen_1, lib/sf/power/rebank_dpgen_2, lib/sf/damage_power/rebank_dpgen_2, lib/sf/power/rebank_inv_1, lib/sf/damage_power/rebank_inv_1, lib/sf/power/rebank_inv_2, lib/sf/damage_power/rebank_inv_2: no input pin has an energy of its own in the Liberty: nothing a power tool could add twice (its arcs' energies are checked by interp) | lib/tt/power/rebank_dpgen_1 lib/tt/damage_power/rebank_dpgen_1 lib/tt/power/rebank_dpgen_2 lib/tt/damage_power/rebank_dpgen_2 lib/tt/power/rebank_inv_1 lib/tt/damage_power/rebank_inv_1 lib/tt/power/rebank_inv_2 lib/tt/damage_power/rebank_inv_2 lib/ss/power/rebank_dpgen_1 lib/ss/damage_power/rebank_dpgen_1 lib/ss/power/rebank_dpgen_2 lib/ss/damage_power/rebank_dpgen_2 lib/ss/power/rebank_inv_1 lib/ss/damage_power/rebank_inv_1 lib/ss/power/rebank_inv_2 lib/ss/damage_power/rebank_inv_2 lib/ff/power/rebank_dpgen_1 lib/ff/damage_power/rebank_dpgen_1 lib/ff/power/rebank_dpgen_2 lib/ff/damage_power/rebank_dpgen_2 lib/ff/power/rebank_inv_1 lib/ff/damage_power/rebank_inv_1 lib/ff/power/rebank_inv_2 lib/ff/damage_power/rebank_inv_2 lib/ssn40/power/rebank_dpgen_1 lib/ssn40/damage_power/rebank_dpgen_1 lib/ssn40/power/rebank_dpgen_2 lib/ssn40/damage_power/rebank_dpgen_2 lib/ssn40/power/rebank_inv_1 lib/ssn40/damage_power/rebank_inv_1 lib/ssn40/power/rebank_inv_2 lib/ssn40/damage_power/rebank_inv_2 lib/fs/power/rebank_dpgen_1 lib/fs/damage_power/rebank_dpgen_1 lib/fs/power/rebank_dpgen_2 lib/fs/damage_power/rebank_dpgen_2 lib/fs/power/rebank_inv_1 lib/fs/damage_power/rebank_inv_1 lib/fs/power/rebank_inv_2 lib/fs/damage_power/rebank_inv_2 lib/sf/power/rebank_dpgen_1 lib/sf/damage_power/rebank_dpgen_1 lib/sf/power/rebank_dpgen_2 lib/sf/damage_power/rebank_dpgen_2 lib/sf/power/rebank_inv_1 lib/sf/damage_power/rebank_inv_1 lib/sf/power/rebank_inv_2 lib/sf/damage_power/rebank_inv_2 |
+| lib/power: not run on 48 items | skip | lib/tt/power/rebank_dpgen_1, lib/tt/power/rebank_dpgen_2, lib/tt/power/rebank_inv_1, lib/tt/power/rebank_inv_2, lib/tt/damage_power/rebank_dpgen_1, lib/tt/damage_power/rebank_dpgen_2, lib/tt/damage_power/rebank_inv_1, lib/tt/damage_power/rebank_inv_2, lib/ss/power/rebank_dpgen_1, lib/ss/power/rebank_dpgen_2, lib/ss/power/rebank_inv_1, lib/ss/power/rebank_inv_2, lib/ss/damage_power/rebank_dpgen_1, lib/ss/damage_power/rebank_dpgen_2, lib/ss/damage_power/rebank_inv_1, lib/ss/damage_power/rebank_inv_2, lib/ff/power/rebank_dpgen_1, lib/ff/power/rebank_dpgen_2, lib/ff/power/rebank_inv_1, lib/ff/power/rebank_inv_2, lib/ff/damage_power/rebank_dpgen_1, lib/ff/damage_power/rebank_dpgen_2, lib/ff/damage_power/rebank_inv_1, lib/ff/damage_power/rebank_inv_2, lib/ssn40/power/rebank_dpgen_1, lib/ssn40/power/rebank_dpgen_2, lib/ssn40/power/rebank_inv_1, lib/ssn40/power/rebank_inv_2, lib/ssn40/damage_power/rebank_dpgen_1, lib/ssn40/damage_power/rebank_dpgen_2, lib/ssn40/damage_power/rebank_inv_1, lib/ssn40/damage_power/rebank_inv_2, lib/fs/power/rebank_dpgen_1, lib/fs/power/rebank_dpgen_2, lib/fs/power/rebank_inv_1, lib/fs/power/rebank_inv_2, lib/fs/damage_power/rebank_dpgen_1, lib/fs/damage_power/rebank_dpgen_2, lib/fs/damage_power/rebank_inv_1, lib/fs/damage_power/rebank_inv_2, lib/sf/power/rebank_dpgen_1, lib/sf/power/rebank_dpgen_2, lib/sf/power/rebank_inv_1, lib/sf/power/rebank_inv_2, lib/sf/damage_power/rebank_dpgen_1, lib/sf/damage_power/rebank_dpgen_2, lib/sf/damage_power/rebank_inv_1, lib/sf/damage_power/rebank_inv_2: no input pin has an energy of its own in the Liberty: nothing a power tool could add twice (its arcs' energies are checked by interp) | lib/tt/power/rebank_dpgen_1 lib/tt/power/rebank_dpgen_2 lib/tt/power/rebank_inv_1 lib/tt/power/rebank_inv_2 lib/tt/damage_power/rebank_dpgen_1 lib/tt/damage_power/rebank_dpgen_2 lib/tt/damage_power/rebank_inv_1 lib/tt/damage_power/rebank_inv_2 lib/ss/power/rebank_dpgen_1 lib/ss/power/rebank_dpgen_2 lib/ss/power/rebank_inv_1 lib/ss/power/rebank_inv_2 lib/ss/damage_power/rebank_dpgen_1 lib/ss/damage_power/rebank_dpgen_2 lib/ss/damage_power/rebank_inv_1 lib/ss/damage_power/rebank_inv_2 lib/ff/power/rebank_dpgen_1 lib/ff/power/rebank_dpgen_2 lib/ff/power/rebank_inv_1 lib/ff/power/rebank_inv_2 lib/ff/damage_power/rebank_dpgen_1 lib/ff/damage_power/rebank_dpgen_2 lib/ff/damage_power/rebank_inv_1 lib/ff/damage_power/rebank_inv_2 lib/ssn40/power/rebank_dpgen_1 lib/ssn40/power/rebank_dpgen_2 lib/ssn40/power/rebank_inv_1 lib/ssn40/power/rebank_inv_2 lib/ssn40/damage_power/rebank_dpgen_1 lib/ssn40/damage_power/rebank_dpgen_2 lib/ssn40/damage_power/rebank_inv_1 lib/ssn40/damage_power/rebank_inv_2 lib/fs/power/rebank_dpgen_1 lib/fs/power/rebank_dpgen_2 lib/fs/power/rebank_inv_1 lib/fs/power/rebank_inv_2 lib/fs/damage_power/rebank_dpgen_1 lib/fs/damage_power/rebank_dpgen_2 lib/fs/damage_power/rebank_inv_1 lib/fs/damage_power/rebank_inv_2 lib/sf/power/rebank_dpgen_1 lib/sf/power/rebank_dpgen_2 lib/sf/power/rebank_inv_1 lib/sf/power/rebank_inv_2 lib/sf/damage_power/rebank_dpgen_1 lib/sf/damage_power/rebank_dpgen_2 lib/sf/damage_power/rebank_inv_1 lib/sf/damage_power/rebank_inv_2 |
 | model_x: not run on 2 items | skip | model_x/rebank_inv_1, model_x/rebank_inv_2: lib_class combinational: no clock or pulse input | model_x/rebank_inv_1 model_x/rebank_inv_2 |
 | reports/not_remade: not run on 1 item | skip | reports/pulse-sweep: make pulse-sweep draws, extracts, checks by LVS and runs the full pulse grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at | reports/pulse-sweep |
