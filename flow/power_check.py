@@ -57,6 +57,15 @@ def own_energy_pins(cellg):
                   and any("related_pin" not in g.attrs for g in p.find("internal_power")))
 
 
+# a row of OpenSTA's report_power -instances for instance u: internal, switching, leakage, total (W), u
+REPORT_ROW = re.compile(r"^\s*([-0-9.e+]+)\s+[-0-9.e+]+\s+([-0-9.e+]+)\s+[-0-9.e+]+\s+u\s*$", re.M)
+
+
+def instance_power(text):
+    """[internal + leakage power (W)] of instance u, one per report_power row of it in OpenSTA's output `text`"""
+    return [float(i) + float(l) for i, l in REPORT_ROW.findall(text)]
+
+
 def sta_energy(lib_path, cellg, cell, acts, period, workdir):
     """OpenSTA's internal + leakage energy per clock period of one instance, for each activity in acts
     ({activity: toggles per clock period of D and Q})"""
@@ -84,9 +93,9 @@ def sta_energy(lib_path, cellg, cell, acts, period, workdir):
     open(os.path.join(workdir, "sta.log"), "w").write(p.stdout + p.stderr)
     out = {}
     for act, body in re.findall(r"^@@power (\w+)\n(.*?)(?=^@@power |\Z)", p.stdout, re.M | re.S):
-        m = re.search(r"^\s*([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+u\s*$", body, re.M)
-        if m:
-            out[act] = (float(m.group(1)) + float(m.group(3))) * period
+        rows = instance_power(body)
+        if len(rows) == 1:
+            out[act] = rows[0] * period
     if p.returncode != 0 or set(out) != set(acts):
         raise RuntimeError("OpenSTA rc=%d, report_power of %s missing (see %s)" % (
             p.returncode, " ".join(sorted(set(acts) - set(out))) or "none", os.path.join(workdir, "sta.log")))

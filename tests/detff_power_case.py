@@ -46,11 +46,11 @@ def main(lib, sims):
         t = os.path.join(d, "power.tcl")
         open(t, "w").write(tcl)
         p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", t], capture_output=True, text=True)
-    rows = re.findall(r"^\s*([-0-9.e+]+)\s+[-0-9.e+]+\s+([-0-9.e+]+)\s+[-0-9.e+]+\s+u\s*$", p.stdout, re.M)
+    rows = power_check.instance_power(p.stdout)
     if p.returncode != 0 or len(rows) != 2:
         return fail("OpenSTA rc=%d printed %d report_power rows of u, 2 expected: %s" % (
             p.returncode, len(rows), (p.stdout + p.stderr).strip()[-160:]))
-    figures = {act: ((float(i) + float(l)) * got["period"], rec["sim_J"][act]) for act, (i, l) in zip(("toggle", "idle"), rows)}
+    figures = {act: (w * got["period"], rec["sim_J"][act]) for act, w in zip(("toggle", "idle"), rows)}
     ok, line = power_check.verdict("rebank_detff_1", "tt", figures, ("toggle", "idle"))
     print("%s %s (%s)" % ("PASS" if ok else "FAIL", NAME, line))
     return 0 if ok else 1

@@ -385,18 +385,20 @@ for k in $LIB_K; do
   done
   # the power OpenSTA reads from the Liberty against the circuit, for the cells whose input pins have an energy of
   # their own; the others have no such check (SKIP)
+  stamp_ok=$([ -f "$S/power.ok" ] && uptodate "$S/power.ok" && echo 1)
   out=$(lines_of "$S/power.ok")
   for c in "${CELLS[@]}"; do
     l=$(grep -m1 "^LIBCHECK power $c " <<<"$out")
-    if [ -f "$S/power.ok" ] && uptodate "$S/power.ok" && [[ "$l" == *" NA "* ]]; then skip "lib/$k/power/$c" lib/power "${l#*NA }"
-    elif [ -f "$S/power.ok" ] && uptodate "$S/power.ok" && [[ "$l" == *" PASS "* ]]; then emit "PASS lib/$k/power/$c"
+    if [ -n "$stamp_ok" ] && [[ "$l" == *" NA "* ]]; then skip "lib/$k/power/$c" lib/power "${l#*NA }"
+    elif [ -n "$stamp_ok" ] && [[ "$l" == *" PASS "* ]]; then emit "PASS lib/$k/power/$c"
     else emit "FAIL lib/$k/power/$c (${l:-not run, see $T/liberty.log})"; fi
   done
+  stamp_ok=$([ -f "$S/damage_power.ok" ] && uptodate "$S/damage_power.ok" && echo 1)
   out=$(lines_of "$S/damage_power.ok")
   for c in "${CELLS[@]}"; do
     if l=$(grep -m1 -E "^NA $c output_power_doubled by power " <<<"$out"); then
       skip "lib/$k/damage_power/$c" lib/power "${l#NA $c output_power_doubled by power }"
-    elif [ -f "$S/damage_power.ok" ] && uptodate "$S/damage_power.ok" && grep -qx "CAUGHT $c output_power_doubled by power" <<<"$out"; then
+    elif [ -n "$stamp_ok" ] && grep -qx "CAUGHT $c output_power_doubled by power" <<<"$out"; then
       emit "PASS lib/$k/damage_power/$c"
     else emit "FAIL lib/$k/damage_power/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
   done
