@@ -5,6 +5,7 @@
 #   make check-tools      only the tool check
 #   make lib              Liberty for every cell at all six corners (lib/rebank__*.lib)
 #   make datasheets       docs/datasheets/C.md (commit them) and build/png/C.png (flow/views.mk)
+#   make models           the specify numbers of cells/C/C.v from the tt Liberty (commit them; flow/views.mk)
 #   make margin-check     pulse margins of the generator+latch pairs on the extracted netlists (flow/margin.mk)
 #   make reports          reports/inv.md, pulse.md, char_kit.md (flow/reports.mk); CI writes them again
 #   make pulse-sweep      reports/pulse-sweep.md (delay_l sweep on generated layouts; long, not in CI)
@@ -105,7 +106,7 @@ include flow/checks.mk
 # ---- characterization and Liberty (make lib, make lib-check) ---------------------------------------
 include flow/char.mk
 
-# ---- views: datasheets, all-cell array, model arcs, logic faults (make datasheets, make views-check) -
+# ---- views: datasheets, all-cell array, models, logic faults (make datasheets, make models, make views-check) -
 include flow/views.mk
 
 # ---- the pulse family: margins on the extracted netlists, delay_l sweep, CLK->Q ---------------------------

@@ -49,9 +49,9 @@ import argparse, json, os, re, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lib_check, liberty, ngdeck, pdk
 import committed as committed_file
+from lib_check import REF_SLEW, REF_LOAD, at
 
 SITE_W, ROW_H = 0.46, 2.72
-REF_SLEW, REF_LOAD = 0.0531329, 0.005            # ns, pF: a slew grid point of the kit's axis, 5 fF
 SECTIONS = ("Function", "Schematic", "Transistor count", "Notes")
 POWER = {"VPWR": "power", "VGND": "ground", "VPB": "nwell (pfet body)", "VNB": "pwell (nfet body)"}
 
@@ -166,14 +166,6 @@ def load_json(path, cell, corner):
 
 
 # ---- numbers from a Liberty cell -----------------------------------------------------------------
-def at(tab, slew=REF_SLEW, load=REF_LOAD):
-    i1, i2, rows = lib_check.table(tab)
-    if i2 is None:
-        return lib_check.bilinear(i1, [0.0, 1.0], [[r, r] for r in rows[0]], slew, 0.0) \
-            if len(rows) == 1 else None
-    return lib_check.bilinear(i1, i2, rows, slew, min(max(load, i2[0]), i2[-1]))
-
-
 def one(g, kind):
     t = g.find(kind)
     return t[0] if t else None

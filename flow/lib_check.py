@@ -159,6 +159,20 @@ def bilinear(i1, i2, rows, x, y):
     return (1 - u) * (1 - t) * a + (1 - u) * t * b + u * (1 - t) * c + u * t * d
 
 
+# The reference point of the datasheets and the models' specify numbers: an input slew that is a grid point of the
+# kit's slew axis, and 5 fF.
+REF_SLEW, REF_LOAD = 0.0531329, 0.005            # ns, pF
+
+
+def at(tab, slew=REF_SLEW, load=REF_LOAD):
+    """a table's value at (slew, load) by bilinear interpolation; a one-axis table (a constraint by the related
+    pin's slew) at slew; a load outside the table's axis is taken at the axis' end"""
+    i1, i2, rows = table(tab)
+    if i2 is None:
+        return bilinear(i1, [0.0, 1.0], [[r, r] for r in rows[0]], slew, 0.0) if len(rows) == 1 else None
+    return bilinear(i1, i2, rows, slew, min(max(load, i2[0]), i2[-1]))
+
+
 def cells_of(lib):
     return {g.args[0]: g for g in lib.find("cell")}
 

@@ -11,12 +11,13 @@ import lib_check
 EDGE = {"rising": "posedge", "falling": "negedge"}
 
 
-def liberty_arcs(path, cell):
-    lib = lib_check.parse(open(path).read())
+def liberty_groups(lib, path, cell):
+    """{arc: [timing groups]} of CELL in the parsed Liberty LIB (read from PATH): each timing group under the
+    specify entry it matches (a min_pulse_width group under each edge it has a table for)."""
     cg = lib_check.cells_of(lib).get(cell)
     if cg is None:
         raise ValueError("no cell %s in %s" % (cell, path))
-    arcs = set()
+    arcs = {}
     for pin in cg.find("pin"):
         p = pin.args[0]
         for t in pin.find("timing"):
@@ -26,19 +27,24 @@ def liberty_arcs(path, cell):
                 raise ValueError("%s: pin %s has a timing group without related_pin" % (path, p))
             for r in rels:
                 if typ.startswith("combinational") or typ.startswith("three_state") or typ in ("preset", "clear"):
-                    arcs.add(("path", r, p, ""))
+                    keys = [("path", r, p, "")]
                 elif typ in ("rising_edge", "falling_edge"):
-                    arcs.add(("path", r, p, EDGE[typ.split("_")[0]]))
+                    keys = [("path", r, p, EDGE[typ.split("_")[0]])]
                 elif re.match(r"(setup|hold|recovery|removal)_(rising|falling)$", typ):
                     kind, e = typ.split("_")
-                    arcs.add((kind, p, r, EDGE[e]))
+                    keys = [(kind, p, r, EDGE[e])]
                 elif typ == "min_pulse_width":
-                    for tb, e in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-                        if t.find(tb):
-                            arcs.add(("width", r, e))
+                    keys = [("width", r, e) for tb, e in (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
+                            if t.find(tb)]
                 else:
                     raise ValueError("%s: pin %s: timing_type %s has no specify counterpart here" % (path, p, typ))
+                for k in keys:
+                    arcs.setdefault(k, []).append(t)
     return arcs
+
+
+def liberty_arcs(path, cell):
+    return set(liberty_groups(lib_check.parse(open(path).read()), path, cell))
 
 
 def event(s):

@@ -37,6 +37,12 @@ Other specify entries ($period, $skew, ...) cannot be matched and fail.  The arc
 Liberty files must be the same.  The model is then compiled with specify blocks on (iverilog -gspecify)
 and run.  Prints `MODEL_ARCS CELL PASS|FAIL ...`; exit 1 on a mismatch, 2 on bad input.
 
+usage: python3 flow/model_check.py CELL --timing LIB | --timing-report FILE [--model FILE] [--spec FILE]
+
+With --timing (flow/model_timing.py): the model's specify numbers against OpenSTA's delays and limits on LIB at the
+reference point (lib_check.REF_SLEW, REF_LOAD), the delays as Icarus shows them.  Prints `MODEL_TIMING CELL PASS|FAIL
+...`.
+
 usage: python3 flow/model_check.py CELL --no-x [--model FILE]
        python3 flow/model_check.py CELL --no-x --damage x_start --out FILE   (damaged model copy)
 
@@ -69,6 +75,10 @@ if "--no-x" in sys.argv[2:]:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import model_x
     sys.exit(model_x.main(cell, [a for a in sys.argv[2:] if a != "--no-x"]))
+if "--timing" in sys.argv[2:] or "--timing-report" in sys.argv[2:]:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import model_timing
+    sys.exit(model_timing.main(cell, sys.argv[2:]))
 if "--lib" in sys.argv[2:]:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import model_arcs

@@ -16,7 +16,8 @@ In each copy the clock toggles every phase (5 ns, or the spec's clk_phase_ps if 
 data inputs change half a phase after each edge (PATTERN: both values, kept and changed, at every kind of edge).
 From the first active edge on, every output is sampled 1 ps after each edge, 1 ps after each data change and
 1 ps before the next edge, and any change to x/z in between fails too.  The model is compiled as it is and with
-its specify paths on (iverilog -gspecify).
+its specify paths on (iverilog -gspecify); with them an output takes its first known value a path delay after the
+first active edge, so that edge's first sample is taken 1 ps before the data change that follows it instead.
 Prints `MODEL_X CELL PASS ...`; `MODEL_X CELL FAIL undefined: ...` (exit 1); `MODEL_X CELL NA <why>` (exit 0:
 a combinational cell has no clock); `MODEL_X CELL FAIL <why>` (exit 2: bad input, no simulation).
 
@@ -39,9 +40,10 @@ class Bad(Exception):
     pass
 
 
-def roles(cell):
-    """measure.Cell of the spec (no netlist: the spec's pins are the ports), or None for a combinational cell"""
-    path = "cells/%s/%s.spec" % (cell, cell)
+def roles(cell, path=None):
+    """measure.Cell of the spec (cells/CELL/CELL.spec, or PATH; no netlist: the spec's pins are the ports), or None
+    for a combinational cell"""
+    path = path or "cells/%s/%s.spec" % (cell, cell)
     if not os.path.isfile(path):
         raise Bad("%s is missing" % path)
     try:
@@ -69,7 +71,7 @@ def edge_kind(c, k):
     return "rise" if (c.rest ^ ((k + 1) & 1)) else "fall"
 
 
-def testbench(c, cell):
+def testbench(c, cell, specify=False):
     first = next(k for k in range(EDGES) if edge_kind(c, k) in c.active_edges)
     L = ["`timescale 1ps/1ps", "module tb;"]
     for tag, t0 in (("held", HELD_FIRST_PS), ("set", c.phase)):
@@ -104,7 +106,11 @@ def testbench(c, cell):
             for j, d in enumerate(c.datas):
                 ev.append((t + c.phase // 2, 2, "%s = 1'b%s;" % (sig[d], PATTERN[(j + k + 1) % len(PATTERN)])))
             if k >= first:
-                ev += sample(t + 1, k, "edge") + sample(t + c.phase // 2 + 1, k, "data")
+                # with specify paths an output takes its first known value its path delay after the first active
+                # edge: that edge's sample is taken just before the data change instead
+                settle = specify and k == first
+                ev += sample(t + c.phase // 2 - 1, k, "settled") if settle else sample(t + 1, k, "edge")
+                ev += sample(t + c.phase // 2 + 1, k, "data")
                 ev += sample(t + c.phase - 1, k, "next")
         ev.sort(key=lambda e: (e[0], e[1]))
         L.append("  initial begin")
@@ -124,6 +130,8 @@ def describe(c, tag, k, where):
     t = t0 + k * c.phase
     if where == "edge":
         return "1 ps after %s %s at %g ns" % (c.clock, edge_kind(c, k), t / 1000)
+    if where == "settled":
+        return "1 ps before %s changed, after %s %s at %g ns" % ("/".join(c.datas), c.clock, edge_kind(c, k), t / 1000)
     if where == "data":
         return "1 ps after %s changed at %g ns" % ("/".join(c.datas), (t + c.phase // 2) / 1000)
     return "1 ps before %s %s at %g ns" % (c.clock, edge_kind(c, k + 1), (t + c.phase) / 1000)
@@ -190,9 +198,9 @@ def main(cell, argv):
             else:
                 print("MODEL_X %s DAMAGED x_start -> %s (%s)" % (cell, out, what))
             return 0
-        tb, first = testbench(c, cell)
         bad, n = [], 0
         for specify in (False, True):
+            tb, first = testbench(c, cell, specify)
             for line in simulate(tb, model, specify):
                 f = line.split()
                 if f[:1] == ["S"] and len(f) == 6:

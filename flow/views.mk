@@ -3,6 +3,8 @@
 #
 #   make datasheets       docs/datasheets/C.md for every cell (copied from build/datasheets/ when changed:
 #                         commit them) and the layout pictures build/png/C.png (never committed)
+#   make models           the numbers of every cell model's specify block from the tt Liberty of this run
+#                         (build/models/C.v, flow/model_delays.py), copied over cells/C/C.v when changed: commit them
 #   make views-check      every check below; stamps under build/check/ (tests/run.sh stage `views`)
 #     build/check/C/datasheet.ok            docs/datasheets/C.md == regenerated build/datasheets/C.md
 #     build/check/datasheets/set.ok         docs/datasheets/ holds exactly one page per cell
@@ -11,6 +13,10 @@
 #     build/check/all/array_damage.ok       no taps, a rail gap, a long row with taps at the ends only: caught
 #     build/check/C/model_arcs.ok           cells/C/C.v specify paths == the arcs of C in every lib/*.lib
 #     build/check/C/model_damage.ok         a path deleted from / added to the model: caught
+#     build/check/C/model_timing.ok         cells/C/C.v's specify numbers == OpenSTA's on the run's tt Liberty: its
+#                                           delays in Icarus (-gspecify), its limits as written (flow/model_timing.py)
+#     build/check/C/model_written.ok        cells/C/C.v == what flow/model_delays.py writes from the run's tt Liberty
+#     build/check/C/model_timing_damage.ok  one number 1 ps off, rise and fall swapped: caught (tests/model_timing_damage.py)
 #     build/check/C/damage_logic.ok         two inputs swapped, an inner node cut: caught by LVS (or NA)
 #     build/check/standin_a21oi_1/damage_logic.ok   the same on a multi-input stand-in (must be caught)
 #
@@ -24,21 +30,29 @@ DS_PEER_CORNERS := $(filter tt ss,$(DS_CORNERS))
 spec_key         = $(shell sed -n 's/^[[:space:]]*$(2)[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p' cells/$(1)/$(1).spec 2>/dev/null)
 DS_CODE         := flow/datasheet.py flow/liberty.py flow/lib_check.py flow/committed.py flow/ngdeck.py
 MODEL_LIBS      := $(sort $(wildcard lib/rebank__*.lib))
+# the Liberty the models' specify numbers come from (flow/model_delays.py; the point: lib_check.REF_SLEW, REF_LOAD)
+MODEL_TIMING_LIB := build/lib/rebank__$(libname_tt).lib
+MODEL_TIMING_CODE := flow/model_check.py flow/model_timing.py flow/model_x.py flow/measure.py flow/lib_check.py
 LOGIC_STANDIN   := standin_a21oi_1
 LOGIC_STANDIN_IN := build/standin/gds/$(LOGIC_STANDIN).gds build/standin/lef/$(LOGIC_STANDIN).lef \
                     build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).cdl build/standin/cells/$(LOGIC_STANDIN)/$(LOGIC_STANDIN).spec
 
-.PHONY: datasheets views-check
+.PHONY: datasheets models views-check
 datasheets: $(foreach c,$(VIEW_CELLS),build/datasheets/$(c).md build/png/$(c).png)
 	@mkdir -p docs/datasheets && for c in $(VIEW_CELLS); do f=docs/datasheets/$$c.md; \
 	  cmp -s build/datasheets/$$c.md $$f || { cp build/datasheets/$$c.md $$f.tmp && mv $$f.tmp $$f && echo "updated $$f"; }; done
 
-views-check: $(foreach c,$(VIEW_CELLS),$(foreach t,datasheet model_arcs model_damage damage_logic,$(CHK)/$(c)/$(t).ok)) \
+models: $(foreach c,$(VIEW_CELLS),build/models/$(c).v)
+	@for c in $(VIEW_CELLS); do f=cells/$$c/$$c.v; \
+	  cmp -s build/models/$$c.v $$f || { cp build/models/$$c.v $$f.tmp && mv $$f.tmp $$f && echo "updated $$f"; }; done
+
+MODEL_CHECKS := model_arcs model_damage model_timing model_written model_timing_damage
+views-check: $(foreach c,$(VIEW_CELLS),$(foreach t,datasheet $(MODEL_CHECKS) damage_logic,$(CHK)/$(c)/$(t).ok)) \
              $(CHK)/datasheets/set.ok $(CHK)/datasheets/selftest.ok $(CHK)/all/array_drc.ok $(CHK)/all/array_damage.ok \
              $(CHK)/$(LOGIC_STANDIN)/damage_logic.ok
 
 .PRECIOUS: build/png/%.png build/datasheets/%.md build/ctx/all_array.gds \
-           $(foreach t,datasheet model_arcs model_damage damage_logic,$(CHK)/%/$(t).ok)
+           $(foreach t,datasheet $(MODEL_CHECKS) damage_logic,$(CHK)/%/$(t).ok) build/models/%.v
 
 # ---- datasheets ------------------------------------------------------------------------------------
 build/png/%.png: build/gds/%.gds flow/png.py
@@ -105,6 +119,21 @@ $(CHK)/%/model_damage.ok: cells/$$*/$$*.v $(MODEL_LIBS) flow/model_check.py flow
 	  if [ $$k = noarc ]; then w='missing in'; else w='not in the Liberty'; fi; \
 	  if [ $$r -eq 1 ] && grep -q "^MODEL_ARCS $* FAIL.* $$w" $$D/model_$$k.txt; then echo "CAUGHT $* $$k by model_arcs"; \
 	  else echo "MISSED $* $$k by model_arcs"; false; fi; done)
+
+# the specify numbers: written from the tt Liberty of the run, held to it by Icarus and OpenSTA, damaged copies caught
+build/models/%.v: cells/$$*/$$*.v $(MODEL_TIMING_LIB) flow/model_delays.py flow/model_arcs.py flow/lib_check.py
+	@mkdir -p $(@D); python3 flow/model_delays.py $* --lib $(MODEL_TIMING_LIB) --out $@
+
+$(CHK)/%/model_timing.ok: cells/$$*/$$*.v cells/$$*/$$*.spec $(MODEL_TIMING_LIB) $(MODEL_TIMING_CODE)
+	$(call run,python3 flow/model_check.py $* --timing $(MODEL_TIMING_LIB))
+
+$(CHK)/%/model_written.ok: build/models/%.v cells/$$*/$$*.v flow/committed.py
+	$(call run,python3 flow/committed.py MODEL cells/$*/$*.v $< "make models")
+
+$(CHK)/%/model_timing_damage.ok: cells/$$*/$$*.v cells/$$*/$$*.spec build/models/%.v $(MODEL_TIMING_LIB) \
+    $(MODEL_TIMING_CODE) flow/committed.py tests/model_timing_damage.py
+	$(call run,python3 tests/model_timing_damage.py $* --lib $(MODEL_TIMING_LIB) --written build/models/$*.v \
+	  --out build/damage/$*/model_timing)
 
 # ---- logic faults: two inputs swapped, an inner node cut (LVS) ---------------------------------------
 LOGIC_CODE := flow/logic_damage.py flow/inner_cut.py flow/damage.py flow/magic_ext.tcl flow/magic.sh $(LVS_CODE)

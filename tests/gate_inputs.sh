@@ -6,7 +6,8 @@
 #                                   tests/cases/C.sp, docs/product.txt and the fixtures of tests/cases/gates/)
 #   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
-# For each gate (drc_magic, drc_klayout, drc_feol, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin, unmet, committed) the
+# For each gate (drc_magic, drc_klayout, drc_feol, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin,
+# model_timing, unmet, committed) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
 # fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
 # the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
@@ -387,6 +388,54 @@ j_unmet() {
     fi
 }
 
+# model_timing: python3 flow/model_check.py gate_fixture --timing-report FILE (as tests/gates.sh runs it) and
+# --timing LIB (as flow/views.mk runs it on a cell); exit 2 on an input it cannot judge
+j_model_timing() {
+    local n d M=tests/cases/gates/model_timing ln lib=lib/rebank__tt_027C_1v80.lib
+    local fx=(--model $M/gate_fixture.v --spec $M/gate_fixture.spec)
+    n=model_timing/missing_report d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py $M/gate_fixture.v; then
+        run $n python3 flow/model_check.py gate_fixture --timing-report "$d/base.report" "${fx[@]}"
+        judge $n 2 "$d/base\.report is missing"
+    fi
+    n=model_timing/garbled_value d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py $M/base.report; then
+        ln=$(grep -n '^Delay = ' $M/base.report | head -n 1 | cut -d: -f1)             # its first delay: 0.15O000
+        sed "${ln}s/^Delay = 0\.15/Delay = 0.15O/" $M/base.report >"$d/base.report"
+        if cmp -s $M/base.report "$d/base.report"; then say $n "fixture: no value garbled in $M/base.report"; else
+            run $n python3 flow/model_check.py gate_fixture --timing-report "$d/base.report" "${fx[@]}"
+            judge $n 2 "$d/base\.report:$ln:"
+        fi
+    fi
+    n=model_timing/garbled_limit d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py $M/gate_fixture.v; then
+        sed 's/\$width(posedge P, 0\.150)/$width(posedge P, 0.15O)/' $M/gate_fixture.v >"$d/gate_fixture.v"
+        if cmp -s $M/gate_fixture.v "$d/gate_fixture.v"; then say $n "fixture: no limit garbled in $M/gate_fixture.v"; else
+            run $n python3 flow/model_check.py gate_fixture --timing-report $M/base.report --model "$d/gate_fixture.v" \
+                --spec $M/gate_fixture.spec
+            judge $n 2 "$d/gate_fixture\.v: cannot check"
+        fi
+    fi
+    n=model_timing/missing_lib d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py; then
+        run $n python3 flow/model_check.py $GI_CELL --timing "$d/tt.lib"
+        judge $n 2 "$d/tt\.lib is missing"
+    fi
+    n=model_timing/truncated_lib d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py $lib tool:sta; then
+        head -c $(( $(stat -c %s $lib) / 2 )) $lib >"$d/tt.lib"
+        run $n python3 flow/model_check.py $GI_CELL --timing "$d/tt.lib"
+        judge $n 2 "OpenSTA on $d/tt\.lib"
+    fi
+    n=model_timing/no_sta d=$GI_OUT/$n; fresh $n
+    if need $n flow/model_timing.py $lib tests/path_without.sh; then
+        if p=$(tests/path_without.sh sta "$d"); then
+            run $n env PATH="$p" python3 flow/model_check.py $GI_CELL --timing $lib
+            judge $n 2 "OpenSTA \(sta\) is not on PATH"
+        else say $n "could not remove sta from PATH"; fi
+    fi
+}
+
 # committed: python3 flow/committed.py TAG COMMITTED GENERATED REMAKE (the equality every committed output is held to;
 # exit 1 on a missing or different file).  Subject: reports/inv.md; the control: the file against its own copy passes.
 j_committed() {
@@ -417,14 +466,16 @@ export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
 jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
       j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
       j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
-      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_unmet j_committed j_drc_feol_missing_gds)
+      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_model_timing j_unmet j_committed j_drc_feol_missing_gds)
 cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items  drc_feol/missing_gds
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
        lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
        xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
        interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
-       margin/missing_table margin/garbled_row margin/missing_point  unmet/garbled_product_row unmet/missing_results
+       margin/missing_table margin/garbled_row margin/missing_point
+       model_timing/missing_report model_timing/garbled_value model_timing/garbled_limit model_timing/missing_lib
+       model_timing/truncated_lib model_timing/no_sta  unmet/garbled_product_row unmet/missing_results
        committed/missing_committed committed/missing_generated committed/truncated"
 printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-$(nproc)}" -I{} bash -c '{}' >"$GI_OUT/verdicts.tmp" 2>"$GI_OUT/jobs.err"
 nfail=0

@@ -6,6 +6,8 @@
 #   clkq/*.txt     the CLK->Q gate, flow/clkq.py --measured (ratio to dfxtp_1 at most 1.2)
 #   power/*.txt    the power check, flow/power_check.py --figures (OpenSTA within 10 % of the circuit, at least 1 fJ)
 #   margin/*.tsv   the pulse margin gate, flow/margin.py verdict on a one-point grid (margin > 0, no flag)
+#   model_timing/cases.txt   the models' specify numbers against OpenSTA's values, flow/model_check.py --timing-report
+#                  on gate_fixture.v with base.report put off by one value per case (within half of 1 ps)
 # Each fixture says what it must give (`expect pass|fail`); a failing case must fail for its own reason (the
 # entry it puts off, the ratio, the failing row), not for another.  Prints `PASS gates/<family>/<case>[/<engine>]`
 # or `FAIL ... (why)` per case.  Exit 1 if any failed.  Run from the repository root.
@@ -67,4 +69,27 @@ for f in "$G"/margin/*.tsv; do
   elif [ $r -eq 1 ] && [[ "$o" == "MARGIN $c FAIL "*"row(s) failing" ]]; then say "$name" ""
   else say "$name" "expected FAIL on a row, rc=$r: ${o:0:200}"; fi
 done
+# ---- the models' specify numbers against the Liberty (OpenSTA's report read from the case) ------------------
+M=$G/model_timing
+while IFS='|' read -r c want typ arc value; do
+  c=${c// /} want=${want// /} typ=$(echo $typ) arc=$(echo $arc) value=${value// /} name=gates/model_timing/$c
+  mkdir -p "$out/model_timing"
+  rep=$out/model_timing/$c.report
+  # the base report with the value under that arc type and arc put to the case's
+  awk -v typ="$typ" -v arc="$arc" -v val="$value" '
+    /^Arc type: / { t = substr($0, 11) }
+    $0 == arc && t == typ { hit = 1 }
+    hit && /^(Delay|Check) = / { sub(/= .*/, "= " val); hit = 0; n++ }
+    { print } END { if (n != 1) exit 3 }' "$M/base.report" > "$rep" || { say "$name" "the case's arc is not in base.report once"; continue; }
+  r=0; o=$(python3 flow/model_check.py gate_fixture --timing-report "$rep" --model "$M/gate_fixture.v" \
+             --spec "$M/gate_fixture.spec" 2>&1) || r=$?
+  # the one item the case puts off, as the gate names it: D^->Q^ for a delay, setup(Pv,D^) for a limit
+  a=${arc// /}
+  case $typ in setup|hold|width) item="$typ(${a%%->*},${a#*->})" ;; *) item=$a ;; esac
+  flagged=$(sed -n 's/^MODEL_TIMING gate_fixture FAIL [^:]*: //p' <<<"$o" | tr ';' '\n' | awk '{print $1}' | paste -sd' ' -)
+  if [ "$want" = pass ]; then
+    [ $r -eq 0 ] && [[ "$o" == "MODEL_TIMING gate_fixture PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
+  elif [ $r -eq 1 ] && [ "$flagged" = "$item" ]; then say "$name" ""
+  else say "$name" "expected FAIL on $item alone, rc=$r, flagged '$flagged': ${o:0:200}"; fi
+done < <(grep -v -E '^[[:space:]]*(#|$)' "$M/cases.txt")
 [ "$nfail" -eq 0 ]

@@ -1,25 +1,12 @@
 #!/usr/bin/env bash
-# tests/missing_tool.sh [TOOL]: run the Makefile's tool check with TOOL (default magic) removed from
-# PATH (every PATH folder holding it is replaced by a copy of symlinks without it).  Passes if make
-# fails with exactly one line of output, and that line names TOOL.
+# tests/missing_tool.sh [TOOL]: run the Makefile's tool check with TOOL (default magic) removed from PATH
+# (tests/path_without.sh).  Passes if make fails with exactly one line of output, and that line names TOOL.
 set -u
 tool=${1:-magic}
 name=tools/missing_$tool
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
-newpath= i=0
-IFS=: read -ra dirs <<<"$PATH"
-for d in "${dirs[@]}"; do
-  if [ -n "$d" ] && [ -e "$d/$tool" ]; then
-    i=$((i + 1)); mkdir -p "$tmp/p$i"
-    for f in "$d"/* "$d"/.[!.]*; do
-      [ -e "$f" ] && [ "$(basename "$f")" != "$tool" ] && ln -s "$f" "$tmp/p$i/"
-    done
-    d=$tmp/p$i
-  fi
-  newpath+=${newpath:+:}$d
-done
-if PATH=$newpath command -v "$tool" >/dev/null 2>&1; then
+if ! newpath=$(tests/path_without.sh "$tool" "$tmp"); then
   echo "FAIL $name (could not remove $tool from PATH)"; exit 1
 fi
 rc=0

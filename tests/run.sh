@@ -77,6 +77,15 @@
 #                all_array/drc          every cell + taps + kit inv_1 in two abutted rows: Magic and KLayout 0
 #                all_array/<fault>      no taps, a rail gap, taps at row ends only: caught; long row clean
 #                model_arcs/<cell>      specify paths == Liberty arcs (all lib/*.lib), iverilog -gspecify runs
+#                model_timing/<cell>    every specify number == OpenSTA's on the run's tt Liberty at 53.1 ps and 5 fF,
+#                                       within 0.5 ps: delays as Icarus (-gspecify) shows them, every arc seen; limits
+#                                       as written (Icarus checks none) (flow/model_timing.py)
+#                model_written/<cell>   cells/<cell>/<cell>.v == what make models writes from that Liberty
+#                damage/<cell>/{path_rise,path_fall}_{late,early}, path_rise_fall_swapped, {setup,hold,width}_{up,down}
+#                                       (the limits the cell's class has)_by_model_timing: one number 1 ps off, or
+#                                       rise and fall exchanged; damage/<cell>/number_changed_by_model_written
+#                verilog_delay/case/c-verilog-delay   the case's bench as filed (tests/fixtures/) on the run's tt
+#                                       Liberty; damage/verilog_delay/case_fall_late: on a copy 1 ps late (must fail)
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut} (a cell with
 #                                       one input, or no inner net: SKIP)
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
@@ -84,7 +93,7 @@
 #              one written from this run's results (build/reports/R.md)  reports/R;  fixed damages of a copy of
 #              reports/R.md (tests/committed_damage.py: the smallest pulse margin doubled, a CLK->Q, a delay halved)
 #              must fail that check  reports/R/<damage>;  no make rule writes a committed file that a check compares
-#              with the run's copy (lib/, docs/datasheets/, these reports, unmet.md)  committed_no_rule/<file>, and a
+#              with the run's copy (lib/, docs/datasheets/, these reports, unmet.md, cells/<cell>/<cell>.v)  committed_no_rule/<file>, and a
 #              planted copy rule is seen  damage/committed_no_rule/copy_rule;  reports/pulse-sweep.md is not written
 #              again (SKIP)
 #   block      make block-check (flow/block.mk): the block of block/ (every Rebank cell, kit logic) through
@@ -532,10 +541,27 @@ items build/check/all/array_damage.ok all_array all_array "notaps by magic_drc" 
 for c in "${CELLS[@]}"; do
   check_stamp "model_arcs/$c" "build/check/$c/model_arcs.ok"
   items "build/check/$c/model_damage.ok" "$c" "damage/$c" "noarc by model_arcs" "extraarc by model_arcs"
+  # the specify numbers against the run's tt Liberty (each arc and limit in the line), as make models writes them,
+  # and their damaged copies: the limits a cell has by its class (a combinational cell has none)
+  s=build/check/$c/model_timing.ok
+  if [ -f "$s" ] && uptodate "$s"; then emit "PASS model_timing/$c ($(sed -n "s/^MODEL_TIMING $c PASS //p" "$s"))"
+  else emit "FAIL model_timing/$c ($(why_failed "$s"))"; fi
+  check_stamp "model_written/$c" "build/check/$c/model_written.ok"
+  limits=()
+  case $(spec_val "$c" lib_class) in
+    latch|flipflop) limits=(setup_up setup_down hold_up hold_down width_up width_down) ;;
+    pulsegen) limits=(width_up width_down) ;;
+  esac
+  keys=("number_changed by model_written")
+  for k in path_rise_late path_rise_early path_fall_late path_fall_early path_rise_fall_swapped "${limits[@]}"; do
+    keys+=("$k by model_timing"); done
+  items "build/check/$c/model_timing_damage.ok" "$c" "damage/$c" "${keys[@]}"
   # a cell with one input has no pair to swap, one without an inner net nothing to cut: no test, a row of the list
   NA_SKIP=1 items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
 done
 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
+# the case c-verilog-delay as filed (tests/fixtures/), on the run's tt Liberty, and on a copy one step late
+helper verilog_delay 2 python3 tests/verilog_delay_case.py "$("${MK[@]}" -s -f Makefile -f - print-mtl <<<'print-mtl: ; @echo $(MODEL_TIMING_LIB)' 2>/dev/null)"
 stage_end
 
 # ---- the committed reports, written again from this run (flow/reports.mk) ---------------------------
@@ -558,7 +584,8 @@ done
 # copy with itself (the first reports.mk did so).  `make -n -B FILE` must have nothing to do; the planted case is that
 # rule, added from stdin, which the same test must see.
 norule() { "${MK[@]}" -n -B "$@" 2>&1 | grep -vE "^make(\[[0-9]+\])?: Nothing to be done for '[^']*'\.$"; }
-for f in lib/rebank__*.lib docs/datasheets/*.md $(for r in $REPS; do echo "reports/$r.md"; done) reports/unmet.md; do
+for f in lib/rebank__*.lib docs/datasheets/*.md $(for r in $REPS; do echo "reports/$r.md"; done) reports/unmet.md \
+         $(for c in "${CELLS[@]}"; do echo "cells/$c/$c.v"; done); do
   if [ ! -f "$f" ]; then emit "FAIL committed_no_rule/$f (no such file)"
   elif w=$(norule "$f"); then emit "FAIL committed_no_rule/$f (a make rule writes it: $(head -1 <<<"$w" | cut -c1-160))"
   else emit "PASS committed_no_rule/$f"; fi

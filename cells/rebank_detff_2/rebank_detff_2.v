@@ -29,12 +29,15 @@ module rebank_detff_2 (
     end
     buf (Q, q);
     specify
-        (posedge CLK => (Q +: D)) = (0, 0);
-        (negedge CLK => (Q +: D)) = (0, 0);
-        $setuphold(posedge CLK, D, 0, 0);
-        $setuphold(negedge CLK, D, 0, 0);
-        $width(posedge CLK, 0);
-        $width(negedge CLK, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (posedge CLK => (Q +: D)) = (0.275, 0.270);
+        (negedge CLK => (Q +: D)) = (0.394, 0.389);
+        $setuphold(posedge CLK, posedge D, -0.137, 0.607);
+        $setuphold(posedge CLK, negedge D, -0.099, 0.531);
+        $setuphold(negedge CLK, posedge D, -0.275, 0.756);
+        $setuphold(negedge CLK, negedge D, -0.242, 0.684);
+        $width(posedge CLK, 0.112);
+        $width(negedge CLK, 0.184);
     endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,9 @@
 // falling, makes P go high and PB low for PW ns.  PW is the pulse width at tt 27 C 1.80 V with the rated
 // load (schematic with flow/pulse.py's parasitic estimate, docs/pulse-family-notes.md); the real width
 // depends on corner, temperature, supply and load (flow/pulse.py measures it).  Edges closer together than
-// PW are outside the rating (the model then ends the pulse at the second edge).  An X or Z on CLK makes P
+// PW are outside the rating (the model then ends the pulse at the second edge).  With specify paths on
+// (iverilog -gspecify) P and PB change at the specify block's CLK -> P/PB delays after the edge instead: PW is
+// shorter than the delay to the pulse's end, so it only orders the events.  An X or Z on CLK makes P
 // and PB unknown until PW after the next clean edge.  A CLK at 0 or 1 when the model starts (time 0) is at
 // rest: P = 0 and PB = 1 from then on, and the first edge from it makes a pulse.
 `timescale 1ns / 1ps
@@ -45,10 +47,11 @@ module rebank_dpgen_1 (
     xnor (PB, t, td);
     // timing arcs as in the Liberty (non-unate CLK -> pulse arcs, minimum CLK high and low phases)
     specify
-        (CLK *> P) = (0, 0);
-        (CLK *> PB) = (0, 0);
-        $width(posedge CLK, 0);
-        $width(negedge CLK, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (CLK *> P) = (0.236, 0.788);
+        (CLK *> PB) = (0.863, 0.263);
+        $width(posedge CLK, 0.534);
+        $width(negedge CLK, 0.763);
     endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,8 @@ module rebank_inv_1 (
 );
     not (Y, A);
     specify
-        (A => Y) = (0, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (A => Y) = (0.077, 0.044);
     endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,8 @@ module rebank_inv_2 (
 );
     not (Y, A);
     specify
-        (A => Y) = (0, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (A => Y) = (0.056, 0.033);
     endspecify
 endmodule
 `endcelldefine

@@ -22,10 +22,12 @@ module rebank_plat_1 (
     buf (Q, q);
     // timing arcs as in the Liberty (latch enabled by P; PB is P's complement and carries no arc of its own)
     specify
-        (D => Q) = (0, 0);
-        (posedge P => (Q +: D)) = (0, 0);
-        $setuphold(negedge P, D, 0, 0);
-        $width(posedge P, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (D => Q) = (0.164, 0.164);
+        (posedge P => (Q +: D)) = (0.177, 0.173);
+        $setuphold(negedge P, posedge D, 0.109, -0.077);
+        $setuphold(negedge P, negedge D, 0.120, -0.068);
+        $width(posedge P, 0.155);
     endspecify
 endmodule
 `endcelldefine

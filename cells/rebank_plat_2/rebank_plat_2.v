@@ -22,10 +22,12 @@ module rebank_plat_2 (
     buf (Q, q);
     // timing arcs as in the Liberty (latch enabled by P; PB is P's complement and carries no arc of its own)
     specify
-        (D => Q) = (0, 0);
-        (posedge P => (Q +: D)) = (0, 0);
-        $setuphold(negedge P, D, 0, 0);
-        $width(posedge P, 0);
+        // numbers from the Liberty rebank__tt_027C_1v80 at input slew 53.1 ps, load 5 fF (flow/model_delays.py: make models)
+        (D => Q) = (0.147, 0.167);
+        (posedge P => (Q +: D)) = (0.159, 0.176);
+        $setuphold(negedge P, posedge D, 0.110, -0.077);
+        $setuphold(negedge P, negedge D, 0.131, -0.068);
+        $width(posedge P, 0.167);
     endspecify
 endmodule
 `endcelldefine

@@ -29,8 +29,8 @@ CALL = re.compile(r"\b(min|max)\(")
 NOT_EXTREMES = [
     ("damage.py", r"if min\(bb\.width\(\), bb\.height\(\)\) < minw", "a box's width is its shorter side (which boxes the LEF damage may grow)"),
     ("damage.py", r"obs_at = max\(i for i, s in enumerate\(keep\)", "the index of the cell's last END line (where OBS goes)"),
-    ("datasheet.py", r"min\(max\(load, i2\[0\]\), i2\[-1\]\)", "clamps the reference load into the table's load range"),
-    ("inner_cut.py", r"parent\[max\(a, b\)\] = min\(a, b\)", "union-find: the smaller index becomes the root"),
+        ("inner_cut.py", r"parent\[max\(a, b\)\] = min\(a, b\)", "union-find: the smaller index becomes the root"),
+    ("lib_check.py", r"min\(max\(load, i2\[0\]\), i2\[-1\]\)", "clamps the reference load into the table's load range"),
     ("liberty.py", r"dec = max\(1, SIG - 1 - e\)", "the number of decimals a number is printed with"),
     ("measure.py", r"length = min\(length, slew / 0\.6", "a stimulus segment's length"),
     ("measure.py", r"t = 0\.3e-9 \+ 30e3 \* cmax \+ max\(", "a transient's stop time"),

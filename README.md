@@ -58,7 +58,8 @@ device for device (each part device, named with the suffix, with the same kind, 
 - `build/` (git-ignored): GDS, Magic views, generator stats, extraction, sign-off stamps and logs, simulations, test logs.
 - `lef/`, `lib/`, `reports/` (committed): the LEF views, the Liberty files of all six corners (`make lib`, see
   `flow/README-char.md`) and the reports.  Each is written by a make target, and `make test` writes each again
-  from the run and fails while the committed copy differs: every LEF, every `lib/` corner, `reports/inv.md`,
+  from the run and fails while the committed copy differs: every LEF, every `lib/` corner, the specify numbers of
+  every `cells/<cell>/<cell>.v` (`make models`), `reports/inv.md`,
   `reports/pulse.md` and `reports/char_kit.md` (`make reports`, flow/reports.mk), `reports/unmet.md` and
   `reports/layout-digests.txt`.  One is not: `reports/pulse-sweep.md` (`make pulse-sweep`: a generator drawn,
   extracted and checked per delay_l point, more than CI's time holds) is not written again and its figures are
@@ -67,6 +68,11 @@ device for device (each part device, named with the suffix, with the same kind, 
   `cdl/`: the hand-written `cells/<cell>/<cell>.cdl` with every `{name}` filled in from the spec (e.g. `l={delay_l}`),
   so netgen reads it as it is.  Every LVS and every Magic `readspice` reads it; edit the source, not this file.
 - `cells/<cell>/`: the inputs of one cell (`<cell>.cdl`, `<cell>.spec`, `<cell>.v` model, `<cell>.md` description); a new folder is picked up with no code change.
+  The model's behaviour and its specify entries are written by hand; the numbers in its specify block are written by
+  `make models` from the tt Liberty (`rebank__tt_027C_1v80`) at 53.1 ps input slew and 5 fF load, and CI holds
+  each to OpenSTA's value on the run's Liberty within 0.5 ps (delays as Icarus shows them with `-gspecify`).  They
+  are one corner and one point: for another corner, slew or load, annotate SDF from STA.  Icarus Verilog parses
+  the timing checks (`$setuphold`, `$width`) and carries none of them out; their limits are checked as written.
   The spec fixes the cell's one port order: its `inputs`, VGND VNB VPB VPWR, its `outputs` (the kit's spice order).
   The CDL's `.subckt` line, the LEF, the Verilog model, the Liberty and the bench follow it, and the checks hold
   every view to it (flow/README.md).

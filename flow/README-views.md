@@ -110,6 +110,44 @@ its FUNCTION, and for sequential benches the bench's own PWL sources replayed as
 with every `*@ EXPECT` sampled (x/z fails).  Damaged copies built each run must fail it: the first output
 inverted (`invert_out`) and the first input tied to 0 (`stuck_in`).
 
+## The models' specify numbers (`flow/model_delays.py`, `flow/model_check.py --timing`, `flow/model_timing.py`)
+
+`make models` writes the numbers of every model's specify block from the tt Liberty of the run
+(`build/lib/rebank__tt_027C_1v80.lib`) into `build/models/C.v` and copies it over `cells/C/C.v` when it changed
+(commit them).  Nothing else of the model changes: its behaviour and its specify entries are written by hand, and
+the block's first line names the library and the point.  The point is the datasheets' (`lib_check.REF_SLEW`,
+53.1 ps on every input, `REF_LOAD`, 5 fF on every output), each number written to the model's precision
+(`` `timescale 1ns / 1ps ``: 1 ps):
+
+| entry | number |
+|---|---|
+| `(R => P) = (rise, fall)`, `(R *> P)` | `cell_rise`, `cell_fall` of P's combinational timing group related to R |
+| `(posedge R => (P +: D)) = (rise, fall)` | the same of its `rising_edge` group (`negedge`: `falling_edge`) |
+| `$setuphold(E R, F D, setup, hold)` | `rise_constraint` (F = posedge) or `fall_constraint` of D's `setup_`/`hold_rising` (E = posedge) or `_falling` group related to R, at 53.1 ps on both pins |
+| `$width(E R, w)` | R's `min_pulse_width`: `rise_constraint` for posedge (a high pulse), `fall_constraint` for negedge |
+
+A timing check must name the data edge, since the Liberty has a number for each; an entry without a table, two
+timing groups for one entry, a path with two sources or destinations, a specparam or a `` `timescale `` unit other
+than the Liberty's `time_unit` is refused with one line naming the file and line, and nothing is written.
+
+Checks (stage `views`):
+- `model_timing/C`: OpenSTA (`report_dcalc`) on the run's tt Liberty, one instance at the same point, gives every
+  arc's delay and every check's limit.  The model runs in Icarus with `-gspecify` (inputs in Gray order; a clocked
+  cell's clock every 5 ns with data changing between edges); each 0/1 output change is timed from the latest change
+  of a pin the Liberty times that output from, and must be OpenSTA's delay for that arc within 0.5 ps (half the
+  model's precision); every arc must be seen.  Icarus Verilog 13 parses `$setuphold` and `$width` and carries
+  none of them out ("Timing checks are not supported"), so the limits are read from the model's text and held
+  to OpenSTA's the same way; a check the Liberty has and the model lacks, or the other way, fails.
+- `model_written/C`: `cells/C/C.v` equals what `make models` writes from the run's Liberty (`flow/committed.py`).
+- Damaged copies (`tests/model_timing_damage.py`), each must fail: the first path's rise and fall one step (1 ps)
+  late and early, the first path whose rise and fall differ with them exchanged, and for a latch or flip-flop the
+  first `$setuphold`'s setup and hold and the first `$width` one step up and down (a pulse generator: the width);
+  the rise change alone must also fail `model_written`.
+- The case c-verilog-delay (`tests/verilog_delay_case.py`, kept as filed in `tests/fixtures/`): its bench prints
+  rebank_inv_1's A rise -> Y fall, which must be OpenSTA's within 0.5 ps, and one step more on a damaged copy.
+- Gate fixtures `tests/cases/gates/model_timing/` (0.525 ps off each way fails, 0.475 ps passes, per term) and
+  removed or garbled inputs (`tests/gate_inputs.sh`: report, Liberty, limit, no `sta` on PATH).
+
 ## No X after the first active edge (`flow/model_check.py --no-x`, `flow/model_x.py`)
 
 A model must give 0 or 1 at every output from the first active edge after its inputs are known: a flop whose
@@ -122,7 +160,8 @@ sooner than any delay in a model) and assigned at time 0 (an X -> 0 edge, which 
 for a while; first edge one phase later).  The clock toggles every 5 ns (or `clk_phase_ps`), the data
 changes between edges, and from the first active edge on every output is sampled after each edge and data
 change and before the next edge, and watched for any x/z in between; compiled plain and with `-gspecify`.
-Combinational cells are `NA`.  Damaged copy built each run (`x_start`): the start value of the model's
+With `-gspecify` an output takes its first known value a path delay after the first active edge, so that edge's
+first sample is taken 1 ps before the data change that follows it.  Combinational cells are `NA`.  Damaged copy built each run (`x_start`): the start value of the model's
 previous-clock register (`c = CLK;`) made `1'bx`, the old detff; it must fail.  A latch keeps no previous clock
 (`NA`); a flip-flop or pulse generator whose model has no such statement is an error, not a pass.  tests/run.sh
 prints an `NA` as `SKIP <test> [<kind>] (<why>)`, never a PASS, and the unmet list gives each kind one row.

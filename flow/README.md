@@ -1,7 +1,7 @@
 # flow/: per-cell sign-off scripts
 
 Characterization and Liberty (`char.py`, `measure.py`, `ngdeck.py`, `liberty.py`, `lib_check.py`, `char.mk`) and the synthesis check (`yosys_map.py`: no plain flop or latch maps onto a pulse-family cell) are described in `flow/README-char.md`.
-Datasheets, the all-cell abutment array, model/Liberty arcs, models without X and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `model_x.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
+Datasheets, the all-cell abutment array, model/Liberty arcs, the models' specify numbers, models without X and the logic faults (`datasheet.py`, `png.py`, `context.py -rd cells=`, `model_arcs.py`, `model_delays.py`, `model_timing.py`, `model_x.py`, `logic_damage.py`, `inner_cut.py`, `views.mk`) are described in `flow/README-views.md`.
 
 The reports CI writes again in every run (`reports/inv.md`, `pulse.md`, `char_kit.md`: `reports.mk`, `report_inv.py`,
 `report_pulse.py`, `report_char.py`; `make reports` copies them to `reports/`) and every other committed output that a
