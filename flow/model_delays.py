@@ -37,21 +37,16 @@ class Refused(Exception):
 
 
 def timescale(text, path, lib):
-    """decimals of the model's numbers: its precision in its unit; the unit must be the Liberty's time_unit"""
-    m = re.search(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)", text)
+    """decimals of the model's numbers: `timescale 1<unit> / 1<precision>, the unit the Liberty's time_unit"""
+    m = re.search(r"`timescale\s+1\s*(s|ms|us|ns|ps|fs)\s*/\s*1\s*(s|ms|us|ns|ps|fs)\b", text)
     if not m:
-        raise Refused("%s: no `timescale (the numbers' unit)" % path)
-    exp = {"s": 0, "ms": -3, "us": -6, "ns": -9, "ps": -12, "fs": -15}
-    unit = m.group(1) + m.group(2)
-    lib_unit = lib.attrs.get("time_unit", "").strip('"')
-    if unit != lib_unit:
-        raise Refused("%s:%d: `timescale unit %s is not the Liberty's time_unit %s" % (
-            path, text.count("\n", 0, m.start()) + 1, unit, lib_unit or "(none)"))
-    digits = (exp[m.group(2)] - exp[m.group(4)]) + len(m.group(1)) - len(m.group(3))
-    if m.group(1) != "1" or m.group(3) != "1" or digits < 0:
-        raise Refused("%s: `timescale %s / %s%s: a unit and precision of 1 and a power of ten are read here" % (
-            path, unit, m.group(3), m.group(4)))
-    return digits
+        raise Refused("%s: no `timescale 1<unit> / 1<precision> (the numbers' unit)" % path)
+    exp = {"s": 0, "ms": 3, "us": 6, "ns": 9, "ps": 12, "fs": 15}
+    unit, lib_unit = "1" + m.group(1), lib.attrs.get("time_unit", "").strip('"')
+    if unit != lib_unit or exp[m.group(2)] < exp[m.group(1)]:
+        raise Refused("%s:%d: `timescale %s / 1%s: the unit must be the Liberty's time_unit %s" % (
+            path, text.count("\n", 0, m.start()) + 1, unit, m.group(2), lib_unit or "(none)"))
+    return exp[m.group(2)] - exp[m.group(1)]
 
 
 def statements(text, cell, path):

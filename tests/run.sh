@@ -86,6 +86,8 @@
 #                                       rise and fall exchanged; damage/<cell>/number_changed_by_model_written
 #                verilog_delay/case/c-verilog-delay   the case's bench as filed (tests/fixtures/) on the run's tt
 #                                       Liberty; damage/verilog_delay/case_fall_late: on a copy 1 ps late (must fail)
+#                model_delays/refuses/<case>   make models' writer refuses a model it cannot fill, one line naming
+#                                       file and line, nothing written (tests/model_delays_test.sh)
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut} (a cell with
 #                                       one input, or no inner net: SKIP)
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
@@ -560,8 +562,11 @@ for c in "${CELLS[@]}"; do
   NA_SKIP=1 items "build/check/$c/damage_logic.ok" "$c" "damage/$c" input_swap inner_cut
 done
 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
-# the case c-verilog-delay as filed (tests/fixtures/), on the run's tt Liberty, and on a copy one step late
-helper verilog_delay 2 python3 tests/verilog_delay_case.py "$("${MK[@]}" -s -f Makefile -f - print-mtl <<<'print-mtl: ; @echo $(MODEL_TIMING_LIB)' 2>/dev/null)"
+# the case c-verilog-delay as filed (tests/fixtures/), on the run's tt Liberty, and on a copy one step late; the
+# models' writer on copies it must refuse
+MTL=$("${MK[@]}" -s -f Makefile -f - print-mtl <<<'print-mtl: ; @echo $(MODEL_TIMING_LIB)' 2>/dev/null)
+helper verilog_delay 2 python3 tests/verilog_delay_case.py "$MTL"
+helper model_delays/refuses 3 tests/model_delays_test.sh "$MTL"
 stage_end
 
 # ---- the committed reports, written again from this run (flow/reports.mk) ---------------------------

@@ -128,7 +128,8 @@ the block's first line names the library and the point.  The point is the datash
 
 A timing check must name the data edge, since the Liberty has a number for each; an entry without a table, two
 timing groups for one entry, a path with two sources or destinations, a specparam or a `` `timescale `` unit other
-than the Liberty's `time_unit` is refused with one line naming the file and line, and nothing is written.
+than the Liberty's `time_unit` is refused with one line naming the file and line, and nothing is written
+(`tests/model_delays_test.sh`: a check without the data edge, a `` `timescale 1ps ``, a `$period`).
 
 Checks (stage `views`):
 - `model_timing/C`: OpenSTA (`report_dcalc`) on the run's tt Liberty, one instance at the same point, gives every
