@@ -4,7 +4,7 @@
 
 See flow/model_check.py for the matching rules.  Prints `MODEL_ARCS CELL PASS|FAIL ...`.
 """
-import os, re, subprocess, sys, tempfile
+import os, re, subprocess, tempfile
 
 import lib_check
 

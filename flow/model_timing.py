@@ -19,14 +19,13 @@ Each number must be within half the model's time precision (`timescale .../1ps: 
 the model can hold of it.  Prints `MODEL_TIMING CELL PASS|FAIL <items>`; exit 1 if an item is off, missing or
 unseen, 2 if an input cannot be read or a tool fails.
 """
-import os, re, shutil, subprocess, sys, tempfile
+import os, re, shutil, subprocess, tempfile
 
 import lib_check, measure, model_x
 
 PHASE_PS = 5000
 DATA = "1001101011110000"       # data before the first edge, then after each edge in turn: every edge kind sees
 EDGES = len(DATA)               # each output direction (a de Bruijn-like run of both values, kept and changed)
-DIR = {"^": "rise", "v": "fall"}
 EDGE = {"posedge": "^", "negedge": "v"}
 
 
@@ -36,6 +35,8 @@ class Bad(Exception):
 
 # ---- expected: OpenSTA on the Liberty ---------------------------------------------------------------------------
 def sta_report(lib, cell, ins, outs, workdir):
+    """OpenSTA's report_dcalc text of every arc and check of one CELL on LIB at the reference point (workdir/top.v:
+    module top, instance u1)"""
     if shutil.which("sta") is None:
         raise Bad("OpenSTA (sta) is not on PATH")
     ports = ins + outs

@@ -88,6 +88,8 @@
 #                                       Liberty; damage/verilog_delay/case_fall_late: on a copy 1 ps late (must fail)
 #                model_delays/refuses/<case>   make models' writer refuses a model it cannot fill, one line naming
 #                                       file and line, nothing written (tests/model_delays_test.sh)
+#                model_sdf/rebank_inv_1/<ss library>   OpenSTA's SDF of the run's ss Liberty annotated in Icarus gives
+#                                       OpenSTA's delay, not the model's tt one (tests/model_sdf_test.py)
 #                damage/<cell>/{noarc,extraarc}_by_model_arcs, damage/<cell>/{input_swap,inner_cut} (a cell with
 #                                       one input, or no inner net: SKIP)
 #                selftest/standin_a21oi_1/{input_swap,inner_cut}   the logic faults on a 3-input stand-in
@@ -567,6 +569,9 @@ items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/stand
 MTL=$("${MK[@]}" -s -f Makefile -f - print-mtl <<<'print-mtl: ; @echo $(MODEL_TIMING_LIB)' 2>/dev/null)
 helper verilog_delay 2 python3 tests/verilog_delay_case.py "$MTL"
 helper model_delays/refuses 3 tests/model_delays_test.sh "$MTL"
+# another corner than the models' own, by SDF from OpenSTA (the README's way): the ss Liberty of the run
+helper model_sdf 1 python3 tests/model_sdf_test.py \
+  "$("${MK[@]}" -s -f Makefile -f - print-ss <<<'print-ss: ; @echo build/lib/rebank__$(libname_ss).lib' 2>/dev/null)"
 stage_end
 
 # ---- the committed reports, written again from this run (flow/reports.mk) ---------------------------

@@ -71,8 +71,10 @@ device for device (each part device, named with the suffix, with the same kind, 
   The model's behaviour and its specify entries are written by hand; the numbers in its specify block are written by
   `make models` from the tt Liberty (`rebank__tt_027C_1v80`) at 53.1 ps input slew and 5 fF load, and CI holds
   each to OpenSTA's value on the run's Liberty within 0.5 ps (delays as Icarus shows them with `-gspecify`).  They
-  are one corner and one point: for another corner, slew or load, annotate SDF from STA.  Icarus Verilog parses
-  the timing checks (`$setuphold`, `$width`) and carries none of them out; their limits are checked as written.
+  are one corner and one point: for another corner, slew or load, OpenSTA's `write_sdf` gives the delays, and
+  Icarus reads it with `$sdf_annotate` under `-gspecify -ginterconnect -Tmax` (CI runs this for rebank_inv_1 at the
+  ss corner).  Icarus Verilog parses the timing checks (`$setuphold`, `$width`) and carries none of them out; their
+  limits are checked as written.
   The spec fixes the cell's one port order: its `inputs`, VGND VNB VPB VPWR, its `outputs` (the kit's spice order).
   The CDL's `.subckt` line, the LEF, the Verilog model, the Liberty and the bench follow it, and the checks hold
   every view to it (flow/README.md).

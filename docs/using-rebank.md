@@ -31,7 +31,7 @@ What a block reads:
 | Liberty | `lib/rebank__<corner>.lib` | synthesis, STA, the resizer (one file per corner, the kit's units and templates) |
 | GDS | `build/gds/rebank_*.gds` | the merged GDS |
 | CDL | `cdl/rebank_*.cdl` | LVS: sizes resolved, read by netgen as it is (the kit's `cdl/` view) |
-| Verilog | `cells/*/rebank_*.v` | simulation (Icarus, with `USE_POWER_PINS` for a power-aware netlist); with `-gspecify` each path has the tt Liberty's delays at 53.1 ps input slew and 5 fF load (other corners and loads: SDF from STA); Icarus does not carry out the timing checks |
+| Verilog | `cells/*/rebank_*.v` | simulation (Icarus, with `USE_POWER_PINS` for a power-aware netlist); with `-gspecify` each path has the tt Liberty's delays at 53.1 ps input slew and 5 fF load (other corners and loads: OpenSTA's `write_sdf`, read by `$sdf_annotate` under `-gspecify -ginterconnect -Tmax`); Icarus does not carry out the timing checks |
 
 ## 2. config.mk
 

@@ -146,6 +146,9 @@ Checks (stage `views`):
   the rise change alone must also fail `model_written`.
 - The case c-verilog-delay (`tests/verilog_delay_case.py`, kept as filed in `tests/fixtures/`): its bench prints
   rebank_inv_1's A rise -> Y fall, which must be OpenSTA's within 0.5 ps, and one step more on a damaged copy.
+- `model_sdf/rebank_inv_1/<ss library>` (`tests/model_sdf_test.py`): another corner by SDF, as the README says:
+  OpenSTA's `write_sdf` from the run's ss Liberty, annotated in Icarus (`-gspecify -ginterconnect -Tmax`), must give
+  OpenSTA's delay within 0.5 ps and not the model's tt number.
 - Gate fixtures `tests/cases/gates/model_timing/` (0.525 ps off each way fails, 0.475 ps passes, per term) and
   removed or garbled inputs (`tests/gate_inputs.sh`: report, Liberty, limit, no `sta` on PATH).
 
