@@ -56,14 +56,21 @@ def event(s):
     return m.group(1) or "", m.group(2)
 
 
-def model_arcs(path, cell):
-    text = open(path).read()
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), text, re.S)
+def module_body(text, cell, path):
+    """(TEXT with every comment blanked out, offsets kept, and the start and end of CELL's module body in it)"""
+    blank = re.sub(r"/\*.*?\*/|//[^\n]*", lambda c: " " * len(c.group(0)), text, flags=re.S)
+    m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), blank, re.S)
     if not m:
         raise ValueError("no module %s in %s" % (cell, path))
-    blocks = re.findall(r"\bspecify\b(.*?)\bendspecify\b", m.group(1), re.S)
+    return blank, m.start(1), m.end(1)
+
+
+SPECIFY = re.compile(r"\bspecify\b(.*?)\bendspecify\b", re.S)
+
+
+def model_arcs(path, cell):
+    text, start, end = module_body(open(path).read(), cell, path)
+    blocks = SPECIFY.findall(text, start, end)
     arcs, n = set(), 0
     for b in blocks:
         for st in b.split(";"):

@@ -51,12 +51,9 @@ def timescale(text, path, lib):
 
 def statements(text, cell, path):
     """[(start, end, statement)] of the specify block(s) of CELL's module: offsets into TEXT, comments kept out"""
-    blank = re.sub(r"/\*.*?\*/|//[^\n]*", lambda m: " " * len(m.group(0)), text, flags=re.S)
-    m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), blank, re.S)
-    if not m:
-        raise Refused("%s: no module %s" % (path, cell))
+    blank, start, end = model_arcs.module_body(text, cell, path)
     out = []
-    for b in re.finditer(r"\bspecify\b(.*?)\bendspecify\b", blank[:m.end(1)], re.S):
+    for b in model_arcs.SPECIFY.finditer(blank, start, end):
         pos = b.start(1)
         for part in b.group(1).split(";"):
             if part.strip():
@@ -66,7 +63,8 @@ def statements(text, cell, path):
     return out
 
 
-def table(groups, what, name, where):
+def one_table(groups, what, name, where):
+    """the table NAME of the one timing group GROUPS holds for a specify entry"""
     if len(groups) != 1:
         raise Refused("%s: %s: %d timing groups in the Liberty for one entry" % (where, what, len(groups)))
     t = groups[0].find(name)
@@ -82,12 +80,16 @@ def numbers(st, groups, where, fmt):
         raise Refused("%s: a specparam: write each number in its entry" % where)
     if sm:
         kind = sm.group(1)
-        args = [a.strip() for a in sm.group(2).split(",")]
+        spans, pos = [], sm.start(2)                    # each argument's start and end within st
+        for a in sm.group(2).split(","):
+            spans.append((pos + len(a) - len(a.lstrip()), pos + len(a.rstrip())))
+            pos += len(a) + 1
+        args = [st[a:b] for a, b in spans]
         if kind == "width":
             e, r = model_arcs.event(args[0])
             if not e or len(args) < 2:
                 raise Refused("%s: $width needs an edge and a limit" % where)
-            tab = table(groups.get(("width", r, e), []), "$width(%s %s)" % (e, r),
+            tab = one_table(groups.get(("width", r, e), []), "$width(%s %s)" % (e, r),
                         "rise_constraint" if e == "posedge" else "fall_constraint", where)
             vals, first = [lib_check.at(tab, lib_check.REF_SLEW)], 1
         elif kind in CHECKS:
@@ -98,7 +100,7 @@ def numbers(st, groups, where, fmt):
                               "edge of %s)" % (where, kind, args[0], args[1], d))
             vals = []
             for k in CHECKS[kind]:
-                tab = table(groups.get((k, d, r, e), []), "$%s(%s %s, %s %s)" % (k, f, d, e, r),
+                tab = one_table(groups.get((k, d, r, e), []), "$%s(%s %s, %s %s)" % (k, f, d, e, r),
                             "rise_constraint" if f == "posedge" else "fall_constraint", where)
                 vals.append(lib_check.at(tab, lib_check.REF_SLEW, lib_check.REF_SLEW))
             first = 2
@@ -106,13 +108,8 @@ def numbers(st, groups, where, fmt):
             raise Refused("%s: $%s has no Liberty number" % (where, kind))
         if len(args) < first + len(vals):
             raise Refused("%s: $%s has %d arguments, %d needed" % (where, kind, len(args), first + len(vals)))
-        # the arguments' offsets within st: replace exactly the limits, keep a notifier and what follows
-        starts, pos = [], sm.start(2)
-        for a in sm.group(2).split(","):
-            starts.append((pos + len(a) - len(a.lstrip()), pos + len(a.rstrip())))
-            pos += len(a) + 1
-        s, e_ = starts[first][0], starts[first + len(vals) - 1][1]
-        return s, e_, ", ".join(fmt % v for v in vals)
+        # exactly the limits are replaced: a notifier and what follows stay
+        return spans[first][0], spans[first + len(vals) - 1][1], ", ".join(fmt % v for v in vals)
     pm = re.match(r"((?:if\s*\(.*?\)\s*|ifnone\s*)?\((.*?)\s*([*=])>\s*(.*)\)\s*=\s*)(.*)$", st, re.S)
     if not pm:
         raise Refused("%s: cannot read the specify entry %r" % (where, " ".join(st.split())))
@@ -125,7 +122,7 @@ def numbers(st, groups, where, fmt):
     e, s = model_arcs.event(src)
     tg = groups.get(("path", s, dst, e), [])
     what = "(%s%s => %s)" % (e + " " if e else "", s, dst)
-    vals = [lib_check.at(table(tg, what, n, where)) for n in ("cell_rise", "cell_fall")]
+    vals = [lib_check.at(one_table(tg, what, n, where)) for n in ("cell_rise", "cell_fall")]
     return pm.start(5), len(st), "(%s)" % ", ".join(fmt % v for v in vals)
 
 
@@ -146,7 +143,8 @@ def write(cell, lib_path, model, out):
     # the block's first line names the library and the point
     stated = "%s%s at input slew %.1f ps, load %g fF (flow/model_delays.py: make models)" % (
         STATED, lib.args[0] if lib.args else lib_path, lib_check.REF_SLEW * 1e3, lib_check.REF_LOAD * 1e3)
-    m = re.search(r"\bspecify[ \t]*\n", text)
+    blank, start, end = model_arcs.module_body(text, cell, model)
+    m = re.compile(r"\bspecify[ \t]*\n").search(blank, start, end)
     old = re.compile(r"[ \t]*" + re.escape(STATED) + r"[^\n]*\n")
     nxt = old.match(text, m.end())
     indent = re.match(r"[ \t]*", text[m.end():]).group(0)

@@ -21,7 +21,7 @@ unseen, 2 if an input cannot be read or a tool fails.
 """
 import os, re, shutil, subprocess, tempfile
 
-import lib_check, measure, model_x
+import lib_check, measure, model_arcs, model_x
 
 PHASE_PS = 5000
 DATA = "1001101011110000"       # data before the first edge, then after each edge in turn: every edge kind sees
@@ -34,6 +34,11 @@ class Bad(Exception):
 
 
 # ---- expected: OpenSTA on the Liberty ---------------------------------------------------------------------------
+def sta_values(lib, cell, ins, outs, workdir):
+    """(delays, checks) of one CELL on LIB at the reference point, as OpenSTA reports them (read_report)"""
+    return read_report(sta_report(lib, cell, ins, outs, workdir), "OpenSTA report_dcalc on %s" % lib)
+
+
 def sta_report(lib, cell, ins, outs, workdir):
     """OpenSTA's report_dcalc text of every arc and check of one CELL on LIB at the reference point (workdir/top.v:
     module top, instance u1)"""
@@ -113,14 +118,11 @@ def model_limits(path, cell):
         raise Bad("%s: no `timescale 1ns|1ps / 1ns|1ps|1fs" % path)
     unit = {"ns": 1.0, "ps": 1e-3}[m.group(1)]
     prec = {"ns": 1.0, "ps": 1e-3, "fs": 1e-6}[m.group(2)]
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    mod = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), text, re.S)
-    if not mod:
-        raise Bad("%s: no module %s" % (path, cell))
+    text, start, end = model_arcs.module_body(text, cell, path)
     limits = {}
     ev = r"(posedge|negedge)\s+(\w+)"
     num = r"(-?[0-9.]+)"
-    for st in re.findall(r"\$\w+\s*\([^;]*\)\s*;", mod.group(1)):
+    for st in re.findall(r"\$\w+\s*\([^;]*\)\s*;", text[start:end]):
         s = " ".join(st.split())
         m = re.match(r"\$setuphold\s*\(\s*%s\s*,\s*%s\s*,\s*%s\s*,\s*%s\s*\)\s*;$" % (ev, ev, num, num), s)
         if m:
@@ -284,11 +286,8 @@ def main(cell, argv):
         ins, outs, events = stimulus(cell, spec)
         limits, unit, prec = model_limits(model, cell)
         with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as tmp:
-            if report:
-                rep, where = open(report).read(), report
-            else:
-                rep, where = sta_report(lib, cell, ins, outs, tmp), "OpenSTA report_dcalc on %s" % lib
-            delays, checks = read_report(rep, where)
+            delays, checks = read_report(open(report).read(), report) if report else \
+                sta_values(lib, cell, ins, outs, tmp)
             changes = simulate(cell, model, ins, outs, events, tmp)
     except (Bad, OSError, ValueError, measure.DeckError) as e:
         print("MODEL_TIMING %s FAIL %s" % (cell, e))

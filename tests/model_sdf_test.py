@@ -10,14 +10,12 @@ import os, re, subprocess, sys, tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 import lib_check, model_timing
-
-CELL = "rebank_inv_1"
-MODEL = os.path.join(ROOT, "cells", CELL, CELL + ".v")
-CASE_BENCH = os.path.join(ROOT, "tests", "fixtures", "c-verilog-delay", "tb_inv.v")
+from verilog_delay_case import CASE_BENCH, MODEL, bench as run_bench
 
 
-def bench(sdf):
+def bench_text(sdf):
     """the case's bench with the netlist `top` in place of the bare cell, annotated from SDF at its start"""
     text = open(CASE_BENCH).read()
     for old, new in (("rebank_inv_1 dut (.A(A), .Y(Y));", "top dut (.A(A), .Y(Y));"),
@@ -29,12 +27,10 @@ def bench(sdf):
 
 
 def main(lib):
-    name = "model_sdf/%s/%s" % (CELL, os.path.splitext(os.path.basename(lib))[0])
+    name = "model_sdf/rebank_inv_1/%s" % os.path.splitext(os.path.basename(lib))[0]
     with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as work:
         try:
-            delays, _ = model_timing.read_report(model_timing.sta_report(lib, CELL, ["A"], ["Y"], work),
-                                                 "OpenSTA on %s" % lib)
-            want = delays[("A", "^", "Y", "v")]
+            want = model_timing.sta_values(lib, "rebank_inv_1", ["A"], ["Y"], work)[0][("A", "^", "Y", "v")]
         except (model_timing.Bad, KeyError, OSError) as e:
             print("FAIL %s (no Liberty value: %s)" % (name, e))
             return 1
@@ -47,26 +43,18 @@ def main(lib):
         if p.returncode != 0 or not os.path.isfile(sdf):
             print("FAIL %s (OpenSTA wrote no SDF: %s)" % (name, (p.stdout + p.stderr).strip()[:160]))
             return 1
-        tb, exe = os.path.join(work, "tb.v"), os.path.join(work, "tb.vvp")
+        tb = os.path.join(work, "tb.v")
         try:
-            open(tb, "w").write(bench(sdf))
+            open(tb, "w").write(bench_text(sdf))
         except (OSError, ValueError) as e:
             print("FAIL %s (%s)" % (name, e))
             return 1
-        r = subprocess.run(["iverilog", "-gspecify", "-ginterconnect", "-Tmax", "-o", exe, tb,
-                            os.path.join(work, "top.v"), MODEL], capture_output=True, text=True)
-        if r.returncode != 0:
-            print("FAIL %s (iverilog: %s)" % (name, (r.stderr.strip().splitlines() or ["failed"])[0]))
-            return 1
-        r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
-        out = r.stdout + r.stderr
-        m = re.search(r"^A rise -> Y fall: (-?[0-9.]+) ns$", out, re.M)
+        got, why, out = run_bench([tb, os.path.join(work, "top.v"), MODEL], work, ["-ginterconnect", "-Tmax"])
         own = re.search(r"\(A => Y\) = \(\s*[-0-9.]+\s*,\s*(-?[0-9.]+)\s*\)", open(MODEL).read())
         errors = [l for l in out.splitlines() if re.search(r"SDF ERROR|Error", l)]
-        if r.returncode != 0 or not m or errors or not own:
-            print("FAIL %s (exit %d, %s)" % (name, r.returncode, (errors or [out.strip()[:160]])[0][:160]))
+        if got is None or errors or not own:
+            print("FAIL %s (%s)" % (name, why or (errors or ["no (A => Y) in %s" % MODEL])[0][:160]))
             return 1
-        got = float(m.group(1))
         ok = model_timing.within(got, want, 0.001) and not model_timing.within(float(own.group(1)), want, 0.001)
         print("%s %s (SDF from OpenSTA at %.1f ps, %g fF, Icarus -gspecify -ginterconnect -Tmax: A rise -> Y fall "
               "%.3f ns, OpenSTA %.5f ns, within 0.5 ps; the model's own number %s ns)" % (

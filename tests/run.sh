@@ -211,6 +211,7 @@ stage_end() {
   stage_times+=("$stage ${s}s")
 }
 uptodate() { "${MK[@]}" -q -o deps "$@" >/dev/null 2>&1; }
+make_value() { "${MK[@]}" -s -f Makefile -f - print-value <<<"print-value: ; @echo $1" 2>/dev/null; }   # a make expression's value
 fresh() { [ -f "$1" ] && [ "$1" -nt "$T/$stage.start" ]; }   # written during this stage
 why_failed() {                # why_failed STAMP: one-line reason from the check's log
   local log=$1.log
@@ -344,7 +345,7 @@ done
 for k in $KIT_CELLS; do
   for corner in $CORNERS; do check_stamp "kit/$k/sim_$corner" "build/check/$k/sim_$corner.ok"; done
 done
-KIT_PA_CELLS=$("${MK[@]}" -s -f Makefile -f - print-kit-pa <<<'print-kit-pa: ; @echo $(KIT_PA_CELLS)' 2>/dev/null)
+KIT_PA_CELLS=$(make_value '$(KIT_PA_CELLS)')
 # the kit cells whose pin-access counts flow/README.md gives beside ours
 need_list kit_pin_access "$KIT_PA_CELLS" "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1"
 for k in $KIT_PA_CELLS; do check_pin_access "kit/$k/pin_access" "build/check/$k/pin_access.ok"; done
@@ -364,7 +365,7 @@ stage_begin liberty
 "${MK[@]}" -k "${J[@]}" lib-check >"$T/liberty.log" 2>&1
 libname() { case $1 in tt) echo tt_027C_1v80;; ss) echo ss_125C_1v60;; ff) echo ff_n40C_1v95;;
                        ssn40) echo ss_n40C_1v60;; fs) echo fs_027C_1v80;; sf) echo sf_027C_1v80;; esac; }
-LIB_K=$("${MK[@]}" -s -f Makefile -f - print-lib <<<'print-lib: ; @echo $(LIB_CORNERS)' 2>/dev/null)
+LIB_K=$(make_value '$(LIB_CORNERS)')
 # every committed Liberty file is regenerated and held to what the flow writes: its corner must be in the list
 want_k="tt ss ff ssn40 fs sf"
 for f in lib/rebank__*.lib; do
@@ -510,8 +511,8 @@ stage_end
 # ---- pulse family: margins on the extracted netlists, CLK->Q (flow/margin.mk) -----------------------
 stage_begin pulse
 "${MK[@]}" -k "${J[@]}" margin-check >"$T/pulse.log" 2>&1
-PAIRS=$("${MK[@]}" -s -f Makefile -f - print-pairs <<<'print-pairs: ; @echo $(PULSE_PAIRS)' 2>/dev/null)
-CLKQ=$("${MK[@]}" -s -f Makefile -f - print-clkq <<<'print-clkq: ; @echo $(CLKQ_CELLS)' 2>/dev/null)
+PAIRS=$(make_value '$(PULSE_PAIRS)')
+CLKQ=$(make_value '$(CLKQ_CELLS)')
 # what the specs ask for, counted here apart from flow/margin.mk: a pair per latch a generator lists (`margin_latches`)
 # that is in cells/, a CLK->Q test per cell with a `clkq_limit`
 spec_val() { sed -n "s/^[[:space:]]*$2[[:space:]]*=[[:space:]]*\([^#]*\).*/\1/p" "cells/$1/$1.spec"; }
@@ -566,25 +567,25 @@ done
 items build/check/standin_a21oi_1/damage_logic.ok standin_a21oi_1 selftest/standin_a21oi_1 input_swap inner_cut
 # the case c-verilog-delay as filed (tests/fixtures/), on the run's tt Liberty, and on a copy one step late; the
 # models' writer on copies it must refuse
-MTL=$("${MK[@]}" -s -f Makefile -f - print-mtl <<<'print-mtl: ; @echo $(MODEL_TIMING_LIB)' 2>/dev/null)
+MTL=$(make_value '$(MODEL_TIMING_LIB)')
 helper verilog_delay 2 python3 tests/verilog_delay_case.py "$MTL"
 helper model_delays/refuses 3 tests/model_delays_test.sh "$MTL"
 # another corner than the models' own, by SDF from OpenSTA (the README's way): the ss Liberty of the run
 helper model_sdf 1 python3 tests/model_sdf_test.py \
-  "$("${MK[@]}" -s -f Makefile -f - print-ss <<<'print-ss: ; @echo build/lib/rebank__$(libname_ss).lib' 2>/dev/null)"
+  "$(make_value 'build/lib/rebank__$(libname_ss).lib')"
 stage_end
 
 # ---- the committed reports, written again from this run (flow/reports.mk) ---------------------------
 stage_begin reports
 "${MK[@]}" -k "${J[@]}" reports-check >"$T/reports.log" 2>&1
-REPS=$("${MK[@]}" -s -f Makefile -f - print-reports <<<'print-reports: ; @echo $(REPORTS)' 2>/dev/null)
+REPS=$(make_value '$(REPORTS)')
 # every committed report but the two written by their own rules (unmet.md, layout-digests.txt: stage unmet and build)
 # and pulse-sweep.md (too long to make in CI: a skip, below) is in the list
 want_reps=$(for f in reports/*.md; do r=$(basename "$f" .md); [[ " unmet pulse-sweep " == *" $r "* ]] || echo "$r"; done)
 need_list reports "$REPS" "$want_reps"
 for r in $REPS; do
   check_stamp "reports/$r" "build/check/reports/$r.ok"
-  dmg=$("${MK[@]}" -s -f Makefile -f - print-dmg <<<"print-dmg: ; @echo \$(REPORT_DAMAGE_$r)" 2>/dev/null)
+  dmg=$(make_value "\$(REPORT_DAMAGE_$r)")
   [ -n "$dmg" ] || emit "FAIL reports/$r/damage (no damage listed for it: REPORT_DAMAGE_$r in flow/reports.mk)"
   src=$(src_of "build/check/reports/${r}_damage.ok")
   for k in $dmg; do verdict_item "reports/$r/$k" "$src" CAUGHT "$r $k by committed"; done

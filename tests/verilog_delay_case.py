@@ -18,22 +18,24 @@ sys.path.insert(0, os.path.join(ROOT, "tests"))
 import lib_check, model_timing
 import model_timing_damage
 
-CASE = os.path.join(ROOT, "tests", "fixtures", "c-verilog-delay")
+CASE_BENCH = os.path.join(ROOT, "tests", "fixtures", "c-verilog-delay", "tb_inv.v")
 MODEL = os.path.join(ROOT, "cells", "rebank_inv_1", "rebank_inv_1.v")
 
 
-def bench(model, work):
-    """the figure the case's bench prints with MODEL, in ns (or a reason it printed none)"""
+def bench(sources, work, flags=()):
+    """(the figure `A rise -> Y fall: <ns> ns` in ns or None, why there is none, Icarus' output) of a bench compiled
+    from SOURCES with specify paths on and FLAGS"""
     exe = os.path.join(work, "tb_inv.vvp")
-    r = subprocess.run(["iverilog", "-gspecify", "-o", exe, os.path.join(CASE, "tb_inv.v"), model],
+    r = subprocess.run(["iverilog", "-gspecify"] + list(flags) + ["-o", exe] + list(sources),
                        capture_output=True, text=True)
     if r.returncode != 0:
-        return None, "iverilog: %s" % (r.stderr.strip().splitlines() or ["failed"])[0]
+        return None, "iverilog: %s" % (r.stderr.strip().splitlines() or ["failed"])[0], r.stderr
     r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
     m = re.search(r"^A rise -> Y fall: (-?[0-9.]+) ns$", r.stdout, re.M)
     if r.returncode != 0 or not m:
-        return None, "the bench printed no figure (exit %d): %s" % (r.returncode, r.stdout.strip()[:160])
-    return float(m.group(1)), None
+        return None, "the bench printed no figure (exit %d): %s" % (r.returncode, r.stdout.strip()[:160]), \
+            r.stdout + r.stderr
+    return float(m.group(1)), None, r.stdout + r.stderr
 
 
 def verdict(name, got, want):
@@ -47,14 +49,12 @@ def main(lib):
     fails = 0
     with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as work:
         try:
-            delays, _ = model_timing.read_report(
-                model_timing.sta_report(lib, "rebank_inv_1", ["A"], ["Y"], work), "OpenSTA on %s" % lib)
-            want = delays[("A", "^", "Y", "v")]
+            want = model_timing.sta_values(lib, "rebank_inv_1", ["A"], ["Y"], work)[0][("A", "^", "Y", "v")]
         except (model_timing.Bad, KeyError, OSError) as e:
             print("FAIL verilog_delay/case/c-verilog-delay (no Liberty value: %s)" % e)
             print("FAIL damage/verilog_delay/case_fall_late (no Liberty value)")
             return 1
-        got, why = bench(MODEL, work)
+        got, why, _ = bench([CASE_BENCH, MODEL], work)
         if got is None:
             print("FAIL verilog_delay/case/c-verilog-delay (%s)" % why)
             fails += 1
@@ -68,7 +68,7 @@ def main(lib):
         except (OSError, ValueError, KeyError) as e:
             print("FAIL damage/verilog_delay/case_fall_late (no damaged copy: %s)" % e)
             return 1
-        got, why = bench(damaged, work)
+        got, why, _ = bench([CASE_BENCH, damaged], work)
         name = "damage/verilog_delay/case_fall_late"
         if got is None:
             print("FAIL %s (the bench did not run on the copy: %s)" % (name, why))
