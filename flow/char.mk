@@ -26,13 +26,17 @@ libname_ssn40 := ss_n40C_1v60
 libname_fs    := fs_027C_1v80
 libname_sf    := sf_027C_1v80
 CHAR_CODE    := flow/char.py flow/measure.py flow/ngdeck.py
+# check (b), the Liberty against a simulation of its own (flow/lib_resim.py), runs at these corners; make test lists
+# the others as skipped (its decks cost about 2 CPU minutes per corner)
+RESIM_CORNERS ?= tt ss
+RESIM_KINDS  := delay transition power capacitance constraint
 LIBCHK       := build/check/lib
 
 .PHONY: lib lib-check
 lib: $(foreach k,$(LIB_CORNERS),build/lib/rebank__$(libname_$(k)).lib)
 	@mkdir -p lib && for f in $^; do cmp -s $$f lib/$$(basename $$f) || { cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f) && echo "updated lib/$$(basename $$f)"; }; done
 
-lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta interp power equal damage_interp damage_sta damage_power damage_equal,$(LIBCHK)_$(k)/$(t).ok))
+lib-check: $(foreach k,$(LIB_CORNERS),$(foreach t,sta power equal damage_sta damage_power damage_equal $(if $(filter $(k),$(RESIM_CORNERS)),interp damage_interp),$(LIBCHK)_$(k)/$(t).ok))
 
 .PRECIOUS: $(foreach k,$(ALL_CORNERS),build/char/%/$(k).json build/lib/rebank__$(libname_$(k)).lib)
 
@@ -54,22 +58,28 @@ CHAR_SPECS := $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).spec)
 define libcheck_rule
 $(LIBCHK)_$(1)/sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_SPECS)
 	$$(call run,python3 flow/lib_check.py sta $$< --cells $(CHAR_CELLS) --out build/libcheck/$(1)/sta)
-$(LIBCHK)_$(1)/interp.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_CODE) $(CHAR_SPECS) \
+# (b): the stamp says the check ran to its verdict lines (exit 0 or 1; make test judges each cell and kind, a listed
+# miss among them: tests/misses.txt); a crash (exit 2 or more) writes none
+$(LIBCHK)_$(1)/interp.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py flow/lib_resim.py $(CHAR_SPECS) \
                           $(foreach c,$(CHAR_CELLS),build/check/$(c)/ext.ok)
-	+$$(call run,python3 flow/lib_check.py interp $$< --corner $(1) --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp)
+	$$(call run,r=0; python3 flow/lib_check.py interp $$< --cells $(CHAR_CELLS) --out build/libcheck/$(1)/interp || r=$$$$?; \
+	  [ $$$$r -le 1 ])
 # (c): the committed file (no rule makes it) against the regenerated one
 $(LIBCHK)_$(1)/equal.ok: build/lib/rebank__$(libname_$(1)).lib $$(wildcard lib/rebank__$(libname_$(1)).lib) flow/lib_check.py flow/committed.py
 	$$(call run,python3 flow/lib_check.py equal lib/rebank__$(libname_$(1)).lib $$<)
-# (d): one delay table halved per cell must fail (b) for every cell, by more than 10 % on cell_rise (compared with
-# the values (b) simulated; the gate's just-past-the-limit cases are fixtures: tests/cases/gates/interp)
-$(LIBCHK)_$(1)/damage_interp.ok: build/lib/rebank__$(libname_$(1)).lib $(LIBCHK)_$(1)/interp.ok flow/lib_check.py
-	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \
-	  python3 flow/lib_check.py damage $$< --out $$$$D/delay.lib --kind delay; \
-	  r=0; python3 flow/lib_check.py interp $$$$D/delay.lib --corner $(1) --cells $(CHAR_CELLS) \
-	    --sims 'build/libcheck/$(1)/interp/{cell}.sims.json' > $$$$D/interp.txt || r=$$$$?; \
-	  cat $$$$D/interp.txt; for c in $(CHAR_CELLS); do \
-	    if [ $$$$r -eq 1 ] && grep -q "^LIBCHECK interp $$$$c FAIL .*cell_rise=[0-9.]*/[0-9.]*ps(-[4-6][0-9]\.[0-9]%)" $$$$D/interp.txt; \
-	    then echo "CAUGHT $$$$c halved_delay by interp"; else echo "MISSED $$$$c halved_delay by interp"; false; fi; done)
+# (d): a copy with every entry of one kind halved, per kind, must fail (b) on every cell that has such entries, on
+# entries of that kind, by 40-60 % (compared with the records (b) wrote; the gate's just-past-the-limit cases are
+# fixtures: tests/cases/gates/interp)
+$(LIBCHK)_$(1)/damage_interp.ok: build/lib/rebank__$(libname_$(1)).lib $(LIBCHK)_$(1)/interp.ok flow/lib_check.py tests/lib_halved.py
+	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; for k in $(RESIM_KINDS); do \
+	  python3 tests/lib_halved.py $$< $$$$D/halved_$$$$k.lib $$$$k; \
+	  r=0; python3 flow/lib_check.py interp $$$$D/halved_$$$$k.lib --cells $(CHAR_CELLS) \
+	    --sims 'build/libcheck/$(1)/interp/{cell}.sims.json' > $$$$D/interp_$$$$k.txt || r=$$$$?; \
+	  for c in $(CHAR_CELLS); do \
+	    l=$$$$(grep -m1 "^LIBCHECK interp $$$$c/$$$$k " $$$$D/interp_$$$$k.txt || true); \
+	    if [ -z "$$$$l" ]; then echo "NA $$$$c/$$$$k halved by interp: the cell has no $$$$k entry"; \
+	    elif [ $$$$r -eq 1 ] && grep -qE "^LIBCHECK interp $$$$c/$$$$k FAIL .*\\(([-+][4-5][0-9]|[-+]60)\\.[0-9]%\\)!" <<<"$$$$l"; \
+	    then echo "CAUGHT $$$$c/$$$$k halved by interp"; else echo "MISSED $$$$c/$$$$k halved by interp"; false; fi; done; done)
 # the sta check must fail on a copy without timing groups
 $(LIBCHK)_$(1)/damage_sta.ok: build/lib/rebank__$(libname_$(1)).lib flow/lib_check.py $(CHAR_SPECS)
 	$$(call run,D=build/libcheck/$(1)/damage; mkdir -p $$$$D; set -e; \

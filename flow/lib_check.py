@@ -4,17 +4,16 @@
 
   sta    LIB --cells C... [--out DIR]          (a) OpenSTA reads LIB and times a path through each cell
                                                (a tiny generated Verilog netlist per cell)
-  interp LIB --corner K --cells C... [--spec-dir cells] [--out DIR] [--sims FILE]
-                                               (b) one arc per cell re-simulated at a (slew, load) point
-                                               between grid points (values kept in OUT/CELL.sims.json);
-                                               its delays, transitions and internal power against the
-                                               table's bilinear interpolation, within the tolerance of
-                                               each kind (TOLERANCE).  --sims: compare with the values
-                                               of that file ({cell}: each cell), simulate nothing
-  damage LIB --out DAMAGED --kind delay|timing [--cells C...]
-                                               write a damaged copy: `delay` halves, for every cell, the
-                                               first cell_rise table of the arc `interp` checks;
-                                               `timing` deletes every timing group of every cell
+  interp LIB --cells C... [--spec-dir cells] [--netlist C=FILE] [--out DIR] [--sims FILE]
+                                               (b) every delay, transition, internal power, capacitance,
+                                               setup, hold and min_pulse_width entry of each cell against a
+                                               simulation of its own (flow/lib_resim.py, which imports nothing
+                                               of the characterizer; the record in OUT/CELL.sims.json), within
+                                               the tolerance of each kind (TOLERANCE); tables off their grid.
+                                               --sims: compare with the records of that file ({cell}: each
+                                               cell), simulate nothing
+  damage LIB --out DAMAGED --kind timing [--cells C...]
+                                               write a copy with every timing group of every cell deleted
   equal  COMMITTED GENERATED                   (c) content equality, with a unified diff on failure
                                                (flow/committed.py; its damaged copies: tests/committed_damage.py)
   parse  LIB                                   parse only (prints cells)
@@ -177,117 +176,143 @@ def cells_of(lib):
     return {g.args[0]: g for g in lib.find("cell")}
 
 
-def pick_arc(cellg):
-    """the arc the interpolation check uses: the first output pin (by name) and its first timing group
-    with a cell_rise table; returns (output pin group, timing group)."""
-    for pin in sorted(cellg.find("pin"), key=lambda p: p.args[0]):
-        if pin.attrs.get("direction") != "output":
-            continue
-        for t in pin.find("timing"):
-            if t.find("cell_rise"):
-                return pin, t
-    return None, None
+# ---- (b) the Liberty's entries against a simulation of their own ---------------------------------------------------
+# Every entry's kind and its tolerance: |lib - sim| may be at most REL x |sim| or FLOOR, whichever is larger
+# (flow/README-char.md says why these).  The simulation is flow/lib_resim.py's: it imports nothing of the
+# characterizer, so a fault of the code that wrote a table is not repeated by the value the table is held to.
+KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition",
+        "rise_power": "power", "fall_power": "power", "rise_capacitance": "capacitance",
+        "fall_capacitance": "capacitance", "rise_constraint": "constraint", "fall_constraint": "constraint"}
+TOLERANCE = {"delay": (0.10, 0.0), "transition": (0.10, 0.0), "power": (0.10, 1e-15), "capacitance": (0.10, 0.0),
+             "constraint": (0.10, 0.0)}                     # (REL, FLOOR in s / J / F)
+UNIT = {"delay": (1e-9, 1e12, "ps"), "transition": (1e-9, 1e12, "ps"), "power": (1e-12, 1e15, "fJ"),
+        "capacitance": (1e-12, 1e15, "fF"), "constraint": (1e-9, 1e12, "ps")}     # (Liberty unit, shown as, name)
 
 
-# ---- (b) interpolation --------------------------------------------------------------------------
-# The Liberty entries check (b) compares, by kind, and each kind's tolerance: |lib - sim| may be at most
-# REL x |sim| or FLOOR, whichever is larger (flow/README-char.md says why these).  A Liberty table that a
-# convention fills rather than a simulation (a pulse generator's fall_power and its complement's power,
-# zero by the kit's convention) is not an entry of the check.
-ENTRY_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
-              "fall_transition": "transition", "rise_power": "power", "fall_power": "power"}
-TOLERANCE = {"delay": (0.10, 0.0), "transition": (0.10, 0.0), "power": (0.10, 1e-15)}   # (REL, FLOOR in s / J)
-UNIT = {"delay": (1e-9, 1e12, "ps"), "transition": (1e-9, 1e12, "ps"), "power": (1e-12, 1e15, "fJ")}
+def related(g):
+    return g.attrs.get("related_pin", "").strip('"')
 
 
-def interp_point(tg):
-    """the off-grid point of a timing group: the geometric middle of slew points 4-5 and load points 4-5 (1-based)
-    of its cell_rise table, in s and F"""
-    i1, i2, _ = table(tg.find("cell_rise")[0])
-    return (i1[3] * i1[4]) ** 0.5 * 1e-9, (i2[3] * i2[4]) ** 0.5 * 1e-12
+def liberty_entries(cellg):
+    """every entry of a cell that check (b) holds to the simulation: {(pin, group, entry): table group, or the value
+    of a capacitance}; group: timing/<related pin>/<timing_type>, power/<related pin>, power/input, capacitance.
+    A power table of zeros is left out: a convention fills it (a pulse generator's fall_power and its complement's
+    power: the clock event's energy sits on the pulse's rise_power), no simulation."""
+    out = {}
+    for p in cellg.find("pin"):
+        pin = p.args[0]
+        if p.attrs.get("direction") == "input":
+            for e in ("rise_capacitance", "fall_capacitance"):
+                if e in p.attrs:
+                    out[(pin, "capacitance", e)] = float(p.attrs[e])
+        for g in p.find("timing"):
+            grp = "timing/%s/%s" % (related(g), g.attrs.get("timing_type", "combinational"))
+            for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                      "fall_constraint"):
+                for t in g.find(e):
+                    out[(pin, grp, e)] = t
+        for g in p.find("internal_power"):
+            grp = "power/" + (related(g) or "input")
+            for e in ("rise_power", "fall_power"):
+                for t in g.find(e):
+                    if any(v != 0 for r in table(t)[2] for v in r):
+                        out[(pin, grp, e)] = t
+    return out
 
 
-def simulate_entries(cellg, spec_path, netlists, corner, workdir):
-    """re-simulate the checked arc at its off-grid point; returns the sims record: the point and the value of
-    every entry (SI units) as the Liberty writer (flow/liberty.py) derives it from the arcs"""
-    import measure
-    pin, tg = pick_arc(cellg)
-    rel = tg.attrs["related_pin"].strip('"')
-    ttype = tg.attrs.get("timing_type", "combinational")
-    slew, load = interp_point(tg)
-    cell = measure.Cell(cellg.args[0], spec_path, netlists)
-    arcs = measure.arc_point(cell, corner, rel, pin.args[0], slew, load, workdir=workdir)
-    pulse_high = cell.cls == "pulsegen" and pin.args[0] == cell.pulse
-    return {"cell": cellg.args[0], "corner": corner, "related_pin": rel, "pin": pin.args[0], "timing_type": ttype,
-            "slew": slew, "load": load, "values": entry_values(arcs, ttype, pulse_high)}
+def liberty_value(held, point, kind):
+    """the Liberty's value (its units) at an entry's point: a constraint at the table's first point, which the point
+    must be; a table of delays, transitions or power (one axis for an input pin's power) by interpolation at a point
+    strictly between index points; a capacitance as written"""
+    if kind == "capacitance":
+        return held
+    i1, i2, rows = table(held)
+    if kind == "constraint":
+        if abs(point[0] - i1[0]) > 1e-9 * i1[0] or (i2 and abs(point[1] - i2[0]) > 1e-9 * i2[0]):
+            raise ValueError("point (%s) ns is not the table's first point" % ", ".join("%g" % x for x in point))
+        return rows[0][0]
+    inside = lambda ax, v: any(ax[k] < v < ax[k + 1] for k in range(len(ax) - 1))
+    if i2 is None:
+        if not inside(i1, point[0]):
+            raise ValueError("slew %g ns is not strictly between index points" % point[0])
+        return bilinear(i1, [0.0, 1.0], [[r, r] for r in rows[0]], point[0], 0.0)
+    if not (inside(i1, point[0]) and inside(i2, point[1])):
+        raise ValueError("point (%g ns, %g pF) is not strictly between index points" % tuple(point))
+    return bilinear(i1, i2, rows, point[0], point[1])
 
 
-def entry_values(arcs, ttype, pulse_high):
-    """the value of every entry of the checked timing group (timing_type ttype) as the Liberty writer derives it
-    from arc_point's arcs at one point; pulse_high: the output is a pulse generator's pulse, not its complement"""
-    vals = {}
-    if any(a["kind"] == "pulse" for a in arcs):
-        start, end = ("first", "second") if pulse_high else ("second", "first")     # P: rises first; PB: falls first
-        vals["cell_rise"] = max(a[start] for a in arcs)
-        vals["cell_fall"] = max(a[end] for a in arcs)
-        vals["rise_transition"] = max(a[start + "_tr"] for a in arcs)
-        vals["fall_transition"] = max(a[end + "_tr"] for a in arcs)
-        if pulse_high:                            # the clock event's energy sits on the pulse's rise_power
-            vals["rise_power"] = sum(a["energy"] for a in arcs) / len(arcs)
-    else:
-        kind = "edge" if ttype in ("rising_edge", "falling_edge") else "combinational"
-        ks = [a for a in arcs if a["kind"] == kind]
-        sel = [a for a in ks if kind != "edge" or a["from_dir"] == ("rise" if ttype == "rising_edge" else "fall")]
-        for d in ("rise", "fall"):
-            ds = [a for a in sel if a["to_dir"] == d]
-            if ds:                                # a table keeps the worst of the arcs that share it
-                vals["cell_" + d] = max(a["delay"] for a in ds)
-                vals[d + "_transition"] = max(a["transition"] for a in ds)
-            es = [a["energy"] for a in ks if a["to_dir"] == d]
-            if es:                                # power: the mean over the related pin's arcs of that output edge
-                vals[d + "_power"] = sum(es) / len(es)
-    return vals
+def outside(lib_v, sim_v, kind):
+    """an entry off its simulated value by more than its kind's tolerance"""
+    rel, floor = TOLERANCE[kind]
+    return abs(lib_v - sim_v) > max(rel * abs(sim_v), floor)
 
 
-def compare_entries(cellg, sims):
-    """check (b) itself: each simulated entry against the Liberty's bilinear interpolation at the sims' point,
-    which must lie strictly between index points.  Returns (ok, detail)."""
-    pin = [p for p in cellg.find("pin") if p.args[0] == sims["pin"]]
-    if not pin:
-        return False, "no pin %s" % sims["pin"]
-    pin = pin[0]
-    tgs = [t for t in pin.find("timing") if t.attrs.get("related_pin", "").strip('"') == sims["related_pin"]
-           and t.attrs.get("timing_type", "combinational") == sims["timing_type"]]
-    pgs = [g for g in pin.find("internal_power") if g.attrs.get("related_pin", "").strip('"') == sims["related_pin"]]
-    if not sims["values"]:
-        return False, "nothing to compare"
-    x, y = sims["slew"] * 1e9, sims["load"] * 1e12
-    out, ok = [], True
-    for entry, sim_v in sorted(sims["values"].items(), key=lambda kv: list(ENTRY_KIND).index(kv[0])):
-        kind = ENTRY_KIND[entry]
-        groups = tgs if kind != "power" else pgs
-        tb = [t for g in groups for t in g.find(entry)]
-        if not tb:
-            out.append("%s: no table" % entry); ok = False; continue
-        i1, i2, rows = table(tb[0])
-        if not (any(i1[k] < x < i1[k + 1] for k in range(len(i1) - 1)) and
-                any(i2[k] < y < i2[k + 1] for k in range(len(i2) - 1))):
-            out.append("%s: point (%g ns, %g pF) is not strictly between index points" % (entry, x, y)); ok = False
-            continue
+def compare_entries(cellg, rec):
+    """check (b) itself: every entry of liberty_entries against the record's simulated value; a constraint's value
+    is a bracket (last failing, first passing trial), both ends of which must be within the tolerance (an end open
+    is no proof: a failure).  Returns [(kind, off, token)]: token `pin:group:entry=sim/lib<unit>(err)` with `!` on an
+    entry off, missing or unread (kind None: an entry of no kind the check knows)."""
+    lib = liberty_entries(cellg)
+    got = {(e["pin"], e["group"], e["entry"]): e for e in rec.get("entries", []) if isinstance(e, dict)}
+    out = []
+    for key in sorted(set(lib) | set(got)):
+        name, kind = "%s:%s:%s" % key, KIND.get(key[2])
+        if key not in got:
+            out.append((kind, True, "%s=not-simulated!" % name)); continue
+        if key not in lib:
+            out.append((kind, True, "%s=not-in-the-Liberty!" % name)); continue
+        e = got[key]
+        if kind is None or e.get("kind") != kind:
+            out.append((kind, True, "%s=kind-%s!" % (name, e.get("kind")))); continue
         scale, show, unit = UNIT[kind]
-        lib_v = bilinear(i1, i2, rows, x, y) * scale
-        rel, floor = TOLERANCE[kind]
+        try:
+            lib_v = liberty_value(lib[key], e["point"], kind) * scale
+        except (ValueError, KeyError, TypeError, IndexError) as x:
+            out.append((kind, True, "%s=unread(%s)!" % (name, str(x).replace(" ", "_")))); continue
+        ends = e.get("bracket") if kind == "constraint" else [e.get("sim")]
+        if not isinstance(ends, list) or len(ends) not in (1, 2) or \
+                any(t is not None and not isinstance(t, (int, float)) for t in ends):
+            out.append((kind, True, "%s=unread(%r)!" % (name, ends))); continue
+        if any(t is None for t in ends):
+            out.append((kind, True, "%s=open-bracket(%s)/%.2f%s!" % (
+                name, "..".join("-" if t is None else "%.2f" % (t * show) for t in ends), lib_v * show, unit)))
+            continue
+        sim_v = sum(ends) / len(ends)
+        bad = any(outside(lib_v, t, kind) for t in ends)
         err = (lib_v - sim_v) / abs(sim_v) if sim_v else float("inf")
-        bad = abs(lib_v - sim_v) > max(rel * abs(sim_v), floor)
-        ok &= not bad
-        out.append("%s=%.2f/%.2f%s(%+.1f%%)%s" % (entry, sim_v * show, lib_v * show, unit, err * 100, "!" if bad else ""))
-    return ok, " ".join(out)
+        tok = "%s=%.2f/%.2f%s(%+.1f%%)%s" % (name, sim_v * show, lib_v * show, unit, err * 100, "!" if bad else "")
+        if kind == "constraint":
+            tok += " bracket=%.2f..%.2f%s" % (ends[0] * show, ends[1] * show, unit)
+        out.append((kind, bad, tok))
+    if not lib:
+        out.append((None, True, "no-entry-in-the-Liberty!"))
+    return out
 
 
-def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None, sims=None):
-    """(b) for each cell: simulate (the values written to OUT/CELL.sims.json), or with `sims` read them from
-    that file (`{cell}` in it stands for the cell's name): what an earlier run simulated, for a damaged copy of
-    the Liberty, or a fixture of the gate (tests/cases/gates/interp)"""
+def unreadable(rec):
+    """why a record of simulated entries cannot be read (None if it can): every entry names its pin, group, entry and
+    kind, a point of numbers and a number (sim) or, a constraint, a bracket of two (a number or null each)"""
+    num = lambda x: isinstance(x, (int, float)) and not isinstance(x, bool)
+    if not isinstance(rec.get("entries"), list) or not rec["entries"]:
+        return "no list of entries"
+    for n, e in enumerate(rec["entries"], 1):
+        if not (isinstance(e, dict) and all(isinstance(e.get(k), str) for k in ("pin", "group", "entry", "kind"))
+                and isinstance(e.get("point"), list) and e["point"] and all(num(x) for x in e["point"])):
+            return "entry %d: no pin, group, entry, kind or point" % n
+        if e["kind"] == "constraint":
+            b = e.get("bracket")
+            if not (isinstance(b, list) and len(b) == 2 and all(x is None or num(x) for x in b)):
+                return "entry %d (%s %s): its bracket is not two numbers or nulls: %r" % (n, e["pin"], e["entry"], b)
+        elif not num(e.get("sim")):
+            return "entry %d (%s %s): its value is not a number: %r" % (n, e["pin"], e["entry"], e.get("sim"))
+    return None
+
+
+def check_interp(lib_path, cells, spec_dir, out, netlists=None, sims=None):
+    """(b) for each cell: simulate (flow/lib_resim.py; the record written to OUT/CELL.sims.json), or with `sims` read
+    the record from that file (`{cell}` in it stands for the cell's name): what an earlier run simulated, for a
+    damaged copy of the Liberty, or a fixture of the gate (tests/cases/gates/interp)"""
+    import lib_resim
     lib = parse(open(lib_path).read())
     cg = cells_of(lib)
     ok = True
@@ -295,67 +320,54 @@ def check_interp(lib_path, corner, cells, spec_dir, out, netlists=None, sims=Non
         name = "LIBCHECK interp %s" % c
         if c not in cg:
             print("%s FAIL not in %s" % (name, lib_path)); ok = False; continue
-        pin, tg = pick_arc(cg[c])
-        if tg is None:
-            print("%s FAIL no timing arc with a cell_rise table" % name); ok = False; continue
         if sims:
             try:
                 rec = json.load(open(sims.format(cell=c)))
             except (OSError, ValueError) as e:
                 print("%s FAIL no simulated values in %s: %s" % (name, sims.format(cell=c), e)); ok = False; continue
-            if rec.get("cell") != c:
-                print("%s FAIL %s holds the values of %s" % (name, sims.format(cell=c), rec.get("cell"))); ok = False; continue
+            if not isinstance(rec, dict) or rec.get("cell") != c:
+                print("%s FAIL %s holds the values of %s" % (name, sims.format(cell=c),
+                                                             rec.get("cell") if isinstance(rec, dict) else "nothing"))
+                ok = False; continue
+            bad = unreadable(rec)
+            if bad:
+                print("%s FAIL %s: %s" % (name, sims.format(cell=c), bad)); ok = False; continue
         else:
             spec = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
                 os.path.join(spec_dir, c + ".spec")
+            net = (netlists or {}).get(c) or "build/ext/%s/%s.pex.spice" % (c, c)
             try:
-                rec = simulate_entries(cg[c], spec, (netlists or {}).get(c) or ["build/ext/%s/%s.pex.spice" % (c, c)],
-                                       corner, os.path.join(out, c))
-            except Exception as e:
-                print("%s FAIL simulation: %s" % (name, e)); ok = False; continue
+                rec = lib_resim.simulate(cg[c], lib_path, spec, net, os.path.join(out, c))
+            except (lib_resim.Bad, OSError, KeyError, ValueError, IndexError) as e:
+                print("%s FAIL simulation: %s: %s" % (name, type(e).__name__, e)); ok = False; continue
             os.makedirs(out, exist_ok=True)
             with open(os.path.join(out, c + ".sims.json.tmp"), "w") as f:
                 json.dump(rec, f, indent=1, sort_keys=True)
             os.replace(os.path.join(out, c + ".sims.json.tmp"), os.path.join(out, c + ".sims.json"))
-        good, detail = compare_entries(cg[c], rec)
+        items = compare_entries(cg[c], rec)
+        good = not any(bad for kind, bad, tok in items)
         ok &= good
-        print("%s %s %s->%s %s at slew=%.4gns load=%.4gfF sim/lib %s" % (name, "PASS" if good else "FAIL",
-              rec["related_pin"], rec["pin"], rec["timing_type"], rec["slew"] * 1e9, rec["load"] * 1e15, detail))
+        print("%s %s %d entries at %s C, %s V (sim/lib): %s" % (name, "PASS" if good else "FAIL", len(items),
+              rec.get("temperature"), rec.get("voltage"), " ".join(tok for kind, bad, tok in items)))
+        for kind in sorted({k or "unknown" for k, bad, tok in items}):
+            mine = [(bad, tok) for k, bad, tok in items if (k or "unknown") == kind]
+            print("%s/%s %s %d entries: %s" % (name, kind, "FAIL" if any(b for b, t in mine) else "PASS", len(mine),
+                                               " ".join(t for b, t in mine)))
     return ok
 
 
 # ---- damaged copies -----------------------------------------------------------------------------
 def damage(lib_path, out, kind, cells=None):
+    """a copy of LIB with every timing group of CELLS (default: every cell) removed (kind `timing`, the only one)"""
     text = open(lib_path).read()
-    lib = parse(text)
-    cg = cells_of(lib)
+    cg = cells_of(parse(text))
     lines = text.split("\n")
-    done = []
-    # locate by text: walk the lines, track cell / pin / timing nesting
-    cur_cell = cur_pin = None
-    depth = 0
-    stack = []
-    out_lines = []
-    skip_until = None
-    halved = set()
-    targets = {}
-    for c, g in cg.items():
-        if cells and c not in cells:
-            continue
-        pin, tg = pick_arc(g)
-        if tg is not None:
-            targets[c] = (pin.args[0], tg.attrs["related_pin"].strip('"'), tg.attrs.get("timing_type"))
-    i = 0
-    timing_idx = {}
+    done, out_lines, cur_cell, i = [], [], None, 0
     while i < len(lines):
-        ln = lines[i]
-        s = ln.strip()
+        s = lines[i].strip()
         m = re.match(r'cell \("([^"]+)"\) \{', s)
         if m:
             cur_cell = m.group(1)
-        m = re.match(r'pin \("([^"]+)"\) \{', s)
-        if m:
-            cur_pin = m.group(1)
         if kind == "timing" and s == "timing () {" and (not cells or cur_cell in cells):
             d = 0
             while True:                       # drop the whole group
@@ -365,36 +377,7 @@ def damage(lib_path, out, kind, cells=None):
                     break
             done.append(cur_cell)
             continue
-        if kind == "delay" and s == "timing () {" and cur_cell in targets and cur_cell not in halved \
-                and cur_pin == targets[cur_cell][0]:
-            # is this the target group? read ahead its related_pin / timing_type
-            j, d, head = i, 0, []
-            while True:
-                d += lines[j].count("{") - lines[j].count("}")
-                head.append(lines[j])
-                j += 1
-                if d == 0:
-                    break
-            blk = "\n".join(head)
-            rp = re.search(r'related_pin : "([^"]+)"', blk)
-            tt = re.search(r"timing_type : (\w+)", blk)
-            if rp and rp.group(1) == targets[cur_cell][1] and (tt.group(1) if tt else None) == targets[cur_cell][2] \
-                    and "cell_rise" in blk:
-                new, in_cr = [], False
-                for h in head:
-                    if h.strip().startswith("cell_rise ("):
-                        in_cr = True
-                    if in_cr and ("values(" in h or h.strip().startswith('"')):
-                        h = re.sub(r"(-?\d+\.\d+(?:e-?\d+)?)", lambda m: "%.6g" % (float(m.group(1)) / 2), h)
-                    if in_cr and h.strip() == "}":
-                        in_cr = False
-                    new.append(h)
-                out_lines += new
-                halved.add(cur_cell)
-                done.append(cur_cell)
-                i = j
-                continue
-        out_lines.append(ln)
+        out_lines.append(lines[i])
         i += 1
     want = set(cells or cg)
     missing = sorted(want - set(done))
@@ -530,13 +513,12 @@ def main():
     sub = ap.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("sta"); s.add_argument("lib"); s.add_argument("--cells", nargs="+", required=True)
     s.add_argument("--spec-dir", default="cells"); s.add_argument("--out", default="build/libcheck/sta")
-    s = sub.add_parser("interp"); s.add_argument("lib"); s.add_argument("--corner", required=True)
-    s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
+    s = sub.add_parser("interp"); s.add_argument("lib"); s.add_argument("--cells", nargs="+", required=True); s.add_argument("--spec-dir", default="cells")
     s.add_argument("--out", default="build/libcheck/interp")
-    s.add_argument("--netlist", action="append", default=[], help="CELL=file1:file2 (default build/ext/CELL/CELL.pex.spice)")
+    s.add_argument("--netlist", action="append", default=[], help="CELL=FILE (default build/ext/CELL/CELL.pex.spice)")
     s.add_argument("--sims", help="compare with the values of this file ({cell}: the cell's name) instead of simulating")
     s = sub.add_parser("damage"); s.add_argument("lib"); s.add_argument("--out", required=True)
-    s.add_argument("--kind", choices=("delay", "timing"), required=True); s.add_argument("--cells", nargs="*")
+    s.add_argument("--kind", choices=("timing",), required=True); s.add_argument("--cells", nargs="*")
     s = sub.add_parser("equal"); s.add_argument("committed"); s.add_argument("generated")
     s = sub.add_parser("parse"); s.add_argument("lib")
     a = ap.parse_args()
@@ -545,9 +527,9 @@ def main():
     if a.cmd == "interp":
         nets = {}
         for x in a.netlist:
-            c, fs = x.split("=", 1)
-            nets[c] = fs.split(":")
-        return 0 if check_interp(a.lib, a.corner, a.cells, a.spec_dir, a.out, nets, a.sims) else 1
+            c, f = x.split("=", 1)
+            nets[c] = f
+        return 0 if check_interp(a.lib, a.cells, a.spec_dir, a.out, nets, a.sims) else 1
     if a.cmd == "damage":
         damage(a.lib, a.out, a.kind, a.cells)
         return 0
@@ -560,4 +542,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except Exception:                 # a crash is neither a pass nor a verdict (make's stamps read exit 0 and 1)
+        import traceback
+        traceback.print_exc()
+        sys.exit(3)

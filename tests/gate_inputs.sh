@@ -281,7 +281,7 @@ j_sim_no_function() {
 GI_INTERP=tests/cases/gates/interp
 export GI_INTERP
 interp() {  # interp NAME SIMS
-    run "$1" python3 flow/lib_check.py interp $GI_INTERP/gate_fixture.lib --corner fixture --cells gate_fixture \
+    run "$1" python3 flow/lib_check.py interp $GI_INTERP/gate_fixture.lib --cells gate_fixture \
         --sims "$2" --out "$GI_OUT/$1/interp"
 }
 export -f interp
@@ -297,6 +297,17 @@ j_interp() {
         sz=$(stat -c %s $GI_INTERP/delay_lib_plus9p5.json); head -c $((sz / 2)) $GI_INTERP/delay_lib_plus9p5.json >"$d/sims.json"  # cut in half
         interp $n "$d/sims.json"
         judge $n nz "^LIBCHECK interp gate_fixture FAIL .*$d/sims\.json"            # names the file it cannot parse
+    fi
+    n=interp/garbled_value d=$GI_OUT/$n; fresh $n
+    if need $n flow/lib_check.py $GI_INTERP/gate_fixture.lib $GI_INTERP/delay_lib_plus9p5.json; then
+        sed 's/"sim": 1.5e-10/"sim": "1.5e-10x"/' $GI_INTERP/delay_lib_plus9p5.json >"$d/sims.json"   # cell_fall unreadable
+        grep -q '"1.5e-10x"' "$d/sims.json" && interp $n "$d/sims.json"
+        judge $n nz "^LIBCHECK interp gate_fixture FAIL .*sims\.json: entry [0-9]+ \(Y cell_fall\): its value is not a number"
+    fi
+    n=interp/no_model_section d=$GI_OUT/$n; fresh $n                  # the simulation path: the fixture's Liberty names
+    if need $n flow/lib_check.py flow/lib_resim.py $GI_INTERP/gate_fixture.lib; then   # no model section to read
+        run $n python3 flow/lib_check.py interp $GI_INTERP/gate_fixture.lib --cells gate_fixture --out "$d/interp"
+        judge $n nz "^LIBCHECK interp gate_fixture FAIL simulation: .*names no model section"
     fi
 }
 
@@ -472,7 +483,7 @@ cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
        lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
        xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
-       interp/missing_sims interp/garbled_json  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
+       interp/missing_sims interp/garbled_json interp/garbled_value interp/no_model_section  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
        margin/missing_table margin/garbled_row margin/missing_point
        model_timing/missing_report model_timing/garbled_value model_timing/garbled_limit model_timing/missing_lib
        model_timing/truncated_lib model_timing/no_sta  unmet/garbled_product_row unmet/missing_results

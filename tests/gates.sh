@@ -2,7 +2,7 @@
 # tests/gates.sh: every gate of the flow against its fixtures just past and just inside its limit
 # (tests/cases/gates/, README there).  Each fixture goes through the gate's own code, unchanged:
 #   drc/*.txt      Magic drc(full) and the kit's KLayout deck (tests/drc_gate.sh), 0 errors
-#   interp/*.json  the Liberty interpolation check, flow/lib_check.py interp --sims, on interp/gate_fixture.lib
+#   interp/*.json  check (b), the Liberty against its simulation, flow/lib_check.py interp --sims, on interp/gate_fixture.lib
 #   clkq/*.txt     the CLK->Q gate, flow/clkq.py --measured (ratio to dfxtp_1 at most 1.2)
 #   power/*.txt    the power check, flow/power_check.py --figures (OpenSTA within 10 % of the circuit, at least 1 fJ)
 #   margin/*.tsv   the pulse margin gate, flow/margin.py verdict on a one-point grid (margin > 0, no flag)
@@ -23,14 +23,14 @@ while read -r l; do
   echo "$l"; [[ "$l" == PASS\ * ]] || nfail=$((nfail + 1))
 done < <(tests/drc_gate.sh "$G"/drc/*.txt 2>&1 | grep -E '^(PASS|FAIL) ' | sort -k2,2)
 
-# ---- Liberty interpolation (b) --------------------------------------------------------------------------------
+# ---- the Liberty against its simulation (b) -------------------------------------------------------------------
 for f in "$G"/interp/*.json; do
   c=$(basename "$f" .json) name=gates/interp/$c
-  want=$(sed -n 's/^ *"expect": "\(pass\|fail\)".*/\1/p' "$f")
-  entry=$(sed -n 's/^ *"entry": "\([a-z_]*\)".*/\1/p' "$f")
-  r=0; o=$(python3 flow/lib_check.py interp "$G/interp/gate_fixture.lib" --corner fixture --cells gate_fixture \
+  want=$(sed -n 's/^ "expect": "\(pass\|fail\)".*/\1/p' "$f")
+  entry=$(sed -n 's/^ "flagged": "\([a-z_]*\)".*/\1/p' "$f")
+  r=0; o=$(python3 flow/lib_check.py interp "$G/interp/gate_fixture.lib" --cells gate_fixture \
              --sims "$f" --out "$out/interp" 2>&1) || r=$?
-  flagged=$(grep -o '[a-z_]*=[-0-9.]*/[-0-9.]*[pf][sJ]([-+0-9.]*%)!' <<<"$o" | cut -d= -f1 | paste -sd' ' -)
+  flagged=$(tr ' ' '\n' <<<"$o" | grep '!$' | sed 's/=.*//; s/.*://' | sort -u | paste -sd' ' -)
   if [ "$want" = pass ]; then
     [ $r -eq 0 ] && [[ "$o" == "LIBCHECK interp gate_fixture PASS "* ]] && say "$name" "" || say "$name" "expected PASS, rc=$r: ${o:0:200}"
   elif [ $r -eq 1 ] && [[ "$o" == "LIBCHECK interp gate_fixture FAIL "* ]] && [ "$flagged" = "$entry" ]; then say "$name" ""

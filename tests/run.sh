@@ -38,9 +38,12 @@
 #                char/<cell>/K          characterization (build/char/<cell>/K.json)
 #                lib/K/liberty          build/lib/rebank__<K>.lib written
 #                lib/K/sta/<cell>       (a) OpenSTA reads it and times a path through the cell
-#                lib/K/interp/<cell>    (b) an off-grid re-simulation: delays, transitions, internal power within tolerance
+#                lib/K/interp/<cell>/<kind>   (b) every entry of the kind (delay, transition, power, capacitance,
+#                                       constraint) against a simulation of its own (flow/lib_resim.py), at the
+#                                       corners of RESIM_CORNERS (tt ss); the others: SKIP
 #                lib/K/equal            (c) the committed lib/ file equals the regenerated one
-#                lib/K/damage_interp/<cell>, lib/K/damage_sta/<cell>   (d) the damaged copies that (a), (b) must reject
+#                lib/K/damage_interp/<cell>/<kind>   (d) every entry of the kind halved (tests/lib_halved.py): (b) must
+#                                       reject it; lib/K/damage_sta/<cell>: every timing group removed: (a) must
 #                lib/K/damage_equal     a copy of the committed file with two rows of rebank_plat_1's D->Q cell_rise
 #                                       halved (tests/committed_damage.py): (c) must reject it
 #                lib/K/power/<cell>     OpenSTA's power of one instance from the Liberty against the extracted
@@ -51,6 +54,9 @@
 #                                       must fail it
 #                plat_mpw/<latch>/K     the case c-plat-mpw0's deck (tests/plat_mpw_case.py) with the Liberty's
 #                                       min_pulse_width of P: a 0 captured within 1.10 x the nominal delay
+#                case/c-arc-delay-half, arc_delay_half/<cell>   the case's patch on a copy, one cell per class
+#                                       characterized by the copy at tt: the copy's check (b) must fail its delays
+#                                       (tests/arc_delay_half_case.py)
 #                power/case/c-detff-power   the case's own OpenSTA script on the tt Liberty against the circuit
 #                                       (tests/detff_power_case.py), and on the doubled copy (must fail)
 #                                       damage/power/case_output_power_doubled
@@ -366,6 +372,8 @@ stage_begin liberty
 libname() { case $1 in tt) echo tt_027C_1v80;; ss) echo ss_125C_1v60;; ff) echo ff_n40C_1v95;;
                        ssn40) echo ss_n40C_1v60;; fs) echo fs_027C_1v80;; sf) echo sf_027C_1v80;; esac; }
 LIB_K=$(make_value '$(LIB_CORNERS)')
+RESIM_K=$(make_value '$(RESIM_CORNERS)')
+need_list resim_corners "$RESIM_K" "tt ss"
 # every committed Liberty file is regenerated and held to what the flow writes: its corner must be in the list
 want_k="tt ss ff ssn40 fs sf"
 for f in lib/rebank__*.lib; do
@@ -388,15 +396,32 @@ for k in $LIB_K; do
   if [ -f "$lib" ] && uptodate "$lib"; then emit "PASS lib/$k/liberty"
   else emit "FAIL lib/$k/liberty ($lib not written, see $T/liberty.log)"; fi
   S=build/check/lib_$k
-  for chk in sta interp; do
-    out=$(lines_of "$S/$chk.ok")
-    for c in "${CELLS[@]}"; do
-      l=$(grep -m1 "^LIBCHECK $chk $c " <<<"$out")
-      if [ -f "$S/$chk.ok" ] && uptodate "$S/$chk.ok" && [[ "$l" == *" PASS "* ]]; then
-        emit "PASS lib/$k/$chk/$c"
-      else emit "FAIL lib/$k/$chk/$c (${l:-not run, see $T/liberty.log})"; fi
-    done
+  out=$(lines_of "$S/sta.ok")
+  for c in "${CELLS[@]}"; do
+    l=$(grep -m1 "^LIBCHECK sta $c " <<<"$out")
+    if [ -f "$S/sta.ok" ] && uptodate "$S/sta.ok" && [[ "$l" == *" PASS "* ]]; then emit "PASS lib/$k/sta/$c"
+    else emit "FAIL lib/$k/sta/$c (${l:-not run, see $T/liberty.log})"; fi
   done
+  # (b) per cell and entry kind, at the corners of RESIM_CORNERS; at the others SKIP (listed in the unmet list)
+  if [[ " $RESIM_K " == *" $k "* ]]; then
+    out=$(lines_of "$S/interp.ok") dmg=$(lines_of "$S/damage_interp.ok")
+    for c in "${CELLS[@]}"; do
+      kinds=$(grep -oE "^LIBCHECK interp $c/[a-z]+ " <<<"$out" | cut -d/ -f2 | tr -d ' ' | paste -sd' ' -)
+      [ -n "$kinds" ] || { emit "FAIL lib/$k/interp/$c (not run, see $T/liberty.log)"; continue; }
+      for kind in $kinds; do
+        l=$(grep -m1 "^LIBCHECK interp $c/$kind " <<<"$out")
+        if [[ "$l" == *" PASS "* ]]; then emit "PASS lib/$k/interp/$c/$kind"
+        else emit "FAIL lib/$k/interp/$c/$kind (${l:0:400})"; fi
+        if [ -f "$S/damage_interp.ok" ] && uptodate "$S/damage_interp.ok" && grep -qx "CAUGHT $c/$kind halved by interp" <<<"$dmg"; then
+          emit "PASS lib/$k/damage_interp/$c/$kind"
+        else emit "FAIL lib/$k/damage_interp/$c/$kind ($(grep -m1 "^MISSED $c/$kind" <<<"$dmg" || echo "not run, see $T/liberty.log"))"; fi
+      done
+    done
+  else
+    for c in "${CELLS[@]}"; do
+      skip "lib/$k/interp/$c" lib/interp "check (b) runs at $RESIM_K (RESIM_CORNERS in flow/char.mk): its decks take about 2 CPU minutes per corner, which CI's time on 2 CPUs does not hold at all six"
+    done
+  fi
   # the power OpenSTA reads from the Liberty against the circuit, for the cells whose input pins have an energy of
   # their own; the others have no such check (SKIP)
   stamp_ok=$([ -f "$S/power.ok" ] && uptodate "$S/power.ok" && echo 1)
@@ -417,14 +442,11 @@ for k in $LIB_K; do
     else emit "FAIL lib/$k/damage_power/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
   done
   check_stamp "lib/$k/equal" "$S/equal.ok"
-  for item in "damage_interp halved_delay interp" "damage_sta no_timing sta"; do
-    set -- $item
-    out=$(lines_of "$S/$1.ok")
-    for c in "${CELLS[@]}"; do
-      if [ -f "$S/$1.ok" ] && uptodate "$S/$1.ok" && grep -qx "CAUGHT $c $2 by $3" <<<"$out"; then
-        emit "PASS lib/$k/$1/$c"
-      else emit "FAIL lib/$k/$1/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
-    done
+  out=$(lines_of "$S/damage_sta.ok")
+  for c in "${CELLS[@]}"; do
+    if [ -f "$S/damage_sta.ok" ] && uptodate "$S/damage_sta.ok" && grep -qx "CAUGHT $c no_timing by sta" <<<"$out"; then
+      emit "PASS lib/$k/damage_sta/$c"
+    else emit "FAIL lib/$k/damage_sta/$c ($(grep -m1 "^MISSED $c" <<<"$out" || echo "not run, see $T/liberty.log"))"; fi
   done
   # a copy of the committed file with two rows of one delay table halved (the rows no datasheet reads)
   verdict_item "lib/$k/damage_equal" "$(src_of "$S/damage_equal.ok")" CAUGHT "halved_rows by equal"
@@ -439,6 +461,11 @@ if [[ " $LIB_K " == *" tt "* ]]; then
     emit "PASS damage/power/case_output_power_doubled"
   else emit "FAIL damage/power/case_output_power_doubled (not caught: ${out:0:200})"; fi
 else emit "FAIL power/case/c-detff-power (tt is not among the corners of this run: $LIB_K)"; fi
+# the case c-arc-delay-half (tests/fixtures/): its patch (every arc delay written at half) on a copy, one cell of
+# each class characterized by the copy at tt, the copy's own check (b) on its Liberty: it must fail on the delays
+if [[ " $RESIM_K " == *" tt "* ]]; then
+  helper case/c-arc-delay-half 5 python3 tests/arc_delay_half_case.py --jobs "$NPROC"
+else emit "FAIL case/c-arc-delay-half (tt is not among the corners of check (b): $RESIM_K)"; fi
 # the case c-plat-mpw0 (tests/fixtures/): its deck on every pulse latch and corner, with this run's min_pulse_width
 LATCHES=$(for f in cells/*/*.spec; do grep -qE '^lib_class *= *latch' "$f" && basename "$f" .spec; done)
 need_list latches "$(echo $LATCHES)" "rebank_plat_1 rebank_plat_2"
@@ -645,6 +672,15 @@ stage_begin tools
 helper tools/missing_tool 1 tests/missing_tool.sh magic
 helper tools/wrong_kit 1 tests/wrong_kit.sh
 helper tools/imports 1 python3 tests/hygiene.py imports
+# check (b)'s simulation imports none of the characterizer's code; a copy of flow/ whose lib_resim.py imports
+# measure must fail it
+helper tools/independent_check 1 python3 tests/hygiene.py independent
+D=$(mktemp -d) && cp flow/*.py "$D"/ && sed -i 's/^import lib_check, ngdeck, pdk$/import lib_check, ngdeck, pdk, measure/' "$D/lib_resim.py"
+if ! grep -qx "import lib_check, ngdeck, pdk, measure" "$D/lib_resim.py"; then
+  emit "FAIL damage/tools/independent_check (the damaged copy was not made: flow/lib_resim.py's import line changed)"
+elif out=$(python3 tests/hygiene.py independent "$D" 2>&1); then emit "FAIL damage/tools/independent_check (not caught: $out)"
+else emit "PASS damage/tools/independent_check (${out#FAIL hygiene/independent_check })"; fi
+rm -rf "$D"
 helper tools/no_pdk_root 0 tests/no_pdk_root.sh
 stage_end
 

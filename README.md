@@ -64,6 +64,11 @@ device for device (each part device, named with the suffix, with the same kind, 
   `reports/layout-digests.txt`.  One is not: `reports/pulse-sweep.md` (`make pulse-sweep`: a generator drawn,
   extracted and checked per delay_l point, more than CI's time holds) is not written again and its figures are
   not checked; the page names the commit it was made at, and the unmet list carries it as a skipped check.
+- The Liberty's entries against the circuit: every delay, transition, internal power, capacitance, setup, hold and
+  min_pulse_width entry of the tt and ss files is held to a simulation that shares no code with the characterizer
+  (check (b), `flow/lib_resim.py`, within 10 %; `flow/README-char.md`).  The other four corners and the
+  leakage_power entries are not held by it, and what it finds off today (rebank_detff's high-pulse
+  min_pulse_width, rebank_detff_1's Q fall_power) stands in `reports/unmet.md`.
 - `cdl/<cell>.cdl` (committed, written by `make` with `flow/cdl_resolve.py`, checked by CI): the CDL view, as the kit's
   `cdl/`: the hand-written `cells/<cell>/<cell>.cdl` with every `{name}` filled in from the spec (e.g. `l={delay_l}`),
   so netgen reads it as it is.  Every LVS and every Magic `readspice` reads it; edit the source, not this file.

@@ -3,7 +3,7 @@
 ```sh
 make -j$(nproc) lib          # every cell in cells/*/ at the six LIB_CORNERS -> lib/rebank__tt_027C_1v80.lib,
                              #   ss_125C_1v60, ff_n40C_1v95, ss_n40C_1v60, fs_027C_1v80, sf_027C_1v80
-make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (all six), stamps in build/check/lib_<corner>/
+make -j$(nproc) lib-check    # checks (a)-(d) for LIB_CORNERS (all six; (b) at RESIM_CORNERS: tt ss), stamps in build/check/lib_<corner>/
 make -j$(nproc) reports      # also kit dlxtp_1, dfxtp_1, inv_1 through the same flow -> reports/char_kit.md (flow/reports.mk)
 python3 flow/char.py CELL CORNER [--spec S] [--netlist N...] [--out J] [--jobs N]   # one cell, one corner
 ```
@@ -162,24 +162,69 @@ is the 4 rounds of constraint trials (about 0.08 s per trial for detff).  From t
   timed paths must exist, go through the cell with a positive delay (flipflop/latch: clock -> Q, setup
   and hold at D; a double-edge flop launches from both clock edges), with no Error/Warning.  Damaged
   copy: every timing group removed -> must fail for every cell.
-- (b) `lib_check.py interp`: one arc per cell (first output, first timing group) re-simulated at the
-  geometric middle of slew points 4-5 and load points 4-5 (the values kept in
-  build/libcheck/K/interp/C.sims.json); cell_rise/fall, rise/fall_transition and the related pin's
-  rise/fall_power (as liberty.py derives them: worst arc for timing, mean over the arcs for power) against
-  the table's bilinear interpolation.  Tolerances, one place (`lib_check.TOLERANCE`): |lib - sim| at most
-  10 % of |sim| for every kind; for power also at least 1 fJ, because internal power crosses zero (the
-  kit's convention subtracts the load's 1/2 C V^2, so fall_power is near 0 or negative at mid loads: plat_1
-  fall_power 2.1-2.2 fJ at the check point) and 1 fJ is about 1 % of the cells' switching energy.
-  Measured on the eight cells (tt, ss): delays and transitions within 4.7 %, power within 0.8 %.
-  Setup/hold are not in (b) yet: at a point between the constraint axis' 0.01 and 0.5 ns the 3-point
-  tables (the kit's axis) are off the re-simulated value by up to 28 % (plat_1 setup at tt: 133 ps in
-  the table, 105 ps simulated: the setup time is flat up to about 70 ps of clock slew and then climbs),
-  and a fourth point still left 10-45 % on the small values (detff_1 setup_rising -23 ps against -13 ps);
-  a constraint check needs denser tables first (reports/unmet.md: the independent Liberty check).
-  The gate's own cases, just past and just inside each tolerance (tests/cases/gates/interp, read by
-  `interp --sims`): a flat-table fixture Liberty against simulated values that put the Liberty +10.5 %,
-  -10.5 % (must fail), +9.5 %, -9.5 % (must pass) off for a delay, a transition and a power entry, and
-  +/-1.05 fJ (fail), +/-0.95 fJ (pass) off a 2 fJ power entry where the floor governs.
+- (b) `lib_check.py interp` (make test: `lib/K/interp/<cell>/<kind>` at the corners of `RESIM_CORNERS` in
+  flow/char.mk, tt and ss; the other four are listed as skipped: the decks take about 2 CPU minutes per corner):
+  every delay, transition, internal power, capacitance, setup, hold and min_pulse_width entry of every cell against
+  a simulation of its own, `flow/lib_resim.py` (its records in build/libcheck/K/interp/C.sims.json).  It imports
+  nothing of the characterizer: `tests/hygiene.py independent` holds measure.py, char.py and liberty.py out of its
+  reach and lets it use of ngdeck.py the .spiceinit writer alone (a copy of flow/ whose lib_resim.py imports measure
+  fails it: damage/tools/independent_check).  What it takes from elsewhere: the Liberty's own statements (model
+  section, temperature and supply of its header and operating conditions, thresholds, table axes, timing types, a
+  combinational output's function), the spec's pin roles (clock, complement, data) and the Magic extraction.  Its
+  decks read the models by `.lib FILE SECTION` (about 5 s a deck), drive every input by its own PWL source and
+  every instance from its own supply, and run with `method=gear reltol=1e-4 trtol=1` and a 200 ps largest step
+  (its table entries moved by at most 0.5 % against a 2 ps step, its trials by under 1 ps against a 1 ps step);
+  crossings and integrals are taken on ngspice's raw waveforms.  Each entry is held where it is defined:
+  - delay and transition of every timing group, at the geometric middle of slew points 4-5 and load points 4-5 of
+    the group's table (between grid points: the table's bilinear interpolation is checked with it): the worst of
+    the events that share the table (every input edge from rest, every state of the other inputs; a pulse
+    generator's cell_rise is the pulse's start, cell_fall its end, over both clock edges, with its other output at
+    the middle of its own load axis);
+  - internal power of every output, at the same point: an event's supply energy minus 1/2 C Vdd^2 per output
+    transition, less the related pin's own energy for that edge, plus the change's share of what the next edge
+    that moves nothing costs beyond that pin's own energy (the convention above; the independent sequence follows
+    every change with a data edge); the mean over the related pin's events of that output edge.  A table of zeros
+    is the convention's and not held (a generator's fall_power and its complement's power).  An input pin's own
+    energy: the mean over its edges at rest, at the same slew, every output at its smallest load;
+  - capacitance: |charge of the pin's source| / Vdd over its edges that move no output (else all), at slew point 4
+    (0.1225 ns), every output at its smallest load;
+  - setup, hold and min_pulse_width at the first point of each table (both slews 0.01 ns): one instance runs every
+    trial back to back, each first writing the value it does not test (through every clock level; a latch closed on
+    it and opened again), on a load of max_capacitance / 32.  A trial passes as the Liberty's are defined above (the
+    output ends at its value, its last 50 % crossing within 110 % of the nominal delay, taken 1.5 ns beyond the
+    band).  Two trials per entry, at the two ends of the band within the tolerance of the Liberty's value: the lower
+    must fail and the upper pass, so the circuit's value lies between them; the record keeps that bracket (an end
+    that went the other way leaves it open: a failure).  A hold entry's direction is that of the data edge that
+    leaves the captured value (the next data a path launches); a latch's or flip-flop's pulse width is the larger
+    of capturing 1 and 0.
+
+  Tolerances, one place (`lib_check.TOLERANCE`): |lib - sim| at most 10 % of |sim| for every kind (a constraint:
+  both ends of its bracket); for power also at least 1 fJ, because internal power crosses zero (the kit's
+  convention subtracts the load's 1/2 C V^2, so fall_power is near 0 or negative at mid loads: plat_1 Q fall_power
+  -0.16 fJ at the check point) and 1 fJ is about 1 % of the cells' switching energy.  Measured on the eight cells
+  at tt and ss (`make lib-check`, commit of this text): delays within 4.6 %, transitions within 5.7 %, capacitances
+  within 1.7 %, internal power within 9.5 % where it is 10 fJ or more and within 0.8 fJ below, every constraint
+  within its band except those below.  What (b) finds and the Liberty does not meet today (listed misses of
+  tests/misses.txt):
+  - rebank_detff_1/_2 min_pulse_width rise_constraint (a high pulse) at 0.01 ns: 42.25 ps at tt, 80.81 ps at ss,
+    while the circuit captures with 38.42 and 73.47 ps (the band's lower end passes; a search of its own put the tt
+    value between 36 and 39 ps): the characterizer writes the narrowest passing width plus its final bracket (about
+    3 ps at tt), more than 10 % of a width this small;
+  - rebank_detff_1 Q fall_power (CLK): 3.13 fJ at tt, 2.83 fJ at ss in the Liberty, 4.53 and 4.02 fJ by (b): the
+    share of the next quiet edge depends on which pin moves next (the characterizer's sequence follows a capture of
+    0 with a clock edge, (b)'s with a data edge), about 1.3-1.5 fJ on every detff (within 10 % on detff_2, whose
+    fall_power is larger).
+  The gate's own cases (tests/cases/gates/interp, read by `interp --sims`): a flat-table fixture Liberty against
+  records that put the Liberty +10.5 %, -10.5 % (must fail), +9.5 %, -9.5 % (must pass) off for a delay, a
+  transition, an internal power, a capacitance and a setup entry, +/-1.05 fJ (fail), +/-0.95 fJ (pass) off a 2 fJ
+  power entry where the floor governs, a setup bracket open below and one straddling the tolerance (fail), and an
+  entry missing from the record (fail).  Garbled and missing records, an unreadable value and a Liberty that names
+  no model section fail (tests/gate_inputs.sh).  The case c-arc-delay-half (tests/arc_delay_half_case.py): its
+  patch, which makes the characterizer write every arc delay at half, on a copy of the project; one cell of each
+  class characterized by the copy at tt and the copy's own check (b) run on its Liberty: it fails the delays of
+  rebank_inv_1, rebank_plat_1 and rebank_detff_1 by -50 to -52 % and passes rebank_dpgen_1, whose pulse edges the
+  patch leaves.  Before (b) had a simulation of its own, that copy passed CI: (b) re-simulated through the same
+  measure.py, so table and check were halved together.
 - (power) `power_check.py`: for each cell whose Liberty gives an input pin an energy of its own (the flip-flops
   and latches), OpenSTA reads the Liberty and reports one instance's internal (+ leakage) power, and
   `measure.activity_energy` simulates the same on the extracted netlist: a 6 ns clock, 53.1 ps edges, 5 fF on
@@ -192,13 +237,15 @@ is the 4 rounds of constraint trials (about 0.08 s per trial for detff).  From t
   table doubled -> must fail on every cell checked.  The case c-detff-power's own OpenSTA script runs on the tt
   Liberty against the same circuit figures (tests/detff_power_case.py).  Cells whose input pins have no energy
   of their own (inverters, pulse generators: every input edge moves an output) have nothing a tool could add
-  twice; the check does not run on them (a skip of the unmet list).
+  twice; the check does not run on them (a skip of the unmet list).  Its circuit figures come from
+  measure.py, the characterizer's own code; every power entry is also held by (b), whose simulation is its own.
 - (c) `lib_check.py equal` (`flow/committed.py`): committed lib/ file == regenerated build/lib/ file, unified diff
   on failure, at every corner.  Damaged copy (tests/committed_damage.py): the committed file with rebank_plat_1's
   Q-related-to-D cell_rise rows at input slews 0.2823 and 0.6507 ns halved (rows no datasheet reads) -> must fail
   on exactly those two lines.
-- (d) the (b) arc's cell_rise table halved, per cell -> (b), on the values it simulated, must fail on it
-  by 40-60 %.
+- (d) a copy with every entry of one kind halved (tests/lib_halved.py: delay, transition, power, capacitance,
+  constraint), per kind: (b), on the records it wrote, must fail every cell that has entries of that kind, on an
+  entry of that kind off by 40-60 % (lib/K/damage_interp/<cell>/<kind>).
 
 ## dont_use: synthesis never picks the pulse family (flow/yosys_map.py, tests/run.sh stage `yosys_map`)
 

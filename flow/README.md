@@ -18,7 +18,7 @@ signed off on its merged GDS: `orfs/route_drc.py` (the detailed router's violati
 power-aware netlist `orfs/block_pwr_netlist.tcl`, netgen, `orfs/block_lvs_verdict.py`); `tests/block_damage.py`
 writes the damaged copies these checks must fail (`block/README.md`).
 
-Every gate (a check with a limit: DRC 0 in both engines, the Liberty interpolation tolerance, CLK->Q at most 1.2x
+Every gate (a check with a limit: DRC 0 in both engines, the tolerance of the Liberty against its own simulation, CLK->Q at most 1.2x
 dfxtp_1, pulse margin > 0) has fixtures just past and just inside its limit in `tests/cases/gates/` (README there),
 run through the gate's own code by `tests/gates.sh`.  Every worst, least or greatest value a script picks for a gate, a
 page or the Liberty (a datasheet's smallest margin per process corner, the Liberty's worst `when` state and clock edge

@@ -6,7 +6,7 @@ here; no other writer changes it.  A row leaves only when its cell folder exists
 is met, its proof passes, its check runs on every item, or its listed miss passes.  No release is cut while
 a row is left.
 
-32 rows.
+39 rows.
 
 | row | kind | stands | proof |
 |---|---|---|---|
@@ -32,13 +32,20 @@ a row is left.
 | mlsense_hold: mlsense keeper holds the match line at ff 125 C 1.95 V with every compare stack leaking | row | no test yet | keeper/rebank_mlsense_1/hold_ff_125C |
 | mlsense_loss: one mismatching bit wins against the mlsense keeper within the search window at ss -40 C 1.60 V | row | no test yet | keeper/rebank_mlsense_1/loss_ss_n40C |
 | mc_pulse_width: Monte Carlo pulse width of the generators (fixed seeds) against the latch's minimum capture pulse | row | no test yet | montecarlo/rebank_dpgen_1/pulse_width montecarlo/rebank_dpgen_2/pulse_width |
-| independent_check: every Liberty entry type (setup/hold and min_pulse_width among them) and every reported figure checked by an independent simulation; today one arc per cell is re-simulated off-grid (delay, transition, internal power) | row | no test yet | libcheck/independent/tt libcheck/independent/ss |
+| independent_check: the Liberty's leakage_power and every reported figure (datasheets, reports) checked by an independent simulation; check (b) (flow/lib_resim.py) holds every delay, transition, internal power, capacitance, setup, hold and min_pulse_width entry at tt and ss, not leakage, and no page's figure | row | no test yet | libcheck/independent/leakage reports/independent |
 | rated_load_limits: each generator's Liberty max_capacitance on P and PB covers its rated load (load_latches latch pins plus load_wire_ff, the load flow/pulse.py proves); today PB's limit (5 fF, 10 fF) is below it (about 5.1 fF, 10.2 fF), so STA flags PB at the rated load | row | no test yet | lib/rated_load/rebank_dpgen_1 lib/rated_load/rebank_dpgen_2 |
 | micropipeline: two-phase micropipeline write port (C-elements, delay buffers, pulse latches) of the XNOR-based DET flip-flop paper, Section III | row | no test yet | micropipeline/write_port |
 | rom1_via_deleted: rebank_rom1_1 with its programming via deleted: LVS against rom1_1's CDL and the 16x4 ROM's read must fail | fault | no test yet | damage/rebank_rom1_1/via_deleted |
 | damage/inner_cut: not run on 2 items | skip | damage/rebank_inv_1/inner_cut, damage/rebank_inv_2/inner_cut: the CDL has no inner node: every device net is a port (A VGND VNB VPB VPWR Y) | damage/rebank_inv_1/inner_cut damage/rebank_inv_2/inner_cut |
 | damage/input_swap: not run on 4 items | skip | damage/rebank_inv_1/input_swap: the cell has 1 input (A in cells/rebank_inv_1/rebank_inv_1.spec): there is no pair to swap; damage/rebank_inv_2/input_swap: the cell has 1 input (A in cells/rebank_inv_2/rebank_inv_2.spec): there is no pair to swap; damage/rebank_dpgen_1/input_swap: the cell has 1 input (CLK in cells/rebank_dpgen_1/rebank_dpgen_1.spec): there is no pair to swap; damage/rebank_dpgen_2/input_swap: the cell has 1 input (CLK in cells/rebank_dpgen_2/rebank_dpgen_2.spec): there is no pair to swap | damage/rebank_dpgen_1/input_swap damage/rebank_dpgen_2/input_swap damage/rebank_inv_1/input_swap damage/rebank_inv_2/input_swap |
 | damage/model_x_start: not run on 4 items | skip | damage/rebank_inv_1/model_x_start_by_model_x, damage/rebank_inv_2/model_x_start_by_model_x: lib_class combinational: no clock or pulse input; damage/rebank_plat_1/model_x_start_by_model_x, damage/rebank_plat_2/model_x_start_by_model_x: x_start: a latch is level-sensitive and keeps no previous value of P | damage/rebank_inv_1/model_x_start_by_model_x damage/rebank_inv_2/model_x_start_by_model_x damage/rebank_plat_1/model_x_start_by_model_x damage/rebank_plat_2/model_x_start_by_model_x |
+| lib/interp: not run on 32 items | skip | lib/ff/interp/rebank_detff_1, lib/ff/interp/rebank_detff_2, lib/ff/interp/rebank_dpgen_1, lib/ff/interp/rebank_dpgen_2, lib/ff/interp/rebank_inv_1, lib/ff/interp/rebank_inv_2, lib/ff/interp/rebank_plat_1, lib/ff/interp/rebank_plat_2, lib/ssn40/interp/rebank_detff_1, lib/ssn40/interp/rebank_detff_2, lib/ssn40/interp/rebank_dpgen_1, lib/ssn40/interp/rebank_dpgen_2, lib/ssn40/interp/rebank_inv_1, lib/ssn40/interp/rebank_inv_2, lib/ssn40/interp/rebank_plat_1, lib/ssn40/interp/rebank_plat_2, lib/fs/interp/rebank_detff_1, lib/fs/interp/rebank_detff_2, lib/fs/interp/rebank_dpgen_1, lib/fs/interp/rebank_dpgen_2, lib/fs/interp/rebank_inv_1, lib/fs/interp/rebank_inv_2, lib/fs/interp/rebank_plat_1, lib/fs/interp/rebank_plat_2, lib/sf/interp/rebank_detff_1, lib/sf/interp/rebank_detff_2, lib/sf/interp/rebank_dpgen_1, lib/sf/interp/rebank_dpgen_2, lib/sf/interp/rebank_inv_1, lib/sf/interp/rebank_inv_2, lib/sf/interp/rebank_plat_1, lib/sf/interp/rebank_plat_2: check (b) runs at tt ss (RESIM_CORNERS in flow/char.mk): its decks take about 2 CPU minutes per corner, which CI's time on 2 CPUs does not hold at all six | lib/ff/interp/rebank_detff_1 lib/ff/interp/rebank_detff_2 lib/ff/interp/rebank_dpgen_1 lib/ff/interp/rebank_dpgen_2 lib/ff/interp/rebank_inv_1 lib/ff/interp/rebank_inv_2 lib/ff/interp/rebank_plat_1 lib/ff/interp/rebank_plat_2 lib/ssn40/interp/rebank_detff_1 lib/ssn40/interp/rebank_detff_2 lib/ssn40/interp/rebank_dpgen_1 lib/ssn40/interp/rebank_dpgen_2 lib/ssn40/interp/rebank_inv_1 lib/ssn40/interp/rebank_inv_2 lib/ssn40/interp/rebank_plat_1 lib/ssn40/interp/rebank_plat_2 lib/fs/interp/rebank_detff_1 lib/fs/interp/rebank_detff_2 lib/fs/interp/rebank_dpgen_1 lib/fs/interp/rebank_dpgen_2 lib/fs/interp/rebank_inv_1 lib/fs/interp/rebank_inv_2 lib/fs/interp/rebank_plat_1 lib/fs/interp/rebank_plat_2 lib/sf/interp/rebank_detff_1 lib/sf/interp/rebank_detff_2 lib/sf/interp/rebank_dpgen_1 lib/sf/interp/rebank_dpgen_2 lib/sf/interp/rebank_inv_1 lib/sf/interp/rebank_inv_2 lib/sf/interp/rebank_plat_1 lib/sf/interp/rebank_plat_2 |
 | lib/power: not run on 48 items | skip | lib/tt/power/rebank_dpgen_1, lib/tt/power/rebank_dpgen_2, lib/tt/power/rebank_inv_1, lib/tt/power/rebank_inv_2, lib/tt/damage_power/rebank_dpgen_1, lib/tt/damage_power/rebank_dpgen_2, lib/tt/damage_power/rebank_inv_1, lib/tt/damage_power/rebank_inv_2, lib/ss/power/rebank_dpgen_1, lib/ss/power/rebank_dpgen_2, lib/ss/power/rebank_inv_1, lib/ss/power/rebank_inv_2, lib/ss/damage_power/rebank_dpgen_1, lib/ss/damage_power/rebank_dpgen_2, lib/ss/damage_power/rebank_inv_1, lib/ss/damage_power/rebank_inv_2, lib/ff/power/rebank_dpgen_1, lib/ff/power/rebank_dpgen_2, lib/ff/power/rebank_inv_1, lib/ff/power/rebank_inv_2, lib/ff/damage_power/rebank_dpgen_1, lib/ff/damage_power/rebank_dpgen_2, lib/ff/damage_power/rebank_inv_1, lib/ff/damage_power/rebank_inv_2, lib/ssn40/power/rebank_dpgen_1, lib/ssn40/power/rebank_dpgen_2, lib/ssn40/power/rebank_inv_1, lib/ssn40/power/rebank_inv_2, lib/ssn40/damage_power/rebank_dpgen_1, lib/ssn40/damage_power/rebank_dpgen_2, lib/ssn40/damage_power/rebank_inv_1, lib/ssn40/damage_power/rebank_inv_2, lib/fs/power/rebank_dpgen_1, lib/fs/power/rebank_dpgen_2, lib/fs/power/rebank_inv_1, lib/fs/power/rebank_inv_2, lib/fs/damage_power/rebank_dpgen_1, lib/fs/damage_power/rebank_dpgen_2, lib/fs/damage_power/rebank_inv_1, lib/fs/damage_power/rebank_inv_2, lib/sf/power/rebank_dpgen_1, lib/sf/power/rebank_dpgen_2, lib/sf/power/rebank_inv_1, lib/sf/power/rebank_inv_2, lib/sf/damage_power/rebank_dpgen_1, lib/sf/damage_power/rebank_dpgen_2, lib/sf/damage_power/rebank_inv_1, lib/sf/damage_power/rebank_inv_2: no input pin has an energy of its own in the Liberty: nothing a power tool could add twice (its arcs' energies are checked by interp) | lib/tt/power/rebank_dpgen_1 lib/tt/power/rebank_dpgen_2 lib/tt/power/rebank_inv_1 lib/tt/power/rebank_inv_2 lib/tt/damage_power/rebank_dpgen_1 lib/tt/damage_power/rebank_dpgen_2 lib/tt/damage_power/rebank_inv_1 lib/tt/damage_power/rebank_inv_2 lib/ss/power/rebank_dpgen_1 lib/ss/power/rebank_dpgen_2 lib/ss/power/rebank_inv_1 lib/ss/power/rebank_inv_2 lib/ss/damage_power/rebank_dpgen_1 lib/ss/damage_power/rebank_dpgen_2 lib/ss/damage_power/rebank_inv_1 lib/ss/damage_power/rebank_inv_2 lib/ff/power/rebank_dpgen_1 lib/ff/power/rebank_dpgen_2 lib/ff/power/rebank_inv_1 lib/ff/power/rebank_inv_2 lib/ff/damage_power/rebank_dpgen_1 lib/ff/damage_power/rebank_dpgen_2 lib/ff/damage_power/rebank_inv_1 lib/ff/damage_power/rebank_inv_2 lib/ssn40/power/rebank_dpgen_1 lib/ssn40/power/rebank_dpgen_2 lib/ssn40/power/rebank_inv_1 lib/ssn40/power/rebank_inv_2 lib/ssn40/damage_power/rebank_dpgen_1 lib/ssn40/damage_power/rebank_dpgen_2 lib/ssn40/damage_power/rebank_inv_1 lib/ssn40/damage_power/rebank_inv_2 lib/fs/power/rebank_dpgen_1 lib/fs/power/rebank_dpgen_2 lib/fs/power/rebank_inv_1 lib/fs/power/rebank_inv_2 lib/fs/damage_power/rebank_dpgen_1 lib/fs/damage_power/rebank_dpgen_2 lib/fs/damage_power/rebank_inv_1 lib/fs/damage_power/rebank_inv_2 lib/sf/power/rebank_dpgen_1 lib/sf/power/rebank_dpgen_2 lib/sf/power/rebank_inv_1 lib/sf/power/rebank_inv_2 lib/sf/damage_power/rebank_dpgen_1 lib/sf/damage_power/rebank_dpgen_2 lib/sf/damage_power/rebank_inv_1 lib/sf/damage_power/rebank_inv_2 |
 | model_x: not run on 2 items | skip | model_x/rebank_inv_1, model_x/rebank_inv_2: lib_class combinational: no clock or pulse input | model_x/rebank_inv_1 model_x/rebank_inv_2 |
 | reports/not_remade: not run on 1 item | skip | reports/pulse-sweep: make pulse-sweep draws, extracts, checks by LVS and runs the full pulse grid on a generator per delay_l point (ten points; 4104 CPU s at commit 9864bdc), which CI's time on 2 CPUs does not hold: reports/pulse-sweep.md is not written again and its figures are not checked; the page names the commit it was made at | reports/pulse-sweep |
+| lib/tt/interp/rebank_detff_1/constraint | miss | listed in tests/misses.txt: min_pulse_width rise_constraint (a high CLK pulse, 0.01 ns) is 42.25 ps in the Liberty, while the circuit captures with 38.42 ps (the lower end of the 10 % band passes; a search of check (b)'s own trials put it between 36 and 39 ps): the characterizer writes the narrowest passing width plus its final bracket (about 3 ps), more than 10 % of a width this small; passes when the characterizer's last round of pulse-width trials resolves to about 1 ps; LIBCHECK interp rebank_detff_1/constraint FAIL 10 entries: CLK:timing/CLK/min_pulse_width:fall_constraint=121.72/120.50ps(-1.0%) bracket=109.56..133.88ps CLK:timing/CLK/min_pulse_width:rise_constraint=open-bracket(-..38.42)/42.25ps! D:timing/CLK/hold_falling:fall_constraint=678.69/671.90ps(-1.0%) bracket=610.83..746.55ps D:timing/CLK/hold_falling:rise_constraint=744.85/737.40ps(-1.0%) bracket=670. | lib/tt/interp/rebank_detff_1/constraint |
+| lib/tt/interp/rebank_detff_1/power | miss | listed in tests/misses.txt: Q fall_power (related CLK) is 3.13 fJ in the Liberty and 4.53 fJ by check (b), 1.4 fJ off (floor 1 fJ): the convention charges a change the next quiet edge's energy beyond that pin's own, and that depends on which pin moves next (the characterizer follows a capture of 0 with a clock edge, check (b) with a data edge); passes when the convention names the edge that follows a change (both sequences alike); LIBCHECK interp rebank_detff_1/power FAIL 6 entries: CLK:power/input:fall_power=92.80/93.91fJ(+1.2%) CLK:power/input:rise_power=37.95/39.07fJ(+3.0%) D:power/input:fall_power=3.87/3.99fJ(+3.1%) D:power/input:rise_power=-3.39/-2.59fJ(+23.6%) Q:power/CLK:fall_power=4.53/3.13fJ(-31.0%)! Q:power/CLK:rise_power=30.06/29.20fJ(-2.9%) | lib/tt/interp/rebank_detff_1/power |
+| lib/tt/interp/rebank_detff_2/constraint | miss | listed in tests/misses.txt: as rebank_detff_1: min_pulse_width rise_constraint 42.25 ps in the Liberty, the circuit captures with 38.42 ps; passes with a finer last round of the characterizer's pulse-width trials; LIBCHECK interp rebank_detff_2/constraint FAIL 10 entries: CLK:timing/CLK/min_pulse_width:fall_constraint=121.72/120.50ps(-1.0%) bracket=109.56..133.88ps CLK:timing/CLK/min_pulse_width:rise_constraint=open-bracket(-..38.42)/42.25ps! D:timing/CLK/hold_falling:fall_constraint=678.69/671.90ps(-1.0%) bracket=610.83..746.55ps D:timing/CLK/hold_falling:rise_constraint=753.13/745.60ps(-1.0%) bracket=677. | lib/tt/interp/rebank_detff_2/constraint |
+| lib/ss/interp/rebank_detff_1/constraint | miss | listed in tests/misses.txt: as at tt: min_pulse_width rise_constraint 80.81 ps in the Liberty, the circuit captures with 73.47 ps (the final bracket at ss is about 1.8 x tt's); passes with a finer last round of the characterizer's pulse-width trials; LIBCHECK interp rebank_detff_1/constraint FAIL 10 entries: CLK:timing/CLK/min_pulse_width:fall_constraint=163.74/162.10ps(-1.0%) bracket=147.37..180.10ps CLK:timing/CLK/min_pulse_width:rise_constraint=open-bracket(-..73.47)/80.81ps! D:timing/CLK/hold_falling:fall_constraint=1090.91/1080.00ps(-1.0%) bracket=981.83..1199.99ps D:timing/CLK/hold_falling:rise_constraint=1194.95/1183.00ps(-1.0%) bracket | lib/ss/interp/rebank_detff_1/constraint |
+| lib/ss/interp/rebank_detff_1/power | miss | listed in tests/misses.txt: as at tt: Q fall_power (CLK) 2.83 fJ in the Liberty, 4.02 fJ by check (b) (1.2 fJ off, floor 1 fJ); passes when the convention names the edge that follows a change; LIBCHECK interp rebank_detff_1/power FAIL 6 entries: CLK:power/input:fall_power=75.07/75.83fJ(+1.0%) CLK:power/input:rise_power=31.38/31.99fJ(+2.0%) D:power/input:fall_power=3.21/3.30fJ(+2.9%) D:power/input:rise_power=-2.85/-2.16fJ(+24.2%) Q:power/CLK:fall_power=4.02/2.83fJ(-29.7%)! Q:power/CLK:rise_power=24.01/23.44fJ(-2.4%) | lib/ss/interp/rebank_detff_1/power |
+| lib/ss/interp/rebank_detff_2/constraint | miss | listed in tests/misses.txt: as rebank_detff_1 at ss: min_pulse_width rise_constraint 80.81 ps in the Liberty, the circuit captures with 73.47 ps; passes with a finer last round of the characterizer's pulse-width trials; LIBCHECK interp rebank_detff_2/constraint FAIL 10 entries: CLK:timing/CLK/min_pulse_width:fall_constraint=163.74/162.10ps(-1.0%) bracket=147.37..180.10ps CLK:timing/CLK/min_pulse_width:rise_constraint=open-bracket(-..73.47)/80.81ps! D:timing/CLK/hold_falling:fall_constraint=1075.76/1065.00ps(-1.0%) bracket=968.19..1183.32ps D:timing/CLK/hold_falling:rise_constraint=1210.10/1198.00ps(-1.0%) bracket | lib/ss/interp/rebank_detff_2/constraint |

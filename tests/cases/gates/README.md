@@ -6,7 +6,7 @@ and checks that it gives what the file says (`expect pass` / `expect fail`), a f
 | folder | gate (code) | limit | cases |
 |---|---|---|---|
 | `drc/` | Magic drc(full) (`flow/magic_drc.sh`) and the kit's KLayout deck (`flow/klayout_drc.sh`); GDS written by `flow/drc_fixture.py` | 0 errors | one 5 nm grid step past each rule, and the twin exactly at it: li1 width li.1, spacing li.3, area li.6; met1 width m1.1, spacing m1.2, area m1.6; met1 enclosure of mcon m1.4 and m1.5. Each engine must name the intended rule and no other. |
-| `interp/` | Liberty interpolation check, `flow/lib_check.py interp --sims` on `gate_fixture.lib` | 10 % of the simulated value (power: or 1 fJ) | the Liberty +10.5 %, -10.5 % (fail) and +9.5 %, -9.5 % (pass) off for a delay, a transition and an internal power entry; +/-1.05 fJ (fail) and +/-0.95 fJ (pass) where the power floor governs |
+| `interp/` | check (b), the Liberty against a simulation of its own, `flow/lib_check.py interp --sims` on `gate_fixture.lib` | 10 % of the simulated value (power: or 1 fJ); a constraint: both ends of its bracket within it | the Liberty +10.5 %, -10.5 % (fail) and +9.5 %, -9.5 % (pass) off for a delay, a transition, an internal power, a capacitance and a setup entry (a bracket of 0.02 ps); +/-1.05 fJ (fail) and +/-0.95 fJ (pass) where the power floor governs; a setup bracket open below (fail) and one straddling the tolerance (fail); an entry missing from the record (fail); each with every other entry equal to the Liberty's |
 | `clkq/` | CLK->Q against dfxtp_1, `flow/clkq.py --measured` | ratio at most 1.2 | 1.21 (fail), 1.19 (pass) |
 | `power/` | power as OpenSTA reads it against the circuit, `flow/power_check.py --figures` | 10 % of the circuit's energy per clock period, at least 1 fJ, in each activity | toggle +10.5 % and idle -10.5 % (fail), +9.5 % and -9.5 % (pass); where the floor governs +1.05 fJ and -1.05 fJ (fail), +/-0.95 fJ (pass); one activity without figures (fail); each with the other activities equal |
 | `model_timing/` | the models' specify numbers against the Liberty, `flow/model_check.py gate_fixture --timing-report` on `gate_fixture.v` (a latch model) with OpenSTA's report of `base.report` | each number within half the model's 1 ps precision (0.5 ps) of OpenSTA's value | per `cases.txt`, one value of the report put 0.525 ps off the model's number each way (fail, on that item alone) and 0.475 ps each way (pass), for a rise delay, a fall delay, a setup, a hold and a width limit; the report unchanged (pass) |
