@@ -23,6 +23,7 @@ Where each entry is taken (flow/README-char.md, check (b), says why):
   constraint          the first point of the table (both slews 0.01 ns on the kit's axis), by pass/fail trials.
 """
 import math, os, re, struct, subprocess
+from bisect import bisect_left as bisect
 
 import lib_check, ngdeck, pdk
 
@@ -385,17 +386,6 @@ class Wave:
         xs = [t0] + list(t[k0:k1]) + [t1]
         ys = [self.at(t0)] + list(v[k0:k1]) + [self.at(t1)]
         return sum((xs[i + 1] - xs[i]) * (ys[i + 1] + ys[i]) / 2 for i in range(len(xs) - 1))
-
-
-def bisect(t, x):
-    lo, hi = 0, len(t)
-    while lo < hi:
-        mid = (lo + hi) // 2
-        if t[mid] < x:
-            lo = mid + 1
-        else:
-            hi = mid
-    return lo
 
 
 # ---- the cell's groups in the Liberty --------------------------------------------------------------------------------

@@ -309,6 +309,13 @@ j_interp() {
         run $n python3 flow/lib_check.py interp $GI_INTERP/gate_fixture.lib --cells gate_fixture --out "$d/interp"
         judge $n nz "^LIBCHECK interp gate_fixture FAIL simulation: .*names no model section"
     fi
+    n=interp/no_ngspice d=$GI_OUT/$n; fresh $n                        # the simulation path without its simulator
+    if need $n flow/lib_resim.py build/lib/rebank__tt_027C_1v80.lib build/ext/$GI_CELL/$GI_CELL.pex.spice tests/path_without.sh; then
+        if p=$(tests/path_without.sh ngspice "$d"); then
+            run $n env PATH="$p" python3 flow/lib_check.py interp build/lib/rebank__tt_027C_1v80.lib --cells $GI_CELL --out "$d/interp"
+            judge $n nz "^LIBCHECK interp $GI_CELL FAIL simulation: .*ngspice"
+        else say $n "could not remove ngspice from PATH"; fi
+    fi
 }
 
 # clkq: python3 flow/clkq.py --measured FILE --cell rebank_detff_1 --limit 1.2 (as tests/gates.sh runs it)
@@ -483,7 +490,7 @@ cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
        lef/missing_lef lef/truncated_pin  pin_access/missing_lef pin_access/truncated_lef
        xor_kit/missing_gds xor_kit/no_kit_width  sim/missing_netlist sim/no_function
-       interp/missing_sims interp/garbled_json interp/garbled_value interp/no_model_section  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
+       interp/missing_sims interp/garbled_json interp/garbled_value interp/no_model_section interp/no_ngspice  clkq/missing_file clkq/garbled_number  power/missing_file power/garbled_number
        margin/missing_table margin/garbled_row margin/missing_point
        model_timing/missing_report model_timing/garbled_value model_timing/garbled_limit model_timing/missing_lib
        model_timing/truncated_lib model_timing/no_sta  unmet/garbled_product_row unmet/missing_results

@@ -202,7 +202,7 @@ is the 4 rounds of constraint trials (about 0.08 s per trial for detff).  From t
   both ends of its bracket); for power also at least 1 fJ, because internal power crosses zero (the kit's
   convention subtracts the load's 1/2 C V^2, so fall_power is near 0 or negative at mid loads: plat_1 Q fall_power
   -0.16 fJ at the check point) and 1 fJ is about 1 % of the cells' switching energy.  Measured on the eight cells
-  at tt and ss (`make lib-check`, commit of this text): delays within 4.6 %, transitions within 5.7 %, capacitances
+  at tt and ss (`make lib-check` at commit 0b9f073): delays within 4.6 %, transitions within 5.7 %, capacitances
   within 1.7 %, internal power within 9.5 % where it is 10 fJ or more and within 0.8 fJ below, every constraint
   within its band except those below.  What (b) finds and the Liberty does not meet today (listed misses of
   tests/misses.txt):
