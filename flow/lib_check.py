@@ -248,12 +248,13 @@ def outside(lib_v, sim_v, kind):
 
 
 def compare_entries(cellg, rec):
-    """check (b) itself: every entry of liberty_entries against the record's simulated value; a constraint's value
+    """check (b) itself: every entry of liberty_entries against the record's simulated value (a record unreadable()
+    passed); a constraint's value
     is a bracket (last failing, first passing trial), both ends of which must be within the tolerance (an end open
     is no proof: a failure).  Returns [(kind, off, token)]: token `pin:group:entry=sim/lib<unit>(err)` with `!` on an
     entry off, missing or unread (kind None: an entry of no kind the check knows)."""
     lib = liberty_entries(cellg)
-    got = {(e["pin"], e["group"], e["entry"]): e for e in rec.get("entries", []) if isinstance(e, dict)}
+    got = {(e["pin"], e["group"], e["entry"]): e for e in rec["entries"]}
     out = []
     for key in sorted(set(lib) | set(got)):
         name, kind = "%s:%s:%s" % key, KIND.get(key[2])
@@ -269,10 +270,7 @@ def compare_entries(cellg, rec):
             lib_v = liberty_value(lib[key], e["point"], kind) * scale
         except (ValueError, KeyError, TypeError, IndexError) as x:
             out.append((kind, True, "%s=unread(%s)!" % (name, str(x).replace(" ", "_")))); continue
-        ends = e.get("bracket") if kind == "constraint" else [e.get("sim")]
-        if not isinstance(ends, list) or len(ends) not in (1, 2) or \
-                any(t is not None and not isinstance(t, (int, float)) for t in ends):
-            out.append((kind, True, "%s=unread(%r)!" % (name, ends))); continue
+        ends = e["bracket"] if kind == "constraint" else [e["sim"]]
         if any(t is None for t in ends):
             out.append((kind, True, "%s=open-bracket(%s)/%.2f%s!" % (
                 name, "..".join("-" if t is None else "%.2f" % (t * show) for t in ends), lib_v * show, unit)))
@@ -329,9 +327,6 @@ def check_interp(lib_path, cells, spec_dir, out, netlists=None, sims=None):
                 print("%s FAIL %s holds the values of %s" % (name, sims.format(cell=c),
                                                              rec.get("cell") if isinstance(rec, dict) else "nothing"))
                 ok = False; continue
-            bad = unreadable(rec)
-            if bad:
-                print("%s FAIL %s: %s" % (name, sims.format(cell=c), bad)); ok = False; continue
         else:
             spec = os.path.join(spec_dir, c, c + ".spec") if os.path.isdir(os.path.join(spec_dir, c)) else \
                 os.path.join(spec_dir, c + ".spec")
@@ -344,6 +339,10 @@ def check_interp(lib_path, cells, spec_dir, out, netlists=None, sims=None):
             with open(os.path.join(out, c + ".sims.json.tmp"), "w") as f:
                 json.dump(rec, f, indent=1, sort_keys=True)
             os.replace(os.path.join(out, c + ".sims.json.tmp"), os.path.join(out, c + ".sims.json"))
+        bad = unreadable(rec)
+        if bad:
+            print("%s FAIL %s: %s" % (name, sims.format(cell=c) if sims else os.path.join(out, c + ".sims.json"), bad))
+            ok = False; continue
         items = compare_entries(cg[c], rec)
         good = not any(bad for kind, bad, tok in items)
         ok &= good

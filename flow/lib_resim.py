@@ -439,7 +439,7 @@ def table_entries(tables, raw, cellg, roles, th, vdd):
     entries = []
     for tag, (slew, loads, o_checked, s) in tables.items():
         ev_e = event_energies(s, wave, tag, loads, vdd, roles)
-        check_rest(s, wave, tag, ev_e, vdd, roles)
+        check_rest(s, wave, tag, vdd)
         if tag == "c":
             entries += capacitances(s, wave, tag, roles, vdd, slew, loads)
         elif tag == "e":
@@ -462,7 +462,7 @@ def event_energies(s, wave, tag, loads, vdd, roles):
     return out
 
 
-def check_rest(s, wave, tag, energies, vdd, roles):
+def check_rest(s, wave, tag, vdd):
     """every slot ends at rest: outputs within 5 % of the rail the model says, the supply's last fifth of the slot
     below 1 % of the slot's energy (+0.1 fJ)"""
     sup = wave("i(vp_%s)" % tag)
