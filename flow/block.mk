@@ -5,6 +5,11 @@
 #     build/check/block/hooks.ok         the block through synth, floorplan, place and cts (every hook and setting
 #                                        of the document's make blocks acts by then), every hook seen to run with
 #                                        the Rebank instances it must hold (flow/orfs/block_hooks.py)
+#     build/check/block/constraints.ok   (after grt, route and finish below) every SDC the run wrote or read, each
+#                                        step's Liberties and RC, and OpenRCX's rules, held to the block's spec
+#                                        block/rebank_regfile.spec: clock, input and output delays, a generated
+#                                        clock on each generator's P, derate, limits, corner (flow/orfs/
+#                                        block_constraints.py)
 #     build/check/block/route_drc.ok     then grt, route and finish in the same run folder (6_final.gds, .odb,
 #                                        .def); the detailed router left 0 violations (flow/orfs/route_drc.py: its
 #                                        5_route_drc.rpt and 5_2_route.log; a missing report is no verdict)
@@ -37,10 +42,13 @@ BLOCK_RUN     := build/block/run
 BLOCK_DOC_MK  := build/block/doc_config.mk
 BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/$(BLOCK_DESIGN)/base
 BLOCK_LOGS    := $(BLOCK_RUN)/logs/sky130hd/$(BLOCK_DESIGN)/base
-BLOCK_INPUTS  := $(wildcard block/*) $(BLOCK_DOC_MK) $(foreach c,$(CELLS),lef/$(c).lef build/gds/$(c).gds) \
+BLOCK_SPEC    := block/$(BLOCK_DESIGN).spec
+BLOCK_SDC     := block/constraint.sdc
+# what ORFS reads (the spec is read by the constraints check alone, the README by no tool)
+BLOCK_INPUTS  := $(filter-out $(BLOCK_SPEC) block/README.md,$(wildcard block/*)) $(BLOCK_DOC_MK) $(foreach c,$(CELLS),lef/$(c).lef build/gds/$(c).gds) \
                  $(wildcard lib/rebank__*.lib) flow/orfs/rebank_pulse_place.tcl
 BLOCK_REPORTS := $(BLOCK_RUN)/reports/sky130hd/$(BLOCK_DESIGN)/base
-BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,gds odb def)
+BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,gds odb def v)
 BLOCK_GDS     := $(BLOCK_RESULTS)/6_final.gds
 BLOCK_SIGNOFF := build/block/signoff
 BLOCK_DAMAGE  := build/block/damage
@@ -74,6 +82,11 @@ $(BLOCK_FINAL) &: $(BLOCK_RESULTS)/4_cts.odb
 	+$(ORFS_BLOCK) NUM_CORES=$(shell nproc) grt route finish > build/block/route.log 2>&1 \
 	  || { grep -m3 -E '\[ERROR|Error|error:' build/block/route.log >&2; echo "block: OpenROAD-flow-scripts grt/route/finish failed, see build/block/route.log" >&2; exit 1; }
 	@for f in $(BLOCK_FINAL); do test -s $$f || { echo "block: OpenROAD-flow-scripts wrote no $$f, see build/block/route.log" >&2; exit 1; }; done
+
+# ---- the constraints the run held: its SDCs (as write_sdc wrote them), Liberties, RC, extraction rules -------------
+$(CHK)/block/constraints.ok: $(BLOCK_FINAL) $(BLOCK_SPEC) $(BLOCK_SDC) flow/orfs/block_constraints.py
+	$(call run,python3 flow/orfs/block_constraints.py $(BLOCK_SPEC) $(BLOCK_RESULTS) $(BLOCK_LOGS) \
+	  $(BLOCK_RESULTS)/6_final.v $(BLOCK_SDC))
 
 # ---- sign-off of the merged GDS -------------------------------------------------------------------------------
 $(CHK)/block/route_drc.ok: $(BLOCK_FINAL) flow/orfs/route_drc.py
@@ -127,5 +140,5 @@ $(CHK)/block/damage_netcut.ok: $(CHK)/block/lvs.ok tests/block_damage.py $(BLOCK
 	    echo "CAUGHT $(BLOCK_DESIGN) netcut by lvs: $${l#LVS $(BLOCK_DESIGN) FAIL }$$nets"; \
 	  else echo "MISSED $(BLOCK_DESIGN) netcut by lvs (rc=$$r): $$(tr '\n' ' ' < $$D/netcut_lvs.txt)"; false; fi)
 
-block-check: $(addprefix $(CHK)/block/,hooks.ok route_drc.ok drc_magic.ok drc_klayout.ok lvs.ok damage_spacing.ok \
+block-check: $(addprefix $(CHK)/block/,hooks.ok constraints.ok route_drc.ok drc_magic.ok drc_klayout.ok lvs.ok damage_spacing.ok \
              damage_netcut.ok)

@@ -7,7 +7,7 @@
 #   JOBS=2 tests/gate_inputs.sh     cases side by side (default: one per CPU)
 #
 # For each gate (drc_magic, drc_klayout, drc_feol, ext, lvs, lef, pin_access, xor_kit, sim, interp, clkq, power, margin,
-# model_timing, unmet, committed) the
+# model_timing, unmet, committed, block_sdc) the
 # cases below REMOVE or GARBLE the gate's input and run the gate's own script, unchanged, on a scratch copy made
 # fresh under build/gate_inputs/<gate>/<case>/ (a garbled copy is derived from the real input where one exists;
 # the one fixture script is tests/cases/gate_inputs/widen_boundary.py).  Subject: rebank_inv_1.
@@ -382,6 +382,53 @@ j_margin() {
     fi
 }
 
+# block_sdc: flow/orfs/block_constraints.py SPEC RESULTS LOGS NETLIST DESIGN_SDC on the base run of its gate
+# fixtures (tests/block_sdc_gate.py base), one input removed or garbled per case (exit 2: no verdict)
+block_sdc() {  # block_sdc NAME [SPEC]: the check on NAME's run folder, with the block's spec or SPEC
+    local r=$GI_OUT/$1/run
+    run "$1" python3 flow/orfs/block_constraints.py "${2:-block/rebank_regfile.spec}" "$r/results" "$r/logs" \
+        "$r/results/6_final.v" block/constraint.sdc
+}
+export -f block_sdc
+j_block_sdc() {
+    local n d r c ln
+    for c in missing_sdc garbled_line garbled_value unknown_command no_logs no_rcx missing_netlist spec_missing_key \
+             no_flow_home no_cts_sdc unknown_sdc no_yosys_log; do
+        n=block_sdc/$c d=$GI_OUT/$n r=$d/run; fresh $n
+        need $n flow/orfs/block_constraints.py tests/block_sdc_gate.py block/rebank_regfile.spec env:FLOW_HOME \
+            || continue
+        python3 tests/block_sdc_gate.py base "$r" >"$d/base.out" 2>&1 || { say $n "the base run was not written: $(tail -n 1 "$d/base.out")"; continue; }
+        ln=$(grep -n '^create_clock ' "$r/results/4_cts.sdc" | cut -d: -f1)
+        case $c in
+            missing_sdc)     rm "$r/results/4_cts.sdc"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/4_cts\.sdc: named by 4_1_cts\.log" ;;
+            garbled_line)    sed -i "${ln}s/{clk}\]/{clk}/" "$r/results/4_cts.sdc"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/4_cts\.sdc:$ln: '\[' left open" ;;
+            garbled_value)   sed -i "${ln}s/-period 10\.0000/-period 10.O000/" "$r/results/4_cts.sdc"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/4_cts\.sdc:$ln: '10\.O000' is not a number" ;;
+            unknown_command) sed -i "${ln}s/^create_clock/create_clck/" "$r/results/4_cts.sdc"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/4_cts\.sdc:$ln: 'create_clck' is not an SDC command" ;;
+            no_logs)         rm "$r"/logs/*.log; block_sdc $n
+                             judge $n 2 "ERROR .*$r/logs: no step log" ;;
+            no_rcx)          sed -i '/RCX-0435/d' "$r/logs/6_report.log"; block_sdc $n
+                             judge $n 2 "ERROR .*RCX-0435" ;;
+            missing_netlist) rm "$r/results/6_final.v"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/6_final\.v" ;;
+            spec_missing_key) grep -v '^clock *=' block/rebank_regfile.spec >"$d/rebank_regfile.spec"; block_sdc $n "$d/rebank_regfile.spec"
+                             judge $n 2 "ERROR .*$d/rebank_regfile\.spec: no clock" ;;
+            no_flow_home)    run $n env -u FLOW_HOME python3 flow/orfs/block_constraints.py block/rebank_regfile.spec \
+                                 "$r/results" "$r/logs" "$r/results/6_final.v" block/constraint.sdc
+                             judge $n 2 "ERROR .*FLOW_HOME is not set" ;;
+            no_cts_sdc)      rm "$r/results/4_cts.sdc" "$r/logs/4_1_cts.log"; sed -i '/^read_sdc /d' "$r/logs/6_report.log"; block_sdc $n
+                             judge $n 2 "ERROR .*SDCs of 1 steps before step 4 and 0 from it on" ;;
+            no_yosys_log)    rm "$r"/logs/1_*yosys*.log; block_sdc $n
+                             judge $n 2 "ERROR .*no Yosys log names the Liberties" ;;
+            unknown_sdc)     cp "$r/results/4_cts.sdc" "$r/results/cts_copy.sdc"; block_sdc $n
+                             judge $n 2 "ERROR .*$r/results/cts_copy\.sdc: its name does not start with the step number" ;;
+        esac
+    done
+}
+
 # unmet: python3 flow/unmet.py --results R --product P --out O (exit 2 on bad input, one line: file, line, why)
 j_unmet() {
     local n d ln
@@ -484,7 +531,8 @@ export -f $(declare -F | awk '$3 ~ /^j_/ {print $3}')
 jobs=(j_drc_klayout_lyrdb j_xor_kit_no_kit_width j_lef_truncated_pin j_xor_kit_missing_gds j_pin_access_truncated_lef
       j_drc_magic_log j_pin_access_missing_lef j_lef_missing_lef j_drc_magic_missing_gds j_ext_truncated_gds
       j_ext_missing_gds j_lvs_report j_lvs_missing_layout j_drc_klayout_missing_gds j_sim_no_function
-      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_model_timing j_unmet j_committed j_drc_feol_missing_gds)
+      j_sim_missing_netlist j_interp j_clkq j_power j_margin j_model_timing j_unmet j_committed j_drc_feol_missing_gds
+      j_block_sdc)
 cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        drc_klayout/missing_gds drc_klayout/truncated drc_klayout/no_items  drc_feol/missing_gds
        ext/missing_gds ext/truncated_gds  lvs/missing_layout lvs/cut_before_final lvs/cut_after_final
@@ -494,7 +542,10 @@ cases="drc_magic/missing_gds drc_magic/count_word drc_magic/count_deleted
        margin/missing_table margin/garbled_row margin/missing_point
        model_timing/missing_report model_timing/garbled_value model_timing/garbled_limit model_timing/missing_lib
        model_timing/truncated_lib model_timing/no_sta  unmet/garbled_product_row unmet/missing_results
-       committed/missing_committed committed/missing_generated committed/truncated"
+       committed/missing_committed committed/missing_generated committed/truncated
+       block_sdc/missing_sdc block_sdc/garbled_line block_sdc/garbled_value block_sdc/unknown_command block_sdc/no_logs
+       block_sdc/no_rcx block_sdc/missing_netlist block_sdc/spec_missing_key block_sdc/no_flow_home block_sdc/no_cts_sdc
+       block_sdc/unknown_sdc block_sdc/no_yosys_log"
 printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-$(nproc)}" -I{} bash -c '{}' >"$GI_OUT/verdicts.tmp" 2>"$GI_OUT/jobs.err"
 nfail=0
 for c in $cases; do                                   # every case exactly one line; none is a silent skip

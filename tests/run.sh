@@ -109,7 +109,11 @@
 #   block      make block-check (flow/block.mk): the block of block/ (every Rebank cell, kit logic) through
 #              OpenROAD-flow-scripts' synth, floorplan, place and cts, configured with the make blocks of
 #              docs/using-rebank.md themselves (flow/orfs/doc_config.py), every hook seen to run with the Rebank
-#              instances it must hold  block/hooks;  then grt, route and finish: the router's violations 0
+#              instances it must hold  block/hooks;  then grt, route and finish: every SDC the run wrote or read,
+#              and each step's Liberties, RC and OpenRCX rules, held to block/rebank_regfile.spec
+#              (flow/orfs/block_constraints.py)  block/constraints;  the case c-block-sdc (tests/fixtures/): its SDC
+#              over block/constraint.sdc in a copy, whose own run and check must fail the clock, delays and
+#              generated clocks  case/c-block-sdc (tests/block_sdc_case.py);  the router's violations 0
 #              block/route_drc, the merged GDS 0 in Magic drc(full) and the kit's KLayout deck
 #              block/drc_magic, block/drc_klayout, and LVS of its Magic extraction against the power-aware
 #              netlist (kit spice and cdl/), every Rebank cell compared  block/lvs;  a copy with a li1 box one grid
@@ -124,7 +128,8 @@
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
 #              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
-#   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin) on its
+#   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin, the block's
+#              constraints) on its
 #              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside;
 #              tests/gate_inputs.sh: each gate on its input removed or garbled (must fail); tests/port_order_test.sh:
 #              every view's port order, and copies of each view with two ports exchanged (must fail)
@@ -640,12 +645,14 @@ stage_end
 stage_begin block
 "${MK[@]}" -k "${J[@]}" block-check >"$T/block.log" 2>&1
 check_stamp block/hooks build/check/block/hooks.ok
+check_stamp block/constraints build/check/block/constraints.ok
 for chk in route_drc drc_magic drc_klayout lvs; do check_stamp "block/$chk" "build/check/block/$chk.ok"; done
 items build/check/block/damage_spacing.ok rebank_regfile block/damage "spacing by magic_drc" "spacing by klayout_drc"
 items build/check/block/damage_netcut.ok rebank_regfile block/damage "netcut by lvs"
 helper route_drc/selftest 0 tests/route_drc_test.sh
 helper doc_hooks 0 tests/doc_hooks.sh
 helper block_hooks/selftest 0 tests/block_hooks_test.sh
+helper case/c-block-sdc 1 python3 tests/block_sdc_case.py
 stage_end
 
 # ---- bad input -----------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 Rebank is an add-on standard-cell library for SkyWater SKY130 that fits in `sky130_fd_sc_hd` rows (unithd site, 2.72 µm).
 Each cell is a hand-written CDL netlist plus a small spec; the Rust generator `rebank` (crates/rebank) places and routes it with a z3 model and writes GDS, Magic and LEF views.
-Every cell is signed off with Magic and KLayout DRC (the kit's sky130A_mr.drc, and the front-end rules of its sky130A.lydrc for implant enclosure), netgen LVS, ngspice and OpenROAD, and compared with the kit's own cells; a small block of `block/` that uses every cell is placed and routed by OpenROAD-flow-scripts in every test run, and its merged GDS is checked by Magic and KLayout DRC and netgen LVS (`make block-check`).
+Every cell is signed off with Magic and KLayout DRC (the kit's sky130A_mr.drc, and the front-end rules of its sky130A.lydrc for implant enclosure), netgen LVS, ngspice and OpenROAD, and compared with the kit's own cells; a small block of `block/` that uses every cell is placed and routed by OpenROAD-flow-scripts in every test run, every SDC the run wrote and each step's Liberties, RC and extraction rules are held to the block's spec (`block/rebank_regfile.spec`), and its merged GDS is checked by Magic and KLayout DRC and netgen LVS (`make block-check`).
 
 ## On a fresh machine
 

@@ -8,6 +8,7 @@ the flow.  It is the block of `docs/using-rebank.md`, configured with that docum
 |---|---|
 | `rebank_regfile.v` | the design: write data in `rebank_detff_1/_2`, write bus driven by `rebank_inv_2`, a kit `dlclkp_1` per word feeding its generators (word 0: `rebank_dpgen_2` with 4 `rebank_plat_2`; word 1: `rebank_dpgen_2` with 4 `rebank_plat_1`; words 2, 3: two `rebank_dpgen_1` with 2 `rebank_plat_1` each), a synthesized read mux, `rebank_inv_1` on `rdata`.  The Rebank cells are instantiated by hand (34) |
 | `constraint.sdc` | 10 ns clock `wclk` on `clk`, 2 ns input and output delays, a generated clock on each generator's P (docs section 6) |
+| `rebank_regfile.spec` | the constraints the block is stated to run with, as values: that clock, those delays, the generated clocks (`-edges {1 1 2}` on P, source CLK, master `wclk`), clocks propagated from CTS on, every derate 1.0, no design-rule limit or other constraint in the SDC, and the one corner: the kit's tt Liberty and `lib/rebank__tt_027C_1v80.lib`, the platform's `setRC.tcl`, OpenRCX's `rcx_patterns.rules`.  ORFS does not read it |
 | `config.mk` | the design's lines, and `include $(DOC_CONFIG)`: the make blocks of `docs/using-rebank.md` (sections 2-5) |
 | `pre_floorplan.tcl` `pre_pdn.tcl` `post_pdn.tcl` `pre_cts.tcl` `post_cts.tcl` | the hooks of docs section 3 (set or lift `dont_touch` on `ref_name =~ rebank_*`; `post_cts.tcl` runs `global_connect` first) |
 | `rebank_cells.tcl` | what the hooks share: the selection, and each hook's log line |
@@ -31,6 +32,7 @@ printed, also when it failed.  The sign-off is that of docs/using-rebank.md sect
 | stamp | check | passes when |
 |---|---|---|
 | `hooks.ok` | `flow/orfs/block_hooks.py` on the logs (below) | every hook printed its line once, with the block's 34 Rebank instances |
+| `constraints.ok` | `flow/orfs/block_constraints.py` on the run's results and logs (after finish) and `6_final.v` | every SDC in the results and every SDC a step's log reads or writes, each statement as write_sdc wrote it, holds `rebank_regfile.spec`'s values to write_sdc's resolution (0.00005 ns): the one clock, its period and port, the input delay of every input but `clk` and the output delay of every output (min and max, rise and fall), one generated clock on the P of every `rebank_dpgen_*` instance, propagation from step 4 on, derates, no limit or other constraint; each OpenROAD step's log reads the spec's Liberties and no other and sources its RC script, Yosys reads those Liberties, and OpenRCX reads its rules.  The design's own SDC (Tcl) is held as the synth step restates it (`1_synth.sdc`); ORFS's `updated_clks.sdc` (a suggested period, read by no step) is not held.  Not held either: layer or wire RC set by a hook rather than the RC script (the hooks set none; a derate or limit a hook sets is in the SDCs write_sdc writes after it) |
 | `route_drc.ok` | `flow/orfs/route_drc.py` on ORFS's `reports/.../5_route_drc.rpt` and `logs/.../5_2_route.log` | the router finished and left 0 violations; report and log agree; a missing report is an error, never a 0 |
 | `drc_magic.ok` | `flow/magic_drc.sh` (Magic `drc(full)`, flattened) on `6_final.gds`, top `rebank_regfile` | 0 |
 | `drc_klayout.ok` | `flow/klayout_drc.sh` (the kit's deck, `feol beol offgrid`) on the same | 0 |

@@ -9,13 +9,16 @@ which refuses a line that make would read otherwise than it shows), configure th
 logic, and OpenROAD-flow-scripts takes it through synthesis, floorplan, placement and CTS in every test run (`make
 block-check`): each hook of section 3 and the placement hook of section 5 must be seen to run, holding every Rebank
 instance, with no supply pin left unconnected.  Each hook line of section 3 is also put into make's environment and
-sourced the way ORFS sources a hook (`tests/doc_hooks.sh`).  Then ORFS routes and merges it (grt, route, finish) and
-section 7's sign-off runs on `6_final.gds`: the router's violations 0, Magic drc(full) 0, the kit's KLayout deck 0,
-and netgen LVS of the Magic extraction against the power-aware netlist "Circuits match uniquely" with every Rebank
-cell compared at transistor level; a copy with a li1 spacing cut in one Rebank cell must fail both DRC engines and
-one with a routed wire cut must fail LVS (`block/README.md`).  Not run in CI: the P/PB wire loads after routing
-(an earlier register file of the same plan, outside CI, had every P/PB net within its rated wire), a simulation of
-the routed block, and the product's own block (register file, CAM and ROM: `block_signoff` in `reports/unmet.md`).
+sourced the way ORFS sources a hook (`tests/doc_hooks.sh`).  Then ORFS routes and merges it (grt, route, finish).
+Every SDC the run wrote or read is held to the block's spec (`block/rebank_regfile.spec`: the clock, the input and
+output delays, section 6's generated clocks, derates and limits), and so are the Liberties, RC and extraction rules
+each step read.  Section 7's sign-off runs on `6_final.gds`: the router's violations 0, Magic drc(full) 0, the kit's
+KLayout deck 0, and netgen LVS of the Magic extraction against the power-aware netlist "Circuits match uniquely"
+with every Rebank cell compared at transistor level; a copy with a li1 spacing cut in one Rebank cell must fail both
+DRC engines and one with a routed wire cut must fail LVS (`block/README.md`).  Not run in CI: the P/PB wire loads
+after routing (an earlier register file of the same plan, outside CI, had every P/PB net within its rated wire), a
+simulation of the routed block, and the product's own block (register file, CAM and ROM: `block_signoff` in
+`reports/unmet.md`).
 
 ## 1. Build the library
 
