@@ -22,8 +22,10 @@ in the CDL's order) with its load, plus directive comments starting with `*@`:
         applied once (n inputs: n*2^n transitions; inverter: A 0->1->0).  slew is 20%-80%.
   *@ EXPECT <time> <net> <0|1>  extra logic checks for hand-written stimuli (e.g. sequential cells)
   Any other lines (sources, .meas, .ic) are passed through; every .meas must succeed.
-Checks (each one a failure if violated): at the end of every walk step (and at each EXPECT) inputs must
-be within 10% of a rail and outputs within 10% of the rail the FUNCTION predicts; every .meas must
+Checks (each one a failure if violated): at the end of every walk step inputs must be within 10% of the rail
+the walk drives them to and outputs within 10% of the rail the FUNCTION predicts; at each EXPECT its net must be
+within 10% of its rail and every input within 10% of either rail (a hand-written stimulus has no other
+statement of its levels); every .meas must
 produce a value (ngspice only prints "failed" and exits 0); the bench must contain at least one
 FUNCTION or EXPECT, or nothing would be checked.
 Measured per corner: 50% propagation delay of every input edge that changes an output, output slew
@@ -169,16 +171,41 @@ def build_deck(b, corner, netlist):
     for (t, net, lvl) in b["expect"]:
         samples.append(("e%d_%s" % (len(samples), net), t, net, lvl))
         tstop = max(tstop, t * 1.05)
+    for t in sorted(set(t for t, _, _ in b["expect"])):
+        for i in b["inputs"]:
+            samples.append(("e%d_%s" % (len(samples), i), t, i, RAIL))
     for nm, t, net, _ in samples:
         L.append(".meas tran %s find v(%s) at=%.6gn" % (nm, net, t * 1e9))
     if tstop <= 0:
         raise SystemExit("sim.py: %s has neither STIMULUS walk nor EXPECT: nothing would be checked" % b["path"])
     # the samples of the driven inputs always have a level: only an output's (FUNCTION) or an EXPECT sample checks
-    if not any(s[3] is not None and s[2] not in b["inputs"] for s in samples):
+    if not any(s[3] not in (None, RAIL) and s[2] not in b["inputs"] for s in samples):
         raise SystemExit("sim.py: %s has no FUNCTION/EXPECT for its outputs: nothing would be checked" % b["path"])
     L.append(".tran 1p %.6gn" % (tstop * 1e9))
     L.append(".end")
     return "\n".join(L) + "\n", samples, arcs, cin
+
+
+RAIL = "rail"                 # a sample's expectation: either rail (an input at an EXPECT of a hand-written stimulus)
+
+
+def level(v, vdd):
+    """the logic level of a sampled voltage: 1 above HIGH x vdd, 0 below LOW x vdd, None between"""
+    return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
+
+
+def level_errors(samples, meas, vdd):
+    """(number of samples judged, one error per sample off its expectation: a level, or RAIL for either)"""
+    n, errs = 0, []
+    for nm, ts, net, exp in samples:
+        v = meas.get(nm.lower())
+        if v is None or exp is None:
+            continue
+        n += 1
+        got = level(v, vdd)
+        if got is None if exp == RAIL else got != exp:
+            errs.append("%s=%.3fV at %.3gns, expected %s" % (net, v, ts * 1e9, "a rail" if exp == RAIL else exp))
+    return n, errs
 
 
 def worst_over_edges(arcs, meas):
@@ -225,15 +252,8 @@ def run_corner(cell, corner, bench, netlist, outdir):
     missing = [w for w in dict.fromkeys(wanted) if w not in meas]
     if missing:
         errs.append("no value for %d .meas (%s)" % (len(missing), ",".join(missing[:3])))
-    nlogic = 0
-    for nm, ts, net, exp in samples:
-        v = meas.get(nm.lower())
-        if v is None or exp is None:
-            continue
-        nlogic += 1
-        lvl = 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
-        if lvl != exp:
-            errs.append("%s=%.3fV at %.3gns, expected %d" % (net, v, ts * 1e9, exp))
+    nlogic, off = level_errors(samples, meas, vdd)
+    errs += off
     res = {"cell": cell, "corner": corner, "lib": lib, "temp": temp, "vdd": vdd, "models": ngdeck.models(),
            "netlist": os.path.abspath(netlist), "bench": os.path.abspath(bench), "logic_checks": nlogic,
            "wall_s": "%.2f" % wall}

@@ -6,6 +6,9 @@
 #   clkq/*.txt     the CLK->Q gate, flow/clkq.py --measured (ratio to dfxtp_1 at most 1.2)
 #   power/*.txt    the power check, flow/power_check.py --figures (OpenSTA within 10 % of the circuit, at least 1 fJ)
 #   margin/*.tsv   the pulse margin gate, flow/margin.py verdict on a one-point grid (margin > 0, no flag)
+#   sim_levels/*.sp the function check's logic levels, flow/sim.py at tt on stand-ins with exactly set levels (10 %
+#                  of a rail), the case c-sim-levels's two benches, and copies of flow/ with a deliberate bug in the
+#                  levels that must break a verdict (tests/sim_levels_gate.py)
 #   block_sdc/cases.txt      the block's constraints, flow/orfs/block_constraints.py on a base run (results, logs)
 #                  with one text changed per case (tests/block_sdc_gate.py), to write_sdc's resolution (0.00005 ns)
 #   model_timing/cases.txt   the models' specify numbers against OpenSTA's values, flow/model_check.py --timing-report
@@ -60,6 +63,11 @@ for f in "$G"/power/*.txt; do
   elif [ $r -eq 1 ] && [[ "$o" == "LIBCHECK power gate_fixture FAIL "*": off in $act" ]]; then say "$name" ""
   else say "$name" "expected FAIL on $act alone, rc=$r: ${o:0:200}"; fi
 done
+
+# ---- the function check's logic levels ------------------------------------------------------------------------
+while read -r l; do
+  echo "$l"; [[ "$l" == PASS\ * ]] || nfail=$((nfail + 1))
+done < <(python3 tests/sim_levels_gate.py --out "$out/sim_levels" 2>&1 | grep -E '^(PASS|FAIL) ' || echo "FAIL gates/sim_levels (tests/sim_levels_gate.py printed no verdict)")
 
 # ---- the block's constraints against its spec ------------------------------------------------------------------
 while read -r l; do

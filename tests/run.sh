@@ -128,8 +128,8 @@
 #   bad_input  tests/cases/bad_input/*: the generator must refuse with one error line, writing nothing
 #              tests/cases/bad_cdl/*: cdl_resolve.py refuses a {name} without a value (one line, no file), lvs.sh
 #              a schematic that still holds a {name} (one line, before netgen)   bad_cdl/<case>
-#   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin, the block's
-#              constraints) on its
+#   gates      tests/gates.sh: each gate (DRC in both engines, Liberty interpolation, CLK->Q, pulse margin, the function
+#              check's logic levels with the case c-sim-levels and its deliberate bugs, the block's constraints) on its
 #              fixtures in tests/cases/gates/, one case just past its limit (must fail) and its twin just inside;
 #              tests/gate_inputs.sh: each gate on its input removed or garbled (must fail); tests/port_order_test.sh:
 #              every view's port order, and copies of each view with two ports exchanged (must fail)

@@ -207,7 +207,9 @@ X1 A VGND VGND VPWR VPWR Y rebank_inv_1
 CL Y 0 5f
 ```
 - `walk` drives the inputs along an Euler circuit of the input hypercube. Every single-input change, from every input state and in both directions, happens once: n·2ⁿ edges (inverter: A 0→1→0; nand2: 8).
-- Just before each next edge, every input must be within 10 % of a rail, and every output within 10 % of the rail its FUNCTION predicts.
+- Just before each next edge of the walk, every input must be within 10 % of the rail the walk drives it to, and every output within 10 % of the rail its FUNCTION predicts.
+- At each EXPECT time, its net must be within 10 % of the rail it names, and every input within 10 % of either rail (a hand-made stimulus states its levels nowhere else).
+- The limit has fixtures just past it (10.5 % of the supply off a rail, output low and high, input low and high) that must fail and twins just inside (9.5 %) that must pass, and copies of `flow/` with a deliberate bug in the levels must break one of those verdicts (`tests/cases/gates/sim_levels/`, run by `make test`).
 - For every edge that changes an output, the runner adds `.meas` lines:
   - the 50 % delay `tp_<in>_<out>_<rise|fall>`;
   - the 20–80 % output slew `slew_<out>_<rise|fall>` (the kit Liberty also uses 20/80).

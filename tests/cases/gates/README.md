@@ -10,6 +10,7 @@ and checks that it gives what the file says (`expect pass` / `expect fail`), a f
 | `clkq/` | CLK->Q against dfxtp_1, `flow/clkq.py --measured` | ratio at most 1.2 | 1.21 (fail), 1.19 (pass) |
 | `power/` | power as OpenSTA reads it against the circuit, `flow/power_check.py --figures` | 10 % of the circuit's energy per clock period, at least 1 fJ, in each activity | toggle +10.5 % and idle -10.5 % (fail), +9.5 % and -9.5 % (pass); where the floor governs +1.05 fJ and -1.05 fJ (fail), +/-0.95 fJ (pass); one activity without figures (fail); each with the other activities equal |
 | `model_timing/` | the models' specify numbers against the Liberty, `flow/model_check.py gate_fixture --timing-report` on `gate_fixture.v` (a latch model) with OpenSTA's report of `base.report` | each number within half the model's 1 ps precision (0.5 ps) of OpenSTA's value | per `cases.txt`, one value of the report put 0.525 ps off the model's number each way (fail, on that item alone) and 0.475 ps each way (pass), for a rise delay, a fall delay, a setup, a hold and a width limit; the report unchanged (pass) |
+| `sim_levels/` | the function check's logic levels, `flow/sim.py` at tt on `levels.spice` (a stand-in: Y = A at levels set exactly by a behavioural source, Z = B at the rails), run by `tests/sim_levels_gate.py` | every output within 10 % of the rail its FUNCTION or EXPECT predicts, every input within 10 % of a rail (0.18 V at 1.80 V) | Y's low at 10.5 % and its high at 89.5 % of VPWR under the walk (fail, on Y alone), 9.5 % and 90.5 % (pass); input A held by a hand-written stimulus at 10.5 % and 89.5 % at the EXPECT times (fail, on A alone), 9.5 % and 90.5 % (pass); the case c-sim-levels's levels_105 (fail on Y) and levels_095 (pass); copies of flow/ with the case's thresholds at 45 %/55 % and with the inputs at an EXPECT left unjudged (`tests/sim_levels_patches/`) must each break one of those verdicts |
 | `block_sdc/` | the block's constraints against its spec, `flow/orfs/block_constraints.py` on `base/` (a run's SDCs as write_sdc writes them, its step logs, its ports and generators) with one text changed per case of `cases.txt` (`tests/block_sdc_gate.py`) | each number equal to `block/rebank_regfile.spec`'s within write_sdc's resolution (0.00005 ns); nothing unstated | the clock's period +/-0.0001 ns after CTS and + before (fail), +/-0.00004 (pass); one input port's and one output port's delay +/-0.0001 (fail), +/-0.00004 (pass), min alone, max alone, rise alone off (fail); a port without its delay, the clock port with one, the falling edge (fail); one generator's clock missing, its edges, pin (PB), source, master, an -edge_shift, one on another cell (fail); one clock not propagated after CTS, one propagated before (fail); a derate 1.0001 and 0.9999, early and late (fail), 1.00004 and 0.99996 (pass); a max_transition, max_capacitance, max_fanout, clock uncertainty, load, false path (fail); another design name; one step reading a Liberty of another corner, one more, one fewer, another RC script, none, other OpenRCX rules (fail); the design's SDC read and not restated, an SDC from outside the results (fail) |
 | `margin/` | pulse margin, `flow/margin.py verdict --grid tt:27:1.80` | margin > 0 ps, no flag | -1 ps (fail), +1 ps (pass), a positive margin with a runt flag (fail) |
 
