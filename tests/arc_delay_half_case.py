@@ -15,11 +15,12 @@ tables the copy wrote unlike this run's Liberty (build/lib, tt) passes when the 
 an entry off by 40 to 60 %; a cell the patch left alike (a pulse generator: the patch leaves its pulse edges) passes
 when the copy's (b) passes its delay kind.  Then `PASS|FAIL case/c-arc-delay-half (...)`: the copy fails check (b)
 on the delays of at least one cell of every class the patch reaches.  Exit 1 on a FAIL."""
-import argparse, os, re, shutil, subprocess, sys
+import argparse, os, re, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import lib_check
+import checkout_copy
 
 CASE = os.path.join(ROOT, "tests", "fixtures", "c-arc-delay-half", "measure_arc_delay_half.patch")
 LIB = "build/lib/rebank__tt_027C_1v80.lib"
@@ -40,20 +41,11 @@ def run(cmd, cwd, env=None, log=None):
 
 def make_copy(copy):
     """the checkout's tracked files in COPY, with the case's patch applied"""
-    if os.path.exists(copy):
-        shutil.rmtree(copy)
-    rc, out = run(["git", "ls-files", "-z"], ROOT)
-    if rc:
-        raise Bad("git ls-files in %s: %s" % (ROOT, out.strip()[:120]))
-    for f in out.split("\0"):
-        if f and os.path.isfile(os.path.join(ROOT, f)):
-            os.makedirs(os.path.dirname(os.path.join(copy, f)) or copy, exist_ok=True)
-            shutil.copy2(os.path.join(ROOT, f), os.path.join(copy, f))
-    with open(CASE) as f:
-        p = subprocess.run(["patch", "-p1", "--forward", "--batch"], cwd=copy, stdin=f, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True)
-    if p.returncode:
-        raise Bad("the case's patch does not apply to the copy: %s" % p.stdout.strip().splitlines()[-1][:160])
+    try:
+        checkout_copy.tracked(copy)
+        checkout_copy.apply_patch(copy, CASE)
+    except checkout_copy.CopyError as e:
+        raise Bad(str(e))
 
 
 def delay_tables(lib_path, cell):

@@ -14,7 +14,9 @@ Prints `PASS|FAIL case/c-block-sdc (...)`: PASS when the copy's check ran to its
 failed exactly the items clock, input_delay, output_delay and pulse_clock.  Exit 1 on a FAIL."""
 import argparse, glob, os, re, shutil, subprocess, sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import checkout_copy
+
+ROOT = checkout_copy.CHECKOUT
 CASE = os.path.join(ROOT, "tests", "fixtures", "c-block-sdc", "constraint_damaged.sdc")
 STAMP = "build/check/block/constraints.ok"
 EXPECT = ["clock", "input_delay", "output_delay", "pulse_clock"]
@@ -26,16 +28,10 @@ class Bad(Exception):
 
 def make_copy(copy):
     """the checkout's tracked files and this run's cell GDS in COPY, the case's SDC over block/constraint.sdc"""
-    if os.path.exists(copy):
-        shutil.rmtree(copy)
-    p = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True)
-    if p.returncode:
-        raise Bad("git ls-files in %s: %s" % (ROOT, p.stdout.strip()[:120]))
-    for f in p.stdout.split("\0"):
-        if f and os.path.isfile(os.path.join(ROOT, f)):
-            os.makedirs(os.path.dirname(os.path.join(copy, f)) or copy, exist_ok=True)
-            shutil.copy2(os.path.join(ROOT, f), os.path.join(copy, f))
+    try:
+        checkout_copy.tracked(copy)
+    except checkout_copy.CopyError as e:
+        raise Bad(str(e))
     gds = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "rebank_*.gds")))
     if not gds:
         raise Bad("build/gds holds no rebank_*.gds (make build)")

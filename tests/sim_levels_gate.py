@@ -21,7 +21,9 @@ verdict other than the one expected: `PASS|FAIL damage/sim_levels/<patch> (caugh
 does not apply fails.  Exit 1 on any FAIL."""
 import argparse, glob, os, re, shutil, subprocess, sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import checkout_copy
+
+ROOT = checkout_copy.CHECKOUT
 GATE = os.path.join(ROOT, "tests", "cases", "gates", "sim_levels")
 CASE = os.path.join(ROOT, "tests", "fixtures", "c-sim-levels")
 # the case's expectations, from its README: the rule's own figures at 1.80 V
@@ -80,13 +82,11 @@ def main():
     for patch in PATCHES:
         pname = os.path.splitext(os.path.basename(patch))[0]
         copy = os.path.join(out, "damage", pname)
-        shutil.rmtree(copy, ignore_errors=True)
-        shutil.copytree(os.path.join(ROOT, "flow"), os.path.join(copy, "flow"),
-                        ignore=shutil.ignore_patterns("__pycache__"))
-        p = subprocess.run(["patch", "-p1", "-F0", "-s", "--no-backup-if-mismatch", "-d", copy, "-i", patch],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if p.returncode:
-            print("FAIL damage/sim_levels/%s (the patch does not apply: %s)" % (pname, p.stdout.strip()[-160:]))
+        try:
+            checkout_copy.folders(copy, ("flow",))
+            checkout_copy.apply_patch(copy, patch)
+        except checkout_copy.CopyError as e:
+            print("FAIL damage/sim_levels/%s (%s)" % (pname, str(e)[:200]))
             nfail += 1
             continue
         caught = []

@@ -27,6 +27,9 @@ ERROR <file>:<line>: <why>` per problem, no item line, exit 2.
 """
 import argparse, fnmatch, glob, os, re, sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from lvs_verdict import Unjudged as Unread, read  # noqa: E402  (a file that cannot be read is no verdict)
+
 RESOLUTION = 0.00005          # half of write_sdc's last digit (it writes times with 4 decimals)
 ITEMS = ["design", "clock", "input_delay", "output_delay", "pulse_clock", "propagated", "timing_derate",
          "design_limits", "other", "liberty", "rc", "rcx_rules"]
@@ -51,10 +54,6 @@ RCX_RULES = re.compile(r"RCX-0435\] Reading extraction model file (\S+)")
 YOSYS_LIBERTY = re.compile(r"Executing Liberty frontend: (\S+)|^abc .*$", re.M)
 
 
-class Unread(Exception):
-    """an input that cannot be read: no verdict"""
-
-
 def number(word, where):
     try:
         return float(word)
@@ -68,10 +67,7 @@ def same(a, b):
 
 # ---- the spec -------------------------------------------------------------------------------------------------
 def read_spec(path, root):
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as e:
-        raise Unread("%s: %s" % (path, e.strerror))
+    lines = read(path).splitlines()
     raw = {}
     for n, l in enumerate(lines, 1):
         if not l.strip() or l.lstrip().startswith("#"):
@@ -123,10 +119,7 @@ def read_spec(path, root):
 
 # ---- the netlist: ports and generators -------------------------------------------------------------------------
 def read_netlist(path, design, master):
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise Unread("%s: %s" % (path, e.strerror))
+    text = read(path)
     text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", text, flags=re.S)
     m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(design), text, re.S)
     if not m:
@@ -151,11 +144,7 @@ def read_netlist(path, design, master):
 # ---- SDC as write_sdc writes it: Tcl words --------------------------------------------------------------------
 def statements(path):
     """[(line, [word, ...])]: a word is a string, or ('sub', [word, ...]) for a bracketed command"""
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise Unread("%s: %s" % (path, e.strerror))
-    out, lines = [], text.split("\n")
+    out, lines = [], read(path).split("\n")
     i = 0
     while i < len(lines):
         start, l = i + 1, lines[i]
@@ -262,10 +251,10 @@ def hold_sdc(path, spec, ports, gens, bad):
     if not step:
         raise Unread("%s: its name does not start with the step number" % path)
     after_cts = int(step.group(1)) >= spec["propagated_from"]
-    name, base = os.path.basename(path), path
+    name = os.path.basename(path)
     clocks, gen_clocks, propagated, delays, designs = {}, {}, {}, {"input_delay": {}, "output_delay": {}}, []
     for line, words in statements(path):
-        where, at = "%s:%d" % (base, line), "%s:%d" % (name, line)
+        where, at = "%s:%d" % (path, line), "%s:%d" % (name, line)
         cmd = words[0]
         if not isinstance(cmd, str):
             raise Unread("%s: a statement that starts with [ ]" % where)
@@ -351,7 +340,8 @@ def hold_sdc(path, spec, ports, gens, bad):
         clock, value = spec[key]
         got = delays[key]
         for kind, n in sorted(set(got) - {("port", p) for p in want}):
-            bad[key].append("%s: %s on %s %s, not stated" % (sorted(got[(kind, n)].values())[0][0][0], key, kind, n))
+            first = next(iter(got[(kind, n)].values()))[0]
+            bad[key].append("%s: %s on %s %s, not stated" % (first[0], key, kind, n))
         for p in sorted(want):
             per = got.get(("port", p), {})
             if not per:
@@ -414,10 +404,7 @@ def hold_logs(logs, results, spec, bad):
     named, steps, rcx, yosys = {}, 0, 0, 0
     res = os.path.realpath(results)
     for p in paths:
-        try:
-            text = open(p, errors="replace").read()
-        except OSError as e:
-            raise Unread("%s: %s" % (p, e.strerror))
+        text = read(p)
         log = os.path.basename(p)
         libs = re.findall(r"^read_liberty (.*)$", text, re.M)
         sdcs = [("read", x) for x in re.findall(r"^read_sdc (.*)$", text, re.M)] + \
@@ -448,11 +435,8 @@ def hold_logs(logs, results, spec, bad):
                 log, " ".join(libs) or "none", " ".join(spec["liberty"])))
         rcs = []
         for x in re.findall(r"^source (\S+)\s*$", text, re.M):
-            try:
-                if RC_COMMAND.search(open(x, errors="replace").read()):
-                    rcs.append(os.path.realpath(x))
-            except OSError as e:
-                raise Unread("%s: sources %s: %s" % (p, x, e.strerror))
+            if RC_COMMAND.search(read(x)):
+                rcs.append(os.path.realpath(x))
         if libs and rcs != [spec["rc"]]:
             bad["rc"].append("%s: RC from %s, stated %s" % (log, " ".join(rcs) or "no script", spec["rc"]))
     if not steps:
@@ -464,25 +448,22 @@ def hold_logs(logs, results, spec, bad):
     return steps, named, rcx
 
 
-def check(a):
-    spec = read_spec(a.spec, a.root)
+def check(a, spec):
     ports, gens = read_netlist(a.netlist, spec["design"], spec["gen_master"])
     bad = {k: [] for k in ITEMS}
     steps, named, rcx = hold_logs(a.logs, a.results, spec, bad)
-    try:
-        own = open(a.design_sdc).read()
-    except OSError as e:
-        raise Unread("%s: %s" % (a.design_sdc, e.strerror))
+    own = read(a.design_sdc)
+    writers = {l for uses in named.values() for l, how in uses if how == "write"}
     files = set(os.path.realpath(p) for p in glob.glob(os.path.join(a.results, "*.sdc"))
                 if os.path.basename(p) not in NOT_READ) | set(named)
     held, ideal, prop = [], 0, 0
     for f in sorted(files):
         if not os.path.isfile(f):
             raise Unread("%s: named by %s, and not there" % (f, ", ".join(l for l, _ in named.get(f, []))))
-        if open(f).read() == own:
+        if read(f) == own:
             # the design's own SDC as ORFS copied it: each step that reads it must restate it with write_sdc
             for log, how in named.get(f, []):
-                if how == "read" and not any(h == "write" for l, h in sum(named.values(), []) if l == log):
+                if how == "read" and log not in writers:
                     bad["other"].append("%s reads the design's own %s and writes no SDC of it (not held)"
                                         % (log, os.path.basename(f)))
             continue
@@ -494,7 +475,7 @@ def check(a):
     if not ideal or not prop:
         raise Unread("%s: SDCs of %d steps before step %d and %d from it on; both are needed"
                      % (a.results, ideal, spec["propagated_from"], prop))
-    return spec, ports, gens, bad, held, steps, rcx
+    return ports, gens, bad, held, steps, rcx
 
 
 def main():
@@ -506,12 +487,12 @@ def main():
     ap.add_argument("design_sdc")
     ap.add_argument("--root", default=".")
     a = ap.parse_args()
-    design = "?"
+    spec = {"design": "?"}
     try:
-        design = read_spec(a.spec, a.root)["design"]
-        spec, ports, gens, bad, held, steps, rcx = check(a)
+        spec = read_spec(a.spec, a.root)
+        ports, gens, bad, held, steps, rcx = check(a, spec)
     except Unread as e:
-        print("BLOCK_CONSTRAINTS %s ERROR %s" % (design, e))
+        print("BLOCK_CONSTRAINTS %s ERROR %s" % (spec["design"], e))
         return 2
     said = {
         "design": spec["design"],

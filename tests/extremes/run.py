@@ -17,10 +17,13 @@ for the site are failures, never passes.  The lint sees Python calls of min and 
 its site and its planted bug all the same, and no lint line: a comparison in a loop (pulse.py's per-pair worst row,
 report_pulse.py's smallest margin), a search over sorted trials (measure.py's least passing offset of a constraint
 sweep), an ngspice `.meas ... max|min` (pulse.py's P peak, PB trough and P after the pulse)."""
-import argparse, glob, importlib, os, re, shutil, subprocess, sys, tempfile
+import argparse, glob, importlib, os, re, subprocess, sys, tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CHECKOUT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.dirname(HERE))
+import checkout_copy  # noqa: E402  (the copy of flow/ and the patch, as every planted-bug test makes them)
+
+CHECKOUT = checkout_copy.CHECKOUT
 DAMAGE_LIST = os.path.join(HERE, "damage.txt")
 CALL = re.compile(r"\b(min|max)\(")
 
@@ -142,12 +145,14 @@ def cmd_damage():
     for n, patch, site in damage_list():
         name = "damage/extreme/" + os.path.splitext(os.path.basename(patch))[0]
         with tempfile.TemporaryDirectory(prefix="extremes_damage.") as copy:
-            for d in ("flow", "cells"):
-                shutil.copytree(os.path.join(CHECKOUT, d), os.path.join(copy, d), ignore=shutil.ignore_patterns("__pycache__"))
-            p = subprocess.run(["patch", "-p1", "-F0", "-s", "--no-backup-if-mismatch", "-d", copy,
-                                "-i", os.path.join(CHECKOUT, patch)], capture_output=True, text=True)
-            if p.returncode != 0:
-                line = "FAIL %s (%s does not apply to a copy of flow/: %s)" % (name, patch, (p.stdout + p.stderr).strip()[:200])
+            try:
+                checkout_copy.folders(copy, ("flow", "cells"))
+                checkout_copy.apply_patch(copy, patch)
+                applied = ""
+            except checkout_copy.CopyError as e:
+                applied = str(e)
+            if applied:
+                line = "FAIL %s (%s)" % (name, applied[:240])
             else:
                 r = subprocess.run([sys.executable, os.path.abspath(__file__), "sites", "--root", copy],
                                    capture_output=True, text=True)
